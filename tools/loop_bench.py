@@ -1,0 +1,306 @@
+"""Closed-loop bench: find the lock code on the ring, then run the whole loop from it with a phase error."""
+
+import argparse
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+import ngspice
+import rawfile
+
+ROOT = ngspice.ROOT
+BLOCKS = ["ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow"]
+TREF = 4e-9
+RATIO = 16
+SWALLOW = RATIO - 12
+TARGET = RATIO / TREF
+HOLD_CYCLES = 8
+RUN_CYCLES = 64
+LOCK_WINDOW = 32
+START_ERROR = 60e-12
+PHASE_LOAD = "30f"
+BANDS = 16
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+class Loop:
+    def __init__(self, folder, corner="tt", behavioural=(), k=-3, pcode=0, step=1e-12):
+        self.folder = Path(folder)
+        self.corner = corner
+        self.behavioural = set(behavioural)
+        self.k = k
+        self.pcode = pcode
+        self.step = step
+        self.header = ngspice.signoff_header() or ngspice.header(corner)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.corners()[corner]["vdd"])
+
+    # netlist of the blocks
+    def cells(self):
+        """signoff's netlist; by hand, the block files, some of them replaced by behavioural stand-ins."""
+        given = os.environ.get("SIGNOFF_NETLIST")
+        if given and not self.behavioural:
+            return Path(given).read_text()
+        folders = {block: "benches/behavioural" if block in self.behavioural else "spice" for block in BLOCKS}
+        return "\n".join((ROOT / folder / f"{block}.sp").read_text() for block, folder in folders.items())
+
+    def prelude(self, title):
+        cells = self.folder / "cells.spice"
+        cells.write_text(self.cells())
+        return "\n".join([f"* {title}", self.header.rstrip(), f".include {cells}",
+                          f".include {ROOT / 'benches' / 'loop_parts.sp'}", ".option method=trap"])
+
+    # oscillator with its real loads
+    def oscillator_lines(self, band, code):
+        lines = ["vdda vdda 0 {vdd}",
+                 "xbias vdda 0 vdda 0 nbias bias",
+                 "xdac vdda 0 nbias vctl irep " + " ".join(f"c{index}" for index in range(10)) + " idac",
+                 "xring vdda 0 vctl " + " ".join(f"b{index}" for index in range(4)) + " "
+                 + " ".join(f"ph{index}" for index in range(8)) + " ring"]
+        for index, level in enumerate(bits(band, 4)):
+            lines.append(f"vb{index} b{index} 0 {{{level}*vdd}}")
+        for index, level in enumerate(bits(int(code), 10)):
+            lines.append(f"vc{index} c{index} 0 {{{level}*vdd}}")
+        lines += self.load_lines()
+        lines.append("xpre vdda 0 dclk 0 pout presc23")
+        return lines
+
+    def load_lines(self):
+        lines = []
+        for index in range(8):
+            lines += [f"xpb{index} vdda 0 ph{index} ph{(index + 4) % 8} out{index} phase_buf",
+                      f"cload{index} out{index} 0 {PHASE_LOAD}"]
+        # div_buf on (ph0, ph4) and equal dummies on the other pairs
+        lines.append("xdb vdda 0 ph0 ph4 dclk div_buf")
+        for index in (1, 2, 3):
+            lines += [f"xdummy{index} vdda 0 ph{index} ph{index + 4} dummy{index} div_buf",
+                      f"cdummy{index} dummy{index} 0 2f"]
+        return lines
+
+    def ring_frequency(self, band, code, name):
+        stop = 6e-9
+        deck = "\n".join([self.prelude(f"ring at band {band} code {code}"), *self.oscillator_lines(band, code),
+                          f".tran {self.step} {stop} 0 {self.step}", ".save v(ph0) v(ph4)", ".end"]) + "\n"
+        ngspice.run(deck, self.folder, name)
+        data = self._raw(name)
+        time = data["time"]
+        keep = time > 2e-9
+        difference = data["v(ph0)"][keep] - data["v(ph4)"][keep]
+        return measure.frequency(time[keep], difference, 0.0, skip=1)
+
+    def _raw(self, name):
+        return rawfile.read(self.folder / f"{name}.raw")
+
+    def find_lock_code(self):
+        """Band nearest the target at mid-code, then the code by interpolation in log f."""
+        measured = {}
+
+        def at(band, code):
+            if (band, code) not in measured:
+                measured[band, code] = self.ring_frequency(band, code, f"ring_b{band}_c{code}")
+                print(f"ring band {band} code {code}: {measured[band, code] / 1e9:.4f} GHz")
+            return measured[band, code]
+
+        low, high = 0, BANDS - 1
+        rising = at(high, 512) > at(low, 512)
+        while high - low > 1:
+            middle = (low + high) // 2
+            above = at(middle, 512) > TARGET
+            if above == rising:
+                high = middle
+            else:
+                low = middle
+        band = min((low, high), key=lambda one: abs(math.log(at(one, 512) / TARGET)))
+        slope = (math.log(at(band, 768)) - math.log(at(band, 256))) / 512
+        code = 512 + math.log(TARGET / at(band, 512)) / slope
+        if not 16 <= code <= 1007:
+            raise RuntimeError(f"band {band} needs code {code:.0f}, outside the DAC's range")
+        return band, code, slope
+
+    # whole loop
+    def logic_lines(self, preset):
+        build = self.folder / "logic"
+        build.mkdir(exist_ok=True)
+        vvp = build / "loop_logic.vvp"
+        sources = [ROOT / "rtl" / "integral.sv", ROOT / "rtl" / "jitter_meter.sv", ROOT / "benches" / "loop_logic.sv"]
+        parameters = {"PRESET": preset, "K": self.k, "PCODE": self.pcode, "HOLD_CYCLES": HOLD_CYCLES}
+        command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_logic"]
+        command += [f"-Ploop_logic.{name}={value}" for name, value in parameters.items()]
+        subprocess.run(command + [str(path) for path in sources], check=True)
+        link = self.folder / "loop_logic.vvp"
+        link.unlink(missing_ok=True)
+        shutil.copy(vvp, link)
+        outputs = [f"dcode{index}" for index in range(9, -1, -1)] + ["dpen", "dprst", "dfast"]
+        lines = [
+            "adigin [clk_log bb rstn] [dclk_log dbb drstn] logicin",
+            f".model logicin adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)",
+            "vrstn rstn 0 pwl(0 0 0.5n 0 0.52n {vdd})",
+            f"alogic [dclk_log dbb drstn] [{' '.join(outputs)}] logiccore",
+            '.model logiccore d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"]',
+            f"adigout [{' '.join(outputs)}] [{' '.join('a' + name[1:] for name in outputs)}] logicout",
+            ".model logicout dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)",
+        ]
+        for name in outputs:
+            analog = name[1:]
+            lines.append(f"xdrive_{analog} a{analog} {analog} vddl 0 loop_driver")
+        return lines
+
+    def loop_deck(self, band, preset, delay, stop, title):
+        lines = [self.prelude(title), "vddl vddl 0 {vdd}",
+                 f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {TREF / 2 - 25e-12:.6e} {TREF:.6e})",
+                 "rref refsource ref_in {200*rscale}",
+                 "vdda vdda 0 {vdd}",
+                 "xrx vdda 0 ref_in clk_ref clk_log ref_rx",
+                 "xpfd vdda 0 clk_ref fb prst up dn pfd",
+                 "xbb vdda 0 clk_ref fb bb bbpd",
+                 "xcp vdda 0 up dn pen irep vctl " + " ".join(f"pc{index}" for index in range(3)) + " cpump",
+                 "xbias vdda 0 vdda fast nbias bias",
+                 "xdac vdda 0 nbias vctl irep " + " ".join(f"code{index}" for index in range(10)) + " idac",
+                 "xring vdda 0 vctl " + " ".join(f"b{index}" for index in range(4)) + " "
+                 + " ".join(f"ph{index}" for index in range(8)) + " ring"]
+        lines += self.load_lines()
+        lines += ["xpre vdda 0 dclk mc pout presc23",
+                  "xsw vdda 0 pout " + " ".join(f"s{index}" for index in range(3)) + " fb mc swallow"]
+        for index, level in enumerate(bits(band, 4)):
+            lines.append(f"vb{index} b{index} 0 {{{level}*vdd}}")
+        for index, level in enumerate(bits(SWALLOW, 3)):
+            lines.append(f"vs{index} s{index} 0 {{{level}*vdd}}")
+        for index, level in enumerate(bits(self.pcode, 3)):
+            lines.append(f"vpc{index} pc{index} 0 {{{level}*vdd}}")
+        lines += self.logic_lines(preset)
+        lines += [f".tran {self.step} {stop:.6e} 0 {self.step}",
+                  ".save v(clk_ref) v(fb) v(dclk) v(pen) v(vctl) i(vdda)", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def run_loop(self, band, preset, delay, stop, name):
+        ngspice.run(self.loop_deck(band, preset, delay, stop, name), self.folder, name)
+        data = self._raw(name)
+        time = data["time"]
+        half = self.vdd / 2
+        return {
+            "time": time,
+            "ref": measure.edges(time, data["v(clk_ref)"], half),
+            "fb": measure.edges(time, data["v(fb)"], half),
+            "clock": measure.edges(time, data["v(dclk)"], half),
+            "enable": measure.edges(time, data["v(pen)"], half),
+            "supply": data["i(vdda)"],
+            "log": (self.folder / f"{name}.log").read_text(errors="replace"),
+        }
+
+
+def estimator(log):
+    """The last window's J from the logic's own report in the simulator log."""
+    found = [line.split() for line in log.split("\n") if line.startswith("jitter_meter window")]
+    if not found:
+        return None
+    words = found[-1]
+    return float(words[words.index("j_code") + 1]) / 256
+
+
+def plot(errors, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3), dpi=100)
+    axes.plot(np.arange(len(errors)), np.asarray(errors) * 1e12, "o-", markersize=3)
+    axes.axhspan(-10, 10, color="0.9")
+    axes.set_xlabel("reference cycle after the pump is enabled")
+    axes.set_ylabel("phase error (ps)")
+    axes.set_title("closed loop on transistors, noiseless")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "loop"))
+    parser.add_argument("--behavioural", default="", help="blocks to replace by their behavioural stand-ins")
+    parser.add_argument("--k", type=int, default=-3)
+    parser.add_argument("--pcode", type=int, default=0)
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    parser.add_argument("--lag", type=float, default=START_ERROR, help="starting phase error, positive when fb lags")
+    parser.add_argument("--plot", default="")
+    args = parser.parse_args()
+
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    loop = Loop(folder, args.corner, behavioural, args.k, args.pcode)
+
+    band, code, slope = loop.find_lock_code()
+    print(f"lock estimate from the ring: band {band}, code {code:.2f}")
+
+    # first pass: pump held off, so the fb edges show the loop's own frequency and phase
+    first_delay = 1e-9
+    first = loop.run_loop(band, round(code * 4096), first_delay, first_delay + (HOLD_CYCLES + 2.5) * TREF, "hold")
+    fb, reference = first["fb"], first["ref"]
+    if first["enable"].size == 0:
+        raise RuntimeError("the pump enable never rose in the first pass")
+    active = int(np.nonzero(reference > first["enable"][0])[0][0])
+    settled = fb[fb > first_delay + 3 * TREF]
+    if settled.size < 3:
+        raise RuntimeError("the divider gave too few edges in the first pass")
+    frequency = RATIO * (settled.size - 1) / (settled[-1] - settled[0])
+    correction = math.log(TARGET / frequency) / slope
+    print(f"first pass: {frequency / 1e9:.5f} GHz at code {code:.2f}, correction {correction:+.2f} codes")
+    code += correction
+
+    # second pass from the corrected code; its fb edges come later by the change of period
+    aligned = reference[active]
+    predicted = fb[np.argmin(np.abs(fb - aligned))] * frequency / TARGET
+    delay = first_delay + predicted - aligned - args.lag
+    delay -= TREF * math.floor((delay - 0.7e-9) / TREF)
+    stop = delay + (active + args.cycles + 0.5) * TREF
+    run = loop.run_loop(band, round(code * 4096), delay, stop, "loop")
+    active_time = run["ref"][active]
+
+    pairs = measure.phase_errors(run["ref"], run["fb"])
+    after = pairs[pairs[:, 0] >= active_time - 1e-12]
+    errors = after[:, 1]
+    counts = measure.counts_between(run["fb"], run["clock"])[-len(errors):]
+    locked = measure.lock_verdict(errors, counts, RATIO, LOCK_WINDOW)
+    settle = measure.settle_cycle(errors)
+    static = abs(float(np.mean(errors[-LOCK_WINDOW:])))
+    time = run["time"]
+    window = time >= run["ref"][-LOCK_WINDOW]
+    current = np.trapz(run["supply"][window], time[window]) / (time[window][-1] - time[window][0])
+    power = abs(current) * loop.vdd
+    j_estimate = estimator(run["log"])
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    plot(errors, folder / "loop_phase_error.png")
+    if args.plot:
+        shutil.copy(folder / "loop_phase_error.png", args.plot)
+    print(f"first error {errors[0] * 1e12:.1f} ps, errors of the last cycles (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in errors[-8:]))
+    print(f"lock_band = {band}")
+    print(f"lock_code = {code:.2f}")
+    print(f"start_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"settle_cycles = {settle if settle is not None else -1}")
+    print(f"locked = {locked}")
+    print(f"static_phase_error_ps = {static * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    if j_estimate is None:
+        raise RuntimeError("the jitter meter completed no window in the run")
+    print(f"estimator_j = {j_estimate:.4f}")
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, measure.MeasurementError, ngspice.SimulationFailed, subprocess.CalledProcessError) as failure:
+        print(f"loop bench stopped: {failure}", file=sys.stderr)
+        sys.exit(1)
