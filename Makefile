@@ -1,11 +1,32 @@
 PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/nelqa.toml
 
-.PHONY: all tables test loop signoff clean
+.PHONY: all deps tables unit loop signoff test clean
 
 all: tables
 
+deps:
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
+
 tables:
 	cd tools && $(PYTHON) tables.py
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+loop: deps
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	mkdir -p doc/plots
+	cp "$$(find build/signoff -name loop_phase_error.png | head -n 1)" doc/plots/loop_phase_error_tt.png
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+test: deps tables unit
+	$(SIGNOFF) run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending
 
 clean:
 	rm -rf build

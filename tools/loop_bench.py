@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import os
 import resource
 import shutil
@@ -71,7 +72,8 @@ class Loop:
         for index, level in enumerate(bits(int(code), 10)):
             lines.append(f"vc{index} c{index} 0 {{{level}*vdd}}")
         lines += self.load_lines()
-        lines.append("xpre vdda 0 dclk 0 pout presc23")
+        lines += ["xpre vdda 0 dclk 0 pout presc23",
+                  "xcp vdda 0 0 0 0 irep vctl 0 0 0 cpump"]
         return lines
 
     def load_lines(self):
@@ -89,7 +91,8 @@ class Loop:
     def ring_frequency(self, band, code, name):
         stop = 6e-9
         deck = "\n".join([self.prelude(f"ring at band {band} code {code}"), *self.oscillator_lines(band, code),
-                          f".tran {self.step} {stop} 0 {self.step}", ".save v(ph0) v(ph4)", ".end"]) + "\n"
+                           f".tran {self.step} {stop} 0 {self.step}", ".control", "run",
+                           f"write {name}.raw v(ph0) v(ph4)", ".endc", ".end"]) + "\n"
         ngspice.run(deck, self.folder, name)
         data = self._raw(name)
         time = data["time"]
@@ -130,28 +133,30 @@ class Loop:
     def logic_lines(self, preset):
         build = self.folder / "logic"
         build.mkdir(exist_ok=True)
-        vvp = build / "loop_logic.vvp"
-        sources = [ROOT / "rtl" / "integral.sv", ROOT / "rtl" / "jitter_meter.sv", ROOT / "benches" / "loop_logic.sv"]
+        image = self.folder / "loop_logic.vvp"
+        sources = [ROOT / "benches" / "loop_logic.sv", ROOT / "rtl" / "integral.sv", ROOT / "rtl" / "jitter_meter.sv"]
         parameters = {"PRESET": preset, "K": self.k, "PCODE": self.pcode, "HOLD_CYCLES": HOLD_CYCLES}
-        command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "loop_logic"]
+        command = ["iverilog", "-g2012", "-o", str(image), "-s", "loop_logic"]
         command += [f"-Ploop_logic.{name}={value}" for name, value in parameters.items()]
         subprocess.run(command + [str(path) for path in sources], check=True)
-        link = self.folder / "loop_logic.vvp"
-        link.unlink(missing_ok=True)
-        shutil.copy(vvp, link)
-        outputs = [f"dcode{index}" for index in range(9, -1, -1)] + ["dpen", "dprst", "dfast"]
+
+        # every port of loop_logic in order, buses MSB first; only the controls are bridged
+        controls = [f"code{index}" for index in range(9, -1, -1)] + ["pen", "prst", "fast"]
+        estimator = [f"jcode{index}" for index in range(23, -1, -1)] + [f"var{index}" for index in range(23, -1, -1)]
+        outputs = controls + estimator + ["valid"] + [f"acc{index}" for index in range(21, -1, -1)]
         lines = [
-            "adigin [clk_log bb rstn] [dclk_log dbb drstn] logicin",
-            f".model logicin adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)",
-            "vrstn rstn 0 pwl(0 0 0.5n 0 0.52n {vdd})",
-            f"alogic [dclk_log dbb drstn] [{' '.join(outputs)}] logiccore",
-            '.model logiccore d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"]',
-            f"adigout [{' '.join(outputs)}] [{' '.join('a' + name[1:] for name in outputs)}] logicout",
+            "vrstn rstn 0 pwl(0 {vdd} 50e-12 {vdd} 60e-12 0 0.5e-9 0 0.51e-9 {vdd})",
+            "adigin [clk_log bb rstn] [d_clk d_bb d_rstn] logicin",
+            ".model logicin adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)",
+            f"alogic [d_clk d_bb d_rstn] [{' '.join('d_' + name for name in outputs)}] logiccore",
+            '.model logiccore d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"] delay=50e-12',
+            ".model logicinvert d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
+            f"aout [{' '.join('n_' + name for name in controls)}] [{' '.join('a_' + name for name in controls)}] logicout",
             ".model logicout dac_bridge(out_low=0 out_high={vdd} t_rise=20e-12 t_fall=20e-12)",
         ]
-        for name in outputs:
-            analog = name[1:]
-            lines.append(f"xdrive_{analog} a{analog} {analog} vddl 0 loop_driver")
+        lines += [f"ainvert_{name} d_{name} n_{name} logicinvert" for name in controls]
+        lines += [f"xdrive_{name} a_{name} {name} vddl 0 loop_driver" for name in controls]
+        self.estimator_nodes = ["d_" + name for name in estimator[:24]]
         return lines
 
     def loop_deck(self, band, preset, delay, stop, title):
@@ -177,8 +182,10 @@ class Loop:
         for index, level in enumerate(bits(self.pcode, 3)):
             lines.append(f"vpc{index} pc{index} 0 {{{level}*vdd}}")
         lines += self.logic_lines(preset)
-        lines += [f".tran {self.step} {stop:.6e} 0 {self.step}",
-                  ".save v(clk_ref) v(fb) v(dclk) v(pen) v(vctl) i(vdda)", ".end"]
+        lines += [f".tran {self.step} {stop:.6e} 0 {self.step}", ".control", "run",
+                  f"write {title}.raw v(clk_ref) v(fb) v(dclk) v(pen) v(vctl) i(vdda)",
+                  "eprint d_valid", "eprint " + " ".join(self.estimator_nodes),
+                  "eprint " + " ".join(f"d_acc{index}" for index in range(21, -1, -1)), "eprint d_bb", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def run_loop(self, band, preset, delay, stop, name):
@@ -197,13 +204,27 @@ class Loop:
         }
 
 
+def event_values(log, first_node):
+    """[(time, value)] of the bus whose eprint table starts with first_node, MSB first."""
+    for block in log.split("**** Results Data ****")[1:]:
+        tokens = block.split("**** Messages ****")[0].split()
+        names = tokens[3:]
+        count = next((index for index, token in enumerate(names) if re.fullmatch(r"[-+0-9.eE]+", token)), None)
+        if count is None or names[0] != first_node:
+            continue
+        names, cells = names[:count], names[count:]
+        width = count + 1
+        return [(float(cells[index]), int("".join(cell[0] for cell in cells[index + 1:index + width]), 2))
+                for index in range(0, len(cells), width)]
+    raise RuntimeError(f"the simulator log holds no event table for {first_node}")
+
+
 def estimator(log):
-    """The last window's J from the logic's own report in the simulator log."""
-    found = [line.split() for line in log.split("\n") if line.startswith("jitter_meter window")]
-    if not found:
+    """J of the last window the jitter meter completed, or None before the first."""
+    windows = sum(value for _, value in event_values(log, "d_valid"))
+    if windows == 0:
         return None
-    words = found[-1]
-    return float(words[words.index("j_code") + 1]) / 256
+    return event_values(log, "d_jcode23")[-1][1] / 256
 
 
 def plot(errors, path):
@@ -236,7 +257,7 @@ def main():
 
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
-    behavioural = [name for name in args.behavioural.split(",") if name]
+    behavioural = BLOCKS if args.behavioural == "all" else [name for name in args.behavioural.split(",") if name]
     loop = Loop(folder, args.corner, behavioural, args.k, args.pcode)
 
     band, code, slope = loop.find_lock_code()
@@ -249,7 +270,7 @@ def main():
     if first["enable"].size == 0:
         raise RuntimeError("the pump enable never rose in the first pass")
     active = int(np.nonzero(reference > first["enable"][0])[0][0])
-    settled = fb[fb > first_delay + 3 * TREF]
+    settled = fb[(fb > first_delay + 3 * TREF) & (fb < first["enable"][0])]
     if settled.size < 3:
         raise RuntimeError("the divider gave too few edges in the first pass")
     frequency = RATIO * (settled.size - 1) / (settled[-1] - settled[0])
@@ -275,7 +296,7 @@ def main():
     static = abs(float(np.mean(errors[-LOCK_WINDOW:])))
     time = run["time"]
     window = time >= run["ref"][-LOCK_WINDOW]
-    current = np.trapz(run["supply"][window], time[window]) / (time[window][-1] - time[window][0])
+    current = np.trapezoid(run["supply"][window], time[window]) / (time[window][-1] - time[window][0])
     power = abs(current) * loop.vdd
     j_estimate = estimator(run["log"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

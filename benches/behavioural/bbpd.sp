@@ -1,7 +1,7 @@
 * behavioural bang-bang detector for loop bring-up
 .subckt bbpd vdd vss ref fb bb
 ain [ref fb] [refd fbd] bbin
-.model bbin adc_bridge(in_low=0.34 in_high=0.36 rise_delay=1e-13 fall_delay=1e-13)
+.model bbin adc_bridge(in_low=0.34 in_high=0.36 rise_delay=1e-12 fall_delay=1e-12)
 azero zero bblow
 .model bblow d_pulldown
 asample refd fbd zero zero bbd bbbar bbflop

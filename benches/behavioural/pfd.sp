@@ -1,7 +1,7 @@
 * behavioural phase-frequency detector for loop bring-up
 .subckt pfd vdd vss ref fb prst up dn delay=35e-12
 ain [ref fb prst] [refd fbd prstd] pfdin
-.model pfdin adc_bridge(in_low=0.34 in_high=0.36 rise_delay=1e-13 fall_delay=1e-13)
+.model pfdin adc_bridge(in_low=0.34 in_high=0.36 rise_delay=1e-12 fall_delay=1e-12)
 aone one pfdhigh
 .model pfdhigh d_pullup
 azero zero pfdlow

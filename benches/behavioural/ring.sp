@@ -11,7 +11,7 @@ acontrol control clock8 ringosc
 + freq_array=[{8*fzero*(0.5/(izero*1000))**gamma} {8*fzero*(0.75/(izero*1000))**gamma} {8*fzero*(1.0/(izero*1000))**gamma}
 + {8*fzero*(1.25/(izero*1000))**gamma} {8*fzero*(1.5/(izero*1000))**gamma} {8*fzero*(1.75/(izero*1000))**gamma}
 + {8*fzero*(2.0/(izero*1000))**gamma} {8*fzero*(2.5/(izero*1000))**gamma} {8*fzero*(3.0/(izero*1000))**gamma}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1e-13 fall_delay=1e-13)
++ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
 
 * johnson counter gives eight phases
 ajohnson0 q3bar clock8 zero zero q0 q0bar ringflop
