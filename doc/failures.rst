@@ -21,3 +21,74 @@ Duty fell to 48.6% on a 0 to 0.4 V input
    With 21 nm input PMOS, 0.4 V on the gate left them partly on against the input NMOS. A 42 nm
    length on the input and cross-coupled PMOS gave 49.3%, and a 34:26 output stage centred the duty
    (49.6% at worst over the stand-in cases).
+
+ring, idac and bias
+-------------------
+
+Common-mode latch of the ring
+   With cross-pair pull-downs of 0.125 to 0.42 of the main pull-up, the ring held a static state
+   with even phases low and odd phases high, because the common-mode loop of four stages does not
+   invert. A cross-pair pull-down of 0.6 of the main pull-up escapes the latched start.
+
+γ below the plan
+   The ring alone gives γ of about 0.67 and the header mirror compresses it to 0.60 at 4 GHz
+   (0.55 at the fastest band), against about 0.7 in the plan. Larger inverters or a longer header
+   reached only 0.63 and 0.61. With the planned 18% DAC span the fastest bands would overlap by
+   about 1%, so the span was widened to 22.8% of Ictl (0.33 µA a code). Ceq is therefore about
+   4500, and β for gp = 0.2 about 0.33.
+
+Bias filter slew
+   With 200 kΩ and 1.5 pF, the 45 µA reference took about 15 ns to charge the filter and Ictl was
+   still 32% low at 20 ns. 1 MΩ and 0.3 pF keep the corner (0.53 MHz) and settle to 0.1% in about
+   12 ns with the bypass.
+
+Temperature-compensated bias core dropped
+   A variant with a resistor across the narrow device carried its reference through the start-up
+   kick, and at -20 °C had no operating point. The plain beta multiplier stays.
+
+DAC carry steps
+   Long (500 nm) LSB devices ran at gm/ID 17, and at 2 µm the step at the carry into bit 5 grew to
+   3.3 LSB. A 30-unit diode for the scaled-down branch brings the carry steps to 1.4 to 2.1 LSB.
+
+DAC bench tolerance
+   The default reltol left about 1 µA (3 LSB) of error and a false flat step at the carry from 255
+   to 256. The DAC deck solves at reltol 1e-7.
+
+Start-up sense trip
+   The bias start-up's sense inverter tripped at 0.42 V, only 70 mV above its gate in operation. A
+   2 µm weak side raises the trip to 0.49 V.
+
+presc23 and swallow
+-------------------
+
+Operating point failed
+   The outputs of the TSPC flip-flops float at DC, so the operating point stopped with "timestep
+   too small". Every deck that holds the divider sets ``.option rshunt=1e9``.
+
+Output high level sagged to 0.52 V
+   The inner node of the output NMOS stack shared charge with the output at the falling clock
+   edge, just as the next stage sampled. The clock transistor now sits next to the output, so the
+   sharing happens at the rising edge only, and the outputs hold 0.69 V.
+
+Cut cycle when s changed close to the latch closing
+   A step of s 7 to 8 ps before the s latch closed gave a period of 15, because the plain pass-gate
+   latch held an in-between level that the states read differently. A weak keeper on each latch
+   node removes it, and a search around the closing edge shows only periods of 12 and 16.
+
+jitter_meter
+------------
+
+Variance shift wrapped
+   The sum of the window and segment exponents was formed in 4 bits, so 11 + 11 wrapped to 6 and a
+   one-segment ramp read 4096 times too high. Both are widened to 5 bits before the addition. The
+   ramp case of the Icarus test caught it.
+
+J always read 0
+   In ``k + 5'sd28`` the literal does not fit in 5 signed bits and reads -4, so the normalising
+   shift was wrong. The shift is now formed in 7 bits. The j_code checks of the Icarus test caught it.
+
+Settings changed in mid-window
+   A change of the window, segment, k or pump code while enabled could leave a short segment with a
+   negative L·S2 - S1² and a J at a k the window never ran at. This was found by reading the code,
+   not by a failing run. The meter now takes its settings while enable is low and holds them while
+   it is high, and the Icarus test has a case for it.

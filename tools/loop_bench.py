@@ -8,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,9 @@ RUN_CYCLES = 64
 LOCK_WINDOW = 32
 START_ERROR = 60e-12
 PHASE_LOAD = "30f"
+# a running state of the ring, so that every run starts it the same way; from the operating point
+# the ring leaves its symmetric state only by round-off, which differs between decks
+RUNNING = ".ic v(ph0)=0.415 v(ph1)=0.356 v(ph2)=0.215 v(ph3)=0.074 v(ph4)=0.015 v(ph5)=0.074 v(ph6)=0.215 v(ph7)=0.356"
 BANDS = 16
 
 
@@ -58,7 +62,9 @@ class Loop:
         cells = self.folder / "cells.spice"
         cells.write_text(self.cells())
         return "\n".join([f"* {title}", self.header.rstrip(), f".include {cells}",
-                          f".include {ROOT / 'benches' / 'loop_parts.sp'}", ".option method=trap"])
+                          f".include {ROOT / 'benches' / 'loop_parts.sp'}",
+                          # the dynamic nodes of the divider float at DC
+                          ".option method=trap rshunt=1e9"])
 
     # oscillator with its real loads
     def oscillator_lines(self, band, code):
@@ -89,14 +95,14 @@ class Loop:
         return lines
 
     def ring_frequency(self, band, code, name):
-        stop = 6e-9
-        deck = "\n".join([self.prelude(f"ring at band {band} code {code}"), *self.oscillator_lines(band, code),
+        stop = 3e-9
+        deck = "\n".join([self.prelude(f"ring at band {band} code {code}"), *self.oscillator_lines(band, code), RUNNING,
                            f".tran {self.step} {stop} 0 {self.step}", ".control", "run",
                            f"write {name}.raw v(ph0) v(ph4)", ".endc", ".end"]) + "\n"
         ngspice.run(deck, self.folder, name)
         data = self._raw(name)
         time = data["time"]
-        keep = time > 2e-9
+        keep = time > 1e-9
         difference = data["v(ph0)"][keep] - data["v(ph4)"][keep]
         return measure.frequency(time[keep], difference, 0.0, skip=1)
 
@@ -105,26 +111,24 @@ class Loop:
 
     def find_lock_code(self):
         """Band nearest the target at mid-code, then the code by interpolation in log f."""
-        measured = {}
 
-        def at(band, code):
-            if (band, code) not in measured:
-                measured[band, code] = self.ring_frequency(band, code, f"ring_b{band}_c{code}")
-                print(f"ring band {band} code {code}: {measured[band, code] / 1e9:.4f} GHz")
-            return measured[band, code]
+        def measure_all(points):
+            with ThreadPoolExecutor(len(points)) as pool:
+                found = list(pool.map(lambda point: self.ring_frequency(*point, f"ring_b{point[0]}_c{point[1]}"), points))
+            for (band, code), frequency in zip(points, found):
+                print(f"ring band {band} code {code}: {frequency / 1e9:.4f} GHz")
+            return dict(zip(points, found))
 
-        low, high = 0, BANDS - 1
-        rising = at(high, 512) > at(low, 512)
-        while high - low > 1:
-            middle = (low + high) // 2
-            above = at(middle, 512) > TARGET
-            if above == rising:
-                high = middle
-            else:
-                low = middle
-        band = min((low, high), key=lambda one: abs(math.log(at(one, 512) / TARGET)))
-        slope = (math.log(at(band, 768)) - math.log(at(band, 256))) / 512
-        code = 512 + math.log(TARGET / at(band, 512)) / slope
+        # log f is smooth in the band code, so four bands place the target
+        coarse = measure_all([(band, 512) for band in (0, 5, 10, 15)])
+        bands = np.array([band for band, _ in coarse])
+        logs = np.log([coarse[band, 512] for band in bands])
+        fit = np.polyfit(bands, logs, 2)
+        grid = np.arange(BANDS)
+        band = int(grid[np.argmin(np.abs(np.polyval(fit, grid) - math.log(TARGET)))])
+        fine = measure_all([(band, 256), (band, 512), (band, 768)])
+        slope = (math.log(fine[band, 768]) - math.log(fine[band, 256])) / 512
+        code = 512 + math.log(TARGET / fine[band, 512]) / slope
         if not 16 <= code <= 1007:
             raise RuntimeError(f"band {band} needs code {code:.0f}, outside the DAC's range")
         return band, code, slope
@@ -182,7 +186,7 @@ class Loop:
         for index, level in enumerate(bits(self.pcode, 3)):
             lines.append(f"vpc{index} pc{index} 0 {{{level}*vdd}}")
         lines += self.logic_lines(preset)
-        lines += [f".tran {self.step} {stop:.6e} 0 {self.step}", ".control", "run",
+        lines += [RUNNING, f".tran {self.step} {stop:.6e} 0 {self.step}", ".control", "run",
                   f"write {title}.raw v(clk_ref) v(fb) v(dclk) v(pen) v(vctl) i(vdda)",
                   "eprint d_valid", "eprint " + " ".join(self.estimator_nodes),
                   "eprint " + " ".join(f"d_acc{index}" for index in range(21, -1, -1)), "eprint d_bb", ".endc", ".end"]
