@@ -75,6 +75,59 @@ Cut cycle when s changed close to the latch closing
    latch held an in-between level that the states read differently. A weak keeper on each latch
    node removes it, and a search around the closing edge shows only periods of 12 and 16.
 
+ref_rx, pfd, cpump and bbpd
+---------------------------
+
+bbpd decision depended on the previous decision
+   The NAND latch loaded the strong-arm outputs differently in each state, so the offset jumped
+   between -0.27 and +0.88 ps with the time step. Inverters now sit between the strong-arm and a
+   NOR latch, and the bench presets the latch both ways and finds equal flip points.
+
+bbpd first cut had a -6.8 ps offset
+   The strong-arm samples about 5 ps after the clock crossing, and the clock path was heavier than
+   the data path. The data path's driver and load now match the clock's, with 8 + 8 fins of dummy
+   gate on the first ref node, for +0.07 ps at tt.
+
+Pump UP current drifted with vctl
+   The sinks were biased from an NMOS diode at 0.32 V while they sat at vctl less the switch drop,
+   so UP/DN went from 0.87 to 1.12 over vctl of 0.21 to 0.35 V. A replica branch held at vctl by a
+   small amplifier now biases the sinks.
+
+Pump sink starved at low vctl
+   At ss, or at vctl of 0.21 V, UP/DN fell to 0.88. Half the current density (twice the fins) and
+   switches of 96 and 120 fins bring it to 0.937 at ss.
+
+PFD minimum pulse differed by sign
+   31.8 ps when fb led and 34.5 ps when ref led, from the stack order of the reset NAND. Two
+   mirrored stacks give 33.4 ps both ways.
+
+Pump charge with the detectors aligned
+   The DN switch's source sits at vctl, so it turned on later and off earlier than the UP switch,
+   for -2.2 fC a cycle. Half-size dummy switches made it worse (-4.0 fC). A stronger pull-up in the
+   DN driver brings it to +0.38 fC.
+
+Transient stopped at a source corner
+   With a maximum step of exactly 1 ps, runs stopped with "timestep too small" (1.25e-24 s) at the
+   stop time or at a corner of a pulse source. Options such as minbreak, delmin and abstol did not
+   help. The benches use a maximum step of 0.999 ps.
+
+Loop bench
+----------
+
+Bias filter leakage moved the ring
+   In the first all-transistor loop run the ring ran 0.86% faster than on the ring bench at the same
+   code. The bias filter's bypass was on during the hold, and with 1 MΩ in the filter the gate
+   leakage of the DAC mirrors dropped about 2 mV, so Ictl changed by 1.4% when the bypass opened.
+   The filter is now 100 kΩ and 3 pF (the same 0.53 MHz corner), which leaves 0.085% between bypass
+   on and off, and the loop bench starts after the bias wait with the bypass open, as the sequencer
+   will leave it.
+
+Behavioural detectors with the transistor oscillator
+   The bring-up swap with behavioural ref_rx, pfd, cpump and bbpd and transistor ring, DAC, bias,
+   buffers and divider stopped with "timestep too small" at a falling reference edge, with and
+   without the logic and with the transistor ref_rx. The swap went on with the transistor
+   detectors.
+
 jitter_meter
 ------------
 

@@ -24,8 +24,10 @@ nref ref ref vss vss nmos_lvt nfin=4 l=42n $ 44 ua at gm/id 7
 cwref ref vss {0.15f*wscale}
 
 * filter and its bypass
-rfilter ref nbias {1meg*rscale}
-cfilter nbias vss {0.3p*cscale}
+* The gate leakage of the dac mirrors flows through rfilter, so it is kept at 100 kohm; at 1 megohm
+* the drop was 2 mv and moved the ring by 0.9% when the bypass opened.
+rfilter ref nbias {100k*rscale}
+cfilter nbias vss {3p*cscale}
 nbypassn ref fast nbias vss nmos_lvt nfin=4 $ a few kilohms against 1 megohm
 nbypassp ref fast_n nbias vdd pmos_lvt nfin=4 $ passes the upper half of the range
 

@@ -39,7 +39,7 @@ def bits(value, width):
 
 
 class Loop:
-    def __init__(self, folder, corner="tt", behavioural=(), k=-3, pcode=0, step=1e-12):
+    def __init__(self, folder, corner="tt", behavioural=(), k=-3, pcode=0, step=0.999e-12):
         self.folder = Path(folder)
         self.corner = corner
         self.behavioural = set(behavioural)
@@ -145,9 +145,9 @@ class Loop:
         subprocess.run(command + [str(path) for path in sources], check=True)
 
         # every port of loop_logic in order, buses MSB first; only the controls are bridged
-        controls = [f"code{index}" for index in range(9, -1, -1)] + ["pen", "prst", "fast"]
+        controls = [f"code{index}" for index in range(9, -1, -1)] + ["pen", "prst"]
         estimator = [f"jcode{index}" for index in range(23, -1, -1)] + [f"var{index}" for index in range(23, -1, -1)]
-        outputs = controls + estimator + ["valid"] + [f"acc{index}" for index in range(21, -1, -1)]
+        outputs = controls + ["fast"] + estimator + ["valid"] + [f"acc{index}" for index in range(21, -1, -1)]
         lines = [
             "vrstn rstn 0 pwl(0 {vdd} 50e-12 {vdd} 60e-12 0 0.5e-9 0 0.51e-9 {vdd})",
             "adigin [clk_log bb rstn] [d_clk d_bb d_rstn] logicin",
@@ -172,7 +172,8 @@ class Loop:
                  "xpfd vdda 0 clk_ref fb prst up dn pfd",
                  "xbb vdda 0 clk_ref fb bb bbpd",
                  "xcp vdda 0 up dn pen irep vctl " + " ".join(f"pc{index}" for index in range(3)) + " cpump",
-                 "xbias vdda 0 vdda fast nbias bias",
+                 # the run starts after the bias wait, with the filter settled and its bypass open
+                 "xbias vdda 0 vdda 0 nbias bias",
                  "xdac vdda 0 nbias vctl irep " + " ".join(f"code{index}" for index in range(10)) + " idac",
                  "xring vdda 0 vctl " + " ".join(f"b{index}" for index in range(4)) + " "
                  + " ".join(f"ph{index}" for index in range(8)) + " ring"]
