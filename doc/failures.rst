@@ -122,11 +122,11 @@ Bias filter leakage moved the ring
    on and off, and the loop bench starts after the bias wait with the bypass open, as the sequencer
    will leave it.
 
-Behavioural detectors with the transistor oscillator
-   The bring-up swap with behavioural ref_rx, pfd, cpump and bbpd and transistor ring, DAC, bias,
-   buffers and divider stopped with "timestep too small" at a falling reference edge, with and
-   without the logic and with the transistor ref_rx. The swap went on with the transistor
-   detectors.
+Loop runs stopped at a reference edge
+   The bring-up run with behavioural detectors and the transistor oscillator and divider stopped
+   with "timestep too small" (1.25e-24 s) at a falling reference edge, with and without the logic.
+   It is the same fault as in the detector benches, from a maximum step of exactly 1 ps meeting the
+   source's breakpoints. With 0.999 ps the run completes and locks.
 
 jitter_meter
 ------------

@@ -23,7 +23,7 @@ TREF = 4e-9
 RATIO = 16
 SWALLOW = RATIO - 12
 TARGET = RATIO / TREF
-HOLD_CYCLES = 8
+HOLD_CYCLES = 6
 RUN_CYCLES = 64
 LOCK_WINDOW = 32
 START_ERROR = 60e-12
@@ -253,7 +253,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "loop"))
     parser.add_argument("--behavioural", default="", help="blocks to replace by their behavioural stand-ins")
-    parser.add_argument("--k", type=int, default=-3)
+    parser.add_argument("--k", type=int, default=-6)
     parser.add_argument("--pcode", type=int, default=0)
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
     parser.add_argument("--lag", type=float, default=START_ERROR, help="starting phase error, positive when fb lags")
@@ -270,15 +270,16 @@ def main():
 
     # first pass: pump held off, so the fb edges show the loop's own frequency and phase
     first_delay = 1e-9
-    first = loop.run_loop(band, round(code * 4096), first_delay, first_delay + (HOLD_CYCLES + 2.5) * TREF, "hold")
+    first = loop.run_loop(band, round(code * 4096), first_delay, first_delay + (HOLD_CYCLES + 1.7) * TREF, "hold")
     fb, reference = first["fb"], first["ref"]
     if first["enable"].size == 0:
         raise RuntimeError("the pump enable never rose in the first pass")
     active = int(np.nonzero(reference > first["enable"][0])[0][0])
-    settled = fb[(fb > first_delay + 3 * TREF) & (fb < first["enable"][0])]
+    settled = fb[(fb > first_delay + TREF) & (fb < first["enable"][0])]
     if settled.size < 3:
         raise RuntimeError("the divider gave too few edges in the first pass")
-    frequency = RATIO * (settled.size - 1) / (settled[-1] - settled[0])
+    counts = measure.counts_between(settled, first["clock"])
+    frequency = counts.sum() / (settled[-1] - settled[0])
     correction = math.log(TARGET / frequency) / slope
     print(f"first pass: {frequency / 1e9:.5f} GHz at code {code:.2f}, correction {correction:+.2f} codes")
     code += correction
