@@ -32,8 +32,9 @@ First review
      - With the pump off, a count of 63.2 reads 64 in a quarter of starts, so about a tenth of
        targets land beyond a DAC of ±4.5%.
      - The search compares against 65, and the DAC span grows to about 18% of Ictl.
-     - Built: the 18% span in idac. Planned: band search and its sweep of target positions in the
-       model (cold_start).
+     - Built: the DAC span in idac, widened to 22.8% of Ictl because γ came out at 0.6 (see
+       doc/failures.rst). Planned: band search and its sweep of target positions in the model
+       (cold_start).
    * - R3
      - fatal
      - Short trim windows scatter J by up to 39%, and an integer-only DAC gives no linear restoring
@@ -120,7 +121,11 @@ Second review
        recentres the band.
      - The search compares against 66 so the target lands mid-band, the DAC span covers half a band
        step plus the drift at a fixed band, and the drift becomes a row.
-     - Planned: band search and recentring in the logic, and the drift run of the ring bench.
+     - Shown by a run of the loop bench's ring deck (band 3, code 512, tt, with its real loads): the
+       ring moves -7.5% at -20 °C, +8.4% at 105 °C, -3.7% at 0.665 V and +3.2% at 0.735 V, against a
+       DAC half span of about 6.5%. The bias current rises with temperature and the ring follows it.
+       Still open: a bias with a flatter temperature law, band search against 66 with recentring, and
+       a drift row, listed as ring-drift and rtl-band-search.
    * - S2
      - serious
      - A slow ramp of 4 LSB over a 16,384-cycle window adds 1.3 LSB² to a plain variance, so the

@@ -38,8 +38,23 @@ of the bang-bang path, not random jitter.
 Swaps to transistors
 --------------------
 
-================================== ============= ======== =================== ======== ===========
-Transistor blocks                  Settled after Locked   Static error (ps)   J        CPU (min)
-================================== ============= ======== =================== ======== ===========
-phase_buf, div_buf                 15            1        6.39                5.71     30.6
-================================== ============= ======== =================== ======== ===========
+The blocks were swapped in three groups rather than one at a time, because each run with
+transistors takes half an hour or more. All runs are at k = -6 and pump code 0. The power is that
+of the vdda supply, which feeds the analog blocks and phase buffers (and the stand-ins in the
+first two rows, so it is not comparable there).
+
+=============================================== ======== ====== ============ ===== =======
+Transistor blocks                               Settled  Locked Static error J     CPU
+                                                after            (ps)               (min)
+=============================================== ======== ====== ============ ===== =======
+phase_buf, div_buf                              15       1      6.39         5.71  30.6
+and ring, idac, bias, presc23, swallow          14       1      2.57         5.71  54.1
+and ref_rx, pfd, cpump, bbpd (all transistors)  12       1      1.71         2.73  71.3
+=============================================== ======== ====== ============ ===== =======
+
+The static error of the first swap is the mean of 32 cycles that were still converging at the end
+of the run (the last eight read 4.1 down to 1.7 ps). In the second swap the behavioural detectors
+first stopped the transient at a falling reference edge, which turned out to be the 1 ps maximum
+step meeting the reference source's breakpoints (see doc/failures.rst). The all-transistor run
+above still held the pump off for eight cycles; the loop bench now holds it for six, which
+shortens the run.

@@ -70,4 +70,51 @@ The logic is SystemVerilog in rtl/ on the reference clock.
 
 ## Loop bench
 
-LOOP_SECTION
+`tools/loop_bench.py` is the command of the sign-off bench `loop`. It reads the corner's header and
+netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), or builds its own from spice/ when run by
+hand. It first measures the ring with its real loads (DAC, bias, pump, eight phase buffers into 30 fF,
+div_buf and its three dummies, prescaler) at four bands and three codes, and interpolates the lock code
+for N = 16. The whole transistor deck then runs twice from that code. The first pass holds the pump
+off and gives the loop's own frequency and the phase of fb, which refines the code. The second pass
+starts with fb lagging the reference by 60 ps and runs 48 reference cycles after the hold.
+
+In both passes the logic acts through d_cosim (Icarus): `benches/loop_logic.sv` holds the pump off
+(pen low) and the PFD in reset (prst high) for six reference cycles, then runs integral.sv at k = -6
+and jitter_meter.sv over 32-cycle windows. The code, pen and prst reach the blocks through real
+inverters on their own supply. The reference enters ref_rx through 200 Ω with 25 ps edges, and the
+run starts after the bias wait, with the bias filter settled and its bypass open. The ring is started
+from a running state (.ic on its phases) so that both passes start it alike.
+
+The bench prints:
+
+| Figure | Meaning |
+|---|---|
+| locked | 1 when the last 32 cycles all count 16 ring periods and lie within 10 ps |
+| static_phase_error_ps | Magnitude of the mean phase error over those 32 cycles, at the detector inputs |
+| power_mw | Mean power of the vdda supply (analog blocks and phase buffers) over those cycles |
+| estimator_j | The jitter meter's J of its last window. The run is noiseless, so J shows the deterministic limit cycle of the bang-bang path, not random jitter |
+| settle_cycles | First cycle after the hold from which every error lies within 10 ps |
+| lock_band, lock_code | Band and mean DAC code of the run |
+| cpu_minutes | CPU time of the bench's ngspice runs |
+
+It also saves `loop_phase_error.png` (phase error per reference cycle) in its run folder, which
+`make loop` copies to doc/plots/loop_phase_error_tt.png.
+
+![phase error per reference cycle at tt](doc/plots/loop_phase_error_tt.png)
+
+The loop bench takes CPU_TIME at tt, over the 30 minutes that the specification allows a closed-loop
+run at one corner. The two-run method (settling with behavioural oscillator and dividers fitted at
+the corner, and ten cycles on transistors started in lock) is the remedy, and is listed in
+signoff/pending. The bring-up of the loop, from behavioural stand-ins to transistors, is in
+doc/loop_bringup.rst.
+
+## Documents
+
+| Document | Content |
+|---|---|
+| doc/design_review.rst | Faults found in the plan before design, their fixes and the tests that cover them |
+| doc/failures.rst | Design failures met while designing the blocks, with their causes and fixes |
+| doc/loop_bringup.rst | The loop closed on behavioural stand-ins and the swaps to transistors |
+| doc/cosim.rst | How the logic is compiled and run inside ngspice |
+
+The Python packages are numpy, matplotlib and pytest, all served by PyPI.
