@@ -48,6 +48,10 @@ class Loop:
         self.step = step
         self.header = ngspice.signoff_header() or ngspice.header(corner)
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.corners()[corner]["vdd"])
+        # written once, before any of the parallel ring runs reads it
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / "blocks.spice").write_text(self.cells())
+        shutil.copy(ROOT / "benches" / "loop_parts.sp", self.folder / "loop_parts.sp")
 
     # netlist of the blocks
     def cells(self):
@@ -59,10 +63,8 @@ class Loop:
         return "\n".join((ROOT / folder / f"{block}.sp").read_text() for block, folder in folders.items())
 
     def prelude(self, title):
-        cells = self.folder / "cells.spice"
-        cells.write_text(self.cells())
-        return "\n".join([f"* {title}", self.header.rstrip(), f".include {cells}",
-                          f".include {ROOT / 'benches' / 'loop_parts.sp'}",
+        # paths relative to the run folder, since ngspice may lower the case of a line
+        return "\n".join([f"* {title}", self.header.rstrip(), ".include blocks.spice", ".include loop_parts.sp",
                           # the dynamic nodes of the divider float at DC
                           ".option method=trap rshunt=1e9"])
 
