@@ -47,6 +47,19 @@ def header(corner="tt", **changes):
     return "\n".join(lines) + "\n"
 
 
+def bench_deck(path, header, **params):
+    """A bench deck under a corner's header, with the blocks' full paths and the given .param values."""
+    lines = Path(path).read_text().split("\n")
+    corner = re.compile(r"\.include\s+\S*/models/|\.temp\b|\.param\s+vdd=")
+    lines = [lines[0], header.rstrip()] + [line for line in lines[1:] if not corner.match(line)]
+    text = "\n".join(lines).replace("../spice/", f"{ROOT / 'spice'}/")
+    for key, value in params.items():
+        text, count = re.subn(rf"^(\.param\b.*\b{key}=)\S+", rf"\g<1>{value}", text, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"{Path(path).name} has no single .param {key}")
+    return text
+
+
 def signoff_header():
     """The header signoff wrote for this run, or None when run by hand."""
     path = os.environ.get("SIGNOFF_HEADER")

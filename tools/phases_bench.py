@@ -133,16 +133,7 @@ class Bench:
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.corners()[corner]["vdd"])
 
     def deck(self, name, **params):
-        """The bench deck with the corner's header, the blocks' full paths and the given .param values."""
-        lines = (BENCHES / name).read_text().split("\n")
-        corner = re.compile(r"\.include\s+\S*/models/|\.temp\b|\.param\s+vdd=")
-        lines = [lines[0], self.header.rstrip()] + [line for line in lines[1:] if not corner.match(line)]
-        text = "\n".join(lines).replace("../spice/", f"{ROOT / 'spice'}/")
-        for key, value in params.items():
-            text, count = re.subn(rf"^(\.param\b.*\b{key}=)\S+", rf"\g<1>{value}", text, flags=re.M)
-            if count != 1:
-                raise RuntimeError(f"{name} has no single .param {key}")
-        return text
+        return ngspice.bench_deck(BENCHES / name, self.header, **params)
 
     def run(self, name, tag, **params):
         folder = self.folder / tag
