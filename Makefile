@@ -10,7 +10,7 @@ deps:
 	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
 tables:
-	cd tools && $(PYTHON) tables.py
+	$(PYTHON) -m tools.tables
 
 unit:
 	$(PYTHON) -m pytest -q tests

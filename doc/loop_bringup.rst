@@ -3,7 +3,7 @@ Loop bring-up
 
 The loop was first closed with behavioural stand-ins for every block (benches/behavioural/), to
 choose the integral step and the pump code, and then each block was swapped for its transistors
-in turn. Every run below is ``tools/loop_bench.py`` at tt, noiseless, ratio 16, with the logic of
+in turn. Every run below is ``benches/loop.py`` at tt, noiseless, ratio 16, with the logic of
 ``benches/loop_logic.sv`` acting through d_cosim. The run finds the lock code on the ring, holds
 the pump off for eight reference cycles, and starts with fb lagging by 60 ps. The figures are
 printed by that script. ``locked`` asks that the last 32 of the cycles after the hold count 16 and

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-import detector_bench as bench
-import measure
+from benchlib import measure
+from benches import detector as bench
 
 
 def trapezoid(start, width, stop=2e-9, step=0.25e-12, edge=10e-12, high=0.7):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-import divider_bench as bench
+from benches import divider as bench
 
 CLOCK = 250e-12
 

@@ -1,8 +1,7 @@
 import numpy as np
 import pytest
 
-import measure
-import rawfile
+from benchlib import measure, rawfile
 
 
 def square(frequency, duty=0.5, delay=0.0, stop=20e-9, step=0.5e-12, low=0.0, high=0.7, edge=20e-12):

@@ -5,8 +5,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import numpy as np
 import pytest
 
-import measure
-import phases_bench
+from benchlib import measure
+from benches import phases as phases_bench
 
 PERIOD = 250e-12
 STEP = 0.25e-12

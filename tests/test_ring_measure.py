@@ -2,8 +2,8 @@ import math
 
 import pytest
 
-import ring_bench
-from ring_bench import BenchError
+from benches import ring as ring_bench
+from benches.ring import BenchError
 
 
 def tuning(bands=4, top=5.0, step=0.08, span=0.12):

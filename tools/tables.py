@@ -5,7 +5,7 @@ import csv
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import ngspice
+from benchlib import ngspice
 
 DEVICES = ["nmos_lvt", "nmos_slvt", "pmos_lvt", "pmos_slvt"]
 FINS = [1, 4, 16]

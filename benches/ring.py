@@ -8,11 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-import ngspice
+from benchlib import ngspice
 
-BENCH = ngspice.ROOT / "benches" / "ring_tt.sp"
-START = ngspice.ROOT / "benches" / "ring_start_tt.sp"
-DAC = ngspice.ROOT / "benches" / "idac_tt.sp"
+BENCH = ngspice.ROOT / "benches" / "ring.sp"
+START = ngspice.ROOT / "benches" / "ring_start.sp"
+DAC = ngspice.ROOT / "benches" / "idac.sp"
 PLOT = ngspice.ROOT / "doc" / "plots" / "ring_tuning_tt.png"
 BANDS = list(range(16))
 CODES = (0, 512, 1023)

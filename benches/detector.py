@@ -10,14 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
-import ngspice
-import rawfile
+from benchlib import measure, ngspice, rawfile
 
 ROOT = ngspice.ROOT
 BENCHES = ROOT / "benches"
-TRANSIENT = "detector_tt.sp"
-HELD = "detector_beta_tt.sp"
+TRANSIENT = "detector.sp"
+HELD = "detector_beta.sp"
 TREF = 4e-9
 FIRST_EDGE = 0.5e-9
 ICTL = 1.5e-3

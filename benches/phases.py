@@ -9,14 +9,12 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
-import ngspice
-import rawfile
+from benchlib import measure, ngspice, rawfile
 
 ROOT = ngspice.ROOT
 BENCHES = ROOT / "benches"
-STANDIN = "phases_tt.sp"
-RING = "phases_ring_tt.sp"
+STANDIN = "phases.sp"
+RING = "phases_ring.sp"
 PHASES = 8
 STANDIN_SETTLE = 1e-9
 STANDIN_PAIRS = {"4ghz": ("fast", 250e-12), "3ghz": ("slow", 1e-9 / 3)}

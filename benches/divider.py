@@ -10,13 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
-import ngspice
-import rawfile
+from benchlib import measure, ngspice, rawfile
 
 ROOT = ngspice.ROOT
-DECK = ROOT / "benches" / "divider_tt.sp"
-SWAP_DECK = ROOT / "benches" / "divider_swap_tt.sp"
+DECK = ROOT / "benches" / "divider.sp"
+SWAP_DECK = ROOT / "benches" / "divider_swap.sp"
 RATIOS = range(12, 17)
 NOMINAL = 4.0e9
 FASTEST = 5.8e9

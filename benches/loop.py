@@ -13,9 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-import measure
-import ngspice
-import rawfile
+from benchlib import measure, ngspice, rawfile
 
 ROOT = ngspice.ROOT
 BLOCKS = ["ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow"]

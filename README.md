@@ -70,7 +70,7 @@ The logic is SystemVerilog in rtl/ on the reference clock.
 
 ## Loop bench
 
-`tools/loop_bench.py` is the command of the sign-off bench `loop`. It reads the corner's header and
+`benches/loop.py` is the command of the sign-off bench `loop`. It reads the corner's header and
 netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), or builds its own from spice/ when run by
 hand. It first measures the ring with its real loads (DAC, bias, pump, eight phase buffers into 30 fF,
 div_buf and its three dummies, prescaler) at four bands and three codes, and interpolates the lock code
