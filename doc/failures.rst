@@ -111,6 +111,15 @@ Transient stopped at a source corner
    stop time or at a corner of a pulse source. Options such as minbreak, delmin and abstol did not
    help. The benches use a maximum step of 0.999 ps.
 
+Operating point failed at ss with load dummies
+   The bbpd's gate-load dummies had drain, source and bulk on one rail. ngspice reported a singular
+   matrix at their internal drain nodes at every corner, and in the whole loop deck at ss dynamic
+   gmin, true gmin and source stepping all failed. The dummies are now wired as inverters into a
+   node of their own with its wire load, which keeps their gate load and gives every node a defined
+   operating point. A bbpd deck with clock and data pulses now reaches its operating point at tt, ss
+   and ff with no singular node; the change of the decision offset is measured by the detector
+   bench.
+
 Loop bench
 ----------
 
