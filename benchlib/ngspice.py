@@ -74,7 +74,7 @@ def prepare(folder):
     return folder
 
 
-def run(deck, folder, name="run", timeout_minutes=120):
+def run(deck, folder, name="run"):
     """Run one deck in folder and return its log. Any ngspice error raises SimulationFailed."""
     folder = prepare(folder)
     path = folder / f"{name}.sp"
@@ -83,7 +83,7 @@ def run(deck, folder, name="run", timeout_minutes=120):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              env=environment, timeout=timeout_minutes * 60)
+                              env=environment)
     text = log.read_text(errors="replace")
     fatal = FATAL.search(text)
     if done.returncode or fatal:
