@@ -141,3 +141,144 @@ Second review
      - The Gray count is captured on the falling edge of clk_ref, half a cycle from the aligned fb
        edge, with both delays held well under half a cycle.
      - Planned: lock_detect and its bench with the counter and clock-tree delays.
+   * - S4
+     - serious
+     - The even-stage ring has a static state with ph[k] equal to ph[k+4]. At power-up the bias raises
+       the ring from zero with every node equal, so a ring with weak cross-coupling can stay there at
+       some corner or seed, and band search then counts nothing.
+     - The cross-coupled pairs are sized so that the static state is unstable, and a start-up case
+       ramps the bias from zero and also starts from both static states, at every corner and seed.
+     - Planned: the ring bench's row starts_from_rest at every corner and seed.
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop was read again with its netlists, benches and documents, with the CI run of the loop at
+three corners and short runs of the ring and loop decks. The table carries its findings forward.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - L1
+     - fatal
+     - The bias current comes from an ideal resistor in a beta multiplier and rises 30 to 41% from -20
+       to 105 °C at a fixed code. On the ring deck the top of the range at ss and -20 °C is 3.97 GHz
+       and the bottom at ff and 105 °C is 3.46 GHz.
+     - Cover 3.0 to 4.0 GHz with 3% to spare at every corner and both temperature ends, take the
+       resistor spread out of the ring current, and widen the band set as the corners show.
+     - Planned: band_low, band_high and band_overlap from the ring bench at every corner and both
+       temperature ends.
+   * - L2
+     - fatal
+     - At a fixed band and code the ring moves -7.5% and +8.4% from 25 °C to the temperature ends, more
+       than the DAC's half span of about 6.8%, so a band found at one end loses lock before the other.
+     - A bias whose temperature law cancels most of the ring's, a wider DAC, and the drift margin as a
+       row.
+     - Planned: the ring bench's row drift_margin_pct at every corner.
+   * - L3
+     - serious
+     - The loop bench started at the exact lock code, so the proportional path alone held the error
+       under 4 ps and a frozen or inverted integral path still read as locked.
+     - The settle run starts about 0.5% off the lock code, where a dead integral path leaves an error
+       near 150 ps.
+     - Planned: the loop bench's settle run at every corner, and the planted fault that freezes the
+       integral path.
+   * - L4
+     - serious
+     - About 50 top nets of the loop deck had no wire load, and the ring and detector benches used
+       light loads or ideal sources in place of the next stage.
+     - Every top net carries 0.15 fF·wscale and every block is loaded by its real next stage.
+     - Planned: every bench of the corners as it is built.
+   * - L5
+     - serious
+     - The pump was characterised on a 160-fin diode at 0.27 V, while the ring's diode sits near 0.375
+       V behind at least 96 fF of header gate, so the DN switch's overdrive and the UP/DN ratio differ
+       in the loop.
+     - The detector bench puts the ring's own diode, header and idac on vctl.
+     - Planned: the detector bench with the ring's diode, header and idac on vctl.
+   * - L6
+     - serious
+     - The divider bench clocked at the tt figure of 5.8 GHz at every corner, while the fastest band
+       with full DAC and UP held reaches about 7 GHz or more at ff.
+     - The divider is clocked through div_buf at the fastest frequency measured at that corner.
+     - Planned: divider_count at every corner.
+   * - L7
+     - serious
+     - The start-from-rest deck bypassed the bias filter for 12 ns, too short for the 3 pF filter, and
+       at ss -20 °C the ring stayed at rest.
+     - The bypass is held through the whole bias wait, and start from rest is a row at every corner and
+       seed.
+     - Planned: starts_from_rest in the ring bench.
+   * - L8
+     - serious
+     - README.md held placeholders and a plot that was not committed, and two documents gave cycle
+       counts that the bench no longer used.
+     - Every figure in the documents comes from a named run of the code as it stands.
+     - Planned: the README and documents brought to the runs of the code as it stands.
+   * - L9
+     - serious
+     - signoff ran the all-transistor loop at three corners at 70 to 100 CPU minutes each, so CI took
+       86 to 100 minutes on 8 cores and would not finish on 2.
+     - The two-run method at every corner, a 1.999 ps step with KLU, only the measured vectors saved,
+       and a CPU budget of about 180 minutes with every bench printing its own.
+     - Planned: the two-run loop bench, and CI time and cpu_minutes recorded in the README.
+   * - L10
+     - minor
+     - The loop deck's operating point was solved with the logic's outputs at 0, and the ring then ran
+       about 200 ppm faster than on the ring deck at the same code.
+     - Runs start from an operating point that matches the sequencer's order.
+     - Planned: the loop bench's runs start from the sequencer's state.
+   * - L11
+     - serious
+     - The band search's 64-cycle count reads one count either side of the truth, so the target lands
+       from -3.0% to about +5.4% off the chosen band's mid-code, and a hold margin sized on half a band
+       step fails after a full temperature swing.
+     - drift_margin_pct applies the search rule with its count error to each band, each direction taken
+       through f ∝ I^γ, and the DAC span grows to match.
+     - Planned: drift_margin_pct with the search rule, and the model's cold start over 32 target
+       positions.
+   * - L12
+     - serious
+     - A trimmed k of -10 slews too slowly for a fast temperature ramp, so the proportional path holds
+       a large error with the lock flag up, and a variance about the segment mean reads the ramp as
+       jitter.
+     - Temperature is taken to move at most 10 °C a millisecond, k has a floor at which the step slews
+       twice that drift, and segments remove mean and slope and drop those with a lopsided sign share.
+     - Planned: the logic bench's temperature ramp, and the segment slope removal in jitter_meter.
+   * - L13
+     - serious
+     - At ζ of 2 to 2.83 the accumulator's correlation time is 114 to 229 cycles, so a 2048-cycle
+       confirming window scatters J by a third or more and the first window at k = -3 sits where the
+       estimator's formula fails.
+     - The first window runs at k = -5, k and β are set from it in one step, and background windows
+       span at least 200 correlation times.
+     - Planned: trim_time in the model and the logic bench.
+   * - L14
+     - serious
+     - Ten transistor cycles of a 30 ps step decay to a few picoseconds, so a wrong gp or a frozen
+       integral path still agreed within 20%, while a start one LSB off the lock code could fail a
+       correct loop's sign check.
+     - 100 ps steps, leading and lagging, judged on half their difference, with gp and the integral
+       coefficient fitted to it within 20% of the model's.
+     - Planned: the loop bench's transistor runs and the row model_agreement at every corner.
+   * - L15
+     - serious
+     - A 150-cycle settle run with 407 transistors and 288 start-up runs would take about 140 CPU
+       minutes, past the budget before any other bench.
+     - The settle run starts near the lock code without the phase buffers, start-up runs end once
+       oscillation is established, and longer sweeps are recorded make targets.
+     - Planned: cpu_minutes of every bench, recorded in the README.
+   * - L16
+     - serious
+     - At ss the whole loop deck's operating point failed at internal nodes of the bbpd's gate-load
+       dummies, whose drain, source and bulk sat on one rail.
+     - Load dummies get a defined operating point, and every block deck reaches its operating point at
+       every corner before it joins a loop deck.
+     - Built: the bbpd's dummies are wired as inverters, and a bbpd deck reaches its operating point at
+       tt, ss and ff with no singular node. Planned: the loop's runs at ss.
