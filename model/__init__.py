@@ -1,0 +1,7 @@
+"""Sampled z-domain model of the NELQA loop, with its parameters fitted per corner."""
+
+from model.loop import (CycleResult, IntegralPath, ModelError, Parameters, Plant, RingLaw, bandwidth, linear_step,
+                        step_response)
+
+__all__ = ["CycleResult", "IntegralPath", "ModelError", "Parameters", "Plant", "RingLaw", "bandwidth", "linear_step",
+           "step_response"]

@@ -1,0 +1,424 @@
+"""The loop per reference cycle: phase error, proportional kick, bang-bang integral path, DAC and ring.
+
+A reference cycle n starts at reference edge n. The phase error e at that edge is the time of the
+nearest fb edge less the time of the reference edge, so e is positive when fb lags. The logic
+updates its code on the rising edge of the reference clock and takes the bang-bang decision on the
+falling edge, as rtl/integral.sv does, so a decision reaches the DAC one cycle after it is retimed.
+"""
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+FRACTION_BITS = 12
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class RingLaw:
+    """Ring frequency of one band against the current of the ring's diode.
+
+    ln f = a + b·x + c·x², with x = ln(I / current).
+    """
+
+    current: float
+    coefficients: tuple
+
+    def __post_init__(self):
+        if not (self.current > 0 and len(self.coefficients) == 3 and all(map(math.isfinite, self.coefficients))):
+            raise ModelError(f"a ring law needs a positive current and three finite coefficients, not "
+                             f"{self.current} and {self.coefficients}")
+
+    def frequency(self, current):
+        if not current > 0:
+            raise ModelError(f"the ring's diode current must be positive, not {current}")
+        x = math.log(current / self.current)
+        a, b, c = self.coefficients
+        return math.exp(a + b * x + c * x * x)
+
+    def gamma(self, current):
+        """d ln f / d ln I at the given current."""
+        _, b, c = self.coefficients
+        return b + 2 * c * math.log(current / self.current)
+
+    @classmethod
+    def fit(cls, currents, frequencies):
+        """Law through two points (c = 0) or the least-squares quadratic through three or more."""
+        currents = np.asarray(currents, dtype=float)
+        frequencies = np.asarray(frequencies, dtype=float)
+        if currents.shape != frequencies.shape or currents.size < 2:
+            raise ModelError("a ring law needs at least two points of current and frequency")
+        if np.any(currents <= 0) or np.any(frequencies <= 0):
+            raise ModelError("currents and frequencies of a ring law must be positive")
+        if np.any(np.diff(np.sort(currents)) <= 0):
+            raise ModelError("a ring law needs distinct currents")
+        reference = float(np.exp(np.mean(np.log(currents))))
+        x = np.log(currents / reference)
+        y = np.log(frequencies)
+        if currents.size == 2:
+            b = (y[1] - y[0]) / (x[1] - x[0])
+            a = y[0] - b * x[0]
+            return cls(reference, (float(a), float(b), 0.0))
+        c, b, a = np.polyfit(x, y, 2)
+        return cls(reference, (float(a), float(b), float(c)))
+
+
+@dataclass
+class Parameters:
+    """What the loop model needs of one corner, as model/fit.py measures it.
+
+    ictl holds the DAC's current into vctl for every code, rings the law of each fitted band, and
+    pump the pump's current with UP or DN held, as a share of Ictl (beta_up, beta_dn) for each
+    measured pump code. ratio is the divider's count as measured. bb_offset is the phase error at
+    which the bang-bang decision flips, and drift_per_kelvin the ring's relative frequency change
+    per kelvin at a fixed band and code; either is None where it was not measured.
+    """
+
+    corner: str
+    tref: float
+    ratio: int
+    ictl: list
+    rings: dict
+    pump: dict
+    bb_offset: float | None = None
+    drift_per_kelvin: float | None = None
+    generated: str = ""
+    runs: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if not self.tref > 0 or int(self.ratio) != self.ratio or self.ratio < 2:
+            raise ModelError(f"tref {self.tref} or ratio {self.ratio} is not usable")
+        if len(self.ictl) < 2 or len(self.ictl) & (len(self.ictl) - 1):
+            raise ModelError(f"the DAC table must hold a power of two of codes, not {len(self.ictl)}")
+        if not all(value > 0 and math.isfinite(value) for value in self.ictl):
+            raise ModelError("every DAC current must be positive and finite")
+        if not self.rings or not all(isinstance(law, RingLaw) for law in self.rings.values()):
+            raise ModelError("at least one band needs a ring law")
+        for code, (up, down) in self.pump.items():
+            if not (0 < up < 1 and 0 < down < 1):
+                raise ModelError(f"pump code {code}: beta_up {up} and beta_dn {down} must lie between 0 and 1")
+
+    # tables
+    @property
+    def code_bits(self):
+        return len(self.ictl).bit_length() - 1
+
+    def current(self, code):
+        if not 0 <= code < len(self.ictl) or int(code) != code:
+            raise ModelError(f"code {code} lies outside the DAC's 0 to {len(self.ictl) - 1}")
+        return self.ictl[int(code)]
+
+    def law(self, band):
+        if band not in self.rings:
+            raise ModelError(f"band {band} was not fitted at {self.corner} (fitted: {sorted(self.rings)})")
+        return self.rings[band]
+
+    def frequency(self, band, code, current=None):
+        """Ring frequency at a band and code, or at a given diode current."""
+        return self.law(band).frequency(self.current(code) if current is None else current)
+
+    def betas(self, pcode):
+        if pcode not in self.pump:
+            raise ModelError(f"pump code {pcode} was not measured at {self.corner} (measured: {sorted(self.pump)})")
+        return self.pump[pcode]
+
+    def gamma(self, band, code):
+        return self.law(band).gamma(self.current(code))
+
+    def ceq(self, code):
+        """Ictl over the mean LSB of the codes either side."""
+        low, high = max(code - 1, 0), min(code + 1, len(self.ictl) - 1)
+        lsb = (self.current(high) - self.current(low)) / (high - low)
+        if not lsb > 0:
+            raise ModelError(f"the DAC does not rise around code {code}")
+        return self.current(code) / lsb
+
+    def gp(self, band, code, pcode):
+        """Proportional gain for a lagging and for a leading fb edge.
+
+        A lagging edge is pulled in while UP runs the ring fast until it arrives, so e becomes
+        e·f/f_up. A leading edge has lost phase at f_dn since it arrived, so e becomes e·f_dn/f.
+        """
+        up, down = self.betas(pcode)
+        current = self.current(code)
+        base = self.frequency(band, code)
+        return (1 - base / self.frequency(band, code, current * (1 + up)),
+                1 - self.frequency(band, code, current * (1 - down)) / base)
+
+    def lock_code(self, band, ratio=None):
+        """Fractional code at which the ring runs at ratio·fref, by interpolation in ln f."""
+        target = (ratio or self.ratio) / self.tref
+        codes = np.arange(len(self.ictl))
+        logs = np.log([self.frequency(band, code) for code in codes])
+        if np.any(np.diff(logs) <= 0):
+            raise ModelError(f"the ring's frequency does not rise with every code in band {band}")
+        if not logs[0] <= math.log(target) <= logs[-1]:
+            raise ModelError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+        return float(np.interp(math.log(target), logs, codes))
+
+    # file
+    def to_json(self, command):
+        body = {"generated": f"generated by `{command}`, do not edit",
+                "corner": self.corner, "tref": self.tref, "ratio": self.ratio,
+                "ictl": list(self.ictl),
+                "rings": {str(band): {"current": law.current, "coefficients": list(law.coefficients)}
+                          for band, law in sorted(self.rings.items())},
+                "pump": {str(code): {"beta_up": up, "beta_dn": down} for code, (up, down) in sorted(self.pump.items())},
+                "bb_offset": self.bb_offset, "drift_per_kelvin": self.drift_per_kelvin,
+                "runs": self.runs}
+        return json.dumps(body, indent=1) + "\n"
+
+    def save(self, path, command):
+        Path(path).write_text(self.to_json(command))
+
+    @classmethod
+    def from_json(cls, text):
+        try:
+            body = json.loads(text)
+        except json.JSONDecodeError as error:
+            raise ModelError(f"the parameter file is not JSON: {error}") from None
+        if not isinstance(body, dict) or not str(next(iter(body), "")) == "generated":
+            raise ModelError("the parameter file must begin with its 'generated' key")
+        try:
+            rings = {int(band): RingLaw(float(law["current"]), tuple(float(value) for value in law["coefficients"]))
+                     for band, law in body["rings"].items()}
+            pump = {int(code): (float(betas["beta_up"]), float(betas["beta_dn"]))
+                    for code, betas in body["pump"].items()}
+            optional = {name: None if body[name] is None else float(body[name])
+                        for name in ("bb_offset", "drift_per_kelvin")}
+            return cls(corner=str(body["corner"]), tref=float(body["tref"]), ratio=int(body["ratio"]),
+                       ictl=[float(value) for value in body["ictl"]], rings=rings, pump=pump,
+                       generated=str(body["generated"]), runs=dict(body.get("runs", {})), **optional)
+        except (KeyError, TypeError, ValueError, AttributeError) as error:
+            raise ModelError(f"the parameter file lacks or garbles {error}") from None
+
+    @classmethod
+    def load(cls, path):
+        path = Path(path)
+        if not path.is_file():
+            raise ModelError(f"no parameter file at {path}")
+        return cls.from_json(path.read_text())
+
+
+@dataclass(frozen=True)
+class CycleResult:
+    bb: int
+    fb_edges: int
+    phase_error: float
+
+
+class Plant:
+    """Ring, DAC, pump and divider, advanced one reference cycle at a time.
+
+    The state is the ring's phase since the last fb edge, in ring cycles, so a ratio change takes
+    effect at the divider's next terminal count and any frequency error shows as extra or missing
+    fb edges. Noise and drift are off unless asked for: jitter is the sigma of a random period
+    error of fb in seconds a cycle, drift a relative change of the ring's frequency a cycle.
+    """
+
+    def __init__(self, parameters, seed=None, phase_error=0.0, jitter=0.0, drift=0.0):
+        self.parameters = parameters
+        self.random = np.random.default_rng(seed)
+        self.jitter = float(jitter)
+        self.drift = float(drift)
+        self.start_error = float(phase_error)
+        self.offset = 0.0
+        self.since = None
+        self.active = parameters.ratio
+        self.pending_slip = 0
+
+    def temperature_ramp(self, kelvin_per_second):
+        """Drift a cycle for a temperature ramp, through the ring's measured drift."""
+        if self.parameters.drift_per_kelvin is None:
+            raise ModelError(f"the ring's drift against temperature was not measured at {self.parameters.corner}")
+        self.drift = self.parameters.drift_per_kelvin * kelvin_per_second * self.parameters.tref
+
+    def slip(self, count=1):
+        """Add count fb edges (or remove them, for a negative count) in the next cycle."""
+        self.pending_slip += int(count)
+
+    def error(self, frequency):
+        """Phase error at the present reference edge, from the nearest fb edge."""
+        ahead = self.active - self.since
+        return ahead / frequency if ahead <= self.since else -self.since / frequency
+
+    def cycle(self, band, code, pcode=0, pen=True, ratio=None):
+        """Advance from this reference edge to the next, with code and pump in force for the cycle.
+
+        pen is the pump enable around this edge, so the PFD compares fb with this reference edge
+        when it is true. Returns the decision at this edge (1 when fb lags), the fb edges in the
+        cycle and the phase error at this edge in seconds.
+        """
+        parameters = self.parameters
+        ratio = ratio or parameters.ratio
+        tref = parameters.tref
+        current = parameters.current(code)
+        law = parameters.law(band)
+        scale = 1 + self.offset
+        frequency = law.frequency(current) * scale
+        if self.since is None:
+            start = self.start_error * frequency
+            self.since = self.active - start if start >= 0 else -start
+
+        error = self.error(frequency)
+        offset = parameters.bb_offset or 0.0
+        decision = int(error > offset)
+
+        advance = tref * frequency
+        if pen:
+            up, down = parameters.betas(pcode)
+            if error > 0:
+                fast = law.frequency(current * (1 + up)) * scale
+                width = min(error * frequency / fast, tref)
+                advance = width * fast + (tref - width) * frequency
+            elif error < 0:
+                slow = law.frequency(current * (1 - down)) * scale
+                self.since -= min(-error, tref) * (frequency - slow)
+        if self.jitter:
+            advance -= self.random.normal(0.0, self.jitter) * frequency
+        advance += self.pending_slip * self.active
+        self.pending_slip = 0
+
+        self.since += advance
+        edges = 0
+        while self.since >= self.active:
+            self.since -= self.active
+            self.active = ratio
+            edges += 1
+        while self.since < 0:
+            self.since += self.active
+            edges -= 1
+        self.offset += self.drift
+        return CycleResult(decision, edges, error)
+
+
+class IntegralPath:
+    """rtl/integral.sv with the hold and step gearing of benches/loop_logic.sv, edge by edge.
+
+    acc is 10.12 fixed point in raw units. The step is 2^k integer LSBs, starting at k_start and
+    halved at each change of the retimed decision down to k. After reset the path holds the
+    preset for hold rising edges, and the pump and integral start at the falling edge after them.
+    """
+
+    def __init__(self, preset, k, k_start=None, hold=1, code_bits=10):
+        self.width = code_bits + FRACTION_BITS
+        self.top = (1 << self.width) - 1
+        if not 0 <= preset <= self.top:
+            raise ModelError(f"preset {preset} does not fit {self.width} bits")
+        if not -12 <= k <= 2 or not -12 <= (k if k_start is None else k_start) <= 2 or hold < 1:
+            raise ModelError("k and k_start must lie in -12 to +2 and hold must be at least 1")
+        self.preset = int(preset)
+        self.k_final = int(k)
+        self.k = int(k if k_start is None else k_start)
+        self.hold = int(hold)
+        self.code_bits = code_bits
+        self.acc = self.preset
+        self.code = self.preset >> FRACTION_BITS
+        self.residue = 0
+        self.bb_late = 0
+        self.held = 0
+        self.due = False
+        self.run = False
+        self.seen = False
+        self.last = 0
+        self.geared = False
+
+    def step(self):
+        return 1 << (self.k + FRACTION_BITS)
+
+    def posedge(self):
+        """Rising edge of the reference clock; returns the code in force after it."""
+        step = self.step()
+        if not self.run:
+            following = self.preset
+        elif self.bb_late:
+            following = min(self.acc + step, self.top)
+        else:
+            following = max(self.acc - step, 0)
+
+        fraction = (1 << FRACTION_BITS) - 1
+        total = self.residue + (self.acc & fraction)
+        code = (self.acc >> FRACTION_BITS) + (total >> FRACTION_BITS)
+        self.residue = total & fraction
+        self.code = min(code, (1 << self.code_bits) - 1)
+
+        geared = self.run and self.k == self.k_final
+        if self.run:
+            if self.seen and self.bb_late != self.last and self.k > self.k_final:
+                self.k -= 1
+            self.seen = True
+            self.last = self.bb_late
+        self.geared = geared
+        if not self.due:
+            self.held += 1
+            self.due = self.held == self.hold
+        self.acc = following
+        return self.code
+
+    def negedge(self, bb):
+        """Falling edge: the decision of this cycle is retimed and the hold may end."""
+        self.bb_late = int(bb)
+        self.run = self.due
+
+
+def step_response(parameters, band, preset, k, cycles, phase_error, k_start=None, hold=1, pcode=0, ratio=None,
+                  plant=None):
+    """Run the integral path and the plant from reset, and return arrays from the first compared edge.
+
+    phase_error is the error at the first edge that the PFD compares. Through the hold the pump is
+    off and only the bang-bang decisions matter, which are taken from the same error less one
+    period's offset. Returned: errors (s), bb, code in force, acc and k, one entry for each compared
+    reference edge, cycles of them.
+    """
+    logic = IntegralPath(preset, k, k_start, hold, parameters.code_bits)
+    plant = plant or Plant(parameters, phase_error=phase_error)
+    offset = parameters.bb_offset or 0.0
+    records = []
+    while len(records) < cycles:
+        code = logic.posedge()
+        state = (logic.acc, logic.k)
+        if not logic.run:
+            slip = (ratio or parameters.ratio) / parameters.frequency(band, code) - parameters.tref
+            logic.negedge(int(phase_error - slip > offset))
+            continue
+        result = plant.cycle(band, code, pcode, True, ratio)
+        logic.negedge(result.bb)
+        records.append((result.phase_error, result.bb, code, *state))
+    errors, decisions, codes, accumulators, steps = (np.array(column) for column in zip(*records))
+    return {"errors": errors, "bb": decisions, "code": codes, "acc": accumulators, "k": steps}
+
+
+def linear_step(gp, ki, cycles, delay=2, error=1.0):
+    """Linear loop: e(n+1) = (1 - gp)·e(n) - ki·(sum of e up to n - delay)."""
+    errors = [float(error)]
+    for n in range(cycles):
+        integral = sum(errors[:max(n - delay + 1, 0)])
+        errors.append((1 - gp) * errors[-1] - ki * integral)
+    return np.array(errors)
+
+
+def bandwidth(gp, fref, ki=0.0, delay=2):
+    """-3 dB frequency of the linear loop's closed-loop transfer function, in Hz.
+
+    The open loop is (gp + ki·z^-delay/(z - 1))/(z - 1), so with ki = 0 the closed loop is
+    gp/(z - 1 + gp).
+    """
+    if not (0 < gp < 2 and fref > 0 and ki >= 0):
+        raise ModelError(f"gp {gp}, fref {fref} or ki {ki} gives no stable loop")
+    frequencies = np.linspace(fref * 1e-5, fref / 2, 200001)
+    z = np.exp(2j * np.pi * frequencies / fref)
+    open_loop = (gp + ki * z ** -delay / (z - 1)) / (z - 1)
+    closed = np.abs(open_loop / (1 + open_loop))
+    below = np.nonzero(closed < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise ModelError("the closed loop never falls 3 dB below its low-frequency gain")
+    index = below[0]
+    low, high = closed[index - 1], closed[index]
+    share = (low - 1 / math.sqrt(2)) / (low - high)
+    return float(frequencies[index - 1] + share * (frequencies[index] - frequencies[index - 1]))
