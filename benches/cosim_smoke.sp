@@ -19,7 +19,7 @@ ain [clk bb rst_n] [d_clk d_bb d_rst_n] to_digital
 
 * port order of loop_logic, MSB first on every bus
 alogic [d_clk d_bb d_rst_n] [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
-+ d_code0 d_pen d_prst d_fast d_jcode23 d_jcode22 d_jcode21 d_jcode20 d_jcode19 d_jcode18 d_jcode17
++ d_code0 d_pen d_prstn d_fast d_jcode23 d_jcode22 d_jcode21 d_jcode20 d_jcode19 d_jcode18 d_jcode17
 + d_jcode16 d_jcode15 d_jcode14 d_jcode13 d_jcode12 d_jcode11 d_jcode10 d_jcode9 d_jcode8 d_jcode7
 + d_jcode6 d_jcode5 d_jcode4 d_jcode3 d_jcode2 d_jcode1 d_jcode0 d_var23 d_var22 d_var21 d_var20
 + d_var19 d_var18 d_var17 d_var16 d_var15 d_var14 d_var13 d_var12 d_var11 d_var10 d_var9 d_var8
@@ -31,8 +31,8 @@ alogic [d_clk d_bb d_rst_n] [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_c
 .model loop_logic d_cosim simulation="ivlng" sim_args=["loop_logic.vvp"] delay=50p
 
 * only the loop's own signals are bridged, the estimator outputs stay digital
-aout [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_pen d_prst
-+ d_fast] [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 pen prst fast] to_analog
+aout [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_pen d_prstn
++ d_fast] [code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 pen prstn fast] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 
 * 2 fF stands for the gates of the DAC and pump switches
@@ -47,7 +47,7 @@ ccode2 code2 0 2f
 ccode1 code1 0 2f
 ccode0 code0 0 2f
 cpen pen 0 2f
-cprst prst 0 2f
+cprstn prstn 0 2f
 cfast fast 0 2f
 
 .control
@@ -60,9 +60,10 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
   let code_value = 2 * code_value + v(code$bit) / v(vdd)
 end
 
-* release of the hold, expected at the 8th rising edge after reset, 37.01 ns plus 60 ps
+* release of the hold, expected at the falling edge after the 8th rising edge after reset,
+* 39.01 ns plus 60 ps
 meas tran pen_rise when v(pen)=0.35 rise=1
-meas tran prst_fall when v(prst)=0.35 fall=1
+meas tran prstn_rise when v(prstn)=0.35 rise=1
 meas tran fast_fall when v(fast)=0.35 fall=1
 
 * acc rises by 1/8 LSB a cycle from the edge at 41.01 ns, and code follows acc/4096
@@ -74,7 +75,8 @@ meas tran code_mean_late avg code_value from=211n to=339n
 let code_rise = code_mean_late - code_mean_early
 print code_rise
 
-* windows end at 193.07 and 321.07 ns, a 32-sample ramp of 512 reads variance 341 (0x000155)
+* the estimator starts a cycle after the integral path, so windows end at 197.07 and 325.07 ns,
+* and a 32-sample ramp of 512 reads variance 341 (0x000155)
 * and j_code 11707 (0x002dbb) at pump code 0 and k = -3
 eprint d_valid
 eprint d_var23 d_var22 d_var21 d_var20 d_var19 d_var18 d_var17 d_var16 d_var15 d_var14 d_var13

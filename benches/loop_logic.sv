@@ -5,6 +5,8 @@
 module loop_logic #(
   parameter logic [21:0]       PRESET       = 22'h20_0000,
   parameter logic signed [4:0] K            = -5'sd3,
+  parameter logic signed [4:0] K_START      = K,
+  parameter logic [9:0]        FLIP         = 10'd0,
   parameter logic [2:0]        PCODE        = 3'd0,
   parameter logic [3:0]        WINDOW_LOG2  = 4'd5,
   parameter logic [3:0]        SEGMENT_LOG2 = 4'd5,
@@ -13,9 +15,9 @@ module loop_logic #(
   input  logic        clk,
   input  logic        bb,
   input  logic        rst_n,
-  output logic [9:0]  code,
+  output logic [9:0]  code_out,
   output logic        pen,
-  output logic        prst,
+  output logic        prst_n,
   output logic        fast,
   output logic [23:0] j_code,
   output logic [23:0] variance,
@@ -26,22 +28,61 @@ module loop_logic #(
   localparam int HOLD_BITS = $clog2(HOLD_CYCLES + 1);
 
   logic [HOLD_BITS-1:0] held;
+  logic                 due;
   logic                 run;
+  logic                 bb_fall;
+  logic signed [4:0]    k;
+  logic                 seen;
+  logic                 last;
+  logic                 geared;
+  logic [9:0]           code;
 
   // hold with the pump off and the bias filter bypassed
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       held <= '0;
-      run  <= 1'b0;
-    end else if (!run) begin
+      due  <= 1'b0;
+    end else if (!due) begin
       held <= held + 1'b1;
-      run  <= held == HOLD_BITS'(HOLD_CYCLES - 1);
+      due  <= held == HOLD_BITS'(HOLD_CYCLES - 1);
     end
   end
 
-  assign pen  = run;
-  assign prst = !run;
-  assign fast = !run;
+  // The pump and the PFD are released on the falling edge, half a cycle from any edge the PFD
+  // compares, so the first pair it sees is a reference edge and its own fb edge.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run     <= 1'b0;
+      bb_fall <= 1'b0;
+    end else begin
+      run     <= due;
+      bb_fall <= bb;
+    end
+  end
+
+  // step gearing, halved at each change of the retimed decision down to K
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      k      <= K_START;
+      seen   <= 1'b0;
+      last   <= 1'b0;
+      geared <= 1'b0;
+    end else begin
+      geared <= run && k == K;
+      if (run) begin
+        seen <= 1'b1;
+        last <= bb_fall;
+        if (seen && bb_fall != last && k > K) k <= k - 5'sd1;
+      end
+    end
+  end
+
+  // Outputs at 0, as d_cosim holds them at the operating point, give the preset code, the pump
+  // off and the PFD in reset. FLIP is the preset code's bits, inverted again in the deck.
+  assign code_out = code ^ FLIP;
+  assign pen      = run;
+  assign prst_n   = run;
+  assign fast     = !run;
 
   integral integral (
     .clk    (clk),
@@ -49,7 +90,7 @@ module loop_logic #(
     .enable (run),
     .load   (!run),
     .bb     (bb),
-    .k      (K),
+    .k      (k),
     .preset (PRESET),
     .acc    (acc),
     .code   (code)
@@ -58,9 +99,9 @@ module loop_logic #(
   jitter_meter jitter_meter (
     .clk          (clk),
     .rst_n        (rst_n),
-    .enable       (run),
+    .enable       (geared),
     .acc          (acc),
-    .k            (K),
+    .k            (k),
     .pcode        (PCODE),
     .window_log2  (WINDOW_LOG2),
     .segment_log2 (SEGMENT_LOG2),

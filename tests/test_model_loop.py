@@ -68,6 +68,10 @@ def test_missing_band_code_or_pump_code_fails():
         model.frequency(4, 512)
     with pytest.raises(ModelError):
         model.current(1024)
+    window = Parameters("tt", TREF, 16, model.ictl[400:600], model.rings, model.pump, first_code=400)
+    assert window.current(450) == model.current(450)
+    with pytest.raises(ModelError):
+        window.current(399)
     with pytest.raises(ModelError):
         model.betas(7)
 
@@ -198,7 +202,7 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
     with pytest.raises(ModelError):
         Parameters.load(tmp_path / "none.json")
     body = json.loads(parameters().to_json("fit"))
-    for change in ({"ratio": "sixteen"}, {"ictl": [1e-3] * 3}, {"pump": {"0": {"beta_up": 1.5, "beta_dn": 0.2}}}):
+    for change in ({"ratio": "sixteen"}, {"first_code": 1020}, {"ictl": [1e-3, -1e-3]}, {"pump": {"0": {"beta_up": 1.5, "beta_dn": 0.2}}}):
         with pytest.raises(ModelError):
             Parameters.from_json(json.dumps(body | change))
     without = dict(body)

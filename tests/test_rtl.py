@@ -79,12 +79,12 @@ def test_cosim_smoke(tmp_path):
     assert "Unable to open" not in log and "mismatched" not in log, log
 
     values = measures(log)
-    for name in ("pen_rise", "prst_fall", "fast_fall"):
-        assert 37.0e-9 < values[name] < 37.2e-9, name
+    for name in ("pen_rise", "prstn_rise", "fast_fall"):
+        assert 39.0e-9 < values[name] < 39.2e-9, name
     assert round(values["code_at_39n"]) == 512
     assert round(values["code_at_399n"]) == 523
     assert abs(values["code_rise"] - 4.0) < 0.07
 
-    assert [round(time * 1e9) for time, level in event_table(log, "d_valid") if level] == [193, 321]
+    assert [round(time * 1e9) for time, level in event_table(log, "d_valid") if level] == [197, 325]
     assert event_table(log, "d_var23")[-1][1] == 341
     assert event_table(log, "d_jcode23")[-1][1] == 11707

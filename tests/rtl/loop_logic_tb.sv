@@ -4,20 +4,33 @@ module loop_logic_tb;
 
   localparam int          PERIOD = 4000;
   localparam logic [21:0] PRESET = 22'h1f_4a00;
+  localparam logic [9:0]  FLIP   = PRESET[21:12];
   localparam int          HOLD   = 8;
-  localparam int          STEP   = 512;
+  localparam int          GEAR_HOLD = 2;
 
   logic        clk = 1'b0;
   logic        bb = 1'b1;
   logic        rst_n = 1'b1;
-  logic [9:0]  code;
+
+  // plain: fixed k = -3, no code flip, the estimator's known windows
+  logic [9:0]  code_out;
   logic        pen;
-  logic        prst;
+  logic        prst_n;
   logic        fast;
   logic [23:0] j_code;
   logic [23:0] variance;
   logic        valid;
   logic [21:0] acc;
+
+  // geared: k from +2 down to -1, preset code flipped at the outputs
+  logic [9:0]  gear_code_out;
+  logic        gear_pen;
+  logic        gear_prst_n;
+  logic        gear_fast;
+  logic [23:0] gear_j_code;
+  logic [23:0] gear_variance;
+  logic        gear_valid;
+  logic [21:0] gear_acc;
 
   int checks = 0;
   int failures = 0;
@@ -29,7 +42,29 @@ module loop_logic_tb;
     .WINDOW_LOG2  (4'd5),
     .SEGMENT_LOG2 (4'd5),
     .HOLD_CYCLES  (HOLD)
-  ) dut (.*);
+  ) plain (.*);
+
+  loop_logic #(
+    .PRESET       (PRESET),
+    .K            (-5'sd1),
+    .K_START      (5'sd2),
+    .FLIP         (FLIP),
+    .WINDOW_LOG2  (4'd4),
+    .SEGMENT_LOG2 (4'd4),
+    .HOLD_CYCLES  (GEAR_HOLD)
+  ) geared (
+    .clk      (clk),
+    .bb       (bb),
+    .rst_n    (rst_n),
+    .code_out (gear_code_out),
+    .pen      (gear_pen),
+    .prst_n   (gear_prst_n),
+    .fast     (gear_fast),
+    .j_code   (gear_j_code),
+    .variance (gear_variance),
+    .valid    (gear_valid),
+    .acc      (gear_acc)
+  );
 
   always #(PERIOD / 2) clk = !clk;
 
@@ -49,22 +84,67 @@ module loop_logic_tb;
 
   always @(posedge clk) begin
     #150;
-    check(known({code, pen, prst, fast, j_code, variance, valid, acc}), "unknown output");
+    check(known({code_out, pen, prst_n, fast, j_code, variance, valid, acc}), "plain: unknown output");
+    check(known({gear_code_out, gear_pen, gear_prst_n, gear_fast, gear_j_code, gear_variance, gear_valid,
+                 gear_acc}), "geared: unknown output");
   end
 
-  task automatic after_rise;
-    @(posedge clk);
-    #100;
-  endtask
+  // expected accumulators, advanced at each rising edge by the decision of the falling edge before it
+  int          edges = 0;
+  logic [21:0] plain_want;
+  logic [21:0] gear_want;
+  int          gear_k;
+  bit          gear_seen;
+  bit          last_bb;
+  bit          fall_bb;
+  bit          plain_run;
+  bit          gear_run;
+  int          ks [$];
 
-  int          edges;
-  int          windows;
+  function automatic logic [21:0] raw_step(input int k);
+    return k >= 0 ? 22'(4096 << k) : 22'(4096 >> -k);
+  endfunction
+
+  always @(negedge clk) begin
+    fall_bb   = bb;
+    plain_run = edges >= HOLD;
+    gear_run  = edges >= GEAR_HOLD;
+  end
+
+  always @(posedge clk) begin
+    if (rst_n) begin
+      if (plain_run) plain_want = fall_bb ? plain_want + 22'd512 : plain_want - 22'd512;
+      if (gear_run) begin
+        gear_want = fall_bb ? gear_want + raw_step(gear_k) : gear_want - raw_step(gear_k);
+        if (gear_seen && fall_bb != last_bb && gear_k > -1) gear_k--;
+        gear_seen = 1'b1;
+        last_bb   = fall_bb;
+      end
+      edges++;
+    end
+  end
+
+  // code against the accumulator, and the flip undone
+  longint code_sum = 0;
+  longint acc_sum = 0;
+  int     sums = 0;
+
+  always @(posedge clk) begin
+    #100;
+    if (gear_run && sums < 40) begin
+      code_sum += gear_code_out ^ FLIP;
+      sums++;
+    end
+  end
+
+  always @(posedge clk) begin
+    if (gear_run && sums < 40) acc_sum += gear_acc;
+  end
+
+  int          windows = 0;
   logic [23:0] window_variance [0:3];
   logic [23:0] window_j [0:3];
-  logic [21:0] want;
-  logic [21:0] acc_before;
-  longint      code_sum;
-  longint      acc_sum;
+  int          gear_windows = 0;
   real         j_want;
 
   always @(posedge clk) begin
@@ -74,48 +154,61 @@ module loop_logic_tb;
       window_j[windows]        = j_code;
     end
     if (valid) windows++;
+    if (gear_valid) gear_windows++;
   end
 
   initial begin
-    windows = 0;
-
     // reset
     #10 rst_n = 1'b0;
     #10;
-    check(!pen && prst && fast, "reset: pump off, pfd held, bias filter bypassed");
-    check(acc == PRESET && code == PRESET[21:12], $sformatf("reset: acc=%h code=%h", acc, code));
+    check(!pen && !prst_n && fast, "reset: pump off, pfd held, bias filter bypassed");
+    check(acc == PRESET && code_out == PRESET[21:12], $sformatf("reset: acc=%h code_out=%h", acc, code_out));
+    check(gear_code_out == 10'd0, $sformatf("reset: flipped code_out %h, expected 0", gear_code_out));
     check(!valid && variance == 0 && j_code == 0, "reset: estimator outputs");
     repeat (2) @(posedge clk);
     #(PERIOD / 4) rst_n = 1'b1;
+    plain_want = PRESET;
+    gear_want  = PRESET;
+    gear_k     = 2;
+    gear_seen  = 1'b0;
 
-    // hold for HOLD cycles at the preset
-    for (edges = 1; edges < HOLD; edges++) begin
-      after_rise();
-      check(!pen && prst && fast, $sformatf("hold edge %0d: pen=%b prst=%b fast=%b", edges, pen, prst, fast));
-      check(acc == PRESET, $sformatf("hold edge %0d: acc=%h", edges, acc));
-      check(code == PRESET[21:12] || code == PRESET[21:12] + 1, $sformatf("hold edge %0d: code=%0d", edges, code));
+    // hold, released on the falling edge after the last held rising edge
+    for (int edge_count = 1; edge_count <= HOLD; edge_count++) begin
+      @(posedge clk);
+      #100;
+      check(!pen && !prst_n && fast, $sformatf("hold edge %0d: pen=%b prst_n=%b fast=%b", edge_count, pen, prst_n,
+                                                 fast));
+      check(acc == PRESET, $sformatf("hold edge %0d: acc=%h", edge_count, acc));
+      check(code_out == PRESET[21:12] || code_out == PRESET[21:12] + 1, $sformatf("hold edge %0d: code=%0d",
+                                                                                  edge_count, code_out));
+      if (edge_count == GEAR_HOLD) begin
+        check(!gear_pen && !gear_prst_n, "geared: still held after its last held rising edge");
+        @(negedge clk);
+        #100;
+        check(gear_pen && gear_prst_n && !gear_fast, "geared: released on the falling edge");
+      end
     end
-    after_rise();
-    check(pen && !prst && !fast, $sformatf("release at edge %0d: pen=%b prst=%b fast=%b", HOLD, pen, prst, fast));
-    check(acc == PRESET, $sformatf("release edge: acc=%h", acc));
+    @(negedge clk);
+    #100;
+    check(pen && prst_n && !fast, $sformatf("release: pen=%b prst_n=%b fast=%b", pen, prst_n, fast));
 
-    // steps of 2^-3 LSB for bb high, then alternating signs
-    code_sum = 0;
-    acc_sum  = 0;
+    // steps for bb high, then alternating signs
     for (int step = 0; step < 64; step++) begin
+      @(posedge clk);
+      #100;
+      check(acc == plain_want, $sformatf("plain step %0d: acc=%h expected %h", step, acc, plain_want));
+      check(gear_acc == gear_want, $sformatf("geared step %0d: acc=%h expected %h", step, gear_acc, gear_want));
+      ks.push_back(gear_k);
       if (step >= 31) bb = (step % 2) == 1;
-      acc_before = acc;
-      acc_sum   += acc;
-      after_rise();
-      code_sum += code;
-      want = bb_step(acc_before, step);
-      check(acc == want, $sformatf("step %0d: acc=%h expected %h", step, acc, want));
     end
+    check(ks[0] == 2 && ks[$] == -1, $sformatf("gearing from %0d to %0d", ks[0], ks[$]));
     check((code_sum * 4096 - acc_sum) < 4096 && (acc_sum - code_sum * 4096) < 4096,
           $sformatf("running sums: 4096*sum(code)=%0d sum(acc)=%0d", code_sum * 4096, acc_sum));
+    check(gear_windows > 0, "geared: the estimator ran once k reached its end");
 
     // ramp window reads 512^2 * (32^2 - 1) / 12 raw^2 = 341 LSB^2/256, alternation 512^2 / 4 = 1
-    repeat (10) after_rise();
+    repeat (10) @(posedge clk);
+    #100;
     check(windows == 2, $sformatf("%0d windows completed", windows));
     check(window_variance[0] == 24'd341, $sformatf("ramp window: variance %0d", window_variance[0]));
     check(window_variance[1] == 24'd1, $sformatf("alternating window: variance %0d", window_variance[1]));
@@ -126,12 +219,6 @@ module loop_logic_tb;
     $display("checks %0d failures %0d", checks, failures);
     $finish;
   end
-
-  // acc after a step, bb high through step 31 and then on odd steps
-  function automatic logic [21:0] bb_step(input logic [21:0] value, input int step);
-    if (step <= 31 || step % 2 == 1) return value + STEP;
-    return value - STEP;
-  endfunction
 
   initial begin
     #(PERIOD * 1000);

@@ -1,5 +1,0 @@
-* behavioural phase buffer for loop bring-up: switches at the crossing of its inputs
-.subckt phase_buf vdd vss inp inn out
-bcompare drive vss v = 0.35*(1 + tanh((v(inp) - v(inn))/0.01))
-rout drive out 100
-.ends phase_buf
