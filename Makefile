@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop signoff test clean
+.PHONY: all deps tables unit loop loop-full signoff test clean
 
 all: tables
 
@@ -18,7 +18,11 @@ unit:
 loop: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	mkdir -p doc/plots
-	cp "$$(find build/signoff -name loop_phase_error.png | head -n 1)" doc/plots/loop_phase_error_tt.png
+	cp "$$(find build/signoff -name loop_settle.png | head -n 1)" doc/plots/loop_settle_tt.png
+
+loop-full: deps
+	mkdir -p build/loop-full
+	$(PYTHON) -m benches.loop --full --corner tt --folder build/loop-full | tee build/loop-full/result.txt
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

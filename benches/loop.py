@@ -20,7 +20,7 @@ from model.loop import FRACTION_BITS, IntegralPath, ModelError, Plant, step_resp
 ROOT = ngspice.ROOT
 RATIO = 16
 SWALLOW = RATIO - 12
-PCODE = 0
+PCODE = 7
 REFERENCE_START = 0.7e-9
 LOCK_WINDOW = 32
 LOCK_TOLERANCE = 10e-12
@@ -29,8 +29,9 @@ SETTLE_OFFSET = -0.005
 SETTLE_ERROR = 60e-12
 SETTLE_K_START = 2
 SETTLE_K = -5
-SETTLE_CYCLES = 112
+SETTLE_CYCLES = 80
 SETTLE_WINDOW_LOG2 = 4
+SETTLE_METER = 24
 
 STEP_ERROR = 100e-12
 STEP_CYCLES = 10
@@ -64,6 +65,15 @@ def compared_errors(reference, feedback, first, count):
         raise BenchError(f"{count - len(pairs)} of {count} compared reference edges have no fb edge within "
                          "half a period")
     return pairs[:, 1]
+
+
+def edges_around(reference, feedback):
+    """fb edges within half a reference period either side of each reference edge."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 2:
+        raise BenchError("counting fb edges needs two reference edges")
+    half = float(np.median(np.diff(reference))) / 2
+    return np.array([np.count_nonzero((feedback > edge - half) & (feedback <= edge + half)) for edge in reference])
 
 
 def half_difference(lagging, leading):
@@ -180,12 +190,13 @@ class Loop:
                           # the dynamic nodes of the divider float at DC
                           ".option klu method=trap rshunt=1e9"])
 
-    def logic(self, name, preset, k, k_start, hold, window_log2=5):
+    def logic(self, name, preset, k, k_start, hold, window_log2=5, meter_after=0):
         """Compiled loop_logic for one run, and its d_cosim, bridge and driver lines."""
         flip = (preset >> FRACTION_BITS) & (2 ** self.code_bits - 1)
         image = f"{name}.vvp"
         parameters = {"PRESET": preset, "K": k, "K_START": k_start, "FLIP": flip, "PCODE": PCODE,
-                      "HOLD_CYCLES": hold, "WINDOW_LOG2": window_log2, "SEGMENT_LOG2": window_log2}
+                      "HOLD_CYCLES": hold, "WINDOW_LOG2": window_log2, "SEGMENT_LOG2": window_log2,
+                      "METER_AFTER": meter_after}
         command = ["iverilog", "-g2012", "-o", str(self.folder / image), "-s", "loop_logic"]
         command += [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
         command += [str(ROOT / path) for path in ("benches/loop_logic.sv", "rtl/integral.sv", "rtl/jitter_meter.sv")]
@@ -280,7 +291,7 @@ class Loop:
         lines = [self.prelude(f"settle run at {self.corner}, behavioural ring and divider"), ".include ring_fitted.sp"]
         lines += self.common(delay)
         lines += self.behavioural_lines(fitted, ratio, start)
-        lines += self.logic(name, preset, SETTLE_K, SETTLE_K_START, 1, SETTLE_WINDOW_LOG2)
+        lines += self.logic(name, preset, SETTLE_K, SETTLE_K_START, 1, SETTLE_WINDOW_LOG2, cycles - SETTLE_METER)
         stop = delay + (cycles + 1.5) * TREF
         return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)"], self.events())
 
@@ -338,8 +349,8 @@ def settle_start(parameters, band, preset, delay, receiver, fb_delay, error, rat
 def choose_step_k(parameters, band, preset, ratio):
     """Largest k whose modelled half difference shrinks every cycle and keeps a margin above zero."""
     for k in STEP_KS:
-        responses = [step_response(parameters, band, preset, k, STEP_CYCLES + 1, sign * STEP_ERROR, ratio=ratio)
-                     for sign in (1, -1)]
+        responses = [step_response(parameters, band, preset, k, STEP_CYCLES + 1, sign * STEP_ERROR, pcode=PCODE,
+                                   ratio=ratio) for sign in (1, -1)]
         difference = (responses[0]["errors"] - responses[1]["errors"]) / 2
         if shrinks(difference) and difference.min() > STEP_MARGIN * STEP_ERROR:
             return k
@@ -379,15 +390,15 @@ def settle(loop, fitted, ratio, receiver, cycles=SETTLE_CYCLES):
     name = "settle"
     run = loop.run(loop.settle_deck(fitted, ratio, preset, REFERENCE_START, start, cycles, name), name)
     errors = compared_errors(run["ref"], run["fb"], 1, cycles)
-    counts = np.array([np.count_nonzero((run["fb"] >= low) & (run["fb"] < high))
-                       for low, high in zip(run["ref"][1:cycles + 1], run["ref"][2:cycles + 2])])
+    counts = edges_around(run["ref"][1:cycles + 1], run["fb"])
     locked = int(measure.lock_verdict(errors, counts, 1, LOCK_WINDOW, LOCK_TOLERANCE))
     accumulator = event_values(run["log"], "d_acc21")
     valid = sum(value for _, value in event_values(run["log"], "d_valid"))
     if valid == 0:
         raise BenchError("the jitter meter completed no window in the settle run")
     j_estimate = event_values(run["log"], "d_jcode23")[-1][1] / 256
-    model = step_response(parameters, band, preset, SETTLE_K, cycles, errors[0], k_start=SETTLE_K_START, ratio=ratio)
+    model = step_response(parameters, band, preset, SETTLE_K, cycles, errors[0], k_start=SETTLE_K_START, pcode=PCODE,
+                          ratio=ratio, meter_after=cycles - SETTLE_METER)
     return {"errors": errors, "locked": locked, "static": abs(float(np.mean(errors[-LOCK_WINDOW:]))),
             "final": accumulator[-1][1], "preset": preset, "j": j_estimate, "model": model["errors"],
             "settle": measure.settle_cycle(errors, LOCK_TOLERANCE)}
@@ -430,7 +441,7 @@ def step_figures(loop, fitted, runs, preset, k, ratio):
     difference = half_difference(errors["lagging"], errors["leading"])
     moved = (codes["lagging"] - codes["leading"]) / 2
 
-    model = {name: step_response(parameters, band, preset, k, cycles, errors[name][0], ratio=ratio)
+    model = {name: step_response(parameters, band, preset, k, cycles, errors[name][0], pcode=PCODE, ratio=ratio)
              for name in ("lagging", "leading")}
     model_difference = half_difference(model["lagging"]["errors"], model["leading"]["errors"])
     model_moved = (model["lagging"]["code"] - model["leading"]["code"]) / 2
@@ -473,7 +484,7 @@ def two_run(loop, args):
     settled = settle(loop, fitted, ratio, probed["receiver"], args.cycles)
     settle_cpu = cpu() - start
     errors = settled["errors"]
-    plot(errors, loop.folder / "loop_phase_error.png",
+    plot(errors, loop.folder / "loop_settle.png",
          f"settle run at {loop.corner}: behavioural ring and divider, other blocks on transistors")
     print(f"settle: preset code {settled['preset'] / 4096:.2f}, first error {errors[0] * 1e12:.1f} ps, "
           f"settled after {settled['settle']} cycles, final code {settled['final'] / 4096:.3f}")

@@ -10,7 +10,8 @@ module loop_logic #(
   parameter logic [2:0]        PCODE        = 3'd0,
   parameter logic [3:0]        WINDOW_LOG2  = 4'd5,
   parameter logic [3:0]        SEGMENT_LOG2 = 4'd5,
-  parameter int                HOLD_CYCLES  = 8
+  parameter int                HOLD_CYCLES  = 8,
+  parameter int                METER_AFTER  = 0
 ) (
   input  logic        clk,
   input  logic        bb,
@@ -34,7 +35,9 @@ module loop_logic #(
   logic signed [4:0]    k;
   logic                 seen;
   logic                 last;
-  logic                 geared;
+  logic [7:0]           ran;
+  logic                 metering;
+  logic                 stop;
   logic [9:0]           code;
 
   // hold with the pump off and the bias filter bypassed
@@ -61,19 +64,23 @@ module loop_logic #(
   end
 
   // step gearing, halved at each change of the retimed decision down to K
+  // The estimator starts once K is reached, or METER_AFTER cycles into the run when that is set
+  // and comes first, and the gearing stops then so that one k holds through its windows.
+  assign stop = metering || k == K || (METER_AFTER > 0 && ran == 8'(METER_AFTER - 1));
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      k      <= K_START;
-      seen   <= 1'b0;
-      last   <= 1'b0;
-      geared <= 1'b0;
-    end else begin
-      geared <= run && k == K;
-      if (run) begin
-        seen <= 1'b1;
-        last <= bb_fall;
-        if (seen && bb_fall != last && k > K) k <= k - 5'sd1;
-      end
+      k        <= K_START;
+      seen     <= 1'b0;
+      last     <= 1'b0;
+      ran      <= '0;
+      metering <= 1'b0;
+    end else if (run) begin
+      seen     <= 1'b1;
+      last     <= bb_fall;
+      metering <= stop;
+      if (ran != 8'hff) ran <= ran + 8'd1;
+      if (!stop && seen && bb_fall != last) k <= k - 5'sd1;
     end
   end
 
@@ -99,7 +106,7 @@ module loop_logic #(
   jitter_meter jitter_meter (
     .clk          (clk),
     .rst_n        (rst_n),
-    .enable       (geared),
+    .enable       (metering),
     .acc          (acc),
     .k            (k),
     .pcode        (PCODE),

@@ -1,7 +1,9 @@
 Logic co-simulation
 ===================
 
-The logic that acts during a closed-loop transistor run is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for that run is ``loop_logic`` in ``benches/loop_logic.sv``. After reset it holds the loop for ``HOLD_CYCLES`` reference cycles with the pump off (``pen`` low), the PFD in reset (``prst`` high), the bias filter bypassed (``fast`` high) and the accumulator at ``PRESET``. It then releases all three and runs the integral path (``integral``) with a step of 2^K integer LSBs and the jitter estimator (``jitter_meter``). The clock is ``clk_log`` from the reference receiver.
+The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows.
+
+d_cosim holds every output at 0 while ngspice solves the operating point. The outputs are therefore chosen so that 0 is the state the sequencer leaves before the loop starts: ``code_out`` is the code with the preset code's bits inverted (``FLIP``), which the deck inverts again, ``pen`` is high to enable the pump, and ``prst_n`` is high to release the PFD. The operating point is thus solved at the preset code with the pump off and the PFD in reset.
 
 Compiling the logic
 -------------------
@@ -13,18 +15,22 @@ The logic is compiled into a ``.vvp`` image in a run folder outside the reposito
     iverilog -g2012 -s loop_logic -o $NELQA_COSIM_DIR/loop_logic.vvp \
         benches/loop_logic.sv rtl/integral.sv rtl/jitter_meter.sv
 
-Parameters are set at compile time, for example ``-Ploop_logic.K=-5 -Ploop_logic.PRESET=22\'h1f4a00``.
+Parameters are set at compile time, for example ``-Ploop_logic.K=-5 -Ploop_logic.PRESET=22\'h1f4a00``. The loop bench compiles one image for each run in its run folder.
 
-============== ========== ================================================
+============== ========== ====================================================
 Parameter      Default    Meaning
-============== ========== ================================================
+============== ========== ====================================================
 PRESET         22'h200000 Accumulator start value, 10.12 fixed point
-K              -3         Integral step is 2^K integer LSBs, -12 to +2
+K              -3         Final integral step is 2^K integer LSBs, -12 to +2
+K_START        K          First integral step, halved at each sign change
+FLIP           0          Code bits inverted at ``code_out``
 PCODE          0          Pump code used to normalise the jitter estimate
 WINDOW_LOG2    5          Estimator window of 2^WINDOW_LOG2 cycles
 SEGMENT_LOG2   5          Segments of 2^SEGMENT_LOG2 cycles within a window
-HOLD_CYCLES    8          Reference cycles held after reset
-============== ========== ================================================
+HOLD_CYCLES    8          Rising edges held after reset
+METER_AFTER    0          Cycles into the run at which the estimator starts
+                          at the latest (0: only when k reaches K)
+============== ========== ====================================================
 
 Model and instance
 ------------------
@@ -35,7 +41,7 @@ The model line names the Icarus shim and the image, relative to the working dire
 
 The shim takes the top module's ports in declaration order, the inputs into the first vector and the outputs into the second, and places every bus MSB first. The instance in ``benches/cosim_smoke.sp`` is therefore::
 
-    alogic [d_clk d_bb d_rst_n] [d_code9 ... d_code0 d_pen d_prst d_fast d_jcode23 ... d_jcode0
+    alogic [d_clk d_bb d_rst_n] [d_code9 ... d_code0 d_pen d_prstn d_fast d_jcode23 ... d_jcode0
     + d_var23 ... d_var0 d_valid d_acc21 ... d_acc0] loop_logic
 
 ====== ======== ========================= ===========
@@ -44,9 +50,9 @@ Vector Elements Port                      Direction
 first  0        clk                       input
 first  1        bb                        input
 first  2        rst_n                     input
-second 0 to 9   code[9:0], code[9] first  output
+second 0 to 9   code_out[9:0], [9] first  output
 second 10       pen                       output
-second 11       prst                      output
+second 11       prst_n                    output
 second 12       fast                      output
 second 13 to 36 j_code[23:0]              output
 second 37 to 60 variance[23:0]            output
@@ -62,7 +68,7 @@ The following behaviour of ngspice and ``d_cosim`` is easy to miss:
 - An image that cannot be opened is reported as ``Unable to open input file`` followed by ``mismatched XSPICE/co-simulator input counts``, and ngspice can then hang instead of exiting. Run the deck under a timeout and reject a log that contains either message.
 - ``d_cosim`` delays every output by its ``delay`` parameter, 1 ns unless set, and the XSPICE bridges switch in 1 ns unless told otherwise. The deck sets 50 ps for the logic, about a flip-flop's clock-to-output delay, 20 ps edges on ``dac_bridge`` and 1 ps on ``adc_bridge``.
 - ``d_cosim`` starts every input and output at 0. The flip-flops are reset by a falling edge of ``rst_n``, so the deck's ``rst_n`` starts high and falls at 60 ps. An ``rst_n`` held low from time 0 leaves the logic unknown until the first rising clock edge.
-- Every bridged output costs CPU time at every time step, so only ``code``, ``pen``, ``prst`` and ``fast`` are bridged to analog nodes. The estimator outputs stay digital and are printed with ``eprint``.
+- Every bridged output costs CPU time at every time step, so only ``code_out``, ``pen`` and ``prst_n`` are bridged to analog nodes in the loop bench (the smoke deck also bridges ``fast``). The estimator outputs, the accumulator and the code stay digital and are printed with ``eprint``.
 
 Smoke deck
 ----------

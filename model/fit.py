@@ -25,8 +25,11 @@ TREF = 4e-9
 STEP = 1.999e-12
 PHASE_LOAD = "30f"
 DUMMY_LOAD = "2f"
-RING_STOP = 3e-9
+RING_STOP = 2.5e-9
 RING_SKIP = 1e-9
+# the band is chosen from shorter runs, where 0.1% is enough
+COARSE_STOP = 1.6e-9
+COARSE_SKIP = 0.5e-9
 WORKERS = 2
 # a running state of the ring, so every run starts it the same way; from its operating point the
 # ring leaves the symmetric state only by round-off, which differs between decks
@@ -193,7 +196,7 @@ class Fit:
         return " ".join(f"{stem}{index}" for index in range(width))
 
     # ring with its real loads
-    def ring_deck(self, band, code, name, header=None):
+    def ring_deck(self, band, code, name, header=None, stop=RING_STOP):
         phases = [f"ph{index}" for index in range(8)]
         lines = [self.prelude(f"ring at band {band} code {code}", header),
                  "vdda vdda 0 {vdd}", "vring vddring 0 {vdd}",
@@ -216,14 +219,14 @@ class Fit:
         lines += self.wires(phases + loads + ["vctl", "nbias", "irep", "dclk", "pout"])
         rail = f"v(xring.{self.front.rail})"
         lines += [RUNNING, ".control", f"save v(ph0) v(ph4) {rail} i(vring)",
-                  f"tran {STEP} {RING_STOP} 0 {STEP}", f"write {name}.raw v(ph0) v(ph4) {rail} i(vring)", ".endc",
+                  f"tran {STEP} {stop} 0 {STEP}", f"write {name}.raw v(ph0) v(ph4) {rail} i(vring)", ".endc",
                   ".end"]
         return "\n".join(lines) + "\n", rail
 
-    def ring(self, band, code, name=None, header=None):
+    def ring(self, band, code, name=None, header=None, stop=RING_STOP, skip=RING_SKIP):
         """Frequency, mean rail voltage and mean ring supply current over whole periods."""
         name = name or f"ring_b{band}_c{code}"
-        deck, rail = self.ring_deck(band, code, name, header)
+        deck, rail = self.ring_deck(band, code, name, header, stop)
         ngspice.run(deck, self.folder, name)
         data = rawfile.read(self.folder / f"{name}.raw")
         for vector in ("v(ph0)", "v(ph4)", rail.lower(), "i(vring)"):
@@ -231,9 +234,9 @@ class Fit:
                 raise FitError(f"{name}: the raw file lacks {vector}")
         time = data["time"]
         crossings = measure.edges(time, data["v(ph0)"] - data["v(ph4)"], 0.0)
-        crossings = crossings[crossings > RING_SKIP]
+        crossings = crossings[crossings > skip]
         if crossings.size < 4:
-            raise FitError(f"{name}: the ring gave {crossings.size} periods after {RING_SKIP * 1e9:g} ns")
+            raise FitError(f"{name}: the ring gave {crossings.size} periods after {skip * 1e9:g} ns")
         frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
         window = (time >= crossings[0]) & (time <= crossings[-1])
         span = time[window][-1] - time[window][0]
@@ -334,7 +337,8 @@ class Fit:
 
         # band nearest the target at mid-code, log f being smooth in the band code
         coarse_bands = sorted({0, top_band // 2, top_band})
-        coarse = dict(zip(coarse_bands, self.map(lambda band: self.ring(band, mid), coarse_bands)))
+        coarse = dict(zip(coarse_bands, self.map(lambda band: self.ring(band, mid, stop=COARSE_STOP, skip=COARSE_SKIP),
+                                                  coarse_bands)))
         for band, result in coarse.items():
             print(f"fit: ring band {band} code {mid}: {result['frequency'] / 1e9:.4f} GHz")
         logs = np.log([coarse[band]["frequency"] for band in coarse_bands])
@@ -343,7 +347,7 @@ class Fit:
         band = int(grid[np.argmin(np.abs(np.polyval(curve, grid) - math.log(target)))])
 
         # codes around the expected lock code, with a first guess of gamma
-        middle = coarse[band]["frequency"] if band in coarse else math.exp(np.polyval(curve, band))
+        middle = math.exp(np.polyval(curve, band))
         wanted = math.log(ends[mid]) + math.log(target / middle) / GAMMA_GUESS
         expected = float(np.interp(wanted, np.log([ends[0], ends[mid], ends[top_code]]), [0, mid, top_code]))
         first = int(np.clip(round(expected) - window, 0, top_code - 2 * window))
@@ -373,8 +377,8 @@ class Fit:
 
         if drift:
             parameters.drift_per_kelvin = self.drift(band, nearest, fine[nearest]["frequency"])
-        parameters.runs = {"ring": f"{len(coarse) + len(fine)} transients of {RING_STOP * 1e9:g} ns at a "
-                                   f"{STEP * 1e12:.3f} ps step, ring with its real loads",
+        parameters.runs = {"ring": f"{len(fine)} transients of {RING_STOP * 1e9:g} ns at a {STEP * 1e12:.3f} ps "
+                                   f"step, ring with its real loads, band chosen from {len(coarse)} shorter ones",
                            "dac": f"DC sweep of the DAC into the ring's diode and header, codes {first} to {last}",
                            "pump": f"operating points with UP and DN held at code {round(lock)}"}
         table = {"coarse": {band: result["frequency"] for band, result in coarse.items()},

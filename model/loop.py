@@ -2,8 +2,9 @@
 
 A reference cycle n starts at reference edge n. The phase error e at that edge is the time of the
 nearest fb edge less the time of the reference edge, so e is positive when fb lags. The logic
-updates its code on the rising edge of the reference clock and takes the bang-bang decision on the
-falling edge, as rtl/integral.sv does, so a decision reaches the DAC one cycle after it is retimed.
+takes the bang-bang decision on the falling edge of the reference clock and updates the accumulator
+and the DAC code on the next rising edge, as rtl/integral.sv does, so a decision at edge n sets the
+ring's frequency from edge n + 1 and first moves the error at edge n + 2.
 """
 
 import json
@@ -309,9 +310,11 @@ class IntegralPath:
     acc is 10.12 fixed point in raw units. The step is 2^k integer LSBs, starting at k_start and
     halved at each change of the retimed decision down to k. After reset the path holds the
     preset for hold rising edges, and the pump and integral start at the falling edge after them.
+    The jitter estimator starts once k has reached its end, or meter_after rising edges after the
+    start if that comes first, and the gearing stops when it starts.
     """
 
-    def __init__(self, preset, k, k_start=None, hold=1, code_bits=10):
+    def __init__(self, preset, k, k_start=None, hold=1, code_bits=10, meter_after=0):
         self.width = code_bits + FRACTION_BITS
         self.top = (1 << self.width) - 1
         if not 0 <= preset <= self.top:
@@ -332,7 +335,9 @@ class IntegralPath:
         self.run = False
         self.seen = False
         self.last = 0
-        self.geared = False
+        self.meter_after = int(meter_after)
+        self.ran = 0
+        self.metering = False
 
     def step(self):
         return 1 << (self.k + FRACTION_BITS)
@@ -348,18 +353,19 @@ class IntegralPath:
             following = max(self.acc - step, 0)
 
         fraction = (1 << FRACTION_BITS) - 1
-        total = self.residue + (self.acc & fraction)
-        code = (self.acc >> FRACTION_BITS) + (total >> FRACTION_BITS)
+        total = self.residue + (following & fraction)
+        code = (following >> FRACTION_BITS) + (total >> FRACTION_BITS)
         self.residue = total & fraction
         self.code = min(code, (1 << self.code_bits) - 1)
 
-        geared = self.run and self.k == self.k_final
         if self.run:
-            if self.seen and self.bb_late != self.last and self.k > self.k_final:
+            stop = self.metering or self.k == self.k_final or self.ran == self.meter_after - 1
+            if not stop and self.seen and self.bb_late != self.last:
                 self.k -= 1
             self.seen = True
             self.last = self.bb_late
-        self.geared = geared
+            self.metering = stop
+            self.ran = min(self.ran + 1, 255)
         if not self.due:
             self.held += 1
             self.due = self.held == self.hold
@@ -373,7 +379,7 @@ class IntegralPath:
 
 
 def step_response(parameters, band, preset, k, cycles, phase_error, k_start=None, hold=1, pcode=0, ratio=None,
-                  plant=None):
+                  plant=None, meter_after=0):
     """Run the integral path and the plant from reset, and return arrays from the first compared edge.
 
     phase_error is the error at the first edge that the PFD compares. Through the hold the pump is
@@ -381,7 +387,7 @@ def step_response(parameters, band, preset, k, cycles, phase_error, k_start=None
     period's offset. Returned: errors (s), bb, code in force, acc and k, one entry for each compared
     reference edge, cycles of them.
     """
-    logic = IntegralPath(preset, k, k_start, hold, parameters.code_bits)
+    logic = IntegralPath(preset, k, k_start, hold, parameters.code_bits, meter_after)
     plant = plant or Plant(parameters, phase_error=phase_error)
     offset = parameters.bb_offset or 0.0
     records = []

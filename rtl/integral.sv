@@ -58,8 +58,10 @@ module integral (
   end
 
   // first-order sigma-delta on the fractional bits
-  assign residue_sum = {1'b0, residue} + {1'b0, acc[11:0]};
-  assign code_sum    = {1'b0, acc[21:12]} + 11'(residue_sum[12]);
+  // It takes the accumulator's next value, so a decision reaches the DAC at the rising edge after
+  // its retiming and the integral path keeps one cycle of loop delay.
+  assign residue_sum = {1'b0, residue} + {1'b0, next_acc[11:0]};
+  assign code_sum    = {1'b0, next_acc[21:12]} + 11'(residue_sum[12]);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -107,7 +107,7 @@ def test_event_values_and_value_at():
 def parameters():
     ictl = [1.5e-3 * (1 + 0.228 * (code - 512) / 1024) for code in range(1024)]
     law = RingLaw(1.5e-3, (math.log(4.0e9), 0.6, 0.0))
-    return Parameters("tt", TREF, 16, ictl, {3: law}, {0: (0.22, 0.21)})
+    return Parameters("tt", TREF, 16, ictl, {3: law}, {loop.PCODE: (0.31, 0.29)})
 
 
 def test_model_frequency_interpolates_in_log():
@@ -121,7 +121,7 @@ def test_chosen_step_k_neither_overshoots_nor_idles():
     model = parameters()
     preset = round(model.lock_code(3) * 4096)
     k = loop.choose_step_k(model, 3, preset, 16)
-    responses = [step_response(model, 3, preset, k + 1, 11, sign * 100e-12) for sign in (1, -1)]
+    responses = [step_response(model, 3, preset, k + 1, 11, sign * 100e-12, pcode=loop.PCODE) for sign in (1, -1)]
     larger = (responses[0]["errors"] - responses[1]["errors"]) / 2
     assert not (loop.shrinks(larger) and larger.min() > 10e-12)
     assert -3 <= k <= 2
@@ -182,3 +182,15 @@ def test_netlist_faults_fail():
         front_end(NETLIST.replace("ndiode vctl vctl", "ndiode vctl x"))
     with pytest.raises(FitError):
         output_stage(NETLIST.replace("nnfb fb q1b", "nnfb fb other"))
+
+
+def test_edges_around_reference_edges():
+    reference = np.arange(6) * TREF
+    feedback = reference + np.array([0.5, -0.5, 0.5, -0.5, 0.5, -0.5]) * 1e-12
+    assert loop.edges_around(reference, feedback).tolist() == [1] * 6
+    slipped = np.delete(feedback, 2)
+    assert loop.edges_around(reference, slipped).tolist() == [1, 1, 0, 1, 1, 1]
+    doubled = np.sort(np.append(feedback, 9e-9))
+    assert loop.edges_around(reference, doubled).tolist() == [1, 1, 2, 1, 1, 1]
+    with pytest.raises(loop.BenchError):
+        loop.edges_around(reference[:1], feedback)

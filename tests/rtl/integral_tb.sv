@@ -193,8 +193,8 @@ module integral_tb;
     acc_sum  = 0;
     for (int i = 0; i < 1000; i++) begin
       bb = (i % 7) < 4;
-      acc_sum += acc;
       after_rise();
+      acc_sum += acc;
       code_sum += code;
     end
     check((code_sum * 4096 - acc_sum) < 4096 && (acc_sum - code_sum * 4096) < 4096,

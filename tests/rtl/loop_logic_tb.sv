@@ -32,6 +32,11 @@ module loop_logic_tb;
   logic        gear_valid;
   logic [21:0] gear_acc;
 
+  // early: k from +2 toward -5, estimator and gearing stop six cycles into the run
+  logic [9:0]  early_code_out;
+  logic        early_valid;
+  logic [21:0] early_acc;
+
   int checks = 0;
   int failures = 0;
 
@@ -66,6 +71,28 @@ module loop_logic_tb;
     .acc      (gear_acc)
   );
 
+  loop_logic #(
+    .PRESET       (PRESET),
+    .K            (-5'sd5),
+    .K_START      (5'sd2),
+    .WINDOW_LOG2  (4'd4),
+    .SEGMENT_LOG2 (4'd4),
+    .HOLD_CYCLES  (GEAR_HOLD),
+    .METER_AFTER  (6)
+  ) early (
+    .clk      (clk),
+    .bb       (bb),
+    .rst_n    (rst_n),
+    .code_out (early_code_out),
+    .pen      (),
+    .prst_n   (),
+    .fast     (),
+    .j_code   (),
+    .variance (),
+    .valid    (early_valid),
+    .acc      (early_acc)
+  );
+
   always #(PERIOD / 2) clk = !clk;
 
   task automatic check(input bit ok, input string what);
@@ -93,7 +120,10 @@ module loop_logic_tb;
   int          edges = 0;
   logic [21:0] plain_want;
   logic [21:0] gear_want;
+  logic [21:0] early_want;
   int          gear_k;
+  int          early_k;
+  int          early_ran;
   bit          gear_seen;
   bit          last_bb;
   bit          fall_bb;
@@ -117,6 +147,9 @@ module loop_logic_tb;
       if (gear_run) begin
         gear_want = fall_bb ? gear_want + raw_step(gear_k) : gear_want - raw_step(gear_k);
         if (gear_seen && fall_bb != last_bb && gear_k > -1) gear_k--;
+        early_want = fall_bb ? early_want + raw_step(early_k) : early_want - raw_step(early_k);
+        if (early_ran < 5 && gear_seen && fall_bb != last_bb && early_k > -5) early_k--;
+        early_ran++;
         gear_seen = 1'b1;
         last_bb   = fall_bb;
       end
@@ -133,18 +166,16 @@ module loop_logic_tb;
     #100;
     if (gear_run && sums < 40) begin
       code_sum += gear_code_out ^ FLIP;
+      acc_sum  += gear_acc;
       sums++;
     end
-  end
-
-  always @(posedge clk) begin
-    if (gear_run && sums < 40) acc_sum += gear_acc;
   end
 
   int          windows = 0;
   logic [23:0] window_variance [0:3];
   logic [23:0] window_j [0:3];
   int          gear_windows = 0;
+  int          early_windows = 0;
   real         j_want;
 
   always @(posedge clk) begin
@@ -155,6 +186,7 @@ module loop_logic_tb;
     end
     if (valid) windows++;
     if (gear_valid) gear_windows++;
+    if (early_valid) early_windows++;
   end
 
   initial begin
@@ -169,7 +201,10 @@ module loop_logic_tb;
     #(PERIOD / 4) rst_n = 1'b1;
     plain_want = PRESET;
     gear_want  = PRESET;
+    early_want = PRESET;
     gear_k     = 2;
+    early_k    = 2;
+    early_ran  = 0;
     gear_seen  = 1'b0;
 
     // hold, released on the falling edge after the last held rising edge
@@ -181,6 +216,8 @@ module loop_logic_tb;
       check(acc == PRESET, $sformatf("hold edge %0d: acc=%h", edge_count, acc));
       check(code_out == PRESET[21:12] || code_out == PRESET[21:12] + 1, $sformatf("hold edge %0d: code=%0d",
                                                                                   edge_count, code_out));
+      // decisions that change while the plain instance still holds, to gear the others
+      bb = (edge_count >= GEAR_HOLD && edge_count < HOLD - 1) ? edge_count % 2 : 1'b1;
       if (edge_count == GEAR_HOLD) begin
         check(!gear_pen && !gear_prst_n, "geared: still held after its last held rising edge");
         @(negedge clk);
@@ -198,13 +235,15 @@ module loop_logic_tb;
       #100;
       check(acc == plain_want, $sformatf("plain step %0d: acc=%h expected %h", step, acc, plain_want));
       check(gear_acc == gear_want, $sformatf("geared step %0d: acc=%h expected %h", step, gear_acc, gear_want));
+      check(early_acc == early_want, $sformatf("early step %0d: acc=%h expected %h", step, early_acc, early_want));
       ks.push_back(gear_k);
       if (step >= 31) bb = (step % 2) == 1;
     end
-    check(ks[0] == 2 && ks[$] == -1, $sformatf("gearing from %0d to %0d", ks[0], ks[$]));
+    check(ks[$] == -1, $sformatf("gearing ends at %0d", ks[$]));
     check((code_sum * 4096 - acc_sum) < 4096 && (acc_sum - code_sum * 4096) < 4096,
           $sformatf("running sums: 4096*sum(code)=%0d sum(acc)=%0d", code_sum * 4096, acc_sum));
     check(gear_windows > 0, "geared: the estimator ran once k reached its end");
+    check(early_k > -5 && early_k < 2 && early_windows > 0, $sformatf("early: estimator ran with k held at %0d", early_k));
 
     // ramp window reads 512^2 * (32^2 - 1) / 12 raw^2 = 341 LSB^2/256, alternation 512^2 / 4 = 1
     repeat (10) @(posedge clk);
