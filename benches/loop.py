@@ -1,6 +1,7 @@
 """Closed-loop bench: a settle run with the fitted behavioural ring and divider, then phase steps on transistors."""
 
 import argparse
+import copy
 import math
 import os
 import re
@@ -36,7 +37,7 @@ SETTLE_METER = 24
 STEP_ERROR = 100e-12
 STEP_CYCLES = 10
 STEP_KS = range(2, -6, -1)
-STEP_MARGIN = 0.1
+STEP_MARGIN = 0.02
 AGREEMENT = 0.2
 PROBE_STOP = 9e-9
 PROBE_FIRST = 4.75e-9
@@ -104,7 +105,9 @@ def loop_coefficients(difference, codes):
         raise BenchError("the response and the codes must be equal in length, at least three cycles")
     moved = codes - codes[0]
     if not np.any(moved[:-1]):
-        raise BenchError("the codes never moved, so the integral coefficient cannot be fitted")
+        # a frozen integral path: the coefficient is zero and gp is fitted alone
+        (gp,), *_ = np.linalg.lstsq(-difference[:-1, None], np.diff(difference), rcond=None)
+        return float(gp), 0.0
     matrix = np.column_stack([-difference[:-1], -moved[:-1]])
     (gp, ki), *_ = np.linalg.lstsq(matrix, np.diff(difference), rcond=None)
     return float(gp), float(ki)
@@ -347,9 +350,11 @@ def settle_start(parameters, band, preset, delay, receiver, fb_delay, error, rat
 
 
 def choose_step_k(parameters, band, preset, ratio):
-    """Largest k whose modelled half difference shrinks every cycle and keeps a margin above zero."""
+    """Largest k whose modelled half difference, with a pump 20% stronger, shrinks every cycle and keeps a margin."""
+    stronger = copy.deepcopy(parameters)
+    stronger.pump = {code: (up * (1 + AGREEMENT), down * (1 + AGREEMENT)) for code, (up, down) in parameters.pump.items()}
     for k in STEP_KS:
-        responses = [step_response(parameters, band, preset, k, STEP_CYCLES + 1, sign * STEP_ERROR, pcode=PCODE,
+        responses = [step_response(stronger, band, preset, k, STEP_CYCLES + 1, sign * STEP_ERROR, pcode=PCODE,
                                    ratio=ratio) for sign in (1, -1)]
         difference = (responses[0]["errors"] - responses[1]["errors"]) / 2
         if shrinks(difference) and difference.min() > STEP_MARGIN * STEP_ERROR:

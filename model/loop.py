@@ -147,13 +147,15 @@ class Parameters:
     def gp(self, band, code, pcode):
         """Proportional gain for a lagging and for a leading fb edge.
 
-        A lagging edge is pulled in while UP runs the ring fast until it arrives, so e becomes
-        e·f/f_up. A leading edge has lost phase at f_dn since it arrived, so e becomes e·f_dn/f.
+        The pump's pulse lasts |e| and its charge reaches the ring through the time constant of
+        vctl, tens of ps, so the ring gains (f_up/f - 1)·e of phase for a lagging edge and loses
+        (1 - f_dn/f)·|e| for a leading one, whether the pulse ends before the current has risen
+        or not.
         """
         up, down = self.betas(pcode)
         current = self.current(code)
         base = self.frequency(band, code)
-        return (1 - base / self.frequency(band, code, current * (1 + up)),
+        return (self.frequency(band, code, current * (1 + up)) / base - 1,
                 1 - self.frequency(band, code, current * (1 - down)) / base)
 
     def lock_code(self, band, ratio=None):
@@ -281,7 +283,7 @@ class Plant:
             up, down = parameters.betas(pcode)
             if error > 0:
                 fast = law.frequency(current * (1 + up)) * scale
-                width = min(error * frequency / fast, tref)
+                width = min(error, tref)
                 advance = width * fast + (tref - width) * frequency
             elif error < 0:
                 slow = law.frequency(current * (1 - down)) * scale

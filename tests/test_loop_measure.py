@@ -61,9 +61,9 @@ def test_loop_coefficients_recover_a_known_loop():
     assert doubled[1] == pytest.approx(2 * ki, rel=1e-6)
 
 
-def test_loop_coefficients_need_moving_codes():
-    with pytest.raises(loop.BenchError):
-        loop.loop_coefficients(np.array([3.0, 2.0, 1.0]), np.zeros(3))
+def test_loop_coefficients_of_a_frozen_integral_path():
+    difference = 100e-12 * 0.8 ** np.arange(6)
+    assert loop.loop_coefficients(difference, np.full(6, 512.0)) == pytest.approx((0.2, 0.0))
     with pytest.raises(loop.BenchError):
         loop.loop_coefficients(np.array([3.0, 2.0, 1.0]), np.arange(2.0))
 
@@ -121,10 +121,17 @@ def test_chosen_step_k_neither_overshoots_nor_idles():
     model = parameters()
     preset = round(model.lock_code(3) * 4096)
     k = loop.choose_step_k(model, 3, preset, 16)
-    responses = [step_response(model, 3, preset, k + 1, 11, sign * 100e-12, pcode=loop.PCODE) for sign in (1, -1)]
-    larger = (responses[0]["errors"] - responses[1]["errors"]) / 2
-    assert not (loop.shrinks(larger) and larger.min() > 10e-12)
-    assert -3 <= k <= 2
+    stronger = parameters()
+    stronger.pump = {code: (up * 1.2, down * 1.2) for code, (up, down) in model.pump.items()}
+
+    def difference(step):
+        responses = [step_response(stronger, 3, preset, step, 11, sign * 100e-12, pcode=loop.PCODE)
+                     for sign in (1, -1)]
+        return (responses[0]["errors"] - responses[1]["errors"]) / 2
+
+    assert loop.shrinks(difference(k)) and difference(k).min() > 2e-12
+    assert not (loop.shrinks(difference(k + 1)) and difference(k + 1).min() > 2e-12)
+    assert -3 <= k <= 1
 
 
 def test_settle_start_places_the_first_compared_edge():

@@ -58,7 +58,7 @@ def test_lock_code_gamma_and_ceq():
     assert model.gamma(3, 512) == pytest.approx(0.6)
     assert model.ceq(512) == pytest.approx(1024 / 0.228, rel=1e-6)
     lagging, leading = model.gp(3, 512, 0)
-    assert lagging == pytest.approx(1 - 1.233 ** -0.6)
+    assert lagging == pytest.approx(1.233 ** 0.6 - 1)
     assert leading == pytest.approx(1 - 0.767 ** 0.6)
 
 
