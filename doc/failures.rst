@@ -137,6 +137,38 @@ Loop runs stopped at a reference edge
    It is the same fault as in the detector benches, from a maximum step of exactly 1 ps meeting the
    source's breakpoints. With 0.999 ps the run completes and locks.
 
+Settle run too slow at the lowest pump code
+   The first settle run at tt (pump code 0, behavioural ring and divider, 120 cycles) stayed
+   outside 10 ps until cycle 100, so it held 20 cycles and read locked = 0; the model from the same
+   start settled after 83. At k = +2 the accumulator overshoots the lock code by about the 0.5%
+   start offset, and halving the step at each sign change waits for phase zero crossings 20 to 25
+   cycles apart. The integral path also had two cycles of loop delay, because the ΣΔ took the
+   accumulator before its update. The ΣΔ now takes the updated accumulator (one cycle of delay, as
+   planned), and both runs use pump code 7, which brings the model's settling to 41 to 47 cycles and
+   the run to 80 cycles.
+
+Jitter estimator gave no window in the settle run
+   The estimator started only when k reached -5, which the model puts about 110 cycles into the
+   run, after the run had ended. It now starts 24 cycles before the end at the latest, and the
+   gearing stops then so that its window holds one k.
+
+Model's proportional kick short by 7%
+   The model first let a lagging fb edge speed up while UP ran, as if the pump's current reached
+   the ring at once, which gave gp 0.168 against 0.182 fitted to the transistor runs at tt. The
+   charge reaches the ring through vctl over tens of picoseconds, after the pulse has ended, so the
+   kick is now the whole pulse's charge (gp 0.180 in the model).
+
+Phase edges counted in the wrong reference period
+   Counting fb edges between successive reference edges read 0 and then 2 where the settled error
+   crossed zero, which failed the lock check of a locked run. Edges are now counted within half a
+   period either side of each reference edge.
+
+DAC sweep slowed by gmin stepping
+   A DC sweep of the DAC code with the pump on vctl failed, because the pump's switch nodes have no
+   operating point while it idles (singular matrix), and without the pump every code still needed
+   gmin stepping, about 70 ms a code. The fit sweeps the DAC into the ring's diode and header with
+   only the pump's diode on irep, over 257 codes around the expected lock code.
+
 jitter_meter
 ------------
 

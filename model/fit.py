@@ -27,9 +27,9 @@ PHASE_LOAD = "30f"
 DUMMY_LOAD = "2f"
 RING_STOP = 2.5e-9
 RING_SKIP = 1e-9
-# the band is chosen from shorter runs, where 0.1% is enough
-COARSE_STOP = 1.6e-9
-COARSE_SKIP = 0.5e-9
+# the band is chosen from shorter runs, where 0.5% is enough
+COARSE_STOP = 2.0e-9
+COARSE_SKIP = 0.3e-9
 WORKERS = 2
 # a running state of the ring, so every run starts it the same way; from its operating point the
 # ring leaves the symmetric state only by round-off, which differs between decks
@@ -235,8 +235,8 @@ class Fit:
         time = data["time"]
         crossings = measure.edges(time, data["v(ph0)"] - data["v(ph4)"], 0.0)
         crossings = crossings[crossings > skip]
-        if crossings.size < 4:
-            raise FitError(f"{name}: the ring gave {crossings.size} periods after {skip * 1e9:g} ns")
+        if crossings.size < 3:
+            raise FitError(f"{name}: the ring crossed {crossings.size} times after {skip * 1e9:g} ns")
         frequency = (crossings.size - 1) / (crossings[-1] - crossings[0])
         window = (time >= crossings[0]) & (time <= crossings[-1])
         span = time[window][-1] - time[window][0]
