@@ -78,18 +78,18 @@ Smoke deck
     printf 'set num_threads=1\n' > $NELQA_COSIM_DIR/.spiceinit
     SPICE_USERINIT_DIR=$NELQA_COSIM_DIR ngspice -b benches/cosim_smoke.sp
 
-With the default parameters the accumulator rises by 512 raw units (1/8 LSB) every cycle, so the mean of ``code`` rises by 4 LSB in 32 cycles. A 32-sample ramp of 512 has a variance of 512² (32² - 1) / 12, which the estimator reports as 341 in units of 1/256 LSB², and J = 341 · 2³ / 0.233 gives ``j_code`` 11707. The table lists what the deck printed with the logic only and no transistors in the netlist.
+With the default parameters the hold ends on the falling edge after the eighth rising edge, and the accumulator then rises by 512 raw units (1/8 LSB) every cycle, so the mean of ``code`` rises by 4 LSB in 32 cycles. The estimator starts one cycle after the integral path. A 32-sample ramp of 512 has a variance of 512² (32² - 1) / 12, which the estimator reports as 341 in units of 1/256 LSB², and J = 341 · 2³ / 0.233 gives ``j_code`` 11707. The table lists what the deck printed with the logic only and no transistors in the netlist, run by hand after the release moved to the falling edge.
 
-============================== =========================== ================
-Quantity                       Expected                    Simulated
-============================== =========================== ================
-pen rise, prst and fast fall   37.07 ns                    37.07 ns
-code at 39, 203 and 399 ns     512, 517 or 518, 523 or 524 512, 517, 523
-Rise of mean code in 32 cycles 4.0 LSB                     4.000 LSB
-valid pulses                   193.06 and 321.06 ns        193.06, 321.06 ns
-variance                       341                         341
-j_code                         11707                       11707
-============================== =========================== ================
+================================= =========================== ================
+Quantity                          Expected                    Simulated
+================================= =========================== ================
+pen and prst_n rise, fast fall    39.07 ns                    39.07 ns
+code at 39, 203 and 399 ns        512, 517 or 518, 523 or 524 512, 517, 523
+Rise of mean code in 32 cycles    4.0 LSB                     4.000 LSB
+valid pulses                      197.06 and 325.06 ns        197.06, 325.06 ns
+variance                          341                         341
+j_code                            11707                       11707
+================================= =========================== ================
 
 The CPU time of 100 reference cycles at a 1 ps maximum step was measured with ``/usr/bin/time`` on this deck, repeated three times, and on two variants of it.
 
@@ -113,7 +113,7 @@ Testbench           Module          Checks  Failures
 =================== =============== ======= =========
 integral_tb.sv      integral        21892   0
 jitter_meter_tb.sv  jitter_meter    11890   0
-loop_logic_tb.sv    loop_logic      178     0
+loop_logic_tb.sv    loop_logic      397     0
 =================== =============== ======= =========
 
 Icarus 13 can return 1 from ``$isunknown`` on a concatenation of known signals once it has been evaluated before, so the testbenches detect unknown bits with the reduction XOR instead.

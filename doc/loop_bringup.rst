@@ -1,47 +1,108 @@
-Loop bring-up
-=============
+Loop bench
+==========
 
-The loop was first closed with behavioural stand-ins for every block (benches/behavioural/), to
-choose the integral step and the pump code, and then each block was swapped for its transistors
-in turn. Every run below is ``benches/loop.py`` at tt, noiseless, ratio 16, with the logic of
-``benches/loop_logic.sv`` acting through d_cosim. The run finds the lock code on the ring, holds
-the pump off for eight reference cycles, and starts with fb lagging by 60 ps. The figures are
-printed by that script. ``locked`` asks that the last 32 of the cycles after the hold count 16 and
-lie within 10 ps. The static phase error is the mean of those 32 cycles.
+The whole loop on transistors costs about a minute of CPU a reference cycle on this machine, so a
+run from preset codes through acquisition and 32 held cycles would take hours a corner. The loop
+bench (``benches/loop.py``, the command of the signoff bench ``loop``) therefore makes the two runs
+that the specification allows in its place, at the corner signoff gives it, with ratio 16 (4.0 GHz).
+Each figure names the run that made it. Every run is noiseless, at a maximum step of 1.999 ps with
+KLU and trap integration, and the logic of ``benches/loop_logic.sv`` acts through d_cosim
+(see doc/cosim.rst).
 
-Behavioural stand-ins
----------------------
+Fit
+---
 
-The stand-in ring is a PMOS diode on vctl whose current sets an XSPICE oscillator through
-f = 4 GHz · (I / 1.5 mA)^0.7, followed by a Johnson counter for the eight phases. The stand-in
-divider divides by 16 only. The stand-in DAC and pump are current sources with the planned
-Ibase, Ilsb and β.
+``model/fit.py`` first measures, on the corner's header and netlist, what the two runs and the
+model need. Nothing is carried over from another bench or corner.
 
-With every block behavioural and the pump at code 0 (β = 0.233), the proportional path took
-14% of the error a cycle (gp of about 0.14). The integral step was chosen from these runs.
+=============================== ===========================================================
+Measurement                     Deck
+=============================== ===========================================================
+Band nearest the target         ring with its real loads at mid-code, lowest, middle and top
+                                band, 2.0 ns from a running state
+Ring frequency, three codes     same deck at the chosen band, 2.5 ns, codes 96 apart around
+                                the expected lock code
+Ictl of every code in a window  DC sweep of 257 codes, the DAC into the ring's own diode and
+                                header, reltol 1e-7
+Pump current, UP and DN held    operating points with the pump on vctl at the lock code
+=============================== ===========================================================
 
-======= ============ ============= ============= =================== ===========
-k       Cycles run   Settled after Locked        Static error (ps)   J
-======= ============ ============= ============= =================== ===========
--3      40           not settled   0             5.29                13.12
--5      48           11            1             3.05                7.03
--6      48           11            1             0.70                5.71
--7      48           11            1             1.09                2.86
-======= ============ ============= ============= =================== ===========
+The real loads are the eight phase_buf into 30 fF, div_buf with its three dummies, presc23, the
+pump on vctl, idac and bias. The ring law is ln f = a + b·x + c·x², x = ln(I/I0), through the three
+codes, with I the diode current that the DAC sets. γ is its slope, Ceq is Ictl over the DAC step at
+the lock code, and the pump's β is the rise (UP) or fall (DN) of the diode current as a share of it.
+The fitted parameters are written to ``parameters.json`` in the run folder, in the format that
+``model.Parameters.load`` reads.
 
-At k = -3 the accumulator winds up by about 3 LSB while the 60 ps error is pulled in, which
-leaves fb 12 ps early for tens of cycles afterwards. From k = -5 down the windup is small and
-the error settles within 11 cycles. k = -6 is used for the swaps below, close to the value the
-trim is expected to choose for ζ ≥ 2. J in a noiseless run reflects the deterministic limit cycle
-of the bang-bang path, not random jitter.
+Probe
+-----
 
-Swaps to transistors
---------------------
+The whole transistor deck then runs 9 ns at the predicted lock code with the pump held off. It
+checks that the divider counts 16 ring cycles between fb edges after its first, partial period,
+gives the ring's frequency in the loop deck against the model's, and records the fb edges from
+which the transistor runs place their reference.
 
-The blocks were swapped in three groups rather than one at a time, because each run with
-transistors takes half an hour or more. All runs are at k = -6 and pump code 0. The power is that
-of the vdda supply, which feeds the analog blocks and phase buffers (and the stand-ins in the
-first two rows, so it is not comparable there).
+Settle run
+----------
+
+Every block except the ring, the divider and the phase buffers is transistors: ref_rx, pfd,
+cpump, bbpd, idac and bias. The reference enters ref_rx through 200 Ω with 25 ps edges. The ring
+and divider are ``benches/behavioural/ring_fitted.sp``: vctl sees the ring's own diode and header,
+copied from the ring's subcircuit at run time, with the header's drain loaded by the rail voltage
+over the header's current from the fit. A phase integrator follows the diode's current through
+the fitted law divided by 16, and fb is driven by a copy of the swallow counter's output inverter.
+
+The run starts at the code where the model's ring is 0.5% slow, so a frozen or inverted integral
+path would leave an error near 150 ps, and with fb 60 ps late at the first compared edge. The
+pump code is 7. The step starts at k = +2 and is halved at each change of the bang-bang decision
+down to k = -5, and the jitter estimator takes the last 24 cycles (16-cycle windows) with the
+gearing stopped. The run is 80 reference cycles after the pump is released. ``locked`` asks that
+the last 32 of them lie within 10 ps with one fb edge each, and the static phase error is the
+magnitude of their mean. The settle run also saves ``loop_settle.png``, the phase error per
+reference cycle.
+
+Transistor runs
+---------------
+
+Two runs of the whole transistor deck, the phase buffers into 30 fF included, start from the
+settle run's final accumulator with the reference placed from the probe's fb edges (scaled to the
+new code's frequency) so that fb is 100 ps late in one run and 100 ps early in the other at the
+first compared edge. They run ten reference cycles in parallel at the pump code of the settle run
+and a fixed k. k is the largest value for which the model's response, with a pump 20% stronger
+than fitted, still shrinks in every cycle and ends above 2 ps, so that the integral coefficient
+is as large as the check allows.
+
+The runs are judged on half the difference of their errors, d(n), which cancels a small frequency
+offset that both share. d must shrink in every cycle, and every cycle of both runs must count 16.
+gp and the integral coefficient ki are fitted to d(n + 1) - d(n) = -gp·d(n) - ki·(c(n) - c(0)),
+with c the half difference of the codes in force, on the transistor runs and on the model's
+response to the same starting errors, and each must lie within 20% of the model's.
+``agreement_pct`` is the rms difference of the two d over the eleven compared edges as a share of
+the model's rms. ``power_mw`` is the mean current of vdda, which feeds the analog blocks and the
+phase buffers, times vdd, over the ten cycles of both runs.
+
+``locked`` is 1 only when the settle run holds lock and the transistor runs pass all three checks.
+
+Results
+-------
+
+RESULTS
+
+Whole loop on transistors
+-------------------------
+
+``make loop-full`` runs ``benches/loop.py --full`` at tt: the fit and probe as above, then one run
+of the whole transistor deck from the probe's corrected lock code with fb 60 ps late, k = -6 and
+64 reference cycles, judged on its last 32 cycles. FULL
+
+Bring-up of the first loop
+--------------------------
+
+The first loop was closed with behavioural stand-ins for every block, which have since been
+removed, and each block was then swapped for its transistors. Those runs found the lock code on
+the ring, held the pump off for eight cycles, started with fb 60 ps late and ran 48 cycles at pump
+code 0, at a maximum step of 1 ps or 0.999 ps. With every block behavioural the proportional path
+took 14% of the error a cycle, and k = -6 was chosen from these runs.
 
 =============================================== ======== ====== ============ ===== =======
 Transistor blocks                               Settled  Locked Static error J     CPU
@@ -51,10 +112,3 @@ phase_buf, div_buf                              15       1      6.39         5.7
 and ring, idac, bias, presc23, swallow          14       1      2.57         5.71  54.1
 and ref_rx, pfd, cpump, bbpd (all transistors)  12       1      1.71         2.73  71.3
 =============================================== ======== ====== ============ ===== =======
-
-The static error of the first swap is the mean of 32 cycles that were still converging at the end
-of the run (the last eight read 4.1 down to 1.7 ps). In the second swap the behavioural detectors
-first stopped the transient at a falling reference edge, which turned out to be the 1 ps maximum
-step meeting the reference source's breakpoints (see doc/failures.rst). The all-transistor run
-above still held the pump off for eight cycles; the loop bench now holds it for six, which
-shortens the run.
