@@ -39,6 +39,9 @@ STEP_CYCLES = 10
 STEP_KS = range(2, -6, -1)
 STEP_MARGIN = 0.02
 AGREEMENT = 0.2
+# from the behavioural divider's whole cycle to fb at vdd/2, through its edge, 200 ohm and the
+# swallow counter's output inverter, as the first settle run at tt showed
+FB_DELAY = 28e-12
 PROBE_STOP = 9e-9
 PROBE_FIRST = 4.75e-9
 
@@ -390,8 +393,7 @@ def settle(loop, fitted, ratio, receiver, cycles=SETTLE_CYCLES):
     target = ratio / TREF
     preset_code = model_code(parameters, band, target * (1 + SETTLE_OFFSET))
     preset = round(preset_code * 2 ** FRACTION_BITS)
-    fb_delay = 10e-12
-    start = settle_start(parameters, band, preset, REFERENCE_START, receiver, fb_delay, SETTLE_ERROR, ratio)
+    start = settle_start(parameters, band, preset, REFERENCE_START, receiver, FB_DELAY, SETTLE_ERROR, ratio)
     name = "settle"
     run = loop.run(loop.settle_deck(fitted, ratio, preset, REFERENCE_START, start, cycles, name), name)
     errors = compared_errors(run["ref"], run["fb"], 1, cycles)
