@@ -193,8 +193,9 @@ class Loop:
     def prelude(self, title):
         self.wired = []
         return "\n".join([f"* {title}", self.header.rstrip(), ".include blocks.spice", ".include loop_parts.sp",
-                          # the dynamic nodes of the divider float at DC
-                          ".option klu method=trap rshunt=1e9"])
+                          # The dynamic nodes of the divider float at DC, and the whole loop deck has no
+                          # operating point at ss with 1e9 (10 nA a volt is 14 mV on a 1 fF node in 4 ns).
+                          ".option klu method=trap rshunt=1e8"])
 
     def logic(self, name, preset, k, k_start, hold, window_log2=5, meter_after=0):
         """Compiled loop_logic for one run, and its d_cosim, bridge and driver lines."""
