@@ -15,8 +15,8 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import measure, ngspice, rawfile
-from model.fit import Fit, FitError, RUNNING, STEP, TREF, bits, output_stage, stage_lines, subcircuit
-from model.loop import FRACTION_BITS, IntegralPath, ModelError, Plant, step_response
+from model.fit import Fit, FitError, RUNNING, STEP, TREF, bits, output_stage, stage_lines
+from model.loop import FRACTION_BITS, IntegralPath, ModelError, step_response
 
 ROOT = ngspice.ROOT
 RATIO = 16

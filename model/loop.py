@@ -75,11 +75,11 @@ class Parameters:
     """What the loop model needs of one corner, as model/fit.py measures it.
 
     ictl holds the DAC's current into vctl for the codes from first_code up, rings the law of each
-    fitted band, and
-    pump the pump's current with UP or DN held, as a share of Ictl (beta_up, beta_dn) for each
-    measured pump code. ratio is the divider's count as measured. bb_offset is the phase error at
-    which the bang-bang decision flips, and drift_per_kelvin the ring's relative frequency change
-    per kelvin at a fixed band and code; either is None where it was not measured.
+    fitted band, and pump the change of the ring's diode current with UP or DN held, as a share of
+    Ictl (beta_up, beta_dn), for each measured pump code. ratio is the divider's count. bb_offset is
+    the phase error at which the bang-bang decision flips, and drift_per_kelvin the ring's relative
+    frequency change a kelvin at a fixed band and code; either is None where it was not measured.
+    A band, code or pump code outside what was measured raises ModelError.
     """
 
     corner: str

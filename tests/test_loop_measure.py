@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import loop
-from model import Parameters, RingLaw, linear_step, step_response
+from model import IntegralPath, Parameters, RingLaw, linear_step, step_response
 from model.fit import FitError, front_end, numbered, output_stage, stage_lines, subcircuit
 
 TREF = 4e-9
@@ -140,7 +140,6 @@ def test_settle_start_places_the_first_compared_edge():
     start = loop.settle_start(model, 3, preset, 0.7e-9, 10e-12, 0.0, 60e-12, 16)
     assert 0 <= start < 1
     logic_codes = [preset >> 12]
-    from model.loop import IntegralPath
     logic = IntegralPath(preset, -5, 2, 1)
     logic_codes += [logic.posedge(), logic.posedge()]
     cycles = start + (0.71e-9 * model.frequency(3, logic_codes[0]) + TREF * model.frequency(3, logic_codes[1])
