@@ -309,17 +309,32 @@ class Fit:
         return dict(zip(codes, values))
 
     def pump(self, code):
-        """Diode current with the pump idle, UP held and DN held, at one code."""
+        """Diode current with the pump idle, UP held and DN held, at one code.
+
+        UP and DN are raised by DC sweeps from the idle operating point, because a fresh operating
+        point with either held fails to converge at ss.
+        """
+        steps = 7
         analysis = [f"alter vcodein dc={code + 0.5}", "op", "print i(vsense)",
-                    "alter vup dc={vdd}", "op", "print i(vsense)",
-                    "alter vup dc=0", "alter vdn dc={vdd}", "op", "print i(vsense)"]
-        analysis = [line.replace("{vdd}", str(self.vdd)) for line in analysis]
+                    f"dc vup 0 {self.vdd} {self.vdd / steps}", "wrdata pump_up.txt i(vsense)",
+                    f"dc vdn 0 {self.vdd} {self.vdd / steps}", "wrdata pump_dn.txt i(vsense)"]
         deck = self.control_deck(f"pump held on at code {code}", analysis)
+        for name in ("pump_up.txt", "pump_dn.txt"):
+            (self.folder / name).unlink(missing_ok=True)
         log = ngspice.run(deck, self.folder, "pump")
-        values = [float(value) for value in re.findall(r"(?m)^i\(vsense\)\s*=\s*([-+0-9.eE]+)\s*$", log)]
-        if len(values) != 3:
-            raise FitError(f"the pump deck printed {len(values)} currents, not 3")
-        idle, up, down = values
+        idle = [float(value) for value in re.findall(r"(?m)^i\(vsense\)\s*=\s*([-+0-9.eE]+)\s*$", log)]
+        ends = []
+        for name in ("pump_up.txt", "pump_dn.txt"):
+            try:
+                table = np.loadtxt(self.folder / name, ndmin=2)
+            except (OSError, ValueError) as error:
+                raise FitError(f"the pump sweep {name} cannot be read: {error}") from None
+            if table.shape[0] != steps + 1 or abs(table[-1, 0] - self.vdd) > 1e-6:
+                raise FitError(f"the pump sweep {name} does not end with the pump held on")
+            ends.append(float(table[-1, 1]))
+        if len(idle) != 1:
+            raise FitError(f"the pump deck printed {len(idle)} idle currents, not 1")
+        idle, (up, down) = idle[0], ends
         if not (idle > 0 and up > idle > down > 0):
             raise FitError(f"pump currents out of order: idle {idle}, up {up}, dn {down}")
         return up / idle - 1, 1 - down / idle
