@@ -163,6 +163,20 @@ Phase edges counted in the wrong reference period
    crossed zero, which failed the lock check of a locked run. Edges are now counted within half a
    period either side of each reference edge.
 
+Whole loop deck had no operating point at ss
+   The probe deck (every block on transistors, pump held off) failed its operating point at ss:
+   gmin stepping, source stepping and the transient operating point all failed, with singular
+   matrices reported at the ring's rail and bank nodes and at the thermal nodes of DAC switches.
+   Leaving out any one group of blocks (detectors, divider, or phase buffers) let it converge, and
+   so did a shunt of 100 MΩ at every node in place of 1 GΩ. The fit and every loop deck now use
+   100 MΩ. The shunt moves the lock code at tt from 570.7 to 625.9 (Ictl by about 1.2%, through
+   the bias's high-impedance nodes), while γ, Ceq and β stay within 0.6%, so the loop's dynamics are
+   unchanged and the model and the runs see the same circuit.
+
+Pump operating point failed at ss
+   With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
+   are now raised by DC sweeps from the idle operating point.
+
 DAC sweep slowed by gmin stepping
    A DC sweep of the DAC code with the pump on vctl failed, because the pump's switch nodes have no
    operating point while it idles (singular matrix), and without the pump every code still needed
