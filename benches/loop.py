@@ -52,6 +52,8 @@ FULL_ERROR = 60e-12
 PHASE_LOAD = "30f"
 DUMMY_LOAD = "2f"
 WORKERS = 2
+OP_FAILED = "operating point could not be simulated"
+GUIDE_SHUNT = 1e8
 
 
 class BenchError(RuntimeError):
@@ -193,9 +195,8 @@ class Loop:
     def prelude(self, title):
         self.wired = []
         return "\n".join([f"* {title}", self.header.rstrip(), ".include blocks.spice", ".include loop_parts.sp",
-                          # The dynamic nodes of the divider float at DC, and the whole loop deck has no
-                          # operating point at ss with 1e9 (10 nA a volt is 14 mV on a 1 fF node in 4 ns).
-                          ".option klu method=trap rshunt=1e8"])
+                          # the dynamic nodes of the divider float at DC
+                          ".option klu method=trap rshunt=1e9"])
 
     def logic(self, name, preset, k, k_start, hold, window_log2=5, meter_after=0):
         """Compiled loop_logic for one run, and its d_cosim, bridge and driver lines."""
@@ -289,6 +290,25 @@ class Loop:
         lines += ["rusage totiter", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    def guided(self, deck, name):
+        """The deck with .nodeset lines from an operating point solved with a 100 Mohm shunt.
+
+        The whole loop deck has no operating point at ss with the 1 Gohm shunt, but it has one
+        with 100 Mohm, and Newton starting there converges with 1 Gohm.
+        """
+        held = set(re.findall(r"v\((\w+)\)=", RUNNING))
+        body = deck.split("\n.control")[0]
+        shunted = body.replace("rshunt=1e9", f"rshunt={GUIDE_SHUNT:g}")
+        if shunted == body:
+            raise BenchError(f"{name}: the deck has no shunt option to change")
+        log = ngspice.run(shunted + "\n.control\nop\nprint all\n.endc\n.end\n", self.folder, f"{name}_guide")
+        found = re.findall(r"(?m)^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log)
+        nodes = [(node, value) for node, value in found if node not in held and "." not in node.split(".")[-1]]
+        if len(nodes) < 10:
+            raise BenchError(f"{name}: the guiding operating point gave {len(nodes)} node voltages")
+        lines = [f".nodeset v({node})={value}" for node, value in nodes]
+        return body + "\n" + "\n".join(lines) + "\n.control" + deck.split("\n.control", 1)[1]
+
     def events(self):
         return [["d_valid"], [f"d_jcode{index}" for index in range(23, -1, -1)],
                 [f"d_acc{index}" for index in range(21, -1, -1)],
@@ -311,7 +331,12 @@ class Loop:
         return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)", "v(dclk)", "i(vdda)"], self.events())
 
     def run(self, deck, name):
-        log = ngspice.run(deck, self.folder, name)
+        try:
+            log = ngspice.run(deck, self.folder, name)
+        except ngspice.SimulationFailed:
+            if OP_FAILED not in (self.folder / f"{name}.log").read_text(errors="replace"):
+                raise
+            log = ngspice.run(self.guided(deck, name), self.folder, name)
         data = rawfile.read(self.folder / f"{name}.raw")
         time = data["time"]
         half = self.vdd / 2

@@ -183,9 +183,8 @@ class Fit:
 
     def prelude(self, title, header=None):
         return "\n".join([f"* {title}", (header or self.header).rstrip(), ".include blocks.spice",
-                          # The dynamic nodes of the divider float at DC, and the whole loop deck has no
-                          # operating point at ss with 1e9 (10 nA a volt is 14 mV on a 1 fF node in 4 ns).
-                          ".option klu method=trap rshunt=1e8"])
+                          # the dynamic nodes of the divider float at DC
+                          ".option klu method=trap rshunt=1e9"])
 
     def wires(self, nets):
         return [f"cw{net} {net} 0 {{0.15f*wscale}}" for net in nets]
