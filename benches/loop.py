@@ -39,9 +39,11 @@ STEP_CYCLES = 10
 STEP_KS = range(2, -6, -1)
 STEP_MARGIN = 0.02
 AGREEMENT = 0.2
-# from the behavioural divider's whole cycle to fb at vdd/2, through its edge, 200 ohm and the
-# swallow counter's output inverter, as the first settle run at tt showed
-FB_DELAY = 28e-12
+# Placement of the settle run's first edge: ref_rx's delay from the source's midpoint, as the
+# probe measured it at tt, and the behavioural divider's fb edge, which the first settle runs at tt
+# found 8 ps ahead of the phase at which it is placed.
+RECEIVER = 10.7e-12
+FB_DELAY = -8e-12
 PROBE_STOP = 9e-9
 PROBE_FIRST = 4.75e-9
 
@@ -505,16 +507,8 @@ def two_run(loop, args):
           f"ceq {parameters.ceq(round(code)):.0f}, beta up {up:.4f} dn {down:.4f}")
     fit_cpu = cpu() - start
 
-    # probe at the predicted lock code, pump held off
     start = cpu()
-    probed = probe(loop, fitted, round(code * 2 ** FRACTION_BITS))
-    ratio = probed["ratio"]
-    print(f"probe: divider counts {ratio}, ring at {probed['frequency'] / 1e9:.5f} GHz on transistors against "
-          f"{model_frequency(parameters, band, probed['code']) / 1e9:.5f} GHz in the model at code {code:.2f}")
-    probe_cpu = cpu() - start
-
-    start = cpu()
-    settled = settle(loop, fitted, ratio, probed["receiver"], args.cycles)
+    settled = settle(loop, fitted, RATIO, RECEIVER, args.cycles)
     settle_cpu = cpu() - start
     errors = settled["errors"]
     plot(errors, loop.folder / "loop_settle.png",
@@ -524,6 +518,16 @@ def two_run(loop, args):
     print("settle: errors of the last cycles (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors[-8:]))
     model_settle = measure.settle_cycle(settled["model"], LOCK_TOLERANCE)
     print(f"settle: the model settles after {model_settle} cycles from the same start")
+    print(f"settle: locked {settled['locked']}, static phase error {settled['static'] * 1e12:.3f} ps, "
+          f"estimator J {settled['j']:.4f}")
+
+    # probe at the predicted lock code, pump held off
+    start = cpu()
+    probed = probe(loop, fitted, round(code * 2 ** FRACTION_BITS))
+    ratio = probed["ratio"]
+    print(f"probe: divider counts {ratio}, ring at {probed['frequency'] / 1e9:.5f} GHz on transistors against "
+          f"{model_frequency(parameters, band, probed['code']) / 1e9:.5f} GHz in the model at code {code:.2f}")
+    probe_cpu = cpu() - start
 
     start = cpu()
     k = choose_step_k(parameters, band, settled["final"], ratio)
