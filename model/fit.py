@@ -351,11 +351,22 @@ class Fit:
         ends = self.dac_points([0, mid, top_code])
 
         # band nearest the target at mid-code, log f being smooth in the band code
-        coarse_bands = sorted({0, top_band // 2, top_band})
-        coarse = dict(zip(coarse_bands, self.map(lambda band: self.ring(band, mid, stop=COARSE_STOP, skip=COARSE_SKIP),
-                                                  coarse_bands)))
-        for band, result in coarse.items():
-            print(f"fit: ring band {band} code {mid}: {result['frequency'] / 1e9:.4f} GHz")
+        # A band far above the target can stop with "timestep too small" at the 1.999 ps step (band 0
+        # at ff, -20 C); it is left out of the choice, which then rests on the others.
+        def coarse_run(band):
+            try:
+                return self.ring(band, mid, stop=COARSE_STOP, skip=COARSE_SKIP)
+            except ngspice.SimulationFailed as failure:
+                print(f"fit: ring band {band} code {mid} left out of the band choice: {failure}")
+                return None
+
+        tried = sorted({0, top_band // 2, top_band})
+        coarse = {band: result for band, result in zip(tried, self.map(coarse_run, tried)) if result}
+        if len(coarse) < 2:
+            raise FitError(f"only {len(coarse)} of the bands {tried} ran, too few to choose a band")
+        coarse_bands = sorted(coarse)
+        for band in coarse_bands:
+            print(f"fit: ring band {band} code {mid}: {coarse[band]['frequency'] / 1e9:.4f} GHz")
         logs = np.log([coarse[band]["frequency"] for band in coarse_bands])
         curve = np.polyfit(coarse_bands, logs, len(coarse_bands) - 1)
         grid = np.arange(top_band + 1)
