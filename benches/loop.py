@@ -54,8 +54,6 @@ FULL_ERROR = 60e-12
 PHASE_LOAD = "30f"
 DUMMY_LOAD = "2f"
 WORKERS = 2
-OP_FAILED = "operating point could not be simulated"
-GUIDE_SHUNT = 1e8
 
 
 class BenchError(RuntimeError):
@@ -292,25 +290,6 @@ class Loop:
         lines += ["rusage totiter", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def guided(self, deck, name):
-        """The deck with .nodeset lines from an operating point solved with a 100 Mohm shunt.
-
-        The whole loop deck has no operating point at ss with the 1 Gohm shunt, but it has one
-        with 100 Mohm, and Newton starting there converges with 1 Gohm.
-        """
-        held = set(re.findall(r"v\((\w+)\)=", RUNNING))
-        body = deck.split("\n.control")[0]
-        shunted = body.replace("rshunt=1e9", f"rshunt={GUIDE_SHUNT:g}")
-        if shunted == body:
-            raise BenchError(f"{name}: the deck has no shunt option to change")
-        log = ngspice.run(shunted + "\n.control\nop\nprint all\n.endc\n.end\n", self.folder, f"{name}_guide")
-        found = re.findall(r"(?m)^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log)
-        nodes = [(node, value) for node, value in found if node not in held and "." not in node.split(".")[-1]]
-        if len(nodes) < 10:
-            raise BenchError(f"{name}: the guiding operating point gave {len(nodes)} node voltages")
-        lines = [f".nodeset v({node})={value}" for node, value in nodes]
-        return body + "\n" + "\n".join(lines) + "\n.control" + deck.split("\n.control", 1)[1]
-
     def events(self):
         return [["d_valid"], [f"d_jcode{index}" for index in range(23, -1, -1)],
                 [f"d_acc{index}" for index in range(21, -1, -1)],
@@ -333,12 +312,7 @@ class Loop:
         return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)", "v(dclk)", "i(vdda)"], self.events())
 
     def run(self, deck, name):
-        try:
-            log = ngspice.run(deck, self.folder, name)
-        except ngspice.SimulationFailed:
-            if OP_FAILED not in (self.folder / f"{name}.log").read_text(errors="replace"):
-                raise
-            log = ngspice.run(self.guided(deck, name), self.folder, name)
+        log = ngspice.run(deck, self.folder, name)
         data = rawfile.read(self.folder / f"{name}.raw")
         time = data["time"]
         half = self.vdd / 2

@@ -163,15 +163,17 @@ Phase edges counted in the wrong reference period
    crossed zero, which failed the lock check of a locked run. Edges are now counted within half a
    period either side of each reference edge.
 
-Whole loop deck had no operating point at ss
-   The probe deck (every block on transistors, pump held off) failed its operating point at ss:
-   gmin stepping, source stepping and the transient operating point all failed, with singular
+Whole loop deck has no operating point at ss (open)
+   The probe deck (every block on transistors, pump held off) fails its operating point at ss:
+   gmin stepping, source stepping and the transient operating point all fail, with singular
    matrices reported at the ring's rail and bank nodes and at the thermal nodes of DAC switches.
-   Leaving out any one group of blocks (detectors, divider, or phase buffers) let it converge, and
-   so did a shunt of 100 MΩ at every node in place of 1 GΩ. The fit and every loop deck now use
-   100 MΩ. The shunt moves the lock code at tt from 570.7 to 625.9 (Ictl by about 1.2%, through
-   the bias's high-impedance nodes), while γ, Ceq and β stay within 0.6%, so the loop's dynamics are
-   unchanged and the model and the runs see the same circuit.
+   Leaving out any one group of blocks (detectors, divider, or phase buffers) lets it converge. Three
+   attempts were made. A shunt of 100 MΩ at every node in place of 1 GΩ converges, but it moves the
+   lock code at tt from 570.7 to 625.9 and the pump's idle current, so the settle run at tt then
+   locked 17.5 codes above the model's lock code and ended 11 to 13 ps late, and it was dropped.
+   Node sets from the 100 MΩ solution did not let the 1 GΩ deck converge, nor did a larger gmin,
+   more gmin and source steps, a transient operating point, or a .ic scaled to the supply. The
+   transistor runs at ss therefore cannot run, and the bench stops there after its settle run.
 
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
