@@ -175,6 +175,13 @@ Whole loop deck has no operating point at ss (open)
    more gmin and source steps, a transient operating point, or a .ic scaled to the supply. The
    transistor runs at ss therefore cannot run, and the bench stops there after its settle run.
 
+Ring deck stops at ff (open)
+   At ff (-20 °C, 0.735 V) every ring run of the fit stops within 60 ps of its start with "timestep
+   too small", ngspice naming the bias's node enable_n, at bands 0, 7 and 15 alike, with and without
+   the running-state .ic and with either solver. The same deck runs at maximum steps of 0.999, 1.499
+   and 1.799 ps and stops at 1.899, 1.999 and 2.199 ps. The project's benches run at 1.999 ps, so
+   the loop bench cannot fit, and so cannot run, at ff. No step was changed for one corner.
+
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
    are now raised by DC sweeps from the idle operating point.
