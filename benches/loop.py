@@ -30,7 +30,7 @@ SETTLE_OFFSET = -0.005
 SETTLE_ERROR = 60e-12
 SETTLE_K_START = 2
 SETTLE_K = -5
-SETTLE_CYCLES = 80
+SETTLE_MARGIN = 8
 SETTLE_WINDOW_LOG2 = 4
 SETTLE_METER = 24
 
@@ -390,11 +390,23 @@ def probe(loop, fitted, preset, name="probe"):
             "code": preset / 2 ** FRACTION_BITS}
 
 
-def settle(loop, fitted, ratio, receiver, cycles=SETTLE_CYCLES):
+def settle_cycles(parameters, band, preset, ratio):
+    """Cycles of the settle run: the model's settling from the same start, 32 held and a margin."""
+    cycles = 160
+    model = step_response(parameters, band, preset, SETTLE_K, cycles, SETTLE_ERROR, k_start=SETTLE_K_START,
+                          pcode=PCODE, ratio=ratio, meter_after=cycles - SETTLE_METER)
+    settled = measure.settle_cycle(model["errors"], LOCK_TOLERANCE)
+    if settled is None or settled > cycles - LOCK_WINDOW - SETTLE_MARGIN:
+        raise BenchError(f"the model does not settle within {cycles - LOCK_WINDOW - SETTLE_MARGIN} cycles")
+    return settled + LOCK_WINDOW + SETTLE_MARGIN
+
+
+def settle(loop, fitted, ratio, receiver, cycles=None):
     parameters, band = fitted.parameters, fitted.band
     target = ratio / TREF
     preset_code = model_code(parameters, band, target * (1 + SETTLE_OFFSET))
     preset = round(preset_code * 2 ** FRACTION_BITS)
+    cycles = cycles or settle_cycles(parameters, band, preset, ratio)
     start = settle_start(parameters, band, preset, REFERENCE_START, receiver, FB_DELAY, SETTLE_ERROR, ratio)
     name = "settle"
     run = loop.run(loop.settle_deck(fitted, ratio, preset, REFERENCE_START, start, cycles, name), name)
@@ -577,7 +589,8 @@ def main():
     parser.add_argument("--full", action="store_true", help="the whole loop on transistors, one long run")
     parser.add_argument("--cycles", type=int, default=None, help="reference cycles of the settle or full run")
     args = parser.parse_args()
-    args.cycles = args.cycles or (FULL_CYCLES if args.full else SETTLE_CYCLES)
+    if args.full:
+        args.cycles = args.cycles or FULL_CYCLES
 
     loop = Loop(args.folder, args.corner)
     (full if args.full else two_run)(loop, args)

@@ -86,14 +86,50 @@ phase buffers, times vdd, over the ten cycles of both runs.
 Results
 -------
 
-RESULTS
+The table gives the bench's figures and the numbers behind its checks, each from the run named in
+its first column. Every figure is from the schematic (transistors), the settle run's with the
+fitted behavioural ring and divider, and every run is noiseless, so J shows the deterministic limit
+cycle of the bang-bang path and is no random jitter.
+
+TABLE
+
+At tt the settle run settled within 10 ps after 37 cycles against 39 in the model from the same
+start, and the transistor runs' half difference fell from 100 ps to 9.1 ps in ten cycles against
+9.7 ps in the model. The plot below is the settle run at tt.
+
+.. image:: plots/loop_settle_tt.png
+
+At ss the fit and the settle run complete, but the whole transistor deck has no operating point
+(doc/failures.rst, loop bench), so the probe and the transistor runs stop and the bench exits with
+an error. At ff every ring run of the fit stops with "timestep too small" at the 1.999 ps step, so
+the bench stops before its settle run. Both are open, and the loop rows stay pending at those
+corners.
+
+A deliberate test bug that freezes the integral path (tests/faults/integral_freeze.patch, the step
+shifted the wrong way) was applied to a copy of the project and the bench run there at tt by hand:
+the settle run held fb 118 to 120 ps late from the preset code, the transistor runs fitted an
+integral coefficient of 0 against 0.43 ps a code in the model, and the bench printed locked = 0
+(static_phase_error_ps 117.8, agreement_pct 6.38) in 50.6 CPU minutes. signoff runs the same patch
+as the fault integral_freeze against the row lock_tt.
+
+CPU
+---
+
+The bench's CPU at tt was 48.7 minutes: fit 2.5, probe 2.7, settle run 16.9 and the two transistor
+runs 26.6. That is over the 20 minutes a corner planned. The runs cost about 12 µs a device and
+Newton iteration on the shared machine, against the 5.2 µs the plan assumed, the transistor runs
+need 4.5 iterations a time point, and the settle run needs 80 cycles at about 13 s each. Wall time
+at tt was about 30 minutes with two ngspice processes.
 
 Whole loop on transistors
 -------------------------
 
 ``make loop-full`` runs ``benches/loop.py --full`` at tt: the fit and probe as above, then one run
 of the whole transistor deck from the probe's corrected lock code with fb 60 ps late, k = -6 and
-64 reference cycles, judged on its last 32 cycles. FULL
+64 reference cycles, judged on its last 32 cycles. It has not been run at the 1.999 ps step: the cores were taken by the corner
+runs. The last whole-loop run on transistors is the last row of the bring-up table below,
+made with the earlier bench at a 0.999 ps step and recorded in commit 4dd4cdc on 20 December 2026:
+locked 1, static phase error 1.71 ps, 71.3 CPU minutes.
 
 Bring-up of the first loop
 --------------------------

@@ -200,3 +200,17 @@ def test_edges_around_reference_edges():
     assert loop.edges_around(reference, doubled).tolist() == [1, 1, 2, 1, 1, 1]
     with pytest.raises(loop.BenchError):
         loop.edges_around(reference[:1], feedback)
+
+
+def test_settle_cycles_follow_the_model():
+    model = parameters()
+    preset = round(loop.model_code(model, 3, 4e9 * 0.995) * 4096)
+    cycles = loop.settle_cycles(model, 3, preset, 16)
+    response = step_response(model, 3, preset, loop.SETTLE_K, 160, loop.SETTLE_ERROR, k_start=loop.SETTLE_K_START,
+                             pcode=loop.PCODE, meter_after=160 - loop.SETTLE_METER)
+    settled = int(np.nonzero(np.abs(response["errors"]) > 10e-12)[0][-1]) + 1
+    assert cycles == settled + 32 + loop.SETTLE_MARGIN
+    weak = parameters()
+    weak.pump = {loop.PCODE: (0.01, 0.01)}
+    with pytest.raises(loop.BenchError):
+        loop.settle_cycles(weak, 3, preset, 16)
