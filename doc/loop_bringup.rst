@@ -54,12 +54,14 @@ the fitted law divided by 16, and fb is driven by a copy of the swallow counter'
 
 The run starts at the code where the model's ring is 0.5% slow, so a frozen or inverted integral
 path would leave an error near 150 ps, and with fb 60 ps late at the first compared edge. The
-pump code is 7. The step starts at k = +2 and is halved at each change of the bang-bang decision
-down to k = -5, and the jitter estimator takes the last 24 cycles (16-cycle windows) with the
-gearing stopped, so that one k holds through its window. The run lasts as many reference cycles after the pump is released as the model needs to settle
-within 10 ps from the same start, plus the 32 held cycles and 8 more (79 at tt and 93 at ss). ``locked`` asks that
-the last 32 of them lie within 10 ps with one fb edge each, and the static phase error is the
-magnitude of their mean. The settle run also saves ``loop_settle.png``, the phase error per
+pump code is 7 and not the lowest code of the sequencer's acquisition, because at code 0 the
+settle run at tt needed about 100 cycles to settle (doc/failures.rst, loop bench). The step starts
+at k = +2 and is halved at each change of the bang-bang decision down to k = -5, and the jitter
+estimator takes the last 24 cycles (16-cycle windows) with the gearing stopped, so that one k holds
+through its window. The run lasts as many reference cycles after the pump is released as the model
+needs to settle within 10 ps from the same start, plus the 32 held cycles and 8 more (79 at tt and
+93 at ss). ``locked`` asks that the last 32 of them lie within 10 ps with one fb edge each, and the
+static phase error is the magnitude of their mean. The settle run also saves ``loop_settle.png``, the phase error per
 reference cycle.
 
 Transistor runs
