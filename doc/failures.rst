@@ -144,8 +144,9 @@ Settle run too slow at the lowest pump code
    start offset, and halving the step at each sign change waits for phase zero crossings 20 to 25
    cycles apart. The integral path also had two cycles of loop delay, because the ΣΔ took the
    accumulator before its update. The ΣΔ now takes the updated accumulator (one cycle of delay, as
-   planned), and both runs use pump code 7, which brings the model's settling to 41 to 47 cycles and
-   the run to 80 cycles.
+   planned), and both runs use pump code 7, which brings the model's settling to 39 cycles at tt
+   and 53 at ss. The run lasts the model's settling at the corner plus 40 cycles, after an 80-cycle
+   run at ss settled after 50 and held only 30.
 
 Jitter estimator gave no window in the settle run
    The estimator started only when k reached -5, which the model puts about 110 cycles into the

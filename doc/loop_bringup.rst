@@ -61,8 +61,8 @@ estimator takes the last 24 cycles (16-cycle windows) with the gearing stopped, 
 through its window. The run lasts as many reference cycles after the pump is released as the model
 needs to settle within 10 ps from the same start, plus the 32 held cycles and 8 more (79 at tt and
 93 at ss). ``locked`` asks that the last 32 of them lie within 10 ps with one fb edge each, and the
-static phase error is the magnitude of their mean. The settle run also saves ``loop_settle.png``, the phase error per
-reference cycle.
+static phase error is the magnitude of their mean. The settle run also saves
+``loop_settle.png``, the phase error per reference cycle.
 
 Transistor runs
 ---------------
