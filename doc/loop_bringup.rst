@@ -32,7 +32,10 @@ pump on vctl, idac and bias. The ring law is ln f = a + b·x + c·x², x = ln(I/
 codes, with I the diode current that the DAC sets. γ is its slope, Ceq is Ictl over the DAC step at
 the lock code, and the pump's β is the rise (UP) or fall (DN) of the diode current as a share of it.
 The fitted parameters are written to ``parameters.json`` in the run folder, in the format that
-``model.Parameters.load`` reads.
+``model.Parameters.load`` reads. ``model/corners/tt.json`` and ``ss.json`` are those files from the
+runs at tt and ss in the results below. Their DAC table covers 257 codes around the lock code and
+their ring law one band, so a model run that leaves them (a band search, for example) stops with
+ModelError.
 
 Probe
 -----
@@ -94,7 +97,38 @@ its first column. Every figure is from the schematic (transistors), the settle r
 fitted behavioural ring and divider, and every run is noiseless, so J shows the deterministic limit
 cycle of the bang-bang path and is no random jitter.
 
-TABLE
+============ =========================================== ============== ==============
+Run          Figure or check                             tt             ss
+============ =========================================== ============== ==============
+fit          band, predicted lock code                   3, 570.67      0, 426.95
+fit          γ, Ceq                                      0.591, 4686    0.472, 5201
+fit          β with UP held, with DN held (code 7)       0.310, 0.294   0.303, 0.280
+probe        ring in the loop deck against the model     -50 ppm        no operating
+                                                                        point
+probe        ring cycles between fb edges                16             (not run)
+settle       first error, settled after (model)          58.5 ps, 37    SSFIRST
+                                                         (39)
+settle       static_phase_error_ps                       0.640          SSSPE
+settle       estimator_j                                 14.22          SSJ
+settle       locked (settle run alone)                   1              SSLOCK
+transistors  k, half difference after ten cycles         -2, 9.1 ps     (not run)
+             (model)                                     (9.7 ps)
+transistors  gp (model)                                  0.1804         (not run)
+                                                         (0.1798)
+transistors  ki in ps a code (model)                     0.558 (0.502)  (not run)
+transistors  ring cycles between fb edges, both runs     16             (not run)
+transistors  agreement_pct                               0.70           (not run)
+transistors  power_mw                                    6.601          (not run)
+both         locked                                      1              no figure
+both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     SSCPU
+             transistor runs)                            2.7, 16.9,
+                                                         26.6)
+============ =========================================== ============== ==============
+
+The tt column is the bench under ``signoff sim`` at commit a4345bd, and a run by hand at commit
+cd6515d that placed the settle run's first edge 58.5 ps late instead of 42.1 ps and gave the same
+settled figures (final code, static phase error and J). The ss column is a run by hand at commit TODOCOMMIT. ff has no column,
+because the fit stops there.
 
 At tt the settle run settled within 10 ps after 37 cycles against 39 in the model from the same
 start, and the transistor runs' half difference fell from 100 ps to 9.1 ps in ten cycles against
