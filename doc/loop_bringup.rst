@@ -162,11 +162,11 @@ Whole loop on transistors
 -------------------------
 
 ``make loop-full`` runs ``benches/loop.py --full`` at tt: the fit and probe as above, then one run
-of the whole transistor deck from the probe's corrected lock code with fb 60 ps late, k = -6 and
-64 reference cycles, judged on its last 32 cycles. It has not been run at the 1.999 ps step: the cores were taken by the corner
-runs. The last whole-loop run on transistors is the last row of the bring-up table below,
-made with the earlier bench at a 0.999 ps step and recorded in commit 4dd4cdc on 20 December 2026:
-locked 1, static phase error 1.71 ps, 71.3 CPU minutes.
+of the whole transistor deck from the probe's corrected lock code, with fb 60 ps late, k = -6, pump
+code 7 and 64 reference cycles, judged on its last 32 cycles. This mode has not been run yet,
+because the two cores were taken by the corner runs. The last whole-loop run on transistors is the
+last row of the bring-up table below, made with the earlier bench at a 0.999 ps step and recorded
+in commit 4dd4cdc on 20 December 2026: locked 1, static phase error 1.71 ps, 71.3 CPU minutes.
 
 Bring-up of the first loop
 --------------------------
