@@ -603,4 +603,5 @@ if __name__ == "__main__":
     except (BenchError, FitError, ModelError, measure.MeasurementError, ngspice.SimulationFailed,
             rawfile.RawFileError, subprocess.CalledProcessError) as failure:
         print(f"loop bench stopped: {failure}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu() / 60:.2f}")
         sys.exit(1)

@@ -106,11 +106,11 @@ fit          β with UP held, with DN held (code 7)       0.310, 0.294   0.303, 
 probe        ring in the loop deck against the model     -50 ppm        no operating
                                                                         point
 probe        ring cycles between fb edges                16             (not run)
-settle       first error, settled after (model)          58.5 ps, 37    SSFIRST
-                                                         (39)
-settle       static_phase_error_ps                       0.640          SSSPE
-settle       estimator_j                                 14.22          SSJ
-settle       locked (settle run alone)                   1              SSLOCK
+settle       first error, settled after (model)          58.5 ps, 37    57.8 ps, 50
+                                                         (39)           (53)
+settle       static_phase_error_ps                       0.640          0.800
+settle       estimator_j                                 14.22          20.63
+settle       locked (settle run alone)                   1              1
 transistors  k, half difference after ten cycles         -2, 9.1 ps     (not run)
              (model)                                     (9.7 ps)
 transistors  gp (model)                                  0.1804         (not run)
@@ -120,15 +120,15 @@ transistors  ring cycles between fb edges, both runs     16             (not run
 transistors  agreement_pct                               0.70           (not run)
 transistors  power_mw                                    6.601          (not run)
 both         locked                                      1              no figure
-both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     SSCPU
+both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     not printed
              transistor runs)                            2.7, 16.9,
                                                          26.6)
 ============ =========================================== ============== ==============
 
 The tt column is the bench under ``signoff sim`` at commit a4345bd, and a run by hand at commit
 cd6515d that placed the settle run's first edge 58.5 ps late instead of 42.1 ps and gave the same
-settled figures (final code, static phase error and J). The ss column is a run by hand at commit TODOCOMMIT. ff has no column,
-because the fit stops there.
+settled figures (final code, static phase error and J). The ss column is a run by hand at
+commit 9dc6db8, whose settle run lasted 93 cycles. ff has no column, because the fit stops there.
 
 At tt the settle run settled within 10 ps after 37 cycles against 39 in the model from the same
 start, and the transistor runs' half difference fell from 100 ps to 9.1 ps in ten cycles against
