@@ -498,7 +498,7 @@ def two_run(loop, args):
     settle_cpu = cpu() - start
     errors = settled["errors"]
     plot(errors, loop.folder / "loop_settle.png",
-         f"settle run at {loop.corner}: behavioural ring and divider, other blocks on transistors")
+         f"settle run at {loop.corner}, behavioural ring and divider")
     print(f"settle: preset code {settled['preset'] / 4096:.2f}, first error {errors[0] * 1e12:.1f} ps, "
           f"settled after {settled['settle']} cycles, final code {settled['final'] / 4096:.3f}")
     print("settle: errors of the last cycles (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors[-8:]))
