@@ -24,7 +24,8 @@ Ring frequency, three codes     same deck at the chosen band, 2.5 ns, codes 96 a
                                 the expected lock code
 Ictl of every code in a window  DC sweep of 257 codes, the DAC into the ring's own diode and
                                 header, reltol 1e-7
-Pump current, UP and DN held    operating points with the pump on vctl at the lock code
+Pump current, UP and DN held    DC sweeps of UP and of DN from the idle operating point,
+                                pump on vctl at the lock code
 =============================== ===========================================================
 
 The real loads are the eight phase_buf into 30 fF, div_buf with its three dummies, presc23, the
@@ -36,14 +37,6 @@ The fitted parameters are written to ``parameters.json`` in the run folder, in t
 runs at tt and ss in the results below. Their DAC table covers 257 codes around the lock code and
 their ring law one band, so a model run that leaves them (a band search, for example) stops with
 ModelError.
-
-Probe
------
-
-The whole transistor deck then runs 9 ns at the predicted lock code with the pump held off. It
-checks that the divider counts 16 ring cycles between fb edges after its first, partial period,
-gives the ring's frequency in the loop deck against the model's, and records the fb edges from
-which the transistor runs place their reference.
 
 Settle run
 ----------
@@ -66,6 +59,14 @@ needs to settle within 10 ps from the same start, plus the 32 held cycles and 8 
 93 at ss). ``locked`` asks that the last 32 of them lie within 10 ps with one fb edge each, and the
 static phase error is the magnitude of their mean. The settle run also saves
 ``loop_settle.png``, the phase error per reference cycle.
+
+Probe
+-----
+
+After the settle run, the whole transistor deck runs 9 ns at the predicted lock code with the pump held off. It
+checks that the divider counts 16 ring cycles between fb edges after its first, partial period,
+gives the ring's frequency in the loop deck against the model's, and records the fb edges from
+which the transistor runs place their reference.
 
 Transistor runs
 ---------------
