@@ -63,10 +63,10 @@ static phase error is the magnitude of their mean. The settle run also saves
 Probe
 -----
 
-After the settle run, the whole transistor deck runs 9 ns at the predicted lock code with the pump held off. It
-checks that the divider counts 16 ring cycles between fb edges after its first, partial period,
-gives the ring's frequency in the loop deck against the model's, and records the fb edges from
-which the transistor runs place their reference.
+After the settle run, the whole transistor deck runs 9 ns at the predicted lock code with the
+pump held off. It checks that the divider counts 16 ring cycles between fb edges after its first,
+partial period, gives the ring's frequency in the loop deck against the model's, and records the
+fb edges from which the transistor runs place their reference.
 
 Transistor runs
 ---------------
