@@ -128,7 +128,7 @@ both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     not prin
 
 The tt column is the bench under ``signoff sim`` at commit a4345bd, and a run by hand at commit
 cd6515d that placed the settle run's first edge 58.5 ps late instead of 42.1 ps and gave the same
-settled figures (final code, static phase error and J). The ss column is a run by hand at
+settled figures (final code, static phase error and J) and the same transistor figures. The ss column is a run by hand at
 commit 9dc6db8, whose settle run lasted 93 cycles. ff has no column, because the fit stops there.
 
 At tt the settle run settled within 10 ps after 37 cycles against 39 in the model from the same
@@ -153,8 +153,9 @@ as the fault integral_freeze against the row lock_tt.
 CPU
 ---
 
-The bench's CPU at tt was 48.7 minutes: fit 2.5, probe 2.7, settle run 16.9 and the two transistor
-runs 26.6. That is over the 20 minutes a corner planned. The runs cost about 12 µs a device and
+The bench's CPU at tt was 48.7 minutes under ``signoff sim`` (fit 2.5, probe 2.7, settle run 16.9
+and the two transistor runs 26.6) and 47.6 minutes in the run by hand (2.6, 2.6, 17.2 and 25.2).
+At ss the bench stops after its settle run, and at ff within its fit. That is over the 20 minutes a corner planned. The runs cost about 12 µs a device and
 Newton iteration on the shared machine, against the 5.2 µs the plan assumed, the transistor runs
 need 4.5 iterations a time point, and the settle run needs 80 cycles at about 13 s each. Wall time
 at tt was about 30 minutes with two ngspice processes.
