@@ -121,7 +121,8 @@ transistors  ring cycles between fb edges, both runs     16             (not run
 transistors  agreement_pct                               0.70           (not run)
 transistors  power_mw                                    6.601          (not run)
 both         locked                                      1              no figure
-both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     not printed
+both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     22.6 (stopped
+                                                                        at the probe)
              transistor runs)                            2.7, 16.9,
                                                          26.6)
 ============ =========================================== ============== ==============
@@ -129,7 +130,8 @@ both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     not prin
 The tt column is the bench under ``signoff sim`` at commit a4345bd, and a run by hand at commit
 cd6515d that placed the settle run's first edge 58.5 ps late instead of 42.1 ps and gave the same
 settled figures (final code, static phase error and J) and the same transistor figures. The ss column is a run by hand at
-commit 9dc6db8, whose settle run lasted 93 cycles. ff has no column, because the fit stops there.
+commit 9dc6db8, whose settle run lasted 93 cycles, and the same figures under ``signoff sim`` at
+commit 371aeeb. ff has no column, because the fit stops there.
 
 At tt the settle run settled within 10 ps after 37 cycles against 39 in the model from the same
 start, and the transistor runs' half difference fell from 100 ps to 9.1 ps in ten cycles against
