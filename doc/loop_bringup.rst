@@ -121,9 +121,8 @@ transistors  ring cycles between fb edges, both runs     16             (not run
 transistors  agreement_pct                               0.70           (not run)
 transistors  power_mw                                    6.601          (not run)
 both         locked                                      1              no figure
-both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     22.6 (stopped
-                                                                        at the probe)
-             transistor runs)                            2.7, 16.9,
+both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     22.6, stopped
+             transistor runs)                            2.7, 16.9,     at the probe
                                                          26.6)
 ============ =========================================== ============== ==============
 
