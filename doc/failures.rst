@@ -137,6 +137,62 @@ Loop runs stopped at a reference edge
    It is the same fault as in the detector benches, from a maximum step of exactly 1 ps meeting the
    source's breakpoints. With 0.999 ps the run completes and locks.
 
+Settle run too slow at the lowest pump code
+   The first settle run at tt (pump code 0, behavioural ring and divider, 120 cycles) stayed
+   outside 10 ps until cycle 100, so it held 20 cycles and read locked = 0; the model from the same
+   start settled after 83. At k = +2 the accumulator overshoots the lock code by about the 0.5%
+   start offset, and halving the step at each sign change waits for phase zero crossings 20 to 25
+   cycles apart. The integral path also had two cycles of loop delay, because the ΣΔ took the
+   accumulator before its update. The ΣΔ now takes the updated accumulator (one cycle of delay, as
+   planned), and both runs use pump code 7, which brings the model's settling to 39 cycles at tt
+   and 53 at ss. The run lasts the model's settling at the corner plus 40 cycles, after an 80-cycle
+   run at ss settled after 50 and held only 30.
+
+Jitter estimator gave no window in the settle run
+   The estimator started only when k reached -5, which the model puts about 110 cycles into the
+   run, after the run had ended. It now starts 24 cycles before the end at the latest, and the
+   gearing stops then so that its window holds one k.
+
+Model's proportional kick short by 7%
+   The model first let a lagging fb edge speed up while UP ran, as if the pump's current reached
+   the ring at once, which gave gp 0.168 against 0.182 fitted to the transistor runs at tt. The
+   charge reaches the ring through vctl over tens of picoseconds, after the pulse has ended, so the
+   kick is now the whole pulse's charge (gp 0.180 in the model).
+
+Phase edges counted in the wrong reference period
+   Counting fb edges between successive reference edges read 0 and then 2 where the settled error
+   crossed zero, which failed the lock check of a locked run. Edges are now counted within half a
+   period either side of each reference edge.
+
+Whole loop deck has no operating point at ss (open)
+   The probe deck (every block on transistors, pump held off) fails its operating point at ss:
+   gmin stepping, source stepping and the transient operating point all fail, with singular
+   matrices reported at the ring's rail and bank nodes and at the thermal nodes of DAC switches.
+   Leaving out any one group of blocks (detectors, divider, or phase buffers) lets it converge. Three
+   attempts were made. A shunt of 100 MΩ at every node in place of 1 GΩ converges, but it moves the
+   lock code at tt from 570.7 to 625.9 and the pump's idle current, so the settle run at tt then
+   locked 17.5 codes above the model's lock code and ended 11 to 13 ps late, and it was dropped.
+   Node sets from the 100 MΩ solution did not let the 1 GΩ deck converge, nor did a larger gmin,
+   more gmin and source steps, a transient operating point, or a .ic scaled to the supply. The
+   transistor runs at ss therefore cannot run, and the bench stops there after its settle run.
+
+Ring deck stops at ff (open)
+   At ff (-20 °C, 0.735 V) every ring run of the fit stops within 60 ps of its start with "timestep
+   too small", ngspice naming the bias's node enable_n, at bands 0, 7 and 15 alike, with and without
+   the running-state .ic and with either solver. The same deck runs at maximum steps of 0.999, 1.499
+   and 1.799 ps and stops at 1.899, 1.999 and 2.199 ps. The project's benches run at 1.999 ps, so
+   the loop bench cannot fit, and so cannot run, at ff. No step was changed for one corner.
+
+Pump operating point failed at ss
+   With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
+   are now raised by DC sweeps from the idle operating point.
+
+DAC sweep slowed by gmin stepping
+   A DC sweep of the DAC code with the pump on vctl failed, because the pump's switch nodes have no
+   operating point while it idles (singular matrix), and without the pump every code still needed
+   gmin stepping, about 70 ms a code. The fit sweeps the DAC into the ring's diode and header with
+   only the pump's diode on irep, over 257 codes around the expected lock code.
+
 jitter_meter
 ------------
 
