@@ -1,38 +1,47 @@
-"""Detector bench: PFD pulse, pump charge and beta, bang-bang offset, skew and power of ref_rx, pfd, cpump and bbpd."""
+"""Detector bench: bang-bang flip point under mismatch, PFD pulse, and the pump's charge and beta on the ring's own vctl."""
 
 import argparse
 import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benchlib import measure, ngspice, rawfile
+from benchlib import blocks, measure, mismatch, ngspice, rawfile
 
 ROOT = ngspice.ROOT
 BENCHES = ROOT / "benches"
-TRANSIENT = "detector.sp"
-HELD = "detector_beta.sp"
-TREF = 4e-9
-FIRST_EDGE = 0.5e-9
-ICTL = 1.5e-3
-PULSES = [5e-12, 20e-12, 50e-12, 100e-12]
-SHORT = [5e-12, 20e-12, 100e-12]
+EDGE_DECK = "detector.sp"
+HELD_DECK = "detector_held.sp"
+RING_DECK = "detector_ring.sp"
+CELLS = ("ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23")
 PUMP_CODES = (0, 7)
-# ring diode fins that put the idle vctl near 0.21, 0.27 and 0.35 V at tt
-RING_FINS = {"low": 100, "typical": 160, "high": 360}
-# ends of the dac's span, about 18% of ictl
-ICTL_ENDS = (0.91, 1.09)
-SWEEP = np.arange(-6, 6.5, 2.0) * 1e-12
-REFINEMENTS = 5
+PULSES = (5e-12, 20e-12, 50e-12, 100e-12)
+START = 30e-12
+RING_STOP = 0.75e-9
+RING_SETTLE = 0.15e-9
 SETTLED = 0.1
-SUPPLIES = {"ref_rx": "i(vrx)", "pfd": "i(vpfd)", "cpump": "i(vpump)", "bbpd": "i(vbb)"}
+# decision runs end this long after the fb edge, when the strong-arm has long resolved
+DECISION_TAIL = 60e-12
+# pump runs end this long after the later edge, when the pfd has reset and the switches are off
+PUMP_TAIL = 0.15e-9
+FLIP_TOLERANCE = 0.02e-12
+FLIP_RUNS = 8
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 # measurement
+
+def vector(data, name):
+    if name not in data:
+        raise measure.MeasurementError(f"the run saved no {name}")
+    return np.asarray(data[name], dtype=float)
+
 
 def first_edge(time, voltage, level, after, rising=True):
     """First crossing of level after the given time."""
@@ -42,6 +51,31 @@ def first_edge(time, voltage, level, after, rising=True):
         direction = "rising" if rising else "falling"
         raise measure.MeasurementError(f"no {direction} crossing of {level:g} after {after:g} s")
     return float(found[0])
+
+
+def crossing(time, voltage, level, after, rising=True):
+    """First crossing of level after the given time, on the cubic through the four samples around it.
+
+    A straight line between samples 2 ps apart misplaces a 10 ps edge by up to 0.1 ps, which is
+    the resolution the flip point needs.
+    """
+    time, voltage = measure._checked(time, voltage)
+    above = voltage > level
+    change = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    for index in np.nonzero(change & (time[1:] > after))[0]:
+        low, high = max(index - 1, 0), min(index + 3, time.size)
+        span = time[index + 1] - time[index]
+        x = (time[low:high] - time[index]) / span
+        roots = np.roots(np.polyfit(x, voltage[low:high] - level, x.size - 1))
+        roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= 0) & (roots.real <= 1)].real
+        v0, v1 = voltage[index] - level, voltage[index + 1] - level
+        linear = -v0 / (v1 - v0)
+        share = roots[np.argmin(np.abs(roots - linear))] if roots.size else linear
+        found = float(time[index] + share * span)
+        if found > after:
+            return found
+    direction = "rising" if rising else "falling"
+    raise measure.MeasurementError(f"no {direction} crossing of {level:g} after {after:g} s")
 
 
 def pulse(time, voltage, level, after):
@@ -84,30 +118,6 @@ def logic_level(voltage, vdd):
     raise measure.MeasurementError(f"{voltage:.3f} V is not a settled logic level at {vdd:g} V")
 
 
-def flip_point(skews, decisions):
-    """Skew where the decisions change from 0 to 1, and the width of the bracket around it.
-
-    Decisions must rise with skew, all zeros below the flip and all ones above it.
-    """
-    skews = np.asarray(skews, dtype=float)
-    decisions = np.asarray(decisions)
-    if skews.ndim != 1 or skews.shape != decisions.shape or skews.size < 2:
-        raise measure.MeasurementError("skews and decisions must be equal lists of two or more")
-    if not np.all(np.isfinite(skews)) or not np.all(np.isin(decisions, (0, 1))):
-        raise measure.MeasurementError("a skew is not finite or a decision is neither 0 nor 1")
-    order = np.argsort(skews, kind="stable")
-    skews, decisions = skews[order], decisions[order]
-    if np.any(np.diff(skews) == 0):
-        raise measure.MeasurementError("a skew appears twice")
-    if np.any(np.diff(decisions) < 0):
-        raise measure.MeasurementError("the decisions do not rise with skew")
-    ones = np.nonzero(decisions == 1)[0]
-    if ones.size == 0 or ones[0] == 0:
-        raise measure.MeasurementError("the decisions do not change inside the sweep")
-    low, high = skews[ones[0] - 1], skews[ones[0]]
-    return 0.5 * (low + high), high - low
-
-
 def zero_crossing(skews, values):
     """Skew where values, linear between the given points, cross zero; the points must bracket one crossing."""
     skews = np.asarray(skews, dtype=float)
@@ -127,6 +137,50 @@ def zero_crossing(skews, values):
     return float(x0 - y0 * (x1 - x0) / (y1 - y0)) if y1 != y0 else float(x0)
 
 
+def flip_search(decide, centre, half_width, runs, widenings=3):
+    """Skew where decide(skew) turns from 0 to 1, and the width of the bracket around it.
+
+    The search halves the bracket centre ± half_width runs times. An end of the bracket that no
+    decision has confirmed is tried at the end, and the bracket is widened if the flip lies beyond it.
+    """
+    if not (half_width > 0 and runs >= 1):
+        raise measure.MeasurementError("the search needs a positive width and at least one run")
+    for _ in range(widenings + 1):
+        low, high = centre - half_width, centre + half_width
+        seen_low = seen_high = False
+        for _ in range(runs):
+            middle = 0.5 * (low + high)
+            if decide(middle):
+                high, seen_high = middle, True
+            else:
+                low, seen_low = middle, True
+        if not seen_low and decide(low):
+            centre -= 2 * half_width
+        elif not seen_high and not decide(high):
+            centre += 2 * half_width
+        else:
+            return 0.5 * (low + high), high - low
+        half_width *= 2
+    raise measure.MeasurementError("the decision did not flip inside the widest bracket")
+
+
+def balance_point(skews, differences):
+    """Skew where the UP pulse outlasts the DN pulse by nothing, from a straight line through the runs.
+
+    The difference must grow with skew at a slope near one, as a working PFD's does.
+    """
+    skews = np.asarray(skews, dtype=float)
+    differences = np.asarray(differences, dtype=float)
+    if skews.ndim != 1 or skews.shape != differences.shape or skews.size < 2 or np.ptp(skews) <= 0:
+        raise measure.MeasurementError("a balance point needs two or more runs at different skews")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(differences))):
+        raise measure.MeasurementError("a skew or a pulse width is not finite")
+    slope, intercept = np.polyfit(skews, differences, 1)
+    if not 0.5 < slope < 2:
+        raise measure.MeasurementError(f"the UP and DN pulses differ by {slope:.2f} times the skew")
+    return float(-intercept / slope)
+
+
 def charge_ratio(up, down):
     """Magnitude of the UP charge over that of the DN charge; they must be finite and of opposite sign."""
     if not (np.isfinite(up) and np.isfinite(down)) or up * down >= 0:
@@ -138,109 +192,166 @@ def charge_ratio(up, down):
 
 class Bench:
     def __init__(self, folder, corner):
-        self.folder = Path(folder)
+        self.folder = ngspice.prepare(folder)
+        self.corner = corner
         self.header = ngspice.signoff_header() or ngspice.header(corner)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.corners()[corner]["vdd"])
-        self.calibration = 0.0
+        entry = ngspice.corners()[corner]
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or entry["vdd"])
+        self.sigma = float(os.environ.get("SIGNOFF_VTH_SIGMA") or entry["params"]["vth_sigma"])
+        self.seeds = int(os.environ.get("SIGNOFF_SEEDS") or entry["params"]["seeds"])
+        self.netlist = blocks.netlist(CELLS)
+        self.dac_code = 2 ** (blocks.dac_bits(self.netlist) - 1)
+        self.band = 0
+        self.rail_load = None
+        self.cpu = 0.0
 
-    def deck(self, name, **params):
-        return ngspice.bench_deck(BENCHES / name, self.header, **params)
+    def blocks_file(self, seed):
+        """The blocks of one seed (0 for none) with their wrappers, written once beside the run folders.
+        Until the ring has been measured the ring's vctl side is left out."""
+        stub = self.rail_load is not None
+        path = self.folder / (f"blocks_seed{seed}.spice" if stub else "blocks_ring.spice")
+        if not path.exists():
+            text = self.netlist if seed == 0 else mismatch.netlist(self.netlist, self.sigma)
+            parts = [text, blocks.dac_side(text, self.dac_code), blocks.ring_band(text, self.band)]
+            if stub:
+                parts.append(blocks.ring_vctl(text, self.rail_load)[0])
+            path.write_text("\n".join(parts) + "\n")
+        return path
 
-    def run(self, name, tag, **params):
-        folder = self.folder / tag
-        log = ngspice.run(self.deck(name, **params), folder, "run")
-        written = re.search(r"^write\s+(\S+)", (BENCHES / name).read_text(), re.M)
-        return log, (folder / written[1] if written else None)
+    def run(self, deck, tag, seed=0, **params):
+        """Log and saved vectors of one run of deck."""
+        header = mismatch.header(self.header, seed) if seed else self.header
+        text = ngspice.bench_deck(BENCHES / deck, header, **params)
+        text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(seed).name}")
+        log = ngspice.run(text, self.folder / tag, "run")
+        written = re.search(r"^write\s+(\S+)", text, re.M)
+        return log, (rawfile.read(self.folder / tag / written[1]) if written else None)
 
-    # pump with up or dn held
 
-    def held(self, code, up, down, ring, scale):
-        tag = f"held_c{code}_u{up}_d{down}_{ring}_i{scale:.2f}"
-        log, _ = self.run(HELD, tag, pcode=code, up=up, dn=down, ictl=f"{ICTL * scale:.6e}", ringfins=RING_FINS[ring])
-        found = ngspice.measures(log)
-        for name in ("pump_current", "control_voltage"):
-            if name not in found:
-                raise RuntimeError(f"{tag} printed no {name}")
+    def edge_deck(self, seed, **params):
+        header = mismatch.header(self.header, seed) if seed else self.header
+        return ngspice.bench_deck(BENCHES / EDGE_DECK, header, **params)
+
+    # the ring with its loads
+
+    def ring(self):
+        """Mean control voltage, rail voltage, header current and frequency of the running ring."""
+        _, rail = blocks.ring_vctl(self.netlist, 1.0)
+        _, data = self.run(RING_DECK, "ring", tstop=f"{RING_STOP:.6e}")
+        name = f"v(xring.xcore.{rail})"
+        time = vector(data, "time")
+        crossings = measure.edges(time, vector(data, "v(ph0)") - vector(data, "v(ph4)"), 0.0)
+        crossings = crossings[crossings > RING_SETTLE]
+        # whole pairs of periods, since the prescaler loads every other one
+        crossings = crossings[:1 + 2 * ((crossings.size - 1) // 2)]
+        if crossings.size < 3:
+            raise BenchError("the ring gave fewer than two periods after settling")
+        start, stop = crossings[0], crossings[-1]
+        mean = {key: window_mean(time, vector(data, key), start, stop)
+                for key in ("v(vctl)", name, "i(vring)", "i(vsense)")}
+        header = -mean["i(vring)"] - mean["i(vsense)"]
+        if not header > 0:
+            raise BenchError("the ring's header carries no current")
+        return {"vctl": mean["v(vctl)"], "rail": mean[name], "header": header, "ictl": mean["i(vsense)"],
+                "frequency": (crossings.size - 1) / (stop - start)}
+
+    # one reference edge
+
+    def nodesets(self):
+        """.nodeset lines of the edge deck's operating point for each prior decision, without mismatch.
+
+        From these the operating point of any run converges in a few iterations instead of a few hundred.
+        """
+        found = {}
+        for prior in (0, 1):
+            text = self.edge_deck(0, prior=prior, tstop="4e-12")
+            text = re.sub(r"(?m)^\.save .*$", "", text).replace("write detector.raw", "write detector.raw all")
+            text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(0).name}")
+            ngspice.run(text, self.folder / f"op_prior{prior}", "run")
+            data = rawfile.read(self.folder / f"op_prior{prior}" / "detector.raw")
+            nodes = {key[2:-1]: values[0] for key, values in data.items()
+                     if key.startswith("v(") and "#" not in key}
+            found[prior] = "\n".join(f".nodeset v({node})={value:.9g}" for node, value in sorted(nodes.items()))
         return found
 
-    def beta(self, code, ring="typical", scale=1.0):
-        """Beta with up held and with dn held, and the idle vctl."""
-        idle, up, down = (self.held(code, u, d, ring, scale) for u, d in ((0, 0), (1, 0), (0, 1)))
-        ictl = ICTL * scale
-        return ((idle["pump_current"] - up["pump_current"]) / ictl,
-                (down["pump_current"] - idle["pump_current"]) / ictl, idle["control_voltage"])
+    def edge(self, tag, seed, skew, prior=0, tail=DECISION_TAIL, **params):
+        """One reference edge with fb lagging by skew at the sources, run to tail after the later edge."""
+        start = START + max(-skew, 0.0)
+        stop = start + max(skew, 0.0) + 40e-12 + tail
+        text = self.edge_deck(seed, skew=f"{skew:.9e}", prior=prior, start=f"{start:.6e}", tstop=f"{stop:.6e}",
+                              **params)
+        text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(seed).name}\n"
+                            + self.nodeset[prior])
+        ngspice.run(text, self.folder / tag, "run")
+        return rawfile.read(self.folder / tag / "detector.raw")
 
-    # transient runs
+    def pins(self, data):
+        """clk_ref and fb edges at the detectors' inputs."""
+        time, half = vector(data, "time"), self.vdd / 2
+        return crossing(time, vector(data, "v(clk_ref)"), half, 0.0), crossing(time, vector(data, "v(fb)"), half, 0.0)
 
-    def transient(self, source_skew, code, stop, ring="typical", **extra):
-        tag = f"tran_c{code}_s{source_skew * 1e12:+.4f}ps_{ring}" + "".join(f"_{key}{value}" for key, value in extra.items())
-        _, raw = self.run(TRANSIENT, tag, skew=f"{source_skew:.6e}", pcode=code, tstop=f"{stop:.6e}",
-                          ringfins=RING_FINS[ring], **extra)
-        return rawfile.read(raw)
+    def decision(self, seed, prior, skew):
+        """Port skew and bb after one fb edge, with bb set to prior before it."""
+        tag = f"seed{seed}_prior{prior}_{skew * 1e12:+.5f}ps"
+        for tail in (DECISION_TAIL, 4 * DECISION_TAIL):
+            data = self.edge(tag, seed, skew, prior, tail)
+            ref, fb = self.pins(data)
+            try:
+                decided = logic_level(vector(data, "v(bb)")[-1], self.vdd)
+            except measure.MeasurementError:
+                continue
+            time, half, earlier = vector(data, "time"), self.vdd / 2, min(ref, fb) - 20e-12
+            widths = pulse(time, vector(data, "v(up)"), half, earlier)[1] - pulse(time, vector(data, "v(dn)"), half, earlier)[1]
+            return fb - ref, decided, widths
+        raise BenchError(f"bb did not settle after {tag}")
 
-    def second_cycle(self, skew, code, ring="typical", **extra):
-        """Waveforms and the clk_ref and fb edges of the second cycle, fb lagging clk_ref by skew at the ports."""
-        edge = FIRST_EDGE + TREF
-        data = self.transient(skew - self.calibration, code, edge + TREF - 0.1e-9, ring, **extra)
-        time, half = data["time"], self.vdd / 2
-        ref = first_edge(time, data["v(clk_ref)"], half, edge - 0.3e-9)
-        fb = first_edge(time, data["v(fb)"], half, edge - 0.3e-9)
-        return data, ref, fb
+    def flip(self, seed, prior, centre, half_width, runs):
+        """Source skew and port skew where bb flips after a decision of prior, the bracket's width, and
+        the port skew where the pfd's UP and DN pulses are equally wide."""
+        ports, widths, offsets = [], [], []
 
-    def cycle(self, skew, code, ring="typical"):
-        """Pulse widths, pump charge, input delays and block power in the second cycle."""
-        data, ref, fb = self.second_cycle(skew, code, ring)
-        time, half = data["time"], self.vdd / 2
+        def decide(skew):
+            port, value, width = self.decision(seed, prior, skew)
+            ports.append(port)
+            widths.append(width)
+            offsets.append(port - skew)
+            return value
+
+        skew, bracket = flip_search(decide, centre, half_width, runs)
+        return skew, skew + float(np.mean(offsets)), bracket, balance_point(ports, widths)
+
+    # pump
+
+    def held(self):
+        """{code: (beta with up held, beta with dn held)}, the idle vctl and Ictl, from operating points."""
+        log, _ = self.run(HELD_DECK, "held")
+        rows = re.findall(r"(?m)^held (\d) (\d) (\S+) (\S+) (\S+)\s*$", log)
+        table = {(int(code), int(state)): (float(pump), float(control), float(level))
+                 for code, state, pump, control, level in rows}
+        if sorted(table) != [(0, 0)] + [(code, state) for code in range(8) for state in (1, 2)]:
+            raise BenchError("the held-pump deck printed an incomplete table")
+        idle, control, level = table[0, 0]
+        betas = {code: ((idle - table[code, 1][0]) / control, (table[code, 2][0] - idle) / control) for code in range(8)}
+        return betas, level, control
+
+    def pump(self, code, skew, enabled=1):
+        """Pulse widths, port skew and the charge into vctl of one edge, net of the quiescent current."""
+        tag = f"pump_code{code}_enabled{enabled}_{skew * 1e12:+.3f}ps"
+        data = self.edge(tag, 0, skew, 0, PUMP_TAIL, pcode=code, enabled=enabled)
+        time, half = vector(data, "time"), self.vdd / 2
+        current = vector(data, "i(vmeas)")
+        ref, fb = self.pins(data)
         earlier = min(ref, fb) - 20e-12
-        start, stop = ref - 0.25e-9, ref + 3.7e-9
-        result = {
-            "skew": fb - ref,
-            "up_width": pulse(time, data["v(up)"], half, earlier)[1],
-            "down_width": pulse(time, data["v(dn)"], half, earlier)[1],
-            "charge": net_charge(time, data["i(vmeas)"], start, ref + 1.2e-9, (ref - 1.4e-9, start)),
-            "receiver": ref - first_edge(time, data["v(ref_in)"], half, ref - 0.2e-9),
-            "pfd_ref": first_edge(time, data["v(xpfd.refb)"], half, ref - 20e-12, rising=False) - ref,
-            "bbpd_ref": first_edge(time, data["v(xbb.refb)"], half, ref - 20e-12, rising=False) - ref,
-            "pfd_fb": first_edge(time, data["v(xpfd.fbb)"], half, fb - 20e-12, rising=False) - fb,
-            "bbpd_fb": first_edge(time, data["v(xbb.fbb)"], half, fb - 20e-12, rising=False) - fb,
-        }
-        for block, vector in SUPPLIES.items():
-            result[block] = -window_mean(time, data[vector], start, stop) * self.vdd
+        result = {"skew": fb - ref, "charge": float(np.trapezoid(current - current[0], time))}
+        if enabled:
+            result["up"] = pulse(time, vector(data, "v(up)"), half, earlier)[1]
+            result["down"] = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
+            # the switches must be off well before the run ends; trap integration makes the current
+            # alternate from step to step, so its mean is judged
+            residue = window_mean(time, current, time[-1] - 50e-12, time[-1]) - current[0]
+            if abs(residue) > 0.01 * np.max(np.abs(current - current[0])):
+                raise BenchError(f"the pump current had not settled at the end of {tag}")
         return result
-
-    def disabled(self, skew):
-        """Pump charge with pen low, and the highest up or dn voltage with prst held, at a skew that asks for UP."""
-        data, ref, _ = self.second_cycle(skew, 0, pen=0)
-        charge = net_charge(data["time"], data["i(vmeas)"], ref - 0.25e-9, ref + 1.2e-9, (ref - 1.4e-9, ref - 0.25e-9))
-        data, ref, _ = self.second_cycle(skew, 0, hold=1)
-        inside = data["time"] > FIRST_EDGE - 0.3e-9
-        peak = max(float(np.max(data["v(up)"][inside])), float(np.max(data["v(dn)"][inside])))
-        return charge, peak
-
-    def decision(self, source_skew, prior):
-        """Port skew and bb after the first fb edge, with bb set to prior before it."""
-        data = self.transient(source_skew, 0, FIRST_EDGE + 0.3e-9, prior=prior)
-        time, half = data["time"], self.vdd / 2
-        ref = first_edge(time, data["v(clk_ref)"], half, 0)
-        fb = first_edge(time, data["v(fb)"], half, 0)
-        return fb - ref, logic_level(data["v(bb)"][-1], self.vdd)
-
-    def offset(self, pool, prior):
-        """Port skew where bb flips after a decision of prior, from a sweep in 2 ps steps and then by thirds."""
-        found = {}
-
-        def add(sources):
-            for source, result in zip(sources, pool.map(lambda source: self.decision(source, prior), sources)):
-                found[source] = result
-
-        add([float(skew) - self.calibration for skew in SWEEP])
-        for _ in range(REFINEMENTS):
-            ports = [found[source][0] for source in sorted(found)]
-            middle, _ = flip_point(ports, [found[source][1] for source in sorted(found)])
-            low = max(source for source in found if found[source][0] < middle)
-            high = min(source for source in found if found[source][0] > middle)
-            add([low + (high - low) / 3, low + 2 * (high - low) / 3])
-        return flip_point([value[0] for value in found.values()], [value[1] for value in found.values()])
 
 
 def signed(sizes):
@@ -260,97 +371,93 @@ def charge_rows(cycles, codes, sizes):
     return rows
 
 
-def print_charges(rows):
-    print("code  pulse_ps  up_fc  dn_fc  up/dn  ip_up_ma  ip_dn_ma")
-    for code, size, up, down, ratio in rows:
-        print(f"{code:4d}  {size * 1e12:8.0f}  {-up * 1e15:5.2f}  {down * 1e15:5.2f}  {ratio:5.3f}"
-              f"  {-up / size * 1e3:8.3f}  {down / size * 1e3:8.3f}")
+def balance_error_pct(rows):
+    """Largest departure of UP from DN charge, in % of the smaller, over the rows of charge_rows."""
+    if not rows:
+        raise measure.MeasurementError("no pump charge to judge")
+    return 100 * (max(max(row[4], 1 / row[4]) for row in rows) - 1)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "detector"))
-    parser.add_argument("--range", action="store_true", help="also pulse the pump with vctl near 0.21 and 0.35 V")
+    parser.add_argument("--seeds", type=int, default=None, help="fewer seeds than the corner's, while working")
     args = parser.parse_args()
     bench = Bench(args.folder, args.corner)
+    seeds = range(1, (args.seeds if args.seeds is not None else bench.seeds) + 1)
 
-    with ThreadPoolExecutor(2) as pool:
-        betas = dict(zip(range(8), pool.map(bench.beta, range(8))))
-        cases = [(code, ring, 1.0) for code in PUMP_CODES for ring in ("low", "high")]
-        cases += [(code, "typical", scale) for code in PUMP_CODES for scale in ICTL_ENDS]
-        spread = dict(zip(cases, pool.map(lambda case: bench.beta(*case), cases)))
+    # the ring's operating point, which the vctl side of the other runs copies
+    ring = bench.ring()
+    bench.rail_load = ring["rail"] / ring["header"]
+    bench.nodeset = bench.nodesets()
 
-        # source skew that aligns the detector ports
-        bench.calibration = bench.cycle(0.0, 0)["skew"]
-        cases = [(skew, 0) for skew in signed([2.5e-12] + PULSES)] + [(skew, 7) for skew in signed(SHORT)]
-        cycles = dict(zip([(code, skew) for skew, code in cases], pool.map(lambda case: bench.cycle(*case), cases)))
-        pen_charge, reset_peak = bench.disabled(PULSES[-1])
-        offsets = {prior: bench.offset(pool, prior) for prior in (0, 1)}
-        ranges = {}
-        if args.range:
-            for ring in ("low", "high"):
-                cases = [(skew, code, ring) for code in PUMP_CODES for skew in signed(SHORT)]
-                ranges[ring] = dict(zip([(code, skew) for skew, code, _ in cases],
-                                        pool.map(lambda case: bench.cycle(*case), cases)))
+    # flip points without mismatch after either decision, then after a 0 under each seed's mismatch
+    nominal = {prior: bench.flip(0, prior, 0.0, 8e-12, 8) for prior in (0, 1)}
+    offset = float(np.mean([nominal[prior][1] - nominal[prior][0] for prior in (0, 1)]))
+    flips = {seed: bench.flip(seed, 0, nominal[0][0], 2e-12, 5) for seed in seeds}
 
-    print("beta with up or dn held, ring stand-in at 1.5 mA")
-    print("code  vctl_v  beta_up  beta_dn  target  up/dn")
-    for code, (up, down, vctl) in betas.items():
-        print(f"{code:4d}  {vctl:6.3f}  {up:7.4f}  {down:7.4f}  {0.233 * 1.0545 ** code:6.4f}  {up / down:5.3f}")
-    print("\nbeta against vctl and ictl")
-    print("code  ring     ictl_ma  vctl_v  beta_up  beta_dn  up/dn")
-    for (code, ring, scale), (up, down, vctl) in sorted(spread.items()):
-        print(f"{code:4d}  {ring:7s}  {ICTL * scale * 1e3:7.3f}  {vctl:6.3f}  {up:7.4f}  {down:7.4f}  {up / down:5.3f}")
+    # pump charge for phase differences at the ports, and with pen low
+    cycles = {}
+    for code in PUMP_CODES:
+        for size in signed(PULSES):
+            cycles[code, size] = bench.pump(code, size - offset)
+    disabled = bench.pump(0, PULSES[-1] - offset, enabled=0)
+    betas, vctl, ictl = bench.held()
 
-    print("\npfd driving the pump, second cycle, charge into vctl net of the quiescent current")
-    print("code  skew_ps  port_skew_ps  up_ps  dn_ps  charge_fc")
-    for (code, skew), result in sorted(cycles.items()):
-        print(f"{code:4d}  {skew * 1e12:7.1f}  {result['skew'] * 1e12:12.3f}  {result['up_width'] * 1e12:5.1f}"
-              f"  {result['down_width'] * 1e12:5.1f}  {result['charge'] * 1e15:9.3f}")
-    print("\npump charge for a phase difference, less the charge at zero")
-    rows = charge_rows(cycles, [0], PULSES) + charge_rows(cycles, [7], SHORT)
-    print_charges(rows)
-    for ring, found in ranges.items():
-        print(f"\nthe same with the ring stand-in at {RING_FINS[ring]} fins, idle vctl {spread[0, ring, 1.0][2]:.3f} V")
-        more = charge_rows(found, PUMP_CODES, SHORT)
-        print_charges(more)
-        rows += more
-    worst = max(max(row[4], 1 / row[4]) for row in rows)
+    rows = charge_rows(cycles, PUMP_CODES, PULSES)
+    near = [cycles[0, size] for size in (-PULSES[0], 0.0, PULSES[0])]
+    pump_zero = zero_crossing([one["skew"] for one in near], [one["charge"] for one in near])
+    flip_nominal = 0.5 * (nominal[0][1] + nominal[1][1])
+    pfd_nominal = 0.5 * (nominal[0][3] + nominal[1][3])
+    # the pump's own share of its balance point, added to each seed's pfd balance point
+    pump_share = pump_zero - pfd_nominal
+    skews = {seed: found[3] + pump_share - found[1] for seed, found in flips.items()}
+    errors = {seed: abs(found[1]) + abs(skews[seed]) for seed, found in flips.items()}
 
-    aligned = cycles[0, 0.0]
-    near = (-5e-12, -2.5e-12, 0.0, 2.5e-12, 5e-12)
-    ports = [cycles[0, skew]["skew"] for skew in near]
-    pfd_zero = zero_crossing(ports, [cycles[0, skew]["up_width"] - cycles[0, skew]["down_width"] for skew in near])
-    pump_zero = zero_crossing(ports, [cycles[0, skew]["charge"] for skew in near])
-    print()
-    print(f"pfd_min_up_ps = {aligned['up_width'] * 1e12:.2f}")
-    print(f"pfd_min_dn_ps = {aligned['down_width'] * 1e12:.2f}")
-    print(f"charge_at_zero_fc = {aligned['charge'] * 1e15:.3f}")
-    print(f"charge_ratio_worst = {worst:.3f}")
-    print(f"charge_pen_low_fc = {pen_charge * 1e15:.3f}")
-    print(f"updn_peak_in_reset_v = {reset_peak:.4f}")
-    print(f"beta_code0 = {betas[0][0]:.4f}")
-    print(f"beta_code7 = {betas[7][0]:.4f}")
+    print(f"ring at band {bench.band} and dac code {bench.dac_code}: {ring['frequency'] / 1e9:.4f} GHz, "
+          f"vctl {ring['vctl']:.4f} V, rail {ring['rail']:.4f} V at {ring['header'] * 1e3:.3f} mA, "
+          f"Ictl {ring['ictl'] * 1e3:.4f} mA")
+    print(f"bench vctl side: vctl {vctl:.4f} V, Ictl {ictl * 1e3:.4f} mA, rail load {bench.rail_load:.2f} ohm")
+    print("pump beta (Ip/Ictl) with up or dn held")
+    print("code  beta_up  beta_dn  up/dn")
+    for code, (up, down) in betas.items():
+        print(f"{code:4d}  {up:7.4f}  {down:7.4f}  {up / down:5.3f}")
+    print("pump charge for a phase difference at the ports, less the charge at zero")
+    print("code  pulse_ps  port_skew_ps  up_fc  dn_fc  up/dn")
+    for code, size, up, down, ratio in rows:
+        print(f"{code:4d}  {size * 1e12:8.0f}  {cycles[code, size]['skew'] * 1e12:12.3f}  {-up * 1e15:5.2f}"
+              f"  {down * 1e15:5.2f}  {ratio:5.3f}")
+    print("ports skews in ps, fb lagging clk_ref: bang-bang flip, pfd balance, pump balance less flip")
+    print(f"no mismatch, after a 0: {nominal[0][1] * 1e12:+.3f} {nominal[0][3] * 1e12:+.3f}, after a 1: "
+          f"{nominal[1][1] * 1e12:+.3f} {nominal[1][3] * 1e12:+.3f}, pump balance {pump_zero * 1e12:+.3f}")
+    for seed, found in flips.items():
+        print(f"seed {seed}: {found[1] * 1e12:+.3f} {found[3] * 1e12:+.3f} {skews[seed] * 1e12:+.3f}, "
+              f"bracket {found[2] * 1e12:.3f}")
+    if errors:
+        worst = max(errors, key=errors.get)
+        print(f"worst static phase error at seed {worst}")
+
+    for seed in seeds:
+        print(f"static_phase_error_ps = {errors[seed] * 1e12:.3f}")
+    print(f"updn_error_pct = {balance_error_pct(rows):.2f}")
+    print(f"bbpd_offset_ps = {abs(flip_nominal) * 1e12:.3f}")
+    print(f"bbpd_hysteresis_ps = {abs(nominal[1][1] - nominal[0][1]) * 1e12:.3f}")
+    if len(flips) > 1:
+        spread = [found[1] for found in flips.values()]
+        print(f"bbpd_mismatch_sigma_ps = {float(np.std(spread, ddof=1)) * 1e12:.3f}")
+    print(f"detector_skew_ps = {abs(pump_zero - flip_nominal) * 1e12:.3f}")
+    print(f"pfd_min_up_ps = {cycles[0, 0.0]['up'] * 1e12:.2f}")
+    print(f"pfd_min_dn_ps = {cycles[0, 0.0]['down'] * 1e12:.2f}")
+    print(f"charge_at_zero_fc = {abs(cycles[0, 0.0]['charge']) * 1e15:.3f}")
+    print(f"charge_pen_low_fc = {abs(disabled['charge']) * 1e15:.4f}")
     for code in PUMP_CODES:
         sunk = cycles[code, 0.0]["charge"] - cycles[code, PULSES[-1]]["charge"]
-        print(f"beta_pulsed_code{code} = {sunk / PULSES[-1] / ICTL:.4f}")
-    offset = 0.5 * (offsets[0][0] + offsets[1][0])
-    for prior, (flip, bracket) in offsets.items():
-        print(f"bbpd_flip_after_{prior}_ps = {flip * 1e12:.3f}")
-    print(f"bbpd_bracket_ps = {max(bracket for _, bracket in offsets.values()) * 1e12:.3f}")
-    print(f"bbpd_offset_ps = {offset * 1e12:.3f}")
-    print(f"bbpd_hysteresis_ps = {(offsets[1][0] - offsets[0][0]) * 1e12:.3f}")
-    print(f"pfd_zero_ps = {pfd_zero * 1e12:.3f}")
-    print(f"pump_zero_ps = {pump_zero * 1e12:.3f}")
-    print(f"detector_skew_ps = {(pfd_zero - offset) * 1e12:.3f}")
-    print(f"receiver_delay_ps = {aligned['receiver'] * 1e12:.2f}")
-    print(f"port_calibration_ps = {bench.calibration * 1e12:.3f}")
-    for name in ("pfd_ref", "bbpd_ref", "pfd_fb", "bbpd_fb"):
-        print(f"{name}_input_delay_ps = {aligned[name] * 1e12:.2f}")
-    for block in SUPPLIES:
-        print(f"power_{block}_mw = {aligned[block] * 1e3:.4f}")
-    print(f"power_cpump_beside_replica_mw = {(aligned['cpump'] - ICTL / 8 * bench.vdd) * 1e3:.4f}")
+        print(f"beta_pulsed_code{code} = {sunk / PULSES[-1] / ictl:.4f}")
+    for code, (up, down) in betas.items():
+        print(f"beta_code{code} = {0.5 * (up + down):.4f}")
+    print(f"vctl_v = {vctl:.4f}")
+    print(f"ring_vctl_v = {ring['vctl']:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
@@ -358,6 +465,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, measure.MeasurementError, ngspice.SimulationFailed, rawfile.RawFileError) as failure:
+    except (BenchError, blocks.BlockError, measure.MeasurementError, ngspice.SimulationFailed,
+            rawfile.RawFileError) as failure:
         print(f"detector bench stopped: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -13,6 +13,14 @@ def trapezoid(start, width, stop=2e-9, step=0.25e-12, edge=10e-12, high=0.7):
     return time, high * (rise - fall)
 
 
+def smooth_edge(middle, rising=True, step=1.999e-12, stop=200e-12, high=0.7):
+    """A tanh edge of about 10 ps, sampled on a coarse uneven grid as the simulator leaves it."""
+    time = np.cumsum(np.tile([step, 0.6 * step, 0.9 * step], int(stop / step)))
+    time = time[time < stop]
+    shape = 0.5 * (1 + np.tanh((time - middle) / 4e-12))
+    return time, high * (shape if rising else 1 - shape)
+
+
 def test_pulse_start_and_width():
     time, voltage = trapezoid(100e-12, 40e-12)
     start, width = bench.pulse(time, voltage, 0.35, 0)
@@ -28,16 +36,30 @@ def test_pulse_after_the_last_edge_fails():
         bench.pulse(time, voltage, 0.35, 200e-12)
 
 
-def test_first_edge_direction():
-    time, voltage = trapezoid(100e-12, 40e-12)
-    assert bench.first_edge(time, voltage, 0.35, 0, rising=False) == pytest.approx(140e-12, abs=0.05e-12)
-    assert bench.first_edge(time, 0.7 - voltage, 0.35, 0, rising=False) == pytest.approx(100e-12, abs=0.05e-12)
+def test_crossing_resolves_a_coarse_edge():
+    for middle in (80.3e-12, 81.1e-12, 82.7e-12):
+        time, voltage = smooth_edge(middle)
+        assert bench.crossing(time, voltage, 0.35, 0) == pytest.approx(middle, abs=0.01e-12)
+        time, voltage = smooth_edge(middle, rising=False)
+        assert bench.crossing(time, voltage, 0.35, 0, rising=False) == pytest.approx(middle, abs=0.01e-12)
+
+
+def test_crossing_needs_the_asked_direction_after_the_time():
+    time, voltage = smooth_edge(80e-12)
+    with pytest.raises(measure.MeasurementError):
+        bench.crossing(time, voltage, 0.35, 0, rising=False)
+    with pytest.raises(measure.MeasurementError):
+        bench.crossing(time, voltage, 0.35, 100e-12)
+    with pytest.raises(measure.MeasurementError):
+        bench.crossing(time, np.full(time.size, np.nan), 0.35, 0)
 
 
 def test_window_mean():
     time = np.linspace(0, 1e-9, 1001)
     assert bench.window_mean(time, np.full(time.size, 3e-6), 0.1e-9, 0.9e-9) == pytest.approx(3e-6)
     assert bench.window_mean(time, time / 1e-9, 0.2e-9, 0.6e-9) == pytest.approx(0.4)
+    with pytest.raises(measure.MeasurementError):
+        bench.window_mean(time, time, 0.5e-9, 1.5e-9)
 
 
 def pump_current(width, amplitude, baseline=0.5e-6, start=1e-9, stop=3e-9, step=0.25e-12, edge=2e-12):
@@ -78,24 +100,46 @@ def test_logic_level():
             bench.logic_level(garbled, 0.7)
 
 
-def test_flip_point_in_either_order():
-    skews = np.array([-3, -2, -1, 0, 1, 2]) * 1e-12
-    decisions = [0, 0, 0, 1, 1, 1]
-    middle, width = bench.flip_point(skews, decisions)
-    assert middle == pytest.approx(-0.5e-12)
-    assert width == pytest.approx(1e-12)
-    assert bench.flip_point(skews[::-1], decisions[::-1]) == pytest.approx((middle, width))
+def test_flip_search_finds_a_known_flip():
+    calls = []
+
+    def decide(skew):
+        calls.append(skew)
+        return int(skew > 1.37e-12)
+
+    middle, width = bench.flip_search(decide, 0.0, 2e-12, 5)
+    assert width == pytest.approx(0.125e-12)
+    assert abs(middle - 1.37e-12) <= width / 2
+    assert len(calls) == 5
+    middle, width = bench.flip_search(lambda skew: int(skew > -0.4e-12), 0.0, 2e-12, 5)
+    assert abs(middle + 0.4e-12) <= width / 2
 
 
-def test_flip_point_needs_one_rising_change():
-    skews = [-2e-12, -1e-12, 0.0, 1e-12]
-    for decisions in ([1, 1, 0, 0], [0, 1, 0, 1], [0, 0, 0, 0], [1, 1, 1, 1], [0, 0, 2, 1]):
+def test_flip_search_widens_past_either_end():
+    for flip in (7.3e-12, -9.1e-12):
+        middle, width = bench.flip_search(lambda skew: int(skew > flip), 0.0, 2e-12, 5)
+        assert abs(middle - flip) <= width / 2
+
+
+def test_flip_search_fails_without_a_rising_flip():
+    for decide in (lambda skew: 0, lambda skew: 1, lambda skew: int(skew < 0.5e-12)):
         with pytest.raises(measure.MeasurementError):
-            bench.flip_point(skews, decisions)
+            bench.flip_search(decide, 0.0, 2e-12, 4)
     with pytest.raises(measure.MeasurementError):
-        bench.flip_point([0.0, 0.0, 1e-12], [0, 1, 1])
+        bench.flip_search(lambda skew: 1, 0.0, 0.0, 4)
+
+
+def test_balance_point():
+    skews = np.array([-1.0, 0.5, 2.0, 1.2]) * 1e-12
+    assert bench.balance_point(skews, skews - 0.8e-12) == pytest.approx(0.8e-12)
+    assert bench.balance_point(skews[::-1], (skews + 0.3e-12)[::-1]) == pytest.approx(-0.3e-12)
+    for garbled in (-(skews - 0.8e-12), 3 * skews, np.zeros(4)):
+        with pytest.raises(measure.MeasurementError):
+            bench.balance_point(skews, garbled)
     with pytest.raises(measure.MeasurementError):
-        bench.flip_point(skews, [0, 1])
+        bench.balance_point([1e-12, 1e-12], [0.0, 0.1e-12])
+    with pytest.raises(measure.MeasurementError):
+        bench.balance_point(skews, [0.0, np.nan, 0.0, 0.0])
 
 
 def test_zero_crossing():
@@ -120,14 +164,30 @@ def test_charge_ratio_keeps_its_order():
             bench.charge_ratio(up, down)
 
 
+def test_charge_rows_and_balance_error():
+    cycles = {(0, 0.0): {"charge": 1e-15}, (0, 5e-12): {"charge": 1e-15 - 1.05e-15},
+              (0, -5e-12): {"charge": 1e-15 + 1.0e-15}, (0, 20e-12): {"charge": 1e-15 - 3.6e-15},
+              (0, -20e-12): {"charge": 1e-15 + 4.0e-15}}
+    rows = bench.charge_rows(cycles, [0], [5e-12, 20e-12])
+    assert [row[4] for row in rows] == pytest.approx([1.05, 0.9])
+    assert bench.balance_error_pct(rows) == pytest.approx(100 / 9)
+    assert bench.balance_error_pct(rows[::-1]) == pytest.approx(100 / 9)
+    assert bench.balance_error_pct(rows[:1]) == pytest.approx(5.0)
+    with pytest.raises(measure.MeasurementError):
+        bench.balance_error_pct([])
+    with pytest.raises(KeyError):
+        bench.charge_rows(cycles, [0], [50e-12])
+
+
 def test_deck_takes_the_corner_and_parameters(tmp_path):
-    deck = bench.Bench(tmp_path, "ss").deck(bench.TRANSIENT, skew="5e-12", pcode=7)
+    detector = bench.Bench(tmp_path, "ss")
+    deck = detector.edge_deck(0, skew="5e-12", pcode=7)
     assert "7nm_SS.pm" in deck and "7nm_TT.pm" not in deck
     assert ".param vdd=0.665" in deck
     assert "skew=5e-12 pcode=7" in deck
-    assert "../spice/" not in deck
     with pytest.raises(RuntimeError):
-        bench.Bench(tmp_path, "tt").deck(bench.TRANSIENT, nonexistent=1)
+        detector.edge_deck(0, nonexistent=1)
+    assert "seed=3" in detector.edge_deck(3).split("\n")[1]
 
 
 def test_signed_sizes():
