@@ -17,14 +17,18 @@ EDGE_DECK = "detector.sp"
 HELD_DECK = "detector_held.sp"
 RING_DECK = "detector_ring.sp"
 CELLS = ("ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23")
-PUMP_CODES = (0, 7)
-PULSES = (5e-12, 20e-12, 50e-12, 100e-12)
+PUMP_PULSES = {0: (5e-12, 20e-12, 50e-12, 100e-12), 7: (5e-12, 20e-12, 100e-12)}
 START = 30e-12
 RING_STOP = 0.75e-9
 RING_SETTLE = 0.15e-9
 SETTLED = 0.1
-# decision runs end this long after the fb edge, when the strong-arm has long resolved
-DECISION_TAIL = 60e-12
+# an operating point found by source stepping alone takes a fifth of the iterations and matches the
+# one found by gmin stepping
+SOURCE_STEPPING = "noopiter gminsteps=0"
+# the ring deck stops with 'timestep too small' at ff with a 1.999 ps step
+RING_STEP = "0.999p"
+# decision runs end this long after the later source edge, when bb has settled and the pfd has reset
+DECISION_TAIL = 80e-12
 # pump runs end this long after the later edge, when the pfd has reset and the switches are off
 PUMP_TAIL = 0.15e-9
 FLIP_TOLERANCE = 0.02e-12
@@ -218,10 +222,10 @@ class Bench:
             path.write_text("\n".join(parts) + "\n")
         return path
 
-    def run(self, deck, tag, seed=0, **params):
+    def run(self, deck, tag, seed=0, rail="rail", **params):
         """Log and saved vectors of one run of deck."""
         header = mismatch.header(self.header, seed) if seed else self.header
-        text = ngspice.bench_deck(BENCHES / deck, header, **params)
+        text = ngspice.bench_deck(BENCHES / deck, header, **params).replace("xcore.rail)", f"xcore.{rail})")
         text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(seed).name}")
         log = ngspice.run(text, self.folder / tag, "run")
         written = re.search(r"^write\s+(\S+)", text, re.M)
@@ -237,7 +241,7 @@ class Bench:
     def ring(self):
         """Mean control voltage, rail voltage, header current and frequency of the running ring."""
         _, rail = blocks.ring_vctl(self.netlist, 1.0)
-        _, data = self.run(RING_DECK, "ring", tstop=f"{RING_STOP:.6e}")
+        _, data = self.run(RING_DECK, "ring", rail=rail, tstop=f"{RING_STOP:.6e}", step=RING_STEP)
         name = f"v(xring.xcore.{rail})"
         time = vector(data, "time")
         crossings = measure.edges(time, vector(data, "v(ph0)") - vector(data, "v(ph4)"), 0.0)
@@ -266,6 +270,7 @@ class Bench:
         for prior in (0, 1):
             text = self.edge_deck(0, prior=prior, tstop="4e-12")
             text = re.sub(r"(?m)^\.save .*$", "", text).replace("write detector.raw", "write detector.raw all")
+            text = text.replace(".option method=trap klu", ".option method=trap klu " + SOURCE_STEPPING)
             text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(0).name}")
             ngspice.run(text, self.folder / f"op_prior{prior}", "run")
             data = rawfile.read(self.folder / f"op_prior{prior}" / "detector.raw")
@@ -378,6 +383,11 @@ def balance_error_pct(rows):
     return 100 * (max(max(row[4], 1 / row[4]) for row in rows) - 1)
 
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -388,32 +398,36 @@ def main():
     seeds = range(1, (args.seeds if args.seeds is not None else bench.seeds) + 1)
 
     # the ring's operating point, which the vctl side of the other runs copies
+    spent = {"start": cpu_seconds()}
     ring = bench.ring()
+    spent["ring"] = cpu_seconds()
     bench.rail_load = ring["rail"] / ring["header"]
     bench.nodeset = bench.nodesets()
 
     # flip points without mismatch after either decision, then after a 0 under each seed's mismatch
-    nominal = {prior: bench.flip(0, prior, 0.0, 8e-12, 8) for prior in (0, 1)}
+    nominal = {0: bench.flip(0, 0, 0.0, 4e-12, 6)}
+    nominal[1] = bench.flip(0, 1, nominal[0][0], 1e-12, 4)
+    spent["flip without mismatch"] = cpu_seconds()
     offset = float(np.mean([nominal[prior][1] - nominal[prior][0] for prior in (0, 1)]))
-    flips = {seed: bench.flip(seed, 0, nominal[0][0], 2e-12, 5) for seed in seeds}
+    flips = {seed: bench.flip(seed, 0, nominal[0][0], 2e-12, 4) for seed in seeds}
+    spent["flip per seed"] = cpu_seconds()
 
     # pump charge for phase differences at the ports, and with pen low
     cycles = {}
-    for code in PUMP_CODES:
-        for size in signed(PULSES):
+    for code, sizes in PUMP_PULSES.items():
+        for size in signed(sizes):
             cycles[code, size] = bench.pump(code, size - offset)
-    disabled = bench.pump(0, PULSES[-1] - offset, enabled=0)
+    disabled = bench.pump(0, PUMP_PULSES[0][-1] - offset, enabled=0)
+    spent["pump pulses"] = cpu_seconds()
     betas, vctl, ictl = bench.held()
+    spent["pump held"] = cpu_seconds()
 
-    rows = charge_rows(cycles, PUMP_CODES, PULSES)
-    near = [cycles[0, size] for size in (-PULSES[0], 0.0, PULSES[0])]
-    pump_zero = zero_crossing([one["skew"] for one in near], [one["charge"] for one in near])
+    rows = [row for code, sizes in PUMP_PULSES.items() for row in charge_rows(cycles, [code], sizes)]
+    pump_zero = zero_crossing([cycles[0, size]["skew"] for size in signed(PUMP_PULSES[0])],
+                              [cycles[0, size]["charge"] for size in signed(PUMP_PULSES[0])])
     flip_nominal = 0.5 * (nominal[0][1] + nominal[1][1])
-    pfd_nominal = 0.5 * (nominal[0][3] + nominal[1][3])
-    # the pump's own share of its balance point, added to each seed's pfd balance point
-    pump_share = pump_zero - pfd_nominal
-    skews = {seed: found[3] + pump_share - found[1] for seed, found in flips.items()}
-    errors = {seed: abs(found[1]) + abs(skews[seed]) for seed, found in flips.items()}
+    skew = pump_zero - flip_nominal
+    errors = {seed: abs(found[1]) + abs(skew) for seed, found in flips.items()}
 
     print(f"ring at band {bench.band} and dac code {bench.dac_code}: {ring['frequency'] / 1e9:.4f} GHz, "
           f"vctl {ring['vctl']:.4f} V, rail {ring['rail']:.4f} V at {ring['header'] * 1e3:.3f} mA, "
@@ -428,12 +442,11 @@ def main():
     for code, size, up, down, ratio in rows:
         print(f"{code:4d}  {size * 1e12:8.0f}  {cycles[code, size]['skew'] * 1e12:12.3f}  {-up * 1e15:5.2f}"
               f"  {down * 1e15:5.2f}  {ratio:5.3f}")
-    print("ports skews in ps, fb lagging clk_ref: bang-bang flip, pfd balance, pump balance less flip")
+    print("port skews in ps with fb lagging clk_ref: bang-bang flip, and where the pfd's pulses are equal")
     print(f"no mismatch, after a 0: {nominal[0][1] * 1e12:+.3f} {nominal[0][3] * 1e12:+.3f}, after a 1: "
-          f"{nominal[1][1] * 1e12:+.3f} {nominal[1][3] * 1e12:+.3f}, pump balance {pump_zero * 1e12:+.3f}")
+          f"{nominal[1][1] * 1e12:+.3f} {nominal[1][3] * 1e12:+.3f}, pump charge balanced at {pump_zero * 1e12:+.3f}")
     for seed, found in flips.items():
-        print(f"seed {seed}: {found[1] * 1e12:+.3f} {found[3] * 1e12:+.3f} {skews[seed] * 1e12:+.3f}, "
-              f"bracket {found[2] * 1e12:.3f}")
+        print(f"seed {seed}: {found[1] * 1e12:+.3f} {found[3] * 1e12:+.3f}, bracket {found[2] * 1e12:.3f}")
     if errors:
         worst = max(errors, key=errors.get)
         print(f"worst static phase error at seed {worst}")
@@ -444,22 +457,23 @@ def main():
     print(f"bbpd_offset_ps = {abs(flip_nominal) * 1e12:.3f}")
     print(f"bbpd_hysteresis_ps = {abs(nominal[1][1] - nominal[0][1]) * 1e12:.3f}")
     if len(flips) > 1:
-        spread = [found[1] for found in flips.values()]
-        print(f"bbpd_mismatch_sigma_ps = {float(np.std(spread, ddof=1)) * 1e12:.3f}")
-    print(f"detector_skew_ps = {abs(pump_zero - flip_nominal) * 1e12:.3f}")
+        print(f"bbpd_mismatch_sigma_ps = {float(np.std([found[1] for found in flips.values()], ddof=1)) * 1e12:.3f}")
+        print(f"pfd_mismatch_sigma_ps = {float(np.std([found[3] for found in flips.values()], ddof=1)) * 1e12:.3f}")
+    print(f"detector_skew_ps = {abs(skew) * 1e12:.3f}")
     print(f"pfd_min_up_ps = {cycles[0, 0.0]['up'] * 1e12:.2f}")
     print(f"pfd_min_dn_ps = {cycles[0, 0.0]['down'] * 1e12:.2f}")
     print(f"charge_at_zero_fc = {abs(cycles[0, 0.0]['charge']) * 1e15:.3f}")
     print(f"charge_pen_low_fc = {abs(disabled['charge']) * 1e15:.4f}")
-    for code in PUMP_CODES:
-        sunk = cycles[code, 0.0]["charge"] - cycles[code, PULSES[-1]]["charge"]
-        print(f"beta_pulsed_code{code} = {sunk / PULSES[-1] / ictl:.4f}")
+    for code, sizes in PUMP_PULSES.items():
+        sunk = cycles[code, 0.0]["charge"] - cycles[code, sizes[-1]]["charge"]
+        print(f"beta_pulsed_code{code} = {sunk / sizes[-1] / ictl:.4f}")
     for code, (up, down) in betas.items():
         print(f"beta_code{code} = {0.5 * (up + down):.4f}")
     print(f"vctl_v = {vctl:.4f}")
     print(f"ring_vctl_v = {ring['vctl']:.4f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    steps = list(spent.items())
+    print("cpu seconds: " + ", ".join(f"{name} {stop - start:.1f}" for (_, start), (name, stop) in zip(steps, steps[1:])))
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":

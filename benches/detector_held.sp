@@ -40,6 +40,9 @@ cw8 vctl 0 {0.15f*wscale}
 cw9 ictl 0 {0.15f*wscale}
 cw10 irep 0 {0.15f*wscale}
 
+* source stepping finds the operating point in a fifth of the iterations of gmin stepping
+.option noopiter gminsteps=0
+
 .control
 foreach code 0 1 2 3 4 5 6 7
   foreach state 1 2

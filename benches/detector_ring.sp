@@ -2,7 +2,7 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
-.param tstop=2n
+.param tstop=2n step=1.999p
 .include blocks.spice
 
 vring vddring 0 {vdd}
@@ -68,9 +68,10 @@ cw24 dummy3 0 {0.15f*wscale}
 * a running state to start from, ph k about k times 45 degrees behind ph0
 .ic v(ph0)={0.6*vdd} v(ph1)={0.5*vdd} v(ph2)={0.3*vdd} v(ph3)={0.1*vdd} v(ph4)={0.02*vdd} v(ph5)={0.1*vdd} v(ph6)={0.3*vdd} v(ph7)={0.5*vdd}
 
-* the prescaler's dynamic nodes float at dc
-.option method=trap klu rshunt=1e9
-.tran 1.999p {tstop} 0 1.999p
+* the prescaler's dynamic nodes float at dc, and source stepping finds the operating point
+* in a fifth of the iterations of gmin stepping
+.option method=trap klu rshunt=1e9 noopiter gminsteps=0
+.tran {step} {tstop} 0 {step}
 .save v(ph0) v(ph4) v(vctl) v(xring.xcore.rail) i(vring) i(vsense)
 .control
 run

@@ -75,8 +75,8 @@ npupnand upoff up vdd vdd pmos_lvt nfin=3 $ drives the 12-fin driver
 npupnandpen upoff pen vdd vdd pmos_lvt nfin=3 $ matched to the up input
 nnupnand upoff up upstack vss nmos_lvt nfin=3 $ matched to the dn side
 nnupnandpen upstack pen vss vss nmos_lvt nfin=3 $ matched to the dn side
-npupdrive upon upoff vdd vdd pmos_lvt nfin=6 $ 5 ff switch gate in about 10 ps
-nnupdrive upon upoff vss vss nmos_lvt nfin=6 $ 5 ff switch gate in about 10 ps
+npupdrive upon upoff vdd vdd pmos_lvt nfin=3 $ late rise, matches the dn switch's late turn-on
+nnupdrive upon upoff vss vss nmos_lvt nfin=7 $ early fall, matches the dn switch's early turn-off
 npdnnand dnoff dn vdd vdd pmos_lvt nfin=3 $ drives the 16-fin driver
 npdnnandpen dnoff pen vdd vdd pmos_lvt nfin=3 $ matched to the dn input
 nndnnand dnoff dn dnstack vss nmos_lvt nfin=3 $ matched to the up side
