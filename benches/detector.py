@@ -427,7 +427,9 @@ def main():
                               [cycles[0, size]["charge"] for size in signed(PUMP_PULSES[0])])
     flip_nominal = 0.5 * (nominal[0][1] + nominal[1][1])
     skew = pump_zero - flip_nominal
-    errors = {seed: abs(found[1]) + abs(skew) for seed, found in flips.items()}
+    # each seed's flip after a 0 moved by half the hysteresis to the loop's mean, and bounded by its bracket
+    hysteresis = nominal[1][1] - nominal[0][1]
+    errors = {seed: abs(found[1] + hysteresis / 2) + found[2] / 2 + abs(skew) for seed, found in flips.items()}
 
     print(f"ring at band {bench.band} and dac code {bench.dac_code}: {ring['frequency'] / 1e9:.4f} GHz, "
           f"vctl {ring['vctl']:.4f} V, rail {ring['rail']:.4f} V at {ring['header'] * 1e3:.3f} mA, "
@@ -455,7 +457,7 @@ def main():
         print(f"static_phase_error_ps = {errors[seed] * 1e12:.3f}")
     print(f"updn_error_pct = {balance_error_pct(rows):.2f}")
     print(f"bbpd_offset_ps = {abs(flip_nominal) * 1e12:.3f}")
-    print(f"bbpd_hysteresis_ps = {abs(nominal[1][1] - nominal[0][1]) * 1e12:.3f}")
+    print(f"bbpd_hysteresis_ps = {abs(hysteresis) * 1e12:.3f}")
     if len(flips) > 1:
         print(f"bbpd_mismatch_sigma_ps = {float(np.std([found[1] for found in flips.values()], ddof=1)) * 1e12:.3f}")
         print(f"pfd_mismatch_sigma_ps = {float(np.std([found[3] for found in flips.values()], ddof=1)) * 1e12:.3f}")
