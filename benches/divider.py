@@ -1,39 +1,35 @@
-"""Divider bench. presc23 and swallow run from a buffered clock, and every fb period is counted in clock cycles."""
+"""Divider bench: every fb period counted in div_buf clock cycles, for N = 12 to 16 at 4.0 GHz and at the
+ring's fastest setting of the corner."""
 
 import argparse
 import os
 import re
-import subprocess
+import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from benchlib import measure, ngspice, rawfile
+from benchlib import blocks, measure, ngspice, rawfile
 
 ROOT = ngspice.ROOT
-DECK = ROOT / "benches" / "divider.sp"
-SWAP_DECK = ROOT / "benches" / "divider_swap.sp"
+BENCHES = ROOT / "benches"
+RING_DECK = "ring_loaded.sp"
+DIVIDER_DECK = "divider.sp"
+CELLS = ("cpump", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow", "pfd", "bbpd")
 RATIOS = range(12, 17)
 NOMINAL = 4.0e9
-FASTEST = 5.8e9
-START_PERIODS = 2
-COUNTED_PERIODS = 8
-SWAP_RATIOS = (12, 16)
-SWAP_HOLD = 8.53e-9
-SWAP_STOP = 120e-9
-PARALLEL = 2
-
-# unused counter states, each with the prescaler's unused state a = b = 1
-UNUSED_STATES = ("000", "111")
-START_RATIO = 13
-
-# s2 steps from 4 to 0 near the instant the s latch closes, the offset narrowed down to the edge
-# between taking effect at once and a cycle later
-CLOSING_BRACKET = (-60e-12, 20e-12)
-CLOSING_ROUNDS = 4
-CLOSING_PERIOD = 3
+# band code 0 switches no bank capacitor in, and pump code 7 gives the largest UP current
+FASTEST_BAND = 0
+PUMP_CODE = 7
+RING_STOP = 0.75e-9
+RING_SETTLE = 0.15e-9
+# the ring deck stops with 'timestep too small' at ff with a 1.999 ps step
+RING_STEP = "0.999p"
+HARMONICS = 7
+COUNTED_PERIODS = 2
+# the run ends a few clocks after the last judged period
+SPARE_CLOCKS = 6
 
 
 class DividerError(measure.MeasurementError):
@@ -41,299 +37,159 @@ class DividerError(measure.MeasurementError):
 
 
 # measurements
+
+def vector(data, name):
+    if name not in data:
+        raise DividerError(f"the run saved no {name}")
+    return np.asarray(data[name], dtype=float)
+
+
 def period_counts(fb_rising, clock_rising):
     """Clock cycles in each fb period."""
     return measure.counts_between(fb_rising, clock_rising)
 
 
-def settled_period(counts, ratio):
-    """Index of the first fb period from which every period counts ratio, or None."""
+def miscounts(counts, ratio, needed=COUNTED_PERIODS):
+    """Periods whose length is not ratio; fewer periods than needed is an error."""
     counts = np.asarray(counts)
-    if counts.size == 0:
-        raise DividerError("no fb period to judge")
-    wrong = np.nonzero(counts != ratio)[0]
-    if wrong.size == 0:
-        return 0
-    first = int(wrong[-1]) + 1
-    return first if first < counts.size else None
+    if counts.size < needed:
+        raise DividerError(f"only {counts.size} fb periods, {needed} needed")
+    return int(np.count_nonzero(counts != ratio))
 
 
-def miscounts(counts, ratio, skip=START_PERIODS, needed=COUNTED_PERIODS):
-    """Periods after the first skip whose length is not ratio."""
-    counts = np.asarray(counts)
-    judged = counts[skip:]
-    if judged.size < needed:
-        raise DividerError(f"only {judged.size} fb periods after start-up, {needed} needed")
-    return int(np.count_nonzero(judged != ratio))
+def one_period(time, plus, minus, start):
+    """Times from the last whole period's start, and plus and minus over it, between the last two rising
+    crossings of plus over minus after start."""
+    time, plus = measure._checked(time, plus)
+    minus = np.asarray(minus, dtype=float)
+    if minus.shape != plus.shape or not np.all(np.isfinite(minus)):
+        raise DividerError("the two halves of the pair differ in length or hold a value that is not finite")
+    crossings = measure.edges(time, plus - minus, 0.0)
+    crossings = crossings[crossings > start]
+    if crossings.size < 2:
+        raise DividerError("the pair has no whole period after settling")
+    first, last = crossings[-2], crossings[-1]
+    inside = (time > first) & (time < last)
+    points = np.concatenate([[first], time[inside], [last]])
+    return points - first, np.interp(points, time, plus), np.interp(points, time, minus)
 
 
-def foreign_periods(counts, allowed, skip=START_PERIODS, needed=COUNTED_PERIODS):
-    """Periods after the first skip whose length is none of the allowed ratios."""
-    counts = np.asarray(counts)
-    judged = counts[skip:]
-    if judged.size < needed:
-        raise DividerError(f"only {judged.size} fb periods after start-up, {needed} needed")
-    return int(np.count_nonzero(~np.isin(judged, list(allowed))))
+def harmonics(times, values, count=HARMONICS, samples=256):
+    """Mean and the (amplitude, phase) of the first count harmonics of one period of a waveform."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 4 or times.shape != values.shape or times[0] != 0 or not times[-1] > 0:
+        raise DividerError("a period needs four or more samples from time 0")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(times) <= 0):
+        raise DividerError("the period holds a value that is not finite or a time that does not rise")
+    if not 1 <= count < samples // 2:
+        raise DividerError(f"{count} harmonics do not fit {samples} samples")
+    uniform = np.interp(np.arange(samples) * times[-1] / samples, times, values)
+    spectrum = np.fft.rfft(uniform) / samples
+    return float(spectrum[0].real), [(2 * abs(one), float(np.angle(one))) for one in spectrum[1:count + 1]]
 
 
-def high_low_times(rising, falling):
-    """Shortest high and shortest low time from interleaved rising and falling edges."""
-    rising = np.asarray(rising, dtype=float)
-    falling = np.asarray(falling, dtype=float)
-    if rising.size < 2 or falling.size < 2:
-        raise DividerError("high and low times need two rising and two falling edges")
-    highs, lows = [], []
-    for start, stop in zip(rising[:-1], rising[1:]):
-        inside = falling[(falling > start) & (falling < stop)]
-        if inside.size != 1:
-            raise DividerError("an fb period holds no falling edge or more than one")
-        highs.append(inside[0] - start)
-        lows.append(stop - inside[0])
-    return min(highs), min(lows)
+def waveform(mean, terms, period, time, start=0.0):
+    """The harmonic series at the given times, begun at the share start of the period."""
+    phase = 2 * np.pi * (np.asarray(time, dtype=float) / period + start)
+    return mean + sum(amplitude * np.cos(index * phase + angle)
+                      for index, (amplitude, angle) in enumerate(terms, start=1))
 
 
-def edge_delays(cause, effect):
-    """For each effect edge, the time since the last cause edge before it."""
-    cause = np.asarray(cause, dtype=float)
-    effect = np.asarray(effect, dtype=float)
-    if cause.size == 0 or effect.size == 0:
-        raise DividerError("a delay needs edges on both signals")
-    index = np.searchsorted(cause, effect) - 1
-    if np.any(index < 0):
-        raise DividerError("an effect edge comes before every cause edge")
-    return effect - cause[index]
+def harmonic_source(name, node, mean, terms, period, start=0.75):
+    """A behavioural source for the harmonic series at period, begun at the share start of it.
+
+    It places no breakpoint, where a PWL source's corners would cut the time step. The default start
+    is a quarter period before the pair crosses upward: the pair is apart, since div_buf has no
+    operating point with its inputs equal, and the clock is low, so the divider holds its start state.
+    """
+    if not period > 0:
+        raise DividerError("the period must be positive")
+    omega = 2 * np.pi / period
+    series = "".join(f" + {amplitude:.6f}*cos({index * omega:.9e}*time {index * 2 * np.pi * start + angle:+.6f})"
+                     for index, (amplitude, angle) in enumerate(terms, start=1))
+    return f"{name} {node} 0 v={mean:.6f}{series}"
 
 
-def switch_offsets(switches, closings):
-    """Time from each switch of s to the nearest closing of the s latch, negative when the switch is earlier."""
-    switches = np.asarray(switches, dtype=float)
-    closings = np.asarray(closings, dtype=float)
-    if closings.size == 0:
-        raise DividerError("the s latch never closed")
-    nearest = closings[np.argmin(np.abs(closings[None, :] - switches[:, None]), axis=1)]
-    return switches - nearest
+# runs
 
+class Divider:
+    def __init__(self, folder, corner):
+        self.folder = ngspice.prepare(folder)
+        self.header = ngspice.signoff_header() or ngspice.header(corner)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.corners()[corner]["vdd"])
+        text = blocks.netlist(CELLS)
+        code = 2 ** blocks.dac_bits(text) - 1
+        parts = [text, blocks.dac_side(text, code), blocks.ring_band(text, FASTEST_BAND),
+                 blocks.input_load(text, "fb_load", [("pfd", "fb"), ("bbpd", "fb")])]
+        (self.folder / "blocks.spice").write_text("\n".join(parts) + "\n")
+        self.dac_code = code
+        _, self.rail = blocks.ring_vctl(text, 1.0)
 
-# decks
-def build_deck(template, corner, params, raw, extra=()):
-    """The bench deck with the corner's header, the block files by absolute path, the given parameters
-    and extra lines ahead of the options."""
-    header = ngspice.signoff_header() or ngspice.header(corner)
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    lines = template.read_text().splitlines()
-    out = [lines[0], header.rstrip("\n")]
-    for line in lines[1:]:
-        if line.startswith((".include /", ".temp", ".param vdd")):
-            continue
-        if line.startswith(".include ../spice/"):
-            if netlist:
-                line = f".include {netlist}"
-                if line in out:
-                    continue
-            else:
-                line = ".include " + str(ROOT / "spice" / Path(line.split()[1]).name)
-        if line.startswith(".param") and "tstop" in line:
-            for name, value in params.items():
-                line, found = re.subn(rf"\b{name}=\S+", f"{name}={value:.6g}", line)
-                if not found:
-                    raise DividerError(f"{template.name} has no parameter {name}")
-        if line.startswith("write "):
-            line = f"write {raw}"
-        if line.startswith(".option"):
-            out += list(extra)
-        out.append(line)
-    return "\n".join(out) + "\n"
+    def run(self, deck, tag, files=None, **params):
+        text = ngspice.bench_deck(BENCHES / deck, self.header, **params)
+        text = text.replace(".include blocks.spice", ".include ../blocks.spice")
+        for name, content in (files or {}).items():
+            ngspice.prepare(self.folder / tag)
+            (self.folder / tag / name).write_text(content + "\n")
+        text = text.replace("xcore.rail)", f"xcore.{self.rail})")
+        ngspice.run(text, self.folder / tag, "run")
+        written = re.search(r"^write\s+(\S+)", text, re.M)
+        return rawfile.read(self.folder / tag / written[1])
 
+    def ring(self):
+        """Frequency and one period of (ph0, ph4) of the ring at its fastest band, full DAC and UP held."""
+        data = self.run(RING_DECK, "ring", tstop=f"{RING_STOP:.6e}", step=RING_STEP, up=1, pcode=PUMP_CODE)
+        time = vector(data, "time")
+        plus, minus = vector(data, "v(ph0)"), vector(data, "v(ph4)")
+        times, plus, minus = one_period(time, plus, minus, RING_SETTLE)
+        return 1 / times[-1], times, plus, minus
 
-def simulate(template, corner, params, folder, name, extra=()):
-    """Run one deck and return its vectors and the simulator's own analysis time in seconds."""
-    log = ngspice.run(build_deck(template, corner, params, f"{name}.raw", extra), folder, name)
-    found = re.search(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log)
-    if not found:
-        raise DividerError(f"{name}: the log gives no analysis time")
-    return rawfile.read(Path(folder) / f"{name}.raw"), float(found[1])
-
-
-def stop_time(ratio, frequency):
-    return (START_PERIODS + COUNTED_PERIODS + 2) * ratio / frequency
-
-
-# one setting
-def require(data, names):
-    missing = [name for name in names if name not in data]
-    if missing:
-        raise DividerError(f"the run saved no {', '.join(missing)}")
-
-
-def judge(data, vdd, ratio):
-    """Counts, start-up, fb high and low times, clock-to-fb delay and supply current of one run."""
-    require(data, ("time", "v(dclk)", "v(pout)", "v(fb)", "i(vdiv)"))
-    time = data["time"]
-    half = vdd / 2
-    clock = measure.edges(time, data["v(dclk)"], half)
-    out = measure.edges(time, data["v(pout)"], half)
-    fb_rising = measure.edges(time, data["v(fb)"], half)
-    fb_falling = measure.edges(time, data["v(fb)"], half, rising=False)
-    counts = period_counts(fb_rising, clock)
-    settled = settled_period(counts, ratio)
-    judged = fb_rising[START_PERIODS:]
-    high, low = high_low_times(judged, fb_falling)
-    to_out = edge_delays(clock, out)
-    to_fb = edge_delays(out, judged)
-    delay = to_fb + to_out[np.searchsorted(out, judged) - 1]
-    window = (time >= judged[0]) & (time <= judged[-1])
-    current = -np.trapezoid(data["i(vdiv)"][window], time[window]) / (judged[-1] - judged[0])
-    closings = measure.edges(time, data["v(xsw.en)"], half, rising=False) if "v(xsw.en)" in data else np.array([])
-    return {"counts": counts, "settled": settled, "miscounts": miscounts(counts, ratio), "high": high, "low": low,
-            "delay": float(np.mean(delay)), "delay_max": float(np.max(delay)), "current": current,
-            "power": current * vdd, "closings": closings}
-
-
-def start_lines(state, vdd):
-    """An .ic line that holds the counter in state (q0 q1 q2) and the prescaler at a = b = 1 through the
-    operating point."""
-    if len(state) != 3 or set(state) - {"0", "1"}:
-        raise DividerError(f"{state!r} is no counter state")
-    levels = [f"v(xsw.q{index})={vdd * int(bit):g}" for index, bit in enumerate(state)]
-    return [".ic " + " ".join(levels + [f"v(xpre.a)={vdd:g}", f"v(xpre.b)={vdd:g}"])]
-
-
-def run_setting(corner, folder, vdd, frequency, ratio, start=None):
-    """One clock and ratio, from the operating point or, given start, from that counter state."""
-    name = f"divider_{frequency / 1e9:.1f}ghz_n{ratio}".replace(".", "p")
-    extra = ()
-    if start is not None:
-        name += f"_from_{start}"
-        extra = start_lines(start, vdd)
-    params = {"period": 1 / frequency, "sfirst": ratio - 12, "ssecond": ratio - 12,
-              "tswap": 1.0, "tstop": stop_time(ratio, frequency)}
-    data, cpu = simulate(DECK, corner, params, folder, name, extra)
-    result = judge(data, vdd, ratio)
-    result["cpu"] = cpu
-    return result
-
-
-def run_swap(corner, folder, vdd, frequency):
-    """s2 stepping s between 4 and 0 at times that walk across the counter's cycle."""
-    name = f"divider_swap_{frequency / 1e9:.1f}ghz".replace(".", "p")
-    params = {"period": 1 / frequency, "hold": SWAP_HOLD, "tstop": SWAP_STOP}
-    data, cpu = simulate(SWAP_DECK, corner, params, folder, name)
-    require(data, ("time", "v(dclk)", "v(fb)", "v(s2)", "v(xsw.en)"))
-    time = data["time"]
-    half = vdd / 2
-    clock = measure.edges(time, data["v(dclk)"], half)
-    fb_rising = measure.edges(time, data["v(fb)"], half)
-    counts = period_counts(fb_rising, clock)
-    falls = measure.edges(time, data["v(s2)"], half, rising=False)
-    rises = measure.edges(time, data["v(s2)"], half)
-    closings = measure.edges(time, data["v(xsw.en)"], half, rising=False)
-    return {"counts": counts, "foreign": foreign_periods(counts, SWAP_RATIOS), "falls": falls.size,
-            "rises": rises.size, "offsets": np.sort(switch_offsets(np.concatenate([falls, rises]), closings)),
-            "cpu": cpu}
-
-
-def run_closing(corner, folder, vdd, frequency, closing, offset):
-    """One step of s from 4 to 0 placed offset from a known closing of the s latch."""
-    name = f"divider_closing_{offset * 1e15:+.0f}fs".replace("+", "plus").replace("-", "minus")
-    edge = 25e-12
-    params = {"period": 1 / frequency, "sfirst": 4, "ssecond": 0, "tswap": closing + offset - edge / 2,
-              "tstop": closing + (CLOSING_PERIOD + 0.5) * 16 / frequency}
-    data, cpu = simulate(DECK, corner, params, folder, name)
-    require(data, ("time", "v(dclk)", "v(fb)"))
-    time = data["time"]
-    clock = measure.edges(time, data["v(dclk)"], vdd / 2)
-    fb_rising = measure.edges(time, data["v(fb)"], vdd / 2)
-    counts = period_counts(fb_rising, clock)
-    first = settled_period(counts, 12)
-    switched = None if first is None else fb_rising[first] - (closing + offset)
-    return {"offset": offset, "counts": counts, "foreign": foreign_periods(counts, SWAP_RATIOS, needed=3),
-            "switched": switched, "at_once": switched is not None and switched < 16 / frequency, "cpu": cpu}
-
-
-def closing_search(pool, run, bracket=CLOSING_BRACKET, rounds=CLOSING_ROUNDS):
-    """Runs at both ends of bracket, then rounds of two runs that cut the interval where the step stops
-    taking effect at once to a third. Returns every run in the order made."""
-    early, late = pool.map(run, bracket)
-    done = [early, late]
-    if not early["at_once"] or late["at_once"]:
-        return done
-    low, high = bracket
-    for _ in range(rounds):
-        inner = [low + (high - low) * share for share in (1 / 3, 2 / 3)]
-        results = list(pool.map(run, inner))
-        done += results
-        edges = [low, *inner, high]
-        flags = [True, *(result["at_once"] for result in results), False]
-        cut = next(index for index in range(3) if flags[index] and not flags[index + 1])
-        low, high = edges[cut], edges[cut + 1]
-    return done
+    def divide(self, frequency, ratio, shape):
+        """Counts of one ratio, clocked by the ring's period shape repeated at frequency."""
+        times, plus, minus = shape
+        period = 1 / frequency
+        sources = [harmonic_source("bsp", "ringp", *harmonics(times, plus), period),
+                   harmonic_source("bsn", "ringn", *harmonics(times, minus), period)]
+        stop = (COUNTED_PERIODS * ratio + SPARE_CLOCKS) * period
+        tag = f"divide_{frequency / 1e9:.3f}ghz_n{ratio}".replace(".", "p")
+        data = self.run(DIVIDER_DECK, tag, {"ring_pair.spice": "\n".join(sources)}, ratio=ratio, tstop=f"{stop:.6e}")
+        time, half = vector(data, "time"), self.vdd / 2
+        clock = measure.edges(time, vector(data, "v(dclk)"), half)
+        if clock.size < 2:
+            raise DividerError(f"div_buf gave no clock in {tag}")
+        rising = measure.edges(time, vector(data, "v(fb)"), half)
+        counts = period_counts(rising[rising > clock[0]], clock)
+        return {"counts": counts, "miscounts": miscounts(counts, ratio),
+                "clock": (clock.size - 1) / (clock[-1] - clock[0])}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "divider"))
-    parser.add_argument("--fastest", type=float, default=FASTEST, help="clock frequency of the fastest case, Hz")
     args = parser.parse_args()
+    divider = Divider(args.folder, args.corner)
 
-    folder = ngspice.prepare(args.folder)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.corners()[args.corner]["vdd"])
-    settings = [(frequency, ratio, None) for frequency in (NOMINAL, args.fastest) for ratio in RATIOS]
-    settings += [(args.fastest, START_RATIO, start) for start in UNUSED_STATES]
-    with ThreadPoolExecutor(PARALLEL) as pool:
-        swap = pool.submit(run_swap, args.corner, folder, vdd, NOMINAL)
-        results = list(pool.map(lambda setting: run_setting(args.corner, folder, vdd, *setting), settings))
-        reference = results[settings.index((NOMINAL, 16, None))]["closings"]
-        if reference.size <= CLOSING_PERIOD:
-            raise DividerError("the reference run closed the s latch too few times")
-        closings = closing_search(pool, lambda offset: run_closing(args.corner, folder, vdd, NOMINAL,
-                                                                  reference[CLOSING_PERIOD], offset))
-        swap = swap.result()
+    fastest, *shape = divider.ring()
+    results = {(frequency, ratio): divider.divide(frequency, ratio, shape)
+               for frequency in (NOMINAL, fastest) for ratio in RATIOS}
 
-    total = 0
-    print("clock_ghz ratio start settled_by miscounts high_ps low_ps delay_ps cpu_s counts")
-    for (frequency, ratio, start), result in zip(settings, results):
-        total += result["miscounts"]
-        settled = result["settled"] if result["settled"] is not None else -1
-        print(f"{frequency / 1e9:.1f} {ratio} {start or 'op'} {settled} {result['miscounts']} "
-              f"{result['high'] * 1e12:.0f} "
-              f"{result['low'] * 1e12:.0f} {result['delay'] * 1e12:.1f} {result['cpu']:.0f} "
-              f"{' '.join(str(count) for count in result['counts'])}")
-    print(f"s stepping 4, 0, 4 at 4.0 GHz: {swap['falls']} falls and {swap['rises']} rises of s2, "
-          f"{swap['foreign']} periods outside 12 and 16, cpu {swap['cpu']:.0f} s")
-    print("  offsets from the latch closing (ps): " + " ".join(f"{value * 1e12:.0f}" for value in swap["offsets"]))
-    print("  counts: " + " ".join(str(count) for count in swap["counts"]))
-    print("s from 4 to 0 near the latch closing at 4.0 GHz: offset_ps foreign first_12_after_ps cpu_s counts")
-    for result in sorted(closings, key=lambda one: one["offset"]):
-        switched = f"{result['switched'] * 1e12:.0f}" if result["switched"] is not None else "none"
-        print(f"  {result['offset'] * 1e12:+.2f} {result['foreign']} {switched} {result['cpu']:.0f} "
-              f"{' '.join(str(count) for count in result['counts'])}")
-    ordered = sorted(closings, key=lambda one: one["offset"])
-    edge = [(one["offset"], two["offset"]) for one, two in zip(ordered, ordered[1:])
-            if one["at_once"] and not two["at_once"]]
-    if len(edge) != 1 or not ordered[0]["at_once"] or ordered[-1]["at_once"]:
-        raise DividerError("the step of s near the latch closing did not split into early and late runs")
-    print(f"  a step of s takes effect at once up to {edge[0][0] * 1e12:+.2f} ps and a cycle later from "
-          f"{edge[0][1] * 1e12:+.2f} ps")
-
-    nominal = [result for (frequency, _, _), result in zip(settings, results) if frequency == NOMINAL]
-    settled = [result["settled"] for result in results]
-    foreign = swap["foreign"] + sum(result["foreign"] for result in closings)
-    unswitched = sum(result["switched"] is None for result in closings)
-    print(f"miscounts = {total + foreign + unswitched}")
-    print(f"settled_periods = {-1 if None in settled else max(settled)}")
-    print(f"fb_high_min_ps = {min(result['high'] for result in results) * 1e12:.1f}")
-    print(f"fb_low_min_ps = {min(result['low'] for result in results) * 1e12:.1f}")
-    print(f"clock_to_fb_ps = {max(result['delay_max'] for result in results) * 1e12:.1f}")
-    print(f"current_ua = {max(result['current'] for result in nominal) * 1e6:.1f}")
-    print(f"power_mw = {max(result['power'] for result in nominal) * 1e3:.3f}")
-    cpu = sum(result["cpu"] for result in results + closings) + swap["cpu"]
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"ring at band {FASTEST_BAND}, dac code {divider.dac_code} and pump code {PUMP_CODE} with UP held: "
+          f"{fastest / 1e9:.4f} GHz, ph0 from {min(shape[1]):.3f} to {max(shape[1]):.3f} V")
+    print("clock_ghz  ratio  miscounts  counts")
+    for (frequency, ratio), result in results.items():
+        print(f"{result['clock'] / 1e9:9.4f}  {ratio:5d}  {result['miscounts']:9d}  "
+              + " ".join(str(count) for count in result["counts"]))
+    print(f"miscounts = {sum(result['miscounts'] for result in results.values())}")
+    print(f"fastest_ghz = {fastest / 1e9:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasurementError, ngspice.SimulationFailed, rawfile.RawFileError, subprocess.SubprocessError) as failure:
+    except (blocks.BlockError, measure.MeasurementError, ngspice.SimulationFailed, rawfile.RawFileError) as failure:
         print(f"divider bench stopped: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -1,59 +1,59 @@
-* divider bench, typical corner
+* divider bench, div_buf clocked at the ring's levels and edges
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
-.param period=250p sfirst=4 ssecond=4 tswap=1 tstop=40n
-.include ../spice/presc23.sp
-.include ../spice/swallow.sp
+.param ratio=16 tstop=20n
+.include blocks.spice
 
-* one supply for the divider, one for the bench
 vdiv vdddiv 0 {vdd}
-vbench vddbench 0 {vdd}
 
-* ring clock behind 200 ohm with 25 ps edges
-vclock clocksource 0 pulse(0 {vdd} 50p 25p 25p {period/2-25p} {period})
-rclock clocksource clock_in 200
+* the ring pair (ph0, ph4), one measured period repeated, behind 200 ohm
+.include ring_pair.spice
+rp ringp inp {200*rscale}
+rn ringn inn {200*rscale}
 
-* div_buf output stage stand-in
-npbuf1 clockmid clock_in vddbench vddbench pmos_lvt nfin=2
-nnbuf1 clockmid clock_in 0 0 nmos_lvt nfin=2
-npbuf2 dclk clockmid vddbench vddbench pmos_lvt nfin=6
-nnbuf2 dclk clockmid 0 0 nmos_lvt nfin=6
+* swallow count from the logic behind 200 ohm
+vs0 ssource0 0 {vdd*(ratio-12-2*floor((ratio-12)/2))}
+vs1 ssource1 0 {vdd*(floor((ratio-12)/2)-2*floor((ratio-12)/4))}
+vs2 ssource2 0 {vdd*floor((ratio-12)/4)}
+rs0 ssource0 s0 {200*rscale}
+rs1 ssource1 s1 {200*rscale}
+rs2 ssource2 s2 {200*rscale}
 
-* swallow count from the logic, sfirst until tswap, then ssecond, each bit behind 200 ohm
-.param b0first={sfirst-2*floor(sfirst/2)} b1first={floor(sfirst/2)-2*floor(sfirst/4)} b2first={floor(sfirst/4)}
-.param b0second={ssecond-2*floor(ssecond/2)} b1second={floor(ssecond/2)-2*floor(ssecond/4)} b2second={floor(ssecond/4)}
-vs0 s0source 0 pwl(0 {b0first*vdd} {tswap} {b0first*vdd} {tswap+25p} {b0second*vdd})
-vs1 s1source 0 pwl(0 {b1first*vdd} {tswap} {b1first*vdd} {tswap+25p} {b1second*vdd})
-vs2 s2source 0 pwl(0 {b2first*vdd} {tswap} {b2first*vdd} {tswap+25p} {b2second*vdd})
-rs0 s0source s0 200
-rs1 s1source s1 200
-rs2 s2source s2 200
-
-* divider
+* divider, and the detectors' fb inputs
+xdb vdddiv 0 inp inn dclk div_buf
 xpre vdddiv 0 dclk mc pout presc23
 xsw vdddiv 0 pout s0 s1 s2 fb mc swallow
+xload vdddiv 0 fb fb_load
 
-* detector inputs on fb, and wires
-cfb fb 0 5f
-cw1 clock_in 0 {0.15f*wscale}
-cw2 clockmid 0 {0.15f*wscale}
-cw3 dclk 0 {0.15f*wscale}
-cw4 pout 0 {0.15f*wscale}
-cw5 mc 0 {0.15f*wscale}
-cw6 fb 0 {0.15f*wscale}
-cw7 s0 0 {0.15f*wscale}
-cw8 s1 0 {0.15f*wscale}
-cw9 s2 0 {0.15f*wscale}
+cw1 ringp 0 {0.15f*wscale}
+cw2 ringn 0 {0.15f*wscale}
+cw3 inp 0 {0.15f*wscale}
+cw4 inn 0 {0.15f*wscale}
+cw5 ssource0 0 {0.15f*wscale}
+cw6 ssource1 0 {0.15f*wscale}
+cw7 ssource2 0 {0.15f*wscale}
+cw8 s0 0 {0.15f*wscale}
+cw9 s1 0 {0.15f*wscale}
+cw10 s2 0 {0.15f*wscale}
+cw11 dclk 0 {0.15f*wscale}
+cw12 mc 0 {0.15f*wscale}
+cw13 pout 0 {0.15f*wscale}
+cw14 fb 0 {0.15f*wscale}
+
+* counter in its first state with s taken in, and the prescaler's output low so that the counter holds
+* that state until the first clock; the first fb edge then comes with the first prescaler edge
+.ic v(xsw.q0)={vdd} v(xsw.q1)=0 v(xsw.q2)=0 v(xpre.a)={vdd} v(xpre.b)=0
+.ic v(xsw.l0)={vdd*(ratio-12-2*floor((ratio-12)/2))} v(xsw.l1)={vdd*(floor((ratio-12)/2)-2*floor((ratio-12)/4))}
+.ic v(xsw.l2)={vdd*floor((ratio-12)/4)}
 
 * the tspc outputs float at dc, and without a 1 gohm path to ground the operating
 * point does not converge
-.option method=trap rshunt=1e9
-.tran 1p {tstop} 0 1p
-.save v(dclk) v(pout) v(fb) v(mc) v(xsw.en) i(vdiv)
+.option method=trap klu rshunt=1e9
+.tran 1.999p {tstop} 0 1.999p
+.save v(dclk) v(fb) i(vdiv)
 .control
 run
-rusage all
-write divider_tt.raw
+write divider.raw
 .endc
 .end

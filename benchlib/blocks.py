@@ -134,3 +134,30 @@ def ring_vctl(text, load_ohms):
     wires = [line for line in body if re.match(rf"\s*c\S*\s+{re.escape(rail)}\s", line, re.I)]
     lines = [f".subckt ring_vctl {vdd} {vss} vctl", *kept, *wires, f"rload {rail} {vss} {load_ohms:.6g}", ".ends ring_vctl"]
     return "\n".join(lines), rail
+
+
+def input_load(text, name, inputs):
+    """.subckt name vdd vss in: the devices that inputs (pairs of cell and port) gate, exactly as in their
+    cells, each cell's inner nodes kept apart by a suffix and carrying their wire loads."""
+    lines = []
+    for cell, port in inputs:
+        ports, body = subckt(text, cell)
+        if port not in ports:
+            raise BlockError(f"{cell} has no port {port}")
+        rename = {ports[0]: "vdd", ports[1]: "vss", port: "in"}
+        inner = set()
+        for line in body:
+            nodes = device_nodes(line)
+            if nodes and nodes[1] == port:
+                words = line.split()
+                inner |= {node for node in nodes if node not in rename}
+                lines.append(" ".join([f"{words[0]}_{cell}", *(rename.get(node, f"{node}_{cell}") for node in nodes),
+                                       *words[5:]]))
+        if not inner:
+            raise BlockError(f"no device of {cell} is gated by {port}")
+        for line in body:
+            words = line.split()
+            if len(words) >= 4 and re.fullmatch(r"c\S*", words[0], re.I) and words[1].lower() in inner:
+                lines.append(" ".join([f"{words[0]}_{cell}", f"{words[1].lower()}_{cell}",
+                                       rename.get(words[2].lower(), f"{words[2].lower()}_{cell}"), *words[3:]]))
+    return "\n".join([f".subckt {name} vdd vss in", *lines, f".ends {name}"])

@@ -84,3 +84,29 @@ def test_device_nodes():
     assert blocks.device_nodes("nheader rail vctl vdd vdd pmos_slvt nfin=160") == ["rail", "vctl", "vdd", "vdd"]
     assert blocks.device_nodes("cwrail rail vss {0.15f*wscale}") is None
     assert blocks.device_nodes("* nheader rail vctl vdd vdd pmos_slvt nfin=160") is None
+
+
+def test_input_load_copies_the_gated_devices():
+    text = """.subckt pfd vdd vss ref fb prst up dn
+npfbin fbb fb vdd vdd pmos_lvt nfin=2 $ input
+nnfbin fbb fb vss vss nmos_lvt nfin=2 $ input
+cw2 fbb vss {0.15f*wscale}
+nother x fbb vss vss nmos_lvt nfin=2
+.ends pfd
+.subckt bbpd vdd vss ref fb bb
+npfbin fbb fb vdd vdd pmos_lvt nfin=2
+cw2 fbb vss {0.15f*wscale}
+.ends bbpd
+"""
+    load = blocks.input_load(text, "fb_load", [("pfd", "fb"), ("bbpd", "fb")]).split("\n")
+    assert load[0] == ".subckt fb_load vdd vss in"
+    assert load[-1] == ".ends fb_load"
+    assert "npfbin_pfd fbb_pfd in vdd vdd pmos_lvt nfin=2 $ input" in load
+    assert "nnfbin_pfd fbb_pfd in vss vss nmos_lvt nfin=2 $ input" in load
+    assert "npfbin_bbpd fbb_bbpd in vdd vdd pmos_lvt nfin=2" in load
+    assert "cw2_pfd fbb_pfd vss {0.15f*wscale}" in load and "cw2_bbpd fbb_bbpd vss {0.15f*wscale}" in load
+    assert not any(line.startswith("nother") for line in load)
+    with pytest.raises(blocks.BlockError):
+        blocks.input_load(text, "x", [("pfd", "clk")])
+    with pytest.raises(blocks.BlockError):
+        blocks.input_load(text, "x", [("pfd", "prst")])

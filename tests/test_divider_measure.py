@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -15,15 +17,13 @@ def fb_edges(lengths, delay=60e-12, start=100e-12):
     return start + CLOCK * np.concatenate([[0], np.cumsum(lengths)]) + delay
 
 
-def square(rising, falling, stop, step=0.5e-12, edge=20e-12, vdd=0.7):
-    """Piecewise-linear waveform with the given 50% crossing times."""
+def ring_pair(period=170e-12, stop=1e-9, step=1.3e-12, shift=0.0):
+    """A rounded pair like the ring's, ph0 rising through ph4 at shift + k * period."""
     time = np.arange(0, stop, step)
-    points = [(0.0, 0.0)]
-    for up, down in zip(rising, falling):
-        points += [(up - edge / 2, 0.0), (up + edge / 2, vdd), (down - edge / 2, vdd), (down + edge / 2, 0.0)]
-    points.append((stop, 0.0))
-    times, levels = zip(*points)
-    return time, np.interp(time, times, levels)
+    phase = 2 * np.pi * (time - shift) / period
+    plus = 0.24 + 0.24 * np.tanh(2.5 * np.sin(phase))
+    minus = 0.24 - 0.24 * np.tanh(2.5 * np.sin(phase))
+    return time, plus, minus
 
 
 def test_counts_of_a_known_divider():
@@ -33,146 +33,88 @@ def test_counts_of_a_known_divider():
     assert list(counts) == [16, 16, 15, 17, 8, 16]
 
 
-def test_miscounts_after_start_up():
-    counts = [12, 15, 16, 16, 16, 15, 16, 16, 16, 16, 8]
-    assert bench.miscounts(counts, 16) == 2
-    assert bench.miscounts(counts, 8) == 8
-    assert bench.miscounts([16] * 10, 16) == 0
-
-
-def test_too_few_periods_fail():
+def test_miscounts():
+    assert bench.miscounts([16, 15, 16, 17], 16) == 2
+    assert bench.miscounts([16, 15, 16, 17], 15) == 3
+    assert bench.miscounts([12, 12], 12) == 0
     with pytest.raises(bench.DividerError):
-        bench.miscounts([16] * 9, 16)
+        bench.miscounts([16], 16)
     with pytest.raises(bench.DividerError):
-        bench.foreign_periods([16] * 5, (12, 16))
+        bench.miscounts([], 16)
 
 
-def test_settled_period():
-    assert bench.settled_period([12, 14, 16, 16, 16], 16) == 2
-    assert bench.settled_period([16, 16, 16], 16) == 0
-    assert bench.settled_period([16, 16, 15], 16) is None
-    assert bench.settled_period([16, 15, 16, 16], 16) == 2
+def test_one_period_is_the_last_whole_one():
+    time, plus, minus = ring_pair(shift=30e-12)
+    times, period_plus, period_minus = bench.one_period(time, plus, minus, 0.0)
+    assert times[0] == 0.0
+    assert times[-1] == pytest.approx(170e-12, abs=0.05e-12)
+    assert period_plus[0] == pytest.approx(period_minus[0], abs=1e-3)
+    assert np.max(period_plus) == pytest.approx(0.48, abs=0.01)
+    assert np.argmax(period_plus) < np.argmin(period_plus)
+
+
+def test_one_period_fails_without_two_crossings():
+    time, plus, minus = ring_pair(stop=200e-12)
     with pytest.raises(bench.DividerError):
-        bench.settled_period([], 16)
-
-
-def test_periods_outside_the_two_ratios():
-    counts = [9, 9, 16, 16, 12, 12, 14, 16, 12, 16, 16, 24]
-    assert bench.foreign_periods(counts, (12, 16)) == 2
-    assert bench.foreign_periods(counts, (16,)) == 5
-
-
-def test_high_and_low_times_pick_the_shortest():
-    rising = np.array([0.0, 4.0, 8.0, 12.0]) * 1e-9
-    falling = np.array([2.25, 6.5, 10.25]) * 1e-9
-    high, low = bench.high_low_times(rising, falling)
-    assert high == pytest.approx(2.25e-9)
-    assert low == pytest.approx(1.5e-9)
-    high, low = bench.high_low_times(rising, np.array([2.5, 6.25, 10.5]) * 1e-9)
-    assert high == pytest.approx(2.25e-9)
-    assert low == pytest.approx(1.5e-9)
-    inverted_high, inverted_low = bench.high_low_times(falling, np.array([4.0, 8.0]) * 1e-9)
-    assert inverted_high == pytest.approx(1.5e-9)
-    assert inverted_low == pytest.approx(2.25e-9)
-
-
-def test_high_and_low_times_reject_a_missing_edge():
+        bench.one_period(time, plus, minus, 0.0)
+    time, plus, minus = ring_pair()
     with pytest.raises(bench.DividerError):
-        bench.high_low_times([0.0, 4e-9, 8e-9], [2e-9])
+        bench.one_period(time, plus, minus[:-1], 0.0)
     with pytest.raises(bench.DividerError):
-        bench.high_low_times([0.0, 4e-9, 8e-9], [1e-9, 2e-9, 6e-9])
+        bench.one_period(time, plus, np.full(time.size, np.nan), 0.0)
 
 
-def test_edge_delay_and_its_sign():
-    cause = clock_edges(20)
-    delays = bench.edge_delays(cause, cause[3::4] + 60e-12)
-    assert delays == pytest.approx(np.full(delays.size, 60e-12))
-    early = bench.edge_delays(cause, cause[3::4] - 60e-12)
-    assert early == pytest.approx(np.full(early.size, CLOCK - 60e-12))
+def test_harmonics_rebuild_the_period():
+    time, plus, minus = ring_pair()
+    times, period_plus, _ = bench.one_period(time, plus, minus, 0.0)
+    mean, terms = bench.harmonics(times, period_plus)
+    assert mean == pytest.approx(0.24, abs=2e-3)
+    assert len(terms) == bench.HARMONICS
+    rebuilt = bench.waveform(mean, terms, times[-1], times)
+    assert np.max(np.abs(rebuilt - period_plus)) < 0.02
+    assert bench.harmonics(times, 2 * period_plus)[1][0][0] == pytest.approx(2 * terms[0][0])
+
+
+def test_harmonics_reject_garbled_input():
+    times = np.linspace(0, 1e-10, 50)
     with pytest.raises(bench.DividerError):
-        bench.edge_delays(cause, [cause[0] - 1e-12])
+        bench.harmonics(times[1:], np.ones(49))
     with pytest.raises(bench.DividerError):
-        bench.edge_delays([], cause)
-
-
-def test_switch_offsets_carry_their_sign():
-    closings = np.array([2, 6, 10]) * 1e-9
-    offsets = bench.switch_offsets([1.99e-9, 6.03e-9, 30e-9], closings)
-    assert offsets == pytest.approx([-10e-12, 30e-12, 20e-9])
+        bench.harmonics(times, np.full(50, np.nan))
     with pytest.raises(bench.DividerError):
-        bench.switch_offsets([1e-9], [])
-
-
-def test_first_period_of_the_new_ratio():
-    assert bench.settled_period([16, 16, 16, 12, 12], 12) == 3
-    assert bench.settled_period([16, 16, 16], 12) is None
-
-
-def test_judge_on_a_synthetic_run():
-    clock = clock_edges(220)
-    lengths = [14] + [16] * 12
-    fb_rising = fb_edges(lengths)
-    fb_falling = fb_rising[:-1] + 9 * CLOCK
-    out = clock[0::2] + 30e-12
-    stop = clock[-1] + CLOCK
-    time, dclk = square(clock, clock + CLOCK / 2, stop)
-    _, pout = square(out, out + CLOCK, stop)
-    _, fb = square(fb_rising[:-1], fb_falling, stop)
-    data = {"time": time, "v(dclk)": dclk, "v(pout)": pout, "v(fb)": fb, "i(vdiv)": np.full(time.size, -10e-6)}
-    result = bench.judge(data, 0.7, 16)
-    assert list(result["counts"][1:]) == [16] * 11
-    assert result["settled"] == 1
-    assert result["miscounts"] == 0
-    assert result["high"] == pytest.approx(9 * CLOCK, abs=0.5e-12)
-    assert result["low"] == pytest.approx(7 * CLOCK, abs=0.5e-12)
-    assert result["delay"] == pytest.approx(60e-12, abs=0.5e-12)
-    assert result["current"] == pytest.approx(10e-6)
-    assert result["power"] == pytest.approx(7e-6)
-    assert bench.judge(data, 0.7, 8)["miscounts"] == 10
-
-
-def test_judge_rejects_a_missing_or_garbled_vector():
-    time = np.arange(0, 1e-9, 1e-12)
-    data = {"time": time, "v(dclk)": np.zeros(time.size), "v(pout)": np.zeros(time.size), "i(vdiv)": np.zeros(time.size)}
+        bench.harmonics(times, np.ones(49))
     with pytest.raises(bench.DividerError):
-        bench.judge(data, 0.7, 16)
-    data["v(fb)"] = np.full(time.size, np.nan)
-    with pytest.raises(bench.measure.MeasurementError):
-        bench.judge(data, 0.7, 16)
+        bench.harmonics(times, np.ones(50), count=200)
+
+
+def source_values(line, times):
+    """The source's expression of time evaluated at the given times."""
+    expression = line.split("v=", 1)[1].replace("cos", "np.cos")
+    return np.array([eval(expression, {"np": np, "time": one}) for one in times])
+
+
+def test_harmonic_source_runs_at_the_asked_period_and_start():
+    time, plus, minus = ring_pair(period=170e-12)
+    times, period_plus, period_minus = bench.one_period(time, plus, minus, 0.0)
+    period = 250e-12
+    plus_line = bench.harmonic_source("bsp", "ringp", *bench.harmonics(times, period_plus), period)
+    minus_line = bench.harmonic_source("bsn", "ringn", *bench.harmonics(times, period_minus), period)
+    assert re.match(r"bsp ringp 0 v=", plus_line)
+    grid = np.linspace(0, 3 * period, 1201)
+    high, low = source_values(plus_line, grid), source_values(minus_line, grid)
+    crossings = bench.measure.edges(grid, high - low, 0.0)
+    assert np.diff(crossings) == pytest.approx(np.full(crossings.size - 1, period), abs=0.1e-12)
+    assert crossings[0] == pytest.approx(0.25 * period, abs=0.5e-12)
+    assert high[0] < low[0] - 0.2
+    with pytest.raises(bench.DividerError):
+        bench.harmonic_source("bsp", "ringp", 0.2, [(0.1, 0.0)], 0.0)
 
 
 def test_deck_parameters(tmp_path):
-    deck = bench.build_deck(bench.DECK, "tt", {"period": 1 / 5.8e9, "sfirst": 4, "ssecond": 0, "tstop": 3e-8}, "one.raw")
-    assert "period=1.72414e-10 sfirst=4 ssecond=0" in deck
-    assert "tstop=3e-08" in deck
-    assert f".include {bench.ROOT / 'spice' / 'swallow.sp'}" in deck
-    assert "write one.raw" in deck
-    with pytest.raises(bench.DividerError):
-        bench.build_deck(bench.DECK, "tt", {"ratio": 16}, "one.raw")
-
-
-def test_start_state_lines():
-    assert bench.start_lines("101", 0.7) == [".ic v(xsw.q0)=0.7 v(xsw.q1)=0 v(xsw.q2)=0.7 v(xpre.a)=0.7 v(xpre.b)=0.7"]
-    with pytest.raises(bench.DividerError):
-        bench.start_lines("12", 0.7)
-
-
-class Serial:
-    def map(self, function, values):
-        return [function(value) for value in values]
-
-
-def test_closing_search_finds_the_edge():
-    edge = -19.3e-12
-
-    def run(offset):
-        return {"offset": offset, "at_once": offset < edge}
-
-    done = bench.closing_search(Serial(), run, bracket=(-60e-12, 20e-12), rounds=4)
-    assert len(done) == 10
-    early = max(one["offset"] for one in done if one["at_once"])
-    late = min(one["offset"] for one in done if not one["at_once"])
-    assert early < edge < late
-    assert late - early == pytest.approx(80e-12 / 81)
-    reversed_done = bench.closing_search(Serial(), lambda offset: {"offset": offset, "at_once": offset > edge})
-    assert len(reversed_done) == 2
+    divider = bench.Divider(tmp_path, "ss")
+    text = bench.ngspice.bench_deck(bench.BENCHES / bench.DIVIDER_DECK, divider.header, ratio=14, tstop="3e-08")
+    assert "7nm_SS.pm" in text and ".param vdd=0.665" in text
+    assert ".param ratio=14 tstop=3e-08" in text
+    blocks = (tmp_path / "blocks.spice").read_text()
+    assert ".subckt fb_load vdd vss in" in blocks and ".subckt ring_band" in blocks
+    assert "vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd idac" in blocks

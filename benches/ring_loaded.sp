@@ -1,8 +1,8 @@
-* ring with its real loads, for the control voltage and the header's operating point
+* ring with its real loads and the pump on vctl
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
-.param tstop=2n step=1.999p
+.param tstop=2n step=1.999p up=0 pcode=0
 .include blocks.spice
 
 vring vddring 0 {vdd}
@@ -12,7 +12,14 @@ vload vddload 0 {vdd}
 xdac vdddac 0 ictl irep dac_side
 vsense vctl ictl 0
 xring vddring 0 vctl ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring_band
-xpump vddload 0 0 0 0 irep vctl 0 0 0 cpump
+
+* pump held off, or held in UP at a code
+vup up 0 {vdd*up}
+vpen pen 0 {vdd*up}
+vpcode0 pcode0 0 {vdd*(pcode-2*floor(pcode/2))}
+vpcode1 pcode1 0 {vdd*(floor(pcode/2)-2*floor(pcode/4))}
+vpcode2 pcode2 0 {vdd*floor(pcode/4)}
+xpump vddload 0 up 0 pen irep vctl pcode0 pcode1 pcode2 cpump
 
 * phase buffers into the phy load, div_buf into the prescaler and its three dummies
 xpb0 vddload 0 ph0 ph4 out0 phase_buf
@@ -64,6 +71,11 @@ cw21 pout 0 {0.15f*wscale}
 cw22 dummy1 0 {0.15f*wscale}
 cw23 dummy2 0 {0.15f*wscale}
 cw24 dummy3 0 {0.15f*wscale}
+cw25 up 0 {0.15f*wscale}
+cw26 pen 0 {0.15f*wscale}
+cw27 pcode0 0 {0.15f*wscale}
+cw28 pcode1 0 {0.15f*wscale}
+cw29 pcode2 0 {0.15f*wscale}
 
 * a running state to start from, ph k about k times 45 degrees behind ph0
 .ic v(ph0)={0.6*vdd} v(ph1)={0.5*vdd} v(ph2)={0.3*vdd} v(ph3)={0.1*vdd} v(ph4)={0.02*vdd} v(ph5)={0.1*vdd} v(ph6)={0.3*vdd} v(ph7)={0.5*vdd}
@@ -75,6 +87,6 @@ cw24 dummy3 0 {0.15f*wscale}
 .save v(ph0) v(ph4) v(vctl) v(xring.xcore.rail) i(vring) i(vsense)
 .control
 run
-write detector_ring.raw
+write ring_loaded.raw
 .endc
 .end
