@@ -75,6 +75,12 @@ Cut cycle when s changed close to the latch closing
    latch held an in-between level that the states read differently. A weak keeper on each latch
    node removes it, and a search around the closing edge shows only periods of 12 and 16.
 
+Divider deck had no operating point with the clock pair equal
+   The divider bench replays the ring's measured (ph0, ph4) waveform into div_buf. Started at the
+   pair's crossing, the operating point failed with "Transient op failed" at div_buf's input, since
+   its cross-coupled input stage has no stable state with equal inputs. The replay now starts a
+   quarter period before the upward crossing, with the pair apart and the clock low.
+
 ref_rx, pfd, cpump and bbpd
 ---------------------------
 
@@ -119,6 +125,40 @@ Operating point failed at ss with load dummies
    operating point. A bbpd deck with clock and data pulses now reaches its operating point at tt, ss
    and ff with no singular node; the change of the decision offset is measured by the detector
    bench.
+
+bbpd offset moved with the inverter dummies
+   With its delay dummies wired as inverters, refb carried their Miller load as well, and the
+   decision flipped with fb lagging by +1.3 ps at tt and +1.6 ps at ss and ff (detector bench, no
+   mismatch). Dummies of 6 + 6 fins in place of 8 + 8 bring the flip point to -0.2, -0.3 and
+   +0.2 ps at tt, ss and ff.
+
+Pump balance point far from the bang-bang flip
+   On the ring's own diode, header and DAC, vctl sits at 0.34 V (ss), 0.375 V (tt) and 0.41 V (ff)
+   rather than the 0.27 V of the earlier stand-in, so the DN switch, whose source is at vctl, turned
+   on even later than the UP switch. With the detector inputs aligned the pump sank a net 1.5 fC at
+   tt, and its charge balanced with fb leading by 3.6 ps (ff) to 5.7 ps (ss), 5 to 7 ps from the
+   bang-bang flip. A 3-fin pull-up and a 7-fin pull-down in the UP driver, in place of 6 and 6,
+   turn the UP switch on later and off earlier. The charge with aligned inputs is now 0.29, 0.45 and
+   0.18 fC at tt, ss and ff, and the balance point lies 1.0, 1.7 and 0.3 ps from the flip point.
+
+PFD minimum pulse outside 30 to 40 ps
+   The detector bench gives 33.7 ps at tt, 44.9 ps at ss and 26.6 ps at ff. The reset delay is a
+   chain of gates, whose delay changes by a factor of about 1.7 from ff to ss, so no sizing keeps it
+   inside a window of ±14%. It is left as it is, since the pump's UP and DN charge agree within
+   6.3% for pulses of 5 to 100 ps at all three corners, which is what the minimum pulse protects.
+
+Ring deck stopped at ff
+   The ring with its real loads, started from a running state, stopped with "timestep too small"
+   at ff with a maximum step of 1.999 ps (1.799 and 1.899 ps too), the trouble node being the bias's
+   enable inverter. Options of tolerance, gear integration and iteration limits did not help. The
+   deck runs at 1.499 and 0.999 ps, and the detector and divider benches run it at 0.999 ps.
+
+Static phase error with doubled wire loads
+   The stretch row spe_detector_w2 is missed at tt: with wscale = 2 the worst seed reads 7.19 ps
+   against 5, the bbpd offset is 2.6 ps and the pump's balance point lies 3.3 ps from the flip point
+   (signoff sim, tt). The data path's delay dummies are a fixed delay, while the latch's aperture,
+   which they compensate, grows with the wire load on its inner nodes. This cause was inferred and
+   not isolated by a run. It is not fixed, since the row is a stretch row.
 
 Loop bench
 ----------
