@@ -5,7 +5,6 @@ import os
 import re
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -31,8 +30,6 @@ RING_STEP = "0.999p"
 DECISION_TAIL = 80e-12
 # pump runs end this long after the later edge, when the pfd has reset and the switches are off
 PUMP_TAIL = 0.15e-9
-FLIP_TOLERANCE = 0.02e-12
-FLIP_RUNS = 8
 
 
 class BenchError(RuntimeError):
@@ -102,13 +99,6 @@ def window_mean(time, signal, start, stop):
     """Time average of signal from start to stop."""
     points, values = _window(time, signal, start, stop)
     return float(np.trapezoid(values, points) / (stop - start))
-
-
-def net_charge(time, current, start, stop, quiet):
-    """Charge of current from start to stop, less the mean current of the quiet window."""
-    baseline = window_mean(time, current, *quiet)
-    points, values = _window(time, current, start, stop)
-    return float(np.trapezoid(values - baseline, points))
 
 
 def logic_level(voltage, vdd):

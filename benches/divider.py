@@ -6,7 +6,6 @@ import os
 import re
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -27,6 +26,8 @@ RING_SETTLE = 0.15e-9
 # the ring deck stops with 'timestep too small' at ff with a 1.999 ps step
 RING_STEP = "0.999p"
 HARMONICS = 7
+# largest departure of the replayed clock from the ring's waveform, as a share of its swing
+REPLAY_TOLERANCE = 0.05
 COUNTED_PERIODS = 2
 # the run ends a few clocks after the last judged period
 SPARE_CLOCKS = 6
@@ -138,19 +139,21 @@ class Divider:
         return rawfile.read(self.folder / tag / written[1])
 
     def ring(self):
-        """Frequency and one period of (ph0, ph4) of the ring at its fastest band, full DAC and UP held."""
+        """Frequency of the ring at its fastest band, full DAC and UP held, the harmonics of one period of
+        ph0 and of ph4, the largest departure of the series from either, and the range of ph0."""
         data = self.run(RING_DECK, "ring", tstop=f"{RING_STOP:.6e}", step=RING_STEP, up=1, pcode=PUMP_CODE)
         time = vector(data, "time")
-        plus, minus = vector(data, "v(ph0)"), vector(data, "v(ph4)")
-        times, plus, minus = one_period(time, plus, minus, RING_SETTLE)
-        return 1 / times[-1], times, plus, minus
+        times, plus, minus = one_period(time, vector(data, "v(ph0)"), vector(data, "v(ph4)"), RING_SETTLE)
+        fits = [harmonics(times, values) for values in (plus, minus)]
+        error = max(float(np.max(np.abs(waveform(*fit, times[-1], times) - values)))
+                    for fit, values in zip(fits, (plus, minus)))
+        return 1 / times[-1], fits, error, (float(np.min(plus)), float(np.max(plus)))
 
-    def divide(self, frequency, ratio, shape):
-        """Counts of one ratio, clocked by the ring's period shape repeated at frequency."""
-        times, plus, minus = shape
+    def divide(self, frequency, ratio, fits):
+        """Counts of one ratio, clocked by the ring's harmonic series at frequency."""
         period = 1 / frequency
-        sources = [harmonic_source("bsp", "ringp", *harmonics(times, plus), period),
-                   harmonic_source("bsn", "ringn", *harmonics(times, minus), period)]
+        sources = [harmonic_source(name, node, *fit, period)
+                   for name, node, fit in zip(("bsp", "bsn"), ("ringp", "ringn"), fits)]
         stop = (COUNTED_PERIODS * ratio + SPARE_CLOCKS) * period
         tag = f"divide_{frequency / 1e9:.3f}ghz_n{ratio}".replace(".", "p")
         data = self.run(DIVIDER_DECK, tag, {"ring_pair.spice": "\n".join(sources)}, ratio=ratio, tstop=f"{stop:.6e}")
@@ -171,18 +174,21 @@ def main():
     args = parser.parse_args()
     divider = Divider(args.folder, args.corner)
 
-    fastest, *shape = divider.ring()
-    results = {(frequency, ratio): divider.divide(frequency, ratio, shape)
+    fastest, fits, error, (low, high) = divider.ring()
+    if error > REPLAY_TOLERANCE * (high - low):
+        raise DividerError(f"{HARMONICS} harmonics miss the ring's waveform by {error * 1e3:.1f} mV")
+    results = {(frequency, ratio): divider.divide(frequency, ratio, fits)
                for frequency in (NOMINAL, fastest) for ratio in RATIOS}
 
     print(f"ring at band {FASTEST_BAND}, dac code {divider.dac_code} and pump code {PUMP_CODE} with UP held: "
-          f"{fastest / 1e9:.4f} GHz, ph0 from {min(shape[1]):.3f} to {max(shape[1]):.3f} V")
+          f"{fastest / 1e9:.4f} GHz, ph0 from {low:.3f} to {high:.3f} V")
     print("clock_ghz  ratio  miscounts  counts")
     for (frequency, ratio), result in results.items():
         print(f"{result['clock'] / 1e9:9.4f}  {ratio:5d}  {result['miscounts']:9d}  "
               + " ".join(str(count) for count in result["counts"]))
     print(f"miscounts = {sum(result['miscounts'] for result in results.values())}")
     print(f"fastest_ghz = {fastest / 1e9:.4f}")
+    print(f"replay_error_mv = {error * 1e3:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
 

@@ -62,36 +62,6 @@ def test_window_mean():
         bench.window_mean(time, time, 0.5e-9, 1.5e-9)
 
 
-def pump_current(width, amplitude, baseline=0.5e-6, start=1e-9, stop=3e-9, step=0.25e-12, edge=2e-12):
-    time = np.arange(0, stop, step)
-    rise = np.clip((time - start + edge / 2) / edge, 0, 1)
-    fall = np.clip((time - start - width + edge / 2) / edge, 0, 1)
-    return time, baseline + amplitude * (rise - fall)
-
-
-def test_net_charge_of_a_known_pulse():
-    time, current = pump_current(20e-12, 0.36e-3)
-    quiet = (0.2e-9, 0.9e-9)
-    assert bench.net_charge(time, current, 0.95e-9, 2.5e-9, quiet) == pytest.approx(7.2e-15, abs=0.02e-15)
-    time, current = pump_current(40e-12, 0.36e-3)
-    assert bench.net_charge(time, current, 0.95e-9, 2.5e-9, quiet) == pytest.approx(14.4e-15, abs=0.02e-15)
-    time, current = pump_current(20e-12, -0.36e-3)
-    assert bench.net_charge(time, current, 0.95e-9, 2.5e-9, quiet) == pytest.approx(-7.2e-15, abs=0.02e-15)
-
-
-def test_net_charge_rejects_bad_windows_and_data():
-    time, current = pump_current(20e-12, 0.36e-3)
-    with pytest.raises(measure.MeasurementError):
-        bench.net_charge(time, current, 0.95e-9, 3.5e-9, (0.2e-9, 0.9e-9))
-    with pytest.raises(measure.MeasurementError):
-        bench.net_charge(time, current, 2.5e-9, 0.95e-9, (0.2e-9, 0.9e-9))
-    current[100] = np.nan
-    with pytest.raises(measure.MeasurementError):
-        bench.net_charge(time, current, 0.95e-9, 2.5e-9, (0.2e-9, 0.9e-9))
-    with pytest.raises(measure.MeasurementError):
-        bench.net_charge([], [], 0.95e-9, 2.5e-9, (0.2e-9, 0.9e-9))
-
-
 def test_logic_level():
     assert bench.logic_level(0.69, 0.7) == 1
     assert bench.logic_level(0.01, 0.7) == 0
