@@ -1,4 +1,5 @@
-"""Detector bench: bang-bang flip point under mismatch, PFD pulse, and the pump's charge and beta on the ring's own vctl."""
+"""Detector bench: bang-bang flip point under mismatch, PFD pulse, and the pump's charge and beta on the
+ring's own vctl."""
 
 import argparse
 import os
@@ -187,7 +188,6 @@ def charge_ratio(up, down):
 class Bench:
     def __init__(self, folder, corner):
         self.folder = ngspice.prepare(folder)
-        self.corner = corner
         self.header = ngspice.signoff_header() or ngspice.header(corner)
         entry = ngspice.corners()[corner]
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or entry["vdd"])
@@ -197,7 +197,7 @@ class Bench:
         self.dac_code = 2 ** (blocks.dac_bits(self.netlist) - 1)
         self.band = 0
         self.rail_load = None
-        self.cpu = 0.0
+        self.nodeset = None
 
     def blocks_file(self, seed):
         """The blocks of one seed (0 for none) with their wrappers, written once beside the run folders.
@@ -220,7 +220,6 @@ class Bench:
         log = ngspice.run(text, self.folder / tag, "run")
         written = re.search(r"^write\s+(\S+)", text, re.M)
         return log, (rawfile.read(self.folder / tag / written[1]) if written else None)
-
 
     def edge_deck(self, seed, **params):
         header = mismatch.header(self.header, seed) if seed else self.header
@@ -296,8 +295,9 @@ class Bench:
             except measure.MeasurementError:
                 continue
             time, half, earlier = vector(data, "time"), self.vdd / 2, min(ref, fb) - 20e-12
-            widths = pulse(time, vector(data, "v(up)"), half, earlier)[1] - pulse(time, vector(data, "v(dn)"), half, earlier)[1]
-            return fb - ref, decided, widths
+            up = pulse(time, vector(data, "v(up)"), half, earlier)[1]
+            down = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
+            return fb - ref, decided, up - down
         raise BenchError(f"bb did not settle after {tag}")
 
     def flip(self, seed, prior, centre, half_width, runs):
@@ -326,7 +326,8 @@ class Bench:
         if sorted(table) != [(0, 0)] + [(code, state) for code in range(8) for state in (1, 2)]:
             raise BenchError("the held-pump deck printed an incomplete table")
         idle, control, level = table[0, 0]
-        betas = {code: ((idle - table[code, 1][0]) / control, (table[code, 2][0] - idle) / control) for code in range(8)}
+        betas = {code: ((idle - table[code, 1][0]) / control, (table[code, 2][0] - idle) / control)
+                 for code in range(8)}
         return betas, level, control
 
     def pump(self, code, skew, enabled=1):
@@ -464,7 +465,8 @@ def main():
     print(f"vctl_v = {vctl:.4f}")
     print(f"ring_vctl_v = {ring['vctl']:.4f}")
     steps = list(spent.items())
-    print("cpu seconds: " + ", ".join(f"{name} {stop - start:.1f}" for (_, start), (name, stop) in zip(steps, steps[1:])))
+    print("cpu seconds: " + ", ".join(f"{name} {stop - start:.1f}"
+                                      for (_, start), (name, stop) in zip(steps, steps[1:])))
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 

@@ -132,7 +132,8 @@ def ring_vctl(text, load_ohms):
     if not load_ohms > 0:
         raise BlockError("the rail's load must be a positive resistance")
     wires = [line for line in body if re.match(rf"\s*c\S*\s+{re.escape(rail)}\s", line, re.I)]
-    lines = [f".subckt ring_vctl {vdd} {vss} vctl", *kept, *wires, f"rload {rail} {vss} {load_ohms:.6g}", ".ends ring_vctl"]
+    lines = [f".subckt ring_vctl {vdd} {vss} vctl", *kept, *wires, f"rload {rail} {vss} {load_ohms:.6g}",
+             ".ends ring_vctl"]
     return "\n".join(lines), rail
 
 

@@ -139,7 +139,7 @@ Pump balance point far from the bang-bang flip
    tt, and its charge balanced with fb leading by 3.6 ps (ff) to 5.7 ps (ss), 5 to 7 ps from the
    bang-bang flip. A 3-fin pull-up and a 7-fin pull-down in the UP driver, in place of 6 and 6,
    turn the UP switch on later and off earlier. The charge with aligned inputs is now 0.29, 0.45 and
-   0.18 fC at tt, ss and ff, and the balance point lies 1.0, 1.7 and 0.3 ps from the flip point.
+   0.17 fC at tt, ss and ff, and the balance point lies 1.0, 1.7 and 0.3 ps from the flip point.
 
 PFD minimum pulse outside 30 to 40 ps
    The detector bench gives 33.7 ps at tt, 44.9 ps at ss and 26.6 ps at ff. The reset delay is a
@@ -154,11 +154,12 @@ Ring deck stopped at ff
    deck runs at 1.499 and 0.999 ps, and the detector and divider benches run it at 0.999 ps.
 
 Static phase error with doubled wire loads
-   The stretch row spe_detector_w2 is missed at tt: with wscale = 2 the worst seed reads 7.19 ps
-   against 5, the bbpd offset is 2.6 ps and the pump's balance point lies 3.3 ps from the flip point
-   (signoff sim, tt). The data path's delay dummies are a fixed delay, while the latch's aperture,
-   which they compensate, grows with the wire load on its inner nodes. This cause was inferred and
-   not isolated by a run. It is not fixed, since the row is a stretch row.
+   The stretch row spe_detector_w2 is missed at tt. With wscale = 2 the worst seed reads 7.35 ps
+   against 5, the bang-bang decision flips with fb leading by 2.6 ps, the pump's balance point lies
+   3.3 ps from the flip point, and the PFD's minimum pulse grows from 33.7 to 44.1 ps (signoff sim,
+   tt, 16 seeds). The bbpd's data path is delayed by fixed dummies to meet the latch's aperture, and
+   the added wire load moves the two apart, but which nodes carry most of the shift was not isolated
+   by a run. It is not fixed, since the row is a stretch row.
 
 Loop bench
 ----------
