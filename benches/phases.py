@@ -1,6 +1,7 @@
-"""Phases bench: duty cycle, delay and spacing of the buffered ring phases, and the buffers' power."""
+"""Phases bench: spacing and duty cycle of the eight buffered phases on the ring, under threshold mismatch."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -9,24 +10,34 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import measure, ngspice, rawfile
+from benchlib import measure, mismatch, ngspice, rawfile
 
 ROOT = ngspice.ROOT
-BENCHES = ROOT / "benches"
-STANDIN = "phases.sp"
-RING = "phases_ring.sp"
+CELLS = ["ring", "idac", "bias", "phase_buf", "div_buf", "presc23", "cpump"]
 PHASES = 8
-STANDIN_SETTLE = 1e-9
-STANDIN_PAIRS = {"4ghz": ("fast", 250e-12), "3ghz": ("slow", 1e-9 / 3)}
-STANDIN_OUTPUTS = {"out0": ("p", "n"), "out4": ("n", "p"), "div": ("p", "n")}
-RING_SETTLE = 2e-9
-RING_STOP = 4.5e-9
-TARGETS = {"4ghz": 4.0e9, "3ghz": 3.0e9}
-# band and control current that start each target near its frequency at tt
-START = {"4ghz": (4, 1.68e-3), "3ghz": (8, 1.49e-3)}
-GAMMA = 0.7
-TUNE_RUNS = 4
-TUNE_TOLERANCE = 0.005
+STEP = 1.999e-12
+WIRE = "{0.15f*wscale}"
+PHASE_LOAD = "30f"
+# clock gates of presc23 (20 fins) on each dummy, and of the swallow counter (twelve gates) on pout
+PRESCALER_CLOCK = "1f"
+COUNTER_CLOCK = "2f"
+SOURCE_OHMS = 200
+
+# a running state, ph k lagging ph0 by k times 45 degrees, so every run starts the ring alike
+RUNNING = (0.415, 0.356, 0.215, 0.074, 0.015, 0.074, 0.215, 0.356)
+
+TUNE_SETTLE_CYCLES = 1
+TUNE_CYCLES = 2.2
+TUNE_RUNS = 7
+TUNE_TOLERANCE = 0.004
+# the slowest band's frequency as a share of the target, for the length of its tuning run
+SLOWEST = 0.6
+SEED_SETTLE_CYCLES = 1
+SEED_CYCLES = 2.1
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 # measurement
@@ -121,56 +132,18 @@ def mean_power(time, current, vdd, start, stop):
     return -vdd * float(np.trapezoid(np.interp(points, time, current), points)) / (stop - start)
 
 
-# decks
-
-class Bench:
-    def __init__(self, folder, corner):
-        self.folder = Path(folder)
-        self.corner = corner
-        self.header = ngspice.signoff_header() or ngspice.header(corner)
-        self.vdd = float(os.environ.get("SIGNOFF_VDD") or ngspice.corners()[corner]["vdd"])
-
-    def deck(self, name, **params):
-        return ngspice.bench_deck(BENCHES / name, self.header, **params)
-
-    def run(self, name, tag, **params):
-        folder = self.folder / tag
-        log = ngspice.run(self.deck(name, **params), folder, "run")
-        written = re.search(r"^write\s+(\S+)", (BENCHES / name).read_text(), re.M)
-        if not written:
-            raise RuntimeError(f"{name} writes no raw file")
-        return log, rawfile.read(folder / written[1])
-
-
-# stand-in pair
-
-def standin(bench):
-    """Duty cycle and delay of every output, and the buffers' power, at both stand-in frequencies."""
-    _, data = bench.run(STANDIN, "standin")
+def pair_frequency(data, start):
+    """Frequency of the crossings of ph0 and ph4 from start on."""
     time = vector(data, "time")
-    figures = {}
-    for label, (pair, period) in STANDIN_PAIRS.items():
-        start = time[-1] - int((time[-1] - STANDIN_SETTLE) / period) * period
-        for output, (plus, minus) in STANDIN_OUTPUTS.items():
-            voltage = vector(data, f"v({pair}{output})")
-            inputs = vector(data, f"v({pair}{plus})"), vector(data, f"v({pair}{minus})")
-            rising = delays(crossings(time, *inputs), measure.edges(*after(time, voltage, start), bench.vdd / 2), period)
-            falling = delays(crossings(time, *inputs, rising=False),
-                             measure.edges(*after(time, voltage, start), bench.vdd / 2, rising=False), period)
-            figures[f"standin_{label}_{output}_duty_pct"] = 100 * duty_after(time, voltage, bench.vdd / 2, start)
-            figures[f"standin_{label}_{output}_rise_delay_ps"] = 1e12 * float(np.mean(rising))
-            figures[f"standin_{label}_{output}_fall_delay_ps"] = 1e12 * float(np.mean(falling))
-        buffers = mean_power(time, vector(data, f"i(vbuf{pair})"), bench.vdd, start, time[-1])
-        divider = mean_power(time, vector(data, f"i(vdiv{pair})"), bench.vdd, start, time[-1])
-        figures[f"standin_{label}_phase_buf_power_uw"] = 1e6 * buffers / 2
-        figures[f"standin_{label}_div_buf_power_uw"] = 1e6 * divider
-    return figures
+    keep = time >= start
+    upward = crossings(time[keep], vector(data, "v(ph0)")[keep], vector(data, "v(ph4)")[keep])
+    if upward.size < 2:
+        raise measure.MeasurementError("the ring made no whole period")
+    return (upward.size - 1) / (upward[-1] - upward[0])
 
 
-# ring
-
-def ring_figures(data, vdd, start):
-    """Frequency, duty of every buffered phase, spacing errors at the buffers and at the ring, and buffer delays."""
+def phase_figures(data, vdd, start):
+    """Frequency, duty extremes and spacing of the buffered phases, and the ring's own spacing."""
     full = vector(data, "time")
     keep = full >= start
     time = full[keep]
@@ -181,7 +154,6 @@ def ring_figures(data, vdd, start):
     crossing = [crossings(time, nodes[phase], nodes[(phase + 4) % PHASES]) for phase in range(PHASES)]
     delay = [float(np.mean(delays(crossing[phase], rising[phase], period))) for phase in range(PHASES)]
     duties = [measure.duty(time, output, vdd / 2, skip=0) for output in outputs]
-    stop = start + int((time[-1] - start) / period) * period
     return {
         "frequency_ghz": 1e-9 / period,
         "duty_min_pct": 100 * min(duties),
@@ -190,50 +162,342 @@ def ring_figures(data, vdd, start):
         "ring_spacing_error_ps": 1e12 * abs(worst(spacing_errors(crossing, period))),
         "buffer_delay_ps": 1e12 * float(np.mean(delay)),
         "buffer_delay_spread_ps": 1e12 * (max(delay) - min(delay)),
-        "phase_buf_power_mw": 1e3 * mean_power(full, vector(data, "i(vbuf)"), vdd, start, stop),
-        "div_buf_power_mw": 1e3 * mean_power(full, vector(data, "i(vdiv)"), vdd, start, stop),
-        "ring_power_mw": 1e3 * mean_power(full, vector(data, "i(vring)"), vdd, start, stop),
     }
 
 
-def ring(bench, label, band, control):
-    """Figures at the target frequency, the control current stepped by f ~ I**GAMMA for a bounded number of runs."""
-    target = TARGETS[label]
-    for attempt in range(TUNE_RUNS):
-        _, data = bench.run(RING, f"ring_{label}_{attempt}", band=band, control=f"{control:.6e}", tstop=f"{RING_STOP:.3e}")
-        figures = ring_figures(data, bench.vdd, RING_SETTLE)
-        error = figures["frequency_ghz"] * 1e9 / target - 1
-        if abs(error) <= TUNE_TOLERANCE:
-            break
-        control *= (1 + error) ** (-1 / GAMMA)
-    else:
-        raise RuntimeError(f"the ring missed {target / 1e9:g} GHz by {100 * error:.1f}% after {TUNE_RUNS} runs")
-    figures["control_ma"] = 1e3 * control
-    return {f"{label}_{name}": value for name, value in figures.items()}
+# blocks and decks
+
+def bits(value, width):
+    return [(int(value) >> index) & 1 for index in range(width)]
+
+
+def subckt_ports(netlist, cell):
+    """Ports of a cell in the order of its .subckt line."""
+    found = re.search(rf"(?im)^\s*\.subckt\s+{cell}\s+([^\n]*)$", netlist)
+    if not found:
+        raise BenchError(f"the netlist holds no subckt {cell}")
+    return [port.lower() for port in found[1].split() if "=" not in port]
+
+
+def numbered(ports, stem):
+    """Ports stem0, stem1, ... in bit order; a gap or a missing bit 0 raises."""
+    found = sorted(int(port[len(stem):]) for port in ports if re.fullmatch(rf"{stem}\d+", port))
+    if not found or found != list(range(len(found))):
+        raise BenchError(f"the ports {stem}N are missing or not numbered from 0")
+    return [f"{stem}{index}" for index in found]
+
+
+class Blocks:
+    """The cells' netlist (signoff's, or the block files by hand) and the widths of the ring's and dac's codes."""
+
+    def __init__(self, cells=CELLS):
+        given = os.environ.get("SIGNOFF_NETLIST")
+        if given:
+            self.text = Path(given).read_text()
+        else:
+            self.text = "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells)
+        self.ring_ports = subckt_ports(self.text, "ring")
+        self.band_bits = len(numbered(self.ring_ports, "band"))
+        self.code_bits = len(numbered(subckt_ports(self.text, "idac"), "code"))
+        for port in ["vdd", "vss", "vctl"] + [f"ph{phase}" for phase in range(PHASES)]:
+            if port not in self.ring_ports:
+                raise BenchError(f"the ring has no port {port}")
+
+    @property
+    def bands(self):
+        return 1 << self.band_bits
+
+    @property
+    def codes(self):
+        return 1 << self.code_bits
+
+    def ring_line(self, supply):
+        nets = {"vdd": supply, "vss": "0"}
+        return "xring " + " ".join(nets.get(port, port) for port in self.ring_ports) + " ring"
+
+
+def wires(nets):
+    return [f"cw_{net} {net} 0 {WIRE}" for net in nets]
+
+
+def oscillator(blocks):
+    """Bias, dac, idle pump and ring, each on its own supply."""
+    codes = " ".join(f"code{index}" for index in range(blocks.code_bits))
+    lines = ["vring vddring 0 {vdd}",
+             "vdac vdddac 0 {vdd}",
+             "xbias vdddac 0 vdddac 0 nbias bias",
+             f"xdac vdddac 0 nbias vctl irep {codes} idac",
+             "xcp vdddac 0 up dn pen irep vctl pcode0 pcode1 pcode2 cpump",
+             blocks.ring_line("vddring")]
+    return lines + wires(["nbias", "vctl", "irep"] + [f"ph{phase}" for phase in range(PHASES)])
+
+
+def loads():
+    """Eight phase buffers into the PHY's 30 fF, div_buf into the prescaler, and three dummies."""
+    lines = ["vbuf vddbuf 0 {vdd}", "vdiv vdddiv 0 {vdd}"]
+    for phase in range(PHASES):
+        lines += [f"xbuf{phase} vddbuf 0 ph{phase} ph{(phase + 4) % PHASES} out{phase} phase_buf",
+                  f"cout{phase} out{phase} 0 {PHASE_LOAD}"]
+    lines += ["xdiv vdddiv 0 ph0 ph4 dclk div_buf",
+              "xpre vdddiv 0 dclk mc pout presc23",
+              f"cpout pout 0 {COUNTER_CLOCK}"]
+    for pair in (1, 2, 3):
+        lines += [f"xdummy{pair} vdddiv 0 ph{pair} ph{pair + 4} dummy{pair} div_buf",
+                  f"cdummy{pair} dummy{pair} 0 {PRESCALER_CLOCK}"]
+    nets = [f"out{phase}" for phase in range(PHASES)] + ["dclk", "pout", "mc", "dummy1", "dummy2", "dummy3"]
+    return lines + wires(nets)
+
+
+def static_inputs(name, value, width):
+    """Code bits held at CMOS levels."""
+    return [f"v{name}{index} {name}{index} 0 {{{level}*vdd}}" for index, level in enumerate(bits(value, width))]
+
+
+def fixed_controls(blocks, band, code):
+    """Band and dac codes held, pump disabled, prescaler dividing by two."""
+    lines = static_inputs("band", band, blocks.band_bits) + static_inputs("code", code, blocks.code_bits)
+    lines += static_inputs("pcode", 0, 3)
+    lines += ["vup up 0 0", "vdn dn 0 0", "vpen pen 0 0", "vmc mc 0 0"]
+    nets = [f"band{index}" for index in range(blocks.band_bits)] + [f"code{index}" for index in range(blocks.code_bits)]
+    return lines + wires(nets + ["pcode0", "pcode1", "pcode2", "up", "dn", "pen"])
+
+
+def running_start():
+    return [".ic " + " ".join(f"v(ph{phase})={level}" for phase, level in enumerate(RUNNING))]
+
+
+def driven(body):
+    """Nets held by a voltage source in body."""
+    return {line.split()[1].lower() for line in body if line[:1].lower() == "v"}
+
+
+def state_start(state, body):
+    """.ic lines that restart every free net of a run at its state."""
+    held = driven(body) | {"0"}
+    values = [f"v({net})={value:.6g}" for net, value in sorted(state.items()) if net not in held]
+    if not values:
+        raise BenchError("the state to start from holds no free net")
+    return [".ic " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8)]
+
+
+def final_state(data):
+    """Voltage of every net at the last time point of a run, the devices' internal nodes left out."""
+    state = {}
+    for name, values in data.items():
+        found = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if found:
+            state[found[1]] = float(values[-1])
+    if not state:
+        raise BenchError("the run saved no net to start the next one from")
+    return state
+
+
+def deck(title, header, netlist_file, body, stop, saved, raw, state=None):
+    """A whole deck: header, blocks, body, and a transient that writes the saved vectors (every net when saved is None).
+
+    With a state the run skips the operating point and starts from that state; otherwise the operating point is
+    solved with the ring held in a running state.
+    """
+    start = running_start() if state is None else state_start(state, body)
+    lines = [f"* {title}", header.rstrip(), f".include {netlist_file}", *body, *start,
+             # the tspc nodes of the prescaler float at dc
+             ".option method=trap klu rshunt=1e9",
+             f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}" + ("" if state is None else " uic")]
+    if saved is not None:
+        lines.append(f".save {' '.join(saved)}")
+    lines += [".control", "run", f"write {raw}", "rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# runs
+
+def setting(name, default, kind=float):
+    """A bench setting from signoff's environment, else from the corner's defaults."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    return kind(value) if value not in (None, "") else kind(default)
+
+
+class Bench:
+    def __init__(self, folder, corner, wscale=None):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = corner
+        entry = ngspice.corners()[corner]
+        changes = {} if wscale is None else {"wscale": wscale}
+        self.header = ngspice.signoff_header() or ngspice.header(corner, **changes)
+        self.vdd = setting("vdd", entry["vdd"])
+        self.sigma = setting("vth_sigma", entry["params"]["vth_sigma"])
+        self.seeds = setting("seeds", entry["params"]["seeds"], int)
+        self.blocks = Blocks()
+        # paths relative to the run folder, since ngspice may lower the case of a line
+        (self.folder / "blocks.spice").write_text(self.blocks.text)
+        self.state = None
+        self.last = None
+
+    def body(self, band, code):
+        return oscillator(self.blocks) + loads() + fixed_controls(self.blocks, band, code)
+
+    def simulate(self, name, body, stop, saved=None, seed=None, state=None):
+        """One run, every net saved when saved is None; with a seed, every device gets its threshold draw."""
+        header, netlist = self.header, "blocks.spice"
+        if seed is not None:
+            header = mismatch.header(self.header, seed)
+            netlist = f"blocks_seed{seed}.spice"
+            (self.folder / netlist).write_text(mismatch.netlist(self.blocks.text, self.sigma))
+        text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", state)
+        ngspice.run(text, self.folder, name)
+        raw = self.folder / f"{name}.raw"
+        data = rawfile.read(raw)
+        raw.unlink()
+        return data
+
+    def frequency(self, band, code, expected):
+        """Ring frequency at a band and code without mismatch, started from the previous run where there is one.
+
+        The run lasts a number of periods at the expected frequency. It keeps its final state for the next run,
+        and its waveforms for the tuned setting's figures.
+        """
+        period = 1 / expected
+        start = TUNE_SETTLE_CYCLES * period
+        stop = start + TUNE_CYCLES * period
+        data = self.simulate(f"tune_b{band}_c{code}", self.body(band, code), stop, state=self.state)
+        self.state = final_state(data)
+        self.last = data, start
+        found = pair_frequency(data, start)
+        print(f"tuning run: band {band}, code {code}, {found / 1e9:.4f} GHz")
+        return found
+
+    def nominal(self):
+        """Figures and supply power of the last tuning run."""
+        data, start = self.last
+        figures = phase_figures(data, self.vdd, start)
+        time = vector(data, "time")
+        period = 1e-9 / figures["frequency_ghz"]
+        stop = start + int((time[-1] - start) / period) * period
+        for name, source in (("ring_power_mw", "vring"), ("phase_buf_power_mw", "vbuf"), ("div_buf_power_mw", "vdiv")):
+            figures[name] = 1e3 * mean_power(time, vector(data, f"i({source})"), self.vdd, start, stop)
+        return figures
+
+    def seed_figures(self, band, code, target, seed):
+        """Figures of one seed, started from the tuned run's state."""
+        period = 1 / target
+        start = SEED_SETTLE_CYCLES * period
+        stop = start + SEED_CYCLES * period
+        saved = [f"v(ph{phase})" for phase in range(PHASES)] + [f"v(out{phase})" for phase in range(PHASES)]
+        data = self.simulate(f"seed{seed}", self.body(band, code), stop, saved, seed=seed, state=self.state)
+        return phase_figures(data, self.vdd, start)
+
+
+# tuning
+
+def band_step(periods):
+    """Period added by one band step, from the periods at the two end bands taken as linear in the band."""
+    (low, low_period), (high, high_period) = sorted(periods.items())
+    if low == high or low_period == high_period:
+        raise BenchError("two different bands with different periods are needed")
+    return (high_period - low_period) / (high - low)
+
+
+def code_for(points, target, codes):
+    """Dac code for target by the secant of ln f through the two points nearest target, clipped to the dac."""
+    if len(points) < 2:
+        raise BenchError("a code needs two points")
+    one, two = sorted(sorted(points, key=lambda code: abs(math.log(points[code] / target)))[:2])
+    if points[two] <= points[one]:
+        raise BenchError(f"the frequency does not rise from code {one} to code {two}")
+    slope = math.log(points[two] / points[one]) / (two - one)
+    code = one + math.log(target / points[one]) / slope
+    return int(round(min(max(code, 0), codes - 1)))
+
+
+def tune(bench, target):
+    """Band nearest target at mid-code, then the dac code within the tolerance, in at most TUNE_RUNS runs.
+
+    The last run is always at the setting returned, so the bench can start the seeds from its state.
+    """
+    blocks = bench.blocks
+    middle = blocks.codes // 2
+    slowest = blocks.bands - 1
+    runs = []
+
+    def run(band, code, expected=target):
+        if len(runs) >= TUNE_RUNS:
+            raise BenchError(f"the ring did not reach {target / 1e9:g} GHz in {TUNE_RUNS} tuning runs")
+        runs.append((band, code))
+        return bench.frequency(band, code, expected)
+
+    # band, code 0 being the fastest
+    ends = {0: 1 / run(0, middle), slowest: 1 / run(slowest, middle, SLOWEST * target)}
+    step = band_step(ends)
+    band = int(round((1 / target - ends[0]) / step))
+    if not 0 <= band <= slowest:
+        raise BenchError(f"no band reaches {target / 1e9:g} GHz at mid-code (ends at {1e-9 / ends[0]:.3f} and "
+                         f"{1e-9 / ends[slowest]:.3f} GHz)")
+    found = run(band, middle)
+    better = band + int(round((1 / target - 1 / found) / step))
+    if better != band and 0 <= better <= slowest:
+        band = better
+        found = run(band, middle)
+
+    # code
+    points = {middle: found}
+    code = middle
+    if abs(found / target - 1) > TUNE_TOLERANCE:
+        second = middle + (blocks.codes // 4 if found < target else -blocks.codes // 4)
+        points[second] = run(band, second)
+        while True:
+            code = code_for(points, target, blocks.codes)
+            if code in points:
+                raise BenchError(f"band {band} reaches {target / 1e9:g} GHz only outside the dac's range")
+            points[code] = run(band, code)
+            if abs(points[code] / target - 1) <= TUNE_TOLERANCE:
+                break
+    if runs[-1] != (band, code):
+        points[code] = run(band, code)
+    return band, code, points[code]
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "/tmp/nelqa_phases")
-    parser.add_argument("--part", choices=["standin", "ring", "all"], default="all")
+    parser.add_argument("--fghz", type=float, default=setting("fghz", 4.0))
+    parser.add_argument("--wscale", type=float, default=None, help="by hand only; signoff's header sets it")
+    parser.add_argument("--seeds", type=int, default=None, help="run seeds 1 to N instead of the corner's")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args()
-    bench = Bench(Path(args.folder) / args.corner, args.corner)
+    folder = args.folder or ROOT / "build" / "phases" / f"{args.corner}_{args.fghz:g}ghz"
+    bench = Bench(folder, args.corner, args.wscale)
+    seeds = args.seeds or bench.seeds
+    target = args.fghz * 1e9
+
+    band, code, found = tune(bench, target)
+    print(f"tuned without mismatch: band {band}, code {code}, {found / 1e9:.4f} GHz")
+    for name, value in bench.nominal().items():
+        print(f"nominal_{name} = {value:.4f}")
+
     figures = {}
-    if args.part in ("standin", "all"):
-        figures |= standin(bench)
-    if args.part in ("ring", "all"):
-        for label, (band, control) in START.items():
-            figures |= ring(bench, label, band, control)
-    for name, value in figures.items():
-        print(f"{name} = {value:.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    for seed in range(1, seeds + 1):
+        figures[seed] = bench.seed_figures(band, code, target, seed)
+        row = figures[seed]
+        print(f"seed {seed}: {row['frequency_ghz']:.4f} GHz, spacing {row['spacing_error_ps']:.3f} ps "
+              f"(ring alone {row['ring_spacing_error_ps']:.3f} ps), duty {row['duty_min_pct']:.3f} to "
+              f"{row['duty_max_pct']:.3f} %, buffer delay {row['buffer_delay_ps']:.2f} ps, "
+              f"spread {row['buffer_delay_spread_ps']:.3f} ps")
+    for name in ("spacing_error_ps", "duty_min_pct", "duty_max_pct"):
+        for seed in sorted(figures):
+            print(f"{name} = {figures[seed][name]:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, measure.MeasurementError, ngspice.SimulationFailed) as failure:
+    except (BenchError, measure.MeasurementError, ngspice.SimulationFailed, rawfile.RawFileError, ValueError) as failure:
         print(f"phases bench stopped: {failure}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         sys.exit(1)

@@ -1,7 +1,5 @@
-import sys
-from pathlib import Path
+import math
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import numpy as np
 import pytest
 
@@ -161,16 +159,13 @@ def ring_run(delays, duty=0.5, spacing=None):
     for phase in range(8):
         data[f"v(ph{phase})"] = ring_node(time, starts[phase])
         data[f"v(out{phase})"] = clock(time, starts[phase] + CROSSING + delays[phase], duty=duty[phase])
-    data["i(vbuf)"] = np.full(time.size, -1.4e-3)
-    data["i(vdiv)"] = np.full(time.size, -0.3e-3)
-    data["i(vring)"] = np.full(time.size, -2e-3)
     return data
 
 
 def test_ring_figures_of_a_known_run():
     delays = np.full(8, 33e-12)
     delays[5] = 34e-12
-    figures = phases_bench.ring_figures(ring_run(delays, duty=0.49), 0.7, 1e-9)
+    figures = phases_bench.phase_figures(ring_run(delays, duty=0.49), 0.7, 1e-9)
     assert figures["frequency_ghz"] == pytest.approx(4.0, abs=1e-3)
     assert figures["duty_min_pct"] == pytest.approx(49.0, abs=0.1)
     assert figures["duty_max_pct"] == pytest.approx(49.0, abs=0.1)
@@ -178,13 +173,12 @@ def test_ring_figures_of_a_known_run():
     assert figures["ring_spacing_error_ps"] == pytest.approx(0.0, abs=0.02)
     assert figures["buffer_delay_ps"] == pytest.approx(33.125, abs=0.02)
     assert figures["buffer_delay_spread_ps"] == pytest.approx(1.0, abs=0.02)
-    assert figures["phase_buf_power_mw"] == pytest.approx(0.98, rel=1e-3)
 
 
 def test_ring_figures_separate_ring_and_buffer():
     spacing = np.zeros(8)
     spacing[2] = spacing[6] = -1.5e-12
-    figures = phases_bench.ring_figures(ring_run(np.full(8, 33e-12), spacing=spacing), 0.7, 1e-9)
+    figures = phases_bench.phase_figures(ring_run(np.full(8, 33e-12), spacing=spacing), 0.7, 1e-9)
     assert figures["ring_spacing_error_ps"] == pytest.approx(1.5, abs=0.02)
     assert figures["spacing_error_ps"] == pytest.approx(1.5, abs=0.02)
     assert figures["buffer_delay_spread_ps"] == pytest.approx(0.0, abs=0.02)
@@ -194,7 +188,7 @@ def test_ring_duty_extremes_in_both_orders():
     for low, high in ((3, 6), (6, 3)):
         duty = np.full(8, 0.5)
         duty[low], duty[high] = 0.485, 0.515
-        figures = phases_bench.ring_figures(ring_run(np.full(8, 33e-12), duty=duty), 0.7, 1e-9)
+        figures = phases_bench.phase_figures(ring_run(np.full(8, 33e-12), duty=duty), 0.7, 1e-9)
         assert figures["duty_min_pct"] == pytest.approx(48.5, abs=0.1)
         assert figures["duty_max_pct"] == pytest.approx(51.5, abs=0.1)
 
@@ -203,8 +197,128 @@ def test_ring_figures_with_a_missing_or_garbled_vector_fail():
     data = ring_run(np.full(8, 33e-12))
     del data["v(out6)"]
     with pytest.raises(measure.MeasurementError):
-        phases_bench.ring_figures(data, 0.7, 1e-9)
+        phases_bench.phase_figures(data, 0.7, 1e-9)
     data = ring_run(np.full(8, 33e-12))
     data["v(ph3)"][6000] = np.nan
     with pytest.raises(measure.MeasurementError):
-        phases_bench.ring_figures(data, 0.7, 1e-9)
+        phases_bench.phase_figures(data, 0.7, 1e-9)
+
+
+def test_pair_frequency_of_a_known_ring():
+    data = ring_run(np.full(8, 33e-12))
+    assert phases_bench.pair_frequency(data, 1e-9) == pytest.approx(4e9, rel=1e-4)
+    del data["v(ph4)"]
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.pair_frequency(data, 1e-9)
+
+
+def test_pair_frequency_needs_a_whole_period():
+    data = ring_run(np.full(8, 33e-12))
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.pair_frequency(data, 2.9e-9)
+
+
+RING_LINE = ".subckt ring vdd vss vctl band0 band1 band2 band3 BAND4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m=1\n.ends ring\n"
+
+
+def test_band_ports_follow_the_ring():
+    ports = phases_bench.subckt_ports(RING_LINE, "ring")
+    assert ports[:3] == ["vdd", "vss", "vctl"]
+    assert "m=1" not in ports
+    assert phases_bench.numbered(ports, "band") == [f"band{index}" for index in range(5)]
+    assert phases_bench.numbered(ports[:7], "band") == [f"band{index}" for index in range(4)]
+
+
+def test_missing_ring_or_band_bit_fails():
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.subckt_ports(RING_LINE, "idac")
+    ports = phases_bench.subckt_ports(RING_LINE.replace("band0 ", ""), "ring")
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.numbered(ports, "band")
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.numbered(["vdd", "ph0"], "band")
+
+
+def test_ring_line_keeps_the_port_order():
+    ports = phases_bench.subckt_ports(RING_LINE, "ring")
+
+    class Blocks:
+        ring_ports = ports
+
+    line = phases_bench.Blocks.ring_line(Blocks(), "vddring")
+    assert line == "xring vddring 0 vctl band0 band1 band2 band3 band4 " + " ".join(f"ph{k}" for k in range(8)) + " ring"
+
+
+def test_band_step_from_the_end_bands():
+    assert phases_bench.band_step({0: 200e-12, 15: 440e-12}) == pytest.approx(16e-12)
+    assert phases_bench.band_step({15: 440e-12, 0: 200e-12}) == pytest.approx(16e-12)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.band_step({3: 200e-12, 4: 200e-12})
+
+
+def test_code_by_secant_in_log_frequency():
+    # f = 3 GHz * exp(code / 2000): 3.2 GHz lies at code 129.07
+    points = {code: 3e9 * math.exp(code / 2000) for code in (0, 512)}
+    assert phases_bench.code_for(points, 3.2e9, 1024) == 129
+    assert phases_bench.code_for({512: points[512], 0: points[0]}, 3.2e9, 1024) == 129
+    # the two points nearest the target are used
+    points[1000] = 1.0e9
+    points[100] = 3e9 * math.exp(100 / 2000)
+    assert phases_bench.code_for(points, 3.2e9, 1024) == 129
+    # out of reach is clipped to the dac
+    assert phases_bench.code_for({0: 3e9, 512: 3.3e9}, 9e9, 1024) == 1023
+    assert phases_bench.code_for({0: 3e9, 512: 3.3e9}, 1e9, 1024) == 0
+
+
+def test_code_with_a_falling_frequency_fails():
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.code_for({0: 3.3e9, 512: 3.0e9}, 3.1e9, 1024)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.code_for({0: 3.3e9}, 3.1e9, 1024)
+
+
+class ModelRing:
+    """A ring whose period is linear in the band and whose frequency goes as the dac current to the 0.6."""
+
+    def __init__(self, bands=16):
+        self.blocks = type("Blocks", (), {"bands": bands, "codes": 1024})()
+        self.runs = []
+
+    def truth(self, band, code):
+        return 1 / (200e-12 + 16e-12 * band) * ((1 + 0.4 * (code - 512) / 1024) ** 0.6)
+
+    def frequency(self, band, code, expected):
+        self.runs.append((band, code))
+        return self.truth(band, code)
+
+
+@pytest.mark.parametrize("target", [3.0e9, 4.0e9])
+def test_tune_reaches_the_target_and_ends_on_it(target):
+    ring = ModelRing()
+    band, code, found = phases_bench.tune(ring, target)
+    assert found == pytest.approx(target, rel=phases_bench.TUNE_TOLERANCE)
+    assert ring.runs[-1] == (band, code)
+    assert found == ring.truth(band, code)
+    # the band is the one whose mid-code frequency lies nearest the target
+    nearest = min(range(16), key=lambda b: abs(math.log(ring.truth(b, 512) / target)))
+    assert band == nearest
+    assert len(ring.runs) <= phases_bench.TUNE_RUNS
+
+
+def test_tune_out_of_range_fails():
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.tune(ModelRing(), 9e9)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.tune(ModelRing(), 1e9)
+
+
+def test_state_restarts_only_free_nets():
+    data = {"time": np.array([0.0, 1e-12]), "v(ph0)": np.array([0.1, 0.2]), "v(band0)": np.array([0.7, 0.7]),
+            "v(n.xring.nup0#di)": np.array([0.3, 0.3]), "i(vring)": np.array([1e-3, 1e-3]),
+            "v(xring.rail)": np.array([0.4, 0.43])}
+    state = phases_bench.final_state(data)
+    assert state == {"ph0": 0.2, "band0": 0.7, "xring.rail": 0.43}
+    lines = phases_bench.state_start(state, ["vband0 band0 0 {0*vdd}", "xring vdd 0 ring"])
+    assert lines == [".ic v(ph0)=0.2 v(xring.rail)=0.43"]
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.final_state({"time": np.array([0.0])})
