@@ -27,13 +27,17 @@ SOURCE_OHMS = 200
 RUNNING = (0.415, 0.356, 0.215, 0.074, 0.015, 0.074, 0.215, 0.356)
 
 TUNE_SETTLE_CYCLES = 1
-TUNE_CYCLES = 2.2
-TUNE_RUNS = 7
+TUNE_CYCLES = 2.05
+TUNE_RUNS = 8
 TUNE_TOLERANCE = 0.004
 # the slowest band's frequency as a share of the target, for the length of its tuning run
 SLOWEST = 0.6
 SEED_SETTLE_CYCLES = 1
-SEED_CYCLES = 2.1
+SEED_CYCLES = 1.6
+SEED_RUNS = 2
+SEED_TOLERANCE = 0.01
+# nets that swing by more than this are held through the next run's operating point
+MOVING = 0.1
 
 
 class BenchError(RuntimeError):
@@ -93,7 +97,7 @@ def duty_after(time, voltage, level, start):
 
 
 def spacing_errors(edges, period):
-    """For each phase k, the mean delay from its rising edges to those of phase k + 1, less period / 8.
+    """For each phase k, the mean delay from its rising edges to the next ones of phase k + 1, less period / 8.
 
     edges holds the rising edges of the eight phases in order; the last phase is followed by the first.
     """
@@ -105,14 +109,28 @@ def spacing_errors(edges, period):
     for phase in range(PHASES):
         this = np.asarray(edges[phase], dtype=float)
         following = np.asarray(edges[(phase + 1) % PHASES], dtype=float)
-        if this.size < 2 or following.size < 2:
-            raise measure.MeasurementError(f"phase {phase} or the next has fewer than two edges")
+        if this.size == 0 or following.size == 0:
+            raise measure.MeasurementError(f"phase {phase} or the next has no edge")
         index = np.searchsorted(following, this, side="right")
         inside = index < following.size
         if not np.any(inside):
             raise measure.MeasurementError(f"no edge of phase {(phase + 1) % PHASES} follows phase {phase}")
         errors.append(float(np.mean(following[index[inside]] - this[inside])) - period / PHASES)
     return np.array(errors)
+
+
+def high_share(time, voltage, level, period):
+    """Mean high time as a share of period, from each rising edge whose falling edge follows in the waveform."""
+    rising = measure.edges(time, voltage, level)
+    falling = measure.edges(time, voltage, level, rising=False)
+    index = np.searchsorted(falling, rising)
+    whole = index < falling.size
+    if not np.any(whole):
+        raise measure.MeasurementError("no whole high pulse")
+    highs = falling[index[whole]] - rising[whole]
+    if np.any(highs >= period):
+        raise measure.MeasurementError("a high pulse lasts a period or more")
+    return float(np.mean(highs)) / period
 
 
 def worst(values):
@@ -132,28 +150,36 @@ def mean_power(time, current, vdd, start, stop):
     return -vdd * float(np.trapezoid(np.interp(points, time, current), points)) / (stop - start)
 
 
+def pair_period(time, plus, minus):
+    """Mean period of the upward crossings of a ring pair."""
+    upward = crossings(time, plus, minus)
+    if upward.size < 2:
+        raise measure.MeasurementError("the ring made no whole period")
+    return (upward[-1] - upward[0]) / (upward.size - 1)
+
+
 def pair_frequency(data, start):
     """Frequency of the crossings of ph0 and ph4 from start on."""
     time = vector(data, "time")
     keep = time >= start
-    upward = crossings(time[keep], vector(data, "v(ph0)")[keep], vector(data, "v(ph4)")[keep])
-    if upward.size < 2:
-        raise measure.MeasurementError("the ring made no whole period")
-    return (upward.size - 1) / (upward[-1] - upward[0])
+    return 1 / pair_period(time[keep], vector(data, "v(ph0)")[keep], vector(data, "v(ph4)")[keep])
 
 
 def phase_figures(data, vdd, start):
-    """Frequency, duty extremes and spacing of the buffered phases, and the ring's own spacing."""
+    """Frequency, duty extremes and spacing of the buffered phases, and the ring's own spacing.
+
+    The period is the ring's, so a window of one and a half periods is enough.
+    """
     full = vector(data, "time")
     keep = full >= start
     time = full[keep]
     outputs = [vector(data, f"v(out{phase})")[keep] for phase in range(PHASES)]
     nodes = [vector(data, f"v(ph{phase})")[keep] for phase in range(PHASES)]
+    period = pair_period(time, nodes[0], nodes[4])
     rising = [measure.edges(time, output, vdd / 2) for output in outputs]
-    period = float(np.mean(measure.periods(rising[0])))
     crossing = [crossings(time, nodes[phase], nodes[(phase + 4) % PHASES]) for phase in range(PHASES)]
     delay = [float(np.mean(delays(crossing[phase], rising[phase], period))) for phase in range(PHASES)]
-    duties = [measure.duty(time, output, vdd / 2, skip=0) for output in outputs]
+    duties = [high_share(time, output, vdd / 2, period) for output in outputs]
     return {
         "frequency_ghz": 1e-9 / period,
         "duty_min_pct": 100 * min(duties),
@@ -271,42 +297,83 @@ def driven(body):
     return {line.split()[1].lower() for line in body if line[:1].lower() == "v"}
 
 
-def state_start(state, body):
-    """.ic lines that restart every free net of a run at its state."""
-    held = driven(body) | {"0"}
-    values = [f"v({net})={value:.6g}" for net, value in sorted(state.items()) if net not in held]
+def held_start(state, body):
+    """.ic lines that hold the given nets, less those a source drives, through the operating point."""
+    fixed = driven(body) | {"0"}
+    values = [f"v({net})={value:.6g}" for net, value in sorted(state.items()) if net not in fixed]
     if not values:
         raise BenchError("the state to start from holds no free net")
     return [".ic " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8)]
 
 
-def final_state(data):
-    """Voltage of every net at the last time point of a run, the devices' internal nodes left out."""
+def moving_state(data, swing=MOVING):
+    """Voltage at the last time point of every net that swings by more than swing, internal device nodes left out.
+
+    Holding these through the next operating point starts the ring where it was, while the bias, the dac and
+    vctl find their own levels.
+    """
     state = {}
     for name, values in data.items():
         found = re.fullmatch(r"v\(([^()#]+)\)", name)
-        if found:
+        if found and np.ptp(values) > swing:
             state[found[1]] = float(values[-1])
     if not state:
-        raise BenchError("the run saved no net to start the next one from")
+        raise BenchError("no net of the run moved")
     return state
 
 
 def deck(title, header, netlist_file, body, stop, saved, raw, state=None):
     """A whole deck: header, blocks, body, and a transient that writes the saved vectors (every net when saved is None).
 
-    With a state the run skips the operating point and starts from that state; otherwise the operating point is
-    solved with the ring held in a running state.
+    The operating point is solved with the moving nets held at state, or with the ring in a running state.
     """
-    start = running_start() if state is None else state_start(state, body)
+    start = running_start() if state is None else held_start(state, body)
     lines = [f"* {title}", header.rstrip(), f".include {netlist_file}", *body, *start,
-             # the tspc nodes of the prescaler float at dc
-             ".option method=trap klu rshunt=1e9",
-             f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}" + ("" if state is None else " uic")]
+             # the tspc nodes of the prescaler float at dc, and twenty gmin steps find the operating point
+             # in a third of the iterations of ngspice's default
+             ".option method=trap klu rshunt=1e9 gminsteps=20",
+             f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}"]
     if saved is not None:
         lines.append(f".save {' '.join(saved)}")
     lines += [".control", "run", f"write {raw}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def probe_deck(title, header, netlist_file, code_bits, codes, vdd, vctl, irep):
+    """Bias and dac alone, vctl and irep held at their levels in the oscillator, ictl printed for each code.
+
+    bias and idac come first in the oscillator too, so a seed gives them the same threshold draws here.
+    """
+    names = [f"code{index}" for index in range(code_bits)]
+    lines = [f"* {title}", header.rstrip(), f".include {netlist_file}",
+             "vdac vdddac 0 {vdd}",
+             "xbias vdddac 0 vdddac 0 nbias bias",
+             f"xdac vdddac 0 nbias vctl irep {' '.join(names)} idac",
+             f"vctl vctl 0 {vctl:.6g}",
+             f"virep irep 0 {irep:.6g}"]
+    lines += [f"v{name} {name} 0 0" for name in names]
+    lines += [".option klu", ".control"]
+    for code in codes:
+        lines += [f"alter v{name} = {vdd * level:.6g}" for name, level in zip(names, bits(code, code_bits))]
+        lines += ["op", f"let ictl{code} = -vctl#branch", f"print ictl{code}"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def probe_currents(log, codes):
+    """{code: ictl in A} from the probe's log; the dac sinks from vctl, so the source's current is positive."""
+    found = {}
+    for code, value in re.findall(r"(?m)^ictl(\d+) = (\S+)\s*$", log):
+        try:
+            found[int(code)] = float(value)
+        except ValueError:
+            raise BenchError(f"the probe's current for code {code} reads {value!r}") from None
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise BenchError(f"the probe gave no current for code {missing[0]}")
+    if not all(found[code] > 0 for code in codes):
+        raise BenchError("the dac sources current into vctl")
+    return {code: found[code] for code in codes}
 
 
 # runs
@@ -332,40 +399,52 @@ class Bench:
         # paths relative to the run folder, since ngspice may lower the case of a line
         (self.folder / "blocks.spice").write_text(self.blocks.text)
         self.state = None
+        self.levels = None
         self.last = None
 
     def body(self, band, code):
         return oscillator(self.blocks) + loads() + fixed_controls(self.blocks, band, code)
 
+    def netlist(self, seed):
+        if seed is None:
+            return self.header, "blocks.spice"
+        name = f"blocks_seed{seed}.spice"
+        if not (self.folder / name).exists():
+            (self.folder / name).write_text(mismatch.netlist(self.blocks.text, self.sigma))
+        return mismatch.header(self.header, seed), name
+
     def simulate(self, name, body, stop, saved=None, seed=None, state=None):
         """One run, every net saved when saved is None; with a seed, every device gets its threshold draw."""
-        header, netlist = self.header, "blocks.spice"
-        if seed is not None:
-            header = mismatch.header(self.header, seed)
-            netlist = f"blocks_seed{seed}.spice"
-            (self.folder / netlist).write_text(mismatch.netlist(self.blocks.text, self.sigma))
-        text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", state)
-        ngspice.run(text, self.folder, name)
+        header, netlist = self.netlist(seed)
+        ngspice.run(deck(name, header, netlist, body, stop, saved, f"{name}.raw", state), self.folder, name)
         raw = self.folder / f"{name}.raw"
         data = rawfile.read(raw)
         raw.unlink()
         return data
 
     def frequency(self, band, code, expected):
-        """Ring frequency at a band and code without mismatch, started from the previous run where there is one.
+        """Ring frequency at a band and code without mismatch, started where the previous run ended.
 
-        The run lasts a number of periods at the expected frequency. It keeps its final state for the next run,
-        and its waveforms for the tuned setting's figures.
+        The run lasts a number of periods at the expected frequency. It keeps its moving nets for the next run,
+        the levels of vctl and irep for the probe, and its waveforms for the tuned setting's figures.
         """
         period = 1 / expected
         start = TUNE_SETTLE_CYCLES * period
         stop = start + TUNE_CYCLES * period
         data = self.simulate(f"tune_b{band}_c{code}", self.body(band, code), stop, state=self.state)
-        self.state = final_state(data)
+        self.state = moving_state(data)
+        self.levels = {net: float(np.mean(vector(data, f"v({net})"))) for net in ("vctl", "irep")}
         self.last = data, start
         found = pair_frequency(data, start)
         print(f"tuning run: band {band}, code {code}, {found / 1e9:.4f} GHz")
         return found
+
+    def currents(self, codes, seed=None):
+        """Dac current at each code, with or without a seed's draws."""
+        header, netlist = self.netlist(seed)
+        name = "probe" if seed is None else f"probe_seed{seed}"
+        text = probe_deck(name, header, netlist, self.blocks.code_bits, codes, self.vdd, **self.levels)
+        return probe_currents(ngspice.run(text, self.folder, name), codes)
 
     def nominal(self):
         """Figures and supply power of the last tuning run."""
@@ -378,13 +457,13 @@ class Bench:
             figures[name] = 1e3 * mean_power(time, vector(data, f"i({source})"), self.vdd, start, stop)
         return figures
 
-    def seed_figures(self, band, code, target, seed):
-        """Figures of one seed, started from the tuned run's state."""
+    def seed_run(self, band, code, target, seed, attempt):
+        """Figures of one seed at a band and code, started from the tuned run's moving nets."""
         period = 1 / target
         start = SEED_SETTLE_CYCLES * period
         stop = start + SEED_CYCLES * period
         saved = [f"v(ph{phase})" for phase in range(PHASES)] + [f"v(out{phase})" for phase in range(PHASES)]
-        data = self.simulate(f"seed{seed}", self.body(band, code), stop, saved, seed=seed, state=self.state)
+        data = self.simulate(f"seed{seed}_{attempt}", self.body(band, code), stop, saved, seed=seed, state=self.state)
         return phase_figures(data, self.vdd, start)
 
 
@@ -410,10 +489,40 @@ def code_for(points, target, codes):
     return int(round(min(max(code, 0), codes - 1)))
 
 
+class Tuning:
+    """The tuned setting without mismatch and what is needed to move it: the period a band step adds, the dac
+    current at the tuned code and a code's share of it, and gamma = d ln f / d ln ictl."""
+
+    def __init__(self, band, code, frequency, step, current, lsb, gamma, bands, codes):
+        if not (current > 0 and lsb > 0 and gamma > 0):
+            raise BenchError(f"the ring's gain is not positive (ictl {current:g} A, lsb {lsb:g} A, gamma {gamma:g})")
+        self.band, self.code, self.frequency, self.step = band, code, frequency, step
+        self.current, self.lsb, self.gamma, self.bands, self.codes = current, lsb, gamma, bands, codes
+
+    def setting(self, target, scale):
+        """(band, code) for target when the dac current is scale times the nominal one, the code nearest mid-code.
+
+        Every band is assumed to keep gamma, and a band step to add step to the period at a fixed current.
+        """
+        period = 1 / self.frequency
+        best = None
+        for band in range(self.bands):
+            shifted = period + self.step * (band - self.band)
+            if shifted <= 0:
+                continue
+            needed = self.current * (target * shifted) ** (1 / self.gamma)
+            code = self.code + (needed / scale - self.current) / self.lsb
+            if 0 <= code <= self.codes - 1 and (best is None or abs(code - self.codes / 2) < abs(best[1] - self.codes / 2)):
+                best = (band, code)
+        if best is None:
+            raise BenchError(f"no band and code reach {target / 1e9:g} GHz at {scale:.3f} times the dac current")
+        return best[0], int(round(best[1]))
+
+
 def tune(bench, target):
     """Band nearest target at mid-code, then the dac code within the tolerance, in at most TUNE_RUNS runs.
 
-    The last run is always at the setting returned, so the bench can start the seeds from its state.
+    The last run is always at the setting returned, so the seeds start from its state.
     """
     blocks = bench.blocks
     middle = blocks.codes // 2
@@ -439,22 +548,42 @@ def tune(bench, target):
         band = better
         found = run(band, middle)
 
-    # code
+    # code, always from two points at least so that gamma is known
     points = {middle: found}
-    code = middle
-    if abs(found / target - 1) > TUNE_TOLERANCE:
-        second = middle + (blocks.codes // 4 if found < target else -blocks.codes // 4)
-        points[second] = run(band, second)
-        while True:
-            code = code_for(points, target, blocks.codes)
-            if code in points:
-                raise BenchError(f"band {band} reaches {target / 1e9:g} GHz only outside the dac's range")
-            points[code] = run(band, code)
-            if abs(points[code] / target - 1) <= TUNE_TOLERANCE:
-                break
+    second = middle + (blocks.codes // 8 if found < target else -blocks.codes // 8)
+    points[second] = run(band, second)
+    code = second
+    while abs(points[code] / target - 1) > TUNE_TOLERANCE:
+        code = code_for(points, target, blocks.codes)
+        if code in points:
+            raise BenchError(f"band {band} reaches {target / 1e9:g} GHz only outside the dac's range")
+        points[code] = run(band, code)
     if runs[-1] != (band, code):
         points[code] = run(band, code)
-    return band, code, points[code]
+
+    # gain through the dac current
+    other = min((point for point in points if point != code), key=lambda point: abs(point - code))
+    currents = bench.currents([code, other])
+    gamma = math.log(points[code] / points[other]) / math.log(currents[code] / currents[other])
+    lsb = (currents[code] - currents[other]) / (code - other)
+    return Tuning(band, code, points[code], step, currents[code], lsb, gamma, blocks.bands, blocks.codes)
+
+
+def seed_figures(bench, tuning, target, seed):
+    """Figures of one seed with the dac reloaded for the seed's own bias current, and once more if the ring
+    still misses target by more than SEED_TOLERANCE."""
+    scale = bench.currents([tuning.code], seed)[tuning.code] / tuning.current
+    band, code = tuning.setting(target, scale)
+    for attempt in range(SEED_RUNS):
+        figures = bench.seed_run(band, code, target, seed, attempt)
+        error = figures["frequency_ghz"] * 1e9 / target - 1
+        figures |= {"band": band, "code": code, "current_scale": scale}
+        if abs(error) <= SEED_TOLERANCE:
+            return figures
+        # the ring's own mismatch moves it too, taken here as a further change of current
+        scale *= (1 + error) ** (1 / tuning.gamma)
+        band, code = tuning.setting(target, scale)
+    raise BenchError(f"seed {seed} ran at {figures['frequency_ghz']:.4f} GHz after {SEED_RUNS} runs")
 
 
 def cpu_minutes():
@@ -475,16 +604,17 @@ def main():
     seeds = args.seeds or bench.seeds
     target = args.fghz * 1e9
 
-    band, code, found = tune(bench, target)
-    print(f"tuned without mismatch: band {band}, code {code}, {found / 1e9:.4f} GHz")
+    tuning = tune(bench, target)
+    print(f"tuned without mismatch: band {tuning.band}, code {tuning.code}, {tuning.frequency / 1e9:.4f} GHz, "
+          f"ictl {1e3 * tuning.current:.4f} mA, gamma {tuning.gamma:.3f}")
     for name, value in bench.nominal().items():
         print(f"nominal_{name} = {value:.4f}")
 
     figures = {}
     for seed in range(1, seeds + 1):
-        figures[seed] = bench.seed_figures(band, code, target, seed)
-        row = figures[seed]
-        print(f"seed {seed}: {row['frequency_ghz']:.4f} GHz, spacing {row['spacing_error_ps']:.3f} ps "
+        figures[seed] = row = seed_figures(bench, tuning, target, seed)
+        print(f"seed {seed}: dac current x{row['current_scale']:.3f}, band {row['band']}, code {row['code']}, "
+              f"{row['frequency_ghz']:.4f} GHz, spacing {row['spacing_error_ps']:.3f} ps "
               f"(ring alone {row['ring_spacing_error_ps']:.3f} ps), duty {row['duty_min_pct']:.3f} to "
               f"{row['duty_max_pct']:.3f} %, buffer delay {row['buffer_delay_ps']:.2f} ps, "
               f"spread {row['buffer_delay_spread_ps']:.3f} ps")

@@ -121,7 +121,7 @@ def test_spacing_with_missing_phases_fails():
     with pytest.raises(measure.MeasurementError):
         phases_bench.spacing_errors(eight_phases()[:7], PERIOD)
     short = eight_phases()
-    short[5] = short[5][:1]
+    short[5] = short[5][:0]
     with pytest.raises(measure.MeasurementError):
         phases_bench.spacing_errors(short, PERIOD)
     with pytest.raises(measure.MeasurementError):
@@ -291,12 +291,18 @@ class ModelRing:
         self.runs.append((band, code))
         return self.truth(band, code)
 
+    def currents(self, codes):
+        return {code: 1.5e-3 * (1 + 0.4 * (code - 512) / 1024) for code in codes}
+
 
 @pytest.mark.parametrize("target", [3.0e9, 4.0e9])
 def test_tune_reaches_the_target_and_ends_on_it(target):
     ring = ModelRing()
-    band, code, found = phases_bench.tune(ring, target)
+    tuning = phases_bench.tune(ring, target)
+    band, code, found = tuning.band, tuning.code, tuning.frequency
     assert found == pytest.approx(target, rel=phases_bench.TUNE_TOLERANCE)
+    assert tuning.gamma == pytest.approx(0.6, rel=1e-6)
+    assert tuning.lsb == pytest.approx(1.5e-3 * 0.4 / 1024, rel=1e-6)
     assert ring.runs[-1] == (band, code)
     assert found == ring.truth(band, code)
     # the band is the one whose mid-code frequency lies nearest the target
@@ -312,13 +318,76 @@ def test_tune_out_of_range_fails():
         phases_bench.tune(ModelRing(), 1e9)
 
 
-def test_state_restarts_only_free_nets():
-    data = {"time": np.array([0.0, 1e-12]), "v(ph0)": np.array([0.1, 0.2]), "v(band0)": np.array([0.7, 0.7]),
-            "v(n.xring.nup0#di)": np.array([0.3, 0.3]), "i(vring)": np.array([1e-3, 1e-3]),
-            "v(xring.rail)": np.array([0.4, 0.43])}
-    state = phases_bench.final_state(data)
-    assert state == {"ph0": 0.2, "band0": 0.7, "xring.rail": 0.43}
-    lines = phases_bench.state_start(state, ["vband0 band0 0 {0*vdd}", "xring vdd 0 ring"])
-    assert lines == [".ic v(ph0)=0.2 v(xring.rail)=0.43"]
+def test_moving_nets_are_held_and_sources_left_out():
+    data = {"time": np.array([0.0, 1e-12, 2e-12]), "v(ph0)": np.array([0.0, 0.4, 0.2]),
+            "v(band0)": np.array([0.0, 0.7, 0.7]), "v(n.xring.nup0#di)": np.array([0.0, 0.3, 0.1]),
+            "i(vring)": np.array([0.0, 1e-3, 0.0]), "v(vctl)": np.array([0.37, 0.38, 0.375]),
+            "v(xring.bank0_0)": np.array([-0.2, 0.3, 0.25])}
+    state = phases_bench.moving_state(data)
+    assert state == {"ph0": 0.2, "band0": 0.7, "xring.bank0_0": 0.25}
+    lines = phases_bench.held_start(state, ["vband0 band0 0 {0*vdd}", "xring vdd 0 ring"])
+    assert lines == [".ic v(ph0)=0.2 v(xring.bank0_0)=0.25"]
     with pytest.raises(phases_bench.BenchError):
-        phases_bench.final_state({"time": np.array([0.0])})
+        phases_bench.moving_state({"time": np.array([0.0, 1.0]), "v(vctl)": np.array([0.37, 0.37])})
+
+
+def test_high_share_of_a_known_clock():
+    time = np.arange(0, 2e-9, STEP)
+    for duty in (0.47, 0.53):
+        share = phases_bench.high_share(time, clock(time, 20e-12, duty=duty), 0.35, PERIOD)
+        assert share == pytest.approx(duty, abs=1e-3)
+    # one and a half periods hold a whole high pulse
+    keep = (time > 0.3e-9) & (time < 0.3e-9 + 1.5 * PERIOD)
+    assert phases_bench.high_share(time[keep], clock(time[keep], 20e-12, duty=0.47), 0.35, PERIOD) == \
+        pytest.approx(0.47, abs=1e-3)
+
+
+def test_high_share_without_a_whole_pulse_fails():
+    time = np.arange(0, 1e-9, STEP)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.high_share(time, np.full(time.size, 0.7), 0.35, PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.high_share(time, clock(time, 20e-12, duty=0.5), 0.35, PERIOD / 4)
+
+
+def test_probe_currents_are_read_in_their_codes():
+    log = "ictl546 = 1.497898e-03\nictl512 = 1.486313e-03\n"
+    assert phases_bench.probe_currents(log, [546, 512]) == {546: 1.497898e-3, 512: 1.486313e-3}
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.probe_currents(log, [546, 600])
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.probe_currents("ictl546 = -1.5e-03\n", [546])
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.probe_currents("ictl546 = garbled\n", [546])
+
+
+def model_tuning():
+    # 4 GHz at band 3, code 546, 1.5 mA; a band adds 16 ps; 0.34 uA a code; gamma 0.6
+    return phases_bench.Tuning(3, 546, 4e9, 16e-12, 1.5e-3, 0.34e-6, 0.6, 16, 1024)
+
+
+def test_seed_setting_keeps_the_tuned_one_at_nominal_current():
+    assert model_tuning().setting(4e9, 1.0) == (3, 546)
+
+
+def test_seed_setting_follows_the_current():
+    tuning = model_tuning()
+    # 2% more current needs 2% / 0.34 uA * 1.5 mA fewer codes in the same band
+    band, code = tuning.setting(4e9, 1.02)
+    assert band == 3
+    assert code == pytest.approx(546 + (1.5e-3 / 1.02 - 1.5e-3) / 0.34e-6, abs=1)
+    # a quarter more current moves to a slower band, whose needed current is checked by the model itself
+    band, code = tuning.setting(4e9, 1.25)
+    assert band > 3
+    period = 250e-12 + 16e-12 * (band - 3)
+    current = 1.25 * (1.5e-3 + (code - 546) * 0.34e-6)
+    assert (current / 1.5e-3) ** 0.6 / period == pytest.approx(4e9, rel=2e-3)
+    # and a quarter less to a faster one
+    assert tuning.setting(4e9, 0.75)[0] < 3
+
+
+def test_seed_setting_out_of_reach_fails():
+    with pytest.raises(phases_bench.BenchError):
+        model_tuning().setting(4e9, 20.0)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.Tuning(3, 546, 4e9, 16e-12, 1.5e-3, 0.34e-6, -0.6, 16, 1024)
