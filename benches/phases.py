@@ -27,7 +27,7 @@ SOURCE_OHMS = 200
 RUNNING = (0.415, 0.356, 0.215, 0.074, 0.015, 0.074, 0.215, 0.356)
 
 TUNE_SETTLE_CYCLES = 1
-TUNE_CYCLES = 2.05
+TUNE_CYCLES = 1.6
 TUNE_RUNS = 8
 TUNE_TOLERANCE = 0.004
 # the slowest band's frequency as a share of the target, for the length of its tuning run
@@ -150,19 +150,28 @@ def mean_power(time, current, vdd, start, stop):
     return -vdd * float(np.trapezoid(np.interp(points, time, current), points)) / (stop - start)
 
 
-def pair_period(time, plus, minus):
-    """Mean period of the upward crossings of a ring pair."""
-    upward = crossings(time, plus, minus)
-    if upward.size < 2:
+def ring_period(time, nodes):
+    """Mean period of the ring from the crossings of its four pairs in both directions.
+
+    The eight sequences of crossings lie an eighth of a period apart, so a window of one and a quarter periods
+    holds a whole period of at least one of them.
+    """
+    if len(nodes) != PHASES:
+        raise measure.MeasurementError(f"the ring period needs {PHASES} nodes, got {len(nodes)}")
+    spans = []
+    for pair in range(PHASES // 2):
+        for rising in (True, False):
+            spans += list(np.diff(crossings(time, nodes[pair], nodes[pair + PHASES // 2], rising)))
+    if not spans:
         raise measure.MeasurementError("the ring made no whole period")
-    return (upward[-1] - upward[0]) / (upward.size - 1)
+    return float(np.mean(spans))
 
 
 def pair_frequency(data, start):
-    """Frequency of the crossings of ph0 and ph4 from start on."""
+    """Ring frequency from start on."""
     time = vector(data, "time")
     keep = time >= start
-    return 1 / pair_period(time[keep], vector(data, "v(ph0)")[keep], vector(data, "v(ph4)")[keep])
+    return 1 / ring_period(time[keep], [vector(data, f"v(ph{phase})")[keep] for phase in range(PHASES)])
 
 
 def phase_figures(data, vdd, start):
@@ -175,7 +184,7 @@ def phase_figures(data, vdd, start):
     time = full[keep]
     outputs = [vector(data, f"v(out{phase})")[keep] for phase in range(PHASES)]
     nodes = [vector(data, f"v(ph{phase})")[keep] for phase in range(PHASES)]
-    period = pair_period(time, nodes[0], nodes[4])
+    period = ring_period(time, nodes)
     rising = [measure.edges(time, output, vdd / 2) for output in outputs]
     crossing = [crossings(time, nodes[phase], nodes[(phase + 4) % PHASES]) for phase in range(PHASES)]
     delay = [float(np.mean(delays(crossing[phase], rising[phase], period))) for phase in range(PHASES)]
@@ -502,7 +511,8 @@ class Tuning:
     def setting(self, target, scale):
         """(band, code) for target when the dac current is scale times the nominal one, the code nearest mid-code.
 
-        Every band is assumed to keep gamma, and a band step to add step to the period at a fixed current.
+        Every band is assumed to keep gamma, and a band step to add step to the period at a fixed current. Where
+        no code of any band reaches target, the code is clipped in the band that comes nearest.
         """
         period = 1 / self.frequency
         best = None
@@ -512,11 +522,15 @@ class Tuning:
                 continue
             needed = self.current * (target * shifted) ** (1 / self.gamma)
             code = self.code + (needed / scale - self.current) / self.lsb
-            if 0 <= code <= self.codes - 1 and (best is None or abs(code - self.codes / 2) < abs(best[1] - self.codes / 2)):
-                best = (band, code)
+            clipped = min(max(code, 0), self.codes - 1)
+            current = scale * (self.current + (clipped - self.code) * self.lsb)
+            miss = abs(math.log(target * shifted) - self.gamma * math.log(max(current, 1e-12) / self.current))
+            rank = (round(miss, 9), abs(clipped - self.codes / 2))
+            if best is None or rank < best[0]:
+                best = (rank, band, clipped)
         if best is None:
-            raise BenchError(f"no band and code reach {target / 1e9:g} GHz at {scale:.3f} times the dac current")
-        return best[0], int(round(best[1]))
+            raise BenchError("no band has a positive period")
+        return best[1], int(round(best[2]))
 
 
 def tune(bench, target):
@@ -582,8 +596,12 @@ def seed_figures(bench, tuning, target, seed):
             return figures
         # the ring's own mismatch moves it too, taken here as a further change of current
         scale *= (1 + error) ** (1 / tuning.gamma)
+        if tuning.setting(target, scale) == (band, code):
+            break
         band, code = tuning.setting(target, scale)
-    raise BenchError(f"seed {seed} ran at {figures['frequency_ghz']:.4f} GHz after {SEED_RUNS} runs")
+    raise BenchError(f"the ring ran at {figures['frequency_ghz']:.4f} GHz at band {figures['band']}, code "
+                     f"{figures['code']} with {figures['current_scale']:.3f} times the nominal dac current, "
+                     f"after {SEED_RUNS} runs")
 
 
 def cpu_minutes():
@@ -610,14 +628,21 @@ def main():
     for name, value in bench.nominal().items():
         print(f"nominal_{name} = {value:.4f}")
 
-    figures = {}
+    figures, misses = {}, []
     for seed in range(1, seeds + 1):
-        figures[seed] = row = seed_figures(bench, tuning, target, seed)
-        print(f"seed {seed}: dac current x{row['current_scale']:.3f}, band {row['band']}, code {row['code']}, "
+        try:
+            figures[seed] = row = seed_figures(bench, tuning, target, seed)
+        except BenchError as miss:
+            misses.append(str(miss))
+            print(f"seed {seed}: {miss}")
+            continue
+        print(f"seed {seed}: current scale {row['current_scale']:.3f}, band {row['band']}, code {row['code']}, "
               f"{row['frequency_ghz']:.4f} GHz, spacing {row['spacing_error_ps']:.3f} ps "
               f"(ring alone {row['ring_spacing_error_ps']:.3f} ps), duty {row['duty_min_pct']:.3f} to "
               f"{row['duty_max_pct']:.3f} %, buffer delay {row['buffer_delay_ps']:.2f} ps, "
               f"spread {row['buffer_delay_spread_ps']:.3f} ps")
+    if misses:
+        raise BenchError(f"{len(misses)} of {seeds} seeds missed the target, so no seed's figure is printed")
     for name in ("spacing_error_ps", "duty_min_pct", "duty_max_pct"):
         for seed in sorted(figures):
             print(f"{name} = {figures[seed][name]:.4f}")

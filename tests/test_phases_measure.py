@@ -386,8 +386,21 @@ def test_seed_setting_follows_the_current():
     assert tuning.setting(4e9, 0.75)[0] < 3
 
 
-def test_seed_setting_out_of_reach_fails():
-    with pytest.raises(phases_bench.BenchError):
-        model_tuning().setting(4e9, 20.0)
+def test_seed_setting_out_of_reach_is_the_nearest_end():
+    assert model_tuning().setting(4e9, 20.0) == (15, 0)
+    assert model_tuning().setting(4e9, 0.05) == (0, 1023)
     with pytest.raises(phases_bench.BenchError):
         phases_bench.Tuning(3, 546, 4e9, 16e-12, 1.5e-3, 0.34e-6, -0.6, 16, 1024)
+
+
+def test_ring_period_from_a_short_window():
+    data = ring_run(np.full(8, 33e-12))
+    time = data["time"]
+    keep = (time > 1.01e-9) & (time < 1.01e-9 + 1.3 * PERIOD)
+    nodes = [data[f"v(ph{phase})"][keep] for phase in range(8)]
+    assert phases_bench.ring_period(time[keep], nodes) == pytest.approx(PERIOD, abs=0.05e-12)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.ring_period(time[keep], nodes[:7])
+    short = (time > 1.01e-9) & (time < 1.01e-9 + 0.9 * PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.ring_period(time[short], [data[f"v(ph{phase})"][short] for phase in range(8)])
