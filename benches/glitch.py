@@ -18,6 +18,8 @@ REFERENCE = 4e-9
 # ring settles within a cycle of each
 STEP = REFERENCE / 5
 SETTLE = 0.5e-9
+# pulses are judged from a cycle after the start, ahead of the first step
+JUDGED_FROM = 0.4e-9
 EDGE = 25e-12
 SOURCE_OHMS = 200
 # any pulse longer than a period of the lowest frequency means the ring or a buffer stalled
@@ -191,7 +193,7 @@ def main():
         if inside.size >= 2:
             print(f"band {band}, code {code} from {begin * 1e9:.3f} ns: ring periods {1e12 * np.min(np.diff(inside)):.1f} "
                   f"to {1e12 * np.max(np.diff(inside)):.1f} ps")
-    width, phase, begin, high = shortest_pulse(data, bench.vdd, SETTLE / 2)
+    width, phase, begin, high = shortest_pulse(data, bench.vdd, JUDGED_FROM)
     print(f"shortest pulse: {'high' if high else 'low'} on out{phase} from {begin * 1e9:.3f} ns")
     print(f"min_pulse_ps = {width * 1e12:.3f}")
     print(f"cpu_minutes = {phases.cpu_minutes():.2f}")

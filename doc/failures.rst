@@ -22,6 +22,28 @@ Duty fell to 48.6% on a 0 to 0.4 V input
    length on the input and cross-coupled PMOS gave 49.3%, and a 34:26 output stage centred the duty
    (49.6% at worst over the stand-in cases).
 
+Phases and glitch benches
+-------------------------
+
+Restarted runs drifted
+   Runs that restarted with ``uic`` from the last state of the run before moved the ring by 0.15
+   to 0.5% each time. The devices' internal nodes start at zero, the bias core takes a kick in the
+   first step, and the 3 pF bias filter and the DAC's long-channel LSB gate keep it for hundreds of
+   nanoseconds. Every run now solves its own operating point, with the nets that swung by more than
+   0.1 V in the run before held through it.
+
+Operating point under mismatch
+   With some seeds the operating point fell through dynamic and true gmin stepping to source
+   stepping, about 4000 iterations or half of a seed's run. Twenty gmin steps
+   (``gminsteps=20``) find it in 120 to 220 iterations.
+
+Seeds off the target frequency
+   Mismatch in the bias moves the DAC current by up to 40%, and the first seed runs at the tuned
+   band and code ran up to 14% off the target. Each seed's DAC current is now read from a bias
+   and DAC deck of its own (the same threshold draws, since both blocks come first in either
+   deck), the band and code are chosen for that current from the tuned run's gain, and a second
+   run follows where the ring still misses the target by more than 1%.
+
 ring, idac and bias
 -------------------
 
@@ -57,6 +79,13 @@ DAC bench tolerance
 Start-up sense trip
    The bias start-up's sense inverter tripped at 0.42 V, only 70 mV above its gate in operation. A
    2 µm weak side raises the trip to 0.49 V.
+
+Bias current spread under mismatch
+   In the phases bench at tt the DAC current at a fixed code ranged from 0.62 to 1.41 times its
+   nominal value over the 16 seeds, because the beta multiplier's 4-fin narrow device and 4-fin
+   reference diode carry 7.5 mV of threshold sigma each. At 0.62 (seed 15) the ring reaches only
+   3.945 GHz at band 0 and full code, so the phases rows at 4.0 GHz are not measured at tt. Not
+   fixed: the cure is a bias whose current does not hang on a few small devices.
 
 presc23 and swallow
 -------------------
