@@ -156,7 +156,7 @@ def walk_bands(bench):
     high_band = int(round((1 / HIGH - ends[0]) / step))
     if not 0 <= high_band <= slowest:
         raise GlitchError(f"no band reaches {HIGH / 1e9:g} GHz at mid-code")
-    period = 1 / bench.frequency(high_band, middle, HIGH)
+    period = ends[high_band] if high_band in ends else 1 / bench.frequency(high_band, middle, HIGH)
     better = high_band + int(round((1 / HIGH - period) / step))
     if better != high_band and 0 <= better <= slowest:
         high_band = better

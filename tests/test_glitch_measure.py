@@ -115,3 +115,30 @@ def test_bit_source_changes_only_where_the_bit_does():
     assert lines[0] == "vband3 band3_source 0 pwl(0 {1*vdd} 1.000000e-09 {1*vdd} 1.025000e-09 {0*vdd})"
     lines = glitch.bit_source("band1", steps, lambda step: (step[1] >> 1) & 1)
     assert lines[0] == "vband1 band1_source 0 pwl(0 {0*vdd} 1.000000e-09 {0*vdd} 1.025000e-09 {1*vdd})"
+
+
+class ModelRing:
+    """Period linear in the band, 200 ps at band 0 and 16 ps a band, frequency as the current to the 0.6."""
+
+    def __init__(self):
+        self.blocks = type("Blocks", (), {"bands": 16, "codes": 1024})()
+        self.runs = []
+
+    def frequency(self, band, code, expected):
+        self.runs.append((band, code))
+        return 1 / (200e-12 + 16e-12 * band) * ((1 + 0.4 * (code - 512) / 1024) ** 0.6)
+
+
+def test_walk_bands_are_those_nearest_the_two_frequencies():
+    ring = ModelRing()
+    low, high = glitch.walk_bands(ring)
+    assert (low, high) == (8, 3)
+    assert all(code == 512 for _, code in ring.runs)
+    assert len(ring.runs) <= 4
+
+
+def test_walk_bands_out_of_reach_fail():
+    ring = ModelRing()
+    ring.frequency = lambda band, code, expected: 1 / (400e-12 + 16e-12 * band)
+    with pytest.raises(glitch.GlitchError):
+        glitch.walk_bands(ring)
