@@ -32,6 +32,7 @@ npdummy dummy latchn vdd vdd pmos_lvt nfin=4 $ gives latchn the load of latchp
 nndummy dummy latchn vss vss nmos_lvt nfin=3 $ gives latchn the load of latchp
 npout out drive vdd vdd pmos_lvt nfin=10 $ 3 ff clock gate and wire in 6 ps
 nnout out drive vss vss nmos_lvt nfin=8 $ 3 ff clock gate and wire in 6 ps
+cdummy dummy vss {1.1f*cscale} $ gate charge of the clock driver into 3 ff, 0.75 fc at tt
 cw5 drive vss {0.15f*wscale}
 cw6 dummy vss {0.15f*wscale}
 .ends div_buf

@@ -28,10 +28,13 @@ cw4 latchn vss {0.15f*wscale}
 * output driver
 npdrive drive latchp vdd vdd pmos_lvt nfin=14 $ fanout of 2.5 into the output stage
 nndrive drive latchp vss vss nmos_lvt nfin=10 $ fanout of 2.5 into the output stage
+* The dummy's output carries the output stage's gate charge, so latchn sees the Miller load of latchp.
+* Left on a bare wire, the node switched in about 2 ps and stopped ff runs at -20 C with a timestep too small.
 npdummy dummy latchn vdd vdd pmos_lvt nfin=14 $ gives latchn the load of latchp
 nndummy dummy latchn vss vss nmos_lvt nfin=10 $ gives latchn the load of latchp
 npout out drive vdd vdd pmos_lvt nfin=34 $ 30 ff in 14 ps, 34:26 centres the duty
 nnout out drive vss vss nmos_lvt nfin=26 $ 30 ff in 15 ps, 34:26 centres the duty
+cdummy dummy vss {3.6f*cscale} $ gate charge of the output stage into 30 ff, 2.5 fc at tt
 cw5 drive vss {0.15f*wscale}
 cw6 dummy vss {0.15f*wscale}
 .ends phase_buf
