@@ -22,6 +22,12 @@ Duty fell to 48.6% on a 0 to 0.4 V input
    length on the input and cross-coupled PMOS gave 49.3%, and a 34:26 output stage centred the duty
    (49.6% at worst over the stand-in cases).
 
+Timestep too small at ff and -20 °C
+   The phases bench stopped 342 ps into its first run at ff. The dummy inverter on latchn drove
+   only its wire, so its output switched in about 2 ps and the step control collapsed. A capacitor
+   equal to the output stage's gate charge (2.5 fC at tt, 3.6 fF) now loads it, which also gives
+   latchn the Miller load that latchp sees. div_buf's dummy takes 1.1 fF for the same reason.
+
 Phases and glitch benches
 -------------------------
 
