@@ -38,6 +38,7 @@ SEED_RUNS = 2
 SEED_TOLERANCE = 0.01
 # nets that swing by more than this are held through the next run's operating point
 MOVING = 0.1
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
 
 
 class BenchError(RuntimeError):
@@ -423,9 +424,24 @@ class Bench:
         return mismatch.header(self.header, seed), name
 
     def simulate(self, name, body, stop, saved=None, seed=None, state=None):
-        """One run, every net saved when saved is None; with a seed, every device gets its threshold draw."""
+        """One run, every net saved when saved is None; with a seed, every device gets its threshold draw.
+
+        The operating point is solved with the ring's phases held at state, else with every moving net held,
+        else with the ring in its running state. Only a failed operating point moves on to the next start.
+        """
         header, netlist = self.netlist(seed)
-        ngspice.run(deck(name, header, netlist, body, stop, saved, f"{name}.raw", state), self.folder, name)
+        phases_only = None if state is None else {net: value for net, value in state.items()
+                                                  if re.fullmatch(r"ph\d+", net)}
+        starts = [start for start in (phases_only, state, None) if start or start is None]
+        for index, start in enumerate(starts):
+            try:
+                ngspice.run(deck(name, header, netlist, body, stop, saved, f"{name}.raw", start), self.folder, name)
+                break
+            except ngspice.SimulationFailed:
+                text = (self.folder / f"{name}.log").read_text(errors="replace")
+                if index == len(starts) - 1 or not OPERATING_POINT_FAILED.search(text):
+                    raise
+                print(f"{name}: no operating point from start {index + 1} of {len(starts)}, trying the next")
         raw = self.folder / f"{name}.raw"
         data = rawfile.read(raw)
         raw.unlink()

@@ -404,3 +404,40 @@ def test_ring_period_from_a_short_window():
     short = (time > 1.01e-9) & (time < 1.01e-9 + 0.9 * PERIOD)
     with pytest.raises(measure.MeasurementError):
         phases_bench.ring_period(time[short], [data[f"v(ph{phase})"][short] for phase in range(8)])
+
+
+def fake_bench(tmp_path):
+    bench = phases_bench.Bench.__new__(phases_bench.Bench)
+    bench.folder = tmp_path
+    bench.header = "* header\n"
+    bench.blocks = type("Blocks", (), {"text": ""})()
+    bench.netlist = lambda seed: (bench.header, "blocks.spice")
+    return bench
+
+
+@pytest.mark.parametrize("log, tries", [("Error: Transient op failed, timestep too small\n", 2),
+                                        ("doAnalyses: TRAN:  Timestep too small; time = 3.4e-10\n", 1)])
+def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeypatch, log, tries):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text(log)
+            raise phases_bench.ngspice.SimulationFailed("failed")
+        (folder / f"{name}.raw").write_text("")
+        return ""
+
+    monkeypatch.setattr(phases_bench.ngspice, "run", run)
+    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    state = {"ph0": 0.4, "ph4": 0.01, "xbuf0.latchp": 0.6}
+    bench = fake_bench(tmp_path)
+    if tries == 1:
+        with pytest.raises(phases_bench.ngspice.SimulationFailed):
+            bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state)
+        assert len(decks) == 1
+    else:
+        bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state)
+        assert len(decks) == 2
+        assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0]
+        assert "v(xbuf0.latchp)=0.6" in decks[1]
