@@ -39,6 +39,9 @@ SEED_TOLERANCE = 0.01
 # nets that swing by more than this are held through the next run's operating point
 MOVING = 0.1
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
+# twenty gmin steps find most operating points in a third of the iterations of ngspice's dynamic stepping,
+# which still finds some that they miss
+GMIN_STEPS = 20
 
 
 class BenchError(RuntimeError):
@@ -332,16 +335,15 @@ def moving_state(data, swing=MOVING):
     return state
 
 
-def deck(title, header, netlist_file, body, stop, saved, raw, state=None):
+def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=GMIN_STEPS):
     """A whole deck: header, blocks, body, and a transient that writes the saved vectors (every net when saved is None).
 
     The operating point is solved with the moving nets held at state, or with the ring in a running state.
     """
     start = running_start() if state is None else held_start(state, body)
     lines = [f"* {title}", header.rstrip(), f".include {netlist_file}", *body, *start,
-             # the tspc nodes of the prescaler float at dc, and twenty gmin steps find the operating point
-             # in a third of the iterations of ngspice's default
-             ".option method=trap klu rshunt=1e9 gminsteps=20",
+             # the tspc nodes of the prescaler float at dc
+             ".option method=trap klu rshunt=1e9" + (f" gminsteps={steps}" if steps else ""),
              f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}"]
     if saved is not None:
         lines.append(f".save {' '.join(saved)}")
@@ -427,21 +429,24 @@ class Bench:
         """One run, every net saved when saved is None; with a seed, every device gets its threshold draw.
 
         The operating point is solved with the ring's phases held at state, else with every moving net held,
-        else with the ring in its running state. Only a failed operating point moves on to the next start.
+        else with the ring in its running state, each with twenty gmin steps and then with ngspice's own
+        stepping. Only a failed operating point moves on to the next start.
         """
         header, netlist = self.netlist(seed)
         phases_only = None if state is None else {net: value for net, value in state.items()
                                                   if re.fullmatch(r"ph\d+", net)}
         starts = [start for start in (phases_only, state, None) if start or start is None]
-        for index, start in enumerate(starts):
+        tries = [(start, steps) for start in starts for steps in (GMIN_STEPS, 0)]
+        for index, (start, steps) in enumerate(tries):
             try:
-                ngspice.run(deck(name, header, netlist, body, stop, saved, f"{name}.raw", start), self.folder, name)
+                text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps)
+                ngspice.run(text, self.folder, name)
                 break
             except ngspice.SimulationFailed:
-                text = (self.folder / f"{name}.log").read_text(errors="replace")
-                if index == len(starts) - 1 or not OPERATING_POINT_FAILED.search(text):
+                log = (self.folder / f"{name}.log").read_text(errors="replace")
+                if index == len(tries) - 1 or not OPERATING_POINT_FAILED.search(log):
                     raise
-                print(f"{name}: no operating point from start {index + 1} of {len(starts)}, trying the next")
+                print(f"{name}: no operating point from start {index + 1} of {len(tries)}, trying the next")
         raw = self.folder / f"{name}.raw"
         data = rawfile.read(raw)
         raw.unlink()

@@ -415,14 +415,14 @@ def fake_bench(tmp_path):
     return bench
 
 
-@pytest.mark.parametrize("log, tries", [("Error: Transient op failed, timestep too small\n", 2),
+@pytest.mark.parametrize("log, tries", [("Error: Transient op failed, timestep too small\n", 3),
                                         ("doAnalyses: TRAN:  Timestep too small; time = 3.4e-10\n", 1)])
 def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeypatch, log, tries):
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        if len(decks) == 1:
+        if len(decks) < 3:
             (folder / f"{name}.log").write_text(log)
             raise phases_bench.ngspice.SimulationFailed("failed")
         (folder / f"{name}.raw").write_text("")
@@ -438,6 +438,7 @@ def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeyp
         assert len(decks) == 1
     else:
         bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state)
-        assert len(decks) == 2
-        assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0]
-        assert "v(xbuf0.latchp)=0.6" in decks[1]
+        assert len(decks) == 3
+        assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0] and "gminsteps=20" in decks[0]
+        assert "v(xbuf0.latchp)" not in decks[1] and "v(ph0)=0.4" in decks[1] and "gminsteps" not in decks[1]
+        assert "v(xbuf0.latchp)=0.6" in decks[2] and "gminsteps=20" in decks[2]
