@@ -43,6 +43,13 @@ Operating point under mismatch
    stepping, about 4000 iterations or half of a seed's run. Twenty gmin steps
    (``gminsteps=20``) find it in 120 to 220 iterations.
 
+Operating point lost at ff and -20 °C
+   At ff some seeds' operating points failed outright, with every node at NaN after source
+   stepping, once with all moving nets held and once with the ring in its running state. Holding
+   only the eight phases finds most of them. Where it does not, the bench tries ngspice's own
+   gmin stepping, then the other two starts, and only an operating point that fails every way
+   stops the run.
+
 Seeds off the target frequency
    Mismatch in the bias moves the DAC current by up to 40%, and the first seed runs at the tuned
    band and code ran up to 14% off the target. Each seed's DAC current is now read from a bias
@@ -87,10 +94,12 @@ Start-up sense trip
    2 µm weak side raises the trip to 0.49 V.
 
 Bias current spread under mismatch
-   In the phases bench at tt the DAC current at a fixed code ranged from 0.62 to 1.41 times its
-   nominal value over the 16 seeds, because the beta multiplier's 4-fin narrow device and 4-fin
-   reference diode carry 7.5 mV of threshold sigma each. At 0.62 (seed 15) the ring reaches only
-   3.945 GHz at band 0 and full code, so the phases rows at 4.0 GHz are not measured at tt. Not
+   In the phases bench the DAC current at a fixed code ranged from 0.62 to 1.41 times its nominal
+   value over the 16 seeds at tt (0.53 to 1.60 at ff), because the beta multiplier's 4-fin narrow
+   device and 4-fin reference diode carry 7.5 mV of threshold sigma each. The band set cannot
+   absorb that. At tt seed 15 reaches only 3.945 GHz at band 0 and full code, at ss seeds 7, 13 and
+   15 reach 3.90, 3.92 and 3.76 GHz, and at ff five seeds run at 3.03 to 3.70 GHz at band 15 and
+   code 0, so the phases rows are not measured at 4.0 GHz at tt and ss, nor at 3.0 GHz at ff. Not
    fixed: the cure is a bias whose current does not hang on a few small devices.
 
 presc23 and swallow
