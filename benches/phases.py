@@ -21,7 +21,6 @@ PHASE_LOAD = "30f"
 # clock gates of presc23 (20 fins) on each dummy, and of the swallow counter (twelve gates) on pout
 PRESCALER_CLOCK = "1f"
 COUNTER_CLOCK = "2f"
-SOURCE_OHMS = 200
 
 # a running state, ph k lagging ph0 by k times 45 degrees, so every run starts the ring alike
 RUNNING = (0.415, 0.356, 0.215, 0.074, 0.015, 0.074, 0.215, 0.356)
@@ -93,11 +92,6 @@ def delays(causes, effects, period):
     if np.any(spans >= period):
         raise measure.MeasurementError("an effect lies a period or more after its cause")
     return spans
-
-
-def duty_after(time, voltage, level, start):
-    """Mean duty cycle of the whole periods from start on."""
-    return measure.duty(*after(time, voltage, start), level, skip=0)
 
 
 def spacing_errors(edges, period):

@@ -77,15 +77,6 @@ def test_delay_of_a_missing_edge_fails():
         phases_bench.delays(np.array([]), np.array([30e-12]), PERIOD)
 
 
-def test_duty_after_start():
-    time = np.arange(0, 3e-9, STEP)
-    voltage = clock(time, 20e-12, duty=0.47)
-    assert phases_bench.duty_after(time, voltage, 0.35, 1e-9) == pytest.approx(0.47, abs=1e-3)
-    assert phases_bench.duty_after(time, 0.7 - voltage, 0.35, 1e-9) == pytest.approx(0.53, abs=1e-3)
-    with pytest.raises(measure.MeasurementError):
-        phases_bench.duty_after(time, voltage, 0.35, 3e-9)
-
-
 def eight_phases(offsets=None):
     offsets = np.zeros(8) if offsets is None else np.asarray(offsets)
     cycles = np.arange(12) * PERIOD
