@@ -1,7 +1,5 @@
-import sys
-from pathlib import Path
+import math
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import numpy as np
 import pytest
 
@@ -79,15 +77,6 @@ def test_delay_of_a_missing_edge_fails():
         phases_bench.delays(np.array([]), np.array([30e-12]), PERIOD)
 
 
-def test_duty_after_start():
-    time = np.arange(0, 3e-9, STEP)
-    voltage = clock(time, 20e-12, duty=0.47)
-    assert phases_bench.duty_after(time, voltage, 0.35, 1e-9) == pytest.approx(0.47, abs=1e-3)
-    assert phases_bench.duty_after(time, 0.7 - voltage, 0.35, 1e-9) == pytest.approx(0.53, abs=1e-3)
-    with pytest.raises(measure.MeasurementError):
-        phases_bench.duty_after(time, voltage, 0.35, 3e-9)
-
-
 def eight_phases(offsets=None):
     offsets = np.zeros(8) if offsets is None else np.asarray(offsets)
     cycles = np.arange(12) * PERIOD
@@ -123,7 +112,7 @@ def test_spacing_with_missing_phases_fails():
     with pytest.raises(measure.MeasurementError):
         phases_bench.spacing_errors(eight_phases()[:7], PERIOD)
     short = eight_phases()
-    short[5] = short[5][:1]
+    short[5] = short[5][:0]
     with pytest.raises(measure.MeasurementError):
         phases_bench.spacing_errors(short, PERIOD)
     with pytest.raises(measure.MeasurementError):
@@ -161,16 +150,13 @@ def ring_run(delays, duty=0.5, spacing=None):
     for phase in range(8):
         data[f"v(ph{phase})"] = ring_node(time, starts[phase])
         data[f"v(out{phase})"] = clock(time, starts[phase] + CROSSING + delays[phase], duty=duty[phase])
-    data["i(vbuf)"] = np.full(time.size, -1.4e-3)
-    data["i(vdiv)"] = np.full(time.size, -0.3e-3)
-    data["i(vring)"] = np.full(time.size, -2e-3)
     return data
 
 
 def test_ring_figures_of_a_known_run():
     delays = np.full(8, 33e-12)
     delays[5] = 34e-12
-    figures = phases_bench.ring_figures(ring_run(delays, duty=0.49), 0.7, 1e-9)
+    figures = phases_bench.phase_figures(ring_run(delays, duty=0.49), 0.7, 1e-9)
     assert figures["frequency_ghz"] == pytest.approx(4.0, abs=1e-3)
     assert figures["duty_min_pct"] == pytest.approx(49.0, abs=0.1)
     assert figures["duty_max_pct"] == pytest.approx(49.0, abs=0.1)
@@ -178,13 +164,12 @@ def test_ring_figures_of_a_known_run():
     assert figures["ring_spacing_error_ps"] == pytest.approx(0.0, abs=0.02)
     assert figures["buffer_delay_ps"] == pytest.approx(33.125, abs=0.02)
     assert figures["buffer_delay_spread_ps"] == pytest.approx(1.0, abs=0.02)
-    assert figures["phase_buf_power_mw"] == pytest.approx(0.98, rel=1e-3)
 
 
 def test_ring_figures_separate_ring_and_buffer():
     spacing = np.zeros(8)
     spacing[2] = spacing[6] = -1.5e-12
-    figures = phases_bench.ring_figures(ring_run(np.full(8, 33e-12), spacing=spacing), 0.7, 1e-9)
+    figures = phases_bench.phase_figures(ring_run(np.full(8, 33e-12), spacing=spacing), 0.7, 1e-9)
     assert figures["ring_spacing_error_ps"] == pytest.approx(1.5, abs=0.02)
     assert figures["spacing_error_ps"] == pytest.approx(1.5, abs=0.02)
     assert figures["buffer_delay_spread_ps"] == pytest.approx(0.0, abs=0.02)
@@ -194,7 +179,7 @@ def test_ring_duty_extremes_in_both_orders():
     for low, high in ((3, 6), (6, 3)):
         duty = np.full(8, 0.5)
         duty[low], duty[high] = 0.485, 0.515
-        figures = phases_bench.ring_figures(ring_run(np.full(8, 33e-12), duty=duty), 0.7, 1e-9)
+        figures = phases_bench.phase_figures(ring_run(np.full(8, 33e-12), duty=duty), 0.7, 1e-9)
         assert figures["duty_min_pct"] == pytest.approx(48.5, abs=0.1)
         assert figures["duty_max_pct"] == pytest.approx(51.5, abs=0.1)
 
@@ -203,8 +188,248 @@ def test_ring_figures_with_a_missing_or_garbled_vector_fail():
     data = ring_run(np.full(8, 33e-12))
     del data["v(out6)"]
     with pytest.raises(measure.MeasurementError):
-        phases_bench.ring_figures(data, 0.7, 1e-9)
+        phases_bench.phase_figures(data, 0.7, 1e-9)
     data = ring_run(np.full(8, 33e-12))
     data["v(ph3)"][6000] = np.nan
     with pytest.raises(measure.MeasurementError):
-        phases_bench.ring_figures(data, 0.7, 1e-9)
+        phases_bench.phase_figures(data, 0.7, 1e-9)
+
+
+def test_pair_frequency_of_a_known_ring():
+    data = ring_run(np.full(8, 33e-12))
+    assert phases_bench.pair_frequency(data, 1e-9) == pytest.approx(4e9, rel=1e-4)
+    del data["v(ph4)"]
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.pair_frequency(data, 1e-9)
+
+
+def test_pair_frequency_needs_a_whole_period():
+    data = ring_run(np.full(8, 33e-12))
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.pair_frequency(data, 2.9e-9)
+
+
+RING_LINE = ".subckt ring vdd vss vctl band0 band1 band2 band3 BAND4 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 m=1\n.ends ring\n"
+
+
+def test_band_ports_follow_the_ring():
+    ports = phases_bench.subckt_ports(RING_LINE, "ring")
+    assert ports[:3] == ["vdd", "vss", "vctl"]
+    assert "m=1" not in ports
+    assert phases_bench.numbered(ports, "band") == [f"band{index}" for index in range(5)]
+    assert phases_bench.numbered(ports[:7], "band") == [f"band{index}" for index in range(4)]
+
+
+def test_missing_ring_or_band_bit_fails():
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.subckt_ports(RING_LINE, "idac")
+    ports = phases_bench.subckt_ports(RING_LINE.replace("band0 ", ""), "ring")
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.numbered(ports, "band")
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.numbered(["vdd", "ph0"], "band")
+
+
+def test_ring_line_keeps_the_port_order():
+    ports = phases_bench.subckt_ports(RING_LINE, "ring")
+
+    class Blocks:
+        ring_ports = ports
+
+    line = phases_bench.Blocks.ring_line(Blocks(), "vddring")
+    assert line == "xring vddring 0 vctl band0 band1 band2 band3 band4 " + " ".join(f"ph{k}" for k in range(8)) + " ring"
+
+
+def test_band_step_from_the_end_bands():
+    assert phases_bench.band_step({0: 200e-12, 15: 440e-12}) == pytest.approx(16e-12)
+    assert phases_bench.band_step({15: 440e-12, 0: 200e-12}) == pytest.approx(16e-12)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.band_step({3: 200e-12, 4: 200e-12})
+
+
+def test_code_by_secant_in_log_frequency():
+    # f = 3 GHz * exp(code / 2000): 3.2 GHz lies at code 129.07
+    points = {code: 3e9 * math.exp(code / 2000) for code in (0, 512)}
+    assert phases_bench.code_for(points, 3.2e9, 1024) == 129
+    assert phases_bench.code_for({512: points[512], 0: points[0]}, 3.2e9, 1024) == 129
+    # the two points nearest the target are used
+    points[1000] = 1.0e9
+    points[100] = 3e9 * math.exp(100 / 2000)
+    assert phases_bench.code_for(points, 3.2e9, 1024) == 129
+    # out of reach is clipped to the dac
+    assert phases_bench.code_for({0: 3e9, 512: 3.3e9}, 9e9, 1024) == 1023
+    assert phases_bench.code_for({0: 3e9, 512: 3.3e9}, 1e9, 1024) == 0
+
+
+def test_code_with_a_falling_frequency_fails():
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.code_for({0: 3.3e9, 512: 3.0e9}, 3.1e9, 1024)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.code_for({0: 3.3e9}, 3.1e9, 1024)
+
+
+class ModelRing:
+    """A ring whose period is linear in the band and whose frequency goes as the dac current to the 0.6."""
+
+    def __init__(self, bands=16):
+        self.blocks = type("Blocks", (), {"bands": bands, "codes": 1024})()
+        self.runs = []
+
+    def truth(self, band, code):
+        return 1 / (200e-12 + 16e-12 * band) * ((1 + 0.4 * (code - 512) / 1024) ** 0.6)
+
+    def frequency(self, band, code, expected):
+        self.runs.append((band, code))
+        return self.truth(band, code)
+
+    def currents(self, codes):
+        return {code: 1.5e-3 * (1 + 0.4 * (code - 512) / 1024) for code in codes}
+
+
+@pytest.mark.parametrize("target", [3.0e9, 4.0e9])
+def test_tune_reaches_the_target_and_ends_on_it(target):
+    ring = ModelRing()
+    tuning = phases_bench.tune(ring, target)
+    band, code, found = tuning.band, tuning.code, tuning.frequency
+    assert found == pytest.approx(target, rel=phases_bench.TUNE_TOLERANCE)
+    assert tuning.gamma == pytest.approx(0.6, rel=1e-6)
+    assert tuning.lsb == pytest.approx(1.5e-3 * 0.4 / 1024, rel=1e-6)
+    assert ring.runs[-1] == (band, code)
+    assert found == ring.truth(band, code)
+    # the band is the one whose mid-code frequency lies nearest the target
+    nearest = min(range(16), key=lambda b: abs(math.log(ring.truth(b, 512) / target)))
+    assert band == nearest
+    assert len(ring.runs) <= phases_bench.TUNE_RUNS
+
+
+def test_tune_out_of_range_fails():
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.tune(ModelRing(), 9e9)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.tune(ModelRing(), 1e9)
+
+
+def test_moving_nets_are_held_and_sources_left_out():
+    data = {"time": np.array([0.0, 1e-12, 2e-12]), "v(ph0)": np.array([0.0, 0.4, 0.2]),
+            "v(band0)": np.array([0.0, 0.7, 0.7]), "v(n.xring.nup0#di)": np.array([0.0, 0.3, 0.1]),
+            "i(vring)": np.array([0.0, 1e-3, 0.0]), "v(vctl)": np.array([0.37, 0.38, 0.375]),
+            "v(xring.bank0_0)": np.array([-0.2, 0.3, 0.25])}
+    state = phases_bench.moving_state(data)
+    assert state == {"ph0": 0.2, "band0": 0.7, "xring.bank0_0": 0.25}
+    lines = phases_bench.held_start(state, ["vband0 band0 0 {0*vdd}", "xring vdd 0 ring"])
+    assert lines == [".ic v(ph0)=0.2 v(xring.bank0_0)=0.25"]
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.moving_state({"time": np.array([0.0, 1.0]), "v(vctl)": np.array([0.37, 0.37])})
+
+
+def test_high_share_of_a_known_clock():
+    time = np.arange(0, 2e-9, STEP)
+    for duty in (0.47, 0.53):
+        share = phases_bench.high_share(time, clock(time, 20e-12, duty=duty), 0.35, PERIOD)
+        assert share == pytest.approx(duty, abs=1e-3)
+    # one and a half periods hold a whole high pulse
+    keep = (time > 0.3e-9) & (time < 0.3e-9 + 1.5 * PERIOD)
+    assert phases_bench.high_share(time[keep], clock(time[keep], 20e-12, duty=0.47), 0.35, PERIOD) == \
+        pytest.approx(0.47, abs=1e-3)
+
+
+def test_high_share_without_a_whole_pulse_fails():
+    time = np.arange(0, 1e-9, STEP)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.high_share(time, np.full(time.size, 0.7), 0.35, PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.high_share(time, clock(time, 20e-12, duty=0.5), 0.35, PERIOD / 4)
+
+
+def test_probe_currents_are_read_in_their_codes():
+    log = "ictl546 = 1.497898e-03\nictl512 = 1.486313e-03\n"
+    assert phases_bench.probe_currents(log, [546, 512]) == {546: 1.497898e-3, 512: 1.486313e-3}
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.probe_currents(log, [546, 600])
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.probe_currents("ictl546 = -1.5e-03\n", [546])
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.probe_currents("ictl546 = garbled\n", [546])
+
+
+def model_tuning():
+    # 4 GHz at band 3, code 546, 1.5 mA; a band adds 16 ps; 0.34 uA a code; gamma 0.6
+    return phases_bench.Tuning(3, 546, 4e9, 16e-12, 1.5e-3, 0.34e-6, 0.6, 16, 1024)
+
+
+def test_seed_setting_keeps_the_tuned_one_at_nominal_current():
+    assert model_tuning().setting(4e9, 1.0) == (3, 546)
+
+
+def test_seed_setting_follows_the_current():
+    tuning = model_tuning()
+    # 2% more current needs 2% / 0.34 uA * 1.5 mA fewer codes in the same band
+    band, code = tuning.setting(4e9, 1.02)
+    assert band == 3
+    assert code == pytest.approx(546 + (1.5e-3 / 1.02 - 1.5e-3) / 0.34e-6, abs=1)
+    # a quarter more current moves to a slower band, whose needed current is checked by the model itself
+    band, code = tuning.setting(4e9, 1.25)
+    assert band > 3
+    period = 250e-12 + 16e-12 * (band - 3)
+    current = 1.25 * (1.5e-3 + (code - 546) * 0.34e-6)
+    assert (current / 1.5e-3) ** 0.6 / period == pytest.approx(4e9, rel=2e-3)
+    # and a quarter less to a faster one
+    assert tuning.setting(4e9, 0.75)[0] < 3
+
+
+def test_seed_setting_out_of_reach_is_the_nearest_end():
+    assert model_tuning().setting(4e9, 20.0) == (15, 0)
+    assert model_tuning().setting(4e9, 0.05) == (0, 1023)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.Tuning(3, 546, 4e9, 16e-12, 1.5e-3, 0.34e-6, -0.6, 16, 1024)
+
+
+def test_ring_period_from_a_short_window():
+    data = ring_run(np.full(8, 33e-12))
+    time = data["time"]
+    keep = (time > 1.01e-9) & (time < 1.01e-9 + 1.3 * PERIOD)
+    nodes = [data[f"v(ph{phase})"][keep] for phase in range(8)]
+    assert phases_bench.ring_period(time[keep], nodes) == pytest.approx(PERIOD, abs=0.05e-12)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.ring_period(time[keep], nodes[:7])
+    short = (time > 1.01e-9) & (time < 1.01e-9 + 0.9 * PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.ring_period(time[short], [data[f"v(ph{phase})"][short] for phase in range(8)])
+
+
+def fake_bench(tmp_path):
+    bench = phases_bench.Bench.__new__(phases_bench.Bench)
+    bench.folder = tmp_path
+    bench.header = "* header\n"
+    bench.blocks = type("Blocks", (), {"text": ""})()
+    bench.netlist = lambda seed: (bench.header, "blocks.spice")
+    return bench
+
+
+@pytest.mark.parametrize("log, tries", [("Error: Transient op failed, timestep too small\n", 3),
+                                        ("doAnalyses: TRAN:  Timestep too small; time = 3.4e-10\n", 1)])
+def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeypatch, log, tries):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) < 3:
+            (folder / f"{name}.log").write_text(log)
+            raise phases_bench.ngspice.SimulationFailed("failed")
+        (folder / f"{name}.raw").write_text("")
+        return ""
+
+    monkeypatch.setattr(phases_bench.ngspice, "run", run)
+    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    state = {"ph0": 0.4, "ph4": 0.01, "xbuf0.latchp": 0.6}
+    bench = fake_bench(tmp_path)
+    if tries == 1:
+        with pytest.raises(phases_bench.ngspice.SimulationFailed):
+            bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state)
+        assert len(decks) == 1
+    else:
+        bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state)
+        assert len(decks) == 3
+        assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0] and "gminsteps=20" in decks[0]
+        assert "v(xbuf0.latchp)" not in decks[1] and "v(ph0)=0.4" in decks[1] and "gminsteps" not in decks[1]
+        assert "v(xbuf0.latchp)=0.6" in decks[2] and "gminsteps=20" in decks[2]
