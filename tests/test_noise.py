@@ -1,0 +1,290 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import noise_decks
+from model import noise
+from model.noise import NoiseError
+
+FREF = 250e6
+
+
+# spectra and integration
+
+def test_white_frequency_noise_gives_known_jitter():
+    level = 1e-20
+    frequencies = noise.grid(FREF)
+    timing = noise.free_running(frequencies, np.full(frequencies.size, level))
+    expected = math.sqrt(level / (4 * math.pi ** 2) * (1 / 10e3 - 1 / 100e6))
+    assert noise.integrated_jitter(frequencies, timing) == pytest.approx(expected, rel=2e-3)
+
+
+def test_flat_timing_spectrum_integrates_over_the_band_only():
+    frequencies = np.logspace(3, 9, 2000)
+    value = noise.integrated_jitter(frequencies, np.full(frequencies.size, 4e-30), band=(1e4, 1e6))
+    assert value == pytest.approx(math.sqrt(4e-30 * (1e6 - 1e4)), rel=1e-3)
+
+
+def test_phase_noise_of_a_known_timing_density():
+    # 1e-30 s^2/Hz at 4 GHz is (2 pi 4e9)^2 1e-30 / 2 rad^2/Hz
+    assert noise.phase_noise_dbc(1e-30, 4e9) == pytest.approx(10 * math.log10((2 * math.pi * 4e9) ** 2 * 1e-30 / 2))
+
+
+@pytest.mark.parametrize("frequencies, spectrum", [
+    (np.logspace(5, 9, 50), np.ones(50)),
+    (np.logspace(3, 7, 50), np.ones(50)),
+    (np.logspace(3, 9, 50), -np.ones(50)),
+    (np.logspace(3, 9, 50), np.full(50, np.nan)),
+    (np.logspace(3, 9, 50), np.ones(49)),
+    (np.logspace(9, 3, 50), np.ones(50)),
+])
+def test_integration_rejects_bad_spectra(frequencies, spectrum):
+    with pytest.raises(NoiseError):
+        noise.integrated_jitter(frequencies, spectrum)
+
+
+def test_flicker_and_white_are_separated():
+    frequencies = 4e9 * 10.0 ** np.arange(-6, 1)
+    flicker, white = noise.split_flicker(frequencies, 3e-15 / frequencies + 2e-22, 4e7)
+    assert flicker == pytest.approx(3e-15, rel=1e-6)
+    assert white == pytest.approx(2e-22, rel=1e-6)
+
+
+# loop transfer functions
+
+def test_proportional_loop_matches_its_closed_form():
+    frequencies = np.array([1e5, 3e6, 2e7, 1e8])
+    z = np.exp(2j * np.pi * frequencies / FREF)
+    expected = 0.2 / (z - 1 + 0.2)
+    assert np.allclose(noise.reference_transfer(frequencies, 0.2, 0.0, FREF), expected)
+
+
+def test_transfer_limits():
+    gp, integral = 0.15, (0.15 / 4) ** 2
+    low, high = np.array([1e3]), np.array([100e6])
+    assert abs(noise.reference_transfer(low, gp, integral, FREF)[0]) == pytest.approx(1, abs=1e-6)
+    assert abs(noise.reference_transfer(high, gp, integral, FREF)[0]) < 0.15
+    assert abs(noise.oscillator_transfer(low, gp, integral, FREF)[0]) < 1e-5
+    assert abs(noise.oscillator_transfer(high, gp, integral, FREF)[0]) == pytest.approx(1, abs=0.15)
+    # at dc the integral path cancels its own decision error, with a minus sign
+    assert noise.decision_transfer(low, gp, integral, FREF)[0].real == pytest.approx(-1, abs=1e-3)
+    # a step added once a cycle is held to a phase that falls with frequency below the bandwidth
+    ratio = abs(noise.cycle_increment_transfer(2 * low, gp, integral, FREF)[0]) / \
+        abs(noise.cycle_increment_transfer(low, gp, integral, FREF)[0])
+    assert ratio == pytest.approx(2, rel=0.01)
+
+
+def test_oscillator_noise_is_suppressed_as_frequency_squared_with_the_integral_path():
+    gp, integral = 0.15, (0.15 / 4) ** 2
+    ratio = abs(noise.oscillator_transfer(np.array([2e3]), gp, integral, FREF)[0]) / \
+        abs(noise.oscillator_transfer(np.array([1e3]), gp, integral, FREF)[0])
+    assert ratio == pytest.approx(4, rel=0.01)
+
+
+def test_reference_and_oscillator_transfers_add_to_one():
+    frequencies = np.logspace(4, 8, 20)
+    total = noise.reference_transfer(frequencies, 0.18, 1e-3, FREF) + noise.oscillator_transfer(frequencies, 0.18,
+                                                                                                1e-3, FREF)
+    assert np.allclose(total, 1)
+
+
+@pytest.mark.parametrize("gp, integral", [(2.5, 0.0), (0.15, 0.5), (-0.1, 0.0), (0.15, -1e-3)])
+def test_unstable_or_meaningless_loops_are_refused(gp, integral):
+    with pytest.raises(NoiseError):
+        noise.check_stable(gp, integral)
+
+
+def test_integral_coefficient():
+    # gp 0.14, k = -5, beta 0.233, ceq 4500, sigma_e 1 ps
+    step = 2 ** -5 * 4e-9 / (0.233 * 4500)
+    expected = 0.14 * step * math.sqrt(2 / math.pi) / 1e-12
+    assert noise.integral_coefficient(0.14, -5, 0.233, 4500, 1e-12) == pytest.approx(expected)
+
+
+def test_combine_passes_a_white_rate_through_the_high_pass():
+    frequencies = noise.grid(FREF)
+    gp, integral = 0.15, (0.15 / 4) ** 2
+    level = 1e-19
+    budget = noise.combine({"ring": ("rate", np.full(frequencies.size, level))}, gp, integral, FREF)
+    direct = noise.free_running(frequencies, level) * np.abs(noise.oscillator_transfer(frequencies, gp, integral,
+                                                                                        FREF)) ** 2
+    assert budget.jitter["ring"] == pytest.approx(noise.integrated_jitter(frequencies, direct))
+    assert budget.jitter["ring"] < math.sqrt(level / (4 * math.pi ** 2) * (1 / 10e3 - 1 / 100e6))
+    assert 0 < budget.jitter["bang-bang"] < budget.jitter["ring"]
+    assert budget.total == pytest.approx(math.hypot(budget.jitter["ring"], budget.jitter["bang-bang"]))
+
+
+def test_combine_passes_reference_jitter_below_the_bandwidth():
+    frequencies = noise.grid(FREF)
+    edge = 100e-15
+    flat = np.full(frequencies.size, 2 * edge ** 2 / FREF)
+    budget = noise.combine({"reference": ("reference", flat)}, 0.15, (0.15 / 4) ** 2, FREF)
+    # the loop passes the sampled jitter up to a bandwidth of several MHz, which is a few % of 125 MHz
+    assert 0.1 * edge < budget.jitter["reference"] < 0.5 * edge
+
+
+def test_combine_rejects_a_spectrum_off_the_grid_or_of_unknown_kind():
+    frequencies = noise.grid(FREF)
+    with pytest.raises(NoiseError):
+        noise.combine({"ring": ("rate", np.ones(10))}, 0.15, 1e-3, FREF)
+    with pytest.raises(NoiseError):
+        noise.combine({"ring": ("phase", np.ones(frequencies.size))}, 0.15, 1e-3, FREF)
+
+
+# impulse sensitivity
+
+def synthetic_ring(period, kicks, shifts, cycles, start=0.0):
+    """Edge times and positions of an eight-phase ring whose edges move by each kick's shift."""
+    offsets = {position: 1e-13 * math.sin(7 * position) for position in np.arange(8) / 8}
+    times, positions = [], []
+    for cycle in range(cycles):
+        for index in range(4):
+            for falling in (0, 1):
+                position = index / 8 + 0.5 * falling
+                time = start + (cycle + position) * period + offsets[index / 8] * (1 + falling)
+                time += sum(shift for kick, shift in zip(kicks, shifts) if time > kick)
+                times.append(time)
+                positions.append(position)
+    order = np.argsort(times)
+    return np.array(times)[order], np.array(positions)[order]
+
+
+def test_a_sinusoidal_sensitivity_is_read_back():
+    period = 250e-12
+    count = 24
+    kick_times = 1e-9 + period * (2 + 1 / count) * np.arange(count)
+    phases = ((kick_times - 0.0) / period) % 1.0
+    charges = np.where(np.arange(count) % 2 == 0, 4e-15, -4e-15)
+    sensitivity = 150.0 * np.sin(2 * np.pi * phases) - 20.0
+    shifts = sensitivity * charges
+    times, positions = synthetic_ring(period, kick_times, shifts, cycles=60)
+    result = noise.kick_response(times, positions, kick_times)
+    assert result.period == pytest.approx(period, rel=1e-9)
+    assert np.allclose(result.shifts, shifts, atol=1e-17)
+    # earlier kicks move the edges, so a kick lands up to a few thousandths of a cycle off its nominal phase
+    assert np.allclose(result.phases, phases, atol=5e-3)
+    read = noise.Sensitivity(result.phases, result.shifts / charges)
+    assert read(0.25) == pytest.approx(130.0, rel=0.03)
+    assert read(0.75) == pytest.approx(-170.0, rel=0.03)
+    assert read.mean() == pytest.approx(-20.0, abs=1.0)
+    assert read.rms() == pytest.approx(math.sqrt(150 ** 2 / 2 + 20 ** 2), rel=0.01)
+
+
+def test_a_later_edge_is_a_positive_shift():
+    period = 250e-12
+    times, positions = synthetic_ring(period, [1.03e-9], [0.5e-12], cycles=12)
+    result = noise.kick_response(times, positions, [1.03e-9])
+    assert result.shifts[0] == pytest.approx(0.5e-12, abs=1e-18)
+
+
+def test_kicks_too_close_are_refused():
+    period = 250e-12
+    kick_times = [1.0e-9, 1.1e-9]
+    times, positions = synthetic_ring(period, kick_times, [1e-13, 1e-13], cycles=12)
+    with pytest.raises(NoiseError):
+        noise.kick_response(times, positions, kick_times)
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "late"])
+def test_garbled_edges_are_refused(change):
+    period = 250e-12
+    times, positions = synthetic_ring(period, [1.03e-9], [1e-13], cycles=12)
+    kicks = [1.03e-9]
+    if change == "nan":
+        times[5] = np.nan
+    elif change == "short":
+        times, positions = times[:5], positions[:5]
+    else:
+        kicks = [-1e-9]
+    with pytest.raises(NoiseError):
+        noise.kick_response(times, positions, kicks)
+
+
+def test_crossings_of_an_eight_phase_ring():
+    period = 250e-12
+    time = np.linspace(0, 4 * period, 8001)
+    waveforms = [np.sin(2 * np.pi * (time / period - index / 8)) for index in range(8)]
+    times, positions = noise.crossings(time, waveforms)
+    rising_ph0 = times[positions == 0.0]
+    assert np.allclose(np.diff(rising_ph0), period, rtol=1e-4)
+    # ph1 lags ph0 by an eighth of the cycle
+    first_ph1 = times[positions == 0.125][1]
+    assert first_ph1 - rising_ph0[rising_ph0 < first_ph1][-1] == pytest.approx(period / 8, rel=1e-3)
+
+
+def test_rough_period_from_part_of_a_cycle():
+    period = 400e-12
+    times, positions = synthetic_ring(period, [], [], cycles=3)
+    inside = (times > 100e-12) & (times < 400e-12)
+    assert noise.rough_period(times[inside], positions[inside]) == pytest.approx(period, rel=2e-3)
+    with pytest.raises(NoiseError):
+        noise.rough_period(times[:3], positions[:3])
+
+
+def test_sensitivity_needs_samples_over_the_whole_cycle():
+    with pytest.raises(NoiseError):
+        noise.Sensitivity([0.0, 0.1, 0.2, 0.3, 0.4], [1, 2, 3, 4, 5])
+    with pytest.raises(NoiseError):
+        noise.Sensitivity([0.0, 0.25, 0.5, 0.75], [1, 2, np.nan, 4])
+
+
+# .noise output
+
+def noise_plot(first, second):
+    frequency = np.array([1e3, 1e6])
+    return {"frequency": frequency, "onoise_spectrum": np.sqrt(first ** 2 + second ** 2),
+            "onoise_n.xring.nup0": first, "onoise_n.xring.nup0_id": first, "onoise_n.xring.nup0_1overf": first * 0,
+            "onoise_n.xring.nswitch0_0": second, "onoise_n.xring.nswitch0_0_id": second,
+            "inoise_spectrum": frequency}
+
+
+def test_device_spectra_are_squared_densities():
+    frequencies, spectra = noise.device_spectra(noise_plot(np.array([3.0, 1.0]), np.array([4.0, 2.0])))
+    assert set(spectra) == {"n.xring.nup0", "n.xring.nswitch0_0"}
+    assert np.allclose(spectra["n.xring.nup0"], [9.0, 1.0])
+    assert np.allclose(spectra["n.xring.nswitch0_0"], [16.0, 4.0])
+
+
+def test_device_spectra_refuse_missing_or_inconsistent_plots():
+    plot = noise_plot(np.array([3.0, 1.0]), np.array([4.0, 2.0]))
+    with pytest.raises(NoiseError):
+        noise.device_spectra({key: value for key, value in plot.items() if key != "frequency"})
+    with pytest.raises(NoiseError):
+        noise.device_spectra({"frequency": plot["frequency"], "onoise_spectrum": plot["onoise_spectrum"]})
+    plot["onoise_spectrum"] = plot["onoise_spectrum"] * 2
+    with pytest.raises(NoiseError):
+        noise.device_spectra(plot)
+
+
+# deck text
+
+RING = """.subckt ring vdd vss vctl band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+nheader rail vctl vdd vdd pmos_slvt nfin=16 $ header
+nup0 ph0 ph3 rail vdd pmos_lvt nfin=8
+ndown0 ph0 ph3 vss vss nmos_lvt nfin=8
+cband0_0 ph0 bank0_0 {24f*cscale}
+nswitch0_0 bank0_0 band0 vss vss nmos_slvt nfin=24
+.ends ring
+"""
+
+
+def test_ring_ports_and_device_phases():
+    ports = noise_decks.subckt_ports(RING, "ring")
+    assert noise_decks.numbered(ports, "band") == ["band0", "band1"]
+    phases = noise_decks.numbered(ports, "ph")
+    assert noise_decks.phase_of_devices(RING, phases) == {"nup0": 0, "ndown0": 0, "nswitch0_0": 0}
+
+
+def test_a_gap_in_numbered_ports_is_refused():
+    with pytest.raises(noise_decks.DeckError):
+        noise_decks.numbered(["band0", "band2"], "band")
+    with pytest.raises(noise_decks.DeckError):
+        noise_decks.subckt_ports(RING, "idac")
+
+
+def test_level_source_steps_at_the_given_times():
+    line = noise_decks.level_source("vb0", "b0", [0, 1, 0], [1e-9, 2e-9])
+    assert line.startswith("vb0 b0 0 pwl(0 {0*vdd} 1.000000e-09 {0*vdd} 1.020000e-09 {1*vdd}")
+    assert line.endswith("2.000000e-09 {1*vdd} 2.020000e-09 {0*vdd})")
+    assert noise_decks.level_source("vb0", "b0", [1]) == "vb0 b0 0 {1*vdd}"
