@@ -5,6 +5,7 @@ import re
 WIRE = "{0.15f*wscale}"
 PHASE_LOAD = "30f"
 DUMMY_LOAD = "2f"
+COUNTER_LOAD = "1f"
 EDGE = 20e-12
 PHASES = 8
 
@@ -53,7 +54,11 @@ def level_source(name, node, levels, times=()):
 
 class Oscillator:
     """The ring at a band and dac code with its real loads: phase buffers into the PHY load, the divider
-    buffer and its dummies, the prescaler and swallow counter, the dac and bias, and the idle pump."""
+    buffer and its dummies, the prescaler, the dac and bias, and the idle pump.
+
+    The swallow counter is left out to save a sixth of the run time. The prescaler drives 1 fF in its place,
+    the gate load of the counter's twelve clock inputs (18 fins) and their wire.
+    """
 
     def __init__(self, netlist):
         self.netlist = netlist
@@ -74,7 +79,6 @@ class Oscillator:
             raise DeckError(f"the bias has ports this deck cannot drive: {sorted(unknown)}")
         self.pump_ports = subckt_ports(netlist, "cpump")
         self.pump_codes = numbered(self.pump_ports, "pcode")
-        self.swallow_ports = subckt_ports(netlist, "swallow")
 
     @property
     def band_count(self):
@@ -99,7 +103,7 @@ class Oscillator:
         for value in codes:
             if not 0 <= value < self.code_count:
                 raise DeckError(f"code {value} is outside the dac's {self.code_count} codes")
-        nets = {"nbias", "irep", vctl, "dclk", "pout", "fb", "mc"}
+        nets = {"nbias", "irep", vctl, "dclk", "pout"}
         lines = ["vdda vdda 0 {vdd}", "ven en 0 {vdd}", "vfast fast 0 0"]
 
         # dac output through a sense source so that ictl can be read
@@ -137,12 +141,8 @@ class Oscillator:
                       f"cdummy{index} dummy{index} 0 {DUMMY_LOAD}"]
             nets.add(f"dummy{index}")
 
-        # divider at n = 16, the pump idle on vctl
-        lines.append("xpre vdda 0 dclk mc pout presc23")
-        connections = {"vdd": "vdda", "vss": "0", "clk": "pout", "fb": "fb", "mc": "mc"}
-        swallow_bits = numbered(self.swallow_ports, "s")
-        connections |= {port: ("vdda" if bit else "0") for port, bit in zip(swallow_bits, bits(4, len(swallow_bits)))}
-        lines.append(self.instance("xsw", "swallow", self.swallow_ports, connections))
+        # prescaler dividing by two into the counter's clock gates, the pump idle on vctl
+        lines += ["xpre vdda 0 dclk 0 pout presc23", f"ccounter pout 0 {COUNTER_LOAD}"]
         connections = {"vdd": "vdda", "vss": "0", "up": "0", "dn": "0", "pen": "0", "irep": "irep", "vctl": vctl}
         connections |= {port: "0" for port in self.pump_codes}
         lines.append(self.instance("xcp", "cpump", self.pump_ports, connections))
@@ -267,7 +267,7 @@ def internal_drains(netlist, name):
     return nodes
 
 
-REFERENCE_PERIOD = 0.5e-9
+REFERENCE_PERIOD = 0.3e-9
 REFERENCE_DELAY = 0.2e-9
 LOGIC_CLOCK_LOAD = "10f"
 
@@ -275,7 +275,7 @@ LOGIC_CLOCK_LOAD = "10f"
 def receiver(netlist, holds=None, weights=None, edges=1):
     """ref_rx driven through 200 ohm with 25 ps edges, loaded by the pfd and bbpd and the logic's clock input.
 
-    The edges come every 0.5 ns rather than every 4 ns, since the receiver has settled long before the next one.
+    The edges come every 0.3 ns rather than every 4 ns, since the receiver has settled long before the next one.
     With holds, the given nodes are held at their voltages and wsum is their currents weighted as given.
     """
     ports = subckt_ports(netlist, "ref_rx")

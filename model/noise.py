@@ -25,11 +25,11 @@ BAND = (10e3, 100e6)
 BOLTZMANN = 1.380649e-23
 STEP = 1.999e-12
 PHASES = 8
-KICKS = 24
-KICK_SPACING = 2.0
+KICKS = 20
+KICK_SPACING = 1.5
 KICK_SETTLE = 1.0
 KICK_WIDTH = 4e-12
-NOISE_POINTS = 16
+NOISE_POINTS = 12
 PULSE = 35e-12
 DELAY = 2
 BLOCKS = ["ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow"]
@@ -174,7 +174,7 @@ class KickResult:
     residual: float
 
 
-def kick_response(times, positions, kicks=(), settle=KICK_SETTLE, start=None):
+def kick_response(times, positions, kicks=(), settle=KICK_SETTLE, start=None, drift=True):
     """Period and the timing shift of each kick from edges of known position in the cycle.
 
     Every edge is t0 + (n + position) T + offset(position) + the shifts of the kicks before it. Edges within
@@ -210,6 +210,11 @@ def kick_response(times, positions, kicks=(), settle=KICK_SETTLE, start=None):
     cycle = np.round((used - used[0]) / guess - where + where[0])
     labels = np.round(where * 2 * PHASES).astype(int)
     columns = [cycle] + [(labels == label).astype(float) for label in sorted(set(labels))]
+    # a slow drift of the ring's frequency (the bias filter settles over hundreds of ns) would pass for kick
+    # shifts, so the fit takes a quadratic and a cubic in time as well
+    if kicks.size and drift:
+        span = max(used[-1] - used[0], guess)
+        columns += [((used - used[0]) / span) ** power for power in (2, 3)]
     count = len(columns)
     columns += [(used > kick).astype(float) for kick in kicks]
     matrix = np.array(columns).T
@@ -352,7 +357,7 @@ class Setting:
 
 
 SEARCH_SEGMENT = 0.5e-9
-SEARCH_FIRST = 0.8e-9
+SEARCH_FIRST = 0.7e-9
 SEARCH_MEASURE = 0.35e-9
 
 
@@ -361,7 +366,7 @@ def find_setting(runner, target=TARGET):
     blocks = runner.blocks
     last = blocks.band_count - 1
     mid = blocks.code_count // 2
-    probes = sorted({0, round(last / 3), round(2 * last / 3), last})
+    probes = sorted({0, round(last / 2), last})
     step_band = probes[len(probes) // 2]
     points = [(band, mid) for band in probes] + [(step_band, mid + blocks.code_count // 4)]
     ends = [SEARCH_FIRST + SEARCH_SEGMENT * index for index in range(len(points))]
@@ -372,7 +377,7 @@ def find_setting(runner, target=TARGET):
         times, positions = ring_edges(data, end - SEARCH_MEASURE, end)
         table[point] = 1 / rough_period(times, positions)
 
-    # 1/f is near linear in the bank capacitance, so a cubic through the probes places every band
+    # 1/f is near linear in the bank capacitance, so a parabola through the probes places every band
     inverse = np.polyfit(probes, [1 / table[band, mid] for band in probes], len(probes) - 1)
     slope = math.log(table[points[-1]] / table[step_band, mid]) / (blocks.code_count // 4)
     if slope <= 0:
@@ -405,10 +410,10 @@ class RingRun:
     charges: np.ndarray
 
 
-KICK_CHARGE = 4e-15
-CLEAN_START = 0.5e-9
-GAMMA_SETTLE = 0.4e-9
-GAMMA_MEASURE = 0.6e-9
+KICK_CHARGE = 2e-15
+CLEAN_START = 0.75e-9
+GAMMA_SETTLE = 0.3e-9
+GAMMA_MEASURE = 0.5e-9
 
 
 def kick_source(node, times, charges, width=KICK_WIDTH, name="ikick"):
@@ -427,7 +432,7 @@ def ring_sensitivity(runner, setting, kicks=KICKS, spacing=KICK_SPACING, charge=
     """
     blocks = runner.blocks
     period = 1 / setting.predicted
-    clean_end = CLEAN_START + 2.5 * period
+    clean_end = CLEAN_START + 2.1 * period
     # phases rise by 1/kicks from one kick to the next, so no two kicks come closer than spacing periods
     times = clean_end + period * (spacing + 1 / kicks) * np.arange(kicks)
     charges = np.array([charge if index % 2 == 0 else -charge for index in range(kicks)])
@@ -559,7 +564,7 @@ def ring_noise(runner, setting, ring, pump_code=0):
 RECEIVER_KICKS = 6
 RECEIVER_CHARGE = 0.02e-15
 RECEIVER_WIDTH = 2e-12
-RECEIVER_POINTS = 12
+RECEIVER_POINTS = 10
 
 
 def _transition(time, voltage, start, vdd):
@@ -789,6 +794,7 @@ def main():
     parser.add_argument("--zeta", type=float, default=2.0, help="damping that sets the integral coefficient")
     parser.add_argument("--pump-code", type=int, default=0)
     parser.add_argument("--kicks", type=int, default=KICKS)
+    parser.add_argument("--top-beta", type=float, default=0.334, help="beta of the highest pump code, also reported")
     parser.add_argument("--plot", default="")
     args = parser.parse_args()
 
@@ -825,6 +831,12 @@ def main():
     print("|---|---|---|")
     for name, value, share in result["table"]:
         print(f"| {name} | {value * 1e12:.3f} | {share:.1f} |")
+    if args.gp is None:
+        top = ring.gamma * args.top_beta
+        other = combine(result["sources"], top, (top / (2 * args.zeta)) ** 2, FREF, DELAY, BAND,
+                        ring.gamma * ring.lsb / ring.ictl / FREF)
+        print(f"at the highest pump code (beta {args.top_beta}, gp {top:.4f}) the same sources give "
+              f"{other.total * 1e12:.3f} ps, of which bias and dac {other.jitter['bias and dac'] * 1e12:.3f} ps")
     print("largest ring flicker sources: " + ", ".join(f"{device} {value:.3g}" for device, value in
                                                         result["ringside"]["ranking"][:4]))
     for name, value, _ in result["table"]:
@@ -846,7 +858,7 @@ def _finish(runner, setting, ring, gp, integral, pump_code, fref=FREF, pulse=PUL
     table = [(name, value, 100 * value ** 2 / budget.total ** 2) for name, value in
              sorted(budget.jitter.items(), key=lambda item: -item[1])]
     return {"jitter_ps": budget.total * 1e12, "table": table, "budget": budget, "setting": setting, "ring": ring,
-            "ringside": ringside, "receiver": receiver, "carrier": 1 / ring.period}
+            "ringside": ringside, "receiver": receiver, "carrier": 1 / ring.period, "sources": sources}
 
 
 if __name__ == "__main__":
