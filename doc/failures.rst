@@ -154,3 +154,40 @@ Settings changed in mid-window
    negative L·S2 - S1² and a J at a k the window never ran at. This was found by reading the code,
    not by a failing run. The meter now takes its settings while enable is low and holds them while
    it is high, and the Icarus test has a case for it.
+
+Noise
+-----
+
+Bias noise sets the jitter estimate
+   The estimate (``python3 -m model.noise``, schematic) is 5.22 ps at tt, 3.59 ps at ss and
+   6.87 ps at ff at the lowest pump code, against 4 ps. Bias and DAC give 97 to 99% of the
+   variance, and nearly all of it is the bias block's own noise through the nbias filter. The
+   filter resistor's thermal noise (100 kΩ) alone gives 3.5 ps of the 5.2 ps at tt, and the core's
+   noise most of the rest, because the 0.53 MHz corner still passes them from 0.5 to 10 MHz, where
+   the loop's high-pass lets oscillator noise through. The highest pump code gives 2.36 ps at ss
+   and 4.61 ps at ff. A .noise of the vctl current at tt with the filter capacitor raised from
+   3 pF to 15 pF and to 30 pF (a copy of the netlist in a run folder, not committed) brings bias,
+   DAC and diode to 1.69 and 1.11 ps at the lowest pump code. The bias belongs to the ring, DAC and
+   bias redesign and was not changed here, so the jitter row stays pending.
+
+Kick run over budget and nonlinear in its first cut
+   24 kicks of 4 fC, two periods apart, took 232 s of ngspice at tt. Positive and negative kicks
+   gave sensitivities 27% of the rms apart, and a frequency drift of about 100 ppm over the run
+   moved the fitted shifts. 20 kicks of 2 fC, 1.55 periods apart, with the swallow counter replaced
+   by its gate load and a quadratic and cubic drift in the fit, took 89 s with a difference of 16%.
+   The mean and rms of the sensitivity moved by under 10% between the two.
+
+Timestep too small at ff with the phase buffers
+   At ff (-20 °C, 0.735 V) the ring deck with its loads stopped with "timestep too small", blamed on
+   vctl, at a 1.999 ps maximum step. It still stopped without the .ic, KLU, the pump or the
+   prescaler, and with reltol, abstol, trtol, xmu, itl4, gmin or gear integration changed, and
+   chgtol 1e-16 only moved the stop later. Without the eight phase_buf the run completes, and with
+   them it completes at 1.499 ps and at 0.999 ps. The estimate repeats a run that stops this way at
+   1.499 ps, then at 0.999 ps, and prints that it did. At ff this takes the corner to 4.25 CPU
+   minutes against about 3.
+
+Noise operating point of the whole oscillator deck
+   .noise with the phases held on the whole oscillator deck needed 846 Newton iterations for its
+   operating point, and true gmin stepping failed before source stepping succeeded. The held-phase
+   deck now holds only the ring, DAC, bias and pump. The buffers' and divider's channel noise would
+   reach the held phases only through gate-drain capacitance.

@@ -24,6 +24,7 @@ TARGET = 4.0e9
 BAND = (10e3, 100e6)
 BOLTZMANN = 1.380649e-23
 STEP = 1.999e-12
+FALLBACK_STEPS = (1.499e-12, 0.999e-12)
 PHASES = 8
 KICKS = 20
 KICK_SPACING = 1.5
@@ -313,6 +314,8 @@ class Runner:
         if not found:
             raise NoiseError("the corner header sets no vdd")
         self.vdd = float(found[1])
+        self.step = STEP
+        self.notes = []
 
     def run(self, name, title, lines, control):
         deck = noise_decks.prelude(title, self.header) + lines + [".control"] + control + [".endc", ".end"]
@@ -322,7 +325,20 @@ class Runner:
     def transient(self, name, title, lines, stop, vectors, initial=True):
         extra = [noise_decks.running_state()] if initial else []
         control = ["run", f"write {name}.raw {' '.join(vectors)}"]
-        self.run(name, title, lines + extra + [".option klu", f".tran {STEP} {stop:.6e} 0 {STEP}"], control)
+        # at ff and -20 C the ring with its phase buffers stops with "timestep too small" at a 1.999 ps step,
+        # so a failed run is repeated at a smaller step and the rest of the corner keeps it
+        while True:
+            try:
+                self.run(name, title, lines + extra + [".option klu", f".tran {self.step} {stop:.6e} 0 {self.step}"],
+                         control)
+                break
+            except ngspice.SimulationFailed as failure:
+                smaller = [step for step in FALLBACK_STEPS if step < self.step]
+                if "Timestep too small" not in str(failure) or not smaller:
+                    raise
+                self.notes.append(f"{name} stopped with timestep too small at a {self.step * 1e12:.3f} ps step "
+                                  f"and was run again at {smaller[0] * 1e12:.3f} ps")
+                self.step = smaller[0]
         data = rawfile.read(self.folder / f"{name}.raw")
         missing = [vector for vector in vectors if vector.lower() not in data]
         if missing:
@@ -825,6 +841,8 @@ def main():
     print(f"impulse sensitivity of ph0 from {ring.kicks.shifts.size} kicks of {KICK_CHARGE * 1e15:.0f} fC: "
           f"mean {ring.sensitivity.mean():.4g} s/C, rms {ring.sensitivity.rms():.4g} s/C, fit residual "
           f"{ring.residual * 1e15:.2f} fs, difference of positive and negative kicks {100 * ring.asymmetry:.1f}% of rms")
+    for note in result["notes"]:
+        print(note)
     print(f"loop: gp {gp:.4f}, integral coefficient {integral:.3e}, tracking error {result['budget'].sigma_e * 1e12:.3f} ps")
     print(f"reference receiver: {receiver['sigma'] * 1e15:.1f} fs white edge jitter, delay {receiver['delay'] * 1e12:.1f} ps")
     print("| source | jitter (ps rms) | share of variance (%) |")
@@ -858,7 +876,8 @@ def _finish(runner, setting, ring, gp, integral, pump_code, fref=FREF, pulse=PUL
     table = [(name, value, 100 * value ** 2 / budget.total ** 2) for name, value in
              sorted(budget.jitter.items(), key=lambda item: -item[1])]
     return {"jitter_ps": budget.total * 1e12, "table": table, "budget": budget, "setting": setting, "ring": ring,
-            "ringside": ringside, "receiver": receiver, "carrier": 1 / ring.period, "sources": sources}
+            "ringside": ringside, "receiver": receiver, "carrier": 1 / ring.period, "sources": sources,
+            "notes": runner.notes}
 
 
 if __name__ == "__main__":

@@ -1,0 +1,215 @@
+Phase noise and jitter estimate
+===============================
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the integrated
+jitter of NELQA is an estimate. It is built from three kinds of simulation on the schematic of one
+corner: charge kicks in one transient give the ring's impulse sensitivity, ``.noise`` with the
+ring's phases held at points of its cycle gives the device noise that reaches each phase, and
+``.noise`` of the bias, DAC, pump and reference receiver gives the other sources. The sampled loop
+model carries each source to the output, and the output timing spectrum is integrated from 10 kHz
+to 100 MHz at 4.0 GHz. Every figure below is such an estimate and says which run made it.
+
+The estimate is made by ``model/noise.py`` with deck text from ``benches/noise_decks.py``. The
+model bench calls ``model.noise.estimate(header, netlist, gp, integral)`` with signoff's
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and its fitted gains. By hand,
+``python3 -m model.noise --corner tt`` builds the header from the corner and the netlist from
+``spice/``, and prints the table by source, ``jitter_ps`` and ``cpu_minutes``.
+
+Runs
+----
+
+The ngspice runs below take about 2.3 CPU minutes a corner. Transients use a maximum step of
+1.999 ps, trapezoidal integration and KLU. The ``.noise`` runs use the default sparse solver,
+because KLU breaks ``.noise``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 45 40
+
+   * - Run
+     - Deck
+     - Result
+   * - search
+     - Ring with its real loads, band stepped through bands 0, middle and last at mid-code, then
+       one code step, in one transient of about 2.2 ns
+     - Band whose code for 4.0 GHz lies nearest mid-code, and that code (1/f taken as a parabola in
+       the band number, ln f as linear in the code)
+   * - kicks
+     - Same deck at that band and code. A clean cycle, then 20 triangular kicks of ±2 fC and 4 ps
+       into ph0, 1.55 periods apart, then the code lowered by 1/16 of its range
+     - Timing shift per charge against phase, the bias point of the clean cycle at 12 instants,
+       Ictl, γ and the DAC step
+   * - ringnoise
+     - Ring, DAC, bias and pump with ph0 to ph7 and vctl held by sources at the voltages of each
+       instant. CCVS in series sum the held currents, each weighted by the sensitivity of its
+       phase at that instant
+     - Per-device noise of the weighted sum at 12 instants, the noise current into vctl with the
+       pump off, and the pump's own devices with UP and DN on
+   * - receiver
+     - ref_rx driven through 200 Ω with 25 ps edges every 0.3 ns, loaded by the PFD, the BBPD and
+       10 fF of logic clock input. A clean edge, then kicks of 0.02 fC into each switching node,
+       one an edge, then ``.noise`` with its nodes held at 10 instants through the edge
+     - White edge jitter of clk_ref and its flicker coefficient
+
+The ring's loads in the search and kick runs are eight phase_buf into 30 fF, div_buf on (ph0, ph4)
+and three div_buf dummies on 2 fF, presc23 dividing by two, idac and bias with the filter in
+circuit, and the idle pump. The swallow counter is left out to save about a sixth of the run, and
+1 fF (the gate load of its 18 clock fins and wire) stands in for it on the prescaler output. Every
+top net carries 0.15 fF·wscale.
+
+The ring's sensitivity is measured on ph0 only. By the ring's symmetry the sensitivity of ph k is
+that of ph0 delayed by k/8 of a cycle. Positive and negative kicks alternate so that a second-order
+term shows as a difference between them, and the fit of the edge times takes a quadratic and a
+cubic drift in time, because the bias filter settles over hundreds of nanoseconds.
+
+Sources
+-------
+
+Every source is turned into the one-sided spectrum of a timing rate dτ/dt at the oscillator, or of
+the reference edge timing at the detector.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Source
+     - Spectrum
+     - Path to the output
+   * - ring thermal
+     - Mean over the 12 instants of the white part of the weighted sum (taken at the carrier, so
+       that the band switches' capacitive coupling counts)
+     - oscillator
+   * - ring flicker
+     - Per device, the square of the mean of its 1/f amplitude signed by the sensitivity of the
+       phase it drives. The header and diode reach no phase directly and are taken at their rms,
+       an upper bound
+     - oscillator
+   * - bias and dac
+     - Noise current into the held vctl from bias, DAC and the ring's diode, times (γ/Ictl)²
+     - oscillator
+   * - pump
+     - Noise current of the pump's devices with UP and DN on, times (γ/Ictl)², gated by the
+       35 ps minimum PFD pulse: d times the white floor and d² times the rest, d = 35 ps·fref
+     - oscillator
+   * - reference path
+     - 2σ²/fref from the receiver's white edge jitter σ, plus its flicker coefficient over f
+     - reference
+   * - bang-bang
+     - Quantization of the decision, (π/2 − 1)·σe² spread flat to fref/2, solved together with σe
+     - integral path input
+   * - sigma-delta
+     - First-order shaped quantization of the DAC's fractional code, one DAC step of timing a
+       cycle being γ·Ilsb/(Ictl·fref)
+     - once-a-cycle increment
+
+The loop is the sampled model with L(z) = (gp + ki·z^-d/(z − 1))/(z − 1) and d = 2, as in the loop
+model. ki is the integral coefficient: with the linearised bang-bang gain it is
+gp·Δe·√(2/π)/σe (``integral_coefficient``). The transfers to output timing are L/(1 + L) for the
+reference, 1/(1 + L) applied to the free-running spectrum S/(2πf)² for the oscillator,
+−(ki·z^-d/(z − 1))/((z − 1)(1 + L)) for the integral path input, and 1/((z − 1)(1 + L)) for a
+once-a-cycle increment. σe is the rms of the sampled detector error over 0 to fref/2.
+
+Results
+-------
+
+Each row comes from ``python3 -m model.noise --corner NAME`` on the schematic, with gp = γ·0.233
+(the lowest pump code) and ki = (gp/4)² (ζ = 2). The model bench will print ``jitter_ps`` with its
+own fitted and trimmed values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, code
+     - 3, 585
+     - 0, 425
+     - 7, 486
+   * - Carrier (GHz)
+     - 4.008
+     - 4.000
+     - 4.004
+   * - γ, Ictl (mA)
+     - 0.606, 1.508
+     - 0.508, 1.335
+     - 0.662, 1.661
+   * - gp, ki
+     - 0.141, 1.25e-3
+     - 0.118, 8.7e-4
+     - 0.154, 1.49e-3
+   * - Sensitivity of ph0, mean and rms (s/C)
+     - -42, 89
+     - -45, 107
+     - -43, 81
+   * - bias and dac (ps)
+     - 5.19
+     - 3.53
+     - 6.85
+   * - ring thermal (ps)
+     - 0.44
+     - 0.57
+     - 0.41
+   * - bang-bang (ps)
+     - 0.26
+     - 0.17
+     - 0.36
+   * - sigma-delta (ps)
+     - 0.14
+     - 0.12
+     - 0.16
+   * - ring flicker (ps)
+     - 0.10
+     - 0.12
+     - 0.08
+   * - pump (ps)
+     - 0.07
+     - 0.05
+     - 0.09
+   * - reference path (ps)
+     - 0.02
+     - 0.02
+     - 0.02
+   * - jitter_ps
+     - 5.22
+     - 3.59
+     - 6.87
+   * - σe (ps)
+     - 5.22
+     - 3.59
+     - 6.88
+   * - At the highest pump code, β = 0.334 (ps)
+     - not printed
+     - 2.36
+     - 4.61
+   * - CPU of ngspice (minutes)
+     - 2.25
+     - 2.38
+     - 4.25
+
+The bias and DAC share is 97 to 99% at every corner, and it is almost all the bias block's own noise
+through the nbias filter (3.5 ps of the 5.2 ps at tt is the filter resistor's thermal noise). The
+specification's limit of 4 ps is missed at tt and ff at the lowest pump code, and at ff at every
+pump code. The tt run above was made before the command printed the highest pump code's figure.
+At ff the search stopped with "timestep too small" at a 1.999 ps step, so the corner ran at
+1.499 ps, which is why its CPU time exceeds the others'. The plots of phase noise by source are
+``doc/plots/phase_noise_tt.png``, ``phase_noise_ss.png`` and ``phase_noise_ff.png``, from the same
+runs.
+
+Approximations
+--------------
+
+The estimate rests on these approximations, beyond those of the device models:
+
+- The kit's model cards carry no flicker parameters, so BSIM-CMG's default flicker coefficients
+  apply.
+- Device noise is frozen at 12 instants of the cycle with the phases held (the cyclostationary
+  approximation), and the ring's sensitivity is linear between 20 kicks.
+- The flicker of devices that reach no phase directly (the ring's header) is taken at its rms over
+  the cycle, which bounds it from above.
+- The continuous output spectrum is taken as the free-running spectrum times the sampled error
+  transfer, which is approximate near fref/2.
+- The phase buffers, the divider and the detectors' own input stages add edge jitter that is not
+  counted here, nor is the reference source's own phase noise.
