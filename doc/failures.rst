@@ -164,8 +164,8 @@ Bias noise sets the jitter estimate
    variance, and nearly all of it is the bias block's own noise through the nbias filter. The
    filter resistor's thermal noise (100 kΩ) alone gives 3.5 ps of the 5.2 ps at tt, and the core's
    noise most of the rest, because the 0.53 MHz corner still passes them from 0.5 to 10 MHz, where
-   the loop's high-pass lets oscillator noise through. The highest pump code gives 2.36 ps at ss
-   and 4.61 ps at ff. A .noise of the vctl current at tt with the filter capacitor raised from
+   the loop's high-pass lets oscillator noise through. The highest pump code gives 3.43 ps at tt,
+   2.36 ps at ss and 4.61 ps at ff. A .noise of the vctl current at tt with the filter capacitor raised from
    3 pF to 15 pF and to 30 pF (a copy of the netlist in a run folder, not committed) brings bias,
    DAC and diode to 1.69 and 1.11 ps at the lowest pump code. The bias belongs to the ring, DAC and
    bias redesign and was not changed here, so the jitter row stays pending.

@@ -181,22 +181,21 @@ own fitted and trimmed values.
      - 3.59
      - 6.88
    * - At the highest pump code, β = 0.334 (ps)
-     - not printed
+     - 3.43
      - 2.36
      - 4.61
    * - CPU of ngspice (minutes)
-     - 2.25
+     - 2.52
      - 2.38
      - 4.25
 
 The bias and DAC share is 97 to 99% at every corner, and it is almost all the bias block's own noise
-through the nbias filter (3.5 ps of the 5.2 ps at tt is the filter resistor's thermal noise). The
-specification's limit of 4 ps is missed at tt and ff at the lowest pump code, and at ff at every
-pump code. The tt run above was made before the command printed the highest pump code's figure.
-At ff the search stopped with "timestep too small" at a 1.999 ps step, so the corner ran at
-1.499 ps, which is why its CPU time exceeds the others'. The plots of phase noise by source are
-``doc/plots/phase_noise_tt.png``, ``phase_noise_ss.png`` and ``phase_noise_ff.png``, from the same
-runs.
+through the nbias filter. Split by device from the same tt run's .noise, the filter resistor's
+thermal noise alone gives 3.5 ps of the 5.2 ps. The specification's limit of 4 ps is missed at tt
+and ff at the lowest pump code, and at ff at every pump code. At ff the search stopped with
+"timestep too small" at a 1.999 ps step, so the corner ran at 1.499 ps, which is why its CPU time
+exceeds the others'. The plots of phase noise by source are ``doc/plots/phase_noise_tt.png``,
+``phase_noise_ss.png`` and ``phase_noise_ff.png``, from the same runs.
 
 Approximations
 --------------

@@ -1,9 +1,5 @@
-"""Phase noise and integrated jitter of the locked loop, estimated from simulated sensitivities and device noise.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every figure here is an
-estimate: the ring's impulse sensitivity comes from charge kicks in one transient, the device noise from .noise
-with the ring's phases held at points of its cycle, and the loop's transfer functions from the sampled model.
-"""
+"""Phase noise and integrated jitter of the locked loop, an estimate from charge kicks and .noise, since ngspice
+has no periodic noise analysis and its devices are silent in transient."""
 
 import argparse
 import math
@@ -11,7 +7,7 @@ import os
 import re
 import resource
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -22,7 +18,6 @@ from benches import noise_decks
 FREF = 250e6
 TARGET = 4.0e9
 BAND = (10e3, 100e6)
-BOLTZMANN = 1.380649e-23
 STEP = 1.999e-12
 FALLBACK_STEPS = (1.499e-12, 0.999e-12)
 PHASES = 8
@@ -496,21 +491,6 @@ def ring_sensitivity(runner, setting, kicks=KICKS, spacing=KICK_SPACING, charge=
     lsb = (ictl - ictl_lower) / (setting.code - lower)
     return RingRun(sensitivity, result.period, result.residual, asymmetry, gamma, ictl, lsb, voltages, control,
                    result, charges)
-
-
-@dataclass
-class Source:
-    """Noise of one source: the one-sided spectrum of its timing rate (oscillator side) or of the reference
-    edge timing (reference side), against frequency."""
-    name: str
-    kind: str
-    spectrum: object
-    note: str = ""
-
-
-def noise_frequencies(carrier):
-    """Frequencies of the ring's .noise sweep: a decade apart from 1e-6 of the carrier up to the carrier."""
-    return carrier * 10.0 ** np.arange(-6, 1)
 
 
 def ring_noise(runner, setting, ring, pump_code=0):
