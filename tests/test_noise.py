@@ -288,3 +288,41 @@ def test_level_source_steps_at_the_given_times():
     assert line.startswith("vb0 b0 0 pwl(0 {0*vdd} 1.000000e-09 {0*vdd} 1.020000e-09 {1*vdd}")
     assert line.endswith("2.000000e-09 {1*vdd} 2.020000e-09 {0*vdd})")
     assert noise_decks.level_source("vb0", "b0", [1]) == "vb0 b0 0 {1*vdd}"
+
+
+def blocks_text(bias_ports="vdd vss en fast nbias"):
+    return "\n".join([
+        RING.replace("band0 band1", "band0 band1 band2 band3 band4"),
+        ".subckt idac vdd vss nbias vctl irep code0 code1 code2\n.ends idac",
+        f".subckt bias {bias_ports}\n.ends bias",
+        ".subckt cpump vdd vss up dn pen irep vctl pcode0 pcode1 pcode2\n.ends cpump",
+    ])
+
+
+def test_a_fifth_band_bit_is_read_from_the_ring():
+    blocks = noise_decks.Oscillator(blocks_text())
+    assert blocks.band_count == 32 and blocks.code_count == 8
+    lines = blocks.lines(17, 5)
+    assert "vb4 b4 0 {1*vdd}" in lines and "vb1 b1 0 {0*vdd}" in lines and "vc2 c2 0 {1*vdd}" in lines
+    with pytest.raises(noise_decks.DeckError):
+        blocks.lines(32, 5)
+
+
+def test_a_bias_with_ports_the_deck_cannot_drive_is_refused():
+    with pytest.raises(noise_decks.DeckError):
+        noise_decks.Oscillator(blocks_text("vdd vss en fast nbias phase1 phase2"))
+
+
+def test_the_held_phase_deck_weights_each_held_current():
+    blocks = noise_decks.Oscillator(blocks_text())
+    weights = [10.0 * (index + 1) for index in range(8)]
+    lines = noise_decks.ring_fixture(blocks, 3, 5, 0, [0.1 * index for index in range(8)], 0.37, weights)
+    assert "vhold_ctl vctl 0 0.370000" in lines
+    assert "vhold3 ph3 0 0.300000" in lines
+    assert "hw0 w0 0 vhold0 1.000000e+01" in lines
+    assert "hw7 wsum w6 vhold7 8.000000e+01" in lines
+
+
+def test_a_header_without_supply_is_refused(tmp_path):
+    with pytest.raises(NoiseError):
+        noise.Runner(".temp 25\n", blocks_text(), tmp_path)
