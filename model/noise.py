@@ -306,9 +306,10 @@ class Runner:
         (self.folder / "blocks.spice").write_text(netlist)
         self.blocks = noise_decks.Oscillator(netlist)
         found = re.search(r"(?im)^\s*\.param\s+.*\bvdd\s*=\s*([0-9.eE+-]+)", header)
-        if not found:
-            raise NoiseError("the corner header sets no vdd")
-        self.vdd = float(found[1])
+        supply = os.environ.get("SIGNOFF_VDD") or (found[1] if found else None)
+        if supply is None:
+            raise NoiseError("the corner header sets no vdd and SIGNOFF_VDD is not set")
+        self.vdd = float(supply)
         self.step = STEP
         self.notes = []
 

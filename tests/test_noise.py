@@ -323,6 +323,7 @@ def test_the_held_phase_deck_weights_each_held_current():
     assert "hw7 wsum w6 vhold7 8.000000e+01" in lines
 
 
-def test_a_header_without_supply_is_refused(tmp_path):
+def test_a_header_without_supply_is_refused(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(NoiseError):
         noise.Runner(".temp 25\n", blocks_text(), tmp_path)
