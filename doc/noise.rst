@@ -18,9 +18,9 @@ model bench calls ``model.noise.estimate(header, netlist, gp, integral)`` with s
 Runs
 ----
 
-The ngspice runs below take about 2.3 CPU minutes a corner. Transients use a maximum step of
-1.999 ps, trapezoidal integration and KLU. The ``.noise`` runs use the default sparse solver,
-because KLU breaks ``.noise``.
+The ngspice runs below take about 2.5 CPU minutes a corner where no run has to be repeated (see
+Results). Transients use a maximum step of 1.999 ps, trapezoidal integration and KLU. The
+``.noise`` runs use the default sparse solver, because KLU breaks ``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +196,10 @@ and ff at the lowest pump code, and at ff at every pump code. At ff the search s
 "timestep too small" at a 1.999 ps step, so the corner ran at 1.499 ps, which is why its CPU time
 exceeds the others'. The plots of phase noise by source are ``doc/plots/phase_noise_tt.png``,
 ``phase_noise_ss.png`` and ``phase_noise_ff.png``, from the same runs.
+
+With the wire loads doubled (wscale 2 in the header given through ``SIGNOFF_HEADER``), the tt run
+chose band 3, code 599 (4.010 GHz) and printed 5.21 ps, of which bias and DAC 5.19 ps, in 2.47 CPU
+minutes. Doubling the wire loads moves the estimate by under 0.1%.
 
 Approximations
 --------------

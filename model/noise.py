@@ -534,8 +534,8 @@ def ring_noise(runner, setting, ring, pump_code=0):
             white[index] += max(spectrum[-1] - a / frequencies[-1], 0.0)
             flicker.setdefault(device, np.zeros(NOISE_POINTS))[index] = a
 
-    # a device reaching one phase keeps the sign of that phase's sensitivity through the cycle; others are
-    # taken at their rms, an upper bound
+    # a device that reaches one phase keeps the sign of that phase's sensitivity through the cycle, and the
+    # others are taken at their rms, an upper bound
     signed = {}
     phases = np.arange(NOISE_POINTS) / NOISE_POINTS
     for device, values in flicker.items():
@@ -801,7 +801,7 @@ def main():
         (ngspice.ROOT / "spice" / f"{block}.sp").read_text() for block in BLOCKS)
     folder = Path(args.folder) if args.folder else ngspice.ROOT / "build" / "noise" / args.corner
 
-    # gp is needed before gamma is known only when given; otherwise the ring run sets it
+    # without a given gp or integral coefficient, the ring run's gamma sets them
     gp, integral = args.gp, args.integral
     if gp is None or integral is None:
         runner = Runner(header, netlist, folder)
