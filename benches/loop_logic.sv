@@ -60,12 +60,14 @@ module loop_logic #(
     .rst_n        (rst_n),
     .enable       (run),
     .acc          (acc),
+    .sign         (bb),
     .k            (K),
     .pcode        (PCODE),
     .window_log2  (WINDOW_LOG2),
     .segment_log2 (SEGMENT_LOG2),
     .variance     (variance),
     .j_code       (j_code),
+    .kept         (),
     .valid        (valid),
     .done_count   ()
   );

@@ -5,19 +5,21 @@ module jitter_meter (
   input  logic              rst_n,
   input  logic              enable,
   input  logic [21:0]       acc,
+  input  logic              sign,
   input  logic signed [4:0] k,
   input  logic [2:0]        pcode,
-  input  logic [3:0]        window_log2,
-  input  logic [3:0]        segment_log2,
+  input  logic [4:0]        window_log2,
+  input  logic [4:0]        segment_log2,
   output logic [23:0]       variance,
   output logic [23:0]       j_code,
+  output logic [12:0]       kept,
   output logic              valid,
   output logic [7:0]        done_count
 );
 
-  localparam int OFFSET_BITS = 20;
+  localparam int OFFSET_BITS   = 20;
+  localparam int QUOTIENT_BITS = 39;
 
-  // tags carried down the pipeline
   typedef struct packed {
     logic seg_first;
     logic seg_last;
@@ -25,15 +27,17 @@ module jitter_meter (
   } tag_t;
 
   logic                          started;
-  logic [3:0]                    win_bits;
-  logic [3:0]                    seg_bits;
+  logic [4:0]                    win_bits;
+  logic [4:0]                    seg_bits;
   logic signed [4:0]             k_held;
   logic [2:0]                    pcode_held;
-  logic [3:0]                    win_limited;
-  logic [13:0]                   win_mask;
+  logic [4:0]                    win_limited;
+  logic [4:0]                    seg_limited;
+  logic [15:0]                   win_mask;
   logic [13:0]                   seg_mask;
-  logic [13:0]                   count;
-  logic [13:0]                   position;
+  logic [15:0]                   count;
+  logic [15:0]                   position;
+  logic [13:0]                   index_now;
   tag_t                          tag_now;
 
   logic [21:0]                   base;
@@ -42,50 +46,80 @@ module jitter_meter (
 
   logic                          live0, live1, live2, live3, live4, live5, live6;
   tag_t                          tag0, tag1;
-  logic                          seg_last2, win_last2, win_last3;
+  logic                          sign0, sign1;
+  logic [13:0]                   index0;
   logic signed [OFFSET_BITS-1:0] d0, d1;
   logic [38:0]                   square1;
+  logic signed [34:0]            cross1;
+  logic                          seg_last2, win_last2, win_last3, win_last4, win_last5;
   logic signed [34:0]            sum1;
   logic [52:0]                   sum2;
+  logic signed [48:0]            sum_xy;
+  logic [14:0]                   ones;
+  logic [14:0]                   ones_next;
+  logic [33:0]                   magnitude;
+  logic signed [50:0]            trend;
   logic [66:0]                   scaled2;
   logic [66:0]                   mean_square;
+  logic [49:0]                   trend_magnitude;
+  logic                          keep3, keep4, keep5;
+  logic [67:0]                   partial4;
+  logic [101:0]                  trend_square4;
+  logic [101:0]                  slope;
+  logic [67:0]                   segment_value;
   logic [67:0]                   window_sum;
-  logic [67:0]                   window_next;
   logic [67:0]                   total;
+  logic [12:0]                   kept_count;
+  logic [12:0]                   kept_total;
+  logic [12:0]                   all_segments;
+
+  logic                          dividing;
+  logic [5:0]                    divide_step;
+  logic [13:0]                   remainder;
+  logic [QUOTIENT_BITS-1:0]      dividend;
+  logic [QUOTIENT_BITS-1:0]      quotient;
+  logic [14:0]                   trial;
+  logic [67:0]                   shifted_total;
+
+  logic                          live6_done, live7;
+  logic [12:0]                   kept7;
   logic [38:0]                   fine;
   logic [23:0]                   variance_next;
   logic [53:0]                   product;
+  logic [12:0]                   kept6;
   logic [5:0]                    j_shift;
   logic [53:0]                   j_full;
-  logic [33:0]                   magnitude;
   logic [14:0]                   inverse_beta;
 
   // settings are taken while enable is low and held while it is high, so a change in
   // mid-window can neither leave a segment short nor mix two normalisations
-  assign win_limited = (window_log2 < 4'd4) ? 4'd4 : (window_log2 > 4'd14) ? 4'd14 : window_log2;
+  assign win_limited = (window_log2 < 5'd6) ? 5'd6 : (window_log2 > 5'd16) ? 5'd16 : window_log2;
+  assign seg_limited = (segment_log2 < 5'd4) ? 5'd4 : (segment_log2 > 5'd14) ? 5'd14 : segment_log2;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       started    <= 1'b0;
-      win_bits   <= 4'd4;
-      seg_bits   <= 4'd4;
+      win_bits   <= 5'd6;
+      seg_bits   <= 5'd4;
       k_held     <= '0;
       pcode_held <= '0;
     end else if (!enable || !started) begin
       started    <= 1'b1;
       win_bits   <= win_limited;
-      seg_bits   <= (segment_log2 > win_limited) ? win_limited : segment_log2;
+      seg_bits   <= (seg_limited > win_limited) ? win_limited : seg_limited;
       k_held     <= k;
       pcode_held <= pcode;
     end
   end
 
-  assign win_mask = 14'((15'd1 << win_bits) - 15'd1);
-  assign seg_mask = 14'((15'd1 << seg_bits) - 15'd1);
+  assign win_mask     = 16'((17'd1 << win_bits) - 17'd1);
+  assign seg_mask     = 14'((15'd1 << seg_bits) - 15'd1);
+  assign all_segments = 13'(17'd1 << (win_bits - seg_bits));
 
   assign position          = count & win_mask;
-  assign tag_now.seg_first = (position & seg_mask) == 14'd0;
-  assign tag_now.seg_last  = (position & seg_mask) == seg_mask;
+  assign index_now         = position[13:0] & seg_mask;
+  assign tag_now.seg_first = index_now == 14'd0;
+  assign tag_now.seg_last  = index_now == seg_mask;
   assign tag_now.win_last  = position == win_mask;
 
   // offset from the segment's first sample, saturated to 20 bits
@@ -110,18 +144,22 @@ module jitter_meter (
   // sample
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count <= '0;
-      base  <= '0;
-      live0 <= 1'b0;
-      tag0  <= '0;
-      d0    <= '0;
+      count  <= '0;
+      base   <= '0;
+      live0  <= 1'b0;
+      tag0   <= '0;
+      sign0  <= 1'b0;
+      index0 <= '0;
+      d0     <= '0;
     end else if (!enable) begin
       count <= '0;
       live0 <= 1'b0;
     end else begin
-      count <= tag_now.win_last ? 14'd0 : position + 14'd1;
-      live0 <= 1'b1;
-      tag0  <= tag_now;
+      count  <= tag_now.win_last ? 16'd0 : position + 16'd1;
+      live0  <= 1'b1;
+      tag0   <= tag_now;
+      sign0  <= sign;
+      index0 <= index_now;
       if (tag_now.seg_first) begin
         base <= acc;
         d0   <= '0;
@@ -131,89 +169,193 @@ module jitter_meter (
     end
   end
 
-  // square
+  // square and index product
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       live1   <= 1'b0;
       tag1    <= '0;
+      sign1   <= 1'b0;
       d1      <= '0;
       square1 <= '0;
+      cross1  <= '0;
     end else begin
       live1   <= live0 && enable;
       tag1    <= tag0;
+      sign1   <= sign0;
       d1      <= d0;
       square1 <= 39'(d0 * d0);
+      cross1  <= 35'($signed({1'b0, index0}) * d0);
     end
   end
 
-  // segment sums S1 and S2
+  // segment sums S1, S2, Sxy and the count of positive signs
+  assign ones_next = (tag1.seg_first ? 15'd0 : ones) + 15'(sign1);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       live2     <= 1'b0;
       seg_last2 <= 1'b0;
       win_last2 <= 1'b0;
       sum1      <= '0;
-      sum2  <= '0;
+      sum2      <= '0;
+      sum_xy    <= '0;
+      ones      <= '0;
     end else if (!enable) begin
-      live2 <= 1'b0;
-      sum1  <= '0;
-      sum2  <= '0;
+      live2  <= 1'b0;
+      sum1   <= '0;
+      sum2   <= '0;
+      sum_xy <= '0;
+      ones   <= '0;
     end else begin
       live2     <= live1;
       seg_last2 <= tag1.seg_last;
       win_last2 <= tag1.win_last;
       if (live1) begin
-        sum1 <= (tag1.seg_first ? 35'sd0 : sum1) + 35'(d1);
-        sum2 <= (tag1.seg_first ? 53'd0 : sum2) + 53'(square1);
+        sum1   <= (tag1.seg_first ? 35'sd0 : sum1) + 35'(d1);
+        sum2   <= (tag1.seg_first ? 53'd0 : sum2) + 53'(square1);
+        sum_xy <= (tag1.seg_first ? 49'sd0 : sum_xy) + 49'(cross1);
+        ones   <= ones_next;
       end
     end
   end
 
-  // L*S2 and S1^2 of a finished segment
+  // L*S2, S1^2 and the trend term C = 2*Sxy - (L-1)*S1 of a finished segment, and its sign share
   assign magnitude = sum1[34] ? 34'(-sum1) : sum1[33:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       live3       <= 1'b0;
       win_last3   <= 1'b0;
+      keep3       <= 1'b0;
       scaled2     <= '0;
       mean_square <= '0;
+      trend       <= '0;
     end else begin
       live3       <= live2 && seg_last2 && enable;
       win_last3   <= win_last2;
+      keep3       <= (17'(ones) << 2) >= (17'd1 << seg_bits) && (17'(ones) << 2) <= 17'(3) * (17'd1 << seg_bits);
       scaled2     <= 67'(sum2) << seg_bits;
       mean_square <= 67'(magnitude) * 67'(magnitude);
+      trend       <= (51'(sum_xy) <<< 1) - 51'(sum1) * $signed({1'b0, seg_mask});
     end
   end
 
-  // sum of L^2 times the segment variances over the window
-  assign window_next = window_sum + 68'(scaled2 - mean_square);
+  assign trend_magnitude = trend[50] ? 50'(-trend) : trend[49:0];
+
+  // 3*C^2 and the variance about the mean
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      live4         <= 1'b0;
+      win_last4     <= 1'b0;
+      keep4         <= 1'b0;
+      partial4      <= '0;
+      trend_square4 <= '0;
+    end else begin
+      live4         <= live3 && enable;
+      win_last4     <= win_last3;
+      keep4         <= keep3;
+      partial4      <= 68'(scaled2) - 68'(mean_square);
+      trend_square4 <= 102'(3) * 102'(trend_magnitude) * 102'(trend_magnitude);
+    end
+  end
+
+  // slope term 3*C^2/(L^2 - 1), expanded as a series in L^-2
+  assign slope = (trend_square4 >> (2 * seg_bits)) + (trend_square4 >> (4 * seg_bits))
+               + (trend_square4 >> (6 * seg_bits));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      live4      <= 1'b0;
-      window_sum <= '0;
-      total      <= '0;
-    end else if (!enable) begin
-      live4      <= 1'b0;
-      window_sum <= '0;
+      live5         <= 1'b0;
+      win_last5     <= 1'b0;
+      keep5         <= 1'b0;
+      segment_value <= '0;
     end else begin
-      live4 <= live3 && win_last3;
-      if (live3) begin
-        window_sum <= win_last3 ? 68'd0 : window_next;
-        if (win_last3) total <= window_next;
+      live5         <= live4 && enable;
+      win_last5     <= win_last4;
+      keep5         <= keep4;
+      segment_value <= (102'(partial4) > slope) ? 68'(102'(partial4) - slope) : 68'd0;
+    end
+  end
+
+  // sum of L^2 times the kept segments' variances over the window
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      live6      <= 1'b0;
+      window_sum <= '0;
+      kept_count <= '0;
+      total      <= '0;
+      kept_total <= '0;
+    end else if (!enable) begin
+      live6      <= 1'b0;
+      window_sum <= '0;
+      kept_count <= '0;
+    end else begin
+      live6 <= live5 && win_last5;
+      if (live5) begin
+        window_sum <= win_last5 ? 68'd0 : window_sum + (keep5 ? segment_value : 68'd0);
+        kept_count <= win_last5 ? 13'd0 : kept_count + 13'(keep5);
+        if (win_last5) begin
+          total      <= window_sum + (keep5 ? segment_value : 68'd0);
+          kept_total <= kept_count + 13'(keep5);
+        end
       end
     end
   end
 
-  // variance in raw units squared, divided by L^2 and the segment count
+  // mean variance over the kept segments, total / (kept * L^2): a shift when every segment
+  // is kept, otherwise a bit-serial division that ends long before the next window
+  assign shifted_total = total >> (2 * seg_bits);
+  assign trial         = {remainder, dividend[QUOTIENT_BITS-1]} - {2'b0, kept_total};
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      live5 <= 1'b0;
-      fine  <= '0;
+      dividing    <= 1'b0;
+      divide_step <= '0;
+      remainder   <= '0;
+      dividend    <= '0;
+      quotient    <= '0;
+      fine        <= '0;
+      kept6       <= '0;
+      live6_done  <= 1'b0;
+    end else if (!enable) begin
+      dividing   <= 1'b0;
+      live6_done <= 1'b0;
     end else begin
-      live5 <= live4 && enable;
-      fine  <= 39'(total >> (5'(win_bits) + 5'(seg_bits)));
+      live6_done <= 1'b0;
+      if (live6) begin
+        kept6 <= kept_total;
+        if (kept_total == 13'd0) begin
+          fine       <= '0;
+          live6_done <= 1'b1;
+        end else if (kept_total == all_segments) begin
+          fine       <= 39'(total >> (win_bits + seg_bits));
+          live6_done <= 1'b1;
+        end else if ((shifted_total >> QUOTIENT_BITS) >= 68'(kept_total)) begin
+          fine       <= '1;
+          live6_done <= 1'b1;
+        end else begin
+          dividing    <= 1'b1;
+          divide_step <= '0;
+          remainder   <= 14'(shifted_total >> QUOTIENT_BITS);
+          dividend    <= shifted_total[QUOTIENT_BITS-1:0];
+          quotient    <= '0;
+        end
+      end else if (dividing) begin
+        if (trial[14]) begin
+          remainder <= {remainder[12:0], dividend[QUOTIENT_BITS-1]};
+          quotient  <= {quotient[QUOTIENT_BITS-2:0], 1'b0};
+        end else begin
+          remainder <= trial[13:0];
+          quotient  <= {quotient[QUOTIENT_BITS-2:0], 1'b1};
+        end
+        dividend    <= {dividend[QUOTIENT_BITS-2:0], 1'b0};
+        divide_step <= divide_step + 6'd1;
+        if (divide_step == 6'(QUOTIENT_BITS - 1)) begin
+          dividing   <= 1'b0;
+          fine       <= trial[14] ? {quotient[QUOTIENT_BITS-2:0], 1'b0} : {quotient[QUOTIENT_BITS-2:0], 1'b1};
+          live6_done <= 1'b1;
+        end
+      end
     end
   end
 
@@ -226,11 +368,13 @@ module jitter_meter (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      live6         <= 1'b0;
+      live7         <= 1'b0;
+      kept7         <= '0;
       variance_next <= '0;
       product       <= '0;
     end else begin
-      live6         <= live5 && enable;
+      live7         <= live6_done && enable;
+      kept7         <= kept6;
       variance_next <= 24'(fine >> 16);
       product       <= 54'(fine) * 54'(inverse_beta);
     end
@@ -242,13 +386,15 @@ module jitter_meter (
     if (!rst_n) begin
       variance   <= '0;
       j_code     <= '0;
+      kept       <= '0;
       valid      <= 1'b0;
       done_count <= '0;
     end else begin
-      valid <= live6 && enable;
-      if (live6 && enable) begin
+      valid <= live7 && enable;
+      if (live7 && enable) begin
         variance <= variance_next;
         j_code   <= (j_full > 54'hff_ffff) ? 24'hff_ffff : j_full[23:0];
+        kept     <= kept7;
         if (done_count != 8'hff) done_count <= done_count + 8'd1;
       end
     end

@@ -3,19 +3,21 @@
 module jitter_meter_tb;
 
   localparam int PERIOD = 4000;
-  localparam int MAX_SAMPLES = 16384;
+  localparam int MAX_SAMPLES = 65536;
   localparam int MAX_WINDOWS = 512;
 
   logic              clk = 1'b0;
   logic              rst_n = 1'b1;
   logic              enable = 1'b0;
   logic [21:0]       acc = 22'h20_0000;
+  logic              sign = 1'b0;
   logic signed [4:0] k = 5'sd0;
   logic [2:0]        pcode = 3'd0;
-  logic [3:0]        window_log2 = 4'd4;
-  logic [3:0]        segment_log2 = 4'd4;
+  logic [4:0]        window_log2 = 5'd6;
+  logic [4:0]        segment_log2 = 5'd6;
   logic [23:0]       variance;
   logic [23:0]       j_code;
+  logic [12:0]       kept;
   logic              valid;
   logic [7:0]        done_count;
 
@@ -23,9 +25,11 @@ module jitter_meter_tb;
   int failures = 0;
 
   int          samples [0:MAX_SAMPLES-1];
+  bit          signs [0:MAX_SAMPLES-1];
   int          windows_seen = 0;
   logic [23:0] seen_variance [0:MAX_WINDOWS-1];
   logic [23:0] seen_j [0:MAX_WINDOWS-1];
+  logic [12:0] seen_kept [0:MAX_WINDOWS-1];
   logic        valid_before = 1'b0;
   int unsigned lfsr = 32'h1234_5678;
 
@@ -41,26 +45,27 @@ module jitter_meter_tb;
     end
   endtask
 
+  // Icarus 13 can return 1 from $isunknown on a known concatenation, so an
+  // unknown bit is detected through the reduction XOR instead
+  function automatic bit known(input logic [69:0] value);
+    return (^value) !== 1'bx;
+  endfunction
+
   // record every valid pulse, which must last one cycle
   always @(posedge clk) begin
     #1;
-    check(known({variance, j_code, valid, done_count}), "unknown output");
+    check(known({variance, j_code, kept, valid, done_count}), "unknown output");
     if (valid) begin
       check(!valid_before, "valid longer than one cycle");
       if (windows_seen < MAX_WINDOWS) begin
         seen_variance[windows_seen] = variance;
         seen_j[windows_seen]        = j_code;
+        seen_kept[windows_seen]     = kept;
       end
       windows_seen++;
     end
     valid_before = valid;
   end
-
-  // Icarus 13 can return 1 from $isunknown on a known concatenation, so an
-  // unknown bit is detected through the reduction XOR instead
-  function automatic bit known(input logic [56:0] value);
-    return (^value) !== 1'bx;
-  endfunction
 
   function automatic int next_random(input int spread);
     lfsr ^= lfsr << 13;
@@ -73,28 +78,38 @@ module jitter_meter_tb;
     return 0.233 * $pow(1.0545, code);
   endfunction
 
-  // population variance about each segment's mean, averaged over the window, raw units squared
+  // variance about each segment's least-squares line, over the segments whose share of
+  // positive signs lies within 25 to 75%, raw units squared
+  int reference_kept;
+
   function automatic real reference_variance(input int first, input int length, input int segment);
     real total;
-    real d;
-    real sum1;
-    real sum2;
-    real mean;
+    real d, sum1, sum2, sum_xy, centre, residual;
+    int  ones;
     total = 0.0;
+    reference_kept = 0;
     for (int start = first; start < first + length; start += segment) begin
       sum1 = 0.0;
       sum2 = 0.0;
-      for (int i = start; i < start + segment; i++) begin
-        d = samples[i] - samples[start];
+      sum_xy = 0.0;
+      ones = 0;
+      for (int i = 0; i < segment; i++) begin
+        d = samples[start + i] - samples[start];
         if (d > 524287.0) d = 524287.0;
         if (d < -524288.0) d = -524288.0;
         sum1 += d;
         sum2 += d * d;
+        sum_xy += i * d;
+        ones += signs[start + i];
       end
-      mean = sum1 / segment;
-      total += sum2 / segment - mean * mean;
+      if (4 * ones < segment || 4 * ones > 3 * segment) continue;
+      centre = sum_xy - sum1 * (segment - 1) / 2.0;
+      residual = sum2 - sum1 * sum1 / segment
+               - centre * centre * 12.0 / (real'(segment) * (real'(segment) * segment - 1.0));
+      total += residual / segment;
+      reference_kept++;
     end
-    return total / (length / segment);
+    return reference_kept == 0 ? 0.0 : total / reference_kept;
   endfunction
 
   task automatic after_rise;
@@ -117,10 +132,11 @@ module jitter_meter_tb;
   task automatic feed(input int count);
     for (int i = 0; i < count; i++) begin
       acc    = samples[i];
+      sign   = signs[i];
       enable = 1'b1;
       after_rise();
     end
-    repeat (12) after_rise();
+    repeat (60) after_rise();
   endtask
 
   task automatic check_window(input string name, input int index, input int first, input int length,
@@ -128,31 +144,57 @@ module jitter_meter_tb;
     real v;
     real variance_want;
     real j_want;
+    int  kept_want;
     v = reference_variance(first, length, segment);
+    kept_want = reference_kept;
     variance_want = v / 65536.0;
     j_want = v / 16777216.0 * $pow(2.0, real'(-step_log2)) / beta(pump_code) * 256.0;
     if (j_want > 16777215.0) j_want = 16777215.0;
     check(windows_seen > index, $sformatf("%s: window %0d never completed", name, index));
-    check(seen_variance[index] <= variance_want + 1e-6 && seen_variance[index] > variance_want - 1.0,
+    check(seen_kept[index] == kept_want,
+          $sformatf("%s: kept %0d expected %0d", name, seen_kept[index], kept_want));
+    check(seen_variance[index] <= variance_want + 0.01 && seen_variance[index] > variance_want - 1.0,
           $sformatf("%s: variance %0d expected %.3f", name, seen_variance[index], variance_want));
     check(seen_j[index] <= j_want * 1.005 + 1.0 && seen_j[index] >= j_want * 0.995 - 1.0,
           $sformatf("%s: j_code %0d expected %.1f", name, seen_j[index], j_want));
   endtask
 
+  task automatic fill_signs_alternating(input int count);
+    for (int i = 0; i < count; i++) signs[i] = i % 2;
+  endtask
+
   task automatic fill_constant(input int count, input int value);
     for (int i = 0; i < count; i++) samples[i] = value;
+    fill_signs_alternating(count);
   endtask
 
   task automatic fill_alternating(input int count, input int low, input int step);
     for (int i = 0; i < count; i++) samples[i] = (i % 2) ? low + step : low;
+    fill_signs_alternating(count);
   endtask
 
   task automatic fill_ramp(input int count, input int start, input int step);
     for (int i = 0; i < count; i++) samples[i] = start + i * step;
+    fill_signs_alternating(count);
   endtask
 
   task automatic fill_random(input int count, input int centre, input int spread);
-    for (int i = 0; i < count; i++) samples[i] = centre - spread / 2 + next_random(spread);
+    for (int i = 0; i < count; i++) begin
+      samples[i] = centre - spread / 2 + next_random(spread);
+      signs[i]   = next_random(2);
+    end
+  endtask
+
+  // random walk with steps of one sign each cycle, the shape the integral path gives near lock
+  task automatic fill_walk(input int count, input int centre, input int step, input int drift_per_mille);
+    int value;
+    value = centre;
+    for (int i = 0; i < count; i++) begin
+      signs[i] = (next_random(1000) < 500 + drift_per_mille) || (value < centre - 64 * step);
+      if (value > centre + 64 * step) signs[i] = 1'b0;
+      value += signs[i] ? step : -step;
+      samples[i] = value;
+    end
   endtask
 
   int pump_codes [0:5] = '{5, 0, 7, 3, 1, 6};
@@ -163,8 +205,8 @@ module jitter_meter_tb;
     // reset
     #10 rst_n = 1'b0;
     #10;
-    check(variance == 0 && j_code == 0 && !valid && done_count == 0, "reset values");
-    check(known({variance, j_code, valid, done_count}), "unknown output in reset");
+    check(variance == 0 && j_code == 0 && kept == 0 && !valid && done_count == 0, "reset values");
+    check(known({variance, j_code, kept, valid, done_count}), "unknown output in reset");
     repeat (2) @(posedge clk);
     #(PERIOD / 4) rst_n = 1'b1;
 
@@ -173,52 +215,56 @@ module jitter_meter_tb;
     fill_constant(64, 22'h20_0000);
     feed(64);
     check(windows_seen == 1, $sformatf("constant: %0d windows", windows_seen));
-    check(seen_variance[0] == 0 && seen_j[0] == 0,
-          $sformatf("constant: variance %0d j_code %0d", seen_variance[0], seen_j[0]));
+    check(seen_variance[0] == 0 && seen_j[0] == 0 && seen_kept[0] == 1,
+          $sformatf("constant: variance %0d j_code %0d kept %0d", seen_variance[0], seen_j[0], seen_kept[0]));
     check(done_count == 1, $sformatf("done_count %0d", done_count));
 
-    // two LSB alternation gives Var = 1 LSB^2 for any segment length, and J = 256 * 2^-k / beta
+    // two LSB alternation, J = Var * 2^-k / beta for several segment lengths
     for (int i = 0; i < 6; i++) begin
-      configure(6, (i % 3) + 1, step_logs[i], pump_codes[i]);
+      configure(6, (i % 3) + 4, step_logs[i], pump_codes[i]);
       fill_alternating(64, 22'h20_0000, 8192);
       feed(64);
-      check(windows_seen == 1 && seen_variance[0] == 24'd256,
-            $sformatf("alternation k=%0d pcode=%0d: variance %0d", step_logs[i], pump_codes[i], seen_variance[0]));
-      check_window("alternation", 0, 0, 64, 2 << (i % 3), step_logs[i], pump_codes[i]);
+      check(windows_seen == 1, $sformatf("alternation %0d: %0d windows", i, windows_seen));
+      check_window("alternation", 0, 0, 64, 16 << (i % 3), step_logs[i], pump_codes[i]);
     end
 
     // every table entry
     for (int code = 0; code < 8; code++) begin
-      configure(4, 4, -3, code);
-      fill_alternating(16, 22'h18_0000, 8192);
-      feed(16);
-      check_window($sformatf("pcode %0d", code), 0, 0, 16, 16, -3, code);
+      configure(6, 6, -3, code);
+      fill_alternating(64, 22'h18_0000, 8192);
+      feed(64);
+      check_window($sformatf("pcode %0d", code), 0, 0, 64, 64, -3, code);
     end
 
     // every step size
     for (int step_log2 = -12; step_log2 <= 2; step_log2++) begin
-      configure(4, 2, step_log2, 4);
-      fill_alternating(16, 22'h18_0000, 4096);
-      feed(16);
-      check_window($sformatf("k %0d", step_log2), 0, 0, 16, 4, step_log2, 4);
+      configure(6, 4, step_log2, 4);
+      fill_alternating(64, 22'h18_0000, 4096);
+      feed(64);
+      check_window($sformatf("k %0d", step_log2), 0, 0, 64, 16, step_log2, 4);
     end
 
-    // ramp of 1/256 LSB a cycle, ramp^2/12 with one segment and near zero with short ones
+    // a ramp drops out with its slope, alone or under an alternation
     configure(11, 11, -12, 7);
     fill_ramp(2048, 22'h20_0000, 16);
     feed(2048);
-    check(seen_variance[0] == 24'd1365, $sformatf("ramp, one segment: variance %0d", seen_variance[0]));
+    check(seen_variance[0] == 24'd0, $sformatf("ramp, one segment: variance %0d", seen_variance[0]));
     check_window("ramp, one segment", 0, 0, 2048, 2048, -12, 7);
     configure(11, 4, -12, 7);
     feed(2048);
     check(seen_variance[0] == 24'd0, $sformatf("ramp, 16-cycle segments: variance %0d", seen_variance[0]));
-    check_window("ramp, 16-cycle segments", 0, 0, 2048, 16, -12, 7);
+    for (int i = 0; i < 2048; i++) samples[i] = 22'h20_0000 + i * 40 + ((i % 2) ? 8192 : 0);
+    configure(11, 8, -5, 0);
+    feed(2048);
+    check(seen_variance[0] > 24'd250 && seen_variance[0] <= 24'd256,
+          $sformatf("ramp under alternation: variance %0d", seen_variance[0]));
+    check_window("ramp under alternation", 0, 0, 2048, 256, -5, 0);
 
     // pseudo-random sequences, several segmentations
-    configure(8, 3, -5, 2);
+    configure(8, 4, -5, 2);
     fill_random(256, 22'h20_0000, 40000);
     feed(256);
-    check_window("random, 8-cycle segments", 0, 0, 256, 8, -5, 2);
+    check_window("random, 16-cycle segments", 0, 0, 256, 16, -5, 2);
     configure(8, 8, -5, 2);
     feed(256);
     check_window("random, one segment", 0, 0, 256, 256, -5, 2);
@@ -227,86 +273,128 @@ module jitter_meter_tb;
     feed(1024);
     check_window("random, 64-cycle segments", 0, 0, 1024, 64, 1, 6);
 
+    // walks of the integral path, with and without a drift, in the longest window
+    configure(16, 14, -10, 3);
+    fill_walk(65536, 22'h20_0000, 4, 0);
+    feed(65536);
+    check_window("walk, 2^16 window", 0, 0, 65536, 16384, -10, 3);
+    configure(12, 10, -5, 0);
+    fill_walk(4096, 22'h20_0000, 128, 120);
+    feed(4096);
+    check_window("drifting walk", 0, 0, 4096, 1024, -5, 0);
+
+    // lopsided segments are dropped, and the kept ones are averaged by division
+    configure(8, 5, -5, 1);
+    fill_random(256, 22'h20_0000, 20000);
+    for (int i = 64; i < 96; i++) signs[i] = 1'b1;
+    for (int i = 160; i < 192; i++) signs[i] = 1'b0;
+    feed(256);
+    check_window("two lopsided segments", 0, 0, 256, 32, -5, 1);
+    check(seen_kept[0] == 6, $sformatf("two lopsided segments: kept %0d", seen_kept[0]));
+
+    // sign share at the edges of 25 and 75%: 4 or 12 of 16 kept, 3 or 13 dropped
+    configure(6, 4, -5, 1);
+    fill_random(64, 22'h20_0000, 20000);
+    for (int i = 0; i < 64; i++) signs[i] = 1'b0;
+    for (int i = 0; i < 4; i++) signs[i] = 1'b1;
+    for (int i = 16; i < 19; i++) signs[i] = 1'b1;
+    for (int i = 32; i < 44; i++) signs[i] = 1'b1;
+    for (int i = 48; i < 61; i++) signs[i] = 1'b1;
+    feed(64);
+    check(seen_kept[0] == 2, $sformatf("share edges: kept %0d", seen_kept[0]));
+    check_window("share edges", 0, 0, 64, 16, -5, 1);
+
+    // every segment dropped reads zero
+    configure(6, 4, -5, 1);
+    fill_random(64, 22'h20_0000, 20000);
+    for (int i = 0; i < 64; i++) signs[i] = 1'b1;
+    feed(64);
+    check(windows_seen == 1 && seen_kept[0] == 0 && seen_variance[0] == 0 && seen_j[0] == 0,
+          $sformatf("all dropped: kept %0d variance %0d j_code %0d", seen_kept[0], seen_variance[0], seen_j[0]));
+
     // offsets beyond 20 bits saturate
-    configure(5, 5, 0, 4);
-    fill_random(32, 22'h20_0000, 3000000);
-    feed(32);
-    check_window("saturated offsets", 0, 0, 32, 32, 0, 4);
+    configure(6, 6, 0, 4);
+    fill_random(64, 22'h20_0000, 3000000);
+    feed(64);
+    check_window("saturated offsets", 0, 0, 64, 64, 0, 4);
 
     // j_code saturates
-    configure(4, 4, -12, 0);
-    fill_alternating(16, 22'h10_0000, 524287);
-    feed(16);
+    configure(6, 6, -12, 0);
+    fill_alternating(64, 22'h10_0000, 524287);
+    feed(64);
     check(seen_j[0] == 24'hff_ffff, $sformatf("j_code saturation: %h", seen_j[0]));
-    check_window("large variance", 0, 0, 16, 16, -12, 0);
+    check_window("large variance", 0, 0, 64, 64, -12, 0);
 
     // consecutive windows
-    configure(5, 2, -3, 3);
-    fill_alternating(32, 22'h20_0000, 8192);
-    for (int i = 32; i < 64; i++) samples[i] = 22'h21_0000;
-    for (int i = 64; i < 96; i++) samples[i] = (i % 2) ? 22'h20_1000 : 22'h20_0000;
-    feed(96);
+    configure(6, 4, -3, 3);
+    fill_alternating(64, 22'h20_0000, 8192);
+    for (int i = 64; i < 128; i++) samples[i] = 22'h21_0000;
+    for (int i = 128; i < 192; i++) samples[i] = (i % 2) ? 22'h20_1000 : 22'h20_0000;
+    fill_signs_alternating(192);
+    feed(192);
     check(windows_seen == 3, $sformatf("consecutive windows: %0d", windows_seen));
-    check(seen_variance[0] == 24'd256 && seen_variance[1] == 24'd0 && seen_variance[2] == 24'd64,
-          $sformatf("consecutive windows: variance %0d %0d %0d",
-                    seen_variance[0], seen_variance[1], seen_variance[2]));
+    check_window("consecutive, first", 0, 0, 64, 16, -3, 3);
+    check_window("consecutive, second", 1, 64, 64, 16, -3, 3);
+    check_window("consecutive, third", 2, 128, 64, 16, -3, 3);
 
     // outputs hold between windows
     repeat (5) begin
       after_rise();
-      check(!valid && variance == 24'd64, $sformatf("hold: valid %b variance %0d", valid, variance));
+      check(!valid && variance == seen_variance[2], $sformatf("hold: valid %b variance %0d", valid, variance));
     end
 
     // settings changed while enabled wait for the next restart
-    configure(5, 5, 0, 0);
-    fill_alternating(32, 22'h20_0000, 8192);
-    for (int i = 0; i < 32; i++) begin
+    configure(6, 6, 0, 0);
+    fill_alternating(64, 22'h20_0000, 8192);
+    for (int i = 0; i < 64; i++) begin
       acc    = samples[i];
+      sign   = signs[i];
       enable = 1'b1;
       if (i == 10) begin
-        window_log2  = 4'd4;
-        segment_log2 = 4'd1;
+        window_log2  = 5'd7;
+        segment_log2 = 5'd4;
         k            = -5'sd3;
         pcode        = 3'd7;
       end
       after_rise();
     end
-    repeat (12) after_rise();
-    check(windows_seen == 1 && seen_variance[0] == 24'd256,
-          $sformatf("change while enabled: %0d windows, variance %0d", windows_seen, seen_variance[0]));
-    check_window("change while enabled", 0, 0, 32, 32, 0, 0);
+    repeat (60) after_rise();
+    check(windows_seen == 1, $sformatf("change while enabled: %0d windows", windows_seen));
+    check_window("change while enabled", 0, 0, 64, 64, 0, 0);
     enable = 1'b0;
     after_rise();
     windows_seen = 0;
-    feed(16);
+    fill_alternating(128, 22'h20_0000, 8192);
+    feed(128);
     check(windows_seen == 1, $sformatf("after restart: %0d windows", windows_seen));
-    check_window("after restart", 0, 0, 16, 2, -3, 7);
+    check_window("after restart", 0, 0, 128, 16, -3, 7);
 
     // enable low discards a partial window
-    configure(5, 5, 0, 0);
+    configure(6, 6, 0, 0);
     fill_alternating(20, 22'h20_0000, 65536);
     for (int i = 0; i < 20; i++) begin
       acc    = samples[i];
+      sign   = signs[i];
       enable = 1'b1;
       after_rise();
     end
     enable = 1'b0;
     after_rise();
-    fill_constant(32, 22'h20_0000);
-    feed(32);
+    fill_constant(64, 22'h20_0000);
+    feed(64);
     check(windows_seen == 1 && seen_variance[0] == 0 && seen_j[0] == 0,
           $sformatf("restart: %0d windows, variance %0d", windows_seen, seen_variance[0]));
 
     // done_count saturates
-    configure(4, 4, 0, 0);
+    configure(6, 6, 0, 0);
     fill_constant(MAX_SAMPLES, 22'h20_0000);
-    feed(16 * 260);
+    feed(64 * 260);
     check(done_count == 8'hff, $sformatf("done_count %0d", done_count));
 
     // asynchronous reset clears the outputs
     #700 rst_n = 1'b0;
     #10;
-    check(variance == 0 && j_code == 0 && !valid && done_count == 0, "async reset");
+    check(variance == 0 && j_code == 0 && kept == 0 && !valid && done_count == 0, "async reset");
     #1000 rst_n = 1'b1;
 
     $display("checks %0d failures %0d", checks, failures);
@@ -314,7 +402,7 @@ module jitter_meter_tb;
   end
 
   initial begin
-    #(PERIOD * 40000);
+    #(PERIOD * 200000);
     $display("timeout");
     $finish;
   end

@@ -114,14 +114,14 @@ module loop_logic_tb;
     check((code_sum * 4096 - acc_sum) < 4096 && (acc_sum - code_sum * 4096) < 4096,
           $sformatf("running sums: 4096*sum(code)=%0d sum(acc)=%0d", code_sum * 4096, acc_sum));
 
-    // ramp window reads 512^2 * (32^2 - 1) / 12 raw^2 = 341 LSB^2/256, alternation 512^2 / 4 = 1
-    repeat (10) after_rise();
-    check(windows == 2, $sformatf("%0d windows completed", windows));
-    check(window_variance[0] == 24'd341, $sformatf("ramp window: variance %0d", window_variance[0]));
-    check(window_variance[1] == 24'd1, $sformatf("alternating window: variance %0d", window_variance[1]));
-    j_want = 341.0 * 8.0 / (0.233 * 1.0545 * 1.0545);
-    check(window_j[0] > j_want * 0.995 && window_j[0] < j_want * 1.005,
-          $sformatf("ramp window: j_code %0d expected %.1f", window_j[0], j_want));
+    // the meter's shortest window is 64 cycles: the first 32-cycle segment, all signs high,
+    // is dropped, and the alternation of 512 in the second reads just under 1/256 LSB^2
+    repeat (60) after_rise();
+    check(windows == 1, $sformatf("%0d windows completed", windows));
+    check(window_variance[0] == 24'd0, $sformatf("window: variance %0d", window_variance[0]));
+    j_want = 65536.0 / 16777216.0 * 8.0 / (0.233 * 1.0545 * 1.0545) * 256.0;
+    check(window_j[0] > j_want * 0.95 && window_j[0] <= j_want,
+          $sformatf("window: j_code %0d expected just under %.1f", window_j[0], j_want));
 
     $display("checks %0d failures %0d", checks, failures);
     $finish;
