@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BENCHES = {
     "integral": ["tests/rtl/integral_tb.sv", "rtl/integral.sv"],
     "jitter_meter": ["tests/rtl/jitter_meter_tb.sv", "rtl/jitter_meter.sv"],
+    "band_search": ["tests/rtl/band_search_tb.sv", "rtl/band_search.sv", "rtl/fb_counter.sv"],
     "lock_detect": ["tests/rtl/lock_detect_tb.sv", "rtl/lock_detect.sv", "rtl/fb_counter.sv"],
     "loop_logic": [
         "tests/rtl/loop_logic_tb.sv",
