@@ -13,6 +13,7 @@ BENCHES = {
     "jitter_meter": ["tests/rtl/jitter_meter_tb.sv", "rtl/jitter_meter.sv"],
     "band_search": ["tests/rtl/band_search_tb.sv", "rtl/band_search.sv", "rtl/fb_counter.sv"],
     "lock_detect": ["tests/rtl/lock_detect_tb.sv", "rtl/lock_detect.sv", "rtl/fb_counter.sv"],
+    "trim": ["tests/rtl/trim_tb.sv", "rtl/trim.sv"],
     "loop_logic": [
         "tests/rtl/loop_logic_tb.sv",
         "benches/loop_logic.sv",
@@ -40,7 +41,7 @@ def run_bench(name, workdir, replace=None, timeout=600):
         sources[BENCHES[name].index(original)] = Path(substitute)
     image = Path(workdir) / f"{name}_tb.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
+        ["iverilog", "-g2012", "-Wall", "-I", str(ROOT / "rtl"), "-o", str(image), *map(str, sources)],
         capture_output=True, text=True, timeout=timeout,
     )
     if build.returncode != 0:

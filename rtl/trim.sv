@@ -1,0 +1,154 @@
+`timescale 1ps/1ps
+
+module trim #(
+  parameter logic signed [4:0] K_PRESET                = -5'sd5,
+  parameter logic signed [4:0] K_FLOOR                 = -5'sd10,
+  parameter logic signed [4:0] K_TOP                   = 5'sd2,
+  parameter logic [4:0]        FIRST_WINDOW_LOG2       = 5'd11,
+  parameter logic [4:0]        FIRST_SEGMENT_LOG2      = 5'd11,
+  parameter logic [4:0]        BACKGROUND_WINDOW_LOG2  = 5'd16,
+  parameter logic [4:0]        BACKGROUND_SEGMENT_LOG2 = 5'd14
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              active,
+  input  logic              background,
+  input  logic [23:0]       j_code,
+  input  logic [12:0]       kept,
+  input  logic              meter_valid,
+  input  logic [2:0]        meter_pcode,
+  output logic              meter_enable,
+  output logic [4:0]        window_log2,
+  output logic [4:0]        segment_log2,
+  output logic signed [4:0] k,
+  output logic [2:0]        pcode,
+  output logic              done,
+  output logic              at_limit,
+  output logic [19:0]       sigma
+);
+
+  `include "trim_tables.svh"
+
+  typedef enum logic [2:0] {IDLE, FIRST, SCALE, REFER, SELECT, SEARCH, RESTART, FOLLOW} state_t;
+
+  state_t            state;
+  logic              first_done;
+  logic [19:0]       sigma_preset;
+  logic [19:0]       sigma_set;
+  logic [2:0]        code_try;
+  logic              clipped;
+  logic [41:0]       scaled;
+  logic [35:0]       referred;
+  logic [39:0]       product;
+  logic signed [6:0] k_raw;
+  logic [2:0]        best;
+  logic [21:0]       deviation;
+  logic              moved;
+
+  assign scaled   = 42'(j_code) * 42'(sigma_scale(meter_pcode));
+  assign referred = 36'(sigma) * 36'(refer_scale(meter_pcode));
+  assign product  = 40'(sigma_preset) * 40'(k_gain(code_try));
+
+  // k from the leading one of sigma * gain, which is 2^(k + 32)
+  always_comb begin
+    k_raw = -7'sd64;
+    for (int i = 0; i < 40; i++)
+      if (product[i]) k_raw = 7'(i) - 7'sd32;
+  end
+
+  // best code from the table, the count of code limits below sigma
+  always_comb begin
+    best = '0;
+    for (int c = 0; c < 7; c++)
+      if (sigma_preset > code_limit(3'(c))) best = 3'(c + 1);
+  end
+
+  // more than 25% from the setting in force
+  assign deviation = (sigma_preset > sigma_set) ? 22'(sigma_preset - sigma_set) : 22'(sigma_set - sigma_preset);
+  assign moved     = (deviation << 2) > 22'(sigma_set);
+
+  assign window_log2  = first_done ? BACKGROUND_WINDOW_LOG2 : FIRST_WINDOW_LOG2;
+  assign segment_log2 = first_done ? BACKGROUND_SEGMENT_LOG2 : FIRST_SEGMENT_LOG2;
+  assign meter_enable = state == FIRST || (state != IDLE && state != RESTART && first_done && background);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= IDLE;
+      first_done   <= 1'b0;
+      k            <= K_PRESET;
+      pcode        <= '0;
+      done         <= 1'b0;
+      at_limit     <= 1'b0;
+      sigma        <= '0;
+      sigma_preset <= '0;
+      sigma_set    <= '0;
+      code_try     <= '0;
+      clipped      <= 1'b0;
+    end else if (!active) begin
+      state      <= IDLE;
+      first_done <= 1'b0;
+      k          <= K_PRESET;
+      pcode      <= '0;
+      done       <= 1'b0;
+      at_limit   <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: state <= FIRST;
+
+        // presets hold through the first window
+        FIRST:  if (meter_valid && kept != '0) state <= SCALE;
+        FOLLOW: if (meter_valid && kept != '0) state <= SCALE;
+
+        // sigma_e in fs at the setting in force, then referred to the preset code
+        SCALE: begin
+          sigma <= (scaled[41:16] > 26'hf_ffff) ? 20'hf_ffff : scaled[35:16];
+          state <= REFER;
+        end
+
+        REFER: begin
+          sigma_preset <= (referred[35:14] > 22'hf_ffff) ? 20'hf_ffff : referred[33:14];
+          state        <= SELECT;
+        end
+
+        SELECT: begin
+          if (first_done && !moved) begin
+            state <= FOLLOW;
+          end else begin
+            code_try <= best;
+            clipped  <= sigma_preset < SIGMA_LOW || sigma_preset > SIGMA_HIGH;
+            state    <= SEARCH;
+          end
+        end
+
+        // largest k with zeta >= 2; below the floor the pump code rises until the floor will do
+        SEARCH: begin
+          if (k_raw >= 7'(K_FLOOR)) begin
+            k          <= (k_raw > 7'(K_TOP)) ? K_TOP : 5'(k_raw);
+            at_limit   <= clipped || k_raw > 7'(K_TOP);
+            pcode      <= code_try;
+            first_done <= 1'b1;
+            state      <= RESTART;
+          end else if (code_try != 3'd7) begin
+            code_try <= code_try + 3'd1;
+          end else begin
+            k          <= K_FLOOR;
+            at_limit   <= 1'b1;
+            pcode      <= 3'd7;
+            first_done <= 1'b1;
+            state      <= RESTART;
+          end
+        end
+
+        // the meter takes the new setting while its enable is low
+        RESTART: begin
+          done      <= 1'b1;
+          sigma_set <= sigma_preset;
+          state      <= FOLLOW;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule

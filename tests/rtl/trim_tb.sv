@@ -1,0 +1,256 @@
+`timescale 1ps/1ps
+
+module trim_tb;
+
+  localparam int  PERIOD = 4000;
+  localparam real TREF = 4.0e-9;
+  localparam real GAMMA = 0.6;
+  localparam real CEQ = 2200.0;
+  localparam real PI = 3.141592653589793;
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b1;
+  logic              active = 1'b0;
+  logic              background = 1'b1;
+  logic [23:0]       j_code = '0;
+  logic [12:0]       kept = '0;
+  logic              meter_valid = 1'b0;
+  logic [2:0]        meter_pcode;
+  logic              meter_enable;
+  logic [4:0]        window_log2;
+  logic [4:0]        segment_log2;
+  logic signed [4:0] k;
+  logic [2:0]        pcode;
+  logic              done;
+  logic              at_limit;
+  logic [19:0]       sigma;
+
+  int checks = 0;
+  int failures = 0;
+  int enable_low_cycles = 0;
+
+  assign meter_pcode = pcode;
+
+  trim dut (.*);
+
+  always #(PERIOD / 2) clk = !clk;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0t ps: %s", $time, what);
+    end
+  endtask
+
+  always @(posedge clk) begin
+    #150;
+    check((^{meter_enable, window_log2, segment_log2, k, pcode, done, at_limit, sigma}) !== 1'bx, "unknown output");
+    if (active && !meter_enable) enable_low_cycles++;
+  end
+
+  // loop equations, independent of the generated tables
+  function automatic real gain(input int code);
+    return GAMMA * 0.233 * $pow(1.0545, code);
+  endfunction
+
+  function automatic real tau_c(input real gp);
+    real total;
+    total = 1.0;
+    for (int lag = 1; lag < 2000; lag++) total += 4.0 / PI * $asin($pow(1.0 - gp, lag));
+    return total;
+  endfunction
+
+  function automatic real tracking(input real gp);
+    return 1.0 / (gp * (2.0 - gp));
+  endfunction
+
+  function automatic real detector_noise;
+    real middle;
+    middle = GAMMA * 0.233 * $pow(1.0545, 3.5);
+    return $sqrt(1.64e-24) / $sqrt(middle / (2.0 - middle));
+  endfunction
+
+  // sigma_e at the preset code where codes c and c + 1 give equal output jitter
+  function automatic real code_limit(input int c);
+    real low, high;
+    low = gain(c);
+    high = gain(c + 1);
+    return detector_noise() * $sqrt((high / (2.0 - high) - low / (2.0 - low)) / (tracking(low) - tracking(high)))
+           * $sqrt(tracking(gain(0)));
+  endfunction
+
+  function automatic real optimum_bound(input int c);
+    return detector_noise() * gain(c) / $sqrt(1.0 - gain(c)) * $sqrt(tracking(gain(0)));
+  endfunction
+
+  // 2^k allowed at code c for sigma_e at the preset code
+  function automatic real step_allowed(input int c, input real sigma_preset);
+    real beta, sigma_code;
+    beta = gain(c) / GAMMA;
+    sigma_code = sigma_preset * $sqrt(tracking(gain(c)) / tracking(gain(0)));
+    return GAMMA * beta * beta * CEQ * sigma_code / (16.0 * $sqrt(2.0 / PI) * TREF);
+  endfunction
+
+  function automatic int j_for(input real sigma_preset, input int c);
+    real sigma_code;
+    sigma_code = sigma_preset * $sqrt(tracking(gain(c)) / tracking(gain(0)));
+    return int'(sigma_code * tau_c(gain(c)) * CEQ * 256.0 / (2.0 * $sqrt(2.0 / PI) * TREF));
+  endfunction
+
+  int  want_code;
+  int  want_k;
+  bit  want_limit;
+
+  task automatic predict(input real sigma_preset);
+    real allowed;
+    bit  clipped;
+    if (sigma_preset == 0.0) begin
+      want_code = 7;
+      want_k = -10;
+      want_limit = 1'b1;
+      return;
+    end
+    want_code = 0;
+    for (int c = 0; c < 7; c++) begin
+      check($abs(sigma_preset / code_limit(c) - 1.0) > 0.01, $sformatf("stimulus %.3g s near a code limit", sigma_preset));
+      if (sigma_preset > code_limit(c)) want_code = c + 1;
+    end
+    clipped = sigma_preset < optimum_bound(0) || sigma_preset > optimum_bound(7);
+    for (int c = want_code; c < 8; c++) begin
+      allowed = step_allowed(c, sigma_preset);
+      want_k = $floor($ln(allowed) / $ln(2.0));
+      check($abs($ln(allowed) / $ln(2.0) - $floor($ln(allowed) / $ln(2.0) + 0.5)) > 0.02,
+            $sformatf("stimulus %.3g s near a k boundary", sigma_preset));
+      want_code = c;
+      if (want_k >= -10) break;
+    end
+    want_limit = clipped || want_k < -10 || want_k > 2;
+    if (want_k < -10) want_k = -10;
+    if (want_k > 2) want_k = 2;
+  endtask
+
+  task automatic after_rise;
+    @(posedge clk);
+    #100;
+  endtask
+
+  task automatic window(input int value, input int segments);
+    after_rise();
+    j_code = value;
+    kept = segments;
+    meter_valid = 1'b1;
+    after_rise();
+    meter_valid = 1'b0;
+    repeat (12) after_rise();
+  endtask
+
+  task automatic first_trim(input string name, input real sigma_preset, input int value);
+    after_rise();
+    active = 1'b0;
+    after_rise();
+    active = 1'b1;
+    repeat (3) after_rise();
+    check(meter_enable && window_log2 == 11 && segment_log2 == 11 && k == -5 && pcode == 0 && !done,
+          $sformatf("%s: presets during the first window", name));
+    enable_low_cycles = 0;
+    predict(sigma_preset);
+    window(value, 1);
+    check(done, $sformatf("%s: done", name));
+    check(pcode == want_code && k == want_k && at_limit == want_limit,
+          $sformatf("%s: pcode %0d k %0d limit %b, expected %0d %0d %b", name, pcode, k, at_limit,
+                    want_code, want_k, want_limit));
+    check(window_log2 == 16 && segment_log2 == 14 && (meter_enable || !background),
+          $sformatf("%s: background window", name));
+  endtask
+
+  real levels [0:8] = '{1.265e-12, 1.33e-12, 1.40e-12, 1.49e-12, 1.57e-12, 1.67e-12, 1.77e-12, 1.86e-12, 1.47e-12};
+
+  initial begin
+
+    // reset
+    #10 rst_n = 1'b0;
+    #10;
+    check(k == -5 && pcode == 0 && !done && !at_limit && !meter_enable && sigma == 0, "reset values");
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4) rst_n = 1'b1;
+    repeat (3) after_rise();
+    check(!meter_enable && k == -5 && pcode == 0, "idle while inactive");
+
+    // normal noise levels, every code inside the table
+    foreach (levels[i]) begin
+      first_trim($sformatf("sigma %.2f ps", levels[i] * 1e12), levels[i], j_for(levels[i], 0));
+      check(!at_limit, "normal level leaves trim_at_limit clear");
+      check(sigma > levels[i] * 1e15 * 0.98 && sigma < levels[i] * 1e15 * 1.02,
+            $sformatf("sigma %0d fs for %.0f fs", sigma, levels[i] * 1e15));
+    end
+
+    // a window with no kept segment is ignored
+    after_rise();
+    active = 1'b0;
+    after_rise();
+    active = 1'b1;
+    window(j_for(1.5e-12, 0), 0);
+    check(!done && meter_enable && k == -5, "empty window ignored");
+    window(j_for(1.5e-12, 0), 1);
+    check(done, "next window used");
+
+    // calibration that cannot succeed: low noise, no noise, high noise
+    first_trim("sigma 0.45 ps", 0.45e-12, j_for(0.45e-12, 0));
+    check(at_limit, "low noise sets trim_at_limit");
+    first_trim("no noise", 0.0, 0);
+    check(at_limit && k == -10 && pcode == 7, "no noise: floor and top code");
+    first_trim("sigma 5 ps", 5.0e-12, j_for(5.0e-12, 0));
+    check(at_limit, "high noise sets trim_at_limit");
+    first_trim("sigma 60 ps", 60.0e-12, j_for(60.0e-12, 0));
+
+    // the background follows a change over 25% and ignores one under it
+    first_trim("before background", 1.40e-12, j_for(1.40e-12, 0));
+    enable_low_cycles = 0;
+    window(j_for(1.40e-12 * 1.2, pcode), 4);
+    check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "20% up: setting kept, meter running");
+    window(j_for(1.40e-12 * 0.81, pcode), 4);
+    check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "19% down: setting kept");
+    predict(1.40e-12 * 1.28);
+    window(j_for(1.40e-12 * 1.28, pcode), 4);
+    check(enable_low_cycles == 1, $sformatf("28%% up: meter restarted (%0d cycles low)", enable_low_cycles));
+    check(pcode == want_code && k == want_k && !at_limit,
+          $sformatf("28%% up: pcode %0d k %0d limit %b, expected %0d %0d", pcode, k, at_limit, want_code, want_k));
+    enable_low_cycles = 0;
+    predict(0.9e-12);
+    window(j_for(0.9e-12, pcode), 4);
+    check(enable_low_cycles == 1 && pcode == want_code && k == want_k && at_limit,
+          $sformatf("down to 0.9 ps: pcode %0d k %0d limit %b", pcode, k, at_limit));
+
+    // no background: the meter stops after the first trim
+    background = 1'b0;
+    first_trim("no background", 1.49e-12, j_for(1.49e-12, 0));
+    check(!meter_enable, "background off: meter stopped");
+    background = 1'b1;
+    after_rise();
+    check(meter_enable && window_log2 == 16, "background on again");
+
+    // inactive returns to the presets
+    active = 1'b0;
+    after_rise();
+    check(k == -5 && pcode == 0 && !done && !at_limit && !meter_enable, "inactive: presets");
+
+    // asynchronous reset
+    active = 1'b1;
+    repeat (5) after_rise();
+    #700 rst_n = 1'b0;
+    #10;
+    check(k == -5 && pcode == 0 && !done && !at_limit && !meter_enable, "async reset");
+    #1000 rst_n = 1'b1;
+
+    $display("checks %0d failures %0d", checks, failures);
+    $finish;
+  end
+
+  initial begin
+    #(PERIOD * 100000);
+    $display("timeout");
+    $finish;
+  end
+
+endmodule

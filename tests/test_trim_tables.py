@@ -1,0 +1,71 @@
+import math
+
+import pytest
+
+from tools import trim_tables
+
+
+def test_committed_include_is_what_the_generator_writes():
+    assert trim_tables.main(["--check"]) == 0
+
+
+def test_tau_c_of_white_signs_is_one():
+    assert trim_tables.tau_c(0.999999) == pytest.approx(1.0, abs=1e-5)
+
+
+def test_tau_c_of_a_slow_pole():
+    # signs of a first-order process with pole 0.5: 1 + 2 * sum(2/pi asin(0.5^j))
+    expected = 1.0 + 2.0 * sum(2.0 / math.pi * math.asin(0.5 ** lag) for lag in range(1, 60))
+    assert trim_tables.tau_c(0.5) == pytest.approx(expected, rel=1e-9)
+    assert trim_tables.tau_c(0.14) > 2.0 * trim_tables.tau_c(0.5)
+
+
+@pytest.mark.parametrize("gp", [0.0, 1.0, -0.2, 1.5])
+def test_tau_c_refuses_a_gain_outside_the_unit_interval(gp):
+    with pytest.raises(ValueError):
+        trim_tables.tau_c(gp)
+
+
+def test_sigma_scale_inverts_the_variance_formula():
+    table = trim_tables.tables()
+    sigma = 1.5e-12
+    gp = 0.6 * 0.233
+    j = trim_tables.tau_c(gp) * 2200.0 * sigma / (2.0 * math.sqrt(2.0 / math.pi) * 4e-9)
+    assert j * 256 * table["sigma_scale"][0] == pytest.approx(1500.0, rel=1e-9)
+
+
+def test_limits_rise_with_the_code_and_lie_inside_the_range():
+    table = trim_tables.tables()
+    limits = table["limits"]
+    assert all(low < high for low, high in zip(limits, limits[1:]))
+    assert table["sigma_low"] < limits[0] and limits[-1] < table["sigma_high"]
+
+
+def test_k_gain_meets_zeta_of_two():
+    table = trim_tables.tables()
+    sigma = 1.5e-12
+    for code in (0, 7):
+        beta = 0.233 * 1.0545 ** code
+        gp = 0.6 * beta
+        sigma_code = sigma / table["refer"][code]
+        step = table["k_gain"][code] * sigma * 1e15
+        delta_e = 4e-9 * step / (beta * 2200.0)
+        zeta = 0.5 * math.sqrt(gp * sigma_code / (math.sqrt(2.0 / math.pi) * delta_e))
+        assert zeta == pytest.approx(2.0, rel=1e-9)
+
+
+def test_wider_dac_halves_the_gain():
+    assert trim_tables.tables(ceq=4400.0)["k_gain"][3] == pytest.approx(2 * trim_tables.tables()["k_gain"][3])
+
+
+@pytest.mark.parametrize("gamma, ceq", [(0.0, 2200.0), (0.6, 0.0), (-1.0, 2200.0)])
+def test_bad_inputs_fail(gamma, ceq):
+    with pytest.raises(ValueError):
+        trim_tables.tables(gamma, ceq)
+
+
+def test_check_fails_on_a_changed_include(tmp_path):
+    changed = tmp_path / "trim_tables.svh"
+    changed.write_text(trim_tables.render(trim_tables.tables()).replace("20'd1285", "20'd1286"))
+    assert trim_tables.main(["--check", "--output", str(changed)]) == 1
+    assert trim_tables.main(["--check", "--output", str(tmp_path / "missing.svh")]) == 1
