@@ -13,6 +13,8 @@ BENCHES = {
     "jitter_meter": ["tests/rtl/jitter_meter_tb.sv", "rtl/jitter_meter.sv"],
     "band_search": ["tests/rtl/band_search_tb.sv", "rtl/band_search.sv", "rtl/fb_counter.sv"],
     "lock_detect": ["tests/rtl/lock_detect_tb.sv", "rtl/lock_detect.sv", "rtl/fb_counter.sv"],
+    "registers": ["tests/rtl/registers_tb.sv", "rtl/registers.sv"],
+    "sequencer": ["tests/rtl/sequencer_tb.sv", "rtl/sequencer.sv"],
     "trim": ["tests/rtl/trim_tb.sv", "rtl/trim.sv"],
     "loop_logic": [
         "tests/rtl/loop_logic_tb.sv",

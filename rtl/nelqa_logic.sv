@@ -1,0 +1,243 @@
+`timescale 1ps/1ps
+
+module nelqa_logic #(
+  parameter int BAND_BITS = 4
+) (
+  input  logic                 clk,
+  input  logic                 rst_n,
+  input  logic                 fb,
+  input  logic                 bb,
+  input  logic                 reg_write,
+  input  logic [4:0]           reg_address,
+  input  logic [7:0]           reg_write_data,
+  output logic [7:0]           reg_read_data,
+  output logic [BAND_BITS-1:0] band,
+  output logic [9:0]           code,
+  output logic [2:0]           pcode,
+  output logic [2:0]           s,
+  output logic                 pen,
+  output logic                 prst,
+  output logic                 fast,
+  output logic                 bias_enable,
+  output logic                 lock,
+  output logic                 loss_of_lock,
+  output logic                 trim_done,
+  output logic                 trim_at_limit
+);
+
+  localparam logic [21:0] MID_CODE = 22'h20_0000;
+
+  logic                 bb_late;
+  logic [7:0]           fb_count;
+
+  logic                 run;
+  logic                 trim_enable;
+  logic                 background_enable;
+  logic [4:0]           ratio;
+  logic                 ratio_changed;
+  logic                 ratio_up;
+  logic                 override_band;
+  logic                 override_code;
+  logic                 override_pcode;
+  logic                 override_k;
+  logic [BAND_BITS-1:0] band_value;
+  logic [9:0]           code_value;
+  logic [2:0]           pcode_value;
+  logic signed [4:0]    k_value;
+  logic                 ratio_error;
+  logic                 k_error;
+  logic                 value_error;
+
+  logic [2:0]           state;
+  logic                 start_search;
+  logic                 start_walk;
+  logic                 walk_up;
+  logic                 integral_enable;
+  logic                 integral_load;
+  logic                 lock_enable;
+  logic                 trim_active;
+  logic signed [4:0]    k_acquire;
+
+  logic [BAND_BITS-1:0] band_found;
+  logic                 search_busy;
+  logic                 search_done;
+
+  logic                 loss;
+  logic signed [7:0]    difference;
+
+  logic [21:0]          acc;
+  logic [9:0]           code_integral;
+  logic                 at_end;
+
+  logic                 meter_enable;
+  logic [4:0]           window_log2;
+  logic [4:0]           segment_log2;
+  logic [23:0]          variance;
+  logic [23:0]          j_code;
+  logic [12:0]          kept;
+  logic                 meter_valid;
+
+  logic signed [4:0]    k_trim;
+  logic [2:0]           pcode_trim;
+  logic [19:0]          sigma;
+
+  logic signed [4:0]    k;
+
+  // bb settles late in the cycle and is taken on the falling edge, as in integral
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) bb_late <= 1'b0;
+    else        bb_late <= bb;
+  end
+
+  // settings in force
+  assign k      = override_k ? k_value : (state == 3'd4 ? k_trim : k_acquire);
+  assign pcode  = override_pcode ? pcode_value : pcode_trim;
+  assign band   = override_band ? band_value : band_found;
+  assign code   = override_code ? code_value : code_integral;
+  assign s      = 3'(ratio - 5'd12);
+  assign at_end = acc[21:12] == 10'd0 || acc[21:12] == 10'd1023;
+
+  fb_counter fb_counter (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .fb    (fb),
+    .count (fb_count)
+  );
+
+  registers #(.BAND_BITS(BAND_BITS)) registers (
+    .clk               (clk),
+    .rst_n             (rst_n),
+    .write             (reg_write),
+    .address           (reg_address),
+    .write_data        (reg_write_data),
+    .read_data         (reg_read_data),
+    .run               (run),
+    .trim_enable       (trim_enable),
+    .background_enable (background_enable),
+    .ratio             (ratio),
+    .ratio_changed     (ratio_changed),
+    .ratio_up          (ratio_up),
+    .override_band     (override_band),
+    .override_code     (override_code),
+    .override_pcode    (override_pcode),
+    .override_k        (override_k),
+    .band_value        (band_value),
+    .code_value        (code_value),
+    .pcode_value       (pcode_value),
+    .k_value           (k_value),
+    .lock              (lock),
+    .loss              (loss),
+    .trim_done         (trim_done),
+    .trim_at_limit     (trim_at_limit),
+    .state             (state),
+    .band_now          (band),
+    .code_now          (code),
+    .pcode_now         (pcode),
+    .k_now             (k),
+    .sigma             (sigma),
+    .loss_of_lock      (loss_of_lock),
+    .ratio_error       (ratio_error),
+    .k_error           (k_error),
+    .value_error       (value_error)
+  );
+
+  sequencer sequencer (
+    .clk             (clk),
+    .rst_n           (rst_n),
+    .run             (run),
+    .ratio_changed   (ratio_changed),
+    .ratio_up        (ratio_up),
+    .sign            (bb_late),
+    .code            (acc[21:12]),
+    .search_done     (search_done),
+    .lock            (lock),
+    .loss            (loss),
+    .state           (state),
+    .pen             (pen),
+    .prst            (prst),
+    .fast            (fast),
+    .bias_enable     (bias_enable),
+    .start_search    (start_search),
+    .start_walk      (start_walk),
+    .walk_up         (walk_up),
+    .integral_enable (integral_enable),
+    .integral_load   (integral_load),
+    .lock_enable     (lock_enable),
+    .trim_active     (trim_active),
+    .k               (k_acquire)
+  );
+
+  band_search #(.BAND_BITS(BAND_BITS)) band_search (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .start     (start_search),
+    .walk      (start_walk),
+    .walk_up   (walk_up),
+    .band_from (band),
+    .fb_count  (fb_count),
+    .band      (band_found),
+    .busy      (search_busy),
+    .done      (search_done)
+  );
+
+  lock_detect lock_detect (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .enable     (lock_enable),
+    .fb_count   (fb_count),
+    .sign       (bb_late),
+    .at_end     (at_end),
+    .lock       (lock),
+    .loss       (loss),
+    .difference (difference)
+  );
+
+  integral integral (
+    .clk    (clk),
+    .rst_n  (rst_n),
+    .enable (integral_enable),
+    .load   (integral_load),
+    .bb     (bb),
+    .k      (k),
+    .preset (MID_CODE),
+    .acc    (acc),
+    .code   (code_integral)
+  );
+
+  jitter_meter jitter_meter (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .enable       (meter_enable),
+    .acc          (acc),
+    .sign         (bb_late),
+    .k            (k),
+    .pcode        (pcode),
+    .window_log2  (window_log2),
+    .segment_log2 (segment_log2),
+    .variance     (variance),
+    .j_code       (j_code),
+    .kept         (kept),
+    .valid        (meter_valid),
+    .done_count   ()
+  );
+
+  trim trim (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .active       (trim_active && trim_enable),
+    .background   (background_enable),
+    .j_code       (j_code),
+    .kept         (kept),
+    .meter_valid  (meter_valid),
+    .meter_pcode  (pcode),
+    .meter_enable (meter_enable),
+    .window_log2  (window_log2),
+    .segment_log2 (segment_log2),
+    .k            (k_trim),
+    .pcode        (pcode_trim),
+    .done         (trim_done),
+    .at_limit     (trim_at_limit),
+    .sigma        (sigma)
+  );
+
+endmodule

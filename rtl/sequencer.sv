@@ -1,0 +1,119 @@
+`timescale 1ps/1ps
+
+module sequencer #(
+  parameter int                BIAS_CYCLES = 64,
+  parameter logic signed [4:0] K_START     = 5'sd2,
+  parameter logic signed [4:0] K_PRESET    = -5'sd5
+) (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              run,
+  input  logic              ratio_changed,
+  input  logic              ratio_up,
+  input  logic              sign,
+  input  logic [9:0]        code,
+  input  logic              search_done,
+  input  logic              lock,
+  input  logic              loss,
+  output logic [2:0]        state,
+  output logic              pen,
+  output logic              prst,
+  output logic              fast,
+  output logic              bias_enable,
+  output logic              start_search,
+  output logic              start_walk,
+  output logic              walk_up,
+  output logic              integral_enable,
+  output logic              integral_load,
+  output logic              lock_enable,
+  output logic              trim_active,
+  output logic signed [4:0] k
+);
+
+  localparam logic [2:0] IDLE    = 3'd0;
+  localparam logic [2:0] BIAS    = 3'd1;
+  localparam logic [2:0] SEARCH  = 3'd2;
+  localparam logic [2:0] ACQUIRE = 3'd3;
+  localparam logic [2:0] LOCKED  = 3'd4;
+  localparam logic [2:0] WALK    = 3'd5;
+
+  logic [2:0] state_next;
+  logic [6:0] timer;
+  logic       sign_before;
+  logic       walk_end;
+  logic       toward;
+
+  // mid-code is loaded on entering a walk only where that already moves toward the new target
+  assign toward = ratio_up ? code < 10'd512 : code > 10'd512;
+
+  always_comb begin
+    state_next = state;
+    if (!run) state_next = IDLE;
+    else begin
+      case (state)
+        IDLE:    state_next = BIAS;
+        BIAS:    if (timer == 7'(BIAS_CYCLES - 1)) state_next = SEARCH;
+        SEARCH:  if (search_done && !ratio_changed) state_next = ACQUIRE;
+        ACQUIRE: if (loss) state_next = SEARCH;
+                 else if (ratio_changed) state_next = WALK;
+                 else if (lock) state_next = LOCKED;
+        LOCKED:  if (loss) state_next = SEARCH;
+                 else if (ratio_changed) state_next = WALK;
+        WALK:    if (walk_end && !ratio_changed) state_next = ACQUIRE;
+        default: state_next = IDLE;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      timer           <= '0;
+      sign_before     <= 1'b0;
+      walk_end        <= 1'b0;
+      pen             <= 1'b0;
+      prst            <= 1'b1;
+      fast            <= 1'b0;
+      bias_enable     <= 1'b0;
+      start_search    <= 1'b0;
+      start_walk      <= 1'b0;
+      walk_up         <= 1'b0;
+      integral_enable <= 1'b0;
+      integral_load   <= 1'b1;
+      lock_enable     <= 1'b0;
+      trim_active     <= 1'b0;
+      k               <= K_START;
+    end else begin
+      state       <= state_next;
+      sign_before <= sign;
+      timer       <= (state == BIAS && state_next == BIAS) ? timer + 7'd1 : '0;
+
+      // pump off and PFD held through the bias wait, every count and the walk
+      pen             <= state_next == ACQUIRE || state_next == LOCKED;
+      prst            <= !(state_next == ACQUIRE || state_next == LOCKED);
+      fast            <= state_next == BIAS;
+      bias_enable     <= state_next != IDLE;
+      lock_enable     <= state_next == ACQUIRE || state_next == LOCKED;
+      trim_active     <= state_next == LOCKED;
+      integral_enable <= state_next == ACQUIRE || state_next == LOCKED;
+
+      start_search <= state_next == SEARCH && (state != SEARCH || ratio_changed);
+      start_walk   <= state_next == WALK && (state != WALK || ratio_changed);
+      if (state_next == WALK && (state != WALK || ratio_changed)) walk_up <= ratio_up;
+
+      // the walk ends with the DAC at mid-code, a cycle before the pump comes on
+      walk_end <= state == WALK && search_done && !ratio_changed;
+      case (state_next)
+        IDLE, BIAS, SEARCH: integral_load <= 1'b1;
+        WALK:               integral_load <= (state != WALK && toward) || (search_done && !ratio_changed);
+        default:            integral_load <= 1'b0;
+      endcase
+
+      // step gearing, halved at each sign change down to the preset
+      if (state_next == ACQUIRE && state != ACQUIRE) k <= K_START;
+      else if (state_next == LOCKED)                 k <= K_PRESET;
+      else if (state == ACQUIRE && sign != sign_before && k > K_PRESET) k <= k - 5'sd1;
+    end
+  end
+
+endmodule

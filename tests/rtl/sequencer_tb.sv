@@ -1,0 +1,227 @@
+`timescale 1ps/1ps
+
+module sequencer_tb;
+
+  localparam int PERIOD = 4000;
+  localparam logic [2:0] IDLE = 0, BIAS = 1, SEARCH = 2, ACQUIRE = 3, LOCKED = 4, WALK = 5;
+
+  logic              clk = 1'b0;
+  logic              rst_n = 1'b1;
+  logic              run = 1'b1;
+  logic              ratio_changed = 1'b0;
+  logic              ratio_up = 1'b0;
+  logic              sign = 1'b0;
+  logic [9:0]        code = 10'd512;
+  logic              search_done = 1'b0;
+  logic              lock = 1'b0;
+  logic              loss = 1'b0;
+  logic [2:0]        state;
+  logic              pen, prst, fast, bias_enable;
+  logic              start_search, start_walk, walk_up;
+  logic              integral_enable, integral_load, lock_enable, trim_active;
+  logic signed [4:0] k;
+
+  int checks = 0;
+  int failures = 0;
+  int searches = 0;
+  int walks = 0;
+  int loads = 0;
+  int fast_cycles = 0;
+
+  sequencer dut (.*);
+
+  always #(PERIOD / 2) clk = !clk;
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL at %0t ps: %s", $time, what);
+    end
+  endtask
+
+  // the pump runs only in acquisition and lock, every other state holds it off
+  always @(posedge clk) begin
+    #150;
+    check((^{state, pen, prst, fast, bias_enable, start_search, start_walk, walk_up, integral_enable,
+             integral_load, lock_enable, trim_active, k}) !== 1'bx, "unknown output");
+    if (rst_n) begin
+      check(pen == (state == ACQUIRE || state == LOCKED) && prst == !pen, $sformatf("pen %b prst %b in state %0d", pen, prst, state));
+      check(!integral_enable || pen, "integral runs only with the pump");
+      if (start_search) searches++;
+      if (start_walk) walks++;
+      if (integral_load && state == WALK) loads++;
+      if (fast) fast_cycles++;
+    end
+  end
+
+  task automatic cycles(input int count);
+    repeat (count) begin
+      @(posedge clk);
+      #200;
+    end
+  endtask
+
+  task automatic pulse_done;
+    search_done = 1'b1;
+    cycles(1);
+    search_done = 1'b0;
+    cycles(1);
+  endtask
+
+  task automatic pulse_lock;
+    lock = 1'b1;
+    cycles(1);
+    lock = 1'b0;
+    cycles(1);
+  endtask
+
+  task automatic pulse_loss;
+    loss = 1'b1;
+    cycles(1);
+    loss = 1'b0;
+    cycles(1);
+  endtask
+
+  task automatic change_ratio(input bit up);
+    ratio_up = up;
+    ratio_changed = 1'b1;
+    cycles(1);
+    ratio_changed = 1'b0;
+    cycles(1);
+  endtask
+
+  task automatic reach(input logic [2:0] target);
+    rst_n = 1'b0;
+    #100 rst_n = 1'b1;
+    run = 1'b1;
+    code = 10'd512;
+    cycles(70);
+    if (target == BIAS) begin
+      rst_n = 1'b0;
+      #100 rst_n = 1'b1;
+      cycles(10);
+      return;
+    end
+    if (target == SEARCH) return;
+    pulse_done();
+    if (target == ACQUIRE) return;
+    pulse_lock();
+    if (target == LOCKED) return;
+    change_ratio(1'b1);
+  endtask
+
+  task automatic check_reset(input string name);
+    check(state == IDLE && !pen && prst && !fast && !bias_enable && !start_search && !start_walk &&
+          !integral_enable && integral_load && !lock_enable && !trim_active && k == 2,
+          $sformatf("%s: reset values", name));
+  endtask
+
+  int first_search;
+
+  initial begin
+
+    // reset
+    #10 rst_n = 1'b0;
+    #10;
+    check_reset("power-on");
+    repeat (2) @(posedge clk);
+    #(PERIOD / 4) rst_n = 1'b1;
+
+    // bias wait of 64 cycles with the filter bypassed
+    cycles(1);
+    check(state == BIAS && bias_enable && fast, "bias wait");
+    cycles(80);
+    check(fast_cycles == 64, $sformatf("fast high for %0d cycles", fast_cycles));
+    check(state == SEARCH && searches == 1 && integral_load && !pen, "search started once");
+
+    // acquisition, step gearing from +2 down to the preset
+    pulse_done();
+    check(state == ACQUIRE && pen && !prst && integral_enable && lock_enable && !integral_load && k == 2,
+          "acquisition");
+    cycles(5);
+    check(k == 2, "k held without a sign change");
+    for (int step = 1; step <= 9; step++) begin
+      sign = !sign;
+      cycles(1);
+      check(k == ((2 - step < -5) ? -5 : 2 - step), $sformatf("k %0d after %0d sign changes", k, step));
+      cycles(2);
+    end
+
+    // lock, trim, and loss of lock back to a search
+    pulse_lock();
+    check(state == LOCKED && trim_active && pen && k == -5, "locked");
+    cycles(10);
+    searches = 0;
+    pulse_loss();
+    check(state == SEARCH && searches == 1 && !pen && prst && !trim_active && integral_load, "loss restarts the search");
+    change_ratio(1'b0);
+    check(state == SEARCH && searches == 2, "ratio change in a search restarts it");
+    pulse_done();
+    check(state == ACQUIRE, "acquisition after the search");
+    pulse_loss();
+    check(state == SEARCH, "DAC end in acquisition restarts the search");
+
+    // walk up from a code above mid: no load at entry, one at the end
+    pulse_done();
+    pulse_lock();
+    code = 10'd600;
+    walks = 0;
+    loads = 0;
+    change_ratio(1'b1);
+    check(state == WALK && walks == 1 && walk_up && !pen && prst && !integral_enable, "walk up");
+    cycles(20);
+    check(loads == 0, $sformatf("walk up from code 600: %0d loads at entry", loads));
+    pulse_done();
+    check(state == ACQUIRE && k == 2 && loads == 1, $sformatf("walk end: state %0d, %0d loads", state, loads));
+
+    // walk up from below mid loads mid-code at once
+    code = 10'd400;
+    loads = 0;
+    change_ratio(1'b1);
+    check(state == WALK && loads == 1, "walk up from code 400 loads mid-code");
+    code = 10'd512;
+
+    // a second change restarts the walk with its own direction
+    change_ratio(1'b0);
+    check(state == WALK && walks == 3 && !walk_up, "second change restarts the walk");
+    pulse_done();
+    check(state == ACQUIRE, "acquisition after the walk");
+
+    // walk down from above mid loads at once
+    code = 10'd700;
+    loads = 0;
+    change_ratio(1'b0);
+    check(state == WALK && loads == 1, "walk down from code 700 loads mid-code");
+
+    // run low stops everything
+    run = 1'b0;
+    cycles(2);
+    check(state == IDLE && !pen && prst && !bias_enable, "run low");
+    run = 1'b1;
+    cycles(2);
+    check(state == BIAS, "run high again");
+
+    // reset in every state
+    for (logic [3:0] target = BIAS; target <= WALK; target++) begin
+      reach(target[2:0]);
+      check(state == target[2:0], $sformatf("reached state %0d, in %0d", target, state));
+      #(PERIOD / 3) rst_n = 1'b0;
+      #10;
+      check_reset($sformatf("reset in state %0d", target));
+      cycles(2);
+      check_reset($sformatf("held in reset from state %0d", target));
+      rst_n = 1'b1;
+    end
+
+    $display("checks %0d failures %0d", checks, failures);
+    $finish;
+  end
+
+  initial begin
+    #(PERIOD * 100000);
+    $display("timeout");
+    $finish;
+  end
+
+endmodule
