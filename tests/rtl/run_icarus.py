@@ -16,6 +16,18 @@ BENCHES = {
     "registers": ["tests/rtl/registers_tb.sv", "rtl/registers.sv"],
     "sequencer": ["tests/rtl/sequencer_tb.sv", "rtl/sequencer.sv"],
     "trim": ["tests/rtl/trim_tb.sv", "rtl/trim.sv"],
+    "logic_reset": [
+        "tests/rtl/logic_reset_tb.sv",
+        "rtl/nelqa_logic.sv",
+        "rtl/fb_counter.sv",
+        "rtl/registers.sv",
+        "rtl/sequencer.sv",
+        "rtl/band_search.sv",
+        "rtl/lock_detect.sv",
+        "rtl/integral.sv",
+        "rtl/jitter_meter.sv",
+        "rtl/trim.sv",
+    ],
     "loop_logic": [
         "tests/rtl/loop_logic_tb.sv",
         "benches/loop_logic.sv",
