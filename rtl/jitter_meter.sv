@@ -62,6 +62,9 @@ module jitter_meter (
   logic [66:0]                   scaled2;
   logic [66:0]                   mean_square;
   logic [49:0]                   trend_magnitude;
+  logic [5:0]                    trend_shift;
+  logic [23:0]                   trend_short;
+  logic [49:0]                   trend_square;
   logic                          keep3, keep4, keep5;
   logic [67:0]                   partial4;
   logic [101:0]                  trend_square4;
@@ -179,12 +182,14 @@ module jitter_meter (
       square1 <= '0;
       cross1  <= '0;
     end else begin
-      live1   <= live0 && enable;
-      tag1    <= tag0;
-      sign1   <= sign0;
-      d1      <= d0;
-      square1 <= 39'(d0 * d0);
-      cross1  <= 35'($signed({1'b0, index0}) * d0);
+      live1 <= live0 && enable;
+      if (live0) begin
+        tag1    <= tag0;
+        sign1   <= sign0;
+        d1      <= d0;
+        square1 <= 39'(d0 * d0);
+        cross1  <= 35'($signed({1'b0, index0}) * d0);
+      end
     end
   end
 
@@ -231,16 +236,28 @@ module jitter_meter (
       mean_square <= '0;
       trend       <= '0;
     end else begin
-      live3       <= live2 && seg_last2 && enable;
-      win_last3   <= win_last2;
-      keep3       <= (17'(ones) << 2) >= (17'd1 << seg_bits) && (17'(ones) << 2) <= 17'(3) * (17'd1 << seg_bits);
-      scaled2     <= 67'(sum2) << seg_bits;
-      mean_square <= 67'(magnitude) * 67'(magnitude);
-      trend       <= (51'(sum_xy) <<< 1) - 51'(sum1) * $signed({1'b0, seg_mask});
+      live3 <= live2 && seg_last2 && enable;
+      if (live2 && seg_last2) begin
+        win_last3   <= win_last2;
+        keep3       <= (17'(ones) << 2) >= (17'd1 << seg_bits) && (17'(ones) << 2) <= 17'(3) * (17'd1 << seg_bits);
+        scaled2     <= 67'(sum2) << seg_bits;
+        mean_square <= 67'(magnitude) * 67'(magnitude);
+        trend       <= (51'(sum_xy) <<< 1) - 51'(sum1) * $signed({1'b0, seg_mask});
+      end
     end
   end
 
   assign trend_magnitude = trend[50] ? 50'(-trend) : trend[49:0];
+
+  // C is squared on its leading 24 bits, a relative error of 2^-23 at most
+  always_comb begin
+    trend_shift = '0;
+    for (int i = 24; i < 50; i++)
+      if (trend_magnitude[i]) trend_shift = 6'(i - 23);
+  end
+
+  assign trend_short  = 24'(trend_magnitude >> trend_shift);
+  assign trend_square = 50'(trend_short) * 50'(trend_short);
 
   // 3*C^2 and the variance about the mean
   always_ff @(posedge clk or negedge rst_n) begin
@@ -251,11 +268,13 @@ module jitter_meter (
       partial4      <= '0;
       trend_square4 <= '0;
     end else begin
-      live4         <= live3 && enable;
-      win_last4     <= win_last3;
-      keep4         <= keep3;
-      partial4      <= 68'(scaled2) - 68'(mean_square);
-      trend_square4 <= 102'(3) * 102'(trend_magnitude) * 102'(trend_magnitude);
+      live4 <= live3 && enable;
+      if (live3) begin
+        win_last4     <= win_last3;
+        keep4         <= keep3;
+        partial4      <= 68'(scaled2) - 68'(mean_square);
+        trend_square4 <= ((102'(trend_square) << 1) + 102'(trend_square)) << (2 * trend_shift);
+      end
     end
   end
 
@@ -270,10 +289,12 @@ module jitter_meter (
       keep5         <= 1'b0;
       segment_value <= '0;
     end else begin
-      live5         <= live4 && enable;
-      win_last5     <= win_last4;
-      keep5         <= keep4;
-      segment_value <= (102'(partial4) > slope) ? 68'(102'(partial4) - slope) : 68'd0;
+      live5 <= live4 && enable;
+      if (live4) begin
+        win_last5     <= win_last4;
+        keep5         <= keep4;
+        segment_value <= (102'(partial4) > slope) ? 68'(102'(partial4) - slope) : 68'd0;
+      end
     end
   end
 
@@ -373,10 +394,12 @@ module jitter_meter (
       variance_next <= '0;
       product       <= '0;
     end else begin
-      live7         <= live6_done && enable;
-      kept7         <= kept6;
-      variance_next <= 24'(fine >> 16);
-      product       <= 54'(fine) * 54'(inverse_beta);
+      live7 <= live6_done && enable;
+      if (live6_done) begin
+        kept7         <= kept6;
+        variance_next <= 24'(fine >> 16);
+        product       <= 54'(fine) * 54'(inverse_beta);
+      end
     end
   end
 

@@ -9,19 +9,40 @@ def test_committed_include_is_what_the_generator_writes():
     assert trim_tables.main(["--check"]) == 0
 
 
-def test_tau_c_of_white_signs_is_one():
-    assert trim_tables.tau_c(0.999999) == pytest.approx(1.0, abs=1e-5)
+def test_sign_correlation_of_white_signs_is_one():
+    assert trim_tables.sign_correlation(0.999999) == pytest.approx(1.0, abs=1e-5)
 
 
-def test_tau_c_of_a_slow_pole():
+def test_sign_correlation_of_a_slow_pole():
     # signs of a first-order process with pole 0.5: 1 + 2 * sum(2/pi asin(0.5^j))
     expected = 1.0 + 2.0 * sum(2.0 / math.pi * math.asin(0.5 ** lag) for lag in range(1, 60))
-    assert trim_tables.tau_c(0.5) == pytest.approx(expected, rel=1e-9)
-    assert trim_tables.tau_c(0.14) > 2.0 * trim_tables.tau_c(0.5)
+    assert trim_tables.sign_correlation(0.5) == pytest.approx(expected, rel=1e-9)
+
+
+def test_residual_variance_of_a_line_is_zero_and_of_an_alternation_is_known():
+    assert trim_tables.residual_variance([3.0 + 0.25 * i for i in range(64)]) == pytest.approx(0.0, abs=1e-12)
+    # +-1 alternation over 4 samples: the fitted line takes 0.4 of a slope, residual 0.8
+    assert trim_tables.residual_variance([-1.0, 1.0, -1.0, 1.0]) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_simulated_tau_c_lies_above_the_proportional_path_alone():
+    table = trim_tables.tables()
+    for code, tau in enumerate(table["tau_c"]):
+        closed = trim_tables.sign_correlation(0.6 * 0.233 * 1.0545 ** code)
+        assert closed < tau < 1.5 * closed
+    assert all(high < low for low, high in zip(table["tau_c"], table["tau_c"][1:]))
+
+
+def test_simulated_tau_c_is_reproducible_and_seeded():
+    short = dict(cycles=16384)
+    assert trim_tables.tau_c(0.15, **short) == trim_tables.tau_c(0.15, **short)
+    assert trim_tables.tau_c(0.15, seed=2, **short) != trim_tables.tau_c(0.15, **short)
 
 
 @pytest.mark.parametrize("gp", [0.0, 1.0, -0.2, 1.5])
-def test_tau_c_refuses_a_gain_outside_the_unit_interval(gp):
+def test_gains_outside_the_unit_interval_are_refused(gp):
+    with pytest.raises(ValueError):
+        trim_tables.sign_correlation(gp)
     with pytest.raises(ValueError):
         trim_tables.tau_c(gp)
 
@@ -30,7 +51,7 @@ def test_sigma_scale_inverts_the_variance_formula():
     table = trim_tables.tables()
     sigma = 1.5e-12
     gp = 0.6 * 0.233
-    j = trim_tables.tau_c(gp) * 2200.0 * sigma / (2.0 * math.sqrt(2.0 / math.pi) * 4e-9)
+    j = table["tau_c"][0] * 2200.0 * sigma / (2.0 * math.sqrt(2.0 / math.pi) * 4e-9)
     assert j * 256 * table["sigma_scale"][0] == pytest.approx(1500.0, rel=1e-9)
 
 
@@ -55,7 +76,8 @@ def test_k_gain_meets_zeta_of_two():
 
 
 def test_wider_dac_halves_the_gain():
-    assert trim_tables.tables(ceq=4400.0)["k_gain"][3] == pytest.approx(2 * trim_tables.tables()["k_gain"][3])
+    assert trim_tables.tables(ceq=4400.0)["k_gain"][3] == pytest.approx(2 * trim_tables.tables()["k_gain"][3],
+                                                                       rel=1e-12)
 
 
 @pytest.mark.parametrize("gamma, ceq", [(0.0, 2200.0), (0.6, 0.0), (-1.0, 2200.0)])

@@ -1,7 +1,9 @@
 """Tables of the bandwidth trim, written as a SystemVerilog include for rtl/trim.sv."""
 
 import argparse
+import functools
 import math
+import random
 import sys
 from pathlib import Path
 
@@ -19,6 +21,15 @@ CEQ = 2200.0
 # output jitter at the middle pump code
 DETECTOR_JITTER = math.hypot(1.0e-12, 0.8e-12)
 
+# tau_c is measured on the loop equations at the trim's first window: k = -5, and period jitter that
+# puts sigma_e in the middle of the table
+K_FIRST = -5
+PERIOD_JITTER = 0.77e-12
+SETTLE_CYCLES = 2000
+SIMULATED_CYCLES = 131072
+SEGMENT = 2048
+SEED = 1
+
 SIGN_GAIN = math.sqrt(2.0 / math.pi)
 SIGMA_FRACTION = 16
 REFER_FRACTION = 14
@@ -30,7 +41,7 @@ def beta(code):
     return BETA_LOW * BETA_STEP ** code
 
 
-def tau_c(gp, tolerance=1e-12):
+def sign_correlation(gp, tolerance=1e-12):
     """Sum of the autocorrelation of the signs of a first-order phase error with pole 1 - gp."""
     if not 0.0 < gp < 1.0:
         raise ValueError(f"gp {gp} outside (0, 1)")
@@ -42,6 +53,45 @@ def tau_c(gp, tolerance=1e-12):
         if term < tolerance:
             return total
         lag += 1
+
+
+def residual_variance(values):
+    """Variance about the least-squares line of one segment."""
+    length = len(values)
+    middle = (length - 1) / 2.0
+    mean = sum(values) / length
+    slope = sum((x - middle) * (y - mean) for x, y in enumerate(values)) / (length * (length * length - 1) / 12.0)
+    return sum((y - mean - slope * (x - middle)) ** 2 for x, y in enumerate(values)) / length
+
+
+def tau_c(gp, gamma=GAMMA, ceq=CEQ, cycles=SIMULATED_CYCLES, seed=SEED):
+    """tau_c that makes Var(A) = tau_c 2^k beta Ceq sigma_e / (2 sqrt(2/pi) Tref) hold on the loop equations.
+
+    The closed form of the signs' correlation under the proportional path alone reads 15 to 30% low,
+    because the integral path and the decision's retiming add correlation, so the loop is run per
+    cycle: the proportional path as a pole at 1 - gp, the sign decision retimed by one cycle, and the
+    accumulator stepping 2^k with its shift of Tref gamma / Ceq a cycle per LSB.
+    """
+    if not 0.0 < gp < 1.0:
+        raise ValueError(f"gp {gp} outside (0, 1)")
+    noise = random.Random(seed)
+    shift = TREF * gamma / ceq
+    step = 2.0 ** K_FIRST
+    error = accumulator = 0.0
+    late = pending = False
+    values, errors = [], []
+    for cycle in range(SETTLE_CYCLES + cycles):
+        error = (1.0 - gp) * (error + noise.gauss(0.0, PERIOD_JITTER) - accumulator * shift)
+        accumulator += step if late else -step
+        late, pending = pending, error > 0.0
+        if cycle >= SETTLE_CYCLES:
+            values.append(accumulator)
+            errors.append(error)
+    variance = sum(residual_variance(values[start:start + SEGMENT])
+                   for start in range(0, cycles, SEGMENT)) / (cycles // SEGMENT)
+    mean = sum(errors) / cycles
+    sigma = math.sqrt(sum((e - mean) ** 2 for e in errors) / cycles)
+    return variance * 2.0 * SIGN_GAIN * TREF / (step * (gp / gamma) * ceq * sigma)
 
 
 def tracking_factor(gp):
@@ -59,6 +109,7 @@ def detector_sigma(gamma):
     return DETECTOR_JITTER / math.sqrt(middle / (2.0 - middle))
 
 
+@functools.lru_cache(maxsize=4)
 def tables(gamma=GAMMA, ceq=CEQ):
     if not 0.0 < gamma < 1.5 or ceq <= 0.0:
         raise ValueError(f"gamma {gamma} or Ceq {ceq} out of range")
@@ -67,7 +118,8 @@ def tables(gamma=GAMMA, ceq=CEQ):
     sigma_r = detector_sigma(gamma)
 
     # sigma_e in fs from j_code at each code, J = tau_c * Ceq * sigma_e / (2 sqrt(2/pi) Tref)
-    sigma_scale = [2.0 * SIGN_GAIN * TREF * 1e15 / (2 ** J_FRACTION * tau_c(gp) * ceq) for gp in gains]
+    correlation = [tau_c(gp, gamma, ceq) for gp in gains]
+    sigma_scale = [2.0 * SIGN_GAIN * TREF * 1e15 / (2 ** J_FRACTION * tau * ceq) for tau in correlation]
 
     # sigma_e at a code referred to the preset code, the period jitter held fixed
     refer = [math.sqrt(tracking_factor(reference) / tracking_factor(gp)) for gp in gains]
@@ -92,7 +144,7 @@ def tables(gamma=GAMMA, ceq=CEQ):
         "gamma": gamma,
         "ceq": ceq,
         "sigma_r": sigma_r,
-        "tau_c": [tau_c(gp) for gp in gains],
+        "tau_c": correlation,
         "sigma_scale": sigma_scale,
         "refer": refer,
         "limits": [limit * 1e15 for limit in limits],

@@ -54,12 +54,9 @@ module trim_tb;
     return GAMMA * 0.233 * $pow(1.0545, code);
   endfunction
 
-  function automatic real tau_c(input real gp);
-    real total;
-    total = 1.0;
-    for (int lag = 1; lag < 2000; lag++) total += 4.0 / PI * $asin($pow(1.0 - gp, lag));
-    return total;
-  endfunction
+  // tau_c of each pump code as tools/trim_tables.py measures it on the loop equations; the
+  // generator's own tests check that value, this testbench the decisions made from it
+  real tau_c [0:7] = '{11.201, 10.727, 10.234, 9.814, 9.377, 8.996, 8.661, 8.300};
 
   function automatic real tracking(input real gp);
     return 1.0 / (gp * (2.0 - gp));
@@ -95,7 +92,7 @@ module trim_tb;
   function automatic int j_for(input real sigma_preset, input int c);
     real sigma_code;
     sigma_code = sigma_preset * $sqrt(tracking(gain(c)) / tracking(gain(0)));
-    return int'(sigma_code * tau_c(gain(c)) * CEQ * 256.0 / (2.0 * $sqrt(2.0 / PI) * TREF));
+    return int'(sigma_code * tau_c[c] * CEQ * 256.0 / (2.0 * $sqrt(2.0 / PI) * TREF));
   endfunction
 
   int  want_code;
