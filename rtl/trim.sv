@@ -37,7 +37,9 @@ module trim #(
   logic [19:0]       sigma_set;
   logic [2:0]        code_try;
   logic              clipped;
+  logic [17:0]       scale;
   logic [41:0]       scaled;
+  logic [15:0]       refer;
   logic [35:0]       referred;
   logic [39:0]       product;
   logic signed [6:0] k_raw;
@@ -45,8 +47,10 @@ module trim #(
   logic [21:0]       deviation;
   logic              moved;
 
-  assign scaled   = 42'(j_code) * 42'(sigma_scale(meter_pcode));
-  assign referred = 36'(sigma) * 36'(refer_scale(meter_pcode));
+  assign scale    = first_done ? trimmed_scale(meter_pcode) : sigma_scale(meter_pcode);
+  assign scaled   = 42'(j_code) * 42'(scale);
+  assign refer    = first_done ? trimmed_refer(meter_pcode) : refer_scale(meter_pcode);
+  assign referred = 36'(sigma) * 36'(refer);
   assign product  = 40'(sigma_preset) * 40'(k_gain(code_try));
 
   // k from the leading one of sigma * gain, which is 2^(k + 32)

@@ -37,7 +37,7 @@ def test_missing_or_garbled_summary_fails(text):
 
 def test_unknown_bench_is_refused(tmp_path):
     with pytest.raises(KeyError):
-        run_icarus.run_bench("sequencer", tmp_path)
+        run_icarus.run_bench("nokit_bench", tmp_path)
 
 
 def test_compile_error_fails(tmp_path):
@@ -85,6 +85,7 @@ def test_cosim_smoke(tmp_path):
     assert round(values["code_at_399n"]) == 523
     assert abs(values["code_rise"] - 4.0) < 0.07
 
-    assert [round(time * 1e9) for time, level in event_table(log, "d_valid") if level] == [193, 321]
-    assert event_table(log, "d_var23")[-1][1] == 341
-    assert event_table(log, "d_jcode23")[-1][1] == 11707
+    # bb is held high, so the one 64-cycle window keeps no segment and reads zero
+    assert [round(time * 1e9) for time, level in event_table(log, "d_valid") if level] == [329]
+    assert event_table(log, "d_var23")[-1][1] == 0
+    assert event_table(log, "d_jcode23")[-1][1] == 0

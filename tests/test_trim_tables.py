@@ -33,6 +33,19 @@ def test_simulated_tau_c_lies_above_the_proportional_path_alone():
     assert all(high < low for low, high in zip(table["tau_c"], table["tau_c"][1:]))
 
 
+def test_trimmed_loop_tracks_below_the_proportional_path_alone():
+    # sigma_e / sigma_p of the proportional path alone is 1 / sqrt(gp (2 - gp)); at k = -5 the
+    # integral path adds a little, trimmed to zeta = 2.38 it takes some away
+    table = trim_tables.tables()
+    preset = trim_tables.simulate(0.6 * 0.233)[1]
+    assert preset == pytest.approx(1.0 / math.sqrt(0.6 * 0.233 * (2.0 - 0.6 * 0.233)), rel=0.05)
+    for code in (0, 7):
+        gp = 0.6 * 0.233 * 1.0545 ** code
+        alone = 1.0 / math.sqrt(gp * (2.0 - gp))
+        trimmed = preset / table["trimmed_refer"][code]
+        assert 0.8 * alone < trimmed < 0.95 * alone
+
+
 def test_simulated_tau_c_is_reproducible_and_seeded():
     short = dict(cycles=16384)
     assert trim_tables.tau_c(0.15, **short) == trim_tables.tau_c(0.15, **short)
@@ -68,7 +81,7 @@ def test_k_gain_meets_zeta_of_two():
     for code in (0, 7):
         beta = 0.233 * 1.0545 ** code
         gp = 0.6 * beta
-        sigma_code = sigma / table["refer"][code]
+        sigma_code = sigma / table["trimmed_refer"][code]
         step = table["k_gain"][code] * sigma * 1e15
         delta_e = 4e-9 * step / (beta * 2200.0)
         zeta = 0.5 * math.sqrt(gp * sigma_code / (math.sqrt(2.0 / math.pi) * delta_e))
@@ -76,8 +89,9 @@ def test_k_gain_meets_zeta_of_two():
 
 
 def test_wider_dac_halves_the_gain():
+    # twice Ceq halves the shift a cycle and LSB, so the same zeta allows twice the step
     assert trim_tables.tables(ceq=4400.0)["k_gain"][3] == pytest.approx(2 * trim_tables.tables()["k_gain"][3],
-                                                                       rel=1e-12)
+                                                                       rel=0.1)
 
 
 @pytest.mark.parametrize("gamma, ceq", [(0.0, 2200.0), (0.6, 0.0), (-1.0, 2200.0)])
@@ -88,6 +102,7 @@ def test_bad_inputs_fail(gamma, ceq):
 
 def test_check_fails_on_a_changed_include(tmp_path):
     changed = tmp_path / "trim_tables.svh"
-    changed.write_text(trim_tables.render(trim_tables.tables()).replace("20'd1285", "20'd1286"))
+    text = trim_tables.render(trim_tables.tables())
+    changed.write_text(text.replace("SIGMA_LOW  = 20'd", "SIGMA_LOW  = 20'd1"))
     assert trim_tables.main(["--check", "--output", str(changed)]) == 1
     assert trim_tables.main(["--check", "--output", str(tmp_path / "missing.svh")]) == 1

@@ -21,13 +21,16 @@ CEQ = 2200.0
 # output jitter at the middle pump code
 DETECTOR_JITTER = math.hypot(1.0e-12, 0.8e-12)
 
-# tau_c is measured on the loop equations at the trim's first window: k = -5, and period jitter that
-# puts sigma_e in the middle of the table
+# tau_c is measured on the loop equations at the trim's two operating points, with period jitter that
+# puts sigma_e in the middle of the table: the first window at k = -5 in 2048-cycle segments, and the
+# trimmed loop at zeta = 2.38 (k gives 2 to 2.83) in the background's 16384-cycle segments
 K_FIRST = -5
+ZETA_TRIMMED = 2.38
 PERIOD_JITTER = 0.77e-12
-SETTLE_CYCLES = 2000
+SETTLE_CYCLES = 4000
 SIMULATED_CYCLES = 131072
-SEGMENT = 2048
+FIRST_SEGMENT = 2048
+BACKGROUND_SEGMENT = 16384
 SEED = 1
 
 SIGN_GAIN = math.sqrt(2.0 / math.pi)
@@ -64,19 +67,27 @@ def residual_variance(values):
     return sum((y - mean - slope * (x - middle)) ** 2 for x, y in enumerate(values)) / length
 
 
-def tau_c(gp, gamma=GAMMA, ceq=CEQ, cycles=SIMULATED_CYCLES, seed=SEED):
-    """tau_c that makes Var(A) = tau_c 2^k beta Ceq sigma_e / (2 sqrt(2/pi) Tref) hold on the loop equations.
+def trimmed_step(gp, gamma=GAMMA, ceq=CEQ):
+    """Integral step at which zeta = ZETA_TRIMMED for the period jitter of the simulation."""
+    sigma = PERIOD_JITTER / math.sqrt(gp * (2.0 - gp))
+    return gp * sigma * (gp / gamma) * ceq / (4.0 * ZETA_TRIMMED ** 2 * SIGN_GAIN * TREF)
 
-    The closed form of the signs' correlation under the proportional path alone reads 15 to 30% low,
-    because the integral path and the decision's retiming add correlation, so the loop is run per
-    cycle: the proportional path as a pole at 1 - gp, the sign decision retimed by one cycle, and the
-    accumulator stepping 2^k with its shift of Tref gamma / Ceq a cycle per LSB.
+
+def simulate(gp, step=2.0 ** K_FIRST, segment=FIRST_SEGMENT, gamma=GAMMA, ceq=CEQ, cycles=SIMULATED_CYCLES,
+             seed=SEED):
+    """tau_c, and sigma_e over the period jitter, of the loop equations run per cycle.
+
+    tau_c is the value that makes Var(A) = tau_c 2^k beta Ceq sigma_e / (2 sqrt(2/pi) Tref) hold. The
+    closed form of the signs' correlation under the proportional path alone reads 15 to 30% low,
+    because the integral path and the decision's retiming add correlation, and sigma_e itself falls
+    by up to 14% once the integral path damps at zeta = 2. The loop here is the proportional path as
+    a pole at 1 - gp, the sign decision retimed by one cycle, and the accumulator stepping 2^k with
+    its shift of Tref gamma / Ceq a cycle per LSB.
     """
     if not 0.0 < gp < 1.0:
         raise ValueError(f"gp {gp} outside (0, 1)")
     noise = random.Random(seed)
     shift = TREF * gamma / ceq
-    step = 2.0 ** K_FIRST
     error = accumulator = 0.0
     late = pending = False
     values, errors = [], []
@@ -87,11 +98,16 @@ def tau_c(gp, gamma=GAMMA, ceq=CEQ, cycles=SIMULATED_CYCLES, seed=SEED):
         if cycle >= SETTLE_CYCLES:
             values.append(accumulator)
             errors.append(error)
-    variance = sum(residual_variance(values[start:start + SEGMENT])
-                   for start in range(0, cycles, SEGMENT)) / (cycles // SEGMENT)
+    variance = sum(residual_variance(values[start:start + segment])
+                   for start in range(0, cycles, segment)) / (cycles // segment)
     mean = sum(errors) / cycles
     sigma = math.sqrt(sum((e - mean) ** 2 for e in errors) / cycles)
-    return variance * 2.0 * SIGN_GAIN * TREF / (step * (gp / gamma) * ceq * sigma)
+    tau = variance * 2.0 * SIGN_GAIN * TREF / (step * (gp / gamma) * ceq * sigma)
+    return tau, sigma / PERIOD_JITTER
+
+
+def tau_c(gp, **options):
+    return simulate(gp, **options)[0]
 
 
 def tracking_factor(gp):
@@ -114,18 +130,22 @@ def tables(gamma=GAMMA, ceq=CEQ):
     if not 0.0 < gamma < 1.5 or ceq <= 0.0:
         raise ValueError(f"gamma {gamma} or Ceq {ceq} out of range")
     gains = [gamma * beta(code) for code in range(CODES)]
-    reference = gains[0]
     sigma_r = detector_sigma(gamma)
 
     # sigma_e in fs from j_code at each code, J = tau_c * Ceq * sigma_e / (2 sqrt(2/pi) Tref)
-    correlation = [tau_c(gp, gamma, ceq) for gp in gains]
-    sigma_scale = [2.0 * SIGN_GAIN * TREF * 1e15 / (2 ** J_FRACTION * tau * ceq) for tau in correlation]
+    first = [simulate(gp, gamma=gamma, ceq=ceq) for gp in gains]
+    trimmed = [simulate(gp, trimmed_step(gp, gamma, ceq), BACKGROUND_SEGMENT, gamma, ceq) for gp in gains]
+    scale = 2.0 * SIGN_GAIN * TREF * 1e15 / 2 ** J_FRACTION / ceq
+    sigma_scale = [scale / tau for tau, _ in first]
+    trimmed_scale = [scale / tau for tau, _ in trimmed]
 
-    # sigma_e at a code referred to the preset code, the period jitter held fixed
-    refer = [math.sqrt(tracking_factor(reference) / tracking_factor(gp)) for gp in gains]
+    # sigma_e referred to the preset code in the first window, through the period jitter that
+    # both have in common
+    to_preset = first[0][1]
+    refer = [to_preset / ratio for _, ratio in first]
+    trimmed_refer = [to_preset / ratio for _, ratio in trimmed]
 
     # best code: output jitter equal at neighbouring codes, as sigma_e at the preset code
-    to_preset = math.sqrt(tracking_factor(reference))
     limits = []
     for low, high in zip(gains, gains[1:]):
         weight = tracking_factor(low) - tracking_factor(high)
@@ -136,17 +156,20 @@ def tables(gamma=GAMMA, ceq=CEQ):
     sigma_low = sigma_r * gains[0] / math.sqrt(1.0 - gains[0]) * to_preset
     sigma_high = sigma_r * gains[-1] / math.sqrt(1.0 - gains[-1]) * to_preset
 
-    # zeta >= 2 at code c: 2^k <= gamma beta^2 Ceq sigma_e / (16 sqrt(2/pi) Tref), sigma_e at that code
-    k_gain = [gamma * beta(code) ** 2 * ceq / (16.0 * SIGN_GAIN * TREF) / refer[code] * 1e-15
+    # zeta >= 2 at code c: 2^k <= gamma beta^2 Ceq sigma_e / (16 sqrt(2/pi) Tref), sigma_e at that code trimmed
+    k_gain = [gamma * beta(code) ** 2 * ceq / (16.0 * SIGN_GAIN * TREF) / trimmed_refer[code] * 1e-15
               for code in range(CODES)]
 
     return {
         "gamma": gamma,
         "ceq": ceq,
         "sigma_r": sigma_r,
-        "tau_c": correlation,
+        "tau_c": [tau for tau, _ in first],
+        "tau_c_trimmed": [tau for tau, _ in trimmed],
         "sigma_scale": sigma_scale,
+        "trimmed_scale": trimmed_scale,
         "refer": refer,
+        "trimmed_refer": trimmed_refer,
         "limits": [limit * 1e15 for limit in limits],
         "sigma_low": sigma_low * 1e15,
         "sigma_high": sigma_high * 1e15,
@@ -169,20 +192,25 @@ def case_function(name, width, values, comment):
 
 def render(table):
     scale = [round(value * 2 ** SIGMA_FRACTION) for value in table["sigma_scale"]]
+    trimmed = [round(value * 2 ** SIGMA_FRACTION) for value in table["trimmed_scale"]]
     refer = [round(value * 2 ** REFER_FRACTION) for value in table["refer"]]
+    trimmed_refer = [round(value * 2 ** REFER_FRACTION) for value in table["trimmed_refer"]]
     gain = [round(value * 2 ** GAIN_FRACTION) for value in table["k_gain"]]
     limits = [round(value) for value in table["limits"]] + [2 ** 20 - 1]
     lines = [
         "// generated by tools/trim_tables.py; change the generator and run it again rather than editing",
         f"// gamma {table['gamma']}, Ceq {table['ceq']:.0f}, detector noise {table['sigma_r'] * 1e12:.3f} ps a cycle,"
-        f" tau_c {' '.join(f'{value:.3f}' for value in table['tau_c'])}",
+        f" tau_c {' '.join(f'{value:.3f}' for value in table['tau_c'])},"
+        f" trimmed {' '.join(f'{value:.3f}' for value in table['tau_c_trimmed'])}",
         "",
         f"  localparam logic [19:0] SIGMA_LOW  = 20'd{round(table['sigma_low'])};",
         f"  localparam logic [19:0] SIGMA_HIGH = 20'd{round(table['sigma_high'])};",
         "",
     ]
-    lines += case_function("sigma_scale", 18, scale, "fs of sigma_e per j_code unit, Q.16")
-    lines += case_function("refer_scale", 16, refer, "sigma_e at a code to sigma_e at the preset code, Q.14")
+    lines += case_function("sigma_scale", 18, scale, "fs of sigma_e per j_code unit in the first window, Q.16")
+    lines += case_function("trimmed_scale", 18, trimmed, "the same in a background window at the trimmed setting")
+    lines += case_function("refer_scale", 16, refer, "sigma_e at a code in the first window to the preset code, Q.14")
+    lines += case_function("trimmed_refer", 16, trimmed_refer, "the same from a code at the trimmed setting")
     lines += case_function("code_limit", 20, limits, "highest sigma_e at the preset code, fs, for which a code is best")
     lines += case_function("k_gain", 20, gain, "2^k allowed per fs of sigma_e at the preset code, Q.32")
     return "\n".join(lines).rstrip() + "\n"

@@ -222,16 +222,24 @@ async def temperature_ramp(dut):
     loop.plant.drift = RAMP
     unlocked = 0
     worst = 0.0
+    errors = []
     for _ in range(RAMP_CYCLES):
         observed = decode(await loop.step())
         unlocked += not observed.lock
         worst = max(worst, abs(loop.result.phase_error))
+        errors.append(loop.result.phase_error)
     observed = loop.observed
     k = await read_signed(loop, K_NOW)
     pcode = await loop.read(PCODE_NOW)
-    dut._log.info("ramp: %.2f C, worst error %.2f ps, pcode %d, k %d, code %d, background windows %d",
-                  RAMP_CYCLES * 4e-9 * 1e4, worst * 1e12, pcode, k, observed.code,
-                  meter.value.to_unsigned() - windows)
+    sigma = await read_sigma(loop)
+    window = errors[-65536:]
+    mean = sum(window) / len(window)
+    plant_sigma = math.sqrt(sum((e - mean) ** 2 for e in window) / len(window))
+    dut._log.info("ramp: %.2f C, worst error %.2f ps, pcode %d, k %d, code %d, background windows %d, "
+                  "sigma %.3f ps, plant %.3f ps", RAMP_CYCLES * 4e-9 * 1e4, worst * 1e12, pcode, k, observed.code,
+                  meter.value.to_unsigned() - windows, sigma * 1e12, plant_sigma * 1e12)
+    check(abs(sigma / plant_sigma - 1.0) < 0.25,
+          f"ramp: background sigma {sigma * 1e12:.3f} ps against {plant_sigma * 1e12:.3f} ps in the plant")
     check(unlocked == 0 and not observed.loss_of_lock, f"ramp: lock down in {unlocked} cycles")
     check(observed.trim_done and not observed.trim_at_limit, "ramp: trim no longer done, or at a limit")
     check(k in K_RANGE and 0 <= pcode <= 7, f"ramp: setting pcode {pcode} k {k} outside its ranges")

@@ -54,9 +54,15 @@ module trim_tb;
     return GAMMA * 0.233 * $pow(1.0545, code);
   endfunction
 
-  // tau_c of each pump code as tools/trim_tables.py measures it on the loop equations; the
-  // generator's own tests check that value, this testbench the decisions made from it
-  real tau_c [0:7] = '{11.201, 10.727, 10.234, 9.814, 9.377, 8.996, 8.661, 8.300};
+  // tau_c of each pump code as tools/trim_tables.py measures it on the loop equations, in the first
+  // window and at the trimmed setting; the generator's own tests check those values, this testbench
+  // the decisions made from them
+  real tau_first [0:7]   = '{11.206, 10.730, 10.234, 9.814, 9.378, 8.998, 8.667, 8.311};
+  real tau_trimmed [0:7] = '{10.839, 10.322, 9.899, 9.350, 8.939, 8.606, 8.215, 7.894};
+
+  // sigma_e over the period jitter at each code, in the first window and trimmed, from the same runs
+  real gain_first [0:7]   = '{1.9596, 1.8835, 1.8103, 1.7385, 1.6704, 1.6052, 1.5399, 1.4788};
+  real gain_trimmed [0:7] = '{1.7107, 1.6543, 1.5987, 1.5444, 1.4916, 1.4395, 1.3886, 1.3387};
 
   function automatic real tracking(input real gp);
     return 1.0 / (gp * (2.0 - gp));
@@ -74,25 +80,26 @@ module trim_tb;
     low = gain(c);
     high = gain(c + 1);
     return detector_noise() * $sqrt((high / (2.0 - high) - low / (2.0 - low)) / (tracking(low) - tracking(high)))
-           * $sqrt(tracking(gain(0)));
+           * gain_first[0];
   endfunction
 
   function automatic real optimum_bound(input int c);
-    return detector_noise() * gain(c) / $sqrt(1.0 - gain(c)) * $sqrt(tracking(gain(0)));
+    return detector_noise() * gain(c) / $sqrt(1.0 - gain(c)) * gain_first[0];
   endfunction
 
   // 2^k allowed at code c for sigma_e at the preset code
   function automatic real step_allowed(input int c, input real sigma_preset);
     real beta, sigma_code;
     beta = gain(c) / GAMMA;
-    sigma_code = sigma_preset * $sqrt(tracking(gain(c)) / tracking(gain(0)));
+    sigma_code = sigma_preset * gain_trimmed[c] / gain_first[0];
     return GAMMA * beta * beta * CEQ * sigma_code / (16.0 * $sqrt(2.0 / PI) * TREF);
   endfunction
 
-  function automatic int j_for(input real sigma_preset, input int c);
+  function automatic int j_for(input real sigma_preset, input int c, input bit trimmed);
     real sigma_code;
-    sigma_code = sigma_preset * $sqrt(tracking(gain(c)) / tracking(gain(0)));
-    return int'(sigma_code * tau_c[c] * CEQ * 256.0 / (2.0 * $sqrt(2.0 / PI) * TREF));
+    sigma_code = sigma_preset * (trimmed ? gain_trimmed[c] : gain_first[c]) / gain_first[0];
+    return int'(sigma_code * (trimmed ? tau_trimmed[c] : tau_first[c]) * CEQ * 256.0
+                / (2.0 * $sqrt(2.0 / PI) * TREF));
   endfunction
 
   int  want_code;
@@ -176,7 +183,7 @@ module trim_tb;
 
     // normal noise levels, every code inside the table
     foreach (levels[i]) begin
-      first_trim($sformatf("sigma %.2f ps", levels[i] * 1e12), levels[i], j_for(levels[i], 0));
+      first_trim($sformatf("sigma %.2f ps", levels[i] * 1e12), levels[i], j_for(levels[i], 0, 0));
       check(!at_limit, "normal level leaves trim_at_limit clear");
       check(sigma > levels[i] * 1e15 * 0.98 && sigma < levels[i] * 1e15 * 1.02,
             $sformatf("sigma %0d fs for %.0f fs", sigma, levels[i] * 1e15));
@@ -187,41 +194,41 @@ module trim_tb;
     active = 1'b0;
     after_rise();
     active = 1'b1;
-    window(j_for(1.5e-12, 0), 0);
+    window(j_for(1.5e-12, 0, 0), 0);
     check(!done && meter_enable && k == -5, "empty window ignored");
-    window(j_for(1.5e-12, 0), 1);
+    window(j_for(1.5e-12, 0, 0), 1);
     check(done, "next window used");
 
     // calibration that cannot succeed: low noise, no noise, high noise
-    first_trim("sigma 0.45 ps", 0.45e-12, j_for(0.45e-12, 0));
+    first_trim("sigma 0.45 ps", 0.45e-12, j_for(0.45e-12, 0, 0));
     check(at_limit, "low noise sets trim_at_limit");
     first_trim("no noise", 0.0, 0);
     check(at_limit && k == -10 && pcode == 7, "no noise: floor and top code");
-    first_trim("sigma 5 ps", 5.0e-12, j_for(5.0e-12, 0));
+    first_trim("sigma 5 ps", 5.0e-12, j_for(5.0e-12, 0, 0));
     check(at_limit, "high noise sets trim_at_limit");
-    first_trim("sigma 60 ps", 60.0e-12, j_for(60.0e-12, 0));
+    first_trim("sigma 60 ps", 60.0e-12, j_for(60.0e-12, 0, 0));
 
     // the background follows a change over 25% and ignores one under it
-    first_trim("before background", 1.40e-12, j_for(1.40e-12, 0));
+    first_trim("before background", 1.40e-12, j_for(1.40e-12, 0, 0));
     enable_low_cycles = 0;
-    window(j_for(1.40e-12 * 1.2, pcode), 4);
+    window(j_for(1.40e-12 * 1.2, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "20% up: setting kept, meter running");
-    window(j_for(1.40e-12 * 0.81, pcode), 4);
+    window(j_for(1.40e-12 * 0.81, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "19% down: setting kept");
     predict(1.40e-12 * 1.28);
-    window(j_for(1.40e-12 * 1.28, pcode), 4);
+    window(j_for(1.40e-12 * 1.28, pcode, 1), 4);
     check(enable_low_cycles == 1, $sformatf("28%% up: meter restarted (%0d cycles low)", enable_low_cycles));
     check(pcode == want_code && k == want_k && !at_limit,
           $sformatf("28%% up: pcode %0d k %0d limit %b, expected %0d %0d", pcode, k, at_limit, want_code, want_k));
     enable_low_cycles = 0;
     predict(0.9e-12);
-    window(j_for(0.9e-12, pcode), 4);
+    window(j_for(0.9e-12, pcode, 1), 4);
     check(enable_low_cycles == 1 && pcode == want_code && k == want_k && at_limit,
           $sformatf("down to 0.9 ps: pcode %0d k %0d limit %b", pcode, k, at_limit));
 
     // no background: the meter stops after the first trim
     background = 1'b0;
-    first_trim("no background", 1.49e-12, j_for(1.49e-12, 0));
+    first_trim("no background", 1.49e-12, j_for(1.49e-12, 0, 0));
     check(!meter_enable, "background off: meter stopped");
     background = 1'b1;
     after_rise();

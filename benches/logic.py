@@ -1,0 +1,60 @@
+"""Logic bench: the cocotb cases with the logic closed around the per-cycle plant, and the reset test."""
+
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "rtl"))
+sys.path.insert(0, str(ROOT / "tests" / "cocotb"))
+
+import logic_runner  # noqa: E402
+import run_icarus  # noqa: E402
+
+UNKNOWN = re.compile(r"^unknown_outputs (\d+)$", re.MULTILINE)
+
+
+class LogicBenchError(RuntimeError):
+    pass
+
+
+def unknown_outputs(log):
+    """Unknown output bits that the reset test counted, from its one summary line."""
+    found = UNKNOWN.findall(log)
+    if len(found) != 1:
+        raise LogicBenchError(f"expected one unknown_outputs line in the reset test, found {len(found)}")
+    return int(found[0])
+
+
+def child_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60.0
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        _, _, log = run_icarus.run_bench("logic_reset", folder)
+        unknown = unknown_outputs(log)
+        failures, lines = logic_runner.run(folder / "cocotb")
+    except (RuntimeError, ValueError) as error:
+        print(f"logic bench could not run: {error}")
+        print(f"cpu_minutes = {child_minutes():.2f}")
+        return 1
+
+    print("failures count the failed checks of the cocotb cases, run around the stand-in plant of "
+          "tests/cocotb/standin.py and not yet the fitted loop model")
+    for line in lines:
+        print(line.replace("=", ":"))
+    print("unknown_outputs counts unknown output bits after reset in the Icarus reset test")
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"cpu_minutes = {child_minutes():.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
