@@ -92,7 +92,7 @@ def simulate(gp, step=2.0 ** K_FIRST, segment=FIRST_SEGMENT, gamma=GAMMA, ceq=CE
     late = pending = False
     values, errors = [], []
     for cycle in range(SETTLE_CYCLES + cycles):
-        error = (1.0 - gp) * (error + noise.gauss(0.0, PERIOD_JITTER) - accumulator * shift)
+        error = (1.0 - gp) * error + noise.gauss(0.0, PERIOD_JITTER) - accumulator * shift
         accumulator += step if late else -step
         late, pending = pending, error > 0.0
         if cycle >= SETTLE_CYCLES:

@@ -123,11 +123,10 @@ class Loop:
             await self.step()
 
     async def reset(self, cycles=3, phase_ps=1000):
-        """Reset asserted asynchronously in mid cycle, the plant's phase error cleared."""
+        """Reset asserted asynchronously in mid cycle; the plant runs on."""
         await self.edge
         await Timer(phase_ps, "ps")
         self.dut.rst_n.value = 0
-        self.plant.error = 0.0
         for _ in range(cycles):
             await self.step()
         self.dut.rst_n.value = 1

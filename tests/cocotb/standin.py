@@ -44,6 +44,7 @@ class Plant:
         self.detector_noise = self.parameters["detector_noise"]
         self.drift = self.parameters["drift"]
         self.error = 0.0
+        self.next_edge = self.parameters["tref"]
         self.time = 0.0
         self.missing = 0
 
@@ -53,29 +54,33 @@ class Plant:
         return band_frequency * (1.0 + (code - 512) / p["ceq"]) ** p["gamma"] * (1.0 + self.drift * self.time)
 
     def slip(self, edges=1):
-        """Swallow fb edges, one a cycle, as a disturbance that the loop does not correct would."""
+        """Swallow fb edges, as a disturbance that the loop does not correct would."""
         self.missing += edges
 
     def cycle(self, band, code, pcode, pen, ratio):
+        """One reference period: fb edges within half a period of the coming reference edge are counted,
+        and the phase error is the lag of the last of them (or of the next edge when none came)."""
         p = self.parameters
         tref = p["tref"]
-        error = self.error + ratio / self.frequency(band, code) - tref
-        if self.period_jitter:
-            error += self.random.gauss(0.0, self.period_jitter)
-        if pen:
-            error -= p["gamma"] * p["beta_low"] * p["beta_step"] ** pcode * error
-        if self.missing:
-            error += tref
-            self.missing -= 1
+        period = ratio / self.frequency(band, code)
 
-        # an fb edge beyond half a period from the reference edge belongs to the next cycle
-        edges = 1
-        if error > tref / 2:
-            edges = 0
-            error -= tref
-        elif error <= -tref / 2:
-            edges = 2
-            error += tref
+        # the pump's kick from the last phase error moves the next fb edge
+        if pen:
+            kick = p["gamma"] * p["beta_low"] * p["beta_step"] ** pcode * self.error
+            self.next_edge -= max(-tref / 2, min(tref / 2, kick))
+
+        edges = 0
+        error = None
+        while self.next_edge <= 1.5 * tref:
+            if self.missing:
+                self.missing -= 1
+            else:
+                edges += 1
+                error = self.next_edge - tref
+            self.next_edge += period + (self.random.gauss(0.0, self.period_jitter) if self.period_jitter else 0.0)
+        if error is None:
+            error = self.next_edge - tref
+        self.next_edge -= tref
 
         decision = error + p["offset"]
         if self.detector_noise:

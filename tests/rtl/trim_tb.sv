@@ -57,12 +57,12 @@ module trim_tb;
   // tau_c of each pump code as tools/trim_tables.py measures it on the loop equations, in the first
   // window and at the trimmed setting; the generator's own tests check those values, this testbench
   // the decisions made from them
-  real tau_first [0:7]   = '{11.206, 10.730, 10.234, 9.814, 9.378, 8.998, 8.667, 8.311};
-  real tau_trimmed [0:7] = '{10.839, 10.322, 9.899, 9.350, 8.939, 8.606, 8.215, 7.894};
+  real tau_first [0:7]   = '{9.640, 9.148, 8.643, 8.205, 7.757, 7.358, 7.001, 6.627};
+  real tau_trimmed [0:7] = '{9.324, 8.800, 8.360, 7.818, 7.394, 7.037, 6.636, 6.294};
 
   // sigma_e over the period jitter at each code, in the first window and trimmed, from the same runs
-  real gain_first [0:7]   = '{1.9596, 1.8835, 1.8103, 1.7385, 1.6704, 1.6052, 1.5399, 1.4788};
-  real gain_trimmed [0:7] = '{1.7107, 1.6543, 1.5987, 1.5444, 1.4916, 1.4395, 1.3886, 1.3387};
+  real gain_first [0:7]   = '{2.2781, 2.2092, 2.1435, 2.0794, 2.0195, 1.9631, 1.9063, 1.8547};
+  real gain_trimmed [0:7] = '{1.9888, 1.9403, 1.8930, 1.8472, 1.8033, 1.7603, 1.7191, 1.6790};
 
   function automatic real tracking(input real gp);
     return 1.0 / (gp * (2.0 - gp));
@@ -168,7 +168,7 @@ module trim_tb;
           $sformatf("%s: background window", name));
   endtask
 
-  real levels [0:8] = '{1.265e-12, 1.33e-12, 1.40e-12, 1.49e-12, 1.57e-12, 1.67e-12, 1.77e-12, 1.86e-12, 1.47e-12};
+  real levels [0:8] = '{1.47e-12, 1.545e-12, 1.627e-12, 1.73e-12, 1.825e-12, 1.94e-12, 2.057e-12, 2.16e-12, 1.708e-12};
 
   initial begin
 
@@ -194,41 +194,41 @@ module trim_tb;
     active = 1'b0;
     after_rise();
     active = 1'b1;
-    window(j_for(1.5e-12, 0, 0), 0);
+    window(j_for(1.73e-12, 0, 0), 0);
     check(!done && meter_enable && k == -5, "empty window ignored");
-    window(j_for(1.5e-12, 0, 0), 1);
+    window(j_for(1.73e-12, 0, 0), 1);
     check(done, "next window used");
 
     // calibration that cannot succeed: low noise, no noise, high noise
-    first_trim("sigma 0.45 ps", 0.45e-12, j_for(0.45e-12, 0, 0));
+    first_trim("sigma 0.52 ps", 0.52e-12, j_for(0.52e-12, 0, 0));
     check(at_limit, "low noise sets trim_at_limit");
     first_trim("no noise", 0.0, 0);
     check(at_limit && k == -10 && pcode == 7, "no noise: floor and top code");
-    first_trim("sigma 5 ps", 5.0e-12, j_for(5.0e-12, 0, 0));
+    first_trim("sigma 6 ps", 6.0e-12, j_for(6.0e-12, 0, 0));
     check(at_limit, "high noise sets trim_at_limit");
     first_trim("sigma 60 ps", 60.0e-12, j_for(60.0e-12, 0, 0));
 
     // the background follows a change over 25% and ignores one under it
-    first_trim("before background", 1.40e-12, j_for(1.40e-12, 0, 0));
+    first_trim("before background", 1.627e-12, j_for(1.627e-12, 0, 0));
     enable_low_cycles = 0;
-    window(j_for(1.40e-12 * 1.2, pcode, 1), 4);
+    window(j_for(1.627e-12 * 1.2, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "20% up: setting kept, meter running");
-    window(j_for(1.40e-12 * 0.81, pcode, 1), 4);
+    window(j_for(1.627e-12 * 0.81, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "19% down: setting kept");
-    predict(1.40e-12 * 1.28);
-    window(j_for(1.40e-12 * 1.28, pcode, 1), 4);
+    predict(1.627e-12 * 1.28);
+    window(j_for(1.627e-12 * 1.28, pcode, 1), 4);
     check(enable_low_cycles == 1, $sformatf("28%% up: meter restarted (%0d cycles low)", enable_low_cycles));
     check(pcode == want_code && k == want_k && !at_limit,
           $sformatf("28%% up: pcode %0d k %0d limit %b, expected %0d %0d", pcode, k, at_limit, want_code, want_k));
     enable_low_cycles = 0;
-    predict(0.9e-12);
-    window(j_for(0.9e-12, pcode, 1), 4);
+    predict(1.05e-12);
+    window(j_for(1.05e-12, pcode, 1), 4);
     check(enable_low_cycles == 1 && pcode == want_code && k == want_k && at_limit,
-          $sformatf("down to 0.9 ps: pcode %0d k %0d limit %b", pcode, k, at_limit));
+          $sformatf("down to 1.05 ps: pcode %0d k %0d limit %b", pcode, k, at_limit));
 
     // no background: the meter stops after the first trim
     background = 1'b0;
-    first_trim("no background", 1.49e-12, j_for(1.49e-12, 0, 0));
+    first_trim("no background", 1.73e-12, j_for(1.73e-12, 0, 0));
     check(!meter_enable, "background off: meter stopped");
     background = 1'b1;
     after_rise();
