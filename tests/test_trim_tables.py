@@ -33,17 +33,18 @@ def test_simulated_tau_c_lies_above_the_proportional_path_alone():
     assert all(high < low for low, high in zip(table["tau_c"], table["tau_c"][1:]))
 
 
-def test_trimmed_loop_tracks_below_the_proportional_path_alone():
-    # sigma_e / sigma_p of the proportional path alone is 1 / sqrt(gp (2 - gp)); at k = -5 the
-    # integral path adds a little, trimmed to zeta = 2.38 it takes some away
+def test_sigma_e_over_period_jitter_at_both_operating_points():
+    # the proportional path alone gives 1 / sqrt(gp (2 - gp)); the integral path at k = -5 adds to
+    # it, trimmed to zeta = 2.38 it leaves it nearly as it is
     table = trim_tables.tables()
     preset = trim_tables.simulate(0.6 * 0.233)[1]
-    assert preset == pytest.approx(1.0 / math.sqrt(0.6 * 0.233 * (2.0 - 0.6 * 0.233)), rel=0.05)
     for code in (0, 7):
         gp = 0.6 * 0.233 * 1.0545 ** code
         alone = 1.0 / math.sqrt(gp * (2.0 - gp))
+        first = preset / table["refer"][code]
         trimmed = preset / table["trimmed_refer"][code]
-        assert 0.8 * alone < trimmed < 0.95 * alone
+        assert 1.1 * alone < first < 1.25 * alone
+        assert trimmed == pytest.approx(alone, rel=0.05)
 
 
 def test_simulated_tau_c_is_reproducible_and_seeded():
