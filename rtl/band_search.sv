@@ -11,17 +11,19 @@ module band_search #(
   input  logic                 start,
   input  logic                 walk,
   input  logic                 walk_up,
+  input  logic [1:0]           lead,
   input  logic [BAND_BITS-1:0] band_from,
   input  logic [7:0]           fb_count,
   output logic [BAND_BITS-1:0] band,
   output logic                 busy,
+  output logic                 reload,
   output logic                 done
 );
 
   localparam logic [BAND_BITS-1:0] SLOWEST = '1;
   localparam int BIT_WIDTH = $clog2(BAND_BITS + 1);
 
-  typedef enum logic [1:0] {IDLE, SETTLE, COUNT} state_t;
+  typedef enum logic [1:0] {IDLE, LEAD, SETTLE, COUNT} state_t;
 
   state_t               state;
   logic                 walking;
@@ -29,6 +31,7 @@ module band_search #(
   logic [BIT_WIDTH-1:0] bit_index;
   logic [BAND_BITS-1:0] result;
   logic [BAND_BITS-1:0] result_next;
+  logic [1:0]           steps;
   logic [5:0]           timer;
   logic [7:0]           start_count;
   logic [7:0]           measured;
@@ -49,9 +52,12 @@ module band_search #(
       band        <= '0;
       timer       <= '0;
       start_count <= '0;
+      steps       <= '0;
+      reload      <= 1'b0;
       done        <= 1'b0;
     end else begin
-      done <= 1'b0;
+      done   <= 1'b0;
+      reload <= 1'b0;
 
       // binary search from the top bit, trying band result + 2^bit - 1 with the DAC at mid-code
       if (start) begin
@@ -62,13 +68,27 @@ module band_search #(
         band      <= (BAND_BITS'(1) << (BAND_BITS - 1)) - BAND_BITS'(1);
         timer     <= '0;
       end else if (walk) begin
-        state   <= SETTLE;
+        if (lead == '0) state <= SETTLE;
+        else            state <= LEAD;
         walking <= 1'b1;
         up      <= walk_up;
+        steps   <= lead;
         band    <= band_from;
         timer   <= '0;
       end else begin
         case (state)
+          // where mid-code lies against the direction of travel, the DAC is reloaded with a band step
+          // of its own, or with the second one when the code sits more than a band step from mid
+          LEAD: begin
+            steps <= steps - 2'd1;
+            if (up && band != '0)             band <= band - 1'b1;
+            else if (!up && band != SLOWEST)  band <= band + 1'b1;
+            if (steps == 2'd1) begin
+              reload <= 1'b1;
+              state  <= SETTLE;
+            end
+          end
+
           SETTLE: begin
             timer <= timer + 6'd1;
             if (timer == 6'(SETTLE_CYCLES - 1)) begin

@@ -52,6 +52,8 @@ module nelqa_logic #(
   logic                 start_search;
   logic                 start_walk;
   logic                 walk_up;
+  logic [1:0]           lead;
+  logic                 reload;
   logic                 integral_enable;
   logic                 integral_load;
   logic                 lock_enable;
@@ -150,6 +152,7 @@ module nelqa_logic #(
     .sign            (bb_late),
     .code            (acc[21:12]),
     .search_done     (search_done),
+    .reload          (reload),
     .lock            (lock),
     .loss            (loss),
     .state           (state),
@@ -160,6 +163,7 @@ module nelqa_logic #(
     .start_search    (start_search),
     .start_walk      (start_walk),
     .walk_up         (walk_up),
+    .lead            (lead),
     .integral_enable (integral_enable),
     .integral_load   (integral_load),
     .lock_enable     (lock_enable),
@@ -173,10 +177,12 @@ module nelqa_logic #(
     .start     (start_search),
     .walk      (start_walk),
     .walk_up   (walk_up),
+    .lead      (lead),
     .band_from (band),
     .fb_count  (fb_count),
     .band      (band_found),
     .busy      (search_busy),
+    .reload    (reload),
     .done      (search_done)
   );
 

@@ -3,7 +3,8 @@
 module sequencer #(
   parameter int                BIAS_CYCLES = 64,
   parameter logic signed [4:0] K_START     = 5'sd2,
-  parameter logic signed [4:0] K_PRESET    = -5'sd5
+  parameter logic signed [4:0] K_PRESET    = -5'sd5,
+  parameter int                STEP_CODES  = 256
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -13,6 +14,7 @@ module sequencer #(
   input  logic              sign,
   input  logic [9:0]        code,
   input  logic              search_done,
+  input  logic              reload,
   input  logic              lock,
   input  logic              loss,
   output logic [2:0]        state,
@@ -23,6 +25,7 @@ module sequencer #(
   output logic              start_search,
   output logic              start_walk,
   output logic              walk_up,
+  output logic [1:0]        lead,
   output logic              integral_enable,
   output logic              integral_load,
   output logic              lock_enable,
@@ -41,10 +44,14 @@ module sequencer #(
   logic [6:0] timer;
   logic       sign_before;
   logic       walk_end;
+  logic       walk_start;
   logic       toward;
+  logic       far;
 
   // mid-code is loaded on entering a walk only where that already moves toward the new target
-  assign toward = ratio_up ? code < 10'd512 : code > 10'd512;
+  assign toward = ratio_up ? code <= 10'd512 : code >= 10'd512;
+  assign far    = ratio_up ? code > 10'(512 + STEP_CODES) : code < 10'(512 - STEP_CODES);
+  assign walk_start = state_next == WALK && (state != WALK || ratio_changed);
 
   always_comb begin
     state_next = state;
@@ -78,6 +85,7 @@ module sequencer #(
       start_search    <= 1'b0;
       start_walk      <= 1'b0;
       walk_up         <= 1'b0;
+      lead            <= '0;
       integral_enable <= 1'b0;
       integral_load   <= 1'b1;
       lock_enable     <= 1'b0;
@@ -98,14 +106,16 @@ module sequencer #(
       integral_enable <= state_next == ACQUIRE || state_next == LOCKED;
 
       start_search <= state_next == SEARCH && (state != SEARCH || ratio_changed);
-      start_walk   <= state_next == WALK && (state != WALK || ratio_changed);
-      if (state_next == WALK && (state != WALK || ratio_changed)) walk_up <= ratio_up;
+      start_walk   <= walk_start;
+      if (walk_start) begin
+        walk_up <= ratio_up;
+        lead    <= toward ? 2'd0 : far ? 2'd2 : 2'd1;
+      end
 
-      // the walk ends with the DAC at mid-code, a cycle before the pump comes on
       walk_end <= state == WALK && search_done && !ratio_changed;
       case (state_next)
         IDLE, BIAS, SEARCH: integral_load <= 1'b1;
-        WALK:               integral_load <= (state != WALK && toward) || (search_done && !ratio_changed);
+        WALK:               integral_load <= (walk_start && toward) || reload;
         default:            integral_load <= 1'b0;
       endcase
 

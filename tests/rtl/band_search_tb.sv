@@ -19,6 +19,9 @@ module band_search_case #(
   logic            start = 1'b0;
   logic            walk = 1'b0;
   logic            walk_up = 1'b0;
+  logic [1:0]      lead = 2'd0;
+  logic            reload;
+  int              reloads;
   logic [BITS-1:0] band_from = '0;
   logic [7:0]      fb_count;
   logic [BITS-1:0] band;
@@ -64,6 +67,7 @@ module band_search_case #(
   always @(posedge clk) begin
     #150;
     check((^{band, busy, done}) !== 1'bx, "unknown output");
+    if (reload) reloads++;
     if (busy) begin
       busy_cycles++;
       if (band != band_before && direction != 0)
@@ -84,9 +88,11 @@ module band_search_case #(
     return BANDS - 1;
   endfunction
 
-  function automatic int expected_walk(input int n, input int from, input bit up);
+  function automatic int expected_walk(input int n, input int from, input bit up, input int steps);
     int b;
-    b = from;
+    b = up ? from - steps : from + steps;
+    if (b < 0) b = 0;
+    if (b > BANDS - 1) b = BANDS - 1;
     if (up) while (b > 0 && ideal_count(b, n) < 64.0) b--;
     else    while (b < BANDS - 1 && ideal_count(b, n) >= 66.0) b++;
     return b;
@@ -110,14 +116,16 @@ module band_search_case #(
           $sformatf("search took %0d cycles", busy_cycles));
   endtask
 
-  task automatic run_walk(input int n, input int from, input bit up);
+  task automatic run_walk(input int n, input int from, input bit up, input int steps = 0);
     int want;
-    want = expected_walk(n, from, up);
+    want = expected_walk(n, from, up, steps);
     ratio = n;
     @(posedge clk);
     #200;
     band_from = from;
     walk_up = up;
+    lead = steps;
+    reloads = 0;
     walk = 1'b1;
     @(posedge clk);
     #200 walk = 1'b0;
@@ -126,6 +134,7 @@ module band_search_case #(
     @(posedge clk);
     #200;
     direction = 0;
+    check(reloads == (steps != 0), $sformatf("walk with %0d lead steps gave %0d reloads", steps, reloads));
     check(band == want, $sformatf("walk %s from %0d, scale %.3f, N %0d: band %0d expected %0d",
                                   up ? "up" : "down", from, scale, n, band, want));
   endtask
@@ -161,6 +170,14 @@ module band_search_case #(
       for (int n = 12; n <= 16; n++) begin
         if (!ambiguous(n, 64)) run_walk(n, from, 1'b1);
         if (!ambiguous(n, 66)) run_walk(n, from, 1'b0);
+      end
+    end
+
+    // lead steps of one or two bands, with one reload, before the first count
+    for (int n = 12; n <= 16; n++) begin
+      for (int steps = 1; steps <= 2; steps++) begin
+        if (!ambiguous(n, 64)) run_walk(n, BANDS / 2, 1'b1, steps);
+        if (!ambiguous(n, 66)) run_walk(n, BANDS / 2 - 3, 1'b0, steps);
       end
     end
 

@@ -13,11 +13,13 @@ module sequencer_tb;
   logic              sign = 1'b0;
   logic [9:0]        code = 10'd512;
   logic              search_done = 1'b0;
+  logic              reload = 1'b0;
   logic              lock = 1'b0;
   logic              loss = 1'b0;
   logic [2:0]        state;
   logic              pen, prst, fast, bias_enable;
   logic              start_search, start_walk, walk_up;
+  logic [1:0]        lead;
   logic              integral_enable, integral_load, lock_enable, trim_active;
   logic signed [4:0] k;
 
@@ -66,6 +68,13 @@ module sequencer_tb;
     search_done = 1'b1;
     cycles(1);
     search_done = 1'b0;
+    cycles(1);
+  endtask
+
+  task automatic pulse_reload;
+    reload = 1'b1;
+    cycles(1);
+    reload = 1'b0;
     cycles(1);
   endtask
 
@@ -162,37 +171,54 @@ module sequencer_tb;
     pulse_loss();
     check(state == SEARCH, "DAC end in acquisition restarts the search");
 
-    // walk up from a code above mid: no load at entry, one at the end
+    // walk up from a code above mid: no load at entry, one with the lead step
     pulse_done();
     pulse_lock();
     code = 10'd600;
     walks = 0;
     loads = 0;
     change_ratio(1'b1);
-    check(state == WALK && walks == 1 && walk_up && !pen && prst && !integral_enable, "walk up");
+    check(state == WALK && walks == 1 && walk_up && lead == 1 && !pen && prst && !integral_enable, "walk up");
     cycles(20);
     check(loads == 0, $sformatf("walk up from code 600: %0d loads at entry", loads));
+    pulse_reload();
+    check(loads == 1, $sformatf("reload with the lead step: %0d loads", loads));
     pulse_done();
     check(state == ACQUIRE && k == 2 && loads == 1, $sformatf("walk end: state %0d, %0d loads", state, loads));
+
+    // more than a band step above mid takes two lead steps
+    code = 10'd800;
+    loads = 0;
+    change_ratio(1'b1);
+    check(state == WALK && lead == 2 && loads == 0, $sformatf("walk up from code 800: lead %0d", lead));
+    pulse_done();
 
     // walk up from below mid loads mid-code at once
     code = 10'd400;
     loads = 0;
     change_ratio(1'b1);
-    check(state == WALK && loads == 1, "walk up from code 400 loads mid-code");
+    check(state == WALK && lead == 0 && loads == 1, "walk up from code 400 loads mid-code");
     code = 10'd512;
 
     // a second change restarts the walk with its own direction
     change_ratio(1'b0);
-    check(state == WALK && walks == 3 && !walk_up, "second change restarts the walk");
+    check(state == WALK && walks == 4 && !walk_up && lead == 0, $sformatf("second change restarts the walk (%0d walks)", walks));
     pulse_done();
     check(state == ACQUIRE, "acquisition after the walk");
 
-    // walk down from above mid loads at once
+    // walk down from above mid loads at once, from below it leads by one or two bands
     code = 10'd700;
     loads = 0;
     change_ratio(1'b0);
-    check(state == WALK && loads == 1, "walk down from code 700 loads mid-code");
+    check(state == WALK && loads == 1 && lead == 0, "walk down from code 700 loads mid-code");
+    pulse_done();
+    code = 10'd300;
+    change_ratio(1'b0);
+    check(state == WALK && lead == 1, $sformatf("walk down from code 300: lead %0d", lead));
+    pulse_done();
+    code = 10'd200;
+    change_ratio(1'b0);
+    check(state == WALK && lead == 2, $sformatf("walk down from code 200: lead %0d", lead));
 
     // run low stops everything
     run = 1'b0;
