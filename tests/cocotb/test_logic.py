@@ -85,6 +85,8 @@ async def cold_start(loop, check, corner, limit=3000, label=None):
         if lock_at and settled_at:
             break
 
+    loop.dut._log.info("%s: band %s, lock flag after %s cycles, within 10 ps after %s cycles", name, band, lock_at,
+                       settled_at)
     check(fast == 64, f"{name}: fast high for {fast} cycles, 64 expected")
     check(pen_in_bias == 0, f"{name}: pump on in {pen_in_bias} cycles of the bias wait")
     check(band in search_bands(corner, 16), f"{name}: search chose band {band}, expected {search_bands(corner, 16)}")
