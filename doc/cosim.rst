@@ -21,8 +21,8 @@ Parameter      Default    Meaning
 PRESET         22'h200000 Accumulator start value, 10.12 fixed point
 K              -3         Integral step is 2^K integer LSBs, -12 to +2
 PCODE          0          Pump code used to normalise the jitter estimate
-WINDOW_LOG2    5          Estimator window of 2^WINDOW_LOG2 cycles
-SEGMENT_LOG2   5          Segments of 2^SEGMENT_LOG2 cycles within a window
+WINDOW_LOG2    5          Estimator window of 2^WINDOW_LOG2 cycles, 64 at least
+SEGMENT_LOG2   5          Segments of 2^SEGMENT_LOG2 cycles within a window, 16 at least
 HOLD_CYCLES    8          Reference cycles held after reset
 ============== ========== ================================================
 
@@ -72,7 +72,7 @@ Smoke deck
     printf 'set num_threads=1\n' > $NELQA_COSIM_DIR/.spiceinit
     SPICE_USERINIT_DIR=$NELQA_COSIM_DIR ngspice -b benches/cosim_smoke.sp
 
-With the default parameters the accumulator rises by 512 raw units (1/8 LSB) every cycle, so the mean of ``code`` rises by 4 LSB in 32 cycles. A 32-sample ramp of 512 has a variance of 512² (32² - 1) / 12, which the estimator reports as 341 in units of 1/256 LSB², and J = 341 · 2³ / 0.233 gives ``j_code`` 11707. The table lists what the deck printed with the logic only and no transistors in the netlist.
+With the default parameters the accumulator rises by 512 raw units (1/8 LSB) every cycle, so the mean of ``code`` rises by 4 LSB in 32 cycles. The estimator's shortest window is 64 cycles, and with ``bb`` held high every segment has all its signs positive and is dropped, so the one window of the run reads zero. The table lists what the deck printed with the logic only and no transistors in the netlist.
 
 ============================== =========================== ================
 Quantity                       Expected                    Simulated
@@ -80,9 +80,8 @@ Quantity                       Expected                    Simulated
 pen rise, prst and fast fall   37.07 ns                    37.07 ns
 code at 39, 203 and 399 ns     512, 517 or 518, 523 or 524 512, 517, 523
 Rise of mean code in 32 cycles 4.0 LSB                     4.000 LSB
-valid pulses                   193.06 and 321.06 ns        193.06, 321.06 ns
-variance                       341                         341
-j_code                         11707                       11707
+valid pulse                    329 ns                      329 ns
+variance and j_code            0, every segment dropped    0, 0
 ============================== =========================== ================
 
 The CPU time of 100 reference cycles at a 1 ps maximum step was measured with ``/usr/bin/time`` on this deck, repeated three times, and on two variants of it.
@@ -102,12 +101,6 @@ Testbenches
 
 The Icarus testbenches in ``tests/rtl/`` are self-checking and end with a line ``checks N failures M``. ``python3 tests/rtl/run_icarus.py`` compiles and runs all of them in a temporary folder and exits nonzero on any failure, and ``pytest tests/test_rtl.py`` does the same, adds the smoke deck, and checks that a set of slips planted in copies of the sources is caught.
 
-=================== =============== ======= =========
-Testbench           Module          Checks  Failures
-=================== =============== ======= =========
-integral_tb.sv      integral        21892   0
-jitter_meter_tb.sv  jitter_meter    11890   0
-loop_logic_tb.sv    loop_logic      178     0
-=================== =============== ======= =========
+The testbenches of every logic module, and the checks each made in its last run, are listed in doc/logic.rst.
 
 Icarus 13 can return 1 from ``$isunknown`` on a concatenation of known signals once it has been evaluated before, so the testbenches detect unknown bits with the reduction XOR instead.

@@ -154,3 +154,36 @@ Settings changed in mid-window
    negative L·S2 - S1² and a J at a k the window never ran at. This was found by reading the code,
    not by a failing run. The meter now takes its settings while enable is low and holds them while
    it is high, and the Icarus test has a case for it.
+
+Trend square too large to synthesise
+   The first version with slope removal squared the full 50-bit trend term C in a 102-bit product,
+   and a generic Yosys synthesis of the logic stopped in ABC after 15 minutes. C is now squared on its
+   leading 24 bits, a relative error of 2^-23 at most, and the synthesis ends in about 80 s.
+
+logic
+-----
+
+σe estimate read 25 to 36% high
+   With τc taken from the closed form of the sign correlation under the proportional path alone, the
+   first trim window read σe 27% above the plant's in the first cocotb run, and a per-cycle Python
+   run of the plant and integral path gave 1.14 to 1.36 times the truth over k = −9 to −5. The
+   integral path and the retimed decision add correlation that the closed form leaves out. τc is now
+   measured by the table generator on the loop's equations run per cycle.
+
+Background estimate drove the trim to a clipped setting
+   In the temperature-ramp case the background window read σe 31% below the first window, so the
+   trim followed it to pump code 0, k = −10 with trim_at_limit set. σe at the trimmed setting (ζ about
+   2) is lower than the proportional path alone predicts, while the first window at k = −5 is higher,
+   and σe had been referred between codes as if the proportional path alone set it. The generator
+   now measures σe over the period jitter at both operating points, with τc for each, and the trim
+   refers every estimate through the one that matches its window. The background estimate then held
+   within 25% and the setting was kept.
+
+Ratio change from 16 to 12 did not relock
+   The walk counted at the code held from the old lock (304, below mid-code), stopped at band 7 and
+   then loaded mid-code, which put the ring 8% above the target. The proportional path could not hold
+   that without slipping, the slips geared k down to −5 within a hundred cycles, and the loop had not
+   settled after 3000 cycles. The walk now counts at mid-code at every band: the reload comes on
+   entering the walk where it moves toward the target, and otherwise with the first band step, or the
+   second when the code sits more than a band step from mid-code, so every move still goes toward the
+   target. All 20 ratio pairs then relocked within 515 cycles.

@@ -1,0 +1,274 @@
+Loop logic
+==========
+
+The logic of NELQA runs on clk_ref at 250 MHz and closes the digital side of the loop. It brings the
+loop up from reset, finds the ring's band by counting fb, runs the integral path, flags lock and loss
+of lock from cycle slips, measures the jitter from the accumulator and trims the pump code and the
+integral step from that measurement. The top module is ``nelqa_logic`` in ``rtl/nelqa_logic.sv``.
+Every module is synthesisable SystemVerilog, every flip-flop has an asynchronous reset, and rtl/
+holds no initial block.
+
+============= ===============================================================================
+Module        Function
+============= ===============================================================================
+sequencer     Start-up, band search, acquisition with step gearing, lock, trim and ratio change
+band_search   Binary band search and the one-band walk after a ratio change, both by counting fb
+fb_counter    Gray-coded fb edge counter in the fb domain, captured on the falling edge of clk
+lock_detect   Lock and loss of lock from the running difference of fb and reference edges
+integral      Accumulator with step ±2^k, bb retimed on the falling edge, first-order ΣΔ to the DAC
+jitter_meter  Variance of the accumulator about each segment's line, and J = Var / (2^k·β)
+trim          Conversion of J to σe, choice of pump code and k, trim_done and trim_at_limit
+registers     8-bit register port with the settings, overrides, status and the jitter estimate
+============= ===============================================================================
+
+Ports
+-----
+
+==================== ========= ===========================================================
+Port                 Direction Function
+==================== ========= ===========================================================
+clk                  in        clk_log from ref_rx, 250 MHz
+rst_n                in        Asynchronous reset, active low
+fb                   in        Divider output, counted in its own clock domain
+bb                   in        Bang-bang decision, 1 when fb lags, taken on the falling edge
+reg_write            in        Write strobe, sampled on the rising edge of clk
+reg_address[4:0]     in        Register address
+reg_write_data[7:0]  in        Write data
+reg_read_data[7:0]   out       Read data of the addressed register, combinational
+band[BAND_BITS-1:0]  out       Capacitor band of the ring
+code[9:0]            out       DAC code
+pcode[2:0]           out       Pump code, β = 0.233·1.0545^pcode
+s[2:0]               out       Swallow count, ratio − 12
+pen                  out       Pump enable
+prst                 out       PFD held in reset
+fast                 out       Bias filter bypassed
+bias_enable          out       Bias on
+lock                 out       Lock flag
+loss_of_lock         out       Sticky loss-of-lock flag
+trim_done            out       First trim finished
+trim_at_limit        out       The trim's pump code or k was clipped
+==================== ========= ===========================================================
+
+Sequence
+--------
+
+After reset the sequencer holds the loop idle for one cycle and then runs through the states below.
+Every output that drives the analog blocks comes from a flip-flop, so it cannot glitch. The pump is
+off and the PFD held in reset in every state but acquisition and lock, which keeps the proportional
+path out of every fb count.
+
+=========== ==== ==== ==== =================================================== =========================
+State       pen  prst fast Action                                              Exit
+=========== ==== ==== ==== =================================================== =========================
+idle        0    1    0    Bias off, accumulator at mid-code                   run set
+bias        0    1    1    Bias on with its filter bypassed, 64 cycles         after 64 cycles
+search      0    1    0    Binary band search with the DAC at mid-code         search done
+acquire     1    0    0    Integral path from k = +2, halved at each sign      lock, loss, ratio change
+                           change down to k = −5
+locked      1    0    0    Trim, then the background estimate                  loss, ratio change
+walk        0    1    0    One band at a time toward the new ratio's target    walk done
+=========== ==== ==== ==== =================================================== =========================
+
+A loss of lock in acquisition or lock starts a new band search. A ratio change in acquisition or
+lock starts a walk, and one during a search restarts the search. Clearing run returns the sequencer
+to idle from any state.
+
+Band search
+-----------
+
+Each step of the search sets a band, waits 8 cycles and counts fb over 64 reference cycles. The
+count is the difference of two captures of the Gray-coded counter, so an fb edge that meets the
+capture moves it by one count at most. A count of 66 or more means that the band is too fast at
+mid-code. The search is a binary search for the fastest band whose count is below 66: with a result
+r starting at 0, each bit from the top tries band r + 2^bit − 1 and adds 2^bit to r when that band
+is too fast. Four band bits take 4 × 72 cycles (1.15 µs). The band width is the parameter BAND_BITS,
+and the search and the walk take a fifth bit without change.
+
+Ratio change
+------------
+
+A ratio change applies the new swallow count at once and walks the band one step at a time toward
+the new target, counting at mid-code at every band. The frequency moves monotonically. Where loading
+mid-code already moves the ring toward the new target, the DAC is reloaded on entering the walk.
+Otherwise it is reloaded together with the first band step, or with the second when the code sits
+more than STEP_CODES (256) from mid-code, the codes of about one band step. A walk down stops at the
+first band whose count is below 66, as the search would. A walk up stops at the first band whose
+count reaches 64, so it passes the search's choice by one band at most, and the DAC covers that.
+Acquisition then starts from k = +2 as after a search.
+
+Lock and loss of lock
+---------------------
+
+fb_counter counts fb edges in the fb domain in Gray code. The count is captured on the falling edge
+of clk, half a cycle from the fb edge that lock aligns with the rising edge, and decoded on the
+rising edge. The delay of the counter and of the clock trees must stay well under half a cycle for
+this to hold. lock_detect keeps the running difference of fb edges and reference cycles. Lock is
+flagged after two consecutive 64-cycle windows with no change of the difference, once the last
+256-cycle block held 25 to 75% positive signs. Lock is lost when the difference moves two counts
+from its value at lock, or when the accumulator stays at either end for 64 cycles, which also ends
+an acquisition that cannot succeed. The loss sets the sticky flag loss_of_lock.
+
+Jitter measurement and trim
+---------------------------
+
+jitter_meter takes the accumulator every cycle and, in segments of 2^segment_log2 samples, forms the
+variance about the segment's least-squares line, so a slow ramp of the accumulator drops out. A
+segment whose share of positive signs lies outside 25 to 75% is dropped, and the window's variance
+is the mean over the kept segments (a bit-serial division when some are dropped). Windows run from
+64 to 65,536 cycles and segments from 16 to 16,384. The output j_code is J = Var / (2^k·β) in units
+of 1/256 LSB, and kept gives the number of kept segments. A window with none kept gives no estimate.
+
+Once lock is flagged the presets hold (pump code 0, k = −5) and one window of 2048 cycles, in a
+single segment, is measured. trim converts J to σe with
+
+    σe = J · 2·√(2/π)·Tref / (τc · Ceq)
+
+refers it to the preset code, and sets the pump code from the table of the best code against σe.
+k is then the largest value with ζ ≥ 2 at that code, where
+
+    2^k ≤ γ·β²·Ceq·σe / (16·√(2/π)·Tref)
+
+and where that asks for k below the floor of −10, the pump code rises until the floor gives ζ ≥ 2.
+trim_at_limit is set when σe lies outside the table's range, when k had to be clipped, or when even
+the top pump code cannot bring ζ to 2 at the floor. The first trim ends about 2070 cycles (8.3 µs)
+after lock. In the background the meter then runs windows of 65,536 cycles in four segments at the
+trimmed setting, and the setting follows when σe, referred to the preset code, moves by more than
+25% from the value it was set from.
+
+The tables are written by ``tools/trim_tables.py`` into ``rtl/trim_tables.svh``, for γ = 0.6 and
+Ceq = 2200 (the wider DAC of the architecture's "Range and drift"), and must be generated again when
+either changes (``python3 -m tools.trim_tables --gamma G --ceq C``). τc and the ratio of σe to the
+ring's period jitter are measured on the loop's equations run per cycle (the proportional path as a
+pole at 1 − gp, the decision retimed by one cycle, the accumulator stepping 2^k), at both operating
+points: the first window at k = −5, and the trimmed loop at ζ = 2.38 in the background's segments.
+σe is referred between codes and between the two operating points through that ratio, with the
+period jitter held fixed. The best code minimises the output jitter of a ring-driven tracking error
+plus a white detector-side noise, set so that the detector side gives the jitter budget's 1.28 ps
+(pump and PFD 1.0 ps, reference path 0.8 ps) at the middle code. With these tables the range of
+the table is σe = 1.45 to 2.18 ps at the preset code. The loop model will replace these assumptions
+with its fitted values.
+
+Registers
+---------
+
+Writes take effect on the rising edge of clk with reg_write high. A write of an illegal value is
+refused, the setting in force is kept and an error flag is set. Error flags and loss_of_lock are
+sticky and are cleared by writing 1 to their bit of STATUS. Multi-byte values are read one byte at a
+time and are not captured together.
+
+======= ============== ====== ======== =========================================================
+Address Name           Access Reset    Content
+======= ============== ====== ======== =========================================================
+0x00    CONTROL        rw     0x07     [0] run, [1] trim enable, [2] background enable
+0x01    RATIO          rw     16       Ratio N, 12 to 16; another value sets the ratio error
+0x02    OVERRIDE       rw     0x00     [0] band, [1] code, [2] pump code, [3] k from the registers
+0x03    BAND           rw     0        Band override
+0x04    CODE_LOW       rw     0x00     DAC code override, bits 7 to 0
+0x05    CODE_HIGH      rw     0x02     DAC code override, bits 9 and 8
+0x06    PCODE          rw     0        Pump code override
+0x07    K              rw     −5       k override, two's complement, −12 to +2; another value
+                                       sets the k error
+0x08    STATUS         r, w1c 0x00     [0] lock, [1] loss of lock, [2] trim_done, [3] trim_at_limit,
+                                       [4] ratio error, [5] k error, [6] value error
+0x09    STATE          r               Sequencer state: 0 idle, 1 bias, 2 search, 3 acquire,
+                                       4 locked, 5 walk
+0x0a    BAND_NOW       r               Band in force
+0x0b    CODE_NOW_LOW   r               DAC code in force, bits 7 to 0
+0x0c    CODE_NOW_HIGH  r               DAC code in force, bits 9 and 8
+0x0d    PCODE_NOW      r               Pump code in force
+0x0e    K_NOW          r               k in force, two's complement
+0x0f    SIGMA_LOW      r               Latest σe estimate in fs at the setting in force, bits 7 to 0
+0x10    SIGMA_MIDDLE   r               Bits 15 to 8
+0x11    SIGMA_HIGH     r               Bits 19 to 16
+======= ============== ====== ======== =========================================================
+
+The value error is set by a nonzero reserved bit in CONTROL, OVERRIDE, CODE_HIGH or PCODE, a band
+beyond BAND_BITS, and a write to a read-only or unused address.
+
+Parameters
+----------
+
+============ ============= ====================================================================
+Module       Parameter     Value and meaning
+============ ============= ====================================================================
+nelqa_logic  BAND_BITS     4, width of the band code
+sequencer    BIAS_CYCLES   64, length of the bias wait
+sequencer    K_START       +2, k at the start of acquisition
+sequencer    K_PRESET      −5, k at the end of the gearing and through the first trim window
+sequencer    STEP_CODES    256, DAC codes of about one band step
+band_search  SETTLE_CYCLES 8, cycles between a band change and its count
+band_search  THRESHOLD     66, count of a band too fast at mid-code
+band_search  UP_THRESHOLD  64, count at which a walk up stops
+trim         K_FLOOR       −10, lowest k, set by a drift of 10 °C a millisecond
+============ ============= ====================================================================
+
+Verification
+------------
+
+The Icarus testbenches in tests/rtl/ are self-checking and are run by ``tests/rtl/run_icarus.py``
+and by pytest. logic_reset_tb closes the whole logic around a small behavioural loop written in the
+testbench, asserts reset at several clock phases in every state of the sequencer and during a
+register write, and counts every unknown output bit after the first reset. The counts below are
+from the run of this revision.
+
+=================== =========================================================== =======
+Testbench           What it checks                                              Checks
+=================== =========================================================== =======
+integral_tb         Steps, saturation, retiming of bb, ΣΔ mean                  21892
+jitter_meter_tb     Variance about the line against a reference model, dropped  100353
+                    segments, the division, windows up to 2^16
+band_search_tb      Search against counted bands at 4 and 5 band bits, walks    47705
+                    and lead steps
+lock_detect_tb      Gray count at the capture edge, lock timing, slips of one   11345
+                    and two counts, DAC end, lopsided signs
+registers_tb        Reads, writes, refused values, sticky flags                 297
+sequencer_tb        Bias wait, gearing, walk loads and lead, reset in each      1743
+                    state
+trim_tb             Code and k against the loop equations, clipping, background 611
+                    follow
+logic_reset_tb      Reset in every state, unknown outputs (0)                   9154
+loop_logic_tb       The loop bench's co-simulation top (doc/cosim.rst)          227
+=================== =========================================================== =======
+
+The cocotb bench in tests/cocotb/ runs the logic in Icarus and closes it around a per-cycle plant,
+once each reference cycle at the falling edge of clk. Until the loop model's plant lands, the plant
+is the stand-in of ``tests/cocotb/standin.py``: a ring with made-up band tables at tt, ss and ff, the
+proportional kick of gp·e on the next fb edge, white period jitter of 0.75 ps a cycle and a
+detector offset. Its figures therefore say how the logic behaves, not how the loop does. The
+harness counts every cycle in which the pump is on while band_search counts. The table lists the run
+``signoff sim signoff/nelqa.toml logic --corner tt`` of this revision (RTL in Icarus around the
+stand-in, no transistor), which printed failures = 0, unknown_outputs = 0 and cpu_minutes = 1.76.
+
+============================ ======================================================== ============
+Case                         Result                                                   Checks
+============================ ======================================================== ============
+start_up_tt, _ss, _ff        Within 10 ps after 492, 505 and 527 cycles, lock flag    11 each,
+                             after 612; trim done 2065 cycles after lock at pump      all passed
+                             code 6, k = −8, trim_at_limit clear; σe read 2.10, 2.11
+                             and 2.06 ps against 1.87, 1.87 and 1.77 ps in the plant
+relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 285 to    107, all
+                             515 cycles, the walk one band at a time, pump off in     passed
+                             every count
+temperature_ramp             70,000 cycles at 10 °C a millisecond after the trim:     16, all
+                             lock held, worst error 6.0 ps, setting kept; the         passed
+                             background σe 1.21 ps against 1.34 ps in the plant
+calibration_cannot_succeed   No period jitter: trim_at_limit set (k = −10, pump code  10, all
+                             5), lock held 3000 cycles                                passed
+lock_one_millisecond         250,000 cycles of lock with no loss; a slip of one count 17, all
+                             is not flagged, a slip of two is, and the loop relocks   passed
+illegal_register_writes      Five ratios, four k values and five other values         64, all
+                             refused and flagged, the setting and lock kept           passed
+reset_in_every_state         Reset in each of the six states, known outputs in        19, all
+                             reset, lock after release                                passed
+============================ ======================================================== ============
+
+Open points
+-----------
+
+The bench has not yet run around the fitted loop model, and the trim's tables rest on γ = 0.6,
+Ceq = 2200 and the detector-side noise above. The first-window estimate reads 8 to 16% above the
+stand-in's σe and the background estimate about 9% below it, within the 25% the trim follows by,
+but the model should tabulate τc and the best code from its own runs. The temperature ramp runs for
+280 µs (2.8 °C), one background window, rather than over the temperature range. A generic Yosys
+synthesis (``synth -flatten``) of this revision gives about 38,000 cells and 1500 flip-flops, most of
+them in the jitter meter's multipliers, which the OpenROAD flow will have to place and time.
