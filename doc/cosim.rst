@@ -101,6 +101,6 @@ Testbenches
 
 The Icarus testbenches in ``tests/rtl/`` are self-checking and end with a line ``checks N failures M``. ``python3 tests/rtl/run_icarus.py`` compiles and runs all of them in a temporary folder and exits nonzero on any failure, and ``pytest tests/test_rtl.py`` does the same, adds the smoke deck, and checks that a set of slips planted in copies of the sources is caught.
 
-The testbenches of every logic module, and the checks each made in its last run, are listed in doc/logic.rst.
+The testbenches of every logic module, and the checks each made in its last run, are listed in Loop logic, section Verification.
 
 Icarus 13 can return 1 from ``$isunknown`` on a concatenation of known signals once it has been evaluated before, so the testbenches detect unknown bits with the reduction XOR instead.

@@ -227,7 +227,7 @@ sequencer_tb        Bias wait, gearing, walk loads and lead, reset in each      
 trim_tb             Code and k against the loop equations, clipping, background 611
                     follow
 logic_reset_tb      Reset in every state, unknown outputs (0)                   9154
-loop_logic_tb       The loop bench's co-simulation top (doc/cosim.rst)          227
+loop_logic_tb       The loop bench's co-simulation top (Logic co-simulation)    227
 =================== =========================================================== =======
 
 The cocotb bench in tests/cocotb/ runs the logic in Icarus and closes it around a per-cycle plant,
