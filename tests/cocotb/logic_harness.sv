@@ -1,7 +1,5 @@
 `timescale 1ps/1ps
 
-// The plant runs in Python once a reference cycle, at the falling edge of clk. Its decision
-// enters the logic at the next rising edge, and its fb edges are placed around that edge.
 module logic_harness #(
   parameter int PERIOD = 4000
 ) (
@@ -29,8 +27,9 @@ module logic_harness #(
   initial clk = 1'b0;
   always #(PERIOD / 2) clk = !clk;
 
-  // drive holds bb, the fb edges of the coming cycle and the delay of a single edge after
-  // this falling edge in ps; one packed vector each way keeps the Python side to two accesses
+  // The plant runs in Python at each falling edge of clk. Its decision enters the logic at the
+  // next rising edge and its fb edges are placed around that edge. drive packs bb, the edge count
+  // and the delay of a single edge after the falling edge in ps, so a cycle costs one write.
   always @(posedge clk) bb <= drive[14];
 
   task automatic edges(input int count, input int delay);
