@@ -237,7 +237,7 @@ proportional kick of gp·e on the next fb edge, white period jitter of 0.75 ps a
 detector offset. Its figures therefore say how the logic behaves, not how the loop does. The
 harness counts every cycle in which the pump is on while band_search counts. The table lists the run
 ``signoff sim signoff/nelqa.toml logic --corner tt`` of this revision (RTL in Icarus around the
-stand-in, no transistor), which printed failures = 0, unknown_outputs = 0 and cpu_minutes = 1.76.
+stand-in, no transistor), which printed failures = 0, unknown_outputs = 0 and cpu_minutes = 1.67.
 
 ============================ ======================================================== ============
 Case                         Result                                                   Checks
