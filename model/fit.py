@@ -5,6 +5,7 @@ Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETL
 """
 
 import argparse
+import json
 import math
 import os
 import re
@@ -393,6 +394,584 @@ class Fit:
         return math.log(result["frequency"] / frequency) / DRIFT_KELVIN
 
 
+# every band, the detectors and the drift, for the corner's parameter file
+PERIOD_GUESS = 205e-12
+BAND_STEP_GUESS = 0.078
+CODE_SPREAD_GUESS = 0.08
+FIRST_SETTLE = 0.3e-9
+BAND_SETTLE = 0.5
+CODE_SETTLE = 0.6
+WINDOW = 0.7
+GUESS_SLACK = 1.25
+SEGMENT_SLACK = 1.05
+RETRY_LENGTH = 2.5
+CALIBRATION_BANDS = 4
+SWITCH_EDGE = 20e-12
+DETECTOR_EDGE = 0.12e-9
+DETECTOR_STOP = 0.42e-9
+DETECTOR_BRACKET = 3e-12
+DETECTOR_HALVINGS = 3
+PULSE_WINDOW = 6e-12
+PUMP_CODES = 8
+PUMP_SETTLE = 0.15e-9
+PUMP_PULSE = 0.1e-9
+PUMP_GAP = 0.2e-9
+PUMP_EDGE = 20e-12
+PUMP_QUIET = 0.1e-9
+PUMP_MEASURE = 0.05e-9
+LOWER_BITS = 5
+TIGHTER = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-16")
+COUNT_CYCLES = 64
+SEARCH_THRESHOLD = 66
+CORNER_FOLDER = ROOT / "model" / "corners"
+
+
+def differential_crossings(time, phases):
+    """Zero crossings of every complementary pair ph[k] - ph[k+4], both directions, in time order.
+
+    A ring of four differential stages gives eight of them a period.
+    """
+    if len(phases) != 8:
+        raise FitError(f"the ring has eight phases, not {len(phases)}")
+    found = []
+    for index in range(4):
+        difference = np.asarray(phases[index]) - np.asarray(phases[index + 4])
+        found.append(measure.edges(time, difference, 0.0, True))
+        found.append(measure.edges(time, difference, 0.0, False))
+    return np.sort(np.concatenate(found))
+
+
+def segment_period(crossings, start, stop):
+    """Mean period from crossings in start to stop, or None when they span less than half a period.
+
+    Each pair's difference is odd about half a period, so a crossing and the fourth after it lie
+    exactly half a period apart once the ring has settled.
+    """
+    inside = crossings[(crossings >= start) & (crossings <= stop)]
+    if inside.size < 5:
+        return None
+    return float(2 * np.mean(inside[4:] - inside[:-4]))
+
+
+def search_band(mid_frequencies, target):
+    """Band that the search picks with exact counts: the fastest whose count at mid-code is below 66."""
+    for band, frequency in enumerate(mid_frequencies):
+        if frequency * COUNT_CYCLES / target < SEARCH_THRESHOLD:
+            return band
+    return len(mid_frequencies) - 1
+
+
+def shaped_laws(mid_frequencies, shapes, current):
+    """Ring law of every band: ln f at mid-code measured, slope and curvature interpolated over the band.
+
+    shapes maps a band to its (b, c) in ln f = a + b·x + c·x², x = ln(I / current), current being
+    Ictl at mid-code. Between the shaped bands b and c are linear in the band, and beyond them constant.
+    """
+    known = sorted(shapes)
+    if not known:
+        raise FitError("no band has a measured shape")
+    laws = {}
+    for band, frequency in enumerate(mid_frequencies):
+        if not frequency > 0:
+            raise FitError(f"band {band} has no mid-code frequency")
+        slope = float(np.interp(band, known, [shapes[each][0] for each in known]))
+        curvature = float(np.interp(band, known, [shapes[each][1] for each in known]))
+        laws[band] = RingLaw(current, (math.log(frequency), slope, curvature))
+    return laws
+
+
+def law_shape(currents, frequencies, current):
+    """(b, c) of the quadratic through three points, with x taken about the given current."""
+    x = np.log(np.asarray(currents, dtype=float) / current)
+    y = np.log(np.asarray(frequencies, dtype=float))
+    if x.size != 3 or np.unique(np.round(x, 12)).size != 3:
+        raise FitError("a band's shape needs three distinct currents")
+    curvature, slope, _ = np.polyfit(x, y, 2)
+    return float(slope), float(curvature)
+
+
+def pulse_width(time, voltage, level, after):
+    """Width of the first high pulse that starts after a time, or 0 when none starts."""
+    rising = measure.edges(time, voltage, level, True)
+    rising = rising[rising > after]
+    if rising.size == 0:
+        return 0.0
+    falling = measure.edges(time, voltage, level, False)
+    falling = falling[falling > rising[0]]
+    if falling.size == 0:
+        raise FitError("a pulse rises and never falls")
+    return float(falling[0] - rising[0])
+
+
+def flip_bracket(points):
+    """Highest skew that gave 0 and lowest that gave 1, from (skew, decision) pairs that rise with skew."""
+    zeros = [skew for skew, decision in points if decision == 0]
+    ones = [skew for skew, decision in points if decision == 1]
+    if not zeros or not ones:
+        return None
+    low, high = max(zeros), min(ones)
+    if low >= high:
+        raise FitError(f"the decisions do not rise with skew: 0 at {low * 1e12:.3f} ps, 1 at {high * 1e12:.3f} ps")
+    return low, high
+
+
+@dataclass
+class CornerResult:
+    parameters: Parameters
+    extras: dict
+    cpu: float
+
+
+class CornerFit(Fit):
+    """Ring over every band, DAC, pump codes, detectors and drift, one ngspice run at a time."""
+
+    def __init__(self, folder, corner="tt", ratio=16):
+        super().__init__(folder, corner, ratio, pcode=0, workers=1)
+        temperature = re.search(r"(?m)^\.temp\s+(\S+)", self.header)
+        if not temperature:
+            raise FitError("the header holds no .temp line")
+        self.temperature = float(temperature.group(1))
+        self.cscale = self.header_parameter("cscale")
+        self.wscale = self.header_parameter("wscale")
+        self.rscale = self.header_parameter("rscale")
+        self.tightened = []
+        self.tolerance = 0
+
+    def simulate(self, deck, name):
+        """Run a transient deck, again with tighter tolerances each time the time step collapses.
+
+        At ff the ring's decks stop with 'Timestep too small' at a static node of the bias (enable_n)
+        within the first nanoseconds; reltol 1e-4 lets them run at about 20% more time points, and a
+        charge tolerance of 1e-16 on top at about twice. Later decks start at the tolerance that the
+        last one needed.
+        """
+        levels = ("",) + TIGHTER
+        for level in range(self.tolerance, len(levels)):
+            options = levels[level]
+            try:
+                log = ngspice.run(deck.replace("rshunt=1e9", f"rshunt=1e9 {options}".rstrip()), self.folder, name)
+                self.tolerance = level
+                return log
+            except ngspice.SimulationFailed as failure:
+                if "Timestep too small" not in str(failure) or level == len(levels) - 1:
+                    raise
+                self.tightened.append(f"{name} beyond {options or 'the default tolerances'}")
+
+    def header_parameter(self, name):
+        found = re.findall(rf"(?mi)^\.param\b.*?\b{name}\s*=\s*([-+0-9.eE]+)", self.header)
+        if not found:
+            raise FitError(f"the header sets no {name}")
+        return float(found[-1])
+
+    def guess(self, band, code):
+        top = 2 ** self.code_bits - 1
+        period = PERIOD_GUESS * self.cscale * (1 + BAND_STEP_GUESS * band)
+        return period * (1 + CODE_SPREAD_GUESS * (top / 2 - code) / (top / 2))
+
+    # ring stepped through bands and codes in one transient
+    def sweep_deck(self, segments, name, header=None):
+        """segments: (band, code, length, settle); band and code step with real edges at each boundary."""
+        phases = [f"ph{index}" for index in range(8)]
+        starts = [0.0]
+        for _, _, length, _ in segments:
+            starts.append(starts[-1] + length)
+        starts[1:] = [value + FIRST_SETTLE for value in starts[1:]]
+
+        def source(name_, values):
+            points = [(0.0, values[0])]
+            for boundary, before, after in zip(starts[1:-1], values, values[1:]):
+                if after != before:
+                    points += [(boundary, before), (boundary + SWITCH_EDGE, after)]
+            text = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+            return f"v{name_} {name_} 0 pwl({text})"
+
+        lines = [self.prelude(f"ring stepped through {len(segments)} bands and codes", header),
+                 "vdda vdda 0 {vdd}", "vring vddring 0 {vdd}",
+                 "xbias vdda 0 vdda 0 nbias bias",
+                 f"xdac vdda 0 nbias vctl irep {self.names('c', self.code_bits)} idac",
+                 f"xring vddring 0 vctl {self.names('b', self.band_bits)} {' '.join(phases)} ring",
+                 "xcp vdda 0 0 0 0 irep vctl 0 0 0 cpump"]
+        lines += [source(f"b{index}", [bits(band, self.band_bits)[index] for band, *_ in segments])
+                  for index in range(self.band_bits)]
+        lines += [source(f"c{index}", [bits(code, self.code_bits)[index] for _, code, *_ in segments])
+                  for index in range(self.code_bits)]
+        loads = []
+        for index in range(8):
+            lines += [f"xpb{index} vdda 0 ph{index} ph{(index + 4) % 8} out{index} phase_buf",
+                      f"cload{index} out{index} 0 {PHASE_LOAD}"]
+            loads.append(f"out{index}")
+        lines.append("xdb vdda 0 ph0 ph4 dclk div_buf")
+        for index in (1, 2, 3):
+            lines += [f"xdummy{index} vdda 0 ph{index} ph{index + 4} dummy{index} div_buf",
+                      f"cdummy{index} dummy{index} 0 {DUMMY_LOAD}"]
+            loads.append(f"dummy{index}")
+        lines.append("xpre vdda 0 dclk 0 pout presc23")
+        lines += self.wires(phases + loads + ["vctl", "nbias", "irep", "dclk", "pout"]
+                            + [f"b{index}" for index in range(self.band_bits)]
+                            + [f"c{index}" for index in range(self.code_bits)])
+        vectors = " ".join(f"v({phase})" for phase in phases)
+        lines += [RUNNING, ".control", f"save {vectors}", f"tran {STEP} {starts[-1]:.6e} 0 {STEP}",
+                  f"write {name}.raw {vectors}", ".endc", ".end"]
+        return "\n".join(lines) + "\n", starts
+
+    def sweep(self, segments, name, header=None):
+        """Frequency of each segment, None where the segment held less than half a settled period."""
+        deck, starts = self.sweep_deck(segments, name, header)
+        self.simulate(deck, name)
+        data = rawfile.read(self.folder / f"{name}.raw")
+        for index in range(8):
+            if f"v(ph{index})" not in data:
+                raise FitError(f"{name}: the raw file lacks v(ph{index})")
+        crossings = differential_crossings(data["time"], [data[f"v(ph{index})"] for index in range(8)])
+        found = []
+        for index, (_, _, _, settle) in enumerate(segments):
+            start = starts[index] + (FIRST_SETTLE if index == 0 else settle)
+            period = segment_period(crossings, start, starts[index + 1])
+            found.append(None if period is None else 1 / period)
+        return found
+
+    def sweep_all(self, plan, name, header=None):
+        """The sweep, with any segment that came out short run again, longer, in a deck of its own."""
+        found = self.sweep(plan, name, header)
+        short = [index for index, value in enumerate(found) if value is None]
+        if short:
+            retry = [(band, code, length * RETRY_LENGTH, settle) for band, code, length, settle in
+                     (plan[index] for index in short)]
+            for index, value in zip(short, self.sweep(retry, f"{name}_retry", header)):
+                if value is None:
+                    band, code, *_ = plan[index]
+                    raise FitError(f"{name}: band {band} code {code} gave no settled period")
+                found[index] = value
+        return found
+
+    @staticmethod
+    def segment(band, code, period, slack, jump=False):
+        """A segment that settles for a share of the period and then spans WINDOW of it, with slack."""
+        settle = (CODE_SETTLE if jump else BAND_SETTLE) * period * slack
+        return band, code, settle + WINDOW * period * slack, settle
+
+    def bands(self):
+        """f at mid-code for every band, and at both DAC ends for the fastest and slowest band.
+
+        A first deck of the fastest bands runs on guessed periods, and the second on periods
+        extrapolated from it, so the segments can be short without a guess for every corner.
+        """
+        top_band = 2 ** self.band_bits - 1
+        top_code = 2 ** self.code_bits - 1
+        mid = 2 ** (self.code_bits - 1)
+        split = min(CALIBRATION_BANDS, top_band)
+
+        plan = [(0, 0), (0, top_code), (0, mid)] + [(band, mid) for band in range(1, split)]
+        plan = [self.segment(band, code, self.guess(band, code), GUESS_SLACK, code != mid or band == 0)
+                for band, code in plan]
+        first = dict(zip([(band, code) for band, code, *_ in plan], self.sweep_all(plan, "bands_fast")))
+
+        periods = [1 / first[band, mid] for band in range(split)]
+        line = np.polyfit(np.arange(split), periods, 1)
+        ends = {0: first[0, 0] / first[0, mid], top_code: first[0, top_code] / first[0, mid], mid: 1.0}
+        plan = [(band, mid) for band in range(split, top_band + 1)] + [(top_band, top_code), (top_band, 0)]
+        plan = [self.segment(band, code, float(np.polyval(line, band)) / ends[code], SEGMENT_SLACK, code != mid)
+                for band, code in plan]
+        second = dict(zip([(band, code) for band, code, *_ in plan], self.sweep_all(plan, "bands_slow")))
+        return first | second
+
+    # dac, pump and detectors
+    def dac_codes(self):
+        """Ictl at every code from a sweep of the upper bits and one of the lower bits at mid-code.
+
+        The lower bits come from a mirror of their own, so their steps add to any upper setting
+        (within 0.13 LSB over the whole table at tt), and 64 points stand in for 1024.
+        """
+        low = 2 ** LOWER_BITS
+        top = 2 ** self.code_bits - 1
+        mid = 2 ** (self.code_bits - 1)
+        deck = self.control_deck("dac current at every upper code and every lower code at mid-code",
+                                 [f"dc vcodein 0.5 {top - low + 1.5} {low}", "wrdata dac_upper.txt i(vsense)",
+                                  f"dc vcodein {mid + 0.5} {mid + low - 0.5} 1", "wrdata dac_lower.txt i(vsense)"],
+                                 pump=False)
+        ngspice.run(deck, self.folder, "dac")
+        tables = []
+        for name, first, count, step in (("dac_upper.txt", 0, (top + 1) // low, low), ("dac_lower.txt", mid, low, 1)):
+            try:
+                table = np.loadtxt(self.folder / name, ndmin=2)
+            except (OSError, ValueError) as error:
+                raise FitError(f"{name} cannot be read: {error}") from None
+            codes = first + step * np.arange(count)
+            if table.shape[0] != count or table.shape[1] < 2 or not np.array_equal(np.round(table[:, 0] - 0.5), codes):
+                raise FitError(f"{name} does not hold codes {first} to {codes[-1]} in steps of {step}")
+            tables.append(table[:, 1])
+        upper, lower = tables
+        current = np.array([upper[code // low] + lower[code % low] - lower[0] for code in range(top + 1)])
+        if np.any(current <= 0) or np.any(np.diff(current) <= 0):
+            raise FitError("the dac current is not positive and rising at every code")
+        return current
+
+    def pump_deck(self, code, name):
+        """Every pump code in turn, each with an UP and then a DN pulse, the pump's output current metered."""
+        period = PUMP_SETTLE + 2 * (PUMP_PULSE + PUMP_GAP)
+        lines = [self.prelude(f"pump pulses at every pump code, DAC code {code}"),
+                 "vdda vdda 0 {vdd}", "xbias vdda 0 vdda 0 nbias bias",
+                 f"xdac vdda 0 nbias vctl irep {self.names('code', self.code_bits)} idac",
+                 *self.front.lines("vdda", "vctl", "ringsource", "ringrail"),
+                 "vsense vdda ringsource 0", "rrail ringrail 0 100",
+                 "xcp vdda 0 up dn vdda irep pumpout pc0 pc1 pc2 cpump", "vmeter pumpout vctl 0"]
+        lines += self.levels("code", code, self.code_bits)
+
+        def edges(level_of):
+            points = [(0.0, level_of(0, "start"))]
+            for pcode in range(PUMP_CODES):
+                base = pcode * period
+                for moment, state in ((base, "start"), (base + PUMP_SETTLE, "up"),
+                                      (base + PUMP_SETTLE + PUMP_PULSE, "gap"),
+                                      (base + PUMP_SETTLE + PUMP_PULSE + PUMP_GAP, "dn"),
+                                      (base + PUMP_SETTLE + 2 * PUMP_PULSE + PUMP_GAP, "end")):
+                    level = level_of(pcode, state)
+                    if level != points[-1][1]:
+                        points += [(moment, points[-1][1]), (moment + PUMP_EDGE, level)]
+            return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+
+        for index in range(3):
+            lines.append(f"vpc{index} pc{index} 0 pwl({edges(lambda pcode, state: bits(pcode, 3)[index])})")
+        lines.append(f"vup up 0 pwl({edges(lambda pcode, state: int(state == 'up'))})")
+        lines.append(f"vdn dn 0 pwl({edges(lambda pcode, state: int(state == 'dn'))})")
+        lines += self.wires(["vctl", "nbias", "irep", "ringrail", "ringsource", "up", "dn", "pumpout", "pc0", "pc1",
+                             "pc2"] + [f"code{index}" for index in range(self.code_bits)])
+        vectors = "i(vsense) i(vmeter)"
+        lines += [".control", f"save {vectors}", f"tran {STEP} {PUMP_CODES * period:.6e} 0 {STEP}",
+                  f"write {name}.raw {vectors}", ".endc", ".end"]
+        return "\n".join(lines) + "\n", period
+
+    def pump_table(self, code):
+        """beta_up and beta_dn of every pump code: the settled pump current of a pulse over Ictl before it.
+
+        A pulse is used rather than an operating point with UP or DN held, because an operating point
+        solved from scratch with the pump idle fails at some pump codes.
+        """
+        deck, period = self.pump_deck(code, "pump")
+        self.simulate(deck, "pump")
+        data = rawfile.read(self.folder / "pump.raw")
+        for vector in ("i(vsense)", "i(vmeter)"):
+            if vector not in data:
+                raise FitError(f"pump: the raw file lacks {vector}")
+        time = data["time"]
+
+        def mean(vector, start, stop):
+            inside = (time >= start) & (time <= stop)
+            if np.count_nonzero(inside) < 3:
+                raise FitError(f"pump: no samples from {start:.4e} to {stop:.4e} s")
+            return float(np.trapezoid(data[vector][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+        table = {}
+        for pcode in range(PUMP_CODES):
+            base = pcode * period
+            up_start = base + PUMP_SETTLE
+            down_start = up_start + PUMP_PULSE + PUMP_GAP
+            ictl = mean("i(vsense)", up_start - PUMP_QUIET, up_start)
+            idle = mean("i(vmeter)", up_start - PUMP_QUIET, up_start)
+            up = mean("i(vmeter)", up_start + PUMP_PULSE - PUMP_MEASURE, up_start + PUMP_PULSE) - idle
+            down = mean("i(vmeter)", down_start + PUMP_PULSE - PUMP_MEASURE, down_start + PUMP_PULSE) - idle
+            # UP sinks from vctl, so the meter's current into vctl falls
+            if not (ictl > 0 and -up > 0 and down > 0):
+                raise FitError(f"pump code {pcode}: Ictl {ictl}, UP {up} and DN {down} have the wrong signs")
+            table[pcode] = (-up / ictl, down / ictl)
+        return table
+
+    def detector_deck(self, skew, prior, code, name):
+        """Reference and fb edges into ref_rx, pfd and bbpd, with the pump, DAC and ring front end behind them.
+
+        fb reaches the detectors through the swallow counter's output stage, driven from a source behind
+        200 ohm whose falling edge comes skew after the reference's rising edge.
+        """
+        stage, vdd, vss = output_stage(self.netlist)
+        lines = [self.prelude(f"detectors at a skew of {skew * 1e12:.4f} ps after a decision of {prior}"),
+                 "vdda vdda 0 {vdd}", "xbias vdda 0 vdda 0 nbias bias",
+                 f"xdac vdda 0 nbias vctl irep {self.names('code', self.code_bits)} idac",
+                 *self.front.lines("vdda", "vctl", "ringsource", "ringrail"),
+                 "vsense vdda ringsource 0", "rrail ringrail 0 100",
+                 "xcp vdda 0 up dn vdda irep vctl 0 0 0 cpump",
+                 f"vref refsource 0 pwl(0 0 {DETECTOR_EDGE:.6e} 0 {DETECTOR_EDGE + 25e-12:.6e} {{vdd}})",
+                 "rref refsource ref_in {200*rscale}",
+                 f"vfb fbsource 0 pwl(0 {{vdd}} {DETECTOR_EDGE + skew:.6e} {{vdd}} "
+                 f"{DETECTOR_EDGE + skew + 25e-12:.6e} 0)",
+                 "rfb fbsource fbgate {200*rscale}",
+                 *stage_lines(stage, vdd, vss, "vdda", "0", "fbgate", "fb"),
+                 "xrx vdda 0 ref_in clk_ref clk_log ref_rx",
+                 "xpfd vdda 0 clk_ref fb prst up dn pfd",
+                 "xbb vdda 0 clk_ref fb bb bbpd",
+                 "vprst prst 0 pwl(0 {vdd} 0.05n {vdd} 0.075n 0)",
+                 "clog clk_log 0 10f",
+                 # the logic's input gate on bb
+                 "npbbload bbload bb vdda vdda pmos_lvt nfin=2",
+                 "nnbbload bbload bb 0 0 nmos_lvt nfin=2"]
+        lines += self.levels("code", code, self.code_bits)
+        lines += self.wires(["vctl", "nbias", "irep", "ringrail", "ringsource", "up", "dn", "ref_in", "clk_ref",
+                             "clk_log", "fb", "fbgate", "bb", "bbload", "prst"]
+                            + [f"code{index}" for index in range(self.code_bits)])
+        vectors = "v(clk_ref) v(fb) v(up) v(dn) v(bb)"
+        lines += [f".ic v(xbb.q)={{{prior}*vdd}} v(xbb.qb)={{{1 - prior}*vdd}}",
+                  ".control", f"save {vectors}", f"tran {STEP} {DETECTOR_STOP:.6e} 0 {STEP}",
+                  f"write {name}.raw {vectors}", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def detect(self, skew, prior, code, name):
+        """Port skew, bang-bang decision and the pfd's UP and DN widths for one pair of edges."""
+        self.simulate(self.detector_deck(skew, prior, code, name), name)
+        data = rawfile.read(self.folder / f"{name}.raw")
+        for vector in ("v(clk_ref)", "v(fb)", "v(up)", "v(dn)", "v(bb)"):
+            if vector not in data:
+                raise FitError(f"{name}: the raw file lacks {vector}")
+        time, half = data["time"], self.vdd / 2
+        after = DETECTOR_EDGE - 0.1e-9
+        ref = measure.edges(time, data["v(clk_ref)"], half)
+        fb = measure.edges(time, data["v(fb)"], half)
+        ref, fb = ref[ref > after], fb[fb > after]
+        if ref.size != 1 or fb.size != 1:
+            raise FitError(f"{name}: {ref.size} reference and {fb.size} fb edges, not one each")
+        return {"skew": float(fb[0] - ref[0]), "bb": int(data["v(bb)"][-1] > half),
+                "up": pulse_width(time, data["v(up)"], half, after),
+                "dn": pulse_width(time, data["v(dn)"], half, after)}
+
+    def detectors(self, code):
+        """bb flip point after each prior decision, and the pfd's balance point and minimum pulse."""
+        runs = []
+        calibration = 0.0
+
+        def search(prior, low, high, halvings, points):
+            def run(target):
+                result = self.detect(target - calibration, prior, code, f"detector_p{prior}_{len(points)}")
+                runs.append(result)
+                points.append((result["skew"], result["bb"]))
+
+            for target in (low, high):
+                if not any(abs(skew - target) < 0.5e-12 for skew, _ in points):
+                    run(target)
+            bracket = flip_bracket(points)
+            while bracket is None:
+                low, high = low - (high - low), high + (high - low)
+                if high - low > 16 * DETECTOR_BRACKET:
+                    raise FitError(f"bb does not flip between {low * 1e12:.0f} and {high * 1e12:.0f} ps "
+                                   f"after a decision of {prior}")
+                run(low if all(decision for _, decision in points) else high)
+                bracket = flip_bracket(points)
+            for _ in range(halvings):
+                run(sum(bracket) / 2)
+                bracket = flip_bracket(points)
+            return sum(bracket) / 2
+
+        first = []
+        result = self.detect(0.0, 0, code, "detector_p0_calibration")
+        runs.append(result)
+        first.append((result["skew"], result["bb"]))
+        calibration = result["skew"]
+        flips = {0: search(0, -DETECTOR_BRACKET, DETECTOR_BRACKET, DETECTOR_HALVINGS, first)}
+        # the latch is isolated from the strong-arm outputs, so the flip after a 1 lies close by
+        flips[1] = search(1, flips[0] - DETECTOR_BRACKET / 4, flips[0] + DETECTOR_BRACKET / 4, 1, [])
+
+        near = [result for result in runs if abs(result["skew"]) <= PULSE_WINDOW and result["up"] and result["dn"]]
+        if len(near) < 3:
+            raise FitError(f"only {len(near)} detector runs lie within {PULSE_WINDOW * 1e12:g} ps with both pulses")
+        skews = np.array([result["skew"] for result in near])
+        if np.ptp(skews) < 1e-12:
+            raise FitError("the detector runs near zero skew span under 1 ps")
+        difference = np.polyfit(skews, [result["up"] - result["dn"] for result in near], 1)
+        if not difference[0] > 0:
+            raise FitError("UP does not lengthen against DN as fb lags further")
+        zero = -difference[1] / difference[0]
+        width = float(np.polyval(np.polyfit(skews, [(result["up"] + result["dn"]) / 2 for result in near], 1), zero))
+        return {"flip_after_0": flips[0], "flip_after_1": flips[1], "pfd_zero": float(zero), "min_pulse": width,
+                "runs": len(runs)}
+
+    def drift_at(self, band, code, frequency):
+        """Relative frequency change a kelvin, from a run 10 K toward room temperature."""
+        step = DRIFT_KELVIN if self.temperature < 60 else -DRIFT_KELVIN
+        header = re.sub(r"(?m)^\.temp\s+\S+", f".temp {self.temperature + step:g}", self.header)
+        plan = [self.segment(band, code, 1 / frequency, GUESS_SLACK)]
+        shifted = self.sweep_all(plan, "drift", header)[0]
+        return math.log(shifted / frequency) / step
+
+    def fit_corner(self):
+        """Every measurement of the corner, and the model's parameters from them."""
+        top_band = 2 ** self.band_bits - 1
+        top_code = 2 ** self.code_bits - 1
+        mid = 2 ** (self.code_bits - 1)
+        target = self.ratio / TREF
+
+        spent = {}
+        mark = self.cpu()
+
+        def account(stage):
+            nonlocal mark
+            now = self.cpu()
+            spent[stage] = round(now - mark, 1)
+            mark = now
+
+        ictl = self.dac_codes()
+        account("dac")
+        measured = self.bands()
+        account("ring")
+        middle = [measured[band, mid] for band in range(top_band + 1)]
+        shapes = {band: law_shape([ictl[0], ictl[mid], ictl[top_code]],
+                                  [measured[band, 0], measured[band, mid], measured[band, top_code]], ictl[mid])
+                  for band in (0, top_band)}
+        laws = shaped_laws(middle, shapes, ictl[mid])
+        parameters = Parameters(self.corner, TREF, self.ratio, [float(value) for value in ictl], laws,
+                                {0: (0.5, 0.5)}, code_bits=self.code_bits, first_code=0)
+
+        band = search_band(middle, target)
+        try:
+            lock = parameters.lock_code(band)
+        except ModelError:
+            lock = None
+        code = int(round(lock)) if lock is not None else mid
+        parameters.pump = self.pump_table(code)
+        account("pump")
+        detectors = self.detectors(code)
+        account("detectors")
+        parameters.bb_offset = 0.5 * (detectors["flip_after_0"] + detectors["flip_after_1"]) - detectors["pfd_zero"]
+        parameters.drift_per_kelvin = self.drift_at(band, mid, measured[band, mid])
+        account("drift")
+
+        parameters.runs = {
+            "dac": f"DC sweep of the DAC into the ring's diode and header, codes 0 to {top_code}",
+            "ring": f"two transients at a {STEP * 1e12:.3f} ps step, the ring with its real loads stepped through "
+                    f"every band at code {mid} and through codes 0 and {top_code} at bands 0 and {top_band}",
+            "pump": f"operating points with UP and DN held at every pump code, DAC code {code}",
+            "detectors": f"{detectors['runs']} single-edge transients of ref_rx, pfd, bbpd and the pump, "
+                         "bisecting the bang-bang flip after each prior decision",
+            "drift": f"band {band} at code {mid}, {DRIFT_KELVIN} K toward 25 C"}
+        if self.tightened:
+            parameters.runs["tightened"] = "time step collapsed and run again tighter: " + ", ".join(self.tightened)
+        extras = {"vdd": self.vdd, "temperature": self.temperature, "rscale": self.rscale, "cscale": self.cscale,
+                  "wscale": self.wscale, "band_bits": self.band_bits,
+                  "mid_code_hz": middle,
+                  "shape_hz": {str(band): [measured[band, 0], measured[band, mid], measured[band, top_code]]
+                               for band in (0, top_band)},
+                  "search_band": band, "lock_code": lock,
+                  "bb_flip_after_0": detectors["flip_after_0"], "bb_flip_after_1": detectors["flip_after_1"],
+                  "pfd_zero": detectors["pfd_zero"], "pfd_min_pulse": detectors["min_pulse"],
+                  "cpu_seconds": spent}
+        return CornerResult(parameters, extras, self.cpu() - self.cpu_start)
+
+
+def corner_text(result, command):
+    """The parameter file: Parameters' own JSON with the fit's further figures under 'fitted'."""
+    body = json.loads(result.parameters.to_json(command))
+    body["fitted"] = result.extras
+    return json.dumps(body, indent=1) + "\n"
+
+
+def write_corner(corner, folder):
+    result = CornerFit(folder, corner).fit_corner()
+    CORNER_FOLDER.mkdir(parents=True, exist_ok=True)
+    path = CORNER_FOLDER / f"{corner}.json"
+    path.write_text(corner_text(result, f"python3 -m model.fit --corner {corner} --write"))
+    extras = result.extras
+    print(f"fit at {corner}: search band {extras['search_band']}, lock code {extras['lock_code']}, "
+          f"bb offset {result.parameters.bb_offset * 1e12:.3f} ps, pfd minimum pulse "
+          f"{extras['pfd_min_pulse'] * 1e12:.1f} ps, drift {result.parameters.drift_per_kelvin * 100:.4f} %/K, "
+          f"cpu {result.cpu / 60:.2f} min, written to {path}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -400,8 +979,14 @@ def main():
     parser.add_argument("--pcode", type=int, default=0)
     parser.add_argument("--drift", action="store_true", help="also measure the ring's drift against temperature")
     parser.add_argument("--folder", default=str(ROOT / "build" / "fit"))
-    parser.add_argument("--out", required=True)
+    parser.add_argument("--out")
+    parser.add_argument("--write", action="store_true",
+                        help="fit every band and write the corner's parameter file model/corners/CORNER.json")
     args = parser.parse_args()
+    if args.write:
+        return write_corner(args.corner, Path(args.folder) / args.corner)
+    if not args.out:
+        parser.error("give --out or --write")
 
     fit = Fit(Path(args.folder) / args.corner, args.corner, args.ratio, args.pcode)
     fitted = fit.run(drift=args.drift)
