@@ -1,0 +1,752 @@
+"""The logic of rtl/ per reference cycle, register for register, to close the model's loop.
+
+Every module keeps the registers of its RTL and computes their next values from the present ones
+at the rising edge of clk_ref, so a signal takes as many cycles here as in the RTL. Two parts are
+functional: the fb counter counts exactly, with no Gray capture error, and the jitter meter forms
+its window in one step and raises valid after the RTL's pipeline latency.
+"""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from model.loop import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "rtl" / "trim_tables.svh"
+
+FRACTION_BITS = 12
+CODE_BITS = 10
+ACC_BITS = CODE_BITS + FRACTION_BITS
+ACC_TOP = (1 << ACC_BITS) - 1
+MID_CODE = 1 << (ACC_BITS - 1)
+COUNT_MASK = 0xFF
+
+IDLE, BIAS, SEARCH, ACQUIRE, LOCKED, WALK = range(6)
+STATES = ("idle", "bias", "search", "acquire", "locked", "walk")
+
+# register addresses
+CONTROL, RATIO, OVERRIDE, BAND, CODE_LOW, CODE_HIGH, PCODE, K, STATUS = range(9)
+STATE, BAND_NOW, CODE_NOW_LOW, CODE_NOW_HIGH, PCODE_NOW, K_NOW = range(9, 15)
+SIGMA_LOW, SIGMA_MIDDLE, SIGMA_HIGH = range(15, 18)
+
+# 1/beta in Q3.12, beta = 0.233 * 1.0545^pcode, as jitter_meter.sv holds it
+INVERSE_BETA = (17579, 16671, 15809, 14992, 14217, 13483, 12786, 12125)
+
+# cycles from the rising edge that takes a window's last sample to the one that raises valid
+METER_LATENCY = 9
+METER_DIVISION = 39
+
+
+class LogicError(ModelError):
+    pass
+
+
+def signed5(value):
+    value &= 0x1F
+    return value - 32 if value & 0x10 else value
+
+
+@dataclass(frozen=True)
+class TrimTables:
+    sigma_low: int
+    sigma_high: int
+    sigma_scale: tuple
+    trimmed_scale: tuple
+    refer_scale: tuple
+    trimmed_refer: tuple
+    code_limit: tuple
+    k_gain: tuple
+
+    @classmethod
+    def parse(cls, text):
+        """The tables as rtl/trim.sv includes them."""
+        values = {}
+        for name in ("SIGMA_LOW", "SIGMA_HIGH"):
+            found = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
+            if not found:
+                raise LogicError(f"the trim tables lack {name}")
+            values[name.lower()] = int(found.group(1))
+        for name in ("sigma_scale", "trimmed_scale", "refer_scale", "trimmed_refer", "code_limit", "k_gain"):
+            found = re.search(rf"function\s+automatic\s+logic\s*\[\d+:0\]\s*{name}\s*\(.*?\);(.*?)endfunction", text,
+                              re.S)
+            if not found:
+                raise LogicError(f"the trim tables lack the function {name}")
+            entries = re.findall(r"(3'd(\d)|default)\s*:\s*return\s+\d+'d(\d+)\s*;", found.group(1))
+            table = {}
+            for label, index, value in entries:
+                table[7 if label == "default" else int(index)] = int(value)
+            if sorted(table) != list(range(8)):
+                raise LogicError(f"the trim table {name} does not hold exactly eight codes")
+            values[name] = tuple(table[code] for code in range(8))
+        return cls(**values)
+
+    @classmethod
+    def load(cls, path=TABLES):
+        path = Path(path)
+        if not path.is_file():
+            raise LogicError(f"no trim tables at {path}")
+        return cls.parse(path.read_text())
+
+
+class Registers:
+    def __init__(self, band_bits):
+        self.band_bits = band_bits
+        self.run = 1
+        self.trim_enable = 1
+        self.background_enable = 1
+        self.ratio = 16
+        self.ratio_changed = 0
+        self.ratio_up = 0
+        self.override_band = self.override_code = self.override_pcode = self.override_k = 0
+        self.band_value = 0
+        self.code_value = 512
+        self.pcode_value = 0
+        self.k_value = -5
+        self.loss_of_lock = 0
+        self.ratio_error = self.k_error = self.value_error = 0
+
+    def posedge(self, write, loss):
+        """write is (address, data) or None."""
+        self.ratio_changed = 0
+        if loss:
+            self.loss_of_lock = 1
+        if write is None:
+            return
+        address, data = write
+        data &= 0xFF
+        if address == CONTROL:
+            if data >> 3:
+                self.value_error = 1
+            else:
+                self.run, self.trim_enable, self.background_enable = data & 1, (data >> 1) & 1, (data >> 2) & 1
+        elif address == RATIO:
+            if not 12 <= data <= 16:
+                self.ratio_error = 1
+            elif data != self.ratio:
+                self.ratio_up = int(data > self.ratio)
+                self.ratio = data
+                self.ratio_changed = 1
+        elif address == OVERRIDE:
+            if data >> 4:
+                self.value_error = 1
+            else:
+                self.override_band, self.override_code = data & 1, (data >> 1) & 1
+                self.override_pcode, self.override_k = (data >> 2) & 1, (data >> 3) & 1
+        elif address == BAND:
+            if data >> self.band_bits:
+                self.value_error = 1
+            else:
+                self.band_value = data
+        elif address == CODE_LOW:
+            self.code_value = (self.code_value & 0x300) | data
+        elif address == CODE_HIGH:
+            if data >> 2:
+                self.value_error = 1
+            else:
+                self.code_value = (self.code_value & 0xFF) | (data << 8)
+        elif address == PCODE:
+            if data >> 3:
+                self.value_error = 1
+            else:
+                self.pcode_value = data
+        elif address == K:
+            value = data - 256 if data & 0x80 else data
+            if not -12 <= value <= 2:
+                self.k_error = 1
+            else:
+                self.k_value = signed5(data)
+        elif address == STATUS:
+            if data & 0x02:
+                self.loss_of_lock = loss
+            if data & 0x10:
+                self.ratio_error = 0
+            if data & 0x20:
+                self.k_error = 0
+            if data & 0x40:
+                self.value_error = 0
+        else:
+            self.value_error = 1
+
+
+class Sequencer:
+    def __init__(self, bias_cycles=64, k_start=2, k_preset=-5, step_codes=256):
+        self.bias_cycles = bias_cycles
+        self.k_start = k_start
+        self.k_preset = k_preset
+        self.step_codes = step_codes
+        self.state = IDLE
+        self.timer = 0
+        self.sign_before = 0
+        self.walk_end = 0
+        self.pen = 0
+        self.prst = 1
+        self.fast = 0
+        self.bias_enable = 0
+        self.start_search = 0
+        self.start_walk = 0
+        self.walk_up = 0
+        self.lead = 0
+        self.integral_enable = 0
+        self.integral_load = 1
+        self.lock_enable = 0
+        self.trim_active = 0
+        self.k = k_start
+
+    def next_state(self, run, ratio_changed, search_done, lock, loss):
+        state = self.state
+        if not run:
+            return IDLE
+        if state == IDLE:
+            return BIAS
+        if state == BIAS:
+            return SEARCH if self.timer == self.bias_cycles - 1 else BIAS
+        if state == SEARCH:
+            return ACQUIRE if search_done and not ratio_changed else SEARCH
+        if state == ACQUIRE:
+            return SEARCH if loss else WALK if ratio_changed else LOCKED if lock else ACQUIRE
+        if state == LOCKED:
+            return SEARCH if loss else WALK if ratio_changed else LOCKED
+        if state == WALK:
+            return ACQUIRE if self.walk_end and not ratio_changed else WALK
+        return IDLE
+
+    def posedge(self, run, ratio_changed, ratio_up, sign, code, search_done, reload, lock, loss):
+        state, following = self.state, self.next_state(run, ratio_changed, search_done, lock, loss)
+        toward = code <= 512 if ratio_up else code >= 512
+        far = code > 512 + self.step_codes if ratio_up else code < 512 - self.step_codes
+        walk_start = following == WALK and (state != WALK or ratio_changed)
+        running = following in (ACQUIRE, LOCKED)
+
+        k = self.k
+        if following == ACQUIRE and state != ACQUIRE:
+            k = self.k_start
+        elif following == LOCKED:
+            k = self.k_preset
+        elif state == ACQUIRE and sign != self.sign_before and self.k > self.k_preset:
+            k = self.k - 1
+
+        if following in (IDLE, BIAS, SEARCH):
+            load = 1
+        elif following == WALK:
+            load = int((walk_start and toward) or reload)
+        else:
+            load = 0
+
+        self.timer = self.timer + 1 if state == BIAS and following == BIAS else 0
+        self.sign_before = sign
+        self.pen = int(running)
+        self.prst = int(not running)
+        self.fast = int(following == BIAS)
+        self.bias_enable = int(following != IDLE)
+        self.lock_enable = int(running)
+        self.trim_active = int(following == LOCKED)
+        self.integral_enable = int(running)
+        self.start_search = int(following == SEARCH and (state != SEARCH or ratio_changed))
+        self.start_walk = int(walk_start)
+        if walk_start:
+            self.walk_up = int(ratio_up)
+            self.lead = 0 if toward else 2 if far else 1
+        self.walk_end = int(state == WALK and search_done and not ratio_changed)
+        self.integral_load = load
+        self.k = k
+        self.state = following
+
+
+class BandSearch:
+    IDLE, LEAD, SETTLE, COUNT = range(4)
+
+    def __init__(self, band_bits=4, settle_cycles=8, threshold=66, up_threshold=64):
+        self.band_bits = band_bits
+        self.slowest = (1 << band_bits) - 1
+        self.settle_cycles = settle_cycles
+        self.threshold = threshold
+        self.up_threshold = up_threshold
+        self.state = self.IDLE
+        self.walking = 0
+        self.up = 0
+        self.bit_index = 0
+        self.result = 0
+        self.band = 0
+        self.timer = 0
+        self.start_count = 0
+        self.steps = 0
+        self.reload = 0
+        self.done = 0
+
+    @property
+    def busy(self):
+        return self.state != self.IDLE
+
+    def posedge(self, start, walk, walk_up, lead, band_from, fb_count):
+        mask = self.slowest
+        measured = (fb_count - self.start_count) & COUNT_MASK
+        fast = measured >= self.threshold
+        result_next = (self.result + (1 << self.bit_index) if fast else self.result) & mask
+        self.done = 0
+        self.reload = 0
+        if start:
+            self.state = self.SETTLE
+            self.walking = 0
+            self.bit_index = self.band_bits - 1
+            self.result = 0
+            self.band = (1 << (self.band_bits - 1)) - 1
+            self.timer = 0
+        elif walk:
+            self.state = self.SETTLE if lead == 0 else self.LEAD
+            self.walking = 1
+            self.up = walk_up
+            self.steps = lead
+            self.band = band_from
+            self.timer = 0
+        elif self.state == self.LEAD:
+            steps = self.steps
+            self.steps = (steps - 1) & 3
+            if self.up and self.band != 0:
+                self.band -= 1
+            elif not self.up and self.band != self.slowest:
+                self.band += 1
+            if steps == 1:
+                self.reload = 1
+                self.state = self.SETTLE
+        elif self.state == self.SETTLE:
+            timer = self.timer
+            self.timer = (timer + 1) & 0x3F
+            if timer == self.settle_cycles - 1:
+                self.state = self.COUNT
+                self.timer = 0
+                self.start_count = fb_count
+        elif self.state == self.COUNT:
+            timer = self.timer
+            self.timer = (timer + 1) & 0x3F
+            if timer == 63:
+                self.state = self.SETTLE
+                self.timer = 0
+                if not self.walking:
+                    self.result = result_next
+                    if self.bit_index == 0:
+                        self.band = result_next
+                        self.state = self.IDLE
+                        self.done = 1
+                    else:
+                        self.bit_index -= 1
+                        self.band = (result_next + (1 << self.bit_index) - 1) & mask
+                elif self.up and measured < self.up_threshold and self.band != 0:
+                    self.band -= 1
+                elif not self.up and fast and self.band != self.slowest:
+                    self.band += 1
+                else:
+                    self.state = self.IDLE
+                    self.done = 1
+        else:
+            self.timer = 0
+
+
+class LockDetect:
+    def __init__(self):
+        self.previous = 0
+        self.reset_state()
+
+    def reset_state(self):
+        self.difference = 0
+        self.window = 0
+        self.window_changed = 0
+        self.stable = 0
+        self.block = 0
+        self.ones = 0
+        self.share_ok = 0
+        self.end_cycles = 0
+        self.locked_difference = 0
+        self.lock = 0
+        self.loss = 0
+
+    def posedge(self, enable, fb_count, sign, at_end):
+        delta = (fb_count - self.previous) & COUNT_MASK
+        self.previous = fb_count
+        if not enable:
+            self.reset_state()
+            return
+        share_ok = self.share_ok
+        delta_signed = delta - 256 if delta & 0x80 else delta
+        changed = delta != 1
+        difference_next = ((self.difference + delta_signed - 1 + 128) & 0xFF) - 128
+        drift = ((difference_next - self.locked_difference + 128) & 0xFF) - 128
+        ones_next = self.ones + sign
+
+        self.difference = difference_next
+        loss = 0
+        window = self.window
+        self.window = (window + 1) & 0x3F
+        if window == 63:
+            if self.window_changed or changed:
+                stable = 0
+            elif self.stable != 2:
+                stable = self.stable + 1
+            else:
+                stable = self.stable
+            self.window_changed = 0
+        else:
+            stable = self.stable
+            self.window_changed = int(self.window_changed or changed)
+
+        block = self.block
+        self.block = (block + 1) & 0xFF
+        if block == 255:
+            self.share_ok = int(64 <= ones_next <= 192)
+            self.ones = 0
+        else:
+            self.ones = ones_next
+
+        end_cycles = self.end_cycles
+        if not at_end:
+            self.end_cycles = 0
+        elif end_cycles != 63:
+            self.end_cycles = end_cycles + 1
+
+        if not self.lock:
+            if self.stable == 2 and share_ok and not changed:
+                self.lock = 1
+                self.locked_difference = difference_next
+            if at_end and end_cycles == 63:
+                loss = 1
+        elif drift >= 2 or drift <= -2 or (at_end and end_cycles == 63):
+            self.lock = 0
+            loss = 1
+            stable = 0
+        self.stable = stable
+        self.loss = loss
+
+
+class Integral:
+    def __init__(self):
+        self.started = 0
+        self.acc_reg = 0
+        self.residue = 0
+        self.code_reg = 0
+        self.bb_late = 0
+
+    def acc(self, preset=MID_CODE):
+        return self.acc_reg if self.started else preset
+
+    def code(self, preset=MID_CODE):
+        return self.code_reg if self.started else preset >> FRACTION_BITS
+
+    def posedge(self, enable, load, k, preset=MID_CODE):
+        acc = self.acc(preset)
+        shift = 0 if k < -12 else 14 if k > 2 else k + 12
+        step = 1 << shift
+        if load:
+            following = preset
+        elif not enable:
+            following = acc
+        elif self.bb_late:
+            following = min(acc + step, ACC_TOP)
+        else:
+            following = 0 if acc < step else acc - step
+        residue_sum = self.residue + (acc & ((1 << FRACTION_BITS) - 1))
+        code_sum = (acc >> FRACTION_BITS) + (residue_sum >> FRACTION_BITS)
+        self.started = 1
+        self.acc_reg = following
+        self.residue = residue_sum & ((1 << FRACTION_BITS) - 1)
+        self.code_reg = (1 << CODE_BITS) - 1 if code_sum >> CODE_BITS else code_sum
+
+    def negedge(self, bb):
+        self.bb_late = int(bb)
+
+
+def segment_value(samples):
+    """L^2 times the variance of one segment about its least-squares line, as jitter_meter.sv forms it."""
+    length = len(samples)
+    bits = length.bit_length() - 1
+    base = samples[0]
+    offsets = [0] + [max(-(1 << 19), min((1 << 19) - 1, value - base)) for value in samples[1:]]
+    sum1 = sum(offsets)
+    sum2 = sum(value * value for value in offsets)
+    sum_xy = sum(index * value for index, value in enumerate(offsets))
+    partial = (sum2 << bits) - sum1 * sum1
+    trend = 2 * sum_xy - sum1 * (length - 1)
+    magnitude = abs(trend)
+    shift = max(magnitude.bit_length() - 24, 0)
+    short = magnitude >> shift
+    square = (3 * short * short) << (2 * shift)
+    slope = (square >> (2 * bits)) + (square >> (4 * bits)) + (square >> (6 * bits))
+    return partial - slope if partial > slope else 0
+
+
+def window_result(samples, signs, segment_bits, k, pcode):
+    """(variance, j_code, kept segments, division used) of one window."""
+    length = 1 << segment_bits
+    total = 0
+    kept = 0
+    segments = len(samples) // length
+    for index in range(segments):
+        part = samples[index * length:(index + 1) * length]
+        ones = sum(signs[index * length:(index + 1) * length])
+        if length <= 4 * ones <= 3 * length:
+            total += segment_value(part)
+            kept += 1
+    divided = 0 < kept < segments
+    if kept == 0:
+        fine = 0
+    elif kept == segments:
+        fine = (total >> ((segments.bit_length() - 1) + 2 * segment_bits)) & ((1 << 39) - 1)
+    else:
+        fine = min((total >> (2 * segment_bits)) // kept, (1 << 39) - 1)
+    shift = 16 if k < -12 else 30 if k > 2 else k + 28
+    j_code = min((fine * INVERSE_BETA[pcode]) >> shift, (1 << 24) - 1)
+    return (fine >> 16) & ((1 << 24) - 1), j_code, kept, divided
+
+
+class JitterMeter:
+    def __init__(self):
+        self.window_bits = 6
+        self.segment_bits = 4
+        self.k_held = 0
+        self.pcode_held = 0
+        self.samples = []
+        self.signs = []
+        self.pending = None
+        self.variance = 0
+        self.j_code = 0
+        self.kept = 0
+        self.valid = 0
+        self.done_count = 0
+
+    def posedge(self, enable, acc, sign, k, pcode, window_log2, segment_log2):
+        self.valid = 0
+        if not enable:
+            window = min(max(window_log2, 6), 16)
+            segment = min(max(segment_log2, 4), 14)
+            self.window_bits = window
+            self.segment_bits = min(segment, window)
+            self.k_held = k
+            self.pcode_held = pcode
+            self.samples, self.signs, self.pending = [], [], None
+            return
+        if self.pending is not None:
+            cycles, result = self.pending
+            if cycles == 1:
+                self.variance, self.j_code, self.kept, _ = result
+                self.valid = 1
+                self.done_count = min(self.done_count + 1, 255)
+                self.pending = None
+            else:
+                self.pending = (cycles - 1, result)
+        self.samples.append(acc)
+        self.signs.append(sign)
+        if len(self.samples) == 1 << self.window_bits:
+            result = window_result(self.samples, self.signs, self.segment_bits, self.k_held, self.pcode_held)
+            self.pending = (METER_LATENCY + (METER_DIVISION if result[3] else 0), result)
+            self.samples, self.signs = [], []
+
+
+class Trim:
+    IDLE, FIRST, SCALE, REFER, SELECT, SEARCH, RESTART, FOLLOW = range(8)
+
+    def __init__(self, tables, k_preset=-5, k_floor=-10, k_top=2):
+        self.tables = tables
+        self.k_preset = k_preset
+        self.k_floor = k_floor
+        self.k_top = k_top
+        self.state = self.IDLE
+        self.first_done = 0
+        self.k = k_preset
+        self.pcode = 0
+        self.done = 0
+        self.at_limit = 0
+        self.sigma = 0
+        self.sigma_preset = 0
+        self.sigma_set = 0
+        self.code_try = 0
+        self.clipped = 0
+
+    def window_log2(self):
+        return 16 if self.first_done else 11
+
+    def segment_log2(self):
+        return 14 if self.first_done else 11
+
+    def meter_enable(self, background):
+        return int(self.state == self.FIRST or (self.state not in (self.IDLE, self.RESTART) and self.first_done
+                                                  and background))
+
+    def posedge(self, active, j_code, kept, meter_valid, meter_pcode):
+        tables = self.tables
+        if not active:
+            self.state = self.IDLE
+            self.first_done = 0
+            self.k = self.k_preset
+            self.pcode = 0
+            self.done = 0
+            self.at_limit = 0
+            return
+        scale = (tables.trimmed_scale if self.first_done else tables.sigma_scale)[meter_pcode]
+        refer = (tables.trimmed_refer if self.first_done else tables.refer_scale)[meter_pcode]
+        product = self.sigma_preset * tables.k_gain[self.code_try]
+        k_raw = product.bit_length() - 1 - 32 if product else -64
+        best = sum(1 for code in range(7) if self.sigma_preset > tables.code_limit[code])
+        moved = 4 * abs(self.sigma_preset - self.sigma_set) > self.sigma_set
+
+        state = self.state
+        if state == self.IDLE:
+            self.state = self.FIRST
+        elif state in (self.FIRST, self.FOLLOW):
+            if meter_valid and kept:
+                self.state = self.SCALE
+        elif state == self.SCALE:
+            self.sigma = min((j_code * scale) >> 16, (1 << 20) - 1)
+            self.state = self.REFER
+        elif state == self.REFER:
+            self.sigma_preset = min((self.sigma * refer) >> 14, (1 << 20) - 1)
+            self.state = self.SELECT
+        elif state == self.SELECT:
+            if self.first_done and not moved:
+                self.state = self.FOLLOW
+            else:
+                self.code_try = best
+                self.clipped = int(self.sigma_preset < tables.sigma_low or self.sigma_preset > tables.sigma_high)
+                self.state = self.SEARCH
+        elif state == self.SEARCH:
+            if k_raw >= self.k_floor:
+                self.k = min(k_raw, self.k_top)
+                self.at_limit = int(self.clipped or k_raw > self.k_top)
+                self.pcode = self.code_try
+                self.first_done = 1
+                self.state = self.RESTART
+            elif self.code_try != 7:
+                self.code_try += 1
+            else:
+                self.k = self.k_floor
+                self.at_limit = 1
+                self.pcode = 7
+                self.first_done = 1
+                self.state = self.RESTART
+        elif state == self.RESTART:
+            self.done = 1
+            self.sigma_set = self.sigma_preset
+            self.state = self.FOLLOW
+        else:
+            self.state = self.IDLE
+
+
+@dataclass(frozen=True)
+class Outputs:
+    band: int
+    code: int
+    pcode: int
+    ratio: int
+    pen: int
+    prst: int
+    fast: int
+    bias_enable: int
+    lock: int
+    loss_of_lock: int
+    trim_done: int
+    trim_at_limit: int
+    state: int
+    k: int
+    counting: int
+
+
+class Logic:
+    """nelqa_logic, a rising edge and a falling edge of clk_ref at a time.
+
+    fb edges reach the logic as a running count captured at each falling edge.
+    """
+
+    def __init__(self, band_bits=4, tables=None):
+        self.band_bits = band_bits
+        self.tables = tables or TrimTables.load()
+        self.registers = Registers(band_bits)
+        self.sequencer = Sequencer()
+        self.search = BandSearch(band_bits)
+        self.lock_detect = LockDetect()
+        self.integral = Integral()
+        self.meter = JitterMeter()
+        self.trim = Trim(self.tables)
+        self.bb_late = 0
+        self.captured = 0
+        self.fb_count = 0
+        self.writes = []
+
+    # settings in force, from the registers as they stand
+    @property
+    def k(self):
+        registers = self.registers
+        if registers.override_k:
+            return registers.k_value
+        return self.trim.k if self.sequencer.state == LOCKED else self.sequencer.k
+
+    @property
+    def pcode(self):
+        return self.registers.pcode_value if self.registers.override_pcode else self.trim.pcode
+
+    @property
+    def band(self):
+        return self.registers.band_value if self.registers.override_band else self.search.band
+
+    @property
+    def code(self):
+        return self.registers.code_value if self.registers.override_code else self.integral.code()
+
+    @property
+    def acc(self):
+        return self.integral.acc()
+
+    @property
+    def at_end(self):
+        code = self.acc >> FRACTION_BITS
+        return int(code in (0, (1 << CODE_BITS) - 1))
+
+    @property
+    def sigma(self):
+        """Latest sigma_e estimate in seconds."""
+        return self.trim.sigma * 1e-15
+
+    def outputs(self):
+        sequencer, registers = self.sequencer, self.registers
+        return Outputs(band=self.band, code=self.code, pcode=self.pcode, ratio=registers.ratio, pen=sequencer.pen,
+                       prst=sequencer.prst, fast=sequencer.fast, bias_enable=sequencer.bias_enable,
+                       lock=self.lock_detect.lock, loss_of_lock=registers.loss_of_lock, trim_done=self.trim.done,
+                       trim_at_limit=self.trim.at_limit, state=sequencer.state, k=self.k,
+                       counting=int(self.search.busy))
+
+    def write(self, address, data):
+        """Queue a register write; one reaches the registers at each rising edge."""
+        self.writes.append((address, data))
+
+    def posedge(self):
+        """Rising edge of clk_ref: every register takes its next value from the present ones."""
+        registers, sequencer, search = self.registers, self.sequencer, self.search
+        lock_detect, integral, meter, trim = self.lock_detect, self.integral, self.meter, self.trim
+
+        k, pcode, band, acc, at_end = self.k, self.pcode, self.band, self.acc, self.at_end
+        run, ratio_changed, ratio_up = registers.run, registers.ratio_changed, registers.ratio_up
+        background = registers.background_enable
+        meter_enable = trim.meter_enable(background)
+        window_log2, segment_log2 = trim.window_log2(), trim.segment_log2()
+        j_code, kept, valid = meter.j_code, meter.kept, meter.valid
+        search_done, reload = search.done, search.reload
+        lock, loss = lock_detect.lock, lock_detect.loss
+        start_search, start_walk = sequencer.start_search, sequencer.start_walk
+        walk_up, lead = sequencer.walk_up, sequencer.lead
+        integral_enable, integral_load = sequencer.integral_enable, sequencer.integral_load
+        lock_enable, trim_active = sequencer.lock_enable, sequencer.trim_active
+        fb_count = self.fb_count
+
+        registers.posedge(self.writes.pop(0) if self.writes else None, loss)
+        sequencer.posedge(run, ratio_changed, ratio_up, self.bb_late, acc >> FRACTION_BITS, search_done, reload,
+                          lock, loss)
+        search.posedge(start_search, start_walk, walk_up, lead, band, fb_count)
+        lock_detect.posedge(lock_enable, fb_count, self.bb_late, at_end)
+        integral.posedge(integral_enable, integral_load, k)
+        meter.posedge(meter_enable, acc, self.bb_late, k, pcode, window_log2, segment_log2)
+        trim.posedge(trim_active and registers.trim_enable, j_code, kept, valid, pcode)
+        self.fb_count = self.captured
+        return self.outputs()
+
+    def negedge(self, bb, fb_total):
+        """Falling edge: bb is retimed and the fb count captured; fb_total counts every fb edge so far."""
+        self.bb_late = int(bb)
+        self.integral.negedge(bb)
+        self.captured = int(fb_total) & COUNT_MASK

@@ -1,0 +1,183 @@
+import math
+
+import numpy as np
+import pytest
+
+from model.closed import ClosedLoop, first_half_edges
+from model.logic import (ACQUIRE, LOCKED, SEARCH, BandSearch, Integral, LockDetect, LogicError, Logic, TrimTables,
+                         segment_value, window_result)
+from model.loop import Parameters, RingLaw
+
+TREF = 4e-9
+
+
+def synthetic(middle_band=4, step=1.07, gamma=0.6, span=0.45):
+    """Ring with the target of ratio 16 (4 GHz) exactly at mid-code of one band."""
+    ictl = [1.5e-3 * (1 + span * (code - 512) / 1024) for code in range(1024)]
+    laws = {band: RingLaw(ictl[512], (math.log(4e9 * step ** (middle_band - band)), gamma, 0.0)) for band in range(16)}
+    pump = {code: (0.233 * 1.0545 ** code, 0.233 * 1.0545 ** code) for code in range(8)}
+    return Parameters("tt", TREF, 16, ictl, laws, pump, bb_offset=0.0, drift_per_kelvin=1.4e-3)
+
+
+# tables
+def test_trim_tables_are_read_from_the_rtl_include():
+    tables = TrimTables.load()
+    assert tables.sigma_low == 1451 and tables.sigma_high == 2184
+    assert tables.k_gain[0] == 5262 and tables.code_limit[7] == 2 ** 20 - 1
+    assert len(tables.trimmed_refer) == 8
+
+
+def test_garbled_or_missing_trim_tables_fail(tmp_path):
+    text = TrimTables.load.__globals__["TABLES"].read_text()
+    with pytest.raises(LogicError):
+        TrimTables.parse(text.replace("k_gain", "k_gains"))
+    with pytest.raises(LogicError):
+        TrimTables.parse(text.replace("3'd4:", "3'd9:"))
+    with pytest.raises(LogicError):
+        TrimTables.load(tmp_path / "none.svh")
+
+
+# integral path
+def test_integral_steps_saturates_and_dithers():
+    integral = Integral()
+    integral.posedge(enable=0, load=1, k=0)
+    assert integral.acc() == 1 << 21
+    integral.negedge(1)
+    integral.posedge(enable=1, load=0, k=2)
+    assert integral.acc() == (1 << 21) + (4 << 12)
+    integral.negedge(0)
+    integral.posedge(enable=1, load=0, k=-12)
+    assert integral.acc() == (1 << 21) + (4 << 12) - 1
+
+    integral.acc_reg = (1 << 22) - 3
+    integral.negedge(1)
+    integral.posedge(enable=1, load=0, k=2)
+    assert integral.acc() == (1 << 22) - 1
+
+    # a quarter LSB of fraction gives the next code one cycle in four
+    integral.acc_reg = (300 << 12) + (1 << 10)
+    codes = []
+    for _ in range(400):
+        integral.posedge(enable=0, load=0, k=0)
+        codes.append(integral.code())
+    assert np.mean(codes[4:]) == pytest.approx(300.25, abs=0.01)
+
+
+# band search
+def run_search(counts, band_bits=4):
+    """Band that band_search picks when band b gives counts[b] fb edges in 64 cycles."""
+    search = BandSearch(band_bits)
+    total = 0.0
+    search.posedge(1, 0, 0, 0, 0, 0)
+    for _ in range(10 * 72):
+        rate = counts[search.band] / 64
+        fb_count = int(total) & 0xFF
+        search.posedge(0, 0, 0, 0, 0, fb_count)
+        total += rate
+        if search.done:
+            return search.band
+    raise AssertionError("the search never finished")
+
+
+def test_band_search_picks_the_fastest_band_below_66():
+    counts = [90 - 4 * band for band in range(16)]
+    assert run_search(counts) == 7
+    counts = [90 - 4.4 * band for band in range(16)]
+    assert run_search(counts) == 6
+    assert run_search([60] * 16) == 0
+    assert run_search([80] * 16) == 15
+
+
+# lock detection
+def test_lock_after_two_quiet_windows_and_loss_on_a_slip_of_two():
+    detect = LockDetect()
+    count = 0
+    locked_at = None
+    for cycle in range(600):
+        count = (count + 1) & 0xFF
+        detect.posedge(1, count, cycle % 2, 0)
+        if detect.lock and locked_at is None:
+            locked_at = cycle
+    assert locked_at is not None and 200 <= locked_at <= 400
+    count = (count + 2) & 0xFF
+    detect.posedge(1, count, 1, 0)
+    count = (count + 1) & 0xFF
+    detect.posedge(1, count, 0, 0)
+    assert detect.loss == 0 and detect.lock == 1
+    count = (count + 2) & 0xFF
+    detect.posedge(1, count, 1, 0)
+    assert detect.loss == 1 and detect.lock == 0
+
+
+def test_lopsided_signs_hold_off_lock():
+    detect = LockDetect()
+    count = 0
+    for cycle in range(1000):
+        count = (count + 1) & 0xFF
+        detect.posedge(1, count, int(cycle % 8 != 0), 0)
+        assert detect.lock == 0
+
+
+# jitter meter
+def test_segment_variance_removes_the_line():
+    length = 64
+    ramp = [1000 + 37 * index for index in range(length)]
+    assert segment_value(ramp) == pytest.approx(0, abs=length ** 2 * 1)
+    rng = np.random.default_rng(1)
+    noisy = [int(value) for value in 5000 + 3 * np.arange(length) + rng.normal(0, 200, length)]
+    x = np.arange(length)
+    residual = np.array(noisy) - np.polyval(np.polyfit(x, noisy, 1), x)
+    assert segment_value(noisy) / length ** 2 == pytest.approx(np.mean(residual ** 2), rel=0.01)
+
+
+def test_window_drops_lopsided_segments():
+    rng = np.random.default_rng(2)
+    samples = [int(value) for value in 100000 + rng.normal(0, 300, 256)]
+    balanced = [index % 2 for index in range(256)]
+    variance, j_code, kept, divided = window_result(samples, balanced, 6, -5, 0)
+    assert kept == 4 and not divided and j_code > 0
+    lopsided = balanced[:64] + [1] * 64 + balanced[128:]
+    _, _, kept, divided = window_result(samples, lopsided, 6, -5, 0)
+    assert kept == 3 and divided
+
+
+# closed loop
+def test_first_half_edges_split_at_the_middle():
+    assert first_half_edges(since=15.5, advance=16.0, edges=1, active=16, following=16) == 1
+    assert first_half_edges(since=2.0, advance=16.0, edges=1, active=16, following=16) == 0
+    assert first_half_edges(since=10.0, advance=40.0, edges=2, active=16, following=16) == 1
+    assert first_half_edges(since=0.0, advance=0.0, edges=0, active=16, following=16) == 0
+
+
+def test_cold_start_lands_in_the_middle_of_a_known_band():
+    loop = ClosedLoop(synthetic(middle_band=4), seed=3, jitter=0.5e-12, phase_error=1.3e-9)
+    settled = loop.settle(3000)
+    assert settled is not None and settled < 1000
+    assert loop.last.outputs.band == 4
+    assert abs(loop.last.outputs.code - 512) < 8
+    assert loop.last.outputs.state in (ACQUIRE, LOCKED)
+
+
+def test_cold_start_follows_the_band_one_step_down():
+    loop = ClosedLoop(synthetic(middle_band=9), seed=4, jitter=0.5e-12)
+    assert loop.settle(3000) is not None
+    assert loop.last.outputs.band == 9
+
+
+def test_trim_ends_after_its_first_window():
+    loop = ClosedLoop(synthetic(), seed=5, jitter=0.77e-12)
+    lock = loop.until(lambda step: step.outputs.lock, 3000)
+    assert lock is not None
+    trim = loop.until(lambda step: step.outputs.trim_done, 5000)
+    assert 2048 <= trim <= 2100
+    assert loop.logic.sigma > 0
+
+
+def test_logic_starts_in_reset_with_the_bias_wait():
+    logic = Logic()
+    states = []
+    for _ in range(70):
+        outputs = logic.posedge()
+        states.append(outputs.state)
+        logic.negedge(0, 0)
+    assert states[0] == 1 and states.count(1) == 64 and states[-1] == SEARCH
