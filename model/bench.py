@@ -1,0 +1,252 @@
+"""Model bench: fit the blocks at the corner, then run the model with the logic for the loop's rows."""
+
+import argparse
+import importlib
+import math
+import os
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from benchlib import measure, ngspice, rawfile
+from model import transfer
+from model.closed import SETTLE_HOLD, SETTLE_TOLERANCE, ClosedLoop
+from model.fit import CornerFit, FitError, search_band
+from model.logic import RATIO, STATES, LogicError
+from model.loop import ModelError, Parameters
+
+ROOT = ngspice.ROOT
+REFERENCE = 250e6
+TREF = 1 / REFERENCE
+RATIOS = range(12, 17)
+PUMP_CODES = range(8)
+
+# ring-side period jitter a cycle, the trim tables' design point, until model/noise.py gives the sources
+PERIOD_JITTER = 0.77e-12
+RAMP_KELVIN_PER_SECOND = 1e4
+TARGETS = 32
+TARGET_RATIO = 16
+START_SPREAD = 2e-9
+
+LOCK_LIMIT = 4000
+TRIM_LIMIT = 12000
+SIGMA_CYCLES = 8192
+COLD_LIMIT = 2500
+RELOCK_LIMIT = 2500
+
+
+class NoiseEstimateMissing(RuntimeError):
+    pass
+
+
+def microseconds(cycles):
+    return cycles * TREF * 1e6
+
+
+def jitter_estimate(folder, parameters, setting):
+    """Integrated jitter in ps from model/noise.py, which runs its own .noise and ISF decks."""
+    try:
+        noise = importlib.import_module("model.noise")
+    except ModuleNotFoundError as missing:
+        if missing.name != "model.noise":
+            raise
+        raise NoiseEstimateMissing("model/noise.py is not in this tree, so there is no jitter estimate") from None
+    if not hasattr(noise, "jitter_ps"):
+        raise NoiseEstimateMissing("model/noise.py has no jitter_ps(folder, parameters, setting)")
+    return noise.jitter_ps(folder, parameters, setting)
+
+
+@dataclass
+class TrimRun:
+    ratio: int
+    lock: int | None
+    trim: int | None
+    band: int
+    code: float
+    k: int
+    pcode: int
+    at_limit: int
+    sigma: float
+    estimate: float
+    held: bool
+
+
+def trim_run(parameters, ratio, seed, jitter=PERIOD_JITTER, ramp=RAMP_KELVIN_PER_SECOND, tables=None):
+    """Cold start at a ratio, lock, the first trim, then SIGMA_CYCLES at the trimmed setting under the ramp."""
+    start = np.random.default_rng(seed).uniform(-START_SPREAD, START_SPREAD)
+    loop = ClosedLoop(parameters, seed=seed, jitter=jitter, phase_error=start, tables=tables)
+    if ramp:
+        loop.plant.temperature_ramp(ramp)
+    if ratio != loop.logic.registers.ratio:
+        loop.write(RATIO, ratio)
+    lock = loop.until(lambda step: step.outputs.lock, LOCK_LIMIT)
+    trim = loop.until(lambda step: step.outputs.trim_done, TRIM_LIMIT) if lock else None
+    record = loop.run(SIGMA_CYCLES)
+    errors = record["phase_error"]
+    final = loop.last.outputs
+    return TrimRun(ratio=ratio, lock=lock, trim=trim, band=final.band, code=float(np.mean(record["code"])),
+                   k=final.k, pcode=final.pcode, at_limit=final.trim_at_limit, sigma=float(np.std(errors)),
+                   estimate=loop.logic.sigma, held=bool(np.all(record["lock"])))
+
+
+def loop_response(parameters, run, pcode):
+    """Bandwidth (Hz) and peaking (dB) at a pump code, with the run's band, code, k and sigma_e."""
+    code = int(round(run.code))
+    lagging, leading = parameters.gp(run.band, code, pcode)
+    ki = transfer.integral_coefficient(run.k, parameters.gamma(run.band, code), parameters.ceq(code), run.sigma,
+                                       parameters.tref)
+    return transfer.response((lagging + leading) / 2, ki, 1 / parameters.tref)
+
+
+def target_offsets(parameters, band, count=TARGETS):
+    """Relative ring offsets that move the target evenly through one band step, faster each time."""
+    faster = band - 1 if band > 0 else band + 1
+    step = abs(math.log(parameters.frequency(faster, 512) / parameters.frequency(band, 512)))
+    return [math.expm1(step * (index + 0.5) / count) for index in range(count)]
+
+
+def cold_start(parameters, offset, seed, jitter=PERIOD_JITTER, tables=None):
+    """Cycles from reset release to the first of 32 cycles within 10 ps, or None."""
+    start = np.random.default_rng(seed).uniform(-START_SPREAD, START_SPREAD)
+    loop = ClosedLoop(parameters, seed=seed, jitter=jitter, phase_error=start, offset=offset, tables=tables)
+    if TARGET_RATIO != loop.logic.registers.ratio:
+        loop.write(RATIO, TARGET_RATIO)
+    return loop.settle(COLD_LIMIT), loop.last.outputs
+
+
+def relock(parameters, old, new, seed, jitter=PERIOD_JITTER, tables=None):
+    """Cycles from the write of a new ratio to the first of 32 cycles within 10 ps, once locked at the old one.
+
+    None when the loop does not lock at the old ratio or does not settle at the new one.
+    """
+    start = np.random.default_rng(seed).uniform(-START_SPREAD, START_SPREAD)
+    loop = ClosedLoop(parameters, seed=seed, jitter=jitter, phase_error=start, tables=tables)
+    if old != loop.logic.registers.ratio:
+        loop.write(RATIO, old)
+    if loop.until(lambda step: step.outputs.lock and step.outputs.ratio == old, LOCK_LIMIT) is None:
+        return None, "no lock at the old ratio"
+    loop.write(RATIO, new)
+    settled = loop.settle(RELOCK_LIMIT)
+    return settled, None if settled is not None else f"not settled within {RELOCK_LIMIT} cycles"
+
+
+def fit(corner, folder):
+    result = CornerFit(folder, corner).fit_corner()
+    parameters, extras = result.parameters, result.extras
+    band, lock = extras["search_band"], extras["lock_code"]
+    print(f"fit at {corner}: {len(parameters.rings)} bands at mid-code, "
+          + " ".join(f"{value / 1e9:.3f}" for value in extras["mid_code_hz"]) + " GHz")
+    if lock is None:
+        print(f"fit: ratio {TARGET_RATIO} lies outside band {band}, the band the search picks at mid-code")
+    else:
+        code = int(round(lock))
+        print(f"fit: ratio {TARGET_RATIO} in band {band} at code {lock:.1f}, gamma {parameters.gamma(band, code):.3f}, "
+              f"Ceq {parameters.ceq(code):.0f}")
+    print("fit: beta up and dn by pump code " + ", ".join(f"{up:.4f}/{down:.4f}" for up, down in
+                                                           parameters.pump.values()))
+    print(f"fit: bb offset from the pfd's balance {parameters.bb_offset * 1e12:.3f} ps, pfd minimum pulse "
+          f"{extras['pfd_min_pulse'] * 1e12:.1f} ps, drift {parameters.drift_per_kelvin * 100:.4f} % a kelvin")
+    print("fit: cpu seconds " + ", ".join(f"{stage} {seconds}" for stage, seconds in extras["cpu_seconds"].items()))
+    if "tightened" in parameters.runs:
+        print(f"fit: {parameters.runs['tightened']}")
+    return parameters
+
+
+def report(parameters, folder, seed=1):
+    corner = parameters.corner
+    print(f"model runs at {corner}: the sampled loop with the logic of model/logic.py, ring-side period jitter "
+          f"{PERIOD_JITTER * 1e12:.2f} ps a cycle, no detector-side noise")
+
+    print(f"trim and peaking runs: a ramp of {RAMP_KELVIN_PER_SECOND / 1e3:.0f} C a millisecond from reset, "
+          f"sigma_e over {SIGMA_CYCLES} cycles after trim_done")
+    runs = [trim_run(parameters, ratio, seed + ratio) for ratio in RATIOS]
+    for run in runs:
+        limit = "set" if run.at_limit else "clear"
+        print(f"ratio {run.ratio}: lock flag after {run.lock} cycles, trim_done {run.trim} cycles later, band "
+              f"{run.band} code {run.code:.1f}, trimmed k {run.k} pump code {run.pcode}, trim_at_limit {limit}, "
+              f"sigma_e {run.sigma * 1e12:.3f} ps in the model and {run.estimate * 1e12:.3f} ps self-measured, "
+              f"lock {'held' if run.held else 'lost'}")
+    for run in runs:
+        if run.lock is None or run.trim is None:
+            print(f"ratio {run.ratio}: no trim within the run, so trim_us is the run's length")
+            print(f"trim_us = {microseconds(LOCK_LIMIT + TRIM_LIMIT):.2f}")
+        else:
+            print(f"trim_us = {microseconds(run.trim):.2f}")
+    for run in runs:
+        for pcode in PUMP_CODES:
+            bandwidth, peaking = loop_response(parameters, run, pcode)
+            print(f"ratio {run.ratio}, pump code {pcode}, k {run.k}, sigma_e {run.sigma * 1e12:.3f} ps")
+            print(f"bw_mhz = {bandwidth / 1e6:.3f}")
+            print(f"peaking_db = {peaking:.3f}")
+
+    band = search_band([parameters.frequency(each, 512) for each in sorted(parameters.rings)],
+                       TARGET_RATIO * REFERENCE)
+    offsets = target_offsets(parameters, band)
+    print(f"cold starts at ratio {TARGET_RATIO}: {len(offsets)} target positions through one band step "
+          f"(ring faster by {offsets[0] * 100:.2f} to {offsets[-1] * 100:.2f}%), within "
+          f"{SETTLE_TOLERANCE * 1e12:.0f} ps for {SETTLE_HOLD} cycles")
+    for index, offset in enumerate(offsets):
+        settled, outputs = cold_start(parameters, offset, seed + 100 + index)
+        if settled is None:
+            print(f"target {index}: ring +{offset * 100:.2f}%, not settled within {COLD_LIMIT} cycles "
+                  f"(state {STATES[outputs.state]}, band {outputs.band}, code {outputs.code}), printed as the "
+                  "run's length")
+            print(f"coldstart_us = {microseconds(COLD_LIMIT):.3f}")
+        else:
+            print(f"target {index}: ring +{offset * 100:.2f}%, band {outputs.band}, code {outputs.code}")
+            print(f"coldstart_us = {microseconds(settled):.3f}")
+
+    print("relock: every ordered pair of ratios, each from a cold start locked at the first ratio")
+    for index, (old, new) in enumerate((old, new) for old in RATIOS for new in RATIOS if old != new):
+        settled, reason = relock(parameters, old, new, seed + 200 + index)
+        if settled is None:
+            print(f"ratio {old} to {new}: {reason}, printed as the run's length")
+            print(f"relock_us = {microseconds(RELOCK_LIMIT):.3f}")
+        else:
+            print(f"ratio {old} to {new}")
+            print(f"relock_us = {microseconds(settled):.3f}")
+
+    top = runs[-1]
+    try:
+        jitter = jitter_estimate(folder, parameters, {"band": top.band, "code": top.code, "k": top.k,
+                                                      "pcode": top.pcode})
+    except NoiseEstimateMissing as missing:
+        print(f"jitter_ps is not printed: {missing}", file=sys.stderr)
+        print(f"jitter_ps is not printed: {missing}")
+    else:
+        print(f"jitter at {TARGET_RATIO * REFERENCE / 1e9:.1f} GHz from model/noise.py at the trimmed setting")
+        print(f"jitter_ps = {jitter:.3f}")
+
+
+def cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--parameters", help="run the model on a parameter file instead of fitting the blocks")
+    args = parser.parse_args()
+    folder = Path(args.folder or ROOT / "build" / "model" / args.corner)
+
+    if args.parameters:
+        parameters = Parameters.load(args.parameters)
+        print(f"no fit: the model runs on {args.parameters} ({parameters.generated})")
+    else:
+        parameters = fit(args.corner, folder / "fit")
+    report(parameters, folder)
+    print(f"cpu_minutes = {cpu() / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FitError, ModelError, LogicError, measure.MeasurementError, ngspice.SimulationFailed,
+            rawfile.RawFileError) as failure:
+        print(f"model bench stopped: {failure}", file=sys.stderr)
+        sys.exit(1)
