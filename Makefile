@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop signoff test clean
+.PHONY: all deps tables unit loop model model-bench corners signoff test clean
 
 all: tables
 
@@ -19,6 +19,15 @@ loop: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	mkdir -p doc/plots
 	cp "$$(find build/signoff -name loop_phase_error.png | head -n 1)" doc/plots/loop_phase_error_tt.png
+
+model:
+	$(PYTHON) -m model.phy --plot doc/plots/model_lock_tt.png
+
+model-bench:
+	$(PYTHON) -m model.speed
+
+corners:
+	for corner in tt ss ff; do $(PYTHON) -m model.fit --corner $$corner --write || exit 1; done
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

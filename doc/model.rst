@@ -1,0 +1,302 @@
+Loop model
+==========
+
+The loop model advances NELQA one reference cycle at a time. Its plant (``model/loop.py``) carries
+the ring's phase between fb edges, the proportional kick of the charge pump, the bang-bang decision
+and the divider, and its logic (``model/logic.py``) is the RTL of ``rtl/`` written out register for
+register. Every parameter of the plant is fitted at the corner from the transistor blocks by
+``model/fit.py``, and the fitted parameters of tt, ss and ff are committed in ``model/corners/`` so
+that the PHY's daily runs need no simulator. The signoff bench ``model`` fits the blocks at its own
+corner and runs the model for the rows bandwidth, peaking, trim_time, cold_start and relock.
+
+Plant
+-----
+
+The ring of band b runs at
+
+    ln f = a_b + b_b·x + c_b·x²,   x = ln(I / I_mid)
+
+where I is the current of the ring's diode and I_mid the DAC's current at mid-code. The DAC table
+gives I for every code, so γ = d ln f / d ln I = b_b + 2·c_b·x and Ceq = I / I_LSB follow at any band
+and code. The state of the plant is the ring's phase since the last fb edge, counted in ring cycles.
+At a reference edge the phase error e is the time to the next fb edge (fb lags, e > 0) or the time
+since the last one (fb leads, e < 0). The bang-bang decision is 1 when e exceeds the detector's
+offset. With the pump enabled a lagging edge is pulled in by running the ring at
+f(I·(1 + β_up)) until it arrives, and a leading edge loses phase at f(I·(1 − β_dn)) for the time it
+led, so the proportional gain is
+
+    gp = 1 − (1 + β_up)^−γ  lagging,   gp = 1 − (1 − β_dn)^γ  leading
+
+and gp ≈ γ·β for small β. A period jitter of σp a cycle, a drift of the ring's frequency (from a
+temperature ramp through the measured drift per kelvin), a fixed relative offset of the ring's
+frequency and extra or missing fb edges can be added.
+
+The logic sees the plant as the RTL does. The code, band, pump code and pen set at a rising edge
+of clk_ref are in force for the cycle, the decision is retimed on the falling edge, and the fb
+counter captures its count on the falling edge. Each cycle's fb edges are therefore split at the
+cycle's middle by the ring's phase, so that an edge counts in the window of its nearest reference
+edge.
+
+Linearised loop
+---------------
+
+About lock, with the decision linearised to √(2/π)/σe, the error follows
+
+    e(n+1) = (1 − gp)·e(n) − ki·Σ e(m),  m ≤ n − 2
+    ki = Tref·γ·2^k·√(2/π) / (Ceq·σe)
+
+A decision at reference edge n is retimed on the falling edge, accumulated at edge n + 1 and
+passed through the ΣΔ register at edge n + 2, so it first moves the phase at edge n + 3. The jitter
+transfer from reference to fb is
+
+    H(z) = A / (1 + A),   A(z) = (gp + ki / (z·(z − 1))) / (z − 1)
+
+The bench takes bandwidth as the −3 dB frequency of |H| and peaking as its maximum in dB, with gp
+the mean of the lagging and leading gains at the locked band and code.
+
+Fit
+---
+
+``python3 -m model.fit --corner X --write`` fits the blocks at a corner and writes
+``model/corners/X.json``. The bench runs the same fit through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+Every transient runs at a 1.999 ps maximum step with KLU and trap integration.
+
+================= ================================================================================
+Quantity          Measurement
+================= ================================================================================
+DAC table         DC sweeps of the DAC into the ring's diode and header, the upper bits in steps
+                  of 32 codes and the lower five bits at mid-code. The lower bits come from a
+                  mirror of their own, and their steps added to any upper setting reproduce a
+                  1024-code sweep within 0.13 LSB at tt.
+Ring law          Two transients of the ring with its real loads (bias, DAC, idle pump, eight
+                  phase buffers into 30 fF, div_buf and its three dummies, the prescaler). The band
+                  and code step with 20 ps edges. Every band is measured at mid-code, and bands 0
+                  and 15 also at codes 0 and 1023. Each segment settles for 0.5 of a period after a
+                  band step (0.6 after a code step) and is measured over half a period, because
+                  each pair's difference is odd about half a period. The first transient runs the
+                  four fastest bands on guessed periods, and the second the others on periods
+                  extrapolated from them.
+Band shape        b and c from the three codes of bands 0 and 15, linear in the band between them,
+                  and a from each band's mid-code frequency.
+Pump              A transient that pulses UP and then DN for 100 ps at every pump code, with the
+                  pump's output current metered. β is the current of the last 50 ps of a pulse over
+                  the diode current before it. An operating point with UP or DN held was dropped,
+                  because it fails from scratch at some pump codes.
+Detectors         Single-edge transients of ref_rx, pfd, bbpd and the pump with the DAC and the
+                  ring's front end behind them, fb driven through the swallow counter's output
+                  stage from a 200 Ω source. The bang-bang flip is bisected to 0.75 ps after a
+                  decision of 0 and to 0.75 ps after a decision of 1. The pfd's balance point and
+                  minimum pulse come from the UP and DN widths of the same runs. The model's
+                  detector offset is the mean flip less the pfd's balance point.
+Drift             The search band at mid-code 10 K toward 25 °C, against the same segment of the
+                  ring's transient.
+================= ================================================================================
+
+At ff the ring's transients stop with 'Timestep too small' at a static node of the bias
+(xbias.enable_n) within the first nanoseconds. The fit then runs the deck again with reltol 1e-4,
+and with chgtol 1e-16 as well if that fails too, which about doubles the time points, and records
+this in the file's ``runs``. A band's frequency also depends on the bands that came before it by up
+to 0.4% (band 8 reached from band 7 or from band 3), because the switched bank capacitors float
+when their switch is off. The fit's frequencies carry that uncertainty, and the law is within
+0.42% of separate measurements of bands 3 and 8 at codes 0, 256, 768 and 1023 at tt.
+
+The fitted values of the committed files (``make corners``, blocks of this revision):
+
+===================================== =========== =========== ===========
+Quantity                              tt          ss          ff
+===================================== =========== =========== ===========
+Range, band 15 code 0 to band 0 1023  2.07–5.20   1.59–4.24   2.73–6.18
+(GHz)
+Band and lock code of 4.0 GHz         3, 570.5    0, 428.0    7, 480.8
+γ at that code                        0.592       0.477       0.662
+Ceq at that code                      4683        5213        4313
+DAC span, share of Ictl at mid-code   22.8%       22.0%       23.1%
+β_up / β_dn, pump code 0              0.222/0.217 0.219/0.220 0.224/0.216
+β_up / β_dn, pump code 7              0.318/0.320 0.315/0.316 0.324/0.318
+gp, pump codes 0 and 7                0.123/0.177 0.101/0.144 0.137/0.196
+bb flip after 0 and after 1 (ps)      1.03/0.58   1.11/0.71   1.32/1.02
+pfd balance point (ps)                −0.43       −0.44       −0.46
+Detector offset in the model (ps)     1.24        1.35        1.64
+pfd minimum pulse (ps)                34.1        45.3        27.1
+Ring drift at a fixed code (%/K)      0.139       0.032       0.214
+Fit CPU (min)                         2.16        2.95        7.42
+===================================== =========== =========== ===========
+
+The ff file was written before later decks started at the tolerance the last one needed, so its
+CPU includes failed attempts of every ring deck. A run of the bench at ff starts each deck at the
+tightened tolerance once one needed it.
+
+Parameter file
+--------------
+
+The file is JSON, and its first key names the command that wrote it.
+
+================== ===============================================================================
+Key                Content
+================== ===============================================================================
+generated          Command that wrote the file
+corner             Corner name
+tref, ratio        Reference period (s) and the ratio of the fit (16)
+code_bits          DAC bits
+first_code, ictl   DAC current into the ring's diode (A) at every code from first_code
+rings              Per band: current (A), the I_mid of the law, and coefficients a, b, c
+pump               Per pump code: beta_up and beta_dn
+bb_offset          Detector offset of the model (s), the bang-bang flip less the pfd's balance point
+drift_per_kelvin   Relative frequency change of the ring a kelvin at a fixed band and code
+runs               The runs behind each quantity
+fitted             Supply, temperature, rscale, cscale, wscale, band_bits, every band's mid-code
+                   frequency, the shaped bands' three frequencies, the search band and lock code
+                   of ratio 16, both bang-bang flips, the pfd's balance point and minimum pulse,
+                   and the CPU seconds of each part of the fit
+================== ===============================================================================
+
+A missing key, a value of the wrong kind or a file that is not JSON stops the model with an error.
+
+Logic
+-----
+
+``model/logic.py`` holds the registers of sequencer, band_search, lock_detect, integral, trim and
+registers, and every rising edge computes their next values from the present ones, so a signal
+takes as many cycles as in the RTL. The fb counter counts exactly, since the model has no Gray
+capture error. The jitter meter forms a whole window in one step with the RTL's integer arithmetic
+(offsets saturated to 20 bits, the trend squared on its leading 24 bits, the slope term as three
+terms of its series) and raises valid 9 rising edges after the window's last sample, or 48 when
+segments were dropped and the RTL divides. The trim takes its tables from ``rtl/trim_tables.svh``.
+
+The cocotb bench checks the Python logic against the RTL. In the cases start_up_tt, start_up_ss,
+start_up_ff and relock_every_ratio_pair it runs beside the RTL in Icarus on the same decisions and
+fb edges, and every cycle's outputs (band, code, pump code, ratio, pen, prst, fast, bias enable,
+lock, loss of lock, trim_done, trim_at_limit, the search's busy flag and the state) must agree. They
+agreed in every cycle of those cases, cold start, search, acquisition, lock, the first trim and all
+twenty ratio changes included.
+
+Model bench
+-----------
+
+``python3 -m model.bench`` fits the blocks at the corner, then runs the model with the logic. The
+plant carries a ring-side period jitter of 0.77 ps a cycle, the point at which the trim tables put
+σe in the middle of their range, and no detector-side noise, until the noise estimate gives the
+sources. Its figures are:
+
+============== =================================================================================
+Figure         Run
+============== =================================================================================
+trim_us        One run a ratio (12 to 16) from reset under a ramp of 10 °C a millisecond: the
+               time from the lock flag to trim_done
+bw_mhz,        Those runs after the trim, one line a ratio and pump code: the linearised loop at
+peaking_db     the run's band, code and trimmed k, with σe over the 8192 cycles after trim_done
+coldstart_us   32 runs at ratio 16 with the ring made faster by 0.5/32 to 31.5/32 of the band step
+               around the search band, so the target crosses one band: reset release to the first
+               of 32 cycles within 10 ps, band search included
+relock_us      Every ordered pair of ratios, each from a cold start locked at the first ratio: the
+               write of the new ratio to the first of 32 cycles within 10 ps
+jitter_ps      The estimate of model/noise.py at ratio 16 and the trimmed setting; until it is in
+               the tree the bench says so and prints no figure, so the row fails
+cpu_minutes    CPU of the fit's ngspice runs
+============== =================================================================================
+
+A run that does not settle or trim within its limit (2500 cycles for a cold start or relock, 16,000
+for lock and trim) prints its limit as the figure, with a line that says so. The model runs take a
+few seconds of Python.
+
+Results
+-------
+
+The runs below are ``python3 -m model.bench --corner X`` by hand, each with its own fit of the
+blocks of this revision (model, fitted from the schematic blocks). Every figure is from the model.
+
+================================ ============= ============= =============
+Figure                           tt            ss            ff
+================================ ============= ============= =============
+bw_mhz, 40 lines (6 to 14)       5.62–8.36,    4.72–7.29,    6.23–9.38
+                                 6 below 6     21 below 6
+peaking_db, 40 lines (≤ 2)       0.25–0.89     0.43–2.23,    0.21–0.89
+                                               2 above 2
+trim_us, 5 lines (≤ 40)          8.26          8.26          8.26
+coldstart_us, 32 lines (≤ 4)     1.67–2.32     1.90–2.14,    1.78–2.14
+                                               4 at 10.0
+relock_us, 20 lines (≤ 4)        0.90–2.91     1.02–2.91,    1.04–2.74
+                                               1 at 10.0
+Trimmed pump code, k             7, −7 or −8   7, −7 or −8   7, −7 or −8
+trim_at_limit                    set           set           set
+σe in the model (ps)             1.40–1.47     1.55–1.68     1.34–1.41
+σe self-measured (ps)            2.89–4.77     2.76–6.06     2.42–4.08
+cpu_minutes                      2.56          2.68          8.30
+================================ ============= ============= =============
+
+At ff every row of the bench is met. At ff the fit took 8.3 CPU minutes, because every ring deck
+and, in that run, the detector decks too ran at the tightened tolerances; the detector and pump
+decks now start at the default ones.
+
+The bandwidth misses 6 MHz at the lowest pump codes because the fitted β at pump code 0 is 0.22
+and γ is 0.59 at tt and 0.48 at ss, against the 0.233 and 0.6 the pump's eight codes were sized
+for. At ss the cold start fails at 4 of 32 target positions and the relock from 14 to 15 fails:
+the search or the walk ends on a band whose DAC reach at γ = 0.48 (about ±5% in frequency) falls
+short of the target, the loop sits at a DAC end, and a loss of lock starts the search again.
+
+The trim ends at its limit in every run, with the self-measured σe 2 to 4 times the model's. The
+tables of ``rtl/trim_tables.svh`` assume Ceq = 2200, the wider DAC that the range redesign brings,
+while the DAC of this revision gives Ceq of 4300 to 5200, and J = Var / (2^k·β) scales with Ceq.
+The tables must be generated again from the fitted γ and Ceq once the DAC is final.
+
+Interface for the PHY
+---------------------
+
+``model/phy.py`` loads a corner's committed parameters and runs the loop with the logic, a
+reference cycle at a time, from reset or from a saved state.
+
+==================================== ===========================================================
+Call                                 Result
+==================================== ===========================================================
+``phy.load(corner)``                 Corner with ``parameters``, ``fitted`` and ``path``; a name
+                                     (tt, ss, ff) or the path of a parameter file
+``phy.Loop(corner, seed, jitter,     Plant and logic from reset. jitter is the period jitter a
+ramp, offset, phase_error)``         cycle (s, default 0.77 ps), ramp a temperature ramp (K/s),
+                                     offset a relative shift of the ring, phase_error the error at
+                                     the first reference edge (s)
+``loop.run(cycles)``                 Trace of phase_error (s, positive when fb lags), band, code,
+                                     pcode, k, lock, trim_done, trim_at_limit, state and pen, one
+                                     entry a cycle
+``loop.write(address, data)``        Register write, taken at the next rising edge
+                                     (``phy.RATIO``, ``phy.CONTROL`` and the other addresses of
+                                     doc/logic.rst)
+``loop.state()``,                    Copy of the whole loop, and a loop resumed from one, with a
+``phy.Loop.resume(state, seed)``     fresh noise seed when given
+``loop.response(cycles)``            Bandwidth (Hz), peaking (dB) and σe (s) at the setting in force
+``loop.sigma_estimate``              The logic's latest self-measured σe (s)
+``trace.lock_cycle()``,              First cycle of the lock flag, and first of 32 cycles within
+``trace.settle_cycle()``             10 ps, counted from reset release
+==================================== ===========================================================
+
+.. code-block:: python
+
+    from model import phy
+
+    loop = phy.Loop("tt", seed=3)
+    trace = loop.run(4000)
+    print(trace.lock_cycle() * 4e-9, trace.phase_error[-1], trace.code[-1])
+    loop.write(phy.RATIO, 12)
+    again = phy.Loop.resume(loop.state(), seed=4).run(2000)
+
+``make model`` runs ``python3 -m model.phy`` at tt from ``model/corners/tt.json``: a cold start to
+lock and the first trim, printing the time to lock and to within 10 ps, the trimmed setting, the
+bandwidth and peaking there and both values of σe, and drawing the lock transient. Its run of this
+revision (model, tt, seed 1) settled within 10 ps after 1.97 µs, flagged lock after 2.45 µs and
+trimmed 8.26 µs later to pump code 7 and k = −8 with trim_at_limit set, at 7.98 MHz and 0.25 dB.
+
+.. image:: plots/model_lock_tt.png
+
+``make model-bench`` prints the model's reference cycles a CPU second beside the transistor
+loop's cost for the same response. On this revision the model ran 17,300 reference cycles a CPU second
+(tt, logic included), against about 37 CPU seconds a cycle for the all-transistor loop deck at a
+1.999 ps step, scaled from its 59 s at 0.999 ps rather than measured by a loop bench run.
+
+Open points
+-----------
+
+The noise estimate is not in the tree, so jitter_ps is not printed and the row jitter stays
+pending. The model's plant has no detector-side noise and no pump pulse shape beyond the held β,
+and the agreement with the transistor loop on a phase step is the loop bench's row, not this
+bench's. The bench's fit takes 2.6 to 2.7 CPU minutes at tt and ss, more than the two it was
+planned for, because the ring's sixteen bands each need a settled half period with the real loads,
+and more at ff, where the ring decks need tighter tolerances.
