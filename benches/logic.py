@@ -45,8 +45,8 @@ def main():
         print(f"cpu_minutes = {child_minutes():.2f}")
         return 1
 
-    print("failures count the failed checks of the cocotb cases, run around the stand-in plant of "
-          "tests/cocotb/standin.py and not yet the fitted loop model")
+    print("failures count the failed checks of the cocotb cases, run around the loop model's plant with the "
+          "committed parameters of model/corners")
     for line in lines:
         print(line.replace("=", ":"))
     print("unknown_outputs counts unknown output bits after reset in the Icarus reset test")

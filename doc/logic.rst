@@ -230,45 +230,54 @@ logic_reset_tb      Reset in every state, unknown outputs (0)                   
 loop_logic_tb       The loop bench's co-simulation top (Logic co-simulation)    227
 =================== =========================================================== =======
 
-The cocotb bench in tests/cocotb/ runs the logic in Icarus and closes it around a per-cycle plant,
-once each reference cycle at the falling edge of clk. Until the loop model's plant lands, the plant
-is the stand-in of ``tests/cocotb/standin.py``: a ring with made-up band tables at tt, ss and ff, the
-proportional kick of gp·e on the next fb edge, white period jitter of 0.75 ps a cycle and a
-detector offset. Its figures therefore say how the logic behaves, not how the loop does. The
-harness counts every cycle in which the pump is on while band_search counts. The table lists the run
-``signoff sim signoff/nelqa.toml logic --corner tt`` of this revision (RTL in Icarus around the
-stand-in, no transistor), which printed failures = 0, unknown_outputs = 0 and cpu_minutes = 1.67.
+The cocotb bench in tests/cocotb/ runs the logic in Icarus and closes it around the loop model's
+plant (``model.loop.Plant``) with the committed parameters of ``model/corners/``, a period jitter
+of 0.77 ps a cycle unless a case says otherwise. The plant runs 1 ns after each rising edge of clk
+on the outputs that edge set, drives bb straight to the logic, and places the cycle's fb edges
+before and after the falling edge as the model's logic counts them, so the RTL and
+``model/logic.py`` see the same loop. In start_up and relock_every_ratio_pair the Python logic runs
+beside the RTL on the same decisions and fb edges, and every cycle's outputs must agree. The
+harness counts every cycle in which the pump is on while band_search counts. The table lists the
+run ``signoff sim signoff/nelqa.toml logic --corner tt`` of this revision (RTL in Icarus around the
+model, no transistor), which printed failures = 12, unknown_outputs = 0 and cpu_minutes = 2.02.
 
 ============================ ======================================================== ============
 Case                         Result                                                   Checks
 ============================ ======================================================== ============
-start_up_tt, _ss, _ff        Within 10 ps after 492, 505 and 527 cycles, lock flag    11 each,
-                             after 612; trim done 2065 cycles after lock at pump      all passed
-                             code 6, k = −8, trim_at_limit clear; σe read 2.10, 2.11
-                             and 2.06 ps against 1.87, 1.87 and 1.77 ps in the plant
-relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 285 to    107, all
-                             515 cycles, the walk one band at a time, pump off in     passed
-                             every count
-temperature_ramp             70,000 cycles at 10 °C a millisecond after the trim:     16, all
-                             lock held, worst error 6.0 ps, setting kept; the         passed
-                             background σe 1.21 ps against 1.34 ps in the plant
+start_up_tt, _ss, _ff        Within 10 ps after 500, 496 and 464 cycles, lock flag    10 of 12
+                             after 612; trim done 2065 cycles after lock at pump      each passed
+                             code 7, k = −8, −7 and −8, with trim_at_limit set; σe
+                             read 3.16, 5.01 and 2.65 ps against 1.82, 1.94 and
+                             1.77 ps in the plant (two misses each); the Python
+                             logic agreed with the RTL in every cycle
+relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 183 to    108, all
+                             806 cycles, the walk one band at a time, pump off in     passed
+                             every count, the Python logic in agreement
+temperature_ramp             70,000 cycles at 10 °C a millisecond after the trim:     12 of 16
+                             lock held, worst error 7.8 ps; the trim at its limit,    passed
+                             and the background σe 7.32 ps against 1.43 ps in the
+                             plant moved k to −6 (four misses)
 calibration_cannot_succeed   No period jitter: trim_at_limit set (k = −10, pump code  10, all
-                             5), lock held 3000 cycles                                passed
-lock_one_millisecond         250,000 cycles of lock with no loss; a slip of one count 17, all
-                             is not flagged, a slip of two is, and the loop relocks   passed
+                             2), lock held 3000 cycles                                passed
+lock_one_millisecond         250,000 cycles of lock with no loss; a slip of one count 15 of 17
+                             is not flagged, a slip of two is, and the loop relocks;  passed
+                             the trim at its limit (two misses)
 illegal_register_writes      Five ratios, four k values and five other values         64, all
                              refused and flagged, the setting and lock kept           passed
 reset_in_every_state         Reset in each of the six states, known outputs in        19, all
                              reset, lock after release                                passed
 ============================ ======================================================== ============
 
+Every miss comes from the trim's tables. They assume Ceq = 2200, while the DAC of this revision
+gives Ceq of 4300 to 5200 at the corners' lock codes, so J = Var / (2^k·β) and the σe derived
+from it read about twice the plant's, and the trim ends at its limit.
+
 Open points
 -----------
 
-The bench has not yet run around the fitted loop model, and the trim's tables rest on γ = 0.6,
-Ceq = 2200 and the detector-side noise above. The first-window estimate reads 8 to 16% above the
-stand-in's σe and the background estimate about 9% below it, within the 25% the trim follows by,
-but the model should tabulate τc and the best code from its own runs. The temperature ramp runs for
+The trim's tables rest on γ = 0.6, Ceq = 2200 and the detector-side noise above, and must be
+generated again from the fitted γ and Ceq of ``model/corners/`` once the DAC's span is final; the
+model should then tabulate τc and the best code from its own runs. The temperature ramp runs for
 280 µs (2.8 °C), one background window, rather than over the temperature range. A generic Yosys
 synthesis (``synth -flatten``) of this revision gives about 38,000 cells and 1500 flip-flops, most of
 them in the jitter meter's multipliers, which the OpenROAD flow will have to place and time.

@@ -7,7 +7,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
 
 import logic_runner  # noqa: E402
-import standin  # noqa: E402
 from benches import logic  # noqa: E402
 
 RESULTS = """<testsuites><testsuite name="all">
@@ -67,40 +66,3 @@ def test_garbled_check_record_fails(tmp_path):
     (tmp_path / "checks.jsonl").write_text('{"case": "a", "checks": 3, "failed": []}\n{"case": "b"\n')
     with pytest.raises(logic_runner.BenchError):
         logic_runner.read_checks(tmp_path / "checks.jsonl")
-
-
-def test_standin_holds_its_lock_code_and_counts_one_edge_a_cycle():
-    parameters = standin.parameters("tt")
-    parameters["period_jitter"] = 0.0
-    plant = standin.Plant(parameters)
-    code = standin.lock_code(parameters, 5, 16)
-    assert 0 < code < 1023
-    edges = [plant.cycle(band=5, code=round(code), pcode=0, pen=1, ratio=16).fb_edges for _ in range(200)]
-    assert edges == [1] * 200
-    assert abs(plant.error) < 2e-12
-
-
-def test_standin_fast_ring_gives_extra_edges_and_a_lagging_one_sets_bb():
-    parameters = standin.parameters("tt")
-    parameters["period_jitter"] = 0.0
-    fast = standin.Plant(parameters)
-    counts = [fast.cycle(band=0, code=512, pcode=0, pen=0, ratio=12).fb_edges for _ in range(64)]
-    # band 0 runs at 5.2 GHz, 64 cycles of 4 ns at N = 12 give 64 * 5.2 / 3.0 = 110.9 edges
-    assert 110 <= sum(counts) <= 112
-    slow = standin.Plant(parameters)
-    results = [slow.cycle(band=15, code=512, pcode=0, pen=0, ratio=16) for _ in range(3)]
-    # band 15 runs at 1.88 GHz, so each fb period of 16 is 8.5 ns against 4 ns: no edge in the second cycle
-    assert [result.fb_edges for result in results] == [1, 0, 1]
-    assert results[1].bb == 1 and results[1].phase_error > 2e-9
-
-
-def test_standin_slip_swallows_edges_and_refuses_an_unknown_corner():
-    parameters = standin.parameters("tt")
-    parameters["period_jitter"] = 0.0
-    plant = standin.Plant(parameters)
-    code = round(standin.lock_code(parameters, 5, 16))
-    plant.slip(2)
-    edges = [plant.cycle(band=5, code=code, pcode=0, pen=1, ratio=16).fb_edges for _ in range(5)]
-    assert edges == [0, 0, 1, 1, 1]
-    with pytest.raises(KeyError):
-        standin.parameters("nokit")

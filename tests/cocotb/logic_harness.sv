@@ -1,10 +1,12 @@
 `timescale 1ps/1ps
 
 module logic_harness #(
-  parameter int PERIOD = 4000
+  parameter int PERIOD     = 4000,
+  parameter int PLANT_TIME = 1000,
+  parameter int FB_WIDTH   = 60
 ) (
   input  logic        rst_n,
-  input  logic [14:0] drive,
+  input  logic [4:0]  drive,
   input  logic        reg_write,
   input  logic [4:0]  reg_address,
   input  logic [7:0]  reg_write_data,
@@ -21,33 +23,37 @@ module logic_harness #(
   logic       pen, prst, fast, bias_enable, lock, loss_of_lock, trim_done, trim_at_limit;
   logic       counting;
 
-  logic bb = 1'b0;
   logic fb = 1'b0;
 
   initial clk = 1'b0;
   always #(PERIOD / 2) clk = !clk;
 
-  // The plant runs in Python at each falling edge of clk. Its decision enters the logic at the
-  // next rising edge and its fb edges are placed around that edge. drive packs bb, the edge count
-  // and the delay of a single edge after the falling edge in ps, so a cycle costs one write.
-  always @(posedge clk) bb <= drive[14];
+  // The plant runs in Python PLANT_TIME after each rising edge of clk and writes drive: bb, the
+  // cycle's fb edges before its falling edge and those after it. bb reaches the logic directly, in
+  // time for the falling edge that retimes it, and the fb edges are spread over their half-cycle
+  // windows, so the falling edge captures the same count as the model's logic does.
+  wire bb = drive[0];
 
-  task automatic edges(input int count, input int delay);
-    if (count == 1) begin
-      #(delay) fb = 1'b1;
-      #(PERIOD / 8) fb = 1'b0;
-    end else begin
-      for (int i = 0; i < count; i++) begin
-        #(PERIOD / (count + 1)) fb = 1'b1;
-        #(PERIOD / 8) fb = 1'b0;
-      end
+  task automatic spread(input int count, input int span);
+    int gap;
+    gap = span / (count + 1) - FB_WIDTH;
+    for (int i = 0; i < count; i++) begin
+      #(gap) fb = 1'b1;
+      #(FB_WIDTH) fb = 1'b0;
     end
   endtask
 
-  always @(negedge clk) begin
-    #1;
+  task automatic place(input int early, input int late);
+    spread(early, PERIOD / 2 - PLANT_TIME - 120);
+    wait (clk == 1'b0);
+    #100;
+    spread(late, PERIOD / 2 + PLANT_TIME - 200);
+  endtask
+
+  always @(posedge clk) begin
+    #(PLANT_TIME + 20);
     fork
-      edges(drive[13:12], drive[11:0] - 1);
+      place(drive[2:1], drive[4:3]);
     join_none
   end
 

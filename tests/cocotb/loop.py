@@ -1,12 +1,22 @@
-"""The logic closed around a per-cycle plant, one reference cycle a step."""
+"""The logic in Icarus closed around the loop model's plant, one reference cycle a step."""
 
 import json
 import os
+import sys
 from collections import namedtuple
+from pathlib import Path
 
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import RisingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from model.closed import plant_cycle  # noqa: E402
+from model.logic import Logic  # noqa: E402
+from model.loop import Plant  # noqa: E402
+from model.phy import load  # noqa: E402
 
 TREF_PS = 4000
+PLANT_PS = 1000
 RATIO_BASE = 12
 
 STATES = ("idle", "bias", "search", "acquire", "locked", "walk")
@@ -42,6 +52,11 @@ def decode(word):
     )
 
 
+def plant(corner="tt", seed=1, **knobs):
+    """The model's plant with the corner's committed parameters."""
+    return Plant(load(corner).parameters, seed=seed, **knobs)
+
+
 class Checks:
     """Named checks of one case; the failed ones are kept for the bench's count."""
 
@@ -68,17 +83,28 @@ class Checks:
 
 
 class Loop:
-    def __init__(self, dut, plant):
+    """The plant runs PLANT_PS after each rising edge, on the outputs that edge set.
+
+    With shadow set, model/logic.py runs beside the RTL on the same bb and fb edges, and every
+    cycle whose outputs differ is counted.
+    """
+
+    def __init__(self, dut, plant, shadow=False):
         self.dut = dut
         self.plant = plant
-        self.edge = FallingEdge(dut.clk)
         self.cycles = 0
         self.word = None
         self.result = None
         self.held = False
         self.write_queue = []
         self.writing = False
-        dut.drive.value = (1 << 12) | (TREF_PS // 2)
+        self.fb_total = 0
+        self.early = 0
+        self.shadowed = shadow
+        self.shadow = None
+        self.differences = 0
+        self.first_difference = None
+        dut.drive.value = 0
         dut.reg_write.value = 0
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
@@ -87,9 +113,24 @@ class Loop:
     def observed(self):
         return decode(self.word)
 
+    async def tick(self):
+        await RisingEdge(self.dut.clk)
+        await Timer(PLANT_PS, "ps")
+
+    def compare(self, word):
+        outputs = self.shadow.posedge()
+        mine = (outputs.band, outputs.code, outputs.pcode, outputs.ratio, outputs.pen, outputs.prst, outputs.fast,
+                outputs.bias_enable, outputs.lock, outputs.loss_of_lock, outputs.trim_done, outputs.trim_at_limit,
+                outputs.counting, outputs.state)
+        theirs = tuple(decode(word))
+        if mine != theirs:
+            self.differences += 1
+            if self.first_difference is None:
+                self.first_difference = (self.cycles, theirs, mine)
+
     async def step(self):
-        """One reference cycle: read the logic at the falling edge, run the plant, drive the inputs."""
-        await self.edge
+        """One reference cycle: read the logic after its rising edge, run the plant, drive bb and fb."""
+        await self.tick()
         self.cycles += 1
         value = self.dut.observed.value
         if not value.is_resolvable:
@@ -97,6 +138,8 @@ class Loop:
             return None
         word = value.to_unsigned()
         self.word = word
+        if self.shadow is not None:
+            self.compare(word)
 
         if self.writing:
             self.dut.reg_write.value = 0
@@ -107,15 +150,23 @@ class Loop:
             self.dut.reg_write_data.value = data
             self.dut.reg_write.value = 1
             self.writing = True
+            if self.shadow is not None:
+                self.shadow.write(address, data)
 
         if self.held:
             return word
-        result = self.plant.cycle(band=word & 0xF, code=(word >> 4) & 0x3FF, pcode=(word >> 14) & 0x7,
-                                  pen=(word >> 20) & 1, ratio=RATIO_BASE + ((word >> 17) & 0x7))
+        observed = decode(word)
+        result, early = plant_cycle(self.plant, observed.band, observed.code, observed.pcode, observed.pen,
+                                    observed.ratio)
         self.result = result
-        delay = TREF_PS // 2 + round(result.phase_error * 1e12)
-        delay = min(max(delay, 20), TREF_PS - 20)
-        self.dut.drive.value = (result.bb << 14) | (result.fb_edges << 12) | delay
+        late = result.fb_edges - early
+        if not (0 <= early <= 3 and 0 <= late <= 3):
+            raise ValueError(f"{early} and {late} fb edges in the halves of one cycle do not fit the harness")
+        self.dut.drive.value = result.bb | (early << 1) | (late << 3)
+        self.early = early
+        if self.shadow is not None:
+            self.shadow.negedge(result.bb, self.fb_total + early)
+        self.fb_total += result.fb_edges
         return word
 
     async def run(self, cycles):
@@ -124,12 +175,19 @@ class Loop:
 
     async def reset(self, cycles=3, phase_ps=1000):
         """Reset asserted asynchronously in mid cycle; the plant runs on."""
-        await self.edge
+        await RisingEdge(self.dut.clk)
         await Timer(phase_ps, "ps")
         self.dut.rst_n.value = 0
+        self.shadow = None
         for _ in range(cycles):
             await self.step()
         self.dut.rst_n.value = 1
+
+        # the fb counter restarts at release, just before this cycle's fb edges
+        if self.shadowed:
+            self.shadow = Logic()
+            self.shadow.captured = self.early
+            self.fb_total = self.result.fb_edges if self.result else 0
 
     def write(self, address, data):
         """Queue a register write; it reaches the logic at the next rising edges."""

@@ -4,8 +4,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from loop import (ACQUIRE, BIAS, CODE_HIGH, CONTROL, IDLE, K, K_NOW, LOCKED, OVERRIDE, PCODE, PCODE_NOW, RATIO,
-                  SEARCH, SIGMA_HIGH, SIGMA_LOW, SIGMA_MIDDLE, STATUS, WALK, BAND, Checks, Loop, decode)
-from standin import Plant, parameters
+                  SEARCH, SIGMA_HIGH, SIGMA_LOW, SIGMA_MIDDLE, STATUS, WALK, BAND, Checks, Loop, decode, load, plant)
 
 RATIOS = range(12, 17)
 REFERENCE = 250e6
@@ -14,35 +13,44 @@ RELOCK_CYCLES = 1000
 TRIM_CYCLES = 10000
 LOCK_CYCLES = 250_000
 RAMP_CYCLES = 70_000
-RAMP = 0.0017 * 10.0 / 1e-3
+RAMP = 10.0 / 1e-3
 K_RANGE = range(-10, 3)
+PERIOD_JITTER = 0.77e-12
 
 LOSS_BIT, TRIM_LIMIT_BIT, RATIO_ERROR, K_ERROR, VALUE_ERROR = 0x02, 0x08, 0x10, 0x20, 0x40
 
 
-async def start(dut, corner="tt", seed=1, **knobs):
-    plant = Plant(parameters(corner), seed=seed)
-    for name, value in knobs.items():
-        setattr(plant, name, value)
-    loop = Loop(dut, plant)
+async def start(dut, corner="tt", seed=1, jitter=PERIOD_JITTER, shadow=False):
+    loop = Loop(dut, plant(corner, seed, jitter=jitter), shadow=shadow)
     dut.rst_n.value = 1
     await Timer(1, "ns")
     await loop.reset()
     return loop
 
 
+def shadow_check(loop, check, name):
+    """model/logic.py beside the RTL: every cycle's outputs must agree."""
+    check(loop.differences == 0, f"{name}: model/logic.py differs from the RTL in {loop.differences} cycles, "
+                                 f"first (cycle, RTL, model) {loop.first_difference}")
+
+
 def search_bands(corner, ratio):
     """Bands that the search can choose: the fastest with a count under 66, or its neighbour
     where a count lies within one of the threshold."""
-    p = parameters(corner)
-    counts = [64 * p["band_top"] / p["band_step"] ** band / (ratio * REFERENCE) for band in range(16)]
-    chosen = next((band for band, count in enumerate(counts) if count < 66), 15)
+    parameters = load(corner).parameters
+    bands = sorted(parameters.rings)
+    counts = [64 * parameters.frequency(band, 512) / (ratio * REFERENCE) for band in bands]
+    chosen = next((band for band, count in enumerate(counts) if count < 66), bands[-1])
     bands = {chosen}
     if chosen > 0 and counts[chosen - 1] < 67:
         bands.add(chosen - 1)
     if counts[chosen] >= 65:
-        bands.add(min(chosen + 1, 15))
+        bands.add(min(chosen + 1, bands_top(corner)))
     return bands
+
+
+def bands_top(corner):
+    return max(load(corner).parameters.rings)
 
 
 async def read_signed(loop, address):
@@ -147,10 +155,11 @@ async def start_up_ff(dut):
 
 async def start_up(dut, corner):
     check = Checks(f"start_up_{corner}", dut._log)
-    loop = await start(dut, corner)
+    loop = await start(dut, corner, shadow=True)
     if await cold_start(loop, check, corner):
         await trim_after_lock(loop, check, corner)
     pump_check(loop, check, corner)
+    shadow_check(loop, check, corner)
     check.finish()
 
 
@@ -170,11 +179,11 @@ def ratio_tour():
 @cocotb.test()
 async def relock_every_ratio_pair(dut):
     check = Checks("relock_every_ratio_pair", dut._log)
-    loop = await start(dut, "tt", seed=2)
+    loop = await start(dut, "tt", seed=2, shadow=True)
     await cold_start(loop, check, "tt")
     tour = ratio_tour()
     check(len(tour) == 21, f"ratio tour of {len(tour)} ratios")
-    plant = loop.plant
+    parameters = loop.plant.parameters
     for old, new in zip(tour, tour[1:]):
         name = f"ratio {old} to {new}"
         loop.write(RATIO, new)
@@ -207,8 +216,9 @@ async def relock_every_ratio_pair(dut):
         check(abs(final - min(search_bands("tt", new))) <= 1,
               f"{name}: band {final} more than one from the search's {sorted(search_bands('tt', new))}")
         dut._log.info("%s: bands %s, settled after %s cycles, code %d, f %.4f GHz", name, bands, settled,
-                      loop.observed.code, plant.frequency(final, loop.observed.code) / 1e9)
+                      loop.observed.code, parameters.frequency(final, loop.observed.code) / 1e9)
     pump_check(loop, check, "relock")
+    shadow_check(loop, check, "relock")
     check.finish()
 
 
@@ -220,8 +230,7 @@ async def temperature_ramp(dut):
         check.finish()
     meter = dut.dut.jitter_meter.done_count
     windows = meter.value.to_unsigned()
-    loop.plant.time = 0.0
-    loop.plant.drift = RAMP
+    loop.plant.temperature_ramp(RAMP)
     unlocked = 0
     worst = 0.0
     errors = []
@@ -253,7 +262,7 @@ async def temperature_ramp(dut):
 @cocotb.test()
 async def calibration_cannot_succeed(dut):
     check = Checks("calibration_cannot_succeed", dut._log)
-    loop = await start(dut, "tt", seed=4, period_jitter=0.0)
+    loop = await start(dut, "tt", seed=4, jitter=0.0)
     if await cold_start(loop, check, "tt", label="noiseless"):
         await trim_after_lock(loop, check, "noiseless", normal=False)
         check(loop.observed.trim_at_limit, "noiseless: trim_at_limit clear")
