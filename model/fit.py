@@ -535,22 +535,22 @@ class CornerFit(Fit):
         self.wscale = self.header_parameter("wscale")
         self.rscale = self.header_parameter("rscale")
         self.tightened = []
-        self.tolerance = 0
+        self.tolerance = {}
 
-    def simulate(self, deck, name):
+    def simulate(self, deck, name, kind):
         """Run a transient deck, again with tighter tolerances each time the time step collapses.
 
         At ff the ring's decks stop with 'Timestep too small' at a static node of the bias (enable_n)
         within the first nanoseconds; reltol 1e-4 lets them run at about 20% more time points, and a
-        charge tolerance of 1e-16 on top at about twice. Later decks start at the tolerance that the
-        last one needed.
+        charge tolerance of 1e-16 on top at about twice. Later decks of the same kind start at the
+        tolerance that the last one needed.
         """
         levels = ("",) + TIGHTER
-        for level in range(self.tolerance, len(levels)):
+        for level in range(self.tolerance.get(kind, 0), len(levels)):
             options = levels[level]
             try:
                 log = ngspice.run(deck.replace("rshunt=1e9", f"rshunt=1e9 {options}".rstrip()), self.folder, name)
-                self.tolerance = level
+                self.tolerance[kind] = level
                 return log
             except ngspice.SimulationFailed as failure:
                 if "Timestep too small" not in str(failure) or level == len(levels) - 1:
@@ -617,7 +617,7 @@ class CornerFit(Fit):
     def sweep(self, segments, name, header=None):
         """Frequency of each segment, None where the segment held less than half a settled period."""
         deck, starts = self.sweep_deck(segments, name, header)
-        self.simulate(deck, name)
+        self.simulate(deck, name, "ring")
         data = rawfile.read(self.folder / f"{name}.raw")
         for index in range(8):
             if f"v(ph{index})" not in data:
@@ -748,7 +748,7 @@ class CornerFit(Fit):
         solved from scratch with the pump idle fails at some pump codes.
         """
         deck, period = self.pump_deck(code, "pump")
-        self.simulate(deck, "pump")
+        self.simulate(deck, "pump", "pump")
         data = rawfile.read(self.folder / "pump.raw")
         for vector in ("i(vsense)", "i(vmeter)"):
             if vector not in data:
@@ -815,7 +815,7 @@ class CornerFit(Fit):
 
     def detect(self, skew, prior, code, name):
         """Port skew, bang-bang decision and the pfd's UP and DN widths for one pair of edges."""
-        self.simulate(self.detector_deck(skew, prior, code, name), name)
+        self.simulate(self.detector_deck(skew, prior, code, name), name, "detector")
         data = rawfile.read(self.folder / f"{name}.raw")
         for vector in ("v(clk_ref)", "v(fb)", "v(up)", "v(dn)", "v(bb)"):
             if vector not in data:
