@@ -187,3 +187,49 @@ Ratio change from 16 to 12 did not relock
    entering the walk where it moves toward the target, and otherwise with the first band step, or the
    second when the code sits more than a band step from mid-code, so every move still goes toward the
    target. All 20 ratio pairs then relocked within 515 cycles.
+
+Loop model
+----------
+
+Ring transients stopped at ff
+   Every ring deck at ff (bias, DAC, ring and its real loads) stopped with 'Timestep too small' at
+   xbias.enable_n, a static node, within the first 0.1 to 5 ns, with or without the running .ic, with
+   gear, without KLU and with rshunt of 1e8. reltol of 1e-4 alone ran a short deck but not the
+   sweep of the slow bands. The fit now runs a deck again with reltol 1e-4 and then with chgtol
+   1e-16 as well, which runs at ff at about twice the time points, so the fit takes 7 to 8 CPU
+   minutes there against 2.2 to 2.7 at tt and ss.
+
+Pump operating points failed
+   An operating point of the DAC, the ring's front end and the pump, solved from scratch, failed at
+   pump codes 4 to 7 with UP swept from 0, and at codes that changed from run to run with both
+   switches held first; each failure cost about 30 CPU seconds of gmin and source stepping. β is now
+   taken from 100 ps UP and DN pulses at every pump code in one transient, with the pump's output
+   current metered, which also gives the pulsed β that the loop sees.
+
+Band frequency depends on the band before it
+   Band 8 at mid-code ran 3.006 GHz when reached from band 3 and 2.990 GHz when reached from band 7
+   in the same kind of deck, and the difference stayed over 2.5 periods. The bank capacitors of the
+   bands that are off float behind their switches, so their charge depends on the band history. The
+   fit measures every band after the one below it and carries about 0.4% of uncertainty from this.
+
+Trim at its limit on the fitted loop
+   With the plant fitted at tt, ss and ff, every first trim ended at pump code 7 with trim_at_limit
+   set and a self-measured σe 1.5 to 5 times the plant's, in the model and in the cocotb bench. The
+   trim's tables assume Ceq = 2200, and the DAC of this revision gives 4300 to 5200. With tables
+   generated for the fitted γ = 0.592 and Ceq = 4683 (not committed) the model's trim at tt cleared
+   trim_at_limit and read σe within 20% of the plant's, but it then chose pump codes 0, 1 and 5 at
+   ratios 12, 14 and 16, where the bandwidth is 5.55, 5.88 and 7.31 MHz. The tables stay as they are
+   until the DAC's span is final, and the row logic_bench is open.
+
+Bandwidth under 6 MHz at the lowest pump codes
+   The fitted β at pump code 0 is 0.22 (pulsed, 0.233 planned) and γ at the lock code 0.59 at tt
+   and 0.48 at ss, so gp at pump code 0 is 0.12 and 0.10 and the sampled loop gives 5.6 and 4.7 MHz.
+   At ff (γ = 0.66) every pump code lies inside 6 to 14 MHz. The pump's codes would need β from
+   about 0.25 at tt, and more at ss; the row bandwidth is open.
+
+Cold start and relock at ss
+   At ss γ is 0.48 and the band step about 8.7%, so the DAC's ±11% of Ictl moves the ring by only
+   about ±5%. In 4 of 32 cold starts the search picked a band whose reach falls short of the target,
+   the accumulator sat at a DAC end and a loss of lock started the search again, and the change from
+   ratio 14 to 15 ended the same way. The range redesign with its wider DAC addresses this; the rows
+   cold_start and relock are open.

@@ -237,7 +237,11 @@ short of the target, the loop sits at a DAC end, and a loss of lock starts the s
 The trim ends at its limit in every run, with the self-measured σe 2 to 4 times the model's. The
 tables of ``rtl/trim_tables.svh`` assume Ceq = 2200, the wider DAC that the range redesign brings,
 while the DAC of this revision gives Ceq of 4300 to 5200, and J = Var / (2^k·β) scales with Ceq.
-The tables must be generated again from the fitted γ and Ceq once the DAC is final.
+The tables must be generated again from the fitted γ and Ceq once the DAC is final. With tables
+generated for γ = 0.592 and Ceq = 4683 (tools/trim_tables.py, not committed), the model at tt
+cleared trim_at_limit and read σe within 20% of the plant's, and trimmed to pump codes 0, 1 and 5
+at ratios 12, 14 and 16 with 5.55, 5.88 and 7.31 MHz, so the bandwidth row needs a larger β as
+well.
 
 Interface for the PHY
 ---------------------
