@@ -1,6 +1,6 @@
 """Measure the loop model's parameters at a corner on the transistor blocks.
 
-Run by hand: python3 -m model.fit --corner tt --out model/corners/tt.json
+Run by hand: python3 -m model.fit --corner tt --write, which writes model/corners/tt.json.
 Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
 """
 
