@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop loop-full signoff test clean
+.PHONY: all deps tables unit loop loop-full model model-bench corners signoff test clean
 
 all: tables
 
@@ -23,6 +23,15 @@ loop: deps
 loop-full: deps
 	mkdir -p build/loop-full
 	$(PYTHON) -m benches.loop --full --corner tt --folder build/loop-full | tee build/loop-full/result.txt
+
+model:
+	$(PYTHON) -m model.phy --plot doc/plots/model_lock_tt.png
+
+model-bench:
+	$(PYTHON) -m model.speed
+
+corners:
+	for corner in tt ss ff; do $(PYTHON) -m model.fit --corner $$corner --write || exit 1; done
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -1,0 +1,109 @@
+import math
+
+import pytest
+
+from tools import trim_tables
+
+
+def test_committed_include_is_what_the_generator_writes():
+    assert trim_tables.main(["--check"]) == 0
+
+
+def test_sign_correlation_of_white_signs_is_one():
+    assert trim_tables.sign_correlation(0.999999) == pytest.approx(1.0, abs=1e-5)
+
+
+def test_sign_correlation_of_a_slow_pole():
+    # signs of a first-order process with pole 0.5: 1 + 2 * sum(2/pi asin(0.5^j))
+    expected = 1.0 + 2.0 * sum(2.0 / math.pi * math.asin(0.5 ** lag) for lag in range(1, 60))
+    assert trim_tables.sign_correlation(0.5) == pytest.approx(expected, rel=1e-9)
+
+
+def test_residual_variance_of_a_line_is_zero_and_of_an_alternation_is_known():
+    assert trim_tables.residual_variance([3.0 + 0.25 * i for i in range(64)]) == pytest.approx(0.0, abs=1e-12)
+    # +-1 alternation over 4 samples: the fitted line takes 0.4 of a slope, residual 0.8
+    assert trim_tables.residual_variance([-1.0, 1.0, -1.0, 1.0]) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_simulated_tau_c_lies_above_the_proportional_path_alone():
+    table = trim_tables.tables()
+    for code, tau in enumerate(table["tau_c"]):
+        closed = trim_tables.sign_correlation(0.6 * 0.233 * 1.0545 ** code)
+        assert closed < tau < 1.5 * closed
+    assert all(high < low for low, high in zip(table["tau_c"], table["tau_c"][1:]))
+
+
+def test_sigma_e_over_period_jitter_at_both_operating_points():
+    # the proportional path alone gives 1 / sqrt(gp (2 - gp)); the integral path at k = -5 adds to
+    # it, trimmed to zeta = 2.38 it leaves it nearly as it is
+    table = trim_tables.tables()
+    preset = trim_tables.simulate(0.6 * 0.233)[1]
+    for code in (0, 7):
+        gp = 0.6 * 0.233 * 1.0545 ** code
+        alone = 1.0 / math.sqrt(gp * (2.0 - gp))
+        first = preset / table["refer"][code]
+        trimmed = preset / table["trimmed_refer"][code]
+        assert 1.1 * alone < first < 1.25 * alone
+        assert trimmed == pytest.approx(alone, rel=0.05)
+
+
+def test_simulated_tau_c_is_reproducible_and_seeded():
+    short = dict(cycles=16384)
+    assert trim_tables.tau_c(0.15, **short) == trim_tables.tau_c(0.15, **short)
+    assert trim_tables.tau_c(0.15, seed=2, **short) != trim_tables.tau_c(0.15, **short)
+
+
+@pytest.mark.parametrize("gp", [0.0, 1.0, -0.2, 1.5])
+def test_gains_outside_the_unit_interval_are_refused(gp):
+    with pytest.raises(ValueError):
+        trim_tables.sign_correlation(gp)
+    with pytest.raises(ValueError):
+        trim_tables.tau_c(gp)
+
+
+def test_sigma_scale_inverts_the_variance_formula():
+    table = trim_tables.tables()
+    sigma = 1.5e-12
+    gp = 0.6 * 0.233
+    j = table["tau_c"][0] * 2200.0 * sigma / (2.0 * math.sqrt(2.0 / math.pi) * 4e-9)
+    assert j * 256 * table["sigma_scale"][0] == pytest.approx(1500.0, rel=1e-9)
+
+
+def test_limits_rise_with_the_code_and_lie_inside_the_range():
+    table = trim_tables.tables()
+    limits = table["limits"]
+    assert all(low < high for low, high in zip(limits, limits[1:]))
+    assert table["sigma_low"] < limits[0] and limits[-1] < table["sigma_high"]
+
+
+def test_k_gain_meets_zeta_of_two():
+    table = trim_tables.tables()
+    sigma = 1.5e-12
+    for code in (0, 7):
+        beta = 0.233 * 1.0545 ** code
+        gp = 0.6 * beta
+        sigma_code = sigma / table["trimmed_refer"][code]
+        step = table["k_gain"][code] * sigma * 1e15
+        delta_e = 4e-9 * step / (beta * 2200.0)
+        zeta = 0.5 * math.sqrt(gp * sigma_code / (math.sqrt(2.0 / math.pi) * delta_e))
+        assert zeta == pytest.approx(2.0, rel=1e-9)
+
+
+def test_wider_dac_halves_the_gain():
+    # twice Ceq halves the shift a cycle and LSB, so the same zeta allows twice the step
+    assert trim_tables.tables(ceq=4400.0)["k_gain"][3] == pytest.approx(2 * trim_tables.tables()["k_gain"][3],
+                                                                       rel=0.1)
+
+
+@pytest.mark.parametrize("gamma, ceq", [(0.0, 2200.0), (0.6, 0.0), (-1.0, 2200.0)])
+def test_bad_inputs_fail(gamma, ceq):
+    with pytest.raises(ValueError):
+        trim_tables.tables(gamma, ceq)
+
+
+def test_check_fails_on_a_changed_include(tmp_path):
+    changed = tmp_path / "trim_tables.svh"
+    text = trim_tables.render(trim_tables.tables())
+    changed.write_text(text.replace("SIGMA_LOW  = 20'd", "SIGMA_LOW  = 20'd1"))
+    assert trim_tables.main(["--check", "--output", str(changed)]) == 1
+    assert trim_tables.main(["--check", "--output", str(tmp_path / "missing.svh")]) == 1
