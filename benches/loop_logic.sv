@@ -3,15 +3,16 @@
 // d_cosim maps ports in this order, first element of each bus its MSB; no port may
 // be wider than 32 bits because the Icarus shim moves one 32-bit word a port
 module loop_logic #(
-  parameter logic [21:0]       PRESET       = 22'h20_0000,
-  parameter logic signed [4:0] K            = -5'sd3,
-  parameter logic signed [4:0] K_START      = K,
-  parameter logic [9:0]        FLIP         = 10'd0,
-  parameter logic [2:0]        PCODE        = 3'd0,
-  parameter logic [3:0]        WINDOW_LOG2  = 4'd5,
-  parameter logic [3:0]        SEGMENT_LOG2 = 4'd5,
-  parameter int                HOLD_CYCLES  = 8,
-  parameter int                METER_AFTER  = 0
+  parameter logic [21:0]       PRESET          = 22'h20_0000,
+  parameter logic signed [4:0] K               = -5'sd3,
+  parameter logic signed [4:0] K_START         = K,
+  parameter logic [9:0]        FLIP            = 10'd0,
+  parameter logic [2:0]        PCODE           = 3'd0,
+  parameter logic [4:0]        WINDOW_LOG2     = 5'd5,
+  parameter logic [4:0]        SEGMENT_LOG2    = 5'd5,
+  parameter int                MIN_WINDOW_LOG2 = 4,
+  parameter int                HOLD_CYCLES     = 8,
+  parameter int                METER_AFTER     = 0
 ) (
   input  logic        clk,
   input  logic        bb,
@@ -103,12 +104,16 @@ module loop_logic #(
     .code   (code)
   );
 
-  jitter_meter jitter_meter (
+  // The settle run meters only its last 24 cycles, so the window floor is lowered to 16 cycles
+  // from the product's 64.
+  jitter_meter #(
+    .MIN_WINDOW_LOG2 (MIN_WINDOW_LOG2)
+  ) jitter_meter (
     .clk          (clk),
     .rst_n        (rst_n),
     .enable       (metering),
     .acc          (acc),
-    .sign         (bb),
+    .sign         (bb_fall),
     .k            (k),
     .pcode        (PCODE),
     .window_log2  (WINDOW_LOG2),

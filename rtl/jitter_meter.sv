@@ -1,6 +1,8 @@
 `timescale 1ps/1ps
 
-module jitter_meter (
+module jitter_meter #(
+  parameter int MIN_WINDOW_LOG2 = 6
+) (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              enable,
@@ -19,6 +21,12 @@ module jitter_meter (
 
   localparam int OFFSET_BITS   = 20;
   localparam int QUOTIENT_BITS = 39;
+  localparam logic [4:0] MIN_LOG2 = 5'(MIN_WINDOW_LOG2);
+
+  // a window floor below the segment floor would cut segments under 16 cycles
+  if (MIN_WINDOW_LOG2 < 4 || MIN_WINDOW_LOG2 > 16) begin : floor_check
+    $error("jitter_meter: MIN_WINDOW_LOG2 must lie in 4 to 16");
+  end
 
   typedef struct packed {
     logic seg_first;
@@ -96,13 +104,13 @@ module jitter_meter (
 
   // settings are taken while enable is low and held while it is high, so a change in
   // mid-window can neither leave a segment short nor mix two normalisations
-  assign win_limited = (window_log2 < 5'd6) ? 5'd6 : (window_log2 > 5'd16) ? 5'd16 : window_log2;
+  assign win_limited = (window_log2 < MIN_LOG2) ? MIN_LOG2 : (window_log2 > 5'd16) ? 5'd16 : window_log2;
   assign seg_limited = (segment_log2 < 5'd4) ? 5'd4 : (segment_log2 > 5'd14) ? 5'd14 : segment_log2;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       started    <= 1'b0;
-      win_bits   <= 5'd6;
+      win_bits   <= MIN_LOG2;
       seg_bits   <= 5'd4;
       k_held     <= '0;
       pcode_held <= '0;

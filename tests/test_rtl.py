@@ -37,7 +37,7 @@ def test_missing_or_garbled_summary_fails(text):
 
 def test_unknown_bench_is_refused(tmp_path):
     with pytest.raises(KeyError):
-        run_icarus.run_bench("sequencer", tmp_path)
+        run_icarus.run_bench("no_such_bench", tmp_path)
 
 
 def test_compile_error_fails(tmp_path):

@@ -35,6 +35,43 @@ module jitter_meter_tb;
 
   jitter_meter dut (.*);
 
+  // the same meter with its window floor lowered to 16 cycles
+  logic [23:0] low_variance;
+  logic [23:0] low_j;
+  logic [12:0] low_kept;
+  logic        low_valid;
+  int          low_windows = 0;
+  logic [23:0] low_first_variance;
+  logic [23:0] low_first_j;
+
+  jitter_meter #(.MIN_WINDOW_LOG2(4)) low_floor (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .enable       (enable),
+    .acc          (acc),
+    .sign         (sign),
+    .k            (k),
+    .pcode        (pcode),
+    .window_log2  (window_log2),
+    .segment_log2 (segment_log2),
+    .variance     (low_variance),
+    .j_code       (low_j),
+    .kept         (low_kept),
+    .valid        (low_valid),
+    .done_count   ()
+  );
+
+  always @(posedge clk) begin
+    #1;
+    if (low_valid) begin
+      if (low_windows == 0) begin
+        low_first_variance = low_variance;
+        low_first_j        = low_j;
+      end
+      low_windows++;
+    end
+  end
+
   always #(PERIOD / 2) clk = !clk;
 
   task automatic check(input bit ok, input string what);
@@ -242,6 +279,26 @@ module jitter_meter_tb;
       fill_alternating(64, 22'h18_0000, 4096);
       feed(64);
       check_window($sformatf("k %0d", step_log2), 0, 0, 64, 16, step_log2, 4);
+    end
+
+    // a 16-cycle window is raised to the floor of 64, or kept where the floor is 16
+    configure(4, 4, -3, 2);
+    low_windows = 0;
+    for (int i = 0; i < 64; i++) samples[i] = 22'h20_0000 + (i % 5) * 3000 + ((i / 16) % 2) * 777;
+    fill_signs_alternating(64);
+    feed(64);
+    check(windows_seen == 1, $sformatf("floor of 64: %0d windows", windows_seen));
+    check_window("floor of 64", 0, 0, 64, 16, -3, 2);
+    // the 60 cycles after the feed hold the last sample and end three more windows
+    check(low_windows == 7, $sformatf("floor of 16: %0d windows", low_windows));
+    begin
+      real low_want;
+      low_want = reference_variance(0, 16, 16) / 65536.0;
+      check(low_first_variance <= low_want + 0.01 && low_first_variance > low_want - 1.0,
+            $sformatf("floor of 16: variance %0d expected %.3f", low_first_variance, low_want));
+      low_want = low_want * 8.0 / beta(2);
+      check(low_first_j <= low_want * 1.005 + 1.0 && low_first_j >= low_want * 0.995 - 1.0,
+            $sformatf("floor of 16: j_code %0d expected %.1f", low_first_j, low_want));
     end
 
     // a ramp drops out with its slope, alone or under an alternation

@@ -177,6 +177,25 @@ module loop_logic_tb;
   int          gear_windows = 0;
   int          early_windows = 0;
   real         j_want;
+  real         variance_want;
+  logic [21:0] plain_trace [0:63];
+
+  // variance about the least-squares line of samples first to first + 31, in LSB^2/256
+  function automatic real line_variance(input int first);
+    real mean, slope, residual, sum_xy;
+    mean = 0.0;
+    for (int i = 0; i < 32; i++) mean += plain_trace[first + i];
+    mean /= 32.0;
+    sum_xy = 0.0;
+    for (int i = 0; i < 32; i++) sum_xy += (i - 15.5) * (plain_trace[first + i] - mean);
+    slope = sum_xy / (32.0 * (32.0 * 32.0 - 1.0) / 12.0);
+    line_variance = 0.0;
+    for (int i = 0; i < 32; i++) begin
+      residual = plain_trace[first + i] - mean - slope * (i - 15.5);
+      line_variance += residual * residual;
+    end
+    line_variance /= 32.0 * 65536.0;
+  endfunction
 
   always @(posedge clk) begin
     #1;
@@ -229,31 +248,38 @@ module loop_logic_tb;
     #100;
     check(pen && prst_n && !fast, $sformatf("release: pen=%b prst_n=%b fast=%b", pen, prst_n, fast));
 
-    // steps for bb high, then alternating signs
+    // bb high through the first window, then eight cycles low and eight high
     for (int step = 0; step < 64; step++) begin
       @(posedge clk);
       #100;
       check(acc == plain_want, $sformatf("plain step %0d: acc=%h expected %h", step, acc, plain_want));
+      plain_trace[step] = plain_want;
       check(gear_acc == gear_want, $sformatf("geared step %0d: acc=%h expected %h", step, gear_acc, gear_want));
       check(early_acc == early_want, $sformatf("early step %0d: acc=%h expected %h", step, early_acc, early_want));
       ks.push_back(gear_k);
-      if (step >= 31) bb = (step % 2) == 1;
+      if (step >= 32) bb = (step / 8) % 2 == 1;
     end
     check(ks[$] == -1, $sformatf("gearing ends at %0d", ks[$]));
     check((code_sum * 4096 - acc_sum) < 4096 && (acc_sum - code_sum * 4096) < 4096,
           $sformatf("running sums: 4096*sum(code)=%0d sum(acc)=%0d", code_sum * 4096, acc_sum));
     check(gear_windows > 0, "geared: the estimator ran once k reached its end");
     check(early_k > -5 && early_k < 2 && early_windows > 0, $sformatf("early: estimator ran with k held at %0d", early_k));
+    // 16-cycle windows pass the lowered floor, where 64-cycle ones would not have ended yet
+    check(early_windows >= 3, $sformatf("early: %0d windows of 16 cycles", early_windows));
 
-    // ramp window reads 512^2 * (32^2 - 1) / 12 raw^2 = 341 LSB^2/256, alternation 512^2 / 4 = 1
+    // the ramp's signs are all high, so its segment is dropped and the window reads 0; the square
+    // wave's segment is kept and reads its variance about the line, normalised by k = -3 and pcode 2
     repeat (10) @(posedge clk);
     #100;
     check(windows == 2, $sformatf("%0d windows completed", windows));
-    check(window_variance[0] == 24'd341, $sformatf("ramp window: variance %0d", window_variance[0]));
-    check(window_variance[1] == 24'd1, $sformatf("alternating window: variance %0d", window_variance[1]));
-    j_want = 341.0 * 8.0 / (0.233 * 1.0545 * 1.0545);
-    check(window_j[0] > j_want * 0.995 && window_j[0] < j_want * 1.005,
-          $sformatf("ramp window: j_code %0d expected %.1f", window_j[0], j_want));
+    check(window_variance[0] == 24'd0 && window_j[0] == 24'd0,
+          $sformatf("ramp window: variance %0d j_code %0d", window_variance[0], window_j[0]));
+    variance_want = line_variance(32);
+    check(window_variance[1] <= variance_want && window_variance[1] > variance_want - 1.0,
+          $sformatf("square window: variance %0d expected %.3f", window_variance[1], variance_want));
+    j_want = variance_want * 8.0 / (0.233 * 1.0545 * 1.0545);
+    check(window_j[1] > j_want * 0.995 && window_j[1] < j_want * 1.005,
+          $sformatf("square window: j_code %0d expected %.1f", window_j[1], j_want));
 
     $display("checks %0d failures %0d", checks, failures);
     $finish;
