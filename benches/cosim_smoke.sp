@@ -1,6 +1,6 @@
 NELQA loop logic through d_cosim, smoke test
 .param vdd=0.7
-.option method=trap
+.option klu method=trap
 
 vsupply vdd 0 {vdd}
 
@@ -8,7 +8,8 @@ vsupply vdd 0 {vdd}
 vref ref_source 0 pulse(0 {vdd} 1n 25p 25p 1.975n 4n)
 rref ref_source clk 200
 cclk clk 0 5f
-vbb bb_source 0 {vdd}
+* bb high for 10 cycles and low for 6, changing a nanosecond after a rising edge
+vbb bb_source 0 pulse(0 {vdd} 2n 25p 25p 39.975n 64n)
 rbb bb_source bb 200
 vrst rst_source 0 pwl(0 {vdd} 50p {vdd} 75p 0 7n 0 7.025n {vdd})
 rrst rst_source rst_n 200
@@ -52,7 +53,7 @@ cfast fast 0 2f
 
 .control
 cd $NELQA_COSIM_DIR
-tran 1p 402n 0 1p
+tran 1.999p 402n 0 1.999p
 
 * code as a number
 let code_value = 0 * v(vdd)
@@ -66,7 +67,8 @@ meas tran pen_rise when v(pen)=0.35 rise=1
 meas tran prstn_rise when v(prstn)=0.35 rise=1
 meas tran fast_fall when v(fast)=0.35 fall=1
 
-* acc rises by 1/8 LSB a cycle from the edge at 41.01 ns, and code follows acc/4096
+* acc climbs 10 steps of 1/8 LSB and falls 6 in every 16 cycles from the edge at 41.01 ns,
+* and code follows acc/4096 from the same edge
 meas tran code_at_39n find code_value at=39n
 meas tran code_at_203n find code_value at=203n
 meas tran code_at_399n find code_value at=399n
@@ -75,9 +77,9 @@ meas tran code_mean_late avg code_value from=211n to=339n
 let code_rise = code_mean_late - code_mean_early
 print code_rise
 
-* the estimator starts a cycle after the integral path, so windows end at 197.07 and 325.07 ns,
-* and a 32-sample ramp of 512 reads variance 341 (0x000155)
-* and j_code 11707 (0x002dbb) at pump code 0 and k = -3
+* windows of 32 samples end at 169 and 297 ns, and valid follows 9 cycles later (205.06 and
+* 333.06 ns). Each segment holds 20 positive signs of 32 and reads variance 19 (0x000013) and
+* j_code 664 (0x000298) at pump code 0 and k = -3.
 eprint d_valid
 eprint d_var23 d_var22 d_var21 d_var20 d_var19 d_var18 d_var17 d_var16 d_var15 d_var14 d_var13
 + d_var12 d_var11 d_var10 d_var9 d_var8 d_var7 d_var6 d_var5 d_var4 d_var3 d_var2 d_var1 d_var0

@@ -82,9 +82,10 @@ def test_cosim_smoke(tmp_path):
     for name in ("pen_rise", "prstn_rise", "fast_fall"):
         assert 39.0e-9 < values[name] < 39.2e-9, name
     assert round(values["code_at_39n"]) == 512
-    assert round(values["code_at_399n"]) == 523
-    assert abs(values["code_rise"] - 4.0) < 0.07
+    assert round(values["code_at_203n"]) == 512
+    assert round(values["code_at_399n"]) == 514
+    assert abs(values["code_rise"] - 1.031) < 0.01
 
-    assert [round(time * 1e9) for time, level in event_table(log, "d_valid") if level] == [197, 325]
-    assert event_table(log, "d_var23")[-1][1] == 341
-    assert event_table(log, "d_jcode23")[-1][1] == 11707
+    assert [round(time * 1e9) for time, level in event_table(log, "d_valid") if level] == [205, 333]
+    assert event_table(log, "d_var23")[-1][1] == 19
+    assert event_table(log, "d_jcode23")[-1][1] == 664
