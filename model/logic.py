@@ -443,8 +443,10 @@ class Integral:
             following = min(acc + step, ACC_TOP)
         else:
             following = 0 if acc < step else acc - step
-        residue_sum = self.residue + (acc & ((1 << FRACTION_BITS) - 1))
-        code_sum = (acc >> FRACTION_BITS) + (residue_sum >> FRACTION_BITS)
+        # the sigma-delta takes the accumulator's next value, so a decision retimed at the falling
+        # edge reaches the code at the next rising edge
+        residue_sum = self.residue + (following & ((1 << FRACTION_BITS) - 1))
+        code_sum = (following >> FRACTION_BITS) + (residue_sum >> FRACTION_BITS)
         self.started = 1
         self.acc_reg = following
         self.residue = residue_sum & ((1 << FRACTION_BITS) - 1)

@@ -25,11 +25,12 @@ def test_residual_variance_of_a_line_is_zero_and_of_an_alternation_is_known():
     assert trim_tables.residual_variance([-1.0, 1.0, -1.0, 1.0]) == pytest.approx(0.8, rel=1e-9)
 
 
-def test_simulated_tau_c_lies_above_the_proportional_path_alone():
+def test_simulated_tau_c_agrees_with_the_proportional_path_alone():
     table = trim_tables.tables()
-    for code, tau in enumerate(table["tau_c"]):
+    for code in range(8):
         closed = trim_tables.sign_correlation(0.6 * 0.233 * 1.0545 ** code)
-        assert closed < tau < 1.5 * closed
+        assert 0.97 * closed < table["tau_c"][code] < 1.03 * closed
+        assert 0.97 * closed < table["tau_c_trimmed"][code] < 1.03 * closed
     assert all(high < low for low, high in zip(table["tau_c"], table["tau_c"][1:]))
 
 
@@ -43,8 +44,8 @@ def test_sigma_e_over_period_jitter_at_both_operating_points():
         alone = 1.0 / math.sqrt(gp * (2.0 - gp))
         first = preset / table["refer"][code]
         trimmed = preset / table["trimmed_refer"][code]
-        assert 1.1 * alone < first < 1.25 * alone
-        assert trimmed == pytest.approx(alone, rel=0.05)
+        assert 1.05 * alone < first < 1.15 * alone
+        assert trimmed == pytest.approx(alone, rel=0.03)
 
 
 def test_simulated_tau_c_is_reproducible_and_seeded():

@@ -77,24 +77,25 @@ def simulate(gp, step=2.0 ** K_FIRST, segment=FIRST_SEGMENT, gamma=GAMMA, ceq=CE
              seed=SEED):
     """tau_c, and sigma_e over the period jitter, of the loop equations run per cycle.
 
-    tau_c is the value that makes Var(A) = tau_c 2^k beta Ceq sigma_e / (2 sqrt(2/pi) Tref) hold. The
-    closed form of the signs' correlation under the proportional path alone reads 15 to 30% low,
-    because the integral path and the decision's retiming add correlation, and sigma_e itself falls
-    by up to 14% once the integral path damps at zeta = 2. The loop here is the proportional path as
-    a pole at 1 - gp, the sign decision retimed by one cycle, and the accumulator stepping 2^k with
-    its shift of Tref gamma / Ceq a cycle per LSB.
+    tau_c is the value that makes Var(A) = tau_c 2^k beta Ceq sigma_e / (2 sqrt(2/pi) Tref) hold. It
+    lies within 2% of the closed form for the proportional path alone, while sigma_e lies 7 to 10%
+    above that path's own in the first window and falls to within 2% of it once the integral path
+    damps at zeta = 2. The loop here is the proportional path as a pole at 1 - gp, the accumulator
+    stepping 2^k with its shift of Tref gamma / Ceq a cycle per LSB, and one cycle of delay on the
+    integral path, as in rtl/integral.sv: a decision is retimed on the falling edge and reaches the
+    DAC code at the next rising edge, so it moves the error one reference edge later.
     """
     if not 0.0 < gp < 1.0:
         raise ValueError(f"gp {gp} outside (0, 1)")
     noise = random.Random(seed)
     shift = TREF * gamma / ceq
     error = accumulator = 0.0
-    late = pending = False
+    late = False
     values, errors = [], []
     for cycle in range(SETTLE_CYCLES + cycles):
         error = (1.0 - gp) * error + noise.gauss(0.0, PERIOD_JITTER) - accumulator * shift
         accumulator += step if late else -step
-        late, pending = pending, error > 0.0
+        late = error > 0.0
         if cycle >= SETTLE_CYCLES:
             values.append(accumulator)
             errors.append(error)

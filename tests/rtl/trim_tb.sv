@@ -57,12 +57,12 @@ module trim_tb;
   // tau_c of each pump code as tools/trim_tables.py measures it on the loop equations, in the first
   // window and at the trimmed setting; the generator's own tests check those values, this testbench
   // the decisions made from them
-  real tau_first [0:7]   = '{9.640, 9.148, 8.643, 8.205, 7.757, 7.358, 7.001, 6.627};
-  real tau_trimmed [0:7] = '{9.324, 8.800, 8.360, 7.818, 7.394, 7.037, 6.636, 6.294};
+  real tau_first [0:7]   = '{9.273, 8.760, 8.338, 7.903, 7.472, 7.082, 6.698, 6.329};
+  real tau_trimmed [0:7] = '{9.318, 8.768, 8.340, 7.841, 7.338, 7.031, 6.643, 6.264};
 
   // sigma_e over the period jitter at each code, in the first window and trimmed, from the same runs
-  real gain_first [0:7]   = '{2.2781, 2.2092, 2.1435, 2.0794, 2.0195, 1.9631, 1.9063, 1.8547};
-  real gain_trimmed [0:7] = '{1.9888, 1.9403, 1.8930, 1.8472, 1.8033, 1.7603, 1.7191, 1.6790};
+  real gain_first [0:7]   = '{2.1465, 2.0878, 2.0314, 1.9776, 1.9270, 1.8761, 1.8263, 1.7797};
+  real gain_trimmed [0:7] = '{1.9838, 1.9351, 1.8879, 1.8420, 1.7978, 1.7551, 1.7138, 1.6735};
 
   function automatic real tracking(input real gp);
     return 1.0 / (gp * (2.0 - gp));
@@ -168,7 +168,7 @@ module trim_tb;
           $sformatf("%s: background window", name));
   endtask
 
-  real levels [0:8] = '{1.47e-12, 1.545e-12, 1.627e-12, 1.73e-12, 1.825e-12, 1.94e-12, 2.057e-12, 2.16e-12, 1.708e-12};
+  real levels [0:8] = '{1.385e-12, 1.456e-12, 1.533e-12, 1.63e-12, 1.72e-12, 1.828e-12, 1.939e-12, 2.036e-12, 1.61e-12};
 
   initial begin
 
@@ -194,9 +194,9 @@ module trim_tb;
     active = 1'b0;
     after_rise();
     active = 1'b1;
-    window(j_for(1.73e-12, 0, 0), 0);
+    window(j_for(1.63e-12, 0, 0), 0);
     check(!done && meter_enable && k == -5, "empty window ignored");
-    window(j_for(1.73e-12, 0, 0), 1);
+    window(j_for(1.63e-12, 0, 0), 1);
     check(done, "next window used");
 
     // calibration that cannot succeed: low noise, no noise, high noise
@@ -209,14 +209,14 @@ module trim_tb;
     first_trim("sigma 60 ps", 60.0e-12, j_for(60.0e-12, 0, 0));
 
     // the background follows a change over 25% and ignores one under it
-    first_trim("before background", 1.627e-12, j_for(1.627e-12, 0, 0));
+    first_trim("before background", 1.533e-12, j_for(1.533e-12, 0, 0));
     enable_low_cycles = 0;
-    window(j_for(1.627e-12 * 1.2, pcode, 1), 4);
+    window(j_for(1.533e-12 * 1.2, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "20% up: setting kept, meter running");
-    window(j_for(1.627e-12 * 0.81, pcode, 1), 4);
+    window(j_for(1.533e-12 * 0.81, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "19% down: setting kept");
-    predict(1.627e-12 * 1.28);
-    window(j_for(1.627e-12 * 1.28, pcode, 1), 4);
+    predict(1.533e-12 * 1.28);
+    window(j_for(1.533e-12 * 1.28, pcode, 1), 4);
     check(enable_low_cycles == 1, $sformatf("28%% up: meter restarted (%0d cycles low)", enable_low_cycles));
     check(pcode == want_code && k == want_k && !at_limit,
           $sformatf("28%% up: pcode %0d k %0d limit %b, expected %0d %0d", pcode, k, at_limit, want_code, want_k));
@@ -228,7 +228,7 @@ module trim_tb;
 
     // no background: the meter stops after the first trim
     background = 1'b0;
-    first_trim("no background", 1.73e-12, j_for(1.73e-12, 0, 0));
+    first_trim("no background", 1.63e-12, j_for(1.63e-12, 0, 0));
     check(!meter_enable, "background off: meter stopped");
     background = 1'b1;
     after_rise();
