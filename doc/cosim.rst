@@ -1,7 +1,7 @@
 Logic co-simulation
 ===================
 
-The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows.
+The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows. Its sign input is the decision retimed on the falling edge, as in ``nelqa_logic``. The product's estimator raises any window below 64 cycles to 64, but the settle run of the loop bench meters only its last 24 cycles in 16-cycle windows, so ``loop_logic`` lowers that floor to 16 cycles through the estimator's parameter ``MIN_WINDOW_LOG2``. Segments keep their own floor of 16 cycles.
 
 d_cosim holds every output at 0 while ngspice solves the operating point. The outputs are therefore chosen so that 0 is the state the sequencer leaves before the loop starts: ``code_out`` is the code with the preset code's bits inverted (``FLIP``), which the deck inverts again, ``pen`` is high to enable the pump, and ``prst_n`` is high to release the PFD. The operating point is thus solved at the preset code with the pump off and the PFD in reset.
 
@@ -17,20 +17,22 @@ The logic is compiled into a ``.vvp`` image in a run folder outside the reposito
 
 Parameters are set at compile time, for example ``-Ploop_logic.K=-5 -Ploop_logic.PRESET=22\'h1f4a00``. The loop bench compiles one image for each run in its run folder.
 
-============== ========== ====================================================
-Parameter      Default    Meaning
-============== ========== ====================================================
-PRESET         22'h200000 Accumulator start value, 10.12 fixed point
-K              -3         Final integral step is 2^K integer LSBs, -12 to +2
-K_START        K          First integral step, halved at each sign change
-FLIP           0          Code bits inverted at ``code_out``
-PCODE          0          Pump code used to normalise the jitter estimate
-WINDOW_LOG2    5          Estimator window of 2^WINDOW_LOG2 cycles
-SEGMENT_LOG2   5          Segments of 2^SEGMENT_LOG2 cycles within a window
-HOLD_CYCLES    8          Rising edges held after reset
-METER_AFTER    0          Cycles into the run at which the estimator starts
-                          at the latest (0: only when k reaches K)
-============== ========== ====================================================
+=============== ========== ====================================================
+Parameter       Default    Meaning
+=============== ========== ====================================================
+PRESET          22'h200000 Accumulator start value, 10.12 fixed point
+K               -3         Final integral step is 2^K integer LSBs, -12 to +2
+K_START         K          First integral step, halved at each sign change
+FLIP            0          Code bits inverted at ``code_out``
+PCODE           0          Pump code used to normalise the jitter estimate
+WINDOW_LOG2     5          Estimator window of 2^WINDOW_LOG2 cycles, 5 bits
+SEGMENT_LOG2    5          Segments of 2^SEGMENT_LOG2 cycles within a window,
+                           5 bits, at least 16 cycles
+MIN_WINDOW_LOG2 4          Floor of WINDOW_LOG2, 4 to 16 (6 in the product)
+HOLD_CYCLES     8          Rising edges held after reset
+METER_AFTER     0          Cycles into the run at which the estimator starts
+                           at the latest (0: only when k reaches K)
+=============== ========== ====================================================
 
 Model and instance
 ------------------
@@ -73,47 +75,47 @@ The following behaviour of ngspice and ``d_cosim`` is easy to miss:
 Smoke deck
 ----------
 
-``benches/cosim_smoke.sp`` clocks ``loop_logic`` at 250 MHz through 200 Ω with 25 ps edges, holds ``bb`` high and runs 100 reference cycles with a 1 ps maximum step. It is run from any directory once the image is compiled::
+``benches/cosim_smoke.sp`` clocks ``loop_logic`` at 250 MHz through 200 Ω with 25 ps edges and runs 100 reference cycles at a maximum step of 1.999 ps. ``bb`` comes through 200 Ω as well and is high for 10 cycles and low for 6 in every 16, changing a nanosecond after a rising edge. The deck is run from any directory once the image is compiled::
 
     printf 'set num_threads=1\n' > $NELQA_COSIM_DIR/.spiceinit
     SPICE_USERINIT_DIR=$NELQA_COSIM_DIR ngspice -b benches/cosim_smoke.sp
 
-With the default parameters the hold ends on the falling edge after the eighth rising edge, and the accumulator then rises by 512 raw units (1/8 LSB) every cycle, so the mean of ``code`` rises by 4 LSB in 32 cycles. The estimator starts one cycle after the integral path. A 32-sample ramp of 512 has a variance of 512² (32² - 1) / 12, which the estimator reports as 341 in units of 1/256 LSB², and J = 341 · 2³ / 0.233 gives ``j_code`` 11707. The table lists what the deck printed with the logic only and no transistors in the netlist, run by hand after the release moved to the falling edge.
+With the default parameters the hold ends on the falling edge after the eighth rising edge. From the next rising edge (41 ns) the accumulator steps by 512 raw units (1/8 LSB) a cycle, up for 10 cycles and down for 6, so its mean rises by 1 LSB in 32 cycles, and ``code`` follows it from the same edge. The estimator starts a cycle after the integral path, so its windows take their last samples at 169 and 297 ns, and ``valid`` follows 9 cycles later. Every window holds 20 positive signs of 32 (62.5%) and is kept. Its variance about the line is 19.36 in units of 1/256 LSB², which the estimator truncates to 19, and J = 19.36 · 2³ / 0.233 gives ``j_code`` 664. The mean code from 211 to 339 ns lies 1.031 LSB above that from 83 to 211 ns, 1 LSB from the accumulator and the rest from the ΣΔ residue, which differs at the ends of the two spans. The expected values below were worked out by hand from the RTL, and the simulated ones were printed by the deck at commit bc4c0b4 with the logic only and no transistors in the netlist.
 
-================================= =========================== ================
-Quantity                          Expected                    Simulated
-================================= =========================== ================
-pen and prst_n rise, fast fall    39.07 ns                    39.07 ns
-code at 39, 203 and 399 ns        512, 517 or 518, 523 or 524 512, 517, 523
-Rise of mean code in 32 cycles    4.0 LSB                     4.000 LSB
-valid pulses                      197.06 and 325.06 ns        197.06, 325.06 ns
-variance                          341                         341
-j_code                            11707                       11707
-================================= =========================== ================
+================================= ====================== ======================
+Quantity                          Expected               Simulated
+================================= ====================== ======================
+pen and prst_n rise, fast fall    39.075 ns              39.076 ns
+code at 39, 203 and 399 ns        512, 512, 514          512, 512, 514
+Rise of mean code in 32 cycles    1.031 LSB              1.031 LSB
+valid pulses                      205.065, 333.065 ns    205.066, 333.066 ns
+variance, both windows            19                     19
+j_code, both windows              664                    664
+================================= ====================== ======================
 
-The CPU time of 100 reference cycles at a 1 ps maximum step was measured with ``/usr/bin/time`` on this deck, repeated three times, and on two variants of it.
+The CPU time (user and system) of the 100 reference cycles at a 1.999 ps maximum step, about 203,000 time points, was measured with ``/usr/bin/time`` on this deck and on two variants of it, three runs each.
 
 ========================================== ==============
 Deck                                       CPU time
 ========================================== ==============
-Sources and input bridges, no d_cosim      1.9 s
-Smoke deck, 13 outputs bridged             14 to 18 s
-All 84 outputs bridged                     54 to 57 s
+Sources and input bridges, no d_cosim      2.9 to 3.0 s
+Smoke deck, 13 outputs bridged             11.0 to 12.2 s
+All 84 outputs bridged                     29.6 to 34.4 s
 ========================================== ==============
 
-The co-simulation thus costs 0.12 to 0.16 s of CPU per reference cycle, or 30 to 40 µs per time step, about half of it system time spent switching between the ngspice and Icarus threads. The spread comes from other jobs sharing the machine. Raising ``queue_size`` to 8192 made no difference. Each further bridged output adds about 0.6 s per 100 cycles.
+The co-simulation thus costs 0.08 to 0.09 s of CPU per reference cycle, or 39 to 46 µs per time step, about half of it system time spent switching between the ngspice and Icarus threads. The spread comes from other jobs sharing the machine. Each further bridged output adds 0.25 to 0.33 s per 100 cycles.
 
 Testbenches
 -----------
 
-The Icarus testbenches in ``tests/rtl/`` are self-checking and end with a line ``checks N failures M``. ``python3 tests/rtl/run_icarus.py`` compiles and runs all of them in a temporary folder and exits nonzero on any failure, and ``pytest tests/test_rtl.py`` does the same, adds the smoke deck, and checks that a set of slips planted in copies of the sources is caught.
+The Icarus testbenches in ``tests/rtl/`` are self-checking and end with a line ``checks N failures M``. ``python3 tests/rtl/run_icarus.py`` compiles and runs all of them in a temporary folder and exits nonzero on any failure, and ``pytest tests/test_rtl.py`` does the same, adds the smoke deck, and checks that a missing or garbled summary, an unknown testbench and a source that fails to compile are refused.
 
 =================== =============== ======= =========
 Testbench           Module          Checks  Failures
 =================== =============== ======= =========
 integral_tb.sv      integral        21892   0
-jitter_meter_tb.sv  jitter_meter    11890   0
-loop_logic_tb.sv    loop_logic      397     0
+jitter_meter_tb.sv  jitter_meter    100488  0
+loop_logic_tb.sv    loop_logic      398     0
 =================== =============== ======= =========
 
 Icarus 13 can return 1 from ``$isunknown`` on a concatenation of known signals once it has been evaluated before, so the testbenches detect unknown bits with the reduction XOR instead.
