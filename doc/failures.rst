@@ -238,6 +238,14 @@ Jitter estimator gave no window in the settle run
    run, after the run had ended. It now starts 24 cycles before the end at the latest, and the
    gearing stops then so that its window holds one k.
 
+Jitter estimator gave no window again after the logic's merge
+   The reworked estimator raises every window to at least 64 cycles, so the settle run's 16-cycle
+   windows over its last 24 cycles completed none, and the Icarus test of loop_logic failed. The
+   floor is now the estimator's parameter MIN_WINDOW_LOG2, 6 in the product and 4 in loop_logic.
+   loop_logic also fed the estimator's sign input with bb on the rising edge, where the decision can
+   change at lock (found by reading the code, not by a failing run), and now feeds it the decision
+   retimed on the falling edge, as nelqa_logic does.
+
 Model's proportional kick short by 7%
    The model first let a lagging fb edge speed up while UP ran, as if the pump's current reached
    the ring at once, which gave gp 0.168 against 0.182 fitted to the transistor runs at tt. The
@@ -365,6 +373,19 @@ Ratio change from 16 to 12 did not relock
    entering the walk where it moves toward the target, and otherwise with the first band step, or the
    second when the code sits more than a band step from mid-code, so every move still goes toward the
    target. All 20 ratio pairs then relocked within 515 cycles.
+
+Python logic a cycle behind the RTL's DAC code
+   After the ΣΔ of ``integral`` was moved to the accumulator's next value, model/logic.py still took
+   the present one, so its code trailed the RTL's by a cycle, and the cocotb case start_up_tt found
+   the two apart in 1142 cycles from cycle 359. The model now takes the next value, and the start-up
+   and relock cases agree in every cycle.
+
+Trim tables built on two cycles of integral delay
+   The table generator's loop equations retimed each decision twice, as the integral path behaved
+   before its ΣΔ was moved, which read τc 4 to 5% high in the first window and σe over the period
+   jitter 4 to 6% high (found by reading the generator against the RTL). The generator now runs one
+   cycle of delay, the tables were generated again, and their σe range moved from 1.45 to 2.18 ps to
+   1.37 to 2.06 ps at the preset code.
 
 Loop model
 ----------

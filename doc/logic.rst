@@ -139,14 +139,15 @@ The tables are written by ``tools/trim_tables.py`` into ``rtl/trim_tables.svh``,
 Ceq = 2200 (the wider DAC of the architecture's "Range and drift"), and must be generated again when
 either changes (``python3 -m tools.trim_tables --gamma G --ceq C``). τc and the ratio of σe to the
 ring's period jitter are measured on the loop's equations run per cycle (the proportional path as a
-pole at 1 − gp, the decision retimed by one cycle, the accumulator stepping 2^k), at both operating
-points: the first window at k = −5, and the trimmed loop at ζ = 2.38 in the background's segments.
-σe is referred between codes and between the two operating points through that ratio, with the
-period jitter held fixed. The best code minimises the output jitter of a ring-driven tracking error
-plus a white detector-side noise, set so that the detector side gives the jitter budget's 1.28 ps
-(pump and PFD 1.0 ps, reference path 0.8 ps) at the middle code. With these tables the range of
-the table is σe = 1.45 to 2.18 ps at the preset code. The loop model will replace these assumptions
-with its fitted values.
+pole at 1 − gp, the accumulator stepping 2^k, and one cycle of delay on the integral path as in
+``integral``, where a decision reaches the DAC code at the rising edge after its retiming), at both
+operating points: the first window at k = −5, and the trimmed loop at ζ = 2.38 in the background's
+segments. σe is referred between codes and between the two operating points through that ratio, with
+the period jitter held fixed. The best code minimises the output jitter of a ring-driven tracking
+error plus a white detector-side noise, set so that the detector side gives the jitter budget's
+1.28 ps (pump and PFD 1.0 ps, reference path 0.8 ps) at the middle code. With these tables the range
+of the table is σe = 1.37 to 2.06 ps at the preset code. The loop model will replace these
+assumptions with its fitted values.
 
 Registers
 ---------
@@ -215,8 +216,9 @@ from the run of this revision.
 Testbench           What it checks                                              Checks
 =================== =========================================================== =======
 integral_tb         Steps, saturation, retiming of bb, ΣΔ mean                  21892
-jitter_meter_tb     Variance about the line against a reference model, dropped  100353
-                    segments, the division, windows up to 2^16
+jitter_meter_tb     Variance about the line against a reference model, dropped  100488
+                    segments, the division, windows up to 2^16, both window
+                    floors
 band_search_tb      Search against counted bands at 4 and 5 band bits, walks    47705
                     and lead steps
 lock_detect_tb      Gray count at the capture edge, lock timing, slips of one   11345
@@ -224,10 +226,10 @@ lock_detect_tb      Gray count at the capture edge, lock timing, slips of one   
 registers_tb        Reads, writes, refused values, sticky flags                 297
 sequencer_tb        Bias wait, gearing, walk loads and lead, reset in each      1743
                     state
-trim_tb             Code and k against the loop equations, clipping, background 611
+trim_tb             Code and k against the loop equations, clipping, background 610
                     follow
 logic_reset_tb      Reset in every state, unknown outputs (0)                   9154
-loop_logic_tb       The loop bench's co-simulation top (Logic co-simulation)    227
+loop_logic_tb       The loop bench's co-simulation top (Logic co-simulation)    398
 =================== =========================================================== =======
 
 The cocotb bench in tests/cocotb/ runs the logic in Icarus and closes it around the loop model's
@@ -238,27 +240,27 @@ before and after the falling edge as the model's logic counts them, so the RTL a
 ``model/logic.py`` see the same loop. In start_up and relock_every_ratio_pair the Python logic runs
 beside the RTL on the same decisions and fb edges, and every cycle's outputs must agree. The
 harness counts every cycle in which the pump is on while band_search counts. The table lists the
-run ``signoff sim signoff/nelqa.toml logic --corner tt`` of this revision (RTL in Icarus around the
-model, no transistor), which printed failures = 12, unknown_outputs = 0 and cpu_minutes = 2.02.
+run ``signoff sim signoff/nelqa.toml logic --corner tt -j 1`` at commit 7a8a77b (RTL in Icarus around
+the model, no transistor), which printed failures = 12, unknown_outputs = 0 and cpu_minutes = 2.06.
 
 ============================ ======================================================== ============
 Case                         Result                                                   Checks
 ============================ ======================================================== ============
-start_up_tt, _ss, _ff        Within 10 ps after 500, 496 and 464 cycles, lock flag    10 of 12
+start_up_tt, _ss, _ff        Within 10 ps after 465, 458 and 412 cycles, lock flag    10 of 12
                              after 612; trim done 2065 cycles after lock at pump      each passed
                              code 7, k = −8, −7 and −8, with trim_at_limit set; σe
-                             read 3.16, 5.01 and 2.65 ps against 1.82, 1.94 and
-                             1.77 ps in the plant (two misses each); the Python
+                             read 2.92, 4.90 and 2.37 ps against 1.70, 1.86 and
+                             1.62 ps in the plant (two misses each); the Python
                              logic agreed with the RTL in every cycle
-relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 183 to    108, all
-                             806 cycles, the walk one band at a time, pump off in     passed
+relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 182 to    108, all
+                             770 cycles, the walk one band at a time, pump off in     passed
                              every count, the Python logic in agreement
 temperature_ramp             70,000 cycles at 10 °C a millisecond after the trim:     12 of 16
-                             lock held, worst error 7.8 ps; the trim at its limit,    passed
-                             and the background σe 7.32 ps against 1.43 ps in the
+                             lock held, worst error 7.4 ps; the trim at its limit,    passed
+                             and the background σe 7.17 ps against 1.35 ps in the
                              plant moved k to −6 (four misses)
 calibration_cannot_succeed   No period jitter: trim_at_limit set (k = −10, pump code  10, all
-                             2), lock held 3000 cycles                                passed
+                             7), lock held 3000 cycles                                passed
 lock_one_millisecond         250,000 cycles of lock with no loss; a slip of one count 15 of 17
                              is not flagged, a slip of two is, and the loop relocks;  passed
                              the trim at its limit (two misses)
