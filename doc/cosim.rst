@@ -93,7 +93,7 @@ variance, both windows            19                     19
 j_code, both windows              664                    664
 ================================= ====================== ======================
 
-The estimator's result reaches ``valid`` 9 cycles after a window's last sample, so in the settle run of the loop bench its one window ends with little to spare. A copy of the smoke deck with the settle run's parameters at tt (a hold of one cycle, ``K_START`` +2, ``K`` −5, pump code 7, 16-cycle windows and ``METER_AFTER`` 55 of 79 cycles) and ``bb`` held high, so that the gearing never reaches ``K``, was run by hand at commit 984f222. It raised ``valid`` at the 79th rising edge after the release (329.07 ns), which in the settle run lies half a cycle before its transient ends.
+The estimator's result reaches ``valid`` 9 cycles after a window's last sample, so in the settle run of the loop bench its one window ends with little to spare. A copy of the smoke deck with the settle run's parameters at tt (a hold of one cycle, ``K_START`` +2, ``K`` −5, pump code 7, 16-cycle windows and ``METER_AFTER`` 55 of 79 cycles) and ``bb`` held high, so that the gearing never reaches ``K``, was run by hand at commit 984f222. It raised ``valid`` at the 80th rising edge after the release (329.07 ns), which in the settle run lies half a cycle before its transient ends.
 
 The CPU time (user and system) of the 100 reference cycles at a 1.999 ps maximum step, about 203,000 time points, was measured with ``/usr/bin/time`` on this deck and on two variants of it, three runs each.
 
