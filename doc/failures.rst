@@ -58,6 +58,68 @@ Start-up sense trip
    The bias start-up's sense inverter tripped at 0.42 V, only 70 mV above its gate in operation. A
    2 µm weak side raises the trip to 0.49 V.
 
+Range and drift at the corners
+   The first-cut ring, DAC and bias missed both ends of the range on the ring deck with the real
+   loads (eight phase_buf into 30 fF, div_buf and its three dummies, presc23, cpump on vctl), run
+   by hand at a maximum step of 1.999 ps (1.499 ps at ff, see below):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, temperature
+        - Band 0, code 1023
+        - Band 15, code 0
+        - Ictl at code 512 (DC)
+      * - tt, 25 °C
+        - 5.201 GHz
+        - 2.072 GHz
+        - 1.48 mA
+      * - ss, -20 °C
+        - 3.865 GHz
+        -
+        - 1.04 mA
+      * - ss, 105 °C
+        - 4.237 GHz
+        -
+        - 1.36 mA
+      * - ff, -20 °C
+        - 6.177 GHz
+        - 2.732 GHz
+        - 1.67 mA
+      * - ff, 105 °C
+        - 6.996 GHz
+        - 3.383 GHz
+        - 2.35 mA
+
+   Ictl at a fixed code rose 37%, 31% and 41% from -20 to 105 °C at tt, ss and ff (DC sweep of
+   bias and idac into the ring's diode), and 8%, 13% and 7% from 0.665 to 0.735 V. At a fixed
+   current the ring itself moves little with temperature (about +1% at band 15, about -5% at
+   band 0 and code 1023, from these runs through γ), so the bias law sets the drift. At each
+   corner's own temperature the corners sat inside the band set (ss 105 °C top 4.24 GHz, ff -20 °C
+   bottom 2.73 GHz), which shows that the resistor spread is not what breaks the range.
+
+Route chosen for range and drift
+   Three routes were compared on these numbers.
+
+   * A wider DAC alone would have to hold the whole drift at a fixed code (about 17% in frequency
+     over the temperature range) plus the search's landing spread and 1%, so about +42% and -32%
+     of Ictl, a span near 74% and Ceq near 1400. Rejected.
+   * A capacitor switched at fref in place of the resistor removes the resistor spread and tracks
+     the bank, but needs clk_ref as a new bias port and 250 MHz switching next to nbias, and the
+     corners' own temperatures already fit. Not taken.
+   * A bias whose current is nearly flat over temperature, with the DAC widened to cover what
+     remains. Taken. A threshold-referenced loop (the gate voltage of a weakly inverted NMOS held
+     across a resistor, about -17% over the range) is mixed with the beta multiplier (about +37%)
+     in the ratio 5:3 at the reference diode. DC sweeps of bias and DAC at code 512 give +3.3%,
+     +2.2% and +4.3% from -20 to 105 °C at tt, ss and ff, slightly rising to offset the ring's own
+     loss at the fast bands. The DAC span is 47% of the current at code 512 (Ceq about 2180), and
+     the ports stay as they were.
+
+   With this bias and DAC and the first-cut ring, the ss top was 4.361 and 4.165 GHz at -20 and
+   105 °C and the ff bottom 2.606 and 2.739 GHz. The top at ss and 105 °C is limited by γ, which
+   falls to about 0.50 there between codes 512 and 1023. A diode and header 1.5 times wider lift it
+   to 4.300 GHz.
+
 presc23 and swallow
 -------------------
 
