@@ -1,25 +1,42 @@
 .subckt bias vdd vss en fast nbias
 
 * control inverters
-nenableup enable_n en vdd vdd pmos_lvt nfin=2 $ drives four small gates
-nenabledown enable_n en vss vss nmos_lvt nfin=2 $ drives four small gates
+nenableup enable_n en vdd vdd pmos_lvt nfin=2 $ drives six small gates
+nenabledown enable_n en vss vss nmos_lvt nfin=2 $ drives six small gates
 nfastup fast_n fast vdd vdd pmos_lvt nfin=2 $ drives one bypass gate
 nfastdown fast_n fast vss vss nmos_lvt nfin=2 $ drives one bypass gate
 cwenable enable_n vss {0.15f*wscale}
 cwfast fast_n vss {0.15f*wscale}
 
-* core
-nloadp gate_p gate_p vdd vdd pmos_lvt nfin=8 l=84n $ 11 ua at gm/id 13, long for a steady mirror ratio
-nloadn gate_n gate_p vdd vdd pmos_lvt nfin=8 l=84n $ equal branch currents
-nwide gate_p gate_n degen vss nmos_lvt nfin=32 l=42n $ eight times the narrow device
-nnarrow gate_n gate_n vss vss nmos_lvt nfin=4 l=42n $ moderate inversion at 11 ua
+* rising share, beta multiplier
+* Its current rises about 37% from -20 to 105 C and the falling share drops about 17%. The output
+* mirrors take them about 3:5, which leaves the sum 3 to 4% higher when hot, close to what the ring
+* loses at a fixed current.
+nloadp gate_p gate_p vdd vdd pmos_lvt nfin=48 l=500n $ 13 ua at gm/id 13.5, long for output resistance
+nloadn gate_n gate_p vdd vdd pmos_lvt nfin=48 l=500n $ equal branch currents
+nwide gate_p gate_n degen vss nmos_lvt nfin=64 l=168n $ eight times the narrow device
+nnarrow gate_n gate_n vss vss nmos_lvt nfin=8 l=168n $ gm/id 14 at 13 ua
 rdegen degen vss {8k*rscale}
 cwgatep gate_p vss {0.15f*wscale}
 cwgaten gate_n vss {0.15f*wscale}
 cwdegen degen vss {0.15f*wscale}
 
-* reference diode, nmos_lvt l=42n at about 11 ua a fin, the density the dac copies
-nmirrorout ref gate_p vdd vdd pmos_lvt nfin=34 l=84n $ about four core branches, sets 1.5 ma at mid-code
+* falling share, threshold referenced
+* The loop holds the gate voltage of nthreshold across rthreshold, so the current follows its
+* threshold and falls as the die heats.
+nctatdiode ctat_d ctat_d vdd vdd pmos_lvt nfin=48 l=500n $ as nloadp, leaves nfollower in saturation
+nctatmirror ctat_y ctat_d vdd vdd pmos_lvt nfin=48 l=500n $ feeds nthreshold its copy
+nthreshold ctat_y ctat_x vss vss nmos_lvt nfin=16 l=42n $ gm/id 28 at 10 ua, 0.26 v on the resistor
+nfollower ctat_d ctat_y ctat_x vss nmos_slvt nfin=16 l=42n $ low threshold keeps ctat_y under 0.5 v at 0.665 v
+rthreshold ctat_x vss {25k*rscale}
+ccompctat ctat_y vss {100f*cscale}
+cwctatd ctat_d vss {0.15f*wscale}
+cwctaty ctat_y vss {0.15f*wscale}
+cwctatx ctat_x vss {0.15f*wscale}
+
+* sum into the reference diode, nmos_lvt l=42n at 11 ua a fin, the density the dac copies
+nrisingout ref gate_p vdd vdd pmos_lvt nfin=64 l=500n $ 4/3 of the rising share, 17 ua
+nfallingout ref ctat_d vdd vdd pmos_lvt nfin=128 l=500n $ 8/3 of the falling share, 27 ua
 nref ref ref vss vss nmos_lvt nfin=4 l=42n $ 44 ua at gm/id 7
 cwref ref vss {0.15f*wscale}
 
@@ -28,17 +45,19 @@ cwref ref vss {0.15f*wscale}
 * the drop was 2 mv and moved the ring by 0.9% when the bypass opened.
 rfilter ref nbias {100k*rscale}
 cfilter nbias vss {3p*cscale}
-nbypassn ref fast nbias vss nmos_lvt nfin=4 $ a few kilohms against 1 megohm
+nbypassn ref fast nbias vss nmos_lvt nfin=4 $ a few kilohms against 100 kohm
 nbypassp ref fast_n nbias vdd pmos_lvt nfin=4 $ passes the upper half of the range
 
 * off state
 noffp gate_p en vdd vdd pmos_lvt nfin=2 $ only holds a gate
 noffn gate_n enable_n vss vss nmos_lvt nfin=2 $ only holds a gate
-noffref ref enable_n vss vss nmos_lvt nfin=2 $ sinks what the mirror leaks
+noffctatd ctat_d en vdd vdd pmos_lvt nfin=2 $ only holds a gate
+noffctaty ctat_y enable_n vss vss nmos_lvt nfin=2 $ only holds a gate
+noffref ref enable_n vss vss nmos_lvt nfin=2 $ sinks what the mirrors leak
 noffbias nbias enable_n vss vss nmos_lvt nfin=2 $ empties the filter capacitor
 
-* start-up
-* The sense inverter trips near 0.49 v, well above gate_p in operation (0.35 v), so the kick is off once the
+* start-up of the rising share
+* The sense inverter trips near 0.49 v, well above gate_p in operation, so the kick is off once the
 * core conducts and only a zero-current core with gate_p near vdd turns it on.
 nsenseup sense gate_p vdd vdd pmos_lvt nfin=2 $ strong side, high trip point
 nsensedown sense gate_p vss vss nmos_lvt nfin=1 l=2u $ weak side, long
@@ -46,5 +65,13 @@ nkick kick sense vdd vdd pmos_lvt nfin=1 $ a few ua into gate_n
 nkickgate gate_n enable_n kick vdd pmos_lvt nfin=1 $ no kick while disabled
 cwsense sense vss {0.15f*wscale}
 cwkick kick vss {0.15f*wscale}
+
+* start-up of the falling share, the same circuit on ctat_d
+nsenseupfall sensefall ctat_d vdd vdd pmos_lvt nfin=2 $ strong side, high trip point
+nsensedownfall sensefall ctat_d vss vss nmos_lvt nfin=1 l=2u $ weak side, long
+nkickfall kickfall sensefall vdd vdd pmos_lvt nfin=1 $ a few ua into ctat_y
+nkickgatefall ctat_y enable_n kickfall vdd pmos_lvt nfin=1 $ no kick while disabled
+cwsensefall sensefall vss {0.15f*wscale}
+cwkickfall kickfall vss {0.15f*wscale}
 
 .ends bias

@@ -1,8 +1,8 @@
 .subckt ring vdd vss vctl band0 band1 band2 band3 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
 * header
-ndiode vctl vctl vdd vdd pmos_slvt nfin=400 l=42n $ gm/id 11 at 1.5 ma, leaves 0.37 v at vctl for the dac
-nheader rail vctl vdd vdd pmos_slvt nfin=1600 l=42n $ m = 4 copy of the diode
+ndiode vctl vctl vdd vdd pmos_slvt nfin=600 l=42n $ gm/id 13 at 1.5 ma, leaves 0.39 v at vctl for the dac at 0.665 v
+nheader rail vctl vdd vdd pmos_slvt nfin=2400 l=42n $ m = 4 copy of the diode, saturated up to a 0.45 v rail at ss
 cwrail rail vss {0.15f*wscale}
 
 * inverters, ph k driven from ph k+3
