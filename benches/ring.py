@@ -1,61 +1,119 @@
-"""Tuning curve, gain and start-up of the ring with its dac and bias at the typical corner."""
+"""Ring bench: band cover and overlap, hold margin against drift, and start from rest, with the real loads."""
 
 import argparse
+import csv
 import math
+import os
 import re
+import resource
+import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from benchlib import ngspice
+from benchlib import measure, mismatch, ngspice, rawfile
 
-BENCH = ngspice.ROOT / "benches" / "ring.sp"
-START = ngspice.ROOT / "benches" / "ring_start.sp"
-DAC = ngspice.ROOT / "benches" / "idac.sp"
-PLOT = ngspice.ROOT / "doc" / "plots" / "ring_tuning_tt.png"
-BANDS = list(range(16))
-CODES = (0, 512, 1023)
+ROOT = ngspice.ROOT
+OSCILLATOR = ROOT / "benches" / "ring.sp"
+DAC = ROOT / "benches" / "idac.sp"
+CELLS = ["ring", "idac", "bias", "phase_buf", "div_buf", "presc23", "cpump"]
+WORKERS = 2
+
+BANDS = 16
+CODE_BITS = 10
 MID_CODE = 512
-TARGET_GHZ = 4.0
+TOP_CODE = 1023
 WINDOW_GHZ = (3.0, 4.0)
 MIN_OVERLAP_PCT = 3.0
-GAMMA_STEP = 64
-CYCLES = 8
-WORKERS = 2
-SEEDS = (1, 2, 3, 4)
+TEMPERATURES = (-20, 105)
+SUPPLY_RANGE = (0.665, 0.735)
+STEP = "1.999p"
+SOLVE = ["op"]
+FALLBACK_STEP = "1.499p"
+
+# the search counts fb over 64 cycles and compares with 66; the count reads one either side of the truth
+COUNT_TRIP = (65 / 64, 66 / 64)
+# cover is measured past both ends of the window by this share
+SPARE = 0.03
+MIN_DRIFT_MARGIN_PCT = 1.0
+
+# dwell of one band and code setting, in predicted periods: the switch settles within half a period, and
+# 1.1 periods after that give some of the eight pair crossings a whole period
+SETTLE_PERIODS = 0.5
+MEASURE_PERIODS = 1.1
+DWELL_MARGIN = 1.15
+FIRST_DWELL = 1.6e-9
+FIRST_SETTING = (8, MID_CODE)
+EDGE = 25e-12
+
+# band code to frequency relative to band 8 at mid-code, tt and 25 C, used only to place dwells and bands
+BAND_RATIO = [1.66, 1.55, 1.45, 1.36, 1.28, 1.20, 1.13, 1.06, 1.00, 0.95, 0.90, 0.86, 0.82, 0.78, 0.75, 0.72]
+GAMMA_GUESS = 0.55
+
+# start from rest
+# Every start is at band 0 and mid-code, where the ring is fastest. The bank loads every node alike, so the
+# band scales the escape time but not whether a static state (ph k = ph k+4) is stable.
+START_SETTING = (0, MID_CODE)
+START_STATES = ("ramp", "even high", "even low")
+STATIC_HIGH = 0.45
+STATIC_CHUNKS = (1.4e-9, 4e-9)
+RAMP_CHUNKS = (2.6e-9, 6e-9)
+BIAS_WAIT = 256e-9
+QUIET_STEP = "99.99p"
+LEAVES_REST = 0.02
+STEADY_PERIODS = 3
+STEADY_SPREAD = 0.02
+STEADY_SWING = 0.15
+RUNNING_SWING = 0.1
 
 
 class BenchError(RuntimeError):
     pass
 
 
-def frequency_ghz(first, last, cycles=CYCLES):
-    """Mean frequency from the first and last of cycles + 1 rising crossings."""
-    if not (math.isfinite(first) and math.isfinite(last)) or last <= first or cycles < 1:
-        raise BenchError(f"crossings at {first} and {last} s give no frequency")
-    return cycles / (last - first) / 1e9
+# measurement
+
+def bits(value, width):
+    return [(int(value) >> index) & 1 for index in range(width)]
 
 
-def gamma(frequencies, currents):
-    """d ln f / d ln I from two points."""
-    (f1, f2), (i1, i2) = frequencies, currents
-    if min(f1, f2, i1, i2) <= 0 or i1 == i2:
-        raise BenchError("gamma needs two positive frequencies at two different positive currents")
-    return math.log(f2 / f1) / math.log(i2 / i1)
+def pair_crossings(time, phases, rising=True):
+    """Crossing times of each complementary pair (ph k, ph k+4), k = 0 to 3."""
+    if len(phases) != 8:
+        raise BenchError(f"a ring has eight phases, not {len(phases)}")
+    return [measure.edges(time, np.asarray(phases[k]) - np.asarray(phases[k + 4]), 0.0, rising) for k in range(4)]
+
+
+def window_frequency(crossings, start, stop):
+    """Mean frequency from every pair and direction with two crossings inside start to stop."""
+    periods = []
+    for times in crossings:
+        inside = np.sort(times[(times >= start) & (times <= stop)])
+        periods += list(np.diff(inside))
+    if not periods:
+        raise BenchError(f"no whole period between {start:.4g} and {stop:.4g} s")
+    periods = np.array(periods)
+    if np.max(periods) > 1.05 * np.min(periods):
+        raise BenchError(f"periods between {start:.4g} and {stop:.4g} s spread from {np.min(periods):.4g} to "
+                         f"{np.max(periods):.4g} s")
+    return 1 / np.mean(periods)
 
 
 def band_ranges(table):
-    """{band: (low, high)} in GHz over the dac codes, from {(band, code): GHz}."""
+    """{band: (low, high)} in GHz from {(band, code): GHz}, for bands measured at codes 0 and 1023."""
     ranges = {}
     for band in sorted({band for band, _ in table}):
-        codes = sorted(code for b, code in table if b == band)
-        if len(codes) < 2:
-            raise BenchError(f"band {band} has fewer than two codes")
-        low, high = table[band, codes[0]], table[band, codes[-1]]
+        if (band, 0) not in table or (band, TOP_CODE) not in table:
+            continue
+        low, high = table[band, 0], table[band, TOP_CODE]
         if not 0 < low < high:
             raise BenchError(f"band {band} does not rise with the dac code ({low} to {high} GHz)")
         ranges[band] = (low, high)
+    if not ranges:
+        raise BenchError("no band was measured at both ends of the dac")
     return ranges
 
 
@@ -101,218 +159,592 @@ def coverage(ranges, window=WINDOW_GHZ):
     raise BenchError(f"no band reaches {middle:.3f} GHz")
 
 
-def code_for(points, target):
-    """Dac code where the frequency reaches target, interpolated in ln f between {code: GHz}, or None."""
-    codes = sorted(points)
-    if len(codes) < 2:
-        raise BenchError("a code needs two points")
-    for low, high in zip(codes, codes[1:]):
-        f_low, f_high = points[low], points[high]
-        if f_low <= 0 or f_high <= f_low:
-            raise BenchError(f"frequency does not rise from code {low} to code {high}")
-        if f_low <= target <= f_high:
-            return low + (high - low) * math.log(target / f_low) / math.log(f_high / f_low)
-    return None
+def gamma(frequencies, currents):
+    """d ln f / d ln I from two points."""
+    (f1, f2), (i1, i2) = frequencies, currents
+    if min(f1, f2, i1, i2) <= 0 or i1 == i2:
+        raise BenchError("gamma needs two positive frequencies at two different positive currents")
+    return math.log(f2 / f1) / math.log(i2 / i1)
 
 
-def nearest_mid_band(table, target=TARGET_GHZ, mid=MID_CODE):
-    """(band, code) of the band whose code for target lies nearest mid."""
-    best = None
-    for band in sorted({band for band, _ in table}):
-        code = code_for({c: f for (b, c), f in table.items() if b == band}, target)
-        if code is not None and (best is None or abs(code - mid) < abs(best[1] - mid)):
-            best = (band, code)
-    if best is None:
-        raise BenchError(f"no band reaches {target} GHz")
-    return best
+def landing(mids, band, window=WINDOW_GHZ, trip=COUNT_TRIP):
+    """Span of ln(target / f mid) over the targets in window that the search can leave in band, or None.
+
+    The search keeps a band when its faster neighbour counts at least 66 and it does not, so a target
+    lies between f mid / trip[1] and f faster / trip[0]; the fastest band has no upper bound of its own.
+    """
+    middle = mids[band]
+    low = middle / trip[1]
+    high = mids[band - 1] / trip[0] if band - 1 in mids else math.inf
+    if band - 1 not in mids and band != 0:
+        raise BenchError(f"band {band} has no measured faster neighbour")
+    low, high = max(low, window[0]), min(high, window[1])
+    if low > high:
+        return None
+    return math.log(low / middle), math.log(high / middle)
 
 
-def dac_points(log):
-    """Currents in mA and uA of each code from the lines 'dac_start ictl irep' and 'dac code dictl direp' (nA)."""
-    start = re.findall(r"(?m)^dac_start (\S+) (\S+)\s*$", log)
-    rows = re.findall(r"(?m)^dac (\S+) (\S+) (\S+)\s*$", log)
-    if len(start) != 1 or not rows:
-        raise BenchError("the dac log has no start line or no code lines")
-    try:
-        ictl, irep = (float(value) for value in start[0])
-        points = {int(float(code)): (1e3 * ictl + 1e-6 * float(dctl), 1e6 * irep + 1e-3 * float(drep))
-                  for code, dctl, drep in rows}
-    except ValueError as error:
-        raise BenchError(f"garbled dac line: {error}") from None
-    if len(points) != len(rows) or not all(0 <= code <= 1023 for code in points):
-        raise BenchError("the dac log repeats a code or holds one outside 0 to 1023")
-    return points
+def hold_margins(mids, reach, drifts, window=WINDOW_GHZ):
+    """{band: (up %, down %)} of dac reach beyond the landing offset and drift, worst over the hold conditions.
+
+    mids {band: GHz at mid-code}; reach {band: {hold: (up, down)}} in ln f; drifts {band: {hold: ln f ratio}}.
+    """
+    margins = {}
+    for band in sorted(drifts):
+        span = landing(mids, band, window)
+        if span is None:
+            continue
+        up = down = math.inf
+        for hold, drift in drifts[band].items():
+            reach_up, reach_down = reach[band][hold]
+            up = min(up, 100 * math.expm1(reach_up - (span[1] - drift)))
+            down = min(down, 100 * math.expm1(reach_down - (drift - span[0])))
+        margins[band] = (up, down)
+    if not margins:
+        raise BenchError("no band holds a target of the window")
+    return margins
 
 
-def dac_figures(points):
+def steady(time, phases, stop, periods=STEADY_PERIODS, spread=STEADY_SPREAD, swing=STEADY_SWING):
+    """True when the last periods of every pair agree within spread and the pairs swing past swing volts."""
+    time = np.asarray(time, dtype=float)
+    keep = time <= stop
+    crossings = pair_crossings(time[keep], [np.asarray(phase)[keep] for phase in phases])
+    for pair, times in enumerate(crossings):
+        if times.size < periods + 1:
+            return False
+        last = np.diff(times[-(periods + 1):])
+        if np.max(last) > (1 + spread) * np.min(last):
+            return False
+        window = time[keep] >= times[-(periods + 1)]
+        difference = np.asarray(phases[pair])[keep][window] - np.asarray(phases[pair + 4])[keep][window]
+        if np.min(difference) > -swing or np.max(difference) < swing:
+            return False
+    return True
+
+
+def running(time, phases, swing=RUNNING_SWING):
+    """True when every pair has crossed both ways twice, and its last whole cycle swings past swing volts."""
+    time = np.asarray(time, dtype=float)
+    rises = pair_crossings(time, phases)
+    falls = pair_crossings(time, phases, rising=False)
+    for pair in range(4):
+        if rises[pair].size < 2 or falls[pair].size < 2:
+            return False
+        window = time >= rises[pair][-2]
+        difference = np.asarray(phases[pair])[window] - np.asarray(phases[pair + 4])[window]
+        if np.min(difference) > -swing or np.max(difference) < swing:
+            return False
+    return True
+
+
+def dac_lines(log):
+    """{code: (dac, irep, diode)} in A and {pump state: diode} from the lines of the dac deck."""
+    codes, pump = {}, {}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("dac", "pump"):
+            continue
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise BenchError(f"garbled dac line: {line}") from None
+        if words[0] == "dac" and len(values) == 4:
+            code = int(values[0])
+            if code in codes or not 0 <= code <= TOP_CODE:
+                raise BenchError(f"the dac log repeats code {code} or holds one outside 0 to {TOP_CODE}")
+            codes[code] = tuple(values[1:])
+        elif words[0] == "pump" and len(values) == 2:
+            pump[int(values[0])] = values[1]
+        else:
+            raise BenchError(f"garbled dac line: {line}")
+    if not codes:
+        raise BenchError("the dac log holds no code line")
+    return codes, pump
+
+
+def dac_figures(codes):
     """Span, lsb and the smallest and largest step between adjacent codes, in lsb."""
-    for code in (0, 512, 1023):
-        if code not in points:
+    for code in (0, MID_CODE, TOP_CODE):
+        if code not in codes:
             raise BenchError(f"the dac log lacks code {code}")
-    lsb = (points[1023][0] - points[0][0]) / 1023
+    lsb = (codes[TOP_CODE][0] - codes[0][0]) / TOP_CODE
     if lsb <= 0:
-        raise BenchError("ictl does not rise from code 0 to code 1023")
-    steps = [(points[code + 1][0] - points[code][0]) / lsb for code in sorted(points) if code + 1 in points]
-    if not steps:
-        raise BenchError("the dac log holds no adjacent codes")
-    return {"ictl_0_ma": points[0][0], "ictl_512_ma": points[512][0], "ictl_1023_ma": points[1023][0],
-            "span_pct": 100 * (points[1023][0] - points[0][0]) / points[512][0], "lsb_ua": 1e3 * lsb,
-            "step_min_lsb": min(steps), "step_max_lsb": max(steps), "steps": len(steps),
-            "replica_ratio": 1e3 * points[512][0] / points[512][1]}
+        raise BenchError("the dac current does not rise from code 0 to code 1023")
+    steps = [(codes[code + 1][0] - codes[code][0]) / lsb for code in sorted(codes) if code + 1 in codes]
+    return {"lsb": lsb, "span": (codes[TOP_CODE][0] - codes[0][0]) / codes[MID_CODE][0],
+            "ceq": codes[MID_CODE][0] / lsb, "step_min": min(steps) if steps else math.nan,
+            "step_max": max(steps) if steps else math.nan, "replica": abs(codes[MID_CODE][0] / codes[MID_CODE][1])}
 
 
-def deck(path, band, code, start=None):
-    """Deck text with absolute includes, the band and code set, and its .ic line replaced by start."""
-    text = path.read_text().replace("../spice/", f"{ngspice.ROOT / 'spice'}/")
-    if band is None:
-        return text
-    text, count = re.subn(r"(?m)^\.param band=\S+ code=\S+$", f".param band={band} code={code}", text)
-    if count != 1:
-        raise BenchError(f"{path.name} has no single '.param band= code=' line")
-    if start is not None:
-        text, count = re.subn(r"(?m)^\.ic .*$", start, text)
-        if count != 1:
-            raise BenchError(f"{path.name} has no single .ic line to replace")
-    return text
+# decks
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    temp: float
+    vdd: float
 
 
-def summary(found, band, code, name):
-    """Figures of one run from its measures."""
-    needed = ("first", "last", "ictl", "iring", "idac", "irep", "vctl", "vrail", "phhigh", "phlow", "phmean",
-              "phcross", "ph1rise")
-    missing = [key for key in needed if key not in found]
-    if missing:
-        raise BenchError(f"{name}: no value for {', '.join(missing)}")
-    frequency = frequency_ghz(found["first"], found["last"])
-    spacing = (found["ph1rise"] - found["first"]) * frequency * 1e9 * 360
-    return {
-        "band": band, "code": code, "ghz": frequency,
-        "ictl_ma": found["ictl"] * 1e3, "ring_ma": -found["iring"] * 1e3, "dac_ma": -found["idac"] * 1e3,
-        "irep_ua": -found["irep"] * 1e6, "vctl": found["vctl"], "vrail": found["vrail"],
-        "high": found["phhigh"], "low": found["phlow"], "mean": found["phmean"], "cross": found["phcross"],
-        "spacing_deg": spacing}
+def tag(condition):
+    """A file name part for a condition: search, m20c, 105c, 0p665v."""
+    if condition.name == "search":
+        return "search"
+    return condition.name.lower().replace("-", "m").replace(".", "p").replace(" ", "")
 
 
-def point(folder, band, code, start=None, name=None, path=BENCH):
-    name = name or f"ring_b{band}_c{code}"
-    log = ngspice.run(deck(path, band, code, start), folder, name)
-    result = summary(ngspice.measures(log), band, code, name)
-    seconds = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
-    result["cpu_s"] = float(seconds[1]) if seconds else None
-    return result
+class Bench:
+    def __init__(self, corner, temp, folder, header=None, netlist=None, vdd=None, seeds=0, sigma=0.0):
+        self.corner = corner
+        self.folder = ngspice.prepare(folder)
+        self.base_header = header or ngspice.header(corner, temp=temp)
+        self.netlist = netlist or "\n".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS)
+        nominal = float(vdd if vdd is not None else ngspice.corners()[corner]["vdd"])
+        self.condition = Condition("search", float(temp), nominal)
+        self.seeds = seeds
+        self.sigma = sigma
+        (self.folder / "cells.spice").write_text(self.netlist)
+        self.cpu = 0.0
+        self.lock = threading.Lock()
+        self.quiet_state = None
+
+    def header(self, condition, seed=None):
+        text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {condition.temp:g}", self.base_header)
+        text, count = re.subn(r"(?m)^\.param\s+vdd=\S+", f".param vdd={condition.vdd:g}", text)
+        if count != 1 or not re.search(r"(?m)^\.temp ", text):
+            raise BenchError("the corner header has no single .temp and .param vdd line")
+        return mismatch.header(text, seed) if seed else text
+
+    def holds(self):
+        """Conditions the ring must hold at after a search at this one: the other temperature end and the
+        ends of the supply range."""
+        here = self.condition
+        other = [temp for temp in TEMPERATURES if temp != here.temp]
+        conditions = [Condition(f"{temp:g} C", temp, here.vdd) for temp in other[:1]]
+        conditions += [Condition(f"{vdd:g} V", here.temp, vdd) for vdd in SUPPLY_RANGE if abs(vdd - here.vdd) > 1e-6]
+        return conditions
+
+    def run(self, deck, name, header):
+        (self.folder / f"{name}.header.spice").write_text(header)
+        deck = deck.replace(".include header.spice", f".include {name}.header.spice")
+        log = ngspice.run(deck, self.folder, name)
+        found = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
+        if found:
+            self.cpu += float(found[1])
+        return log
+
+    def device(self, cell, name):
+        """A device line of a cell, renamed for the top level."""
+        body = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", self.netlist)
+        found = body and re.search(rf"(?m)^{name}\s+([^$\n]*)", body[0])
+        if not found:
+            raise BenchError(f"the {cell} subcircuit has no device {name}")
+        return f"n{cell}{name[1:]} {found[1].strip()}"
+
+    # dc currents
+    def dac(self, condition, codes):
+        """{code: (dac, irep, diode)} in A, with the ring's diode on vctl and the pump's on irep."""
+        lines = []
+        for code in codes:
+            for bit, level in enumerate(bits(code, CODE_BITS)):
+                lines.append(f"alter vcode{bit} dc = {level * condition.vdd}")
+            lines += SOLVE + [f"echo \"dac {code} $&i(vdac) $&i(vrep) $&@nringdiode[ids]\""]
+        pump = self.device("cpump", "npdiode").replace("irep irep", "pump_irep pump_irep", 1)
+        deck = DAC.read_text().replace("STEPS", "\n".join(lines)).replace("* DIODE", self.device("ring", "ndiode"))
+        deck = deck.replace("* PUMP", pump)
+        return dac_lines(self.run(deck, f"dac_{tag(condition)}", self.header(condition)))[0]
+
+    def pump(self, condition):
+        """{(direction, pump code): beta} with the pump held on into the ring's diode at mid-code."""
+        lines = [f"alter vcode{bit} dc = {level * condition.vdd}" for bit, level in enumerate(bits(MID_CODE, CODE_BITS))]
+        lines += ["op", "echo \"dac 512 $&i(vdac) $&i(vrep) $&@nringdiode[ids]\"", f"alter vpen dc = {condition.vdd}"]
+        for state, (up, down) in {1: (1, 0), 2: (0, 1)}.items():
+            for pcode in (0, 7):
+                lines += [f"alter vup dc = {up * condition.vdd}", f"alter vdn dc = {down * condition.vdd}"]
+                lines += [f"alter vpcode{bit} dc = {level * condition.vdd}" for bit, level in enumerate(bits(pcode, 3))]
+                lines += ["op", f"echo \"pump {10 * state + pcode} $&@nringdiode[ids]\""]
+        deck = DAC.read_text().replace("STEPS", "\n".join(lines)).replace("* DIODE", self.device("ring", "ndiode"))
+        deck = deck.replace("* PUMP", "xpump vdd 0 up dn pen pump_irep vctl pcode0 pcode1 pcode2 cpump")
+        codes, states = dac_lines(self.run(deck, "pump", self.header(condition)))
+        if len(states) != 4:
+            raise BenchError("the pump deck gave no diode current for some pump state")
+        dac, _, diode = codes[MID_CODE]
+        return {("up" if key // 10 == 1 else "down", key % 10): abs(value - diode) / dac for key, value in states.items()}
+
+    # oscillator with band and code stepped
+    def oscillator(self, condition, settings, dwells, name, step=STEP):
+        starts = np.concatenate([[0.0], np.cumsum(dwells)])
+        lines = []
+        for source, width, pick in (("band", 4, 0), ("code", CODE_BITS, 1)):
+            for bit in range(width):
+                levels = [bits(setting[pick], width)[bit] for setting in settings]
+                points = [f"0 {{{levels[0]}*vdd}}"]
+                for index in range(1, len(settings)):
+                    if levels[index] != levels[index - 1]:
+                        points.append(f"{starts[index]:.6g} {{{levels[index - 1]}*vdd}} "
+                                      f"{starts[index] + EDGE:.6g} {{{levels[index]}*vdd}}")
+                lines += [f"v{source}{bit} {source}{bit}_source 0 pwl({' '.join(points)})",
+                          f"r{source}{bit} {source}{bit}_source {source}{bit} 200"]
+        deck = OSCILLATOR.read_text().replace("* STEPS", "\n".join(lines))
+        deck = deck.replace("tran STEP STOP 0 STEP", f"tran {step} {starts[-1]:.6g} 0 {step}")
+        deck = deck.replace("write ring.raw", f"write {name}.raw")
+        try:
+            self.run(deck, name, self.header(condition))
+        except ngspice.SimulationFailed as error:
+            if "Timestep too small" not in str(error) or step == FALLBACK_STEP:
+                raise
+            print(f"{name}: ngspice stopped on too small a step at {step}, run again at {FALLBACK_STEP}")
+            return self.oscillator(condition, settings, dwells, name, FALLBACK_STEP)
+        data = rawfile.read(self.folder / f"{name}.raw")
+        phases = [data.get(f"v(ph{k})") for k in range(8)]
+        if any(phase is None for phase in phases):
+            raise BenchError(f"{name} saved no ring phases")
+        crossings = pair_crossings(data["time"], phases) + pair_crossings(data["time"], phases, rising=False)
+        found = {}
+        for index, setting in enumerate(settings):
+            settle = starts[index] + dwells[index] * SETTLE_PERIODS / (SETTLE_PERIODS + MEASURE_PERIODS) / DWELL_MARGIN
+            found[setting] = window_frequency(crossings, settle, starts[index + 1]) / 1e9
+        return found
+
+    def measure(self, condition, settings, predicted, name):
+        """{setting: GHz}, each setting given its dwell from predicted {setting: GHz}."""
+        periods = (SETTLE_PERIODS + MEASURE_PERIODS) * DWELL_MARGIN
+        dwells = [periods / (predicted[setting] * 1e9) for setting in settings]
+        return self.oscillator(condition, settings, dwells, name)
+
+    # start from rest
+    def start_deck(self, seed, setting, name, stop, step=STEP, enable=None, initial=None, probe=False):
+        """Deck of one start with the bypass held: enable given as a pwl, or high; ring nodes from initial."""
+        deck = OSCILLATOR.read_text()
+        lines = []
+        for source, width, value in (("band", 4, setting[0]), ("code", CODE_BITS, setting[1])):
+            for bit, level in enumerate(bits(value, width)):
+                lines += [f"v{source}{bit} {source}{bit}_source 0 {{{level}*vdd}}",
+                          f"r{source}{bit} {source}{bit}_source {source}{bit} 200"]
+        deck = deck.replace("* STEPS", "\n".join(lines))
+        deck = deck.replace("vfast fast_source 0 0", "vfast fast_source 0 {vdd}")
+        if enable:
+            deck = deck.replace("venable enable_source 0 {vdd}", f"venable enable_source 0 {enable}")
+        running = re.search(r"(?m)^\.ic .*$", deck)[0]
+        deck = deck.replace(running, ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())
+                            if initial else "")
+        control = f"tran {step} {stop:.6g} 0 {step}"
+        if probe:
+            # a probe on no net of the ring, to stop the quiet part of the ramp once any pair parts
+            deck = deck.replace(".control", "bprobe probe 0 v=max(max(abs(v(ph0)-v(ph4)),abs(v(ph1)-v(ph5))),"
+                                "max(abs(v(ph2)-v(ph6)),abs(v(ph3)-v(ph7))))\n.control")
+            control = f"stop when v(probe) > {LEAVES_REST}\n{control}"
+            deck = deck.replace("save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)", "save all")
+        deck = deck.replace("tran STEP STOP 0 STEP", control)
+        deck = deck.replace("write ring.raw", f"write {name}.raw")
+        if seed is None:
+            return deck
+        cells = self.folder / f"cells_{seed}.spice"
+        if not cells.exists():
+            cells.write_text(mismatch.netlist(self.netlist, self.sigma))
+        return deck.replace(".include cells.spice", f".include {cells.name}")
+
+    def start_run(self, seed, setting, name, stop, **options):
+        self.run(self.start_deck(seed, setting, name, stop, **options), name, self.header(self.condition, seed))
+        data = rawfile.read(self.folder / f"{name}.raw")
+        phases = [data.get(f"v(ph{k})") for k in range(8)]
+        if any(phase is None for phase in phases):
+            raise BenchError(f"{name} saved no ring phases")
+        return data, phases
+
+    def static_start(self, seed, state):
+        """Time to steady oscillation from a static state, or None when it is not steady within the chunks."""
+        high = {k for k in range(8) if k % 2 == (0 if state == "even high" else 1)}
+        initial = {f"ph{k}": STATIC_HIGH if k in high else 0.0 for k in range(8)}
+        name = f"start_{state.replace(' ', '_')}_{seed}"
+        for stop in STATIC_CHUNKS:
+            data, phases = self.start_run(seed, START_SETTING, name, stop, initial=initial)
+            if steady(data["time"], phases, stop):
+                return stop
+        return None
+
+    def quiet(self):
+        """Node voltages where the ramp from zero first parts a pair by 20 mV, and its time, or None.
+
+        This part runs once without mismatch at a 99.99 ps step, since the ring is at rest and only the bias
+        moves; ngspice fails at steps above 2 ps once the buffers switch.
+        """
+        with self.lock:
+            if self.quiet_state is None:
+                enable = f"pwl(0 0 100p 0 {100e-12 + EDGE:.4g} {{vdd}})"
+                deck = self.start_deck(None, START_SETTING, "ramp_quiet", BIAS_WAIT, step=QUIET_STEP, enable=enable,
+                                       probe=True)
+                self.run(deck, "ramp_quiet", self.header(self.condition))
+                path = self.folder / "ramp_quiet.raw"
+                data = rawfile.read(path)
+                path.unlink()
+                parted = float(data["time"][-1])
+                if data["v(probe)"][-1] <= LEAVES_REST:
+                    self.quiet_state = (None, parted)
+                else:
+                    self.quiet_state = ({key[2:-1]: float(values[-1]) for key, values in data.items()
+                                         if key.startswith("v(") and "#" not in key
+                                         and not key[2:-1].endswith("_source") and key[2:-1] not in ("vdd", "probe")},
+                                        parted)
+            return self.quiet_state
+
+    def ramp_start(self, seed):
+        """Time at which the ring runs after the bias is enabled from zero with the bypass held, or None."""
+        initial, parted = self.quiet()
+        if initial is None:
+            return None
+        for stop in RAMP_CHUNKS:
+            if parted + stop > BIAS_WAIT:
+                break
+            data, phases = self.start_run(seed, START_SETTING, f"ramp_{seed}", stop, initial=initial)
+            if running(data["time"], phases):
+                return parted + stop
+        return None
 
 
-def run_all(folder, jobs):
+# the run
+
+def predicted_table(anchor, currents):
+    """{(band, code): GHz} from the frequency at band 8 and mid-code and the dac currents."""
+    return {(band, code): anchor * BAND_RATIO[band] / BAND_RATIO[FIRST_SETTING[0]]
+            * (currents[code] / currents[MID_CODE]) ** GAMMA_GUESS
+            for band in range(BANDS) for code in (0, MID_CODE, TOP_CODE)}
+
+
+def wanted(table, window=WINDOW_GHZ, spare=SPARE, trip=COUNT_TRIP):
+    """Settings still needed: both ends of every band whose range reaches into the window with its spare or
+    whose pair with a neighbour touches the window, and mid-code of every band the search can keep, with the
+    faster neighbour that bounds it. table holds measured or predicted {(band, code): GHz}."""
+    low, high = window[0] / (1 + spare), window[1] * (1 + spare)
+    ends = {band for band in range(BANDS) if table[band, 0] <= high and table[band, TOP_CODE] >= low}
+    if not ends:
+        raise BenchError(f"no band reaches into {low:.3f} to {high:.3f} GHz")
+    fastest, slowest = min(ends), max(ends)
+    if fastest > 0 and (table[fastest, TOP_CODE] < high or table[fastest, 0] <= window[1]):
+        ends.add(fastest - 1)
+    if slowest < BANDS - 1 and (table[slowest, 0] > low or table[slowest, TOP_CODE] >= window[0]):
+        ends.add(slowest + 1)
+    mids = set()
+    for band in range(BANDS):
+        faster = table[band - 1, MID_CODE] / trip[0] if band > 0 else math.inf
+        if table[band, MID_CODE] / trip[1] <= window[1] and faster >= window[0]:
+            mids.add(band)
+            if band > 0:
+                mids.add(band - 1)
+    settings = {(band, code) for band in ends for code in (0, TOP_CODE)}
+    settings |= {(band, MID_CODE) for band in mids}
+    return sorted(settings)
+
+
+def tune(bench):
+    """Measured {(band, code): GHz} at the search condition, its dac currents, and the pump's beta."""
+    here = bench.condition
+    codes = bench.dac(here, (0, 1, 31, 32, 255, 256, 511, MID_CODE, 767, 768, TOP_CODE))
+    pump = bench.pump(here)
+    currents = {code: values[0] for code, values in codes.items()}
+    anchor = bench.oscillator(here, [FIRST_SETTING], [FIRST_DWELL], "anchor")[FIRST_SETTING]
+    predicted = predicted_table(anchor, currents)
+    table = {FIRST_SETTING: anchor}
+    for round in range(3):
+        merged = dict(predicted)
+        merged.update(table)
+        # scale the prediction to the nearest measured band so that later rounds place dwells well
+        for band in range(BANDS):
+            near = min((b for b, c in table if c == MID_CODE), key=lambda b: abs(b - band))
+            scale = table[near, MID_CODE] / predicted[near, MID_CODE]
+            for code in (0, MID_CODE, TOP_CODE):
+                if (band, code) not in table:
+                    merged[band, code] = predicted[band, code] * scale
+        missing = [setting for setting in wanted(merged) if setting not in table]
+        if not missing:
+            return table, codes, pump
+        table.update(bench.measure(here, missing, merged, f"tuning{round}"))
+    raise BenchError("the bands needed were still changing after three rounds")
+
+
+def hold(bench, table, codes):
+    """Margins {band: (up %, down %)}, and the drift of each band at each hold condition."""
+    mids = {band: f for (band, code), f in table.items() if code == MID_CODE}
+    currents = {code: values[0] for code, values in codes.items()}
+    chosen = [band for band in sorted(mids) if (band == 0 or band - 1 in mids) and landing(mids, band) is not None]
+    if not chosen:
+        raise BenchError("the search leaves no measured band for a target of the window")
+    gammas = {}
+    for band in chosen:
+        up = gamma((table[band, MID_CODE], table[band, TOP_CODE]), (currents[MID_CODE], currents[TOP_CODE]))
+        down = gamma((table[band, 0], table[band, MID_CODE]), (currents[0], currents[MID_CODE]))
+        gammas[band] = (up, down)
+    reach = {band: {"search": (math.log(table[band, TOP_CODE] / mids[band]),
+                               math.log(mids[band] / table[band, 0]))} for band in chosen}
+    drifts = {band: {"search": 0.0} for band in chosen}
+    settings = [(band, MID_CODE) for band in chosen]
+
+    def one(condition):
+        held = bench.dac(condition, (0, MID_CODE, TOP_CODE))
+        return condition, held, bench.measure(condition, settings, table, f"hold_{tag(condition)}")
+
     with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(lambda job: point(folder, **job), jobs))
+        for condition, held, found in pool.map(one, bench.holds()):
+            for band in chosen:
+                drifts[band][condition.name] = math.log(found[band, MID_CODE] / mids[band])
+                up = gammas[band][0] * math.log(held[TOP_CODE][0] / held[MID_CODE][0])
+                down = gammas[band][1] * math.log(held[MID_CODE][0] / held[0][0])
+                reach[band][condition.name] = (up, down)
+    return hold_margins(mids, reach, drifts), drifts, gammas
 
 
-def plot(table, path, target=TARGET_GHZ):
+def starts(bench):
+    """{seed: 1 or 0}, and {(seed, start): time at which the ring ran, or None}."""
+    jobs = [(seed, state) for seed in range(1, bench.seeds + 1) for state in START_STATES]
+
+    def one(job):
+        seed, state = job
+        return bench.ramp_start(seed) if state == "ramp" else bench.static_start(seed, state)
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        times = dict(zip(jobs, pool.map(one, jobs)))
+    results = {seed: int(all(times[seed, state] is not None for state in START_STATES))
+               for seed in range(1, bench.seeds + 1)}
+    return results, times
+
+
+def write_points(folder, condition, corner, table):
+    path = Path(folder) / "ring_tuning_points.csv"
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["corner", "temp", "vdd", "band", "code", "ghz"])
+        for (band, code), value in sorted(table.items()):
+            writer.writerow([corner, f"{condition.temp:g}", f"{condition.vdd:g}", band, code, f"{value:.5f}"])
+    return path
+
+
+def plot(point_files, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=120)
+    rows = []
+    for point_file in point_files:
+        with open(point_file) as stream:
+            rows += list(csv.DictReader(stream))
+    if not rows:
+        raise BenchError("no measured points to plot")
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=110)
     axes.axhspan(*WINDOW_GHZ, color="0.9", label="3.0 to 4.0 GHz")
-    for code, style in zip(CODES, ("v-", "o-", "^-")):
-        axes.plot(BANDS, [table[band, code] for band in BANDS], style, markersize=4, label=f"code {code}")
-    axes.axhline(target, color="0.5", linewidth=0.8)
+    styles = {0: "v", MID_CODE: "o", TOP_CODE: "^"}
+    colours = {"-20": "tab:blue", "105": "tab:red"}
+    for temp in sorted({row["temp"] for row in rows}, key=float):
+        for code, marker in styles.items():
+            chosen = sorted((int(row["band"]), float(row["ghz"])) for row in rows
+                            if row["temp"] == temp and int(row["code"]) == code)
+            if chosen:
+                axes.plot(*zip(*chosen), marker=marker, linestyle="-", markersize=3.5, linewidth=0.8,
+                          color=colours.get(temp, "k"), label=f"{temp} °C, code {code}")
     axes.set_yscale("log")
-    axes.set_yticks([2, 2.5, 3, 3.5, 4, 4.5, 5])
-    axes.set_yticklabels(["2", "2.5", "3", "3.5", "4", "4.5", "5"])
-    axes.set_xticks(BANDS)
+    axes.set_yticks([2.5, 3, 3.5, 4, 4.5, 5])
+    axes.set_yticklabels(["2.5", "3", "3.5", "4", "4.5", "5"])
+    axes.set_xticks(range(BANDS))
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ring tuning, tt, 0.7 V, 25 °C, schematic")
+    axes.set_title(title, fontsize=9)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
 
 
-def start_checks(folder, band, code, steady):
-    """Ring from the bias enable, and from fixed-seed and latched initial states; each must reach steady."""
-    states = {f"seed{seed}": np.random.default_rng(seed).uniform(0, 0.45, 8) for seed in SEEDS}
-    states["latched"] = np.array([0.0, 0.45] * 4)
-    jobs = [dict(band=band, code=code, name="ring_start", path=START)]
-    for label, state in states.items():
-        condition = ".ic " + " ".join(f"v(ph{k})={value:.3f}" for k, value in enumerate(state))
-        jobs.append(dict(band=band, code=code, start=condition, name=f"ring_{label}"))
-    results = run_all(folder, jobs)
-    rows = []
-    for job, result in zip(jobs, results):
-        error = 100 * (result["ghz"] / steady - 1)
-        good = abs(error) < 0.5 and abs(result["spacing_deg"] - 45) < 1
-        rows.append((job["name"], result["ghz"], error, result["spacing_deg"], good))
-    return rows
+def children_cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", default="/tmp/nelqa_ring_bench")
-    parser.add_argument("--plot", default=str(PLOT))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--seeds", type=int, default=int(os.environ.get("SIGNOFF_SEEDS", "0") or 0))
+    parser.add_argument("--plot", nargs="+", metavar="POINTS", help="draw the tuning curves of these point files")
+    parser.add_argument("--output", help="picture written by --plot")
+    parser.add_argument("--title", default="ring tuning")
     args = parser.parse_args()
-    folder = Path(args.work)
-    supply = ngspice.corners()["tt"]["vdd"]
-    problems = []
 
-    dac = dac_figures(dac_points(ngspice.run(deck(DAC, None, None), folder, "idac")))
-    print(f"dac: ictl {dac['ictl_0_ma']:.4f}, {dac['ictl_512_ma']:.4f} and {dac['ictl_1023_ma']:.4f} mA at codes 0, "
-          f"512 and 1023, span {dac['span_pct']:.1f}%, lsb {dac['lsb_ua']:.3f} uA, steps of {dac['step_min_lsb']:.2f} "
-          f"to {dac['step_max_lsb']:.2f} lsb over {dac['steps']} adjacent pairs, ictl / irep {dac['replica_ratio']:.3f}")
-    if dac["step_min_lsb"] <= 0:
-        problems.append("the dac is not monotonic")
+    if args.plot:
+        plot(args.plot, args.output, args.title)
+        return
 
-    results = run_all(folder, [dict(band=band, code=code) for band in BANDS for code in CODES])
-    table = {(row["band"], row["code"]): row["ghz"] for row in results}
+    corner = args.corner
+    temp = args.temp if math.isfinite(args.temp) else ngspice.corners()[corner]["temp"]
+    folder = Path(args.folder or ROOT / "build" / "ring" / f"{corner}_{temp:g}")
+    header = ngspice.signoff_header()
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    netlist = Path(netlist_path).read_text() if netlist_path else None
+    params = ngspice.corners()[corner].get("params", {})
+    sigma = float(os.environ.get("SIGNOFF_VTH_SIGMA") or params.get("vth_sigma", 0.015))
+    wscale = float(os.environ.get("SIGNOFF_WSCALE") or params.get("wscale", 1.0))
+    vdd = os.environ.get("SIGNOFF_VDD")
+    bench = Bench(corner, temp, folder, header, netlist, float(vdd) if vdd else None, args.seeds, sigma)
+    here = bench.condition
+    print(f"ring bench at {corner}, {here.temp:g} C, {here.vdd:g} V, wscale {wscale:g}, schematic (transistors)")
+    failed = []
+
+    table, codes, pump = tune(bench)
+    figures = dac_figures(codes)
+    print(f"dac: {codes[0][0] * 1e3:.4f}, {codes[MID_CODE][0] * 1e3:.4f} and {codes[TOP_CODE][0] * 1e3:.4f} mA at codes "
+          f"0, 512 and 1023, span {100 * figures['span']:.1f}% of code 512, lsb {figures['lsb'] * 1e6:.4f} uA, "
+          f"Ceq {figures['ceq']:.0f}, steps {figures['step_min']:.2f} to {figures['step_max']:.2f} lsb, "
+          f"ictl over irep {figures['replica']:.3f}")
+    if not figures["step_min"] > 0:
+        failed.append("the dac is not monotonic")
+    print("pump held on into the ring's diode at code 512: beta " + ", ".join(
+        f"{direction} at code {pcode} {value:.4f}" for (direction, pcode), value in sorted(pump.items())))
+
     ranges = band_ranges(table)
     pairs = overlaps_pct(ranges)
-    print("f (GHz) at tt by band and dac code, band 0 fastest")
-    print("| band | " + " | ".join(f"code {code}" for code in CODES) + " | overlap with next (%) |")
-    print("|---" * (len(CODES) + 2) + "|")
-    for band in BANDS:
-        cells = " | ".join(f"{table[band, code]:.3f}" for code in CODES)
+    print("f (GHz) by band and dac code, band 0 fastest")
+    print("| band | code 0 | code 512 | code 1023 | overlap with next (%) |")
+    print("|---|---|---|---|---|")
+    for band in sorted({band for band, _ in table}):
+        cells = " | ".join(f"{table[band, code]:.3f}" if (band, code) in table else "" for code in (0, MID_CODE, TOP_CODE))
         overlap = f"{pairs[band, band + 1]:.1f}" if (band, band + 1) in pairs else ""
         print(f"| {band} | {cells} | {overlap} |")
     low, high = coverage(ranges)
     overlap = overlap_in_window(ranges)
-    print(f"cover_low_ghz = {low:.3f}")
-    print(f"cover_high_ghz = {high:.3f}")
-    print(f"overlap_min_pct = {overlap:.2f}")
-    if low > WINDOW_GHZ[0] or high < WINDOW_GHZ[1] or overlap < MIN_OVERLAP_PCT:
-        problems.append("the bands do not cover 3.0 to 4.0 GHz with the least overlap")
+    print(f"cover_low_ghz = {low:.4f}")
+    print(f"cover_high_ghz = {high:.4f}")
+    print(f"overlap_min_pct = {overlap:.3f}")
+    write_points(folder, here, corner, table)
 
-    band, code = nearest_mid_band(table)
-    centre = int(round(code))
-    lower, upper = max(0, centre - GAMMA_STEP), min(1023, centre + GAMMA_STEP)
-    at_target, below, above = run_all(folder, [dict(band=band, code=c) for c in (centre, lower, upper)])
-    slope = gamma((below["ghz"], above["ghz"]), (below["ictl_ma"], above["ictl_ma"]))
-    core_ma = at_target["ring_ma"] - at_target["ictl_ma"]
-    print(f"4.0 GHz nearest mid-code: band {band}, code {code:.0f}")
-    print(f"at band {band}, code {centre}: {at_target['ghz']:.3f} GHz")
-    print(f"gamma = {slope:.3f} (codes {lower} and {upper}: {below['ghz']:.3f} and {above['ghz']:.3f} GHz, "
-          f"{below['ictl_ma']:.4f} and {above['ictl_ma']:.4f} mA)")
-    print(f"ictl = {at_target['ictl_ma']:.3f} mA, irep = {at_target['irep_ua']:.1f} uA")
-    print(f"ring supply = {at_target['ring_ma']:.3f} mA, of which the core draws {core_ma:.3f} mA "
-          f"({supply * core_ma:.2f} mW) and the dac {at_target['ictl_ma']:.3f} mA through the diode "
-          f"({supply * at_target['ictl_ma']:.2f} mW)")
-    print(f"bias and dac supply = {at_target['dac_ma'] * 1e3:.1f} uA")
-    print(f"vctl = {at_target['vctl']:.3f} V, rail = {at_target['vrail']:.3f} V")
-    print(f"ph0 swing {at_target['low']:.3f} to {at_target['high']:.3f} V, mean {at_target['mean']:.3f} V, "
-          f"ph0/ph4 crossing at {at_target['cross']:.3f} V, ph0 to ph1 {at_target['spacing_deg']:.2f} deg")
-    print(f"cpu of one 9 ns run = {at_target['cpu_s']:.1f} s")
+    margins, drifts, gammas = hold(bench, table, codes)
+    print("hold after a search here, margins in % of frequency beyond landing and drift")
+    print("| band | gamma up | gamma down | " + " | ".join(f"drift {name} (%)" for name in next(iter(drifts.values()))
+                                                          if name != "search") + " | up | down |")
+    for band, (up, down) in margins.items():
+        drift_cells = " | ".join(f"{100 * math.expm1(value):+.2f}" for name, value in drifts[band].items() if name != "search")
+        print(f"| {band} | {gammas[band][0]:.3f} | {gammas[band][1]:.3f} | {drift_cells} | {up:.2f} | {down:.2f} |")
+    margin = min(min(pair) for pair in margins.values())
+    print(f"drift_margin_pct = {margin:.3f}")
 
-    print("start-up at the same band and code")
-    for name, frequency, error, spacing, good in start_checks(folder, band, centre, at_target["ghz"]):
-        print(f"  {name}: {frequency:.3f} GHz ({error:+.2f}%), ph0 to ph1 {spacing:.1f} deg, {'runs' if good else 'FAILED'}")
-        if not good:
-            problems.append(f"{name} did not reach the steady frequency and spacing")
+    if wscale != 1:
+        print("starts from rest are checked at the corners' own wire load only, so none was run here")
+    elif bench.seeds > 0:
+        results, times = starts(bench)
+        for seed, result in results.items():
+            steady_times = ", ".join(f"{state} {'did not run' if times[seed, state] is None else f'ran by {times[seed, state] * 1e9:.1f} ns'}"
+                                     for state in START_STATES)
+            print(f"seed {seed}: {steady_times}")
+            print(f"starts_from_rest = {result}")
+    else:
+        print("no seeds given, so no start from rest was run")
 
-    plot(table, Path(args.plot))
-    print(f"plot: {args.plot}")
-    if problems:
-        raise SystemExit("failed: " + ", ".join(problems))
+    print(f"cpu_minutes = {children_cpu_minutes():.2f}")
+    if failed:
+        raise SystemExit("failed: " + ", ".join(failed))
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (BenchError, ngspice.SimulationFailed, measure.MeasurementError, rawfile.RawFileError) as error:
+        print(f"ring bench stopped: {error}", file=sys.stderr)
+        sys.exit(1)

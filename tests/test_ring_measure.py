@@ -1,8 +1,9 @@
 import math
 
+import numpy as np
 import pytest
 
-from benches import ring as ring_bench
+from benches import ring
 from benches.ring import BenchError
 
 
@@ -16,35 +17,69 @@ def tuning(bands=4, top=5.0, step=0.08, span=0.12):
     return table
 
 
-def test_frequency_from_crossings():
-    assert ring_bench.frequency_ghz(1e-9, 3e-9, cycles=8) == pytest.approx(4.0)
-    assert ring_bench.frequency_ghz(1e-9, 5e-9, cycles=8) == pytest.approx(2.0)
+def ring_waves(frequency, stop, amplitude=0.2, common=0.2, dt=1e-12, start=0.0):
+    """Eight phases 45 degrees apart, ph k lagging ph0, from start to stop."""
+    time = np.arange(0.0, stop, dt)
+    phases = []
+    for k in range(8):
+        wave = common + amplitude * np.sin(2 * np.pi * frequency * time - k * np.pi / 4)
+        phases.append(np.where(time >= start, wave, common))
+    return time, phases
 
 
-@pytest.mark.parametrize("first, last", [(3e-9, 1e-9), (1e-9, 1e-9), (float("nan"), 1e-9)])
-def test_frequency_rejects_bad_crossings(first, last):
+def test_window_frequency_of_known_phases():
+    time, phases = ring_waves(4e9, 3e-9)
+    crossings = ring.pair_crossings(time, phases) + ring.pair_crossings(time, phases, rising=False)
+    assert ring.window_frequency(crossings, 0.5e-9, 1.0e-9) == pytest.approx(4e9, rel=1e-4)
+    time, phases = ring_waves(2e9, 3e-9)
+    crossings = ring.pair_crossings(time, phases)
+    assert ring.window_frequency(crossings, 0.5e-9, 2.0e-9) == pytest.approx(2e9, rel=1e-4)
+
+
+def test_window_frequency_needs_a_whole_period():
+    time, phases = ring_waves(2e9, 3e-9)
+    crossings = ring.pair_crossings(time, phases)
     with pytest.raises(BenchError):
-        ring_bench.frequency_ghz(first, last)
+        ring.window_frequency(crossings, 0.5e-9, 0.6e-9)
+
+
+def test_window_frequency_rejects_a_step_inside():
+    slow_time, slow = ring_waves(3e9, 1e-9)
+    time = np.arange(0.0, 2e-9, 1e-12)
+    phases = []
+    for k in range(8):
+        first = 0.2 + 0.2 * np.sin(2 * np.pi * 3e9 * time - k * np.pi / 4)
+        second = 0.2 + 0.2 * np.sin(2 * np.pi * 4e9 * (time - 1e-9) + 2 * np.pi * 3 - k * np.pi / 4)
+        phases.append(np.where(time < 1e-9, first, second))
+    crossings = ring.pair_crossings(time, phases)
+    with pytest.raises(BenchError):
+        ring.window_frequency(crossings, 0.2e-9, 1.9e-9)
+
+
+def test_pair_crossings_need_eight_phases():
+    time, phases = ring_waves(4e9, 1e-9)
+    with pytest.raises(BenchError):
+        ring.pair_crossings(time, phases[:7])
 
 
 def test_gamma_of_a_power_law():
     currents = (1.4, 1.6)
     frequencies = tuple(3.0 * (current / 1.5) ** 0.6 for current in currents)
-    assert ring_bench.gamma(frequencies, currents) == pytest.approx(0.6)
-    assert ring_bench.gamma(frequencies[::-1], currents[::-1]) == pytest.approx(0.6)
-    assert ring_bench.gamma(frequencies[::-1], currents) == pytest.approx(-0.6)
+    assert ring.gamma(frequencies, currents) == pytest.approx(0.6)
+    assert ring.gamma(frequencies[::-1], currents[::-1]) == pytest.approx(0.6)
+    assert ring.gamma(frequencies[::-1], currents) == pytest.approx(-0.6)
 
 
 @pytest.mark.parametrize("frequencies, currents", [((3.0, 3.1), (1.5, 1.5)), ((0.0, 3.1), (1.4, 1.6)),
                                                    ((3.0, 3.1), (-1.4, 1.6))])
 def test_gamma_rejects_bad_points(frequencies, currents):
     with pytest.raises(BenchError):
-        ring_bench.gamma(frequencies, currents)
+        ring.gamma(frequencies, currents)
 
 
 def test_overlap_of_known_steps():
-    ranges = ring_bench.band_ranges(tuning(step=0.08, span=0.12))
-    pairs = ring_bench.overlaps_pct(ranges)
+    ranges = ring.band_ranges(tuning(step=0.08, span=0.12))
+    pairs = ring.overlaps_pct(ranges)
     assert list(pairs) == [(0, 1), (1, 2), (2, 3)]
     for value in pairs.values():
         assert value == pytest.approx(100 * (math.exp(0.04) - 1), rel=1e-6)
@@ -52,126 +87,196 @@ def test_overlap_of_known_steps():
 
 def test_overlap_gap_is_negative_and_order_free():
     ranges = {0: (4.5, 5.0), 1: (3.8, 4.2)}
-    assert ring_bench.overlaps_pct(ranges)[0, 1] == pytest.approx(100 * (4.2 / 4.5 - 1))
+    assert ring.overlaps_pct(ranges)[0, 1] == pytest.approx(100 * (4.2 / 4.5 - 1))
     swapped = {0: (3.8, 4.2), 1: (4.5, 5.0)}
-    assert ring_bench.overlaps_pct(swapped)[0, 1] == pytest.approx(100 * (4.2 / 4.5 - 1))
+    assert ring.overlaps_pct(swapped)[0, 1] == pytest.approx(100 * (4.2 / 4.5 - 1))
 
 
-def test_band_ranges_reject_a_falling_band():
+def test_band_ranges_skip_bands_without_both_ends_and_reject_a_falling_band():
     table = tuning()
+    del table[3, 0]
+    assert sorted(ring.band_ranges(table)) == [0, 1, 2]
     table[2, 0], table[2, 1023] = table[2, 1023], table[2, 0]
     with pytest.raises(BenchError):
-        ring_bench.band_ranges(table)
+        ring.band_ranges(table)
     with pytest.raises(BenchError):
-        ring_bench.band_ranges({(0, 512): 4.0})
+        ring.band_ranges({(0, 512): 4.0})
 
 
 def test_overlap_in_window_takes_the_worst_pair_inside():
     ranges = {0: (4.6, 5.2), 1: (3.9, 4.7), 2: (3.4, 3.95), 3: (2.8, 3.45), 4: (2.3, 2.9)}
-    pairs = ring_bench.overlaps_pct(ranges)
-    assert ring_bench.overlap_in_window(ranges) == pytest.approx(min(pairs[1, 2], pairs[2, 3]))
-    assert ring_bench.overlap_in_window(ranges) == pytest.approx(100 * (3.95 / 3.9 - 1))
+    assert ring.overlap_in_window(ranges) == pytest.approx(100 * (3.95 / 3.9 - 1))
     reordered = {band: ranges[band] for band in (3, 0, 4, 2, 1)}
-    assert ring_bench.overlap_in_window(reordered) == pytest.approx(100 * (3.95 / 3.9 - 1))
+    assert ring.overlap_in_window(reordered) == pytest.approx(100 * (3.95 / 3.9 - 1))
+    with pytest.raises(BenchError):
+        ring.overlap_in_window({0: (4.6, 5.2), 1: (4.3, 4.7)})
 
 
 def test_coverage_stops_at_a_gap():
     ranges = {0: (4.6, 5.2), 1: (3.9, 4.7), 2: (3.0, 3.85), 3: (2.4, 3.1)}
-    assert ring_bench.coverage(ranges, window=(4.0, 4.5)) == pytest.approx((3.9, 5.2))
-    assert ring_bench.coverage(ranges, window=(2.5, 3.5)) == pytest.approx((2.4, 3.85))
+    assert ring.coverage(ranges, window=(4.0, 4.5)) == pytest.approx((3.9, 5.2))
+    assert ring.coverage(ranges, window=(2.5, 3.5)) == pytest.approx((2.4, 3.85))
     with pytest.raises(BenchError):
-        ring_bench.coverage({0: (4.6, 5.2)}, window=(3.0, 4.0))
+        ring.coverage({0: (4.6, 5.2)}, window=(3.0, 4.0))
 
 
-def test_code_for_a_target():
-    points = {0: 3.8, 512: 4.0, 1023: 4.2}
-    assert ring_bench.code_for(points, 4.0) == pytest.approx(512)
-    assert ring_bench.code_for(points, 4.1) == pytest.approx(512 + 511 * math.log(4.1 / 4.0) / math.log(4.2 / 4.0))
-    assert ring_bench.code_for(points, 4.5) is None
+def test_landing_from_the_count_rule():
+    mids = {3: 3.8, 4: 3.5, 5: 3.2}
+    low, high = ring.landing(mids, 4)
+    assert low == pytest.approx(math.log(1 / (66 / 64)))
+    assert high == pytest.approx(math.log(3.8 / (65 / 64) / 3.5))
+    assert high - low == pytest.approx(math.log(3.8 / 3.5) + math.log((66 / 64) / (65 / 64)))
+
+
+def test_landing_is_clipped_to_the_window_and_the_fastest_band_is_open():
+    mids = {0: 3.9, 1: 3.6}
+    low, high = ring.landing(mids, 0)
+    assert high == pytest.approx(math.log(4.0 / 3.9))
+    assert ring.landing({0: 4.5, 1: 4.2}, 1) is None
+    assert ring.landing({7: 3.0, 8: 2.8}, 8) is None
     with pytest.raises(BenchError):
-        ring_bench.code_for({0: 4.2, 512: 4.0, 1023: 3.8}, 4.0)
+        ring.landing({5: 3.5}, 5)
+
+
+def test_hold_margins_take_the_worst_direction_and_condition():
+    mids = {3: 3.8, 4: 3.5}
+    landing = ring.landing(mids, 4)
+    reach = {4: {"search": (0.12, 0.13), "hot": (0.12, 0.13), "cold": (0.12, 0.13)}}
+    drifts = {4: {"search": 0.0, "hot": -0.02, "cold": 0.03}}
+    up, down = ring.hold_margins(mids, reach, drifts)[4]
+    assert up == pytest.approx(100 * math.expm1(0.12 - (landing[1] + 0.02)))
+    assert down == pytest.approx(100 * math.expm1(0.13 - (0.03 - landing[0])))
+    swapped = {4: {"search": 0.0, "cold": 0.03, "hot": -0.02}}
+    assert ring.hold_margins(mids, reach, swapped)[4] == pytest.approx((up, down))
     with pytest.raises(BenchError):
-        ring_bench.code_for({512: 4.0}, 4.0)
+        ring.hold_margins({0: 4.5, 1: 4.3}, {1: {"search": (0.1, 0.1)}}, {1: {"search": 0.0}})
 
 
-def test_nearest_mid_band():
-    table = tuning(bands=6, top=5.0, step=0.08, span=0.12)
-    band, code = ring_bench.nearest_mid_band(table, target=4.0)
-    expected = min(range(6), key=lambda b: abs(math.log(4.0 / (5.0 * math.exp(-0.08 * b)))))
-    assert band == expected
-    assert table[band, 0] <= 4.0 <= table[band, 1023]
-    with pytest.raises(BenchError):
-        ring_bench.nearest_mid_band(table, target=9.0)
+def test_steady_and_running_of_a_settled_ring():
+    time, phases = ring_waves(4e9, 2e-9)
+    assert ring.steady(time, phases, 2e-9)
+    assert ring.running(time, phases)
 
 
-def test_deck_sets_band_code_and_start(tmp_path):
-    good = tmp_path / "good.sp"
-    good.write_text("* title\n.param band=8 code=512\n.include ../spice/ring.sp\n.ic v(ph0)=0.4\n.control\n.endc\n.end\n")
-    text = ring_bench.deck(good, 3, 700, start=".ic v(ph0)=0.1")
-    assert ".param band=3 code=700" in text
-    assert "../spice/" not in text
-    assert ".ic v(ph0)=0.1" in text and "v(ph0)=0.4" not in text
-    assert ".ic v(ph0)=0.4" in ring_bench.deck(good, 3, 700)
-    bad = tmp_path / "bad.sp"
-    bad.write_text("* title\n.param code=512\n.end\n")
-    with pytest.raises(BenchError):
-        ring_bench.deck(bad, 3, 700)
-    bare = tmp_path / "bare.sp"
-    bare.write_text("* title\n.param band=8 code=512\n.end\n")
-    with pytest.raises(BenchError):
-        ring_bench.deck(bare, 3, 700, start=".ic v(ph0)=0.1")
+def test_a_ring_at_rest_or_latched_is_neither():
+    time = np.arange(0.0, 2e-9, 1e-12)
+    rest = [np.full_like(time, 0.2) for _ in range(8)]
+    assert not ring.steady(time, rest, 2e-9)
+    assert not ring.running(time, rest)
+    latched = [np.full_like(time, 0.45 if k % 2 == 0 else 0.0) for k in range(8)]
+    assert not ring.steady(time, latched, 2e-9)
+    assert not ring.running(time, latched)
 
 
-def test_summary_of_one_run():
-    found = {"first": 4.0e-9, "last": 6.0e-9, "ictl": 1.5e-3, "iring": -7.3e-3, "idac": -9e-5, "irep": -1.875e-4,
-             "vctl": 0.375, "vrail": 0.43, "phhigh": 0.44, "phlow": -0.004, "phmean": 0.21, "phcross": 0.19,
-             "ph1rise": 4.03125e-9}
-    result = ring_bench.summary(found, 8, 512, "case")
-    assert result["ghz"] == pytest.approx(4.0)
-    assert result["ring_ma"] == pytest.approx(7.3)
-    assert result["irep_ua"] == pytest.approx(187.5)
-    assert result["spacing_deg"] == pytest.approx(45.0)
-    del found["vrail"]
-    with pytest.raises(BenchError, match="vrail"):
-        ring_bench.summary(found, 8, 512, "case")
+def test_a_small_or_late_oscillation_is_not_steady():
+    time, phases = ring_waves(4e9, 2e-9, amplitude=0.05)
+    assert not ring.steady(time, phases, 2e-9)
+    assert not ring.running(time, phases)
+    time, phases = ring_waves(4e9, 2e-9, start=1.6e-9)
+    assert not ring.steady(time, phases, 2e-9)
 
 
-def dac_log(codes, lsb_na=330.0, carry_na=700.0):
-    lines = ["noise before", "dac_start 0.0013 0.0001625"]
+def test_a_ring_that_is_slowing_is_not_steady():
+    time = np.arange(0.0, 3e-9, 1e-12)
+    phase = 2 * np.pi * (4e9 * time - 0.5e18 * time ** 2)
+    phases = [0.2 + 0.2 * np.sin(phase - k * np.pi / 4) for k in range(8)]
+    assert not ring.steady(time, phases, 3e-9)
+    assert ring.running(time, phases)
+
+
+def dac_log(codes, lsb=0.65e-6, carry=1.3e-6, base=1.1e-3):
+    lines = ["noise before"]
     for code in codes:
         carries = code // 32
-        delta = lsb_na * (code - 32 * carries) + (31 * lsb_na + carry_na) * carries
-        lines.append(f"dac {code} {delta:.6g} {delta / 8:.6g}")
+        current = base + lsb * (code - 32 * carries) + (31 * lsb + carry) * carries
+        lines.append(f"dac {code} {current:.10g} {-current / 8:.10g} {-current:.10g}")
     return "\n".join(lines) + "\n"
 
 
-def test_dac_steps_of_a_known_transfer():
-    codes = list(range(33)) + [63, 64, 511, 512, 1023]
-    points = ring_bench.dac_points(dac_log(codes))
-    assert points[0] == pytest.approx((1.3, 162.5))
-    figures = ring_bench.dac_figures(points)
-    lsb = (1023 * 330.0 + 31 * (700.0 - 330.0)) / 1023
-    assert figures["lsb_ua"] == pytest.approx(lsb * 1e-3)
-    assert figures["step_min_lsb"] == pytest.approx(330.0 / lsb)
-    assert figures["step_max_lsb"] == pytest.approx(700.0 / lsb)
-    assert figures["ictl_512_ma"] == pytest.approx(1.3 + 16 * (31 * 330 + 700) * 1e-6)
-    assert figures["replica_ratio"] == pytest.approx(8.0, rel=1e-3)
+def test_dac_figures_of_a_known_transfer():
+    codes, pump = ring.dac_lines(dac_log([0, 1, 31, 32, 511, 512, 1023]))
+    assert pump == {}
+    figures = ring.dac_figures(codes)
+    top = 1.1e-3 + 31 * (31 * 0.65e-6 + 1.3e-6) + 31 * 0.65e-6
+    lsb = (top - 1.1e-3) / 1023
+    assert figures["lsb"] == pytest.approx(lsb)
+    assert figures["step_min"] == pytest.approx(0.65e-6 / lsb)
+    assert figures["step_max"] == pytest.approx(1.3e-6 / lsb)
+    middle = 1.1e-3 + 16 * (31 * 0.65e-6 + 1.3e-6)
+    assert figures["ceq"] == pytest.approx(middle / lsb)
+    assert figures["span"] == pytest.approx((top - 1.1e-3) / middle)
+    assert figures["replica"] == pytest.approx(8.0)
 
 
 def test_dac_finds_a_falling_step():
-    codes = list(range(33)) + [1023, 512]
-    figures = ring_bench.dac_figures(ring_bench.dac_points(dac_log(codes, carry_na=-200.0)))
-    assert figures["step_min_lsb"] < 0
+    codes, _ = ring.dac_lines(dac_log([0, 31, 32, 512, 1023], carry=-0.2e-6))
+    assert ring.dac_figures(codes)["step_min"] < 0
 
 
-@pytest.mark.parametrize("text", ["", "dac 0 1 2\n", "dac_start 0.0013 0.0001625\ndac 0 x 2\n",
-                                  "dac_start 0.0013 0.0001625\ndac 0 1 2\ndac 0 1 2\n",
-                                  "dac_start 0.0013 0.0001625\ndac 1024 1 2\n"])
+def test_dac_lines_read_the_pump():
+    _, pump = ring.dac_lines("dac 512 1e-3 -1.25e-4 -1e-3\npump 10 -1.3e-3\npump 27 -0.7e-3\n")
+    assert pump == {10: pytest.approx(-1.3e-3), 27: pytest.approx(-0.7e-3)}
+
+
+@pytest.mark.parametrize("text", ["", "dac 0 1 2\n", "dac 0 x 2 3\n", "dac 0 1 2 3\ndac 0 1 2 3\n",
+                                  "dac 1024 1 2 3\n", "pump 10\n"])
 def test_dac_rejects_a_garbled_log(text):
     with pytest.raises(BenchError):
-        ring_bench.dac_points(text)
+        ring.dac_lines(text)
 
 
 def test_dac_needs_its_end_codes():
+    codes, _ = ring.dac_lines(dac_log(range(33)))
     with pytest.raises(BenchError):
-        ring_bench.dac_figures(ring_bench.dac_points(dac_log(range(33))))
+        ring.dac_figures(codes)
+
+
+def test_wanted_settings_around_the_window():
+    table = tuning(bands=16, top=5.6, step=0.07, span=0.30)
+    settings = ring.wanted(table)
+    ends = sorted({band for band, code in settings if code == 0})
+    assert ends == sorted({band for band, code in settings if code == 1023})
+    low, high = 3.0 / 1.03, 4.0 * 1.03
+    inside = [band for band in range(16) if table[band, 0] <= high and table[band, 1023] >= low]
+    assert set(inside) <= set(ends)
+    assert max(ends) in (max(inside), max(inside) + 1) and min(ends) in (min(inside), min(inside) - 1)
+    mids = sorted(band for band, code in settings if code == 512)
+    assert all(band - 1 in mids for band in mids if band > 0 and ring.landing(
+        {b: table[b, 512] for b in range(16)}, band) is not None)
+    with pytest.raises(BenchError):
+        ring.wanted(tuning(bands=16, top=12.0, step=0.01, span=0.1))
+
+
+def test_header_moves_temperature_and_supply(tmp_path):
+    header = ".include kit.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n.param rscale=1\n"
+    bench = ring.Bench("tt", 25, tmp_path, header=header, netlist=".subckt ring a\n.ends\n")
+    text = bench.header(ring.Condition("hot", 105, 0.665))
+    assert ".temp 105" in text and ".param vdd=0.665" in text and ".temp 25" not in text
+    assert ".param rscale=1" in text
+    seeded = bench.header(ring.Condition("hot", 105, 0.665), seed=3)
+    assert seeded.startswith(".option seed=3") and ".option seed=1" not in seeded
+    broken = ring.Bench("tt", 25, tmp_path, header=".include kit.pm\n.temp 25\n", netlist="")
+    with pytest.raises(BenchError):
+        broken.header(broken.condition)
+
+
+def test_holds_are_the_other_temperature_and_the_supply_ends(tmp_path):
+    bench = ring.Bench("ss", -20, tmp_path, header=".temp -20\n.param vdd=0.665\n", netlist="", vdd=0.665)
+    names = [condition.name for condition in bench.holds()]
+    assert names == ["105 C", "0.735 V"]
+    bench = ring.Bench("tt", 105, tmp_path, header=".temp 105\n.param vdd=0.7\n", netlist="", vdd=0.7)
+    assert [(c.temp, c.vdd) for c in bench.holds()] == [(-20, 0.7), (105, 0.665), (105, 0.735)]
+
+
+def test_device_lines_come_from_the_netlist(tmp_path):
+    netlist = ".subckt ring vdd vctl\nndiode vctl vctl vdd vdd pmos_slvt nfin=600 l=42n $ reason\n.ends ring\n"
+    bench = ring.Bench("tt", 25, tmp_path, header=".temp 25\n.param vdd=0.7\n", netlist=netlist)
+    assert bench.device("ring", "ndiode") == "nringdiode vctl vctl vdd vdd pmos_slvt nfin=600 l=42n"
+    with pytest.raises(BenchError):
+        bench.device("cpump", "npdiode")
+
+
+def test_condition_tags():
+    assert ring.tag(ring.Condition("-20 C", -20, 0.7)) == "m20c"
+    assert ring.tag(ring.Condition("0.735 V", 25, 0.735)) == "0p735v"
+    assert ring.tag(ring.Condition("search", 25, 0.7)) == "search"
