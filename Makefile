@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop signoff test clean
+.PHONY: all deps tables unit loop ring-plots signoff test clean
 
 all: tables
 
@@ -19,6 +19,16 @@ loop: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	mkdir -p doc/plots
 	cp "$$(find build/signoff -name loop_phase_error.png | head -n 1)" doc/plots/loop_phase_error_tt.png
+
+# tuning curves of the last signoff sim of the ring bench, both temperature ends of each corner
+ring-plots:
+	for corner in tt ss ff; do \
+	  points=$$(find build/signoff -path "*/spec/ring/$${corner}_*" -name ring_tuning_points.csv | grep -v wscale); \
+	  if [ -n "$$points" ]; then \
+	    $(PYTHON) -m benches.ring --plot $$points --output doc/plots/ring_tuning_$$corner.png \
+	      --title "ring tuning at $$corner, schematic, signoff sim of bench ring"; \
+	  fi; \
+	done
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

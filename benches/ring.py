@@ -40,12 +40,12 @@ COUNT_TRIP = (65 / 64, 66 / 64)
 SPARE = 0.03
 MIN_DRIFT_MARGIN_PCT = 1.0
 
-# dwell of one band and code setting, in predicted periods: the switch settles within half a period, and
-# 1.1 periods after that give some of the eight pair crossings a whole period
-SETTLE_PERIODS = 0.5
+# dwell of one band and code setting, in predicted periods: the period settles to 0.1% within a third of a
+# period of a band or code step, and 1.1 periods after that give some of the eight pair crossings a whole one
+SETTLE_PERIODS = 0.3
 MEASURE_PERIODS = 1.1
 DWELL_MARGIN = 1.15
-FIRST_DWELL = 1.6e-9
+FIRST_DWELL = 1.2e-9
 FIRST_SETTING = (8, MID_CODE)
 EDGE = 25e-12
 
@@ -60,7 +60,7 @@ START_SETTING = (0, MID_CODE)
 START_STATES = ("ramp", "even high", "even low")
 STATIC_HIGH = 0.45
 STATIC_CHUNKS = (1.4e-9, 4e-9)
-RAMP_CHUNKS = (2.6e-9, 6e-9)
+RAMP_CHUNKS = (2e-9, 5e-9)
 BIAS_WAIT = 256e-9
 QUIET_STEP = "99.99p"
 LEAVES_REST = 0.02
@@ -663,7 +663,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--seeds", type=int, default=int(os.environ.get("SIGNOFF_SEEDS", "0") or 0))
+    parser.add_argument("--seeds", type=int, default=int(float(os.environ.get("SIGNOFF_SEEDS") or 0)))
     parser.add_argument("--plot", nargs="+", metavar="POINTS", help="draw the tuning curves of these point files")
     parser.add_argument("--output", help="picture written by --plot")
     parser.add_argument("--title", default="ring tuning")
