@@ -58,8 +58,10 @@ GAMMA_GUESS = 0.55
 # band scales the escape time but not whether a static state (ph k = ph k+4) is stable.
 START_SETTING = (0, MID_CODE)
 START_STATES = ("ramp", "even high", "even low")
-STATIC_HIGH = 0.45
-STATIC_CHUNKS = (1.4e-9, 4e-9)
+# The high half starts a little under the rail. Held above it, or left free, the operating point failed at
+# some seeds at ss.
+STATIC_HIGH = 0.6
+STATIC_CHUNKS = (2e-9, 5e-9)
 RAMP_CHUNKS = (2e-9, 5e-9)
 BIAS_WAIT = 256e-9
 QUIET_STEP = "99.99p"
@@ -445,7 +447,14 @@ class Bench:
         return deck.replace(".include cells.spice", f".include {cells.name}")
 
     def start_run(self, seed, setting, name, stop, **options):
-        self.run(self.start_deck(seed, setting, name, stop, **options), name, self.header(self.condition, seed))
+        try:
+            self.run(self.start_deck(seed, setting, name, stop, **options), name, self.header(self.condition, seed))
+        except ngspice.SimulationFailed as error:
+            if "Timestep too small" not in str(error) or options.get("step", STEP) != STEP:
+                raise
+            print(f"{name}: ngspice stopped on too small a step at {STEP}, run again at {FALLBACK_STEP}")
+            options["step"] = FALLBACK_STEP
+            self.run(self.start_deck(seed, setting, name, stop, **options), name, self.header(self.condition, seed))
         data = rawfile.read(self.folder / f"{name}.raw")
         phases = [data.get(f"v(ph{k})") for k in range(8)]
         if any(phase is None for phase in phases):
@@ -455,7 +464,8 @@ class Bench:
     def static_start(self, seed, state):
         """Time to steady oscillation from a static state, or None when it is not steady within the chunks."""
         high = {k for k in range(8) if k % 2 == (0 if state == "even high" else 1)}
-        initial = {f"ph{k}": STATIC_HIGH if k in high else 0.0 for k in range(8)}
+        level = STATIC_HIGH * self.condition.vdd
+        initial = {f"ph{k}": level if k in high else 0.0 for k in range(8)}
         name = f"start_{state.replace(' ', '_')}_{seed}"
         for stop in STATIC_CHUNKS:
             data, phases = self.start_run(seed, START_SETTING, name, stop, initial=initial)
@@ -724,6 +734,11 @@ def main():
         print(f"| {band} | {gammas[band][0]:.3f} | {gammas[band][1]:.3f} | {drift_cells} | {up:.2f} | {down:.2f} |")
     margin = min(min(pair) for pair in margins.values())
     print(f"drift_margin_pct = {margin:.3f}")
+    target = WINDOW_GHZ[1]
+    band = min(gammas, key=lambda b: abs(math.log(target / table[b, MID_CODE])))
+    print(f"at {target:g} GHz, band {band} ({table[band, MID_CODE]:.3f} GHz at code 512): gamma {gammas[band][0]:.3f} "
+          f"up and {gammas[band][1]:.3f} down, Ceq {figures['ceq']:.0f}, gp from {gammas[band][0] * pump['up', 0]:.3f} "
+          f"to {gammas[band][0] * pump['up', 7]:.3f} at pump codes 0 and 7")
 
     if wscale != 1:
         print("starts from rest are checked at the corners' own wire load only, so none was run here")

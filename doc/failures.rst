@@ -120,6 +120,42 @@ Route chosen for range and drift
    falls to about 0.50 there between codes 512 and 1023. A diode and header 1.5 times wider lift it
    to 4.300 GHz.
 
+Threshold-referenced loop without an operating point
+   The first falling-share loop had an lvt follower and 4-fin PMOS mirrors. At -20 °C and 0.665 V
+   the operating point failed (gate stepping, source stepping and the transient op all stopped),
+   and at tt its follower sat in triode with ctat_d 5 mV above ctat_x, so its current rose 20% over
+   the supply range. An slvt follower of 16 fins and 48-fin mirrors leave 0.1 V across the follower
+   and 1.6 mV of movement at ctat_x from 0.665 to 0.735 V.
+
+Supply rejection of the bias
+   Ictl rises about 7% from 0.665 to 0.735 V with the new bias (8% with the first cut). The beta
+   multiplier's own current moves 4.6% and the DAC about 2.4% as vctl follows the supply. Longer
+   devices (PMOS up to 1 µm, NMOS up to 500 nm) gained under 1%, and there is no headroom for
+   cascodes at 0.665 V, so the drift margin carries the rest (about +6% in frequency at ss from 0.665
+   to 0.735 V).
+
+Transient stopped at ff and -20 °C
+   With the real loads, every oscillator deck at ff and -20 °C stopped with "timestep too small"
+   at a maximum step of 1.999 ps (1.997, 1.99 and 1.95 ps as well), naming whichever node comes first
+   in the list. The trigger is the unloaded dummy inverter inside phase_buf and div_buf (0.15 fF on
+   its output) switching within one step; 1 fF on that node, or wscale = 2, removes it in a short
+   deck. Those blocks are not the ring's, so the ring bench runs such a deck again at a maximum step
+   of 1.499 ps and says so in its output.
+
+Start runs at long steps
+   A start from the bias ramp takes 20 to 40 ns because the bias charges the 3 pF filter with 44 µA.
+   At 1.999 ps that is about 4 CPU minutes a start. At 4.999, 9.999, 19.99 and 49.99 ps every run
+   stopped with "timestep too small" as soon as the ring began to swing and the buffers' latches
+   flipped within a step, with or without 1 fF on the buffers' inner nodes and with smaller chgtol.
+   The ramp now runs at 99.99 ps only while the ring is at rest, up to the point where a pair of
+   phases first parts by 20 mV, and goes on from that state at 1.999 ps.
+
+DAC deck operating points
+   With bias, DAC, the ring's diode and the idle pump in one deck, the operating points at reltol
+   1e-7 and 1e-5 failed at random codes and left NaN for the codes after them, and the idle pump
+   alone made most of them fail. The DAC deck now solves at reltol 1e-4 with the pump's own mirror
+   diode on irep (0.15 LSB), and the pump's β comes from a second deck with the pump enabled.
+
 presc23 and swallow
 -------------------
 
