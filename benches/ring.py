@@ -40,9 +40,11 @@ COUNT_TRIP = (65 / 64, 66 / 64)
 SPARE = 0.03
 MIN_DRIFT_MARGIN_PCT = 1.0
 
-# dwell of one band and code setting, in predicted periods: the period settles to 0.1% within a third of a
-# period of a band or code step, and 1.1 periods after that give some of the eight pair crossings a whole one
-SETTLE_PERIODS = 0.3
+# dwell of one band and code setting, in predicted periods: the period settles to 0.01% within half a period
+# of a band step or a fall of the code, and 1.1 periods after that give some of the eight pair crossings a
+# whole one
+SETTLE_PERIODS = 0.5
+FIRST_SETTLE_PERIODS = 2.5
 MEASURE_PERIODS = 1.1
 DWELL_MARGIN = 1.15
 FIRST_DWELL = 1.2e-9
@@ -374,7 +376,7 @@ class Bench:
         return {("up" if key // 10 == 1 else "down", key % 10): abs(value - diode) / dac for key, value in states.items()}
 
     # oscillator with band and code stepped
-    def oscillator(self, condition, settings, dwells, name, step=STEP):
+    def oscillator(self, condition, settings, dwells, name, step=STEP, first_settle=0.0):
         starts = np.concatenate([[0.0], np.cumsum(dwells)])
         lines = []
         for source, width, pick in (("band", 4, 0), ("code", CODE_BITS, 1)):
@@ -396,7 +398,7 @@ class Bench:
             if "Timestep too small" not in str(error) or step == FALLBACK_STEP:
                 raise
             print(f"{name}: ngspice stopped on too small a step at {step}, run again at {FALLBACK_STEP}")
-            return self.oscillator(condition, settings, dwells, name, FALLBACK_STEP)
+            return self.oscillator(condition, settings, dwells, name, FALLBACK_STEP, first_settle)
         data = rawfile.read(self.folder / f"{name}.raw")
         phases = [data.get(f"v(ph{k})") for k in range(8)]
         if any(phase is None for phase in phases):
@@ -404,15 +406,24 @@ class Bench:
         crossings = pair_crossings(data["time"], phases) + pair_crossings(data["time"], phases, rising=False)
         found = {}
         for index, setting in enumerate(settings):
-            settle = starts[index] + dwells[index] * SETTLE_PERIODS / (SETTLE_PERIODS + MEASURE_PERIODS) / DWELL_MARGIN
+            extra = first_settle if index == 0 else 0.0
+            period = (dwells[index]) / ((SETTLE_PERIODS + MEASURE_PERIODS) * DWELL_MARGIN + extra)
+            settle = starts[index] + (SETTLE_PERIODS + extra) * period
             found[setting] = window_frequency(crossings, settle, starts[index + 1]) / 1e9
         return found
 
     def measure(self, condition, settings, predicted, name):
-        """{setting: GHz}, each setting given its dwell from predicted {setting: GHz}."""
+        """{setting: GHz}, each setting given its dwell from predicted {setting: GHz}.
+
+        Settings run from code 1023 down, so that no step raises the code: after a rise the lsb branch of the
+        dac takes several periods to recover, after a fall or a band step under half a period. The first
+        setting also waits for the ring to settle from its initial state.
+        """
+        settings = sorted(settings, key=lambda setting: (-setting[1], setting[0]))
         periods = (SETTLE_PERIODS + MEASURE_PERIODS) * DWELL_MARGIN
         dwells = [periods / (predicted[setting] * 1e9) for setting in settings]
-        return self.oscillator(condition, settings, dwells, name)
+        dwells[0] += FIRST_SETTLE_PERIODS / (predicted[settings[0]] * 1e9)
+        return self.oscillator(condition, settings, dwells, name, first_settle=FIRST_SETTLE_PERIODS)
 
     # start from rest
     def start_deck(self, seed, setting, name, stop, step=STEP, enable=None, initial=None, probe=False):
@@ -554,13 +565,14 @@ def tune(bench):
     currents = {code: values[0] for code, values in codes.items()}
     anchor = bench.oscillator(here, [FIRST_SETTING], [FIRST_DWELL], "anchor")[FIRST_SETTING]
     predicted = predicted_table(anchor, currents)
-    table = {FIRST_SETTING: anchor}
+    # the anchor only places dwells: it runs from the initial state and is not settled to 0.1%
+    table = {}
     for round in range(3):
         merged = dict(predicted)
         merged.update(table)
-        # scale the prediction to the nearest measured band so that later rounds place dwells well
-        for band in range(BANDS):
-            near = min((b for b, c in table if c == MID_CODE), key=lambda b: abs(b - band))
+        measured = [band for band, code in table if code == MID_CODE]
+        for band in range(BANDS) if measured else ():
+            near = min(measured, key=lambda b: abs(b - band))
             scale = table[near, MID_CODE] / predicted[near, MID_CODE]
             for code in (0, MID_CODE, TOP_CODE):
                 if (band, code) not in table:
