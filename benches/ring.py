@@ -27,18 +27,15 @@ CODE_BITS = 10
 MID_CODE = 512
 TOP_CODE = 1023
 WINDOW_GHZ = (3.0, 4.0)
-MIN_OVERLAP_PCT = 3.0
 TEMPERATURES = (-20, 105)
 SUPPLY_RANGE = (0.665, 0.735)
 STEP = "1.999p"
-SOLVE = ["op"]
 FALLBACK_STEP = "1.499p"
 
 # the search counts fb over 64 cycles and compares with 66; the count reads one either side of the truth
 COUNT_TRIP = (65 / 64, 66 / 64)
 # cover is measured past both ends of the window by this share
 SPARE = 0.03
-MIN_DRIFT_MARGIN_PCT = 1.0
 
 # dwell of one band and code setting, in predicted periods: the period settles to 0.01% within half a period
 # of a band step or a fall of the code, and 1.1 periods after that give some of the eight pair crossings a
@@ -308,7 +305,6 @@ class Bench:
         self.seeds = seeds
         self.sigma = sigma
         (self.folder / "cells.spice").write_text(self.netlist)
-        self.cpu = 0.0
         self.lock = threading.Lock()
         self.quiet_state = None
 
@@ -331,11 +327,7 @@ class Bench:
     def run(self, deck, name, header):
         (self.folder / f"{name}.header.spice").write_text(header)
         deck = deck.replace(".include header.spice", f".include {name}.header.spice")
-        log = ngspice.run(deck, self.folder, name)
-        found = re.search(r"Total analysis time \(seconds\) = ([\d.]+)", log)
-        if found:
-            self.cpu += float(found[1])
-        return log
+        return ngspice.run(deck, self.folder, name)
 
     def device(self, cell, name):
         """A device line of a cell, renamed for the top level."""
@@ -352,7 +344,7 @@ class Bench:
         for code in codes:
             for bit, level in enumerate(bits(code, CODE_BITS)):
                 lines.append(f"alter vcode{bit} dc = {level * condition.vdd}")
-            lines += SOLVE + [f"echo \"dac {code} $&i(vdac) $&i(vrep) $&@nringdiode[ids]\""]
+            lines += ["op", f"echo \"dac {code} $&i(vdac) $&i(vrep) $&@nringdiode[ids]\""]
         pump = self.device("cpump", "npdiode").replace("irep irep", "pump_irep pump_irep", 1)
         deck = DAC.read_text().replace("STEPS", "\n".join(lines)).replace("* DIODE", self.device("ring", "ndiode"))
         deck = deck.replace("* PUMP", pump)
@@ -407,7 +399,7 @@ class Bench:
         found = {}
         for index, setting in enumerate(settings):
             extra = first_settle if index == 0 else 0.0
-            period = (dwells[index]) / ((SETTLE_PERIODS + MEASURE_PERIODS) * DWELL_MARGIN + extra)
+            period = dwells[index] / ((SETTLE_PERIODS + MEASURE_PERIODS) * DWELL_MARGIN + extra)
             settle = starts[index] + (SETTLE_PERIODS + extra) * period
             found[setting] = window_frequency(crossings, settle, starts[index + 1]) / 1e9
         return found

@@ -156,6 +156,15 @@ DAC deck operating points
    alone made most of them fail. The DAC deck now solves at reltol 1e-4 with the pump's own mirror
    diode on irep (0.15 LSB), and the pump's β comes from a second deck with the pump enabled.
 
+Ring bench settings disturbed by a rising code
+   With band and code stepped in one run and half a period of settling, repeated runs disagreed by up
+   to 0.3% and the drift across bands was ragged. A run with ten periods a setting showed why: after a
+   band step or a fall of the code the period is within 0.01% half a period later, but after code 0
+   to 1023 it is 0.24% short and recovers over about eight periods, because the switched lsb units
+   kick lsb_gate, whose diode needs about 1.6 ns to restore it. The bench now orders the settings
+   from code 1023 down and gives the first setting 2.5 periods to leave its initial state. The
+   disturbance scales with the step, so the ΣΔ's one-lsb steps in the loop move the ring by far less.
+
 presc23 and swallow
 -------------------
 
