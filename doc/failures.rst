@@ -162,8 +162,8 @@ Ring bench settings disturbed by a rising code
    band step or a fall of the code the period is within 0.01% half a period later, but after code 0
    to 1023 it is 0.24% short and recovers over about eight periods, because the switched lsb units
    kick lsb_gate, whose diode needs about 1.6 ns to restore it. The bench now orders the settings
-   from code 1023 down and gives the first setting 2.5 periods to leave its initial state. The
-   disturbance scales with the step, so the ΣΔ's one-lsb steps in the loop move the ring by far less.
+   from code 1023 down and gives the first setting 2.5 periods to leave its initial state. The kick
+   grows with the number of units switched; it was not measured for the one-lsb steps of the loop.
 
 presc23 and swallow
 -------------------
