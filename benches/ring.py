@@ -60,6 +60,7 @@ START_STATES = ("ramp", "even high", "even low")
 # The high half starts a little under the rail. Held above it, or left free, the operating point failed at
 # some seeds at ss.
 STATIC_HIGH = 0.6
+BUFFERS = {"phase_buf": [f"xbuffer{k}" for k in range(8)], "div_buf": ["xdivider", "xdummy1", "xdummy2", "xdummy3"]}
 STATIC_CHUNKS = (2e-9, 5e-9)
 RAMP_CHUNKS = (2e-9, 5e-9)
 BIAS_WAIT = 256e-9
@@ -464,11 +465,27 @@ class Bench:
             raise BenchError(f"{name} saved no ring phases")
         return data, phases
 
+    def buffer_latches(self):
+        """Initial levels for the buffers' latches, which sit at their balance point when ph k = ph k+4.
+
+        Left free there, the operating point failed at some seeds.
+        """
+        nodes = {}
+        for cell, instances in BUFFERS.items():
+            body = re.search(rf"(?ms)^\.subckt {cell} .*?^\.ends", self.netlist)
+            if not body or not all(re.search(rf"\b{node}\b", body[0]) for node in ("latchp", "latchn")):
+                raise BenchError(f"the {cell} subcircuit has no latchp and latchn to start from")
+            for instance in instances:
+                nodes[f"{instance}.latchp"] = 0.0
+                nodes[f"{instance}.latchn"] = self.condition.vdd
+        return nodes
+
     def static_start(self, seed, state):
         """Time to steady oscillation from a static state, or None when it is not steady within the chunks."""
         high = {k for k in range(8) if k % 2 == (0 if state == "even high" else 1)}
         level = STATIC_HIGH * self.condition.vdd
         initial = {f"ph{k}": level if k in high else 0.0 for k in range(8)}
+        initial.update(self.buffer_latches())
         name = f"start_{state.replace(' ', '_')}_{seed}"
         for stop in STATIC_CHUNKS:
             data, phases = self.start_run(seed, START_SETTING, name, stop, initial=initial)

@@ -280,3 +280,18 @@ def test_condition_tags():
     assert ring.tag(ring.Condition("-20 C", -20, 0.7)) == "m20c"
     assert ring.tag(ring.Condition("0.735 V", 25, 0.735)) == "0p735v"
     assert ring.tag(ring.Condition("search", 25, 0.7)) == "search"
+
+
+def test_buffer_latches_start_every_buffer_one_way(tmp_path):
+    netlist = (".subckt phase_buf vdd vss inp inn out\nnx latchp inp vss vss nmos_lvt nfin=1\n"
+               "ny latchn inn vss vss nmos_lvt nfin=1\n.ends phase_buf\n"
+               ".subckt div_buf vdd vss inp inn out\nnx latchp inp vss vss nmos_lvt nfin=1\n"
+               "ny latchn inn vss vss nmos_lvt nfin=1\n.ends div_buf\n")
+    bench = ring.Bench("ss", -20, tmp_path, header=".temp -20\n.param vdd=0.665\n", netlist=netlist, vdd=0.665)
+    nodes = bench.buffer_latches()
+    assert len(nodes) == 2 * 12
+    assert nodes["xbuffer7.latchp"] == 0.0 and nodes["xdummy3.latchn"] == pytest.approx(0.665)
+    bare = ring.Bench("ss", -20, tmp_path, header=".temp -20\n.param vdd=0.665\n",
+                      netlist=netlist.replace("latchn", "other"), vdd=0.665)
+    with pytest.raises(BenchError):
+        bare.buffer_latches()
