@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop loop-full model model-bench corners signoff test clean
+.PHONY: all deps tables unit loop loop-full model model-bench corners ring-plots signoff test clean
 
 all: tables
 
@@ -32,6 +32,16 @@ model-bench:
 
 corners:
 	for corner in tt ss ff; do $(PYTHON) -m model.fit --corner $$corner --write || exit 1; done
+
+# tuning curves of the last signoff sim of the ring bench, both temperature ends of each corner
+ring-plots:
+	for corner in tt ss ff; do \
+	  points=$$(find build/signoff -path "*/spec/ring/$${corner}_*" -name ring_tuning_points.csv | grep -v wscale); \
+	  if [ -n "$$points" ]; then \
+	    $(PYTHON) -m benches.ring --plot $$points --output doc/plots/ring_tuning_$$corner.png \
+	      --title "ring tuning at $$corner, schematic, signoff sim of bench ring"; \
+	  fi; \
+	done
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -102,6 +102,113 @@ Bias current spread under mismatch
    code 0, so the phases rows are not measured at 4.0 GHz at tt and ss, nor at 3.0 GHz at ff. Not
    fixed: the cure is a bias whose current does not hang on a few small devices.
 
+Range and drift at the corners
+   The first-cut ring, DAC and bias missed both ends of the range on the ring deck with the real
+   loads (eight phase_buf into 30 fF, div_buf and its three dummies, presc23, cpump on vctl), run
+   by hand at a maximum step of 1.999 ps (1.499 ps at ff, see below):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, temperature
+        - Band 0, code 1023
+        - Band 15, code 0
+        - Ictl at code 512 (DC)
+      * - tt, 25 °C
+        - 5.201 GHz
+        - 2.072 GHz
+        - 1.48 mA
+      * - ss, -20 °C
+        - 3.865 GHz
+        -
+        - 1.04 mA
+      * - ss, 105 °C
+        - 4.237 GHz
+        -
+        - 1.36 mA
+      * - ff, -20 °C
+        - 6.177 GHz
+        - 2.732 GHz
+        - 1.67 mA
+      * - ff, 105 °C
+        - 6.996 GHz
+        - 3.383 GHz
+        - 2.35 mA
+
+   Ictl at a fixed code rose 37%, 31% and 41% from -20 to 105 °C at tt, ss and ff (DC sweep of
+   bias and idac into the ring's diode), and 8%, 13% and 7% from 0.665 to 0.735 V. At a fixed
+   current the ring itself moves little with temperature (about +1% at band 15, about -5% at
+   band 0 and code 1023, from these runs through γ), so the bias law sets the drift. At each
+   corner's own temperature the corners sat inside the band set (ss 105 °C top 4.24 GHz, ff -20 °C
+   bottom 2.73 GHz), which shows that the resistor spread is not what breaks the range.
+
+Route chosen for range and drift
+   Three routes were compared on these numbers.
+
+   * A wider DAC alone would have to hold the whole drift at a fixed code (about 17% in frequency
+     over the temperature range) plus the search's landing spread and 1%, so about +42% and -32%
+     of Ictl, a span near 74% and Ceq near 1400. Rejected.
+   * A capacitor switched at fref in place of the resistor removes the resistor spread and tracks
+     the bank, but needs clk_ref as a new bias port and 250 MHz switching next to nbias, and the
+     corners' own temperatures already fit. Not taken.
+   * A bias whose current is nearly flat over temperature, with the DAC widened to cover what
+     remains. Taken. A threshold-referenced loop (the gate voltage of a weakly inverted NMOS held
+     across a resistor, about -17% over the range) is mixed with the beta multiplier (about +37%)
+     in the ratio 5:3 at the reference diode. DC sweeps of bias and DAC at code 512 give +3.3%,
+     +2.2% and +4.3% from -20 to 105 °C at tt, ss and ff, slightly rising to offset the ring's own
+     loss at the fast bands. The DAC span is 47% of the current at code 512 (Ceq about 2180), and
+     the ports stay as they were.
+
+   With this bias and DAC and the first-cut ring, the ss top was 4.361 and 4.165 GHz at -20 and
+   105 °C and the ff bottom 2.606 and 2.739 GHz. The top at ss and 105 °C is limited by γ, which
+   falls to about 0.50 there between codes 512 and 1023. A diode and header 1.5 times wider lift it
+   to 4.300 GHz.
+
+Threshold-referenced loop without an operating point
+   The first falling-share loop had an lvt follower and 4-fin PMOS mirrors. At -20 °C and 0.665 V
+   the operating point failed (gate stepping, source stepping and the transient op all stopped),
+   and at tt its follower sat in triode with ctat_d 5 mV above ctat_x, so its current rose 20% over
+   the supply range. An slvt follower of 16 fins and 48-fin mirrors leave 0.1 V across the follower
+   and 1.6 mV of movement at ctat_x from 0.665 to 0.735 V.
+
+Supply rejection of the bias
+   Ictl rises about 7% from 0.665 to 0.735 V with the new bias (8% with the first cut). The beta
+   multiplier's own current moves 4.6% and the DAC about 2.4% as vctl follows the supply. Longer
+   devices (PMOS up to 1 µm, NMOS up to 500 nm) gained under 1%, and there is no headroom for
+   cascodes at 0.665 V, so the drift margin carries the rest (about +6% in frequency at ss from 0.665
+   to 0.735 V).
+
+Transient stopped at ff and -20 °C
+   With the real loads, every oscillator deck at ff and -20 °C stopped with "timestep too small"
+   at a maximum step of 1.999 ps (1.997, 1.99 and 1.95 ps as well), naming whichever node comes first
+   in the list. The trigger is the unloaded dummy inverter inside phase_buf and div_buf (0.15 fF on
+   its output) switching within one step; 1 fF on that node, or wscale = 2, removes it in a short
+   deck. Those blocks are not the ring's, so the ring bench runs such a deck again at a maximum step
+   of 1.499 ps and says so in its output.
+
+Start runs at long steps
+   A start from the bias ramp takes 20 to 40 ns because the bias charges the 3 pF filter with 44 µA.
+   At 1.999 ps that is about 4 CPU minutes a start. At 4.999, 9.999, 19.99 and 49.99 ps every run
+   stopped with "timestep too small" as soon as the ring began to swing and the buffers' latches
+   flipped within a step, with or without 1 fF on the buffers' inner nodes and with smaller chgtol.
+   The ramp now runs at 99.99 ps only while the ring is at rest, up to the point where a pair of
+   phases first parts by 20 mV, and goes on from that state at 1.999 ps.
+
+DAC deck operating points
+   With bias, DAC, the ring's diode and the idle pump in one deck, the operating points at reltol
+   1e-7 and 1e-5 failed at random codes and left NaN for the codes after them, and the idle pump
+   alone made most of them fail. The DAC deck now solves at reltol 1e-4 with the pump's own mirror
+   diode on irep (0.15 LSB), and the pump's β comes from a second deck with the pump enabled.
+
+Ring bench settings disturbed by a rising code
+   With band and code stepped in one run and half a period of settling, repeated runs disagreed by up
+   to 0.3% and the drift across bands was ragged. A run with ten periods a setting showed why: after a
+   band step or a fall of the code the period is within 0.01% half a period later, but after code 0
+   to 1023 it is 0.24% short and recovers over about eight periods, because the switched lsb units
+   kick lsb_gate, whose diode needs about 1.6 ns to restore it. The bench now orders the settings
+   from code 1023 down and gives the first setting 2.5 periods to leave its initial state. The kick
+   grows with the number of units switched; it was not measured for the one-lsb steps of the loop.
+
 presc23 and swallow
 -------------------
 
