@@ -51,6 +51,9 @@ FULL_K = -6
 FULL_CYCLES = 64
 FULL_ERROR = 60e-12
 
+# counter state 100 and prescaler a = b = 1 held through the operating point
+DIVIDER_STATE = ".ic v(xsw.q0)={vdd} v(xsw.q1)=0 v(xsw.q2)=0 v(xpre.a)={vdd} v(xpre.b)={vdd}"
+
 PHASE_LOAD = "30f"
 DUMMY_LOAD = "2f"
 WORKERS = 2
@@ -308,7 +311,10 @@ class Loop:
         lines += self.common(delay)
         lines += self.transistor_lines(band)
         lines += self.logic(name, preset, k, k, hold)
-        lines.append(RUNNING)
+        # The TSPC nodes of the divider hold no DC level. At 105 C their leakage matches the 1 Gohm
+        # shunt, they sit near mid-supply, and the prescaler and counter loop then has no operating
+        # point, so the counter's state is held through it as the ring's running state is.
+        lines += [RUNNING, DIVIDER_STATE]
         return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)", "v(dclk)", "i(vdda)"], self.events())
 
     def run(self, deck, name):
