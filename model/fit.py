@@ -252,7 +252,9 @@ class Fit:
         # do not converge below 1e-5, and with the flat-law bias the operating point at code 0 fails
         # at 1e-7 (1e-6 gives the same currents within 2e-7)
         tolerance = "reltol=1e-5" if pump else "reltol=1e-6 abstol=1e-14 vntol=1e-9"
-        lines = [self.prelude(title), f".option {tolerance}",
+        # with the flat-law bias, KLU leaves about one code in a hundred without an operating point
+        # and a DC sweep of the code stops part way, so these decks solve each code afresh on Sparse
+        lines = [self.prelude(title).replace(".option klu ", ".option "), f".option {tolerance}",
                  "vdda vdda 0 {vdd}", "xbias vdda 0 vdda 0 nbias bias",
                  f"xdac vdda 0 nbias vctl irep {self.names('code', self.code_bits)} idac",
                  *self.front.lines("vdda", "vctl", source, "ringrail"),
@@ -279,35 +281,38 @@ class Fit:
         words = found[0][0].split("$")[0].split()
         return [f"{words[0]}fit {irep} {irep} {vdd} {vdd} {' '.join(words[5:])}"]
 
-    def dac_table(self, first, last):
-        """Ictl at every code from first to last, by a DC sweep of the code."""
-        deck = self.control_deck(f"dac current into the ring's diode, codes {first} to {last}",
-                                 [f"dc vcodein {first + 0.5} {last + 0.5} 1", "wrdata dac.txt i(vsense)"], pump=False)
-        ngspice.run(deck, self.folder, "dac")
+    def dac_currents(self, codes, name):
+        """Ictl at each code, one operating point each, appended to a table."""
+        analysis = ["set appendwrite"]
+        for code in codes:
+            analysis += [f"alter vcodein dc={code + 0.5}", "op", f"wrdata {name}.txt v(codein) i(vsense)"]
+        deck = self.control_deck(f"dac current into the ring's diode, codes {codes[0]} to {codes[-1]}", analysis,
+                                 pump=False)
+        (self.folder / f"{name}.txt").unlink(missing_ok=True)
+        ngspice.run(deck, self.folder, name)
         try:
-            table = np.loadtxt(self.folder / "dac.txt", ndmin=2)
+            table = np.loadtxt(self.folder / f"{name}.txt", ndmin=2)
         except (OSError, ValueError) as error:
             raise FitError(f"the dac table cannot be read: {error}") from None
-        if table.shape[0] != last - first + 1 or table.shape[1] < 2:
-            raise FitError(f"the dac table holds {table.shape[0]} codes, not {last - first + 1}")
-        if not np.array_equal(np.round(table[:, 0] - 0.5), np.arange(first, last + 1)):
-            raise FitError(f"the dac table's codes are not {first} to {last} in steps of one")
-        current = table[:, 1]
-        if np.any(current <= 0) or np.any(np.diff(current) <= 0):
-            raise FitError("the dac current is not positive and rising at every code")
+        if table.shape[0] != len(codes) or table.shape[1] != 4:
+            raise FitError(f"the dac table holds {table.shape[0]} codes, not {len(codes)}")
+        if not np.array_equal(np.round(table[:, 1] - 0.5), np.asarray(codes)):
+            raise FitError(f"the dac table's codes are not those asked for")
+        current = table[:, 3]
+        if np.any(current <= 0):
+            raise FitError("the dac current is not positive at every code")
+        return current
+
+    def dac_table(self, first, last):
+        """Ictl at every code from first to last."""
+        current = self.dac_currents(list(range(first, last + 1)), "dac")
+        if np.any(np.diff(current) <= 0):
+            raise FitError("the dac current is not rising at every code")
         return current
 
     def dac_points(self, codes):
-        """Ictl at a few codes, one operating point each."""
-        analysis = []
-        for code in codes:
-            analysis += [f"alter vcodein dc={code + 0.5}", "op", "print i(vsense)"]
-        deck = self.control_deck(f"dac current at codes {codes}", analysis, pump=False)
-        log = ngspice.run(deck, self.folder, "dac_points")
-        values = [float(value) for value in re.findall(r"(?m)^i\(vsense\)\s*=\s*([-+0-9.eE]+)\s*$", log)]
-        if len(values) != len(codes) or not all(value > 0 for value in values):
-            raise FitError(f"the dac deck printed {len(values)} positive currents for {len(codes)} codes")
-        return dict(zip(codes, values))
+        """Ictl at a few codes."""
+        return dict(zip(codes, self.dac_currents(list(codes), "dac_points")))
 
     def pump(self, code):
         """Diode current with the pump idle, UP held and DN held, at one code.
@@ -316,14 +321,17 @@ class Fit:
         point with either held fails to converge at ss.
         """
         steps = 7
-        analysis = [f"alter vcodein dc={code + 0.5}", "op", "print i(vsense)",
+        analysis = [f"alter vcodein dc={code + 0.5}", "op", "wrdata pump_idle.txt i(vsense)",
                     f"dc vup 0 {self.vdd} {self.vdd / steps}", "wrdata pump_up.txt i(vsense)",
                     f"dc vdn 0 {self.vdd} {self.vdd / steps}", "wrdata pump_dn.txt i(vsense)"]
         deck = self.control_deck(f"pump held on at code {code}", analysis)
-        for name in ("pump_up.txt", "pump_dn.txt"):
+        for name in ("pump_idle.txt", "pump_up.txt", "pump_dn.txt"):
             (self.folder / name).unlink(missing_ok=True)
-        log = ngspice.run(deck, self.folder, "pump")
-        idle = [float(value) for value in re.findall(r"(?m)^i\(vsense\)\s*=\s*([-+0-9.eE]+)\s*$", log)]
+        ngspice.run(deck, self.folder, "pump")
+        try:
+            idle = np.loadtxt(self.folder / "pump_idle.txt", ndmin=2)[:, -1].tolist()
+        except (OSError, ValueError) as error:
+            raise FitError(f"the pump's idle current cannot be read: {error}") from None
         ends = []
         for name in ("pump_up.txt", "pump_dn.txt"):
             try:
