@@ -12,11 +12,11 @@ cwfast fast_n vss {0.15f*wscale}
 * Its current rises about 37% from -20 to 105 C and the falling share drops about 17%. The output
 * mirrors take them about 3:5, which leaves the sum 3 to 4% higher when hot, close to what the ring
 * loses at a fixed current.
-nloadp gate_p gate_p vdd vdd pmos_lvt nfin=48 l=500n $ 13 ua at gm/id 13.5, long for output resistance
-nloadn gate_n gate_p vdd vdd pmos_lvt nfin=48 l=500n $ equal branch currents
-nwide gate_p gate_n degen vss nmos_lvt nfin=64 l=168n $ eight times the narrow device
-nnarrow gate_n gate_n vss vss nmos_lvt nfin=8 l=168n $ gm/id 14 at 13 ua
-rdegen degen vss {8k*rscale}
+nloadp gate_p gate_p vdd vdd pmos_lvt nfin=192 l=500n $ 52 ua at gm/id 13.5, long for output resistance
+nloadn gate_n gate_p vdd vdd pmos_lvt nfin=192 l=500n $ equal branch currents
+nwide gate_p gate_n degen vss nmos_lvt nfin=256 l=168n $ eight times the narrow device
+nnarrow gate_n gate_n vss vss nmos_lvt nfin=32 l=168n $ gm/id 14 at 52 ua, sized for matching
+rdegen degen vss {2k*rscale}
 cwgatep gate_p vss {0.15f*wscale}
 cwgaten gate_n vss {0.15f*wscale}
 cwdegen degen vss {0.15f*wscale}
@@ -24,29 +24,29 @@ cwdegen degen vss {0.15f*wscale}
 * falling share, threshold referenced
 * The loop holds the gate voltage of nthreshold across rthreshold, so the current follows its
 * threshold and falls as the die heats.
-nctatdiode ctat_d ctat_d vdd vdd pmos_lvt nfin=48 l=500n $ as nloadp, leaves nfollower in saturation
-nctatmirror ctat_y ctat_d vdd vdd pmos_lvt nfin=48 l=500n $ feeds nthreshold its copy
-nthreshold ctat_y ctat_x vss vss nmos_lvt nfin=16 l=42n $ gm/id 28 at 10 ua, 0.26 v on the resistor
-nfollower ctat_d ctat_y ctat_x vss nmos_slvt nfin=16 l=42n $ low threshold keeps ctat_y under 0.5 v at 0.665 v
-rthreshold ctat_x vss {25k*rscale}
-ccompctat ctat_y vss {100f*cscale}
+nctatdiode ctat_d ctat_d vdd vdd pmos_lvt nfin=192 l=500n $ as nloadp, leaves nfollower in saturation
+nctatmirror ctat_y ctat_d vdd vdd pmos_lvt nfin=192 l=500n $ feeds nthreshold its copy
+nthreshold ctat_y ctat_x vss vss nmos_lvt nfin=64 l=42n $ gm/id 28 at 41 ua, 0.26 v on the resistor
+nfollower ctat_d ctat_y ctat_x vss nmos_slvt nfin=64 l=42n $ low threshold keeps ctat_y under 0.5 v at 0.665 v
+rthreshold ctat_x vss {6.25k*rscale}
+ccompctat ctat_y vss {400f*cscale}
 cwctatd ctat_d vss {0.15f*wscale}
 cwctaty ctat_y vss {0.15f*wscale}
 cwctatx ctat_x vss {0.15f*wscale}
 
 * sum into the reference diode, nmos_lvt l=42n at 11 ua a fin, the density the dac copies
-nrisingout ref gate_p vdd vdd pmos_lvt nfin=64 l=500n $ 4/3 of the rising share, 17 ua
-nfallingout ref ctat_d vdd vdd pmos_lvt nfin=128 l=500n $ 8/3 of the falling share, 27 ua
-nref ref ref vss vss nmos_lvt nfin=4 l=42n $ 44 ua at gm/id 7
+nrisingout ref gate_p vdd vdd pmos_lvt nfin=512 l=500n $ 8/3 of the rising share, 134 ua
+nfallingout ref ctat_d vdd vdd pmos_lvt nfin=1024 l=500n $ 16/3 of the falling share, 218 ua
+nref ref ref vss vss nmos_lvt nfin=32 l=42n $ 352 ua at gm/id 7.7, sized for the dac's matching
 cwref ref vss {0.15f*wscale}
 
 * filter and its bypass
 * The gate leakage of the dac mirrors flows through rfilter, so it is kept at 100 kohm; at 1 megohm
 * the drop was 2 mv and moved the ring by 0.9% when the bypass opened.
 rfilter ref nbias {100k*rscale}
-cfilter nbias vss {3p*cscale}
-nbypassn ref fast nbias vss nmos_lvt nfin=4 $ a few kilohms against 100 kohm
-nbypassp ref fast_n nbias vdd pmos_lvt nfin=4 $ passes the upper half of the range
+cfilter nbias vss {20p*cscale}
+nbypassn ref fast nbias vss nmos_lvt nfin=32 $ helps the pmos near the bottom of the ramp
+nbypassp ref fast_n nbias vdd pmos_lvt nfin=64 $ passes the upper half of the range, charges cfilter in the wait
 
 * off state
 noffp gate_p en vdd vdd pmos_lvt nfin=2 $ only holds a gate
