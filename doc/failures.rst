@@ -95,12 +95,113 @@ Start-up sense trip
 
 Bias current spread under mismatch
    In the phases bench the DAC current at a fixed code ranged from 0.62 to 1.41 times its nominal
-   value over the 16 seeds at tt (0.53 to 1.60 at ff), because the beta multiplier's 4-fin narrow
-   device and 4-fin reference diode carry 7.5 mV of threshold sigma each. The band set cannot
-   absorb that. At tt seed 15 reaches only 3.945 GHz at band 0 and full code, at ss seeds 7, 13 and
-   15 reach 3.90, 3.92 and 3.76 GHz, and at ff five seeds run at 3.03 to 3.70 GHz at band 15 and
-   code 0, so the phases rows are not measured at 4.0 GHz at tt and ss, nor at 3.0 GHz at ff. Not
-   fixed: the cure is a bias whose current does not hang on a few small devices.
+   value over the 16 seeds at tt (0.53 to 1.60 at ff) with the first-cut bias, whose beta
+   multiplier had a 4-fin narrow device and whose reference diode had 4 fins. Some seeds could then
+   not reach the ends of the range (at tt seed 15 topped out at 3.945 GHz at band 0 and full code).
+
+   The flat-law bias still spread it from 0.862 to 1.217 at tt. That figure and those below come
+   from a DC run of bias and idac into the ring's diode at code 512, seeds 1 to 16 of the fixed-seed
+   mismatch (15 mV/√nfin). A 1 mV threshold shift of one device at a time gave each device's share
+   of the spread. The 4-fin reference diode gave 5.2% σ, the 8-fin narrow device 2.3%, the PMOS
+   diodes of the two shares 2.0% and 1.9%, the output mirrors 1.1% and 0.9%, and the DAC's own base
+   and bit 9 0.8% and 0.5%, so 6.7% in all. Every device of the core was then given four times its
+   fins with both resistors divided by four, which keeps every current density and so the
+   temperature law. The reference diode and the output mirrors got eight times their fins, since the
+   diode must stay at the density that the DAC copies. σ fell to 2.9%, of which the diode is 1.8%
+   and the narrow device 1.2%.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - DC run at code 512
+        - Before
+        - After
+      * - Spread over seeds 1 to 16, tt
+        - 0.862 to 1.217
+        - 0.924 to 1.093
+      * - Spread over seeds 1 to 16, ss
+        -
+        - 0.939 to 1.068
+      * - Spread over seeds 1 to 16, ff
+        -
+        - 0.918 to 1.104
+      * - Rise from -20 to 105 °C, tt, ss, ff
+        - +3.70%, +2.69%, +4.58%
+        - +3.76%, +2.73%, +4.64%
+      * - Rise from 0.665 to 0.735 V at 25 °C, tt, ss, ff
+        - 5.83%, 6.44%, 5.69%
+        - 5.83%, 6.44%, 5.69%
+      * - Bias supply current, tt
+        - 90 µA
+        - 537 µA
+
+   The temperature law and supply figures in the "before" column differ slightly from those in
+   "Route chosen for range and drift" because this deck has the ring's present, wider diode. The
+   bias now takes 0.38 mW at 0.7 V, against 0.06 mW before.
+
+Filter capacitor slower than the bias wait
+   To cut the bias's noise (see "Bias noise sets the jitter estimate" under Noise), the filter
+   capacitor was raised from 3 pF to 30 pF with the 4-fin bypass switches kept. In a transient of
+   bias and idac into the ring's diode at code 512, with en rising at 0.1 ns and fast held for the
+   256 ns bias wait, Ictl reached only 0.87 of its final value at the end of the wait at tt, and 0.48
+   at ss and -20 °C, because the bypass switches (the NMOS has 0.25 V of overdrive at nbias = 0.45 V)
+   and the reference's current could not charge it. The capacitor is now 20 pF, the bypass switches
+   have 64 (PMOS) and 32 (NMOS) fins, and the reference carries 352 µA. The same transient gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, temperature
+        - Ictl within 1%
+        - Within 0.1%
+        - Ictl at the end of the wait
+        - Step when the bypass opens
+      * - tt, 25 °C
+        - 76 ns
+        - 98 ns
+        - 1.0002
+        - 0.04%
+      * - tt, -20 °C
+        - 74 ns
+        - 97 ns
+        - 1.0001
+        - 0.02%
+      * - tt, 105 °C
+        - 75 ns
+        -
+        - 1.0022
+        - 0.24%
+      * - ss, 105 °C
+        - 113 ns
+        -
+        - 1.0016
+        - 0.18%
+      * - ss, -20 °C
+        - 113 ns
+        - 146 ns
+        - 1.0001
+        - 0.02%
+      * - ff, -20 °C
+        - 46 ns
+        - 60 ns
+        - 1.0001
+        - 0.03%
+      * - ff, 105 °C
+        - 47 ns
+        -
+        - 1.0026
+        - 0.29%
+      * - ff, 105 °C, 0.665 V
+        - 50 ns
+        -
+        - 1.0027
+        - 0.29%
+
+   At 105 °C the gate leakage of the DAC mirrors drops about 0.2% of Ictl more across rfilter than
+   across the bypass, so Ictl never comes within 0.1% during the wait. Once the bypass opens, nbias
+   moves by that step with the time constant rfilter·cfilter, which is 2.0 µs at tt, 2.9 µs at ss
+   and 1.3 µs at ff. A 0.29% step in Ictl is about 0.17% of ring frequency, well inside the band
+   search's count resolution of 1.6%, and the integral path takes up the rest after lock.
 
 Range and drift at the corners
    The first-cut ring, DAC and bias missed both ends of the range on the ring deck with the real
@@ -187,7 +288,7 @@ Transient stopped at ff and -20 °C
    of 1.499 ps and says so in its output.
 
 Start runs at long steps
-   A start from the bias ramp takes 20 to 40 ns because the bias charges the 3 pF filter with 44 µA.
+   A start from the bias ramp took 20 to 40 ns when the bias charged a 3 pF filter with 44 µA.
    At 1.999 ps that is about 4 CPU minutes a start. At 4.999, 9.999, 19.99 and 49.99 ps every run
    stopped with "timestep too small" as soon as the ring began to swing and the buffers' latches
    flipped within a step, with or without 1 fF on the buffers' inner nodes and with smaller chgtol.
@@ -415,16 +516,19 @@ Noise
 -----
 
 Bias noise sets the jitter estimate
-   The estimate (``python3 -m model.noise``, schematic) is 5.22 ps at tt, 3.59 ps at ss and
-   6.87 ps at ff at the lowest pump code, against 4 ps. Bias and DAC give 97 to 99% of the
-   variance, and nearly all of it is the bias block's own noise through the nbias filter. The
-   filter resistor's thermal noise (100 kΩ) alone gives 3.5 ps of the 5.2 ps at tt, and the core's
-   noise most of the rest, because the 0.53 MHz corner still passes them from 0.5 to 10 MHz, where
-   the loop's high-pass lets oscillator noise through. The highest pump code gives 3.43 ps at tt,
-   2.36 ps at ss and 4.61 ps at ff. A .noise of the vctl current at tt with the filter capacitor raised from
-   3 pF to 15 pF and to 30 pF (a copy of the netlist in a run folder, not committed) brings bias,
-   DAC and diode to 1.69 and 1.11 ps at the lowest pump code. The bias belongs to the ring, DAC and
-   bias redesign and was not changed here, so the jitter row stays pending.
+   The estimate (``python3 -m model.noise``, schematic) was 5.22 ps at tt, 3.59 ps at ss and
+   6.87 ps at ff at the lowest pump code with the first-cut bias, and 4.25 ps at tt with the
+   flat-law bias, against 4 ps. Bias and DAC gave 97 to 99% of the variance, nearly all of it the
+   bias block's own noise through the nbias filter (100 kΩ, 3 pF). At tt the filter resistor's
+   thermal noise gave 3.60 ps and the rest of the bias 2.04 ps, because the 0.53 MHz corner still
+   passes them from 0.5 to 10 MHz, where the loop's high-pass lets oscillator noise through.
+
+   The filter capacitor is now 20 pF (80 kHz), and the bias core and reference carry four and eight
+   times their current for matching (see "Bias current spread under mismatch"), which also lowers
+   the core's relative noise. The same command gives 1.27 ps at tt, 1.25 ps at ss and 1.41 ps at ff,
+   of which the bias's own part is 0.83, 0.66 and 1.11 ps. The DAC and the ring's diode now set
+   about half of the bias and DAC share. A 30 pF capacitor could not be charged within the bias
+   wait (see "Filter capacitor slower than the bias wait").
 
 Kick run over budget and nonlinear in its first cut
    24 kicks of 4 fC, two periods apart, took 232 s of ngspice at tt. Positive and negative kicks

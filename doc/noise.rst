@@ -18,8 +18,9 @@ model bench calls ``model.noise.estimate(header, netlist, gp, integral)`` with s
 Runs
 ----
 
-The ngspice runs below take about 2.5 CPU minutes a corner where no run has to be repeated (see
-Results). Transients use a maximum step of 1.999 ps, trapezoidal integration and KLU. The
+The ngspice runs below take about 2.6 to 3.2 CPU minutes a corner (see Results). A transient that
+stops with "timestep too small" is repeated at 1.499 ps and then at 0.999 ps, which costs more.
+Transients use a maximum step of 1.999 ps, trapezoidal integration and KLU. The
 ``.noise`` runs use the default sparse solver, because KLU breaks ``.noise``.
 
 .. list-table::
@@ -125,81 +126,110 @@ own fitted and trimmed values.
      - ss
      - ff
    * - Band, code
-     - 3, 585
-     - 0, 425
-     - 7, 486
+     - 3, 542
+     - 0, 639
+     - 9, 581
    * - Carrier (GHz)
-     - 4.008
-     - 4.000
+     - 4.010
+     - 3.987
      - 4.004
    * - γ, Ictl (mA)
-     - 0.606, 1.508
-     - 0.508, 1.335
-     - 0.662, 1.661
+     - 0.618, 1.483
+     - 0.525, 1.276
+     - 0.662, 1.870
    * - gp, ki
-     - 0.141, 1.25e-3
-     - 0.118, 8.7e-4
+     - 0.144, 1.30e-3
+     - 0.122, 9.4e-4
      - 0.154, 1.49e-3
    * - Sensitivity of ph0, mean and rms (s/C)
-     - -42, 89
-     - -45, 107
-     - -43, 81
+     - -43, 89
+     - -51, 113
+     - -36, 71
    * - bias and dac (ps)
-     - 5.19
-     - 3.53
-     - 6.85
+     - 1.15
+     - 1.05
+     - 1.32
    * - ring thermal (ps)
-     - 0.44
-     - 0.57
-     - 0.41
-   * - bang-bang (ps)
-     - 0.26
-     - 0.17
-     - 0.36
+     - 0.45
+     - 0.62
+     - 0.38
    * - sigma-delta (ps)
-     - 0.14
-     - 0.12
-     - 0.16
+     - 0.28
+     - 0.24
+     - 0.31
    * - ring flicker (ps)
-     - 0.10
-     - 0.12
+     - 0.08
+     - 0.11
+     - 0.07
+   * - bang-bang (ps)
+     - 0.07
+     - 0.06
      - 0.08
    * - pump (ps)
-     - 0.07
+     - 0.06
      - 0.05
-     - 0.09
+     - 0.08
    * - reference path (ps)
      - 0.02
      - 0.02
      - 0.02
    * - jitter_ps
-     - 5.22
-     - 3.59
-     - 6.87
+     - 1.27
+     - 1.25
+     - 1.41
    * - σe (ps)
-     - 5.22
-     - 3.59
-     - 6.88
+     - 1.29
+     - 1.27
+     - 1.43
    * - At the highest pump code, β = 0.334 (ps)
-     - 3.43
-     - 2.36
-     - 4.61
+     - 0.95
+     - 0.97
+     - 1.00
    * - CPU of ngspice (minutes)
-     - 2.52
-     - 2.38
-     - 4.25
+     - 3.14
+     - 2.65
+     - 2.72
 
-The bias and DAC share is 97 to 99% at every corner, and it is almost all the bias block's own noise
-through the nbias filter. Split by device from the same tt run's .noise, the filter resistor's
-thermal noise alone gives 3.5 ps of the 5.2 ps. The specification's limit of 4 ps is missed at tt
-and ff at the lowest pump code, and at ff at every pump code. At ff the search stopped with
-"timestep too small" at a 1.999 ps step, so the corner ran at 1.499 ps, which is why its CPU time
-exceeds the others'. The plots of phase noise by source are ``doc/plots/phase_noise_tt.png``,
-``phase_noise_ss.png`` and ``phase_noise_ff.png``, from the same runs.
+The estimate is 1.25 to 1.41 ps at the lowest pump code, against the specification's limit of 4 ps
+and its stretch figure of 3 ps. Bias and DAC still give 71 to 87% of the variance. The table below
+splits that share by device group, from the same runs' ``.noise`` of the vctl current weighted by
+the loop as the estimate weights it.
 
-With the wire loads doubled (wscale 2 in the header given through ``SIGNOFF_HEADER``), the tt run
-chose band 3, code 599 (4.010 GHz) and printed 5.21 ps, of which bias and DAC 5.19 ps, in 2.47 CPU
-minutes. Doubling the wire loads moves the estimate by under 0.1%.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 13 13 13
+
+   * - Group (ps)
+     - tt
+     - ss
+     - ff
+   * - filter resistor (100 kΩ)
+     - 0.80
+     - 0.64
+     - 1.08
+   * - rest of the bias
+     - 0.22
+     - 0.18
+     - 0.28
+   * - DAC
+     - 0.57
+     - 0.60
+     - 0.49
+   * - ring's diode
+     - 0.55
+     - 0.55
+     - 0.50
+
+The bias's own part is therefore 0.83 ps at tt, 0.66 ps at ss and 1.11 ps at ff. Above the filter's
+corner the resistor's noise voltage at nbias goes as 1/(R·C²), so the ff corner, with R and C both
+20% low, carries the most. The DAC and the ring's diode set a floor of about 0.7 to 0.8 ps that the
+filter does not touch. The plots of phase noise by source are ``doc/plots/phase_noise_tt.png``,
+``phase_noise_ss.png`` and ``phase_noise_ff.png``, from the same runs. No run in this table had to be
+repeated at a shorter step.
+
+Before the bias was given its 20 pF filter and its larger core (see the bias notes in
+doc/failures.rst), the same command at tt gave 4.25 ps, of which bias and DAC 4.22 ps. In that run
+the filter resistor gave 3.60 ps and the rest of the bias 2.04 ps.
 
 Approximations
 --------------
