@@ -43,7 +43,7 @@ cwref ref vss {0.15f*wscale}
 * filter and its bypass
 * The gate leakage of the dac mirrors flows through rfilter, so it is kept at 100 kohm; at 1 megohm
 * the drop was 2 mv and moved the ring by 0.9% when the bypass opened. The corner is set by cfilter
-* instead: at 80 khz the resistor's and the core's noise stay under 1 ps of jitter, and rfilter*cfilter
+* instead: at 80 khz the bias adds 0.7 to 1.1 ps of jitter over the corners, and rfilter*cfilter
 * (2 us at tt) is how slowly nbias follows ref once the bypass opens.
 rfilter ref nbias {100k*rscale}
 cfilter nbias vss {20p*cscale}
