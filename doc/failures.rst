@@ -422,7 +422,8 @@ Bias filter leakage moved the ring
    leakage of the DAC mirrors dropped about 2 mV, so Ictl changed by 1.4% when the bypass opened.
    The filter is now 100 kΩ and 3 pF (the same 0.53 MHz corner), which leaves 0.085% between bypass
    on and off, and the loop bench starts after the bias wait with the bypass open, as the sequencer
-   will leave it.
+   will leave it. The capacitor has since grown to 20 pF with the same resistor, to cut the bias's
+   noise (see "Filter capacitor slower than the bias wait").
 
 Loop runs stopped at a reference edge
    The bring-up run with behavioural detectors and the transistor oscillator and divider stopped
