@@ -61,8 +61,7 @@ START_STATES = ("ramp", "even high", "even low")
 # some seeds at ss.
 STATIC_HIGH = 0.6
 BUFFERS = {"phase_buf": [f"xbuffer{k}" for k in range(8)], "div_buf": ["xdivider", "xdummy1", "xdummy2", "xdummy3"]}
-STATIC_CHUNKS = (2e-9, 5e-9)
-RAMP_CHUNKS = (2e-9, 5e-9)
+START_LIMIT = 5e-9
 BIAS_WAIT = 256e-9
 QUIET_STEP = "99.99p"
 LEAVES_REST = 0.02
@@ -70,6 +69,21 @@ STEADY_PERIODS = 3
 STEADY_SPREAD = 0.02
 STEADY_SWING = 0.15
 RUNNING_SWING = 0.1
+
+# A start run stops at the first 50 ps mark where every pair has passed +-50 mV this many times each way. On
+# every start kept from the earlier fixed-length runs the check first passed at exactly these counts, and a
+# run that still fails the check there is run again to the full limit.
+EVENT_LEVEL = 0.05
+EVENT_CHECK = 50e-12
+STEADY_COUNTS = (4, 5)
+RUNNING_COUNTS = (2, 2)
+
+# The start decks leave out the prescaler and the idle pump. The prescaler sits behind div_buf's output stage,
+# and the pump with pen low only hangs its off devices on vctl, so neither bears on whether the ring starts.
+# The pump's mirror diode stays on irep, as in the dac deck.
+START_LEAVES_OUT = {"vpen", "rpen", "vup", "rup", "vdn", "rdn", "vpcode", "rpcode0", "rpcode1", "rpcode2", "xpump",
+                    "cwpen", "cwup", "cwdn", "cwpcode0", "cwpcode1", "cwpcode2",
+                    "vmc", "rmc", "xprescaler", "ccounter", "cwmc", "cwprescaled"}
 
 
 class BenchError(RuntimeError):
@@ -279,6 +293,49 @@ def dac_figures(codes):
             "step_max": max(steps) if steps else math.nan, "replica": abs(codes[MID_CODE][0] / codes[MID_CODE][1])}
 
 
+def operating_point(log):
+    """{node: volts} from the initial transient solution printed in an ngspice log."""
+    if "Initial Transient Solution" not in log:
+        raise BenchError("the log holds no initial transient solution")
+    nodes = {}
+    for line in log.split("Initial Transient Solution", 1)[1].splitlines():
+        words = line.split()
+        if nodes and not words:
+            break
+        if len(words) != 2 or words[0] in ("Node", "----"):
+            continue
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise BenchError(f"garbled operating point line: {line}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"operating point line without a finite value: {line}")
+        if "#" not in words[0]:
+            nodes[words[0]] = value
+    if not nodes:
+        raise BenchError("the initial transient solution lists no node")
+    return nodes
+
+
+def event_control(step, stop, events, crossings, level=EVENT_LEVEL, every=EVENT_CHECK):
+    """Control lines that run a transient until every pair has crossed zero crossings times and passed +-level
+    events times, each way. The counts are checked every so often, and the run goes on to stop when they are
+    never reached."""
+    lines = [f"let next = {every:.6g}", "stop when time > $&next", f"tran {step} {stop:.6g} 0 {step}", "while 1",
+             "let fewest = 1e9", "let fewest_crossings = 1e9"]
+    for k in range(4):
+        lines += [f"let difference = v(ph{k}) - v(ph{k + 4})", "let points = length(difference)"]
+        for count, least, relation in (("ups", "fewest", f"gt {level:g}"), ("downs", "fewest", f"lt {-level:g}"),
+                                       ("rises", "fewest_crossings", "ge 0"), ("falls", "fewest_crossings", "le 0")):
+            lines += [f"let past = difference {relation}",
+                      f"let {count} = mean(past[1,points-1] gt past[0,points-2]) * (points - 1)",
+                      f"if {count} lt {least}", f"let {least} = {count}", "end"]
+    lines += ["let now = time[length(time)-1]", f"if fewest ge {events - 0.5} and fewest_crossings ge {crossings - 0.5}",
+              "break", "end", f"if now ge {stop - 1e-12:.6g}", "break", "end", "delete all",
+              f"let next = now + {every:.6g}", "stop when time > $&next", "resume", "end"]
+    return "\n".join(lines)
+
+
 # decks
 
 @dataclass(frozen=True)
@@ -308,6 +365,7 @@ class Bench:
         (self.folder / "cells.spice").write_text(self.netlist)
         self.lock = threading.Lock()
         self.quiet_state = None
+        self.nodesets = {}
 
     def header(self, condition, seed=None):
         text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {condition.temp:g}", self.base_header)
@@ -419,10 +477,15 @@ class Bench:
         return self.oscillator(condition, settings, dwells, name, first_settle=FIRST_SETTLE_PERIODS)
 
     # start from rest
-    def start_deck(self, seed, setting, name, stop, step=STEP, enable=None, initial=None, probe=False):
-        """Deck of one start with the bypass held: enable given as a pwl, or high; ring nodes from initial."""
-        deck = OSCILLATOR.read_text()
-        lines = []
+    def start_deck(self, seed, setting, name, stop, step=STEP, enable=None, initial=None, probe=False, events=None,
+                   nodeset=None):
+        """Deck of one start with the bypass held: enable given as a pwl, or high; ring nodes from initial.
+
+        With events, the run stops early once every pair has passed the event level that many times each way.
+        """
+        deck = "\n".join(line for line in OSCILLATOR.read_text().split("\n")
+                         if not (line.split() and line.split()[0] in START_LEAVES_OUT))
+        lines = [self.device("cpump", "npdiode")]
         for source, width, value in (("band", 4, setting[0]), ("code", CODE_BITS, setting[1])):
             for bit, level in enumerate(bits(value, width)):
                 lines += [f"v{source}{bit} {source}{bit}_source 0 {{{level}*vdd}}",
@@ -432,8 +495,11 @@ class Bench:
         if enable:
             deck = deck.replace("venable enable_source 0 {vdd}", f"venable enable_source 0 {enable}")
         running = re.search(r"(?m)^\.ic .*$", deck)[0]
-        deck = deck.replace(running, ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items())
-                            if initial else "")
+        held = ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in initial.items()) if initial else ""
+        if nodeset:
+            held += "\n.nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in nodeset.items()
+                                             if not initial or node not in initial)
+        deck = deck.replace(running, held)
         control = f"tran {step} {stop:.6g} 0 {step}"
         if probe:
             # a probe on no net of the ring, to stop the quiet part of the ramp once any pair parts
@@ -441,29 +507,35 @@ class Bench:
                                 "max(abs(v(ph2)-v(ph6)),abs(v(ph3)-v(ph7))))\n.control")
             control = f"stop when v(probe) > {LEAVES_REST}\n{control}"
             deck = deck.replace("save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)", "save all")
+        elif events:
+            control = event_control(step, stop, *events)
         deck = deck.replace("tran STEP STOP 0 STEP", control)
-        deck = deck.replace("write ring.raw", f"write {name}.raw")
+        phases = " ".join(f"v(ph{k})" for k in range(8))
+        deck = deck.replace("write ring.raw", f"write {name}.raw {phases}" if events and not probe else f"write {name}.raw")
         if seed is None:
             return deck
         cells = self.folder / f"cells_{seed}.spice"
-        if not cells.exists():
-            cells.write_text(mismatch.netlist(self.netlist, self.sigma))
+        with self.lock:
+            if not cells.exists():
+                cells.write_text(mismatch.netlist(self.netlist, self.sigma))
         return deck.replace(".include cells.spice", f".include {cells.name}")
 
     def start_run(self, seed, setting, name, stop, **options):
         try:
-            self.run(self.start_deck(seed, setting, name, stop, **options), name, self.header(self.condition, seed))
+            log = self.run(self.start_deck(seed, setting, name, stop, **options), name,
+                           self.header(self.condition, seed))
         except ngspice.SimulationFailed as error:
             if "Timestep too small" not in str(error) or options.get("step", STEP) != STEP:
                 raise
             print(f"{name}: ngspice stopped on too small a step at {STEP}, run again at {FALLBACK_STEP}")
             options["step"] = FALLBACK_STEP
-            self.run(self.start_deck(seed, setting, name, stop, **options), name, self.header(self.condition, seed))
+            log = self.run(self.start_deck(seed, setting, name, stop, **options), name,
+                           self.header(self.condition, seed))
         data = rawfile.read(self.folder / f"{name}.raw")
         phases = [data.get(f"v(ph{k})") for k in range(8)]
         if any(phase is None for phase in phases):
             raise BenchError(f"{name} saved no ring phases")
-        return data, phases
+        return data, phases, log
 
     def buffer_latches(self):
         """Initial levels for the buffers' latches, which sit at their balance point when ph k = ph k+4.
@@ -481,16 +553,29 @@ class Bench:
         return nodes
 
     def static_start(self, seed, state):
-        """Time to steady oscillation from a static state, or None when it is not steady within the chunks."""
+        """Time to steady oscillation from a static state, or None when it is not steady within the limit.
+
+        The first seed's operating point of each state is given to the others as a nodeset. It only guides
+        the solution, which is the seed's own, and spares the gmin stepping that took about 300 iterations.
+        """
         high = {k for k in range(8) if k % 2 == (0 if state == "even high" else 1)}
         level = STATIC_HIGH * self.condition.vdd
         initial = {f"ph{k}": level if k in high else 0.0 for k in range(8)}
         initial.update(self.buffer_latches())
         name = f"start_{state.replace(' ', '_')}_{seed}"
-        for stop in STATIC_CHUNKS:
-            data, phases = self.start_run(seed, START_SETTING, name, stop, initial=initial)
-            if steady(data["time"], phases, stop):
-                return stop
+        nodeset = self.nodesets.get(state)
+        data, phases, log = self.start_run(seed, START_SETTING, name, START_LIMIT, initial=initial,
+                                           events=STEADY_COUNTS, nodeset=nodeset)
+        if nodeset is None:
+            self.nodesets[state] = operating_point(log)
+        stop = float(data["time"][-1])
+        if steady(data["time"], phases, stop):
+            return stop
+        if stop < START_LIMIT * (1 - 1e-3):
+            data, phases, _ = self.start_run(seed, START_SETTING, name, START_LIMIT, initial=initial,
+                                             nodeset=self.nodesets[state])
+            if steady(data["time"], phases, START_LIMIT):
+                return START_LIMIT
         return None
 
     def quiet(self):
@@ -523,12 +608,16 @@ class Bench:
         initial, parted = self.quiet()
         if initial is None:
             return None
-        for stop in RAMP_CHUNKS:
-            if parted + stop > BIAS_WAIT:
-                break
-            data, phases = self.start_run(seed, START_SETTING, f"ramp_{seed}", stop, initial=initial)
+        limit = min(START_LIMIT, BIAS_WAIT - parted)
+        data, phases, _ = self.start_run(seed, START_SETTING, f"ramp_{seed}", limit, initial=initial,
+                                         events=RUNNING_COUNTS)
+        stop = float(data["time"][-1])
+        if running(data["time"], phases):
+            return parted + stop
+        if stop < limit * (1 - 1e-3):
+            data, phases, _ = self.start_run(seed, START_SETTING, f"ramp_{seed}", limit, initial=initial)
             if running(data["time"], phases):
-                return parted + stop
+                return parted + limit
         return None
 
 
@@ -567,10 +656,9 @@ def wanted(table, window=WINDOW_GHZ, spare=SPARE, trip=COUNT_TRIP):
 
 
 def tune(bench):
-    """Measured {(band, code): GHz} at the search condition, its dac currents, and the pump's beta."""
+    """Measured {(band, code): GHz} at the search condition, and its dac currents."""
     here = bench.condition
     codes = bench.dac(here, (0, 1, 31, 32, 255, 256, 511, MID_CODE, 767, 768, TOP_CODE))
-    pump = bench.pump(here)
     currents = {code: values[0] for code, values in codes.items()}
     anchor = bench.oscillator(here, [FIRST_SETTING], [FIRST_DWELL], "anchor")[FIRST_SETTING]
     predicted = predicted_table(anchor, currents)
@@ -588,7 +676,7 @@ def tune(bench):
                     merged[band, code] = predicted[band, code] * scale
         missing = [setting for setting in wanted(merged) if setting not in table]
         if not missing:
-            return table, codes, pump
+            return table, codes
         table.update(bench.measure(here, missing, merged, f"tuning{round}"))
     raise BenchError("the bands needed were still changing after three rounds")
 
@@ -632,8 +720,12 @@ def starts(bench):
         seed, state = job
         return bench.ramp_start(seed) if state == "ramp" else bench.static_start(seed, state)
 
+    # the first seed goes alone, since its operating points become the nodesets of the others
+    first = [job for job in jobs if job[0] == 1]
+    times = {job: one(job) for job in first}
+    rest = [job for job in jobs if job not in times]
     with ThreadPoolExecutor(WORKERS) as pool:
-        times = dict(zip(jobs, pool.map(one, jobs)))
+        times.update(zip(rest, pool.map(one, rest)))
     results = {seed: int(all(times[seed, state] is not None for state in START_STATES))
                for seed in range(1, bench.seeds + 1)}
     return results, times
@@ -695,6 +787,7 @@ def main():
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "nan")))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--seeds", type=int, default=int(float(os.environ.get("SIGNOFF_SEEDS") or 0)))
+    parser.add_argument("--wscale", type=float, help="wire load scale of a run by hand (signoff gives its own)")
     parser.add_argument("--plot", nargs="+", metavar="POINTS", help="draw the tuning curves of these point files")
     parser.add_argument("--output", help="picture written by --plot")
     parser.add_argument("--title", default="ring tuning")
@@ -712,14 +805,16 @@ def main():
     netlist = Path(netlist_path).read_text() if netlist_path else None
     params = ngspice.corners()[corner].get("params", {})
     sigma = float(os.environ.get("SIGNOFF_VTH_SIGMA") or params.get("vth_sigma", 0.015))
-    wscale = float(os.environ.get("SIGNOFF_WSCALE") or params.get("wscale", 1.0))
+    wscale = float(os.environ.get("SIGNOFF_WSCALE") or args.wscale or params.get("wscale", 1.0))
+    if header is None and args.wscale:
+        header = ngspice.header(corner, temp=temp, wscale=args.wscale)
     vdd = os.environ.get("SIGNOFF_VDD")
     bench = Bench(corner, temp, folder, header, netlist, float(vdd) if vdd else None, args.seeds, sigma)
     here = bench.condition
     print(f"ring bench at {corner}, {here.temp:g} C, {here.vdd:g} V, wscale {wscale:g}, schematic (transistors)")
     failed = []
 
-    table, codes, pump = tune(bench)
+    table, codes = tune(bench)
     figures = dac_figures(codes)
     print(f"dac: {codes[0][0] * 1e3:.4f}, {codes[MID_CODE][0] * 1e3:.4f} and {codes[TOP_CODE][0] * 1e3:.4f} mA at codes "
           f"0, 512 and 1023, span {100 * figures['span']:.1f}% of code 512, lsb {figures['lsb'] * 1e6:.4f} uA, "
@@ -727,8 +822,6 @@ def main():
           f"ictl over irep {figures['replica']:.3f}")
     if not figures["step_min"] > 0:
         failed.append("the dac is not monotonic")
-    print("pump held on into the ring's diode at code 512: beta " + ", ".join(
-        f"{direction} at code {pcode} {value:.4f}" for (direction, pcode), value in sorted(pump.items())))
 
     ranges = band_ranges(table)
     pairs = overlaps_pct(ranges)
@@ -746,6 +839,18 @@ def main():
     print(f"overlap_min_pct = {overlap:.3f}")
     write_points(folder, here, corner, table)
 
+    # the doubled wire load has rows for band cover and overlap only
+    if wscale != 1:
+        print("no row asks for the hold margin or the starts from rest at this wire load, so neither the hold "
+              "runs, the pump's beta nor the starts were run here")
+        print(f"cpu_minutes = {children_cpu_minutes():.2f}")
+        if failed:
+            raise SystemExit("failed: " + ", ".join(failed))
+        return
+
+    pump = bench.pump(here)
+    print("pump held on into the ring's diode at code 512: beta " + ", ".join(
+        f"{direction} at code {pcode} {value:.4f}" for (direction, pcode), value in sorted(pump.items())))
     margins, drifts, gammas = hold(bench, table, codes)
     print("hold after a search here, margins in % of frequency beyond landing and drift")
     print("| band | gamma up | gamma down | " + " | ".join(f"drift {name} (%)" for name in next(iter(drifts.values()))
@@ -761,12 +866,10 @@ def main():
           f"up and {gammas[band][1]:.3f} down, Ceq {figures['ceq']:.0f}, gp from {gammas[band][0] * pump['up', 0]:.3f} "
           f"to {gammas[band][0] * pump['up', 7]:.3f} at pump codes 0 and 7")
 
-    if wscale != 1:
-        print("starts from rest are checked at the corners' own wire load only, so none was run here")
-    elif bench.seeds > 0:
+    if bench.seeds > 0:
         results, times = starts(bench)
         for seed, result in results.items():
-            steady_times = ", ".join(f"{state} {'did not run' if times[seed, state] is None else f'ran by {times[seed, state] * 1e9:.1f} ns'}"
+            steady_times = ", ".join(f"{state} {'did not run' if times[seed, state] is None else f'ran by {times[seed, state] * 1e9:.2f} ns'}"
                                      for state in START_STATES)
             print(f"seed {seed}: {steady_times}")
             print(f"starts_from_rest = {result}")
