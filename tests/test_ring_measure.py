@@ -5,6 +5,7 @@ import pytest
 
 from benches import ring
 from benches.ring import BenchError
+from benchlib import ngspice, rawfile
 
 
 def tuning(bands=4, top=5.0, step=0.08, span=0.12):
@@ -295,3 +296,66 @@ def test_buffer_latches_start_every_buffer_one_way(tmp_path):
                       netlist=netlist.replace("latchn", "other"), vdd=0.665)
     with pytest.raises(BenchError):
         bare.buffer_latches()
+
+
+LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+vctl                                  0.412345
+xbuffer0.latchp                              0
+vsupply#branch                       -0.0123
+
+ Reference value :  0.00000e+00
+"""
+
+
+def test_operating_point_reads_the_initial_solution():
+    nodes = ring.operating_point("noise before\n" + LOG)
+    assert nodes == {"vdd": 0.7, "vctl": pytest.approx(0.412345), "xbuffer0.latchp": 0.0}
+
+
+@pytest.mark.parametrize("text", ["", "no solution here\n", LOG.replace("0.412345", "nan"),
+                                  LOG.replace("0.412345", "0.41x"), LOG.split("----\n")[0] + "----\n\n"])
+def test_operating_point_rejects_a_missing_or_garbled_log(text):
+    with pytest.raises(BenchError):
+        ring.operating_point(text)
+
+
+def counted_stop(tmp_path, counts, stop):
+    """Stop time of the count loop on eight phases whose pair k swings from 0.675 ns + k/8 ns on at 1 GHz."""
+    lines = ["* count loop"]
+    for k in range(4):
+        delay = 0.3e-9 + k * 0.125e-9
+        lines += [f"vp{k} ph{k} 0 sin(0.2 0.15 1g {delay:.6g})", f"vn{k} ph{k + 4} 0 sin(0.2 -0.15 1g {delay:.6g})"]
+    lines += [".control", "save " + " ".join(f"v(ph{k})" for k in range(8)),
+              ring.event_control("5p", stop, *counts), "write counted.raw " + " ".join(f"v(ph{k})" for k in range(8)),
+              ".endc", ".end"]
+    ngspice.run("\n".join(lines) + "\n", tmp_path, "counted")
+    return float(rawfile.read(tmp_path / "counted.raw")["time"][-1])
+
+
+def test_count_loop_stops_after_the_crossings_of_the_latest_pair(tmp_path):
+    # pair 3 starts at 0.675 ns, so its fifth rise is at 5.675 ns and its fourth pass of 50 mV before that
+    stopped = counted_stop(tmp_path, (4, 5), 10e-9)
+    assert 5.675e-9 <= stopped <= 5.675e-9 + 1.2 * ring.EVENT_CHECK
+    stopped = counted_stop(tmp_path, (2, 2), 10e-9)
+    assert 2.675e-9 <= stopped <= 2.675e-9 + 1.2 * ring.EVENT_CHECK
+
+
+def test_count_loop_runs_to_the_limit_when_the_counts_are_not_reached(tmp_path):
+    assert counted_stop(tmp_path, (4, 5), 3e-9) == pytest.approx(3e-9)
+
+
+def test_start_deck_leaves_out_the_prescaler_and_the_idle_pump(tmp_path):
+    netlist = (".subckt cpump vdd vss up dn pen irep vctl pcode0 pcode1 pcode2\n"
+               "npdiode irep irep vdd vdd pmos_slvt nfin=48 l=42n $ mirror\n.ends cpump\n")
+    bench = ring.Bench("tt", 25, tmp_path, header=".temp 25\n.param vdd=0.7\n", netlist=netlist)
+    deck = bench.start_deck(None, ring.START_SETTING, "start", 1e-9, initial={"ph0": 0.4}, events=ring.STEADY_COUNTS)
+    names = {line.split()[0] for line in deck.split("\n") if line.split()}
+    assert not names & ring.START_LEAVES_OUT
+    assert {"xring", "xdac", "xbias", "xbuffer7", "xdivider", "xdummy3", "ncpumppdiode"} <= names
+    assert "ncpumppdiode irep irep vdd vdd pmos_slvt nfin=48 l=42n" in deck
+    assert "resume" in deck and ".ic v(ph0)=0.4" in deck
