@@ -841,8 +841,7 @@ def main():
 
     # the doubled wire load has rows for band cover and overlap only
     if wscale != 1:
-        print("no row asks for the hold margin or the starts from rest at this wire load, so neither the hold "
-              "runs, the pump's beta nor the starts were run here")
+        print(f"hold margin, pump beta and starts from rest not run, since no row asks for them at wscale {wscale:g}")
         print(f"cpu_minutes = {children_cpu_minutes():.2f}")
         if failed:
             raise SystemExit("failed: " + ", ".join(failed))

@@ -209,6 +209,75 @@ Ring bench settings disturbed by a rising code
    from code 1023 down and gives the first setting 2.5 periods to leave its initial state. The kick
    grows with the number of units switched; it was not measured for the one-lsb steps of the loop.
 
+Ring bench CPU
+   With its 16 seeds of starts the ring bench took 23.55 CPU minutes at ff and 105 °C, and a run by
+   hand at tt and -20 °C with one seed took 6.72 (about 33 with 16 seeds, at about 1.7 a seed).
+   signoff runs it at three corners, two temperatures and two wire loads, against about 180 CPU
+   minutes for every bench of CI together. Three things made it slow. Every start ran a fixed 2 ns,
+   and a start that had not passed its check ran again from zero for 5 ns (the ramp at tt always
+   did). The operating point of every static start went through gmin stepping, about 700 Newton
+   iterations or 3.7 s. The run at doubled wire load repeated the hold runs and the pump's β, which
+   no row at that load reads.
+
+   The start decks now leave out the prescaler and the idle pump, keeping the pump's mirror diode on
+   irep (381 devices instead of 457), since neither can bear on whether the ring starts. A start
+   run counts, every 50 ps, the times each pair (ph k, ph k+4) has crossed zero and ±50 mV each way,
+   and stops once the counts at which its own check first passed on every start kept from the
+   fixed-length runs are reached: four passes of 50 mV and five crossings for the static starts,
+   two and two for the ramp. The check itself is unchanged and is judged on what was run, and a
+   start that fails it at that point runs again to the full 5 ns. The first seed's operating point
+   of each static state is given to the other seeds as a nodeset, which only guides the solver (44
+   iterations instead of about 300 on the reduced deck, the same solution within 20 µV). At wire
+   load 2 the bench prints the band figures and says what it left out. The settings and hold
+   decks are unchanged.
+
+   .. list-table:: tt, runs by hand on one core (16 seeds where starts ran)
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes
+        - cover_low_ghz
+        - cover_high_ghz
+        - overlap_min_pct
+        - drift_margin_pct
+        - starts_from_rest
+      * - -20 °C, before, 1 seed
+        - 6.72
+        - 2.1699
+        - 5.5658
+        - 26.277
+        - 5.870
+        - 1
+      * - -20 °C, after, 16 seeds
+        - 16.34
+        - 2.1699
+        - 5.5658
+        - 26.277
+        - 5.870
+        - 1 (every seed)
+      * - 105 °C, before, 1 seed
+        - 6.71
+        - 2.2759
+        - 5.4008
+        - 20.353
+        - 3.528
+        - 1
+      * - 105 °C, after, 16 seeds
+        - AFTER105
+        - 
+        - 
+        - 
+        - 
+        - 
+
+   The band and drift figures are the same to the last digit, because their decks did not change and
+   ngspice repeats a deck exactly, so the run-to-run spread of the same deck is zero. The CPU of those
+   unchanged decks moved from 4.9 to 5.3 minutes between the two runs at -20 °C, which is the shared
+   machine's load. Of the 16.34 minutes at -20 °C, the tuning runs took 3.5, the hold runs 1.7, the
+   ramps 5.0 (about 2.6 ns at 1.999 ps each after the ring parts, because the first cycles are slow
+   while the bias still rises) and the static starts 5.9 (about 1.2 ns each). The goal of about 6
+   CPU minutes for a run with starts is not reached.
+
 presc23 and swallow
 -------------------
 
