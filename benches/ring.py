@@ -70,9 +70,9 @@ STEADY_SPREAD = 0.02
 STEADY_SWING = 0.15
 RUNNING_SWING = 0.1
 
-# A start run stops at the first 50 ps mark where every pair has passed +-50 mV this many times each way. On
-# every start kept from the earlier fixed-length runs the check first passed at exactly these counts, and a
-# run that still fails the check there is run again to the full limit.
+# A start run stops at the first 50 ps mark at which every pair has passed +-50 mV and crossed zero at least
+# this many times each way, which is where its check first passed on the fixed-length start runs kept from
+# before. The check is still judged on the run, and a run that fails it there runs again to the limit.
 EVENT_LEVEL = 0.05
 EVENT_CHECK = 50e-12
 STEADY_COUNTS = (4, 5)
@@ -481,7 +481,7 @@ class Bench:
                    nodeset=None):
         """Deck of one start with the bypass held: enable given as a pwl, or high; ring nodes from initial.
 
-        With events, the run stops early once every pair has passed the event level that many times each way.
+        With events (passes of the event level, zero crossings), the run stops once every pair has reached both.
         """
         deck = "\n".join(line for line in OSCILLATOR.read_text().split("\n")
                          if not (line.split() and line.split()[0] in START_LEAVES_OUT))
