@@ -263,20 +263,29 @@ Ring bench CPU
         - 3.528
         - 1
       * - 105 °C, after, 16 seeds
-        - AFTER105
-        - 
-        - 
-        - 
-        - 
-        - 
+        - 13.83
+        - 2.2759
+        - 5.4008
+        - 20.353
+        - 3.528
+        - 1 (every seed)
+      * - -20 °C, wire load 2, after
+        - 3.21
+        - 2.1688
+        - 5.5523
+        - 26.302
+        - not run
+        - not run
 
    The band and drift figures are the same to the last digit, because their decks did not change and
    ngspice repeats a deck exactly, so the run-to-run spread of the same deck is zero. The CPU of those
    unchanged decks moved from 4.9 to 5.3 minutes between the two runs at -20 °C, which is the shared
    machine's load. Of the 16.34 minutes at -20 °C, the tuning runs took 3.5, the hold runs 1.7, the
    ramps 5.0 (about 2.6 ns at 1.999 ps each after the ring parts, because the first cycles are slow
-   while the bias still rises) and the static starts 5.9 (about 1.2 ns each). The goal of about 6
-   CPU minutes for a run with starts is not reached.
+   while the bias still rises) and the static starts 5.9 (about 1.2 ns each). At 105 °C the same
+   parts took 2.8, 1.9, 3.9 and 5.0 minutes. The goal of about 6 CPU minutes for a run with starts is
+   not reached, since the 48 start runs alone take 9 to 11. The run at wire load 2 meets its goal of
+   about 3.
 
 presc23 and swallow
 -------------------
