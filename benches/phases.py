@@ -25,14 +25,16 @@ COUNTER_CLOCK = "2f"
 # a running state, ph k lagging ph0 by k times 45 degrees, so every run starts the ring alike
 RUNNING = (0.415, 0.356, 0.215, 0.074, 0.015, 0.074, 0.215, 0.356)
 
-TUNE_SETTLE_CYCLES = 1
-TUNE_CYCLES = 1.6
+# at ss the spacing and duty still fall by up to 0.1 ps and 0.08% from the first cycle after the operating point
+# to the third, and by up to 0.5 ps before it, so the settle is not cut below a cycle
+SETTLE_CYCLES = 1
+MEASURED_CYCLES = 1.2
 TUNE_RUNS = 8
 TUNE_TOLERANCE = 0.004
 # the slowest band's frequency as a share of the target, for the length of its tuning run
 SLOWEST = 0.6
-SEED_SETTLE_CYCLES = 1
-SEED_CYCLES = 1.6
+# d ln f / d code at mid-code, 2.2e-4 to 3.0e-4 over the corners, places the search's second code only
+SLOPE_GUESS = 2.6e-4
 SEED_RUNS = 2
 SEED_TOLERANCE = 0.01
 # nets that swing by more than this are held through the next run's operating point
@@ -118,17 +120,22 @@ def spacing_errors(edges, period):
 
 
 def high_share(time, voltage, level, period):
-    """Mean high time as a share of period, from each rising edge whose falling edge follows in the waveform."""
+    """Mean high time as a share of period, from the whole high pulses, else from the whole low pulses.
+
+    A window of a period and a fifth holds a whole high or a whole low pulse of any clock near 50% duty.
+    """
     rising = measure.edges(time, voltage, level)
     falling = measure.edges(time, voltage, level, rising=False)
-    index = np.searchsorted(falling, rising)
-    whole = index < falling.size
-    if not np.any(whole):
-        raise measure.MeasurementError("no whole high pulse")
-    highs = falling[index[whole]] - rising[whole]
-    if np.any(highs >= period):
-        raise measure.MeasurementError("a high pulse lasts a period or more")
-    return float(np.mean(highs)) / period
+    for starts, ends, high in ((rising, falling, True), (falling, rising, False)):
+        index = np.searchsorted(ends, starts)
+        whole = index < ends.size
+        if np.any(whole):
+            widths = ends[index[whole]] - starts[whole]
+            if np.any(widths >= period):
+                raise measure.MeasurementError(f"a {'high' if high else 'low'} pulse lasts a period or more")
+            share = float(np.mean(widths)) / period
+            return share if high else 1 - share
+    raise measure.MeasurementError("no whole high or low pulse")
 
 
 def worst(values):
@@ -175,7 +182,7 @@ def pair_frequency(data, start):
 def phase_figures(data, vdd, start):
     """Frequency, duty extremes and spacing of the buffered phases, and the ring's own spacing.
 
-    The period is the ring's, so a window of one and a half periods is enough.
+    The period is the ring's, so a window of a period and a fifth is enough.
     """
     full = vector(data, "time")
     keep = full >= start
@@ -453,8 +460,8 @@ class Bench:
         the levels of vctl and irep for the probe, and its waveforms for the tuned setting's figures.
         """
         period = 1 / expected
-        start = TUNE_SETTLE_CYCLES * period
-        stop = start + TUNE_CYCLES * period
+        start = SETTLE_CYCLES * period
+        stop = start + MEASURED_CYCLES * period
         data = self.simulate(f"tune_b{band}_c{code}", self.body(band, code), stop, state=self.state)
         self.state = moving_state(data)
         self.levels = {net: float(np.mean(vector(data, f"v({net})"))) for net in ("vctl", "irep")}
@@ -484,8 +491,8 @@ class Bench:
     def seed_run(self, band, code, target, seed, attempt):
         """Figures of one seed at a band and code, started from the tuned run's moving nets."""
         period = 1 / target
-        start = SEED_SETTLE_CYCLES * period
-        stop = start + SEED_CYCLES * period
+        start = SETTLE_CYCLES * period
+        stop = start + MEASURED_CYCLES * period
         saved = [f"v(ph{phase})" for phase in range(PHASES)] + [f"v(out{phase})" for phase in range(PHASES)]
         data = self.simulate(f"seed{seed}_{attempt}", self.body(band, code), stop, saved, seed=seed, state=self.state)
         return phase_figures(data, self.vdd, start)
@@ -565,21 +572,27 @@ def tune(bench, target):
         return bench.frequency(band, code, expected)
 
     # band, code 0 being the fastest
-    ends = {0: 1 / run(0, middle), slowest: 1 / run(slowest, middle, SLOWEST * target)}
-    step = band_step(ends)
-    band = int(round((1 / target - ends[0]) / step))
+    middles = {0: run(0, middle), slowest: run(slowest, middle, SLOWEST * target)}
+    step = band_step({band: 1 / found for band, found in middles.items()})
+    band = int(round((1 / target - 1 / middles[0]) / step))
     if not 0 <= band <= slowest:
-        raise BenchError(f"no band reaches {target / 1e9:g} GHz at mid-code (ends at {1e-9 / ends[0]:.3f} and "
-                         f"{1e-9 / ends[slowest]:.3f} GHz)")
-    found = run(band, middle)
-    better = band + int(round((1 / target - 1 / found) / step))
+        raise BenchError(f"no band reaches {target / 1e9:g} GHz at mid-code (ends at {middles[0] / 1e9:.3f} and "
+                         f"{middles[slowest] / 1e9:.3f} GHz)")
+    if band not in middles:
+        middles[band] = run(band, middle)
+    better = band + int(round((1 / target - 1 / middles[band]) / step))
     if better != band and 0 <= better <= slowest:
         band = better
-        found = run(band, middle)
+        if band not in middles:
+            middles[band] = run(band, middle)
 
-    # code, always from two points at least so that gamma is known
+    # code, always from two points at least 32 codes apart, so that gamma is known
+    found = middles[band]
     points = {middle: found}
-    second = middle + (blocks.codes // 8 if found < target else -blocks.codes // 8)
+    guess = math.log(target / found) / SLOPE_GUESS
+    least = 32
+    second = middle + int(round(math.copysign(max(abs(guess), least), guess)))
+    second = min(max(second, 0), blocks.codes - 1)
     points[second] = run(band, second)
     code = second
     while abs(points[code] / target - 1) > TUNE_TOLERANCE:

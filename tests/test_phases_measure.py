@@ -166,6 +166,21 @@ def test_ring_figures_of_a_known_run():
     assert figures["buffer_delay_spread_ps"] == pytest.approx(1.0, abs=0.02)
 
 
+@pytest.mark.parametrize("start", [1.0e-9, 1.0e-9 + 0.3 * PERIOD, 1.0e-9 + 0.6 * PERIOD, 1.0e-9 + 0.9 * PERIOD])
+def test_ring_figures_from_the_measured_window(start):
+    delays = np.full(8, 33e-12)
+    delays[5] = 34e-12
+    duty = np.full(8, 0.5)
+    duty[2], duty[7] = 0.485, 0.512
+    data = ring_run(delays, duty=duty)
+    keep = data["time"] <= start + phases_bench.MEASURED_CYCLES * PERIOD
+    figures = phases_bench.phase_figures({name: values[keep] for name, values in data.items()}, 0.7, start)
+    assert figures["frequency_ghz"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["duty_min_pct"] == pytest.approx(48.5, abs=0.1)
+    assert figures["duty_max_pct"] == pytest.approx(51.2, abs=0.1)
+    assert figures["spacing_error_ps"] == pytest.approx(1.0, abs=0.02)
+
+
 def test_ring_figures_separate_ring_and_buffer():
     spacing = np.zeros(8)
     spacing[2] = spacing[6] = -1.5e-12
@@ -302,6 +317,17 @@ def test_tune_reaches_the_target_and_ends_on_it(target):
     assert len(ring.runs) <= phases_bench.TUNE_RUNS
 
 
+def test_tune_runs_no_setting_twice():
+    for target in (3.0e9, 4.0e9, 5.1e9, 2.26e9):
+        ring = ModelRing()
+        tuning = phases_bench.tune(ring, target)
+        assert len(set(ring.runs)) == len(ring.runs)
+        assert len(ring.runs) <= 5
+        assert tuning.frequency == pytest.approx(target, rel=phases_bench.TUNE_TOLERANCE)
+    # an end band is taken from its own run at mid-code
+    assert ring.runs[:2] == [(0, 512), (15, 512)] and tuning.band == 15
+
+
 def test_tune_out_of_range_fails():
     with pytest.raises(phases_bench.BenchError):
         phases_bench.tune(ModelRing(), 9e9)
@@ -333,12 +359,29 @@ def test_high_share_of_a_known_clock():
         pytest.approx(0.47, abs=1e-3)
 
 
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_high_share_from_a_low_pulse_alone(duty):
+    time = np.arange(0, 2e-9, STEP)
+    # rising 0.85 periods into a window of 1.2, so it holds a whole low pulse and no whole high one
+    start = 20e-12 + 3 * PERIOD - 0.85 * PERIOD
+    keep = (time > start) & (time < start + 1.2 * PERIOD)
+    voltage = clock(time[keep], 20e-12, duty=duty)
+    rising = measure.edges(time[keep], voltage, 0.35)
+    falling = measure.edges(time[keep], voltage, 0.35, rising=False)
+    assert np.searchsorted(falling, rising).max() == falling.size
+    assert phases_bench.high_share(time[keep], voltage, 0.35, PERIOD) == pytest.approx(duty, abs=1e-3)
+
+
 def test_high_share_without_a_whole_pulse_fails():
     time = np.arange(0, 1e-9, STEP)
     with pytest.raises(measure.MeasurementError):
         phases_bench.high_share(time, np.full(time.size, 0.7), 0.35, PERIOD)
     with pytest.raises(measure.MeasurementError):
         phases_bench.high_share(time, clock(time, 20e-12, duty=0.5), 0.35, PERIOD / 4)
+    # a lone falling edge leaves neither a whole high nor a whole low pulse
+    keep = (time > 20e-12 + 0.2 * PERIOD) & (time < 20e-12 + 0.8 * PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.high_share(time[keep], clock(time[keep], 20e-12, duty=0.5), 0.35, PERIOD)
 
 
 def test_probe_currents_are_read_in_their_codes():
