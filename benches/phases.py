@@ -25,9 +25,9 @@ COUNTER_CLOCK = "2f"
 # a running state, ph k lagging ph0 by k times 45 degrees, so every run starts the ring alike
 RUNNING = (0.415, 0.356, 0.215, 0.074, 0.015, 0.074, 0.215, 0.356)
 
-# at ss the spacing and duty still fall by up to 0.1 ps and 0.08% from the first cycle after the operating point
-# to the third, and by up to 0.5 ps before it, so the settle is not cut below a cycle
-SETTLE_CYCLES = 1
+# with the off bank nodes carried over, spacing and duty move by at most 0.02 ps and 0.01% between a window from
+# half a cycle after the operating point and one from two or three cycles (ss and ff, seeds three bands away)
+SETTLE_CYCLES = 0.5
 MEASURED_CYCLES = 1.2
 TUNE_RUNS = 8
 TUNE_TOLERANCE = 0.004
@@ -227,6 +227,30 @@ def numbered(ports, stem):
     return [f"{stem}{index}" for index in found]
 
 
+def bank_nodes(netlist, bits):
+    """{node: (phase, bit)} of the ring's band bank, each node lying between a band switch and a capacitor to a
+    phase."""
+    found = re.search(r"(?ims)^\s*\.subckt\s+ring\s.*?$(.*?)^\s*\.ends", netlist)
+    if not found:
+        raise BenchError("the netlist holds no subckt ring")
+    lines = [line.split("$")[0].split() for line in found[1].lower().split("\n")]
+    switches = {}
+    for words in lines:
+        if len(words) >= 5 and words[0].startswith("n") and re.fullmatch(r"band\d+", words[2]):
+            node = words[1] if words[1] != "vss" else words[3]
+            switches[node] = int(words[2][4:])
+    banks = {}
+    for words in lines:
+        if len(words) >= 4 and words[0].startswith("c"):
+            for node, other in ((words[1], words[2]), (words[2], words[1])):
+                phase = re.fullmatch(r"ph(\d+)", other)
+                if node in switches and phase:
+                    banks[node] = (int(phase[1]), switches[node])
+    if not banks or any(bit >= bits for _, bit in banks.values()):
+        raise BenchError("the ring's band switches and bank capacitors were not found")
+    return banks
+
+
 class Blocks:
     """The cells' netlist (signoff's, or the block files by hand) and the widths of the ring's and dac's codes."""
 
@@ -239,6 +263,7 @@ class Blocks:
         self.ring_ports = subckt_ports(self.text, "ring")
         self.band_bits = len(numbered(self.ring_ports, "band"))
         self.code_bits = len(numbered(subckt_ports(self.text, "idac"), "code"))
+        self.banks = bank_nodes(self.text, self.band_bits)
         for port in ["vdd", "vss", "vctl"] + [f"ph{phase}" for phase in range(PHASES)]:
             if port not in self.ring_ports:
                 raise BenchError(f"the ring has no port {port}")
@@ -336,6 +361,26 @@ def moving_state(data, swing=MOVING):
     return state
 
 
+def bank_start(state, band, state_band, banks):
+    """The ring's phases and the bank nodes behind the off switches of band, from a state left at state_band.
+
+    A node behind an off switch pumps itself up over many cycles as its phase swings below ground, so its level
+    is carried over, from the node itself where its switch was off before too, else as the mean of the same
+    phase's nodes that were off. Every capacitor scales with its switch, so these sit at about one level.
+    """
+    start = {net: value for net, value in state.items() if re.fullmatch(r"ph\d+", net)}
+    before = {}
+    for node, (phase, bit) in banks.items():
+        if not (state_band >> bit) & 1 and f"xring.{node}" in state:
+            before.setdefault(phase, {})[bit] = state[f"xring.{node}"]
+    for node, (phase, bit) in banks.items():
+        if (band >> bit) & 1 or phase not in before:
+            continue
+        levels = before[phase]
+        start[f"xring.{node}"] = levels[bit] if bit in levels else float(np.mean(list(levels.values())))
+    return start
+
+
 def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=GMIN_STEPS):
     """A whole deck: header, blocks, body, and a transient that writes the saved vectors (every net when saved is None).
 
@@ -412,6 +457,7 @@ class Bench:
         # paths relative to the run folder, since ngspice may lower the case of a line
         (self.folder / "blocks.spice").write_text(self.blocks.text)
         self.state = None
+        self.state_band = None
         self.levels = None
         self.last = None
 
@@ -426,17 +472,25 @@ class Bench:
             (self.folder / name).write_text(mismatch.netlist(self.blocks.text, self.sigma))
         return mismatch.header(self.header, seed), name
 
-    def simulate(self, name, body, stop, saved=None, seed=None, state=None):
+    def simulate(self, name, body, stop, saved=None, seed=None, state=None, band=None):
         """One run, every net saved when saved is None; with a seed, every device gets its threshold draw.
 
-        The operating point is solved with the ring's phases held at state, else with every moving net held,
-        else with the ring in its running state, each with twenty gmin steps and then with ngspice's own
-        stepping. Only a failed operating point moves on to the next start.
+        The operating point is solved with the ring's phases and, given the band, its off bank nodes held at
+        state, else with the phases alone, else with every moving net held, else with the ring in its running
+        state, each with twenty gmin steps and then with ngspice's own stepping. Only a failed operating point
+        moves on to the next start.
         """
         header, netlist = self.netlist(seed)
         phases_only = None if state is None else {net: value for net, value in state.items()
                                                   if re.fullmatch(r"ph\d+", net)}
-        starts = [start for start in (phases_only, state, None) if start or start is None]
+        banks = None
+        if state is not None and band is not None and self.state_band is not None:
+            banks = bank_start(state, band, self.state_band, self.blocks.banks)
+        starts = []
+        for start in (banks, phases_only, state):
+            if start and start not in starts:
+                starts.append(start)
+        starts.append(None)
         tries = [(start, steps) for start in starts for steps in (GMIN_STEPS, 0)]
         for index, (start, steps) in enumerate(tries):
             try:
@@ -462,8 +516,9 @@ class Bench:
         period = 1 / expected
         start = SETTLE_CYCLES * period
         stop = start + MEASURED_CYCLES * period
-        data = self.simulate(f"tune_b{band}_c{code}", self.body(band, code), stop, state=self.state)
+        data = self.simulate(f"tune_b{band}_c{code}", self.body(band, code), stop, state=self.state, band=band)
         self.state = moving_state(data)
+        self.state_band = band
         self.levels = {net: float(np.mean(vector(data, f"v({net})"))) for net in ("vctl", "irep")}
         self.last = data, start
         found = pair_frequency(data, start)
@@ -494,7 +549,8 @@ class Bench:
         start = SETTLE_CYCLES * period
         stop = start + MEASURED_CYCLES * period
         saved = [f"v(ph{phase})" for phase in range(PHASES)] + [f"v(out{phase})" for phase in range(PHASES)]
-        data = self.simulate(f"seed{seed}_{attempt}", self.body(band, code), stop, saved, seed=seed, state=self.state)
+        data = self.simulate(f"seed{seed}_{attempt}", self.body(band, code), stop, saved, seed=seed, state=self.state,
+                             band=band)
         return phase_figures(data, self.vdd, start)
 
 

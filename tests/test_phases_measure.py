@@ -348,6 +348,49 @@ def test_moving_nets_are_held_and_sources_left_out():
         phases_bench.moving_state({"time": np.array([0.0, 1.0]), "v(vctl)": np.array([0.37, 0.37])})
 
 
+BANK_RING = """.subckt ring vdd vss vctl band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+cfixed0 ph0 vss 96f
+cband0_0 ph0 bank0_0 {24f*cscale}
+nswitch0_0 bank0_0 band0 vss vss nmos_slvt nfin=24 l=21n $ a comment with band1
+cband0_1 bank0_1 ph0 {48f*cscale}
+nswitch0_1 vss band1 bank0_1 vss nmos_slvt nfin=48 l=21n
+cband1_0 ph1 bank1_0 {24f*cscale}
+nswitch1_0 bank1_0 band0 vss vss nmos_slvt nfin=24 l=21n
+cband1_1 ph1 bank1_1 {48f*cscale}
+nswitch1_1 bank1_1 band1 vss vss nmos_slvt nfin=48 l=21n
+.ends ring
+"""
+
+
+def test_bank_nodes_from_the_ring():
+    banks = phases_bench.bank_nodes(BANK_RING, 2)
+    assert banks == {"bank0_0": (0, 0), "bank0_1": (0, 1), "bank1_0": (1, 0), "bank1_1": (1, 1)}
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.bank_nodes(BANK_RING, 1)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.bank_nodes(BANK_RING.replace("cband", "rband"), 2)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.bank_nodes(BANK_RING.replace(".subckt ring", ".subckt other"), 2)
+
+
+def test_bank_start_carries_the_off_nodes_over():
+    banks = phases_bench.bank_nodes(BANK_RING, 2)
+    # left by a run at band 1: bit 0 on, bit 1 off
+    state = {"ph0": 0.4, "ph1": 0.02, "vctl": 0.3, "xring.bank0_1": 0.12, "xring.bank1_1": 0.07,
+             "xring.bank0_0": 0.001}
+    # same band: the off nodes held where they were, the on ones left free
+    assert phases_bench.bank_start(state, 1, 1, banks) == {"ph0": 0.4, "ph1": 0.02, "xring.bank0_1": 0.12,
+                                                            "xring.bank1_1": 0.07}
+    # band 0: bit 0 turns off and takes its phase's off level
+    assert phases_bench.bank_start(state, 0, 1, banks) == {"ph0": 0.4, "ph1": 0.02, "xring.bank0_0": 0.12,
+                                                            "xring.bank0_1": 0.12, "xring.bank1_0": 0.07,
+                                                            "xring.bank1_1": 0.07}
+    # band 3: every switch on, the phases alone
+    assert phases_bench.bank_start(state, 3, 1, banks) == {"ph0": 0.4, "ph1": 0.02}
+    # left by band 3, nothing was off, so nothing is carried over
+    assert phases_bench.bank_start(state, 0, 3, banks) == {"ph0": 0.4, "ph1": 0.02}
+
+
 def test_high_share_of_a_known_clock():
     time = np.arange(0, 2e-9, STEP)
     for duty in (0.47, 0.53):
@@ -476,3 +519,26 @@ def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeyp
         assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0] and "gminsteps=20" in decks[0]
         assert "v(xbuf0.latchp)" not in decks[1] and "v(ph0)=0.4" in decks[1] and "gminsteps" not in decks[1]
         assert "v(xbuf0.latchp)=0.6" in decks[2] and "gminsteps=20" in decks[2]
+
+
+def test_first_start_holds_the_off_bank_nodes(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) < 3:
+            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise phases_bench.ngspice.SimulationFailed("failed")
+        (folder / f"{name}.raw").write_text("")
+        return ""
+
+    monkeypatch.setattr(phases_bench.ngspice, "run", run)
+    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    bench = fake_bench(tmp_path)
+    bench.blocks.banks = phases_bench.bank_nodes(BANK_RING, 2)
+    bench.state_band = 1
+    state = {"ph0": 0.4, "ph1": 0.02, "xring.bank0_1": 0.12, "xbuf0.latchp": 0.6}
+    bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state, band=1)
+    assert "v(xring.bank0_1)=0.12" in decks[0] and "v(xbuf0.latchp)" not in decks[0]
+    assert "v(xring.bank0_1)=0.12" in decks[1] and "gminsteps" not in decks[1]
+    assert "v(xring.bank0_1)" not in decks[2] and "v(ph0)=0.4" in decks[2]
