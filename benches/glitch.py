@@ -146,24 +146,25 @@ def controls(blocks, steps):
 
 
 def walk_bands(bench):
-    """Bands whose mid-code frequency lies nearest LOW and HIGH, from the end bands and a check near HIGH."""
+    """Bands whose mid-code frequency lies nearest LOW and HIGH, from the end bands and a check near HIGH.
+
+    A frequency past an end band at mid-code takes that end band, since the walk's codes reach beyond mid-code.
+    """
     blocks = bench.blocks
     middle = blocks.codes // 2
     slowest = blocks.bands - 1
     ends = {0: 1 / bench.frequency(0, middle, HIGH),
             slowest: 1 / bench.frequency(slowest, middle, phases.SLOWEST * HIGH)}
     step = phases.band_step(ends)
-    high_band = int(round((1 / HIGH - ends[0]) / step))
-    if not 0 <= high_band <= slowest:
-        raise GlitchError(f"no band reaches {HIGH / 1e9:g} GHz at mid-code")
+    high_band = min(max(int(round((1 / HIGH - ends[0]) / step)), 0), slowest)
     period = ends[high_band] if high_band in ends else 1 / bench.frequency(high_band, middle, HIGH)
     better = high_band + int(round((1 / HIGH - period) / step))
     if better != high_band and 0 <= better <= slowest:
         high_band = better
         period = 1 / bench.frequency(high_band, middle, HIGH)
-    low_band = high_band + int(round((1 / LOW - period) / step))
-    if not high_band < low_band <= slowest:
-        raise GlitchError(f"no band above {high_band} reaches {LOW / 1e9:g} GHz at mid-code")
+    low_band = min(high_band + int(round((1 / LOW - period) / step)), slowest)
+    if low_band <= high_band:
+        raise GlitchError(f"no band above {high_band} lies nearer {LOW / 1e9:g} GHz at mid-code")
     return low_band, high_band
 
 

@@ -35,7 +35,7 @@ TUNE_TOLERANCE = 0.004
 SLOWEST = 0.6
 # d ln f / d code at mid-code, 2.2e-4 to 3.0e-4 over the corners, places the search's second code only
 SLOPE_GUESS = 2.6e-4
-SEED_RUNS = 2
+SEED_RUNS = 3
 SEED_TOLERANCE = 0.01
 # nets that swing by more than this are held through the next run's operating point
 MOVING = 0.1
@@ -612,7 +612,8 @@ class Tuning:
 
 
 def tune(bench, target):
-    """Band nearest target at mid-code, then the dac code within the tolerance, in at most TUNE_RUNS runs.
+    """Band nearest target at mid-code, or the end band nearest it, then the dac code within the tolerance, in at
+    most TUNE_RUNS runs.
 
     The last run is always at the setting returned, so the seeds start from its state.
     """
@@ -630,10 +631,8 @@ def tune(bench, target):
     # band, code 0 being the fastest
     middles = {0: run(0, middle), slowest: run(slowest, middle, SLOWEST * target)}
     step = band_step({band: 1 / found for band, found in middles.items()})
-    band = int(round((1 / target - 1 / middles[0]) / step))
-    if not 0 <= band <= slowest:
-        raise BenchError(f"no band reaches {target / 1e9:g} GHz at mid-code (ends at {middles[0] / 1e9:.3f} and "
-                         f"{middles[slowest] / 1e9:.3f} GHz)")
+    # past an end band at mid-code the dac may still reach the target, which the code search finds out
+    band = min(max(int(round((1 / target - 1 / middles[0]) / step)), 0), slowest)
     if band not in middles:
         middles[band] = run(band, middle)
     better = band + int(round((1 / target - 1 / middles[band]) / step))

@@ -137,6 +137,13 @@ def test_walk_bands_are_those_nearest_the_two_frequencies():
     assert len(ring.runs) <= 4
 
 
+def test_walk_past_the_slowest_band_ends_on_it():
+    ring = ModelRing()
+    # the slowest band runs at 3.125 GHz at mid-code
+    ring.frequency = lambda band, code, expected: 1 / (200e-12 + 8e-12 * band)
+    assert glitch.walk_bands(ring) == (15, 6)
+
+
 def test_walk_bands_out_of_reach_fail():
     ring = ModelRing()
     ring.frequency = lambda band, code, expected: 1 / (400e-12 + 16e-12 * band)

@@ -328,6 +328,15 @@ def test_tune_runs_no_setting_twice():
     assert ring.runs[:2] == [(0, 512), (15, 512)] and tuning.band == 15
 
 
+def test_tune_past_the_slowest_band_at_mid_code_goes_on_below_it():
+    ring = ModelRing()
+    tuning = phases_bench.tune(ring, 2.1e9)
+    assert tuning.band == 15 and tuning.code < 512
+    assert tuning.frequency == pytest.approx(2.1e9, rel=phases_bench.TUNE_TOLERANCE)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.tune(ModelRing(), 1.95e9)
+
+
 def test_tune_out_of_range_fails():
     with pytest.raises(phases_bench.BenchError):
         phases_bench.tune(ModelRing(), 9e9)
