@@ -667,24 +667,39 @@ def tune(bench, target):
 
 
 def seed_figures(bench, tuning, target, seed):
-    """Figures of one seed with the dac reloaded for the seed's own bias current, and once more if the ring
-    still misses target by more than SEED_TOLERANCE."""
+    """Figures of one seed with the dac reloaded for the seed's own bias current, and run again while the ring
+    misses target by more than SEED_TOLERANCE, up to SEED_RUNS runs.
+
+    A second run in a band takes the secant through the seed's own runs there, since under mismatch the dac's
+    carry into its top bit can step by tens of LSBs, which the tuned gain does not know.
+    """
     scale = bench.currents([tuning.code], seed)[tuning.code] / tuning.current
     band, code = tuning.setting(target, scale)
+    points = {}
     for attempt in range(SEED_RUNS):
+        runs = attempt + 1
         figures = bench.seed_run(band, code, target, seed, attempt)
-        error = figures["frequency_ghz"] * 1e9 / target - 1
+        found = figures["frequency_ghz"] * 1e9
         figures |= {"band": band, "code": code, "current_scale": scale}
-        if abs(error) <= SEED_TOLERANCE:
+        if abs(found / target - 1) <= SEED_TOLERANCE:
             return figures
+        points.setdefault(band, {})[code] = found
+        if len(points[band]) >= 2:
+            try:
+                code = code_for(points[band], target, tuning.codes)
+            except BenchError:
+                break
+            if code in points[band]:
+                break
+            continue
         # the ring's own mismatch moves it too, taken here as a further change of current
-        scale *= (1 + error) ** (1 / tuning.gamma)
+        scale *= (found / target) ** (1 / tuning.gamma)
         if tuning.setting(target, scale) == (band, code):
             break
         band, code = tuning.setting(target, scale)
     raise BenchError(f"the ring ran at {figures['frequency_ghz']:.4f} GHz at band {figures['band']}, code "
                      f"{figures['code']} with {figures['current_scale']:.3f} times the nominal dac current, "
-                     f"after {SEED_RUNS} runs")
+                     f"after {runs} runs")
 
 
 def cpu_minutes():

@@ -551,3 +551,50 @@ def test_first_start_holds_the_off_bank_nodes(tmp_path, monkeypatch):
     assert "v(xring.bank0_1)=0.12" in decks[0] and "v(xbuf0.latchp)" not in decks[0]
     assert "v(xring.bank0_1)=0.12" in decks[1] and "gminsteps" not in decks[1]
     assert "v(xring.bank0_1)" not in decks[2] and "v(ph0)=0.4" in decks[2]
+
+
+class SeedRing:
+    """A seed of ModelRing's ring whose dac steps up by a further 2.5% at the carry into its top bit."""
+
+    def __init__(self, scale=1.0, step=0.025):
+        self.scale, self.step, self.runs = scale, step, []
+
+    def current(self, code):
+        return self.scale * 1.5e-3 * (1 + 0.4 * (code - 512) / 1024 + (self.step if code >= 512 else 0))
+
+    def currents(self, codes, seed=None):
+        return {code: self.current(code) for code in codes}
+
+    def seed_run(self, band, code, target, seed, attempt):
+        self.runs.append((band, code))
+        frequency = (self.current(code) / 1.5e-3) ** 0.6 / (200e-12 + 16e-12 * band)
+        return {"frequency_ghz": frequency / 1e9}
+
+
+def seed_tuning():
+    # ModelRing tuned at 4 GHz: band 3 at code 480 gives 4.0 GHz within 0.1%
+    step = 16e-12
+    current = 1.5e-3 * (1 + 0.4 * (480 - 512) / 1024)
+    frequency = (current / 1.5e-3) ** 0.6 / (200e-12 + 3 * step)
+    return phases_bench.Tuning(3, 480, frequency, step, current, 1.5e-3 * 0.4 / 1024, 0.6, 16, 1024)
+
+
+def test_seed_run_at_the_model_setting():
+    ring = SeedRing(step=0.0)
+    figures = phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+    assert len(ring.runs) == 1
+    assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
+
+
+def test_seed_across_a_dac_carry_step_takes_the_secant():
+    # 2.5% more current from code 512 up lifts the ring by 1.5%, so the model lands on either side of the target
+    ring = SeedRing(scale=0.975)
+    figures = phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+    assert 2 <= len(ring.runs) <= phases_bench.SEED_RUNS
+    assert len({band for band, _ in ring.runs}) == 1
+    assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
+
+
+def test_seed_out_of_reach_fails():
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.seed_figures(SeedRing(scale=0.3), seed_tuning(), 4e9, 1)
