@@ -35,7 +35,9 @@ TUNE_TOLERANCE = 0.004
 SLOWEST = 0.6
 # d ln f / d code at mid-code, 2.2e-4 to 3.0e-4 over the corners, places the search's second code only
 SLOPE_GUESS = 2.6e-4
-SEED_RUNS = 3
+SEED_RUNS = 5
+# a carry gap wider than the tolerance keeps a band's secant off target, so a band gets three runs at most
+BAND_RUNS = 3
 SEED_TOLERANCE = 0.01
 # nets that swing by more than this are held through the next run's operating point
 MOVING = 0.1
@@ -586,8 +588,9 @@ class Tuning:
         self.band, self.code, self.frequency, self.step = band, code, frequency, step
         self.current, self.lsb, self.gamma, self.bands, self.codes = current, lsb, gamma, bands, codes
 
-    def setting(self, target, scale):
-        """(band, code) for target when the dac current is scale times the nominal one, the code nearest mid-code.
+    def setting(self, target, scale, excluded=()):
+        """(band, code) for target when the dac current is scale times the nominal one, the code nearest mid-code,
+        in a band not excluded.
 
         Every band is assumed to keep gamma, and a band step to add step to the period at a fixed current. Where
         no code of any band reaches target, the code is clipped in the band that comes nearest.
@@ -595,6 +598,8 @@ class Tuning:
         period = 1 / self.frequency
         best = None
         for band in range(self.bands):
+            if band in excluded:
+                continue
             shifted = period + self.step * (band - self.band)
             if shifted <= 0:
                 continue
@@ -607,7 +612,7 @@ class Tuning:
             if best is None or rank < best[0]:
                 best = (rank, band, clipped)
         if best is None:
-            raise BenchError("no band has a positive period")
+            raise BenchError("no band left has a positive period")
         return best[1], int(round(best[2]))
 
 
@@ -670,12 +675,13 @@ def seed_figures(bench, tuning, target, seed):
     """Figures of one seed with the dac reloaded for the seed's own bias current, and run again while the ring
     misses target by more than SEED_TOLERANCE, up to SEED_RUNS runs.
 
-    A second run in a band takes the secant through the seed's own runs there, since under mismatch the dac's
-    carry into its top bit can step by tens of LSBs, which the tuned gain does not know.
+    A second run in a band moves the code by the tuned gain, and a third takes the secant through the seed's own
+    runs there, since under mismatch the dac's carry into its top bit can step by tens of LSBs either way. A band
+    where the secant makes no progress, or that has had BAND_RUNS runs, is left for the next one the gain gives.
     """
     scale = bench.currents([tuning.code], seed)[tuning.code] / tuning.current
     band, code = tuning.setting(target, scale)
-    points = {}
+    points, excluded = {}, set()
     for attempt in range(SEED_RUNS):
         runs = attempt + 1
         figures = bench.seed_run(band, code, target, seed, attempt)
@@ -683,20 +689,26 @@ def seed_figures(bench, tuning, target, seed):
         figures |= {"band": band, "code": code, "current_scale": scale}
         if abs(found / target - 1) <= SEED_TOLERANCE:
             return figures
+        slowest_end = band == tuning.bands - 1 and code == 0 and found > target
+        fastest_end = band == 0 and code == tuning.codes - 1 and found < target
+        if slowest_end or fastest_end:
+            break
         points.setdefault(band, {})[code] = found
-        if len(points[band]) >= 2:
+        if len(points[band]) == 1:
+            # the ring's own mismatch moves it too, taken here as a further change of current
+            scale *= (found / target) ** (1 / tuning.gamma)
+            code = tuning.setting(target, scale, set(range(tuning.bands)) - {band})[1]
+        else:
             try:
                 code = code_for(points[band], target, tuning.codes)
             except BenchError:
-                break
-            if code in points[band]:
-                break
+                code = None
+        if code is not None and code not in points[band] and len(points[band]) < BAND_RUNS:
             continue
-        # the ring's own mismatch moves it too, taken here as a further change of current
-        scale *= (found / target) ** (1 / tuning.gamma)
-        if tuning.setting(target, scale) == (band, code):
+        excluded.add(band)
+        if len(excluded) == tuning.bands:
             break
-        band, code = tuning.setting(target, scale)
+        band, code = tuning.setting(target, scale, excluded)
     raise BenchError(f"the ring ran at {figures['frequency_ghz']:.4f} GHz at band {figures['band']}, code "
                      f"{figures['code']} with {figures['current_scale']:.3f} times the nominal dac current, "
                      f"after {runs} runs")

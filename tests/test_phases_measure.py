@@ -595,6 +595,27 @@ def test_seed_across_a_dac_carry_step_takes_the_secant():
     assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
 
 
-def test_seed_out_of_reach_fails():
-    with pytest.raises(phases_bench.BenchError):
-        phases_bench.seed_figures(SeedRing(scale=0.3), seed_tuning(), 4e9, 1)
+def test_seed_across_a_dac_carry_gap_moves_to_another_band():
+    # 5% at code 512 moves the ring by 3%, more than the tolerance on both sides, in band 3
+    ring = SeedRing(scale=0.96, step=0.05)
+    figures = phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+    assert len(ring.runs) <= phases_bench.SEED_RUNS
+    assert len({band for band, _ in ring.runs}) == 2
+    assert sum(band == ring.runs[0][0] for band, _ in ring.runs) <= phases_bench.BAND_RUNS
+    assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
+
+
+@pytest.mark.parametrize("scale", [0.95, 0.97, 1.05, 1.07])
+def test_seed_across_a_falling_dac_carry_reaches_the_target(scale):
+    ring = SeedRing(scale=scale, step=-0.05)
+    figures = phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+    assert len(ring.runs) <= phases_bench.SEED_RUNS
+    assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
+
+
+def test_seed_out_of_reach_fails_after_one_run():
+    for scale, end in ((0.3, (0, 1023)), (5.0, (15, 0))):
+        ring = SeedRing(scale=scale)
+        with pytest.raises(phases_bench.BenchError):
+            phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+        assert ring.runs == [end]
