@@ -25,15 +25,19 @@ COUNTER_CLOCK = "2f"
 # a running state, ph k lagging ph0 by k times 45 degrees, so every run starts the ring alike
 RUNNING = (0.415, 0.356, 0.215, 0.074, 0.015, 0.074, 0.215, 0.356)
 
-TUNE_SETTLE_CYCLES = 1
-TUNE_CYCLES = 1.6
+# with the off bank nodes carried over, spacing and duty move by at most 0.02 ps and 0.01% between a window from
+# half a cycle after the operating point and one from two or three cycles (ss and ff, seeds three bands away)
+SETTLE_CYCLES = 0.5
+MEASURED_CYCLES = 1.2
 TUNE_RUNS = 8
 TUNE_TOLERANCE = 0.004
 # the slowest band's frequency as a share of the target, for the length of its tuning run
 SLOWEST = 0.6
-SEED_SETTLE_CYCLES = 1
-SEED_CYCLES = 1.6
-SEED_RUNS = 2
+# d ln f / d code at mid-code, 2.2e-4 to 3.0e-4 over the corners, places the search's second code only
+SLOPE_GUESS = 2.6e-4
+SEED_RUNS = 5
+# a carry gap wider than the tolerance keeps a band's secant off target, so a band gets three runs at most
+BAND_RUNS = 3
 SEED_TOLERANCE = 0.01
 # nets that swing by more than this are held through the next run's operating point
 MOVING = 0.1
@@ -118,17 +122,22 @@ def spacing_errors(edges, period):
 
 
 def high_share(time, voltage, level, period):
-    """Mean high time as a share of period, from each rising edge whose falling edge follows in the waveform."""
+    """Mean high time as a share of period, from the whole high pulses, else from the whole low pulses.
+
+    A window of a period and a fifth holds a whole high or a whole low pulse of any clock near 50% duty.
+    """
     rising = measure.edges(time, voltage, level)
     falling = measure.edges(time, voltage, level, rising=False)
-    index = np.searchsorted(falling, rising)
-    whole = index < falling.size
-    if not np.any(whole):
-        raise measure.MeasurementError("no whole high pulse")
-    highs = falling[index[whole]] - rising[whole]
-    if np.any(highs >= period):
-        raise measure.MeasurementError("a high pulse lasts a period or more")
-    return float(np.mean(highs)) / period
+    for starts, ends, high in ((rising, falling, True), (falling, rising, False)):
+        index = np.searchsorted(ends, starts)
+        whole = index < ends.size
+        if np.any(whole):
+            widths = ends[index[whole]] - starts[whole]
+            if np.any(widths >= period):
+                raise measure.MeasurementError(f"a {'high' if high else 'low'} pulse lasts a period or more")
+            share = float(np.mean(widths)) / period
+            return share if high else 1 - share
+    raise measure.MeasurementError("no whole high or low pulse")
 
 
 def worst(values):
@@ -175,7 +184,7 @@ def pair_frequency(data, start):
 def phase_figures(data, vdd, start):
     """Frequency, duty extremes and spacing of the buffered phases, and the ring's own spacing.
 
-    The period is the ring's, so a window of one and a half periods is enough.
+    The period is the ring's, so a window of a period and a fifth is enough.
     """
     full = vector(data, "time")
     keep = full >= start
@@ -220,6 +229,30 @@ def numbered(ports, stem):
     return [f"{stem}{index}" for index in found]
 
 
+def bank_nodes(netlist, bits):
+    """{node: (phase, bit)} of the ring's band bank, each node lying between a band switch and a capacitor to a
+    phase."""
+    found = re.search(r"(?ims)^\s*\.subckt\s+ring\s.*?$(.*?)^\s*\.ends", netlist)
+    if not found:
+        raise BenchError("the netlist holds no subckt ring")
+    lines = [line.split("$")[0].split() for line in found[1].lower().split("\n")]
+    switches = {}
+    for words in lines:
+        if len(words) >= 5 and words[0].startswith("n") and re.fullmatch(r"band\d+", words[2]):
+            node = words[1] if words[1] != "vss" else words[3]
+            switches[node] = int(words[2][4:])
+    banks = {}
+    for words in lines:
+        if len(words) >= 4 and words[0].startswith("c"):
+            for node, other in ((words[1], words[2]), (words[2], words[1])):
+                phase = re.fullmatch(r"ph(\d+)", other)
+                if node in switches and phase:
+                    banks[node] = (int(phase[1]), switches[node])
+    if not banks or any(bit >= bits for _, bit in banks.values()):
+        raise BenchError("the ring's band switches and bank capacitors were not found")
+    return banks
+
+
 class Blocks:
     """The cells' netlist (signoff's, or the block files by hand) and the widths of the ring's and dac's codes."""
 
@@ -232,6 +265,7 @@ class Blocks:
         self.ring_ports = subckt_ports(self.text, "ring")
         self.band_bits = len(numbered(self.ring_ports, "band"))
         self.code_bits = len(numbered(subckt_ports(self.text, "idac"), "code"))
+        self.banks = bank_nodes(self.text, self.band_bits)
         for port in ["vdd", "vss", "vctl"] + [f"ph{phase}" for phase in range(PHASES)]:
             if port not in self.ring_ports:
                 raise BenchError(f"the ring has no port {port}")
@@ -329,6 +363,26 @@ def moving_state(data, swing=MOVING):
     return state
 
 
+def bank_start(state, band, state_band, banks):
+    """The ring's phases and the bank nodes behind the off switches of band, from a state left at state_band.
+
+    A node behind an off switch pumps itself up over many cycles as its phase swings below ground, so its level
+    is carried over, from the node itself where its switch was off before too, else as the mean of the same
+    phase's nodes that were off. Every capacitor scales with its switch, so these sit at about one level.
+    """
+    start = {net: value for net, value in state.items() if re.fullmatch(r"ph\d+", net)}
+    before = {}
+    for node, (phase, bit) in banks.items():
+        if not (state_band >> bit) & 1 and f"xring.{node}" in state:
+            before.setdefault(phase, {})[bit] = state[f"xring.{node}"]
+    for node, (phase, bit) in banks.items():
+        if (band >> bit) & 1 or phase not in before:
+            continue
+        levels = before[phase]
+        start[f"xring.{node}"] = levels[bit] if bit in levels else float(np.mean(list(levels.values())))
+    return start
+
+
 def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=GMIN_STEPS):
     """A whole deck: header, blocks, body, and a transient that writes the saved vectors (every net when saved is None).
 
@@ -405,6 +459,7 @@ class Bench:
         # paths relative to the run folder, since ngspice may lower the case of a line
         (self.folder / "blocks.spice").write_text(self.blocks.text)
         self.state = None
+        self.state_band = None
         self.levels = None
         self.last = None
 
@@ -419,17 +474,25 @@ class Bench:
             (self.folder / name).write_text(mismatch.netlist(self.blocks.text, self.sigma))
         return mismatch.header(self.header, seed), name
 
-    def simulate(self, name, body, stop, saved=None, seed=None, state=None):
+    def simulate(self, name, body, stop, saved=None, seed=None, state=None, band=None):
         """One run, every net saved when saved is None; with a seed, every device gets its threshold draw.
 
-        The operating point is solved with the ring's phases held at state, else with every moving net held,
-        else with the ring in its running state, each with twenty gmin steps and then with ngspice's own
-        stepping. Only a failed operating point moves on to the next start.
+        The operating point is solved with the ring's phases and, given the band, its off bank nodes held at
+        state, else with the phases alone, else with every moving net held, else with the ring in its running
+        state, each with twenty gmin steps and then with ngspice's own stepping. Only a failed operating point
+        moves on to the next start.
         """
         header, netlist = self.netlist(seed)
         phases_only = None if state is None else {net: value for net, value in state.items()
                                                   if re.fullmatch(r"ph\d+", net)}
-        starts = [start for start in (phases_only, state, None) if start or start is None]
+        banks = None
+        if state is not None and band is not None and self.state_band is not None:
+            banks = bank_start(state, band, self.state_band, self.blocks.banks)
+        starts = []
+        for start in (banks, phases_only, state):
+            if start and start not in starts:
+                starts.append(start)
+        starts.append(None)
         tries = [(start, steps) for start in starts for steps in (GMIN_STEPS, 0)]
         for index, (start, steps) in enumerate(tries):
             try:
@@ -453,10 +516,11 @@ class Bench:
         the levels of vctl and irep for the probe, and its waveforms for the tuned setting's figures.
         """
         period = 1 / expected
-        start = TUNE_SETTLE_CYCLES * period
-        stop = start + TUNE_CYCLES * period
-        data = self.simulate(f"tune_b{band}_c{code}", self.body(band, code), stop, state=self.state)
+        start = SETTLE_CYCLES * period
+        stop = start + MEASURED_CYCLES * period
+        data = self.simulate(f"tune_b{band}_c{code}", self.body(band, code), stop, state=self.state, band=band)
         self.state = moving_state(data)
+        self.state_band = band
         self.levels = {net: float(np.mean(vector(data, f"v({net})"))) for net in ("vctl", "irep")}
         self.last = data, start
         found = pair_frequency(data, start)
@@ -484,10 +548,11 @@ class Bench:
     def seed_run(self, band, code, target, seed, attempt):
         """Figures of one seed at a band and code, started from the tuned run's moving nets."""
         period = 1 / target
-        start = SEED_SETTLE_CYCLES * period
-        stop = start + SEED_CYCLES * period
+        start = SETTLE_CYCLES * period
+        stop = start + MEASURED_CYCLES * period
         saved = [f"v(ph{phase})" for phase in range(PHASES)] + [f"v(out{phase})" for phase in range(PHASES)]
-        data = self.simulate(f"seed{seed}_{attempt}", self.body(band, code), stop, saved, seed=seed, state=self.state)
+        data = self.simulate(f"seed{seed}_{attempt}", self.body(band, code), stop, saved, seed=seed, state=self.state,
+                             band=band)
         return phase_figures(data, self.vdd, start)
 
 
@@ -523,8 +588,9 @@ class Tuning:
         self.band, self.code, self.frequency, self.step = band, code, frequency, step
         self.current, self.lsb, self.gamma, self.bands, self.codes = current, lsb, gamma, bands, codes
 
-    def setting(self, target, scale):
-        """(band, code) for target when the dac current is scale times the nominal one, the code nearest mid-code.
+    def setting(self, target, scale, excluded=()):
+        """(band, code) for target when the dac current is scale times the nominal one, the code nearest mid-code,
+        in a band not excluded.
 
         Every band is assumed to keep gamma, and a band step to add step to the period at a fixed current. Where
         no code of any band reaches target, the code is clipped in the band that comes nearest.
@@ -532,6 +598,8 @@ class Tuning:
         period = 1 / self.frequency
         best = None
         for band in range(self.bands):
+            if band in excluded:
+                continue
             shifted = period + self.step * (band - self.band)
             if shifted <= 0:
                 continue
@@ -544,12 +612,13 @@ class Tuning:
             if best is None or rank < best[0]:
                 best = (rank, band, clipped)
         if best is None:
-            raise BenchError("no band has a positive period")
+            raise BenchError("no band left has a positive period")
         return best[1], int(round(best[2]))
 
 
 def tune(bench, target):
-    """Band nearest target at mid-code, then the dac code within the tolerance, in at most TUNE_RUNS runs.
+    """Band nearest target at mid-code, or the end band nearest it, then the dac code within the tolerance, in at
+    most TUNE_RUNS runs.
 
     The last run is always at the setting returned, so the seeds start from its state.
     """
@@ -565,21 +634,25 @@ def tune(bench, target):
         return bench.frequency(band, code, expected)
 
     # band, code 0 being the fastest
-    ends = {0: 1 / run(0, middle), slowest: 1 / run(slowest, middle, SLOWEST * target)}
-    step = band_step(ends)
-    band = int(round((1 / target - ends[0]) / step))
-    if not 0 <= band <= slowest:
-        raise BenchError(f"no band reaches {target / 1e9:g} GHz at mid-code (ends at {1e-9 / ends[0]:.3f} and "
-                         f"{1e-9 / ends[slowest]:.3f} GHz)")
-    found = run(band, middle)
-    better = band + int(round((1 / target - 1 / found) / step))
+    middles = {0: run(0, middle), slowest: run(slowest, middle, SLOWEST * target)}
+    step = band_step({band: 1 / found for band, found in middles.items()})
+    # past an end band at mid-code the dac may still reach the target, which the code search finds out
+    band = min(max(int(round((1 / target - 1 / middles[0]) / step)), 0), slowest)
+    if band not in middles:
+        middles[band] = run(band, middle)
+    better = band + int(round((1 / target - 1 / middles[band]) / step))
     if better != band and 0 <= better <= slowest:
         band = better
-        found = run(band, middle)
+        if band not in middles:
+            middles[band] = run(band, middle)
 
-    # code, always from two points at least so that gamma is known
+    # code, always from two points at least 32 codes apart, so that gamma is known
+    found = middles[band]
     points = {middle: found}
-    second = middle + (blocks.codes // 8 if found < target else -blocks.codes // 8)
+    guess = math.log(target / found) / SLOPE_GUESS
+    least = 32
+    second = middle + int(round(math.copysign(max(abs(guess), least), guess)))
+    second = min(max(second, 0), blocks.codes - 1)
     points[second] = run(band, second)
     code = second
     while abs(points[code] / target - 1) > TUNE_TOLERANCE:
@@ -599,24 +672,46 @@ def tune(bench, target):
 
 
 def seed_figures(bench, tuning, target, seed):
-    """Figures of one seed with the dac reloaded for the seed's own bias current, and once more if the ring
-    still misses target by more than SEED_TOLERANCE."""
+    """Figures of one seed with the dac reloaded for the seed's own bias current, and run again while the ring
+    misses target by more than SEED_TOLERANCE, up to SEED_RUNS runs.
+
+    A second run in a band moves the code by the tuned gain, and a third takes the secant through the seed's own
+    runs there, since under mismatch the dac's carry into its top bit can step by tens of LSBs either way. A band
+    where the secant makes no progress, or that has had BAND_RUNS runs, is left for the next one the gain gives.
+    """
     scale = bench.currents([tuning.code], seed)[tuning.code] / tuning.current
     band, code = tuning.setting(target, scale)
+    points, excluded = {}, set()
     for attempt in range(SEED_RUNS):
+        runs = attempt + 1
         figures = bench.seed_run(band, code, target, seed, attempt)
-        error = figures["frequency_ghz"] * 1e9 / target - 1
+        found = figures["frequency_ghz"] * 1e9
         figures |= {"band": band, "code": code, "current_scale": scale}
-        if abs(error) <= SEED_TOLERANCE:
+        if abs(found / target - 1) <= SEED_TOLERANCE:
             return figures
-        # the ring's own mismatch moves it too, taken here as a further change of current
-        scale *= (1 + error) ** (1 / tuning.gamma)
-        if tuning.setting(target, scale) == (band, code):
+        slowest_end = band == tuning.bands - 1 and code == 0 and found > target
+        fastest_end = band == 0 and code == tuning.codes - 1 and found < target
+        if slowest_end or fastest_end:
             break
-        band, code = tuning.setting(target, scale)
+        points.setdefault(band, {})[code] = found
+        if len(points[band]) == 1:
+            # the ring's own mismatch moves it too, taken here as a further change of current
+            scale *= (found / target) ** (1 / tuning.gamma)
+            code = tuning.setting(target, scale, set(range(tuning.bands)) - {band})[1]
+        else:
+            try:
+                code = code_for(points[band], target, tuning.codes)
+            except BenchError:
+                code = None
+        if code is not None and code not in points[band] and len(points[band]) < BAND_RUNS:
+            continue
+        excluded.add(band)
+        if len(excluded) == tuning.bands:
+            break
+        band, code = tuning.setting(target, scale, excluded)
     raise BenchError(f"the ring ran at {figures['frequency_ghz']:.4f} GHz at band {figures['band']}, code "
                      f"{figures['code']} with {figures['current_scale']:.3f} times the nominal dac current, "
-                     f"after {SEED_RUNS} runs")
+                     f"after {runs} runs")
 
 
 def cpu_minutes():

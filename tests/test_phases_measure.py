@@ -166,6 +166,21 @@ def test_ring_figures_of_a_known_run():
     assert figures["buffer_delay_spread_ps"] == pytest.approx(1.0, abs=0.02)
 
 
+@pytest.mark.parametrize("start", [1.0e-9, 1.0e-9 + 0.3 * PERIOD, 1.0e-9 + 0.6 * PERIOD, 1.0e-9 + 0.9 * PERIOD])
+def test_ring_figures_from_the_measured_window(start):
+    delays = np.full(8, 33e-12)
+    delays[5] = 34e-12
+    duty = np.full(8, 0.5)
+    duty[2], duty[7] = 0.485, 0.512
+    data = ring_run(delays, duty=duty)
+    keep = data["time"] <= start + phases_bench.MEASURED_CYCLES * PERIOD
+    figures = phases_bench.phase_figures({name: values[keep] for name, values in data.items()}, 0.7, start)
+    assert figures["frequency_ghz"] == pytest.approx(4.0, abs=1e-3)
+    assert figures["duty_min_pct"] == pytest.approx(48.5, abs=0.1)
+    assert figures["duty_max_pct"] == pytest.approx(51.2, abs=0.1)
+    assert figures["spacing_error_ps"] == pytest.approx(1.0, abs=0.02)
+
+
 def test_ring_figures_separate_ring_and_buffer():
     spacing = np.zeros(8)
     spacing[2] = spacing[6] = -1.5e-12
@@ -302,6 +317,26 @@ def test_tune_reaches_the_target_and_ends_on_it(target):
     assert len(ring.runs) <= phases_bench.TUNE_RUNS
 
 
+def test_tune_runs_no_setting_twice():
+    for target in (3.0e9, 4.0e9, 5.1e9, 2.26e9):
+        ring = ModelRing()
+        tuning = phases_bench.tune(ring, target)
+        assert len(set(ring.runs)) == len(ring.runs)
+        assert len(ring.runs) <= 5
+        assert tuning.frequency == pytest.approx(target, rel=phases_bench.TUNE_TOLERANCE)
+    # an end band is taken from its own run at mid-code
+    assert ring.runs[:2] == [(0, 512), (15, 512)] and tuning.band == 15
+
+
+def test_tune_past_the_slowest_band_at_mid_code_goes_on_below_it():
+    ring = ModelRing()
+    tuning = phases_bench.tune(ring, 2.1e9)
+    assert tuning.band == 15 and tuning.code < 512
+    assert tuning.frequency == pytest.approx(2.1e9, rel=phases_bench.TUNE_TOLERANCE)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.tune(ModelRing(), 1.95e9)
+
+
 def test_tune_out_of_range_fails():
     with pytest.raises(phases_bench.BenchError):
         phases_bench.tune(ModelRing(), 9e9)
@@ -322,6 +357,49 @@ def test_moving_nets_are_held_and_sources_left_out():
         phases_bench.moving_state({"time": np.array([0.0, 1.0]), "v(vctl)": np.array([0.37, 0.37])})
 
 
+BANK_RING = """.subckt ring vdd vss vctl band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+cfixed0 ph0 vss 96f
+cband0_0 ph0 bank0_0 {24f*cscale}
+nswitch0_0 bank0_0 band0 vss vss nmos_slvt nfin=24 l=21n $ a comment with band1
+cband0_1 bank0_1 ph0 {48f*cscale}
+nswitch0_1 vss band1 bank0_1 vss nmos_slvt nfin=48 l=21n
+cband1_0 ph1 bank1_0 {24f*cscale}
+nswitch1_0 bank1_0 band0 vss vss nmos_slvt nfin=24 l=21n
+cband1_1 ph1 bank1_1 {48f*cscale}
+nswitch1_1 bank1_1 band1 vss vss nmos_slvt nfin=48 l=21n
+.ends ring
+"""
+
+
+def test_bank_nodes_from_the_ring():
+    banks = phases_bench.bank_nodes(BANK_RING, 2)
+    assert banks == {"bank0_0": (0, 0), "bank0_1": (0, 1), "bank1_0": (1, 0), "bank1_1": (1, 1)}
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.bank_nodes(BANK_RING, 1)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.bank_nodes(BANK_RING.replace("cband", "rband"), 2)
+    with pytest.raises(phases_bench.BenchError):
+        phases_bench.bank_nodes(BANK_RING.replace(".subckt ring", ".subckt other"), 2)
+
+
+def test_bank_start_carries_the_off_nodes_over():
+    banks = phases_bench.bank_nodes(BANK_RING, 2)
+    # left by a run at band 1: bit 0 on, bit 1 off
+    state = {"ph0": 0.4, "ph1": 0.02, "vctl": 0.3, "xring.bank0_1": 0.12, "xring.bank1_1": 0.07,
+             "xring.bank0_0": 0.001}
+    # same band: the off nodes held where they were, the on ones left free
+    assert phases_bench.bank_start(state, 1, 1, banks) == {"ph0": 0.4, "ph1": 0.02, "xring.bank0_1": 0.12,
+                                                            "xring.bank1_1": 0.07}
+    # band 0: bit 0 turns off and takes its phase's off level
+    assert phases_bench.bank_start(state, 0, 1, banks) == {"ph0": 0.4, "ph1": 0.02, "xring.bank0_0": 0.12,
+                                                            "xring.bank0_1": 0.12, "xring.bank1_0": 0.07,
+                                                            "xring.bank1_1": 0.07}
+    # band 3: every switch on, the phases alone
+    assert phases_bench.bank_start(state, 3, 1, banks) == {"ph0": 0.4, "ph1": 0.02}
+    # left by band 3, nothing was off, so nothing is carried over
+    assert phases_bench.bank_start(state, 0, 3, banks) == {"ph0": 0.4, "ph1": 0.02}
+
+
 def test_high_share_of_a_known_clock():
     time = np.arange(0, 2e-9, STEP)
     for duty in (0.47, 0.53):
@@ -333,12 +411,29 @@ def test_high_share_of_a_known_clock():
         pytest.approx(0.47, abs=1e-3)
 
 
+@pytest.mark.parametrize("duty", [0.47, 0.53])
+def test_high_share_from_a_low_pulse_alone(duty):
+    time = np.arange(0, 2e-9, STEP)
+    # rising 0.85 periods into a window of 1.2, so it holds a whole low pulse and no whole high one
+    start = 20e-12 + 3 * PERIOD - 0.85 * PERIOD
+    keep = (time > start) & (time < start + 1.2 * PERIOD)
+    voltage = clock(time[keep], 20e-12, duty=duty)
+    rising = measure.edges(time[keep], voltage, 0.35)
+    falling = measure.edges(time[keep], voltage, 0.35, rising=False)
+    assert np.searchsorted(falling, rising).max() == falling.size
+    assert phases_bench.high_share(time[keep], voltage, 0.35, PERIOD) == pytest.approx(duty, abs=1e-3)
+
+
 def test_high_share_without_a_whole_pulse_fails():
     time = np.arange(0, 1e-9, STEP)
     with pytest.raises(measure.MeasurementError):
         phases_bench.high_share(time, np.full(time.size, 0.7), 0.35, PERIOD)
     with pytest.raises(measure.MeasurementError):
         phases_bench.high_share(time, clock(time, 20e-12, duty=0.5), 0.35, PERIOD / 4)
+    # a lone falling edge leaves neither a whole high nor a whole low pulse
+    keep = (time > 20e-12 + 0.2 * PERIOD) & (time < 20e-12 + 0.8 * PERIOD)
+    with pytest.raises(measure.MeasurementError):
+        phases_bench.high_share(time[keep], clock(time[keep], 20e-12, duty=0.5), 0.35, PERIOD)
 
 
 def test_probe_currents_are_read_in_their_codes():
@@ -433,3 +528,94 @@ def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeyp
         assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0] and "gminsteps=20" in decks[0]
         assert "v(xbuf0.latchp)" not in decks[1] and "v(ph0)=0.4" in decks[1] and "gminsteps" not in decks[1]
         assert "v(xbuf0.latchp)=0.6" in decks[2] and "gminsteps=20" in decks[2]
+
+
+def test_first_start_holds_the_off_bank_nodes(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) < 3:
+            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise phases_bench.ngspice.SimulationFailed("failed")
+        (folder / f"{name}.raw").write_text("")
+        return ""
+
+    monkeypatch.setattr(phases_bench.ngspice, "run", run)
+    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    bench = fake_bench(tmp_path)
+    bench.blocks.banks = phases_bench.bank_nodes(BANK_RING, 2)
+    bench.state_band = 1
+    state = {"ph0": 0.4, "ph1": 0.02, "xring.bank0_1": 0.12, "xbuf0.latchp": 0.6}
+    bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state, band=1)
+    assert "v(xring.bank0_1)=0.12" in decks[0] and "v(xbuf0.latchp)" not in decks[0]
+    assert "v(xring.bank0_1)=0.12" in decks[1] and "gminsteps" not in decks[1]
+    assert "v(xring.bank0_1)" not in decks[2] and "v(ph0)=0.4" in decks[2]
+
+
+class SeedRing:
+    """A seed of ModelRing's ring whose dac steps up by a further 2.5% at the carry into its top bit."""
+
+    def __init__(self, scale=1.0, step=0.025):
+        self.scale, self.step, self.runs = scale, step, []
+
+    def current(self, code):
+        return self.scale * 1.5e-3 * (1 + 0.4 * (code - 512) / 1024 + (self.step if code >= 512 else 0))
+
+    def currents(self, codes, seed=None):
+        return {code: self.current(code) for code in codes}
+
+    def seed_run(self, band, code, target, seed, attempt):
+        self.runs.append((band, code))
+        frequency = (self.current(code) / 1.5e-3) ** 0.6 / (200e-12 + 16e-12 * band)
+        return {"frequency_ghz": frequency / 1e9}
+
+
+def seed_tuning():
+    # ModelRing tuned at 4 GHz: band 3 at code 480 gives 4.0 GHz within 0.1%
+    step = 16e-12
+    current = 1.5e-3 * (1 + 0.4 * (480 - 512) / 1024)
+    frequency = (current / 1.5e-3) ** 0.6 / (200e-12 + 3 * step)
+    return phases_bench.Tuning(3, 480, frequency, step, current, 1.5e-3 * 0.4 / 1024, 0.6, 16, 1024)
+
+
+def test_seed_run_at_the_model_setting():
+    ring = SeedRing(step=0.0)
+    figures = phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+    assert len(ring.runs) == 1
+    assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
+
+
+def test_seed_across_a_dac_carry_step_takes_the_secant():
+    # 2.5% more current from code 512 up lifts the ring by 1.5%, so the model lands on either side of the target
+    ring = SeedRing(scale=0.975)
+    figures = phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+    assert 2 <= len(ring.runs) <= phases_bench.SEED_RUNS
+    assert len({band for band, _ in ring.runs}) == 1
+    assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
+
+
+def test_seed_across_a_dac_carry_gap_moves_to_another_band():
+    # 5% at code 512 moves the ring by 3%, more than the tolerance on both sides, in band 3
+    ring = SeedRing(scale=0.96, step=0.05)
+    figures = phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+    assert len(ring.runs) <= phases_bench.SEED_RUNS
+    assert len({band for band, _ in ring.runs}) == 2
+    assert sum(band == ring.runs[0][0] for band, _ in ring.runs) <= phases_bench.BAND_RUNS
+    assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
+
+
+@pytest.mark.parametrize("scale", [0.95, 0.97, 1.05, 1.07])
+def test_seed_across_a_falling_dac_carry_reaches_the_target(scale):
+    ring = SeedRing(scale=scale, step=-0.05)
+    figures = phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+    assert len(ring.runs) <= phases_bench.SEED_RUNS
+    assert figures["frequency_ghz"] == pytest.approx(4.0, rel=phases_bench.SEED_TOLERANCE)
+
+
+def test_seed_out_of_reach_fails_after_one_run():
+    for scale, end in ((0.3, (0, 1023)), (5.0, (15, 0))):
+        ring = SeedRing(scale=scale)
+        with pytest.raises(phases_bench.BenchError):
+            phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
+        assert ring.runs == [end]
