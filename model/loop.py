@@ -407,7 +407,7 @@ def step_response(parameters, band, preset, k, cycles, phase_error, k_start=None
     return {"errors": errors, "bb": decisions, "code": codes, "acc": accumulators, "k": steps}
 
 
-def linear_step(gp, ki, cycles, delay=2, error=1.0):
+def linear_step(gp, ki, cycles, delay=1, error=1.0):
     """Linear loop: e(n+1) = (1 - gp)·e(n) - ki·(sum of e up to n - delay)."""
     errors = [float(error)]
     for n in range(cycles):
@@ -416,17 +416,17 @@ def linear_step(gp, ki, cycles, delay=2, error=1.0):
     return np.array(errors)
 
 
-def bandwidth(gp, fref, ki=0.0, delay=2):
-    """-3 dB frequency of the linear loop's closed-loop transfer function, in Hz.
+def bandwidth(gp, fref, ki=0.0, delay=1):
+    """-3 dB frequency of linear_step's closed-loop transfer function, in Hz.
 
-    The open loop is (gp + ki·z^-delay/(z - 1))/(z - 1), so with ki = 0 the closed loop is
+    The open loop is (gp + ki·z^(1 - delay)/(z - 1))/(z - 1), so with ki = 0 the closed loop is
     gp/(z - 1 + gp).
     """
-    if not (0 < gp < 2 and fref > 0 and ki >= 0):
+    if not (0 < gp < 2 and fref > 0 and ki >= 0 and delay >= 1):
         raise ModelError(f"gp {gp}, fref {fref} or ki {ki} gives no stable loop")
     frequencies = np.linspace(fref * 1e-5, fref / 2, 200001)
     z = np.exp(2j * np.pi * frequencies / fref)
-    open_loop = (gp + ki * z ** -delay / (z - 1)) / (z - 1)
+    open_loop = (gp + ki * z ** (1 - delay) / (z - 1)) / (z - 1)
     closed = np.abs(open_loop / (1 + open_loop))
     below = np.nonzero(closed < 1 / math.sqrt(2))[0]
     if below.size == 0:

@@ -27,7 +27,7 @@ KICK_SETTLE = 1.0
 KICK_WIDTH = 4e-12
 NOISE_POINTS = 12
 PULSE = 35e-12
-DELAY = 2
+DELAY = 1
 BLOCKS = ["ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow"]
 
 
@@ -45,11 +45,14 @@ def _z(frequencies, fref):
 
 
 def check_stable(gp, integral, delay=DELAY):
-    """The closed loop's poles, roots of (z - 1)^2 z^d + gp (z - 1) z^d + ki, must lie inside the unit circle."""
-    if not (gp > 0 and integral >= 0 and delay >= 0):
+    """The closed loop's poles, roots of (z - 1)^2 z^(d-1) + gp (z - 1) z^(d-1) + ki, must lie in the unit circle.
+
+    A decision at edge n reaches the DAC code at edge n + d and moves the error from edge n + d + 1.
+    """
+    if not (gp > 0 and integral >= 0 and delay >= 1):
         raise NoiseError(f"gp {gp}, integral coefficient {integral} or delay {delay} is out of range")
-    polynomial = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * delay)
-    polynomial = np.polyadd(polynomial, gp * np.polymul([1.0, -1.0], [1.0] + [0.0] * delay))
+    polynomial = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * (delay - 1))
+    polynomial = np.polyadd(polynomial, gp * np.polymul([1.0, -1.0], [1.0] + [0.0] * (delay - 1)))
     polynomial = np.polyadd(polynomial, [integral])
     largest = max(abs(np.roots(polynomial)))
     if largest >= 1:
@@ -59,11 +62,11 @@ def check_stable(gp, integral, delay=DELAY):
 
 def integral_branch(frequencies, integral, fref, delay=DELAY):
     z = _z(frequencies, fref)
-    return integral * z ** -delay / (z - 1)
+    return integral * z ** (1 - delay) / (z - 1)
 
 
 def open_loop(frequencies, gp, integral, fref, delay=DELAY):
-    """Phase error to output phase per cycle: (gp + ki z^-d / (z - 1)) / (z - 1)."""
+    """Phase error to output phase per cycle: (gp + ki z^(1-d) / (z - 1)) / (z - 1)."""
     z = _z(frequencies, fref)
     return (gp + integral_branch(frequencies, integral, fref, delay)) / (z - 1)
 

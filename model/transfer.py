@@ -24,21 +24,21 @@ def integral_coefficient(k, gamma, ceq, sigma, tref):
 def closed_loop(gp, ki, frequencies, fref):
     """|H| of fb phase against reference phase.
 
-    e(n+1) = (1 - gp)·e(n) - ki·(sum of e up to n - 2): the pump acts within the cycle, and a
-    decision reaches the DAC two rising edges after its reference edge (retimed on the falling
-    edge, accumulated, then passed through the sigma-delta register).
+    e(n+1) = (1 - gp)·e(n) - ki·(sum of e up to n - 1): the pump acts within the cycle, and a
+    decision reaches the DAC code at the next rising edge after its reference edge (retimed on the
+    falling edge, and the sigma-delta takes the accumulator's next value).
     """
     z = np.exp(2j * np.pi * np.asarray(frequencies, dtype=float) / fref)
-    open_loop = (gp + ki / (z * (z - 1))) / (z - 1)
+    open_loop = (gp + ki / (z - 1)) / (z - 1)
     return np.abs(open_loop / (1 + open_loop))
 
 
 def stable(gp, ki):
     """True when every root of the characteristic polynomial lies inside the unit circle."""
-    # (z - 1)^2·z + gp·z·(z - 1) + ki = 0, whose root at 1 cancels when there is no integral path
+    # (z - 1)^2 + gp·(z - 1) + ki = 0, whose root at 1 cancels when there is no integral path
     if ki == 0:
         return abs(1.0 - gp) < 1.0
-    roots = np.roots([1.0, gp - 2.0, 1.0 - gp, ki])
+    roots = np.roots([1.0, gp - 2.0, 1.0 - gp + ki])
     return bool(np.all(np.abs(roots) < 1.0))
 
 

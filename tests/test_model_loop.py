@@ -27,6 +27,13 @@ def test_bandwidth_of_the_sampled_proportional_loop():
     assert bandwidth(0.25, 250e6, ki=0.01) > bandwidth(0.25, 250e6)
 
 
+def test_bandwidth_agrees_with_the_transfer_function_at_one_cycle_of_delay():
+    from model.transfer import response
+    gp, ki = 0.15, 0.004
+    assert bandwidth(gp, 250e6, ki) == pytest.approx(response(gp, ki, 250e6)[0], rel=1e-3)
+    assert bandwidth(gp, 250e6, ki, delay=2) != pytest.approx(bandwidth(gp, 250e6, ki), rel=1e-3)
+
+
 def test_bandwidth_refuses_an_unstable_gain():
     with pytest.raises(ModelError):
         bandwidth(2.5, 250e6)

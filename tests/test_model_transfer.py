@@ -23,19 +23,23 @@ def test_closed_loop_against_the_rational_function():
     gp, ki = 0.14, 0.004
     frequencies = np.array([1e6, 5e6, 9e6, 20e6])
     z = np.exp(2j * np.pi * frequencies / FREF)
-    expected = np.polyval([gp, -gp, ki], z) / np.polyval([1, gp - 2, 1 - gp, ki], z)
+    expected = np.polyval([gp, ki - gp], z) / np.polyval([1, gp - 2, 1 - gp + ki], z)
     assert closed_loop(gp, ki, frequencies, FREF) == pytest.approx(np.abs(expected), rel=1e-9)
 
 
 def test_closed_loop_matches_the_per_cycle_loop():
-    # the error's z-transform from linear_step with delay 2 is 1 / (1 + A) of an initial error
+    # the error's z-transform from linear_step with one cycle of delay is 1 / (1 + A) of an initial error
     gp, ki = 0.15, 0.006
-    errors = linear_step(gp, ki, 4000, delay=2)
+    errors = linear_step(gp, ki, 4000, delay=1)
     frequencies = np.array([2e6, 7e6])
     z = np.exp(2j * np.pi * frequencies / FREF)
     transform = np.array([np.sum(errors * value ** -np.arange(errors.size)) for value in z])
-    open_loop = (gp + ki / (z * (z - 1))) / (z - 1)
+    open_loop = (gp + ki / (z - 1)) / (z - 1)
     assert np.abs(transform) == pytest.approx(np.abs(z / (z - 1) / (1 + open_loop)), rel=1e-6)
+    assert np.allclose(closed_loop(gp, ki, frequencies, FREF), np.abs(open_loop / (1 + open_loop)))
+    # a second cycle of delay would move the response by more than the tolerance
+    later = linear_step(gp, ki, 4000, delay=2)
+    assert np.max(np.abs(later - errors)) > 0.01
 
 
 def test_integral_path_adds_bandwidth_and_peaking_in_order():

@@ -60,6 +60,18 @@ def test_proportional_loop_matches_its_closed_form():
     assert np.allclose(noise.reference_transfer(frequencies, 0.2, 0.0, FREF), expected)
 
 
+def test_reference_transfer_has_one_cycle_of_integral_delay():
+    from model.transfer import closed_loop
+    frequencies = np.array([1e6, 6e6, 20e6])
+    gp, integral = 0.15, 0.004
+    assert np.allclose(np.abs(noise.reference_transfer(frequencies, gp, integral, FREF)),
+                       closed_loop(gp, integral, frequencies, FREF))
+    later = np.abs(noise.reference_transfer(frequencies, gp, integral, FREF, delay=2))
+    assert not np.allclose(later, closed_loop(gp, integral, frequencies, FREF), rtol=1e-3)
+    with pytest.raises(NoiseError):
+        noise.check_stable(gp, integral, delay=0)
+
+
 def test_transfer_limits():
     gp, integral = 0.15, (0.15 / 4) ** 2
     low, high = np.array([1e3]), np.array([100e6])
