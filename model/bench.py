@@ -56,7 +56,10 @@ def jitter_estimate(folder, parameters, setting):
         raise NoiseEstimateMissing("model/noise.py is not in this tree, so there is no jitter estimate") from None
     if not hasattr(noise, "jitter_ps"):
         raise NoiseEstimateMissing("model/noise.py has no jitter_ps(folder, parameters, setting)")
-    return noise.jitter_ps(folder, parameters, setting)
+    try:
+        return noise.jitter_ps(folder, parameters, setting)
+    except (noise.NoiseError, noise.noise_decks.DeckError) as failure:
+        raise ModelError(f"the noise estimate stopped: {failure}") from None
 
 
 @dataclass
@@ -212,7 +215,7 @@ def report(parameters, folder, seed=1):
     top = runs[-1]
     try:
         jitter = jitter_estimate(folder, parameters, {"band": top.band, "code": top.code, "k": top.k,
-                                                      "pcode": top.pcode})
+                                                      "pcode": top.pcode, "sigma": top.sigma})
     except NoiseEstimateMissing as missing:
         print(f"jitter_ps is not printed: {missing}", file=sys.stderr)
         print(f"jitter_ps is not printed: {missing}")

@@ -248,9 +248,9 @@ class Fit:
     # dac table and pump, operating points with the ring's diode and header on vctl
     def control_deck(self, title, analysis, pump=True):
         source = "ringsource"
-        # an lsb is about 2e-4 of ictl, far below the default tolerance; the pump's switch nodes
-        # do not converge below 1e-5
-        tolerance = "reltol=1e-5" if pump else "reltol=1e-7 abstol=1e-14 vntol=1e-9"
+        # An lsb is about 4.5e-4 of ictl, far below the default tolerance. Neither the pump's switch
+        # nodes nor the bias at code 0 converge below 1e-5.
+        tolerance = "reltol=1e-5"
         lines = [self.prelude(title), f".option {tolerance}",
                  "vdda vdda 0 {vdd}", "xbias vdda 0 vdda 0 nbias bias",
                  f"xdac vdda 0 nbias vctl irep {self.names('code', self.code_bits)} idac",

@@ -749,6 +749,32 @@ def estimate(header, netlist, gp, integral, fref=FREF, folder=None, pump_code=0,
     return _finish(runner, setting, ring, gp, integral, pump_code, fref, pulse, delay)
 
 
+def jitter_ps(folder, parameters, setting):
+    """Estimate in ps at the model's trimmed setting, for the model bench.
+
+    setting holds the band, mean code, k, pump code and tracking error sigma of the model's run at
+    4.0 GHz; gp and the integral coefficient follow from the fitted parameters there.
+    """
+    from model import transfer
+
+    header = ngspice.signoff_header() or ngspice.header(parameters.corner)
+    given = os.environ.get("SIGNOFF_NETLIST")
+    netlist = Path(given).read_text() if given else "\n".join(
+        (ngspice.ROOT / "spice" / f"{block}.sp").read_text() for block in BLOCKS)
+    band, code, pcode = setting["band"], int(round(setting["code"])), setting["pcode"]
+    gp = sum(parameters.gp(band, code, pcode)) / 2
+    integral = transfer.integral_coefficient(setting["k"], parameters.gamma(band, code), parameters.ceq(code),
+                                             setting["sigma"], parameters.tref)
+    result = estimate(header, netlist, gp, integral, fref=1 / parameters.tref, folder=Path(folder) / "noise",
+                      pump_code=pcode)
+    for note in result["notes"]:
+        print(note)
+    print(f"noise estimate: gp {gp:.4f}, integral coefficient {integral:.3e}, ring at "
+          f"{result['carrier'] / 1e9:.4f} GHz, tracking error {result['budget'].sigma_e * 1e12:.3f} ps; "
+          + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value, _ in result["table"]))
+    return result["jitter_ps"]
+
+
 # report
 
 def label(name):
@@ -789,12 +815,12 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "")
     parser.add_argument("--gp", type=float, default=None, help="proportional gain; default gamma times --beta")
-    parser.add_argument("--beta", type=float, default=0.233, help="pump current over ictl at the pump code")
+    parser.add_argument("--beta", type=float, default=0.211, help="pump current over ictl at the pump code")
     parser.add_argument("--integral", type=float, default=None, help="integral coefficient; default from --zeta")
     parser.add_argument("--zeta", type=float, default=2.0, help="damping that sets the integral coefficient")
     parser.add_argument("--pump-code", type=int, default=0)
     parser.add_argument("--kicks", type=int, default=KICKS)
-    parser.add_argument("--top-beta", type=float, default=0.334, help="beta of the highest pump code, also reported")
+    parser.add_argument("--top-beta", type=float, default=0.303, help="beta of the highest pump code, also reported")
     parser.add_argument("--plot", default="")
     args = parser.parse_args()
 

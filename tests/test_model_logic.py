@@ -22,8 +22,8 @@ def synthetic(middle_band=4, step=1.07, gamma=0.6, span=0.45):
 # tables
 def test_trim_tables_are_read_from_the_rtl_include():
     tables = TrimTables.load()
-    assert tables.sigma_low == 1367 and tables.sigma_high == 2058
-    assert tables.k_gain[0] == 5570 and tables.code_limit[7] == 2 ** 20 - 1
+    assert tables.sigma_low == 1355 and tables.sigma_high == 2010
+    assert tables.k_gain[0] == 4839 and tables.code_limit[7] == 2 ** 20 - 1
     assert len(tables.trimmed_refer) == 8
 
 

@@ -339,3 +339,42 @@ def test_a_header_without_supply_is_refused(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(NoiseError):
         noise.Runner(".temp 25\n", blocks_text(), tmp_path)
+
+
+# the model bench's entry
+
+def _parameters(gamma=0.6, beta=0.25):
+    from model.loop import Parameters, RingLaw
+    ictl = [1.5e-3 * (1 + 0.45 * (code - 512) / 1024) for code in range(1024)]
+    law = RingLaw(1.5e-3, (math.log(4.0e9), gamma, 0.0))
+    return Parameters("tt", 4e-9, 16, ictl, {3: law}, {2: (beta, beta)})
+
+
+def test_jitter_ps_passes_the_model_setting_to_the_estimate(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake(header, netlist, gp, integral, fref, folder, pump_code):
+        seen.update(gp=gp, integral=integral, fref=fref, folder=folder, pump_code=pump_code)
+        return {"jitter_ps": 2.5, "notes": [], "carrier": 4e9, "budget": noise.Budget(None, {}, {}, 0.0, 1e-12),
+                "table": []}
+
+    monkeypatch.setattr(noise, "estimate", fake)
+    monkeypatch.setattr(noise.ngspice, "signoff_header", lambda: "* header")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    parameters = _parameters()
+    setting = {"band": 3, "code": 512.4, "k": -7, "pcode": 2, "sigma": 1.5e-12}
+    assert noise.jitter_ps(tmp_path, parameters, setting) == 2.5
+    lagging, leading = parameters.gp(3, 512, 2)
+    assert seen["gp"] == pytest.approx((lagging + leading) / 2)
+    assert 0.14 < seen["gp"] < 0.16
+    lsb = parameters.current(513) - parameters.current(511)
+    ceq = parameters.current(512) / (lsb / 2)
+    assert seen["integral"] == pytest.approx(4e-9 * 0.6 * 2 ** -7 * math.sqrt(2 / math.pi) / (ceq * 1.5e-12))
+    assert seen["pump_code"] == 2 and seen["fref"] == pytest.approx(250e6)
+    assert seen["folder"] == tmp_path / "noise"
+
+
+def test_jitter_ps_fails_without_the_tracking_error(tmp_path):
+    setting = {"band": 3, "code": 512, "k": -7, "pcode": 2}
+    with pytest.raises(KeyError):
+        noise.jitter_ps(tmp_path, _parameters(), setting)

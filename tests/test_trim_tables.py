@@ -108,3 +108,48 @@ def test_check_fails_on_a_changed_include(tmp_path):
     changed.write_text(text.replace("SIGMA_LOW  = 20'd", "SIGMA_LOW  = 20'd1"))
     assert trim_tables.main(["--check", "--output", str(changed)]) == 1
     assert trim_tables.main(["--check", "--output", str(tmp_path / "missing.svh")]) == 1
+
+
+def corner_file(path, gamma=0.55, span=0.45, betas=(0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.27)):
+    from model.loop import Parameters, RingLaw
+    ictl = [1.5e-3 * (1 + span * (code - 512) / 1024) for code in range(1024)]
+    laws = {band: RingLaw(ictl[512], (math.log(4e9 * 1.07 ** (3 - band)), gamma, 0.0)) for band in range(16)}
+    pump = {code: (value * 1.02, value * 0.98) for code, value in enumerate(betas)}
+    Parameters("tt", 4e-9, 16, ictl, laws, pump).save(path, "a test")
+    return path
+
+
+def test_measured_gamma_ceq_and_beta_of_a_corner_file(tmp_path):
+    path = corner_file(tmp_path / "tt.json")
+    gamma, ceq, betas = trim_tables.measured([path])
+    assert gamma == pytest.approx(0.55, rel=1e-9)
+    # a straight DAC: Ceq = Ictl / LSB at each lock code, 1024 / 0.45 at mid-code
+    assert 1024 / 0.45 * 0.9 < ceq < 1024 / 0.45 * 1.1
+    assert betas == pytest.approx((0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.27), rel=1e-9)
+    twice = trim_tables.measured([path, corner_file(tmp_path / "ss.json", gamma=0.44, span=0.9)])
+    assert twice[0] == pytest.approx(math.sqrt(0.55 * 0.44), rel=1e-9)
+    assert twice[1] == pytest.approx(ceq / math.sqrt(2), rel=0.02)
+
+
+def test_missing_or_garbled_corner_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        trim_tables.measured([tmp_path / "missing.json"])
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"generated": "x", "corner": "tt"}')
+    with pytest.raises(ValueError):
+        trim_tables.measured([garbled])
+
+
+def test_pump_beta_enters_the_scale_against_the_design_beta():
+    # J is formed with the design beta, so a pump 10% stronger at every code reads J 10% high for the
+    # same sigma_e and tau_c, and sigma_scale times tau_c must fall by the same factor
+    plain = trim_tables.tables(0.6, 2200.0)
+    stronger = trim_tables.tables(0.6 / 1.1, 2200.0, tuple(value * 1.1 for value in trim_tables.NOMINAL))
+    for code in (0, 7):
+        assert stronger["sigma_scale"][code] * stronger["tau_c"][code] == pytest.approx(
+            plain["sigma_scale"][code] * plain["tau_c"][code] / 1.1, rel=1e-9)
+
+
+def test_beta_that_falls_with_the_code_is_refused():
+    with pytest.raises(ValueError):
+        trim_tables.tables(0.6, 2200.0, tuple(reversed(trim_tables.NOMINAL)))

@@ -7,8 +7,11 @@ import random
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "rtl" / "trim_tables.svh"
+PARAMETERS = (ROOT / "model" / "corners" / "tt.json",)
 
 TREF = 4e-9
 BETA_LOW = 0.233
@@ -16,6 +19,8 @@ BETA_STEP = 1.0545
 CODES = 8
 GAMMA = 0.6
 CEQ = 2200.0
+RATIOS = range(12, 17)
+DAC_BLOCK = 32
 
 # detector-side noise from the jitter budget, pump and PFD 1.0 ps and reference path 0.8 ps of
 # output jitter at the middle pump code
@@ -41,7 +46,56 @@ J_FRACTION = 8
 
 
 def beta(code):
+    """The pump's design beta, which jitter_meter.sv divides by when it forms J."""
     return BETA_LOW * BETA_STEP ** code
+
+
+NOMINAL = tuple(beta(code) for code in range(CODES))
+
+
+def measured(paths=PARAMETERS):
+    """gamma, Ceq and beta by pump code, geometric means over the given corners' parameter files.
+
+    The tables take tt alone by default. Its gamma and Ceq lie between those of ss and ff, so the
+    estimate's error from a corner's own gamma and Ceq splits either way (about +19% at ss and -19%
+    at ff), where the geometric mean of the three corners, pulled by the Ceq of ss, left ff at -22%.
+    """
+    values = [corner_values(path) for path in paths]
+    if not values:
+        raise ValueError("no parameter file to measure on")
+    gamma = math.exp(np.mean([math.log(gamma) for gamma, _, _ in values]))
+    ceq = math.exp(np.mean([math.log(ceq) for _, ceq, _ in values]))
+    betas = tuple(math.exp(value) for value in np.mean([np.log(betas) for _, _, betas in values], axis=0))
+    return gamma, ceq, betas
+
+
+def corner_values(path):
+    """gamma, Ceq and beta by pump code from one corner's parameter file.
+
+    gamma and Ceq are means over the lock codes of ratios 12 to 16 in the bands the search picks. Ceq
+    takes the median LSB of the 32-code block around each lock code, since the sigma-delta dithers
+    between neighbouring codes and a carry step is met only where a block ends. beta is the mean of
+    the pulsed UP and DN shares.
+    """
+    from model.fit import search_band
+    from model.loop import ModelError, Parameters
+
+    try:
+        parameters = Parameters.load(path)
+        middles = [parameters.frequency(band, 2 ** (parameters.code_bits - 1)) for band in sorted(parameters.rings)]
+        gammas, ceqs = [], []
+        for ratio in RATIOS:
+            band = search_band(middles, ratio / parameters.tref)
+            code = int(round(parameters.lock_code(band, ratio)))
+            first = max(code - code % DAC_BLOCK, parameters.first_code)
+            last = min(first + DAC_BLOCK - 1, parameters.last_code)
+            steps = np.diff([parameters.current(each) for each in range(first, last + 1)])
+            gammas.append(parameters.gamma(band, code))
+            ceqs.append(parameters.current(code) / float(np.median(steps)))
+        betas = tuple(0.5 * sum(parameters.betas(code)) for code in range(CODES))
+    except ModelError as error:
+        raise ValueError(f"{path}: {error}") from None
+    return float(np.mean(gammas)), float(np.mean(ceqs)), betas
 
 
 def sign_correlation(gp, tolerance=1e-12):
@@ -120,25 +174,30 @@ def output_variance(gp, period_sigma, detector_sigma):
     return period_sigma ** 2 * tracking_factor(gp) + detector_sigma ** 2 * gp / (2.0 - gp)
 
 
-def detector_sigma(gamma):
+def detector_sigma(gamma, betas=NOMINAL):
     """White detector-side noise a cycle that gives the budget's share at the middle code."""
-    middle = gamma * math.sqrt(beta(CODES // 2 - 1) * beta(CODES // 2))
+    middle = gamma * math.sqrt(betas[CODES // 2 - 1] * betas[CODES // 2])
     return DETECTOR_JITTER / math.sqrt(middle / (2.0 - middle))
 
 
 @functools.lru_cache(maxsize=4)
-def tables(gamma=GAMMA, ceq=CEQ):
+def tables(gamma=GAMMA, ceq=CEQ, betas=NOMINAL):
     if not 0.0 < gamma < 1.5 or ceq <= 0.0:
         raise ValueError(f"gamma {gamma} or Ceq {ceq} out of range")
-    gains = [gamma * beta(code) for code in range(CODES)]
-    sigma_r = detector_sigma(gamma)
+    if len(betas) != CODES or not all(0.0 < value < 1.0 for value in betas):
+        raise ValueError(f"beta needs {CODES} values between 0 and 1, not {betas}")
+    if any(high <= low for low, high in zip(betas, betas[1:])):
+        raise ValueError(f"beta must rise with the pump code: {betas}")
+    gains = [gamma * value for value in betas]
+    sigma_r = detector_sigma(gamma, betas)
 
-    # sigma_e in fs from j_code at each code, J = tau_c * Ceq * sigma_e / (2 sqrt(2/pi) Tref)
+    # sigma_e in fs from j_code at each code, J = tau_c * Ceq * sigma_e / (2 sqrt(2/pi) Tref); the RTL
+    # divides by the design beta, so the pump's own beta comes in through their ratio
     first = [simulate(gp, gamma=gamma, ceq=ceq) for gp in gains]
     trimmed = [simulate(gp, trimmed_step(gp, gamma, ceq), BACKGROUND_SEGMENT, gamma, ceq) for gp in gains]
     scale = 2.0 * SIGN_GAIN * TREF * 1e15 / 2 ** J_FRACTION / ceq
-    sigma_scale = [scale / tau for tau, _ in first]
-    trimmed_scale = [scale / tau for tau, _ in trimmed]
+    sigma_scale = [scale / tau * beta(code) / betas[code] for code, (tau, _) in enumerate(first)]
+    trimmed_scale = [scale / tau * beta(code) / betas[code] for code, (tau, _) in enumerate(trimmed)]
 
     # sigma_e referred to the preset code in the first window, through the period jitter that
     # both have in common
@@ -158,12 +217,13 @@ def tables(gamma=GAMMA, ceq=CEQ):
     sigma_high = sigma_r * gains[-1] / math.sqrt(1.0 - gains[-1]) * to_preset
 
     # zeta >= 2 at code c: 2^k <= gamma beta^2 Ceq sigma_e / (16 sqrt(2/pi) Tref), sigma_e at that code trimmed
-    k_gain = [gamma * beta(code) ** 2 * ceq / (16.0 * SIGN_GAIN * TREF) / trimmed_refer[code] * 1e-15
+    k_gain = [gamma * betas[code] ** 2 * ceq / (16.0 * SIGN_GAIN * TREF) / trimmed_refer[code] * 1e-15
               for code in range(CODES)]
 
     return {
         "gamma": gamma,
         "ceq": ceq,
+        "betas": betas,
         "sigma_r": sigma_r,
         "tau_c": [tau for tau, _ in first],
         "tau_c_trimmed": [tau for tau, _ in trimmed],
@@ -191,7 +251,7 @@ def case_function(name, width, values, comment):
     return lines
 
 
-def render(table):
+def render(table, source=None):
     scale = [round(value * 2 ** SIGMA_FRACTION) for value in table["sigma_scale"]]
     trimmed = [round(value * 2 ** SIGMA_FRACTION) for value in table["trimmed_scale"]]
     refer = [round(value * 2 ** REFER_FRACTION) for value in table["refer"]]
@@ -200,7 +260,9 @@ def render(table):
     limits = [round(value) for value in table["limits"]] + [2 ** 20 - 1]
     lines = [
         "// generated by tools/trim_tables.py; change the generator and run it again rather than editing",
-        f"// gamma {table['gamma']}, Ceq {table['ceq']:.0f}, detector noise {table['sigma_r'] * 1e12:.3f} ps a cycle,"
+        *([f"// measured on {source}"] if source else []),
+        f"// gamma {table['gamma']:.4f}, Ceq {table['ceq']:.0f}, beta {' '.join(f'{value:.4f}' for value in table['betas'])},"
+        f" detector noise {table['sigma_r'] * 1e12:.3f} ps a cycle,"
         f" tau_c {' '.join(f'{value:.3f}' for value in table['tau_c'])},"
         f" trimmed {' '.join(f'{value:.3f}' for value in table['tau_c_trimmed'])}",
         "",
@@ -219,12 +281,19 @@ def render(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gamma", type=float, default=GAMMA)
-    parser.add_argument("--ceq", type=float, default=CEQ)
+    parser.add_argument("--parameters", type=Path, nargs="+", default=list(PARAMETERS),
+                        help="corner parameter files that give gamma, Ceq and beta")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     parser.add_argument("--check", action="store_true", help="fail if the output file differs")
     args = parser.parse_args(argv)
-    text = render(tables(args.gamma, args.ceq))
+    gamma, ceq, betas = measured(args.parameters)
+    names = []
+    for path in args.parameters:
+        try:
+            names.append(path.resolve().relative_to(ROOT).as_posix())
+        except ValueError:
+            names.append(path.as_posix())
+    text = render(tables(gamma, ceq, betas), ", ".join(names))
     if args.check:
         if not args.output.exists() or args.output.read_text() != text:
             print(f"{args.output} is not what the generator writes")

@@ -4,8 +4,8 @@ module trim_tb;
 
   localparam int  PERIOD = 4000;
   localparam real TREF = 4.0e-9;
-  localparam real GAMMA = 0.6;
-  localparam real CEQ = 2200.0;
+  localparam real GAMMA = 0.61895;
+  localparam real CEQ = 2269.08;
   localparam real PI = 3.141592653589793;
 
   logic              clk = 1'b0;
@@ -49,20 +49,28 @@ module trim_tb;
     if (active && !meter_enable) enable_low_cycles++;
   end
 
+  // the pump's beta by code at tt (model/corners/tt.json), and the design beta that jitter_meter.sv
+  // divides by when it forms J
+  real beta_pump [0:7] = '{0.210950, 0.222901, 0.236012, 0.248642, 0.267436, 0.279885, 0.291545, 0.302599};
+
+  function automatic real beta_design(input int code);
+    return 0.233 * $pow(1.0545, code);
+  endfunction
+
   // loop equations, independent of the generated tables
   function automatic real gain(input int code);
-    return GAMMA * 0.233 * $pow(1.0545, code);
+    return GAMMA * beta_pump[code];
   endfunction
 
   // tau_c of each pump code as tools/trim_tables.py measures it on the loop equations, in the first
   // window and at the trimmed setting; the generator's own tests check those values, this testbench
   // the decisions made from them
-  real tau_first [0:7]   = '{9.273, 8.760, 8.338, 7.903, 7.472, 7.082, 6.698, 6.329};
-  real tau_trimmed [0:7] = '{9.318, 8.768, 8.340, 7.841, 7.338, 7.031, 6.643, 6.264};
+  real tau_first [0:7]   = '{9.957, 9.406, 8.833, 8.420, 7.822, 7.466, 7.160, 6.879};
+  real tau_trimmed [0:7] = '{9.892, 9.403, 8.878, 8.372, 7.725, 7.337, 7.076, 6.782};
 
   // sigma_e over the period jitter at each code, in the first window and trimmed, from the same runs
-  real gain_first [0:7]   = '{2.1465, 2.0878, 2.0314, 1.9776, 1.9270, 1.8761, 1.8263, 1.7797};
-  real gain_trimmed [0:7] = '{1.9838, 1.9351, 1.8879, 1.8420, 1.7978, 1.7551, 1.7138, 1.6735};
+  real gain_first [0:7]   = '{2.2252, 2.1600, 2.0979, 2.0422, 1.9681, 1.9252, 1.8856, 1.8502};
+  real gain_trimmed [0:7] = '{2.0485, 1.9959, 1.9435, 1.8965, 1.8338, 1.7960, 1.7630, 1.7338};
 
   function automatic real tracking(input real gp);
     return 1.0 / (gp * (2.0 - gp));
@@ -70,7 +78,7 @@ module trim_tb;
 
   function automatic real detector_noise;
     real middle;
-    middle = GAMMA * 0.233 * $pow(1.0545, 3.5);
+    middle = GAMMA * $sqrt(beta_pump[3] * beta_pump[4]);
     return $sqrt(1.64e-24) / $sqrt(middle / (2.0 - middle));
   endfunction
 
@@ -90,7 +98,7 @@ module trim_tb;
   // 2^k allowed at code c for sigma_e at the preset code
   function automatic real step_allowed(input int c, input real sigma_preset);
     real beta, sigma_code;
-    beta = gain(c) / GAMMA;
+    beta = beta_pump[c];
     sigma_code = sigma_preset * gain_trimmed[c] / gain_first[0];
     return GAMMA * beta * beta * CEQ * sigma_code / (16.0 * $sqrt(2.0 / PI) * TREF);
   endfunction
@@ -98,7 +106,7 @@ module trim_tb;
   function automatic int j_for(input real sigma_preset, input int c, input bit trimmed);
     real sigma_code;
     sigma_code = sigma_preset * (trimmed ? gain_trimmed[c] : gain_first[c]) / gain_first[0];
-    return int'(sigma_code * (trimmed ? tau_trimmed[c] : tau_first[c]) * CEQ * 256.0
+    return int'(sigma_code * (trimmed ? tau_trimmed[c] : tau_first[c]) * CEQ * 256.0 * beta_pump[c] / beta_design(c)
                 / (2.0 * $sqrt(2.0 / PI) * TREF));
   endfunction
 
@@ -168,7 +176,9 @@ module trim_tb;
           $sformatf("%s: background window", name));
   endtask
 
-  real levels [0:8] = '{1.385e-12, 1.456e-12, 1.533e-12, 1.63e-12, 1.72e-12, 1.828e-12, 1.939e-12, 2.036e-12, 1.61e-12};
+  // Code 7 is best from 1.969 to 2.010 ps, which lies within 0.02 of the k = -8 step throughout, so
+  // no level there is clear of rounding. The no-noise and high-noise cases reach it with trim_at_limit set.
+  real levels [0:7] = '{1.375e-12, 1.44e-12, 1.50e-12, 1.63e-12, 1.74e-12, 1.84e-12, 1.93e-12, 1.61e-12};
 
   initial begin
 
@@ -181,7 +191,7 @@ module trim_tb;
     repeat (3) after_rise();
     check(!meter_enable && k == -5 && pcode == 0, "idle while inactive");
 
-    // normal noise levels, every code inside the table
+    // normal noise levels, codes 0 to 6
     foreach (levels[i]) begin
       first_trim($sformatf("sigma %.2f ps", levels[i] * 1e12), levels[i], j_for(levels[i], 0, 0));
       check(!at_limit, "normal level leaves trim_at_limit clear");
@@ -200,7 +210,7 @@ module trim_tb;
     check(done, "next window used");
 
     // calibration that cannot succeed: low noise, no noise, high noise
-    first_trim("sigma 0.52 ps", 0.52e-12, j_for(0.52e-12, 0, 0));
+    first_trim("sigma 0.55 ps", 0.55e-12, j_for(0.55e-12, 0, 0));
     check(at_limit, "low noise sets trim_at_limit");
     first_trim("no noise", 0.0, 0);
     check(at_limit && k == -10 && pcode == 7, "no noise: floor and top code");
@@ -209,14 +219,14 @@ module trim_tb;
     first_trim("sigma 60 ps", 60.0e-12, j_for(60.0e-12, 0, 0));
 
     // the background follows a change over 25% and ignores one under it
-    first_trim("before background", 1.533e-12, j_for(1.533e-12, 0, 0));
+    first_trim("before background", 1.50e-12, j_for(1.50e-12, 0, 0));
     enable_low_cycles = 0;
-    window(j_for(1.533e-12 * 1.2, pcode, 1), 4);
+    window(j_for(1.50e-12 * 1.2, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "20% up: setting kept, meter running");
-    window(j_for(1.533e-12 * 0.81, pcode, 1), 4);
+    window(j_for(1.50e-12 * 0.81, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "19% down: setting kept");
-    predict(1.533e-12 * 1.28);
-    window(j_for(1.533e-12 * 1.28, pcode, 1), 4);
+    predict(1.50e-12 * 1.28);
+    window(j_for(1.50e-12 * 1.28, pcode, 1), 4);
     check(enable_low_cycles == 1, $sformatf("28%% up: meter restarted (%0d cycles low)", enable_low_cycles));
     check(pcode == want_code && k == want_k && !at_limit,
           $sformatf("28%% up: pcode %0d k %0d limit %b, expected %0d %0d", pcode, k, at_limit, want_code, want_k));
