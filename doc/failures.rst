@@ -426,6 +426,12 @@ Bias noise sets the jitter estimate
    DAC and diode to 1.69 and 1.11 ps at the lowest pump code. The bias belongs to the ring, DAC and
    bias redesign and was not changed here, so the jitter row stays pending.
 
+Jitter over 4 ps at ff after the range redesign
+   The model bench (signoff sim, schematic) printed jitter_ps = 3.076 at tt, 2.775 at ss and 4.754
+   at ff, each at the pump code and k that the model's trim chose at ratio 16. At ff bias and DAC give
+   4.72 ps of it at pump code 3 (gp 0.168), so the bias block's noise still sets the estimate. Not
+   fixed here, since the bias belongs to the ring, DAC and bias design.
+
 Kick run over budget and nonlinear in its first cut
    24 kicks of 4 fC, two periods apart, took 232 s of ngspice at tt. Positive and negative kicks
    gave sensitivities 27% of the rms apart, and a frequency drift of about 100 ppm over the run
@@ -494,8 +500,49 @@ Trim tables built on two cycles of integral delay
    cycle of delay, the tables were generated again, and their σe range moved from 1.45 to 2.18 ps to
    1.37 to 2.06 ps at the preset code.
 
+Trim at its limit with tables from the fitted corners
+   The tables were generated again from ``model/corners/tt.json`` of the range redesign (γ = 0.619
+   and Ceq = 2269 over the lock codes of ratios 12 to 16, β = 0.211 to 0.303 by pump code) in place of
+   γ = 0.6, Ceq = 2200 and the design β. The logic bench then read σe in the first window −4%, +19%
+   and −19% from the plant's at tt, ss and ff, and start_up_ss (2.25 ps read, 1.90 ps in the plant)
+   and lock_one_millisecond (tt, 2.04 ps read, 1.78 ps) still ended with trim_at_limit set. The range
+   in which the best pump code lies inside 0 to 7 runs only from 1.355 to 2.010 ps at the preset code.
+   The estimate moves with the corner's own Ceq (2546 at ss, 2132 at ff, and J is proportional to it)
+   and γ (τc rises as gp falls), and it scatters by about ±15% from one 2048-cycle window to the next
+   at tt. Tables on the geometric mean of the three corners left ss at +14% and ff at −22%, with the
+   same miss at ss, so the committed tables take tt. Both cases stay in as listed misses. A cure
+   needs a wider span of pump codes or an estimate that does not hang on the corner's Ceq.
+
 Loop model
 ----------
+
+Fit's DAC sweep stopped at code 0
+   After the bias redesign the fit's DC sweep of the DAC from code 0 at reltol 1e-7 lost its operating
+   point at tt (gmin and source stepping failed, then 'timestep too small' at xbias.enable_n). At
+   reltol 1e-5 it runs, an error of about 0.02 LSB. A sweep through code 506 stops at any tolerance
+   tried, which the fit's sweeps (every 32nd code, and codes 512 to 543) never reach.
+
+Bandwidth under 6 MHz after the range redesign
+   With the fitted β of 0.211 at pump code 0 (0.233 planned) and γ of 0.61 to 0.63 at tt, 0.52 to 0.54
+   at ss and 0.66 to 0.70 at ff, the lowest pump codes give 5.87 MHz at tt and 5.08 MHz at ss. All
+   eight codes need gp from about 0.135 to 0.28 at every corner, and γβ runs from 0.107 (ss, code 0)
+   to 0.216 (ff, code 7), so β would have to rise about 1.35 times with its span narrowed. A pump unit
+   source of 112 fins in place of 83 (a copy, not committed) raised the held UP β at ss to 0.288 to
+   0.381, but DN only to 0.246 to 0.265, because the DN source runs out of headroom at ss, and the
+   detector bench at ss (no seeds) then printed updn_error_pct = 34.53 against 15.27 with 83 fins.
+   Not taken. Attempts so far: the first pump sizing for γ = 0.6, and this one.
+
+Relock from ratio 14 at ss
+   In the relock run from 14 to 13 the cold start at 14 did not lock within 4000 cycles. The search
+   read 66 at band 1 and took band 2, where the target lies 6.3% above mid-code. The proportional path
+   cannot hold that offset, the loop slips, every slip changes the decision, the gearing takes k down
+   to −5 within the first slips, and the code then rises 1/32 LSB a cycle, about 5000 cycles for the
+   260 codes needed. The same mechanism was met in the ratio change from 16 to 12 (logic). Not fixed.
+
+Noise search window at ss with doubled wire loads
+   At ss with wscale 2 the estimate stopped with "the edges span less than half a cycle": the slowest
+   band runs near 1.7 GHz there and the search measured each setting over 0.35 ns. It now measures
+   over 0.45 ns.
 
 Ring transients stopped at ff
    Every ring deck at ff (bias, DAC, ring and its real loads) stopped with 'Timestep too small' at

@@ -42,14 +42,17 @@ Linearised loop
 
 About lock, with the decision linearised to √(2/π)/σe, the error follows
 
-    e(n+1) = (1 − gp)·e(n) − ki·Σ e(m),  m ≤ n − 2
+    e(n+1) = (1 − gp)·e(n) − ki·Σ e(m),  m ≤ n − 1
     ki = Tref·γ·2^k·√(2/π) / (Ceq·σe)
 
-A decision at reference edge n is retimed on the falling edge, accumulated at edge n + 1 and
-passed through the ΣΔ register at edge n + 2, so it first moves the phase at edge n + 3. The jitter
-transfer from reference to fb is
+A decision at reference edge n is retimed on the falling edge, and at edge n + 1 the accumulator
+and the ΣΔ register both take it, because the ΣΔ works on the accumulator's next value. It first
+moves the phase at edge n + 2. The jitter transfer from reference to fb is
 
-    H(z) = A / (1 + A),   A(z) = (gp + ki / (z·(z − 1))) / (z − 1)
+    H(z) = A / (1 + A),   A(z) = (gp + ki / (z − 1)) / (z − 1)
+
+``model/transfer.py``, ``model/noise.py`` (``DELAY = 1``) and ``linear_step`` and ``bandwidth`` of
+``model/loop.py`` all use this one cycle of integral delay.
 
 The bench takes bandwidth as the −3 dB frequency of |H| and peaking as its maximum in dB, with gp
 the mean of the lagging and leading gains at the locked band and code.

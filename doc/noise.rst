@@ -102,19 +102,23 @@ the reference edge timing at the detector.
        cycle being γ·Ilsb/(Ictl·fref)
      - once-a-cycle increment
 
-The loop is the sampled model with L(z) = (gp + ki·z^-d/(z − 1))/(z − 1) and d = 2, as in the loop
-model. ki is the integral coefficient: with the linearised bang-bang gain it is
+The loop is the sampled model with L(z) = (gp + ki·z^(1−d)/(z − 1))/(z − 1) and d = 1, as in the
+loop model: a decision at edge n reaches the DAC code at edge n + d. ki is the integral coefficient: with the linearised bang-bang gain it is
 gp·Δe·√(2/π)/σe (``integral_coefficient``). The transfers to output timing are L/(1 + L) for the
 reference, 1/(1 + L) applied to the free-running spectrum S/(2πf)² for the oscillator,
-−(ki·z^-d/(z − 1))/((z − 1)(1 + L)) for the integral path input, and 1/((z − 1)(1 + L)) for a
+−(ki·z^(1−d)/(z − 1))/((z − 1)(1 + L)) for the integral path input, and 1/((z − 1)(1 + L)) for a
 once-a-cycle increment. σe is the rms of the sampled detector error over 0 to fref/2.
 
 Results
 -------
 
-Each row comes from ``python3 -m model.noise --corner NAME`` on the schematic, with gp = γ·0.233
-(the lowest pump code) and ki = (gp/4)² (ζ = 2). The model bench will print ``jitter_ps`` with its
-own fitted and trimmed values.
+The model bench prints ``jitter_ps`` from ``jitter_ps()`` of this module, with gp and ki at the
+setting that the model's trim chose at ratio 16 and the fitted parameters of the corner. Its runs on
+this revision are listed in doc/model.rst.
+
+The table below comes from ``python3 -m model.noise --corner NAME`` on the schematic of the revision
+before the range redesign (first-cut bias and DAC) and two cycles of integral delay, with
+gp = γ·0.233 (the lowest pump code) and ki = (gp/4)² (ζ = 2).
 
 .. list-table::
    :header-rows: 1

@@ -371,9 +371,11 @@ class Setting:
     table: dict
 
 
-SEARCH_SEGMENT = 0.5e-9
+# the slowest band at ss with doubled wire loads runs near 1.7 GHz, where a 0.35 ns window can hold less
+# than half its period
+SEARCH_SEGMENT = 0.6e-9
 SEARCH_FIRST = 0.7e-9
-SEARCH_MEASURE = 0.35e-9
+SEARCH_MEASURE = 0.45e-9
 
 
 def find_setting(runner, target=TARGET):
