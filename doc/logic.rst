@@ -37,7 +37,7 @@ reg_write_data[7:0]  in        Write data
 reg_read_data[7:0]   out       Read data of the addressed register, combinational
 band[BAND_BITS-1:0]  out       Capacitor band of the ring
 code[9:0]            out       DAC code
-pcode[2:0]           out       Pump code, β = 0.233·1.0545^pcode
+pcode[2:0]           out       Pump code, design β = 0.233·1.0545^pcode
 s[2:0]               out       Swallow count, ratio − 12
 pen                  out       Pump enable
 prst                 out       PFD held in reset
@@ -135,9 +135,14 @@ after lock. In the background the meter then runs windows of 65,536 cycles in fo
 trimmed setting, and the setting follows when σe, referred to the preset code, moves by more than
 25% from the value it was set from.
 
-The tables are written by ``tools/trim_tables.py`` into ``rtl/trim_tables.svh``, for γ = 0.6 and
-Ceq = 2200 (the wider DAC of the architecture's "Range and drift"), and must be generated again when
-either changes (``python3 -m tools.trim_tables --gamma G --ceq C``). τc and the ratio of σe to the
+The tables are written by ``python3 -m tools.trim_tables`` into ``rtl/trim_tables.svh`` from the
+fitted parameters of ``model/corners/tt.json``, and must be generated again whenever that file is
+fitted again (a unit test fails while they differ). The generator takes γ and Ceq as means over the
+lock codes of ratios 12 to 16 in the bands the search picks, Ceq with the median LSB of the 32-code
+block around each lock code, and β of each pump code as the mean of its pulsed UP and DN shares.
+For the tt fit of this revision that gives γ = 0.619, Ceq = 2269 and β = 0.211 to 0.303.
+jitter_meter divides by the design β (0.233·1.0545^pcode), so the tables' scale carries the ratio of
+the pump's own β to it. τc and the ratio of σe to the
 ring's period jitter are measured on the loop's equations run per cycle (the proportional path as a
 pole at 1 − gp, the accumulator stepping 2^k, and one cycle of delay on the integral path as in
 ``integral``, where a decision reaches the DAC code at the rising edge after its retiming), at both
@@ -240,46 +245,48 @@ before and after the falling edge as the model's logic counts them, so the RTL a
 ``model/logic.py`` see the same loop. In start_up and relock_every_ratio_pair the Python logic runs
 beside the RTL on the same decisions and fb edges, and every cycle's outputs must agree. The
 harness counts every cycle in which the pump is on while band_search counts. The table lists the
-run ``signoff sim signoff/nelqa.toml logic --corner tt -j 1`` at commit 7a8a77b (RTL in Icarus around
-the model, no transistor), which printed failures = 12, unknown_outputs = 0 and cpu_minutes = 2.06.
+run ``signoff sim signoff/nelqa.toml logic --corner tt -j 1`` at commit 09490c2 (RTL in Icarus around
+the model, no transistor), which printed failures = 2, unknown_outputs = 0 and cpu_minutes = 1.75.
 
 ============================ ======================================================== ============
 Case                         Result                                                   Checks
 ============================ ======================================================== ============
-start_up_tt, _ss, _ff        Within 10 ps after 465, 458 and 412 cycles, lock flag    10 of 12
-                             after 612; trim done 2065 cycles after lock at pump      each passed
-                             code 7, k = −8, −7 and −8, with trim_at_limit set; σe
-                             read 2.92, 4.90 and 2.37 ps against 1.70, 1.86 and
-                             1.62 ps in the plant (two misses each); the Python
+start_up_tt, _ss, _ff        Within 10 ps after 458, 519 and 463 cycles, lock flag    12, 11 and
+                             after 612; trim done 2065 cycles after lock at pump      12 passed
+                             codes 4, 7 and 1, k = −9, −8 and −10; σe read 1.75,
+                             2.25 and 1.47 ps against 1.82, 1.90 and 1.82 ps in the
+                             plant; at ss trim_at_limit set (one miss); the Python
                              logic agreed with the RTL in every cycle
-relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 182 to    108, all
-                             770 cycles, the walk one band at a time, pump off in     passed
+relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 207 to    108, all
+                             533 cycles, the walk one band at a time, pump off in     passed
                              every count, the Python logic in agreement
-temperature_ramp             70,000 cycles at 10 °C a millisecond after the trim:     12 of 16
-                             lock held, worst error 7.4 ps; the trim at its limit,    passed
-                             and the background σe 7.17 ps against 1.35 ps in the
-                             plant moved k to −6 (four misses)
+temperature_ramp             70,000 cycles at 10 °C a millisecond after the trim:     16, all
+                             lock held, worst error 7.0 ps, pump code 3, k = −9,      passed
+                             background σe 1.44 ps against 1.49 ps in the plant
 calibration_cannot_succeed   No period jitter: trim_at_limit set (k = −10, pump code  10, all
                              7), lock held 3000 cycles                                passed
-lock_one_millisecond         250,000 cycles of lock with no loss; a slip of one count 15 of 17
+lock_one_millisecond         250,000 cycles of lock with no loss; a slip of one count 16 of 17
                              is not flagged, a slip of two is, and the loop relocks;  passed
-                             the trim at its limit (two misses)
+                             the first window read 2.04 ps against 1.78 ps and set
+                             trim_at_limit (one miss)
 illegal_register_writes      Five ratios, four k values and five other values         64, all
                              refused and flagged, the setting and lock kept           passed
 reset_in_every_state         Reset in each of the six states, known outputs in        19, all
                              reset, lock after release                                passed
 ============================ ======================================================== ============
 
-Every miss comes from the trim's tables. They assume Ceq = 2200, while the DAC of this revision
-gives Ceq of 4300 to 5200 at the corners' lock codes, so J = Var / (2^k·β) and the σe derived
-from it read about twice the plant's, and the trim ends at its limit.
+Both misses are the trim ending at its limit with normal noise. The table's range, in which the
+best pump code lies inside 0 to 7, runs from 1.355 to 2.010 ps at the preset code. The first
+window's estimate moves with the corner's own Ceq and γ (+19% at ss and −19% at ff against the plant
+with tables from tt) and scatters by about ±15% between windows at tt, so a plant near the top of
+the range (1.90 ps at ss, 1.78 ps in the tt case) can read beyond it. doc/failures.rst keeps the
+attempts.
 
 Open points
 -----------
 
-The trim's tables rest on γ = 0.6, Ceq = 2200 and the detector-side noise above, and must be
-generated again from the fitted γ and Ceq of ``model/corners/`` once the DAC's span is final; the
-model should then tabulate τc and the best code from its own runs. The temperature ramp runs for
+The trim's tables rest on the fit at tt and on the detector-side noise above; the estimate's error
+at the other corners comes from their own Ceq and γ, which the logic does not know. The temperature ramp runs for
 280 µs (2.8 °C), one background window, rather than over the temperature range. A generic Yosys
 synthesis (``synth -flatten``) of this revision gives about 38,000 cells and 1500 flip-flops, most of
 them in the jitter meter's multipliers, which the OpenROAD flow will have to place and time.

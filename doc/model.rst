@@ -193,9 +193,9 @@ coldstart_us   32 runs at ratio 16 with the ring made faster by 0.5/32 to 31.5/3
                of 32 cycles within 10 ps, band search included
 relock_us      Every ordered pair of ratios, each from a cold start locked at the first ratio: the
                write of the new ratio to the first of 32 cycles within 10 ps
-jitter_ps      The estimate of model/noise.py at ratio 16 and the trimmed setting; until it is in
-               the tree the bench says so and prints no figure, so the row fails
-cpu_minutes    CPU of the fit's ngspice runs
+jitter_ps      The estimate of model/noise.py (.noise and impulse sensitivity, schematic) with gp
+               and ki at the band, code, pump code and k that the trim chose at ratio 16
+cpu_minutes    CPU of the fit's and the noise estimate's ngspice runs
 ============== =================================================================================
 
 A run that does not settle or trim within its limit (2500 cycles for a cold start or relock, 16,000
