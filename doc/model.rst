@@ -205,46 +205,47 @@ few seconds of Python.
 Results
 -------
 
-The runs below are ``python3 -m model.bench --corner X`` by hand, each with its own fit of the
-blocks of this revision (model, fitted from the schematic blocks). Every figure is from the model.
+The runs below are ``signoff sim signoff/nelqa.toml model --corner X -j 1`` at commit 09490c2, each
+with its own fit of the blocks of this revision. Every figure is from the model, with the model's
+parameters fitted from the schematic blocks, and jitter_ps is an estimate from .noise and impulse
+sensitivity on the schematic.
 
 ================================ ============= ============= =============
 Figure                           tt            ss            ff
 ================================ ============= ============= =============
-bw_mhz, 40 lines (6 to 14)       5.62–8.36,    4.72–7.29,    6.23–9.38
-                                 6 below 6     21 below 6
-peaking_db, 40 lines (≤ 2)       0.25–0.89     0.43–2.23,    0.21–0.89
-                                               2 above 2
+bw_mhz, 40 lines (6 to 14)       5.87–8.70,    5.08–7.01,    6.36–9.86
+                                 4 below 6     18 below 6
+peaking_db, 40 lines (≤ 2)       0.12–0.83     0.47–0.87     0.11–0.43
 trim_us, 5 lines (≤ 40)          8.26          8.26          8.26
-coldstart_us, 32 lines (≤ 4)     1.67–2.32     1.90–2.14,    1.78–2.14
-                                               4 at 10.0
-relock_us, 20 lines (≤ 4)        0.90–2.91     1.02–2.91,    1.04–2.74
+coldstart_us, 32 lines (≤ 4)     1.72–1.99     1.74–2.46     1.70–1.88
+relock_us, 20 lines (≤ 4)        0.76–2.79     0.78–2.79,    0.80–2.76
                                                1 at 10.0
-Trimmed pump code, k             7, −7 or −8   7, −7 or −8   7, −7 or −8
-trim_at_limit                    set           set           set
-σe in the model (ps)             1.40–1.47     1.55–1.68     1.34–1.41
-σe self-measured (ps)            2.89–4.77     2.76–6.06     2.42–4.08
-cpu_minutes                      2.56          2.68          8.30
+jitter_ps (≤ 4)                  3.077         2.784         FFJITTER
+Trimmed pump code                1, 4, 3, 3, 7 7 at every      0, 1, 0, 0, 3
+                                               ratio
+Trimmed k                        −10 to −8     −8            −10, −9 at 16
+trim_at_limit                    set at 16     set at every  set at 12
+                                               ratio         and 14
+σe in the model (ps)             1.40–1.54     1.46–1.53     1.48–1.53
+σe self-measured (ps)            1.46–2.02     2.16–2.97     1.14–1.58
+cpu_minutes                      5.04          5.43          FFCPU
 ================================ ============= ============= =============
 
-At ff every row of the bench is met. At ff the fit took 8.3 CPU minutes, because every ring deck
-and, in that run, the detector decks too ran at the tightened tolerances; the detector and pump
-decks now start at the default ones.
+Trimmed settings are listed for ratios 12 to 16 in order. With doubled wire loads (wscale 2, the
+stretch rows) the same runs gave bw_mhz from 5.87 (tt), 5.02 (ss) and 6.45 MHz (ff, run before the
+last change to the noise search), and jitter_ps of 3.589, 2.779 and 4.471 ps.
 
-The bandwidth misses 6 MHz at the lowest pump codes because the fitted β at pump code 0 is 0.22
-and γ is 0.59 at tt and 0.48 at ss, against the 0.233 and 0.6 the pump's eight codes were sized
-for. At ss the cold start fails at 4 of 32 target positions and the relock from 14 to 15 fails:
-the search or the walk ends on a band whose DAC reach at γ = 0.48 (about ±5% in frequency) falls
-short of the target, the loop sits at a DAC end, and a loss of lock starts the search again.
+The bandwidth misses 6 MHz at the lowest pump codes at tt and ss. The fitted β at pump code 0 is
+0.211 (0.233 planned) and γ at the lock codes is 0.61 to 0.63 at tt and 0.52 to 0.54 at ss, so gp
+falls to 0.129 and 0.107. A larger pump source that would lift it fails the pump's balance at ss
+(doc/failures.rst). At ss the relock from 14 to 13 fails: the cold start at 14 lands in band 2,
+whose mid-code lies 6.3% under the target, and does not lock within 4000 cycles. jitter_ps at ff is 4.75 ps,
+nearly all of it the bias and DAC noise at the trimmed pump code 3.
 
-The trim ends at its limit in every run, with the self-measured σe 2 to 4 times the model's. The
-tables of ``rtl/trim_tables.svh`` assume Ceq = 2200, the wider DAC that the range redesign brings,
-while the DAC of this revision gives Ceq of 4300 to 5200, and J = Var / (2^k·β) scales with Ceq.
-The tables must be generated again from the fitted γ and Ceq once the DAC is final. With tables
-generated for γ = 0.592 and Ceq = 4683 (tools/trim_tables.py, not committed), the model at tt
-cleared trim_at_limit and read σe within 20% of the plant's, and trimmed to pump codes 0, 1 and 5
-at ratios 12, 14 and 16 with 5.55, 5.88 and 7.31 MHz, so the bandwidth row needs a larger β as
-well.
+The trim's tables come from the fit at tt (doc/logic.rst). At ss the self-measured σe reads high and
+at ff low, with the corners' own Ceq and γ, so the trim ends at its limit at every ratio at ss and
+at two ratios at ff. The model's σe of 1.4 to 1.5 ps comes from the plant's period jitter of 0.77 ps
+a cycle alone, with no detector-side noise.
 
 Interface for the PHY
 ---------------------
@@ -288,8 +289,9 @@ ramp, offset, phase_error)``         cycle (s, default 0.77 ps), ramp a temperat
 ``make model`` runs ``python3 -m model.phy`` at tt from ``model/corners/tt.json``: a cold start to
 lock and the first trim, printing the time to lock and to within 10 ps, the trimmed setting, the
 bandwidth and peaking there and both values of σe, and drawing the lock transient. Its run of this
-revision (model, tt, seed 1) settled within 10 ps after 1.97 µs, flagged lock after 2.45 µs and
-trimmed 8.26 µs later to pump code 7 and k = −8 with trim_at_limit set, at 7.98 MHz and 0.25 dB.
+revision (model, tt, seed 1) settled within 10 ps after 1.84 µs, flagged lock after 2.45 µs and
+trimmed 8.26 µs later to pump code 4 and k = −9 with trim_at_limit clear, at 7.44 MHz and 0.30 dB,
+with σe 1.41 ps in the model and 1.74 ps self-measured.
 
 .. image:: plots/model_lock_tt.png
 
@@ -301,9 +303,10 @@ loop's cost for the same response. On this revision the model ran 17,300 referen
 Open points
 -----------
 
-The noise estimate is not in the tree, so jitter_ps is not printed and the row jitter stays
-pending. The model's plant has no detector-side noise and no pump pulse shape beyond the held β,
-and the agreement with the transistor loop on a phase step is the loop bench's row, not this
-bench's. The bench's fit takes 2.6 to 2.7 CPU minutes at tt and ss, more than the two it was
-planned for, because the ring's sixteen bands each need a settled half period with the real loads,
-and more at ff, where the ring decks need tighter tolerances.
+The model's plant has no detector-side noise and no pump pulse shape beyond the held β, and the
+agreement with the transistor loop on a phase step is the loop bench's row, not this bench's. The
+bench's fit takes 2.3 to 3.0 CPU minutes at each corner, because the ring's sixteen bands each need
+a settled half period with the real loads, and the noise estimate about 2.5 more. The integral
+coefficient given to the noise estimate uses the model's σe, which holds the plant's period jitter
+alone, while the estimate's own tracking error is two to three times that, so its integral path is
+stronger than the trimmed loop's would be.
