@@ -103,31 +103,34 @@ to 0.4% (band 8 reached from band 7 or from band 3), because the switched bank c
 when their switch is off. The fit's frequencies carry that uncertainty, and the law is within
 0.42% of separate measurements of bands 3 and 8 at codes 0, 256, 768 and 1023 at tt.
 
-The fitted values of the committed files (``make corners``, blocks of this revision):
+The fitted values of the committed files (``make corners`` on the blocks of the range redesign,
+schematic):
 
 ===================================== =========== =========== ===========
 Quantity                              tt          ss          ff
 ===================================== =========== =========== ===========
-Range, band 15 code 0 to band 0 1023  2.07–5.20   1.59–4.24   2.73–6.18
+Range, band 15 code 0 to band 0 1023  1.88–5.54   1.39–4.30   2.63–6.95
 (GHz)
-Band and lock code of 4.0 GHz         3, 570.5    0, 428.0    7, 480.8
-γ at that code                        0.592       0.477       0.662
-Ceq at that code                      4683        5213        4313
-DAC span, share of Ictl at mid-code   22.8%       22.0%       23.1%
-β_up / β_dn, pump code 0              0.222/0.217 0.219/0.220 0.224/0.216
-β_up / β_dn, pump code 7              0.318/0.320 0.315/0.316 0.324/0.318
-gp, pump codes 0 and 7                0.123/0.177 0.101/0.144 0.137/0.196
-bb flip after 0 and after 1 (ps)      1.03/0.58   1.11/0.71   1.32/1.02
-pfd balance point (ps)                −0.43       −0.44       −0.46
-Detector offset in the model (ps)     1.24        1.35        1.64
-pfd minimum pulse (ps)                34.1        45.3        27.1
-Ring drift at a fixed code (%/K)      0.139       0.032       0.214
-Fit CPU (min)                         2.16        2.95        7.42
+Band and lock code of 4.0 GHz         3, 531.8    0, 650.2    8, 442.5
+γ at that code                        0.609       0.517       0.663
+Ceq at that code                      2321        2653        2130
+DAC span, share of Ictl at mid-code   46.1%       45.5%       46.4%
+β_up / β_dn, pump code 0              0.213/0.209 0.205/0.205 0.217/0.210
+β_up / β_dn, pump code 7              0.307/0.298 0.300/0.267 0.314/0.304
+gp, pump codes 0 and 7                0.129/0.186 0.107/0.147 0.142/0.206
+bb flip after 0 and after 1 (ps)      −0.46/−0.91 −1.12/−0.72 −0.21/−0.55
+pfd balance point (ps)                −0.46       −0.41       −0.43
+Detector offset in the model (ps)     −0.22       −0.51       0.05
+pfd minimum pulse (ps)                33.9        45.1        26.9
+Ring drift at a fixed code (%/K)      0.004       −0.022      0.015
+Fit CPU (min)                         2.31        3.01        2.28
 ===================================== =========== =========== ===========
 
-The ff file was written before later decks started at the tolerance the last one needed, so its
-CPU includes failed attempts of every ring deck. A run of the bench at ff starts each deck at the
-tightened tolerance once one needed it.
+No ring deck needed the tightened tolerances at any corner of this revision. The DAC's table is
+built from its upper and lower bits, and the lower bits step a little less than a 32nd of the upper
+ones, so in the table every 32nd code steps 2.5 LSB at tt and 5.3 LSB at ss (a DC sweep of every
+code from 507 to 525 at tt gave 2.3 LSB from 511 to 512). Ceq at a lock code is therefore
+taken from the LSB beside it, and the trim tables use the median LSB of its 32-code block.
 
 Parameter file
 --------------
