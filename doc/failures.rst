@@ -427,7 +427,7 @@ Bias noise sets the jitter estimate
    bias redesign and was not changed here, so the jitter row stays pending.
 
 Jitter over 4 ps at ff after the range redesign
-   The model bench (signoff sim, schematic) printed jitter_ps = 3.076 at tt, 2.775 at ss and 4.754
+   The model bench (signoff sim, schematic) printed jitter_ps = 3.077 at tt, 2.784 at ss and 4.755
    at ff, each at the pump code and k that the model's trim chose at ratio 16. At ff bias and DAC give
    4.72 ps of it at pump code 3 (gp 0.168), so the bias block's noise still sets the estimate. Not
    fixed here, since the bias belongs to the ring, DAC and bias design.
