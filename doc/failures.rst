@@ -518,9 +518,11 @@ Loop model
 
 Fit's DAC sweep stopped at code 0
    After the bias redesign the fit's DC sweep of the DAC from code 0 at reltol 1e-7 lost its operating
-   point at tt (gmin and source stepping failed, then 'timestep too small' at xbias.enable_n). At
-   reltol 1e-5 it runs, an error of about 0.02 LSB. A sweep through code 506 stops at any tolerance
-   tried, which the fit's sweeps (every 32nd code, and codes 512 to 543) never reach.
+   point at tt (gmin and source stepping failed, then 'timestep too small' at xbias.enable_n), and a
+   sweep at 1e-5 on KLU stopped at code 506. The committed corner files were fitted with the DAC
+   decks at 1e-5 on KLU, whose sweeps meet code 0 but not code 506. The DAC decks now solve at 1e-6
+   on Sparse, and the corner fit's DAC table from them agrees with the committed files within 0.001
+   LSB at tt, ss and ff.
 
 Bandwidth under 6 MHz after the range redesign
    With the fitted β of 0.211 at pump code 0 (0.233 planned) and γ of 0.61 to 0.63 at tt, 0.52 to 0.54
