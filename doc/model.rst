@@ -42,14 +42,17 @@ Linearised loop
 
 About lock, with the decision linearised to √(2/π)/σe, the error follows
 
-    e(n+1) = (1 − gp)·e(n) − ki·Σ e(m),  m ≤ n − 2
+    e(n+1) = (1 − gp)·e(n) − ki·Σ e(m),  m ≤ n − 1
     ki = Tref·γ·2^k·√(2/π) / (Ceq·σe)
 
-A decision at reference edge n is retimed on the falling edge, accumulated at edge n + 1 and
-passed through the ΣΔ register at edge n + 2, so it first moves the phase at edge n + 3. The jitter
-transfer from reference to fb is
+A decision at reference edge n is retimed on the falling edge, and at edge n + 1 the accumulator
+and the ΣΔ register both take it, because the ΣΔ works on the accumulator's next value. It first
+moves the phase at edge n + 2. The jitter transfer from reference to fb is
 
-    H(z) = A / (1 + A),   A(z) = (gp + ki / (z·(z − 1))) / (z − 1)
+    H(z) = A / (1 + A),   A(z) = (gp + ki / (z − 1)) / (z − 1)
+
+``model/transfer.py``, ``model/noise.py`` (``DELAY = 1``) and ``linear_step`` and ``bandwidth`` of
+``model/loop.py`` all use this one cycle of integral delay.
 
 The bench takes bandwidth as the −3 dB frequency of |H| and peaking as its maximum in dB, with gp
 the mean of the lagging and leading gains at the locked band and code.
@@ -100,31 +103,34 @@ to 0.4% (band 8 reached from band 7 or from band 3), because the switched bank c
 when their switch is off. The fit's frequencies carry that uncertainty, and the law is within
 0.42% of separate measurements of bands 3 and 8 at codes 0, 256, 768 and 1023 at tt.
 
-The fitted values of the committed files (``make corners``, blocks of this revision):
+The fitted values of the committed files (``make corners`` on the blocks of the range redesign,
+schematic):
 
 ===================================== =========== =========== ===========
 Quantity                              tt          ss          ff
 ===================================== =========== =========== ===========
-Range, band 15 code 0 to band 0 1023  2.07–5.20   1.59–4.24   2.73–6.18
+Range, band 15 code 0 to band 0 1023  1.88–5.54   1.39–4.30   2.63–6.95
 (GHz)
-Band and lock code of 4.0 GHz         3, 570.5    0, 428.0    7, 480.8
-γ at that code                        0.592       0.477       0.662
-Ceq at that code                      4683        5213        4313
-DAC span, share of Ictl at mid-code   22.8%       22.0%       23.1%
-β_up / β_dn, pump code 0              0.222/0.217 0.219/0.220 0.224/0.216
-β_up / β_dn, pump code 7              0.318/0.320 0.315/0.316 0.324/0.318
-gp, pump codes 0 and 7                0.123/0.177 0.101/0.144 0.137/0.196
-bb flip after 0 and after 1 (ps)      1.03/0.58   1.11/0.71   1.32/1.02
-pfd balance point (ps)                −0.43       −0.44       −0.46
-Detector offset in the model (ps)     1.24        1.35        1.64
-pfd minimum pulse (ps)                34.1        45.3        27.1
-Ring drift at a fixed code (%/K)      0.139       0.032       0.214
-Fit CPU (min)                         2.16        2.95        7.42
+Band and lock code of 4.0 GHz         3, 531.8    0, 650.2    8, 442.5
+γ at that code                        0.609       0.517       0.663
+Ceq at that code                      2321        2653        2130
+DAC span, share of Ictl at mid-code   46.1%       45.5%       46.4%
+β_up / β_dn, pump code 0              0.213/0.209 0.205/0.205 0.217/0.210
+β_up / β_dn, pump code 7              0.307/0.298 0.300/0.267 0.314/0.304
+gp, pump codes 0 and 7                0.129/0.186 0.107/0.147 0.142/0.206
+bb flip after 0 and after 1 (ps)      −0.46/−0.91 −1.12/−0.72 −0.21/−0.55
+pfd balance point (ps)                −0.46       −0.41       −0.43
+Detector offset in the model (ps)     −0.22       −0.51       0.05
+pfd minimum pulse (ps)                33.9        45.1        26.9
+Ring drift at a fixed code (%/K)      0.004       −0.022      0.015
+Fit CPU (min)                         2.31        3.01        2.28
 ===================================== =========== =========== ===========
 
-The ff file was written before later decks started at the tolerance the last one needed, so its
-CPU includes failed attempts of every ring deck. A run of the bench at ff starts each deck at the
-tightened tolerance once one needed it.
+No ring deck needed the tightened tolerances at any corner of this revision. The DAC's table is
+built from its upper and lower bits, and the lower bits step a little less than a 32nd of the upper
+ones, so in the table every 32nd code steps 2.5 LSB at tt and 5.3 LSB at ss (a DC sweep of every
+code from 507 to 525 at tt gave 2.3 LSB from 511 to 512). Ceq at a lock code is therefore
+taken from the LSB beside it, and the trim tables use the median LSB of its 32-code block.
 
 Parameter file
 --------------
@@ -190,9 +196,9 @@ coldstart_us   32 runs at ratio 16 with the ring made faster by 0.5/32 to 31.5/3
                of 32 cycles within 10 ps, band search included
 relock_us      Every ordered pair of ratios, each from a cold start locked at the first ratio: the
                write of the new ratio to the first of 32 cycles within 10 ps
-jitter_ps      The estimate of model/noise.py at ratio 16 and the trimmed setting; until it is in
-               the tree the bench says so and prints no figure, so the row fails
-cpu_minutes    CPU of the fit's ngspice runs
+jitter_ps      The estimate of model/noise.py (.noise and impulse sensitivity, schematic) with gp
+               and ki at the band, code, pump code and k that the trim chose at ratio 16
+cpu_minutes    CPU of the fit's and the noise estimate's ngspice runs
 ============== =================================================================================
 
 A run that does not settle or trim within its limit (2500 cycles for a cold start or relock, 16,000
@@ -202,46 +208,48 @@ few seconds of Python.
 Results
 -------
 
-The runs below are ``python3 -m model.bench --corner X`` by hand, each with its own fit of the
-blocks of this revision (model, fitted from the schematic blocks). Every figure is from the model.
+The runs below are ``signoff sim signoff/nelqa.toml model --corner X -j 1`` at commit 09490c2, each
+with its own fit of the blocks of this revision. Every figure is from the model, with the model's
+parameters fitted from the schematic blocks, and jitter_ps is an estimate from .noise and impulse
+sensitivity on the schematic. The fit's DAC decks have since moved to reltol 1e-6 on Sparse, and
+their table agrees with the one these runs used within 0.001 LSB at every corner.
 
 ================================ ============= ============= =============
 Figure                           tt            ss            ff
 ================================ ============= ============= =============
-bw_mhz, 40 lines (6 to 14)       5.62–8.36,    4.72–7.29,    6.23–9.38
-                                 6 below 6     21 below 6
-peaking_db, 40 lines (≤ 2)       0.25–0.89     0.43–2.23,    0.21–0.89
-                                               2 above 2
+bw_mhz, 40 lines (6 to 14)       5.87–8.70,    5.08–7.01,    6.36–9.86
+                                 4 below 6     19 below 6
+peaking_db, 40 lines (≤ 2)       0.12–0.83     0.47–0.87     0.11–0.43
 trim_us, 5 lines (≤ 40)          8.26          8.26          8.26
-coldstart_us, 32 lines (≤ 4)     1.67–2.32     1.90–2.14,    1.78–2.14
-                                               4 at 10.0
-relock_us, 20 lines (≤ 4)        0.90–2.91     1.02–2.91,    1.04–2.74
+coldstart_us, 32 lines (≤ 4)     1.72–1.99     1.74–2.46     1.70–1.88
+relock_us, 20 lines (≤ 4)        0.76–2.79     0.78–2.03,    0.80–2.76
                                                1 at 10.0
-Trimmed pump code, k             7, −7 or −8   7, −7 or −8   7, −7 or −8
-trim_at_limit                    set           set           set
-σe in the model (ps)             1.40–1.47     1.55–1.68     1.34–1.41
-σe self-measured (ps)            2.89–4.77     2.76–6.06     2.42–4.08
-cpu_minutes                      2.56          2.68          8.30
+jitter_ps (≤ 4)                  3.077         2.784         4.755
+Trimmed pump code                1, 4, 3, 3, 7 7 at every      0, 1, 0, 0, 3
+                                               ratio
+Trimmed k                        −10 to −8     −8            −10, −9 at 16
+trim_at_limit                    set at 16     set at every  set at 12
+                                               ratio         and 14
+σe in the model (ps)             1.40–1.54     1.46–1.53     1.48–1.53
+σe self-measured (ps)            1.46–2.02     2.16–2.97     1.14–1.58
+cpu_minutes                      5.04          5.43          4.15
 ================================ ============= ============= =============
 
-At ff every row of the bench is met. At ff the fit took 8.3 CPU minutes, because every ring deck
-and, in that run, the detector decks too ran at the tightened tolerances; the detector and pump
-decks now start at the default ones.
+Trimmed settings are listed for ratios 12 to 16 in order. With doubled wire loads (wscale 2, the
+stretch rows) the same runs gave bw_mhz from 5.87 (tt), 5.02 (ss) and 6.45 MHz (ff), and jitter_ps
+of 3.589, 2.779 and 4.471 ps.
 
-The bandwidth misses 6 MHz at the lowest pump codes because the fitted β at pump code 0 is 0.22
-and γ is 0.59 at tt and 0.48 at ss, against the 0.233 and 0.6 the pump's eight codes were sized
-for. At ss the cold start fails at 4 of 32 target positions and the relock from 14 to 15 fails:
-the search or the walk ends on a band whose DAC reach at γ = 0.48 (about ±5% in frequency) falls
-short of the target, the loop sits at a DAC end, and a loss of lock starts the search again.
+The bandwidth misses 6 MHz at the lowest pump codes at tt and ss. The fitted β at pump code 0 is
+0.211 (0.233 planned) and γ at the lock codes is 0.61 to 0.63 at tt and 0.52 to 0.54 at ss, so gp
+falls to 0.129 and 0.107. A larger pump source that would lift it fails the pump's balance at ss
+(doc/failures.rst). At ss the relock from 14 to 13 fails: the cold start at 14 lands in band 2,
+where the target lies 6.3% above mid-code, and does not lock within 4000 cycles. jitter_ps at ff
+is 4.76 ps, nearly all of it the bias and DAC noise at the trimmed pump code 3.
 
-The trim ends at its limit in every run, with the self-measured σe 2 to 4 times the model's. The
-tables of ``rtl/trim_tables.svh`` assume Ceq = 2200, the wider DAC that the range redesign brings,
-while the DAC of this revision gives Ceq of 4300 to 5200, and J = Var / (2^k·β) scales with Ceq.
-The tables must be generated again from the fitted γ and Ceq once the DAC is final. With tables
-generated for γ = 0.592 and Ceq = 4683 (tools/trim_tables.py, not committed), the model at tt
-cleared trim_at_limit and read σe within 20% of the plant's, and trimmed to pump codes 0, 1 and 5
-at ratios 12, 14 and 16 with 5.55, 5.88 and 7.31 MHz, so the bandwidth row needs a larger β as
-well.
+The trim's tables come from the fit at tt (doc/logic.rst). At ss the self-measured σe reads high and
+at ff low, with the corners' own Ceq and γ, so the trim ends at its limit at every ratio at ss and
+at two ratios at ff. The model's σe of 1.4 to 1.5 ps comes from the plant's period jitter of 0.77 ps
+a cycle alone, with no detector-side noise.
 
 Interface for the PHY
 ---------------------
@@ -285,8 +293,9 @@ ramp, offset, phase_error)``         cycle (s, default 0.77 ps), ramp a temperat
 ``make model`` runs ``python3 -m model.phy`` at tt from ``model/corners/tt.json``: a cold start to
 lock and the first trim, printing the time to lock and to within 10 ps, the trimmed setting, the
 bandwidth and peaking there and both values of σe, and drawing the lock transient. Its run of this
-revision (model, tt, seed 1) settled within 10 ps after 1.97 µs, flagged lock after 2.45 µs and
-trimmed 8.26 µs later to pump code 7 and k = −8 with trim_at_limit set, at 7.98 MHz and 0.25 dB.
+revision (model, tt, seed 1) settled within 10 ps after 1.84 µs, flagged lock after 2.45 µs and
+trimmed 8.26 µs later to pump code 4 and k = −9 with trim_at_limit clear, at 7.44 MHz and 0.30 dB,
+with σe 1.41 ps in the model and 1.74 ps self-measured.
 
 .. image:: plots/model_lock_tt.png
 
@@ -298,9 +307,10 @@ loop's cost for the same response. On this revision the model ran 17,300 referen
 Open points
 -----------
 
-The noise estimate is not in the tree, so jitter_ps is not printed and the row jitter stays
-pending. The model's plant has no detector-side noise and no pump pulse shape beyond the held β,
-and the agreement with the transistor loop on a phase step is the loop bench's row, not this
-bench's. The bench's fit takes 2.6 to 2.7 CPU minutes at tt and ss, more than the two it was
-planned for, because the ring's sixteen bands each need a settled half period with the real loads,
-and more at ff, where the ring decks need tighter tolerances.
+The model's plant has no detector-side noise and no pump pulse shape beyond the held β, and the
+agreement with the transistor loop on a phase step is the loop bench's row, not this bench's. The
+bench's fit takes 2.3 to 3.0 CPU minutes at each corner, because the ring's sixteen bands each need
+a settled half period with the real loads, and the noise estimate about 2.5 more. The integral
+coefficient given to the noise estimate uses the model's σe, which holds the plant's period jitter
+alone, while the estimate's own tracking error is two to three times that, so its integral path is
+stronger than the trimmed loop's would be.

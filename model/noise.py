@@ -27,7 +27,7 @@ KICK_SETTLE = 1.0
 KICK_WIDTH = 4e-12
 NOISE_POINTS = 12
 PULSE = 35e-12
-DELAY = 2
+DELAY = 1
 BLOCKS = ["ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow"]
 
 
@@ -45,11 +45,14 @@ def _z(frequencies, fref):
 
 
 def check_stable(gp, integral, delay=DELAY):
-    """The closed loop's poles, roots of (z - 1)^2 z^d + gp (z - 1) z^d + ki, must lie inside the unit circle."""
-    if not (gp > 0 and integral >= 0 and delay >= 0):
+    """The closed loop's poles, roots of (z - 1)^2 z^(d-1) + gp (z - 1) z^(d-1) + ki, must lie in the unit circle.
+
+    A decision at edge n reaches the DAC code at edge n + d and moves the error from edge n + d + 1.
+    """
+    if not (gp > 0 and integral >= 0 and delay >= 1):
         raise NoiseError(f"gp {gp}, integral coefficient {integral} or delay {delay} is out of range")
-    polynomial = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * delay)
-    polynomial = np.polyadd(polynomial, gp * np.polymul([1.0, -1.0], [1.0] + [0.0] * delay))
+    polynomial = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * (delay - 1))
+    polynomial = np.polyadd(polynomial, gp * np.polymul([1.0, -1.0], [1.0] + [0.0] * (delay - 1)))
     polynomial = np.polyadd(polynomial, [integral])
     largest = max(abs(np.roots(polynomial)))
     if largest >= 1:
@@ -59,11 +62,11 @@ def check_stable(gp, integral, delay=DELAY):
 
 def integral_branch(frequencies, integral, fref, delay=DELAY):
     z = _z(frequencies, fref)
-    return integral * z ** -delay / (z - 1)
+    return integral * z ** (1 - delay) / (z - 1)
 
 
 def open_loop(frequencies, gp, integral, fref, delay=DELAY):
-    """Phase error to output phase per cycle: (gp + ki z^-d / (z - 1)) / (z - 1)."""
+    """Phase error to output phase per cycle: (gp + ki z^(1-d) / (z - 1)) / (z - 1)."""
     z = _z(frequencies, fref)
     return (gp + integral_branch(frequencies, integral, fref, delay)) / (z - 1)
 
@@ -368,9 +371,11 @@ class Setting:
     table: dict
 
 
-SEARCH_SEGMENT = 0.5e-9
+# the slowest band at ss with doubled wire loads runs near 1.7 GHz, where a 0.35 ns window can hold less
+# than half its period
+SEARCH_SEGMENT = 0.6e-9
 SEARCH_FIRST = 0.7e-9
-SEARCH_MEASURE = 0.35e-9
+SEARCH_MEASURE = 0.45e-9
 
 
 def find_setting(runner, target=TARGET):
@@ -746,6 +751,32 @@ def estimate(header, netlist, gp, integral, fref=FREF, folder=None, pump_code=0,
     return _finish(runner, setting, ring, gp, integral, pump_code, fref, pulse, delay)
 
 
+def jitter_ps(folder, parameters, setting):
+    """Estimate in ps at the model's trimmed setting, for the model bench.
+
+    setting holds the band, mean code, k, pump code and tracking error sigma of the model's run at
+    4.0 GHz; gp and the integral coefficient follow from the fitted parameters there.
+    """
+    from model import transfer
+
+    header = ngspice.signoff_header() or ngspice.header(parameters.corner)
+    given = os.environ.get("SIGNOFF_NETLIST")
+    netlist = Path(given).read_text() if given else "\n".join(
+        (ngspice.ROOT / "spice" / f"{block}.sp").read_text() for block in BLOCKS)
+    band, code, pcode = setting["band"], int(round(setting["code"])), setting["pcode"]
+    gp = sum(parameters.gp(band, code, pcode)) / 2
+    integral = transfer.integral_coefficient(setting["k"], parameters.gamma(band, code), parameters.ceq(code),
+                                             setting["sigma"], parameters.tref)
+    result = estimate(header, netlist, gp, integral, fref=1 / parameters.tref, folder=Path(folder) / "noise",
+                      pump_code=pcode)
+    for note in result["notes"]:
+        print(note)
+    print(f"noise estimate: gp {gp:.4f}, integral coefficient {integral:.3e}, ring at "
+          f"{result['carrier'] / 1e9:.4f} GHz, tracking error {result['budget'].sigma_e * 1e12:.3f} ps; "
+          + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value, _ in result["table"]))
+    return result["jitter_ps"]
+
+
 # report
 
 def label(name):
@@ -786,12 +817,12 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or "")
     parser.add_argument("--gp", type=float, default=None, help="proportional gain; default gamma times --beta")
-    parser.add_argument("--beta", type=float, default=0.233, help="pump current over ictl at the pump code")
+    parser.add_argument("--beta", type=float, default=0.211, help="pump current over ictl at the pump code")
     parser.add_argument("--integral", type=float, default=None, help="integral coefficient; default from --zeta")
     parser.add_argument("--zeta", type=float, default=2.0, help="damping that sets the integral coefficient")
     parser.add_argument("--pump-code", type=int, default=0)
     parser.add_argument("--kicks", type=int, default=KICKS)
-    parser.add_argument("--top-beta", type=float, default=0.334, help="beta of the highest pump code, also reported")
+    parser.add_argument("--top-beta", type=float, default=0.303, help="beta of the highest pump code, also reported")
     parser.add_argument("--plot", default="")
     args = parser.parse_args()
 
