@@ -49,8 +49,6 @@ def signed5(value):
 
 @dataclass(frozen=True)
 class TrimTables:
-    sigma_low: int
-    sigma_high: int
     sigma_scale: tuple
     trimmed_scale: tuple
     refer_scale: tuple
@@ -62,11 +60,6 @@ class TrimTables:
     def parse(cls, text):
         """The tables as rtl/trim.sv includes them."""
         values = {}
-        for name in ("SIGMA_LOW", "SIGMA_HIGH"):
-            found = re.search(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
-            if not found:
-                raise LogicError(f"the trim tables lack {name}")
-            values[name.lower()] = int(found.group(1))
         for name in ("sigma_scale", "trimmed_scale", "refer_scale", "trimmed_refer", "code_limit", "k_gain"):
             found = re.search(rf"function\s+automatic\s+logic\s*\[\d+:0\]\s*{name}\s*\(.*?\);(.*?)endfunction", text,
                               re.S)
@@ -560,7 +553,6 @@ class Trim:
         self.sigma_preset = 0
         self.sigma_set = 0
         self.code_try = 0
-        self.clipped = 0
 
     def window_log2(self):
         return 16 if self.first_done else 11
@@ -606,12 +598,11 @@ class Trim:
                 self.state = self.FOLLOW
             else:
                 self.code_try = best
-                self.clipped = int(self.sigma_preset < tables.sigma_low or self.sigma_preset > tables.sigma_high)
                 self.state = self.SEARCH
         elif state == self.SEARCH:
             if k_raw >= self.k_floor:
                 self.k = min(k_raw, self.k_top)
-                self.at_limit = int(self.clipped or k_raw > self.k_top)
+                self.at_limit = int(k_raw > self.k_top)
                 self.pcode = self.code_try
                 self.first_done = 1
                 self.state = self.RESTART

@@ -36,7 +36,6 @@ module trim #(
   logic [19:0]       sigma_preset;
   logic [19:0]       sigma_set;
   logic [2:0]        code_try;
-  logic              clipped;
   logic [17:0]       scale;
   logic [41:0]       scaled;
   logic [15:0]       refer;
@@ -87,7 +86,6 @@ module trim #(
       sigma_preset <= '0;
       sigma_set    <= '0;
       code_try     <= '0;
-      clipped      <= 1'b0;
     end else if (!active) begin
       state      <= IDLE;
       first_done <= 1'b0;
@@ -119,16 +117,17 @@ module trim #(
             state <= FOLLOW;
           end else begin
             code_try <= best;
-            clipped  <= sigma_preset < SIGMA_LOW || sigma_preset > SIGMA_HIGH;
             state    <= SEARCH;
           end
         end
 
-        // largest k with zeta >= 2; below the floor the pump code rises until the floor will do
+        // largest k with zeta >= 2; below the floor the pump code rises until the floor will do.
+        // A best code beyond the table is clamped to the end code, the setting nearest the optimum,
+        // and only a k that cannot give zeta >= 2 sets at_limit.
         SEARCH: begin
           if (k_raw >= 7'(K_FLOOR)) begin
             k          <= (k_raw > 7'(K_TOP)) ? K_TOP : 5'(k_raw);
-            at_limit   <= clipped || k_raw > 7'(K_TOP);
+            at_limit   <= k_raw > 7'(K_TOP);
             pcode      <= code_try;
             first_done <= 1'b1;
             state      <= RESTART;

@@ -2,9 +2,6 @@
 // measured on model/corners/tt.json
 // gamma 0.6189, Ceq 2269, beta 0.2110 0.2229 0.2360 0.2486 0.2674 0.2799 0.2915 0.3026, detector noise 4.349 ps a cycle, tau_c 9.957 9.406 8.833 8.420 7.822 7.466 7.160 6.879, trimmed 9.892 9.403 8.878 8.372 7.725 7.337 7.076 6.782
 
-  localparam logic [19:0] SIGMA_LOW  = 20'd1355;
-  localparam logic [19:0] SIGMA_HIGH = 20'd2010;
-
   // fs of sigma_e per j_code unit in the first window, Q.16
   function automatic logic [17:0] sigma_scale(input logic [2:0] code);
     case (code)

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from model.closed import ClosedLoop, first_half_edges
-from model.logic import (ACQUIRE, LOCKED, SEARCH, BandSearch, Integral, LockDetect, LogicError, Logic, TrimTables,
-                         segment_value, window_result)
+from model.logic import (ACQUIRE, LOCKED, SEARCH, BandSearch, Integral, LockDetect, LogicError, Logic, Trim,
+                         TrimTables, segment_value, window_result)
 from model.loop import Parameters, RingLaw
 
 TREF = 4e-9
@@ -22,7 +22,7 @@ def synthetic(middle_band=4, step=1.07, gamma=0.6, span=0.45):
 # tables
 def test_trim_tables_are_read_from_the_rtl_include():
     tables = TrimTables.load()
-    assert tables.sigma_low == 1355 and tables.sigma_high == 2010
+    assert tables.sigma_scale[0] == 79884 and tables.code_limit[0] == 1396
     assert tables.k_gain[0] == 4839 and tables.code_limit[7] == 2 ** 20 - 1
     assert len(tables.trimmed_refer) == 8
 
@@ -181,3 +181,29 @@ def test_logic_starts_in_reset_with_the_bias_wait():
         states.append(outputs.state)
         logic.negedge(0, 0)
     assert states[0] == 1 and states.count(1) == 64 and states[-1] == SEARCH
+
+
+def first_trim(sigma_fs):
+    tables = TrimTables.load()
+    trim = Trim(tables)
+    j_code = round(sigma_fs * 2 ** 16 / tables.sigma_scale[0])
+    for _ in range(3):
+        trim.posedge(1, 0, 0, 0, trim.pcode)
+    trim.posedge(1, j_code, 1, 1, trim.pcode)
+    for _ in range(12):
+        trim.posedge(1, j_code, 1, 0, trim.pcode)
+    assert trim.done
+    return trim
+
+
+@pytest.mark.parametrize("sigma_fs, pcode, k", [(1200, 0, -10), (2250, 7, -8), (6000, 7, -7)])
+def test_trim_clamps_to_the_end_code_without_a_flag(sigma_fs, pcode, k):
+    trim = first_trim(sigma_fs)
+    assert (trim.pcode, trim.k, trim.at_limit) == (pcode, k, 0)
+    assert abs(trim.sigma - sigma_fs) <= 1
+
+
+@pytest.mark.parametrize("sigma_fs", [0, 300])
+def test_trim_flags_a_floor_that_cannot_damp(sigma_fs):
+    trim = first_trim(sigma_fs)
+    assert (trim.pcode, trim.k, trim.at_limit) == (7, -10, 1)

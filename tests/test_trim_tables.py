@@ -105,7 +105,7 @@ def test_bad_inputs_fail(gamma, ceq):
 def test_check_fails_on_a_changed_include(tmp_path):
     changed = tmp_path / "trim_tables.svh"
     text = trim_tables.render(trim_tables.tables())
-    changed.write_text(text.replace("SIGMA_LOW  = 20'd", "SIGMA_LOW  = 20'd1"))
+    changed.write_text(text.replace("return 20'd", "return 20'd1", 1))
     assert trim_tables.main(["--check", "--output", str(changed)]) == 1
     assert trim_tables.main(["--check", "--output", str(tmp_path / "missing.svh")]) == 1
 

@@ -212,7 +212,8 @@ def tables(gamma=GAMMA, ceq=CEQ, betas=NOMINAL):
         rise = high / (2.0 - high) - low / (2.0 - low)
         limits.append(sigma_r * math.sqrt(rise / weight) * to_preset)
 
-    # range of the table: the optimum gp = sigma_p sqrt(1 - gp) / sigma_r lies inside the codes
+    # range in which the optimum gp = sigma_p sqrt(1 - gp) / sigma_r lies inside the codes; outside it
+    # the trim takes the end code, so the range is reported but not written to the RTL
     sigma_low = sigma_r * gains[0] / math.sqrt(1.0 - gains[0]) * to_preset
     sigma_high = sigma_r * gains[-1] / math.sqrt(1.0 - gains[-1]) * to_preset
 
@@ -265,9 +266,6 @@ def render(table, source=None):
         f" detector noise {table['sigma_r'] * 1e12:.3f} ps a cycle,"
         f" tau_c {' '.join(f'{value:.3f}' for value in table['tau_c'])},"
         f" trimmed {' '.join(f'{value:.3f}' for value in table['tau_c_trimmed'])}",
-        "",
-        f"  localparam logic [19:0] SIGMA_LOW  = 20'd{round(table['sigma_low'])};",
-        f"  localparam logic [19:0] SIGMA_HIGH = 20'd{round(table['sigma_high'])};",
         "",
     ]
     lines += case_function("sigma_scale", 18, scale, "fs of sigma_e per j_code unit in the first window, Q.16")

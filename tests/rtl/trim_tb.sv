@@ -91,10 +91,6 @@ module trim_tb;
            * gain_first[0];
   endfunction
 
-  function automatic real optimum_bound(input int c);
-    return detector_noise() * gain(c) / $sqrt(1.0 - gain(c)) * gain_first[0];
-  endfunction
-
   // 2^k allowed at code c for sigma_e at the preset code
   function automatic real step_allowed(input int c, input real sigma_preset);
     real beta, sigma_code;
@@ -116,7 +112,6 @@ module trim_tb;
 
   task automatic predict(input real sigma_preset);
     real allowed;
-    bit  clipped;
     if (sigma_preset == 0.0) begin
       want_code = 7;
       want_k = -10;
@@ -128,7 +123,6 @@ module trim_tb;
       check($abs(sigma_preset / code_limit(c) - 1.0) > 0.01, $sformatf("stimulus %.3g s near a code limit", sigma_preset));
       if (sigma_preset > code_limit(c)) want_code = c + 1;
     end
-    clipped = sigma_preset < optimum_bound(0) || sigma_preset > optimum_bound(7);
     for (int c = want_code; c < 8; c++) begin
       allowed = step_allowed(c, sigma_preset);
       want_k = $floor($ln(allowed) / $ln(2.0));
@@ -137,7 +131,7 @@ module trim_tb;
       want_code = c;
       if (want_k >= -10) break;
     end
-    want_limit = clipped || want_k < -10 || want_k > 2;
+    want_limit = want_k < -10 || want_k > 2;
     if (want_k < -10) want_k = -10;
     if (want_k > 2) want_k = 2;
   endtask
@@ -176,9 +170,9 @@ module trim_tb;
           $sformatf("%s: background window", name));
   endtask
 
-  // Code 7 is best from 1.969 to 2.010 ps, which lies within 0.02 of the k = -8 step throughout, so
-  // no level there is clear of rounding. The no-noise and high-noise cases reach it with trim_at_limit set.
-  real levels [0:7] = '{1.375e-12, 1.44e-12, 1.50e-12, 1.63e-12, 1.74e-12, 1.84e-12, 1.93e-12, 1.61e-12};
+  // codes 0 to 7, and beyond the table's range on either side, where the end code is taken
+  real levels [0:10] = '{1.375e-12, 1.44e-12, 1.50e-12, 1.63e-12, 1.74e-12, 1.84e-12, 1.93e-12, 2.25e-12,
+                         1.61e-12, 1.20e-12, 3.0e-12};
 
   initial begin
 
@@ -191,7 +185,7 @@ module trim_tb;
     repeat (3) after_rise();
     check(!meter_enable && k == -5 && pcode == 0, "idle while inactive");
 
-    // normal noise levels, codes 0 to 6
+    // normal noise levels
     foreach (levels[i]) begin
       first_trim($sformatf("sigma %.2f ps", levels[i] * 1e12), levels[i], j_for(levels[i], 0, 0));
       check(!at_limit, "normal level leaves trim_at_limit clear");
@@ -209,13 +203,15 @@ module trim_tb;
     window(j_for(1.63e-12, 0, 0), 1);
     check(done, "next window used");
 
-    // calibration that cannot succeed: low noise, no noise, high noise
-    first_trim("sigma 0.55 ps", 0.55e-12, j_for(0.55e-12, 0, 0));
-    check(at_limit, "low noise sets trim_at_limit");
+    // calibration that cannot succeed: too little noise for the floor at the top code
+    first_trim("sigma 0.35 ps", 0.35e-12, j_for(0.35e-12, 0, 0));
+    check(at_limit && k == -10 && pcode == 7, "low noise: floor and top code, trim_at_limit set");
     first_trim("no noise", 0.0, 0);
-    check(at_limit && k == -10 && pcode == 7, "no noise: floor and top code");
+    check(at_limit && k == -10 && pcode == 7, "no noise: floor and top code, trim_at_limit set");
+
+    // high noise takes the top code with zeta >= 2
     first_trim("sigma 6 ps", 6.0e-12, j_for(6.0e-12, 0, 0));
-    check(at_limit, "high noise sets trim_at_limit");
+    check(!at_limit && pcode == 7, "high noise: top code, trim_at_limit clear");
     first_trim("sigma 60 ps", 60.0e-12, j_for(60.0e-12, 0, 0));
 
     // the background follows a change over 25% and ignores one under it
@@ -233,7 +229,7 @@ module trim_tb;
     enable_low_cycles = 0;
     predict(1.05e-12);
     window(j_for(1.05e-12, pcode, 1), 4);
-    check(enable_low_cycles == 1 && pcode == want_code && k == want_k && at_limit,
+    check(enable_low_cycles == 1 && pcode == want_code && k == want_k && !at_limit,
           $sformatf("down to 1.05 ps: pcode %0d k %0d limit %b", pcode, k, at_limit));
 
     // no background: the meter stops after the first trim
