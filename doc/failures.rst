@@ -696,6 +696,18 @@ Trim at its limit with tables from the fitted corners
    same miss at ss, so the committed tables take tt. Both cases stay in as listed misses. A cure
    needs a wider span of pump codes or an estimate that does not hang on the corner's Ceq.
 
+Trim flagged a pump code that was only past its optimum
+   The two misses above came from the flag, not from the loop. trim_at_limit was set whenever σe lay
+   outside 1.355 to 2.010 ps, the range in which the jitter optimum falls between pump codes 0 and 7.
+   That range is set by the pump's β span of 1.45 and the assumed detector-side noise, and it says
+   nothing about whether a setting meets bandwidth and peaking. Beyond it the table already chose the
+   end code, and k still gave ζ ≥ 2 there (pump code 7, k = −8 at 2.25 and 2.04 ps). The check against
+   the range was removed from trim.sv and model/logic.py, so trim_at_limit is now set only when k must
+   be clipped, which is where the top pump code cannot damp at the floor or k would exceed +2. The
+   logic bench then printed failures = 0, and calibration_cannot_succeed still sets the flag (σe read
+   0.06 ps, k = −10, pump code 7). The estimate's corner error remains, so at ss and in the long tt
+   case the trim takes pump code 7 where the plant's σe would take 6 and 4.
+
 Loop model
 ----------
 
