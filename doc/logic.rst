@@ -291,6 +291,7 @@ The trim's tables rest on the fit at tt and on the detector-side noise above. Th
 the other corners comes from their own Ceq and γ, which the logic does not know, so the pump code
 chosen there can lie a few codes from the optimum. The error cannot be taken out through the lock
 code, because Ceq at mid-code itself differs by corner (2290 at tt, 2510 at ss, 2186 at ff in the
-committed fits). The temperature ramp runs for 280 µs (2.8 °C), one background window, rather than over the temperature range. A generic Yosys
-synthesis (``synth -flatten``) of this revision gives about 38,000 cells and 1500 flip-flops, most of
-them in the jitter meter's multipliers, which the OpenROAD flow will have to place and time.
+committed fits). The temperature ramp runs for 280 µs (2.8 °C), one background window, rather than
+over the temperature range. A generic Yosys synthesis (``synth -flatten``) of this revision gives
+about 38,000 cells and 1500 flip-flops, most of them in the jitter meter's multipliers, which the
+OpenROAD flow will have to place and time.
