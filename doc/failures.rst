@@ -706,7 +706,10 @@ Trim flagged a pump code that was only past its optimum
    be clipped, which is where the top pump code cannot damp at the floor or k would exceed +2. The
    logic bench then printed failures = 0, and calibration_cannot_succeed still sets the flag (σe read
    0.06 ps, k = −10, pump code 7). The estimate's corner error remains, so at ss and in the long tt
-   case the trim takes pump code 7 where the plant's σe would take 6 and 4.
+   case the trim takes pump code 7 where the plant's σe would take 6 and 4. The model bench on the
+   committed corner files (``--parameters``, no fit) then left trim_at_limit clear at every ratio at
+   tt, ss and ff, with peaking at most 0.87 dB and trim_us 8.26. At ss it read σe 2.16 to 2.97 ps and
+   took pump code 7 at every ratio, against 1.46 to 1.53 ps in the model at the trimmed setting.
 
 Loop model
 ----------
