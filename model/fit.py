@@ -716,7 +716,7 @@ class CornerFit(Fit):
 
     # dac, pump and detectors
     def dac_codes(self):
-        """Ictl at every code from a sweep of the upper bits and one of the lower bits at mid-code.
+        """Ictl at every code from the upper codes and the lower bits at mid-code, an operating point each.
 
         The lower bits come from a mirror of their own, so their steps add to any upper setting
         (within 0.13 LSB over the whole table at tt), and 64 points stand in for 1024.
@@ -724,22 +724,8 @@ class CornerFit(Fit):
         low = 2 ** LOWER_BITS
         top = 2 ** self.code_bits - 1
         mid = 2 ** (self.code_bits - 1)
-        deck = self.control_deck("dac current at every upper code and every lower code at mid-code",
-                                 [f"dc vcodein 0.5 {top - low + 1.5} {low}", "wrdata dac_upper.txt i(vsense)",
-                                  f"dc vcodein {mid + 0.5} {mid + low - 0.5} 1", "wrdata dac_lower.txt i(vsense)"],
-                                 pump=False)
-        ngspice.run(deck, self.folder, "dac")
-        tables = []
-        for name, first, count, step in (("dac_upper.txt", 0, (top + 1) // low, low), ("dac_lower.txt", mid, low, 1)):
-            try:
-                table = np.loadtxt(self.folder / name, ndmin=2)
-            except (OSError, ValueError) as error:
-                raise FitError(f"{name} cannot be read: {error}") from None
-            codes = first + step * np.arange(count)
-            if table.shape[0] != count or table.shape[1] < 2 or not np.array_equal(np.round(table[:, 0] - 0.5), codes):
-                raise FitError(f"{name} does not hold codes {first} to {codes[-1]} in steps of {step}")
-            tables.append(table[:, 1])
-        upper, lower = tables
+        upper = self.dac_currents(list(range(0, top + 1, low)), "dac_upper")
+        lower = self.dac_currents(list(range(mid, mid + low)), "dac_lower")
         current = np.array([upper[code // low] + lower[code % low] - lower[0] for code in range(top + 1)])
         if np.any(current <= 0) or np.any(np.diff(current) <= 0):
             raise FitError("the dac current is not positive and rising at every code")
