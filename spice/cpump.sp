@@ -4,7 +4,7 @@
 * replica bias
 npdiode irep irep vdd vdd pmos_slvt nfin=48 $ takes ictl/8 at 3.9 ua a fin, low vdsat
 npreplicasource replicatop irep vdd vdd pmos_slvt nfin=16 $ base source scaled by 16/83
-npreplicadn replica vss replicatop vdd pmos_slvt nfin=12 $ dn switch scaled by 16/83
+npreplicadn replica vss replicatop vdd pmos_slvt nfin=18 $ dn switch scaled by 16/83
 nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=19 $ up switch scaled by 16/83
 nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=16 $ base sink scaled by 16/83
 cw1 replicatop vss {0.15f*wscale}
@@ -70,7 +70,7 @@ cw17 sink vss {0.15f*wscale}
 nnswup vctl upon sink vss nmos_slvt nfin=96 $ keeps the sink saturated down to vctl 0.2 v
 * a pmos dn switch sees the source node's 0.45 v of gate drive, where an nmos one saw only vdd-vctl
 * (0.25 v at ss) and starved the source at the upper codes
-npswdn vctl dngate source vdd pmos_slvt nfin=64 $ triode at about 40 mv with code 7's current at ss
+npswdn vctl dngate source vdd pmos_slvt nfin=96 $ about 50 mv across it at code 7, ss
 
 * switch drive, pen gated
 npupnand upoff up vdd vdd pmos_lvt nfin=3 $ drives the 12-fin driver
@@ -85,8 +85,8 @@ nndnnand dnoff dn dnstack vss nmos_lvt nfin=3 $ matched to the up side
 nndnnandpen dnstack pen vss vss nmos_lvt nfin=3 $ matched to the up side
 npdndrive dnon dnoff vdd vdd pmos_lvt nfin=3 $ drives the 12-fin driver
 nndndrive dnon dnoff vss vss nmos_lvt nfin=3 $ drives the 12-fin driver
-npdngate dngate dnon vdd vdd pmos_lvt nfin=6 $ turns the dn switch off
-nndngate dngate dnon vss vss nmos_lvt nfin=6 $ turns the dn switch on
+npdngate dngate dnon vdd vdd pmos_lvt nfin=12 $ turns the dn switch off
+nndngate dngate dnon vss vss nmos_lvt nfin=3 $ turns the dn switch on
 cw18 upoff vss {0.15f*wscale}
 cw19 upstack vss {0.15f*wscale}
 cw20 upon vss {0.15f*wscale}
