@@ -25,6 +25,9 @@ SETTLED = 0.1
 # an operating point found by source stepping alone takes a fifth of the iterations and matches the
 # one found by gmin stepping
 SOURCE_STEPPING = "noopiter gminsteps=0"
+# at tt source stepping alone misses the ring deck's operating point, so a deck that fails with it is
+# run once more with gmin stepping
+GMIN_STEPPING = "noopiter"
 # the ring deck stops with 'timestep too small' at ff with a 1.999 ps step
 RING_STEP = "0.999p"
 # decision runs end this long after the later source edge, when bb has settled and the pfd has reset
@@ -35,6 +38,16 @@ PUMP_TAIL = 0.15e-9
 
 class BenchError(RuntimeError):
     pass
+
+
+def simulate(text, folder):
+    """Log of one run of text in folder, retried with gmin stepping where source stepping alone fails."""
+    try:
+        return ngspice.run(text, folder, "run")
+    except ngspice.SimulationFailed:
+        if SOURCE_STEPPING not in text:
+            raise
+        return ngspice.run(text.replace(SOURCE_STEPPING, GMIN_STEPPING), folder, "run")
 
 
 # measurement
@@ -217,7 +230,7 @@ class Bench:
         header = mismatch.header(self.header, seed) if seed else self.header
         text = ngspice.bench_deck(BENCHES / deck, header, **params).replace("xcore.rail)", f"xcore.{rail})")
         text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(seed).name}")
-        log = ngspice.run(text, self.folder / tag, "run")
+        log = simulate(text, self.folder / tag)
         written = re.search(r"^write\s+(\S+)", text, re.M)
         return log, (rawfile.read(self.folder / tag / written[1]) if written else None)
 
@@ -261,7 +274,7 @@ class Bench:
             text = re.sub(r"(?m)^\.save .*$", "", text).replace("write detector.raw", "write detector.raw all")
             text = text.replace(".option method=trap klu", ".option method=trap klu " + SOURCE_STEPPING)
             text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(0).name}")
-            ngspice.run(text, self.folder / f"op_prior{prior}", "run")
+            simulate(text, self.folder / f"op_prior{prior}")
             data = rawfile.read(self.folder / f"op_prior{prior}" / "detector.raw")
             nodes = {key[2:-1]: values[0] for key, values in data.items()
                      if key.startswith("v(") and "#" not in key}

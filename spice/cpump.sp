@@ -4,7 +4,7 @@
 * replica bias
 npdiode irep irep vdd vdd pmos_slvt nfin=48 $ takes ictl/8 at 3.9 ua a fin, low vdsat
 npreplicasource replicatop irep vdd vdd pmos_slvt nfin=16 $ base source scaled by 16/83
-npreplicadn replica vss replicatop vdd pmos_slvt nfin=18 $ dn switch scaled by 16/83
+npreplicadn replica vss replicatop vdd pmos_slvt nfin=16 $ dn switch scaled by 16/83, rounded down where the op converges
 nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=19 $ up switch scaled by 16/83
 nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=16 $ base sink scaled by 16/83
 cw1 replicatop vss {0.15f*wscale}

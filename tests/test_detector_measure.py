@@ -162,3 +162,26 @@ def test_deck_takes_the_corner_and_parameters(tmp_path):
 
 def test_signed_sizes():
     assert bench.signed([5e-12, 20e-12]) == [-20e-12, -5e-12, 0.0, 5e-12, 20e-12]
+
+
+def test_simulate_retries_only_source_stepping(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name="run"):
+        decks.append(text)
+        if "gminsteps=0" in text:
+            raise bench.ngspice.SimulationFailed("no operating point")
+        return "log"
+
+    monkeypatch.setattr(bench.ngspice, "run", run)
+    assert bench.simulate(f".option {bench.SOURCE_STEPPING}\n", tmp_path) == "log"
+    assert decks == [f".option {bench.SOURCE_STEPPING}\n", f".option {bench.GMIN_STEPPING}\n"]
+
+    def broken(text, folder, name="run"):
+        raise bench.ngspice.SimulationFailed("timestep too small")
+
+    monkeypatch.setattr(bench.ngspice, "run", broken)
+    with pytest.raises(bench.ngspice.SimulationFailed):
+        bench.simulate(".option method=trap\n", tmp_path)
+    with pytest.raises(bench.ngspice.SimulationFailed):
+        bench.simulate(f".option {bench.SOURCE_STEPPING}\n", tmp_path)
