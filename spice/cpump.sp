@@ -3,10 +3,10 @@
 
 * replica bias
 npdiode irep irep vdd vdd pmos_slvt nfin=48 $ takes ictl/8 at 3.9 ua a fin, low vdsat
-npreplicasource replicatop irep vdd vdd pmos_slvt nfin=16 $ base source scaled by 16/83
-npreplicadn replica vss replicatop vdd pmos_slvt nfin=16 $ dn switch scaled by 16/83, rounded down where the op converges
-nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=19 $ up switch scaled by 16/83
-nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=16 $ base sink scaled by 16/83
+npreplicasource replicatop irep vdd vdd pmos_slvt nfin=16 $ base source scaled by 16/92
+npreplicadn replica vss replicatop vdd pmos_slvt nfin=17 $ dn switch scaled by 16/92
+nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=17 $ up switch scaled by 16/92
+nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=16 $ base sink scaled by 16/92
 cw1 replicatop vss {0.15f*wscale}
 cw2 replica vss {0.15f*wscale}
 cw3 replicabottom vss {0.15f*wscale}
@@ -51,12 +51,12 @@ cw13 sinkgate0 vss {0.15f*wscale}
 cw14 sinkgate1 vss {0.15f*wscale}
 cw15 sinkgate2 vss {0.15f*wscale}
 
-* source and sink, 83 fins give beta 0.233 and 5, 10, 21 fins step it by about 5.45% a code
-npsource source irep vdd vdd pmos_slvt nfin=83 $ 83/48 of irep, set from the pulsed charge
+* source and sink, 92 fins give beta 0.233 and 5, 10, 21 fins step it by about 5.4% a code
+npsource source irep vdd vdd pmos_slvt nfin=92 $ 92/48 of irep, set from the held and pulsed charge
 npsource0 source sourcegate0 vdd vdd pmos_slvt nfin=5 $ code bit 0
 npsource1 source sourcegate1 vdd vdd pmos_slvt nfin=10 $ code bit 1
 npsource2 source sourcegate2 vdd vdd pmos_slvt nfin=21 $ code bit 2
-nnsink sink nbias vss vss nmos_slvt nfin=83 $ 83/16 of the replica sink
+nnsink sink nbias vss vss nmos_slvt nfin=92 $ 92/16 of the replica sink
 nnsink0 sink sinkgate0 vss vss nmos_slvt nfin=5 $ code bit 0
 nnsink1 sink sinkgate1 vss vss nmos_slvt nfin=10 $ code bit 1
 nnsink2 sink sinkgate2 vss vss nmos_slvt nfin=21 $ code bit 2
@@ -68,25 +68,25 @@ cw17 sink vss {0.15f*wscale}
 * power budget. the pfd's 36 ps minimum pulse covers their turn-on, so only settled current
 * carries the phase difference.
 nnswup vctl upon sink vss nmos_slvt nfin=96 $ keeps the sink saturated down to vctl 0.2 v
-* a pmos dn switch sees the source node's 0.45 v of gate drive, where an nmos one saw only vdd-vctl
+* a pmos dn switch sees the source node's 0.47 v of gate drive, where an nmos one saw only vdd-vctl
 * (0.25 v at ss) and starved the source at the upper codes
-npswdn vctl dngate source vdd pmos_slvt nfin=96 $ about 50 mv across it at code 7, ss
+npswdn vctl dngate source vdd pmos_slvt nfin=96 $ 56 mv across it with code 7 held at ss
 
 * switch drive, pen gated
 npupnand upoff up vdd vdd pmos_lvt nfin=3 $ drives the 12-fin driver
 npupnandpen upoff pen vdd vdd pmos_lvt nfin=3 $ matched to the up input
 nnupnand upoff up upstack vss nmos_lvt nfin=3 $ matched to the dn side
 nnupnandpen upstack pen vss vss nmos_lvt nfin=3 $ matched to the dn side
-npupdrive upon upoff vdd vdd pmos_lvt nfin=3 $ late rise, matches the dn switch's late turn-on
-nnupdrive upon upoff vss vss nmos_lvt nfin=7 $ early fall, matches the dn switch's early turn-off
+npupdrive upon upoff vdd vdd pmos_lvt nfin=3 $ late rise, shortens the up pulse
+nnupdrive upon upoff vss vss nmos_lvt nfin=7 $ early fall, shortens the up pulse
 npdnnand dnoff dn vdd vdd pmos_lvt nfin=3 $ drives the 6-fin driver
 npdnnandpen dnoff pen vdd vdd pmos_lvt nfin=3 $ matched to the dn input
 nndnnand dnoff dn dnstack vss nmos_lvt nfin=3 $ matched to the up side
 nndnnandpen dnstack pen vss vss nmos_lvt nfin=3 $ matched to the up side
-npdndrive dnon dnoff vdd vdd pmos_lvt nfin=3 $ drives the 12-fin driver
-nndndrive dnon dnoff vss vss nmos_lvt nfin=3 $ drives the 12-fin driver
-npdngate dngate dnon vdd vdd pmos_lvt nfin=12 $ turns the dn switch off
-nndngate dngate dnon vss vss nmos_lvt nfin=3 $ turns the dn switch on
+npdndrive dnon dnoff vdd vdd pmos_lvt nfin=3 $ drives the 15-fin gate driver
+nndndrive dnon dnoff vss vss nmos_lvt nfin=3 $ drives the 15-fin gate driver
+npdngate dngate dnon vdd vdd pmos_lvt nfin=12 $ early rise, shortens the dn pulse
+nndngate dngate dnon vss vss nmos_lvt nfin=3 $ late fall, sets the charge at zero skew
 cw18 upoff vss {0.15f*wscale}
 cw19 upstack vss {0.15f*wscale}
 cw20 upon vss {0.15f*wscale}
