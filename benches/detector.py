@@ -303,15 +303,16 @@ class Bench:
         for tail in (DECISION_TAIL, 4 * DECISION_TAIL):
             data = self.edge(tag, seed, skew, prior, tail)
             ref, fb = self.pins(data)
+            time, half, earlier = vector(data, "time"), self.vdd / 2, min(ref, fb) - 20e-12
+            # the pfd's pulses can outlast the short tail at ss with doubled wire load
             try:
                 decided = logic_level(vector(data, "v(bb)")[-1], self.vdd)
+                up = pulse(time, vector(data, "v(up)"), half, earlier)[1]
+                down = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
             except measure.MeasurementError:
                 continue
-            time, half, earlier = vector(data, "time"), self.vdd / 2, min(ref, fb) - 20e-12
-            up = pulse(time, vector(data, "v(up)"), half, earlier)[1]
-            down = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
             return fb - ref, decided, up - down
-        raise BenchError(f"bb did not settle after {tag}")
+        raise BenchError(f"bb or the pfd's pulses did not settle after {tag}")
 
     def flip(self, seed, prior, centre, half_width, runs):
         """Source skew and port skew where bb flips after a decision of prior, the bracket's width, and

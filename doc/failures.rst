@@ -491,6 +491,42 @@ Static phase error with doubled wire loads
    the added wire load moves the two apart, but which nodes carry most of the shift was not isolated
    by a run. It is not fixed, since the row is a stretch row.
 
+DN source starved at ss after the range redesign
+   With the wider ring diode and the flat-law bias, the detector bench at ss (no seeds) printed
+   updn_error_pct = 15.27. The DN side lost on long pulses at the upper codes (code 7, 100 ps: UP
+   35.91 fC, DN 31.16 fC), and with DN held the DN β was 0.252 against 0.306 for UP. With DN held at
+   code 7 vctl sat at 0.418 V, so the NMOS DN switch had 0.247 V of gate drive and needed 0.114 V
+   across it, which left the PMOS source 0.133 V at 0.264 V of gate drive. The DN switch is now a PMOS
+   whose gate is pulled to vss through a driver of its own, so it sees the source node's 0.47 V.
+   The attempts, by the detector bench at ss without seeds:
+
+   =====================================================  ==============  ================
+   DN switch and gate driver (pull-up/pull-down fins)     updn_error_pct  detector_skew_ps
+   =====================================================  ==============  ================
+   NMOS, 120 fins (before)                                15.27           3.21
+   PMOS, 64 fins, driver 6/6                              6.23            9.37
+   PMOS, 48 fins, driver 8/2                              7.49            1.25
+   PMOS, 96 fins, driver 12/3                             3.28            0.25
+   =====================================================  ==============  ================
+
+   With 64 fins the DN switch turned on early and off late, so the pump's charge balanced with fb
+   lagging by 9 ps. With 48 fins it dropped 95 mV at code 7. The 96-fin switch drops 56 mV with
+   code 7 held at ss and leaves the source 0.19 V.
+
+Pump β at code 0 raised to 0.233
+   The base source and sink were raised from 83 to 92 fins with the replica's switches scaled to
+   them, which the DN source can now carry. β at code 0 (held UP and DN, mean) is 0.234 at tt, 0.230
+   at ss and 0.235 at ff, and the pulsed β 0.242, 0.237 and 0.245 (signoff sim, 16 seeds).
+   updn_error_pct is 5.4 at tt, 4.02 at ss and 6.16 at ff. The bandwidth row was not run again
+   with it.
+
+Detector bench operating point at tt
+   After the range redesign the bench's ring deck at tt had no operating point by source stepping
+   alone (singular matrix at a bank node, then 'timestep too small' at xdac.xbias.enable_n), with
+   the pump as it stood before and after its DN switch change, and the edge deck's operating point
+   failed the same way for some replica sizes. A deck that fails with source stepping alone is now
+   run once more with gmin stepping, which converges at tt.
+
 Loop bench
 ----------
 

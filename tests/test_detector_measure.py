@@ -185,3 +185,40 @@ def test_simulate_retries_only_source_stepping(monkeypatch, tmp_path):
         bench.simulate(".option method=trap\n", tmp_path)
     with pytest.raises(bench.ngspice.SimulationFailed):
         bench.simulate(f".option {bench.SOURCE_STEPPING}\n", tmp_path)
+
+
+def _edge_run(stop, vdd=0.7):
+    time = np.arange(0.0, stop, 1e-12)
+
+    def step(at):
+        return vdd * np.clip((time - at) / 10e-12, 0.0, 1.0)
+
+    up = step(100e-12) - step(160e-12)
+    down = step(105e-12) - step(160e-12)
+    return {"time": time, "v(clk_ref)": step(100e-12), "v(fb)": step(105e-12), "v(bb)": step(120e-12),
+            "v(up)": up, "v(dn)": down}
+
+
+def test_decision_takes_the_long_tail_when_a_pulse_outlasts_the_short_one(monkeypatch):
+    tails = []
+
+    def edge(tag, seed, skew, prior, tail):
+        tails.append(tail)
+        return _edge_run(150e-12 if tail == bench.DECISION_TAIL else 300e-12)
+
+    fake = bench.Bench.__new__(bench.Bench)
+    fake.vdd = 0.7
+    monkeypatch.setattr(fake, "edge", edge)
+    skew, decided, width = fake.decision(0, 0, 5e-12)
+    assert tails == [bench.DECISION_TAIL, 4 * bench.DECISION_TAIL]
+    assert skew == pytest.approx(5e-12, abs=0.1e-12)
+    assert decided == 1
+    assert width == pytest.approx(5e-12, abs=0.1e-12)
+
+
+def test_decision_fails_when_no_tail_ends_the_pulses(monkeypatch):
+    fake = bench.Bench.__new__(bench.Bench)
+    fake.vdd = 0.7
+    monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail: _edge_run(150e-12))
+    with pytest.raises(bench.BenchError):
+        fake.decision(0, 0, 5e-12)
