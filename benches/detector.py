@@ -347,21 +347,24 @@ class Bench:
     def pump(self, code, skew, enabled=1):
         """Pulse widths, port skew and the charge into vctl of one edge, net of the quiescent current."""
         tag = f"pump_code{code}_enabled{enabled}_{skew * 1e12:+.3f}ps"
-        data = self.edge(tag, 0, skew, 0, PUMP_TAIL, pcode=code, enabled=enabled)
-        time, half = vector(data, "time"), self.vdd / 2
-        current = vector(data, "i(vmeas)")
-        ref, fb = self.pins(data)
-        earlier = min(ref, fb) - 20e-12
-        result = {"skew": fb - ref, "charge": float(np.trapezoid(current - current[0], time))}
-        if enabled:
+        # the pulses can outlast the short tail at ss with doubled wire load
+        for tail in (PUMP_TAIL, 2 * PUMP_TAIL):
+            data = self.edge(tag, 0, skew, 0, tail, pcode=code, enabled=enabled)
+            time, half = vector(data, "time"), self.vdd / 2
+            current = vector(data, "i(vmeas)")
+            ref, fb = self.pins(data)
+            earlier = min(ref, fb) - 20e-12
+            result = {"skew": fb - ref, "charge": float(np.trapezoid(current - current[0], time))}
+            if not enabled:
+                return result
             result["up"] = pulse(time, vector(data, "v(up)"), half, earlier)[1]
             result["down"] = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
             # the switches must be off well before the run ends; trap integration makes the current
             # alternate from step to step, so its mean is judged
             residue = window_mean(time, current, time[-1] - 50e-12, time[-1]) - current[0]
-            if abs(residue) > 0.01 * np.max(np.abs(current - current[0])):
-                raise BenchError(f"the pump current had not settled at the end of {tag}")
-        return result
+            if abs(residue) <= 0.01 * np.max(np.abs(current - current[0])):
+                return result
+        raise BenchError(f"the pump current had not settled at the end of {tag}")
 
 
 def signed(sizes):

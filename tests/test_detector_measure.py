@@ -222,3 +222,30 @@ def test_decision_fails_when_no_tail_ends_the_pulses(monkeypatch):
     monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail: _edge_run(150e-12))
     with pytest.raises(bench.BenchError):
         fake.decision(0, 0, 5e-12)
+
+
+def _pump_run(stop, vdd=0.7):
+    data = _edge_run(stop, vdd)
+    time = data["time"]
+    data["i(vmeas)"] = 1e-6 + np.where((time > 110e-12) & (time < 260e-12), 100e-6, 0.0)
+    return data
+
+
+def test_pump_takes_the_long_tail_when_the_current_outlasts_the_short_one(monkeypatch):
+    tails = []
+
+    def edge(tag, seed, skew, prior, tail, **params):
+        tails.append(tail)
+        return _pump_run(250e-12 if tail == bench.PUMP_TAIL else 400e-12)
+
+    fake = bench.Bench.__new__(bench.Bench)
+    fake.vdd = 0.7
+    monkeypatch.setattr(fake, "edge", edge)
+    result = fake.pump(0, 5e-12)
+    assert tails == [bench.PUMP_TAIL, 2 * bench.PUMP_TAIL]
+    assert result["charge"] == pytest.approx(100e-6 * 150e-12, rel=0.02)
+    assert result["up"] - result["down"] == pytest.approx(5e-12, abs=0.1e-12)
+
+    monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail, **params: _pump_run(250e-12))
+    with pytest.raises(bench.BenchError):
+        fake.pump(0, 5e-12)
