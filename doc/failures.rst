@@ -490,6 +490,10 @@ Static phase error with doubled wire loads
    tt, 16 seeds). The bbpd's data path is delayed by fixed dummies to meet the latch's aperture, and
    the added wire load moves the two apart, but which nodes carry most of the shift was not isolated
    by a run. It is not fixed, since the row is a stretch row.
+   After the pump's DN switch change the worst seed reads 5.62 ps at tt (2 of 16 over 5), 7.45 ps
+   at ss (9 of 16 over 5, bang-bang flip 3.2 ps, PFD minimum pulse 60 ps) and 3.25 ps at ff (signoff
+   sim, 16 seeds). At ss the PFD's pulses first outlasted the decision and pump runs' tails, which
+   now take a longer tail when a pulse or the pump current has not ended.
 
 DN source starved at ss after the range redesign
    With the wider ring diode and the flat-law bias, the detector bench at ss (no seeds) printed
