@@ -25,6 +25,9 @@ SETTLED = 0.1
 # an operating point found by source stepping alone takes a fifth of the iterations and matches the
 # one found by gmin stepping
 SOURCE_STEPPING = "noopiter gminsteps=0"
+# at tt source stepping alone misses the ring deck's operating point, so a deck that fails with it is
+# run once more with gmin stepping
+GMIN_STEPPING = "noopiter"
 # the ring deck stops with 'timestep too small' at ff with a 1.999 ps step
 RING_STEP = "0.999p"
 # decision runs end this long after the later source edge, when bb has settled and the pfd has reset
@@ -35,6 +38,16 @@ PUMP_TAIL = 0.15e-9
 
 class BenchError(RuntimeError):
     pass
+
+
+def simulate(text, folder):
+    """Log of one run of text in folder, retried with gmin stepping where source stepping alone fails."""
+    try:
+        return ngspice.run(text, folder, "run")
+    except ngspice.SimulationFailed:
+        if SOURCE_STEPPING not in text:
+            raise
+        return ngspice.run(text.replace(SOURCE_STEPPING, GMIN_STEPPING), folder, "run")
 
 
 # measurement
@@ -217,7 +230,7 @@ class Bench:
         header = mismatch.header(self.header, seed) if seed else self.header
         text = ngspice.bench_deck(BENCHES / deck, header, **params).replace("xcore.rail)", f"xcore.{rail})")
         text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(seed).name}")
-        log = ngspice.run(text, self.folder / tag, "run")
+        log = simulate(text, self.folder / tag)
         written = re.search(r"^write\s+(\S+)", text, re.M)
         return log, (rawfile.read(self.folder / tag / written[1]) if written else None)
 
@@ -261,7 +274,7 @@ class Bench:
             text = re.sub(r"(?m)^\.save .*$", "", text).replace("write detector.raw", "write detector.raw all")
             text = text.replace(".option method=trap klu", ".option method=trap klu " + SOURCE_STEPPING)
             text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(0).name}")
-            ngspice.run(text, self.folder / f"op_prior{prior}", "run")
+            simulate(text, self.folder / f"op_prior{prior}")
             data = rawfile.read(self.folder / f"op_prior{prior}" / "detector.raw")
             nodes = {key[2:-1]: values[0] for key, values in data.items()
                      if key.startswith("v(") and "#" not in key}
@@ -290,15 +303,16 @@ class Bench:
         for tail in (DECISION_TAIL, 4 * DECISION_TAIL):
             data = self.edge(tag, seed, skew, prior, tail)
             ref, fb = self.pins(data)
+            time, half, earlier = vector(data, "time"), self.vdd / 2, min(ref, fb) - 20e-12
+            # the pfd's pulses can outlast the short tail at ss with doubled wire load
             try:
                 decided = logic_level(vector(data, "v(bb)")[-1], self.vdd)
+                up = pulse(time, vector(data, "v(up)"), half, earlier)[1]
+                down = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
             except measure.MeasurementError:
                 continue
-            time, half, earlier = vector(data, "time"), self.vdd / 2, min(ref, fb) - 20e-12
-            up = pulse(time, vector(data, "v(up)"), half, earlier)[1]
-            down = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
             return fb - ref, decided, up - down
-        raise BenchError(f"bb did not settle after {tag}")
+        raise BenchError(f"bb or the pfd's pulses did not settle after {tag}")
 
     def flip(self, seed, prior, centre, half_width, runs):
         """Source skew and port skew where bb flips after a decision of prior, the bracket's width, and
@@ -333,21 +347,24 @@ class Bench:
     def pump(self, code, skew, enabled=1):
         """Pulse widths, port skew and the charge into vctl of one edge, net of the quiescent current."""
         tag = f"pump_code{code}_enabled{enabled}_{skew * 1e12:+.3f}ps"
-        data = self.edge(tag, 0, skew, 0, PUMP_TAIL, pcode=code, enabled=enabled)
-        time, half = vector(data, "time"), self.vdd / 2
-        current = vector(data, "i(vmeas)")
-        ref, fb = self.pins(data)
-        earlier = min(ref, fb) - 20e-12
-        result = {"skew": fb - ref, "charge": float(np.trapezoid(current - current[0], time))}
-        if enabled:
+        # the pulses can outlast the short tail at ss with doubled wire load
+        for tail in (PUMP_TAIL, 2 * PUMP_TAIL):
+            data = self.edge(tag, 0, skew, 0, tail, pcode=code, enabled=enabled)
+            time, half = vector(data, "time"), self.vdd / 2
+            current = vector(data, "i(vmeas)")
+            ref, fb = self.pins(data)
+            earlier = min(ref, fb) - 20e-12
+            result = {"skew": fb - ref, "charge": float(np.trapezoid(current - current[0], time))}
+            if not enabled:
+                return result
             result["up"] = pulse(time, vector(data, "v(up)"), half, earlier)[1]
             result["down"] = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
             # the switches must be off well before the run ends; trap integration makes the current
             # alternate from step to step, so its mean is judged
             residue = window_mean(time, current, time[-1] - 50e-12, time[-1]) - current[0]
-            if abs(residue) > 0.01 * np.max(np.abs(current - current[0])):
-                raise BenchError(f"the pump current had not settled at the end of {tag}")
-        return result
+            if abs(residue) <= 0.01 * np.max(np.abs(current - current[0])):
+                return result
+        raise BenchError(f"the pump current had not settled at the end of {tag}")
 
 
 def signed(sizes):

@@ -162,3 +162,90 @@ def test_deck_takes_the_corner_and_parameters(tmp_path):
 
 def test_signed_sizes():
     assert bench.signed([5e-12, 20e-12]) == [-20e-12, -5e-12, 0.0, 5e-12, 20e-12]
+
+
+def test_simulate_retries_only_source_stepping(monkeypatch, tmp_path):
+    decks = []
+
+    def run(text, folder, name="run"):
+        decks.append(text)
+        if "gminsteps=0" in text:
+            raise bench.ngspice.SimulationFailed("no operating point")
+        return "log"
+
+    monkeypatch.setattr(bench.ngspice, "run", run)
+    assert bench.simulate(f".option {bench.SOURCE_STEPPING}\n", tmp_path) == "log"
+    assert decks == [f".option {bench.SOURCE_STEPPING}\n", f".option {bench.GMIN_STEPPING}\n"]
+
+    def broken(text, folder, name="run"):
+        raise bench.ngspice.SimulationFailed("timestep too small")
+
+    monkeypatch.setattr(bench.ngspice, "run", broken)
+    with pytest.raises(bench.ngspice.SimulationFailed):
+        bench.simulate(".option method=trap\n", tmp_path)
+    with pytest.raises(bench.ngspice.SimulationFailed):
+        bench.simulate(f".option {bench.SOURCE_STEPPING}\n", tmp_path)
+
+
+def _edge_run(stop, vdd=0.7):
+    time = np.arange(0.0, stop, 1e-12)
+
+    def step(at):
+        return vdd * np.clip((time - at) / 10e-12, 0.0, 1.0)
+
+    up = step(100e-12) - step(160e-12)
+    down = step(105e-12) - step(160e-12)
+    return {"time": time, "v(clk_ref)": step(100e-12), "v(fb)": step(105e-12), "v(bb)": step(120e-12),
+            "v(up)": up, "v(dn)": down}
+
+
+def test_decision_takes_the_long_tail_when_a_pulse_outlasts_the_short_one(monkeypatch):
+    tails = []
+
+    def edge(tag, seed, skew, prior, tail):
+        tails.append(tail)
+        return _edge_run(150e-12 if tail == bench.DECISION_TAIL else 300e-12)
+
+    fake = bench.Bench.__new__(bench.Bench)
+    fake.vdd = 0.7
+    monkeypatch.setattr(fake, "edge", edge)
+    skew, decided, width = fake.decision(0, 0, 5e-12)
+    assert tails == [bench.DECISION_TAIL, 4 * bench.DECISION_TAIL]
+    assert skew == pytest.approx(5e-12, abs=0.1e-12)
+    assert decided == 1
+    assert width == pytest.approx(5e-12, abs=0.1e-12)
+
+
+def test_decision_fails_when_no_tail_ends_the_pulses(monkeypatch):
+    fake = bench.Bench.__new__(bench.Bench)
+    fake.vdd = 0.7
+    monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail: _edge_run(150e-12))
+    with pytest.raises(bench.BenchError):
+        fake.decision(0, 0, 5e-12)
+
+
+def _pump_run(stop, vdd=0.7):
+    data = _edge_run(stop, vdd)
+    time = data["time"]
+    data["i(vmeas)"] = 1e-6 + np.where((time > 110e-12) & (time < 260e-12), 100e-6, 0.0)
+    return data
+
+
+def test_pump_takes_the_long_tail_when_the_current_outlasts_the_short_one(monkeypatch):
+    tails = []
+
+    def edge(tag, seed, skew, prior, tail, **params):
+        tails.append(tail)
+        return _pump_run(250e-12 if tail == bench.PUMP_TAIL else 400e-12)
+
+    fake = bench.Bench.__new__(bench.Bench)
+    fake.vdd = 0.7
+    monkeypatch.setattr(fake, "edge", edge)
+    result = fake.pump(0, 5e-12)
+    assert tails == [bench.PUMP_TAIL, 2 * bench.PUMP_TAIL]
+    assert result["charge"] == pytest.approx(100e-6 * 150e-12, rel=0.02)
+    assert result["up"] - result["down"] == pytest.approx(5e-12, abs=0.1e-12)
+
+    monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail, **params: _pump_run(250e-12))
+    with pytest.raises(bench.BenchError):
+        fake.pump(0, 5e-12)
