@@ -460,6 +460,7 @@ class Bench:
         (self.folder / "blocks.spice").write_text(self.blocks.text)
         self.state = None
         self.state_band = None
+        self.stepping = [GMIN_STEPS, 0]
         self.levels = None
         self.last = None
 
@@ -479,8 +480,8 @@ class Bench:
 
         The operating point is solved with the ring's phases and, given the band, its off bank nodes held at
         state, else with the phases alone, else with every moving net held, else with the ring in its running
-        state, each with twenty gmin steps and then with ngspice's own stepping. Only a failed operating point
-        moves on to the next start.
+        state, each with twenty gmin steps and with ngspice's own stepping, the one that worked last time first.
+        Only a failed operating point moves on to the next try.
         """
         header, netlist = self.netlist(seed)
         phases_only = None if state is None else {net: value for net, value in state.items()
@@ -493,11 +494,13 @@ class Bench:
             if start and start not in starts:
                 starts.append(start)
         starts.append(None)
-        tries = [(start, steps) for start in starts for steps in (GMIN_STEPS, 0)]
+        tries = [(start, steps) for start in starts for steps in self.stepping]
         for index, (start, steps) in enumerate(tries):
             try:
                 text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps)
                 ngspice.run(text, self.folder, name)
+                # a failed operating point can cost four times the transient, so the stepping that worked leads
+                self.stepping = [steps] + [other for other in self.stepping if other != steps]
                 break
             except ngspice.SimulationFailed:
                 log = (self.folder / f"{name}.log").read_text(errors="replace")
@@ -663,8 +666,8 @@ def tune(bench, target):
     if runs[-1] != (band, code):
         points[code] = run(band, code)
 
-    # gain through the dac current
-    other = min((point for point in points if point != code), key=lambda point: abs(point - code))
+    # gain through the dac current, from the points farthest apart, since the band's first run settles least
+    other = max((point for point in points if point != code), key=lambda point: abs(point - code))
     currents = bench.currents([code, other])
     gamma = math.log(points[code] / points[other]) / math.log(currents[code] / currents[other])
     lsb = (currents[code] - currents[other]) / (code - other)

@@ -498,6 +498,7 @@ def fake_bench(tmp_path):
     bench.header = "* header\n"
     bench.blocks = type("Blocks", (), {"text": ""})()
     bench.netlist = lambda seed: (bench.header, "blocks.spice")
+    bench.stepping = [phases_bench.GMIN_STEPS, 0]
     return bench
 
 
@@ -619,3 +620,23 @@ def test_seed_out_of_reach_fails_after_one_run():
         with pytest.raises(phases_bench.BenchError):
             phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
         assert ring.runs == [end]
+
+
+def test_the_stepping_that_worked_leads_the_next_run(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise phases_bench.ngspice.SimulationFailed("failed")
+        (folder / f"{name}.raw").write_text("")
+        return ""
+
+    monkeypatch.setattr(phases_bench.ngspice, "run", run)
+    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    bench = fake_bench(tmp_path)
+    state = {"ph0": 0.4, "ph4": 0.01}
+    bench.simulate("first", ["xring vdd 0 ring"], 1e-9, state=state)
+    bench.simulate("second", ["xring vdd 0 ring"], 1e-9, state=state)
+    assert "gminsteps=20" in decks[0] and "gminsteps" not in decks[1] and "gminsteps" not in decks[2]
