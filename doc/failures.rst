@@ -57,6 +57,54 @@ Seeds off the target frequency
    deck), the band and code are chosen for that current from the tuned run's gain, and a second
    run follows where the ring still misses the target by more than 1%.
 
+Bank nodes restarted at their DC level
+   Every run's operating point held only the ring's phases, so each bank node behind an off band
+   switch started at its DC level. It then pumped itself up through the switch whenever its phase
+   swung below ground, by 0.18 V over five cycles at ss and 3.0 GHz, and the buffered spacing
+   followed it down. Seed 4 at ss and 3.0 GHz read 1.03 ps in the bench's window, which began a
+   cycle after the operating point, and 0.94 ps in a window three cycles later, still falling. The
+   levels of these nodes are now held through the operating point, from each run into the next and
+   from the tuned run into every seed's run. A node whose switch was on in the run before takes the
+   mean of its phase's off nodes, which sit at about one level because every bank capacitor scales
+   with its switch. Seed 4 then reads 0.93 ps from half a cycle on. At ss and ff the spacing and
+   duty of seeds up to three bands from the tuned band move by at most 0.02 ps and 0.01% between a
+   window from half a cycle and one from two or three cycles.
+
+Operating point with the bank nodes held at ff
+   At ff with doubled wire loads every seed's operating point with the bank nodes held failed in
+   twenty gmin steps and source stepping, after 3200 to 3900 iterations, and then took about 900
+   in ngspice's own gmin stepping, so the run cost 8.2 CPU minutes. The stepping that worked now
+   leads every later run of the bench.
+
+Gain taken over 16 codes
+   The tuning took gamma from the tuned code and the nearest other point, 16 codes apart at tt and
+   3.0 GHz, where the band's first run had started with its bank nodes unsettled. Gamma came out
+   0.76 against 0.61, and four of the first eleven seeds needed a second run. Gamma now comes from
+   the two points farthest apart.
+
+Target past the slowest band at mid-code
+   At ff the slowest band runs at 3.164 GHz at mid-code, so the tuning stopped at 3.0 GHz (no band
+   reaches 3 GHz at mid-code) although the DAC reaches it below mid-code, and the duty rows got no
+   figure at ff and 3.0 GHz. The band search now takes the end band nearest the target and leaves
+   the rest to the code search. The glitch bench's walk takes its low band the same way.
+
+Seed lost at the DAC's top carry
+   At ff and 4.0 GHz seed 2 missed the target in band 8, by turns below and above it (codes 487 and
+   543, then 486, 544 and 495 with a third run allowed). Under mismatch its DAC current steps by
+   48 LSB from code 511 to 512, against about 10 LSB at the carries into bit 8, so the ring jumps by
+   about 1.5% there, and runs placed from the tuned gain fall on either side of the target. DC
+   probes of all 16 seeds at ff give carry steps from -43 to +48 LSB at code 512. A seed's second
+   run in a band now moves the code by the tuned gain from its first run there, a third takes the
+   secant through its own runs, and a band without a hit after three runs gives way to the band that
+   the gain gives next, within five runs in all. Seed 2 then runs at 4.033 GHz (band 8, code 518) in
+   three runs.
+
+Seed 16 out of reach at ff and 3.0 GHz
+   Seed 16 draws 1.24 times the nominal DAC current at ff, and its ring still runs at 3.057 GHz in
+   the slowest band at code 0, 1.9% above the target, so the duty rows print no figure at ff and
+   3.0 GHz. No band choice helps, because the slowest band and the lowest code are already in use.
+   The cure lies in the DAC's reach below mid-code or in the bias's matching. Open.
+
 ring, idac and bias
 -------------------
 
