@@ -666,8 +666,12 @@ def tune(bench, target):
     if runs[-1] != (band, code):
         points[code] = run(band, code)
 
-    # gain through the dac current, from the points farthest apart, since the band's first run settles least
-    other = max((point for point in points if point != code), key=lambda point: abs(point - code))
+    # gain through the dac current, leaving out the band's first run where another is left, since it starts with
+    # the bank nodes of newly opened switches unsettled
+    others = [point for point in points if point != code]
+    if len(others) > 1:
+        others.remove(middle)
+    other = max(others, key=lambda point: abs(point - code))
     currents = bench.currents([code, other])
     gamma = math.log(points[code] / points[other]) / math.log(currents[code] / currents[other])
     lsb = (currents[code] - currents[other]) / (code - other)

@@ -79,8 +79,9 @@ Operating point with the bank nodes held at ff
 Gain taken over 16 codes
    The tuning took gamma from the tuned code and the nearest other point, 16 codes apart at tt and
    3.0 GHz, where the band's first run had started with its bank nodes unsettled. Gamma came out
-   0.76 against 0.61, and four of the first eleven seeds needed a second run. Gamma now comes from
-   the two points farthest apart.
+   0.76 against 0.61, and four of the first eleven seeds needed a second run. Gamma now leaves out
+   the band's first run where the search made a third, and otherwise takes the points farthest
+   apart.
 
 Target past the slowest band at mid-code
    At ff the slowest band runs at 3.164 GHz at mid-code, so the tuning stopped at 3.0 GHz (no band

@@ -337,6 +337,17 @@ def test_tune_past_the_slowest_band_at_mid_code_goes_on_below_it():
         phases_bench.tune(ModelRing(), 1.95e9)
 
 
+def test_gain_leaves_out_the_band_first_run():
+    ring = ModelRing()
+    truth = ring.truth
+    # the first run of a band at mid-code reads 0.2% fast, the others are right
+    ring.truth = lambda band, code: truth(band, code) * (1.002 if code == 512 else 1.0)
+    tuning = phases_bench.tune(ring, 2.9e9)
+    codes = [code for band, code in ring.runs if band == tuning.band]
+    assert len(codes) >= 3
+    assert tuning.gamma == pytest.approx(0.6, rel=1e-6)
+
+
 def test_tune_out_of_range_fails():
     with pytest.raises(phases_bench.BenchError):
         phases_bench.tune(ModelRing(), 9e9)
