@@ -31,8 +31,8 @@ SETTLE_CYCLES = 0.5
 MEASURED_CYCLES = 1.2
 TUNE_RUNS = 8
 TUNE_TOLERANCE = 0.004
-# the slowest band's frequency as a share of the target, for the length of its tuning run
-SLOWEST = 0.6
+# the slowest band's frequency as a share of the target, for the length of its tuning run (0.41 at ss and 4.0 GHz)
+SLOWEST = 0.35
 # d ln f / d code at mid-code, 2.2e-4 to 3.0e-4 over the corners, places the search's second code only
 SLOPE_GUESS = 2.6e-4
 SEED_RUNS = 5
