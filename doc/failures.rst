@@ -106,6 +106,76 @@ Seed 16 out of reach at ff and 3.0 GHz
    3.0 GHz. No band choice helps, because the slowest band and the lowest code are already in use.
    The cure lies in the DAC's reach below mid-code or in the bias's matching. Open.
 
+Phases bench CPU
+   With 16 seeds a run cost 2.6 to 3.3 CPU minutes at tt and ss, and up to 5.5 at ff. Three
+   quarters of it went into the seeds' runs of 2.6 cycles (a cycle to settle and 1.6 to measure),
+   each after an operating point of 100 to 1400 Newton iterations, and the rest into five or six
+   tuning runs. The bench now settles half a cycle, which the carried bank nodes allow, and measures
+   1.2 cycles, taking the duty cycle from a whole low pulse where no whole high pulse fits (spacing
+   and duty move by at most 0.004 ps and 0.01% against a window of 1.6 cycles at ss and 3.0 GHz).
+   The tuning reuses an end band's mid-code run, places its second code from a slope guess, and
+   often ends in four runs. At ff the operating point now costs about as much as a seed's transient
+   (350 to 1000 iterations of gmin or source stepping), and it is the largest part left.
+
+   .. list-table:: CPU minutes of one run, 16 seeds, signoff sim with one core
+      :header-rows: 1
+
+      * - Corner
+        - fghz
+        - wscale
+        - Before
+        - After
+      * - tt
+        - 3.0
+        - 1
+        - 3.22
+        - 2.50
+      * - tt
+        - 4.0
+        - 1
+        - 2.88
+        - 1.36
+      * - tt
+        - 4.0
+        - 2
+        - 3.10
+        - 1.62
+      * - ss
+        - 3.0
+        - 1
+        - 3.25
+        - 2.19
+      * - ss
+        - 4.0
+        - 1
+        - 2.56
+        - 1.91
+      * - ss
+        - 4.0
+        - 2
+        - 2.62
+        - 1.48
+      * - ff
+        - 3.0
+        - 1
+        - 0.61, stopped in the tuning
+        - 3.03, stopped at seed 16
+      * - ff
+        - 4.0
+        - 1
+        - 5.50, stopped at seed 2
+        - 2.56
+      * - ff
+        - 4.0
+        - 2
+        - 4.55, stopped at seed 2
+        - 3.50
+
+   Before is the bench as merged with the range and drift redesign. After is the bench with every
+   change above, except that the tt runs still took the slowest band's tuning run at 0.6 of the
+   target and the ff runs also took gamma from the band's first run. The machine's speed varies by
+   up to a third from run to run (2.37 and 2.56 minutes for the same run at ss and 4.0 GHz).
+
 ring, idac and bias
 -------------------
 
