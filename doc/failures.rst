@@ -83,6 +83,11 @@ Gain taken over 16 codes
    the band's first run where the search made a third, and otherwise takes the points farthest
    apart.
 
+Slowest band's tuning run too short at ss
+   With the shorter window the tuning run of the slowest band, sized for 0.6 of the target, held
+   less than a period at ss, where that band runs at 1.62 GHz (0.41 of 4.0 GHz), and every ss run
+   stopped (the ring made no whole period). The run is now sized for 0.35 of the target.
+
 Target past the slowest band at mid-code
    At ff the slowest band runs at 3.164 GHz at mid-code, so the tuning stopped at 3.0 GHz (no band
    reaches 3 GHz at mid-code) although the DAC reaches it below mid-code, and the duty rows got no
