@@ -178,8 +178,17 @@ Phases bench CPU
 
    Before is the bench as merged with the range and drift redesign. After is the bench with every
    change above, except that the tt runs still took the slowest band's tuning run at 0.6 of the
-   target and the ff runs also took gamma from the band's first run. The machine's speed varies by
-   up to a third from run to run (2.37 and 2.56 minutes for the same run at ss and 4.0 GHz).
+   target and the ff runs also took gamma from the band's first run. The machine's speed varies
+   from run to run (2.37 and 2.56 minutes for the same run at ss and 4.0 GHz). The final bench at
+   tt, on a busier machine (4.0 to 4.7 ms a Newton iteration against 3.1 to 3.2), took 3.63, 2.39
+   and 1.82 minutes for the three rows above, with 51700, 28000 and 27200 iterations against 43300,
+   34200 and 34500 before.
+
+   At tt and 3.0 GHz the seeds' operating points took 19900 iterations against 4400 before, while
+   their transients fell from 28500 to 21100. Holding the bank nodes of the three open switches of
+   band 8 makes twenty gmin steps fail more often, and after one failure ngspice's own stepping
+   leads for the rest of the run at about 1000 iterations each. Open: letting twenty gmin steps
+   lead until they have failed more often than they have worked is the next step.
 
 ring, idac and bias
 -------------------
