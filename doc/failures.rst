@@ -182,7 +182,7 @@ Phases bench CPU
    from run to run (2.37 and 2.56 minutes for the same run at ss and 4.0 GHz). The final bench at
    tt, on a busier machine (4.0 to 4.7 ms a Newton iteration against 3.1 to 3.2), took 3.63, 2.39
    and 1.82 minutes for the three rows above, with 51700, 28000 and 27200 iterations against 43300,
-   34200 and 34500 before.
+   34200 and 34500 before. At ff it took 3.19 (stopped at seed 16), 2.82 and 2.85 minutes.
 
    At tt and 3.0 GHz the seeds' operating points took 19900 iterations against 4400 before, while
    their transients fell from 28500 to 21100. Holding the bank nodes of the three open switches of
