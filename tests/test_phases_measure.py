@@ -337,6 +337,17 @@ def test_tune_past_the_slowest_band_at_mid_code_goes_on_below_it():
         phases_bench.tune(ModelRing(), 1.95e9)
 
 
+def test_gain_leaves_out_the_band_first_run():
+    ring = ModelRing()
+    truth = ring.truth
+    # the first run of a band at mid-code reads 0.2% fast, the others are right
+    ring.truth = lambda band, code: truth(band, code) * (1.002 if code == 512 else 1.0)
+    tuning = phases_bench.tune(ring, 2.9e9)
+    codes = [code for band, code in ring.runs if band == tuning.band]
+    assert len(codes) >= 3
+    assert tuning.gamma == pytest.approx(0.6, rel=1e-6)
+
+
 def test_tune_out_of_range_fails():
     with pytest.raises(phases_bench.BenchError):
         phases_bench.tune(ModelRing(), 9e9)
@@ -498,6 +509,7 @@ def fake_bench(tmp_path):
     bench.header = "* header\n"
     bench.blocks = type("Blocks", (), {"text": ""})()
     bench.netlist = lambda seed: (bench.header, "blocks.spice")
+    bench.stepping = [phases_bench.GMIN_STEPS, 0]
     return bench
 
 
@@ -619,3 +631,23 @@ def test_seed_out_of_reach_fails_after_one_run():
         with pytest.raises(phases_bench.BenchError):
             phases_bench.seed_figures(ring, seed_tuning(), 4e9, 1)
         assert ring.runs == [end]
+
+
+def test_the_stepping_that_worked_leads_the_next_run(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) == 1:
+            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise phases_bench.ngspice.SimulationFailed("failed")
+        (folder / f"{name}.raw").write_text("")
+        return ""
+
+    monkeypatch.setattr(phases_bench.ngspice, "run", run)
+    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    bench = fake_bench(tmp_path)
+    state = {"ph0": 0.4, "ph4": 0.01}
+    bench.simulate("first", ["xring vdd 0 ring"], 1e-9, state=state)
+    bench.simulate("second", ["xring vdd 0 ring"], 1e-9, state=state)
+    assert "gminsteps=20" in decks[0] and "gminsteps" not in decks[1] and "gminsteps" not in decks[2]
