@@ -37,6 +37,7 @@ WORKERS = 2
 RUNNING = ".ic v(ph0)=0.415 v(ph1)=0.356 v(ph2)=0.215 v(ph3)=0.074 v(ph4)=0.015 v(ph5)=0.074 v(ph6)=0.215 v(ph7)=0.356"
 FINE_SPAN = 96
 DAC_WINDOW = 128
+DAC_SUBSTEP = 0.125
 GAMMA_GUESS = 0.6
 DRIFT_KELVIN = 10
 
@@ -260,9 +261,15 @@ class Fit:
                  *(["xcp vdda 0 up dn pen irep vctl pc0 pc1 pc2 cpump"] if pump else self.replica_load("vdda", "irep")),
                  "vcodein codein 0 0", "vup up 0 0", "vdn dn 0 0", "vpen pen 0 {vdd}"]
         lines += self.levels("pc", self.pcode, 3)
+        # Between a code at n + 0.5 and the next at n + 1 the bits ramp from one code to the next, so
+        # a fine sweep carries Newton across a carry. A whole-code sweep at ff and -20 C fell back on
+        # gmin stepping at most codes and failed outright at some.
+        share = "min(max(2*(v(codein)-floor(v(codein)))-1,0),1)"
         for index in range(self.code_bits):
-            lines.append(f"bcode{index} code{index} 0 v={{vdd}}*(floor(v(codein)/{2 ** index})"
-                         f"-2*floor(v(codein)/{2 ** (index + 1)}))")
+            def bit(code):
+                return f"(floor(({code})/{2 ** index})-2*floor(({code})/{2 ** (index + 1)}))"
+            low, high = bit("floor(v(codein))"), bit("floor(v(codein))+1")
+            lines.append(f"bcode{index} code{index} 0 v={{vdd}}*({low}+({high}-{low})*{share})")
         lines += self.wires(["vctl", "nbias", "irep", "ringrail", source, "up", "dn", "pen"]
                             + [f"code{index}" for index in range(self.code_bits)])
         lines += [".control", *analysis, ".endc", ".end"]
@@ -281,12 +288,16 @@ class Fit:
     def dac_table(self, first, last):
         """Ictl at every code from first to last, by a DC sweep of the code."""
         deck = self.control_deck(f"dac current into the ring's diode, codes {first} to {last}",
-                                 [f"dc vcodein {first + 0.5} {last + 0.5} 1", "wrdata dac.txt i(vsense)"], pump=False)
+                                 [f"dc vcodein {first + 0.5} {last + 0.5 + DAC_SUBSTEP / 2} {DAC_SUBSTEP}",
+                                  "wrdata dac.txt i(vsense)"], pump=False)
         ngspice.run(deck, self.folder, "dac")
         try:
             table = np.loadtxt(self.folder / "dac.txt", ndmin=2)
         except (OSError, ValueError) as error:
             raise FitError(f"the dac table cannot be read: {error}") from None
+        if table.ndim != 2 or table.shape[1] < 2:
+            raise FitError("the dac table has no current column")
+        table = table[np.abs(table[:, 0] - np.floor(table[:, 0]) - 0.5) < DAC_SUBSTEP / 4]
         if table.shape[0] != last - first + 1 or table.shape[1] < 2:
             raise FitError(f"the dac table holds {table.shape[0]} codes, not {last - first + 1}")
         if not np.array_equal(np.round(table[:, 0] - 0.5), np.arange(first, last + 1)):
