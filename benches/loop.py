@@ -33,6 +33,7 @@ SETTLE_K = -5
 SETTLE_MARGIN = 8
 SETTLE_WINDOW_LOG2 = 4
 SETTLE_METER = 24
+SETTLE_STEP = STEP
 
 STEP_ERROR = 100e-12
 STEP_CYCLES = 10
@@ -189,6 +190,7 @@ class Loop:
         if self.code_bits != 10:
             raise BenchError(f"the DAC has {self.code_bits} code bits and rtl/integral.sv drives 10")
         self.wired = []
+        self.settle_step = SETTLE_STEP
 
     def net(self, *names):
         """Top nets, each given its wire load once."""
@@ -285,9 +287,9 @@ class Loop:
         lines += stage_lines(stage, vdd, vss, "vdda", "0", "fbdrive", "fb")
         return lines
 
-    def finish(self, lines, stop, name, vectors, events):
+    def finish(self, lines, stop, name, vectors, events, step=STEP):
         lines += [f"cw_{net} {net} 0 {{0.15f*wscale}}" for net in self.wired]
-        lines += [".control", f"save {' '.join(vectors)}", f"tran {STEP} {stop:.6e} 0 {STEP}",
+        lines += [".control", f"save {' '.join(vectors)}", f"tran {STEP} {stop:.6e} 0 {step}",
                   f"write {name}.raw {' '.join(vectors)}"]
         lines += [f"eprint {' '.join(group)}" for group in events]
         lines += ["rusage totiter", ".endc", ".end"]
@@ -304,7 +306,7 @@ class Loop:
         lines += self.behavioural_lines(fitted, ratio, start)
         lines += self.logic(name, preset, SETTLE_K, SETTLE_K_START, 1, SETTLE_WINDOW_LOG2, cycles - SETTLE_METER)
         stop = delay + (cycles + 1.5) * TREF
-        return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)"], self.events())
+        return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)"], self.events(), self.settle_step)
 
     def transistor_deck(self, band, preset, k, hold, delay, stop, name):
         lines = [self.prelude(f"{name} at {self.corner}, every block on transistors")]

@@ -376,12 +376,26 @@ Whole loop deck has no operating point at ss (open)
    more gmin and source steps, a transient operating point, or a .ic scaled to the supply. The
    transistor runs at ss therefore cannot run, and the bench stops there after its settle run.
 
-Ring deck stops at ff (open)
-   At ff (-20 °C, 0.735 V) every ring run of the fit stops within 60 ps of its start with "timestep
-   too small", ngspice naming the bias's node enable_n, at bands 0, 7 and 15 alike, with and without
-   the running-state .ic and with either solver. The same deck runs at maximum steps of 0.999, 1.499
-   and 1.799 ps and stops at 1.899, 1.999 and 2.199 ps. The project's benches run at 1.999 ps, so
-   the loop bench cannot fit, and so cannot run, at ff. No step was changed for one corner.
+Ring deck stopped at ff
+   At ff (-20 °C, 0.735 V) every ring run of the fit stopped within 60 ps of its start with
+   "timestep too small", ngspice naming the bias's node enable_n, at bands 0, 7 and 15 alike. The
+   same deck ran at maximum steps of 0.999, 1.499 and 1.799 ps and stopped at 1.899, 1.999 and
+   2.199 ps. The phases bench traced the same stop to the unloaded dummy inverter inside phase_buf
+   and div_buf, which now carries the output stage's gate charge (phase_buf and div_buf above).
+   With that change the fit's ring runs at ff complete at 1.999 ps.
+
+DAC sweep lost its operating point at ff
+   At ff the fit's DC sweep of the DAC code fell back on gmin stepping at about half the codes and
+   stopped at code 348 with "timestep too small", naming enable_n in the bias. An 8-fin enable
+   pull-down moved the stop to code 438, and with enable_n held by a source it moved to fast_n at
+   code 540, so neither control inverter is the cause. A larger DC iteration limit (itl2 500)
+   changed nothing, and dropping vntol from 1e-9 to the default stopped the sweep at code 318.
+   The code bits jumped by a whole rail from one point to the next, and Newton, started from the
+   previous code's solution, did not converge at the sweep's tolerances. The sweep now steps an
+   eighth of a code, and over the second half of each code the bits ramp to the next code's, so
+   every point starts near its solution. At ff the sweep completes with gmin stepping only at its
+   first point. At tt it takes 8 s instead of 33 s, and its 257 currents agree with the whole-code
+   sweep within 3e-4 LSB.
 
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN

@@ -295,17 +295,7 @@ class Fit:
             table = np.loadtxt(self.folder / "dac.txt", ndmin=2)
         except (OSError, ValueError) as error:
             raise FitError(f"the dac table cannot be read: {error}") from None
-        if table.ndim != 2 or table.shape[1] < 2:
-            raise FitError("the dac table has no current column")
-        table = table[np.abs(table[:, 0] - np.floor(table[:, 0]) - 0.5) < DAC_SUBSTEP / 4]
-        if table.shape[0] != last - first + 1 or table.shape[1] < 2:
-            raise FitError(f"the dac table holds {table.shape[0]} codes, not {last - first + 1}")
-        if not np.array_equal(np.round(table[:, 0] - 0.5), np.arange(first, last + 1)):
-            raise FitError(f"the dac table's codes are not {first} to {last} in steps of one")
-        current = table[:, 1]
-        if np.any(current <= 0) or np.any(np.diff(current) <= 0):
-            raise FitError("the dac current is not positive and rising at every code")
-        return current
+        return whole_codes(table, first, last)
 
     def dac_points(self, codes):
         """Ictl at a few codes, one operating point each."""
@@ -465,6 +455,22 @@ TIGHTER = ("reltol=1e-4", "reltol=1e-4 chgtol=1e-16")
 COUNT_CYCLES = 64
 SEARCH_THRESHOLD = 66
 CORNER_FOLDER = ROOT / "model" / "corners"
+
+
+def whole_codes(table, first, last):
+    """Currents at the middle of every code from first to last, from a sweep with ramps between codes."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] < 2:
+        raise FitError("the dac table has no current column")
+    table = table[np.abs(table[:, 0] - np.floor(table[:, 0]) - 0.5) < DAC_SUBSTEP / 4]
+    if table.shape[0] != last - first + 1:
+        raise FitError(f"the dac table holds {table.shape[0]} codes, not {last - first + 1}")
+    if not np.array_equal(np.round(table[:, 0] - 0.5), np.arange(first, last + 1)):
+        raise FitError(f"the dac table's codes are not {first} to {last} in steps of one")
+    current = table[:, 1]
+    if np.any(current <= 0) or np.any(np.diff(current) <= 0):
+        raise FitError("the dac current is not positive and rising at every code")
+    return current
 
 
 def differential_crossings(time, phases):

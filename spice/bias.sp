@@ -1,11 +1,17 @@
 .subckt bias vdd vss en fast nbias
 
 * control inverters
-nenableup enable_n en vdd vdd pmos_lvt nfin=2 $ drives six small gates
-nenabledown enable_n en vss vss nmos_lvt nfin=2 $ drives six small gates
+nenableup enable_n en vdd vdd pmos_lvt nfin=2 $ drives four small gates
+nenabledown enable_n en vss vss nmos_lvt nfin=2 $ drives four small gates
+* The start-up's kick gates have an inverter of their own. On one node with the off devices'
+* gates, the operating point from rest failed at ff and -20 C with the pump on vctl, and at tt at
+* dac code 0, ngspice naming enable_n each time.
+nkickenableup kick_enable_n en vdd vdd pmos_lvt nfin=2 $ drives two small gates
+nkickenabledown kick_enable_n en vss vss nmos_lvt nfin=2 $ drives two small gates
 nfastup fast_n fast vdd vdd pmos_lvt nfin=2 $ drives one bypass gate
 nfastdown fast_n fast vss vss nmos_lvt nfin=2 $ drives one bypass gate
 cwenable enable_n vss {0.15f*wscale}
+cwkickenable kick_enable_n vss {0.15f*wscale}
 cwfast fast_n vss {0.15f*wscale}
 
 * rising share, beta multiplier
@@ -62,7 +68,7 @@ noffbias nbias enable_n vss vss nmos_lvt nfin=2 $ empties the filter capacitor
 nsenseup sense gate_p vdd vdd pmos_lvt nfin=2 $ strong side, high trip point
 nsensedown sense gate_p vss vss nmos_lvt nfin=1 l=2u $ weak side, long
 nkick kick sense vdd vdd pmos_lvt nfin=1 $ a few ua into gate_n
-nkickgate gate_n enable_n kick vdd pmos_lvt nfin=1 $ no kick while disabled
+nkickgate gate_n kick_enable_n kick vdd pmos_lvt nfin=1 $ no kick while disabled
 cwsense sense vss {0.15f*wscale}
 cwkick kick vss {0.15f*wscale}
 
@@ -70,7 +76,7 @@ cwkick kick vss {0.15f*wscale}
 nsenseupfall sensefall ctat_d vdd vdd pmos_lvt nfin=2 $ strong side, high trip point
 nsensedownfall sensefall ctat_d vss vss nmos_lvt nfin=1 l=2u $ weak side, long
 nkickfall kickfall sensefall vdd vdd pmos_lvt nfin=1 $ a few ua into ctat_y
-nkickgatefall ctat_y enable_n kickfall vdd pmos_lvt nfin=1 $ no kick while disabled
+nkickgatefall ctat_y kick_enable_n kickfall vdd pmos_lvt nfin=1 $ no kick while disabled
 cwsensefall sensefall vss {0.15f*wscale}
 cwkickfall kickfall vss {0.15f*wscale}
 

@@ -5,7 +5,7 @@ import pytest
 
 from benches import loop
 from model import IntegralPath, Parameters, RingLaw, linear_step, step_response
-from model.fit import FitError, front_end, numbered, output_stage, stage_lines, subcircuit
+from model.fit import DAC_SUBSTEP, FitError, front_end, numbered, output_stage, stage_lines, subcircuit, whole_codes
 
 TREF = 4e-9
 
@@ -214,3 +214,31 @@ def test_settle_cycles_follow_the_model():
     weak.pump = {loop.PCODE: (0.01, 0.01)}
     with pytest.raises(loop.BenchError):
         loop.settle_cycles(weak, 3, preset, 16)
+
+
+# dac sweep with ramps between codes
+def ramped_sweep(first, last, current):
+    codes = np.arange(first + 0.5, last + 0.5 + DAC_SUBSTEP / 2, DAC_SUBSTEP)
+    # points between codes carry a value no code has, so a wrong pick shows
+    values = [current(int(code)) if code % 1 == 0.5 else -1.0 for code in codes]
+    return np.column_stack([codes, values])
+
+
+def test_whole_codes_picks_the_middle_of_every_code():
+    table = ramped_sweep(10, 13, lambda code: 1e-3 + 2e-6 * code)
+    assert whole_codes(table, 10, 13) == pytest.approx([1.020e-3, 1.022e-3, 1.024e-3, 1.026e-3])
+
+
+def test_whole_codes_refuses_a_missing_code_or_the_wrong_range():
+    table = ramped_sweep(10, 13, lambda code: 1e-3 + 2e-6 * code)
+    with pytest.raises(FitError):
+        whole_codes(np.delete(table, 8, axis=0), 10, 13)
+    with pytest.raises(FitError):
+        whole_codes(table, 11, 14)
+
+
+def test_whole_codes_refuses_a_falling_current_or_a_garbled_table():
+    with pytest.raises(FitError):
+        whole_codes(ramped_sweep(10, 13, lambda code: 1e-3 - 2e-6 * code), 10, 13)
+    with pytest.raises(FitError):
+        whole_codes(np.arange(10.5, 14, 0.125), 10, 13)
