@@ -241,11 +241,12 @@ class Loop:
         self.net("clk_log", "bb", "rstn")
         return lines
 
-    def common(self, delay):
+    def common(self, delay, single=False):
         """Reference, detectors, pump, bias and DAC, every one of them transistors."""
+        width, period = (1.0, 2.0) if single else (TREF / 2 - 25e-12, TREF)
         codes = " ".join(self.net(*[f"code{index}" for index in range(self.code_bits)]))
         lines = ["vddl vddl 0 {vdd}", "vdda vdda 0 {vdd}",
-                 f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {TREF / 2 - 25e-12:.6e} {TREF:.6e})",
+                 f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {width:.6e} {period:.6e})",
                  "rref refsource ref_in {200*rscale}",
                  "xrx vdda 0 ref_in clk_ref clk_log ref_rx",
                  "xpfd vdda 0 clk_ref fb prst up dn pfd",
@@ -308,9 +309,9 @@ class Loop:
         stop = delay + (cycles + 1.5) * TREF
         return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)"], self.events(), self.settle_step)
 
-    def transistor_deck(self, band, preset, k, hold, delay, stop, name):
+    def transistor_deck(self, band, preset, k, hold, delay, stop, name, single=False):
         lines = [self.prelude(f"{name} at {self.corner}, every block on transistors")]
-        lines += self.common(delay)
+        lines += self.common(delay, single)
         lines += self.transistor_lines(band)
         lines += self.logic(name, preset, k, k, hold)
         # The TSPC nodes of the divider hold no DC level. At 105 C their leakage matches the 1 Gohm
@@ -382,7 +383,9 @@ def cpu():
 
 def probe(loop, fitted, preset, name="probe"):
     """Whole transistor deck with the pump held off: fb edges, the divider's count and the ring's frequency."""
-    deck = loop.transistor_deck(fitted.band, preset, 0, 1000, REFERENCE_START, PROBE_STOP, name)
+    # The reference rises once and stays high. At ff an fb edge that sampled a low reference stopped
+    # the probe with "timestep too small" in the bbpd, and with the pump off fb does not depend on it.
+    deck = loop.transistor_deck(fitted.band, preset, 0, 1000, REFERENCE_START, PROBE_STOP, name, single=True)
     run = loop.run(deck, name)
     fb, clock = run["fb"], run["clock"]
     if fb.size < 3 or fb[-1] < PROBE_FIRST:

@@ -209,6 +209,15 @@ Ring bench settings disturbed by a rising code
    from code 1023 down and gives the first setting 2.5 periods to leave its initial state. The kick
    grows with the number of units switched; it was not measured for the one-lsb steps of the loop.
 
+Operating point lost through the shared enable node
+   With bias, DAC, the ring's diode and the pump in one deck, the operating point at ff and -20 °C
+   failed (gmin stepping, source stepping and the transient op), and the DAC deck's operating
+   point at code 0 failed at tt, ngspice naming enable_n each time. Both converged with enable_n
+   held by a source, and also with either group of its loads (the off devices' gates or the
+   start-up's kick gates) moved to a node of its own. An 8-fin or a 32-fin pull-down on enable_n
+   did not help. The kick gates now have an inverter of their own, and both decks converge, with
+   currents within 1e-7 of the converged runs above.
+
 presc23 and swallow
 -------------------
 
