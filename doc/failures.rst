@@ -373,19 +373,21 @@ Phase edges counted in the wrong reference period
    crossed zero, which failed the lock check of a locked run. Edges are now counted within half a
    period either side of each reference edge.
 
-Whole loop deck has no operating point at ss (open)
-   The probe deck (every block on transistors, pump held off) fails its operating point at ss:
-   gmin stepping, source stepping and the transient operating point all fail, with singular
+Whole loop deck had no operating point at ss
+   The probe deck (every block on transistors, pump held off) failed its operating point at ss:
+   gmin stepping, source stepping and the transient operating point all failed, with singular
    matrices reported at the ring's rail and bank nodes and at the thermal nodes of DAC switches.
-   Leaving out any one group of blocks (detectors, divider, or phase buffers) lets it converge. Three
-   attempts were made. A shunt of 100 MΩ at every node in place of 1 GΩ converges, but it moves the
-   lock code at tt from 570.7 to 625.9 and the pump's idle current, so the settle run at tt then
-   locked 17.5 codes above the model's lock code and ended 11 to 13 ps late, and it was dropped.
-   Node sets from the 100 MΩ solution did not let the 1 GΩ deck converge, nor did a larger gmin,
-   more gmin and source steps, a transient operating point, or a .ic scaled to the supply. The
-   transistor runs at ss therefore cannot run, and the bench stops there after its settle run.
+   Leaving out any one group of blocks (detectors, divider, or phase buffers) let it converge. A
+   shunt of 100 MΩ at every node in place of 1 GΩ converged, but it moved the lock code at tt from
+   570.7 to 625.9 and the pump's idle current, and it was dropped. Node sets from the 100 MΩ
+   solution, a larger gmin, more gmin and source steps, a transient operating point and a .ic
+   scaled to the supply did not help. Since then the bbpd's load dummies are wired as inverters
+   (ref_rx, pfd, cpump and bbpd above), the divider's state is held through the operating point,
+   and the bias's kick gates have an inverter of their own, and the probe deck at ss reaches its
+   operating point (loop bench under signoff sim at commit b8f559b). Which of the three mended it
+   was not isolated.
 
-Ring deck stopped at ff
+Fit's ring runs stopped at ff
    At ff (-20 °C, 0.735 V) every ring run of the fit stopped within 60 ps of its start with
    "timestep too small", ngspice naming the bias's node enable_n, at bands 0, 7 and 15 alike. The
    same deck ran at maximum steps of 0.999, 1.499 and 1.799 ps and stopped at 1.899, 1.999 and
@@ -405,6 +407,17 @@ DAC sweep lost its operating point at ff
    every point starts near its solution. At ff the sweep completes with gmin stepping only at its
    first point. At tt it takes 8 s instead of 33 s, and its 257 currents agree with the whole-code
    sweep within 3e-4 LSB.
+
+Probe stopped at ff
+   With the fit and the settle run passing at ff, the probe (every block on transistors, pump
+   off) stopped with "timestep too small" 8 ps after its second full fb edge, at 7.255 ns. In the
+   last steps the bbpd's tail fell 0.3 V in one 2 ps step, as fb sampled a reference that had been
+   low for half a period. The fb edge at 3.25 ns had sampled a low reference too and passed. With
+   the reference 2 ns later, so that both edges sampled it high, the same deck ran to 9 ns with the
+   same fb edges. The probe's reference now rises once and stays high, since with the pump off fb
+   does not depend on it, and the probe deck at ff then runs to 9 ns with fb edges at 0.2469,
+   3.2469 and 7.2471 ns, as before. The bbpd itself was not changed, and no run has shown whether
+   an acquisition that samples a low reference at ff stops the same way.
 
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
