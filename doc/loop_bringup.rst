@@ -22,8 +22,9 @@ Band nearest the target         ring with its real loads at mid-code, lowest, mi
                                 band, 2.0 ns from a running state
 Ring frequency, three codes     same deck at the chosen band, 2.5 ns, codes 96 apart around
                                 the expected lock code
-Ictl of every code in a window  DC sweep of 257 codes, the DAC into the ring's own diode and
-                                header, reltol 1e-7
+Ictl of every code in a window  DC sweep of 257 codes in eighth-code steps, the bits ramped
+                                between codes, the DAC into the ring's own diode and header,
+                                reltol 1e-7
 Pump current, UP and DN held    DC sweeps of UP and of DN from the idle operating point,
                                 pump on vctl at the lock code
 =============================== ===========================================================
@@ -33,10 +34,8 @@ pump on vctl, idac and bias. The ring law is ln f = a + b·x + c·x², x = ln(I/
 codes, with I the diode current that the DAC sets. γ is its slope, Ceq is Ictl over the DAC step at
 the lock code, and the pump's β is the rise (UP) or fall (DN) of the diode current as a share of it.
 The fitted parameters are written to ``parameters.json`` in the run folder, in the format that
-``model.Parameters.load`` reads. ``model/corners/tt.json`` and ``ss.json`` are those files from the
-runs at tt and ss in the results below. Their DAC table covers 257 codes around the lock code and
-their ring law one band, so a model run that leaves them (a band search, for example) stops with
-ModelError.
+``model.Parameters.load`` reads. Its DAC table covers 257 codes around the lock code and its ring
+law one band, so a model run that leaves them (a band search, for example) stops with ModelError.
 
 Settle run
 ----------
@@ -55,8 +54,8 @@ settle run at tt needed about 100 cycles to settle (doc/failures.rst, loop bench
 at k = +2 and is halved at each change of the bang-bang decision down to k = -5, and the jitter
 estimator takes the last 24 cycles (16-cycle windows) with the gearing stopped, so that one k holds
 through its window. The run lasts as many reference cycles after the pump is released as the model
-needs to settle within 10 ps from the same start, plus the 32 held cycles and 8 more (79 at tt and
-93 at ss). ``locked`` asks that the last 32 of them lie within 10 ps with one fb edge each, and the
+needs to settle within 10 ps from the same start, plus the 32 held cycles and 8 more (81 at tt,
+97 at ss and 79 at ff). ``locked`` asks that the last 32 of them lie within 10 ps with one fb edge each, and the
 static phase error is the magnitude of their mean. The settle run also saves
 ``loop_settle.png``, the phase error per reference cycle.
 
@@ -64,7 +63,7 @@ Probe
 -----
 
 After the settle run, the whole transistor deck runs 9 ns at the predicted lock code with the
-pump held off. It checks that the divider counts 16 ring cycles between fb edges after its first,
+pump held off. Its reference rises once, at 0.7 ns, and stays high. It checks that the divider counts 16 ring cycles between fb edges after its first,
 partial period, gives the ring's frequency in the loop deck against the model's, and records the
 fb edges from which the transistor runs place their reference.
 
@@ -98,68 +97,72 @@ its first column. Every figure is from the schematic (transistors), the settle r
 fitted behavioural ring and divider, and every run is noiseless, so J shows the deterministic limit
 cycle of the bang-bang path and is no random jitter.
 
-============ =========================================== ============== ==============
-Run          Figure or check                             tt             ss
-============ =========================================== ============== ==============
-fit          band, predicted lock code                   3, 570.67      0, 426.95
-fit          γ, Ceq                                      0.591, 4686    0.472, 5201
-fit          β with UP held, with DN held (code 7)       0.310, 0.294   0.303, 0.280
-probe        ring in the loop deck against the model     -50 ppm        no operating
-                                                                        point
-probe        ring cycles between fb edges                16             (not run)
-settle       first error, settled after (model)          58.5 ps, 37    57.8 ps, 50
-                                                         (39)           (53)
-settle       static_phase_error_ps                       0.640          0.800
-settle       estimator_j                                 14.22          20.63
-settle       locked (settle run alone)                   1              1
-transistors  k, half difference after ten cycles         -2, 9.1 ps     (not run)
-             (model)                                     (9.7 ps)
-transistors  gp (model)                                  0.1804         (not run)
-                                                         (0.1798)
-transistors  ki in ps a code (model)                     0.558 (0.502)  (not run)
-transistors  ring cycles between fb edges, both runs     16             (not run)
-transistors  agreement_pct                               0.70           (not run)
-transistors  power_mw                                    6.601          (not run)
-both         locked                                      1              no figure
-both         cpu_minutes (fit, probe, settle,            48.7 (2.5,     22.6, stopped
-             transistor runs)                            2.7, 16.9,     at the probe
-                                                         26.6)
-============ =========================================== ============== ==============
+=========== =========================================== ========================== ========================== ==============
+Run         Figure or check                             tt                         ss                         ff
+=========== =========================================== ========================== ========================== ==============
+fit         band, predicted lock code                   3, 533.11                  0, 653.91                  8, 442.01
+fit         γ, Ceq                                      0.609, 2314                0.504, 2663                0.662, 2118
+fit         β with UP held, with DN held (code 7)       0.302, 0.278               0.296, 0.246               0.303, 0.288
+settle      first error, settled after (model)          59.0 ps, 46 (41)           57.8 ps, 55 (57)           58.5 ps, 30 (39)
+settle      final code                                  532.986                    654.147                    442.110
+settle      static_phase_error_ps                       1.238                      1.172                      0.245
+settle      estimator_j                                 3.9297                     3.5703                     2.3633
+settle      locked (settle run alone)                   1                          1                          1
+probe       ring in the loop deck against the model     -65 ppm                    -155 ppm                   stopped
+probe       ring cycles between fb edges                16                         16                         (not run)
+transistors k, half difference after ten cycles (model) -3, 9.2 ps (9.7 ps)        -1, 9.3 ps (9.4 ps)        (not run)
+transistors gp (model)                                  0.1877 (0.1852)            0.1390 (0.1394)            (not run)
+transistors ki in ps a code (model)                     1.504 (1.395)              0.821 (0.814)              (not run)
+transistors ring cycles between fb edges, both runs     16                         16                         (not run)
+transistors agreement_pct                               0.99                       0.27                       (not run)
+transistors power_mw                                    6.670                      5.493                      (not run)
+both        locked                                      1                          1                          no figure
+both        cpu_minutes                                 38.57                      41.69                      23.69, stopped
+            (fit, probe, settle, transistor runs)       (2.18, 2.13, 12.64, 21.63) (2.41, 1.72, 17.91, 19.65) at the probe
+both        wall time of the bench                      27.9 min                   33.1 min
+=========== =========================================== ========================== ========================== ==============
 
-The tt column is the bench under ``signoff sim`` at commit a4345bd, and a run by hand at commit
-cd6515d that placed the settle run's first edge 58.5 ps late instead of 42.1 ps and gave the same
-settled figures (final code, static phase error and J) and the same transistor figures. The ss column is a run by hand at
-commit 9dc6db8, whose settle run lasted 93 cycles, and the same figures under ``signoff sim`` at
-commit 371aeeb. ff has no column, because the fit stops there.
+Each column is the bench under ``signoff sim``: tt at commit 3ebf47e, ss at commit b8f559b and ff
+at commit b8f559b. The tt and ss runs met every check. At ss the settle run settled within 10 ps
+after 55 cycles against 57 in the model from the same start, and the transistor runs' half
+difference fell from 100 ps to 9.3 ps in ten cycles against 9.4 ps in the model.
 
-At tt the settle run settled within 10 ps after 37 cycles against 39 in the model from the same
-start, and the transistor runs' half difference fell from 100 ps to 9.1 ps in ten cycles against
-9.7 ps in the model. The plot below is the settle run at tt.
+At ff the fit and the settle run passed, and the probe stopped with "timestep too small" when an
+fb edge sampled a low reference (doc/failures.rst, loop bench). The probe's reference now rises
+once and stays high, and the same probe deck then runs at ff, but the bench has not been run again
+at ff since, so ff has no transistor figures from the bench.
+
+The plot below is the settle run at tt in the table.
 
 .. image:: plots/loop_settle_tt.png
 
-At ss the fit and the settle run complete, but the whole transistor deck has no operating point
-(doc/failures.rst, loop bench), so the probe and the transistor runs stop and the bench exits with
-an error. At ff every ring run of the fit stops with "timestep too small" at the 1.999 ps step, so
-the bench stops before its settle run. Both are open, and the loop rows stay pending at those
-corners.
-
 A deliberate test bug that freezes the integral path (tests/faults/integral_freeze.patch, the step
-shifted the wrong way) was applied to a copy of the project and the bench run there at tt by hand:
-the settle run held fb 118 to 120 ps late from the preset code, the transistor runs fitted an
-integral coefficient of 0 against 0.43 ps a code in the model, and the bench printed locked = 0
-(static_phase_error_ps 117.8, agreement_pct 6.38) in 50.6 CPU minutes. signoff runs the same patch
-as the fault integral_freeze against the row lock_tt.
+shifted the wrong way) was applied to a copy of the project and the bench run there at tt by hand,
+before the range redesign: the settle run held fb 118 to 120 ps late from the preset code, the
+transistor runs fitted an integral coefficient of 0 against 0.43 ps a code in the model, and the
+bench printed locked = 0 (static_phase_error_ps 117.8, agreement_pct 6.38) in 50.6 CPU minutes.
+signoff runs the same patch as the fault integral_freeze against the row lock_tt.
 
 CPU
 ---
 
-The bench's CPU at tt was 48.7 minutes under ``signoff sim`` (fit 2.5, probe 2.7, settle run 16.9
-and the two transistor runs 26.6) and 47.6 minutes in the run by hand (2.6, 2.6, 17.2 and 25.2).
-At ss the bench stops after its settle run, and at ff within its fit. That is over the 20 minutes a corner planned. The runs cost about 12 µs a device and
-Newton iteration on the shared machine, against the 5.2 µs the plan assumed, the transistor runs
-need 4.5 iterations a time point, and the settle run needs 80 cycles at about 13 s each. Wall time
-at tt was about 30 minutes with two ngspice processes.
+The bench's CPU under ``signoff sim`` was 38.57 minutes at tt (fit 2.18, probe 2.13, settle run
+12.64 and the two transistor runs 21.63) and 41.69 minutes at ss (2.41, 1.72, 17.91 and 19.65),
+against 48.7 minutes at tt before the range redesign (2.5, 2.7, 16.9 and 26.6). At ff the bench
+stopped at its probe after 23.69 minutes. The longest chain is ss, 33.1 minutes of wall time with
+two ngspice processes, against 27.9 minutes at tt. The settle run lasts the model's settling plus
+40 cycles, 81 at tt, 97 at ss and 79 at ff, so its cost follows the model's settling at the corner.
+
+A longer maximum step for the settle run was tried at tt (band 3, lock code 533.11), since that
+run has no transistor ring. At 9.999 ps and 4.999 ps it stopped with "timestep too small" at 72 ps
+and at 737 ps, the first reference edge. At 2.999 ps the first 30 cycles took 4.67 CPU minutes
+against 6.47 at 1.999 ps, ending at the same code with errors within 0.26 ps of each other, but
+the whole run stopped the same way at 229 ns, in cycle 57. The settle run therefore stays at
+1.999 ps, and no settle cycle, final code or static phase error was compared over a whole run.
+
+The probe is not folded into the transistor runs, because their reference is placed from the fb
+edges that the probe measures, and the divider's phase after the operating point is known only
+from a run. It costs 1.7 to 2.1 CPU minutes a corner.
 
 Whole loop on transistors
 -------------------------
