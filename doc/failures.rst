@@ -419,6 +419,12 @@ Probe stopped at ff
    3.2469 and 7.2471 ns, as before. The bbpd itself was not changed, and no run has shown whether
    an acquisition that samples a low reference at ff stops the same way.
 
+Integral coefficient 29% above the model at ff (open)
+   The transistor runs at ff, run by hand from the settle run's final code at k = -4, fitted ki
+   1.599 ps a code against 1.238 in the model, outside the 20% that the bench's lock check allows,
+   while gp (0.1994 against 0.1967) and agreement (1.82%) were close. At tt ki was 1.504 against
+   1.395 and at ss 0.821 against 0.814. The cause was not looked into.
+
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
    are now raised by DC sweeps from the idle operating point.

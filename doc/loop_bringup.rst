@@ -130,7 +130,13 @@ difference fell from 100 ps to 9.3 ps in ten cycles against 9.4 ps in the model.
 At ff the fit and the settle run passed, and the probe stopped with "timestep too small" when an
 fb edge sampled a low reference (doc/failures.rst, loop bench). The probe's reference now rises
 once and stays high, and the same probe deck then runs at ff, but the bench has not been run again
-at ff since, so ff has no transistor figures from the bench.
+at ff since, so ff has no transistor figures from the bench. The fit, the changed probe and the two
+transistor runs were then run by hand at ff (commit 3ebf47e), starting from the settle run's final
+code as printed (442.110). The probe counted 16 with the ring 38 ppm below the model. At k = -4 the
+half difference fell from 99.5 ps to 7.4 ps against 8.5 ps in the model, every cycle counted 16, gp
+was 0.1994 against 0.1967 and agreement 1.82%, but ki was 1.599 ps a code against 1.238 in the
+model, 29% above it, so the bench's check of the coefficients would fail and locked would read 0
+at ff. Its cause was not looked into.
 
 The plot below is the settle run at tt in the table.
 
