@@ -33,6 +33,7 @@ SETTLE_K = -5
 SETTLE_MARGIN = 8
 SETTLE_WINDOW_LOG2 = 4
 SETTLE_METER = 24
+SETTLE_STEP = STEP
 
 STEP_ERROR = 100e-12
 STEP_CYCLES = 10
@@ -189,6 +190,7 @@ class Loop:
         if self.code_bits != 10:
             raise BenchError(f"the DAC has {self.code_bits} code bits and rtl/integral.sv drives 10")
         self.wired = []
+        self.settle_step = SETTLE_STEP
 
     def net(self, *names):
         """Top nets, each given its wire load once."""
@@ -239,11 +241,12 @@ class Loop:
         self.net("clk_log", "bb", "rstn")
         return lines
 
-    def common(self, delay):
+    def common(self, delay, single=False):
         """Reference, detectors, pump, bias and DAC, every one of them transistors."""
+        width, period = (1.0, 2.0) if single else (TREF / 2 - 25e-12, TREF)
         codes = " ".join(self.net(*[f"code{index}" for index in range(self.code_bits)]))
         lines = ["vddl vddl 0 {vdd}", "vdda vdda 0 {vdd}",
-                 f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {TREF / 2 - 25e-12:.6e} {TREF:.6e})",
+                 f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {width:.6e} {period:.6e})",
                  "rref refsource ref_in {200*rscale}",
                  "xrx vdda 0 ref_in clk_ref clk_log ref_rx",
                  "xpfd vdda 0 clk_ref fb prst up dn pfd",
@@ -285,9 +288,9 @@ class Loop:
         lines += stage_lines(stage, vdd, vss, "vdda", "0", "fbdrive", "fb")
         return lines
 
-    def finish(self, lines, stop, name, vectors, events):
+    def finish(self, lines, stop, name, vectors, events, step=STEP):
         lines += [f"cw_{net} {net} 0 {{0.15f*wscale}}" for net in self.wired]
-        lines += [".control", f"save {' '.join(vectors)}", f"tran {STEP} {stop:.6e} 0 {STEP}",
+        lines += [".control", f"save {' '.join(vectors)}", f"tran {STEP} {stop:.6e} 0 {step}",
                   f"write {name}.raw {' '.join(vectors)}"]
         lines += [f"eprint {' '.join(group)}" for group in events]
         lines += ["rusage totiter", ".endc", ".end"]
@@ -304,11 +307,11 @@ class Loop:
         lines += self.behavioural_lines(fitted, ratio, start)
         lines += self.logic(name, preset, SETTLE_K, SETTLE_K_START, 1, SETTLE_WINDOW_LOG2, cycles - SETTLE_METER)
         stop = delay + (cycles + 1.5) * TREF
-        return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)"], self.events())
+        return self.finish(lines, stop, name, ["v(clk_ref)", "v(fb)"], self.events(), self.settle_step)
 
-    def transistor_deck(self, band, preset, k, hold, delay, stop, name):
+    def transistor_deck(self, band, preset, k, hold, delay, stop, name, single=False):
         lines = [self.prelude(f"{name} at {self.corner}, every block on transistors")]
-        lines += self.common(delay)
+        lines += self.common(delay, single)
         lines += self.transistor_lines(band)
         lines += self.logic(name, preset, k, k, hold)
         # The TSPC nodes of the divider hold no DC level. At 105 C their leakage matches the 1 Gohm
@@ -380,7 +383,9 @@ def cpu():
 
 def probe(loop, fitted, preset, name="probe"):
     """Whole transistor deck with the pump held off: fb edges, the divider's count and the ring's frequency."""
-    deck = loop.transistor_deck(fitted.band, preset, 0, 1000, REFERENCE_START, PROBE_STOP, name)
+    # The reference rises once and stays high. At ff an fb edge that sampled a low reference stopped
+    # the probe with "timestep too small" in the bbpd, and with the pump off fb does not depend on it.
+    deck = loop.transistor_deck(fitted.band, preset, 0, 1000, REFERENCE_START, PROBE_STOP, name, single=True)
     run = loop.run(deck, name)
     fb, clock = run["fb"], run["clock"]
     if fb.size < 3 or fb[-1] < PROBE_FIRST:

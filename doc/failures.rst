@@ -521,6 +521,15 @@ Ring bench CPU
    not reached, since the 48 start runs alone take 9 to 11. The run at wire load 2 meets its goal of
    about 3.
 
+Operating point lost through the shared enable node
+   With bias, DAC, the ring's diode and the pump in one deck, the operating point at ff and -20 °C
+   failed (gmin stepping, source stepping and the transient op), and the DAC deck's operating
+   point at code 0 failed at tt, ngspice naming enable_n each time. Both converged with enable_n
+   held by a source, and also with either group of its loads (the off devices' gates or the
+   start-up's kick gates) moved to a node of its own. An 8-fin or a 32-fin pull-down on enable_n
+   did not help. The kick gates now have an inverter of their own, and both decks converge, with
+   currents within 1e-7 of the converged runs above.
+
 presc23 and swallow
 -------------------
 
@@ -717,24 +726,57 @@ Phase edges counted in the wrong reference period
    crossed zero, which failed the lock check of a locked run. Edges are now counted within half a
    period either side of each reference edge.
 
-Whole loop deck has no operating point at ss (open)
-   The probe deck (every block on transistors, pump held off) fails its operating point at ss:
-   gmin stepping, source stepping and the transient operating point all fail, with singular
+Whole loop deck had no operating point at ss
+   The probe deck (every block on transistors, pump held off) failed its operating point at ss:
+   gmin stepping, source stepping and the transient operating point all failed, with singular
    matrices reported at the ring's rail and bank nodes and at the thermal nodes of DAC switches.
-   Leaving out any one group of blocks (detectors, divider, or phase buffers) lets it converge. Three
-   attempts were made. A shunt of 100 MΩ at every node in place of 1 GΩ converges, but it moves the
-   lock code at tt from 570.7 to 625.9 and the pump's idle current, so the settle run at tt then
-   locked 17.5 codes above the model's lock code and ended 11 to 13 ps late, and it was dropped.
-   Node sets from the 100 MΩ solution did not let the 1 GΩ deck converge, nor did a larger gmin,
-   more gmin and source steps, a transient operating point, or a .ic scaled to the supply. The
-   transistor runs at ss therefore cannot run, and the bench stops there after its settle run.
+   Leaving out any one group of blocks (detectors, divider, or phase buffers) let it converge. A
+   shunt of 100 MΩ at every node in place of 1 GΩ converged, but it moved the lock code at tt from
+   570.7 to 625.9 and the pump's idle current, and it was dropped. Node sets from the 100 MΩ
+   solution, a larger gmin, more gmin and source steps, a transient operating point and a .ic
+   scaled to the supply did not help. Since then the bbpd's load dummies are wired as inverters
+   (ref_rx, pfd, cpump and bbpd above), the divider's state is held through the operating point,
+   and the bias's kick gates have an inverter of their own, and the probe deck at ss reaches its
+   operating point (loop bench under signoff sim at commit b8f559b). Which of the three mended it
+   was not isolated.
 
-Ring deck stops at ff (open)
-   At ff (-20 °C, 0.735 V) every ring run of the fit stops within 60 ps of its start with "timestep
-   too small", ngspice naming the bias's node enable_n, at bands 0, 7 and 15 alike, with and without
-   the running-state .ic and with either solver. The same deck runs at maximum steps of 0.999, 1.499
-   and 1.799 ps and stops at 1.899, 1.999 and 2.199 ps. The project's benches run at 1.999 ps, so
-   the loop bench cannot fit, and so cannot run, at ff. No step was changed for one corner.
+Fit's ring runs stopped at ff
+   At ff (-20 °C, 0.735 V) every ring run of the fit stopped within 60 ps of its start with
+   "timestep too small", ngspice naming the bias's node enable_n, at bands 0, 7 and 15 alike. The
+   same deck ran at maximum steps of 0.999, 1.499 and 1.799 ps and stopped at 1.899, 1.999 and
+   2.199 ps. The phases bench traced the same stop to the unloaded dummy inverter inside phase_buf
+   and div_buf, which now carries the output stage's gate charge (phase_buf and div_buf above).
+   With that change the fit's ring runs at ff complete at 1.999 ps.
+
+DAC sweep lost its operating point at ff
+   At ff the fit's DC sweep of the DAC code fell back on gmin stepping at about half the codes and
+   stopped at code 348 with "timestep too small", naming enable_n in the bias. An 8-fin enable
+   pull-down moved the stop to code 438, and with enable_n held by a source it moved to fast_n at
+   code 540, so neither control inverter is the cause. A larger DC iteration limit (itl2 500)
+   changed nothing, and dropping vntol from 1e-9 to the default stopped the sweep at code 318.
+   The code bits jumped by a whole rail from one point to the next, and Newton, started from the
+   previous code's solution, did not converge at the sweep's tolerances. The sweep now steps an
+   eighth of a code, and over the second half of each code the bits ramp to the next code's, so
+   every point starts near its solution. At ff the sweep completes with gmin stepping only at its
+   first point. At tt it takes 8 s instead of 33 s, and its 257 currents agree with the whole-code
+   sweep within 3e-4 LSB.
+
+Probe stopped at ff
+   With the fit and the settle run passing at ff, the probe (every block on transistors, pump
+   off) stopped with "timestep too small" 8 ps after its second full fb edge, at 7.255 ns. In the
+   last steps the bbpd's tail fell 0.3 V in one 2 ps step, as fb sampled a reference that had been
+   low for half a period. The fb edge at 3.25 ns had sampled a low reference too and passed. With
+   the reference 2 ns later, so that both edges sampled it high, the same deck ran to 9 ns with the
+   same fb edges. The probe's reference now rises once and stays high, since with the pump off fb
+   does not depend on it, and the probe deck at ff then runs to 9 ns with fb edges at 0.2469,
+   3.2469 and 7.2471 ns, as before. The bbpd itself was not changed, and no run has shown whether
+   an acquisition that samples a low reference at ff stops the same way.
+
+Integral coefficient 29% above the model at ff (open)
+   The transistor runs at ff, run by hand from the settle run's final code at k = -4, fitted ki
+   1.599 ps a code against 1.238 in the model, outside the 20% that the bench's lock check allows,
+   while gp (0.1994 against 0.1967) and agreement (1.82%) were close. At tt ki was 1.504 against
+   1.395 and at ss 0.821 against 0.814. The cause was not looked into.
 
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
