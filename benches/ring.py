@@ -72,11 +72,13 @@ RUNNING_SWING = 0.1
 
 # A start run stops at the first 50 ps mark at which every pair has passed +-50 mV and crossed zero at least
 # this many times each way, which is where its check first passed on the fixed-length start runs kept from
-# before. The check is still judged on the run, and a run that fails it there runs again to the limit.
+# before. The check is still judged on the run. A run that fails it there runs again to the next counts, and
+# then to the limit. Some static starts at ss cross zero once or twice while they leave the static state,
+# which the second counts allow for.
 EVENT_LEVEL = 0.05
 EVENT_CHECK = 50e-12
-STEADY_COUNTS = (4, 5)
-RUNNING_COUNTS = (2, 2)
+STEADY_COUNTS = ((4, 5), (6, 7), None)
+RUNNING_COUNTS = ((2, 2), (3, 3), None)
 
 # The start decks leave out the prescaler and the idle pump. The prescaler sits behind div_buf's output stage,
 # and the pump with pen low only hangs its off devices on vctl, so neither bears on whether the ring starts.
@@ -563,19 +565,17 @@ class Bench:
         initial = {f"ph{k}": level if k in high else 0.0 for k in range(8)}
         initial.update(self.buffer_latches())
         name = f"start_{state.replace(' ', '_')}_{seed}"
-        nodeset = self.nodesets.get(state)
-        data, phases, log = self.start_run(seed, START_SETTING, name, START_LIMIT, initial=initial,
-                                           events=STEADY_COUNTS, nodeset=nodeset)
-        if nodeset is None:
-            self.nodesets[state] = operating_point(log)
-        stop = float(data["time"][-1])
-        if steady(data["time"], phases, stop):
-            return stop
-        if stop < START_LIMIT * (1 - 1e-3):
-            data, phases, _ = self.start_run(seed, START_SETTING, name, START_LIMIT, initial=initial,
-                                             nodeset=self.nodesets[state])
-            if steady(data["time"], phases, START_LIMIT):
-                return START_LIMIT
+        for counts in STEADY_COUNTS:
+            nodeset = self.nodesets.get(state)
+            data, phases, log = self.start_run(seed, START_SETTING, name, START_LIMIT, initial=initial, events=counts,
+                                               nodeset=nodeset)
+            if nodeset is None:
+                self.nodesets[state] = operating_point(log)
+            stop = float(data["time"][-1])
+            if steady(data["time"], phases, stop):
+                return stop
+            if stop >= START_LIMIT * (1 - 1e-3):
+                return None
         return None
 
     def quiet(self):
@@ -609,15 +609,13 @@ class Bench:
         if initial is None:
             return None
         limit = min(START_LIMIT, BIAS_WAIT - parted)
-        data, phases, _ = self.start_run(seed, START_SETTING, f"ramp_{seed}", limit, initial=initial,
-                                         events=RUNNING_COUNTS)
-        stop = float(data["time"][-1])
-        if running(data["time"], phases):
-            return parted + stop
-        if stop < limit * (1 - 1e-3):
-            data, phases, _ = self.start_run(seed, START_SETTING, f"ramp_{seed}", limit, initial=initial)
+        for counts in RUNNING_COUNTS:
+            data, phases, _ = self.start_run(seed, START_SETTING, f"ramp_{seed}", limit, initial=initial, events=counts)
+            stop = float(data["time"][-1])
             if running(data["time"], phases):
-                return parted + limit
+                return parted + stop
+            if stop >= limit * (1 - 1e-3):
+                return None
         return None
 
 

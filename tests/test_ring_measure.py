@@ -353,7 +353,7 @@ def test_start_deck_leaves_out_the_prescaler_and_the_idle_pump(tmp_path):
     netlist = (".subckt cpump vdd vss up dn pen irep vctl pcode0 pcode1 pcode2\n"
                "npdiode irep irep vdd vdd pmos_slvt nfin=48 l=42n $ mirror\n.ends cpump\n")
     bench = ring.Bench("tt", 25, tmp_path, header=".temp 25\n.param vdd=0.7\n", netlist=netlist)
-    deck = bench.start_deck(None, ring.START_SETTING, "start", 1e-9, initial={"ph0": 0.4}, events=ring.STEADY_COUNTS)
+    deck = bench.start_deck(None, ring.START_SETTING, "start", 1e-9, initial={"ph0": 0.4}, events=ring.STEADY_COUNTS[0])
     names = {line.split()[0] for line in deck.split("\n") if line.split()}
     assert not names & ring.START_LEAVES_OUT
     assert {"xring", "xdac", "xbias", "xbuffer7", "xdivider", "xdummy3", "ncpumppdiode"} <= names
