@@ -323,8 +323,8 @@ def event_control(step, stop, events, crossings, level=EVENT_LEVEL, every=EVENT_
     """Control lines that run a transient until every pair has crossed zero crossings times and passed +-level
     events times, each way. The counts are checked every so often, and the run goes on to stop when they are
     never reached."""
-    lines = [f"let next = {every:.6g}", "stop when time > $&next", f"tran {step} {stop:.6g} 0 {step}", "while 1",
-             "let fewest = 1e9", "let fewest_crossings = 1e9"]
+    lines = [f"let next = {every:.6g}", "stop when time > $&next", f"tran {step} {stop:.6g} 0 {step}", "let last = -1",
+             "while 1", "let fewest = 1e9", "let fewest_crossings = 1e9"]
     for k in range(4):
         lines += [f"let difference = v(ph{k}) - v(ph{k + 4})", "let points = length(difference)"]
         for count, least, relation in (("ups", "fewest", f"gt {level:g}"), ("downs", "fewest", f"lt {-level:g}"),
@@ -332,8 +332,10 @@ def event_control(step, stop, events, crossings, level=EVENT_LEVEL, every=EVENT_
             lines += [f"let past = difference {relation}",
                       f"let {count} = mean(past[1,points-1] gt past[0,points-2]) * (points - 1)",
                       f"if {count} lt {least}", f"let {least} = {count}", "end"]
+    # a transient that stopped on an error leaves time where it was, so the loop ends and the log tells why
     lines += ["let now = time[length(time)-1]", f"if fewest ge {events - 0.5} and fewest_crossings ge {crossings - 0.5}",
-              "break", "end", f"if now ge {stop - 1e-12:.6g}", "break", "end", "delete all",
+              "break", "end", f"if now ge {stop - 1e-12:.6g}", "break", "end", "if now le last", "break", "end",
+              "let last = now", "delete all",
               f"let next = now + {every:.6g}", "stop when time > $&next", "resume", "end"]
     return "\n".join(lines)
 
