@@ -331,7 +331,12 @@ Ring bench CPU
         - 3.401
         - 1 at 16 seeds
       * - ff, -20 °C
-        - FFM20
+        - 16.6 (two runs)
+        - 2.6287
+        - 5.5823
+        - 30.185
+        - 6.291
+        - 1 at 16 seeds
       * - ff, 105 °C
         - 10.21
         - 2.7732
@@ -345,6 +350,15 @@ Ring bench CPU
    failed the check at the first counts and were run again to the full 5 ns, which cost about 2 minutes.
    Those runs now go to the second counts first. The ss runs and the tt runs were made before that
    change and the ff runs after it.
+
+   At ff and -20 °C a static start stopped with "timestep too small" at 1.999 ps, and the first count
+   loop then resumed the stopped transient without end. The loop now ends when the time has not moved
+   since its last check, so the error reaches the log and the start runs again at 1.499 ps. The starts
+   at ff and -20 °C were then run on their own (11.36 minutes, every static start at 1.499 ps after
+   the stop at 1.999 ps), and the figures come from the first run (5.2 minutes up to the starts). The same
+   corner by hand with the netlist in file order and with signoff's netlist gave cover_low_ghz 2.6286
+   and 2.6287, cover_high_ghz 5.5818 and 5.5823 and overlap_min_pct 30.172 and 30.185, which is the
+   spread of equal decks whose devices are listed in another order.
 
 presc23 and swallow
 -------------------
