@@ -24,83 +24,85 @@ First review
        proportional path alone holds the count at 64 and the search ends up to 20% off.
      - cpump has the enable pen and pfd the held reset prst, both driven by the logic. The pump is
        off through the bias wait and every count.
-     - Built: pen and prst in cpump and pfd, held by the logic for the first eight cycles of the
-       loop bench. Planned: the sequencer's assertion in the logic bench, and the cold-start and
-       relock rows of the model.
+     - Built: pen and prst in cpump and pfd, the sequencer holding the pump off in every count,
+       checked in every counting window of the logic bench's relock case, and the model's rows
+       cold_start and relock.
    * - R2
      - serious
      - With the pump off, a count of 63.2 reads 64 in a quarter of starts, so about a tenth of
        targets land beyond a DAC of ±4.5%.
      - The search compares against 65, and the DAC span grows to about 18% of Ictl.
-     - Built: the DAC span in idac, widened to 22.8% of Ictl because γ came out at 0.6 (see
-       doc/failures.rst). Planned: band search and its sweep of target positions in the model
-       (cold_start).
+     - Built: band_search compares against 66 (S1), the DAC span is about 46% of Ictl at
+       mid-code, and the model bench's cold_start runs 32 target positions through a band step.
    * - R3
      - fatal
      - Short trim windows scatter J by up to 39%, and an integer-only DAC gives no linear restoring
        force below k = -3, so the trim always ends at its limit.
      - First-order ΣΔ on the fractional bits. J is taken at k = -3 over 2048 cycles, converted to
        σe through τc(gp), and k and β are set in one step.
-     - Built: the ΣΔ in integral.sv and the estimator in jitter_meter.sv, each with its Icarus
-       test, and the estimator acting in the loop bench. Planned: the trim and its runs in the
-       model (trim_time).
+     - Built: the ΣΔ in integral.sv, the estimator in jitter_meter.sv and the trim in trim.sv,
+       each with its Icarus test, the estimator acting in the loop bench's settle run, and
+       trim_time in the model bench.
    * - R4
      - serious
      - Bandwidth taken as gp·fref/2π misses the sampled loop, so the upper pump codes exceed
        14 MHz.
      - Bandwidth and peaking from the sampled transfer function with the integral path, β centred
        near 0.28 with a span of 1.45.
-     - Built: the pump's β table (0.233 to 0.334). Planned: bandwidth and peaking rows of the model.
+     - Built: the pump's β table and the model bench's bandwidth and peaking at every ratio and
+       pump code after the trim, from the sampled transfer function with the integral path.
    * - R5
      - serious
      - A pump mirrored from vctl copies the diode it kicks, so UP and DN differ by 2.1 to 1.
      - The pump's unit current is mirrored from irep, a replica output of idac that the pump never
        loads.
-     - Built: irep in idac and the pump's mirror from it, with UP and DN charge measured in the
-       detector bench at tt. Planned: the detector bench over corners and model_agreement on a
-       leading and a lagging step.
+     - Built: irep in idac and the pump's mirror from it, the detector bench's pump_balance at
+       every corner with 16 seeds, and model_agreement on a leading and a lagging step.
    * - R6
      - serious
      - ±20% R and C spread lifts the bottom of a 2.5 to 4.8 GHz range to 3.2 GHz at ff.
      - The tt range widens to about 2.2 to 5.0 GHz.
-     - Built: the ring's bands, measured at tt. Planned: band_low, band_high and band_overlap at
-       every corner and both temperatures, and the crossings.
+     - Built: band_low, band_high and band_overlap from the ring bench at every corner and both
+       temperature ends. Planned: the crossings.
    * - R7
      - serious
      - A lock detector that counts sign changes flags false loss of lock in lock.
      - Lock and loss of lock from cycle slips of the fb and reference counts.
-     - Planned: lock_detect and its 1 ms run in the logic bench.
+     - Built: lock_detect, and the logic bench's 1 ms of lock under model noise with a forced slip
+       that is flagged.
    * - R8
      - fatal
      - Single-ended buffers on the ring's 0.27 V swing move the duty to 42 or 58%.
      - phase_buf and div_buf switch at the crossing of (ph[k], ph[k+4]).
-     - Built: both buffers, measured at tt. Planned: duty_low and duty_high under mismatch at every
-       corner.
+     - Built: both buffers, and duty_low and duty_high from the phases bench with 16 seeds at
+       every corner.
    * - R9
      - serious
      - Unfiltered bias and a 0.43 mA Ictl give about 4.5 ps of jitter.
      - nbias filtered at or below 1 MHz with the bypass fast, and Ictl near 1.5 mA.
-     - Built: the filter and its bypass in bias, Ictl near 1.5 mA. Planned: jitter by source from
-       .noise in the model.
+     - Built: the filter (20 pF since the noise estimate showed the bias's share) and its bypass,
+       Ictl near 1.5 mA, and jitter by source from .noise and impulse sensitivity in the model
+       bench (doc/noise.rst).
    * - R10
      - serious
      - A miscount during a long UP pulse at the fastest band makes fb look slow, and the loop latches
        at full speed.
      - Acquisition at the lowest pump code, and the divider qualified at the fastest band with full
        DAC and UP held.
-     - Built: the divider's count at 5.8 GHz at tt. Planned: divider_count at every corner.
+     - Built: divider_count at every corner, clocked at the fastest setting the ring reaches
+       there.
    * - R11
      - serious
      - A full-cycle UP pulse shortens a half period close to the 100 ps of ratio_glitch.
      - The glitch bench drives the pump with full-cycle pulses while band and code step.
-     - Planned: the glitch bench (ratio_glitch).
+     - Built: the glitch bench (ratio_glitch) at every corner.
    * - R12
      - minor
      - The closed-loop run is estimated at 26 minutes, close to the 30-minute limit.
      - The loop bench's CPU time is measured and recorded, and the two-run method is used above 30
        minutes.
-     - Built: the loop bench prints its CPU time, recorded in the README for tt. Planned: the
-       two-run method.
+     - Built: the two-run loop bench at every corner, which prints its CPU time and its split
+       (doc/loop_bringup.rst).
 
 Second review
 -------------
@@ -121,26 +123,29 @@ Second review
        recentres the band.
      - The search compares against 66 so the target lands mid-band, the DAC span covers half a band
        step plus the drift at a fixed band, and the drift becomes a row.
-     - Shown by a run of the loop bench's ring deck (band 3, code 512, tt, with its real loads): the
-       ring moves -7.5% at -20 °C, +8.4% at 105 °C, -3.7% at 0.665 V and +3.2% at 0.735 V, against a
-       DAC half span of about 6.5%. The bias current rises with temperature and the ring follows it.
-       Still open: a bias with a flatter temperature law, band search against 66 with recentring, and
-       a drift row, listed as ring-drift and rtl-band-search.
+     - Fixed. A run of the first loop's ring deck (band 3, code 512, tt) showed the case: -7.5% at
+       -20 °C and +8.4% at 105 °C against a DAC half span of about 6.5%. The bias now has a nearly
+       flat temperature law, band_search compares against 66, and the DAC span is about 46%. The
+       ring bench's row drift_margin (min 1%) applies the search's landing spread to each band and
+       takes the drift to the other temperature end and either supply end at every corner. No
+       recentring is built, because the DAC holds that drift at a fixed band.
    * - S2
      - serious
      - A slow ramp of 4 LSB over a 16,384-cycle window adds 1.3 LSB² to a plain variance, so the
        background trim reads σe 50 times too high and sets a loop with over 5 dB of peaking.
      - The estimator takes the variance within short segments about each segment's own mean and
        averages them, so a slow trend drops out. The model tabulates the segment's bias.
-     - Built: the segmented variance in jitter_meter.sv, with a ramp case in its Icarus test.
-       Planned: a drift ramp in the trim and peaking runs of the model.
+     - Fixed. The segments remove mean and slope and drop a segment with a lopsided sign share,
+       with a ramp case in jitter_meter's Icarus test. The model bench's trim and peaking runs and
+       the logic bench's temperature case run under a ramp of 10 °C a millisecond.
    * - S3
      - serious
      - In lock, fb and clk_ref edges coincide, so the Gray count crossing into the clk_ref domain is
        sampled just as it changes and the running difference flickers, holding off the lock flag.
      - The Gray count is captured on the falling edge of clk_ref, half a cycle from the aligned fb
        edge, with both delays held well under half a cycle.
-     - Planned: lock_detect and its bench with the counter and clock-tree delays.
+     - Fixed. fb_counter captures the Gray count on the falling edge of clk_ref, and
+       lock_detect_tb runs fb edges aligned with the rising edge and near the falling edge.
    * - S4
      - serious
      - The even-stage ring has a static state with ph[k] equal to ph[k+4]. At power-up the bias raises
@@ -148,7 +153,9 @@ Second review
        some corner or seed, and band search then counts nothing.
      - The cross-coupled pairs are sized so that the static state is unstable, and a start-up case
        ramps the bias from zero and also starts from both static states, at every corner and seed.
-     - Planned: the ring bench's row starts_from_rest at every corner and seed.
+     - Already handled by the ring's sizing. The ring bench's row starts_from_rest ramps the bias
+       from zero with the bypass held and starts from both static states, at every corner, both
+       temperature ends and all 16 seeds.
 
 Review of the first transistor loop
 -----------------------------------
@@ -172,68 +179,71 @@ three corners and short runs of the ring and loop decks. The table carries its f
        and the bottom at ff and 105 °C is 3.46 GHz.
      - Cover 3.0 to 4.0 GHz with 3% to spare at every corner and both temperature ends, take the
        resistor spread out of the ring current, and widen the band set as the corners show.
-     - Planned: band_low, band_high and band_overlap from the ring bench at every corner and both
-       temperature ends.
+     - Built: the bias's nearly flat law, the wider DAC and ring front end, and band_low, band_high
+       and band_overlap from the ring bench at every corner and both temperature ends.
    * - L2
      - fatal
      - At a fixed band and code the ring moves -7.5% and +8.4% from 25 °C to the temperature ends, more
        than the DAC's half span of about 6.8%, so a band found at one end loses lock before the other.
      - A bias whose temperature law cancels most of the ring's, a wider DAC, and the drift margin as a
        row.
-     - Planned: the ring bench's row drift_margin_pct at every corner.
+     - Built: the ring bench's row drift_margin at every corner and both temperature ends.
    * - L3
      - serious
      - The loop bench started at the exact lock code, so the proportional path alone held the error
        under 4 ps and a frozen or inverted integral path still read as locked.
      - The settle run starts about 0.5% off the lock code, where a dead integral path leaves an error
        near 150 ps.
-     - Planned: the loop bench's settle run at every corner, and the planted fault that freezes the
-       integral path.
+     - Built: the settle run at every corner, started 0.5% off the lock code, and the fault
+       integral_freeze, caught by the logic bench.
    * - L4
      - serious
      - About 50 top nets of the loop deck had no wire load, and the ring and detector benches used
        light loads or ideal sources in place of the next stage.
      - Every top net carries 0.15 fF·wscale and every block is loaded by its real next stage.
-     - Planned: every bench of the corners as it is built.
+     - Built: every bench of the corners loads each block with its real next stage and every top
+       net with 0.15 fF·wscale.
    * - L5
      - serious
      - The pump was characterised on a 160-fin diode at 0.27 V, while the ring's diode sits near 0.375
        V behind at least 96 fF of header gate, so the DN switch's overdrive and the UP/DN ratio differ
        in the loop.
      - The detector bench puts the ring's own diode, header and idac on vctl.
-     - Planned: the detector bench with the ring's diode, header and idac on vctl.
+     - Built: the detector bench with the ring's diode, header and idac on vctl.
    * - L6
      - serious
      - The divider bench clocked at the tt figure of 5.8 GHz at every corner, while the fastest band
        with full DAC and UP held reaches about 7 GHz or more at ff.
      - The divider is clocked through div_buf at the fastest frequency measured at that corner.
-     - Planned: divider_count at every corner.
+     - Built: divider_count at every corner, at 4.0 GHz and at the fastest setting measured there.
    * - L7
      - serious
      - The start-from-rest deck bypassed the bias filter for 12 ns, too short for the 3 pF filter, and
        at ss -20 °C the ring stayed at rest.
      - The bypass is held through the whole bias wait, and start from rest is a row at every corner and
        seed.
-     - Planned: starts_from_rest in the ring bench.
+     - Built: starts_from_rest in the ring bench, with the bypass held through the bias wait.
    * - L8
      - serious
      - README.md held placeholders and a plot that was not committed, and two documents gave cycle
        counts that the bench no longer used.
      - Every figure in the documents comes from a named run of the code as it stands.
-     - Planned: the README and documents brought to the runs of the code as it stands.
+     - Built: the README's results table from the last CI run, and the documents' figures named by
+       their runs.
    * - L9
      - serious
      - signoff ran the all-transistor loop at three corners at 70 to 100 CPU minutes each, so CI took
        86 to 100 minutes on 8 cores and would not finish on 2.
      - The two-run method at every corner, a 1.999 ps step with KLU, only the measured vectors saved,
        and a CPU budget of about 180 minutes with every bench printing its own.
-     - Planned: the two-run loop bench, and CI time and cpu_minutes recorded in the README.
+     - Built: the two-run loop bench, and CI time and the benches' CPU recorded in the README.
    * - L10
      - minor
      - The loop deck's operating point was solved with the logic's outputs at 0, and the ring then ran
        about 200 ppm faster than on the ring deck at the same code.
      - Runs start from an operating point that matches the sequencer's order.
-     - Planned: the loop bench's runs start from the sequencer's state.
+     - Built: the loop bench's decks hold the logic's outputs, the divider's state and the bypass
+       as the sequencer leaves them, through the operating point.
    * - L11
      - serious
      - The band search's 64-cycle count reads one count either side of the truth, so the target lands
@@ -241,7 +251,7 @@ three corners and short runs of the ring and loop decks. The table carries its f
        step fails after a full temperature swing.
      - drift_margin_pct applies the search rule with its count error to each band, each direction taken
        through f ∝ I^γ, and the DAC span grows to match.
-     - Planned: drift_margin_pct with the search rule, and the model's cold start over 32 target
+     - Built: drift_margin with the search rule, and the model's cold start over 32 target
        positions.
    * - L12
      - serious
@@ -250,7 +260,8 @@ three corners and short runs of the ring and loop decks. The table carries its f
        jitter.
      - Temperature is taken to move at most 10 °C a millisecond, k has a floor at which the step slews
        twice that drift, and segments remove mean and slope and drop those with a lopsided sign share.
-     - Planned: the logic bench's temperature ramp, and the segment slope removal in jitter_meter.
+     - Built: k's floor in trim, the segments' slope removal and sign share in jitter_meter, and the
+       logic bench's temperature ramp.
    * - L13
      - serious
      - At ζ of 2 to 2.83 the accumulator's correlation time is 114 to 229 cycles, so a 2048-cycle
@@ -258,7 +269,8 @@ three corners and short runs of the ring and loop decks. The table carries its f
        estimator's formula fails.
      - The first window runs at k = -5, k and β are set from it in one step, and background windows
        span at least 200 correlation times.
-     - Planned: trim_time in the model and the logic bench.
+     - Built: the first window at k = -5, trim_time in the model bench, and the trim cases of the
+       logic bench.
    * - L14
      - serious
      - Ten transistor cycles of a 30 ps step decay to a few picoseconds, so a wrong gp or a frozen
@@ -266,14 +278,16 @@ three corners and short runs of the ring and loop decks. The table carries its f
        correct loop's sign check.
      - 100 ps steps, leading and lagging, judged on half their difference, with gp and the integral
        coefficient fitted to it within 20% of the model's.
-     - Planned: the loop bench's transistor runs and the row model_agreement at every corner.
+     - Built: the loop bench's transistor runs with ±100 ps steps and the row model_agreement at
+       every corner.
    * - L15
      - serious
      - A 150-cycle settle run with 407 transistors and 288 start-up runs would take about 140 CPU
        minutes, past the budget before any other bench.
      - The settle run starts near the lock code without the phase buffers, start-up runs end once
        oscillation is established, and longer sweeps are recorded make targets.
-     - Planned: cpu_minutes of every bench, recorded in the README.
+     - Built: cpu_minutes of every bench, recorded in the README, and the ring bench's start runs
+       ending once oscillation is established.
    * - L16
      - serious
      - At ss the whole loop deck's operating point failed at internal nodes of the bbpd's gate-load
@@ -281,4 +295,5 @@ three corners and short runs of the ring and loop decks. The table carries its f
      - Load dummies get a defined operating point, and every block deck reaches its operating point at
        every corner before it joins a loop deck.
      - Built: the bbpd's dummies are wired as inverters, and a bbpd deck reaches its operating point at
-       tt, ss and ff with no singular node. Planned: the loop's runs at ss.
+       tt, ss and ff with no singular node. The loop bench's runs reach their operating point at ss
+       (doc/failures.rst, loop bench).
