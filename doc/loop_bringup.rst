@@ -24,7 +24,7 @@ Ring frequency, three codes     same deck at the chosen band, 2.5 ns, codes 96 a
                                 the expected lock code
 Ictl of every code in a window  DC sweep of 257 codes in eighth-code steps, the bits ramped
                                 between codes, the DAC into the ring's own diode and header,
-                                reltol 1e-7
+                                reltol 1e-6 on the Sparse solver
 Pump current, UP and DN held    DC sweeps of UP and of DN from the idle operating point,
                                 pump on vctl at the lock code
 =============================== ===========================================================
@@ -175,10 +175,25 @@ Whole loop on transistors
 
 ``make loop-full`` runs ``benches/loop.py --full`` at tt: the fit and probe as above, then one run
 of the whole transistor deck from the probe's corrected lock code, with fb 60 ps late, k = -6, pump
-code 7 and 64 reference cycles, judged on its last 32 cycles. This mode has not been run yet,
-because the two cores were taken by the corner runs. The last whole-loop run on transistors is the
-last row of the bring-up table below, made with the earlier bench at a 0.999 ps step and recorded
-in commit 4dd4cdc on 20 December 2026: locked 1, static phase error 1.71 ps, 71.3 CPU minutes.
+code 7 and 64 reference cycles, judged on its last 32 cycles. Its last run was made on commit
+1d7eab5 (the range redesign with the fit's DAC table solved a code at a time, before the 20 pF bias
+filter, the bias's matching and the PMOS DN switch of the pump), on 20 December 2026, by hand with
+one ngspice process:
+
+=============================== ===============================================================
+Figure                          Value
+=============================== ===============================================================
+Band, lock code after the probe 3, 533.36 (ring at 3.99974 GHz in the probe)
+First error                     60.0 ps
+Settled (within 10 ps) after    8 cycles
+Errors of the last 8 cycles     -1.2 -1.1 -1.1 -1.1 -1.0 0.1 -0.3 -0.4 ps
+locked                          1
+static_phase_error_ps           2.050
+power_mw                        6.666
+cpu_minutes                     65.81 (fit and probe included)
+=============================== ===============================================================
+
+.. image:: plots/loop_full_tt.png
 
 Bring-up of the first loop
 --------------------------
