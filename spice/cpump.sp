@@ -3,10 +3,10 @@
 
 * replica bias
 npdiode irep irep vdd vdd pmos_slvt nfin=48 $ takes ictl/8 at 3.9 ua a fin, low vdsat
-npreplicasource replicatop irep vdd vdd pmos_slvt nfin=16 $ base source scaled by 16/92
-npreplicadn replica vss replicatop vdd pmos_slvt nfin=17 $ dn switch scaled by 16/92
-nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=17 $ up switch scaled by 16/92
-nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=16 $ base sink scaled by 16/92
+npreplicasource replicatop irep vdd vdd pmos_slvt nfin=16 $ base source scaled by 16/112
+npreplicadn replica vss replicatop vdd pmos_slvt nfin=14 $ dn switch scaled by 16/112
+nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=14 $ up switch scaled by 16/112
+nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=16 $ base sink scaled by 16/112
 cw1 replicatop vss {0.15f*wscale}
 cw2 replica vss {0.15f*wscale}
 cw3 replicabottom vss {0.15f*wscale}
@@ -52,11 +52,11 @@ cw14 sinkgate1 vss {0.15f*wscale}
 cw15 sinkgate2 vss {0.15f*wscale}
 
 * source and sink, 92 fins give beta 0.233 and 5, 10, 21 fins step it by about 5.4% a code
-npsource source irep vdd vdd pmos_slvt nfin=92 $ 92/48 of irep, set from the held and pulsed charge
+npsource source irep vdd vdd pmos_slvt nfin=112 $ 112/48 of irep, set from the held and pulsed charge
 npsource0 source sourcegate0 vdd vdd pmos_slvt nfin=5 $ code bit 0
 npsource1 source sourcegate1 vdd vdd pmos_slvt nfin=10 $ code bit 1
 npsource2 source sourcegate2 vdd vdd pmos_slvt nfin=21 $ code bit 2
-nnsink sink nbias vss vss nmos_slvt nfin=92 $ 92/16 of the replica sink
+nnsink sink nbias vss vss nmos_slvt nfin=112 $ 112/16 of the replica sink
 nnsink0 sink sinkgate0 vss vss nmos_slvt nfin=5 $ code bit 0
 nnsink1 sink sinkgate1 vss vss nmos_slvt nfin=10 $ code bit 1
 nnsink2 sink sinkgate2 vss vss nmos_slvt nfin=21 $ code bit 2
