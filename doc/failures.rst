@@ -666,6 +666,26 @@ Pump β at code 0 raised to 0.233
    updn_error_pct is 5.4 at tt, 4.02 at ss and 6.16 at ff. The bandwidth row was not run again
    with it.
 
+Pump β too low for the bandwidth at ss
+   With 92 fins the model bench at ss printed bw_mhz of 5.421 to 7.954, 10 of 40 lines under 6 MHz
+   at the lowest pump codes, since γ at the lock code is only 0.50 there. The base source and sink
+   are now 112 fins, with the replica's switches of 14 fins scaled to them. Detector bench under
+   signoff sim with 16 seeds:
+
+   ======  ================  ==================  ==============  ===============
+   corner  held β at code 0  pulsed β at code 0  updn_error_pct  spe_detector_ps
+   ======  ================  ==================  ==============  ===============
+   tt      0.283             0.293               4.81            1.975
+   ss      0.277             0.286               5.21            2.33
+   ff      0.285             0.298               6.55            2.008
+   ======  ================  ==================  ==============  ===============
+
+   Attempts so far: 112 fins with the NMOS DN switch (updn_error_pct 34.53 at ss, not taken), 92
+   fins with the PMOS DN switch, and 112 fins with it.
+   With doubled wire loads spe_detector_w2 reads 5.57 ps at tt (2 of 16 over 5), 7.273 ps at ss (9
+   of 16 over 5) and 3.223 ps at ff, about as with 92 fins (Static phase error with doubled wire
+   loads, above).
+
 Detector bench operating point at tt
    After the range redesign the bench's ring deck at tt had no operating point by source stepping
    alone (singular matrix at a bank node, then 'timestep too small' at xdac.xbias.enable_n), with
@@ -994,6 +1014,19 @@ Bandwidth under 6 MHz at the lowest pump codes
    and 0.48 at ss, so gp at pump code 0 is 0.12 and 0.10 and the sampled loop gives 5.6 and 4.7 MHz.
    At ff (γ = 0.66) every pump code lies inside 6 to 14 MHz. The pump's codes would need β from
    about 0.25 at tt, and more at ss; the row bandwidth is open.
+   With the base source and sink at 92 fins (β 0.237 pulsed at ss) the model bench printed bw_mhz
+   of 5.421 to 7.954 at ss, 10 of 40 lines under 6, and 6.273 to 9.541 at tt. At 112 fins (Pump β
+   too low for the bandwidth at ss, above) it prints these figures, from its fit at each corner:
+
+   ======  ===========  ==========  =========  ============  =========  =======  ===========
+   corner  bw_mhz       peaking_db  jitter_ps  coldstart_us  relock_us  trim_us  cpu_minutes
+   ======  ===========  ==========  =========  ============  =========  =======  ===========
+   tt      TTBW         TTPK        TTJ        TTCS          TTRL       TTTR     TTCPU
+   ss      6.468-9.106  0.184-0.616 0.918      1.608-2.156   0.644-1.556 8.26   6.08
+   ff      8.674-12.647 0.079-0.279 1.193      1.620-1.768   0.660-2.656 8.26   4.68
+   ======  ===========  ==========  =========  ============  =========  =======  ===========
+
+   The ss run was made under signoff sim, and the tt and ff runs by hand with the script.
 
 Cold start and relock at ss
    At ss γ is 0.48 and the band step about 8.7%, so the DAC's ±11% of Ictl moves the ring by only

@@ -51,7 +51,7 @@ cw13 sinkgate0 vss {0.15f*wscale}
 cw14 sinkgate1 vss {0.15f*wscale}
 cw15 sinkgate2 vss {0.15f*wscale}
 
-* source and sink, 92 fins give beta 0.233 and 5, 10, 21 fins step it by about 5.4% a code
+* source and sink, 112 fins give beta 0.283 at tt and 5, 10, 21 fins step it by about 4.3% a code
 npsource source irep vdd vdd pmos_slvt nfin=112 $ 112/48 of irep, set from the held and pulsed charge
 npsource0 source sourcegate0 vdd vdd pmos_slvt nfin=5 $ code bit 0
 npsource1 source sourcegate1 vdd vdd pmos_slvt nfin=10 $ code bit 1
