@@ -1018,15 +1018,18 @@ Bandwidth under 6 MHz at the lowest pump codes
    of 5.421 to 7.954 at ss, 10 of 40 lines under 6, and 6.273 to 9.541 at tt. At 112 fins (Pump β
    too low for the bandwidth at ss, above) it prints these figures, from its fit at each corner:
 
-   ======  ===========  ==========  =========  ============  =========  =======  ===========
-   corner  bw_mhz       peaking_db  jitter_ps  coldstart_us  relock_us  trim_us  cpu_minutes
-   ======  ===========  ==========  =========  ============  =========  =======  ===========
-   tt      TTBW         TTPK        TTJ        TTCS          TTRL       TTTR     TTCPU
-   ss      6.468-9.106  0.184-0.616 0.918      1.608-2.156   0.644-1.556 8.26   6.08
-   ff      8.674-12.647 0.079-0.279 1.193      1.620-1.768   0.660-2.656 8.26   4.68
-   ======  ===========  ==========  =========  ============  =========  =======  ===========
+   ======  ===============  ==============  =========  ==============  ==============  =======  ===========
+   corner  bw_mhz           peaking_db      jitter_ps  coldstart_us    relock_us       trim_us  cpu_minutes
+   ======  ===============  ==============  =========  ==============  ==============  =======  ===========
+   tt      7.719 to 11.157  0.082 to 0.292  1.046      1.612 to 2.024  0.860 to 2.692  8.26     4.43
+   ss      6.468 to 9.106   0.184 to 0.616  0.918      1.608 to 2.156  0.644 to 1.556  8.26     6.08
+   ff      8.674 to 12.647  0.079 to 0.279  1.193      1.620 to 1.768  0.660 to 2.656  8.26     4.68
+   ======  ===============  ==============  =========  ==============  ==============  =======  ===========
 
-   The ss run was made under signoff sim, and the tt and ff runs by hand with the script.
+   The ss run was made under signoff sim, and the tt and ff runs by hand with the script. Every
+   line of bandwidth, peaking, cold start, relock and trim time lies inside its row at the three
+   corners, and the row bandwidth is met. The model bench at doubled wire loads was stopped before
+   its end and gave no figure.
 
 Cold start and relock at ss
    At ss γ is 0.48 and the band step about 8.7%, so the DAC's ±11% of Ictl moves the ring by only
