@@ -22,8 +22,8 @@ def synthetic(middle_band=4, step=1.07, gamma=0.6, span=0.45):
 # tables
 def test_trim_tables_are_read_from_the_rtl_include():
     tables = TrimTables.load()
-    assert tables.sigma_scale[0] == 79884 and tables.code_limit[0] == 1396
-    assert tables.k_gain[0] == 4839 and tables.code_limit[7] == 2 ** 20 - 1
+    assert tables.sigma_scale[0] == 80125 and tables.code_limit[0] == 1430
+    assert tables.k_gain[0] == 8704 and tables.code_limit[7] == 2 ** 20 - 1
     assert len(tables.trimmed_refer) == 8
 
 
@@ -196,7 +196,7 @@ def first_trim(sigma_fs):
     return trim
 
 
-@pytest.mark.parametrize("sigma_fs, pcode, k", [(1200, 0, -10), (2250, 7, -8), (6000, 7, -7)])
+@pytest.mark.parametrize("sigma_fs, pcode, k", [(1200, 0, -9), (2250, 7, -8), (6000, 7, -6)])
 def test_trim_clamps_to_the_end_code_without_a_flag(sigma_fs, pcode, k):
     trim = first_trim(sigma_fs)
     assert (trim.pcode, trim.k, trim.at_limit) == (pcode, k, 0)

@@ -4,8 +4,8 @@ module trim_tb;
 
   localparam int  PERIOD = 4000;
   localparam real TREF = 4.0e-9;
-  localparam real GAMMA = 0.61895;
-  localparam real CEQ = 2269.08;
+  localparam real GAMMA = 0.61746;
+  localparam real CEQ = 2269.49;
   localparam real PI = 3.141592653589793;
 
   logic              clk = 1'b0;
@@ -51,7 +51,7 @@ module trim_tb;
 
   // the pump's beta by code at tt (model/corners/tt.json), and the design beta that jitter_meter.sv
   // divides by when it forms J
-  real beta_pump [0:7] = '{0.210950, 0.222901, 0.236012, 0.248642, 0.267436, 0.279885, 0.291545, 0.302599};
+  real beta_pump [0:7] = '{0.281246, 0.293255, 0.306545, 0.319549, 0.339343, 0.352855, 0.365956, 0.378814};
 
   function automatic real beta_design(input int code);
     return 0.233 * $pow(1.0545, code);
@@ -65,12 +65,12 @@ module trim_tb;
   // tau_c of each pump code as tools/trim_tables.py measures it on the loop equations, in the first
   // window and at the trimmed setting; the generator's own tests check those values, this testbench
   // the decisions made from them
-  real tau_first [0:7]   = '{9.957, 9.406, 8.833, 8.420, 7.822, 7.466, 7.160, 6.879};
-  real tau_trimmed [0:7] = '{9.892, 9.403, 8.878, 8.372, 7.725, 7.337, 7.076, 6.782};
+  real tau_first [0:7]   = '{7.445, 7.134, 6.814, 6.519, 6.109, 5.846, 5.639, 5.446};
+  real tau_trimmed [0:7] = '{7.320, 7.049, 6.723, 6.432, 6.082, 5.881, 5.626, 5.439};
 
   // sigma_e over the period jitter at each code, in the first window and trimmed, from the same runs
-  real gain_first [0:7]   = '{2.2252, 2.1600, 2.0979, 2.0422, 1.9681, 1.9252, 1.8856, 1.8502};
-  real gain_trimmed [0:7] = '{2.0485, 1.9959, 1.9435, 1.8965, 1.8338, 1.7960, 1.7630, 1.7338};
+  real gain_first [0:7]   = '{1.9215, 1.8820, 1.8393, 1.8018, 1.7504, 1.7168, 1.6870, 1.6593};
+  real gain_trimmed [0:7] = '{1.7940, 1.7603, 1.7256, 1.6938, 1.6490, 1.6207, 1.5949, 1.5712};
 
   function automatic real tracking(input real gp);
     return 1.0 / (gp * (2.0 - gp));
@@ -171,7 +171,7 @@ module trim_tb;
   endtask
 
   // codes 0 to 7, and beyond the table's range on either side, where the end code is taken
-  real levels [0:10] = '{1.375e-12, 1.44e-12, 1.50e-12, 1.63e-12, 1.74e-12, 1.84e-12, 1.93e-12, 2.25e-12,
+  real levels [0:10] = '{1.375e-12, 1.465e-12, 1.537e-12, 1.62e-12, 1.715e-12, 1.80e-12, 1.88e-12, 2.25e-12,
                          1.61e-12, 1.20e-12, 3.0e-12};
 
   initial begin
@@ -204,7 +204,7 @@ module trim_tb;
     check(done, "next window used");
 
     // calibration that cannot succeed: too little noise for the floor at the top code
-    first_trim("sigma 0.35 ps", 0.35e-12, j_for(0.35e-12, 0, 0));
+    first_trim("sigma 0.25 ps", 0.25e-12, j_for(0.25e-12, 0, 0));
     check(at_limit && k == -10 && pcode == 7, "low noise: floor and top code, trim_at_limit set");
     first_trim("no noise", 0.0, 0);
     check(at_limit && k == -10 && pcode == 7, "no noise: floor and top code, trim_at_limit set");
@@ -215,14 +215,14 @@ module trim_tb;
     first_trim("sigma 60 ps", 60.0e-12, j_for(60.0e-12, 0, 0));
 
     // the background follows a change over 25% and ignores one under it
-    first_trim("before background", 1.50e-12, j_for(1.50e-12, 0, 0));
+    first_trim("before background", 1.537e-12, j_for(1.537e-12, 0, 0));
     enable_low_cycles = 0;
-    window(j_for(1.50e-12 * 1.2, pcode, 1), 4);
+    window(j_for(1.537e-12 * 1.2, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "20% up: setting kept, meter running");
-    window(j_for(1.50e-12 * 0.81, pcode, 1), 4);
+    window(j_for(1.537e-12 * 0.81, pcode, 1), 4);
     check(enable_low_cycles == 0 && k == want_k && pcode == want_code, "19% down: setting kept");
-    predict(1.50e-12 * 1.28);
-    window(j_for(1.50e-12 * 1.28, pcode, 1), 4);
+    predict(1.537e-12 * 1.28);
+    window(j_for(1.537e-12 * 1.28, pcode, 1), 4);
     check(enable_low_cycles == 1, $sformatf("28%% up: meter restarted (%0d cycles low)", enable_low_cycles));
     check(pcode == want_code && k == want_k && !at_limit,
           $sformatf("28%% up: pcode %0d k %0d limit %b, expected %0d %0d", pcode, k, at_limit, want_code, want_k));
