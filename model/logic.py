@@ -204,7 +204,7 @@ class Sequencer:
             return ACQUIRE if self.walk_end and not ratio_changed else WALK
         return IDLE
 
-    def posedge(self, run, ratio_changed, ratio_up, sign, code, search_done, reload, lock, loss):
+    def posedge(self, run, ratio_changed, ratio_up, sign, slip, code, search_done, reload, lock, loss):
         state, following = self.state, self.next_state(run, ratio_changed, search_done, lock, loss)
         toward = code <= 512 if ratio_up else code >= 512
         far = code > 512 + self.step_codes if ratio_up else code < 512 - self.step_codes
@@ -216,6 +216,8 @@ class Sequencer:
             k = self.k_start
         elif following == LOCKED:
             k = self.k_preset
+        elif state == ACQUIRE and slip:
+            k = min(self.k + 1, self.k_start)
         elif state == ACQUIRE and sign != self.sign_before and self.k > self.k_preset:
             k = self.k - 1
 
@@ -726,9 +728,10 @@ class Logic:
         integral_enable, integral_load = sequencer.integral_enable, sequencer.integral_load
         lock_enable, trim_active = sequencer.lock_enable, sequencer.trim_active
         fb_count = self.fb_count
+        slip = int((fb_count - lock_detect.previous) & COUNT_MASK != 1)
 
         registers.posedge(self.writes.pop(0) if self.writes else None, loss)
-        sequencer.posedge(run, ratio_changed, ratio_up, self.bb_late, acc >> FRACTION_BITS, search_done, reload,
+        sequencer.posedge(run, ratio_changed, ratio_up, self.bb_late, slip, acc >> FRACTION_BITS, search_done, reload,
                           lock, loss)
         search.posedge(start_search, start_walk, walk_up, lead, band, fb_count)
         lock_detect.posedge(lock_enable, fb_count, self.bb_late, at_end)

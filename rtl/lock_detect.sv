@@ -9,6 +9,7 @@ module lock_detect (
   input  logic              at_end,
   output logic              lock,
   output logic              loss,
+  output logic              slip,
   output logic signed [7:0] difference
 );
 
@@ -29,6 +30,7 @@ module lock_detect (
 
   assign delta           = fb_count - previous;
   assign changed         = delta != 8'd1;
+  assign slip            = changed;
   assign difference_next = difference + $signed(delta) - 8'sd1;
   assign drift           = difference_next - locked_difference;
   assign ones_next       = ones + 9'(sign);

@@ -65,6 +65,7 @@ module nelqa_logic #(
   logic                 search_done;
 
   logic                 loss;
+  logic                 slip;
   logic signed [7:0]    difference;
 
   logic [21:0]          acc;
@@ -150,6 +151,7 @@ module nelqa_logic #(
     .ratio_changed   (ratio_changed),
     .ratio_up        (ratio_up),
     .sign            (bb_late),
+    .slip            (slip),
     .code            (acc[21:12]),
     .search_done     (search_done),
     .reload          (reload),
@@ -195,6 +197,7 @@ module nelqa_logic #(
     .at_end     (at_end),
     .lock       (lock),
     .loss       (loss),
+    .slip       (slip),
     .difference (difference)
   );
 

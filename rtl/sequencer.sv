@@ -12,6 +12,7 @@ module sequencer #(
   input  logic              ratio_changed,
   input  logic              ratio_up,
   input  logic              sign,
+  input  logic              slip,
   input  logic [9:0]        code,
   input  logic              search_done,
   input  logic              reload,
@@ -120,8 +121,11 @@ module sequencer #(
       endcase
 
       // step gearing, halved at each sign change down to the preset
+      // a cycle slip doubles the step again, because a slipping loop changes sign at every wrap
+      // of the phase and would otherwise gear down before the frequency is reached
       if (state_next == ACQUIRE && state != ACQUIRE) k <= K_START;
       else if (state_next == LOCKED)                 k <= K_PRESET;
+      else if (state == ACQUIRE && slip)             k <= k < K_START ? k + 5'sd1 : K_START;
       else if (state == ACQUIRE && sign != sign_before && k > K_PRESET) k <= k - 5'sd1;
     end
   end

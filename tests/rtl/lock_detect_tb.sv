@@ -13,6 +13,7 @@ module lock_detect_tb;
   logic [7:0]        fb_count;
   logic              lock;
   logic              loss;
+  logic              slip;
   logic signed [7:0] difference;
 
   int checks = 0;
@@ -22,6 +23,7 @@ module lock_detect_tb;
   int edges_per_cycle = 1;
   int edge_delay = 100;
   int losses = 0;
+  int slips = 0;
 
   fb_counter counter (.clk(clk), .rst_n(rst_n), .fb(fb), .count(fb_count));
   lock_detect dut (.*);
@@ -57,6 +59,7 @@ module lock_detect_tb;
     #150;
     if (rst_n) check(known({fb_count, lock, loss, difference}), "unknown output");
     if (loss) losses++;
+    if (rst_n && slip) slips++;
   end
 
   task automatic after_rise;
@@ -138,11 +141,13 @@ module lock_detect_tb;
     check(first_lock >= 256 && first_lock <= 260, $sformatf("lock after %0d cycles", first_lock));
 
     // a slip of one count holds lock, a second drops it
+    slips = 0;
     edges_per_cycle = 0;
     after_rise();
     edges_per_cycle = 1;
     run(50);
     check(lock && losses == 0, "one slip keeps lock");
+    check(slips == 1, $sformatf("slip flagged in %0d cycles", slips));
     check(difference == -8'sd1, $sformatf("difference after a slip: %0d", difference));
     edges_per_cycle = 0;
     after_rise();

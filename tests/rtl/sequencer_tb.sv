@@ -11,6 +11,7 @@ module sequencer_tb;
   logic              ratio_changed = 1'b0;
   logic              ratio_up = 1'b0;
   logic              sign = 1'b0;
+  logic              slip = 1'b0;
   logic [9:0]        code = 10'd512;
   logic              search_done = 1'b0;
   logic              reload = 1'b0;
@@ -156,6 +157,20 @@ module sequencer_tb;
       check(k == ((2 - step < -5) ? -5 : 2 - step), $sformatf("k %0d after %0d sign changes", k, step));
       cycles(2);
     end
+
+    // a cycle slip gears back up by one, over a sign change in the same cycle, up to the start
+    slip = 1'b1;
+    sign = !sign;
+    cycles(1);
+    slip = 1'b0;
+    check(k == -4, $sformatf("k %0d after a slip with a sign change", k));
+    slip = 1'b1;
+    cycles(8);
+    slip = 1'b0;
+    check(k == 2, $sformatf("k %0d after eight slips", k));
+    sign = !sign;
+    cycles(1);
+    check(k == 1, $sformatf("k %0d after a sign change with no slip", k));
 
     // lock, trim, and loss of lock back to a search
     pulse_lock();
