@@ -860,6 +860,19 @@ Trend square too large to synthesise
 logic
 -----
 
+Cold start at ss geared down while slipping
+   The model bench at ss on the merged design printed coldstart_us 10 for one of its 32 target
+   positions. At target 19 (ring 5.28% faster than at band 0, mid-code) the search took band 1, where
+   the target lies near code 810. With the code at mid-code the loop slipped about once every 27
+   cycles. Every slip changes the retimed decision twice, once at the zero of the phase and once at
+   its wrap, and the sequencer took both as sign changes, so k fell from +2 to −5 within the first four
+   slips. The code then rose by about 1/32 LSB a cycle and stood at 583 at cycle 2250. The
+   sequencer now takes lock_detect's slip flag (an fb count other than one in the cycle) and raises k
+   by one at each slip up to +2, ahead of any sign change in the same cycle, in rtl/sequencer.sv and
+   model/logic.py alike. The same case then reached code 810 with one slip and settled after 597
+   cycles (2.39 µs), with the parameters of a fit at ss run by hand. The relock case from ratio 14 at
+   ss below is the same mechanism.
+
 σe estimate read 25 to 36% high
    With τc taken from the closed form of the sign correlation under the proportional path alone, the
    first trim window read σe 27% above the plant's in the first cocotb run, and a per-cycle Python

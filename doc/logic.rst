@@ -64,10 +64,17 @@ idle        0    1    0    Bias off, accumulator at mid-code                   r
 bias        0    1    1    Bias on with its filter bypassed, 64 cycles         after 64 cycles
 search      0    1    0    Binary band search with the DAC at mid-code         search done
 acquire     1    0    0    Integral path from k = +2, halved at each sign      lock, loss, ratio change
-                           change down to k = −5
+                           change down to k = −5, doubled at each cycle slip
+                           up to k = +2
 locked      1    0    0    Trim, then the background estimate                  loss, ratio change
 walk        0    1    0    One band at a time toward the new ratio's target    walk done
 =========== ==== ==== ==== =================================================== =========================
+
+The gearing tells a sign change at a phase zero from one at a cycle slip by the fb count. A loop that
+is still slipping changes sign twice a slip, once at the wrap of the phase, so halving the step at
+every change would bring k to −5 within a few slips, long before the frequency is reached. A cycle
+in which lock_detect sees a count other than one (``slip``) therefore doubles the step again, and a
+sign change in the same cycle is ignored.
 
 A loss of lock in acquisition or lock starts a new band search. A ratio change in acquisition or
 lock starts a walk, and one during a search restarts the search. Clearing run returns the sequencer
@@ -228,11 +235,11 @@ jitter_meter_tb     Variance about the line against a reference model, dropped  
                     floors
 band_search_tb      Search against counted bands at 4 and 5 band bits, walks    47705
                     and lead steps
-lock_detect_tb      Gray count at the capture edge, lock timing, slips of one   11345
+lock_detect_tb      Gray count at the capture edge, lock timing, slips of one   11346
                     and two counts, DAC end, lopsided signs
 registers_tb        Reads, writes, refused values, sticky flags                 297
-sequencer_tb        Bias wait, gearing, walk loads and lead, reset in each      1743
-                    state
+sequencer_tb        Bias wait, gearing and slips, walk loads and lead, reset    1776
+                    in each state
 trim_tb             Code and k against the loop equations, end codes beyond the 678
                     table, the flag at the floor, background follow
 logic_reset_tb      Reset in every state, unknown outputs (0)                   9154
