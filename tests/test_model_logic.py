@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from model.closed import ClosedLoop, first_half_edges
-from model.logic import (ACQUIRE, LOCKED, SEARCH, BandSearch, Integral, LockDetect, LogicError, Logic, Trim,
-                         TrimTables, segment_value, window_result)
+from model.logic import (ACQUIRE, LOCKED, SEARCH, BandSearch, Integral, LockDetect, LogicError, Logic, Sequencer,
+                         Trim, TrimTables, segment_value, window_result)
 from model.loop import Parameters, RingLaw
 
 TREF = 4e-9
@@ -171,6 +171,34 @@ def test_trim_ends_after_its_first_window():
     trim = loop.until(lambda step: step.outputs.trim_done, 5000)
     assert 2048 <= trim <= 2100
     assert loop.logic.sigma > 0
+
+
+def acquiring_sequencer():
+    sequencer = Sequencer()
+    sequencer.state = ACQUIRE
+    return sequencer
+
+
+def gear(sequencer, sign, slip):
+    sequencer.posedge(1, 0, 0, sign, slip, 512, 0, 0, 0, 0)
+    return sequencer.k
+
+
+def test_gearing_halves_on_sign_changes_and_doubles_on_slips():
+    sequencer = acquiring_sequencer()
+    assert [gear(sequencer, sign, 0) for sign in (1, 0, 1, 0, 1, 0, 1, 0, 1)] == [1, 0, -1, -2, -3, -4, -5, -5, -5]
+    assert gear(sequencer, 1, 1) == -4
+    assert gear(sequencer, 1, 0) == -4
+    assert [gear(sequencer, 1, 1) for _ in range(7)] == [-3, -2, -1, 0, 1, 2, 2]
+    assert gear(sequencer, 0, 0) == 1
+
+
+def test_slipping_loop_keeps_its_step():
+    sequencer = acquiring_sequencer()
+    for _ in range(10):
+        for sign, slip in ((1, 0), (1, 0), (0, 0), (0, 0), (1, 1), (1, 0)):
+            gear(sequencer, sign, slip)
+    assert sequencer.k >= 1
 
 
 def test_logic_starts_in_reset_with_the_bias_wait():
