@@ -869,9 +869,10 @@ Cold start at ss geared down while slipping
    slips. The code then rose by about 1/32 LSB a cycle and stood at 583 at cycle 2250. The
    sequencer now takes lock_detect's slip flag (an fb count other than one in the cycle) and raises k
    by one at each slip up to +2, ahead of any sign change in the same cycle, in rtl/sequencer.sv and
-   model/logic.py alike. The same case then reached code 810 with one slip and settled after 597
-   cycles (2.39 µs), with the parameters of a fit at ss run by hand. The relock case from ratio 14 at
-   ss below is the same mechanism.
+   model/logic.py alike. The same case then reached code 810 after one slip and settled after 597
+   cycles. The model bench at ss under signoff sim then printed coldstart_us 1.736 to 2.388 and
+   relock_us 0.668 to 1.66, and 1.8 to 2.508 and 0.66 to 2.008 with doubled wire loads. The relock
+   case from ratio 14 at ss below had the same cause.
 
 σe estimate read 25 to 36% high
    With τc taken from the closed form of the sign correlation under the proportional path alone, the
@@ -965,7 +966,8 @@ Relock from ratio 14 at ss
    read 66 at band 1 and took band 2, where the target lies 6.3% above mid-code. The proportional path
    cannot hold that offset, the loop slips, every slip changes the decision, the gearing takes k down
    to −5 within the first slips, and the code then rises 1/32 LSB a cycle, about 5000 cycles for the
-   260 codes needed. The same mechanism was met in the ratio change from 16 to 12 (logic). Not fixed.
+   260 codes needed. The same mechanism was met in the ratio change from 16 to 12 (logic). Fixed with
+   the cold start at ss (logic), after which every relock pair at ss settled within 1.66 µs.
 
 Noise search window at ss with doubled wire loads
    At ss with wscale 2 the estimate stopped with "the edges span less than half a cycle": the slowest
