@@ -208,48 +208,44 @@ few seconds of Python.
 Results
 -------
 
-The runs below are ``signoff sim signoff/nelqa.toml model --corner X -j 1`` at commit 09490c2, each
-with its own fit of the blocks of this revision. Every figure is from the model, with the model's
-parameters fitted from the schematic blocks, and jitter_ps is an estimate from .noise and impulse
-sensitivity on the schematic. The fit's DAC decks have since moved to reltol 1e-6 on Sparse, and
-their table agrees with the one these runs used within 0.001 LSB at every corner.
+The runs below are ``signoff sim signoff/nelqa.toml model --corner X -j 1`` at commit fb4336a,
+each with its own fit of the blocks of this revision. Every figure is from the model, with the
+model's parameters fitted from the schematic blocks, and jitter_ps is an estimate from .noise and
+impulse sensitivity on the schematic.
 
 ================================ ============= ============= =============
 Figure                           tt            ss            ff
 ================================ ============= ============= =============
-bw_mhz, 40 lines (6 to 14)       5.87–8.70,    5.08–7.01,    6.36–9.86
-                                 4 below 6     19 below 6
-peaking_db, 40 lines (≤ 2)       0.12–0.83     0.47–0.87     0.11–0.43
+bw_mhz, 40 lines (6 to 14)       6.27–9.54     5.42–7.96,    7.02–10.73
+                                               10 below 6
+peaking_db, 40 lines (≤ 2)       0.10–0.40     0.23–0.82     0.10–0.37
 trim_us, 5 lines (≤ 40)          8.26          8.26          8.26
-coldstart_us, 32 lines (≤ 4)     1.72–1.99     1.74–2.46     1.70–1.88
-relock_us, 20 lines (≤ 4)        0.76–2.79     0.78–2.03,    0.80–2.76
-                                               1 at 10.0
-jitter_ps (≤ 4)                  3.077         2.784         4.755
-Trimmed pump code                1, 4, 3, 3, 7 7 at every      0, 1, 0, 0, 3
-                                               ratio
-Trimmed k                        −10 to −8     −8            −10, −9 at 16
-trim_at_limit                    set at 16     set at every  set at 12
-                                               ratio         and 14
-σe in the model (ps)             1.40–1.54     1.46–1.53     1.48–1.53
-σe self-measured (ps)            1.46–2.02     2.16–2.97     1.14–1.58
-cpu_minutes                      5.04          5.43          4.15
+coldstart_us, 32 lines (≤ 4)     1.67–2.07     1.74–2.39     1.66–1.85
+relock_us, 20 lines (≤ 4)        0.90–2.70     0.67–1.66     0.74–2.69
+jitter_ps (≤ 4)                  1.089         0.984         1.341
+Trimmed pump code                1, 5, 2, 0, 6 5, 7, 7, 7, 7 0, 1, 0, 0, 2
+Trimmed k                        −10, −9, −9,  −9, −8, −8,   −10, −10, −10,
+                                 −10, −9       −8, −8        −10, −9
+trim_at_limit                    clear         clear         clear
+σe in the model (ps)             1.36–1.50     1.37–1.44     1.45–1.48
+σe self-measured (ps)            1.33–1.89     1.84–2.70     1.04–1.54
+cpu_minutes                      4.89          4.68          4.60
 ================================ ============= ============= =============
 
 Trimmed settings are listed for ratios 12 to 16 in order. With doubled wire loads (wscale 2, the
-stretch rows) the same runs gave bw_mhz from 5.87 (tt), 5.02 (ss) and 6.45 MHz (ff), and jitter_ps
-of 3.589, 2.779 and 4.471 ps.
+stretch rows) the same runs gave bw_mhz from 6.26 (tt), 5.34 (ss) and 7.01 MHz (ff), coldstart_us
+up to 2.02, 2.51 and 1.87, relock_us up to 2.54, 2.01 and 2.84, and jitter_ps of 1.114,
+0.984 and 1.313 ps.
 
-The bandwidth misses 6 MHz at the lowest pump codes at tt and ss. The fitted β at pump code 0 is
-0.211 (0.233 planned) and γ at the lock codes is 0.61 to 0.63 at tt and 0.52 to 0.54 at ss, so gp
-falls to 0.129 and 0.107. A larger pump source that would lift it fails the pump's balance at ss
-(doc/failures.rst). At ss the relock from 14 to 13 fails: the cold start at 14 lands in band 2,
-where the target lies 6.3% above mid-code, and does not lock within 4000 cycles. jitter_ps at ff
-is 4.76 ps, nearly all of it the bias and DAC noise at the trimmed pump code 3.
+The bandwidth misses 6 MHz at the lowest pump codes at ss, where γ at the lock codes is about 0.52
+and gp falls with it. A larger pump source that would lift it fails the pump's balance at ss
+(doc/failures.rst). The acquisition raises its step again at each cycle slip (doc/logic.rst), which
+brought the cold start and relock at ss that had not locked within their limits to 2.39 and 1.66 µs.
 
 The trim's tables come from the fit at tt (doc/logic.rst). At ss the self-measured σe reads high and
-at ff low, with the corners' own Ceq and γ, so the trim ends at its limit at every ratio at ss and
-at two ratios at ff. The model's σe of 1.4 to 1.5 ps comes from the plant's period jitter of 0.77 ps
-a cycle alone, with no detector-side noise.
+at ff low, with the corners' own Ceq and γ, so the trim takes pump code 7 at four ratios at ss and
+code 0 at three at ff. The model's σe of 1.4 to 1.5 ps comes from the plant's period jitter of
+0.77 ps a cycle alone, with no detector-side noise.
 
 Interface for the PHY
 ---------------------
