@@ -103,27 +103,27 @@ to 0.4% (band 8 reached from band 7 or from band 3), because the switched bank c
 when their switch is off. The fit's frequencies carry that uncertainty, and the law is within
 0.42% of separate measurements of bands 3 and 8 at codes 0, 256, 768 and 1023 at tt.
 
-The fitted values of the committed files (``make corners`` on the blocks of the range redesign,
-schematic):
+The fitted values of the committed files (``make corners`` on the final blocks of this revision,
+with the 20 pF bias filter and the 112-fin pump, schematic):
 
 ===================================== =========== =========== ===========
 Quantity                              tt          ss          ff
 ===================================== =========== =========== ===========
-Range, band 15 code 0 to band 0 1023  1.88–5.54   1.39–4.30   2.63–6.95
+Range, band 15 code 0 to band 0 1023  1.88–5.53   1.39–4.30   2.63–6.94
 (GHz)
-Band and lock code of 4.0 GHz         3, 531.8    0, 650.2    8, 442.5
-γ at that code                        0.609       0.517       0.663
-Ceq at that code                      2321        2653        2130
+Band and lock code of 4.0 GHz         3, 533.6    0, 652.9    8, 443.0
+γ at that code                        0.608       0.518       0.661
+Ceq at that code                      2315        2656        2130
 DAC span, share of Ictl at mid-code   46.1%       45.5%       46.4%
-β_up / β_dn, pump code 0              0.213/0.209 0.205/0.205 0.217/0.210
-β_up / β_dn, pump code 7              0.307/0.298 0.300/0.267 0.314/0.304
-gp, pump codes 0 and 7                0.129/0.186 0.107/0.147 0.142/0.206
+β_up / β_dn, pump code 0              0.288/0.275 0.276/0.262 0.294/0.278
+β_up / β_dn, pump code 7              0.382/0.376 0.370/0.352 0.392/0.377
+gp, pump codes 0 and 7                0.160/0.214 0.132/0.176 0.175/0.232
 bb flip after 0 and after 1 (ps)      −0.46/−0.91 −1.12/−0.72 −0.21/−0.55
-pfd balance point (ps)                −0.46       −0.41       −0.43
-Detector offset in the model (ps)     −0.22       −0.51       0.05
+pfd balance point (ps)                −0.44       −0.38       −0.41
+Detector offset in the model (ps)     −0.25       −0.54       0.02
 pfd minimum pulse (ps)                33.9        45.1        26.9
-Ring drift at a fixed code (%/K)      0.004       −0.022      0.015
-Fit CPU (min)                         2.31        3.01        2.28
+Ring drift at a fixed code (%/K)      0.008       −0.025      0.016
+Fit CPU (min)                         2.73        2.81        2.70
 ===================================== =========== =========== ===========
 
 No ring deck needed the tightened tolerances at any corner of this revision. The DAC's table is
@@ -289,9 +289,9 @@ ramp, offset, phase_error)``         cycle (s, default 0.77 ps), ramp a temperat
 ``make model`` runs ``python3 -m model.phy`` at tt from ``model/corners/tt.json``: a cold start to
 lock and the first trim, printing the time to lock and to within 10 ps, the trimmed setting, the
 bandwidth and peaking there and both values of σe, and drawing the lock transient. Its run of this
-revision (model, tt, seed 1) settled within 10 ps after 1.84 µs, flagged lock after 2.45 µs and
-trimmed 8.26 µs later to pump code 4 and k = −9 with trim_at_limit clear, at 7.44 MHz and 0.30 dB,
-with σe 1.41 ps in the model and 1.74 ps self-measured.
+revision (model, tt, seed 1) settled within 10 ps after 1.70 µs, flagged lock after 2.45 µs and
+trimmed 8.26 µs later to pump code 2 and k = −9 with trim_at_limit clear, at 8.56 MHz and 0.25 dB,
+with σe 1.34 ps in the model and 1.51 ps self-measured.
 
 .. image:: plots/model_lock_tt.png
 
