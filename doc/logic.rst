@@ -149,7 +149,7 @@ fitted parameters of ``model/corners/tt.json``, and must be generated again when
 fitted again (a unit test fails while they differ). The generator takes γ and Ceq as means over the
 lock codes of ratios 12 to 16 in the bands the search picks, Ceq with the median LSB of the 32-code
 block around each lock code, and β of each pump code as the mean of its pulsed UP and DN shares.
-For the tt fit of this revision that gives γ = 0.619, Ceq = 2269 and β = 0.211 to 0.303.
+For the tt fit of this revision that gives γ = 0.617, Ceq = 2269 and β = 0.281 to 0.379.
 jitter_meter divides by the design β (0.233·1.0545^pcode), so the tables' scale carries the ratio of
 the pump's own β to it. τc and the ratio of σe to the
 ring's period jitter are measured on the loop's equations run per cycle (the proportional path as a
