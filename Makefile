@@ -24,13 +24,13 @@ loop-full: deps
 	mkdir -p build/loop-full
 	$(PYTHON) -m benches.loop --full --corner tt --folder build/loop-full | tee build/loop-full/result.txt
 
-model:
+model: deps
 	$(PYTHON) -m model.phy --plot doc/plots/model_lock_tt.png
 
-model-bench:
+model-bench: deps
 	$(PYTHON) -m model.speed
 
-corners:
+corners: deps
 	for corner in tt ss ff; do $(PYTHON) -m model.fit --corner $$corner --write || exit 1; done
 
 # tuning curves of the last signoff sim of the ring bench, both temperature ends of each corner
