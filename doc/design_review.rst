@@ -279,7 +279,9 @@ three corners and short runs of the ring and loop decks. The table carries its f
      - 100 ps steps, leading and lagging, judged on half their difference, with gp and the integral
        coefficient fitted to it within 20% of the model's.
      - Built: the loop bench's transistor runs with ±100 ps steps and the row model_agreement at
-       every corner.
+       every corner. In the last CI run the check caught a real gap at tt (integral coefficient 42%
+       above the model's after the pump's β was raised), so lock_tt is open (doc/failures.rst).
+       The loop runs at ff stop in the settle run and are open too.
    * - L15
      - serious
      - A 150-cycle settle run with 407 transistors and 288 start-up runs would take about 140 CPU

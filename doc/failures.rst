@@ -871,6 +871,25 @@ Integral coefficient 29% above the model at ff (open)
    while gp (0.1994 against 0.1967) and agreement (1.82%) were close. At tt ki was 1.504 against
    1.395 and at ss 0.821 against 0.814. The cause was not looked into.
 
+Integral coefficient 42% above the model at tt with the 112-fin pump (open)
+   In the clean-clone CI run of commit 600e4ea the settle run at tt locked (static error 0.205 ps)
+   and the transistor runs counted 16 in every cycle, with half differences of 100.0, 77.2, 59.0,
+   45.6, 34.4, 26.4, 19.7, 14.3, 10.9, 7.7 and 4.2 ps against 100.0, 77.6, 59.6, 46.3, 35.4, 27.4,
+   20.7, 15.5, 12.0, 8.7 and 5.7 ps in the model, and gp 0.2275 against 0.2241. The integral
+   coefficient fitted to them was 1.588 against 1.115 ps a code, outside the 20% check, so
+   lock_tt read 0. The pump's β had been raised to 0.28 at code 0 for the bandwidth at ss, which
+   took the bench's step from k = -3 to k = -4 and halved the integral path's share of the ten
+   cycles, so the fit rests on the last few picoseconds of the response. At ss the same bench gave
+   1.072 against 1.002. Whether the gap lies in the fit's conditioning or in the DAC's step at the
+   lock code was not found in this revision.
+
+Settle run stopped at ff on the final blocks (open)
+   In the clean-clone CI run of commit 600e4ea the settle run at ff stopped at 52.7 ns with
+   "timestep too small" and no node named, after a fit that ended normally (band 8, lock code
+   442.13). The same run had passed at ff before the pump's DN switch became a PMOS behind its own
+   inverter and the bias filter grew to 20 pF. Which of the two brings the stop was not isolated,
+   so the loop rows stay open at ff.
+
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
    are now raised by DC sweeps from the idle operating point.

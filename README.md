@@ -17,26 +17,77 @@ ref_in ──► ref_rx ──┬──────────────► p
                     └──► clk_log to the logic
 ```
 
-## Results
-
-RESULTS_TABLE
-
 ## Set-up
 
-Two commands set up and run everything on a fresh machine with the ASAP7 kit, ngspice, Icarus
-Verilog and signoff installed. The first runs the closed loop at the typical corner and prints the
-lock result. The second builds the device tables, runs the unit and logic tests and the whole
-sign-off, and prints the open items.
+The kit, ngspice, Icarus Verilog and `signoff` must be installed; `make` installs the Python packages
+of requirements.txt (numpy, matplotlib, pytest, cocotb, all from PyPI). Two commands set up and run
+everything on a fresh machine:
 
 ```
-make loop
+make model
 make test
 ```
 
+The first runs the loop model at tt from the committed parameters in model/corners/tt.json: a cold
+start to lock and the first trim, printing the lock time, the trimmed bandwidth and the jitter
+estimate, and drawing the lock transient into doc/plots/model_lock_tt.png. It takes a few seconds.
+The second builds the device tables, runs the unit tests and the whole sign-off, and prints the open
+items.
+
 `signoff` is a required tool. It is the project's sign-off command, and its last line is the verdict:
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list
-of open items in signoff/pending, which `make test` prints. CI runs `.ci/run`, which installs the
-Python packages of requirements.txt and calls `make test`.
+of open items in signoff/pending, which `make test` prints. CI runs `.ci/run`, which installs what it
+uses and calls `make test`.
+
+## Results
+
+The figures below come from the clean-clone CI run of commit 600e4ea (`bash .ci/run` with an empty
+HOME on this 8-core machine, 20 December 2026). It took 61.4 minutes of wall time, and the benches'
+own cpu_minutes add up to 346.2 minutes (ring 122.3, loop 116.5, model 40.3, phases 28.3, detector
+18.6, divider 10.2, glitch 7.2, logic 2.0, the fault's logic run 0.8). Both are over the 40 minutes
+and 180 CPU minutes planned; the ring bench's 48 start runs a corner and temperature and the loop's
+settle and transistor runs take most of it. Its verdict was SIGNOFF FAIL, because lock_tt, spe_loop
+and model_agreement were not yet on the open list; they stand there now with the figures of that run.
+Worst figure of each row at each corner (a range where the row has a lower and an upper limit):
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| band_low | ≤ 3.0 GHz | 2.276 | 2.293 | 2.775 | schematic, ring bench, -20 and 105 °C | met |
+| band_high | ≥ 4.0 GHz | 5.400 | 4.287 | 5.262 | schematic, ring bench, -20 and 105 °C | met |
+| band_overlap | ≥ 3% | 20.3 | 17.2 | 24.4 | schematic, ring bench, -20 and 105 °C | met |
+| drift_margin (project) | ≥ 1% | 3.49 | 3.39 | 3.51 | schematic, ring bench, -20 and 105 °C | met |
+| starts_from_rest (project) | ≥ 1 | 1 | 1 | 1 | schematic, ring bench, 16 seeds, -20 and 105 °C | met |
+| phase_spacing | ≤ 2.5 ps | 0.795 | 1.103 | 0.773 | schematic, phases bench, 16 seeds, 4.0 GHz | met |
+| duty_low | ≥ 48% | 49.48 | 49.39 | 49.20 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | met |
+| duty_high | ≤ 52% | 50.29 | 50.35 | 50.05 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | met |
+| ratio_glitch | ≥ 100 ps | 102.0 | 109.2 | 101.3 | schematic, glitch bench | met |
+| spe_detector | ≤ 5 ps | 1.98 | 2.33 | 2.01 | schematic, detector bench, 16 seeds | met |
+| pump_balance (project) | ≤ 10% | 4.81 | 5.21 | 6.55 | schematic, detector bench, 16 seeds | met |
+| divider_count | 0 | 0 | 0 | 0 | schematic, divider bench | met |
+| lock_tt | ≥ 1 | 0 | | | schematic, loop bench | missed: integral coefficient 42% above the model |
+| lock | ≥ 1 | 0 | 1 | none | schematic, loop bench | open: tt as lock_tt, ff settle run stopped |
+| spe_loop | ≤ 5 ps | 0.205 | 0.254 | none | schematic, loop bench, settle run | open at ff |
+| model_agreement | ≤ 20% | 2.01 | 0.63 | none | schematic, loop bench, transistor runs | open at ff |
+| power | ≤ 20 mW | 6.98 | | | schematic, loop bench, transistor runs | met |
+| bandwidth | 6 to 14 MHz | 7.86–11.33 | 6.53–9.17 | 8.70–12.65 | model fitted from the schematic, model bench | met |
+| peaking | ≤ 2 dB | 0.54 | 1.04 | 0.28 | model fitted from the schematic, model bench | met |
+| trim_time | ≤ 40 µs | 8.26 | 8.26 | 8.26 | model fitted from the schematic, model bench | met |
+| jitter | ≤ 4 ps | 0.95 | 0.88 | 1.23 | estimate from .noise and impulse sensitivity on the schematic, model bench | met |
+| cold_start | ≤ 4 µs | 2.02 | 2.16 | 1.77 | model fitted from the schematic, model bench | met |
+| relock | ≤ 4 µs | 2.69 | 1.56 | 2.66 | model fitted from the schematic, model bench | met |
+| logic_bench | 0 | 0 | | | RTL in Icarus around the model, logic bench | met |
+| logic_reset | 0 | 0 | | | RTL in Icarus, logic bench | met |
+| slack_slow, slack_fast, route_clean | | | | | flow | not built |
+
+The stretch rows of that run: jitter_stretch (≤ 3 ps) met at every corner; ref_spur not measured,
+because the transistor runs are a step response, not a settled lock. With doubled wire loads every
+_w2 row was met except spe_detector_w2 (5.57 ps at tt, 7.27 ps at ss, 3.22 ps at ff, against 5 ps).
+
+Figures from the model come from the sampled loop (model/loop.py with the logic of model/logic.py)
+whose parameters the model bench fits at the corner from the transistor blocks; figures from the
+schematic come from transistor simulations in ngspice. Every run is noiseless in transient, so the
+loop bench's estimator_j shows the deterministic limit cycle of the bang-bang path, not random jitter;
+the jitter row is an estimate from .noise and impulse sensitivity (doc/noise.rst).
 
 ## Blocks
 
@@ -50,9 +101,9 @@ the ideal resistors and capacitors scale with rscale and cscale of the corner.
 | pfd | vdd vss ref fb prst up dn | NAND phase-frequency detector with a reset delay, held in reset by prst |
 | cpump | vdd vss up dn pen irep vctl pcode0 pcode1 pcode2 | Sinks (up) or sources (dn) β·Ictl at vctl, unit current from irep, off while pen is low |
 | bbpd | vdd vss ref fb bb | Sampling bang-bang detector, ref sampled at the rising edge of fb |
-| idac | vdd vss nbias vctl irep code0 ... code9 | 10-bit current DAC sinking Ictl from vctl, with the 1:8 replica output irep |
-| bias | vdd vss en fast nbias | Resistor-defined reference with start-up, filtered nbias, fast bypasses the filter |
-| ring | vdd vss vctl band0 ... band3 ph0 ... ph7 | Four pseudo-differential stages on a PMOS header mirrored 1:4 from the diode at vctl, 4-bit capacitor bank |
+| idac | vdd vss nbias vctl irep code0 ... code9 | 10-bit current DAC sinking Ictl from vctl, span about 46% of Ictl at mid-code, with the 1:8 replica output irep |
+| bias | vdd vss en fast nbias | Reference with a nearly flat temperature law (a beta multiplier and a threshold-referenced loop summed 3:5), 20 pF filter on nbias, fast bypasses the filter |
+| ring | vdd vss vctl band0 ... band3 ph0 ... ph7 | Four pseudo-differential stages on a PMOS header mirrored from the diode at vctl, 4-bit capacitor bank |
 | phase_buf | vdd vss inp inn out | Switches at the crossing of (ph[k], ph[k+4]) and drives 30 fF |
 | div_buf | vdd vss inp inn out | phase_buf's input stage, feeding the prescaler from (ph0, ph4) |
 | presc23 | vdd vss clk mc out | TSPC dual-modulus 2/3 prescaler |
@@ -61,60 +112,92 @@ the ideal resistors and capacitors scale with rscale and cscale of the corner.
 Buses are written as numbered ports, LSB first. swallow has the output mc, which drives presc23's
 modulus input, added to the plan's port list, because the swallow counter decides the modulus.
 
-The logic is SystemVerilog in rtl/ on the reference clock.
+The logic is synthesisable SystemVerilog in rtl/ on the reference clock, with nelqa_logic as its top.
+doc/logic.rst gives its ports, sequence, register map and tests.
 
 | Module | Function |
 |---|---|
-| integral | Accumulator of 10 integer and 12 fractional bits, step ±2^k, bb retimed on the falling edge of the clock, first-order ΣΔ into the DAC code |
-| jitter_meter | Variance of the accumulator over a window (2048 cycles by default), taken within segments about each segment's mean, and the normalised estimate J = Var / (2^k·β) as a code |
+| sequencer | Start-up, band search, acquisition with step gearing, lock, trim and ratio change, the pump off in every count |
+| band_search | Binary band search against 66 counts at mid-code, and the one-band walk after a ratio change |
+| fb_counter | Gray-coded fb edge counter, captured on the falling edge of clk_ref |
+| lock_detect | Lock and loss of lock from cycle slips of the fb and reference counts |
+| integral | Accumulator of 10 integer and 12 fractional bits, step ±2^k, bb retimed on the falling edge, first-order ΣΔ into the DAC code |
+| jitter_meter | Variance of the accumulator about each segment's line (mean and slope removed), and J = Var / (2^k·β) |
+| trim | σe from J, choice of pump code and k, trim_done and trim_at_limit |
+| registers | 8-bit register port with the settings, overrides, status and the jitter estimate |
 
-## Loop bench
+## Benches
 
-`benches/loop.py` is the command of the sign-off bench `loop`. It reads the corner's header and
-netlist from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), or builds its own from spice/ when run by
-hand. It first measures the ring with its real loads (DAC, bias, pump, eight phase buffers into 30 fF,
-div_buf and its three dummies, prescaler) at four bands and three codes, and interpolates the lock code
-for N = 16. The whole transistor deck then runs twice from that code. The first pass holds the pump
-off and gives the loop's own frequency and the phase of fb, which refines the code. The second pass
-starts with fb lagging the reference by 60 ps and runs 48 reference cycles after the hold.
+Every bench is a command bench of signoff/nelqa.toml, its script beside its deck in benches/ (the model
+bench in model/). Each reads the corner from signoff ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) or builds its
+own header and netlist from spice/ when run by hand, draws the mismatch of seeds 1 to 16 itself where
+its rows ask for it, and prints its own cpu_minutes.
 
-In both passes the logic acts through d_cosim (Icarus): `benches/loop_logic.sv` holds the pump off
-(pen low) and the PFD in reset (prst high) for six reference cycles, then runs integral.sv at k = -6
-and jitter_meter.sv over 32-cycle windows. The code, pen and prst reach the blocks through real
-inverters on their own supply. The reference enters ref_rx through 200 Ω with 25 ps edges, and the
-run starts after the bias wait, with the bias filter settled and its bypass open. The ring is started
-from a running state (.ic on its phases) so that both passes start it alike.
+| Bench | Runs at | Rows |
+|---|---|---|
+| ring | tt, ss, ff at -20 and 105 °C, wscale 1 and 2 | band_low, band_high, band_overlap, drift_margin, starts_from_rest |
+| phases | tt, ss, ff at 3.0 and 4.0 GHz, 16 seeds | phase_spacing, duty_low, duty_high |
+| glitch | tt, ss, ff | ratio_glitch |
+| detector | tt, ss, ff, 16 seeds | spe_detector, pump_balance |
+| divider | tt, ss, ff | divider_count |
+| loop | tt, ss, ff | lock_tt, lock, spe_loop, model_agreement, power |
+| model | tt, ss, ff | bandwidth, peaking, trim_time, jitter, cold_start, relock |
+| logic | once | logic_bench, logic_reset |
 
-The bench prints:
+The loop bench runs the specification's two runs at each corner. The settle run closes the loop with
+the ring and divider behavioural, fitted at the corner, and every other block but the phase buffers
+as transistors, with the logic acting through d_cosim (Icarus). It starts 0.5% off the lock code with
+k = +2 geared down and a 60 ps phase error, and must settle and hold within 10 ps for 32 reference
+cycles. Two runs of ten reference cycles on all transistors then start in lock with a 100 ps step,
+leading in one and lagging in the other, and are judged on half their difference: N ring cycles in
+every cycle, a correction of the right sign, and gp and the integral coefficient within 20% of the
+model's. locked needs both runs. doc/loop_bringup.rst records the runs, the CPU split and the last
+run of the whole loop on transistors (`make loop-full`).
 
-| Figure | Meaning |
+![settle run at tt](doc/plots/loop_settle_tt.png)
+
+A planted fault, tests/faults/integral_freeze.patch, freezes the integral path in rtl/integral.sv; the
+logic bench catches it (signoff's fault integral_freeze).
+
+## Loop model
+
+The model is the PHY's daily tool. It runs the loop a reference cycle at a time from a corner's fitted
+parameters, with the logic written out register for register, and needs no simulator:
+
+```python
+from model import phy
+
+loop = phy.Loop("tt", seed=3)
+trace = loop.run(4000)
+print(trace.lock_cycle() * 4e-9, trace.phase_error[-1], trace.code[-1])
+loop.write(phy.RATIO, 12)
+```
+
+`make corners` fits tt, ss and ff again from the transistor blocks and writes model/corners/*.json.
+`make model-bench` prints the model's reference cycles a CPU second beside the transistor loop's cost.
+doc/model.rst describes the fit, the sampled loop and its results.
+
+## Make targets
+
+| Target | Action |
 |---|---|
-| locked | 1 when the last 32 cycles all count 16 ring periods and lie within 10 ps |
-| static_phase_error_ps | Magnitude of the mean phase error over those 32 cycles, at the detector inputs |
-| power_mw | Mean power of the vdda supply (analog blocks and phase buffers) over those cycles |
-| estimator_j | The jitter meter's J of its last window. The run is noiseless, so J shows the deterministic limit cycle of the bang-bang path, not random jitter |
-| settle_cycles | First cycle after the hold from which every error lies within 10 ps |
-| lock_band, lock_code | Band and mean DAC code of the run |
-| cpu_minutes | CPU time of the bench's ngspice runs |
-
-It also saves `loop_phase_error.png` (phase error per reference cycle) in its run folder, which
-`make loop` copies to doc/plots/loop_phase_error_tt.png.
-
-![phase error per reference cycle at tt](doc/plots/loop_phase_error_tt.png)
-
-The loop bench takes CPU_TIME at tt, over the 30 minutes that the specification allows a closed-loop
-run at one corner. The two-run method (settling with behavioural oscillator and dividers fitted at
-the corner, and ten cycles on transistors started in lock) is the remedy, and is listed in
-signoff/pending. The bring-up of the loop, from behavioural stand-ins to transistors, is in
-doc/loop_bringup.rst.
+| model | The loop model at tt from the committed parameters, with its lock transient |
+| test | Device tables, unit tests and the whole sign-off, then the open items |
+| tables | Device tables of the kit's transistors at tt, ss and ff |
+| corners | Fit of the model's parameters at tt, ss and ff from the transistor blocks |
+| loop | The loop bench at tt under signoff sim, and its settle plot |
+| loop-full | The whole loop on transistors at tt, 64 reference cycles (about an hour of CPU) |
+| model-bench | The model's speed against the transistor loop |
+| ring-plots | Tuning curves from the last signoff sim of the ring bench |
 
 ## Documents
 
 | Document | Content |
 |---|---|
-| doc/design_review.rst | Faults found in the plan before design, their fixes and the tests that cover them |
-| doc/failures.rst | Design failures met while designing the blocks, with their causes and fixes |
-| doc/loop_bringup.rst | The loop closed on behavioural stand-ins and the swaps to transistors |
+| doc/design_review.rst | Faults found in the plan and in the first loop, their fixes and the tests or runs that cover them |
+| doc/failures.rst | Design failures met while designing the blocks and benches, with their causes and fixes |
+| doc/loop_bringup.rst | The loop bench's runs, its CPU, and the whole loop on transistors |
+| doc/model.rst | The fitted loop model, its benches and the PHY interface |
+| doc/noise.rst | Phase noise by source and the integrated jitter estimate |
+| doc/logic.rst | The logic, its register map and its tests |
 | doc/cosim.rst | How the logic is compiled and run inside ngspice |
-
-The Python packages are numpy, matplotlib and pytest, all served by PyPI.
