@@ -542,12 +542,13 @@ def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeyp
         assert "v(xbuf0.latchp)=0.6" in decks[2] and "gminsteps=20" in decks[2]
 
 
-def test_first_start_holds_the_off_bank_nodes(tmp_path, monkeypatch):
+def failing_runs(monkeypatch, failures):
+    """ngspice stand-in whose first runs fail at the operating point; returns the decks it was given."""
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        if len(decks) < 3:
+        if len(decks) <= failures:
             (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
             raise phases_bench.ngspice.SimulationFailed("failed")
         (folder / f"{name}.raw").write_text("")
@@ -555,6 +556,11 @@ def test_first_start_holds_the_off_bank_nodes(tmp_path, monkeypatch):
 
     monkeypatch.setattr(phases_bench.ngspice, "run", run)
     monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    return decks
+
+
+def test_first_start_holds_the_off_bank_nodes(tmp_path, monkeypatch):
+    decks = failing_runs(monkeypatch, 2)
     bench = fake_bench(tmp_path)
     bench.blocks.banks = phases_bench.bank_nodes(BANK_RING, 2)
     bench.state_band = 1
@@ -634,18 +640,7 @@ def test_seed_out_of_reach_fails_after_one_run():
 
 
 def test_the_stepping_that_worked_leads_the_next_run(tmp_path, monkeypatch):
-    decks = []
-
-    def run(text, folder, name):
-        decks.append(text)
-        if len(decks) == 1:
-            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
-            raise phases_bench.ngspice.SimulationFailed("failed")
-        (folder / f"{name}.raw").write_text("")
-        return ""
-
-    monkeypatch.setattr(phases_bench.ngspice, "run", run)
-    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    decks = failing_runs(monkeypatch, 1)
     bench = fake_bench(tmp_path)
     state = {"ph0": 0.4, "ph4": 0.01}
     bench.simulate("first", ["xring vdd 0 ring"], 1e-9, state=state)
