@@ -1061,7 +1061,11 @@ Fit's DAC sweep stopped at code 0
    sweep at 1e-5 on KLU stopped at code 506. The committed corner files were fitted with the DAC
    decks at 1e-5 on KLU, whose sweeps meet code 0 but not code 506. The DAC decks now solve at 1e-6
    on Sparse, and the corner fit's DAC table from them agrees with the committed files within 0.001
-   LSB at tt, ss and ff.
+   LSB at tt, ss and ff. With the 20 pF bias the model bench's DC sweeps of the upper and lower bits
+   stopped again (at code 538 at tt), and on KLU one code in about a hundred had no operating point
+   even when solved alone, so the model's table and the few points of the loop's fit are now one
+   operating point a code on Sparse (257 codes took 88 s at tt). The loop's 257-code table keeps the
+   eighth-code sweep with the bits ramped between codes, which ran at every corner in the last CI run.
 
 Bandwidth under 6 MHz after the range redesign
    With the fitted β of 0.211 at pump code 0 (0.233 planned) and γ of 0.61 to 0.63 at tt, 0.52 to 0.54
