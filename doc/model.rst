@@ -208,43 +208,42 @@ few seconds of Python.
 Results
 -------
 
-The runs below are ``signoff sim signoff/nelqa.toml model --corner X -j 1`` at commit fb4336a,
-each with its own fit of the blocks of this revision. Every figure is from the model, with the
-model's parameters fitted from the schematic blocks, and jitter_ps is an estimate from .noise and
-impulse sensitivity on the schematic.
+The runs below are ``signoff sim signoff/nelqa.toml model -j 6`` at commit 97b1310, each corner
+with its own fit of the final blocks (20 pF bias filter, 112-fin pump). The model code and blocks are
+those of the clean-clone CI run of commit 600e4ea, which printed the same row figures. Every figure
+is from the model, with the model's parameters fitted from the schematic blocks, and jitter_ps is an
+estimate from .noise and impulse sensitivity on the schematic.
 
 ================================ ============= ============= =============
 Figure                           tt            ss            ff
 ================================ ============= ============= =============
-bw_mhz, 40 lines (6 to 14)       6.27–9.54     5.42–7.96,    7.02–10.73
-                                               10 below 6
-peaking_db, 40 lines (≤ 2)       0.10–0.40     0.23–0.82     0.10–0.37
+bw_mhz, 40 lines (6 to 14)       7.86–11.33    6.53–9.17     8.70–12.65
+peaking_db, 40 lines (≤ 2)       0.16–0.54     0.34–1.04     0.09–0.28
 trim_us, 5 lines (≤ 40)          8.26          8.26          8.26
-coldstart_us, 32 lines (≤ 4)     1.67–2.07     1.74–2.39     1.66–1.85
-relock_us, 20 lines (≤ 4)        0.90–2.70     0.67–1.66     0.74–2.69
-jitter_ps (≤ 4)                  1.089         0.984         1.341
-Trimmed pump code                1, 5, 2, 0, 6 5, 7, 7, 7, 7 0, 1, 0, 0, 2
-Trimmed k                        −10, −9, −9,  −9, −8, −8,   −10, −10, −10,
-                                 −10, −9       −8, −8        −10, −9
+coldstart_us, 32 lines (≤ 4)     1.61–2.02     1.61–2.16     1.62–1.77
+relock_us, 20 lines (≤ 4)        0.86–2.69     0.64–1.56     0.66–2.66
+jitter_ps (≤ 4)                  0.947         0.876         1.227
+Trimmed pump code                0, 3, 0, 0, 4 3, 7, 5, 7, 7 0, 0, 0, 0, 1
+Trimmed k                        −9, −8, −9,   −8, −8, −8,   −10, −9, −9,
+                                 −9, −8        −8, −7        −9, −9
 trim_at_limit                    clear         clear         clear
-σe in the model (ps)             1.36–1.50     1.37–1.44     1.45–1.48
-σe self-measured (ps)            1.33–1.89     1.84–2.70     1.04–1.54
-cpu_minutes                      4.89          4.68          4.60
+σe in the model (ps)             1.32–1.41     1.30–1.41     1.34–1.37
+σe self-measured (ps)            1.25–1.70     1.66–2.50     0.94–1.50
+cpu_minutes                      4.91          5.22          4.76
 ================================ ============= ============= =============
 
 Trimmed settings are listed for ratios 12 to 16 in order. With doubled wire loads (wscale 2, the
-stretch rows) the same runs gave bw_mhz from 6.26 (tt), 5.34 (ss) and 7.01 MHz (ff), coldstart_us
-up to 2.02, 2.51 and 1.87, relock_us up to 2.54, 2.01 and 2.84, and jitter_ps of 1.114,
-0.984 and 1.313 ps.
+stretch rows) the same runs gave bw_mhz from 7.84 (tt), 6.44 (ss) and 8.70 MHz (ff), coldstart_us
+up to 2.03, 2.36 and 1.75, relock_us up to 2.48, 2.11 and 2.66, and jitter_ps of 0.944, 0.878 and
+1.278 ps.
 
-The bandwidth misses 6 MHz at the lowest pump codes at ss, where γ at the lock codes is about 0.52
-and gp falls with it. A larger pump source that would lift it fails the pump's balance at ss
-(doc/failures.rst). The acquisition raises its step again at each cycle slip (doc/logic.rst), which
-brought the cold start and relock at ss that had not locked within their limits to 2.39 and 1.66 µs.
+The acquisition raises its step again at each cycle slip (doc/logic.rst), which brought the cold
+start and relock at ss that had not locked within their limits inside them. The pump's β of 0.28 at
+code 0 keeps every line at ss above 6 MHz (doc/failures.rst).
 
 The trim's tables come from the fit at tt (doc/logic.rst). At ss the self-measured σe reads high and
-at ff low, with the corners' own Ceq and γ, so the trim takes pump code 7 at four ratios at ss and
-code 0 at three at ff. The model's σe of 1.4 to 1.5 ps comes from the plant's period jitter of
+at ff low, with the corners' own Ceq and γ, so the trim takes pump code 7 at three ratios at ss and
+code 0 at four at ff. The model's σe of 1.4 to 1.5 ps comes from the plant's period jitter of
 0.77 ps a cycle alone, with no detector-side noise.
 
 Interface for the PHY
