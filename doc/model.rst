@@ -243,7 +243,7 @@ code 0 keeps every line at ss above 6 MHz (doc/failures.rst).
 
 The trim's tables come from the fit at tt (doc/logic.rst). At ss the self-measured σe reads high and
 at ff low, with the corners' own Ceq and γ, so the trim takes pump code 7 at three ratios at ss and
-code 0 at four at ff. The model's σe of 1.4 to 1.5 ps comes from the plant's period jitter of
+code 0 at four at ff. The model's σe of 1.3 to 1.4 ps comes from the plant's period jitter of
 0.77 ps a cycle alone, with no detector-side noise.
 
 Interface for the PHY
