@@ -138,7 +138,29 @@ was 0.1994 against 0.1967 and agreement 1.82%, but ki was 1.599 ps a code agains
 model, 29% above it, so the bench's check of the coefficients would fail and locked would read 0
 at ff. Its cause was not looked into.
 
-The plot below is the settle run at tt in the table.
+The blocks changed after those runs: the bias filter grew to 20 pF with its core sized for
+matching, and the pump's DN switch became a PMOS behind its own inverter with a 112-fin source and
+sink (β 0.28 at pump code 0). The clean-clone CI run of commit 600e4ea then gave, from the same
+bench:
+
+=========== =========================================== ========================== ========================== ==============
+Run         Figure or check                             tt                         ss                         ff
+=========== =========================================== ========================== ========================== ==============
+fit         band, predicted lock code                   3, 533.32                  0, 655.64                  8, 442.13
+settle      static_phase_error_ps, locked               0.205, 1                   0.254, 1                   stopped
+settle      estimator_j                                 1.6719                     2.0938                     stopped
+transistors k                                           -4                         (as printed in its log)    (not run)
+transistors gp (model)                                  0.2275 (0.2241)            0.1835 (0.1831)            (not run)
+transistors ki in ps a code (model)                     1.588 (1.115)              1.072 (1.002)              (not run)
+transistors agreement_pct, power_mw                     2.01, 6.984                0.63, 5.753                (not run)
+both        locked                                      0                          1                          no figure
+both        cpu_minutes                                 56.02                      53.66                      6.83, stopped
+=========== =========================================== ========================== ========================== ==============
+
+At tt the coefficients' check failed on ki (42% above the model) while every other check held, and
+at ff the settle run stopped with "timestep too small" at 52.7 ns (doc/failures.rst, loop bench).
+
+The plot below is the settle run at tt of commit 3ebf47e in the first table.
 
 .. image:: plots/loop_settle_tt.png
 
