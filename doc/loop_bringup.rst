@@ -149,7 +149,7 @@ Run         Figure or check                             tt                      
 fit         band, predicted lock code                   3, 533.32                  0, 655.64                  8, 442.13
 settle      static_phase_error_ps, locked               0.205, 1                   0.254, 1                   stopped
 settle      estimator_j                                 1.6719                     2.0938                     stopped
-transistors k                                           -4                         not recorded              (not run)
+transistors k                                           -4                         not recorded               (not run)
 transistors gp (model)                                  0.2275 (0.2241)            0.1835 (0.1831)            (not run)
 transistors ki in ps a code (model)                     1.588 (1.115)              1.072 (1.002)              (not run)
 transistors agreement_pct, power_mw                     2.01, 6.984                0.63, 5.753                (not run)
