@@ -6,6 +6,7 @@ import math
 import os
 import resource
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -46,7 +47,7 @@ def microseconds(cycles):
     return cycles * TREF * 1e6
 
 
-def jitter_estimate(folder, parameters, setting):
+def jitter_estimate(folder, parameters, setting, spent=None):
     """Integrated jitter in ps from model/noise.py, which runs its own .noise and ISF decks."""
     try:
         noise = importlib.import_module("model.noise")
@@ -57,7 +58,7 @@ def jitter_estimate(folder, parameters, setting):
     if not hasattr(noise, "jitter_ps"):
         raise NoiseEstimateMissing("model/noise.py has no jitter_ps(folder, parameters, setting)")
     try:
-        return noise.jitter_ps(folder, parameters, setting)
+        return noise.jitter_ps(folder, parameters, setting, spent)
     except (noise.NoiseError, noise.noise_decks.DeckError) as failure:
         raise ModelError(f"the noise estimate stopped: {failure}") from None
 
@@ -155,36 +156,84 @@ def fit(corner, folder):
     print("fit: cpu seconds " + ", ".join(f"{stage} {seconds}" for stage, seconds in extras["cpu_seconds"].items()))
     if "tightened" in parameters.runs:
         print(f"fit: {parameters.runs['tightened']}")
-    return parameters
+    return parameters, extras
 
 
-def report(parameters, folder, seed=1):
+class Clock:
+    """Python's own CPU and wall time, which cpu_minutes (ngspice children alone) leaves out."""
+
+    def __init__(self):
+        self.cpu = 0.0
+        self.wall = 0.0
+
+    def __enter__(self):
+        self.started = (time.process_time(), time.perf_counter())
+        return self
+
+    def __exit__(self, *failure):
+        self.cpu += time.process_time() - self.started[0]
+        self.wall += time.perf_counter() - self.started[1]
+
+
+def report(parameters, folder, seed=1, wire_load_run=False, spent=None):
+    """Model runs and the noise estimate.
+
+    A run at doubled wire loads feeds only the rows bandwidth_w2 and jitter_w2, so it prints bw_mhz and
+    jitter_ps alone and leaves out the cold starts and relocks.
+    """
     corner = parameters.corner
+    spent = {} if spent is None else spent
+    clock = Clock()
     print(f"model runs at {corner}: the sampled loop with the logic of model/logic.py, ring-side period jitter "
           f"{PERIOD_JITTER * 1e12:.2f} ps a cycle, no detector-side noise")
 
     print(f"trim and peaking runs: a ramp of {RAMP_KELVIN_PER_SECOND / 1e3:.0f} C a millisecond from reset, "
           f"sigma_e over {SIGMA_CYCLES} cycles after trim_done")
-    runs = [trim_run(parameters, ratio, seed + ratio) for ratio in RATIOS]
+    with clock:
+        runs = [trim_run(parameters, ratio, seed + ratio) for ratio in RATIOS]
     for run in runs:
         limit = "set" if run.at_limit else "clear"
         print(f"ratio {run.ratio}: lock flag after {run.lock} cycles, trim_done {run.trim} cycles later, band "
               f"{run.band} code {run.code:.1f}, trimmed k {run.k} pump code {run.pcode}, trim_at_limit {limit}, "
               f"sigma_e {run.sigma * 1e12:.3f} ps in the model and {run.estimate * 1e12:.3f} ps self-measured, "
               f"lock {'held' if run.held else 'lost'}")
-    for run in runs:
-        if run.lock is None or run.trim is None:
-            print(f"ratio {run.ratio}: no trim within the run, so trim_us is the run's length")
-            print(f"trim_us = {microseconds(LOCK_LIMIT + TRIM_LIMIT):.2f}")
-        else:
-            print(f"trim_us = {microseconds(run.trim):.2f}")
+    if not wire_load_run:
+        for run in runs:
+            if run.lock is None or run.trim is None:
+                print(f"ratio {run.ratio}: no trim within the run, so trim_us is the run's length")
+                print(f"trim_us = {microseconds(LOCK_LIMIT + TRIM_LIMIT):.2f}")
+            else:
+                print(f"trim_us = {microseconds(run.trim):.2f}")
     for run in runs:
         for pcode in PUMP_CODES:
             bandwidth, peaking = loop_response(parameters, run, pcode)
             print(f"ratio {run.ratio}, pump code {pcode}, k {run.k}, sigma_e {run.sigma * 1e12:.3f} ps")
             print(f"bw_mhz = {bandwidth / 1e6:.3f}")
-            print(f"peaking_db = {peaking:.3f}")
+            if not wire_load_run:
+                print(f"peaking_db = {peaking:.3f}")
 
+    if wire_load_run:
+        print("wire loads off the corner's own: cold start and relock are not run, their rows being judged at the "
+              "corner's own loads")
+    else:
+        with clock:
+            cold_starts(parameters, seed)
+            relocks(parameters, seed)
+
+    top = runs[-1]
+    try:
+        jitter = jitter_estimate(folder, parameters, {"band": top.band, "code": top.code, "k": top.k,
+                                                      "pcode": top.pcode, "sigma": top.sigma}, spent)
+    except NoiseEstimateMissing as missing:
+        print(f"jitter_ps is not printed: {missing}", file=sys.stderr)
+        print(f"jitter_ps is not printed: {missing}")
+    else:
+        print(f"jitter at {TARGET_RATIO * REFERENCE / 1e9:.1f} GHz from model/noise.py at the trimmed setting")
+        print(f"jitter_ps = {jitter:.3f}")
+    return clock
+
+
+def cold_starts(parameters, seed):
     band = search_band([parameters.frequency(each, 512) for each in sorted(parameters.rings)],
                        TARGET_RATIO * REFERENCE)
     offsets = target_offsets(parameters, band)
@@ -202,6 +251,8 @@ def report(parameters, folder, seed=1):
             print(f"target {index}: ring +{offset * 100:.2f}%, band {outputs.band}, code {outputs.code}")
             print(f"coldstart_us = {microseconds(settled):.3f}")
 
+
+def relocks(parameters, seed):
     print("relock: every ordered pair of ratios, each from a cold start locked at the first ratio")
     for index, (old, new) in enumerate((old, new) for old in RATIOS for new in RATIOS if old != new):
         settled, reason = relock(parameters, old, new, seed + 200 + index)
@@ -212,16 +263,18 @@ def report(parameters, folder, seed=1):
             print(f"ratio {old} to {new}")
             print(f"relock_us = {microseconds(settled):.3f}")
 
-    top = runs[-1]
-    try:
-        jitter = jitter_estimate(folder, parameters, {"band": top.band, "code": top.code, "k": top.k,
-                                                      "pcode": top.pcode, "sigma": top.sigma})
-    except NoiseEstimateMissing as missing:
-        print(f"jitter_ps is not printed: {missing}", file=sys.stderr)
-        print(f"jitter_ps is not printed: {missing}")
-    else:
-        print(f"jitter at {TARGET_RATIO * REFERENCE / 1e9:.1f} GHz from model/noise.py at the trimmed setting")
-        print(f"jitter_ps = {jitter:.3f}")
+
+def cpu_split(fitted, noise, clock):
+    """One line of ngspice CPU minutes by part, and Python's own time in the model runs."""
+    kicks = noise.get("kicks", 0.0)
+    decks = {name: seconds for name, seconds in noise.items() if name != "kicks"}
+    parts = [f"fit {name} {seconds / 60:.2f}" for name, seconds in fitted.items()]
+    parts += [f"noise decks {sum(decks.values()) / 60:.2f} ("
+              + ", ".join(f"{name} {seconds / 60:.2f}" for name, seconds in decks.items()) + ")",
+              f"impulse-sensitivity kicks {kicks / 60:.2f}",
+              f"model loop runs 0 (no ngspice; Python {clock.cpu / 60:.2f} CPU and {clock.wall / 60:.2f} wall minutes, "
+              "not in cpu_minutes)"]
+    print("cpu split (minutes): " + ", ".join(parts))
 
 
 def cpu():
@@ -240,10 +293,22 @@ def main():
     if args.parameters:
         parameters = Parameters.load(args.parameters)
         print(f"no fit: the model runs on {args.parameters} ({parameters.generated})")
+        fitted, wscale = {}, float(os.environ.get("SIGNOFF_WSCALE") or own_wscale(args.corner))
     else:
-        parameters = fit(args.corner, folder / "fit")
-    report(parameters, folder)
+        parameters, extras = fit(args.corner, folder / "fit")
+        fitted, wscale = extras["cpu_seconds"], extras["wscale"]
+    wire_load_run = not math.isclose(wscale, own_wscale(args.corner))
+    if wire_load_run:
+        print(f"wire loads at {wscale:g} times the corner's own: this run prints the figures of bandwidth_w2 and "
+              "jitter_w2 alone")
+    noise = {}
+    clock = report(parameters, folder, wire_load_run=wire_load_run, spent=noise)
+    cpu_split(fitted, noise, clock)
     print(f"cpu_minutes = {cpu() / 60:.2f}")
+
+
+def own_wscale(corner):
+    return float(ngspice.corners()[corner].get("params", {}).get("wscale", 1.0))
 
 
 if __name__ == "__main__":

@@ -21,7 +21,9 @@ BAND = (10e3, 100e6)
 STEP = 1.999e-12
 FALLBACK_STEPS = (1.499e-12, 0.999e-12)
 PHASES = 8
-KICKS = 20
+# 12 kicks gave jitter_ps within 0.1% of 20 at tt for 2/3 of the run; with 8 or 10 the kicks of one
+# sign leave gaps of a quarter cycle, or hit only five phases
+KICKS = 12
 KICK_SPACING = 1.5
 KICK_SETTLE = 1.0
 KICK_WIDTH = 4e-12
@@ -298,6 +300,11 @@ def split_flicker(frequencies, spectrum, top):
 
 # simulation runs
 
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 class Runner:
     """Decks of one corner in one folder, with the blocks written once."""
 
@@ -315,11 +322,15 @@ class Runner:
         self.vdd = float(supply)
         self.step = STEP
         self.notes = []
+        self.cpu = {}
 
     def run(self, name, title, lines, control):
         deck = noise_decks.prelude(title, self.header) + lines + [".control"] + control + [".endc", ".end"]
-        log = ngspice.run("\n".join(deck) + "\n", self.folder, name)
-        return log
+        start = children_cpu()
+        try:
+            return ngspice.run("\n".join(deck) + "\n", self.folder, name)
+        finally:
+            self.cpu[name] = self.cpu.get(name, 0.0) + children_cpu() - start
 
     def transient(self, name, title, lines, stop, vectors, initial=True):
         extra = [noise_decks.running_state()] if initial else []
@@ -563,10 +574,11 @@ def ring_noise(runner, setting, ring, pump_code=0):
             "control": (frequencies, control_total), "pump": (frequencies, pump)}
 
 
-RECEIVER_KICKS = 6
+# the reference path gives under 0.1% of the jitter's variance, so a few kicks and instants do
+RECEIVER_KICKS = 3
 RECEIVER_CHARGE = 0.02e-15
 RECEIVER_WIDTH = 2e-12
-RECEIVER_POINTS = 10
+RECEIVER_POINTS = 5
 
 
 def _transition(time, voltage, start, vdd):
@@ -738,24 +750,26 @@ def sources_from(ring, ringside, receiver, fref=FREF, pulse=PULSE):
 
 
 def estimate(header, netlist, gp, integral, fref=FREF, folder=None, pump_code=0, pulse=PULSE, delay=DELAY,
-             target=TARGET, kicks=KICKS):
+             target=TARGET, kicks=KICKS, setting=None):
     """Jitter estimate of the locked loop at one corner: runs the ring, receiver and fixtures, then the loop.
 
     header and netlist are signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST texts (or benchlib.ngspice.header and
-    the block files); gp and integral are the loop's proportional gain and integral coefficient.
+    the block files); gp and integral are the loop's proportional gain and integral coefficient. Without a
+    setting (band, code and predicted frequency) a search run finds the band and code for target.
     """
     check_stable(gp, integral, delay)
     runner = Runner(header, netlist, folder or ngspice.ROOT / "build" / "noise")
-    setting = find_setting(runner, target)
+    setting = setting or find_setting(runner, target)
     ring = ring_sensitivity(runner, setting, kicks)
     return _finish(runner, setting, ring, gp, integral, pump_code, fref, pulse, delay)
 
 
-def jitter_ps(folder, parameters, setting):
+def jitter_ps(folder, parameters, setting, spent=None):
     """Estimate in ps at the model's trimmed setting, for the model bench.
 
     setting holds the band, mean code, k, pump code and tracking error sigma of the model's run at
-    4.0 GHz; gp and the integral coefficient follow from the fitted parameters there.
+    4.0 GHz; gp and the integral coefficient follow from the fitted parameters there. The ring runs at
+    that band and code, so no search run is needed. spent, a dict, receives the CPU seconds of each run.
     """
     from model import transfer
 
@@ -767,8 +781,11 @@ def jitter_ps(folder, parameters, setting):
     gp = sum(parameters.gp(band, code, pcode)) / 2
     integral = transfer.integral_coefficient(setting["k"], parameters.gamma(band, code), parameters.ceq(code),
                                              setting["sigma"], parameters.tref)
+    ring = Setting(band, code, parameters.frequency(band, code), {})
     result = estimate(header, netlist, gp, integral, fref=1 / parameters.tref, folder=Path(folder) / "noise",
-                      pump_code=pcode)
+                      pump_code=pcode, setting=ring)
+    if spent is not None:
+        spent.update(result.get("cpu", {}))
     for note in result["notes"]:
         print(note)
     print(f"noise estimate: gp {gp:.4f}, integral coefficient {integral:.3e}, ring at "
@@ -889,7 +906,7 @@ def _finish(runner, setting, ring, gp, integral, pump_code, fref=FREF, pulse=PUL
              sorted(budget.jitter.items(), key=lambda item: -item[1])]
     return {"jitter_ps": budget.total * 1e12, "table": table, "budget": budget, "setting": setting, "ring": ring,
             "ringside": ringside, "receiver": receiver, "carrier": 1 / ring.period, "sources": sources,
-            "notes": runner.notes}
+            "notes": runner.notes, "cpu": dict(runner.cpu)}
 
 
 if __name__ == "__main__":

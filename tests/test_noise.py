@@ -353,17 +353,22 @@ def _parameters(gamma=0.6, beta=0.25):
 def test_jitter_ps_passes_the_model_setting_to_the_estimate(monkeypatch, tmp_path):
     seen = {}
 
-    def fake(header, netlist, gp, integral, fref, folder, pump_code):
-        seen.update(gp=gp, integral=integral, fref=fref, folder=folder, pump_code=pump_code)
+    def fake(header, netlist, gp, integral, fref, folder, pump_code, setting):
+        seen.update(gp=gp, integral=integral, fref=fref, folder=folder, pump_code=pump_code, setting=setting)
         return {"jitter_ps": 2.5, "notes": [], "carrier": 4e9, "budget": noise.Budget(None, {}, {}, 0.0, 1e-12),
-                "table": []}
+                "table": [], "cpu": {"kicks": 60.0, "ringnoise": 12.0}}
 
     monkeypatch.setattr(noise, "estimate", fake)
     monkeypatch.setattr(noise.ngspice, "signoff_header", lambda: "* header")
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     parameters = _parameters()
     setting = {"band": 3, "code": 512.4, "k": -7, "pcode": 2, "sigma": 1.5e-12}
-    assert noise.jitter_ps(tmp_path, parameters, setting) == 2.5
+    spent = {}
+    assert noise.jitter_ps(tmp_path, parameters, setting, spent) == 2.5
+    assert spent == {"kicks": 60.0, "ringnoise": 12.0}
+    ring = seen["setting"]
+    assert (ring.band, ring.code) == (3, 512)
+    assert ring.predicted == pytest.approx(parameters.frequency(3, 512))
     lagging, leading = parameters.gp(3, 512, 2)
     assert seen["gp"] == pytest.approx((lagging + leading) / 2)
     assert 0.14 < seen["gp"] < 0.16
@@ -378,3 +383,41 @@ def test_jitter_ps_fails_without_the_tracking_error(tmp_path):
     setting = {"band": 3, "code": 512, "k": -7, "pcode": 2}
     with pytest.raises(KeyError):
         noise.jitter_ps(tmp_path, _parameters(), setting)
+
+
+def test_a_given_setting_skips_the_search(monkeypatch, tmp_path):
+    def no_search(*args, **kwargs):
+        raise AssertionError("the search ran although a setting was given")
+
+    used = {}
+    monkeypatch.setattr(noise, "find_setting", no_search)
+    monkeypatch.setattr(noise, "ring_sensitivity", lambda runner, setting, kicks: used.setdefault("ring", setting))
+    monkeypatch.setattr(noise, "_finish", lambda runner, setting, ring, *rest: {"setting": setting})
+    given = noise.Setting(4, 300, 4.01e9, {})
+    result = noise.estimate(".param vdd=0.7\n", blocks_text(), 0.2, 1e-3, folder=tmp_path, setting=given)
+    assert used["ring"] is given and result["setting"] is given
+
+
+def test_the_runner_books_each_run_by_name(monkeypatch, tmp_path):
+    clock = iter([1.0, 4.0, 10.0, 12.5, 20.0, 21.0])
+    monkeypatch.setattr(noise, "children_cpu", lambda: next(clock))
+    monkeypatch.setattr(noise.ngspice, "run", lambda deck, folder, name: "log")
+    runner = noise.Runner(".param vdd=0.7\n", blocks_text(), tmp_path)
+    runner.run("kicks", "title", [], [])
+    runner.run("ringnoise", "title", [], [])
+    runner.run("kicks", "title", [], [])
+    assert runner.cpu == {"kicks": 4.0, "ringnoise": 2.5}
+
+
+def test_a_failed_run_is_booked_and_raised(monkeypatch, tmp_path):
+    clock = iter([1.0, 3.0])
+    monkeypatch.setattr(noise, "children_cpu", lambda: next(clock))
+
+    def failing(deck, folder, name):
+        raise noise.ngspice.SimulationFailed("timestep too small")
+
+    monkeypatch.setattr(noise.ngspice, "run", failing)
+    runner = noise.Runner(".param vdd=0.7\n", blocks_text(), tmp_path)
+    with pytest.raises(noise.ngspice.SimulationFailed):
+        runner.run("kicks", "title", [], [])
+    assert runner.cpu == {"kicks": 2.0}
