@@ -18,7 +18,8 @@ model bench calls ``model.noise.estimate(header, netlist, gp, integral)`` with s
 Runs
 ----
 
-The ngspice runs below take about 2.6 to 3.2 CPU minutes a corner (see Results). A transient that
+The ngspice runs below take about 2 CPU minutes a corner in the model bench (doc/model.rst gives
+the split by run). A transient that
 stops with "timestep too small" is repeated at 1.499 ps and then at 0.999 ps, which costs more.
 Transients use a maximum step of 1.999 ps, trapezoidal integration and KLU. The
 ``.noise`` runs use the default sparse solver, because KLU breaks ``.noise``.
@@ -32,12 +33,13 @@ Transients use a maximum step of 1.999 ps, trapezoidal integration and KLU. The
      - Result
    * - search
      - Ring with its real loads, band stepped through bands 0, middle and last at mid-code, then
-       one code step, in one transient of about 2.2 ns
+       one code step, in one transient of about 2.2 ns. Run by hand only, because the model
+       bench gives the band and code of its trimmed run at ratio 16
      - Band whose code for 4.0 GHz lies nearest mid-code, and that code (1/f taken as a parabola in
        the band number, ln f as linear in the code)
    * - kicks
-     - Same deck at that band and code. A clean cycle, then 20 triangular kicks of ±2 fC and 4 ps
-       into ph0, 1.55 periods apart, then the code lowered by 1/16 of its range
+     - Same deck at that band and code. A clean cycle, then 12 triangular kicks of ±2 fC and 4 ps
+       into ph0, 1.58 periods apart, then the code lowered by 1/16 of its range
      - Timing shift per charge against phase, the bias point of the clean cycle at 12 instants,
        Ictl, γ and the DAC step
    * - ringnoise
@@ -49,7 +51,8 @@ Transients use a maximum step of 1.999 ps, trapezoidal integration and KLU. The
    * - receiver
      - ref_rx driven through 200 Ω with 25 ps edges every 0.3 ns, loaded by the PFD, the BBPD and
        10 fF of logic clock input. A clean edge, then kicks of 0.02 fC into each switching node,
-       one an edge, then ``.noise`` with its nodes held at 10 instants through the edge
+       one an edge and three a node, then ``.noise`` with its nodes held at 5 instants through
+       the edge
      - White edge jitter of clk_ref and its flicker coefficient
 
 The ring's loads in the search and kick runs are eight phase_buf into 30 fF, div_buf on (ph0, ph4)
@@ -62,6 +65,14 @@ The ring's sensitivity is measured on ph0 only. By the ring's symmetry the sensi
 that of ph0 delayed by k/8 of a cycle. Positive and negative kicks alternate so that a second-order
 term shows as a difference between them, and the fit of the edge times takes a quadratic and a
 cubic drift in time, because the bias filter settles over hundreds of nanoseconds.
+
+The counts of kicks and instants were set by the change they make in jitter_ps. At tt (band 3,
+code 534, gp 0.2087 and ki 2.473e-3 held fixed, runs by hand of the schematic) the estimate was
+0.9545 ps with 20 kicks, 0.9539 ps with 12 and 0.9636 ps with 10, whose phases fall on only five
+points of the cycle. With 8 the kicks of one sign leave a gap of a quarter cycle, and the fit
+refuses it. The kick run took 126, 85 and 79 CPU seconds. The receiver's three kicks a node and
+five instants (six and ten before) cut its runs from 22 to about 12 CPU seconds, and the
+reference path they feed gives 0.026 ps, under 0.1% of the variance.
 
 Sources
 -------
@@ -243,7 +254,7 @@ The estimate rests on these approximations, beyond those of the device models:
 - The kit's model cards carry no flicker parameters, so BSIM-CMG's default flicker coefficients
   apply.
 - Device noise is frozen at 12 instants of the cycle with the phases held (the cyclostationary
-  approximation), and the ring's sensitivity is linear between 20 kicks.
+  approximation), and the ring's sensitivity is linear between 12 kicks.
 - The flicker of devices that reach no phase directly (the ring's header) is taken at its rms over
   the cycle, which bounds it from above.
 - The continuous output spectrum is taken as the free-running spectrum times the sampled error
