@@ -196,14 +196,60 @@ coldstart_us   32 runs at ratio 16 with the ring made faster by 0.5/32 to 31.5/3
                of 32 cycles within 10 ps, band search included
 relock_us      Every ordered pair of ratios, each from a cold start locked at the first ratio: the
                write of the new ratio to the first of 32 cycles within 10 ps
-jitter_ps      The estimate of model/noise.py (.noise and impulse sensitivity, schematic) with gp
-               and ki at the band, code, pump code and k that the trim chose at ratio 16
+jitter_ps      The estimate of model/noise.py (.noise and impulse sensitivity, schematic), its ring
+               runs at the band and code and its gp and ki at the pump code and k that the trim
+               chose at ratio 16
 cpu_minutes    CPU of the fit's and the noise estimate's ngspice runs
 ============== =================================================================================
 
 A run that does not settle or trim within its limit (2500 cycles for a cold start or relock, 16,000
 for lock and trim) prints its limit as the figure, with a line that says so. The model runs take a
 few seconds of Python.
+
+A run whose wire loads differ from the corner's own (wscale 2) feeds only the stretch rows
+bandwidth_w2 and jitter_w2. It fits every block and makes the trim runs and the noise estimate as
+the corner's own run does, because the trim runs behind bw_mhz need the whole plant and no bench
+reuses another run's results, and it prints bw_mhz and jitter_ps alone. The cold starts and relocks
+are left out, since their rows are judged at the corner's own wire loads.
+
+Cost
+----
+
+``cpu_minutes`` is the CPU of the bench's ngspice runs. A line ``cpu split (minutes)`` divides it
+into the parts of the fit, the noise decks and the impulse-sensitivity kicks, and gives the Python
+time of the model runs, which ``cpu_minutes`` leaves out. The table compares a run of the bench at
+commit 0c79854 (``signoff sim signoff/nelqa.toml model --corner tt -j 1 --at wscale=1``) with the
+wscale 1 run of ``signoff sim signoff/nelqa.toml model --corner tt -j 1`` at commit 005f84a, both on
+the schematic. That bench printed no split of its noise estimate, so those four lines come from
+runs by hand of the same decks at tt, the kick run at code 534 where the bench's own ran at 542.
+
+========================== ============== ==============
+Part (CPU seconds)         Before         Now
+========================== ============== ==============
+Fit: DAC                   18.7           18.8
+Fit: ring                  116.0          97.0
+Fit: pump                  13.0           11.0
+Fit: detectors             25.8           27.8
+Fit: drift                 11.3           11.5
+Noise: band search         33.7           none
+Noise: kicks               126.2          78.6
+Noise: ringnoise           19.8           16.2
+Noise: receiver            21.6           13.8
+cpu_minutes                6.40           4.59
+Model runs, Python         not printed    0.09 min CPU,
+                                          0.10 min wall
+========================== ============== ==============
+
+The fit's decks did not change, and its spread between the two runs is the shared machine's. The
+noise estimate's ring now runs at the band and code of the model's trimmed run at ratio 16, so the
+search run is gone, and it takes 12 kicks in place of 20 and a receiver run of three kicks a node
+and five instants. doc/noise.rst gives the change in jitter_ps that each count makes. With these
+changes jitter_ps read 0.954 ps at tt against 0.947 ps before, and every other figure was the same.
+
+The fit is now about two thirds of the cost, and the ring's sweep is its largest part. That sweep
+cannot be shortened without moving the fit: the half period read from its own crossings is still
+0.1 to 0.2% from its settled value half a period after a band step, where a segment's window
+begins.
 
 Results
 -------
@@ -305,7 +351,7 @@ Open points
 The model's plant has no detector-side noise and no pump pulse shape beyond the held β, and the
 agreement with the transistor loop on a phase step is the loop bench's row, not this bench's. The
 bench's fit takes 2.3 to 3.0 CPU minutes at each corner, because the ring's sixteen bands each need
-a settled half period with the real loads, and the noise estimate about 2.5 more. The integral
+a settled half period with the real loads, and the noise estimate about 1.9 more (Cost). The integral
 coefficient given to the noise estimate uses the model's σe, which holds the plant's period jitter
 alone, while the estimate's own tracking error is two to three times that, so its integral path is
 stronger than the trimmed loop's would be.

@@ -71,7 +71,7 @@ code 534, gp 0.2087 and ki 2.473e-3 held fixed, runs by hand of the schematic) t
 0.9545 ps with 20 kicks, 0.9539 ps with 12 and 0.9636 ps with 10, whose phases fall on only five
 points of the cycle. With 8 the kicks of one sign leave a gap of a quarter cycle, and the fit
 refuses it. The kick run took 126, 85 and 79 CPU seconds. The receiver's three kicks a node and
-five instants (six and ten before) cut its runs from 22 to about 12 CPU seconds, and the
+five instants (six and ten before) cut its runs from 22 to 14 CPU seconds at tt, and the
 reference path they feed gives 0.026 ps, under 0.1% of the variance.
 
 Sources
