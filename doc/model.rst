@@ -243,13 +243,32 @@ Model runs, Python         not printed    0.09 min CPU,
 The fit's decks did not change, and its spread between the two runs is the shared machine's. The
 noise estimate's ring now runs at the band and code of the model's trimmed run at ratio 16, so the
 search run is gone, and it takes 12 kicks in place of 20 and a receiver run of three kicks a node
-and five instants. doc/noise.rst gives the change in jitter_ps that each count makes. With these
-changes jitter_ps read 0.954 ps at tt against 0.947 ps before, and every other figure was the same.
+and five instants. Its ring decks thus run 6.8 ns at tt in place of 12.3 ns. doc/noise.rst gives
+the change in jitter_ps that each count makes.
 
-The fit is now about two thirds of the cost, and the ring's sweep is its largest part. That sweep
-cannot be shortened without moving the fit: the half period read from its own crossings is still
-0.1 to 0.2% from its settled value half a period after a band step, where a segment's window
-begins.
+The six runs of this revision (``signoff sim signoff/nelqa.toml model --corner X -j 1``, one corner
+at a time, commit 005f84a, schematic) printed these figures. Every figure other than jitter_ps was
+the same as in Results, and the jitter_ps of that table is given beside the new one.
+
+================================ ============= ============= =============
+Figure                           tt            ss            ff
+================================ ============= ============= =============
+jitter_ps, before and now        0.947, 0.954  0.876, 0.858  1.227, 1.258
+jitter_ps at wscale 2            0.944, 0.950  0.878, 0.858  1.278, 1.283
+cpu_minutes                      4.59          4.81          5.20
+cpu_minutes at wscale 2          4.99          5.41          5.08
+Fit (CPU minutes)                2.77          2.92          3.16
+Noise estimate (CPU minutes)     1.82          1.89          2.04
+Model runs, Python (CPU minutes) 0.09          0.09          0.08
+================================ ============= ============= =============
+
+The six runs add up to 30.1 CPU minutes, against 40.3 for this bench in the clean-clone CI run of
+commit 600e4ea, and about twice the 15 minutes planned. The fit is now about three fifths of the
+cost, and the ring's sweep is its largest part. That sweep cannot be shortened without moving the
+fit: the half period read from its own crossings is still 0.1 to 0.2% from its settled value half a
+period after a band step, where a segment's window begins. At ff the drift deck (at −10 °C) takes
+about 25 CPU seconds more than at tt, because its operating point fails both gmin stepping methods
+and is found by source stepping.
 
 Results
 -------
