@@ -19,10 +19,10 @@ Runs
 ----
 
 The ngspice runs below take about 2 CPU minutes a corner in the model bench (doc/model.rst gives
-the split by run). A transient that
-stops with "timestep too small" is repeated at 1.499 ps and then at 0.999 ps, which costs more.
-Transients use a maximum step of 1.999 ps, trapezoidal integration and KLU. The
-``.noise`` runs use the default sparse solver, because KLU breaks ``.noise``.
+the split by run). A transient that stops with "timestep too small" is repeated at 1.499 ps and
+then at 0.999 ps, which costs more. Transients use a maximum step of 1.999 ps, trapezoidal
+integration and KLU. The ``.noise`` runs use the default sparse solver, because KLU breaks
+``.noise``.
 
 .. list-table::
    :header-rows: 1
@@ -66,13 +66,32 @@ that of ph0 delayed by k/8 of a cycle. Positive and negative kicks alternate so 
 term shows as a difference between them, and the fit of the edge times takes a quadratic and a
 cubic drift in time, because the bias filter settles over hundreds of nanoseconds.
 
-The counts of kicks and instants were set by the change they make in jitter_ps. At tt (band 3,
-code 534, gp 0.2087 and ki 2.473e-3 held fixed, runs by hand of the schematic) the estimate was
-0.9545 ps with 20 kicks, 0.9539 ps with 12 and 0.9636 ps with 10, whose phases fall on only five
-points of the cycle. With 8 the kicks of one sign leave a gap of a quarter cycle, and the fit
-refuses it. The kick run took 126, 85 and 79 CPU seconds. The receiver's three kicks a node and
-five instants (six and ten before) cut its runs from 22 to 14 CPU seconds at tt, and the
-reference path they feed gives 0.026 ps, under 0.1% of the variance.
+In the model bench the ring runs at the band and code of the model's trimmed run at ratio 16, the
+setting at which the loop locks, and the count of kicks was set by the change it makes in
+jitter_ps. The table gives the estimate from runs by hand of the schematic, each corner with the gp,
+ki and pump code of its model bench run held fixed, for the search's setting and the loop's with 20
+kicks and for the loop's with 12. The tt figure at the search's setting is the model bench's own
+(commit 0c79854), and the others come from the receiver run of three kicks a node.
+
+============================ ============= ============= =============
+Figure                       tt            ss            ff
+============================ ============= ============= =============
+Search's band and code       3, 542        0, 645        9, 581
+Loop's band and code         3, 534        0, 653        8, 443
+jitter_ps, search, 20 kicks  0.947         0.8760        1.2270
+jitter_ps, loop, 20 kicks    0.9545        0.8687        1.2542
+jitter_ps, loop, 12 kicks    0.9539        0.8580        1.2578
+Kick run, 20 and 12 kicks    126, 85       112, 82       125, 78
+(CPU seconds)
+============================ ============= ============= =============
+
+Twelve kicks move the estimate by 0.1, 1.2 and 0.3% at tt, ss and ff. With 10 the phases fall on
+only five points of the cycle (0.9636 ps at tt), and with 8 the kicks of one sign leave a gap of a
+quarter cycle, which the fit refuses. The search's setting at ff lies in band 9, one band from the
+loop's, so there the loop's setting moves the estimate by 2.2%. The receiver's three kicks a node
+and five instants (six and ten before) cut its runs from 22 to 14 CPU seconds at tt. The reference
+path they feed gave 0.026 ps in the model bench at tt before and 0.023 ps after, under 0.1% of the
+variance either way.
 
 Sources
 -------

@@ -21,8 +21,8 @@ BAND = (10e3, 100e6)
 STEP = 1.999e-12
 FALLBACK_STEPS = (1.499e-12, 0.999e-12)
 PHASES = 8
-# 12 kicks read jitter_ps within 0.1% of 20 at tt in two thirds of the CPU; 10 hit only five phases,
-# and with 8 the kicks of one sign leave a quarter cycle open
+# 12 kicks read jitter_ps within 1.2% of 20 at tt, ss and ff in two thirds of the CPU; 10 hit only
+# five phases, and with 8 the kicks of one sign leave a quarter cycle open
 KICKS = 12
 KICK_SPACING = 1.5
 KICK_SETTLE = 1.0
