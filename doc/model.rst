@@ -247,8 +247,9 @@ and five instants. Its ring decks thus run 6.8 ns at tt in place of 12.3 ns. doc
 the change in jitter_ps that each count makes.
 
 The six runs of this revision (``signoff sim signoff/nelqa.toml model --corner X -j 1``, one corner
-at a time, commit 005f84a, schematic) printed these figures. Every figure other than jitter_ps was
-the same as in Results, and the jitter_ps of that table is given beside the new one.
+at a time, the code of commit 005f84a, schematic) printed these figures. Every figure other than
+jitter_ps was the same as in Results, and the jitter_ps of that table is given beside the new one.
+The last three lines are those of the runs at wscale 1.
 
 ================================ ============= ============= =============
 Figure                           tt            ss            ff
@@ -265,8 +266,9 @@ Model runs, Python (CPU minutes) 0.09          0.09          0.08
 The six runs add up to 30.1 CPU minutes, against 40.3 for this bench in the clean-clone CI run of
 commit 600e4ea, and about twice the 15 minutes planned. The fit is now about three fifths of the
 cost, and the ring's sweep is its largest part. That sweep cannot be shortened without moving the
-fit: the half period read from its own crossings is still 0.1 to 0.2% from its settled value half a
-period after a band step, where a segment's window begins. At ff the drift deck (at −10 °C) takes
+fit: in the tt run at commit 0c79854 the half period read from the sweep's own crossings was still
+0.1 to 0.2% from its settled value half a period after a band step, where a segment's window
+begins. At ff the drift deck (at −10 °C) takes
 about 25 CPU seconds more than at tt, because its operating point fails both gmin stepping methods
 and is found by source stepping.
 
