@@ -267,7 +267,7 @@ The six runs add up to 30.1 CPU minutes, against 40.3 for this bench in the clea
 commit 600e4ea, and about twice the 15 minutes planned. The fit is now about three fifths of the
 cost, and the ring's sweep is its largest part. That sweep cannot be shortened without moving the
 fit: in the tt run at commit 0c79854 the half period read from the sweep's own crossings was still
-0.1 to 0.2% from its settled value half a period after a band step, where a segment's window
+up to 0.23% from its settled value half a period after a band step, where a segment's window
 begins. At ff the drift deck (at −10 °C) takes
 about 25 CPU seconds more than at tt, because its operating point fails both gmin stepping methods
 and is found by source stepping.
