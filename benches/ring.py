@@ -6,6 +6,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -62,6 +63,8 @@ START_STATES = ("ramp", "even high", "even low")
 STATIC_HIGH = 0.6
 BUFFERS = {"phase_buf": [f"xbuffer{k}" for k in range(8)], "div_buf": ["xdivider", "xdummy1", "xdummy2", "xdummy3"]}
 START_LIMIT = 5e-9
+# seeds of the start sweep that CI runs at each corner and temperature end; make ring-starts runs them all
+CI_START_SEEDS = 3
 BIAS_WAIT = 256e-9
 QUIET_STEP = "99.99p"
 LEAVES_REST = 0.02
@@ -319,6 +322,14 @@ def operating_point(log):
     return nodes
 
 
+def oscillator_guide(nodes):
+    """Nodeset for the later oscillator decks from the first one's operating point.
+
+    The phases keep their .ic, and the band and code nodes, which differ from deck to deck, are left free.
+    """
+    return {node: value for node, value in nodes.items() if not re.match(r"(ph\d|band\d|code\d|.*_source$)", node)}
+
+
 def event_control(step, stop, events, crossings, level=EVENT_LEVEL, every=EVENT_CHECK):
     """Control lines that run a transient until every pair has crossed zero crossings times and passed +-level
     events times, each way. The counts are checked every so often, and the run goes on to stop when they are
@@ -370,6 +381,7 @@ class Bench:
         self.lock = threading.Lock()
         self.quiet_state = None
         self.nodesets = {}
+        self.guide = None
 
     def header(self, condition, seed=None):
         text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {condition.temp:g}", self.base_header)
@@ -447,13 +459,18 @@ class Bench:
         deck = OSCILLATOR.read_text().replace("* STEPS", "\n".join(lines))
         deck = deck.replace("tran STEP STOP 0 STEP", f"tran {step} {starts[-1]:.6g} 0 {step}")
         deck = deck.replace("write ring.raw", f"write {name}.raw")
+        if self.guide:
+            deck = deck.replace(".control", ".nodeset " + " ".join(f"v({node})={value:.6g}"
+                                                                  for node, value in self.guide.items()) + "\n.control", 1)
         try:
-            self.run(deck, name, self.header(condition))
+            log = self.run(deck, name, self.header(condition))
         except ngspice.SimulationFailed as error:
             if "Timestep too small" not in str(error) or step == FALLBACK_STEP:
                 raise
             print(f"{name}: ngspice stopped on too small a step at {step}, run again at {FALLBACK_STEP}")
             return self.oscillator(condition, settings, dwells, name, FALLBACK_STEP, first_settle)
+        if self.guide is None:
+            self.guide = oscillator_guide(operating_point(log))
         data = rawfile.read(self.folder / f"{name}.raw")
         phases = [data.get(f"v(ph{k})") for k in range(8)]
         if any(phase is None for phase in phases):
@@ -630,10 +647,10 @@ def predicted_table(anchor, currents):
             for band in range(BANDS) for code in (0, MID_CODE, TOP_CODE)}
 
 
-def wanted(table, window=WINDOW_GHZ, spare=SPARE, trip=COUNT_TRIP):
+def wanted(table, window=WINDOW_GHZ, spare=SPARE, trip=COUNT_TRIP, mids=True):
     """Settings still needed: both ends of every band whose range reaches into the window with its spare or
-    whose pair with a neighbour touches the window, and mid-code of every band the search can keep, with the
-    faster neighbour that bounds it. table holds measured or predicted {(band, code): GHz}."""
+    whose pair with a neighbour touches the window, and with mids the mid-code of every band the search can
+    keep, with the faster neighbour that bounds it. table holds measured or predicted {(band, code): GHz}."""
     low, high = window[0] / (1 + spare), window[1] * (1 + spare)
     ends = {band for band in range(BANDS) if table[band, 0] <= high and table[band, TOP_CODE] >= low}
     if not ends:
@@ -643,6 +660,9 @@ def wanted(table, window=WINDOW_GHZ, spare=SPARE, trip=COUNT_TRIP):
         ends.add(fastest - 1)
     if slowest < BANDS - 1 and (table[slowest, 0] > low or table[slowest, TOP_CODE] >= window[0]):
         ends.add(slowest + 1)
+    settings = {(band, code) for band in ends for code in (0, TOP_CODE)}
+    if not mids:
+        return sorted(settings)
     mids = set()
     for band in range(BANDS):
         faster = table[band - 1, MID_CODE] / trip[0] if band > 0 else math.inf
@@ -650,13 +670,13 @@ def wanted(table, window=WINDOW_GHZ, spare=SPARE, trip=COUNT_TRIP):
             mids.add(band)
             if band > 0:
                 mids.add(band - 1)
-    settings = {(band, code) for band in ends for code in (0, TOP_CODE)}
     settings |= {(band, MID_CODE) for band in mids}
     return sorted(settings)
 
 
-def tune(bench):
-    """Measured {(band, code): GHz} at the search condition, and its dac currents."""
+def tune(bench, mids=True):
+    """Measured {(band, code): GHz} at the search condition, and its dac currents; without mids only the band
+    ends."""
     here = bench.condition
     codes = bench.dac(here, (0, 1, 31, 32, 255, 256, 511, MID_CODE, 767, 768, TOP_CODE))
     currents = {code: values[0] for code, values in codes.items()}
@@ -667,14 +687,14 @@ def tune(bench):
     for round in range(3):
         merged = dict(predicted)
         merged.update(table)
-        measured = [band for band, code in table if code == MID_CODE]
+        measured = [(band, code) for band, code in table if code == MID_CODE] or sorted(table)
         for band in range(BANDS) if measured else ():
-            near = min(measured, key=lambda b: abs(b - band))
-            scale = table[near, MID_CODE] / predicted[near, MID_CODE]
+            near = min(measured, key=lambda setting: abs(setting[0] - band))
+            scale = table[near] / predicted[near]
             for code in (0, MID_CODE, TOP_CODE):
                 if (band, code) not in table:
                     merged[band, code] = predicted[band, code] * scale
-        missing = [setting for setting in wanted(merged) if setting not in table]
+        missing = [setting for setting in wanted(merged, mids=mids) if setting not in table]
         if not missing:
             return table, codes
         table.update(bench.measure(here, missing, merged, f"tuning{round}"))
@@ -712,23 +732,41 @@ def hold(bench, table, codes):
     return hold_margins(mids, reach, drifts), drifts, gammas
 
 
-def starts(bench):
-    """{seed: 1 or 0}, and {(seed, start): time at which the ring ran, or None}."""
-    jobs = [(seed, state) for seed in range(1, bench.seeds + 1) for state in START_STATES]
+def start_seeds(corner, temp, seeds, every=False):
+    """Seeds whose starts run here: all of 1 to seeds, or the share of the sweep that CI runs.
 
-    def one(job):
-        seed, state = job
-        return bench.ramp_start(seed) if state == "ramp" else bench.static_start(seed, state)
+    CI runs CI_START_SEEDS seeds at each corner and temperature end, each condition the next ones in turn, so
+    that the six conditions of tt, ss and ff together run every seed at least once.
+    """
+    if seeds < 1:
+        return []
+    if every or seeds <= CI_START_SEEDS:
+        return list(range(1, seeds + 1))
+    conditions = [(name, end) for name in ("tt", "ss", "ff") for end in TEMPERATURES]
+    index = conditions.index((corner, temp)) if (corner, temp) in conditions else 0
+    return [(CI_START_SEEDS * index + offset) % seeds + 1 for offset in range(CI_START_SEEDS)]
+
+
+def starts(bench, seeds):
+    """{seed: 1 or 0}, {(seed, start): time at which the ring ran, or None}, and CPU seconds of the ramp and
+    static starts."""
+    if not seeds:
+        raise BenchError("no seed to start from rest")
+    times = {}
+    before = children_cpu()
+    with ThreadPoolExecutor(WORKERS) as pool:
+        times.update(zip([(seed, "ramp") for seed in seeds], pool.map(bench.ramp_start, seeds)))
+    ramp_cpu = children_cpu() - before
 
     # the first seed goes alone, since its operating points become the nodesets of the others
-    first = [job for job in jobs if job[0] == 1]
-    times = {job: one(job) for job in first}
-    rest = [job for job in jobs if job not in times]
+    statics = [(seed, state) for seed in seeds for state in START_STATES if state != "ramp"]
+    first = [job for job in statics if job[0] == seeds[0]]
+    rest = [job for job in statics if job[0] != seeds[0]]
     with ThreadPoolExecutor(WORKERS) as pool:
-        times.update(zip(rest, pool.map(one, rest)))
-    results = {seed: int(all(times[seed, state] is not None for state in START_STATES))
-               for seed in range(1, bench.seeds + 1)}
-    return results, times
+        for group in (first, rest):
+            times.update(zip(group, pool.map(lambda job: bench.static_start(*job), group)))
+    results = {seed: int(all(times[seed, state] is not None for state in START_STATES)) for seed in seeds}
+    return results, times, (ramp_cpu, children_cpu() - before - ramp_cpu)
 
 
 def write_points(folder, condition, corner, table):
@@ -776,9 +814,89 @@ def plot(point_files, path, title):
     figure.savefig(path)
 
 
-def children_cpu_minutes():
+def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
+    return usage.ru_utime + usage.ru_stime
+
+
+def children_cpu_minutes():
+    return children_cpu() / 60
+
+
+def start_line(times, seed):
+    return ", ".join(f"{state} {'did not run' if times[seed, state] is None else f'ran by {times[seed, state] * 1e9:.2f} ns'}"
+                     for state in START_STATES)
+
+
+def print_split(split):
+    print("cpu split (minutes): " + ", ".join(f"{name} {value / 60:.2f}" for name, value in split.items()))
+
+
+def sweep_starts(document, folder, corners=("tt", "ss", "ff")):
+    """Starts from rest at every seed of every corner and temperature end, printed and written to document.
+
+    Returns True when every condition ran and every seed started.
+    """
+    rows, summary, passed = [], [], True
+    for corner in corners:
+        params = ngspice.corners()[corner].get("params", {})
+        seeds = int(params.get("seeds", 16))
+        for temp in TEMPERATURES:
+            name = f"{corner}, {temp:g} °C"
+            before = children_cpu()
+            try:
+                bench = Bench(corner, temp, folder / f"{corner}_{temp:g}", seeds=seeds,
+                              sigma=float(params.get("vth_sigma", 0.015)))
+                results, times, _ = starts(bench, list(range(1, seeds + 1)))
+            except (BenchError, ngspice.SimulationFailed, measure.MeasurementError, rawfile.RawFileError) as error:
+                print(f"{name}: stopped: {error}")
+                summary.append((name, "stopped", f"stopped: {error}", children_cpu() - before))
+                passed = False
+                continue
+            cpu = children_cpu() - before
+            for seed in results:
+                print(f"{name}, seed {seed}: {start_line(times, seed)}")
+                rows.append([corner, f"{temp:g}", seed] + [times[seed, state] for state in START_STATES]
+                            + [results[seed]])
+            failing = [seed for seed, result in results.items() if not result]
+            passed = passed and not failing
+            statics = [times[seed, state] for seed in results for state in START_STATES[1:] if times[seed, state]]
+            note = (f"seeds {', '.join(map(str, failing))} did not start" if failing else
+                    f"slowest static start {max(statics) * 1e9:.2f} ns")
+            summary.append((name, f"{sum(results.values())} of {len(results)}", note, cpu))
+            print(f"{name}: {summary[-1][1]} seeds started, {note}, {cpu / 60:.2f} CPU minutes")
+    document.write_text(starts_document(rows, summary))
+    print(f"wrote {document}")
+    return passed
+
+
+def starts_document(rows, summary):
+    def cell(value):
+        if value is None:
+            return "did not run"
+        return f"{value * 1e9:.2f}" if isinstance(value, float) else str(value)
+
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                                check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "an unknown commit"
+    lines = [".. Generated by make ring-starts (python3 -m benches.ring --starts-sweep); run it again rather than "
+             "editing.", "", "Ring starts from rest at every seed", "===================================", "",
+             "The ring bench's starts from rest at band 0 and code 512, run for seeds 1 to 16 of the fixed-seed "
+             "mismatch at tt, ss and ff at -20 and 105 °C, schematic (transistors), by ``make ring-starts`` on "
+             f"commit {commit}. A start from the bias ramp passes once every pair runs, a start from a static "
+             "state once every pair oscillates steadily, within 5 ns in both cases. CI runs three of the seeds at "
+             "each corner and temperature end, as the ring bench prints, so that the six conditions together run "
+             "every seed at least once.", "",
+             ".. list-table:: Seeds started and CPU by condition", "   :header-rows: 1", "",
+             "   * - Condition", "     - Seeds started", "     - Note", "     - CPU minutes"]
+    for name, started, note, cpu in summary:
+        lines += [f"   * - {name}", f"     - {started}", f"     - {note}", f"     - {cpu / 60:.2f}"]
+    lines += ["", ".. csv-table:: Time at which the ring ran (ns from the enable or the static state)",
+              "   :header: Corner, °C, Seed, Ramp, Even high, Even low, starts_from_rest", ""]
+    lines += ["   " + ", ".join(cell(value) for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -791,10 +909,17 @@ def main():
     parser.add_argument("--plot", nargs="+", metavar="POINTS", help="draw the tuning curves of these point files")
     parser.add_argument("--output", help="picture written by --plot")
     parser.add_argument("--title", default="ring tuning")
+    parser.add_argument("--every-seed", action="store_true", help="start from rest at every seed, not CI's share")
+    parser.add_argument("--starts-sweep", metavar="DOCUMENT",
+                        help="start from rest at every seed, corner and temperature end, written to this document")
     args = parser.parse_args()
 
     if args.plot:
         plot(args.plot, args.output, args.title)
+        return
+    if args.starts_sweep:
+        if not sweep_starts(Path(args.starts_sweep), ROOT / "build" / "ring-starts"):
+            raise SystemExit("failed: a condition of the start sweep did not start or did not run")
         return
 
     corner = args.corner
@@ -814,7 +939,9 @@ def main():
     print(f"ring bench at {corner}, {here.temp:g} C, {here.vdd:g} V, wscale {wscale:g}, schematic (transistors)")
     failed = []
 
-    table, codes = tune(bench)
+    before = children_cpu()
+    table, codes = tune(bench, mids=wscale == 1)
+    split = {"tuning": children_cpu() - before}
     figures = dac_figures(codes)
     print(f"dac: {codes[0][0] * 1e3:.4f}, {codes[MID_CODE][0] * 1e3:.4f} and {codes[TOP_CODE][0] * 1e3:.4f} mA at codes "
           f"0, 512 and 1023, span {100 * figures['span']:.1f}% of code 512, lsb {figures['lsb'] * 1e6:.4f} uA, "
@@ -841,16 +968,22 @@ def main():
 
     # the doubled wire load has rows for band cover and overlap only
     if wscale != 1:
-        print(f"hold margin, pump beta and starts from rest not run, since no row asks for them at wscale {wscale:g}")
+        print(f"mid-codes, hold margin, pump beta and starts from rest not run, since no row asks for them at wscale "
+              f"{wscale:g}")
+        print_split(split)
         print(f"cpu_minutes = {children_cpu_minutes():.2f}")
         if failed:
             raise SystemExit("failed: " + ", ".join(failed))
         return
 
+    before = children_cpu()
     pump = bench.pump(here)
+    split["pump"] = children_cpu() - before
     print("pump held on into the ring's diode at code 512: beta " + ", ".join(
         f"{direction} at code {pcode} {value:.4f}" for (direction, pcode), value in sorted(pump.items())))
+    before = children_cpu()
     margins, drifts, gammas = hold(bench, table, codes)
+    split["hold"] = children_cpu() - before
     print("hold after a search here, margins in % of frequency beyond landing and drift")
     print("| band | gamma up | gamma down | " + " | ".join(f"drift {name} (%)" for name in next(iter(drifts.values()))
                                                           if name != "search") + " | up | down |")
@@ -865,16 +998,19 @@ def main():
           f"up and {gammas[band][1]:.3f} down, Ceq {figures['ceq']:.0f}, gp from {gammas[band][0] * pump['up', 0]:.3f} "
           f"to {gammas[band][0] * pump['up', 7]:.3f} at pump codes 0 and 7")
 
-    if bench.seeds > 0:
-        results, times = starts(bench)
+    seeds = start_seeds(corner, here.temp, bench.seeds, args.every_seed)
+    if seeds:
+        if len(seeds) < bench.seeds:
+            print(f"starts from rest at seeds {', '.join(map(str, seeds))} of 1 to {bench.seeds}, CI's share here; "
+                  f"make ring-starts runs every seed at every corner and temperature end")
+        results, times, (split["ramp starts"], split["static starts"]) = starts(bench, seeds)
         for seed, result in results.items():
-            steady_times = ", ".join(f"{state} {'did not run' if times[seed, state] is None else f'ran by {times[seed, state] * 1e9:.2f} ns'}"
-                                     for state in START_STATES)
-            print(f"seed {seed}: {steady_times}")
+            print(f"seed {seed}: {start_line(times, seed)}")
             print(f"starts_from_rest = {result}")
     else:
         print("no seeds given, so no start from rest was run")
 
+    print_split(split)
     print(f"cpu_minutes = {children_cpu_minutes():.2f}")
     if failed:
         raise SystemExit("failed: " + ", ".join(failed))
