@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop loop-full model model-bench corners ring-plots signoff test clean
+.PHONY: all deps tables unit loop loop-full model model-bench corners ring-plots ring-starts signoff test clean
 
 all: tables
 
@@ -42,6 +42,10 @@ ring-plots:
 	      --title "ring tuning at $$corner, schematic, signoff sim of bench ring"; \
 	  fi; \
 	done
+
+# every seed's start from rest at tt, ss and ff, both temperature ends (about 70 CPU minutes)
+ring-starts:
+	$(PYTHON) -m benches.ring --starts-sweep doc/ring_starts.rst
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
