@@ -382,6 +382,7 @@ class Bench:
         self.quiet_state = None
         self.nodesets = {}
         self.guide = None
+        self.stopped = set()
 
     def header(self, condition, seed=None):
         text = re.sub(r"(?m)^\.temp\s+\S+", f".temp {condition.temp:g}", self.base_header)
@@ -443,7 +444,23 @@ class Bench:
         return {("up" if key // 10 == 1 else "down", key % 10): abs(value - diode) / dac for key, value in states.items()}
 
     # oscillator with band and code stepped
-    def oscillator(self, condition, settings, dwells, name, step=STEP, first_settle=0.0):
+    def fallback(self, temp, name):
+        """The shorter step once a deck at this temperature has stopped at the longer one.
+
+        The stop comes from the buffers' dummy inverters, so every later deck at that temperature would stop too.
+        """
+        with self.lock:
+            if temp not in self.stopped:
+                return STEP
+        print(f"{name}: run at {FALLBACK_STEP}, since a deck at {temp:g} C stopped at {STEP}")
+        return FALLBACK_STEP
+
+    def stopped_at(self, temp):
+        with self.lock:
+            self.stopped.add(temp)
+
+    def oscillator(self, condition, settings, dwells, name, step=None, first_settle=0.0):
+        step = step or self.fallback(condition.temp, name)
         starts = np.concatenate([[0.0], np.cumsum(dwells)])
         lines = []
         for source, width, pick in (("band", 4, 0), ("code", CODE_BITS, 1)):
@@ -468,6 +485,7 @@ class Bench:
             if "Timestep too small" not in str(error) or step == FALLBACK_STEP:
                 raise
             print(f"{name}: ngspice stopped on too small a step at {step}, run again at {FALLBACK_STEP}")
+            self.stopped_at(condition.temp)
             return self.oscillator(condition, settings, dwells, name, FALLBACK_STEP, first_settle)
         if self.guide is None:
             self.guide = oscillator_guide(operating_point(log))
@@ -542,13 +560,15 @@ class Bench:
         return deck.replace(".include cells.spice", f".include {cells.name}")
 
     def start_run(self, seed, setting, name, stop, **options):
+        options.setdefault("step", self.fallback(self.condition.temp, name))
         try:
             log = self.run(self.start_deck(seed, setting, name, stop, **options), name,
                            self.header(self.condition, seed))
         except ngspice.SimulationFailed as error:
-            if "Timestep too small" not in str(error) or options.get("step", STEP) != STEP:
+            if "Timestep too small" not in str(error) or options["step"] != STEP:
                 raise
             print(f"{name}: ngspice stopped on too small a step at {STEP}, run again at {FALLBACK_STEP}")
+            self.stopped_at(self.condition.temp)
             options["step"] = FALLBACK_STEP
             log = self.run(self.start_deck(seed, setting, name, stop, **options), name,
                            self.header(self.condition, seed))

@@ -399,3 +399,10 @@ def test_starts_need_a_seed(tmp_path):
     bench = ring.Bench("tt", 25, tmp_path, header=".temp 25\n.param vdd=0.7\n", netlist="")
     with pytest.raises(BenchError):
         ring.starts(bench, [])
+
+
+def test_a_stop_at_the_long_step_moves_only_its_own_temperature_to_the_short_one(tmp_path):
+    bench = ring.Bench("ff", 105, tmp_path, header=".temp 105\n.param vdd=0.735\n", netlist="")
+    assert bench.fallback(105, "anchor") == bench.fallback(-20, "hold") == ring.STEP
+    bench.stopped_at(-20)
+    assert bench.fallback(-20, "hold") == ring.FALLBACK_STEP and bench.fallback(105, "ramp_1") == ring.STEP
