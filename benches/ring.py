@@ -881,7 +881,7 @@ def sweep_starts(document, folder, corners=("tt", "ss", "ff")):
             failing = [seed for seed, result in results.items() if not result]
             passed = passed and not failing
             statics = [times[seed, state] for seed in results for state in START_STATES[1:] if times[seed, state]]
-            note = (f"seeds {', '.join(map(str, failing))} did not start" if failing else
+            note = (f"seed{'s' if len(failing) > 1 else ''} {', '.join(map(str, failing))} did not start" if failing else
                     f"slowest static start {max(statics) * 1e9:.2f} ns")
             summary.append((name, f"{sum(results.values())} of {len(results)}", note, cpu))
             print(f"{name}: {summary[-1][1]} seeds started, {note}, {cpu / 60:.2f} CPU minutes")

@@ -406,3 +406,22 @@ def test_a_stop_at_the_long_step_moves_only_its_own_temperature_to_the_short_one
     assert bench.fallback(105, "anchor") == bench.fallback(-20, "hold") == ring.STEP
     bench.stopped_at(-20)
     assert bench.fallback(-20, "hold") == ring.FALLBACK_STEP and bench.fallback(105, "ramp_1") == ring.STEP
+
+
+def test_start_sweep_writes_every_condition_and_fails_on_a_stop(tmp_path, monkeypatch):
+    def fake_starts(bench, seeds):
+        if bench.corner == "ss" and bench.condition.temp == 105:
+            raise ngspice.SimulationFailed("ngspice failed: Timestep too small")
+        times = {(seed, state): 1e-9 * seed for seed in seeds for state in ring.START_STATES}
+        return {seed: 1 for seed in seeds}, times, (0.0, 0.0)
+
+    monkeypatch.setattr(ring, "starts", fake_starts)
+    document = tmp_path / "starts.rst"
+    assert not ring.sweep_starts(document, tmp_path / "runs")
+    text = document.read_text()
+    assert text.count("16 of 16") == 5 and "stopped: ngspice failed: Timestep too small" in text
+    assert "   ff, 105, 16, 16.00, 16.00, 16.00, 1" in text
+    monkeypatch.setattr(ring, "starts", lambda bench, seeds: ({1: 0}, {(1, state): None for state in ring.START_STATES},
+                                                               (0.0, 0.0)))
+    assert not ring.sweep_starts(document, tmp_path / "runs", corners=("tt",))
+    assert "seed 1 did not start" in document.read_text()
