@@ -154,8 +154,9 @@ Second review
      - The cross-coupled pairs are sized so that the static state is unstable, and a start-up case
        ramps the bias from zero and also starts from both static states, at every corner and seed.
      - Already handled by the ring's sizing. The ring bench's row starts_from_rest ramps the bias
-       from zero with the bypass held and starts from both static states, at every corner, both
-       temperature ends and all 16 seeds.
+       from zero with the bypass held and starts from both static states, at every corner and both
+       temperature ends. CI runs three seeds at each of these six, together all 16, and
+       ``make ring-starts`` runs all 16 at each into doc/ring_starts.rst.
 
 Review of the first transistor loop
 -----------------------------------
@@ -288,8 +289,9 @@ three corners and short runs of the ring and loop decks. The table carries its f
        minutes, past the budget before any other bench.
      - The settle run starts near the lock code without the phase buffers, start-up runs end once
        oscillation is established, and longer sweeps are recorded make targets.
-     - Built: cpu_minutes of every bench, recorded in the README, and the ring bench's start runs
-       ending once oscillation is established.
+     - Built: cpu_minutes of every bench, recorded in the README, the ring bench's start runs
+       ending once oscillation is established, and its full seed sweep of starts as
+       ``make ring-starts``.
    * - L16
      - serious
      - At ss the whole loop deck's operating point failed at internal nodes of the bbpd's gate-load
