@@ -445,14 +445,16 @@ class Bench:
 
     # oscillator with band and code stepped
     def fallback(self, temp, name):
-        """The shorter step once a deck at this temperature has stopped at the longer one.
+        """The shorter step at the search temperature once a search deck there has stopped at the longer one.
 
-        The stop comes from the buffers' dummy inverters, so every later deck at that temperature would stop too.
+        The stop comes from the buffers' dummy inverters, so the later decks at that temperature would mostly stop
+        too. Only the search decks, which run one at a time, set it, so that the step of a deck does not hang on
+        the order of the decks that run side by side.
         """
         with self.lock:
             if temp not in self.stopped:
                 return STEP
-        print(f"{name}: run at {FALLBACK_STEP}, since a deck at {temp:g} C stopped at {STEP}")
+        print(f"{name}: run at {FALLBACK_STEP}, since a search deck at {temp:g} C stopped at {STEP}")
         return FALLBACK_STEP
 
     def stopped_at(self, temp):
@@ -485,7 +487,8 @@ class Bench:
             if "Timestep too small" not in str(error) or step == FALLBACK_STEP:
                 raise
             print(f"{name}: ngspice stopped on too small a step at {step}, run again at {FALLBACK_STEP}")
-            self.stopped_at(condition.temp)
+            if condition.name == "search":
+                self.stopped_at(condition.temp)
             return self.oscillator(condition, settings, dwells, name, FALLBACK_STEP, first_settle)
         if self.guide is None:
             self.guide = oscillator_guide(operating_point(log))
@@ -568,7 +571,6 @@ class Bench:
             if "Timestep too small" not in str(error) or options["step"] != STEP:
                 raise
             print(f"{name}: ngspice stopped on too small a step at {STEP}, run again at {FALLBACK_STEP}")
-            self.stopped_at(self.condition.temp)
             options["step"] = FALLBACK_STEP
             log = self.run(self.start_deck(seed, setting, name, stop, **options), name,
                            self.header(self.condition, seed))
