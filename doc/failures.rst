@@ -603,6 +603,176 @@ Operating point lost through the shared enable node
    and 2.6287, cover_high_ghz 5.5818 and 5.5823 and overlap_min_pct 30.172 and 30.185, which is the
    spread of equal decks whose devices are listed in another order.
 
+Ring bench CPU in CI
+   In the clean-clone CI run of commit 600e4ea the ring bench took 122.3 CPU minutes over its 12 runs
+   (13.4 to 19.2 a run at wire load 1, 2.4 to 3.5 at wire load 2), against 180 planned for every bench
+   together. The analysis times in the logs of a signoff sim of the same bench at ss and 105 °C (commit
+   97b1310, 14.59 CPU minutes) split it into 5.4 minutes for the 16 ramps, 6.6 for the 32 static starts,
+   2.0 for the tuning decks and 1.1 for the hold decks, so the starts took 82%.
+
+   The bench now does the following.
+
+   * CI runs the starts at three seeds at each corner and temperature end, the next three at each in the
+     order tt, ss, ff and -20, 105 °C (seeds 1 to 3, 4 to 6, 7 to 9, 10 to 12, 13 to 15, then 16, 1 and
+     2), so that every seed starts from rest at one condition in CI. ``make ring-starts`` runs all 16
+     seeds at all six conditions and writes doc/ring_starts.rst, failed starts and stopped runs included.
+     Its run of commit 87ab6a7 started every seed at every condition (74.7 CPU minutes), and its times
+     at ss are the same to the last digit as those of the 16-seed bench at 97b1310.
+   * The ramps run before the static starts, and the bench prints its CPU split (tuning, pump, hold,
+     ramp starts, static starts).
+   * Every oscillator deck after the anchor is given the anchor's operating point as a nodeset, with the
+     phases (held by .ic) and the band and code nodes left free. The tuning decks then skip the gmin
+     stepping of about 1100 iterations. The crossings of a tuning deck with and without the nodeset
+     agreed within 0.01 fs. Most hold decks, at another temperature or supply, still step.
+   * At wire load 2, whose rows are band cover and overlap only, the tuning measures the band ends and
+     no mid-codes.
+   * Once a search deck has stopped with "timestep too small" at 1.999 ps, every later deck at the
+     search temperature starts at 1.499 ps rather than failing first. Only the search decks, which run
+     one at a time, set this, so the step of a deck does not depend on the order of the decks that run
+     side by side. At 87ab6a7 a stopped start set it too, and in that run of ``make ring-starts`` the
+     static starts of seeds 6 to 16 at ff and -20 °C ran at 1.499 ps after seed 5 stopped; the bench
+     now starts each of them at 1.999 ps.
+
+   Two ways were tried or weighed and not taken. At a maximum step of 2.999 ps, a static start, a ramp
+   and a tuning deck at tt and -20 °C ran and took 20%, 13% and 32% less CPU. The starts crossed zero
+   within 0.1 ps of the 1.999 ps runs, but the tuning deck's frequency came out 360 ppm higher, and the
+   project's decks keep 1.999 ps. The replay of a nominal vctl onto each seed's ring was not tried: bias
+   and DAC are 77 of the 381 devices of a start deck, so it could save at most a fifth of the starts,
+   about 3 CPU minutes over the six runs in CI, and it would take runs of its own to show it faithful.
+
+   The bench was then run by ``signoff sim signoff/nelqa.toml ring`` at tt, ss and ff, one corner at a
+   time with ``-j 1``, schematic (transistors). Its runs started at commits f88d8fd to 8d681f5, whose
+   benches differ only in the step rule, and no deck stopped at 1.999 ps in any of them, so the rule
+   did not act. Every row was met. In brackets are the figures and CPU of the same runs at 97b1310, where they
+   are known per run (ss). At tt and ff the figures round to those of the CI run of 600e4ea in the
+   README. The CPU split gives tuning, hold, ramp starts and
+   static starts; the pump's deck took 0.05 to 0.09 minutes more in each run at wire load 1.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes
+        - Split (minutes)
+        - cover_low_ghz
+        - cover_high_ghz
+        - overlap_min_pct
+        - drift_margin_pct
+        - starts_from_rest
+      * - tt, -20 °C
+        - 8.82
+        - 3.84, 2.38, 1.07, 1.44
+        - 2.1718
+        - 5.5657
+        - 26.170
+        - 5.793
+        - 1 at seeds 1 to 3
+      * - tt, 105 °C
+        - 8.43
+        - 3.43, 2.51, 1.00, 1.41
+        - 2.2761
+        - 5.3997
+        - 20.329
+        - 3.485
+        - 1 at seeds 4 to 6
+      * - ss, -20 °C
+        - 7.39 (15.17)
+        - 2.95, 1.29, 1.40, 1.67
+        - 2.0866 (2.0866)
+        - 4.4585 (4.4585)
+        - 22.848 (22.847)
+        - 4.088 (4.087)
+        - 1 at seeds 7 to 9
+      * - ss, 105 °C
+        - 6.59 (14.59)
+        - 2.28, 1.34, 1.37, 1.55
+        - 2.2933 (2.2933)
+        - 4.2873 (4.2873)
+        - 17.218 (17.217)
+        - 3.394 (3.394)
+        - 1 at seeds 10 to 12
+      * - ff, -20 °C
+        - 7.54
+        - 3.66, 1.97, 0.75, 1.10
+        - 2.6322
+        - 5.5816
+        - 30.002
+        - 6.151
+        - 1 at seeds 13 to 15
+      * - ff, 105 °C
+        - 7.18
+        - 3.42, 1.77, 0.68, 1.25
+        - 2.7746
+        - 5.2620
+        - 24.429
+        - 3.513
+        - 1 at seeds 16, 1, 2
+      * - tt, -20 °C, wire load 2
+        - 3.06
+        - tuning 3.06
+        - 2.1706
+        - 5.5522
+        - 26.253
+        -
+        -
+      * - tt, 105 °C, wire load 2
+        - 2.79
+        - tuning 2.79
+        - 2.2749
+        - 5.3873
+        - 20.300
+        -
+        -
+      * - ss, -20 °C, wire load 2
+        - 2.56 (2.02)
+        - tuning 2.56
+        - 2.0847 (2.0846)
+        - 4.4475 (4.4475)
+        - 22.924 (22.933)
+        -
+        -
+      * - ss, 105 °C, wire load 2
+        - 1.75 (2.03)
+        - tuning 1.75
+        - 2.2909 (2.2910)
+        - 4.2771 (4.2771)
+        - 17.237 (17.289)
+        -
+        -
+      * - ff, -20 °C, wire load 2
+        - 2.90
+        - tuning 2.89
+        - 2.6315
+        - 5.5731
+        - 29.995
+        -
+        -
+      * - ff, 105 °C, wire load 2
+        - 2.63
+        - tuning 2.63
+        - 2.7740
+        - 5.2566
+        - 24.503
+        -
+        -
+
+   The 12 runs took 61.6 CPU minutes, against 122.3 in the CI run of 600e4ea: 19.6 for the tuning
+   decks, 11.3 for the hold decks, 0.4 for the pump's deck, 6.3 for the ramps, 8.4 for the static
+   starts and 15.7 for the runs at wire load 2. The machine was loaded by other work while they ran, and
+   decks that are the same in both versions took 10% to 75% more CPU than at 97b1310. In simulated
+   time, which the load does not move, a run at wire load 1 at ss now runs 19 ns of start decks
+   instead of 98 to 104 ns and the same 20 to 21 ns of oscillator decks, and a run at wire load 2 runs
+   9.0 to 11.6 ns of oscillator decks instead of 12.8 to 14.3 ns. The band figures at wire load 1 moved
+   by at most one in the last digit printed, from the nodeset. At wire load 2 the overlap moved by up to
+   0.05 points (17.289 to 17.237% at ss and 105 °C), because each setting now follows a different one.
+
+   The goal of about 30 CPU minutes for the 12 runs is not reached. The tuning and hold decks and the
+   runs at wire load 2 alone took 46.5 minutes. They run every setting that the band and drift rows
+   read, for 1.84 periods each at a maximum step of 1.999 ps, and none of them was shortened. Leaving
+   the prescaler and the idle pump out of these decks, as the start decks do, would save about a sixth
+   of their devices, but would leave div_buf without its real load in the decks that give the band
+   figures, so it was not done.
+
 presc23 and swallow
 -------------------
 
