@@ -685,14 +685,14 @@ def wanted(table, window=WINDOW_GHZ, spare=SPARE, trip=COUNT_TRIP, mids=True):
     settings = {(band, code) for band in ends for code in (0, TOP_CODE)}
     if not mids:
         return sorted(settings)
-    mids = set()
+    kept = set()
     for band in range(BANDS):
         faster = table[band - 1, MID_CODE] / trip[0] if band > 0 else math.inf
         if table[band, MID_CODE] / trip[1] <= window[1] and faster >= window[0]:
-            mids.add(band)
+            kept.add(band)
             if band > 0:
-                mids.add(band - 1)
-    settings |= {(band, MID_CODE) for band in mids}
+                kept.add(band - 1)
+    settings |= {(band, MID_CODE) for band in kept}
     return sorted(settings)
 
 
