@@ -43,7 +43,7 @@ ring-plots:
 	  fi; \
 	done
 
-# every seed's start from rest at tt, ss and ff, both temperature ends (about 70 CPU minutes)
+# every seed's start from rest at tt, ss and ff, both temperature ends (about 75 CPU minutes)
 ring-starts:
 	$(PYTHON) -m benches.ring --starts-sweep doc/ring_starts.rst
 

@@ -189,7 +189,7 @@ doc/model.rst describes the fit, the sampled loop and its results.
 | loop-full | The whole loop on transistors at tt, 64 reference cycles (about an hour of CPU) |
 | model-bench | The model's speed against the transistor loop |
 | ring-plots | Tuning curves from the last signoff sim of the ring bench |
-| ring-starts | The ring's starts from rest at every seed, corner and temperature end, into doc/ring_starts.rst (about 70 CPU minutes) |
+| ring-starts | The ring's starts from rest at every seed, corner and temperature end, into doc/ring_starts.rst (about 75 CPU minutes) |
 
 ## Documents
 
