@@ -32,6 +32,12 @@ GMIN_STEPPING = "noopiter"
 RING_STEP = "0.999p"
 # decision runs end this long after the later source edge, when bb has settled and the pfd has reset
 DECISION_TAIL = 80e-12
+# the seeds' decision runs end this long after bb and the pfd settled in the runs without mismatch; the
+# seeds move the pfd's pulse ends by 2 ps at most at tt
+SETTLE_MARGIN = 15e-12
+# a wire load other than the corner's own judges the static phase error alone, which needs the pump's
+# charge only around its balance point
+ZERO_PULSES = (5e-12,)
 # pump runs end this long after the later edge, when the pfd has reset and the switches are off
 PUMP_TAIL = 0.15e-9
 
@@ -115,6 +121,13 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(values, points) / (stop - start))
 
 
+def settle_time(time, voltage, vdd):
+    """First time from which a logic voltage stays within SETTLED·vdd of its last value."""
+    time, voltage = measure._checked(time, voltage)
+    away = np.nonzero(np.abs(voltage - voltage[-1]) > SETTLED * vdd)[0]
+    return float(time[0] if away.size == 0 else time[away[-1] + 1])
+
+
 def logic_level(voltage, vdd):
     """1 or 0 for a settled logic voltage; anything between the rails' margins is an error."""
     if not np.isfinite(voltage) or vdd <= 0:
@@ -148,28 +161,47 @@ def zero_crossing(skews, values):
 def flip_search(decide, centre, half_width, runs, widenings=3):
     """Skew where decide(skew) turns from 0 to 1, and the width of the bracket around it.
 
-    The search halves the bracket centre ± half_width runs times. An end of the bracket that no
-    decision has confirmed is tried at the end, and the bracket is widened if the flip lies beyond it.
+    The search halves the bracket centre ± half_width runs times, so the bracket ends 2·half_width / 2**runs
+    wide. An end of the bracket that no decision has confirmed is tried at the end. Where the flip lies beyond
+    it, the search steps outward by half_width, doubling at most widenings times, and halves the step that
+    holds the flip down to the same width.
     """
     if not (half_width > 0 and runs >= 1):
         raise measure.MeasurementError("the search needs a positive width and at least one run")
-    for _ in range(widenings + 1):
-        low, high = centre - half_width, centre + half_width
-        seen_low = seen_high = False
-        for _ in range(runs):
+    width = 2 * half_width / 2 ** runs
+    low, high = centre - half_width, centre + half_width
+    seen_low = seen_high = False
+
+    def halve(low, high, seen_low, seen_high):
+        while high - low > 1.5 * width:
             middle = 0.5 * (low + high)
             if decide(middle):
                 high, seen_high = middle, True
             else:
                 low, seen_low = middle, True
-        if not seen_low and decide(low):
-            centre -= 2 * half_width
-        elif not seen_high and not decide(high):
-            centre += 2 * half_width
-        else:
-            return 0.5 * (low + high), high - low
-        half_width *= 2
-    raise measure.MeasurementError("the decision did not flip inside the widest bracket")
+        return low, high, seen_low, seen_high
+
+    low, high, seen_low, seen_high = halve(low, high, seen_low, seen_high)
+    if not seen_low and decide(low):
+        step = half_width
+        for _ in range(widenings):
+            if not decide(low - step):
+                return _bracket(halve(low - step, low, True, True))
+            low, step = low - step, 2 * step
+        raise measure.MeasurementError("the decision did not flip inside the widest bracket")
+    if not seen_high and not decide(high):
+        step = half_width
+        for _ in range(widenings):
+            if decide(high + step):
+                return _bracket(halve(high, high + step, True, True))
+            high, step = high + step, 2 * step
+        raise measure.MeasurementError("the decision did not flip inside the widest bracket")
+    return 0.5 * (low + high), high - low
+
+
+def _bracket(found):
+    low, high = found[:2]
+    return 0.5 * (low + high), high - low
 
 
 def balance_point(skews, differences):
@@ -209,8 +241,11 @@ class Bench:
         self.netlist = blocks.netlist(CELLS)
         self.dac_code = 2 ** (blocks.dac_bits(self.netlist) - 1)
         self.band = 0
+        self.wscale = float(os.environ.get("SIGNOFF_WSCALE") or entry["params"]["wscale"])
+        self.own_wires = self.wscale == float(entry["params"]["wscale"])
         self.rail_load = None
         self.nodeset = None
+        self.settled = {}
 
     def blocks_file(self, seed):
         """The blocks of one seed (0 for none) with their wrappers, written once beside the run folders.
@@ -297,21 +332,39 @@ class Bench:
         time, half = vector(data, "time"), self.vdd / 2
         return crossing(time, vector(data, "v(clk_ref)"), half, 0.0), crossing(time, vector(data, "v(fb)"), half, 0.0)
 
+    def tails(self, seed, prior):
+        """Decision tails to try in turn: a seed's first is the nominal runs' settling time with a margin."""
+        tails = [DECISION_TAIL, 4 * DECISION_TAIL]
+        if seed and prior in self.settled:
+            short = self.settled[prior] + SETTLE_MARGIN - 40e-12
+            if short < DECISION_TAIL:
+                tails.insert(0, short)
+        return tails
+
     def decision(self, seed, prior, skew):
-        """Port skew and bb after one fb edge, with bb set to prior before it."""
+        """Port skew and bb after one fb edge, with bb set to prior before it.
+
+        Runs without mismatch keep the latest time after the later source edge at which bb and the pfd's
+        pulses settled.
+        """
         tag = f"seed{seed}_prior{prior}_{skew * 1e12:+.5f}ps"
-        for tail in (DECISION_TAIL, 4 * DECISION_TAIL):
+        for tail in self.tails(seed, prior):
             data = self.edge(tag, seed, skew, prior, tail)
             ref, fb = self.pins(data)
             time, half, earlier = vector(data, "time"), self.vdd / 2, min(ref, fb) - 20e-12
             # the pfd's pulses can outlast the short tail at ss with doubled wire load
             try:
-                decided = logic_level(vector(data, "v(bb)")[-1], self.vdd)
-                up = pulse(time, vector(data, "v(up)"), half, earlier)[1]
-                down = pulse(time, vector(data, "v(dn)"), half, earlier)[1]
+                bb = vector(data, "v(bb)")
+                decided = logic_level(bb[-1], self.vdd)
+                up = pulse(time, vector(data, "v(up)"), half, earlier)
+                down = pulse(time, vector(data, "v(dn)"), half, earlier)
             except measure.MeasurementError:
                 continue
-            return fb - ref, decided, up - down
+            if not seed:
+                later = START + abs(skew)
+                settled = max(settle_time(time, bb, self.vdd), sum(up), sum(down)) - later
+                self.settled[prior] = max(self.settled.get(prior, settled), settled)
+            return fb - ref, decided, up[1] - down[1]
         raise BenchError(f"bb or the pfd's pulses did not settle after {tag}")
 
     def flip(self, seed, prior, centre, half_width, runs):
@@ -367,6 +420,12 @@ class Bench:
         raise BenchError(f"the pump current had not settled at the end of {tag}")
 
 
+def balance_skew(cycles):
+    """Port skew where the code-0 pump charge crosses zero, from the code-0 runs of cycles."""
+    sizes = sorted(size for code, size in cycles if code == 0)
+    return zero_crossing([cycles[0, size]["skew"] for size in sizes], [cycles[0, size]["charge"] for size in sizes])
+
+
 def signed(sizes):
     """Zero and each size with both signs, in order."""
     return sorted({sign * size for size in [0.0, *sizes] for sign in (1, -1)})
@@ -417,22 +476,30 @@ def main():
     nominal[1] = bench.flip(0, 1, nominal[0][0], 1e-12, 4)
     spent["flip without mismatch"] = cpu_seconds()
     offset = float(np.mean([nominal[prior][1] - nominal[prior][0] for prior in (0, 1)]))
-    flips = {seed: bench.flip(seed, 0, nominal[0][0], 2e-12, 4) for seed in seeds}
+    flips = {seed: bench.flip(seed, 0, nominal[0][0], 1e-12, 3) for seed in seeds}
     spent["flip per seed"] = cpu_seconds()
 
     # pump charge for phase differences at the ports, and with pen low
     cycles = {}
-    for code, sizes in PUMP_PULSES.items():
+    for code, sizes in (PUMP_PULSES if bench.own_wires else {0: ZERO_PULSES}).items():
         for size in signed(sizes):
             cycles[code, size] = bench.pump(code, size - offset)
-    disabled = bench.pump(0, PUMP_PULSES[0][-1] - offset, enabled=0)
+    try:
+        pump_zero = balance_skew(cycles)
+    except measure.MeasurementError:
+        if bench.own_wires:
+            raise
+        for size in signed(PUMP_PULSES[0]):
+            if (0, size) not in cycles:
+                cycles[0, size] = bench.pump(0, size - offset)
+        pump_zero = balance_skew(cycles)
+    if bench.own_wires:
+        disabled = bench.pump(0, PUMP_PULSES[0][-1] - offset, enabled=0)
     spent["pump pulses"] = cpu_seconds()
-    betas, vctl, ictl = bench.held()
-    spent["pump held"] = cpu_seconds()
+    if bench.own_wires:
+        betas, vctl, ictl = bench.held()
+        spent["pump held"] = cpu_seconds()
 
-    rows = [row for code, sizes in PUMP_PULSES.items() for row in charge_rows(cycles, [code], sizes)]
-    pump_zero = zero_crossing([cycles[0, size]["skew"] for size in signed(PUMP_PULSES[0])],
-                              [cycles[0, size]["charge"] for size in signed(PUMP_PULSES[0])])
     flip_nominal = 0.5 * (nominal[0][1] + nominal[1][1])
     skew = pump_zero - flip_nominal
     # each seed's flip after a 0 moved by half the hysteresis to the loop's mean, and bounded by its bracket
@@ -442,16 +509,22 @@ def main():
     print(f"ring at band {bench.band} and dac code {bench.dac_code}: {ring['frequency'] / 1e9:.4f} GHz, "
           f"vctl {ring['vctl']:.4f} V, rail {ring['rail']:.4f} V at {ring['header'] * 1e3:.3f} mA, "
           f"Ictl {ring['ictl'] * 1e3:.4f} mA")
-    print(f"bench vctl side: vctl {vctl:.4f} V, Ictl {ictl * 1e3:.4f} mA, rail load {bench.rail_load:.2f} ohm")
-    print("pump beta (Ip/Ictl) with up or dn held")
-    print("code  beta_up  beta_dn  up/dn")
-    for code, (up, down) in betas.items():
-        print(f"{code:4d}  {up:7.4f}  {down:7.4f}  {up / down:5.3f}")
-    print("pump charge for a phase difference at the ports, less the charge at zero")
-    print("code  pulse_ps  port_skew_ps  up_fc  dn_fc  up/dn")
-    for code, size, up, down, ratio in rows:
-        print(f"{code:4d}  {size * 1e12:8.0f}  {cycles[code, size]['skew'] * 1e12:12.3f}  {-up * 1e15:5.2f}"
-              f"  {down * 1e15:5.2f}  {ratio:5.3f}")
+    if bench.own_wires:
+        rows = [row for code, sizes in PUMP_PULSES.items() for row in charge_rows(cycles, [code], sizes)]
+        print(f"bench vctl side: vctl {vctl:.4f} V, Ictl {ictl * 1e3:.4f} mA, rail load {bench.rail_load:.2f} ohm")
+        print("pump beta (Ip/Ictl) with up or dn held")
+        print("code  beta_up  beta_dn  up/dn")
+        for code, (up, down) in betas.items():
+            print(f"{code:4d}  {up:7.4f}  {down:7.4f}  {up / down:5.3f}")
+        print("pump charge for a phase difference at the ports, less the charge at zero")
+        print("code  pulse_ps  port_skew_ps  up_fc  dn_fc  up/dn")
+        for code, size, up, down, ratio in rows:
+            print(f"{code:4d}  {size * 1e12:8.0f}  {cycles[code, size]['skew'] * 1e12:12.3f}  {-up * 1e15:5.2f}"
+                  f"  {down * 1e15:5.2f}  {ratio:5.3f}")
+    else:
+        print(f"wire load {bench.wscale:g} times the corner's: the pump's balance and beta are left to the corner's "
+              f"own wire load, and its charge is taken at {len([key for key in cycles if key[0] == 0])} skews "
+              "around its balance point")
     print("port skews in ps with fb lagging clk_ref: bang-bang flip, and where the pfd's pulses are equal")
     print(f"no mismatch, after a 0: {nominal[0][1] * 1e12:+.3f} {nominal[0][3] * 1e12:+.3f}, after a 1: "
           f"{nominal[1][1] * 1e12:+.3f} {nominal[1][3] * 1e12:+.3f}, pump charge balanced at {pump_zero * 1e12:+.3f}")
@@ -463,7 +536,8 @@ def main():
 
     for seed in seeds:
         print(f"static_phase_error_ps = {errors[seed] * 1e12:.3f}")
-    print(f"updn_error_pct = {balance_error_pct(rows):.2f}")
+    if bench.own_wires:
+        print(f"updn_error_pct = {balance_error_pct(rows):.2f}")
     print(f"bbpd_offset_ps = {abs(flip_nominal) * 1e12:.3f}")
     print(f"bbpd_hysteresis_ps = {abs(hysteresis) * 1e12:.3f}")
     if len(flips) > 1:
@@ -473,19 +547,19 @@ def main():
     print(f"pfd_min_up_ps = {cycles[0, 0.0]['up'] * 1e12:.2f}")
     print(f"pfd_min_dn_ps = {cycles[0, 0.0]['down'] * 1e12:.2f}")
     print(f"charge_at_zero_fc = {abs(cycles[0, 0.0]['charge']) * 1e15:.3f}")
-    print(f"charge_pen_low_fc = {abs(disabled['charge']) * 1e15:.4f}")
-    for code, sizes in PUMP_PULSES.items():
-        sunk = cycles[code, 0.0]["charge"] - cycles[code, sizes[-1]]["charge"]
-        print(f"beta_pulsed_code{code} = {sunk / sizes[-1] / ictl:.4f}")
-    for code, (up, down) in betas.items():
-        print(f"beta_code{code} = {0.5 * (up + down):.4f}")
-    print(f"vctl_v = {vctl:.4f}")
+    if bench.own_wires:
+        print(f"charge_pen_low_fc = {abs(disabled['charge']) * 1e15:.4f}")
+        for code, sizes in PUMP_PULSES.items():
+            sunk = cycles[code, 0.0]["charge"] - cycles[code, sizes[-1]]["charge"]
+            print(f"beta_pulsed_code{code} = {sunk / sizes[-1] / ictl:.4f}")
+        for code, (up, down) in betas.items():
+            print(f"beta_code{code} = {0.5 * (up + down):.4f}")
+        print(f"vctl_v = {vctl:.4f}")
     print(f"ring_vctl_v = {ring['vctl']:.4f}")
     steps = list(spent.items())
-    print("cpu seconds: " + ", ".join(f"{name} {stop - start:.1f}"
-                                      for (_, start), (name, stop) in zip(steps, steps[1:])))
+    print("cpu split (minutes): " + ", ".join(f"{name} {(stop - start) / 60:.2f}"
+                                              for (_, start), (name, stop) in zip(steps, steps[1:])))
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
-
 
 if __name__ == "__main__":
     try:

@@ -383,12 +383,34 @@ def bank_start(state, band, state_band, banks):
     return start
 
 
-def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=GMIN_STEPS):
+def final_levels(data):
+    """Voltage of every net at the last time point, internal device nodes left out."""
+    levels = {}
+    for name, values in data.items():
+        found = re.fullmatch(r"v\(([^()#]+)\)", name)
+        if found:
+            levels[found[1]] = float(values[-1])
+    if not levels:
+        raise BenchError("the run saved no net")
+    return levels
+
+
+def guess_lines(guess, start, body):
+    """.nodeset lines for the nets of guess that neither a source nor the held start fixes."""
+    fixed = driven(body) | {"0"} | set(re.findall(r"v\(([^()]+)\)=", " ".join(start)))
+    values = [f"v({net})={value:.6g}" for net, value in sorted(guess.items()) if net not in fixed]
+    return [".nodeset " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8)]
+
+
+def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=GMIN_STEPS, guess=None):
     """A whole deck: header, blocks, body, and a transient that writes the saved vectors (every net when saved is None).
 
-    The operating point is solved with the moving nets held at state, or with the ring in a running state.
+    The operating point is solved with the moving nets held at state, or with the ring in a running state, and
+    starts its Newton iterations from guess where one is given.
     """
     start = running_start() if state is None else held_start(state, body)
+    if guess:
+        start += guess_lines(guess, start, body)
     lines = [f"* {title}", header.rstrip(), f".include {netlist_file}", *body, *start,
              # the tspc nodes of the prescaler float at dc
              ".option method=trap klu rshunt=1e9" + (f" gminsteps={steps}" if steps else ""),
@@ -461,6 +483,7 @@ class Bench:
         self.state = None
         self.state_band = None
         self.stepping = [GMIN_STEPS, 0]
+        self.guess = None
         self.levels = None
         self.last = None
 
@@ -481,7 +504,9 @@ class Bench:
         The operating point is solved with the ring's phases and, given the band, its off bank nodes held at
         state, else with the phases alone, else with every moving net held, else with the ring in its running
         state, each with twenty gmin steps and with ngspice's own stepping, the one that worked last time first.
-        Only a failed operating point moves on to the next try.
+        Every try starts its Newton iterations from the last levels of the latest run that saved every net, and
+        where all of them fail they are made once more without. Only a failed operating point moves on to the
+        next try.
         """
         header, netlist = self.netlist(seed)
         phases_only = None if state is None else {net: value for net, value in state.items()
@@ -494,10 +519,11 @@ class Bench:
             if start and start not in starts:
                 starts.append(start)
         starts.append(None)
-        tries = [(start, steps) for start in starts for steps in self.stepping]
-        for index, (start, steps) in enumerate(tries):
+        guesses = [self.guess, None] if self.guess else [None]
+        tries = [(start, steps, guess) for guess in guesses for start in starts for steps in self.stepping]
+        for index, (start, steps, guess) in enumerate(tries):
             try:
-                text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps)
+                text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps, guess)
                 ngspice.run(text, self.folder, name)
                 # a failed operating point can cost four times the transient, so the stepping that worked leads
                 self.stepping = [steps] + [other for other in self.stepping if other != steps]
@@ -510,6 +536,8 @@ class Bench:
         raw = self.folder / f"{name}.raw"
         data = rawfile.read(raw)
         raw.unlink()
+        if saved is None:
+            self.guess = final_levels(data)
         return data
 
     def frequency(self, band, code, expected):

@@ -91,6 +91,21 @@ def test_flip_search_widens_past_either_end():
         assert abs(middle - flip) <= width / 2
 
 
+def test_flip_search_keeps_its_width_past_either_end():
+    for flip, most in ((1.1e-12, 7), (-1.9e-12, 7), (0.3e-12, 3)):
+        calls = []
+
+        def decide(skew):
+            calls.append(skew)
+            return int(skew > flip)
+
+        middle, width = bench.flip_search(decide, 0.0, 1e-12, 3)
+        assert width == pytest.approx(0.25e-12)
+        assert abs(middle - flip) <= width / 2
+        assert decide(middle - width / 2) == 0 and decide(middle + width / 2) == 1
+        assert len(calls) <= most + 2
+
+
 def test_flip_search_fails_without_a_rising_flip():
     for decide in (lambda skew: 0, lambda skew: 1, lambda skew: int(skew < 0.5e-12)):
         with pytest.raises(measure.MeasurementError):
@@ -208,6 +223,7 @@ def test_decision_takes_the_long_tail_when_a_pulse_outlasts_the_short_one(monkey
 
     fake = bench.Bench.__new__(bench.Bench)
     fake.vdd = 0.7
+    fake.settled = {}
     monkeypatch.setattr(fake, "edge", edge)
     skew, decided, width = fake.decision(0, 0, 5e-12)
     assert tails == [bench.DECISION_TAIL, 4 * bench.DECISION_TAIL]
@@ -219,6 +235,7 @@ def test_decision_takes_the_long_tail_when_a_pulse_outlasts_the_short_one(monkey
 def test_decision_fails_when_no_tail_ends_the_pulses(monkeypatch):
     fake = bench.Bench.__new__(bench.Bench)
     fake.vdd = 0.7
+    fake.settled = {}
     monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail: _edge_run(150e-12))
     with pytest.raises(bench.BenchError):
         fake.decision(0, 0, 5e-12)
@@ -249,3 +266,55 @@ def test_pump_takes_the_long_tail_when_the_current_outlasts_the_short_one(monkey
     monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail, **params: _pump_run(250e-12))
     with pytest.raises(bench.BenchError):
         fake.pump(0, 5e-12)
+
+
+def test_settle_time():
+    time = np.arange(0.0, 200e-12, 1e-12)
+    rising = 0.7 * np.clip((time - 50e-12) / 20e-12, 0.0, 1.0)
+    # within 10% of the supply from 68 ps on
+    assert bench.settle_time(time, rising, 0.7) == pytest.approx(68e-12, abs=1.01e-12)
+    assert bench.settle_time(time, 0.7 - rising, 0.7) == pytest.approx(68e-12, abs=1.01e-12)
+    assert bench.settle_time(time, np.full(time.size, 0.7), 0.7) == 0.0
+    with pytest.raises(measure.MeasurementError):
+        bench.settle_time(time, rising[:-1], 0.7)
+
+
+def test_seeds_start_from_the_nominal_settling_time(monkeypatch):
+    tails = []
+
+    def edge(tag, seed, skew, prior, tail):
+        tails.append((seed, tail))
+        return _edge_run(bench.START + abs(skew) + 40e-12 + tail)
+
+    fake = bench.Bench.__new__(bench.Bench)
+    fake.vdd = 0.7
+    fake.settled = {}
+    monkeypatch.setattr(bench, "START", 95e-12)
+    monkeypatch.setattr(fake, "edge", edge)
+    fake.decision(0, 0, 5e-12)
+    fake.decision(0, 0, -8e-12)
+    # bb settles at 128 ps and the pulses end at 165 ps: 65 ps after the later source edge of the first run,
+    # 62 ps after that of the second
+    assert fake.settled[0] == pytest.approx(65e-12, abs=1.01e-12)
+    assert 1 not in fake.settled
+    fake.decision(3, 0, 5e-12)
+    assert tails[-1] == (3, pytest.approx(65e-12 + bench.SETTLE_MARGIN - 40e-12, abs=1.01e-12))
+    assert fake.tails(3, 1) == [bench.DECISION_TAIL, 4 * bench.DECISION_TAIL]
+    assert fake.tails(0, 0) == [bench.DECISION_TAIL, 4 * bench.DECISION_TAIL]
+
+    # a seed whose pulses outlast the short tail takes the nominal one
+    tails.clear()
+    monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail: (
+        tails.append(tail) or _edge_run(150e-12 if tail < bench.DECISION_TAIL else 300e-12)))
+    fake.decision(4, 0, 5e-12)
+    assert tails[1:] == [bench.DECISION_TAIL]
+
+
+def test_balance_skew_from_the_code_0_runs():
+    cycles = {(0, size): {"skew": size + 1e-12, "charge": -2e-15 * (size + 1e-12 - 0.4e-12) / 5e-12}
+              for size in bench.signed(bench.ZERO_PULSES)}
+    cycles[7, 0.0] = {"skew": 0.0, "charge": 5e-15}
+    assert bench.balance_skew(cycles) == pytest.approx(0.4e-12, abs=1e-16)
+    shifted = {key: {"skew": value["skew"], "charge": value["charge"] - 9e-15} for key, value in cycles.items()}
+    with pytest.raises(measure.MeasurementError):
+        bench.balance_skew(shifted)
