@@ -29,8 +29,8 @@ HARMONICS = 7
 # largest departure of the replayed clock from the ring's waveform, as a share of its swing
 REPLAY_TOLERANCE = 0.05
 COUNTED_PERIODS = 2
-# the run ends a few clocks after the last judged period
-SPARE_CLOCKS = 6
+# the last judged fb edge comes 0.2 to 0.7 clocks after the 2N-th, so a period one clock long still shows
+SPARE_CLOCKS = 2
 
 
 class DividerError(measure.MeasurementError):
@@ -114,6 +114,11 @@ def harmonic_source(name, node, mean, terms, period, start=0.75):
 
 # runs
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 class Divider:
     def __init__(self, folder, corner):
         self.folder = ngspice.prepare(folder)
@@ -174,11 +179,16 @@ def main():
     args = parser.parse_args()
     divider = Divider(args.folder, args.corner)
 
+    spent = {"start": cpu_seconds()}
     fastest, fits, error, (low, high) = divider.ring()
+    spent["ring"] = cpu_seconds()
     if error > REPLAY_TOLERANCE * (high - low):
         raise DividerError(f"{HARMONICS} harmonics miss the ring's waveform by {error * 1e3:.1f} mV")
-    results = {(frequency, ratio): divider.divide(frequency, ratio, fits)
-               for frequency in (NOMINAL, fastest) for ratio in RATIOS}
+    results = {}
+    for frequency, name in ((NOMINAL, "4.0 GHz"), (fastest, "fastest")):
+        for ratio in RATIOS:
+            results[frequency, ratio] = divider.divide(frequency, ratio, fits)
+        spent[name] = cpu_seconds()
 
     print(f"ring at band {FASTEST_BAND}, dac code {divider.dac_code} and pump code {PUMP_CODE} with UP held: "
           f"{fastest / 1e9:.4f} GHz, ph0 from {low:.3f} to {high:.3f} V")
@@ -189,8 +199,10 @@ def main():
     print(f"miscounts = {sum(result['miscounts'] for result in results.values())}")
     print(f"fastest_ghz = {fastest / 1e9:.4f}")
     print(f"replay_error_mv = {error * 1e3:.2f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
+    steps = list(spent.items())
+    print("cpu split (minutes): " + ", ".join(f"{name} {(stop - start) / 60:.2f}"
+                                              for (_, start), (name, stop) in zip(steps, steps[1:])))
+    print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -42,9 +42,12 @@ SEED_TOLERANCE = 0.01
 # nets that swing by more than this are held through the next run's operating point
 MOVING = 0.1
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
-# twenty gmin steps find most operating points in a third of the iterations of ngspice's dynamic stepping,
-# which still finds some that they miss
+# source stepping alone finds the operating point at tt in 380 iterations, where the direct iteration and
+# twenty gmin steps first fail on a singular thermal node (480 in all); twenty gmin steps find some that it
+# misses in a third of the iterations of ngspice's dynamic stepping, which still finds some that both miss
+SOURCE_STEPPING = "noopiter gminsteps=0"
 GMIN_STEPS = 20
+STEPPING = (SOURCE_STEPPING, f"gminsteps={GMIN_STEPS}", "")
 
 
 class BenchError(RuntimeError):
@@ -383,37 +386,15 @@ def bank_start(state, band, state_band, banks):
     return start
 
 
-def final_levels(data):
-    """Voltage of every net at the last time point, internal device nodes left out."""
-    levels = {}
-    for name, values in data.items():
-        found = re.fullmatch(r"v\(([^()#]+)\)", name)
-        if found:
-            levels[found[1]] = float(values[-1])
-    if not levels:
-        raise BenchError("the run saved no net")
-    return levels
-
-
-def guess_lines(guess, start, body):
-    """.nodeset lines for the nets of guess that neither a source nor the held start fixes."""
-    fixed = driven(body) | {"0"} | set(re.findall(r"v\(([^()]+)\)=", " ".join(start)))
-    values = [f"v({net})={value:.6g}" for net, value in sorted(guess.items()) if net not in fixed]
-    return [".nodeset " + " ".join(values[index:index + 8]) for index in range(0, len(values), 8)]
-
-
-def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=GMIN_STEPS, guess=None):
+def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=STEPPING[0]):
     """A whole deck: header, blocks, body, and a transient that writes the saved vectors (every net when saved is None).
 
-    The operating point is solved with the moving nets held at state, or with the ring in a running state, and
-    starts its Newton iterations from guess where one is given.
+    The operating point is solved with the moving nets held at state, or with the ring in a running state.
     """
     start = running_start() if state is None else held_start(state, body)
-    if guess:
-        start += guess_lines(guess, start, body)
     lines = [f"* {title}", header.rstrip(), f".include {netlist_file}", *body, *start,
              # the tspc nodes of the prescaler float at dc
-             ".option method=trap klu rshunt=1e9" + (f" gminsteps={steps}" if steps else ""),
+             ".option method=trap klu rshunt=1e9" + (f" {steps}" if steps else ""),
              f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}"]
     if saved is not None:
         lines.append(f".save {' '.join(saved)}")
@@ -482,8 +463,7 @@ class Bench:
         (self.folder / "blocks.spice").write_text(self.blocks.text)
         self.state = None
         self.state_band = None
-        self.stepping = [GMIN_STEPS, 0]
-        self.guess = None
+        self.stepping = list(STEPPING)
         self.levels = None
         self.last = None
 
@@ -503,10 +483,9 @@ class Bench:
 
         The operating point is solved with the ring's phases and, given the band, its off bank nodes held at
         state, else with the phases alone, else with every moving net held, else with the ring in its running
-        state, each with twenty gmin steps and with ngspice's own stepping, the one that worked last time first.
-        Every try starts its Newton iterations from the last levels of the latest run that saved every net, and
-        where all of them fail they are made once more without. Only a failed operating point moves on to the
-        next try.
+        state, each with source stepping alone, twenty gmin steps and ngspice's own stepping, the one that worked
+        last time first.
+        Only a failed operating point moves on to the next try.
         """
         header, netlist = self.netlist(seed)
         phases_only = None if state is None else {net: value for net, value in state.items()
@@ -519,11 +498,10 @@ class Bench:
             if start and start not in starts:
                 starts.append(start)
         starts.append(None)
-        guesses = [self.guess, None] if self.guess else [None]
-        tries = [(start, steps, guess) for guess in guesses for start in starts for steps in self.stepping]
-        for index, (start, steps, guess) in enumerate(tries):
+        tries = [(start, steps) for start in starts for steps in self.stepping]
+        for index, (start, steps) in enumerate(tries):
             try:
-                text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps, guess)
+                text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps)
                 ngspice.run(text, self.folder, name)
                 # a failed operating point can cost four times the transient, so the stepping that worked leads
                 self.stepping = [steps] + [other for other in self.stepping if other != steps]
@@ -536,8 +514,6 @@ class Bench:
         raw = self.folder / f"{name}.raw"
         data = rawfile.read(raw)
         raw.unlink()
-        if saved is None:
-            self.guess = final_levels(data)
         return data
 
     def frequency(self, band, code, expected):

@@ -118,3 +118,30 @@ def test_deck_parameters(tmp_path):
     blocks = (tmp_path / "blocks.spice").read_text()
     assert ".subckt fb_load vdd vss in" in blocks and ".subckt ring_band" in blocks
     assert "vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd idac" in blocks
+
+
+def square(time, edges, width):
+    """0.7 V pulses of the given width starting at edges, with 10 ps ramps."""
+    level = np.zeros_like(time)
+    for edge in edges:
+        level += np.clip((time - edge + 5e-12) / 10e-12, 0, 1) - np.clip((time - edge - width + 5e-12) / 10e-12, 0, 1)
+    return 0.7 * level
+
+
+@pytest.mark.parametrize("lengths, expected", [([14, 14], 0), ([14, 15], 1), ([15, 13], 2)])
+def test_a_run_holds_a_period_one_clock_long(tmp_path, monkeypatch, lengths, expected):
+    divider = bench.Divider.__new__(bench.Divider)
+    divider.vdd = 0.7
+    period = 1 / 6.5e9
+
+    def run(deck, tag, files=None, ratio=None, tstop=None):
+        time = np.arange(0, float(tstop), 1e-12)
+        # the first clock 0.4 periods in, fb 0.3 periods after the clock that closes its period
+        clocks = 0.4 * period + period * np.arange(40)
+        fb = 0.7 * period + period * np.concatenate([[0], np.cumsum(lengths)])
+        return {"time": time, "v(dclk)": square(time, clocks, period / 2), "v(fb)": square(time, fb, 3 * period)}
+
+    monkeypatch.setattr(divider, "run", run)
+    result = divider.divide(6.5e9, 14, [(0.2, [(0.2, 0.0)])] * 2)
+    assert result["miscounts"] == expected
+    assert list(result["counts"]) == lengths

@@ -509,18 +509,18 @@ def fake_bench(tmp_path):
     bench.header = "* header\n"
     bench.blocks = type("Blocks", (), {"text": ""})()
     bench.netlist = lambda seed: (bench.header, "blocks.spice")
-    bench.stepping = [phases_bench.GMIN_STEPS, 0]
+    bench.stepping = list(phases_bench.STEPPING)
     return bench
 
 
-@pytest.mark.parametrize("log, tries", [("Error: Transient op failed, timestep too small\n", 3),
+@pytest.mark.parametrize("log, tries", [("Error: Transient op failed, timestep too small\n", 4),
                                         ("doAnalyses: TRAN:  Timestep too small; time = 3.4e-10\n", 1)])
 def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeypatch, log, tries):
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        if len(decks) < 3:
+        if len(decks) < 4:
             (folder / f"{name}.log").write_text(log)
             raise phases_bench.ngspice.SimulationFailed("failed")
         (folder / f"{name}.raw").write_text("")
@@ -536,10 +536,12 @@ def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeyp
         assert len(decks) == 1
     else:
         bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state)
-        assert len(decks) == 3
-        assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0] and "gminsteps=20" in decks[0]
-        assert "v(xbuf0.latchp)" not in decks[1] and "v(ph0)=0.4" in decks[1] and "gminsteps" not in decks[1]
-        assert "v(xbuf0.latchp)=0.6" in decks[2] and "gminsteps=20" in decks[2]
+        assert len(decks) == 4
+        assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0] and "noopiter gminsteps=0" in decks[0]
+        assert "v(xbuf0.latchp)" not in decks[1] and "v(ph0)=0.4" in decks[1] and "gminsteps=20" in decks[1]
+        assert "v(xbuf0.latchp)" not in decks[2] and "v(ph0)=0.4" in decks[2] and "gminsteps" not in decks[2]
+        assert "noopiter" not in decks[2]
+        assert "v(xbuf0.latchp)=0.6" in decks[3] and "noopiter gminsteps=0" in decks[3]
 
 
 def failing_runs(monkeypatch, failures):
@@ -560,15 +562,15 @@ def failing_runs(monkeypatch, failures):
 
 
 def test_first_start_holds_the_off_bank_nodes(tmp_path, monkeypatch):
-    decks = failing_runs(monkeypatch, 2)
+    decks = failing_runs(monkeypatch, 3)
     bench = fake_bench(tmp_path)
     bench.blocks.banks = phases_bench.bank_nodes(BANK_RING, 2)
     bench.state_band = 1
     state = {"ph0": 0.4, "ph1": 0.02, "xring.bank0_1": 0.12, "xbuf0.latchp": 0.6}
     bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state, band=1)
     assert "v(xring.bank0_1)=0.12" in decks[0] and "v(xbuf0.latchp)" not in decks[0]
-    assert "v(xring.bank0_1)=0.12" in decks[1] and "gminsteps" not in decks[1]
-    assert "v(xring.bank0_1)" not in decks[2] and "v(ph0)=0.4" in decks[2]
+    assert "v(xring.bank0_1)=0.12" in decks[2] and "gminsteps" not in decks[2]
+    assert "v(xring.bank0_1)" not in decks[3] and "v(ph0)=0.4" in decks[3]
 
 
 class SeedRing:
@@ -645,4 +647,4 @@ def test_the_stepping_that_worked_leads_the_next_run(tmp_path, monkeypatch):
     state = {"ph0": 0.4, "ph4": 0.01}
     bench.simulate("first", ["xring vdd 0 ring"], 1e-9, state=state)
     bench.simulate("second", ["xring vdd 0 ring"], 1e-9, state=state)
-    assert "gminsteps=20" in decks[0] and "gminsteps" not in decks[1] and "gminsteps" not in decks[2]
+    assert "noopiter gminsteps=0" in decks[0] and "gminsteps=20" in decks[1] and "gminsteps=20" in decks[2]
