@@ -153,8 +153,8 @@ def walk_bands(bench):
     blocks = bench.blocks
     middle = blocks.codes // 2
     slowest = blocks.bands - 1
-    ends = {0: 1 / bench.frequency(0, middle, HIGH),
-            slowest: 1 / bench.frequency(slowest, middle, phases.SLOWEST * HIGH)}
+    fastest = bench.frequency(0, middle, HIGH)
+    ends = {0: 1 / fastest, slowest: 1 / bench.frequency(slowest, middle, phases.SLOWEST * fastest)}
     step = phases.band_step(ends)
     high_band = min(max(int(round((1 / HIGH - ends[0]) / step)), 0), slowest)
     period = ends[high_band] if high_band in ends else 1 / bench.frequency(high_band, middle, HIGH)
@@ -179,6 +179,7 @@ def main():
     blocks = bench.blocks
 
     low_band, high_band = walk_bands(bench)
+    tuned = phases.cpu_minutes()
     steps = schedule(low_band, high_band, blocks.codes)
     print(f"walk: band {low_band} to {high_band} and back, a step every {STEP * 1e9:.3f} ns, "
           f"full-cycle pump pulses at the lowest pump code, UP from {top_time(steps) * 1e9:.3f} ns")
@@ -197,6 +198,7 @@ def main():
     width, phase, begin, high = shortest_pulse(data, bench.vdd, JUDGED_FROM)
     print(f"shortest pulse: {'high' if high else 'low'} on out{phase} from {begin * 1e9:.3f} ns")
     print(f"min_pulse_ps = {width * 1e12:.3f}")
+    print(f"cpu split (minutes): tuning {tuned:.2f}, walk {phases.cpu_minutes() - tuned:.2f}")
     print(f"cpu_minutes = {phases.cpu_minutes():.2f}")
 
 

@@ -31,7 +31,8 @@ SETTLE_CYCLES = 0.5
 MEASURED_CYCLES = 1.2
 TUNE_RUNS = 8
 TUNE_TOLERANCE = 0.004
-# the slowest band's frequency as a share of the target, for the length of its tuning run (0.41 at ss and 4.0 GHz)
+# the slowest band's frequency as a share of the fastest band's at mid-code, for the length of its tuning run
+# (0.46 at tt, 0.42 at ss)
 SLOWEST = 0.35
 # d ln f / d code at mid-code, 2.2e-4 to 3.0e-4 over the corners, places the search's second code only
 SLOPE_GUESS = 2.6e-4
@@ -464,6 +465,7 @@ class Bench:
         self.state = None
         self.state_band = None
         self.stepping = list(STEPPING)
+        self.probe_minutes = 0.0
         self.levels = None
         self.last = None
 
@@ -539,7 +541,10 @@ class Bench:
         header, netlist = self.netlist(seed)
         name = "probe" if seed is None else f"probe_seed{seed}"
         text = probe_deck(name, header, netlist, self.blocks.code_bits, codes, self.vdd, **self.levels)
-        return probe_currents(ngspice.run(text, self.folder, name), codes)
+        before = cpu_minutes()
+        log = ngspice.run(text, self.folder, name)
+        self.probe_minutes += cpu_minutes() - before
+        return probe_currents(log, codes)
 
     def nominal(self):
         """Figures and supply power of the last tuning run."""
@@ -641,7 +646,8 @@ def tune(bench, target):
         return bench.frequency(band, code, expected)
 
     # band, code 0 being the fastest
-    middles = {0: run(0, middle), slowest: run(slowest, middle, SLOWEST * target)}
+    fastest = run(0, middle)
+    middles = {0: fastest, slowest: run(slowest, middle, SLOWEST * fastest)}
     step = band_step({band: 1 / found for band, found in middles.items()})
     # past an end band at mid-code the dac may still reach the target, which the code search finds out
     band = min(max(int(round((1 / target - 1 / middles[0]) / step)), 0), slowest)
@@ -744,6 +750,7 @@ def main():
     target = args.fghz * 1e9
 
     tuning = tune(bench, target)
+    tuned = cpu_minutes()
     print(f"tuned without mismatch: band {tuning.band}, code {tuning.code}, {tuning.frequency / 1e9:.4f} GHz, "
           f"ictl {1e3 * tuning.current:.4f} mA, gamma {tuning.gamma:.3f}")
     for name, value in bench.nominal().items():
@@ -762,6 +769,9 @@ def main():
               f"(ring alone {row['ring_spacing_error_ps']:.3f} ps), duty {row['duty_min_pct']:.3f} to "
               f"{row['duty_max_pct']:.3f} %, buffer delay {row['buffer_delay_ps']:.2f} ps, "
               f"spread {row['buffer_delay_spread_ps']:.3f} ps")
+    seeded = cpu_minutes() - tuned
+    print(f"cpu split (minutes): tuning {tuned:.2f}, seed probes {bench.probe_minutes:.2f}, "
+          f"seed runs {seeded - bench.probe_minutes:.2f}")
     if misses:
         raise BenchError(f"{len(misses)} of {seeds} seeds missed the target, so no seed's figure is printed")
     for name in ("spacing_error_ps", "duty_min_pct", "duty_max_pct"):

@@ -295,6 +295,7 @@ class ModelRing:
 
     def frequency(self, band, code, expected):
         self.runs.append((band, code))
+        self.expected = getattr(self, "expected", []) + [expected]
         return self.truth(band, code)
 
     def currents(self, codes):
@@ -326,6 +327,16 @@ def test_tune_runs_no_setting_twice():
         assert tuning.frequency == pytest.approx(target, rel=phases_bench.TUNE_TOLERANCE)
     # an end band is taken from its own run at mid-code
     assert ring.runs[:2] == [(0, 512), (15, 512)] and tuning.band == 15
+
+
+def test_slowest_band_run_is_sized_from_the_fastest_band():
+    ring = ModelRing()
+    phases_bench.tune(ring, 3.0e9)
+    fastest, slowest = ring.truth(0, 512), ring.truth(15, 512)
+    assert ring.expected[:2] == [3.0e9, pytest.approx(phases_bench.SLOWEST * fastest)]
+    # the run then holds the slowest band's whole period after its settling
+    assert (phases_bench.SETTLE_CYCLES + phases_bench.MEASURED_CYCLES) / ring.expected[1] > \
+        phases_bench.SETTLE_CYCLES / ring.expected[1] + 1.25 / slowest
 
 
 def test_tune_past_the_slowest_band_at_mid_code_goes_on_below_it():
