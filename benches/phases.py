@@ -43,12 +43,9 @@ SEED_TOLERANCE = 0.01
 # nets that swing by more than this are held through the next run's operating point
 MOVING = 0.1
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|Transient op failed")
-# source stepping alone finds the operating point at tt in 380 iterations, where the direct iteration and
-# twenty gmin steps first fail on a singular thermal node (480 in all); twenty gmin steps find some that it
-# misses in a third of the iterations of ngspice's dynamic stepping, which still finds some that both miss
-SOURCE_STEPPING = "noopiter gminsteps=0"
+# twenty gmin steps find most operating points in a third of the iterations of ngspice's dynamic stepping,
+# which still finds some that they miss
 GMIN_STEPS = 20
-STEPPING = (SOURCE_STEPPING, f"gminsteps={GMIN_STEPS}", "")
 
 
 class BenchError(RuntimeError):
@@ -387,7 +384,7 @@ def bank_start(state, band, state_band, banks):
     return start
 
 
-def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=STEPPING[0]):
+def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=GMIN_STEPS):
     """A whole deck: header, blocks, body, and a transient that writes the saved vectors (every net when saved is None).
 
     The operating point is solved with the moving nets held at state, or with the ring in a running state.
@@ -395,7 +392,7 @@ def deck(title, header, netlist_file, body, stop, saved, raw, state=None, steps=
     start = running_start() if state is None else held_start(state, body)
     lines = [f"* {title}", header.rstrip(), f".include {netlist_file}", *body, *start,
              # the tspc nodes of the prescaler float at dc
-             ".option method=trap klu rshunt=1e9" + (f" {steps}" if steps else ""),
+             ".option method=trap klu rshunt=1e9" + (f" gminsteps={steps}" if steps else ""),
              f".tran {STEP:.4g} {stop:.6e} 0 {STEP:.4g}"]
     if saved is not None:
         lines.append(f".save {' '.join(saved)}")
@@ -464,7 +461,8 @@ class Bench:
         (self.folder / "blocks.spice").write_text(self.blocks.text)
         self.state = None
         self.state_band = None
-        self.stepping = list(STEPPING)
+        self.stepping = [GMIN_STEPS, 0]
+        self.record = {steps: 0 for steps in self.stepping}
         self.probe_minutes = 0.0
         self.levels = None
         self.last = None
@@ -485,8 +483,7 @@ class Bench:
 
         The operating point is solved with the ring's phases and, given the band, its off bank nodes held at
         state, else with the phases alone, else with every moving net held, else with the ring in its running
-        state, each with source stepping alone, twenty gmin steps and ngspice's own stepping, the one that worked
-        last time first.
+        state, each with twenty gmin steps and with ngspice's own stepping, the one with the better record first.
         Only a failed operating point moves on to the next try.
         """
         header, netlist = self.netlist(seed)
@@ -500,17 +497,22 @@ class Bench:
             if start and start not in starts:
                 starts.append(start)
         starts.append(None)
-        tries = [(start, steps) for start in starts for steps in self.stepping]
+        # a failed operating point can cost four times the transient, so the stepping that has worked more
+        # often than it failed leads, and one failure among many successes does not hand the lead on
+        order = sorted(self.stepping, key=lambda steps: -self.record[steps])
+        tries = [(start, steps) for start in starts for steps in order]
         for index, (start, steps) in enumerate(tries):
             try:
                 text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps)
                 ngspice.run(text, self.folder, name)
-                # a failed operating point can cost four times the transient, so the stepping that worked leads
-                self.stepping = [steps] + [other for other in self.stepping if other != steps]
+                self.record[steps] += 1
                 break
             except ngspice.SimulationFailed:
                 log = (self.folder / f"{name}.log").read_text(errors="replace")
-                if index == len(tries) - 1 or not OPERATING_POINT_FAILED.search(log):
+                if not OPERATING_POINT_FAILED.search(log):
+                    raise
+                self.record[steps] -= 1
+                if index == len(tries) - 1:
                     raise
                 print(f"{name}: no operating point from start {index + 1} of {len(tries)}, trying the next")
         raw = self.folder / f"{name}.raw"

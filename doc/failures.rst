@@ -626,6 +626,17 @@ Divider deck had no operating point with the clock pair equal
    its cross-coupled input stage has no stable state with equal inputs. The replay now starts a
    quarter period before the upward crossing, with the pair apart and the clock low.
 
+Divider bench CPU
+   In the clean-clone CI run of commit 600e4ea the divider bench took 3.2 to 3.6 CPU minutes a
+   corner, 10.2 in all, and a run by hand at tt took 3.36: 0.34 for the ring run, 1.83 for the five
+   ratios at 4.0 GHz and 1.21 at the ring's fastest setting. Each divide run went on for six clocks
+   past the 2N clocks of its two judged periods. The last judged fb edge comes 0.2 clocks after the
+   2N-th at 4.0 GHz and 0.7 clocks after it at the fastest setting (6.47 GHz at tt), so the run now
+   ends two clocks past them. A period one clock too long still ends inside the run and counts as a
+   miscount. A period two or more clocks too long leaves fewer than two periods, and the bench stops
+   with an error, which fails divider_count as a miscount would. The ratios, frequencies and the two
+   judged periods are unchanged. DIVIDER_TABLE
+
 ref_rx, pfd, cpump and bbpd
 ---------------------------
 
@@ -765,6 +776,29 @@ Detector bench operating point at tt
    the pump as it stood before and after its DN switch change, and the edge deck's operating point
    failed the same way for some replica sizes. A deck that fails with source stepping alone is now
    run once more with gmin stepping, which converges at tt.
+
+Detector bench CPU
+   In the clean-clone CI run of commit 600e4ea the detector bench took 18.6 CPU minutes, 2.4 to 2.6
+   a corner at the corner's own wire load and about 3.7 at wire load 2. A run by hand at tt took
+   2.60: 0.29 for the ring run, 0.31 for the flip searches without mismatch, 1.32 for the seeds' flip
+   searches (64 edge runs of about 1.2 s each), 0.61 for the pump pulses and 0.07 for the held pump.
+   Three changes cut it, and the rows are judged on the same runs as before.
+
+   Each seed's flip search now starts from a bracket of ±1 ps around the flip without mismatch and
+   halves it three times, to the same 0.25 ps as the old bracket of ±2 ps halved four times. A flip
+   outside the bracket is found by steps of 1 ps outward, doubling, and the step that holds it is
+   halved to the same 0.25 ps. The old search widened its bracket there, and so ended wider. Most
+   seeds take three edge runs instead of four, and a seed beyond the bracket takes seven.
+
+   A seed's edge run ends 15 ps after the latest time at which bb and the PFD's pulses settled in the
+   runs without mismatch at that corner and load, about 80 ps after the later source edge at tt,
+   instead of 120 ps after it. Mismatch moves the ends of the pulses by at most 2 ps at tt. A run
+   whose pulses outlast the shorter tail is made again with the old one.
+
+   At wire load 2 only spe_detector_w2 reads the bench. Its run takes the pump's code-0 charge at 0
+   and ±5 ps, which bracket the balance point, and leaves out the code-7 pulses, the pulse with pen
+   low and the held pump, whose figures it no longer prints. Where the balance point lies outside
+   ±5 ps the other code-0 pulses run as before. DETECTOR_TABLE
 
 Loop bench
 ----------

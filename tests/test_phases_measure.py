@@ -520,18 +520,19 @@ def fake_bench(tmp_path):
     bench.header = "* header\n"
     bench.blocks = type("Blocks", (), {"text": ""})()
     bench.netlist = lambda seed: (bench.header, "blocks.spice")
-    bench.stepping = list(phases_bench.STEPPING)
+    bench.stepping = [phases_bench.GMIN_STEPS, 0]
+    bench.record = {phases_bench.GMIN_STEPS: 0, 0: 0}
     return bench
 
 
-@pytest.mark.parametrize("log, tries", [("Error: Transient op failed, timestep too small\n", 4),
+@pytest.mark.parametrize("log, tries", [("Error: Transient op failed, timestep too small\n", 3),
                                         ("doAnalyses: TRAN:  Timestep too small; time = 3.4e-10\n", 1)])
 def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeypatch, log, tries):
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        if len(decks) < 4:
+        if len(decks) < 3:
             (folder / f"{name}.log").write_text(log)
             raise phases_bench.ngspice.SimulationFailed("failed")
         (folder / f"{name}.raw").write_text("")
@@ -547,12 +548,10 @@ def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeyp
         assert len(decks) == 1
     else:
         bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state)
-        assert len(decks) == 4
-        assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0] and "noopiter gminsteps=0" in decks[0]
-        assert "v(xbuf0.latchp)" not in decks[1] and "v(ph0)=0.4" in decks[1] and "gminsteps=20" in decks[1]
-        assert "v(xbuf0.latchp)" not in decks[2] and "v(ph0)=0.4" in decks[2] and "gminsteps" not in decks[2]
-        assert "noopiter" not in decks[2]
-        assert "v(xbuf0.latchp)=0.6" in decks[3] and "noopiter gminsteps=0" in decks[3]
+        assert len(decks) == 3
+        assert "v(xbuf0.latchp)" not in decks[0] and "v(ph0)=0.4" in decks[0] and "gminsteps=20" in decks[0]
+        assert "v(xbuf0.latchp)" not in decks[1] and "v(ph0)=0.4" in decks[1] and "gminsteps" not in decks[1]
+        assert "v(xbuf0.latchp)=0.6" in decks[2] and "gminsteps=20" in decks[2]
 
 
 def failing_runs(monkeypatch, failures):
@@ -573,15 +572,15 @@ def failing_runs(monkeypatch, failures):
 
 
 def test_first_start_holds_the_off_bank_nodes(tmp_path, monkeypatch):
-    decks = failing_runs(monkeypatch, 3)
+    decks = failing_runs(monkeypatch, 2)
     bench = fake_bench(tmp_path)
     bench.blocks.banks = phases_bench.bank_nodes(BANK_RING, 2)
     bench.state_band = 1
     state = {"ph0": 0.4, "ph1": 0.02, "xring.bank0_1": 0.12, "xbuf0.latchp": 0.6}
     bench.simulate("run", ["xring vdd 0 ring"], 1e-9, state=state, band=1)
     assert "v(xring.bank0_1)=0.12" in decks[0] and "v(xbuf0.latchp)" not in decks[0]
-    assert "v(xring.bank0_1)=0.12" in decks[2] and "gminsteps" not in decks[2]
-    assert "v(xring.bank0_1)" not in decks[3] and "v(ph0)=0.4" in decks[3]
+    assert "v(xring.bank0_1)=0.12" in decks[1] and "gminsteps" not in decks[1]
+    assert "v(xring.bank0_1)" not in decks[2] and "v(ph0)=0.4" in decks[2]
 
 
 class SeedRing:
@@ -658,4 +657,33 @@ def test_the_stepping_that_worked_leads_the_next_run(tmp_path, monkeypatch):
     state = {"ph0": 0.4, "ph4": 0.01}
     bench.simulate("first", ["xring vdd 0 ring"], 1e-9, state=state)
     bench.simulate("second", ["xring vdd 0 ring"], 1e-9, state=state)
-    assert "noopiter gminsteps=0" in decks[0] and "gminsteps=20" in decks[1] and "gminsteps=20" in decks[2]
+    assert "gminsteps=20" in decks[0] and "gminsteps" not in decks[1] and "gminsteps" not in decks[2]
+
+
+def test_one_failure_among_successes_keeps_the_lead(tmp_path, monkeypatch):
+    decks = []
+    failing = {2}
+
+    def run(text, folder, name):
+        decks.append(text)
+        if name in {f"run{index}" for index in failing} and "gminsteps=20" in text:
+            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise phases_bench.ngspice.SimulationFailed("failed")
+        (folder / f"{name}.raw").write_text("")
+        return ""
+
+    monkeypatch.setattr(phases_bench.ngspice, "run", run)
+    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
+    bench = fake_bench(tmp_path)
+    state = {"ph0": 0.4, "ph4": 0.01}
+    for index in range(4):
+        bench.simulate(f"run{index}", ["xring vdd 0 ring"], 1e-9, state=state)
+    # run2's gmin steps failed and ngspice's own stepping took over for it alone
+    assert ["gminsteps=20" in text for text in decks] == [True, True, True, False, True]
+    assert bench.record == {phases_bench.GMIN_STEPS: 2, 0: 1}
+
+    # failures in the majority hand the lead on
+    failing.update({4, 5, 6})
+    for index in range(4, 8):
+        bench.simulate(f"run{index}", ["xring vdd 0 ring"], 1e-9, state=state)
+    assert "gminsteps=20" not in decks[-1]
