@@ -461,8 +461,7 @@ class Bench:
         (self.folder / "blocks.spice").write_text(self.blocks.text)
         self.state = None
         self.state_band = None
-        self.stepping = [GMIN_STEPS, 0]
-        self.record = {steps: 0 for steps in self.stepping}
+        self.gmin_tries = []
         self.probe_minutes = 0.0
         self.levels = None
         self.last = None
@@ -483,7 +482,8 @@ class Bench:
 
         The operating point is solved with the ring's phases and, given the band, its off bank nodes held at
         state, else with the phases alone, else with every moving net held, else with the ring in its running
-        state, each with twenty gmin steps and with ngspice's own stepping, the one with the better record first.
+        state, each with twenty gmin steps and with ngspice's own stepping, twenty gmin steps first unless two of
+        their last three tries failed.
         Only a failed operating point moves on to the next try.
         """
         header, netlist = self.netlist(seed)
@@ -497,21 +497,23 @@ class Bench:
             if start and start not in starts:
                 starts.append(start)
         starts.append(None)
-        # a failed operating point can cost four times the transient, so the stepping that has worked more
-        # often than it failed leads, and one failure among many successes does not hand the lead on
-        order = sorted(self.stepping, key=lambda steps: -self.record[steps])
+        # a failed operating point can cost four times the transient, so twenty gmin steps lead unless two of
+        # their last three tries failed
+        order = [GMIN_STEPS, 0] if self.gmin_tries[-3:].count(False) < 2 else [0, GMIN_STEPS]
         tries = [(start, steps) for start in starts for steps in order]
         for index, (start, steps) in enumerate(tries):
             try:
                 text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps)
                 ngspice.run(text, self.folder, name)
-                self.record[steps] += 1
+                if steps:
+                    self.gmin_tries.append(True)
                 break
             except ngspice.SimulationFailed:
                 log = (self.folder / f"{name}.log").read_text(errors="replace")
                 if not OPERATING_POINT_FAILED.search(log):
                     raise
-                self.record[steps] -= 1
+                if steps:
+                    self.gmin_tries.append(False)
                 if index == len(tries) - 1:
                     raise
                 print(f"{name}: no operating point from start {index + 1} of {len(tries)}, trying the next")

@@ -520,8 +520,7 @@ def fake_bench(tmp_path):
     bench.header = "* header\n"
     bench.blocks = type("Blocks", (), {"text": ""})()
     bench.netlist = lambda seed: (bench.header, "blocks.spice")
-    bench.stepping = [phases_bench.GMIN_STEPS, 0]
-    bench.record = {phases_bench.GMIN_STEPS: 0, 0: 0}
+    bench.gmin_tries = []
     return bench
 
 
@@ -651,22 +650,13 @@ def test_seed_out_of_reach_fails_after_one_run():
         assert ring.runs == [end]
 
 
-def test_the_stepping_that_worked_leads_the_next_run(tmp_path, monkeypatch):
-    decks = failing_runs(monkeypatch, 1)
-    bench = fake_bench(tmp_path)
-    state = {"ph0": 0.4, "ph4": 0.01}
-    bench.simulate("first", ["xring vdd 0 ring"], 1e-9, state=state)
-    bench.simulate("second", ["xring vdd 0 ring"], 1e-9, state=state)
-    assert "gminsteps=20" in decks[0] and "gminsteps" not in decks[1] and "gminsteps" not in decks[2]
-
-
-def test_one_failure_among_successes_keeps_the_lead(tmp_path, monkeypatch):
+def test_gmin_steps_lead_unless_two_of_their_last_three_tries_failed(tmp_path, monkeypatch):
     decks = []
-    failing = {2}
+    failing = {"run1"}
 
     def run(text, folder, name):
-        decks.append(text)
-        if name in {f"run{index}" for index in failing} and "gminsteps=20" in text:
+        decks.append((name, "gminsteps=20" in text))
+        if name in failing and "gminsteps=20" in text:
             (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
             raise phases_bench.ngspice.SimulationFailed("failed")
         (folder / f"{name}.raw").write_text("")
@@ -676,14 +666,15 @@ def test_one_failure_among_successes_keeps_the_lead(tmp_path, monkeypatch):
     monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
     bench = fake_bench(tmp_path)
     state = {"ph0": 0.4, "ph4": 0.01}
-    for index in range(4):
+    for index in range(3):
         bench.simulate(f"run{index}", ["xring vdd 0 ring"], 1e-9, state=state)
-    # run2's gmin steps failed and ngspice's own stepping took over for it alone
-    assert ["gminsteps=20" in text for text in decks] == [True, True, True, False, True]
-    assert bench.record == {phases_bench.GMIN_STEPS: 2, 0: 1}
+    # one failure: ngspice's own stepping serves run1 alone
+    assert decks == [("run0", True), ("run1", True), ("run1", False), ("run2", True)]
 
-    # failures in the majority hand the lead on
-    failing.update({4, 5, 6})
-    for index in range(4, 8):
+    # a second failure in three tries hands the lead to ngspice's own stepping for the rest of the run
+    decks.clear()
+    failing.update({"run3"})
+    for index in range(3, 6):
         bench.simulate(f"run{index}", ["xring vdd 0 ring"], 1e-9, state=state)
-    assert "gminsteps=20" not in decks[-1]
+    assert decks == [("run3", True), ("run3", False), ("run4", False), ("run5", False)]
+    assert bench.gmin_tries == [True, False, True, False]
