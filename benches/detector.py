@@ -33,7 +33,7 @@ RING_STEP = "0.999p"
 # decision runs end this long after the later source edge, when bb has settled and the pfd has reset
 DECISION_TAIL = 80e-12
 # the seeds' decision runs end this long after bb and the pfd settled in the runs without mismatch; the
-# seeds move the pfd's pulse ends by 2 ps at most at tt
+# seeds move the ends of the pfd's pulses by about 2 ps at tt
 SETTLE_MARGIN = 15e-12
 # a wire load other than the corner's own judges the static phase error alone, which needs the pump's
 # charge only around its balance point

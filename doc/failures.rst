@@ -190,6 +190,34 @@ Phases bench CPU
    leads for the rest of the run at about 1000 iterations each. Open: letting twenty gmin steps
    lead until they have failed more often than they have worked is the next step.
 
+Phases and glitch benches' CPU in CI
+   In the clean-clone CI run of commit 600e4ea the phases bench took 28.3 CPU minutes in its nine
+   runs (2.1 to 4.8 a run) and the glitch bench 7.2 in three (1.4 to 2.9). A run by hand of the
+   unchanged phases bench at tt and 4.0 GHz took 2.38 minutes and 24,300 Newton iterations, three
+   quarters of it in the 16 seeds' runs of 1.7 cycles (about 890 iterations of transient after an
+   operating point of 100 to 560). The glitch bench at tt took 2.39 minutes and 24,400 iterations,
+   of which the walk took 19,900 (10.1 ns at 1.999 ps) and three tuning runs the rest.
+
+   Two things were changed. After one failed operating point, ngspice's own gmin stepping led every
+   later run of a bench at 550 to 2600 iterations, where twenty gmin steps, which fall through to
+   source stepping inside ngspice, need 200 to 500. At tt and 3.0 GHz one failure in the slowest
+   band's tuning run was enough, and a run took 48,300 iterations. Twenty gmin steps now lead unless
+   two of their last three tries failed, and the same run took 33,700. A corner where they keep
+   failing (ff with doubled wire load) still hands the lead on. The slowest band's tuning run is now sized for 0.35 of the fastest band's frequency
+   at mid-code rather than of the target (the slowest band runs at 0.46 of the fastest at tt and
+   0.42 at ss), which shortens it by a fifth at 4.0 GHz and by two fifths at 3.0 GHz.
+
+   Three further cuts were tried and not kept. A nodeset of every net from the last run that saved
+   them all left the seeds' operating points as long as before, because the direct iteration still
+   failed on a singular thermal node of the ring's header (xring.nheader#t). Source stepping alone
+   ahead of twenty gmin steps saved 100 iterations where it worked, but it failed on one seed in
+   16 at tt, after which the lead passed to ngspice's own stepping. Settling a quarter cycle
+   instead of half moved seed 4's lowest duty cycle at tt and 4.0 GHz by 0.023% against a window
+   two cycles later, twice the 0.01% of the half cycle, so the half cycle stays. The seeds' runs
+   are now most of the bench, and their length is what the rows need. The glitch bench's walk is
+   unchanged, because its figure lies within 2 ps of the row's limit at tt and ff and any change to
+   the walk's steps changes the stimulus. PHASES_TABLE
+
 ring, idac and bias
 -------------------
 
@@ -782,7 +810,7 @@ Detector bench CPU
    a corner at the corner's own wire load and about 3.7 at wire load 2. A run by hand at tt took
    2.60: 0.29 for the ring run, 0.31 for the flip searches without mismatch, 1.32 for the seeds' flip
    searches (64 edge runs of about 1.2 s each), 0.61 for the pump pulses and 0.07 for the held pump.
-   Three changes cut it, and the rows are judged on the same runs as before.
+   Three changes cut it. Every row keeps its 16 seeds, its decks and its 0.25 ps bracket.
 
    Each seed's flip search now starts from a bracket of ±1 ps around the flip without mismatch and
    halves it three times, to the same 0.25 ps as the old bracket of ±2 ps halved four times. A flip
@@ -792,7 +820,7 @@ Detector bench CPU
 
    A seed's edge run ends 15 ps after the latest time at which bb and the PFD's pulses settled in the
    runs without mismatch at that corner and load, about 80 ps after the later source edge at tt,
-   instead of 120 ps after it. Mismatch moves the ends of the pulses by at most 2 ps at tt. A run
+   instead of 120 ps after it. Mismatch moves the ends of the pulses by about 2 ps at tt. A run
    whose pulses outlast the shorter tail is made again with the old one.
 
    At wire load 2 only spe_detector_w2 reads the bench. Its run takes the pump's code-0 charge at 0
