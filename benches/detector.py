@@ -32,7 +32,7 @@ GMIN_STEPPING = "noopiter"
 RING_STEP = "0.999p"
 # decision runs end this long after the later source edge, when bb has settled and the pfd has reset
 DECISION_TAIL = 80e-12
-# the seeds' decision runs end this long after bb and the pfd settled in the runs without mismatch; the
+# decision runs end this long after bb and the pfd settled in the runs without mismatch so far; skew and the
 # seeds move the ends of the pfd's pulses by about 2 ps at tt
 SETTLE_MARGIN = 15e-12
 # a wire load other than the corner's own judges the static phase error alone, which needs the pump's
@@ -332,13 +332,12 @@ class Bench:
         time, half = vector(data, "time"), self.vdd / 2
         return crossing(time, vector(data, "v(clk_ref)"), half, 0.0), crossing(time, vector(data, "v(fb)"), half, 0.0)
 
-    def tails(self, seed, prior):
-        """Decision tails to try in turn: a seed's first is the nominal runs' settling time with a margin."""
+    def tails(self, prior):
+        """Decision tails to try in turn, the first from the settling time of the runs without mismatch so far."""
         tails = [DECISION_TAIL, 4 * DECISION_TAIL]
-        if seed and prior in self.settled:
-            short = self.settled[prior] + SETTLE_MARGIN - 40e-12
-            if short < DECISION_TAIL:
-                tails.insert(0, short)
+        if prior in self.settled:
+            learned = self.settled[prior] + SETTLE_MARGIN - 40e-12
+            tails = [learned] + [tail for tail in tails if tail > learned]
         return tails
 
     def decision(self, seed, prior, skew):
@@ -348,7 +347,7 @@ class Bench:
         pulses settled.
         """
         tag = f"seed{seed}_prior{prior}_{skew * 1e12:+.5f}ps"
-        for tail in self.tails(seed, prior):
+        for tail in self.tails(prior):
             data = self.edge(tag, seed, skew, prior, tail)
             ref, fb = self.pins(data)
             time, half, earlier = vector(data, "time"), self.vdd / 2, min(ref, fb) - 20e-12

@@ -818,10 +818,12 @@ Detector bench CPU
    halved to the same 0.25 ps. The old search widened its bracket there, and so ended wider. Most
    seeds take three edge runs instead of four, and a seed beyond the bracket takes seven.
 
-   A seed's edge run ends 15 ps after the latest time at which bb and the PFD's pulses settled in the
-   runs without mismatch at that corner and load, about 80 ps after the later source edge at tt,
-   instead of 120 ps after it. Mismatch moves the ends of the pulses by about 2 ps at tt. A run
-   whose pulses outlast the shorter tail is made again with the old one.
+   After the first, every edge run ends 15 ps after the latest time at which bb and the PFD's pulses
+   settled in the runs without mismatch so far at that corner and load, about 80 ps after the later
+   source edge at tt, instead of 120 ps after it. Skew and mismatch move the ends of the pulses by
+   about 2 ps at tt. At ss with doubled wire load the pulses end about 122 ps after the later source
+   edge, so there every run was made twice, the second time to 360 ps, and now ends at about 138 ps.
+   A run whose pulses outlast the shorter tail is made again with the longer ones.
 
    At wire load 2 only spe_detector_w2 reads the bench. Its run takes the pump's code-0 charge at 0
    and ±5 ps, which bracket the balance point, and leaves out the code-7 pulses, the pulse with pen

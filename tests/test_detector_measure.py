@@ -279,7 +279,7 @@ def test_settle_time():
         bench.settle_time(time, rising[:-1], 0.7)
 
 
-def test_seeds_start_from_the_nominal_settling_time(monkeypatch):
+def test_decisions_start_from_the_nominal_settling_time(monkeypatch):
     tails = []
 
     def edge(tag, seed, skew, prior, tail):
@@ -292,22 +292,29 @@ def test_seeds_start_from_the_nominal_settling_time(monkeypatch):
     monkeypatch.setattr(bench, "START", 95e-12)
     monkeypatch.setattr(fake, "edge", edge)
     fake.decision(0, 0, 5e-12)
-    fake.decision(0, 0, -8e-12)
-    # bb settles at 128 ps and the pulses end at 165 ps: 65 ps after the later source edge of the first run,
-    # 62 ps after that of the second
+    # bb settles at 128 ps and the pulses end at 165 ps, 65 ps after the later source edge
     assert fake.settled[0] == pytest.approx(65e-12, abs=1.01e-12)
-    assert 1 not in fake.settled
+    learned = 65e-12 + bench.SETTLE_MARGIN - 40e-12
+    fake.decision(0, 0, -8e-12)
     fake.decision(3, 0, 5e-12)
-    assert tails[-1] == (3, pytest.approx(65e-12 + bench.SETTLE_MARGIN - 40e-12, abs=1.01e-12))
-    assert fake.tails(3, 1) == [bench.DECISION_TAIL, 4 * bench.DECISION_TAIL]
-    assert fake.tails(0, 0) == [bench.DECISION_TAIL, 4 * bench.DECISION_TAIL]
+    assert tails == [(0, bench.DECISION_TAIL), (0, pytest.approx(learned, abs=1.01e-12)),
+                     (3, pytest.approx(learned, abs=1.01e-12))]
+    assert fake.settled[0] == pytest.approx(65e-12, abs=1.01e-12)
+    assert fake.tails(1) == [bench.DECISION_TAIL, 4 * bench.DECISION_TAIL]
 
-    # a seed whose pulses outlast the short tail takes the nominal one
+    # a seed whose pulses outlast the learned tail takes the nominal one
     tails.clear()
     monkeypatch.setattr(fake, "edge", lambda tag, seed, skew, prior, tail: (
         tails.append(tail) or _edge_run(150e-12 if tail < bench.DECISION_TAIL else 300e-12)))
     fake.decision(4, 0, 5e-12)
     assert tails[1:] == [bench.DECISION_TAIL]
+
+
+def test_a_learned_tail_past_the_nominal_one_replaces_it():
+    fake = bench.Bench.__new__(bench.Bench)
+    fake.settled = {0: 125e-12}
+    learned = 125e-12 + bench.SETTLE_MARGIN - 40e-12
+    assert fake.tails(0) == [pytest.approx(learned), 4 * bench.DECISION_TAIL]
 
 
 def test_balance_skew_from_the_code_0_runs():
