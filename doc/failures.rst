@@ -819,9 +819,9 @@ Detector bench CPU
    seeds take three edge runs instead of four, and a seed beyond the bracket takes seven.
 
    After the first, every edge run ends 15 ps after the latest time at which bb and the PFD's pulses
-   settled in the runs without mismatch so far at that corner and load, about 80 ps after the later
-   source edge at tt, instead of 120 ps after it. Skew and mismatch move the ends of the pulses by
-   about 2 ps at tt. At ss with doubled wire load the pulses end about 122 ps after the later source
+   settled in the runs without mismatch so far at that corner and load. At tt they settle about
+   80 ps after the later source edge, so a run ends at about 95 ps instead of 120 ps. Skew and
+   mismatch move the ends of the pulses by about 2 ps at tt. At ss with doubled wire load the pulses end about 122 ps after the later source
    edge, so there every run was made twice, the second time to 360 ps, and now ends at about 138 ps.
    A run whose pulses outlast the shorter tail is made again with the longer ones.
 
