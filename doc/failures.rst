@@ -216,7 +216,80 @@ Phases and glitch benches' CPU in CI
    two cycles later, twice the 0.01% of the half cycle, so the half cycle stays. The seeds' runs
    are now most of the bench, and their length is what the rows need. The glitch bench's walk is
    unchanged, because its figure lies within 2 ps of the row's limit at tt and ff and any change to
-   the walk's steps changes the stimulus. PHASES_TABLE
+   the walk's steps changes the stimulus.
+
+   .. list-table:: Phases and glitch benches, one core (before: the unchanged bench by hand, or the
+                   final runs of the note above; after: signoff sim)
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes before
+        - Newton iterations before
+        - CPU minutes after
+        - Newton iterations after
+        - Worst figures after
+      * - phases tt, 3.0 GHz
+        - 3.63
+        - 51,700
+        - 3.73
+        - 33,700
+        - duty 49.469 to 50.125%
+      * - phases tt, 4.0 GHz
+        - 2.38
+        - 24,300
+        - 2.77
+        - 24,600
+        - spacing 0.7997 ps, duty 49.565 to 50.263%
+      * - phases tt, 4.0 GHz, wire load 2
+        - 1.82
+        - 27,200
+        - 2.46
+        - 23,900
+        - spacing 0.8017 ps, duty 49.549 to 50.255%
+      * - phases ss, 3.0 GHz
+        -
+        -
+        - 2.56
+        - 27,300
+        - duty 49.401 to 50.197%
+      * - phases ss, 4.0 GHz
+        -
+        -
+        - 2.12
+        - 21,400
+        - spacing 1.0908 ps, duty 49.432 to 50.365%
+      * - phases ss, 4.0 GHz, wire load 2
+        -
+        -
+        - 2.09
+        - 21,600
+        - spacing 1.1049 ps, duty 49.415 to 50.363%
+PHASES_FF
+      * - glitch tt
+        - 2.39
+        - 24,400
+        - 2.40
+        - 24,000
+        - 101.974 ps
+      * - glitch ss
+        -
+        -
+        - 1.33
+        - 16,300
+        - 109.2 ps
+      * - glitch ff
+        -
+        -
+        - 2.73
+        - 29,800
+        - 101.3 ps
+
+   Iterations are summed over the logs of the runs that went through, so an operating point that
+   failed before another try worked is not in them. The machine ran at 5.6 to 6.8 ms a Newton
+   iteration in the runs after the change, against 4.0 to 4.7 ms in the final runs of the note above
+   and 5.9 ms in the runs by hand, so the CPU minutes rose at tt where the iterations fell. The
+   worst figures are within 0.03 ps and 0.03% of the clean-clone CI run's, since the shorter tuning
+   run leaves the bank nodes at slightly different levels for the seeds.
 
 ring, idac and bias
 -------------------
@@ -663,7 +736,36 @@ Divider bench CPU
    ends two clocks past them. A period one clock too long still ends inside the run and counts as a
    miscount. A period two or more clocks too long leaves fewer than two periods, and the bench stops
    with an error, which fails divider_count as a miscount would. The ratios, frequencies and the two
-   judged periods are unchanged. DIVIDER_TABLE
+   judged periods are unchanged.
+
+   .. list-table:: Divider bench, one core
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes
+        - miscounts
+        - fastest_ghz
+      * - tt, before, by hand
+        - 3.36
+        - 0
+        - 6.4746
+      * - tt, after, signoff sim
+        - 2.71
+        - 0
+        - 6.4746
+      * - ss, after, signoff sim
+        - 3.11
+        - 0
+        - 4.8897
+      * - ff, after, signoff sim
+        - 2.68
+        - 0
+        - 8.2253
+
+   The runs after the change split as 0.28, 1.40 and 1.03 minutes at tt, 0.25, 1.53 and 1.33 at
+   ss and 0.28, 1.46 and 0.94 at ff (ring, 4.0 GHz, fastest setting). The shared machine ran at
+   5.6 to 6.8 ms a Newton iteration in the phases runs made beside them, against 5.9 in the run
+   before, so the CPU minutes of different runs compare only roughly.
 
 ref_rx, pfd, cpump and bbpd
 ---------------------------
