@@ -187,8 +187,8 @@ Phases bench CPU
    At tt and 3.0 GHz the seeds' operating points took 19900 iterations against 4400 before, while
    their transients fell from 28500 to 21100. Holding the bank nodes of the three open switches of
    band 8 makes twenty gmin steps fail more often, and after one failure ngspice's own stepping
-   leads for the rest of the run at about 1000 iterations each. Open: letting twenty gmin steps
-   lead until they have failed more often than they have worked is the next step.
+   leads for the rest of the run at about 1000 iterations each. The next note changes how the lead
+   passes.
 
 Phases and glitch benches' CPU in CI
    In the clean-clone CI run of commit 600e4ea the phases bench took 28.3 CPU minutes in its nine
