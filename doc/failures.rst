@@ -264,7 +264,24 @@ Phases and glitch benches' CPU in CI
         - 2.09
         - 21,600
         - spacing 1.1049 ps, duty 49.415 to 50.363%
-PHASES_FF
+      * - phases ff, 3.0 GHz
+        -
+        -
+        - 3.93
+        - 38,400
+        - duty 49.200 to 49.824%
+      * - phases ff, 4.0 GHz
+        - 2.82
+        -
+        - 4.04
+        - 34,000
+        - spacing 0.7430 ps, duty 49.406 to 50.079%
+      * - phases ff, 4.0 GHz, wire load 2
+        - 2.85
+        -
+        - 4.54
+        - 34,600
+        - spacing 0.7487 ps, duty 49.401 to 50.079%
       * - glitch tt
         - 2.39
         - 24,400
@@ -285,11 +302,13 @@ PHASES_FF
         - 101.3 ps
 
    Iterations are summed over the logs of the runs that went through, so an operating point that
-   failed before another try worked is not in them. The machine ran at 5.6 to 6.8 ms a Newton
+   failed before another try worked is not in them. The machine ran at 5.6 to 7.9 ms a Newton
    iteration in the runs after the change, against 4.0 to 4.7 ms in the final runs of the note above
-   and 5.9 ms in the runs by hand, so the CPU minutes rose at tt where the iterations fell. The
-   worst figures are within 0.03 ps and 0.03% of the clean-clone CI run's, since the shorter tuning
-   run leaves the bank nodes at slightly different levels for the seeds.
+   and 5.9 ms in the runs by hand, so the CPU minutes rose at tt where the iterations fell. At ff
+   twenty gmin steps failed for three seeds at 4.0 GHz and five times at wire load 2, and after the
+   second failure in three tries ngspice's own stepping led the rest of the run. The worst figures
+   are within 0.03 ps and 0.03% of the clean-clone CI run's, since the shorter tuning run leaves the
+   bank nodes at slightly different levels for the seeds.
 
 ring, idac and bias
 -------------------
