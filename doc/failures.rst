@@ -310,6 +310,13 @@ Phases and glitch benches' CPU in CI
    are within 0.03 ps and 0.03% of the clean-clone CI run's, since the shorter tuning run leaves the
    bank nodes at slightly different levels for the seeds.
 
+   With the detector and divider benches (their notes stand under their blocks), the four benches
+   took 55.0 CPU minutes in the runs above (phases 28.2, detector 11.8, divider 8.5, glitch 6.5)
+   against 64.3 in the clean-clone CI run, on a machine that ran slower. The plan's 30 minutes for
+   the four is not reached. The seeds' runs of the phases bench and the glitch bench's walk are as
+   long as their rows need, and every row keeps its 16 seeds and its conditions in CI, so no sweep
+   was moved to a make target.
+
 ring, idac and bias
 -------------------
 
@@ -928,7 +935,7 @@ Detector bench operating point at tt
 
 Detector bench CPU
    In the clean-clone CI run of commit 600e4ea the detector bench took 18.6 CPU minutes, 2.4 to 2.6
-   a corner at the corner's own wire load and about 3.7 at wire load 2. A run by hand at tt took
+   a corner at the corner's own wire load and so about 3.7 on average at wire load 2. A run by hand at tt took
    2.60: 0.29 for the ring run, 0.31 for the flip searches without mismatch, 1.32 for the seeds' flip
    searches (64 edge runs of about 1.2 s each), 0.61 for the pump pulses and 0.07 for the held pump.
    Three changes cut it. Every row keeps its 16 seeds, its decks and its 0.25 ps bracket.
@@ -949,7 +956,49 @@ Detector bench CPU
    At wire load 2 only spe_detector_w2 reads the bench. Its run takes the pump's code-0 charge at 0
    and ±5 ps, which bracket the balance point, and leaves out the code-7 pulses, the pulse with pen
    low and the held pump, whose figures it no longer prints. Where the balance point lies outside
-   ±5 ps the other code-0 pulses run as before. DETECTOR_TABLE
+   ±5 ps the other code-0 pulses run as before.
+
+   .. list-table:: Detector bench, one core (after: signoff sim with the final bench)
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes
+        - static_phase_error_ps, worst seed
+        - updn_error_pct
+      * - tt, before, by hand
+        - 2.60
+        - 1.975
+        - 4.81
+      * - tt, after
+        - 2.17
+        - 1.975
+        - 4.81
+      * - tt, wire load 2, after
+        - 1.84
+        - 5.566
+        - not run
+      * - ss, after
+        - 2.23
+        - 2.327
+        - 5.21
+      * - ss, wire load 2, after
+        - 2.03
+        - 7.273
+        - not run
+      * - ff, after
+        - 2.00
+        - 2.000
+        - 6.54
+      * - ff, wire load 2, after
+        - 1.52
+        - 3.230
+        - not run
+
+   The clean-clone CI run printed 1.98, 2.33 and 2.01 ps and 4.81, 5.21 and 6.55% at tt, ss and ff,
+   and 5.57, 7.27 and 3.22 ps at wire load 2, so spe_detector_w2 is missed at tt and ss as before.
+   A run at ss with the seeds alone taking the shorter tail, and only where it was shorter than the
+   old one, took 2.29 and 4.65 minutes. At wire load 2 every edge run was made twice there, as the
+   pulses outlasted the 120 ps, which led to the learned tail for every run.
 
 Loop bench
 ----------
