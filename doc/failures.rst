@@ -200,12 +200,13 @@ Phases and glitch benches' CPU in CI
 
    Two things were changed. After one failed operating point, ngspice's own gmin stepping led every
    later run of a bench at 550 to 2600 iterations, where twenty gmin steps, which fall through to
-   source stepping inside ngspice, need 200 to 500. At tt and 3.0 GHz one failure in the slowest
-   band's tuning run was enough, and a run took 48,300 iterations. Twenty gmin steps now lead unless
-   two of their last three tries failed, and the same run took 33,700. A corner where they keep
-   failing (ff with doubled wire load) still hands the lead on. The slowest band's tuning run is now sized for 0.35 of the fastest band's frequency
-   at mid-code rather than of the target (the slowest band runs at 0.46 of the fastest at tt and
-   0.42 at ss), which shortens it by a fifth at 4.0 GHz and by two fifths at 3.0 GHz.
+   source stepping inside ngspice, need 200 to 500 at tt. At tt and 3.0 GHz one failure in the
+   slowest band's tuning run was enough, and a run took 48,300 iterations. Twenty gmin steps now
+   lead unless two of their last three tries failed, and the same run took 33,700. A corner where
+   they keep failing (ff with doubled wire load) still hands the lead on. The slowest band's tuning
+   run is now sized for 0.35 of the fastest band's frequency at mid-code rather than of the target
+   (the slowest band runs at 0.46 of the fastest at tt and 0.42 at ss), which shortens it by a fifth
+   at 4.0 GHz and by two fifths at 3.0 GHz.
 
    Three further cuts were tried and not kept. A nodeset of every net from the last run that saved
    them all left the seeds' operating points as long as before, because the direct iteration still
