@@ -31,7 +31,8 @@ SETTLE_CYCLES = 0.5
 MEASURED_CYCLES = 1.2
 TUNE_RUNS = 8
 TUNE_TOLERANCE = 0.004
-# the slowest band's frequency as a share of the target, for the length of its tuning run (0.41 at ss and 4.0 GHz)
+# the slowest band's frequency as a share of the fastest band's at mid-code, for the length of its tuning run
+# (0.46 at tt, 0.42 at ss)
 SLOWEST = 0.35
 # d ln f / d code at mid-code, 2.2e-4 to 3.0e-4 over the corners, places the search's second code only
 SLOPE_GUESS = 2.6e-4
@@ -460,7 +461,8 @@ class Bench:
         (self.folder / "blocks.spice").write_text(self.blocks.text)
         self.state = None
         self.state_band = None
-        self.stepping = [GMIN_STEPS, 0]
+        self.gmin_tries = []
+        self.probe_minutes = 0.0
         self.levels = None
         self.last = None
 
@@ -480,7 +482,8 @@ class Bench:
 
         The operating point is solved with the ring's phases and, given the band, its off bank nodes held at
         state, else with the phases alone, else with every moving net held, else with the ring in its running
-        state, each with twenty gmin steps and with ngspice's own stepping, the one that worked last time first.
+        state, each with twenty gmin steps and with ngspice's own stepping, twenty gmin steps first unless two of
+        their last three tries failed.
         Only a failed operating point moves on to the next try.
         """
         header, netlist = self.netlist(seed)
@@ -494,17 +497,24 @@ class Bench:
             if start and start not in starts:
                 starts.append(start)
         starts.append(None)
-        tries = [(start, steps) for start in starts for steps in self.stepping]
+        # a failed operating point can cost four times the transient, so twenty gmin steps lead unless two of
+        # their last three tries failed
+        order = [GMIN_STEPS, 0] if self.gmin_tries[-3:].count(False) < 2 else [0, GMIN_STEPS]
+        tries = [(start, steps) for start in starts for steps in order]
         for index, (start, steps) in enumerate(tries):
             try:
                 text = deck(name, header, netlist, body, stop, saved, f"{name}.raw", start, steps)
                 ngspice.run(text, self.folder, name)
-                # a failed operating point can cost four times the transient, so the stepping that worked leads
-                self.stepping = [steps] + [other for other in self.stepping if other != steps]
+                if steps:
+                    self.gmin_tries.append(True)
                 break
             except ngspice.SimulationFailed:
                 log = (self.folder / f"{name}.log").read_text(errors="replace")
-                if index == len(tries) - 1 or not OPERATING_POINT_FAILED.search(log):
+                if not OPERATING_POINT_FAILED.search(log):
+                    raise
+                if steps:
+                    self.gmin_tries.append(False)
+                if index == len(tries) - 1:
                     raise
                 print(f"{name}: no operating point from start {index + 1} of {len(tries)}, trying the next")
         raw = self.folder / f"{name}.raw"
@@ -535,7 +545,10 @@ class Bench:
         header, netlist = self.netlist(seed)
         name = "probe" if seed is None else f"probe_seed{seed}"
         text = probe_deck(name, header, netlist, self.blocks.code_bits, codes, self.vdd, **self.levels)
-        return probe_currents(ngspice.run(text, self.folder, name), codes)
+        before = cpu_minutes()
+        log = ngspice.run(text, self.folder, name)
+        self.probe_minutes += cpu_minutes() - before
+        return probe_currents(log, codes)
 
     def nominal(self):
         """Figures and supply power of the last tuning run."""
@@ -637,7 +650,8 @@ def tune(bench, target):
         return bench.frequency(band, code, expected)
 
     # band, code 0 being the fastest
-    middles = {0: run(0, middle), slowest: run(slowest, middle, SLOWEST * target)}
+    fastest = run(0, middle)
+    middles = {0: fastest, slowest: run(slowest, middle, SLOWEST * fastest)}
     step = band_step({band: 1 / found for band, found in middles.items()})
     # past an end band at mid-code the dac may still reach the target, which the code search finds out
     band = min(max(int(round((1 / target - 1 / middles[0]) / step)), 0), slowest)
@@ -740,6 +754,7 @@ def main():
     target = args.fghz * 1e9
 
     tuning = tune(bench, target)
+    tuned = cpu_minutes()
     print(f"tuned without mismatch: band {tuning.band}, code {tuning.code}, {tuning.frequency / 1e9:.4f} GHz, "
           f"ictl {1e3 * tuning.current:.4f} mA, gamma {tuning.gamma:.3f}")
     for name, value in bench.nominal().items():
@@ -758,6 +773,9 @@ def main():
               f"(ring alone {row['ring_spacing_error_ps']:.3f} ps), duty {row['duty_min_pct']:.3f} to "
               f"{row['duty_max_pct']:.3f} %, buffer delay {row['buffer_delay_ps']:.2f} ps, "
               f"spread {row['buffer_delay_spread_ps']:.3f} ps")
+    seeded = cpu_minutes() - tuned
+    print(f"cpu split (minutes): tuning {tuned:.2f}, seed probes {bench.probe_minutes:.2f}, "
+          f"seed runs {seeded - bench.probe_minutes:.2f}")
     if misses:
         raise BenchError(f"{len(misses)} of {seeds} seeds missed the target, so no seed's figure is printed")
     for name in ("spacing_error_ps", "duty_min_pct", "duty_max_pct"):

@@ -187,8 +187,136 @@ Phases bench CPU
    At tt and 3.0 GHz the seeds' operating points took 19900 iterations against 4400 before, while
    their transients fell from 28500 to 21100. Holding the bank nodes of the three open switches of
    band 8 makes twenty gmin steps fail more often, and after one failure ngspice's own stepping
-   leads for the rest of the run at about 1000 iterations each. Open: letting twenty gmin steps
-   lead until they have failed more often than they have worked is the next step.
+   leads for the rest of the run at about 1000 iterations each. The next note changes how the lead
+   passes.
+
+Phases and glitch benches' CPU in CI
+   In the clean-clone CI run of commit 600e4ea the phases bench took 28.3 CPU minutes in its nine
+   runs (2.1 to 4.8 a run) and the glitch bench 7.2 in three (1.4 to 2.9). A run by hand of the
+   unchanged phases bench at tt and 4.0 GHz took 2.38 minutes and 24,300 Newton iterations, three
+   quarters of it in the 16 seeds' runs of 1.7 cycles (about 890 iterations of transient after an
+   operating point of 100 to 560). The glitch bench at tt took 2.39 minutes and 24,400 iterations,
+   of which the walk took 19,900 (10.1 ns at 1.999 ps) and three tuning runs the rest.
+
+   Two things were changed. After one failed operating point, ngspice's own gmin stepping led every
+   later run of a bench at 550 to 2600 iterations, where twenty gmin steps, which fall through to
+   source stepping inside ngspice, need 200 to 500 at tt. At tt and 3.0 GHz one failure in the
+   slowest band's tuning run was enough, and a run took 48,300 iterations. Twenty gmin steps now
+   lead unless two of their last three tries failed, and the same run took 33,700. A corner where
+   they keep failing (ff with doubled wire load) still hands the lead on. The slowest band's tuning
+   run is now sized for 0.35 of the fastest band's frequency at mid-code rather than of the target
+   (the slowest band runs at 0.46 of the fastest at tt and 0.42 at ss), which shortens it by a fifth
+   at 4.0 GHz and by two fifths at 3.0 GHz.
+
+   Three further cuts were tried and not kept. A nodeset of every net from the last run that saved
+   them all left the seeds' operating points as long as before, because the direct iteration still
+   failed on a singular thermal node of the ring's header (xring.nheader#t). Source stepping alone
+   ahead of twenty gmin steps saved 100 iterations where it worked, but it failed on one seed in
+   16 at tt, after which the lead passed to ngspice's own stepping. Settling a quarter cycle
+   instead of half moved seed 4's lowest duty cycle at tt and 4.0 GHz by 0.023% against a window
+   two cycles later, twice the 0.01% of the half cycle, so the half cycle stays. The seeds' runs
+   are now most of the bench, and their length is what the rows need. The glitch bench's walk is
+   unchanged, because its figure lies within 2 ps of the row's limit at tt and ff and any change to
+   the walk's steps changes the stimulus.
+
+   .. list-table:: Phases and glitch benches, one core (before: the unchanged bench by hand, or the
+                   final runs of the note above; after: signoff sim)
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes before
+        - Newton iterations before
+        - CPU minutes after
+        - Newton iterations after
+        - Worst figures after
+      * - phases tt, 3.0 GHz
+        - 3.63
+        - 51,700
+        - 3.73
+        - 33,700
+        - duty 49.469 to 50.125%
+      * - phases tt, 4.0 GHz
+        - 2.38
+        - 24,300
+        - 2.77
+        - 24,600
+        - spacing 0.7997 ps, duty 49.565 to 50.263%
+      * - phases tt, 4.0 GHz, wire load 2
+        - 1.82
+        - 27,200
+        - 2.46
+        - 23,900
+        - spacing 0.8017 ps, duty 49.549 to 50.255%
+      * - phases ss, 3.0 GHz
+        -
+        -
+        - 2.56
+        - 27,300
+        - duty 49.401 to 50.197%
+      * - phases ss, 4.0 GHz
+        -
+        -
+        - 2.12
+        - 21,400
+        - spacing 1.0908 ps, duty 49.432 to 50.365%
+      * - phases ss, 4.0 GHz, wire load 2
+        -
+        -
+        - 2.09
+        - 21,600
+        - spacing 1.1049 ps, duty 49.415 to 50.363%
+      * - phases ff, 3.0 GHz
+        -
+        -
+        - 3.93
+        - 38,400
+        - duty 49.200 to 49.824%
+      * - phases ff, 4.0 GHz
+        - 2.82
+        -
+        - 4.04
+        - 34,000
+        - spacing 0.7430 ps, duty 49.406 to 50.079%
+      * - phases ff, 4.0 GHz, wire load 2
+        - 2.85
+        -
+        - 4.54
+        - 34,600
+        - spacing 0.7487 ps, duty 49.401 to 50.079%
+      * - glitch tt
+        - 2.39
+        - 24,400
+        - 2.40
+        - 24,000
+        - 101.974 ps
+      * - glitch ss
+        -
+        -
+        - 1.33
+        - 16,300
+        - 109.2 ps
+      * - glitch ff
+        -
+        -
+        - 2.73
+        - 29,800
+        - 101.3 ps
+
+   Iterations are summed over the logs of the runs that went through, so an operating point that
+   failed before another try worked is not in them. The machine ran at 5.6 to 7.9 ms a Newton
+   iteration in the runs after the change, against 4.0 to 4.7 ms in the final runs of the note above
+   and 5.9 ms in the runs by hand, so the CPU minutes rose at tt where the iterations fell. At ff
+   twenty gmin steps failed for three seeds at 4.0 GHz and five times at wire load 2, and after the
+   second failure in three tries ngspice's own stepping led the rest of the run. The worst figures
+   are within 0.03 ps and 0.03% of the clean-clone CI run's, since the shorter tuning run leaves the
+   bank nodes at slightly different levels for the seeds.
+
+   With the detector and divider benches (their notes stand under their blocks), the four benches
+   took 55.0 CPU minutes in the runs above (phases 28.2, detector 11.8, divider 8.5, glitch 6.5)
+   against 64.3 in the clean-clone CI run, on a machine that ran slower. The plan's 30 minutes for
+   the four is not reached. The seeds' runs of the phases bench and the glitch bench's walk are as
+   long as their rows need, and every row keeps its 16 seeds and its conditions in CI, so no sweep
+   was moved to a make target.
 
 ring, idac and bias
 -------------------
@@ -796,6 +924,46 @@ Divider deck had no operating point with the clock pair equal
    its cross-coupled input stage has no stable state with equal inputs. The replay now starts a
    quarter period before the upward crossing, with the pair apart and the clock low.
 
+Divider bench CPU
+   In the clean-clone CI run of commit 600e4ea the divider bench took 3.2 to 3.6 CPU minutes a
+   corner, 10.2 in all, and a run by hand at tt took 3.36: 0.34 for the ring run, 1.83 for the five
+   ratios at 4.0 GHz and 1.21 at the ring's fastest setting. Each divide run went on for six clocks
+   past the 2N clocks of its two judged periods. The last judged fb edge comes 0.2 clocks after the
+   2N-th at 4.0 GHz and 0.7 clocks after it at the fastest setting (6.47 GHz at tt), so the run now
+   ends two clocks past them. A period one clock too long still ends inside the run and counts as a
+   miscount. A period two or more clocks too long leaves fewer than two periods, and the bench stops
+   with an error, which fails divider_count as a miscount would. The ratios, frequencies and the two
+   judged periods are unchanged.
+
+   .. list-table:: Divider bench, one core
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes
+        - miscounts
+        - fastest_ghz
+      * - tt, before, by hand
+        - 3.36
+        - 0
+        - 6.4746
+      * - tt, after, signoff sim
+        - 2.71
+        - 0
+        - 6.4746
+      * - ss, after, signoff sim
+        - 3.11
+        - 0
+        - 4.8897
+      * - ff, after, signoff sim
+        - 2.68
+        - 0
+        - 8.2253
+
+   The runs after the change split as 0.28, 1.40 and 1.03 minutes at tt, 0.25, 1.53 and 1.33 at
+   ss and 0.28, 1.46 and 0.94 at ff (ring, 4.0 GHz, fastest setting). The shared machine ran at
+   5.6 to 6.8 ms a Newton iteration in the phases runs made beside them, against 5.9 in the run
+   before, so the CPU minutes of different runs compare only roughly.
+
 ref_rx, pfd, cpump and bbpd
 ---------------------------
 
@@ -935,6 +1103,73 @@ Detector bench operating point at tt
    the pump as it stood before and after its DN switch change, and the edge deck's operating point
    failed the same way for some replica sizes. A deck that fails with source stepping alone is now
    run once more with gmin stepping, which converges at tt.
+
+Detector bench CPU
+   In the clean-clone CI run of commit 600e4ea the detector bench took 18.6 CPU minutes, 2.4 to 2.6
+   a corner at the corner's own wire load and so about 3.7 on average at wire load 2. A run by hand at tt took
+   2.60: 0.29 for the ring run, 0.31 for the flip searches without mismatch, 1.32 for the seeds' flip
+   searches (64 edge runs of about 1.2 s each), 0.61 for the pump pulses and 0.07 for the held pump.
+   Three changes cut it. Every row keeps its 16 seeds, its decks and its 0.25 ps bracket.
+
+   Each seed's flip search now starts from a bracket of ±1 ps around the flip without mismatch and
+   halves it three times, to the same 0.25 ps as the old bracket of ±2 ps halved four times. A flip
+   outside the bracket is found by steps of 1 ps outward, doubling, and the step that holds it is
+   halved to the same 0.25 ps. The old search widened its bracket there, and so ended wider. Most
+   seeds take three edge runs instead of four, and a seed beyond the bracket takes seven.
+
+   After the first, every edge run ends 15 ps after the latest time at which bb and the PFD's pulses
+   settled in the runs without mismatch so far at that corner and load. At tt they settle about
+   80 ps after the later source edge, so a run ends at about 95 ps instead of 120 ps. Skew and
+   mismatch move the ends of the pulses by about 2 ps at tt. At ss with doubled wire load the pulses end about 122 ps after the later source
+   edge, so there every run was made twice, the second time to 360 ps, and now ends at about 138 ps.
+   A run whose pulses outlast the shorter tail is made again with the longer ones.
+
+   At wire load 2 only spe_detector_w2 reads the bench. Its run takes the pump's code-0 charge at 0
+   and ±5 ps, which bracket the balance point, and leaves out the code-7 pulses, the pulse with pen
+   low and the held pump, whose figures it no longer prints. Where the balance point lies outside
+   ±5 ps the other code-0 pulses run as before.
+
+   .. list-table:: Detector bench, one core (after: signoff sim with the final bench)
+      :header-rows: 1
+
+      * - Run
+        - CPU minutes
+        - static_phase_error_ps, worst seed
+        - updn_error_pct
+      * - tt, before, by hand
+        - 2.60
+        - 1.975
+        - 4.81
+      * - tt, after
+        - 2.17
+        - 1.975
+        - 4.81
+      * - tt, wire load 2, after
+        - 1.84
+        - 5.566
+        - not run
+      * - ss, after
+        - 2.23
+        - 2.327
+        - 5.21
+      * - ss, wire load 2, after
+        - 2.03
+        - 7.273
+        - not run
+      * - ff, after
+        - 2.00
+        - 2.000
+        - 6.54
+      * - ff, wire load 2, after
+        - 1.52
+        - 3.230
+        - not run
+
+   The clean-clone CI run printed 1.98, 2.33 and 2.01 ps and 4.81, 5.21 and 6.55% at tt, ss and ff,
+   and 5.57, 7.27 and 3.22 ps at wire load 2, so spe_detector_w2 is missed at tt and ss as before.
+   A run at ss with the seeds alone taking the shorter tail, and only where it was shorter than the
+   old one, took 2.29 and 4.65 minutes. At wire load 2 every edge run was made twice there, as the
+   pulses outlasted the 120 ps, which led to the learned tail for every run.
 
 Loop bench
 ----------

@@ -295,6 +295,7 @@ class ModelRing:
 
     def frequency(self, band, code, expected):
         self.runs.append((band, code))
+        self.expected = getattr(self, "expected", []) + [expected]
         return self.truth(band, code)
 
     def currents(self, codes):
@@ -326,6 +327,16 @@ def test_tune_runs_no_setting_twice():
         assert tuning.frequency == pytest.approx(target, rel=phases_bench.TUNE_TOLERANCE)
     # an end band is taken from its own run at mid-code
     assert ring.runs[:2] == [(0, 512), (15, 512)] and tuning.band == 15
+
+
+def test_slowest_band_run_is_sized_from_the_fastest_band():
+    ring = ModelRing()
+    phases_bench.tune(ring, 3.0e9)
+    fastest, slowest = ring.truth(0, 512), ring.truth(15, 512)
+    assert ring.expected[:2] == [3.0e9, pytest.approx(phases_bench.SLOWEST * fastest)]
+    # the run then holds the slowest band's whole period after its settling
+    assert (phases_bench.SETTLE_CYCLES + phases_bench.MEASURED_CYCLES) / ring.expected[1] > \
+        phases_bench.SETTLE_CYCLES / ring.expected[1] + 1.25 / slowest
 
 
 def test_tune_past_the_slowest_band_at_mid_code_goes_on_below_it():
@@ -509,7 +520,7 @@ def fake_bench(tmp_path):
     bench.header = "* header\n"
     bench.blocks = type("Blocks", (), {"text": ""})()
     bench.netlist = lambda seed: (bench.header, "blocks.spice")
-    bench.stepping = [phases_bench.GMIN_STEPS, 0]
+    bench.gmin_tries = []
     return bench
 
 
@@ -639,10 +650,31 @@ def test_seed_out_of_reach_fails_after_one_run():
         assert ring.runs == [end]
 
 
-def test_the_stepping_that_worked_leads_the_next_run(tmp_path, monkeypatch):
-    decks = failing_runs(monkeypatch, 1)
+def test_gmin_steps_lead_unless_two_of_their_last_three_tries_failed(tmp_path, monkeypatch):
+    decks = []
+    failing = {"run1"}
+
+    def run(text, folder, name):
+        decks.append((name, "gminsteps=20" in text))
+        if name in failing and "gminsteps=20" in text:
+            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise phases_bench.ngspice.SimulationFailed("failed")
+        (folder / f"{name}.raw").write_text("")
+        return ""
+
+    monkeypatch.setattr(phases_bench.ngspice, "run", run)
+    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
     bench = fake_bench(tmp_path)
     state = {"ph0": 0.4, "ph4": 0.01}
-    bench.simulate("first", ["xring vdd 0 ring"], 1e-9, state=state)
-    bench.simulate("second", ["xring vdd 0 ring"], 1e-9, state=state)
-    assert "gminsteps=20" in decks[0] and "gminsteps" not in decks[1] and "gminsteps" not in decks[2]
+    for index in range(3):
+        bench.simulate(f"run{index}", ["xring vdd 0 ring"], 1e-9, state=state)
+    # one failure: ngspice's own stepping serves run1 alone
+    assert decks == [("run0", True), ("run1", True), ("run1", False), ("run2", True)]
+
+    # a second failure in three tries hands the lead to ngspice's own stepping for the rest of the run
+    decks.clear()
+    failing.update({"run3"})
+    for index in range(3, 6):
+        bench.simulate(f"run{index}", ["xring vdd 0 ring"], 1e-9, state=state)
+    assert decks == [("run3", True), ("run3", False), ("run4", False), ("run5", False)]
+    assert bench.gmin_tries == [True, False, True, False]
