@@ -1,7 +1,7 @@
 Logic co-simulation
 ===================
 
-The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows. Its sign input is the decision retimed on the falling edge, as in ``nelqa_logic``. The product's estimator raises any window below 64 cycles to 64, but the settle run of the loop bench meters only its last 24 cycles in 16-cycle windows, so ``loop_logic`` lowers that floor to 16 cycles through the estimator's parameter ``MIN_WINDOW_LOG2``. Segments keep their own floor of 16 cycles.
+The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The sequencer also raises k by one at each cycle slip, which ``loop_logic`` leaves out, because its runs start 60 or 100 ps from lock and a slip would already fail the bench, which asks for one fb edge within half a period of every compared reference edge. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows. Its sign input is the decision retimed on the falling edge, as in ``nelqa_logic``. The product's estimator raises any window below 64 cycles to 64, but the settle run of the loop bench meters only its last 24 cycles in 16-cycle windows, so ``loop_logic`` lowers that floor to 16 cycles through the estimator's parameter ``MIN_WINDOW_LOG2``. Segments keep their own floor of 16 cycles.
 
 d_cosim holds every output at 0 while ngspice solves the operating point. The outputs are therefore chosen so that 0 is the state the sequencer leaves before the loop starts: ``code_out`` is the code with the preset code's bits inverted (``FLIP``), which the deck inverts again, ``pen`` is high to enable the pump, and ``prst_n`` is high to release the PFD. The operating point is thus solved at the preset code with the pump off and the PFD in reset.
 
