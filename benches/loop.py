@@ -34,6 +34,10 @@ SETTLE_MARGIN = 8
 SETTLE_WINDOW_LOG2 = 4
 SETTLE_METER = 24
 SETTLE_STEP = STEP
+# At ff the bbpd's tail falls about 0.2 V within one 1.999 ps step when fb samples a low reference,
+# and the next step then fails at any length. The settle run there steps at most 1.499 ps, which
+# moves no figure of its behavioural ring, since the ring's law does not depend on the step.
+SETTLE_STEPS = {"ff": 1.499e-12}
 
 STEP_ERROR = 100e-12
 STEP_CYCLES = 10
@@ -190,7 +194,7 @@ class Loop:
         if self.code_bits != 10:
             raise BenchError(f"the DAC has {self.code_bits} code bits and rtl/integral.sv drives 10")
         self.wired = []
-        self.settle_step = SETTLE_STEP
+        self.settle_step = SETTLE_STEPS.get(corner, SETTLE_STEP)
 
     def net(self, *names):
         """Top nets, each given its wire load once."""
