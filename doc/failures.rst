@@ -883,12 +883,25 @@ Integral coefficient 42% above the model at tt with the 112-fin pump (open)
    1.072 against 1.002. Whether the gap lies in the fit's conditioning or in the DAC's step at the
    lock code was not found in this revision.
 
-Settle run stopped at ff on the final blocks (open)
-   In the clean-clone CI run of commit 600e4ea the settle run at ff stopped at 52.7 ns with
-   "timestep too small" and no node named, after a fit that ended normally (band 8, lock code
-   442.13). The same run had passed at ff before the pump's DN switch became a PMOS behind its own
-   inverter and the bias filter grew to 20 pF. Which of the two brings the stop was not isolated,
-   so the loop rows stay open at ff.
+Settle run stopped at ff when fb sampled a low reference
+   In the clean-clone CI run of commit 600e4ea the settle run at ff stopped with "timestep too
+   small" and no node named, after a fit that ended normally (band 8, lock code 442.13). Run alone,
+   the settle deck stopped at the same point (52.693 ns) with Sparse in place of KLU and with the
+   transient iteration limit raised to 1000, and at 48.690 ns with a maximum step of 1.998 ps. Both
+   points are fb edges about 39 ps ahead of the reference, so the bbpd sampled a low reference. In
+   the last accepted steps the bbpd's clock rose through 0.35 V and its tail fell 0.2 V within one
+   step, with data low and both pair devices nearly off, and the next step failed at every length
+   down to the minimum. The acquisition at ff now passes from 58 ps late to 40 ps early, and fb had
+   led at five edges before the one that stopped.
+   A deck of ref_rx and bbpd alone, with fb drifting 1 ps a cycle further ahead of the reference,
+   stopped the same way at its fourteenth edge (about 25 ps early), so neither the pump's DN switch
+   nor the 20 pF bias filter is needed for the stop. Which of the two moved the acquisition into it
+   was not isolated. The same deck ran 30 edges from 12 to 41 ps early with a maximum step of 1.499
+   ps or 0.999 ps, and also at 1.999 ps with 1 fF added on the tail (a diagnosis, not a change), and
+   with the PFD added it ran 40 edges at 1.499 ps. The settle run at ff now steps at most 1.499 ps.
+   Its ring is behavioural, so the step moves none of the fitted figures. The bbpd is unchanged, and
+   the fit, the probe and the transistor runs keep 1.999 ps, since the lock code is found at that
+   step.
 
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN

@@ -216,6 +216,18 @@ def test_settle_cycles_follow_the_model():
         loop.settle_cycles(weak, 3, preset, 16)
 
 
+# maximum step of the settle run
+def test_settle_step_is_shorter_at_ff_only(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    steps = {}
+    for corner in ("tt", "ss", "ff"):
+        bench = loop.Loop(tmp_path / corner, corner)
+        deck = bench.finish([], 10e-9, "settle", ["v(fb)"], [], bench.settle_step)
+        steps[corner] = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[-1])
+    assert steps == {"tt": 1.999e-12, "ss": 1.999e-12, "ff": 1.499e-12}
+
+
 # dac sweep with ramps between codes
 def ramped_sweep(first, last, current):
     codes = np.arange(first + 0.5, last + 0.5 + DAC_SUBSTEP / 2, DAC_SUBSTEP)
