@@ -862,8 +862,9 @@ Probe stopped at ff
    the reference 2 ns later, so that both edges sampled it high, the same deck ran to 9 ns with the
    same fb edges. The probe's reference now rises once and stays high, since with the pump off fb
    does not depend on it, and the probe deck at ff then runs to 9 ns with fb edges at 0.2469,
-   3.2469 and 7.2471 ns, as before. The bbpd itself was not changed, and no run has shown whether
-   an acquisition that samples a low reference at ff stops the same way.
+   3.2469 and 7.2471 ns, as before. The bbpd itself was not changed. An acquisition that samples a
+   low reference at ff stops the same way (Settle run stopped at ff when fb sampled a low
+   reference, below).
 
 Integral coefficient 29% above the model at ff (open)
    The transistor runs at ff, run by hand from the settle run's final code at k = -4, fitted ki

@@ -6,8 +6,8 @@ run from preset codes through acquisition and 32 held cycles would take hours a 
 bench (``benches/loop.py``, the command of the signoff bench ``loop``) therefore makes the two runs
 that the specification allows in its place, at the corner signoff gives it, with ratio 16 (4.0 GHz).
 Each figure names the run that made it. Every run is noiseless, at a maximum step of 1.999 ps
-(1.499 ps for the settle run at ff) with KLU and trap integration, and the logic of ``benches/loop_logic.sv`` acts through d_cosim
-(see doc/cosim.rst).
+(1.499 ps for the settle run at ff) with KLU and trap integration, and the logic of
+``benches/loop_logic.sv`` acts through d_cosim (see doc/cosim.rst).
 
 Fit
 ---
