@@ -870,7 +870,9 @@ Integral coefficient 29% above the model at ff (open)
    The transistor runs at ff, run by hand from the settle run's final code at k = -4, fitted ki
    1.599 ps a code against 1.238 in the model, outside the 20% that the bench's lock check allows,
    while gp (0.1994 against 0.1967) and agreement (1.82%) were close. At tt ki was 1.504 against
-   1.395 and at ss 0.821 against 0.814. The cause was not looked into.
+   1.395 and at ss 0.821 against 0.814. The cause was not looked into. With the final blocks the
+   bench at ff on commit 8143d7c fitted 1.939 against 1.260 ps a code at k = -5, 54% above the model
+   (doc/loop_bringup.rst).
 
 Integral coefficient 42% above the model at tt with the 112-fin pump (open)
    In the clean-clone CI run of commit 600e4ea the settle run at tt locked (static error 0.205 ps)
@@ -902,7 +904,9 @@ Settle run stopped at ff when fb sampled a low reference
    with the PFD added it ran 40 edges at 1.499 ps. The settle run at ff now steps at most 1.499 ps.
    Its ring is behavioural, so the step moves none of the fitted figures. The bbpd is unchanged, and
    the fit, the probe and the transistor runs keep 1.999 ps, since the lock code is found at that
-   step.
+   step. The bench under signoff sim at ff on commit 8143d7c then ran through. Its settle run led
+   the reference at eleven edges by up to 39.7 ps and locked, and its transistor runs at 1.999 ps
+   completed (doc/loop_bringup.rst).
 
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN

@@ -160,6 +160,17 @@ both        cpu_minutes                                 56.02                   
 At tt the coefficients' check failed on ki (42% above the model) while every other check held, and
 at ff the settle run stopped with "timestep too small" at 52.7 ns (doc/failures.rst, loop bench).
 
+With the settle run at ff stepping at most 1.499 ps (doc/failures.rst, loop bench), the same bench
+under ``signoff sim`` at ff on commit 8143d7c ran through. The settle run started 58.1 ps late, led
+the reference at eleven edges by up to 39.7 ps, settled within 10 ps after 26 cycles against 27 in
+the model, and held lock with a static phase error of 0.306 ps (final code 442.722, estimator_j
+1.2109). The probe counted 16 with the ring 68 ppm below the model. At k = -5 the transistor runs'
+half difference fell from 99.4 ps to 3.7 ps against 5.0 ps in the model, every cycle counted 16, gp
+was 0.2526 against 0.2465 and agreement_pct 2.95, and power_mw was 8.851. The integral coefficient
+was 1.939 against 1.260 ps a code, 54% above the model, so the coefficients' check failed and locked
+read 0, as at tt. The bench took 65.08 CPU minutes (fit 3.28, probe 3.17, settle run 25.09 and the
+two transistor runs 33.54) and 48 minutes of wall time.
+
 The plot below is the settle run at tt of commit 3ebf47e in the first table.
 
 .. image:: plots/loop_settle_tt.png
