@@ -1267,14 +1267,17 @@ Probe stopped at ff
    the reference 2 ns later, so that both edges sampled it high, the same deck ran to 9 ns with the
    same fb edges. The probe's reference now rises once and stays high, since with the pump off fb
    does not depend on it, and the probe deck at ff then runs to 9 ns with fb edges at 0.2469,
-   3.2469 and 7.2471 ns, as before. The bbpd itself was not changed, and no run has shown whether
-   an acquisition that samples a low reference at ff stops the same way.
+   3.2469 and 7.2471 ns, as before. The bbpd itself was not changed. An acquisition that samples a
+   low reference at ff stops the same way (Settle run stopped at ff when fb sampled a low
+   reference, below).
 
 Integral coefficient 29% above the model at ff (open)
    The transistor runs at ff, run by hand from the settle run's final code at k = -4, fitted ki
    1.599 ps a code against 1.238 in the model, outside the 20% that the bench's lock check allows,
    while gp (0.1994 against 0.1967) and agreement (1.82%) were close. At tt ki was 1.504 against
-   1.395 and at ss 0.821 against 0.814. The cause was not looked into.
+   1.395 and at ss 0.821 against 0.814. The cause was not looked into. With the final blocks the
+   bench at ff on commit 8143d7c fitted 1.939 against 1.260 ps a code at k = -5, 54% above the model
+   (doc/loop_bringup.rst).
 
 Integral coefficient 42% above the model at tt with the 112-fin pump (open)
    In the clean-clone CI run of commit 600e4ea the settle run at tt locked (static error 0.205 ps)
@@ -1288,12 +1291,27 @@ Integral coefficient 42% above the model at tt with the 112-fin pump (open)
    1.072 against 1.002. Whether the gap lies in the fit's conditioning or in the DAC's step at the
    lock code was not found in this revision.
 
-Settle run stopped at ff on the final blocks (open)
-   In the clean-clone CI run of commit 600e4ea the settle run at ff stopped at 52.7 ns with
-   "timestep too small" and no node named, after a fit that ended normally (band 8, lock code
-   442.13). The same run had passed at ff before the pump's DN switch became a PMOS behind its own
-   inverter and the bias filter grew to 20 pF. Which of the two brings the stop was not isolated,
-   so the loop rows stay open at ff.
+Settle run stopped at ff when fb sampled a low reference
+   In the clean-clone CI run of commit 600e4ea the settle run at ff stopped with "timestep too
+   small" and no node named, after a fit that ended normally (band 8, lock code 442.13). Run alone,
+   the settle deck stopped at the same point (52.693 ns) with Sparse in place of KLU and with the
+   transient iteration limit raised to 1000, and at 48.690 ns with a maximum step of 1.998 ps. Both
+   points are fb edges about 39 ps ahead of the reference, so the bbpd sampled a low reference. In
+   the last accepted steps the bbpd's clock rose through 0.35 V and its tail fell 0.2 V within one
+   step, with data low and both pair devices nearly off, and the next step failed at every length
+   down to the minimum. The acquisition at ff now passes from 58 ps late to 40 ps early, and fb had
+   led at five edges before the one that stopped.
+   A deck of ref_rx and bbpd alone, with fb drifting 1 ps a cycle further ahead of the reference,
+   stopped the same way at its fourteenth edge (about 25 ps early), so neither the pump's DN switch
+   nor the 20 pF bias filter is needed for the stop. Which of the two moved the acquisition into it
+   was not isolated. The same deck ran 30 edges from 12 to 41 ps early with a maximum step of 1.499
+   ps or 0.999 ps, and also at 1.999 ps with 1 fF added on the tail (a diagnosis, not a change), and
+   with the PFD added it ran 40 edges at 1.499 ps. The settle run at ff now steps at most 1.499 ps.
+   Its ring is behavioural, so the step moves none of the fitted figures. The bbpd is unchanged, and
+   the fit, the probe and the transistor runs keep 1.999 ps, since the lock code is found at that
+   step. The bench under signoff sim at ff on commit 8143d7c then ran through. Its settle run led
+   the reference at eleven edges by up to 39.7 ps and locked, and its transistor runs at 1.999 ps
+   completed (doc/loop_bringup.rst).
 
 Pump operating point failed at ss
    With UP held, a fresh operating point of the pump on the ring's diode failed at ss. UP and DN
