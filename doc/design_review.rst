@@ -280,9 +280,11 @@ three corners and short runs of the ring and loop decks. The table carries its f
      - 100 ps steps, leading and lagging, judged on half their difference, with gp and the integral
        coefficient fitted to it within 20% of the model's.
      - Built: the loop bench's transistor runs with ±100 ps steps and the row model_agreement at
-       every corner. In the last CI run the check caught a real gap at tt (integral coefficient 42%
-       above the model's after the pump's β was raised), so lock_tt is open (doc/failures.rst).
-       The loop runs at ff stop in the settle run and are open too.
+       every corner. The check caught a real gap at tt and ff (integral coefficient 42% and 54%
+       above the model's). Its cause is the DAC drawing charge from vctl at each code change, and
+       a steered DAC brought it to 3% at tt in a run by hand, but it is not in the blocks yet, so
+       lock_tt and lock stay open (doc/failures.rst). The settle run at ff runs through at a
+       1.499 ps step.
    * - L15
      - serious
      - A 150-cycle settle run with 407 transistors and 288 start-up runs would take about 140 CPU

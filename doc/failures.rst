@@ -1275,9 +1275,10 @@ Integral coefficient 29% above the model at ff (open)
    The transistor runs at ff, run by hand from the settle run's final code at k = -4, fitted ki
    1.599 ps a code against 1.238 in the model, outside the 20% that the bench's lock check allows,
    while gp (0.1994 against 0.1967) and agreement (1.82%) were close. At tt ki was 1.504 against
-   1.395 and at ss 0.821 against 0.814. The cause was not looked into. With the final blocks the
-   bench at ff on commit 8143d7c fitted 1.939 against 1.260 ps a code at k = -5, 54% above the model
-   (doc/loop_bringup.rst).
+   1.395 and at ss 0.821 against 0.814. With the final blocks the bench at ff on commit 8143d7c
+   fitted 1.939 against 1.260 ps a code at k = -5, 54% above the model (doc/loop_bringup.rst). The
+   DAC's charge at each code change, found at tt (next note), is the likely cause, but no run has
+   shown it at ff.
 
 Integral coefficient 42% above the model at tt with the 112-fin pump (open)
    In the clean-clone CI run of commit 600e4ea the settle run at tt locked (static error 0.205 ps)
@@ -1286,10 +1287,38 @@ Integral coefficient 42% above the model at tt with the 112-fin pump (open)
    20.7, 15.5, 12.0, 8.7 and 5.7 ps in the model, and gp 0.2275 against 0.2241. The integral
    coefficient fitted to them was 1.588 against 1.115 ps a code, outside the 20% check, so
    lock_tt read 0. The pump's β had been raised to 0.28 at code 0 for the bandwidth at ss, which
-   took the bench's step from k = -3 to k = -4 and halved the integral path's share of the ten
-   cycles, so the fit rests on the last few picoseconds of the response. At ss the same bench gave
-   1.072 against 1.002. Whether the gap lies in the fit's conditioning or in the DAC's step at the
-   lock code was not found in this revision.
+   took the bench's step at pump code 7 from k = -3 to k = -4. At ss the same bench gave 1.072
+   against 1.002.
+
+   First, the fit's conditioning. At k = -4 the half difference of the two runs' codes moved by
+   at most 1 LSB in ten cycles, mostly the sigma-delta's dither. In the model, 0.3 ps of rms noise
+   on the response spread the fitted coefficient by 25% (10% at k = -3 and 4% at k = -2), and the
+   model's own coefficient moved from 0.98 to 1.42 ps a code with the preset's fraction. With the
+   transistor runs at pump code 0 (β 0.282 up, 0.274 down at tt) the same choice of k gives k = -3
+   and the codes move 1.5 LSB. The whole bench at tt with that change (signoff sim, settle run
+   unchanged) still gave 1.384 against 1.080 ps a code (28%), gp 0.1722 against 0.1705 and
+   agreement 2.19%.
+
+   Then the cause. In that run the leading run, whose code stepped between 533 and 535, followed
+   the model within 0.5 ps, while the lagging run, whose code toggled between 535 and 536, pulled
+   in about 1 ps more than the model at each toggle. A deck of the bias, the DAC, the ring's diode
+   and header and the pump, with the codes toggled every 8 ns through the bench's drivers, showed
+   the DAC drawing charge from vctl at each code change. An off bit lets its drain fall to vss, and
+   turning it on draws the drain's charge from vctl, which the ring takes as extra current. The
+   phase this adds at tt is +1.08 ps at 535 to 536, +0.74 ps back, +1.70 ps both ways at 527 and
+   528, and +11.2 ps at 512 to 511. The model has no such term.
+
+   A DAC whose off bits keep flowing into vdd through a dump switch (a quarter of the bit's switch,
+   gated by a one-fin inverter of the code) was run by hand. The same deck gave at most 0.17 ps at
+   every carry up to bit 5, and -0.7 to +2.5 ps at the carries into bits 6 to 9. The fit, the
+   probe and the two transistor runs at tt with it (pump code 0, k = -3, started from the final
+   code 534.695 of the settle run above) gave gp 0.1721 against 0.1706, the integral coefficient
+   1.105 against 1.071 ps a code (3.2%), agreement 0.69% and power 7.21 mW. The steered DAC is not
+   in the blocks yet. With it the model fit's pump deck at ff (-20 °C) lost its operating point on
+   KLU, although it ran on Sparse, and on KLU with dump switches of 1, 1/2 or 1/8 of the bit's switch. The
+   DAC table's DC sweep of the code also stopped within a dozen codes, so every bench with the DAC must
+   be run at every corner before it is taken in. The transistor runs stay at pump code 7 until
+   then, since pump code 0 alone does not close the gap.
 
 Settle run stopped at ff when fb sampled a low reference
    In the clean-clone CI run of commit 600e4ea the settle run at ff stopped with "timestep too
