@@ -171,6 +171,11 @@ was 1.939 against 1.260 ps a code, 54% above the model, so the coefficients' che
 read 0, as at tt. The bench took 65.08 CPU minutes (fit 3.28, probe 3.17, settle run 25.09 and the
 two transistor runs 33.54) and 48 minutes of wall time.
 
+The clean-clone CI run of commit 33e3d96 repeated every figure of the tt and ss columns above and of
+this ff run. Its CPU was 52.25 minutes at tt (fit 3.33, probe 2.76, settle run 19.32 and the two
+transistor runs 26.82), 50.41 at ss (3.38, 2.51, 19.50, 25.01) and 58.04 at ff (3.44, 2.84, 24.60,
+27.16), with every core of the machine busy.
+
 The plot below is the settle run at tt of commit 3ebf47e in the first table.
 
 .. image:: plots/loop_settle_tt.png

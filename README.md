@@ -41,14 +41,14 @@ uses and calls `make test`.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 600e4ea (`bash .ci/run` with an empty
-HOME on this 8-core machine, 20 December 2026). It took 61.4 minutes of wall time, and the benches'
-own cpu_minutes add up to 346.2 minutes (ring 122.3, loop 116.5, model 40.3, phases 28.3, detector
-18.6, divider 10.2, glitch 7.2, logic 2.0, the fault's logic run 0.8). Both are over the 40 minutes
-and 180 CPU minutes planned; the ring bench's 48 start runs a corner and temperature and the loop's
-settle and transistor runs take most of it. Its verdict was SIGNOFF FAIL, because lock_tt, spe_loop
-and model_agreement were not yet on the open list; they stand there now with the figures of that run.
-Worst figure of each row at each corner (a range where the row has a lower and an upper limit):
+The figures below come from the clean-clone CI run of commit 33e3d96 (`bash .ci/run` with an empty
+HOME on this 8-core machine, 21 December 2026). It took 58.7 minutes of wall time, and the benches'
+own cpu_minutes add up to 313.7 minutes (loop 160.7, ring 63.4, model 30.3, phases 28.6, detector
+11.7, divider 9.3, glitch 7.2, logic 2.1, the fault's logic run 0.5). Both are over the 40 minutes
+and 180 CPU minutes planned. The loop bench's settle and transistor runs at three corners take half
+of it, and the settle run at ff steps at 1.499 ps. Its verdict was SIGNOFF OPEN, with lock_tt and
+lock on the open list. Worst figure of each row at each corner (a range where the row has a lower
+and an upper limit):
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -56,32 +56,37 @@ Worst figure of each row at each corner (a range where the row has a lower and a
 | band_high | ≥ 4.0 GHz | 5.400 | 4.287 | 5.262 | schematic, ring bench, -20 and 105 °C | met |
 | band_overlap | ≥ 3% | 20.3 | 17.2 | 24.4 | schematic, ring bench, -20 and 105 °C | met |
 | drift_margin (project) | ≥ 1% | 3.49 | 3.39 | 3.51 | schematic, ring bench, -20 and 105 °C | met |
-| starts_from_rest (project) | ≥ 1 | 1 | 1 | 1 | schematic, ring bench, 16 seeds, -20 and 105 °C | met |
-| phase_spacing | ≤ 2.5 ps | 0.795 | 1.103 | 0.773 | schematic, phases bench, 16 seeds, 4.0 GHz | met |
-| duty_low | ≥ 48% | 49.48 | 49.39 | 49.20 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | met |
-| duty_high | ≤ 52% | 50.29 | 50.35 | 50.05 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | met |
+| starts_from_rest (project) | ≥ 1 | 1 | 1 | 1 | schematic, ring bench, 3 seeds at each corner and temperature (all 16 by `make ring-starts`) | met |
+| phase_spacing | ≤ 2.5 ps | 0.800 | 1.091 | 0.743 | schematic, phases bench, 16 seeds, 4.0 GHz | met |
+| duty_low | ≥ 48% | 49.47 | 49.40 | 49.20 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | met |
+| duty_high | ≤ 52% | 50.26 | 50.36 | 50.08 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | met |
 | ratio_glitch | ≥ 100 ps | 102.0 | 109.2 | 101.3 | schematic, glitch bench | met |
-| spe_detector | ≤ 5 ps | 1.98 | 2.33 | 2.01 | schematic, detector bench, 16 seeds | met |
-| pump_balance (project) | ≤ 10% | 4.81 | 5.21 | 6.55 | schematic, detector bench, 16 seeds | met |
+| spe_detector | ≤ 5 ps | 1.98 | 2.33 | 2.00 | schematic, detector bench, 16 seeds | met |
+| pump_balance (project) | ≤ 10% | 4.81 | 5.21 | 6.54 | schematic, detector bench, 16 seeds | met |
 | divider_count | 0 | 0 | 0 | 0 | schematic, divider bench | met |
 | lock_tt | ≥ 1 | 0 | | | schematic, loop bench | missed: integral coefficient 42% above the model |
-| lock | ≥ 1 | 0 | 1 | none | schematic, loop bench | open: tt as lock_tt, ff settle run stopped |
-| spe_loop | ≤ 5 ps | 0.205 | 0.254 | none | schematic, loop bench, settle run | open at ff |
-| model_agreement | ≤ 20% | 2.01 | 0.63 | none | schematic, loop bench, transistor runs | open at ff |
+| lock | ≥ 1 | 0 | 1 | 0 | schematic, loop bench | missed at tt and ff: integral coefficient 42% and 54% above the model |
+| spe_loop | ≤ 5 ps | 0.205 | 0.254 | 0.306 | schematic, loop bench, settle run | met |
+| model_agreement | ≤ 20% | 2.01 | 0.63 | 2.95 | schematic, loop bench, transistor runs | met |
 | power | ≤ 20 mW | 6.98 | | | schematic, loop bench, transistor runs | met |
 | bandwidth | 6 to 14 MHz | 7.86–11.33 | 6.53–9.17 | 8.70–12.65 | model fitted from the schematic, model bench | met |
 | peaking | ≤ 2 dB | 0.54 | 1.04 | 0.28 | model fitted from the schematic, model bench | met |
 | trim_time | ≤ 40 µs | 8.26 | 8.26 | 8.26 | model fitted from the schematic, model bench | met |
-| jitter | ≤ 4 ps | 0.95 | 0.88 | 1.23 | estimate from .noise and impulse sensitivity on the schematic, model bench | met |
+| jitter | ≤ 4 ps | 0.95 | 0.86 | 1.26 | estimate from .noise and impulse sensitivity on the schematic, model bench | met |
 | cold_start | ≤ 4 µs | 2.02 | 2.16 | 1.77 | model fitted from the schematic, model bench | met |
 | relock | ≤ 4 µs | 2.69 | 1.56 | 2.66 | model fitted from the schematic, model bench | met |
 | logic_bench | 0 | 0 | | | RTL in Icarus around the model, logic bench | met |
 | logic_reset | 0 | 0 | | | RTL in Icarus, logic bench | met |
 | slack_slow, slack_fast, route_clean | | | | | flow | not built |
 
+The integral coefficient's gap comes from the DAC, which draws the charge of the bits it turns on
+from vctl at each code change. The model has no such term. A DAC that steers its off bits into vdd
+closed the gap to 3% at tt in a run by hand, but it is not in the blocks yet (doc/failures.rst, loop
+bench).
+
 The stretch rows of that run: jitter_stretch (≤ 3 ps) met at every corner; ref_spur not measured,
 because the transistor runs are a step response, not a settled lock. With doubled wire loads every
-_w2 row was met except spe_detector_w2 (5.57 ps at tt, 7.27 ps at ss, 3.22 ps at ff, against 5 ps).
+_w2 row was met except spe_detector_w2 (5.57 ps at tt, 7.27 ps at ss, 3.23 ps at ff, against 5 ps).
 
 Figures from the model come from the sampled loop (model/loop.py with the logic of model/logic.py)
 whose parameters the model bench fits at the corner from the transistor blocks; figures from the
