@@ -553,13 +553,15 @@ def test_only_a_failed_operating_point_moves_to_the_next_start(tmp_path, monkeyp
         assert "v(xbuf0.latchp)=0.6" in decks[2] and "gminsteps=20" in decks[2]
 
 
-def failing_runs(monkeypatch, failures):
-    """ngspice stand-in whose first runs fail at the operating point; returns the decks it was given."""
+def failing_runs(monkeypatch, failures, fails=None):
+    """ngspice stand-in whose first runs, or those that fails(name, text) picks, fail at the operating point.
+
+    Returns the decks it was given."""
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        if len(decks) <= failures:
+        if len(decks) <= failures or (fails and fails(name, text)):
             (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
             raise phases_bench.ngspice.SimulationFailed("failed")
         (folder / f"{name}.raw").write_text("")
@@ -651,30 +653,27 @@ def test_seed_out_of_reach_fails_after_one_run():
 
 
 def test_gmin_steps_lead_unless_two_of_their_last_three_tries_failed(tmp_path, monkeypatch):
-    decks = []
     failing = {"run1"}
+    decks = failing_runs(monkeypatch, 0, lambda name, text: name in failing and "gminsteps=20" in text)
+    names = []
+    monkeypatch.setattr(phases_bench.ngspice, "run", lambda text, folder, name, inner=phases_bench.ngspice.run:
+                        names.append(name) or inner(text, folder, name))
 
-    def run(text, folder, name):
-        decks.append((name, "gminsteps=20" in text))
-        if name in failing and "gminsteps=20" in text:
-            (folder / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
-            raise phases_bench.ngspice.SimulationFailed("failed")
-        (folder / f"{name}.raw").write_text("")
-        return ""
+    def tried():
+        return [(name, "gminsteps=20" in text) for name, text in zip(names, decks)]
 
-    monkeypatch.setattr(phases_bench.ngspice, "run", run)
-    monkeypatch.setattr(phases_bench.rawfile, "read", lambda path: {"time": np.zeros(2)})
     bench = fake_bench(tmp_path)
     state = {"ph0": 0.4, "ph4": 0.01}
     for index in range(3):
         bench.simulate(f"run{index}", ["xring vdd 0 ring"], 1e-9, state=state)
     # one failure: ngspice's own stepping serves run1 alone
-    assert decks == [("run0", True), ("run1", True), ("run1", False), ("run2", True)]
+    assert tried() == [("run0", True), ("run1", True), ("run1", False), ("run2", True)]
 
     # a second failure in three tries hands the lead to ngspice's own stepping for the rest of the run
     decks.clear()
+    names.clear()
     failing.update({"run3"})
     for index in range(3, 6):
         bench.simulate(f"run{index}", ["xring vdd 0 ring"], 1e-9, state=state)
-    assert decks == [("run3", True), ("run3", False), ("run4", False), ("run5", False)]
+    assert tried() == [("run3", True), ("run3", False), ("run4", False), ("run5", False)]
     assert bench.gmin_tries == [True, False, True, False]
