@@ -1320,6 +1320,18 @@ Integral coefficient 42% above the model at tt with the 112-fin pump (open)
    be run at every corner before it is taken in. The transistor runs stay at pump code 7 until
    then, since pump code 0 alone does not close the gap.
 
+Steered DAC at the corners (open)
+   After the run by hand above, the steered DAC was run with the loop's DAC table taken from one
+   operating point a code, the model's pump deck on Sparse and the loop bench's transistor runs at
+   pump code 0. signoff sim gave: loop at tt locked 1 (integral coefficient 1.138 against 1.058 ps
+   a code, gp 0.1721 against 0.1707, static phase error 0.533 ps, agreement 0.86%, power 7.21 mW,
+   48.5 CPU minutes); loop at ss locked 1 (0.850 against 0.840, gp 0.1403 against 0.1411,
+   0.100 ps, 41.2 CPU minutes); the ring, model, detector, glitch and divider benches at ff with
+   every row met. At ff the loop's fit stopped in the pump's DN sweep at 0.42 V (7 and 14 steps
+   alike), and the phases bench at 3.0 GHz stopped at seed 8's operating point, ngspice naming
+   xbias.enable_n both times, as in the bias's earlier failures at ff. The bias's operating point
+   at ff must hold with this DAC before it is taken into the blocks.
+
 Settle run stopped at ff when fb sampled a low reference
    In the clean-clone CI run of commit 600e4ea the settle run at ff stopped with "timestep too
    small" and no node named, after a fit that ended normally (band 8, lock code 442.13). Run alone,
