@@ -1,7 +1,6 @@
 """Sampled z-domain model of the NELQA loop, with its parameters fitted per corner."""
 
-from model.loop import (CycleResult, IntegralPath, ModelError, Parameters, Plant, RingLaw, bandwidth, linear_step,
-                        step_response)
+from .loop import CycleResult, IntegralPath, ModelError, Parameters, Plant, RingLaw, linear_step, step_response
 
-__all__ = ["CycleResult", "IntegralPath", "ModelError", "Parameters", "Plant", "RingLaw", "bandwidth", "linear_step",
+__all__ = ["CycleResult", "IntegralPath", "ModelError", "Parameters", "Plant", "RingLaw", "linear_step",
            "step_response"]

@@ -415,23 +415,3 @@ def linear_step(gp, ki, cycles, delay=1, error=1.0):
         errors.append((1 - gp) * errors[-1] - ki * integral)
     return np.array(errors)
 
-
-def bandwidth(gp, fref, ki=0.0, delay=1):
-    """-3 dB frequency of linear_step's closed-loop transfer function, in Hz.
-
-    The open loop is (gp + ki·z^(1 - delay)/(z - 1))/(z - 1), so with ki = 0 the closed loop is
-    gp/(z - 1 + gp).
-    """
-    if not (0 < gp < 2 and fref > 0 and ki >= 0 and delay >= 1):
-        raise ModelError(f"gp {gp}, fref {fref} or ki {ki} gives no stable loop")
-    frequencies = np.linspace(fref * 1e-5, fref / 2, 200001)
-    z = np.exp(2j * np.pi * frequencies / fref)
-    open_loop = (gp + ki * z ** (1 - delay) / (z - 1)) / (z - 1)
-    closed = np.abs(open_loop / (1 + open_loop))
-    below = np.nonzero(closed < 1 / math.sqrt(2))[0]
-    if below.size == 0:
-        raise ModelError("the closed loop never falls 3 dB below its low-frequency gain")
-    index = below[0]
-    low, high = closed[index - 1], closed[index]
-    share = (low - 1 / math.sqrt(2)) / (low - high)
-    return float(frequencies[index - 1] + share * (frequencies[index] - frequencies[index - 1]))

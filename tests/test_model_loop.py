@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from model import IntegralPath, ModelError, Parameters, Plant, RingLaw, bandwidth, linear_step, step_response
+from model import IntegralPath, ModelError, Parameters, Plant, RingLaw, linear_step, step_response
 
 TREF = 4e-9
 
@@ -19,24 +19,6 @@ def parameters(beta=0.233, gamma=0.6, span=0.228, offset=None):
 def test_pure_proportional_step_is_a_power():
     errors = linear_step(0.25, 0.0, 8)
     assert errors == pytest.approx(0.75 ** np.arange(9))
-
-
-def test_bandwidth_of_the_sampled_proportional_loop():
-    assert bandwidth(0.25, 250e6) == pytest.approx(11.5e6, rel=0.01)
-    assert bandwidth(0.125, 250e6) == pytest.approx(5.2e6, rel=0.03)
-    assert bandwidth(0.25, 250e6, ki=0.01) > bandwidth(0.25, 250e6)
-
-
-def test_bandwidth_agrees_with_the_transfer_function_at_one_cycle_of_delay():
-    from model.transfer import response
-    gp, ki = 0.15, 0.004
-    assert bandwidth(gp, 250e6, ki) == pytest.approx(response(gp, ki, 250e6)[0], rel=1e-3)
-    assert bandwidth(gp, 250e6, ki, delay=2) != pytest.approx(bandwidth(gp, 250e6, ki), rel=1e-3)
-
-
-def test_bandwidth_refuses_an_unstable_gain():
-    with pytest.raises(ModelError):
-        bandwidth(2.5, 250e6)
 
 
 # ring law and tables
