@@ -2,6 +2,7 @@
 
 import argparse
 import importlib
+import json
 import math
 import os
 import resource
@@ -13,11 +14,13 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import measure, ngspice, rawfile
-from model import transfer
-from model.closed import SETTLE_HOLD, SETTLE_TOLERANCE, ClosedLoop
-from model.fit import CornerFit, FitError, search_band
-from model.logic import RATIO, STATES, LogicError
-from model.loop import ModelError, Parameters
+
+from . import transfer
+from .closed import SETTLE_HOLD, SETTLE_TOLERANCE, ClosedLoop
+from .fit import CornerFit, FitError, search_band
+from .logic import RATIO, STATES, LogicError
+from .loop import ModelError, Parameters
+from .phy import file_digest
 
 ROOT = ngspice.ROOT
 REFERENCE = 250e6
@@ -48,17 +51,19 @@ def microseconds(cycles):
 
 
 def jitter_estimate(folder, parameters, setting, spent=None):
-    """Integrated jitter in ps from model/noise.py, which runs its own .noise and ISF decks."""
+    """The estimate of model/noise.py, which runs its own .noise and ISF decks: a dict with jitter_ps,
+    jitter_flicker10_ps and the budgets behind them."""
+    name = f"{__package__}.noise"
     try:
-        noise = importlib.import_module("model.noise")
+        noise = importlib.import_module(name)
     except ModuleNotFoundError as missing:
-        if missing.name != "model.noise":
+        if missing.name != name:
             raise
         raise NoiseEstimateMissing("model/noise.py is not in this tree, so there is no jitter estimate") from None
-    if not hasattr(noise, "jitter_ps"):
-        raise NoiseEstimateMissing("model/noise.py has no jitter_ps(folder, parameters, setting)")
+    if not hasattr(noise, "trimmed_estimate"):
+        raise NoiseEstimateMissing("model/noise.py has no trimmed_estimate(folder, parameters, setting)")
     try:
-        return noise.jitter_ps(folder, parameters, setting, spent)
+        return noise.trimmed_estimate(folder, parameters, setting, spent)
     except (noise.NoiseError, noise.noise_decks.DeckError) as failure:
         raise ModelError(f"the noise estimate stopped: {failure}") from None
 
@@ -175,11 +180,13 @@ class Clock:
         self.wall += time.perf_counter() - self.started[1]
 
 
-def report(parameters, folder, seed=1, wire_load_run=False, spent=None):
+def report(parameters, folder, seed=1, wire_load_run=False, spent=None, noise_plot=None, noise_record=None):
     """Model runs and the noise estimate.
 
     A run at doubled wire loads feeds only the rows bandwidth_w2 and jitter_w2, so it prints bw_mhz and
-    jitter_ps alone and leaves out the cold starts and relocks.
+    the jitter figures alone and leaves out the cold starts and relocks. noise_plot is a path and the run's
+    name for the phase noise plot of the estimate, noise_record the path of the jitter record and that of
+    the parameter file the model ran on.
     """
     corner = parameters.corner
     spent = {} if spent is None else spent
@@ -222,15 +229,45 @@ def report(parameters, folder, seed=1, wire_load_run=False, spent=None):
 
     top = runs[-1]
     try:
-        jitter = jitter_estimate(folder, parameters, {"band": top.band, "code": top.code, "k": top.k,
-                                                      "pcode": top.pcode, "sigma": top.sigma}, spent)
+        estimate = jitter_estimate(folder, parameters, {"band": top.band, "code": top.code, "k": top.k,
+                                                        "pcode": top.pcode, "sigma": top.sigma}, spent)
     except NoiseEstimateMissing as missing:
         print(f"jitter_ps is not printed: {missing}", file=sys.stderr)
         print(f"jitter_ps is not printed: {missing}")
     else:
-        print(f"jitter at {TARGET_RATIO * REFERENCE / 1e9:.1f} GHz from model/noise.py at the trimmed setting")
-        print(f"jitter_ps = {jitter:.3f}")
+        print(f"jitter at {TARGET_RATIO * REFERENCE / 1e9:.1f} GHz from model/noise.py at the trimmed setting of ratio "
+              f"{TARGET_RATIO}, an estimate with BSIM-CMG's default flicker, because the kit's model cards set no "
+              "noise parameters")
+        print(f"jitter_ps = {estimate['jitter_ps']:.3f}")
+        print("the same estimate with every device's flicker noise ten times larger, from the same runs (no row)")
+        print(f"jitter_flicker10_ps = {estimate['jitter_flicker10_ps']:.3f}")
+        if noise_plot:
+            path, run = noise_plot
+            noise = importlib.import_module(f"{__package__}.noise")
+            title = noise.plot_title(estimate, corner, f"{run}, trimmed run at ratio {TARGET_RATIO} (k {top.k}, "
+                                                       f"σe {top.sigma * 1e12:.2f} ps)")
+            noise.plot(estimate, Path(path), title)
+            print(f"phase noise drawn in {path}")
+        if noise_record:
+            path, source = noise_record
+            Path(path).write_text(jitter_record(path, source, corner, estimate, top))
+            print(f"jitter record written to {path}")
     return clock
+
+
+def jitter_record(path, source, corner, estimate, run):
+    """The jitter record that model/phy.py prints beside a parameter file, tied to that file by its digest."""
+    body = {"generated": f"generated by `python3 -m model.bench --corner {corner} --parameters {source} "
+                         f"--noise-record {path}`, do not edit",
+            "corner": corner, "parameters": str(source), "parameters_sha256": file_digest(source),
+            "setting": {"ratio": run.ratio, "band": run.band, "code": run.code, "k": run.k, "pcode": run.pcode,
+                        "sigma_s": run.sigma},
+            "gp": estimate["gp"], "ki": estimate["integral"], "carrier_hz": estimate["carrier"],
+            "tracking_error_s": estimate["budget"].sigma_e,
+            "jitter_ps": estimate["jitter_ps"], "jitter_flicker10_ps": estimate["jitter_flicker10_ps"],
+            "sources_ps": {name: value * 1e12 for name, value in estimate["budget"].jitter.items()},
+            "sources_flicker10_ps": {name: value * 1e12 for name, value in estimate["louder"].jitter.items()}}
+    return json.dumps(body, indent=1) + "\n"
 
 
 def cold_starts(parameters, seed):
@@ -287,7 +324,12 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--parameters", help="run the model on a parameter file instead of fitting the blocks")
+    parser.add_argument("--noise-plot", help="draw the phase noise of the jitter estimate into this file")
+    parser.add_argument("--noise-record", help="write the jitter figures for model/phy.py into this file (needs "
+                                               "--parameters)")
     args = parser.parse_args()
+    if args.noise_record and not args.parameters:
+        parser.error("--noise-record ties its figures to a parameter file, so it needs --parameters")
     folder = Path(args.folder or ROOT / "build" / "model" / args.corner)
 
     if args.parameters:
@@ -302,7 +344,10 @@ def main():
         print(f"wire loads at {wscale:g} times the corner's own: this run prints the figures of bandwidth_w2 and "
               "jitter_w2 alone")
     noise = {}
-    clock = report(parameters, folder, wire_load_run=wire_load_run, spent=noise)
+    run = f"model bench on {args.parameters}" if args.parameters else f"model bench with its own fit at {args.corner}"
+    clock = report(parameters, folder, wire_load_run=wire_load_run, spent=noise,
+                   noise_plot=(args.noise_plot, run) if args.noise_plot else None,
+                   noise_record=(args.noise_record, args.parameters) if args.noise_record else None)
     cpu_split(fitted, noise, clock)
     print(f"cpu_minutes = {cpu() / 60:.2f}")
 

@@ -15,6 +15,9 @@ import numpy as np
 from benchlib import measure, ngspice, rawfile
 from benches import noise_decks
 
+from . import transfer
+from .loop import ModelError
+
 FREF = 250e6
 TARGET = 4.0e9
 BAND = (10e3, 100e6)
@@ -29,7 +32,8 @@ KICK_SETTLE = 1.0
 KICK_WIDTH = 4e-12
 NOISE_POINTS = 12
 PULSE = 35e-12
-DELAY = 1
+DELAY = transfer.DELAY
+FLICKER_SCALE = 10
 BLOCKS = ["ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow"]
 
 
@@ -37,72 +41,14 @@ class NoiseError(RuntimeError):
     pass
 
 
-# loop transfer functions
+# the loop
 
-def _z(frequencies, fref):
-    frequencies = np.asarray(frequencies, dtype=float)
-    if fref <= 0 or np.any(frequencies <= 0) or np.any(frequencies >= fref / 2):
-        raise NoiseError("transfer functions are taken between 0 and half the reference frequency")
-    return np.exp(2j * np.pi * frequencies / fref)
-
-
-def check_stable(gp, integral, delay=DELAY):
-    """The closed loop's poles, roots of (z - 1)^2 z^(d-1) + gp (z - 1) z^(d-1) + ki, must lie in the unit circle.
-
-    A decision at edge n reaches the DAC code at edge n + d and moves the error from edge n + d + 1.
-    """
-    if not (gp > 0 and integral >= 0 and delay >= 1):
-        raise NoiseError(f"gp {gp}, integral coefficient {integral} or delay {delay} is out of range")
-    polynomial = np.polymul([1.0, -2.0, 1.0], [1.0] + [0.0] * (delay - 1))
-    polynomial = np.polyadd(polynomial, gp * np.polymul([1.0, -1.0], [1.0] + [0.0] * (delay - 1)))
-    polynomial = np.polyadd(polynomial, [integral])
-    largest = max(abs(np.roots(polynomial)))
-    if largest >= 1:
-        raise NoiseError(f"the loop with gp {gp} and integral coefficient {integral} is unstable (pole at {largest:.3f})")
-    return largest
-
-
-def integral_branch(frequencies, integral, fref, delay=DELAY):
-    z = _z(frequencies, fref)
-    return integral * z ** (1 - delay) / (z - 1)
-
-
-def open_loop(frequencies, gp, integral, fref, delay=DELAY):
-    """Phase error to output phase per cycle: (gp + ki z^(1-d) / (z - 1)) / (z - 1)."""
-    z = _z(frequencies, fref)
-    return (gp + integral_branch(frequencies, integral, fref, delay)) / (z - 1)
-
-
-def reference_transfer(frequencies, gp, integral, fref, delay=DELAY):
-    """Timing at the detector's reference input to output timing; low-pass with unit gain at dc."""
-    loop = open_loop(frequencies, gp, integral, fref, delay)
-    return loop / (1 + loop)
-
-
-def oscillator_transfer(frequencies, gp, integral, fref, delay=DELAY):
-    """Free-running oscillator phase to output phase; high-pass, zero at dc and near 1 above the bandwidth."""
-    return 1 / (1 + open_loop(frequencies, gp, integral, fref, delay))
-
-
-def decision_transfer(frequencies, gp, integral, fref, delay=DELAY):
-    """An error at the integral path's input (the bang-bang decision's quantization) to output timing."""
-    z = _z(frequencies, fref)
-    loop = open_loop(frequencies, gp, integral, fref, delay)
-    return -integral_branch(frequencies, integral, fref, delay) / ((z - 1) * (1 + loop))
-
-
-def cycle_increment_transfer(frequencies, gp, integral, fref, delay=DELAY):
-    """Timing added to the oscillator once a cycle (the sigma-delta's dac steps) to output timing."""
-    z = _z(frequencies, fref)
-    return 1 / ((z - 1) * (1 + open_loop(frequencies, gp, integral, fref, delay)))
-
-
-def integral_coefficient(gp, k, beta, ceq, sigma_e, fref=FREF):
-    """ki of the linearised bang-bang path: gp · Δe · sqrt(2/π) / σe with Δe = Tref · 2^k / (β · Ceq)."""
-    if min(gp, beta, ceq, sigma_e) <= 0:
-        raise NoiseError("gp, beta, ceq and sigma_e must be positive")
-    step = 2.0 ** k / (fref * beta * ceq)
-    return gp * step * math.sqrt(2 / math.pi) / sigma_e
+def sampled_loop(gp, integral, fref=FREF, delay=DELAY):
+    """The loop's transfer functions from model/transfer.py, refused as NoiseError when unstable."""
+    try:
+        return transfer.SampledLoop(gp, integral, fref, delay)
+    except ModelError as failure:
+        raise NoiseError(str(failure)) from None
 
 
 # spectra
@@ -283,6 +229,19 @@ def device_spectra(data):
     if not np.allclose(summed, total, rtol=1e-3, atol=0):
         raise NoiseError("the device contributions do not add up to the output spectrum")
     return np.asarray(data["frequency"], dtype=float), spectra
+
+
+def device_flicker(data):
+    """{device: one-sided density in V^2/Hz} of the 1/f part of each device that has one in a .noise plot."""
+    frequencies, totals = device_spectra(data)
+    flicker = {device: np.asarray(data[f"onoise_{device}_1overf"], dtype=float) ** 2 for device in totals
+               if f"onoise_{device}_1overf" in data}
+    if not flicker:
+        raise NoiseError("the noise plot holds no flicker contribution of any device")
+    for device, spectrum in flicker.items():
+        if np.any(spectrum > totals[device] * (1 + 1e-6)):
+            raise NoiseError(f"the flicker part of {device} exceeds its total")
+    return flicker
 
 
 def split_flicker(frequencies, spectrum, top):
@@ -564,14 +523,18 @@ def ring_noise(runner, setting, ring, pump_code=0):
     ring_flicker = sum(signed.values())
     ranking = sorted(signed.items(), key=lambda item: -item[1])
 
-    frequencies, control_spectra = device_spectra(rawfile.read(runner.folder / "control.raw"))
-    _, pump_spectra = device_spectra(rawfile.read(runner.folder / "pump.raw"))
+    control_data = rawfile.read(runner.folder / "control.raw")
+    pump_data = rawfile.read(runner.folder / "pump.raw")
+    frequencies, control_spectra = device_spectra(control_data)
+    _, pump_spectra = device_spectra(pump_data)
     pump = sum(spectrum for device, spectrum in pump_spectra.items() if device.startswith("n.xcp."))
     if not isinstance(pump, np.ndarray):
         raise NoiseError("the pump noise run holds no pump device")
-    control_total = sum(control_spectra.values())
+    pump_flicker = sum(spectrum for device, spectrum in device_flicker(pump_data).items()
+                       if device.startswith("n.xcp.")) + np.zeros(frequencies.size)
     return {"ring_white": ring_white, "ring_flicker": ring_flicker, "ranking": ranking,
-            "control": (frequencies, control_total), "pump": (frequencies, pump)}
+            "control": (frequencies, sum(control_spectra.values()), sum(device_flicker(control_data).values())),
+            "pump": (frequencies, pump, pump_flicker)}
 
 
 # the reference path gives under 0.1% of the jitter's variance, so a few kicks and instants do
@@ -694,12 +657,12 @@ def combine(sources, gp, integral, fref=FREF, delay=DELAY, band=BAND, sigma_delt
     in one cycle, for the sigma-delta's shaped quantization. The bang-bang decision's quantization, which
     scales with σe, is solved with it.
     """
-    check_stable(gp, integral, delay)
+    loop = sampled_loop(gp, integral, fref, delay)
     frequencies = grid(fref, band)
-    oscillator = np.abs(oscillator_transfer(frequencies, gp, integral, fref, delay)) ** 2
-    reference = np.abs(reference_transfer(frequencies, gp, integral, fref, delay)) ** 2
-    increment = np.abs(cycle_increment_transfer(frequencies, gp, integral, fref, delay)) ** 2
-    decision = np.abs(decision_transfer(frequencies, gp, integral, fref, delay)) ** 2
+    oscillator = np.abs(loop.oscillator(frequencies)) ** 2
+    reference = np.abs(loop.reference(frequencies)) ** 2
+    increment = np.abs(loop.increment(frequencies)) ** 2
+    decision = np.abs(loop.decision(frequencies)) ** 2
     output, error = {}, {}
     for name, (kind, spectrum) in sources.items():
         spectrum = np.asarray(spectrum, dtype=float)
@@ -714,8 +677,8 @@ def combine(sources, gp, integral, fref=FREF, delay=DELAY, band=BAND, sigma_delt
         else:
             raise NoiseError(f"{name} has the unknown kind {kind}")
     if sigma_delta is not None:
-        z = np.exp(2j * np.pi * frequencies / fref)
-        steps = 2 / fref * sigma_delta ** 2 / 12 * np.abs(1 - 1 / z) ** 2
+        # first-order shaping, 1 - 1/z
+        steps = 2 / fref * sigma_delta ** 2 / 12 * (2 * np.sin(np.pi * frequencies / fref)) ** 2
         output["sigma-delta"] = steps * increment
         error["sigma-delta"] = steps * increment
 
@@ -731,21 +694,23 @@ def combine(sources, gp, integral, fref=FREF, delay=DELAY, band=BAND, sigma_delt
     return Budget(frequencies, output, jitter, total, sigma_e)
 
 
-def sources_from(ring, ringside, receiver, fref=FREF, pulse=PULSE):
-    """Spectra of every source on the loop's frequency grid."""
+def sources_from(ring, ringside, receiver, fref=FREF, pulse=PULSE, flicker=1.0):
+    """Spectra of every source on the loop's frequency grid, with every device's 1/f noise times flicker."""
     frequencies = grid(fref)
     scale = (ring.gamma / ring.ictl) ** 2
-    control_frequencies, control = ringside["control"]
-    pump_frequencies, pump = ringside["pump"]
+    control_frequencies, control, control_flicker = ringside["control"]
+    pump_frequencies, pump, pump_flicker = ringside["pump"]
+    control = control + (flicker - 1) * control_flicker
+    pump = pump + (flicker - 1) * pump_flicker
     duty = pulse * fref
     floor = float(pump[-1])
     gated = duty * floor + duty ** 2 * np.maximum(pump - floor, 0.0)
     return {
         "ring thermal": ("rate", np.full(frequencies.size, ringside["ring_white"])),
-        "ring flicker": ("rate", ringside["ring_flicker"] / frequencies),
+        "ring flicker": ("rate", flicker * ringside["ring_flicker"] / frequencies),
         "bias and dac": ("rate", scale * log_interpolate(frequencies, control_frequencies, control)),
         "pump": ("rate", scale * log_interpolate(frequencies, pump_frequencies, gated)),
-        "reference path": ("reference", 2 * receiver["sigma"] ** 2 / fref + receiver["flicker"] / frequencies),
+        "reference path": ("reference", 2 * receiver["sigma"] ** 2 / fref + flicker * receiver["flicker"] / frequencies),
     }
 
 
@@ -757,22 +722,20 @@ def estimate(header, netlist, gp, integral, fref=FREF, folder=None, pump_code=0,
     the block files); gp and integral are the loop's proportional gain and integral coefficient. Without a
     setting (band, code and predicted frequency) a search run finds the band and code for target.
     """
-    check_stable(gp, integral, delay)
+    sampled_loop(gp, integral, fref, delay)
     runner = Runner(header, netlist, folder or ngspice.ROOT / "build" / "noise")
     setting = setting or find_setting(runner, target)
     ring = ring_sensitivity(runner, setting, kicks)
     return _finish(runner, setting, ring, gp, integral, pump_code, fref, pulse, delay)
 
 
-def jitter_ps(folder, parameters, setting, spent=None):
-    """Estimate in ps at the model's trimmed setting, for the model bench.
+def trimmed_estimate(folder, parameters, setting, spent=None):
+    """Estimate at the model's trimmed setting for the model bench: the result of estimate().
 
     setting holds the band, mean code, k, pump code and tracking error sigma of the model's run at
     4.0 GHz; gp and the integral coefficient follow from the fitted parameters there. The ring runs at
     that band and code, so no search run is needed. spent, a dict, receives the CPU seconds of each run.
     """
-    from model import transfer
-
     header = ngspice.signoff_header() or ngspice.header(parameters.corner)
     given = os.environ.get("SIGNOFF_NETLIST")
     netlist = Path(given).read_text() if given else "\n".join(
@@ -791,7 +754,10 @@ def jitter_ps(folder, parameters, setting, spent=None):
     print(f"noise estimate: gp {gp:.4f}, integral coefficient {integral:.3e}, ring at "
           f"{result['carrier'] / 1e9:.4f} GHz, tracking error {result['budget'].sigma_e * 1e12:.3f} ps; "
           + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value, _ in result["table"]))
-    return result["jitter_ps"]
+    print(f"with every device's 1/f noise x{FLICKER_SCALE} (the same runs rescaled): "
+          + ", ".join(f"{name} {value * 1e12:.3f} ps" for name, value in
+                      sorted(result["louder"].jitter.items(), key=lambda item: -item[1])))
+    return result
 
 
 # report
@@ -800,7 +766,15 @@ def label(name):
     return re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
 
 
-def plot(result, path, corner):
+def plot_title(result, corner, run):
+    """Three lines: the corner and loop setting, the run, and what the estimate rests on."""
+    setting = result["setting"]
+    return (f"phase noise at {corner}, {result['carrier'] / 1e9:.3f} GHz: band {setting.band}, code {setting.code}, "
+            f"pump code {result['pump_code']}, gp {result['gp']:.3f}, ki {result['integral']:.2e}\n{run}\n"
+            ".noise and impulse sensitivity on the schematic, BSIM-CMG's default flicker")
+
+
+def plot(result, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -809,18 +783,20 @@ def plot(result, path, corner):
     carrier = result["carrier"]
     inside = (budget.frequencies >= BAND[0]) & (budget.frequencies <= BAND[1])
     frequencies = budget.frequencies[inside]
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.6), dpi=100)
     for name, _, _ in result["table"]:
         axes.semilogx(frequencies, phase_noise_dbc(budget.output[name][inside] + 1e-300, carrier), linewidth=1,
                       label=f"{name} ({budget.jitter[name] * 1e12:.2f} ps)")
     total = sum(budget.output.values())[inside]
     axes.semilogx(frequencies, phase_noise_dbc(total, carrier), "k", linewidth=1.6,
                   label=f"total ({result['jitter_ps']:.2f} ps)")
-    axes.set_ylim(max(phase_noise_dbc(total, carrier).min() - 40, -200), phase_noise_dbc(total, carrier).max() + 10)
+    louder = sum(result["louder"].output.values())[inside]
+    axes.semilogx(frequencies, phase_noise_dbc(louder, carrier), "k--", linewidth=1,
+                  label=f"total, flicker x{FLICKER_SCALE} ({result['jitter_flicker10_ps']:.2f} ps)")
+    axes.set_ylim(max(phase_noise_dbc(total, carrier).min() - 40, -200), phase_noise_dbc(louder, carrier).max() + 10)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
-    axes.set_title(f"estimate at {carrier / 1e9:.3f} GHz, {corner}, schematic, .noise and impulse sensitivity",
-                   fontsize=9)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -863,8 +839,9 @@ def main():
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     ring, setting, receiver = result["ring"], result["setting"], result["receiver"]
-    print(f"jitter estimate at {args.corner} from .noise and impulse sensitivity on the schematic; "
-          "ngspice has no periodic noise analysis")
+    print(f"jitter estimate at {args.corner} from .noise and impulse sensitivity on the schematic, with BSIM-CMG's "
+          "default flicker because the kit's model cards set no noise parameters; ngspice has no periodic noise "
+          "analysis")
     print(f"ring at band {setting.band}, code {setting.code}: {result['carrier'] / 1e9:.4f} GHz, "
           f"gamma {ring.gamma:.3f}, ictl {ring.ictl * 1e3:.3f} mA, dac lsb {ring.lsb * 1e9:.1f} nA")
     print(f"impulse sensitivity of ph0 from {ring.kicks.shifts.size} kicks of {KICK_CHARGE * 1e15:.0f} fC: "
@@ -891,28 +868,37 @@ def main():
     print(f"sigma_e_ps = {result['budget'].sigma_e * 1e12:.4f}")
     print(f"noise_frequency_ghz = {result['carrier'] / 1e9:.4f}")
     print(f"jitter_ps = {result['jitter_ps']:.4f}")
+    print(f"jitter_flicker10_ps = {result['jitter_flicker10_ps']:.4f}")
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}")
     if args.plot:
-        plot(result, Path(args.plot), args.corner)
+        run = f"python3 -m model.noise --corner {args.corner}, " + (
+            f"gp {args.gp} and ki {args.integral} given" if args.gp is not None and args.integral is not None
+            else f"the search's band and code, beta {args.beta}, zeta {args.zeta}")
+        plot(result, Path(args.plot), plot_title(result, args.corner, run))
 
 
 def _finish(runner, setting, ring, gp, integral, pump_code, fref=FREF, pulse=PULSE, delay=DELAY):
-    check_stable(gp, integral, delay)
+    sampled_loop(gp, integral, fref, delay)
     ringside = ring_noise(runner, setting, ring, pump_code)
     receiver = receiver_noise(runner)
     sources = sources_from(ring, ringside, receiver, fref, pulse)
     budget = combine(sources, gp, integral, fref, delay, BAND, ring.gamma * ring.lsb / ring.ictl / fref)
+    # the kit's cards set no noise parameters, so the same runs are taken again with every 1/f part ten times
+    # larger: no simulation, only the spectra rescaled
+    louder = combine(sources_from(ring, ringside, receiver, fref, pulse, FLICKER_SCALE), gp, integral, fref, delay,
+                     BAND, ring.gamma * ring.lsb / ring.ictl / fref)
     table = [(name, value, 100 * value ** 2 / budget.total ** 2) for name, value in
              sorted(budget.jitter.items(), key=lambda item: -item[1])]
-    return {"jitter_ps": budget.total * 1e12, "table": table, "budget": budget, "setting": setting, "ring": ring,
-            "ringside": ringside, "receiver": receiver, "carrier": 1 / ring.period, "sources": sources,
-            "notes": runner.notes, "cpu": dict(runner.cpu)}
+    return {"jitter_ps": budget.total * 1e12, "jitter_flicker10_ps": louder.total * 1e12, "table": table,
+            "budget": budget, "louder": louder, "setting": setting, "ring": ring, "ringside": ringside,
+            "receiver": receiver, "carrier": 1 / ring.period, "sources": sources, "notes": runner.notes,
+            "cpu": dict(runner.cpu), "gp": gp, "integral": integral, "pump_code": pump_code}
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (NoiseError, noise_decks.DeckError, measure.MeasurementError, rawfile.RawFileError,
+    except (NoiseError, ModelError, noise_decks.DeckError, measure.MeasurementError, rawfile.RawFileError,
             ngspice.SimulationFailed) as failure:
         print(f"noise estimate stopped: {failure}", file=sys.stderr)
         sys.exit(1)

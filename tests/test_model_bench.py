@@ -22,8 +22,8 @@ def fake_runs(monkeypatch):
     monkeypatch.setattr(bench, "loop_response", lambda parameters, run, pcode: (9e6, 0.4))
     monkeypatch.setattr(bench, "cold_starts", lambda parameters, seed: called.append("cold") or print("coldstart_us = 1"))
     monkeypatch.setattr(bench, "relocks", lambda parameters, seed: called.append("relock") or print("relock_us = 1"))
-    monkeypatch.setattr(bench, "jitter_estimate",
-                        lambda folder, parameters, setting, spent: spent.update(kicks=30.0) or 1.25)
+    monkeypatch.setattr(bench, "jitter_estimate", lambda folder, parameters, setting, spent:
+                        spent.update(kicks=30.0) or {"jitter_ps": 1.25, "jitter_flicker10_ps": 1.5})
     return called
 
 
@@ -34,7 +34,8 @@ class Corner:
 def test_a_run_at_the_corners_own_wire_loads_prints_every_figure(fake_runs, capsys):
     report(Corner(), None)
     printed = figures(capsys.readouterr().out)
-    assert set(printed) == {"trim_us", "bw_mhz", "peaking_db", "coldstart_us", "relock_us", "jitter_ps"}
+    assert set(printed) == {"trim_us", "bw_mhz", "peaking_db", "coldstart_us", "relock_us", "jitter_ps",
+                            "jitter_flicker10_ps"}
     assert printed.count("bw_mhz") == 40 and printed.count("trim_us") == 5
     assert fake_runs == ["cold", "relock"]
 
@@ -43,8 +44,21 @@ def test_a_doubled_wire_load_run_prints_bandwidth_and_jitter_alone(fake_runs, ca
     spent = {}
     report(Corner(), None, wire_load_run=True, spent=spent)
     printed = figures(capsys.readouterr().out)
-    assert set(printed) == {"bw_mhz", "jitter_ps"} and printed.count("bw_mhz") == 40
+    assert set(printed) == {"bw_mhz", "jitter_ps", "jitter_flicker10_ps"} and printed.count("bw_mhz") == 40
     assert fake_runs == [] and spent == {"kicks": 30.0}
+
+
+def test_the_jitter_figures_say_what_flicker_they_rest_on(fake_runs, capsys):
+    report(Corner(), None)
+    text = capsys.readouterr().out
+    assert "jitter_ps = 1.250\n" in text and "jitter_flicker10_ps = 1.500\n" in text
+    assert "default flicker" in text and "ten times larger" in text
+
+
+def test_a_noise_record_without_a_parameter_file_is_refused(monkeypatch):
+    monkeypatch.setattr("sys.argv", ["bench", "--corner", "tt", "--noise-record", "nokit.json"])
+    with pytest.raises(SystemExit):
+        bench.main()
 
 
 def test_cpu_split_in_minutes_by_part(capsys):

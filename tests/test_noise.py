@@ -51,67 +51,44 @@ def test_flicker_and_white_are_separated():
     assert white == pytest.approx(2e-22, rel=1e-6)
 
 
-# loop transfer functions
+# the loop, shared with model/transfer.py
 
-def test_proportional_loop_matches_its_closed_form():
+def test_noise_takes_the_model_s_transfers():
+    from model.transfer import SampledLoop, closed_loop
     frequencies = np.array([1e5, 3e6, 2e7, 1e8])
+    loop = noise.sampled_loop(0.15, 0.004, FREF)
+    assert isinstance(loop, SampledLoop) and loop.delay == 1
+    assert np.allclose(np.abs(loop.reference(frequencies)), closed_loop(0.15, 0.004, frequencies, FREF))
     z = np.exp(2j * np.pi * frequencies / FREF)
-    expected = 0.2 / (z - 1 + 0.2)
-    assert np.allclose(noise.reference_transfer(frequencies, 0.2, 0.0, FREF), expected)
-
-
-def test_reference_transfer_has_one_cycle_of_integral_delay():
-    from model.transfer import closed_loop
-    frequencies = np.array([1e6, 6e6, 20e6])
-    gp, integral = 0.15, 0.004
-    assert np.allclose(np.abs(noise.reference_transfer(frequencies, gp, integral, FREF)),
-                       closed_loop(gp, integral, frequencies, FREF))
-    later = np.abs(noise.reference_transfer(frequencies, gp, integral, FREF, delay=2))
-    assert not np.allclose(later, closed_loop(gp, integral, frequencies, FREF), rtol=1e-3)
-    with pytest.raises(NoiseError):
-        noise.check_stable(gp, integral, delay=0)
+    assert np.allclose(noise.sampled_loop(0.2, 0.0, FREF).reference(frequencies), 0.2 / (z - 1 + 0.2))
 
 
 def test_transfer_limits():
-    gp, integral = 0.15, (0.15 / 4) ** 2
+    loop = noise.sampled_loop(0.15, (0.15 / 4) ** 2, FREF)
     low, high = np.array([1e3]), np.array([100e6])
-    assert abs(noise.reference_transfer(low, gp, integral, FREF)[0]) == pytest.approx(1, abs=1e-6)
-    assert abs(noise.reference_transfer(high, gp, integral, FREF)[0]) < 0.15
-    assert abs(noise.oscillator_transfer(low, gp, integral, FREF)[0]) < 1e-5
-    assert abs(noise.oscillator_transfer(high, gp, integral, FREF)[0]) == pytest.approx(1, abs=0.15)
+    assert abs(loop.reference(low)[0]) == pytest.approx(1, abs=1e-6)
+    assert abs(loop.reference(high)[0]) < 0.15
+    assert abs(loop.oscillator(low)[0]) < 1e-5
+    assert abs(loop.oscillator(high)[0]) == pytest.approx(1, abs=0.15)
     # at dc the integral path cancels its own decision error, with a minus sign
-    assert noise.decision_transfer(low, gp, integral, FREF)[0].real == pytest.approx(-1, abs=1e-3)
+    assert loop.decision(low)[0].real == pytest.approx(-1, abs=1e-3)
     # a step added once a cycle is held to a phase that falls with frequency below the bandwidth
-    ratio = abs(noise.cycle_increment_transfer(2 * low, gp, integral, FREF)[0]) / \
-        abs(noise.cycle_increment_transfer(low, gp, integral, FREF)[0])
-    assert ratio == pytest.approx(2, rel=0.01)
-
-
-def test_oscillator_noise_is_suppressed_as_frequency_squared_with_the_integral_path():
-    gp, integral = 0.15, (0.15 / 4) ** 2
-    ratio = abs(noise.oscillator_transfer(np.array([2e3]), gp, integral, FREF)[0]) / \
-        abs(noise.oscillator_transfer(np.array([1e3]), gp, integral, FREF)[0])
-    assert ratio == pytest.approx(4, rel=0.01)
+    assert abs(loop.increment(2 * low)[0]) / abs(loop.increment(low)[0]) == pytest.approx(2, rel=0.01)
+    # with the integral path oscillator noise is suppressed as frequency squared
+    assert abs(loop.oscillator(2 * low)[0]) / abs(loop.oscillator(low)[0]) == pytest.approx(4, rel=0.01)
 
 
 def test_reference_and_oscillator_transfers_add_to_one():
     frequencies = np.logspace(4, 8, 20)
-    total = noise.reference_transfer(frequencies, 0.18, 1e-3, FREF) + noise.oscillator_transfer(frequencies, 0.18,
-                                                                                                1e-3, FREF)
-    assert np.allclose(total, 1)
+    loop = noise.sampled_loop(0.18, 1e-3, FREF)
+    assert np.allclose(loop.reference(frequencies) + loop.oscillator(frequencies), 1)
 
 
-@pytest.mark.parametrize("gp, integral", [(2.5, 0.0), (0.15, 0.5), (-0.1, 0.0), (0.15, -1e-3)])
-def test_unstable_or_meaningless_loops_are_refused(gp, integral):
+@pytest.mark.parametrize("gp, integral, delay", [(2.5, 0.0, 1), (0.15, 0.5, 1), (-0.1, 0.0, 1), (0.15, -1e-3, 1),
+                                                 (0.15, 4e-3, 0)])
+def test_unstable_or_meaningless_loops_are_refused(gp, integral, delay):
     with pytest.raises(NoiseError):
-        noise.check_stable(gp, integral)
-
-
-def test_integral_coefficient():
-    # gp 0.14, k = -5, beta 0.233, ceq 4500, sigma_e 1 ps
-    step = 2 ** -5 * 4e-9 / (0.233 * 4500)
-    expected = 0.14 * step * math.sqrt(2 / math.pi) / 1e-12
-    assert noise.integral_coefficient(0.14, -5, 0.233, 4500, 1e-12) == pytest.approx(expected)
+        noise.sampled_loop(gp, integral, FREF, delay)
 
 
 def test_combine_passes_a_white_rate_through_the_high_pass():
@@ -119,8 +96,7 @@ def test_combine_passes_a_white_rate_through_the_high_pass():
     gp, integral = 0.15, (0.15 / 4) ** 2
     level = 1e-19
     budget = noise.combine({"ring": ("rate", np.full(frequencies.size, level))}, gp, integral, FREF)
-    direct = noise.free_running(frequencies, level) * np.abs(noise.oscillator_transfer(frequencies, gp, integral,
-                                                                                        FREF)) ** 2
+    direct = noise.free_running(frequencies, level) * np.abs(noise.sampled_loop(gp, integral).oscillator(frequencies)) ** 2
     assert budget.jitter["ring"] == pytest.approx(noise.integrated_jitter(frequencies, direct))
     assert budget.jitter["ring"] < math.sqrt(level / (4 * math.pi ** 2) * (1 / 10e3 - 1 / 100e6))
     assert 0 < budget.jitter["bang-bang"] < budget.jitter["ring"]
@@ -269,6 +245,52 @@ def test_device_spectra_refuse_missing_or_inconsistent_plots():
         noise.device_spectra(plot)
 
 
+def test_flicker_parts_come_from_each_device_s_1overf_child():
+    plot = noise_plot(np.array([3.0, 1.0]), np.array([4.0, 2.0]))
+    plot["onoise_n.xring.nup0_1overf"] = np.array([2.0, 0.1])
+    plot["onoise_n.xring.nup0_id"] = np.sqrt(plot["onoise_n.xring.nup0"] ** 2 - plot["onoise_n.xring.nup0_1overf"] ** 2)
+    flicker = noise.device_flicker(plot)
+    assert set(flicker) == {"n.xring.nup0"}
+    assert np.allclose(flicker["n.xring.nup0"], [4.0, 0.01])
+
+
+def test_flicker_parts_missing_or_above_the_total_are_refused():
+    plot = noise_plot(np.array([3.0, 1.0]), np.array([4.0, 2.0]))
+    del plot["onoise_n.xring.nup0_1overf"]
+    with pytest.raises(NoiseError):
+        noise.device_flicker(plot)
+    plot["onoise_n.xring.nswitch0_0_1overf"] = np.array([1.0, 2.5])
+    with pytest.raises(NoiseError):
+        noise.device_flicker(plot)
+
+
+def test_ten_times_the_flicker_scales_the_1_over_f_parts_alone():
+    from types import SimpleNamespace
+    frequencies = noise.grid(FREF)
+    known = np.array([1e3, 1e6, 1e9])
+    ring = SimpleNamespace(gamma=0.6, ictl=1.5e-3)
+    ringside = {"ring_white": 1e-19, "ring_flicker": 1e-13,
+                "control": (known, np.array([3e-22, 2e-24, 1e-24]), np.array([2e-22, 1e-24, 1e-27])),
+                "pump": (known, np.array([5e-22, 5e-22, 5e-22]), np.zeros(3))}
+    receiver = {"sigma": 50e-15, "flicker": 1e-30}
+    plain = noise.sources_from(ring, ringside, receiver, FREF)
+    louder = noise.sources_from(ring, ringside, receiver, FREF, flicker=10)
+    assert np.allclose(louder["ring flicker"][1], 10 * plain["ring flicker"][1])
+    assert np.array_equal(louder["ring thermal"][1], plain["ring thermal"][1])
+    assert np.array_equal(louder["pump"][1], plain["pump"][1])
+    at = np.searchsorted(frequencies, 1e3)
+    scale = (0.6 / 1.5e-3) ** 2
+    assert plain["bias and dac"][1][at] == pytest.approx(scale * 3e-22, rel=1e-6)
+    assert louder["bias and dac"][1][at] == pytest.approx(scale * (3e-22 + 9 * 2e-22), rel=1e-6)
+    white = 2 * 50e-15 ** 2 / FREF
+    assert louder["reference path"][1][at] == pytest.approx(white + 10 * 1e-30 / frequencies[at], rel=1e-6)
+    budget = noise.combine(plain, 0.15, (0.15 / 4) ** 2, FREF)
+    loud = noise.combine(louder, 0.15, (0.15 / 4) ** 2, FREF)
+    assert loud.jitter["ring flicker"] == pytest.approx(math.sqrt(10) * budget.jitter["ring flicker"], rel=1e-9)
+    assert loud.jitter["ring thermal"] == pytest.approx(budget.jitter["ring thermal"], rel=1e-12)
+    assert budget.total < loud.total
+
+
 # deck text
 
 RING = """.subckt ring vdd vss vctl band0 band1 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
@@ -350,12 +372,13 @@ def _parameters(gamma=0.6, beta=0.25):
     return Parameters("tt", 4e-9, 16, ictl, {3: law}, {2: (beta, beta)})
 
 
-def test_jitter_ps_passes_the_model_setting_to_the_estimate(monkeypatch, tmp_path):
+def test_the_trimmed_estimate_passes_the_model_setting_to_the_estimate(monkeypatch, tmp_path):
     seen = {}
 
     def fake(header, netlist, gp, integral, fref, folder, pump_code, setting):
         seen.update(gp=gp, integral=integral, fref=fref, folder=folder, pump_code=pump_code, setting=setting)
-        return {"jitter_ps": 2.5, "notes": [], "carrier": 4e9, "budget": noise.Budget(None, {}, {}, 0.0, 1e-12),
+        return {"jitter_ps": 2.5, "jitter_flicker10_ps": 3.0, "notes": [], "carrier": 4e9,
+                "budget": noise.Budget(None, {}, {}, 0.0, 1e-12), "louder": noise.Budget(None, {}, {}, 0.0, 1e-12),
                 "table": [], "cpu": {"kicks": 60.0, "ringnoise": 12.0}}
 
     monkeypatch.setattr(noise, "estimate", fake)
@@ -364,7 +387,8 @@ def test_jitter_ps_passes_the_model_setting_to_the_estimate(monkeypatch, tmp_pat
     parameters = _parameters()
     setting = {"band": 3, "code": 512.4, "k": -7, "pcode": 2, "sigma": 1.5e-12}
     spent = {}
-    assert noise.jitter_ps(tmp_path, parameters, setting, spent) == 2.5
+    result = noise.trimmed_estimate(tmp_path, parameters, setting, spent)
+    assert (result["jitter_ps"], result["jitter_flicker10_ps"]) == (2.5, 3.0)
     assert spent == {"kicks": 60.0, "ringnoise": 12.0}
     ring = seen["setting"]
     assert (ring.band, ring.code) == (3, 512)
@@ -379,10 +403,10 @@ def test_jitter_ps_passes_the_model_setting_to_the_estimate(monkeypatch, tmp_pat
     assert seen["folder"] == tmp_path / "noise"
 
 
-def test_jitter_ps_fails_without_the_tracking_error(tmp_path):
+def test_the_trimmed_estimate_fails_without_the_tracking_error(tmp_path):
     setting = {"band": 3, "code": 512, "k": -7, "pcode": 2}
     with pytest.raises(KeyError):
-        noise.jitter_ps(tmp_path, _parameters(), setting)
+        noise.trimmed_estimate(tmp_path, _parameters(), setting)
 
 
 def test_a_given_setting_skips_the_search(monkeypatch, tmp_path):
