@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop loop-full model model-bench corners ring-plots ring-starts signoff test clean
+.PHONY: all deps tables unit loop loop-full model model-bench corners noise ring-plots ring-starts signoff test clean
 
 all: tables
 
@@ -32,6 +32,15 @@ model-bench: deps
 
 corners: deps
 	for corner in tt ss ff; do $(PYTHON) -m model.fit --corner $$corner --write || exit 1; done
+
+# phase noise plots and jitter records of the committed parameters, at the model bench's trimmed setting
+# (about 2.5 CPU minutes a corner); run after make corners
+noise: deps
+	for corner in tt ss ff; do \
+	  $(PYTHON) -m model.bench --corner $$corner --parameters model/corners/$$corner.json \
+	    --folder build/model-noise/$$corner --noise-plot doc/plots/phase_noise_$$corner.png \
+	    --noise-record model/corners/$${corner}_noise.json || exit 1; \
+	done
 
 # tuning curves of the last signoff sim of the ring bench, both temperature ends of each corner
 ring-plots:

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model.logic import ACQUIRE, LOCKED, Logic, Outputs
-from model.loop import ModelError, Plant
+from .logic import ACQUIRE, LOCKED, Logic, Outputs
+from .loop import ModelError, Plant
 
 SETTLE_TOLERANCE = 10e-12
 SETTLE_HOLD = 32

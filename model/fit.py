@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import measure, ngspice, rawfile
-from model.loop import ModelError, Parameters, RingLaw
+from .loop import ModelError, Parameters, RingLaw
 
 ROOT = ngspice.ROOT
 BLOCKS = ["ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow"]

@@ -1,6 +1,6 @@
 """The loop model for the PHY's daily runs: committed corner parameters, no simulator.
 
-    from model import phy
+    from nelqa import phy                 # from model import phy in the repository
 
     loop = phy.Loop("tt", seed=3)
     trace = loop.run(4000)                # cold start, lock and the first trim
@@ -14,6 +14,7 @@ lock transient.
 
 import argparse
 import copy
+import hashlib
 import json
 import sys
 from dataclasses import dataclass
@@ -21,16 +22,22 @@ from pathlib import Path
 
 import numpy as np
 
-from model import transfer
-from model.closed import SETTLE_HOLD, SETTLE_TOLERANCE, ClosedLoop
-from model.logic import CONTROL, K, OVERRIDE, PCODE, RATIO, STATES, STATUS, LogicError
-from model.loop import ModelError, Parameters
+from . import transfer
+from .closed import SETTLE_HOLD, SETTLE_TOLERANCE, ClosedLoop
+from .logic import CONTROL, K, OVERRIDE, PCODE, RATIO, STATES, STATUS, LogicError, TrimTables
+from .loop import ModelError, Parameters
 
-ROOT = Path(__file__).resolve().parents[1]
-CORNER_FOLDER = ROOT / "model" / "corners"
+PACKAGE = Path(__file__).resolve().parent
+CORNER_FOLDER = PACKAGE / "corners"
+# a link to rtl/trim_tables.svh in the repository, and a copy of it in an installed package
+TRIM_TABLES = PACKAGE / "trim_tables.svh"
 PERIOD_JITTER = 0.77e-12
 
 __all__ = ["CONTROL", "K", "OVERRIDE", "PCODE", "RATIO", "STATUS", "Corner", "Loop", "Trace", "load"]
+
+
+class StaleRecord(ModelError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -42,6 +49,33 @@ class Corner:
     @property
     def band_bits(self):
         return int(self.fitted.get("band_bits", max(self.parameters.rings).bit_length()))
+
+    @property
+    def noise_path(self):
+        return self.path.with_name(f"{self.path.stem}_noise.json")
+
+    def jitter(self):
+        """The model bench's jitter record of this parameter file, or None when there is none.
+
+        A record made from another version of the parameter file raises StaleRecord, a garbled one
+        ModelError.
+        """
+        if not self.noise_path.is_file():
+            return None
+        try:
+            record = json.loads(self.noise_path.read_text())
+            digest, figures = record["parameters_sha256"], (record["jitter_ps"], record["jitter_flicker10_ps"])
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise ModelError(f"{self.noise_path} lacks or garbles {error}") from None
+        if digest != file_digest(self.path):
+            raise StaleRecord(f"{self.noise_path.name} was made from another version of {self.path.name}")
+        if not all(isinstance(value, (int, float)) and value > 0 for value in figures):
+            raise ModelError(f"{self.noise_path}: the jitter figures are not positive numbers")
+        return record
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def load(corner="tt"):
@@ -110,7 +144,7 @@ class Loop:
     def __init__(self, corner="tt", seed=1, jitter=PERIOD_JITTER, ramp=0.0, offset=0.0, phase_error=0.0):
         self.corner = corner if isinstance(corner, Corner) else load(corner)
         self.closed = ClosedLoop(self.corner.parameters, seed=seed, jitter=jitter, phase_error=phase_error,
-                                 offset=offset, band_bits=self.corner.band_bits)
+                                 offset=offset, tables=TrimTables.load(TRIM_TABLES), band_bits=self.corner.band_bits)
         if ramp:
             self.closed.plant.temperature_ramp(ramp)
 
@@ -181,13 +215,18 @@ def plot(trace, path, title):
     plt.close(figure)
 
 
+def shown(path):
+    path = Path(path)
+    return path.relative_to(Path.cwd()) if path.is_relative_to(Path.cwd()) else path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="cold start of the loop model at a corner, from its committed "
                                                  "parameters")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--cycles", type=int, default=4000)
-    parser.add_argument("--plot", type=Path, default=ROOT / "build" / "model" / "lock_transient.png")
+    parser.add_argument("--plot", type=Path, default=Path("build") / "model" / "lock_transient.png")
     args = parser.parse_args(argv)
 
     loop = Loop(args.corner, seed=args.seed, phase_error=1e-9)
@@ -195,8 +234,8 @@ def main(argv=None):
     parameters = loop.corner.parameters
     outputs = loop.closed.last.outputs
     lock, trim, settled = trace.lock_cycle(), trace.first("trim_done"), trace.settle_cycle()
-    print(f"model at {args.corner} from {loop.corner.path.relative_to(ROOT) if loop.corner.path.is_relative_to(ROOT) else loop.corner.path}, "
-          f"seed {args.seed}, period jitter {PERIOD_JITTER * 1e12:.2f} ps a cycle")
+    print(f"model at {args.corner} from {shown(loop.corner.path)}, seed {args.seed}, period jitter "
+          f"{PERIOD_JITTER * 1e12:.2f} ps a cycle")
     if lock is None:
         print(f"no lock within {args.cycles} cycles (state {STATES[outputs.state]})")
         return 1
@@ -210,11 +249,25 @@ def main(argv=None):
     bandwidth, peaking, sigma = loop.response()
     print(f"bandwidth {bandwidth / 1e6:.2f} MHz, peaking {peaking:.2f} dB at that setting; sigma_e "
           f"{sigma * 1e12:.3f} ps in the model, {loop.sigma_estimate * 1e12:.3f} ps self-measured")
-    jitter = loop.corner.fitted.get("jitter_ps")
-    print(f"integrated jitter estimate {jitter:.3f} ps" if jitter is not None
-          else "integrated jitter: no estimate in the parameter file")
+    try:
+        record = loop.corner.jitter()
+    except StaleRecord as stale:
+        record = None
+        print(f"integrated jitter: not printed, because {stale} (make noise writes a new record)")
+    else:
+        if record is None:
+            print(f"integrated jitter: no estimate recorded for this parameter file ({shown(loop.corner.noise_path)} "
+                  "is written by make noise)")
+    if record is not None:
+        setting = record["setting"]
+        print(f"integrated jitter estimate {record['jitter_ps']:.3f} ps, 10 kHz to 100 MHz, from "
+              f"{shown(loop.corner.noise_path)}: .noise and impulse sensitivity on the schematic at the model bench's "
+              f"trimmed setting of ratio 16 (band {setting['band']}, code {setting['code']:.0f}, pump code "
+              f"{setting['pcode']}, k {setting['k']}), with BSIM-CMG's default flicker because the kit's model cards "
+              f"set no noise parameters; {record['jitter_flicker10_ps']:.3f} ps with every device's flicker x10")
     args.plot.parent.mkdir(parents=True, exist_ok=True)
-    plot(trace, args.plot, f"cold start at {args.corner}, model with the logic, seed {args.seed}")
+    plot(trace, args.plot, f"cold start at {args.corner} to lock and the first trim, ratio 16, seed {args.seed}\n"
+                           f"model with the logic on {shown(loop.corner.path)} (python3 -m model.phy)")
     print(f"lock transient drawn in {args.plot}")
     return 0
 

@@ -76,3 +76,64 @@ def test_a_missing_noise_model_fails_loudly(monkeypatch):
     monkeypatch.setitem(sys.modules, "model.noise", None)
     with pytest.raises(NoiseEstimateMissing):
         jitter_estimate(None, None, {})
+
+
+def fake_estimate():
+    from types import SimpleNamespace
+    budget = SimpleNamespace(sigma_e=1.1e-12, jitter={"bias and dac": 0.8e-12, "ring thermal": 0.4e-12})
+    louder = SimpleNamespace(sigma_e=1.2e-12, jitter={"bias and dac": 1.1e-12, "ring thermal": 0.4e-12})
+    return {"gp": 0.2, "integral": 2.5e-3, "carrier": 4.0e9, "budget": budget, "louder": louder,
+            "jitter_ps": 0.954, "jitter_flicker10_ps": 1.238}
+
+
+def recorded_corner(tmp_path):
+    from model.bench import TrimRun, jitter_record
+    corner = tmp_path / "tt.json"
+    corner.write_text(phy.load("tt").path.read_text())
+    run = TrimRun(ratio=16, lock=600, trim=2000, band=3, code=534.2, k=-8, pcode=4, at_limit=0, sigma=1.3e-12,
+                  estimate=1.4e-12, held=True)
+    record = tmp_path / "tt_noise.json"
+    record.write_text(jitter_record(record, corner, "tt", fake_estimate(), run))
+    return corner, record
+
+
+def test_the_jitter_record_belongs_to_its_parameter_file(tmp_path):
+    corner, record = recorded_corner(tmp_path)
+    body = json.loads(record.read_text())
+    assert next(iter(body)) == "generated" and "--noise-record" in body["generated"]
+    loaded = phy.load(corner).jitter()
+    assert loaded["jitter_ps"] == 0.954 and loaded["jitter_flicker10_ps"] == 1.238
+    assert loaded["setting"]["band"] == 3 and loaded["sources_flicker10_ps"]["bias and dac"] == pytest.approx(1.1)
+    corner.write_text(corner.read_text() + " ")
+    with pytest.raises(phy.StaleRecord):
+        phy.load(corner).jitter()
+
+
+def test_a_missing_or_garbled_jitter_record(tmp_path):
+    corner, record = recorded_corner(tmp_path)
+    body = json.loads(record.read_text())
+    body["jitter_flicker10_ps"] = None
+    record.write_text(json.dumps(body))
+    with pytest.raises(ModelError):
+        phy.load(corner).jitter()
+    record.write_text(record.read_text()[:40])
+    with pytest.raises(ModelError):
+        phy.load(corner).jitter()
+    record.unlink()
+    assert phy.load(corner).jitter() is None
+
+
+def test_make_model_prints_the_recorded_jitter_or_says_there_is_none(tmp_path, capsys):
+    corner, record = recorded_corner(tmp_path)
+    arguments = ["--corner", str(corner), "--cycles", "3000", "--plot", str(tmp_path / "lock.png")]
+    assert phy.main(arguments) == 0
+    text = capsys.readouterr().out
+    assert "integrated jitter estimate 0.954 ps" in text and "1.238 ps with every device's flicker x10" in text
+    assert "default flicker" in text and (tmp_path / "lock.png").stat().st_size > 0
+    corner.write_text(corner.read_text() + " ")
+    assert phy.main(arguments) == 0
+    text = capsys.readouterr().out
+    assert "not printed, because tt_noise.json was made from another version" in text and "0.954" not in text
+    record.unlink()
+    assert phy.main(arguments) == 0
+    assert "no estimate recorded" in capsys.readouterr().out

@@ -1,0 +1,1 @@
+../rtl/trim_tables.svh

@@ -20,8 +20,8 @@ ref_in ──► ref_rx ──┬──────────────► p
 ## Set-up
 
 The kit, ngspice, Icarus Verilog and `signoff` must be installed; `make` installs the Python packages
-of requirements.txt (numpy, matplotlib, pytest, cocotb, all from PyPI). Two commands set up and run
-everything on a fresh machine:
+of requirements.txt (numpy, scipy, matplotlib, pytest, cocotb, all from PyPI). Two commands set up and
+run everything on a fresh machine:
 
 ```
 make model
@@ -29,10 +29,16 @@ make test
 ```
 
 The first runs the loop model at tt from the committed parameters in model/corners/tt.json: a cold
-start to lock and the first trim, printing the lock time, the trimmed bandwidth and the jitter
-estimate, and drawing the lock transient into doc/plots/model_lock_tt.png. It takes a few seconds.
-The second builds the device tables, runs the unit tests and the whole sign-off, and prints the open
-items.
+start to lock and the first trim, printing the lock time, the trimmed bandwidth and peaking, and the
+jitter estimate recorded beside the parameters in model/corners/tt_noise.json, and drawing the lock
+transient into doc/plots/model_lock_tt.png. It takes a few seconds. `make noise` writes the jitter
+records, and where a record is missing or was made from another version of the parameter file the
+jitter line says so in place of a figure. The second builds the device tables, runs the unit tests
+and the whole sign-off, and prints the open items.
+
+The loop model also installs as the Python package nelqa, with the committed parameters of every
+corner: `pip install .` in a clone installs it with numpy and scipy, after which `from nelqa import
+phy` works from any folder. Its plots need matplotlib as well (`pip install ".[plot]"`).
 
 `signoff` is a required tool. It is the project's sign-off command, and its last line is the verdict:
 only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list
@@ -170,7 +176,7 @@ The model is the PHY's daily tool. It runs the loop a reference cycle at a time 
 parameters, with the logic written out register for register, and needs no simulator:
 
 ```python
-from model import phy
+from nelqa import phy
 
 loop = phy.Loop("tt", seed=3)
 trace = loop.run(4000)
@@ -178,9 +184,12 @@ print(trace.lock_cycle() * 4e-9, trace.phase_error[-1], trace.code[-1])
 loop.write(phy.RATIO, 12)
 ```
 
-`make corners` fits tt, ss and ff again from the transistor blocks and writes model/corners/*.json.
-`make model-bench` prints the model's reference cycles a CPU second beside the transistor loop's cost.
-doc/model.rst describes the fit, the sampled loop and its results.
+From the repository's root without installing, `from model import phy` loads the same module.
+`make corners` fits tt, ss and ff again from the transistor blocks and writes model/corners/*.json,
+and `make noise` then writes the jitter records and phase noise plots of the new parameters.
+`make model-bench` prints the model's reference cycles a CPU second beside the transistor loop's
+measured cost, 80 CPU seconds a reference cycle in the loop bench's transistor runs at tt. doc/model.rst
+describes the fit, the sampled loop and its results.
 
 ## Make targets
 
@@ -190,6 +199,7 @@ doc/model.rst describes the fit, the sampled loop and its results.
 | test | Device tables, unit tests and the whole sign-off, then the open items |
 | tables | Device tables of the kit's transistors at tt, ss and ff |
 | corners | Fit of the model's parameters at tt, ss and ff from the transistor blocks |
+| noise | Jitter records and phase noise plots of the committed parameters at tt, ss and ff, at the model bench's setting (about 2.5 CPU minutes a corner) |
 | loop | The loop bench at tt under signoff sim, and its settle plot |
 | loop-full | The whole loop on transistors at tt, 64 reference cycles (about an hour of CPU) |
 | model-bench | The model's speed against the transistor loop |
