@@ -530,8 +530,10 @@ def ring_noise(runner, setting, ring, pump_code=0):
     pump = sum(spectrum for device, spectrum in pump_spectra.items() if device.startswith("n.xcp."))
     if not isinstance(pump, np.ndarray):
         raise NoiseError("the pump noise run holds no pump device")
-    pump_flicker = sum(spectrum for device, spectrum in device_flicker(pump_data).items()
-                       if device.startswith("n.xcp.")) + np.zeros(frequencies.size)
+    pump_flicker = np.zeros(frequencies.size)
+    for device, spectrum in device_flicker(pump_data).items():
+        if device.startswith("n.xcp."):
+            pump_flicker += spectrum
     return {"ring_white": ring_white, "ring_flicker": ring_flicker, "ranking": ranking,
             "control": (frequencies, sum(control_spectra.values()), sum(device_flicker(control_data).values())),
             "pump": (frequencies, pump, pump_flicker)}
