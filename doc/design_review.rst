@@ -303,3 +303,188 @@ three corners and short runs of the ring and loop decks. The table carries its f
      - Built: the bbpd's dummies are wired as inverters, and a bbpd deck reaches its operating point at
        tt, ss and ff with no singular node. The loop bench's runs reach their operating point at ss
        (doc/failures.rst, loop bench).
+
+Corners, model and logic
+------------------------
+
+The blocks, benches, model and logic at three corners were read again with their netlists and a
+clean-clone CI run, short DAC, pump and divider decks at tt and ss, the model's bandwidth and peaking
+recomputed by hand from its committed parameters, 32 further mismatch seeds on the phases and
+detector benches at tt, ss and ff, random register sequences in the RTL and the model, and a generic
+synthesis of the logic. The table carries the faults forward. T13 to T17 come from working the
+revised fixes by hand. Status is that of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - T1
+     - fatal
+     - idac switches a bit by connecting its source's drain to vctl, so an off drain falls to vss and
+       every code change draws its charge from vctl: +1.1 ps of phase at tt at the ΣΔ's 535/536
+       toggle, about +6 ps at a borrow from bit 5 and +11 ps at 511/512. The low bits' gate jumps 11
+       to 37 mV at each change and recovers in about 1.7 ns, so the LSB current depends on the code's
+       history. The transistor runs' integral coefficient is 42% (tt) and 54% (ff) above the model's,
+       and lock_tt and lock are missed.
+     - Current steering: every bit's current flows at all times, to vctl or to a dump node held at
+       vctl's level, switched make-before-break, with every cell on one low-impedance gate (T13).
+       The DAC's charge at a code change becomes a term of the model's plant.
+     - Planned: the DAC bench's step_error_lsb (kicks folded in) and kick_ps at every corner (T14),
+       and rows lock_tt and lock.
+   * - T2
+     - serious
+     - The low bits' mirror leaves every carry into bit 5 at 2.1 to 2.6 LSB at tt and 4.4 to 5.3 LSB
+       at ss. The model bench takes the loop gain from the step beside the lock code, but drift
+       carries the lock code across such steps. Sitting on one, 17 of 40 settings at ss exceed 2 dB
+       of peaking (worst 3.7 dB), and the self-measured σe reads 0.45 ps against 1.8 ps, so the trim
+       falls to k = -10.
+     - Every one-code step between 0 and 2 LSB over 16 seeds at every corner (equal unary upper
+       cells sized for matching). Bandwidth and peaking are also judged at the largest local step
+       within the lock code's reach, and the trim tables are built on the local step.
+     - Planned: step_error_lsb over 16 seeds, rows bandwidth and peaking at the worst effective
+       step, and the self-measured σe against the model's at a carry.
+   * - T3
+     - serious
+     - pump_balance is given as a 16-seed figure, but the detector bench computes the pump's charge
+       at seed 0 alone. Under the bench's own draws the held UP and DN currents at tt differ by up
+       to 12.0% (pump code 7) and 10.1% (code 0) at single seeds, against 10%.
+     - The pump's pulsed charge is measured under every seed and the worst taken. The replica,
+       amplifier and mirror devices are sized for matching where a seed fails.
+     - Planned: pump_balance over 16 seeds at every corner.
+   * - T4
+     - serious
+     - Out of lock, loss of lock comes only from 64 cycles at a DAC end, and a slipping loop keeps
+       the bang-bang accumulator near mid-range, so acquisition can last for ever with the pump on
+       and no flag. After a band override set during the search and cleared in acquisition, the RTL
+       sat 50,000 cycles at band 0, code 370 with the ring 17.6% fast, and 6 of 50 random register
+       sequences in the model never relocked.
+     - An acquisition time-out of 2,048 cycles, restarted by a walk, flags loss of lock and starts
+       a new search. A search never starts from or ends on an overridden band, and clearing a band
+       override starts one.
+     - Planned: the logic bench's override case and random register sequences, each ending in lock
+       or with loss_of_lock set.
+   * - T5
+     - serious
+     - A slip of one count in lock is never flagged. The difference stays at ∓1 for 20,000 cycles
+       while lock holds.
+     - A change of one count that persists for three cycles is a slip, while a capture error undoes
+       itself the next cycle.
+     - Planned: one-count and two-count slips flagged in the logic bench, and 1 ms of lock under
+       model noise without a false flag.
+   * - T6
+     - serious
+     - Clearing run 221 cycles into a search and setting it the next cycle lets the old search's
+       done start acquisition during the new one (1 of 300 offsets). The pump then runs through 287
+       counting cycles and the band steps under acquisition.
+     - band_search aborts when run drops, and the sequencer accepts only the done of the search it
+       started.
+     - Planned: a sweep of run-toggle offsets through the search in the logic bench.
+   * - T7
+     - moderate
+     - model/logic.py reads trim_enable after the register edge and the RTL before it, so after
+       CONTROL toggles the trim in lock the model's accumulator differs from the RTL's by 124
+       fractional LSB for the rest of the run (42 of 200 random sequences differ somewhere).
+     - The model's logic follows the RTL's order.
+     - Planned: a cycle-by-cycle comparison of every module's registers between the RTL and the
+       model on random sequences.
+   * - T8
+     - moderate
+     - Writing the DAC code override in two bytes puts 511 or 0 on the DAC for two cycles, and band,
+       code and pcode reach the analog blocks through combinational multiplexers.
+     - Multi-byte settings take effect on the last byte's write, and every output to the analog
+       blocks comes from a flip-flop.
+     - Planned: the override moved across a byte boundary in both orders in the logic bench.
+   * - T9
+     - serious
+     - The detector bench stopped with "timestep too small" at ref_in at ff on 2 of 32 seeds outside
+       1 to 16, in an edge run whose skew other seeds passed. The bench has no retry, so such a seed
+       stops sign-off. It is the same class as the bbpd tail's stop at ff that the settle run avoids
+       with a 1.499 ps step.
+     - The cause is found and mended in the circuit (a node with no capacitance switching in one
+       step), and seeds 17 to 64 then run once at ff.
+     - Planned: the detector bench at ff over seeds 17 to 64, recorded.
+   * - T10
+     - moderate
+     - The kit's model cards set no noise parameters, so the jitter estimate (0.95 ps at tt) rests on
+       BSIM-CMG's default flicker. With flicker ×10 it is 1.24 ps, and with ×100 2.81 ps.
+     - Every jitter figure says so, and the estimate with flicker ×10 is given beside it.
+     - Built: the model bench prints jitter_flicker10_ps beside jitter_ps at every corner, from the
+       same ``.noise`` runs with every device's 1/f part scaled (doc/noise.rst), and every document
+       that gives a jitter figure names the default flicker.
+   * - T11
+     - serious
+     - The logic synthesises to 38,026 generic cells and 1,491 flip-flops, mostly parallel 42- to
+       67-bit products in jitter_meter and trim that are needed once a segment. The flow's synthesis
+       did not finish on it (ABC ran over 30 minutes on one core), and a narrowed copy of 15,700
+       cells took 28 minutes through routing.
+     - One shared sequential multiplier.
+     - Planned: cell count and area from the flow.
+   * - T12
+     - minor
+     - doc/model.rst gave gp as 1 − (1 + β)^−γ for a lagging edge while model/loop.py uses
+       f_up/f − 1 (0.142 against 0.164 at tt). ``make model-bench`` divided by an estimated 37 s a
+       cycle though measured costs of 57 to 80 s existed, ``make model`` printed no jitter estimate
+       though the README said it did, and the README's PHY example ran only from the repository's
+       root.
+     - One formula, measured costs, and a model that installs as a package.
+     - Built: doc/model.rst gives the code's gp, which the transistor runs fit within 0.2 to 2.5%;
+       ``make model-bench`` takes 80.5 CPU seconds a cycle from the loop bench's transistor runs;
+       ``make model`` prints the jitter record beside the parameters; pyproject.toml installs the
+       package nelqa, which tests/test_model_package.py installs and runs from a temporary folder.
+       That test fails while model/logic.py imports model.loop by its absolute name.
+   * - T13
+     - fatal
+     - A separate low-bit mirror (a 2-fin source, an 8-fin PMOS pair and a 60-fin diode) gives the
+       31 low LSB a shared gain error of 10.7% σ, 3.3 LSB at every carry into the upper cells. In 300
+       sets of 16 seeds every set fails a 0-to-2 LSB step (median worst 7.5 LSB off). With every bit
+       on one gate, 8-LSB unary cells need about 3 fins per LSB (3,100 fins, 15 pF of gate), while
+       32-LSB cells need 9,700 fins and 154 pF, which the bias wait cannot charge, and their gate
+       leakage through the 100 kΩ filter resistor would drop tens of mV on nbias.
+     - Every cell on one gate, small unary cells (or a lower gm/ID where headroom allows), the gate
+       capacitance counted as filter capacitance, leakage and the bias wait checked, and nbias
+       driven at low impedance after the filter if needed, with its noise in the budget.
+     - Planned: step_error_lsb over 16 seeds at every corner, Ictl with the bypass on and off, and
+       starts_from_rest.
+   * - T14
+     - serious
+     - A low-bit kick of 0.2 ps each way, both in the direction of the first-cut DAC's, changes the
+       local step by (q↑ + q↓)/c = 0.47 LSB at ss (c = 0.85 ps a code), so σe reads 32% low to 89%
+       high against the trim's 25%, and a 1 ps carry kick turns a 2-LSB step into 4.35 LSB.
+     - One row on the effective step s ± (q↑ + q↓)/c, within 0 to 2 LSB at every code and seed and
+       used by the model's worst-step check, and q↑ + q↓ at a low-bit toggle at most 0.1 ps.
+     - Planned: step_error_lsb and kick_ps on the DAC bench.
+   * - T15
+     - serious
+     - A replica diode at mid-code holds the dump node 81 mV below vctl at code 0 and 122 to 156 mV
+       above it at codes 960 to 1000, because the dump carries the complement of the switched
+       current (0 to 0.675 mA). Every code change then moves a cell's common node, and the
+       make-before-break overlap passes current between dump and vctl, always in the same
+       direction.
+     - An amplifier holds the dump node at vctl (0.34 V at ss to 0.42 V at ff), its offset bounded
+       through the kick row.
+     - Planned: kick_ps and step_error_lsb at codes near both ends.
+   * - T16
+     - serious
+     - Binary code lines reach idac from the logic's flip-flops with skew. 1 ps of skew between
+       code[9] and code[8:0] at 511/512 shows code 0 or 1023 for that time, 0.14 ps of phase a
+       picosecond, so 7 ps breaks the carry kick, and a rise 5 ps slower than the fall gives -0.7 ps
+       both ways.
+     - Thermometer decoding in the logic before the flip-flops, one flip-flop a unary line, so a
+       one-code change toggles one cell.
+     - Planned: step_error_lsb at 511/512 with the flow's skew applied on the DAC bench.
+   * - T17
+     - serious
+     - CI already takes 278 to 314 CPU minutes against the 180 planned. A DNL sweep of 1,024 codes ×
+       16 seeds × 3 corners as DC points costs 10 to 57 CPU minutes, kicks at every carry both ways
+       and every seed about 9 CPU hours, and a DAC of 450 devices raises every loop deck's cost by
+       at least 60%.
+     - DNL from each cell's current at one operating point a seed, kicks at nominal for one change
+       of each kind, the budget restated from measured costs (75 minutes on 8 cores, 360 CPU
+       minutes, the loop bench at most 200), and the DAC's added devices weighed against the loop's
+       cost.
+     - Planned: each bench's cpu_minutes and the CI time in the README.
