@@ -7,7 +7,8 @@ and the divider, and its logic (``model/logic.py``) is the RTL of ``rtl/`` writt
 register. Every parameter of the plant is fitted at the corner from the transistor blocks by
 ``model/fit.py``, and the fitted parameters of tt, ss and ff are committed in ``model/corners/`` so
 that the PHY's daily runs need no simulator. The signoff bench ``model`` fits the blocks at its own
-corner and runs the model for the rows bandwidth, peaking, trim_time, cold_start and relock.
+corner and runs the model for the rows bandwidth, peaking, trim_time, cold_start and relock, and the
+noise estimate of doc/noise.rst for the row jitter.
 
 Plant
 -----
@@ -21,15 +22,20 @@ gives I for every code, so γ = d ln f / d ln I = b_b + 2·c_b·x and Ceq = I / 
 and code. The state of the plant is the ring's phase since the last fb edge, counted in ring cycles.
 At a reference edge the phase error e is the time to the next fb edge (fb lags, e > 0) or the time
 since the last one (fb leads, e < 0). The bang-bang decision is 1 when e exceeds the detector's
-offset. With the pump enabled a lagging edge is pulled in by running the ring at
-f(I·(1 + β_up)) until it arrives, and a leading edge loses phase at f(I·(1 − β_dn)) for the time it
-led, so the proportional gain is
+offset. With the pump enabled the PFD's pulse lasts |e|, from the reference edge to a lagging fb
+edge or from a leading fb edge to the reference edge. Its charge reaches the ring through the time
+constant of vctl, tens of picoseconds, so the pulse does not move the fb edge that ends it, and the
+ring gains the phase of a ring at f(I·(1 + β_up)) for |e| when fb lags and loses that of
+f(I·(1 − β_dn)) when it leads. The proportional gain is therefore
 
-    gp = 1 − (1 + β_up)^−γ  lagging,   gp = 1 − (1 − β_dn)^γ  leading
+    gp = f(I·(1 + β_up)) / f(I) − 1  lagging,   gp = 1 − f(I·(1 − β_dn)) / f(I)  leading
 
-and gp ≈ γ·β for small β. A period jitter of σp a cycle, a drift of the ring's frequency (from a
-temperature ramp through the measured drift per kelvin), a fixed relative offset of the ring's
-frequency and extra or missing fb edges can be added.
+which is (1 + β_up)^γ − 1 and 1 − (1 − β_dn)^γ where the law has no curvature, and gp ≈ γ·β for
+small β. The loop bench's transistor runs fit gp within 0.2 to 2.5% of this at the three corners
+(doc/loop_bringup.rst). A ring that followed the pump at once would shorten its own pulse and give
+1 − (1 + β_up)^−γ for a lagging edge, 0.142 against 0.164 at tt and pump code 0. A period jitter of
+σp a cycle, a drift of the ring's frequency (from a temperature ramp through the measured drift per
+kelvin), a fixed relative offset of the ring's frequency and extra or missing fb edges can be added.
 
 The logic sees the plant as the RTL does. The code, band, pump code and pen set at a rising edge
 of clk_ref are in force for the cycle, the decision is retimed on the falling edge, and the fb
@@ -49,13 +55,33 @@ A decision at reference edge n is retimed on the falling edge, and at edge n + 1
 and the ΣΔ register both take it, because the ΣΔ works on the accumulator's next value. It first
 moves the phase at edge n + 2. The jitter transfer from reference to fb is
 
-    H(z) = A / (1 + A),   A(z) = (gp + ki / (z − 1)) / (z − 1)
+    H(z) = A / (1 + A),   A(z) = (gp + ki·z^(1−d) / (z − 1)) / (z − 1),   d = 1
 
-``model/transfer.py``, ``model/noise.py`` (``DELAY = 1``) and ``linear_step`` and ``bandwidth`` of
-``model/loop.py`` all use this one cycle of integral delay.
+``SampledLoop`` of ``model/transfer.py`` holds this loop in one place, and the model bench, the PHY
+interface and the noise estimate all take their transfers from it. Every transfer to output timing
+shares the characteristic polynomial D(z) = (z − 1)²·z^(d−1) + gp·(z − 1)·z^(d−1) + ki, and each
+is a ``scipy.signal.dlti`` of its numerator over D:
+
+================= ======================= =========================================
+Transfer          Numerator over D        Input
+================= ======================= =========================================
+reference         gp·(z − 1)·z^(d−1) + ki Reference edge timing, H = A/(1 + A)
+oscillator        (z − 1)²·z^(d−1)        Free-running oscillator timing, 1/(1 + A)
+decision          −ki                     An error at the integral path's input
+increment         (z − 1)·z^(d−1)         Timing added once a cycle, 1/((z − 1)(1 + A))
+================= ======================= =========================================
+
+Without the integral path (ki = 0) the pole at z = 1 cancels, and a loop with a pole on or outside
+the unit circle is refused. The unit tests compare every transfer with A written out at 93 settings
+of gp, ki and d (one to three cycles of delay), and the error's response with ``linear_step`` of
+``model/loop.py``, which runs the same equation cycle by cycle.
 
 The bench takes bandwidth as the −3 dB frequency of |H| and peaking as its maximum in dB, with gp
-the mean of the lagging and leading gains at the locked band and code.
+the mean of the lagging and leading gains at the locked band and code. The peak is bracketed on a
+logarithmic grid of 400 points and refined by a bounded search (``scipy.optimize.minimize_scalar``),
+and the −3 dB crossing is the first fall of |H| through 1/√2 above the peak, solved by
+``scipy.optimize.brentq``. Both agree with a grid of 400,001 points to 1e-6 in bandwidth and
+1e-4 dB in peaking.
 
 Fit
 ---
@@ -117,7 +143,7 @@ Ceq at that code                      2315        2656        2130
 DAC span, share of Ictl at mid-code   46.1%       45.5%       46.4%
 β_up / β_dn, pump code 0              0.288/0.275 0.276/0.262 0.294/0.278
 β_up / β_dn, pump code 7              0.382/0.376 0.370/0.352 0.392/0.377
-gp, pump codes 0 and 7                0.160/0.214 0.132/0.176 0.175/0.232
+Mean gp, pump codes 0 and 7           0.172/0.234 0.140/0.190 0.190/0.256
 bb flip after 0 and after 1 (ps)      −0.46/−0.91 −1.12/−0.72 −0.21/−0.55
 pfd balance point (ps)                −0.44       −0.38       −0.41
 Detector offset in the model (ps)     −0.25       −0.54       0.02
@@ -198,7 +224,10 @@ relock_us      Every ordered pair of ratios, each from a cold start locked at th
                write of the new ratio to the first of 32 cycles within 10 ps
 jitter_ps      The estimate of model/noise.py (.noise and impulse sensitivity, schematic), its ring
                runs at the band and code and its gp and ki at the pump code and k that the trim
-               chose at ratio 16
+               chose at ratio 16. The kit's model cards set no noise parameters, so it rests on
+               BSIM-CMG's default flicker
+jitter_flicker The same estimate with every device's flicker noise ten times larger, from the same
+10_ps          runs (no row)
 cpu_minutes    CPU of the fit's and the noise estimate's ngspice runs
 ============== =================================================================================
 
@@ -279,7 +308,8 @@ The runs below are ``signoff sim signoff/nelqa.toml model -j 6`` at commit 97b13
 with its own fit of the final blocks (20 pF bias filter, 112-fin pump). The model code and blocks are
 those of the clean-clone CI run of commit 600e4ea, which printed the same row figures. Every figure
 is from the model, with the model's parameters fitted from the schematic blocks, and jitter_ps is an
-estimate from .noise and impulse sensitivity on the schematic.
+estimate from .noise and impulse sensitivity on the schematic with BSIM-CMG's default flicker,
+because the kit's model cards set no noise parameters.
 
 ================================ ============= ============= =============
 Figure                           tt            ss            ff
@@ -299,7 +329,11 @@ trim_at_limit                    clear         clear         clear
 cpu_minutes                      4.91          5.22          4.76
 ================================ ============= ============= =============
 
-Trimmed settings are listed for ratios 12 to 16 in order. With doubled wire loads (wscale 2, the
+Those runs printed no estimate with flicker ×10. The model bench on the committed parameters of
+this revision (``make noise``, whose records are ``model/corners/*_noise.json``) gave jitter_ps of
+0.954, 0.858 and 1.258 ps at tt, ss and ff, and jitter_flicker10_ps of 1.244, 1.143 and 1.517 ps,
+with every other row figure as in the table. Trimmed settings are listed for ratios 12 to 16 in
+order. With doubled wire loads (wscale 2, the
 stretch rows) the same runs gave bw_mhz from 7.84 (tt), 6.44 (ss) and 8.70 MHz (ff), coldstart_us
 up to 2.03, 2.36 and 1.75, relock_us up to 2.48, 2.11 and 2.66, and jitter_ps of 0.944, 0.878 and
 1.278 ps.
@@ -317,13 +351,20 @@ Interface for the PHY
 ---------------------
 
 ``model/phy.py`` loads a corner's committed parameters and runs the loop with the logic, a
-reference cycle at a time, from reset or from a saved state.
+reference cycle at a time, from reset or from a saved state. ``pip install .`` in a clone installs
+the model as the package nelqa (pyproject.toml), with the parameter files, their jitter records and
+the trim tables (``model/trim_tables.svh``, a link to ``rtl/trim_tables.svh``) as package data, so
+that ``from nelqa import phy`` works from any folder. From the repository's root the same module
+is ``model.phy``. The package needs numpy and scipy, and matplotlib for its plots.
 
 ==================================== ===========================================================
 Call                                 Result
 ==================================== ===========================================================
 ``phy.load(corner)``                 Corner with ``parameters``, ``fitted`` and ``path``; a name
                                      (tt, ss, ff) or the path of a parameter file
+``corner.jitter()``                  The jitter record beside the parameter file (CORNER_noise.json)
+                                     or None; a record made from another version of the file raises
+                                     ``phy.StaleRecord``
 ``phy.Loop(corner, seed, jitter,     Plant and logic from reset. jitter is the period jitter a
 ramp, offset, phase_error)``         cycle (s, default 0.77 ps), ramp a temperature ramp (K/s),
                                      offset a relative shift of the ring, phase_error the error at
@@ -344,7 +385,7 @@ ramp, offset, phase_error)``         cycle (s, default 0.77 ps), ramp a temperat
 
 .. code-block:: python
 
-    from model import phy
+    from nelqa import phy
 
     loop = phy.Loop("tt", seed=3)
     trace = loop.run(4000)
@@ -354,17 +395,23 @@ ramp, offset, phase_error)``         cycle (s, default 0.77 ps), ramp a temperat
 
 ``make model`` runs ``python3 -m model.phy`` at tt from ``model/corners/tt.json``: a cold start to
 lock and the first trim, printing the time to lock and to within 10 ps, the trimmed setting, the
-bandwidth and peaking there and both values of σe, and drawing the lock transient. Its run of this
-revision (model, tt, seed 1) settled within 10 ps after 1.70 µs, flagged lock after 2.45 µs and
-trimmed 8.26 µs later to pump code 2 and k = −9 with trim_at_limit clear, at 8.56 MHz and 0.25 dB,
-with σe 1.34 ps in the model and 1.51 ps self-measured.
+bandwidth and peaking there and both values of σe, and the jitter estimate of the record
+``model/corners/tt_noise.json``, and drawing the lock transient. The record is written by ``make
+noise`` (the model bench on the committed parameters) and holds the figures of the model bench's
+trimmed setting at ratio 16, tied to the parameter file by its SHA-256, so a record of another
+version of the file is not printed. Its run of this revision (model, tt, seed 1) settled within
+10 ps after 1.70 µs, flagged lock after 2.45 µs and trimmed 8.26 µs later to pump code 2 and
+k = −9 with trim_at_limit clear, at 8.56 MHz and 0.25 dB, with σe 1.34 ps in the model and 1.51 ps
+self-measured, and printed the recorded jitter estimate of 0.954 ps (1.244 ps with flicker ×10).
 
 .. image:: plots/model_lock_tt.png
 
 ``make model-bench`` prints the model's reference cycles a CPU second beside the transistor
-loop's cost for the same response. On this revision the model ran 17,300 reference cycles a CPU second
-(tt, logic included), against about 37 CPU seconds a cycle for the all-transistor loop deck at a
-1.999 ps step, scaled from its 59 s at 0.999 ps rather than measured by a loop bench run.
+loop's measured cost for the same response. The cost is that of the loop bench's two ten-cycle
+transistor runs at tt in the clean-clone CI run of commit 33e3d96, 26.82 CPU minutes for 20 cycles
+at a 1.999 ps step, or 80.5 CPU seconds a cycle (doc/loop_bringup.rst). On this revision the model
+ran 15,300 reference cycles a CPU second (tt, logic included, on the shared machine), so an
+11-cycle step response takes 0.72 ms in the model against 14.8 CPU minutes on transistors.
 
 Open points
 -----------

@@ -7,13 +7,16 @@ corner: charge kicks in one transient give the ring's impulse sensitivity, ``.no
 ring's phases held at points of its cycle gives the device noise that reaches each phase, and
 ``.noise`` of the bias, DAC, pump and reference receiver gives the other sources. The sampled loop
 model carries each source to the output, and the output timing spectrum is integrated from 10 kHz
-to 100 MHz at 4.0 GHz. Every figure below is such an estimate and says which run made it.
+to 100 MHz at 4.0 GHz. Every figure below is such an estimate and says which run made it. The kit's
+model cards set no noise parameters, so every device's flicker noise is BSIM-CMG's default, and
+each estimate is also given with that flicker ten times larger (Flicker).
 
 The estimate is made by ``model/noise.py`` with deck text from ``benches/noise_decks.py``. The
-model bench calls ``model.noise.estimate(header, netlist, gp, integral)`` with signoff's
-``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and its fitted gains. By hand,
-``python3 -m model.noise --corner tt`` builds the header from the corner and the netlist from
-``spice/``, and prints the table by source, ``jitter_ps`` and ``cpu_minutes``.
+model bench calls ``trimmed_estimate``, which runs ``estimate(header, netlist, gp, integral)`` with
+signoff's ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` and the gains of the model's trimmed setting.
+By hand, ``python3 -m model.noise --corner tt`` builds the header from the corner and the netlist
+from ``spice/``, and prints the table by source, ``jitter_ps``, ``jitter_flicker10_ps`` and
+``cpu_minutes``.
 
 Runs
 ----
@@ -133,19 +136,97 @@ the reference edge timing at the detector.
        cycle being γ·Ilsb/(Ictl·fref)
      - once-a-cycle increment
 
-The loop is the sampled model with L(z) = (gp + ki·z^(1−d)/(z − 1))/(z − 1) and d = 1, as in the
-loop model: a decision at edge n reaches the DAC code at edge n + d. ki is the integral coefficient: with the linearised bang-bang gain it is
-gp·Δe·√(2/π)/σe (``integral_coefficient``). The transfers to output timing are L/(1 + L) for the
+The loop is the loop model's own: ``SampledLoop`` of ``model/transfer.py`` with
+L(z) = (gp + ki·z^(1−d)/(z − 1))/(z − 1) and d = 1, so a decision at edge n reaches the DAC code at
+edge n + d (doc/model.rst, Linearised loop). ki is the integral coefficient of the linearised
+bang-bang gain, Tref·γ·2^k·√(2/π)/(Ceq·σe). The transfers to output timing are L/(1 + L) for the
 reference, 1/(1 + L) applied to the free-running spectrum S/(2πf)² for the oscillator,
 −(ki·z^(1−d)/(z − 1))/((z − 1)(1 + L)) for the integral path input, and 1/((z − 1)(1 + L)) for a
 once-a-cycle increment. σe is the rms of the sampled detector error over 0 to fref/2.
 
+Flicker
+-------
+
+ngspice reports every device's contribution to a ``.noise`` output with its parts, the 1/f part
+among them (``onoise_DEVICE_1overf``). The estimate with flicker ×10 (``jitter_flicker10_ps``) takes
+the spectra of the same runs and raises every 1/f part ten times before the loop: for the current
+into vctl from bias, DAC and diode, and for the pump, the sum of those parts is added nine times
+more, and for the ring and the reference receiver the 1/f coefficient of the fit (white plus a/f)
+is multiplied by ten. gp and ki stay at the trimmed setting, and σe and the bang-bang term are solved
+again. No simulation is added, and the second pass costs a few milliseconds of Python. The sum of
+the 1/f parts must exist and must not exceed any device's total, or the estimate stops.
+
 Results
 -------
 
-The model bench prints ``jitter_ps`` from ``jitter_ps()`` of this module, with gp and ki at the
-setting that the model's trim chose at ratio 16 and the fitted parameters of the corner. Its runs on
-this revision are listed in doc/model.rst.
+The model bench prints ``jitter_ps`` and ``jitter_flicker10_ps`` from ``trimmed_estimate()`` of this
+module, with gp and ki at the setting that the model's trim chose at ratio 16 and the fitted
+parameters of the corner. Its runs on this revision are listed in doc/model.rst. The table below
+comes from the model bench on the committed parameters of this revision (``make noise``, one corner
+at a time), whose jitter records are ``model/corners/tt_noise.json``, ``ss_noise.json`` and
+``ff_noise.json``. Each pair gives the estimate with BSIM-CMG's default flicker and with every
+device's flicker ×10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Band, code, pump code, k
+     - 3, 534, 4, −8
+     - 0, 653, 7, −7
+     - 8, 443, 1, −9
+   * - gp, ki
+     - 0.209, 2.47e-3
+     - 0.190, 3.60e-3
+     - 0.198, 1.41e-3
+   * - bias and dac (ps)
+     - 0.809, 1.122
+     - 0.681, 0.999
+     - 1.152, 1.420
+   * - ring thermal (ps)
+     - 0.389, 0.389
+     - 0.448, 0.448
+     - 0.366, 0.366
+   * - sigma-delta (ps)
+     - 0.289, 0.289
+     - 0.233, 0.233
+     - 0.323, 0.323
+   * - ring flicker (ps)
+     - 0.058, 0.183
+     - 0.060, 0.189
+     - 0.056, 0.178
+   * - pump (ps)
+     - 0.115, 0.116
+     - 0.095, 0.096
+     - 0.099, 0.100
+   * - bang-bang (ps)
+     - 0.057, 0.074
+     - 0.065, 0.086
+     - 0.057, 0.069
+   * - reference path (ps)
+     - 0.023, 0.023
+     - 0.024, 0.024
+     - 0.023, 0.023
+   * - jitter_ps, jitter_flicker10_ps
+     - 0.954, 1.244
+     - 0.858, 1.143
+     - 1.258, 1.517
+   * - cpu_minutes
+     - 1.32
+     - 1.79
+     - 1.79
+
+Flicker ×10 raises the estimate by 21 to 33%, most of it through the bias and DAC (0.81 to 1.12 ps
+at tt) and much of the rest through the ring's own flicker, which grows by √10. Against the 4 ps
+limit and the 3 ps stretch figure the estimate holds with a wide margin either way. The committed
+plots ``doc/plots/phase_noise_tt.png``, ``phase_noise_ss.png`` and ``phase_noise_ff.png`` are still
+those of the older runs of the table below, at the search's setting and the lowest pump code; ``make
+noise`` draws them again at the model bench's setting, with the total at flicker ×10 dashed, and
+names the setting and the run in each title.
 
 The table below comes from ``python3 -m model.noise --corner NAME`` on the schematic of the revision
 before the range redesign (first-cut bias and DAC) and two cycles of integral delay, with
@@ -257,9 +338,9 @@ the loop as the estimate weights it.
 The bias's own part is therefore 0.83 ps at tt, 0.66 ps at ss and 1.11 ps at ff. Above the filter's
 corner the resistor's noise voltage at nbias goes as 1/(R·C²), so the ff corner, with R and C both
 20% low, carries the most. The DAC and the ring's diode set a floor of about 0.7 to 0.8 ps that the
-filter does not touch. The plots of phase noise by source are ``doc/plots/phase_noise_tt.png``,
-``phase_noise_ss.png`` and ``phase_noise_ff.png``, from the same runs. No run in this table had to be
-repeated at a shorter step.
+filter does not touch. The committed plots of phase noise by source, ``doc/plots/phase_noise_tt.png``,
+``phase_noise_ss.png`` and ``phase_noise_ff.png``, come from these runs. No run in this table had
+to be repeated at a shorter step.
 
 Before the bias was given its 20 pF filter and its larger core (see the bias notes in
 doc/failures.rst), the same command at tt gave 4.25 ps, of which bias and DAC 4.22 ps. In that run
@@ -270,8 +351,8 @@ Approximations
 
 The estimate rests on these approximations, beyond those of the device models:
 
-- The kit's model cards carry no flicker parameters, so BSIM-CMG's default flicker coefficients
-  apply.
+- The kit's model cards carry no noise parameters, so BSIM-CMG's default flicker coefficients
+  apply. With every device's flicker ten times larger the estimate rises by 21 to 33% (Results).
 - Device noise is frozen at 12 instants of the cycle with the phases held (the cyclostationary
   approximation), and the ring's sensitivity is linear between 12 kicks.
 - The flicker of devices that reach no phase directly (the ring's header) is taken at its rms over

@@ -78,7 +78,7 @@ and an upper limit):
 | bandwidth | 6 to 14 MHz | 7.86–11.33 | 6.53–9.17 | 8.70–12.65 | model fitted from the schematic, model bench | met |
 | peaking | ≤ 2 dB | 0.54 | 1.04 | 0.28 | model fitted from the schematic, model bench | met |
 | trim_time | ≤ 40 µs | 8.26 | 8.26 | 8.26 | model fitted from the schematic, model bench | met |
-| jitter | ≤ 4 ps | 0.95 | 0.86 | 1.26 | estimate from .noise and impulse sensitivity on the schematic, model bench | met |
+| jitter | ≤ 4 ps | 0.95 | 0.86 | 1.26 | estimate from .noise and impulse sensitivity on the schematic with BSIM-CMG's default flicker, model bench (flicker ×10: 1.24, 1.14, 1.52) | met |
 | cold_start | ≤ 4 µs | 2.02 | 2.16 | 1.77 | model fitted from the schematic, model bench | met |
 | relock | ≤ 4 µs | 2.69 | 1.56 | 2.66 | model fitted from the schematic, model bench | met |
 | logic_bench | 0 | 0 | | | RTL in Icarus around the model, logic bench | met |
@@ -98,7 +98,10 @@ Figures from the model come from the sampled loop (model/loop.py with the logic 
 whose parameters the model bench fits at the corner from the transistor blocks; figures from the
 schematic come from transistor simulations in ngspice. Every run is noiseless in transient, so the
 loop bench's estimator_j shows the deterministic limit cycle of the bang-bang path, not random jitter;
-the jitter row is an estimate from .noise and impulse sensitivity (doc/noise.rst).
+the jitter row is an estimate from .noise and impulse sensitivity (doc/noise.rst). The kit's model
+cards set no noise parameters, so the estimate rests on BSIM-CMG's default flicker. With every
+device's flicker ten times larger it reads 1.24, 1.14 and 1.52 ps at tt, ss and ff (the model bench
+on the committed parameters of model/corners/, whose jitter_ps matched the CI run's at all three).
 
 ## Blocks
 
