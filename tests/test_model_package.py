@@ -32,8 +32,8 @@ def test_the_model_installs_as_nelqa_and_runs_from_another_folder(tmp_path):
                                 "--target", str(site), str(clone)], capture_output=True, text=True)
     assert installed.returncode == 0, installed.stdout + installed.stderr
     assert not (site / "nelqa" / "trim_tables.svh").is_symlink()
-    assert sorted(path.name for path in (site / "nelqa" / "corners").glob("*.json"))[:3] == ["ff.json", "ss.json",
-                                                                                            "tt.json"]
+    packaged = {path.name for path in (site / "nelqa" / "corners").glob("*.json")}
+    assert {f"{corner}{kind}.json" for corner in ("tt", "ss", "ff") for kind in ("", "_noise")} <= packaged
 
     elsewhere = tmp_path / "elsewhere"
     elsewhere.mkdir()
