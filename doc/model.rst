@@ -210,26 +210,26 @@ plant carries a ring-side period jitter of 0.77 ps a cycle, the point at which t
 σe in the middle of their range, and no detector-side noise, until the noise estimate gives the
 sources. Its figures are:
 
-============== =================================================================================
-Figure         Run
-============== =================================================================================
-trim_us        One run a ratio (12 to 16) from reset under a ramp of 10 °C a millisecond: the
-               time from the lock flag to trim_done
-bw_mhz,        Those runs after the trim, one line a ratio and pump code: the linearised loop at
-peaking_db     the run's band, code and trimmed k, with σe over the 8192 cycles after trim_done
-coldstart_us   32 runs at ratio 16 with the ring made faster by 0.5/32 to 31.5/32 of the band step
-               around the search band, so the target crosses one band: reset release to the first
-               of 32 cycles within 10 ps, band search included
-relock_us      Every ordered pair of ratios, each from a cold start locked at the first ratio: the
-               write of the new ratio to the first of 32 cycles within 10 ps
-jitter_ps      The estimate of model/noise.py (.noise and impulse sensitivity, schematic), its ring
-               runs at the band and code and its gp and ki at the pump code and k that the trim
-               chose at ratio 16. The kit's model cards set no noise parameters, so it rests on
-               BSIM-CMG's default flicker
-jitter_flicker The same estimate with every device's flicker noise ten times larger, from the same
-10_ps          runs (no row)
-cpu_minutes    CPU of the fit's and the noise estimate's ngspice runs
-============== =================================================================================
+==================== =============================================================================
+Figure               Run
+==================== =============================================================================
+trim_us              One run a ratio (12 to 16) from reset under a ramp of 10 °C a millisecond: the
+                     time from the lock flag to trim_done
+bw_mhz,              Those runs after the trim, one line a ratio and pump code: the linearised loop at
+peaking_db           the run's band, code and trimmed k, with σe over the 8192 cycles after trim_done
+coldstart_us         32 runs at ratio 16 with the ring made faster by 0.5/32 to 31.5/32 of the band step
+                     around the search band, so the target crosses one band: reset release to the first
+                     of 32 cycles within 10 ps, band search included
+relock_us            Every ordered pair of ratios, each from a cold start locked at the first ratio: the
+                     write of the new ratio to the first of 32 cycles within 10 ps
+jitter_ps            The estimate of model/noise.py (.noise and impulse sensitivity, schematic), its ring
+                     runs at the band and code and its gp and ki at the pump code and k that the trim
+                     chose at ratio 16. The kit's model cards set no noise parameters, so it rests on
+                     BSIM-CMG's default flicker
+jitter_flicker10_ps  The same estimate with every device's flicker noise ten times larger, from the
+                     same runs (no row)
+cpu_minutes          CPU of the fit's and the noise estimate's ngspice runs
+==================== =============================================================================
 
 A run that does not settle or trim within its limit (2500 cycles for a cold start or relock, 16,000
 for lock and trim) prints its limit as the figure, with a line that says so. The model runs take a
