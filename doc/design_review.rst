@@ -414,8 +414,9 @@ revised fixes by hand. Status is that of this revision.
        BSIM-CMG's default flicker. With flicker ×10 it is 1.24 ps, and with ×100 2.81 ps.
      - Every jitter figure says so, and the estimate with flicker ×10 is given beside it.
      - Built: the model bench prints jitter_flicker10_ps beside jitter_ps at every corner, from the
-       same ``.noise`` runs with every device's 1/f part scaled (doc/noise.rst), and every document
-       that gives a jitter figure names the default flicker.
+       same ``.noise`` runs with every device's 1/f part scaled (doc/noise.rst), and the bench's
+       output, the README, doc/model.rst and doc/noise.rst name the default flicker beside every
+       jitter figure.
    * - T11
      - serious
      - The logic synthesises to 38,026 generic cells and 1,491 flip-flops, mostly parallel 42- to
