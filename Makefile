@@ -48,7 +48,7 @@ ring-plots:
 	  points=$$(find build/signoff -path "*/spec/ring/$${corner}_*" -name ring_tuning_points.csv | grep -v wscale); \
 	  if [ -n "$$points" ]; then \
 	    $(PYTHON) -m benches.ring --plot $$points --output doc/plots/ring_tuning_$$corner.png \
-	      --title "ring tuning at $$corner, every band at -20 and 105 °C, wscale 1, schematic, signoff sim of bench ring"; \
+	      --title "ring tuning at $$corner, -20 and 105 °C, wscale 1, schematic, signoff sim of bench ring"; \
 	  fi; \
 	done
 
