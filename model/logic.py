@@ -91,18 +91,22 @@ class Registers:
         self.ratio = 16
         self.ratio_changed = 0
         self.ratio_up = 0
+        self.band_released = 0
         self.override_band = self.override_code = self.override_pcode = self.override_k = 0
         self.band_value = 0
         self.code_value = 512
+        self.code_low = 0
         self.pcode_value = 0
         self.k_value = -5
         self.loss_of_lock = 0
         self.ratio_error = self.k_error = self.value_error = 0
 
-    def posedge(self, write, loss):
+    def posedge(self, write, loss, expired=0):
         """write is (address, data) or None."""
+        lost = int(bool(loss or expired))
         self.ratio_changed = 0
-        if loss:
+        self.band_released = 0
+        if lost:
             self.loss_of_lock = 1
         if write is None:
             return
@@ -124,6 +128,7 @@ class Registers:
             if data >> 4:
                 self.value_error = 1
             else:
+                self.band_released = int(self.override_band and not data & 1)
                 self.override_band, self.override_code = data & 1, (data >> 1) & 1
                 self.override_pcode, self.override_k = (data >> 2) & 1, (data >> 3) & 1
         elif address == BAND:
@@ -132,12 +137,12 @@ class Registers:
             else:
                 self.band_value = data
         elif address == CODE_LOW:
-            self.code_value = (self.code_value & 0x300) | data
+            self.code_low = data
         elif address == CODE_HIGH:
             if data >> 2:
                 self.value_error = 1
             else:
-                self.code_value = (self.code_value & 0xFF) | (data << 8)
+                self.code_value = (data << 8) | self.code_low
         elif address == PCODE:
             if data >> 3:
                 self.value_error = 1
@@ -151,7 +156,7 @@ class Registers:
                 self.k_value = signed5(data)
         elif address == STATUS:
             if data & 0x02:
-                self.loss_of_lock = loss
+                self.loss_of_lock = lost
             if data & 0x10:
                 self.ratio_error = 0
             if data & 0x20:
@@ -163,8 +168,9 @@ class Registers:
 
 
 class Sequencer:
-    def __init__(self, bias_cycles=64, k_start=2, k_preset=-5, step_codes=256):
+    def __init__(self, bias_cycles=64, acquire_cycles=2048, k_start=2, k_preset=-5, step_codes=256):
         self.bias_cycles = bias_cycles
+        self.acquire_cycles = acquire_cycles
         self.k_start = k_start
         self.k_preset = k_preset
         self.step_codes = step_codes
@@ -178,41 +184,60 @@ class Sequencer:
         self.bias_enable = 0
         self.start_search = 0
         self.start_walk = 0
+        self.search_enable = 0
+        self.search_tag = 0
         self.walk_up = 0
         self.lead = 0
         self.integral_enable = 0
         self.integral_load = 1
         self.lock_enable = 0
         self.trim_active = 0
+        self.expired = 0
         self.k = k_start
 
-    def next_state(self, run, ratio_changed, search_done, lock, loss):
+    def timed_out(self):
+        return int(self.state == ACQUIRE and self.timer == self.acquire_cycles - 1)
+
+    def next_state(self, run, ratio_changed, override_band, band_released, found, lock, loss):
         state = self.state
+        search_or_acquire = ACQUIRE if override_band else SEARCH
         if not run:
             return IDLE
         if state == IDLE:
             return BIAS
         if state == BIAS:
-            return SEARCH if self.timer == self.bias_cycles - 1 else BIAS
+            return search_or_acquire if self.timer == self.bias_cycles - 1 else BIAS
         if state == SEARCH:
-            return ACQUIRE if search_done and not ratio_changed else SEARCH
-        if state == ACQUIRE:
-            return SEARCH if loss else WALK if ratio_changed else LOCKED if lock else ACQUIRE
-        if state == LOCKED:
-            return SEARCH if loss else WALK if ratio_changed else LOCKED
+            return ACQUIRE if override_band or (found and not ratio_changed) else SEARCH
+        if state in (ACQUIRE, LOCKED):
+            if loss or self.timed_out():
+                return search_or_acquire
+            if band_released:
+                return SEARCH
+            if ratio_changed:
+                return ACQUIRE if override_band else WALK
+            return LOCKED if lock else state
         if state == WALK:
-            return ACQUIRE if self.walk_end and not ratio_changed else WALK
+            return ACQUIRE if override_band or (self.walk_end and not ratio_changed) else WALK
         return IDLE
 
-    def posedge(self, run, ratio_changed, ratio_up, sign, slip, code, search_done, reload, lock, loss):
-        state, following = self.state, self.next_state(run, ratio_changed, search_done, lock, loss)
+    def posedge(self, run, ratio_changed, ratio_up, override_band, band_released, sign, slip, code, search_done,
+                done_tag, reload, lock, loss):
+        state = self.state
+        found = int(search_done and done_tag == self.search_tag)
+        timed_out = self.timed_out()
+        following = self.next_state(run, ratio_changed, override_band, band_released, found, lock, loss)
         toward = code <= 512 if ratio_up else code >= 512
         far = code > 512 + self.step_codes if ratio_up else code < 512 - self.step_codes
+        restart = state in (ACQUIRE, LOCKED) and override_band and ratio_changed
         walk_start = following == WALK and (state != WALK or ratio_changed)
+        search_start = following == SEARCH and (state != SEARCH or ratio_changed)
+        acquire_start = following == ACQUIRE and (state != ACQUIRE or timed_out or loss or restart)
+        relaunch = acquire_start and state in (ACQUIRE, LOCKED)
         running = following in (ACQUIRE, LOCKED)
 
         k = self.k
-        if following == ACQUIRE and state != ACQUIRE:
+        if acquire_start:
             k = self.k_start
         elif following == LOCKED:
             k = self.k_preset
@@ -228,21 +253,26 @@ class Sequencer:
         else:
             load = 0
 
-        self.timer = self.timer + 1 if state == BIAS and following == BIAS else 0
+        counting = following == state and state in (BIAS, ACQUIRE) and not acquire_start
+        self.timer = self.timer + 1 if counting else 0
+        self.expired = int(timed_out and run)
         self.sign_before = sign
         self.pen = int(running)
         self.prst = int(not running)
         self.fast = int(following == BIAS)
         self.bias_enable = int(following != IDLE)
-        self.lock_enable = int(running)
+        self.lock_enable = int(running and not relaunch)
         self.trim_active = int(following == LOCKED)
         self.integral_enable = int(running)
-        self.start_search = int(following == SEARCH and (state != SEARCH or ratio_changed))
+        self.start_search = int(search_start)
         self.start_walk = int(walk_start)
+        self.search_enable = int(following in (SEARCH, WALK))
+        if search_start or walk_start:
+            self.search_tag ^= 1
         if walk_start:
             self.walk_up = int(ratio_up)
             self.lead = 0 if toward else 2 if far else 1
-        self.walk_end = int(state == WALK and search_done and not ratio_changed)
+        self.walk_end = int(state == WALK and found and not ratio_changed)
         self.integral_load = load
         self.k = k
         self.state = following
@@ -268,25 +298,30 @@ class BandSearch:
         self.steps = 0
         self.reload = 0
         self.done = 0
+        self.done_tag = 0
 
     @property
     def busy(self):
         return self.state != self.IDLE
 
-    def posedge(self, start, walk, walk_up, lead, band_from, fb_count):
+    def posedge(self, enable, start, walk, walk_up, lead, tag, band_from, fb_count):
         mask = self.slowest
         measured = (fb_count - self.start_count) & COUNT_MASK
         fast = measured >= self.threshold
         result_next = (self.result + (1 << self.bit_index) if fast else self.result) & mask
         self.done = 0
         self.reload = 0
-        if start:
+        if not enable:
+            self.state = self.IDLE
+            self.timer = 0
+        elif start:
             self.state = self.SETTLE
             self.walking = 0
             self.bit_index = self.band_bits - 1
             self.result = 0
             self.band = (1 << (self.band_bits - 1)) - 1
             self.timer = 0
+            self.done_tag = tag
         elif walk:
             self.state = self.SETTLE if lead == 0 else self.LEAD
             self.walking = 1
@@ -294,6 +329,7 @@ class BandSearch:
             self.steps = lead
             self.band = band_from
             self.timer = 0
+            self.done_tag = tag
         elif self.state == self.LEAD:
             steps = self.steps
             self.steps = (steps - 1) & 3
@@ -352,6 +388,7 @@ class LockDetect:
         self.share_ok = 0
         self.end_cycles = 0
         self.locked_difference = 0
+        self.offset_cycles = 0
         self.lock = 0
         self.loss = 0
 
@@ -398,16 +435,25 @@ class LockDetect:
         elif end_cycles != 63:
             self.end_cycles = end_cycles + 1
 
+        # a capture error undoes itself the next cycle, an offset of one held three cycles is a slip
+        offset = drift in (1, -1)
+        offset_cycles = self.offset_cycles
+        if not self.lock or not offset:
+            self.offset_cycles = 0
+        elif offset_cycles != 3:
+            self.offset_cycles = offset_cycles + 1
+
         if not self.lock:
             if self.stable == 2 and share_ok and not changed:
                 self.lock = 1
                 self.locked_difference = difference_next
             if at_end and end_cycles == 63:
                 loss = 1
-        elif drift >= 2 or drift <= -2 or (at_end and end_cycles == 63):
+        elif drift >= 2 or drift <= -2 or (offset and offset_cycles == 2) or (at_end and end_cycles == 63):
             self.lock = 0
             loss = 1
             stable = 0
+            self.offset_cycles = 0
         self.stable = stable
         self.loss = loss
 
@@ -446,9 +492,30 @@ class Integral:
         self.acc_reg = following
         self.residue = residue_sum & ((1 << FRACTION_BITS) - 1)
         self.code_reg = (1 << CODE_BITS) - 1 if code_sum >> CODE_BITS else code_sum
+        return self.code_reg
 
     def negedge(self, bb):
         self.bb_late = int(bb)
+
+
+class DacDecoder:
+    """dac_decoder.sv: the binary code and each DAC line in a flip-flop of its own."""
+
+    def __init__(self, fine_bits=5, code_bits=CODE_BITS, reset_code=MID_CODE >> FRACTION_BITS):
+        self.fine_bits = fine_bits
+        self.code_bits = code_bits
+        self.units = (1 << (code_bits - fine_bits)) - 1
+        self.load(reset_code)
+
+    def load(self, code):
+        self.code = code
+        self.fine = code & ((1 << self.fine_bits) - 1)
+        upper = code >> self.fine_bits
+        self.unit = (1 << upper) - 1
+        self.replica = upper
+
+    def posedge(self, code_next):
+        self.load(code_next)
 
 
 def segment_value(samples):
@@ -641,6 +708,9 @@ class Outputs:
     state: int
     k: int
     counting: int
+    fine: int = 0
+    unit: int = 0
+    replica: int = 0
 
 
 class Logic:
@@ -649,7 +719,7 @@ class Logic:
     fb edges reach the logic as a running count captured at each falling edge.
     """
 
-    def __init__(self, band_bits=4, tables=None):
+    def __init__(self, band_bits=4, tables=None, fine_bits=5):
         self.band_bits = band_bits
         self.tables = tables or TrimTables.load()
         self.registers = Registers(band_bits)
@@ -659,6 +729,10 @@ class Logic:
         self.integral = Integral()
         self.meter = JitterMeter()
         self.trim = Trim(self.tables)
+        self.decoder = DacDecoder(fine_bits)
+        self.band_out = 0
+        self.pcode_out = 0
+        self.s_out = 4
         self.bb_late = 0
         self.captured = 0
         self.fb_count = 0
@@ -673,16 +747,21 @@ class Logic:
         return self.trim.k if self.sequencer.state == LOCKED else self.sequencer.k
 
     @property
-    def pcode(self):
+    def pcode_now(self):
         return self.registers.pcode_value if self.registers.override_pcode else self.trim.pcode
+
+    # outputs to the analog blocks, each from a flip-flop
+    @property
+    def pcode(self):
+        return self.pcode_out
 
     @property
     def band(self):
-        return self.registers.band_value if self.registers.override_band else self.search.band
+        return self.band_out
 
     @property
     def code(self):
-        return self.registers.code_value if self.registers.override_code else self.integral.code()
+        return self.decoder.code
 
     @property
     def acc(self):
@@ -699,12 +778,12 @@ class Logic:
         return self.trim.sigma * 1e-15
 
     def outputs(self):
-        sequencer, registers = self.sequencer, self.registers
-        return Outputs(band=self.band, code=self.code, pcode=self.pcode, ratio=registers.ratio, pen=sequencer.pen,
+        sequencer, registers, decoder = self.sequencer, self.registers, self.decoder
+        return Outputs(band=self.band, code=self.code, pcode=self.pcode, ratio=12 + self.s_out, pen=sequencer.pen,
                        prst=sequencer.prst, fast=sequencer.fast, bias_enable=sequencer.bias_enable,
                        lock=self.lock_detect.lock, loss_of_lock=registers.loss_of_lock, trim_done=self.trim.done,
                        trim_at_limit=self.trim.at_limit, state=sequencer.state, k=self.k,
-                       counting=int(self.search.busy))
+                       counting=int(self.search.busy), fine=decoder.fine, unit=decoder.unit, replica=decoder.replica)
 
     def write(self, address, data):
         """Queue a register write; one reaches the registers at each rising edge."""
@@ -715,29 +794,36 @@ class Logic:
         registers, sequencer, search = self.registers, self.sequencer, self.search
         lock_detect, integral, meter, trim = self.lock_detect, self.integral, self.meter, self.trim
 
-        k, pcode, band, acc, at_end = self.k, self.pcode, self.band, self.acc, self.at_end
+        k, pcode, acc, at_end = self.k, self.pcode_now, self.acc, self.at_end
         run, ratio_changed, ratio_up = registers.run, registers.ratio_changed, registers.ratio_up
-        background = registers.background_enable
+        override_band, band_released = registers.override_band, registers.band_released
+        band_next = registers.band_value if override_band else search.band
+        override_code, code_value = registers.override_code, registers.code_value
+        ratio, trim_enable, background = registers.ratio, registers.trim_enable, registers.background_enable
         meter_enable = trim.meter_enable(background)
         window_log2, segment_log2 = trim.window_log2(), trim.segment_log2()
         j_code, kept, valid = meter.j_code, meter.kept, meter.valid
-        search_done, reload = search.done, search.reload
-        lock, loss = lock_detect.lock, lock_detect.loss
-        start_search, start_walk = sequencer.start_search, sequencer.start_walk
-        walk_up, lead = sequencer.walk_up, sequencer.lead
+        search_done, done_tag, reload = search.done, search.done_tag, search.reload
+        lock, loss, expired = lock_detect.lock, lock_detect.loss, sequencer.expired
+        start_search, start_walk, search_enable = sequencer.start_search, sequencer.start_walk, sequencer.search_enable
+        walk_up, lead, tag = sequencer.walk_up, sequencer.lead, sequencer.search_tag
         integral_enable, integral_load = sequencer.integral_enable, sequencer.integral_load
         lock_enable, trim_active = sequencer.lock_enable, sequencer.trim_active
         fb_count = self.fb_count
         slip = int((fb_count - lock_detect.previous) & COUNT_MASK != 1)
 
-        registers.posedge(self.writes.pop(0) if self.writes else None, loss)
-        sequencer.posedge(run, ratio_changed, ratio_up, self.bb_late, slip, acc >> FRACTION_BITS, search_done, reload,
-                          lock, loss)
-        search.posedge(start_search, start_walk, walk_up, lead, band, fb_count)
+        registers.posedge(self.writes.pop(0) if self.writes else None, loss, expired)
+        sequencer.posedge(run, ratio_changed, ratio_up, override_band, band_released, self.bb_late, slip,
+                          acc >> FRACTION_BITS, search_done, done_tag, reload, lock, loss)
+        search.posedge(search_enable, start_search, start_walk, walk_up, lead, tag, search.band, fb_count)
         lock_detect.posedge(lock_enable, fb_count, self.bb_late, at_end)
-        integral.posedge(integral_enable, integral_load, k)
+        code_next = integral.posedge(integral_enable, integral_load, k)
+        self.decoder.posedge(code_value if override_code else code_next)
         meter.posedge(meter_enable, acc, self.bb_late, k, pcode, window_log2, segment_log2)
-        trim.posedge(trim_active and registers.trim_enable, j_code, kept, valid, pcode)
+        trim.posedge(trim_active and trim_enable, j_code, kept, valid, pcode)
+        self.band_out = band_next
+        self.pcode_out = pcode
+        self.s_out = (ratio - 12) & 7
         self.fb_count = self.captured
         return self.outputs()
 

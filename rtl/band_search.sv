@@ -8,16 +8,19 @@ module band_search #(
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
+  input  logic                 enable,
   input  logic                 start,
   input  logic                 walk,
   input  logic                 walk_up,
   input  logic [1:0]           lead,
+  input  logic                 tag,
   input  logic [BAND_BITS-1:0] band_from,
   input  logic [7:0]           fb_count,
   output logic [BAND_BITS-1:0] band,
   output logic                 busy,
   output logic                 reload,
-  output logic                 done
+  output logic                 done,
+  output logic                 done_tag
 );
 
   localparam logic [BAND_BITS-1:0] SLOWEST = '1;
@@ -55,26 +58,34 @@ module band_search #(
       steps       <= '0;
       reload      <= 1'b0;
       done        <= 1'b0;
+      done_tag    <= 1'b0;
     end else begin
       done   <= 1'b0;
       reload <= 1'b0;
 
+      // a search or walk that the sequencer has left is dropped at once
+      if (!enable) begin
+        state <= IDLE;
+        timer <= '0;
+
       // binary search from the top bit, trying band result + 2^bit - 1 with the DAC at mid-code
-      if (start) begin
+      end else if (start) begin
         state     <= SETTLE;
         walking   <= 1'b0;
         bit_index <= BIT_WIDTH'(BAND_BITS - 1);
         result    <= '0;
         band      <= (BAND_BITS'(1) << (BAND_BITS - 1)) - BAND_BITS'(1);
         timer     <= '0;
+        done_tag  <= tag;
       end else if (walk) begin
         if (lead == '0) state <= SETTLE;
         else            state <= LEAD;
         walking <= 1'b1;
         up      <= walk_up;
-        steps   <= lead;
-        band    <= band_from;
-        timer   <= '0;
+        steps    <= lead;
+        band     <= band_from;
+        timer    <= '0;
+        done_tag <= tag;
       end else begin
         case (state)
           // where mid-code lies against the direction of travel, the DAC is reloaded with a band step

@@ -9,7 +9,8 @@ module integral (
   input  logic signed [4:0] k,
   input  logic [21:0]       preset,
   output logic [21:0]       acc,
-  output logic [9:0]        code
+  output logic [9:0]        code,
+  output logic [9:0]        code_next
 );
 
   logic        bb_late;
@@ -62,6 +63,7 @@ module integral (
   // its retiming and the integral path keeps one cycle of loop delay.
   assign residue_sum = {1'b0, residue} + {1'b0, next_acc[11:0]};
   assign code_sum    = {1'b0, next_acc[21:12]} + 11'(residue_sum[12]);
+  assign code_next   = code_sum[10] ? 10'd1023 : code_sum[9:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -73,7 +75,7 @@ module integral (
       started  <= 1'b1;
       acc_reg  <= next_acc;
       residue  <= residue_sum[11:0];
-      code_reg <= code_sum[10] ? 10'd1023 : code_sum[9:0];
+      code_reg <= code_next;
     end
   end
 

@@ -27,6 +27,8 @@ module lock_detect (
   logic              share_ok;
   logic [5:0]        end_cycles;
   logic signed [7:0] locked_difference;
+  logic              offset;
+  logic [1:0]        offset_cycles;
 
   assign delta           = fb_count - previous;
   assign changed         = delta != 8'd1;
@@ -34,6 +36,7 @@ module lock_detect (
   assign difference_next = difference + $signed(delta) - 8'sd1;
   assign drift           = difference_next - locked_difference;
   assign ones_next       = ones + 9'(sign);
+  assign offset          = drift == 8'sd1 || drift == -8'sd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) previous <= '0;
@@ -51,6 +54,7 @@ module lock_detect (
       share_ok          <= 1'b0;
       end_cycles        <= '0;
       locked_difference <= '0;
+      offset_cycles     <= '0;
       lock              <= 1'b0;
       loss              <= 1'b0;
     end else if (!enable) begin
@@ -63,6 +67,7 @@ module lock_detect (
       share_ok          <= 1'b0;
       end_cycles        <= '0;
       locked_difference <= '0;
+      offset_cycles     <= '0;
       lock              <= 1'b0;
       loss              <= 1'b0;
     end else begin
@@ -92,16 +97,23 @@ module lock_detect (
       if (!at_end)                end_cycles <= '0;
       else if (end_cycles != '1)  end_cycles <= end_cycles + 6'd1;
 
+      // A capture error moves the difference by one for a single cycle and undoes itself, so an
+      // offset of one count that holds for three cycles is a slip.
+      if (!lock || !offset)           offset_cycles <= '0;
+      else if (offset_cycles != 2'd3) offset_cycles <= offset_cycles + 2'd1;
+
       if (!lock) begin
         if (stable == 2'd2 && share_ok && !changed) begin
           lock              <= 1'b1;
           locked_difference <= difference_next;
         end
         if (at_end && end_cycles == 6'd63) loss <= 1'b1;
-      end else if (drift >= 8'sd2 || drift <= -8'sd2 || (at_end && end_cycles == 6'd63)) begin
-        lock   <= 1'b0;
-        loss   <= 1'b1;
-        stable <= '0;
+      end else if (drift >= 8'sd2 || drift <= -8'sd2 || (offset && offset_cycles == 2'd2)
+                   || (at_end && end_cycles == 6'd63)) begin
+        lock          <= 1'b0;
+        loss          <= 1'b1;
+        stable        <= '0;
+        offset_cycles <= '0;
       end
     end
   end

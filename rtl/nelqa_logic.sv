@@ -1,7 +1,10 @@
 `timescale 1ps/1ps
 
 module nelqa_logic #(
-  parameter int BAND_BITS = 4
+  parameter int BAND_BITS = 4,
+  parameter int FINE_BITS = 5,
+  localparam int UNITS      = (1 << (10 - FINE_BITS)) - 1,
+  localparam int UPPER_BITS = 10 - FINE_BITS
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -12,7 +15,9 @@ module nelqa_logic #(
   input  logic [7:0]           reg_write_data,
   output logic [7:0]           reg_read_data,
   output logic [BAND_BITS-1:0] band,
-  output logic [9:0]           code,
+  output logic [FINE_BITS-1:0]  dac_fine,
+  output logic [UNITS-1:0]      dac_unit,
+  output logic [UPPER_BITS-1:0] dac_replica,
   output logic [2:0]           pcode,
   output logic [2:0]           s,
   output logic                 pen,
@@ -36,6 +41,7 @@ module nelqa_logic #(
   logic [4:0]           ratio;
   logic                 ratio_changed;
   logic                 ratio_up;
+  logic                 band_released;
   logic                 override_band;
   logic                 override_code;
   logic                 override_pcode;
@@ -51,6 +57,9 @@ module nelqa_logic #(
   logic [2:0]           state;
   logic                 start_search;
   logic                 start_walk;
+  logic                 search_enable;
+  logic                 search_tag;
+  logic                 expired;
   logic                 walk_up;
   logic [1:0]           lead;
   logic                 reload;
@@ -63,13 +72,15 @@ module nelqa_logic #(
   logic [BAND_BITS-1:0] band_found;
   logic                 search_busy;
   logic                 search_done;
+  logic                 done_tag;
 
   logic                 loss;
   logic                 slip;
   logic signed [7:0]    difference;
 
   logic [21:0]          acc;
-  logic [9:0]           code_integral;
+  logic [9:0]           code_integral_next;
+  logic [9:0]           code;
   logic                 at_end;
 
   logic                 meter_enable;
@@ -85,6 +96,7 @@ module nelqa_logic #(
   logic [19:0]          sigma;
 
   logic signed [4:0]    k;
+  logic [2:0]           pcode_now;
 
   // bb settles late in the cycle and is taken on the falling edge, as in integral
   always_ff @(negedge clk or negedge rst_n) begin
@@ -93,12 +105,34 @@ module nelqa_logic #(
   end
 
   // settings in force
-  assign k      = override_k ? k_value : (state == 3'd4 ? k_trim : k_acquire);
-  assign pcode  = override_pcode ? pcode_value : pcode_trim;
-  assign band   = override_band ? band_value : band_found;
-  assign code   = override_code ? code_value : code_integral;
-  assign s      = 3'(ratio - 5'd12);
-  assign at_end = acc[21:12] == 10'd0 || acc[21:12] == 10'd1023;
+  assign k         = override_k ? k_value : (state == 3'd4 ? k_trim : k_acquire);
+  assign pcode_now = override_pcode ? pcode_value : pcode_trim;
+  assign at_end    = acc[21:12] == 10'd0 || acc[21:12] == 10'd1023;
+
+  // every output to the analog blocks comes from a flip-flop
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band  <= '0;
+      pcode <= '0;
+      s     <= 3'd4;
+    end else begin
+      band  <= override_band ? band_value : band_found;
+      pcode <= pcode_now;
+      s     <= 3'(ratio - 5'd12);
+    end
+  end
+
+  // the code lines take the integral path's next code on the edge that the accumulator moves,
+  // so the path keeps its one cycle of delay
+  dac_decoder #(.CODE_BITS(10), .FINE_BITS(FINE_BITS), .RESET_CODE(MID_CODE[21:12])) dac_decoder (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .code_next (override_code ? code_value : code_integral_next),
+    .code      (code),
+    .fine      (dac_fine),
+    .unit      (dac_unit),
+    .replica   (dac_replica)
+  );
 
   fb_counter fb_counter (
     .clk   (clk),
@@ -120,6 +154,7 @@ module nelqa_logic #(
     .ratio             (ratio),
     .ratio_changed     (ratio_changed),
     .ratio_up          (ratio_up),
+    .band_released     (band_released),
     .override_band     (override_band),
     .override_code     (override_code),
     .override_pcode    (override_pcode),
@@ -130,6 +165,7 @@ module nelqa_logic #(
     .k_value           (k_value),
     .lock              (lock),
     .loss              (loss),
+    .expired           (expired),
     .trim_done         (trim_done),
     .trim_at_limit     (trim_at_limit),
     .state             (state),
@@ -150,10 +186,13 @@ module nelqa_logic #(
     .run             (run),
     .ratio_changed   (ratio_changed),
     .ratio_up        (ratio_up),
+    .override_band   (override_band),
+    .band_released   (band_released),
     .sign            (bb_late),
     .slip            (slip),
     .code            (acc[21:12]),
     .search_done     (search_done),
+    .done_tag        (done_tag),
     .reload          (reload),
     .lock            (lock),
     .loss            (loss),
@@ -164,28 +203,35 @@ module nelqa_logic #(
     .bias_enable     (bias_enable),
     .start_search    (start_search),
     .start_walk      (start_walk),
+    .search_enable   (search_enable),
+    .search_tag      (search_tag),
     .walk_up         (walk_up),
     .lead            (lead),
     .integral_enable (integral_enable),
     .integral_load   (integral_load),
     .lock_enable     (lock_enable),
     .trim_active     (trim_active),
+    .expired         (expired),
     .k               (k_acquire)
   );
 
+  // a walk starts from the search's own band, never from an override
   band_search #(.BAND_BITS(BAND_BITS)) band_search (
     .clk       (clk),
     .rst_n     (rst_n),
+    .enable    (search_enable),
     .start     (start_search),
     .walk      (start_walk),
     .walk_up   (walk_up),
     .lead      (lead),
-    .band_from (band),
+    .tag       (search_tag),
+    .band_from (band_found),
     .fb_count  (fb_count),
     .band      (band_found),
     .busy      (search_busy),
     .reload    (reload),
-    .done      (search_done)
+    .done      (search_done),
+    .done_tag  (done_tag)
   );
 
   lock_detect lock_detect (
@@ -202,15 +248,16 @@ module nelqa_logic #(
   );
 
   integral integral (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .enable (integral_enable),
-    .load   (integral_load),
-    .bb     (bb),
-    .k      (k),
-    .preset (MID_CODE),
-    .acc    (acc),
-    .code   (code_integral)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (integral_enable),
+    .load      (integral_load),
+    .bb        (bb),
+    .k         (k),
+    .preset    (MID_CODE),
+    .acc       (acc),
+    .code      (),
+    .code_next (code_integral_next)
   );
 
   jitter_meter jitter_meter (
@@ -220,7 +267,7 @@ module nelqa_logic #(
     .acc          (acc),
     .sign         (bb_late),
     .k            (k),
-    .pcode        (pcode),
+    .pcode        (pcode_now),
     .window_log2  (window_log2),
     .segment_log2 (segment_log2),
     .variance     (variance),
@@ -238,7 +285,7 @@ module nelqa_logic #(
     .j_code       (j_code),
     .kept         (kept),
     .meter_valid  (meter_valid),
-    .meter_pcode  (pcode),
+    .meter_pcode  (pcode_now),
     .meter_enable (meter_enable),
     .window_log2  (window_log2),
     .segment_log2 (segment_log2),

@@ -19,6 +19,7 @@ module registers #(
   output logic [4:0]           ratio,
   output logic                 ratio_changed,
   output logic                 ratio_up,
+  output logic                 band_released,
   output logic                 override_band,
   output logic                 override_code,
   output logic                 override_pcode,
@@ -31,6 +32,7 @@ module registers #(
   // status
   input  logic                 lock,
   input  logic                 loss,
+  input  logic                 expired,
   input  logic                 trim_done,
   input  logic                 trim_at_limit,
   input  logic [2:0]           state,
@@ -64,13 +66,16 @@ module registers #(
   localparam logic [4:0] SIGMA_M    = 5'h10;
   localparam logic [4:0] SIGMA_H    = 5'h11;
 
-  logic ratio_legal;
-  logic k_legal;
-  logic band_legal;
+  logic [7:0] code_low;
+  logic       lost;
+  logic       ratio_legal;
+  logic       k_legal;
+  logic       band_legal;
 
   assign ratio_legal = write_data >= 8'd12 && write_data <= 8'd16;
   assign k_legal     = $signed(write_data) >= -8'sd12 && $signed(write_data) <= 8'sd2;
   assign band_legal  = (write_data >> BAND_BITS) == 8'd0;
+  assign lost        = loss || expired;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -80,12 +85,14 @@ module registers #(
       ratio             <= 5'd16;
       ratio_changed     <= 1'b0;
       ratio_up          <= 1'b0;
+      band_released     <= 1'b0;
       override_band     <= 1'b0;
       override_code     <= 1'b0;
       override_pcode    <= 1'b0;
       override_k        <= 1'b0;
       band_value        <= '0;
       code_value        <= 10'd512;
+      code_low          <= 8'd0;
       pcode_value       <= '0;
       k_value           <= -5'sd5;
       loss_of_lock      <= 1'b0;
@@ -94,7 +101,8 @@ module registers #(
       value_error       <= 1'b0;
     end else begin
       ratio_changed <= 1'b0;
-      if (loss) loss_of_lock <= 1'b1;
+      band_released <= 1'b0;
+      if (lost) loss_of_lock <= 1'b1;
 
       // an illegal value is refused and flagged, and the setting in force stays
       if (write) begin
@@ -114,16 +122,20 @@ module registers #(
           end
           OVERRIDE: begin
             if (write_data[7:4] != '0) value_error <= 1'b1;
-            else {override_k, override_pcode, override_code, override_band} <= write_data[3:0];
+            else begin
+              {override_k, override_pcode, override_code, override_band} <= write_data[3:0];
+              band_released <= override_band && !write_data[0];
+            end
           end
           BAND: begin
             if (!band_legal) value_error <= 1'b1;
             else band_value <= write_data[BAND_BITS-1:0];
           end
-          CODE_LOW: code_value[7:0] <= write_data;
+          // the low byte waits for the high one, so the override moves in one step
+          CODE_LOW: code_low <= write_data;
           CODE_HIGH: begin
             if (write_data[7:2] != '0) value_error <= 1'b1;
-            else code_value[9:8] <= write_data[1:0];
+            else code_value <= {write_data[1:0], code_low};
           end
           PCODE: begin
             if (write_data[7:3] != '0) value_error <= 1'b1;
@@ -134,7 +146,7 @@ module registers #(
             else k_value <= write_data[4:0];
           end
           STATUS: begin
-            if (write_data[1]) loss_of_lock <= loss;
+            if (write_data[1]) loss_of_lock <= lost;
             if (write_data[4]) ratio_error  <= 1'b0;
             if (write_data[5]) k_error      <= 1'b0;
             if (write_data[6]) value_error  <= 1'b0;
@@ -152,7 +164,7 @@ module registers #(
       RATIO:      read_data = {3'd0, ratio};
       OVERRIDE:   read_data = {4'd0, override_k, override_pcode, override_code, override_band};
       BAND:       read_data = 8'(band_value);
-      CODE_LOW:   read_data = code_value[7:0];
+      CODE_LOW:   read_data = code_low;
       CODE_HIGH:  read_data = {6'd0, code_value[9:8]};
       PCODE:      read_data = {5'd0, pcode_value};
       K:          read_data = 8'(k_value);

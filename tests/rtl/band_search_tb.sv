@@ -16,7 +16,10 @@ module band_search_case #(
   logic            clk = 1'b0;
   logic            rst_n = 1'b1;
   logic            fb = 1'b0;
+  logic            enable = 1'b1;
   logic            start = 1'b0;
+  logic            tag = 1'b0;
+  logic            done_tag;
   logic            walk = 1'b0;
   logic            walk_up = 1'b0;
   logic [1:0]      lead = 2'd0;
@@ -188,6 +191,38 @@ module band_search_case #(
     scale = 0.3;
     run_walk(16, 2, 1'b1);
     check(band == 0, "walk up stops at the fastest band");
+
+    // enable low drops a search at once and no done follows; each done carries its start's tag
+    scale = 1.0;
+    while (ambiguous(16, 66)) scale += 0.01;
+    ratio = 16;
+    @(posedge clk);
+    #200 start = 1'b1;
+    tag = 1'b1;
+    @(posedge clk);
+    #200 start = 1'b0;
+    repeat (200) @(posedge clk);
+    #200 enable = 1'b0;
+    @(posedge clk);
+    #200;
+    check(!busy, "search kept running with enable low");
+    begin
+      int dones;
+      dones = 0;
+      repeat (300) begin
+        @(posedge clk);
+        #200;
+        dones += done;
+      end
+      check(dones == 0, $sformatf("%0d dones after the abort", dones));
+    end
+    enable = 1'b1;
+    tag = 1'b0;
+    run_search(16);
+    check(done_tag == 1'b0, "done carries an old tag");
+    tag = 1'b1;
+    run_walk(16, 3, 1'b0);
+    check(done_tag == 1'b1, "walk's done carries an old tag");
 
     // asynchronous reset in mid search
     @(posedge clk);

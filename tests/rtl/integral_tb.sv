@@ -13,6 +13,7 @@ module integral_tb;
   logic [21:0]       preset = 22'h20_0800;
   logic [21:0]       acc;
   logic [9:0]        code;
+  logic [9:0]        code_next;
 
   int checks = 0;
   int failures = 0;
@@ -35,10 +36,14 @@ module integral_tb;
     return (^value) !== 1'bx;
   endfunction
 
-  // no unknown output once reset has been applied
+  // no unknown output once reset has been applied, and code_next is the code of the next edge
+  logic [9:0] code_before;
+
   always @(posedge clk) begin
+    code_before = code_next;
     #150;
-    check(known({acc, code}), $sformatf("unknown output acc=%h code=%h", acc, code));
+    check(known({acc, code, code_next}), $sformatf("unknown output acc=%h code=%h", acc, code));
+    if (rst_n) check(code == code_before, $sformatf("code %0d after an edge, code_next %0d before it", code, code_before));
   end
 
   task automatic after_rise;

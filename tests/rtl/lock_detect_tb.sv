@@ -140,20 +140,43 @@ module lock_detect_tb;
     end
     check(first_lock >= 256 && first_lock <= 260, $sformatf("lock after %0d cycles", first_lock));
 
-    // a slip of one count holds lock, a second drops it
+    // a capture error moves the difference for one cycle and undoes itself: lock holds
     slips = 0;
+    edges_per_cycle = 2;
+    after_rise();
     edges_per_cycle = 0;
     after_rise();
     edges_per_cycle = 1;
-    run(50);
-    check(lock && losses == 0, "one slip keeps lock");
-    check(slips == 1, $sformatf("slip flagged in %0d cycles", slips));
-    check(difference == -8'sd1, $sformatf("difference after a slip: %0d", difference));
+    run(20);
+    edges_per_cycle = 0;
+    after_rise();
+    edges_per_cycle = 2;
+    after_rise();
+    edges_per_cycle = 1;
+    run(20);
+    check(lock && losses == 0, "capture errors dropped lock");
+    check(slips == 4, $sformatf("capture errors seen in %0d cycles", slips));
+    check(difference == 8'sd0, $sformatf("difference after capture errors: %0d", difference));
+
+    // a slip of one count that holds for three cycles drops lock
     edges_per_cycle = 0;
     after_rise();
     edges_per_cycle = 1;
     run(3);
-    check(!lock && losses == 1, $sformatf("second slip: lock %b, %0d losses", lock, losses));
+    check(lock && losses == 0 && difference == -8'sd1, $sformatf("one-count slip: lock %b, %0d losses, difference %0d", lock, losses, difference));
+    after_rise();
+    check(!lock && losses == 1, $sformatf("one-count slip held three cycles: lock %b, %0d losses", lock, losses));
+
+    // a slip of two counts drops it at once
+    restart();
+    run(300);
+    check(lock, "relocked after the one-count slip");
+    edges_per_cycle = 0;
+    after_rise();
+    after_rise();
+    edges_per_cycle = 1;
+    run(2);
+    check(!lock && losses == 1, $sformatf("two-count slip: lock %b, %0d losses", lock, losses));
 
     // extra edges drop lock the same way
     restart();

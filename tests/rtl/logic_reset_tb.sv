@@ -14,9 +14,12 @@ module logic_reset_tb;
   logic [4:0] reg_address = '0;
   logic [7:0] reg_write_data = '0;
   logic [7:0] reg_read_data;
-  logic [3:0] band;
-  logic [9:0] code;
-  logic [2:0] pcode;
+  logic [3:0]  band;
+  logic [4:0]  dac_fine;
+  logic [30:0] dac_unit;
+  logic [4:0]  dac_replica;
+  logic [9:0]  code;
+  logic [2:0]  pcode;
   logic [2:0] s;
   logic       pen, prst, fast, bias_enable, lock, loss_of_lock, trim_done, trim_at_limit;
 
@@ -27,6 +30,9 @@ module logic_reset_tb;
   int seed = 7;
 
   nelqa_logic dut (.*);
+
+  // the code the DAC lines carry
+  assign code = {dac_replica, dac_fine};
 
   always #(PERIOD / 2) clk = !clk;
 
@@ -84,11 +90,11 @@ module logic_reset_tb;
 
   // every output is known once reset has been applied, whatever the register address
   function automatic int unknown_bits;
-    logic [35:0] outputs;
-    outputs = {reg_read_data, band, code, pcode, s, pen, prst, fast, bias_enable, lock, loss_of_lock,
-               trim_done, trim_at_limit};
+    logic [66:0] outputs;
+    outputs = {reg_read_data, band, dac_fine, dac_unit, dac_replica, pcode, s, pen, prst, fast, bias_enable, lock,
+               loss_of_lock, trim_done, trim_at_limit};
     unknown_bits = 0;
-    for (int i = 0; i < 36; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
+    for (int i = 0; i < 67; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknown_bits++;
   endfunction
 
   always @(posedge clk) begin

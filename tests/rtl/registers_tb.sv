@@ -12,7 +12,7 @@ module registers_tb;
   logic [7:0]        read_data;
   logic              run, trim_enable, background_enable;
   logic [4:0]        ratio;
-  logic              ratio_changed, ratio_up;
+  logic              ratio_changed, ratio_up, band_released;
   logic              override_band, override_code, override_pcode, override_k;
   logic [3:0]        band_value;
   logic [9:0]        code_value;
@@ -20,6 +20,7 @@ module registers_tb;
   logic signed [4:0] k_value;
   logic              lock = 1'b0;
   logic              loss = 1'b0;
+  logic              expired = 1'b0;
   logic              trim_done = 1'b0;
   logic              trim_at_limit = 1'b0;
   logic [2:0]        state = 3'd4;
@@ -33,6 +34,7 @@ module registers_tb;
   int checks = 0;
   int failures = 0;
   int changes = 0;
+  int released = 0;
 
   logic [7:0] bad_ratios [0:4] = '{8'd0, 8'd11, 8'd17, 8'd28, 8'd255};
   logic [7:0] bad_steps [0:4]  = '{8'd3, 8'd15, 8'h80, 8'hf3, 8'hf0};
@@ -55,6 +57,7 @@ module registers_tb;
              override_code, override_pcode, override_k, band_value, code_value, pcode_value, k_value,
              loss_of_lock, ratio_error, k_error, value_error}) !== 1'bx, "unknown output");
     if (ratio_changed) changes++;
+    if (band_released) released++;
   end
 
   task automatic put(input logic [4:0] where, input logic [7:0] value);
@@ -108,10 +111,20 @@ module registers_tb;
     put(5'h03, 8'd13);
     snapshot();
     check(band_value == 13 && seen[5'h03] == 8'd13, "band");
+    // the low byte of the code waits for the high byte, in either order of writes
     put(5'h04, 8'h2c);
+    check(code_value == 10'd512, $sformatf("code low alone moved the code to %0d", code_value));
     put(5'h05, 8'h03);
     snapshot();
     check(code_value == 10'h32c && seen[5'h04] == 8'h2c && seen[5'h05] == 8'h03, "code");
+    put(5'h05, 8'h01);
+    check(code_value == 10'h12c, $sformatf("code high alone with the low byte staged: %h", code_value));
+    put(5'h04, 8'hff);
+    check(code_value == 10'h12c, "code low alone changed the code");
+    put(5'h05, 8'h02);
+    check(code_value == 10'h2ff, $sformatf("code %h across the byte boundary", code_value));
+    put(5'h04, 8'h2c);
+    put(5'h05, 8'h03);
     put(5'h06, 8'd6);
     snapshot();
     check(pcode_value == 6 && seen[5'h06] == 8'd6, "pcode");
@@ -163,6 +176,15 @@ module registers_tb;
     put(5'h02, 8'h10);
     check(override_band && value_error, "override bit 4 refused");
     clear_errors();
+
+    // clearing the band override pulses band_released once, setting or keeping it does not
+    released = 0;
+    put(5'h02, 8'h0e);
+    check(!override_band && released == 1, $sformatf("band override cleared: %0d release pulses", released));
+    put(5'h02, 8'h0e);
+    put(5'h02, 8'h0f);
+    put(5'h02, 8'h0f);
+    check(released == 1, $sformatf("%0d release pulses without a clear", released));
     put(5'h0a, 8'd1);
     check(value_error, "write to a read-only register");
     clear_errors();
@@ -199,6 +221,15 @@ module registers_tb;
     check(loss_of_lock && seen[5'h08] == 8'h0e, "loss of lock is sticky");
     put(5'h08, 8'h02);
     check(!loss_of_lock, "loss of lock cleared");
+
+    // the acquisition time-out sets the flag as a loss does
+    @(posedge clk);
+    #100 expired = 1'b1;
+    @(posedge clk);
+    #100 expired = 1'b0;
+    check(loss_of_lock, "time-out does not set loss of lock");
+    put(5'h08, 8'h02);
+    check(!loss_of_lock, "loss of lock after a time-out cleared");
     snapshot();
     check(seen[5'h09] == 8'd4 && seen[5'h0a] == 8'd9, "state and band");
     snapshot();

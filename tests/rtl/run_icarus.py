@@ -25,9 +25,11 @@ BENCHES = {
         "rtl/band_search.sv",
         "rtl/lock_detect.sv",
         "rtl/integral.sv",
+        "rtl/dac_decoder.sv",
         "rtl/jitter_meter.sv",
         "rtl/trim.sv",
     ],
+    "dac_decoder": ["tests/rtl/dac_decoder_tb.sv", "rtl/dac_decoder.sv"],
     "loop_logic": [
         "tests/rtl/loop_logic_tb.sv",
         "benches/loop_logic.sv",

@@ -10,16 +10,19 @@ module sequencer_tb;
   logic              run = 1'b1;
   logic              ratio_changed = 1'b0;
   logic              ratio_up = 1'b0;
+  logic              override_band = 1'b0;
+  logic              band_released = 1'b0;
   logic              sign = 1'b0;
   logic              slip = 1'b0;
   logic [9:0]        code = 10'd512;
   logic              search_done = 1'b0;
+  logic              done_tag = 1'b0;
   logic              reload = 1'b0;
   logic              lock = 1'b0;
   logic              loss = 1'b0;
   logic [2:0]        state;
   logic              pen, prst, fast, bias_enable;
-  logic              start_search, start_walk, walk_up;
+  logic              start_search, start_walk, walk_up, search_enable, search_tag, expired;
   logic [1:0]        lead;
   logic              integral_enable, integral_load, lock_enable, trim_active;
   logic signed [4:0] k;
@@ -30,6 +33,7 @@ module sequencer_tb;
   int walks = 0;
   int loads = 0;
   int fast_cycles = 0;
+  int expiries = 0;
 
   sequencer dut (.*);
 
@@ -55,6 +59,8 @@ module sequencer_tb;
       if (start_walk) walks++;
       if (integral_load && state == WALK) loads++;
       if (fast) fast_cycles++;
+      if (expired) expiries++;
+      check(search_enable == (state == SEARCH || state == WALK), $sformatf("search_enable %b in state %0d", search_enable, state));
     end
   end
 
@@ -67,8 +73,24 @@ module sequencer_tb;
 
   task automatic pulse_done;
     search_done = 1'b1;
+    done_tag    = search_tag;
     cycles(1);
     search_done = 1'b0;
+    cycles(1);
+  endtask
+
+  task automatic pulse_stale_done;
+    search_done = 1'b1;
+    done_tag    = !search_tag;
+    cycles(1);
+    search_done = 1'b0;
+    cycles(1);
+  endtask
+
+  task automatic pulse_release;
+    band_released = 1'b1;
+    cycles(1);
+    band_released = 1'b0;
     cycles(1);
   endtask
 
@@ -234,6 +256,82 @@ module sequencer_tb;
     code = 10'd200;
     change_ratio(1'b0);
     check(state == WALK && lead == 2, $sformatf("walk down from code 200: lead %0d", lead));
+
+    // a done whose tag is not the running search's is ignored
+    pulse_done();
+    pulse_lock();
+    pulse_loss();
+    check(state == SEARCH, "search after a loss");
+    pulse_stale_done();
+    check(state == SEARCH, "a stale done ended the search");
+    pulse_done();
+    check(state == ACQUIRE, "the search's own done");
+
+    // acquisition times out after 2048 cycles with a flag and a new search
+    expiries = 0;
+    searches = 0;
+    cycles(2040);
+    check(state == ACQUIRE && expiries == 0, $sformatf("acquisition after 2042 cycles: state %0d", state));
+    cycles(10);
+    check(state == SEARCH && expiries == 1 && searches == 1, $sformatf("time-out: state %0d, %0d flags, %0d searches", state, expiries, searches));
+
+    // a walk restarts the time-out
+    pulse_done();
+    cycles(2000);
+    change_ratio(1'b1);
+    pulse_done();
+    check(state == ACQUIRE, "acquisition after the walk");
+    cycles(2000);
+    check(state == ACQUIRE && expiries == 1, $sformatf("after the walk: state %0d, %0d flags", state, expiries));
+    cycles(100);
+    check(state == SEARCH && expiries == 2, $sformatf("time-out after the walk: state %0d, %0d flags", state, expiries));
+
+    // with the band overridden a search gives way to acquisition on that band, a time-out or a
+    // ratio change starts acquisition again, and clearing the override starts a search
+    override_band = 1'b1;
+    cycles(2);
+    check(state == ACQUIRE && k == 2, $sformatf("override in a search: state %0d", state));
+    sign = !sign;
+    cycles(3);
+    check(k == 1, "k geared in acquisition on the overridden band");
+    change_ratio(1'b0);
+    check(state == ACQUIRE && k == 2 && !start_walk, $sformatf("ratio change with the override: state %0d k %0d", state, k));
+    searches = 0;
+    cycles(2050);
+    check(state == ACQUIRE && expiries == 3 && searches == 0, $sformatf("time-out with the override: state %0d, %0d flags", state, expiries));
+    pulse_lock();
+    check(state == LOCKED, "lock on the overridden band");
+    pulse_loss();
+    check(state == ACQUIRE && searches == 0, "loss with the override: acquisition again");
+    override_band = 1'b0;
+    pulse_release();
+    check(state == SEARCH && searches == 1, "clearing the override starts a search");
+    pulse_done();
+    pulse_lock();
+    override_band = 1'b1;
+    cycles(2);
+    override_band = 1'b0;
+    pulse_release();
+    check(state == SEARCH && searches == 2, "clearing the override in lock starts a search");
+    pulse_done();
+    pulse_lock();
+    change_ratio(1'b1);
+    check(state == WALK, "walk before the override");
+    override_band = 1'b1;
+    cycles(2);
+    check(state == ACQUIRE && k == 2, "override in a walk");
+    override_band = 1'b0;
+    band_released = 1'b1;
+    run = 1'b0;
+    cycles(1);
+    band_released = 1'b0;
+    run = 1'b1;
+    cycles(30);
+    override_band = 1'b1;
+    cycles(40);
+    check(state == ACQUIRE && searches == 2, $sformatf("override through the bias wait: state %0d, %0d searches", state, searches));
+    override_band = 1'b0;
+    pulse_release();
 
     // run low stops everything
     run = 1'b0;
