@@ -20,7 +20,12 @@ ain [clk bb rst_n] [d_clk d_bb d_rst_n] to_digital
 
 * port order of loop_logic, MSB first on every bus
 alogic [d_clk d_bb d_rst_n] [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1
-+ d_code0 d_pen d_prstn d_fast d_jcode23 d_jcode22 d_jcode21 d_jcode20 d_jcode19 d_jcode18 d_jcode17
++ d_code0
++ d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_unit30 d_unit29 d_unit28 d_unit27 d_unit26 d_unit25
++ d_unit24 d_unit23 d_unit22 d_unit21 d_unit20 d_unit19 d_unit18 d_unit17 d_unit16 d_unit15 d_unit14
++ d_unit13 d_unit12 d_unit11 d_unit10 d_unit9 d_unit8 d_unit7 d_unit6 d_unit5 d_unit4 d_unit3
++ d_unit2 d_unit1 d_unit0 d_replica4 d_replica3 d_replica2 d_replica1 d_replica0
++ d_pen d_prstn d_fast d_jcode23 d_jcode22 d_jcode21 d_jcode20 d_jcode19 d_jcode18 d_jcode17
 + d_jcode16 d_jcode15 d_jcode14 d_jcode13 d_jcode12 d_jcode11 d_jcode10 d_jcode9 d_jcode8 d_jcode7
 + d_jcode6 d_jcode5 d_jcode4 d_jcode3 d_jcode2 d_jcode1 d_jcode0 d_var23 d_var22 d_var21 d_var20
 + d_var19 d_var18 d_var17 d_var16 d_var15 d_var14 d_var13 d_var12 d_var11 d_var10 d_var9 d_var8
@@ -53,7 +58,7 @@ cfast fast 0 2f
 
 .control
 cd $NELQA_COSIM_DIR
-tran 1.999p 402n 0 1.999p
+tran 1.999p 460n 0 1.999p
 
 * code as a number
 let code_value = 0 * v(vdd)
@@ -77,8 +82,8 @@ meas tran code_mean_late avg code_value from=211n to=339n
 let code_rise = code_mean_late - code_mean_early
 print code_rise
 
-* windows of 32 samples end at 169 and 297 ns, and valid follows 9 cycles later (205.06 and
-* 333.06 ns). Each segment holds 20 positive signs of 32 and reads variance 19 (0x000013) and
+* windows of 32 samples end at 169 and 297 ns, and valid follows 28 cycles later (281.07 and
+* 409.07 ns), after the products on the shared multiplier. Each segment holds 20 positive signs of 32 and reads variance 19 (0x000013) and
 * j_code 664 (0x000298) at pump code 0 and k = -3.
 eprint d_valid
 eprint d_var23 d_var22 d_var21 d_var20 d_var19 d_var18 d_var17 d_var16 d_var15 d_var14 d_var13

@@ -33,9 +33,7 @@ SIGMA_LOW, SIGMA_MIDDLE, SIGMA_HIGH = range(15, 18)
 # 1/beta in Q3.12, beta = 0.233 * 1.0545^pcode, as jitter_meter.sv holds it
 INVERSE_BETA = (17579, 16671, 15809, 14992, 14217, 13483, 12786, 12125)
 
-# cycles from the rising edge that takes a window's last sample to the one that raises valid
-METER_LATENCY = 9
-METER_DIVISION = 39
+QUOTIENT_BITS = 39
 
 
 class LogicError(ModelError):
@@ -561,47 +559,266 @@ def window_result(samples, signs, segment_bits, k, pcode):
     return (fine >> 16) & ((1 << 24) - 1), j_code, kept, divided
 
 
-class JitterMeter:
+class Multiplier:
+    """multiplier.sv: radix 4 from the top nonzero digit, client 0 first, the product held while asked for."""
+
+    IDLE, RUN, DONE = range(3)
+
     def __init__(self):
-        self.window_bits = 6
+        self.state = self.IDLE
+        self.owner = 0
+        self.a = 0
+        self.b = 0
+        self.index = 0
+        self.product = 0
+
+    @property
+    def ready0(self):
+        return int(self.state == self.DONE and self.owner == 0)
+
+    @property
+    def ready1(self):
+        return int(self.state == self.DONE and self.owner == 1)
+
+    def posedge(self, request0, operands0, request1, operands1):
+        requested = request1 if self.owner else request0
+        if self.state == self.IDLE:
+            if request0 or request1:
+                self.state = self.RUN
+                self.owner = 0 if request0 else 1
+                self.a, self.b = operands0 if request0 else operands1
+                self.index = max(self.b.bit_length() - 1, 0) // 2
+                self.product = 0
+        elif self.state == self.RUN:
+            index = self.index
+            self.index = (index - 1) % 16
+            if not requested:
+                self.state = self.IDLE
+            elif index == 0:
+                self.state = self.DONE
+                self.product = self.a * self.b
+        elif not requested:
+            self.state = self.IDLE
+
+
+def magnitude(value, bits):
+    return abs(value) % (1 << bits)
+
+
+class JitterMeter:
+    """jitter_meter.sv register for register, with the datapath of its segment arithmetic in integers."""
+
+    IDLE, SQUARE, TREND, SLOPE2, SLOPE3, VALUE, FINE, DIVIDE, SCALE = range(9)
+
+    def __init__(self, min_window_log2=6):
+        self.min_window_log2 = min_window_log2
+        self.started = 0
+        self.window_bits = min_window_log2
         self.segment_bits = 4
         self.k_held = 0
         self.pcode_held = 0
-        self.samples = []
-        self.signs = []
-        self.pending = None
+        self.count = 0
+        self.acc_before = 0
+        self.u = 0
+        self.square = 0
+        self.sum1 = 0
+        self.sum2 = 0
+        self.running = 0
+        self.ones = 0
+        self.regular_so_far = 0
+        self.window_whole = 0
+        self.state = self.IDLE
+        self.multiply = 0
+        self.job_full = 0
+        self.job_sum1 = 0
+        self.job_sum2 = 0
+        self.job_trend = 0
+        self.job_keep = 0
+        self.job_first = 0
+        self.job_last = 0
+        self.job_whole = 0
+        self.term = 0
+        self.value = 0
+        self.window_sum = 0
+        self.kept_count = 0
+        self.divide_step = 0
+        self.remainder = 0
+        self.quotient = 0
         self.variance = 0
         self.j_code = 0
         self.kept = 0
         self.valid = 0
         self.done_count = 0
 
-    def posedge(self, enable, acc, sign, k, pcode, window_log2, segment_log2):
-        self.valid = 0
-        if not enable:
-            window = min(max(window_log2, 6), 16)
+    @property
+    def shift(self):
+        return 0 if self.k_held < -12 else 14 if self.k_held > 2 else self.k_held + 12
+
+    def trend_terms(self):
+        """(short, exponent): raw C squared on its leading 24 bits is short^2 * 4^exponent."""
+        shift = self.shift
+        top = self.job_trend.bit_length() - 1
+        raw_top = top + shift if top >= 1 else 0
+        raw_shift = (raw_top - 23) & 0x1F if raw_top > 23 else 0
+        short_shift = raw_shift - shift if raw_shift > shift else 0
+        exponent = max(raw_shift, shift)
+        return (self.job_trend >> short_shift) & 0xFFFFFF, exponent
+
+    def operands(self):
+        if self.state == self.SQUARE:
+            return self.job_sum1, self.job_sum1
+        if self.state in (self.TREND, self.SLOPE2, self.SLOPE3):
+            short, _ = self.trend_terms()
+            return 3 * short, short
+        return self.quotient, INVERSE_BETA[self.pcode_held]
+
+    def term_value(self, product):
+        _, exponent = self.trend_terms()
+        shift = 2 * (exponent - self.term * self.segment_bits)
+        square = product & ((1 << 50) - 1)
+        if shift < 0:
+            return square >> -shift
+        raised = square << shift
+        return (1 << 68) - 1 if raised >> 68 else raised
+
+    def posedge(self, enable, acc, sign, k, pcode, window_log2, segment_log2, ready, product):
+        shift = self.shift
+        step = 1 << shift
+        window_mask = (1 << self.window_bits) - 1
+        segment_mask = (1 << self.segment_bits) - 1
+        all_segments = (1 << (self.window_bits - self.segment_bits)) & 0x1FFF
+        position = self.count & window_mask
+        index = position & segment_mask
+        segment_first, segment_last = index == 0, index == segment_mask
+        window_first, window_last = (position >> self.segment_bits) == 0, position == window_mask
+
+        # a step of exactly 0 or +-2^k in steps of 2^k, or the segment is dropped
+        delta = (acc - self.acc_before) % (1 << 23)
+        up, down = delta == step, delta == (1 << 23) - step
+        regular = up or down or delta == 0
+        move = 1 if up else -1 if down else 0
+        u_next = 0 if segment_first else self.u + move
+        square_next = 0 if segment_first else (self.square + move * 2 * self.u + (move != 0)) % (1 << 28)
+        sum1_next = 0 if segment_first else self.sum1 + u_next
+        sum2_next = 0 if segment_first else self.sum2 + square_next
+        running_next = 0 if segment_first else self.running + self.sum1
+        ones_next = (0 if segment_first else self.ones) + sign
+        bound = 1 << (19 - shift)
+        in_range = shift < 4 or -bound <= u_next < bound
+        regular_next = int(segment_first or (self.regular_so_far and regular and in_range))
+        trend_next = (sum1_next << self.segment_bits) - sum1_next - 2 * running_next
+        length = 1 << self.segment_bits
+        share_ok = length <= 4 * ones_next <= 3 * length
+        accepted = not self.job_full
+        whole_next = int((1 if window_first else self.window_whole) and accepted)
+
+        if not enable or not self.started:
+            window = min(max(window_log2, self.min_window_log2), 16)
             segment = min(max(segment_log2, 4), 14)
+            self.started = 1
             self.window_bits = window
             self.segment_bits = min(segment, window)
             self.k_held = k
             self.pcode_held = pcode
-            self.samples, self.signs, self.pending = [], [], None
+
+        if not enable:
+            self.count = 0
+            self.state = self.IDLE
+            self.multiply = 0
+            self.job_full = 0
+            self.valid = 0
             return
-        if self.pending is not None:
-            cycles, result = self.pending
-            if cycles == 1:
-                self.variance, self.j_code, self.kept, _ = result
+
+        self.count = 0 if window_last else position + 1
+        self.acc_before = acc
+        self.u, self.square, self.sum1, self.sum2 = u_next, square_next, sum1_next, sum2_next
+        self.running, self.ones, self.regular_so_far = running_next, ones_next, regular_next
+        if segment_last:
+            self.window_whole = whole_next
+
+        state, full, keep = self.state, self.job_full, self.job_keep
+        term_value = self.term_value(product)
+        self.valid = 0
+        if segment_last and accepted:
+            self.job_full = 1
+            self.job_sum1 = magnitude(sum1_next, 27)
+            self.job_sum2 = sum2_next
+            self.job_trend = magnitude(trend_next, 42)
+            self.job_keep = int(share_ok and regular_next)
+            self.job_first = int(window_first)
+            self.job_last = int(window_last)
+            self.job_whole = whole_next
+
+        if state == self.IDLE:
+            if full and keep:
+                self.multiply = 1
+                self.state = self.SQUARE
+            elif full:
+                self.state = self.VALUE
+        elif state == self.SQUARE:
+            if ready:
+                scaled2 = (self.job_sum2 << self.segment_bits) % (1 << 56)
+                self.value = ((((scaled2 - product) % (1 << 56)) << (2 * shift)) % (1 << 68))
+                self.term = 1
+                self.multiply = 0
+                self.state = self.TREND
+        elif state in (self.TREND, self.SLOPE2):
+            if not self.multiply:
+                self.multiply = 1
+            elif ready:
+                self.value -= term_value
+                self.term += 1
+                self.state = self.SLOPE2 if state == self.TREND else self.SLOPE3
+        elif state == self.SLOPE3:
+            self.value -= term_value
+            self.multiply = 0
+            self.state = self.VALUE
+        elif state == self.VALUE:
+            addend = self.value % (1 << 68) if self.job_keep and self.value >= 0 else 0
+            self.window_sum = ((0 if self.job_first else self.window_sum) + addend) % (1 << 68)
+            self.kept_count = ((0 if self.job_first else self.kept_count) + self.job_keep) % (1 << 13)
+            self.job_full = 0
+            self.state = self.FINE if self.job_last and self.job_whole else self.IDLE
+        elif state == self.FINE:
+            self.state = self.SCALE
+            self.multiply = 1
+            shifted = self.window_sum >> (2 * self.segment_bits)
+            if self.kept_count == 0:
+                self.quotient = 0
+            elif self.kept_count == all_segments:
+                self.quotient = (self.window_sum >> (self.window_bits + self.segment_bits)) % (1 << QUOTIENT_BITS)
+            elif shifted >> QUOTIENT_BITS >= self.kept_count:
+                self.quotient = (1 << QUOTIENT_BITS) - 1
+            else:
+                self.remainder = (shifted >> QUOTIENT_BITS) & 0x3FFF
+                self.quotient = shifted & ((1 << QUOTIENT_BITS) - 1)
+                self.divide_step = 0
+                self.multiply = 0
+                self.state = self.DIVIDE
+        elif state == self.DIVIDE:
+            top = self.quotient >> (QUOTIENT_BITS - 1)
+            trial = ((self.remainder << 1) | top) - self.kept_count
+            self.quotient = (self.quotient << 1) % (1 << QUOTIENT_BITS)
+            if trial < 0:
+                self.remainder = ((self.remainder << 1) | top) & 0x3FFF
+            else:
+                self.remainder = trial & 0x3FFF
+                self.quotient |= 1
+            step_index = self.divide_step
+            self.divide_step = (step_index + 1) & 0x3F
+            if step_index == QUOTIENT_BITS - 1:
+                self.multiply = 1
+                self.state = self.SCALE
+        elif state == self.SCALE:
+            if ready:
+                j_shift = 16 if self.k_held < -12 else 30 if self.k_held > 2 else self.k_held + 28
+                self.variance = (self.quotient >> 16) & 0xFFFFFF
+                self.j_code = min(product >> j_shift, 0xFFFFFF)
+                self.kept = self.kept_count
                 self.valid = 1
                 self.done_count = min(self.done_count + 1, 255)
-                self.pending = None
-            else:
-                self.pending = (cycles - 1, result)
-        self.samples.append(acc)
-        self.signs.append(sign)
-        if len(self.samples) == 1 << self.window_bits:
-            result = window_result(self.samples, self.signs, self.segment_bits, self.k_held, self.pcode_held)
-            self.pending = (METER_LATENCY + (METER_DIVISION if result[3] else 0), result)
-            self.samples, self.signs = [], []
+                self.multiply = 0
+                self.state = self.IDLE
 
 
 class Trim:
@@ -622,6 +839,7 @@ class Trim:
         self.sigma_preset = 0
         self.sigma_set = 0
         self.code_try = 0
+        self.multiply = 0
 
     def window_log2(self):
         return 16 if self.first_done else 11
@@ -633,7 +851,15 @@ class Trim:
         return int(self.state == self.FIRST or (self.state not in (self.IDLE, self.RESTART) and self.first_done
                                                   and background))
 
-    def posedge(self, active, j_code, kept, meter_valid, meter_pcode):
+    def operands(self, meter_pcode, j_code):
+        tables = self.tables
+        if self.state == self.SCALE:
+            return j_code, (tables.trimmed_scale if self.first_done else tables.sigma_scale)[meter_pcode]
+        if self.state == self.REFER:
+            return self.sigma, (tables.trimmed_refer if self.first_done else tables.refer_scale)[meter_pcode]
+        return self.sigma_preset, tables.k_gain[self.code_try]
+
+    def posedge(self, active, j_code, kept, meter_valid, meter_pcode, ready, product):
         tables = self.tables
         if not active:
             self.state = self.IDLE
@@ -642,11 +868,10 @@ class Trim:
             self.pcode = 0
             self.done = 0
             self.at_limit = 0
+            self.multiply = 0
             return
-        scale = (tables.trimmed_scale if self.first_done else tables.sigma_scale)[meter_pcode]
-        refer = (tables.trimmed_refer if self.first_done else tables.refer_scale)[meter_pcode]
-        product = self.sigma_preset * tables.k_gain[self.code_try]
-        k_raw = product.bit_length() - 1 - 32 if product else -64
+        low = product & ((1 << 40) - 1)
+        k_raw = low.bit_length() - 1 - 32 if low else -64
         best = sum(1 for code in range(7) if self.sigma_preset > tables.code_limit[code])
         moved = 4 * abs(self.sigma_preset - self.sigma_set) > self.sigma_set
 
@@ -657,11 +882,19 @@ class Trim:
             if meter_valid and kept:
                 self.state = self.SCALE
         elif state == self.SCALE:
-            self.sigma = min((j_code * scale) >> 16, (1 << 20) - 1)
-            self.state = self.REFER
+            if not self.multiply:
+                self.multiply = 1
+            elif ready:
+                self.sigma = min(product >> 16, (1 << 20) - 1)
+                self.multiply = 0
+                self.state = self.REFER
         elif state == self.REFER:
-            self.sigma_preset = min((self.sigma * refer) >> 14, (1 << 20) - 1)
-            self.state = self.SELECT
+            if not self.multiply:
+                self.multiply = 1
+            elif ready:
+                self.sigma_preset = min(product >> 14, (1 << 20) - 1)
+                self.multiply = 0
+                self.state = self.SELECT
         elif state == self.SELECT:
             if self.first_done and not moved:
                 self.state = self.FOLLOW
@@ -669,20 +902,24 @@ class Trim:
                 self.code_try = best
                 self.state = self.SEARCH
         elif state == self.SEARCH:
-            if k_raw >= self.k_floor:
-                self.k = min(k_raw, self.k_top)
-                self.at_limit = int(k_raw > self.k_top)
-                self.pcode = self.code_try
-                self.first_done = 1
-                self.state = self.RESTART
-            elif self.code_try != 7:
-                self.code_try += 1
-            else:
-                self.k = self.k_floor
-                self.at_limit = 1
-                self.pcode = 7
-                self.first_done = 1
-                self.state = self.RESTART
+            if not self.multiply:
+                self.multiply = 1
+            elif ready:
+                self.multiply = 0
+                if k_raw >= self.k_floor:
+                    self.k = min(k_raw, self.k_top)
+                    self.at_limit = int(k_raw > self.k_top)
+                    self.pcode = self.code_try
+                    self.first_done = 1
+                    self.state = self.RESTART
+                elif self.code_try != 7:
+                    self.code_try += 1
+                else:
+                    self.k = self.k_floor
+                    self.at_limit = 1
+                    self.pcode = 7
+                    self.first_done = 1
+                    self.state = self.RESTART
         elif state == self.RESTART:
             self.done = 1
             self.sigma_set = self.sigma_preset
@@ -729,6 +966,7 @@ class Logic:
         self.integral = Integral()
         self.meter = JitterMeter()
         self.trim = Trim(self.tables)
+        self.multiplier = Multiplier()
         self.decoder = DacDecoder(fine_bits)
         self.band_out = 0
         self.pcode_out = 0
@@ -803,6 +1041,10 @@ class Logic:
         meter_enable = trim.meter_enable(background)
         window_log2, segment_log2 = trim.window_log2(), trim.segment_log2()
         j_code, kept, valid = meter.j_code, meter.kept, meter.valid
+        multiplier = self.multiplier
+        meter_request, meter_operands = meter.multiply, meter.operands()
+        trim_request, trim_operands = trim.multiply, trim.operands(pcode, j_code)
+        meter_ready, trim_ready, product = multiplier.ready0, multiplier.ready1, multiplier.product
         search_done, done_tag, reload = search.done, search.done_tag, search.reload
         lock, loss, expired = lock_detect.lock, lock_detect.loss, sequencer.expired
         start_search, start_walk, search_enable = sequencer.start_search, sequencer.start_walk, sequencer.search_enable
@@ -819,8 +1061,9 @@ class Logic:
         lock_detect.posedge(lock_enable, fb_count, self.bb_late, at_end)
         code_next = integral.posedge(integral_enable, integral_load, k)
         self.decoder.posedge(code_value if override_code else code_next)
-        meter.posedge(meter_enable, acc, self.bb_late, k, pcode, window_log2, segment_log2)
-        trim.posedge(trim_active and trim_enable, j_code, kept, valid, pcode)
+        meter.posedge(meter_enable, acc, self.bb_late, k, pcode, window_log2, segment_log2, meter_ready, product)
+        trim.posedge(trim_active and trim_enable, j_code, kept, valid, pcode, trim_ready, product)
+        multiplier.posedge(meter_request, meter_operands, trim_request, trim_operands)
         self.band_out = band_next
         self.pcode_out = pcode
         self.s_out = (ratio - 12) & 7

@@ -12,6 +12,11 @@ module jitter_meter #(
   input  logic [2:0]        pcode,
   input  logic [4:0]        window_log2,
   input  logic [4:0]        segment_log2,
+  output logic              multiply,
+  output logic [38:0]       multiplicand,
+  output logic [26:0]       multiplier,
+  input  logic              product_ready,
+  input  logic [53:0]       product,
   output logic [23:0]       variance,
   output logic [23:0]       j_code,
   output logic [12:0]       kept,
@@ -19,7 +24,6 @@ module jitter_meter #(
   output logic [7:0]        done_count
 );
 
-  localparam int OFFSET_BITS   = 20;
   localparam int QUOTIENT_BITS = 39;
   localparam logic [4:0] MIN_LOG2 = 5'(MIN_WINDOW_LOG2);
 
@@ -28,79 +32,95 @@ module jitter_meter #(
     $error("jitter_meter: MIN_WINDOW_LOG2 must lie in 4 to 16");
   end
 
-  typedef struct packed {
-    logic seg_first;
-    logic seg_last;
-    logic win_last;
-  } tag_t;
+  typedef enum logic [3:0] {IDLE, SQUARE, TREND, SLOPE2, SLOPE3, VALUE, FINE, DIVIDE, SCALE} state_t;
 
-  logic                          started;
-  logic [4:0]                    win_bits;
-  logic [4:0]                    seg_bits;
-  logic signed [4:0]             k_held;
-  logic [2:0]                    pcode_held;
-  logic [4:0]                    win_limited;
-  logic [4:0]                    seg_limited;
-  logic [15:0]                   win_mask;
-  logic [13:0]                   seg_mask;
-  logic [15:0]                   count;
-  logic [15:0]                   position;
-  logic [13:0]                   index_now;
-  tag_t                          tag_now;
+  // settings, taken while enable is low
+  logic                     started;
+  logic [4:0]               win_bits;
+  logic [4:0]               seg_bits;
+  logic signed [4:0]        k_held;
+  logic [2:0]               pcode_held;
+  logic [4:0]               win_limited;
+  logic [4:0]               seg_limited;
+  logic [3:0]               shift;
+  logic [21:0]              step;
+  logic [15:0]              win_mask;
+  logic [13:0]              seg_mask;
+  logic [12:0]              all_segments;
+  logic [14:0]              inverse_beta;
+  logic [5:0]               j_shift;
 
-  logic [21:0]                   base;
-  logic signed [22:0]            offset;
-  logic signed [OFFSET_BITS-1:0] offset_sat;
+  // samples
+  logic [15:0]              count;
+  logic [15:0]              position;
+  logic [13:0]              index_now;
+  logic                     seg_first;
+  logic                     seg_last;
+  logic                     win_first;
+  logic                     win_last;
+  logic [21:0]              acc_before;
+  logic [22:0]              delta;
+  logic                     step_up;
+  logic                     step_down;
+  logic                     regular;
+  logic                     in_range;
+  logic [15:0]              range_mask;
+  logic [15:0]              high_bits;
 
-  logic                          live0, live1, live2, live3, live4, live5, live6;
-  tag_t                          tag0, tag1;
-  logic                          sign0, sign1;
-  logic [13:0]                   index0;
-  logic signed [OFFSET_BITS-1:0] d0, d1;
-  logic [38:0]                   square1;
-  logic signed [34:0]            cross1;
-  logic                          seg_last2, win_last2, win_last3, win_last4, win_last5;
-  logic signed [34:0]            sum1;
-  logic [52:0]                   sum2;
-  logic signed [48:0]            sum_xy;
-  logic [14:0]                   ones;
-  logic [14:0]                   ones_next;
-  logic [33:0]                   magnitude;
-  logic signed [50:0]            trend;
-  logic [66:0]                   scaled2;
-  logic [66:0]                   mean_square;
-  logic [49:0]                   trend_magnitude;
-  logic [5:0]                    trend_shift;
-  logic [23:0]                   trend_short;
-  logic [49:0]                   trend_square;
-  logic                          keep3, keep4, keep5;
-  logic [67:0]                   partial4;
-  logic [101:0]                  trend_square4;
-  logic [101:0]                  slope;
-  logic [67:0]                   segment_value;
-  logic [67:0]                   window_sum;
-  logic [67:0]                   total;
-  logic [12:0]                   kept_count;
-  logic [12:0]                   kept_total;
-  logic [12:0]                   all_segments;
+  // segment sums in steps of 2^k: u, u^2, S1, S2 and W, the sum of the running S1
+  logic signed [14:0]       u;
+  logic signed [14:0]       u_next;
+  logic [27:0]              square;
+  logic [27:0]              square_next;
+  logic signed [27:0]       sum1;
+  logic signed [27:0]       sum1_next;
+  logic [41:0]              sum2;
+  logic [41:0]              sum2_next;
+  logic signed [40:0]       running;
+  logic signed [40:0]       running_next;
+  logic                     regular_so_far;
+  logic                     regular_next;
+  logic [14:0]              ones;
+  logic [14:0]              ones_next;
+  logic                     share_ok;
+  logic signed [42:0]       trend_next;
 
-  logic                          dividing;
-  logic [5:0]                    divide_step;
-  logic [13:0]                   remainder;
-  logic [QUOTIENT_BITS-1:0]      dividend;
-  logic [QUOTIENT_BITS-1:0]      quotient;
-  logic [14:0]                   trial;
-  logic [67:0]                   shifted_total;
+  // one segment waiting for the arithmetic
+  logic                     job_full;
+  logic [26:0]              job_sum1;
+  logic [41:0]              job_sum2;
+  logic [41:0]              job_trend;
+  logic                     job_keep;
+  logic                     job_first;
+  logic                     job_last;
+  logic                     job_whole;
+  logic                     window_whole;
+  logic                     window_whole_next;
+  logic                     accepted;
 
-  logic                          live6_done, live7;
-  logic [12:0]                   kept7;
-  logic [38:0]                   fine;
-  logic [23:0]                   variance_next;
-  logic [53:0]                   product;
-  logic [12:0]                   kept6;
-  logic [5:0]                    j_shift;
-  logic [53:0]                   j_full;
-  logic [14:0]                   inverse_beta;
+  // segment arithmetic
+  state_t                   state;
+  logic [5:0]               raw_top;
+  logic [4:0]               raw_shift;
+  logic [4:0]               short_shift;
+  logic [4:0]               exponent;
+  logic [23:0]              trend_short;
+  logic [55:0]              scaled2;
+  logic [67:0]              partial;
+  logic signed [7:0]        term_shift;
+  logic [1:0]               term;
+  logic [67:0]              term_value;
+  logic signed [69:0]       value;
+  logic [67:0]              window_sum;
+  logic [12:0]              kept_count;
+
+  // division and scale
+  logic [5:0]               divide_step;
+  logic [13:0]              remainder;
+  logic [QUOTIENT_BITS-1:0] quotient;
+  logic [67:0]              shifted_total;
+  logic [14:0]              trial;
+  logic [53:0]              j_full;
 
   // settings are taken while enable is low and held while it is high, so a change in
   // mid-window can neither leave a segment short nor mix two normalisations
@@ -123,20 +143,11 @@ module jitter_meter #(
     end
   end
 
+  assign shift        = (k_held < -5'sd12) ? 4'd0 : (k_held > 5'sd2) ? 4'd14 : 4'(k_held + 5'sd12);
+  assign step         = 22'd1 << shift;
   assign win_mask     = 16'((17'd1 << win_bits) - 17'd1);
   assign seg_mask     = 14'((15'd1 << seg_bits) - 15'd1);
   assign all_segments = 13'(17'd1 << (win_bits - seg_bits));
-
-  assign position          = count & win_mask;
-  assign index_now         = position[13:0] & seg_mask;
-  assign tag_now.seg_first = index_now == 14'd0;
-  assign tag_now.seg_last  = index_now == seg_mask;
-  assign tag_now.win_last  = position == win_mask;
-
-  // offset from the segment's first sample, saturated to 20 bits
-  assign offset     = $signed({1'b0, acc}) - $signed({1'b0, base});
-  assign offset_sat = (offset > 23'sd524287)  ? 20'sh7ffff :
-                      (offset < -23'sd524288) ? 20'sh80000 : offset[OFFSET_BITS-1:0];
 
   // 1/beta in Q3.12, beta = 0.233 * 1.0545^pcode
   always_comb begin
@@ -152,282 +163,257 @@ module jitter_meter #(
     endcase
   end
 
-  // sample
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      count  <= '0;
-      base   <= '0;
-      live0  <= 1'b0;
-      tag0   <= '0;
-      sign0  <= 1'b0;
-      index0 <= '0;
-      d0     <= '0;
-    end else if (!enable) begin
-      count <= '0;
-      live0 <= 1'b0;
-    end else begin
-      count  <= tag_now.win_last ? 16'd0 : position + 16'd1;
-      live0  <= 1'b1;
-      tag0   <= tag_now;
-      sign0  <= sign;
-      index0 <= index_now;
-      if (tag_now.seg_first) begin
-        base <= acc;
-        d0   <= '0;
-      end else begin
-        d0   <= offset_sat;
-      end
-    end
-  end
-
-  // square and index product
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      live1   <= 1'b0;
-      tag1    <= '0;
-      sign1   <= 1'b0;
-      d1      <= '0;
-      square1 <= '0;
-      cross1  <= '0;
-    end else begin
-      live1 <= live0 && enable;
-      if (live0) begin
-        tag1    <= tag0;
-        sign1   <= sign0;
-        d1      <= d0;
-        square1 <= 39'(d0 * d0);
-        cross1  <= 35'($signed({1'b0, index0}) * d0);
-      end
-    end
-  end
-
-  // segment sums S1, S2, Sxy and the count of positive signs
-  assign ones_next = (tag1.seg_first ? 15'd0 : ones) + 15'(sign1);
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      live2     <= 1'b0;
-      seg_last2 <= 1'b0;
-      win_last2 <= 1'b0;
-      sum1      <= '0;
-      sum2      <= '0;
-      sum_xy    <= '0;
-      ones      <= '0;
-    end else if (!enable) begin
-      live2  <= 1'b0;
-      sum1   <= '0;
-      sum2   <= '0;
-      sum_xy <= '0;
-      ones   <= '0;
-    end else begin
-      live2     <= live1;
-      seg_last2 <= tag1.seg_last;
-      win_last2 <= tag1.win_last;
-      if (live1) begin
-        sum1   <= (tag1.seg_first ? 35'sd0 : sum1) + 35'(d1);
-        sum2   <= (tag1.seg_first ? 53'd0 : sum2) + 53'(square1);
-        sum_xy <= (tag1.seg_first ? 49'sd0 : sum_xy) + 49'(cross1);
-        ones   <= ones_next;
-      end
-    end
-  end
-
-  // L*S2, S1^2 and the trend term C = 2*Sxy - (L-1)*S1 of a finished segment, and its sign share
-  assign magnitude = sum1[34] ? 34'(-sum1) : sum1[33:0];
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      live3       <= 1'b0;
-      win_last3   <= 1'b0;
-      keep3       <= 1'b0;
-      scaled2     <= '0;
-      mean_square <= '0;
-      trend       <= '0;
-    end else begin
-      live3 <= live2 && seg_last2 && enable;
-      if (live2 && seg_last2) begin
-        win_last3   <= win_last2;
-        keep3       <= (17'(ones) << 2) >= (17'd1 << seg_bits) && (17'(ones) << 2) <= 17'(3) * (17'd1 << seg_bits);
-        scaled2     <= 67'(sum2) << seg_bits;
-        mean_square <= 67'(magnitude) * 67'(magnitude);
-        trend       <= (51'(sum_xy) <<< 1) - 51'(sum1) * $signed({1'b0, seg_mask});
-      end
-    end
-  end
-
-  assign trend_magnitude = trend[50] ? 50'(-trend) : trend[49:0];
-
-  // C is squared on its leading 24 bits, a relative error of 2^-23 at most
-  always_comb begin
-    trend_shift = '0;
-    for (int i = 24; i < 50; i++)
-      if (trend_magnitude[i]) trend_shift = 6'(i - 23);
-  end
-
-  assign trend_short  = 24'(trend_magnitude >> trend_shift);
-  assign trend_square = 50'(trend_short) * 50'(trend_short);
-
-  // 3*C^2 and the variance about the mean
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      live4         <= 1'b0;
-      win_last4     <= 1'b0;
-      keep4         <= 1'b0;
-      partial4      <= '0;
-      trend_square4 <= '0;
-    end else begin
-      live4 <= live3 && enable;
-      if (live3) begin
-        win_last4     <= win_last3;
-        keep4         <= keep3;
-        partial4      <= 68'(scaled2) - 68'(mean_square);
-        trend_square4 <= ((102'(trend_square) << 1) + 102'(trend_square)) << (2 * trend_shift);
-      end
-    end
-  end
-
-  // slope term 3*C^2/(L^2 - 1), expanded as a series in L^-2
-  assign slope = (trend_square4 >> (2 * seg_bits)) + (trend_square4 >> (4 * seg_bits))
-               + (trend_square4 >> (6 * seg_bits));
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      live5         <= 1'b0;
-      win_last5     <= 1'b0;
-      keep5         <= 1'b0;
-      segment_value <= '0;
-    end else begin
-      live5 <= live4 && enable;
-      if (live4) begin
-        win_last5     <= win_last4;
-        keep5         <= keep4;
-        segment_value <= (102'(partial4) > slope) ? 68'(102'(partial4) - slope) : 68'd0;
-      end
-    end
-  end
-
-  // sum of L^2 times the kept segments' variances over the window
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      live6      <= 1'b0;
-      window_sum <= '0;
-      kept_count <= '0;
-      total      <= '0;
-      kept_total <= '0;
-    end else if (!enable) begin
-      live6      <= 1'b0;
-      window_sum <= '0;
-      kept_count <= '0;
-    end else begin
-      live6 <= live5 && win_last5;
-      if (live5) begin
-        window_sum <= win_last5 ? 68'd0 : window_sum + (keep5 ? segment_value : 68'd0);
-        kept_count <= win_last5 ? 13'd0 : kept_count + 13'(keep5);
-        if (win_last5) begin
-          total      <= window_sum + (keep5 ? segment_value : 68'd0);
-          kept_total <= kept_count + 13'(keep5);
-        end
-      end
-    end
-  end
-
-  // mean variance over the kept segments, total / (kept * L^2): a shift when every segment
-  // is kept, otherwise a bit-serial division that ends long before the next window
-  assign shifted_total = total >> (2 * seg_bits);
-  assign trial         = {remainder, dividend[QUOTIENT_BITS-1]} - {2'b0, kept_total};
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      dividing    <= 1'b0;
-      divide_step <= '0;
-      remainder   <= '0;
-      dividend    <= '0;
-      quotient    <= '0;
-      fine        <= '0;
-      kept6       <= '0;
-      live6_done  <= 1'b0;
-    end else if (!enable) begin
-      dividing   <= 1'b0;
-      live6_done <= 1'b0;
-    end else begin
-      live6_done <= 1'b0;
-      if (live6) begin
-        kept6 <= kept_total;
-        if (kept_total == 13'd0) begin
-          fine       <= '0;
-          live6_done <= 1'b1;
-        end else if (kept_total == all_segments) begin
-          fine       <= 39'(total >> (win_bits + seg_bits));
-          live6_done <= 1'b1;
-        end else if ((shifted_total >> QUOTIENT_BITS) >= 68'(kept_total)) begin
-          fine       <= '1;
-          live6_done <= 1'b1;
-        end else begin
-          dividing    <= 1'b1;
-          divide_step <= '0;
-          remainder   <= 14'(shifted_total >> QUOTIENT_BITS);
-          dividend    <= shifted_total[QUOTIENT_BITS-1:0];
-          quotient    <= '0;
-        end
-      end else if (dividing) begin
-        if (trial[14]) begin
-          remainder <= {remainder[12:0], dividend[QUOTIENT_BITS-1]};
-          quotient  <= {quotient[QUOTIENT_BITS-2:0], 1'b0};
-        end else begin
-          remainder <= trial[13:0];
-          quotient  <= {quotient[QUOTIENT_BITS-2:0], 1'b1};
-        end
-        dividend    <= {dividend[QUOTIENT_BITS-2:0], 1'b0};
-        divide_step <= divide_step + 6'd1;
-        if (divide_step == 6'(QUOTIENT_BITS - 1)) begin
-          dividing   <= 1'b0;
-          fine       <= trial[14] ? {quotient[QUOTIENT_BITS-2:0], 1'b0} : {quotient[QUOTIENT_BITS-2:0], 1'b1};
-          live6_done <= 1'b1;
-        end
-      end
-    end
-  end
-
-  // scale to outputs, variance stays below 2^22 because d is limited to 20 bits
   always_comb begin
     if (k_held < -5'sd12)    j_shift = 6'd16;
     else if (k_held > 5'sd2) j_shift = 6'd30;
     else                     j_shift = 6'(7'(k_held) + 7'sd28);
   end
 
+  assign position  = count & win_mask;
+  assign index_now = position[13:0] & seg_mask;
+  assign seg_first = index_now == 14'd0;
+  assign seg_last  = index_now == seg_mask;
+  assign win_first = (position >> seg_bits) == 16'd0;
+  assign win_last  = position == win_mask;
+
+  // The integral path moves the accumulator by exactly 0 or +-2^k a cycle, so the square and the
+  // sums follow by adding. Any other move (a saturated accumulator, k changed in mid-segment) or
+  // an offset beyond 2^19 raw LSB from the segment's first sample drops the segment.
+  assign delta     = {1'b0, acc} - {1'b0, acc_before};
+  assign step_up   = delta == {1'b0, step};
+  assign step_down = delta == -{1'b0, step};
+  assign regular   = step_up || step_down || delta == '0;
+
+  assign u_next       = seg_first ? 15'sd0 : u + (step_up ? 15'sd1 : step_down ? -15'sd1 : 15'sd0);
+  assign square_next  = seg_first ? 28'd0
+                      : step_up   ? square + 28'($signed({u, 1'b1}))
+                      : step_down ? square - 28'($signed({u, 1'b0})) + 28'd1 : square;
+  assign sum1_next    = seg_first ? 28'sd0 : sum1 + 28'(u_next);
+  assign sum2_next    = seg_first ? 42'd0 : sum2 + 42'(square_next);
+  assign running_next = seg_first ? 41'sd0 : running + 41'(sum1);
+  assign ones_next    = (seg_first ? 15'd0 : ones) + 15'(sign);
+
+  assign range_mask   = ~16'((17'd1 << (5'd19 - 5'(shift))) - 17'd1);
+  assign high_bits    = 16'(u_next) & range_mask;
+  assign in_range     = shift < 4'd4 || high_bits == 16'd0 || high_bits == range_mask;
+  assign regular_next = seg_first || (regular_so_far && regular && in_range);
+
+  // C = (L - 1)*S1 - 2*W, equal to 2*Sxy - (L - 1)*S1
+  assign trend_next = (43'(sum1_next) <<< seg_bits) - 43'(sum1_next) - (43'(running_next) <<< 1);
+  assign share_ok   = (17'(ones_next) << 2) >= (17'd1 << seg_bits) && (17'(ones_next) << 2) <= 17'(3) * (17'd1 << seg_bits);
+
+  // a segment that ends while the one before still waits is lost, and its window gives no result
+  assign accepted          = !job_full;
+  assign window_whole_next = (win_first ? 1'b1 : window_whole) && accepted;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      live7         <= 1'b0;
-      kept7         <= '0;
-      variance_next <= '0;
-      product       <= '0;
+      count          <= '0;
+      acc_before     <= '0;
+      u              <= '0;
+      square         <= '0;
+      sum1           <= '0;
+      sum2           <= '0;
+      running        <= '0;
+      ones           <= '0;
+      regular_so_far <= 1'b0;
+      window_whole   <= 1'b0;
+    end else if (!enable) begin
+      count <= '0;
     end else begin
-      live7 <= live6_done && enable;
-      if (live6_done) begin
-        kept7         <= kept6;
-        variance_next <= 24'(fine >> 16);
-        product       <= 54'(fine) * 54'(inverse_beta);
-      end
+      count          <= win_last ? 16'd0 : position + 16'd1;
+      acc_before     <= acc;
+      u              <= u_next;
+      square         <= square_next;
+      sum1           <= sum1_next;
+      sum2           <= sum2_next;
+      running        <= running_next;
+      ones           <= ones_next;
+      regular_so_far <= regular_next;
+      if (seg_last) window_whole <= window_whole_next;
     end
   end
 
-  assign j_full = product >> j_shift;
+  // raw C has its leading one s bits above that of C in steps, and it is squared on 24 bits
+  always_comb begin
+    raw_top = 6'd0;
+    for (int i = 1; i < 42; i++) if (job_trend[i]) raw_top = 6'(i) + 6'(shift);
+  end
+
+  assign raw_shift   = raw_top > 6'd23 ? 5'(raw_top - 6'd23) : 5'd0;
+  assign short_shift = raw_shift > 5'(shift) ? raw_shift - 5'(shift) : 5'd0;
+  assign exponent    = raw_shift > 5'(shift) ? raw_shift : 5'(shift);
+  assign trend_short = 24'(job_trend >> short_shift);
+
+  // raw L*S2 - S1^2 is 4^s times its value in steps
+  assign scaled2 = 56'(job_sum2) << seg_bits;
+
+  // slope term m of 3*C^2/(L^2 - 1): 3*short^2 * 4^(exponent - m*L bits), saturated above 2^68
+  assign term_shift = 8'sd2 * ($signed({3'd0, exponent}) - $signed({6'd0, term}) * $signed({3'd0, seg_bits}));
+
+  logic [49:0]  trend_square;
+  logic [117:0] raised;
+
+  assign trend_square = product[49:0];
+  assign raised       = 118'(trend_square) << (term_shift < 0 ? 8'd0 : term_shift);
+  assign term_value   = term_shift < 0 ? 68'(trend_square >> (-term_shift))
+                      : (raised >> 68) != 118'd0 ? {68{1'b1}} : 68'(raised);
+
+  // the shared multiplier
+  always_comb begin
+    case (state)
+      SQUARE:                {multiplicand, multiplier} = {39'(job_sum1), job_sum1};
+      TREND, SLOPE2, SLOPE3: {multiplicand, multiplier} = {39'({trend_short, 1'b0}) + 39'(trend_short), 27'(trend_short)};
+      default:               {multiplicand, multiplier} = {quotient, 27'(inverse_beta)};
+    endcase
+  end
+
+  assign shifted_total = window_sum >> (2 * seg_bits);
+  assign trial         = {remainder, quotient[QUOTIENT_BITS-1]} - {2'b0, kept_count};
+  assign j_full        = product >> j_shift;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      variance   <= '0;
-      j_code     <= '0;
-      kept       <= '0;
-      valid      <= 1'b0;
-      done_count <= '0;
+      state       <= IDLE;
+      multiply    <= 1'b0;
+      job_full    <= 1'b0;
+      job_sum1    <= '0;
+      job_sum2    <= '0;
+      job_trend   <= '0;
+      job_keep    <= 1'b0;
+      job_first   <= 1'b0;
+      job_last    <= 1'b0;
+      job_whole   <= 1'b0;
+      term        <= '0;
+      value       <= '0;
+      window_sum  <= '0;
+      kept_count  <= '0;
+      divide_step <= '0;
+      remainder   <= '0;
+      quotient    <= '0;
+      variance    <= '0;
+      j_code      <= '0;
+      kept        <= '0;
+      valid       <= 1'b0;
+      done_count  <= '0;
+    end else if (!enable) begin
+      state    <= IDLE;
+      multiply <= 1'b0;
+      job_full <= 1'b0;
+      valid    <= 1'b0;
     end else begin
-      valid <= live7 && enable;
-      if (live7 && enable) begin
-        variance <= variance_next;
-        j_code   <= (j_full > 54'hff_ffff) ? 24'hff_ffff : j_full[23:0];
-        kept     <= kept7;
-        if (done_count != 8'hff) done_count <= done_count + 8'd1;
+      valid <= 1'b0;
+
+      // a finished segment waits here for the arithmetic
+      if (seg_last && accepted) begin
+        job_full  <= 1'b1;
+        job_sum1  <= 27'(sum1_next < 0 ? -sum1_next : sum1_next);
+        job_sum2  <= sum2_next;
+        job_trend <= 42'(trend_next < 0 ? -trend_next : trend_next);
+        job_keep  <= share_ok && regular_next;
+        job_first <= win_first;
+        job_last  <= win_last;
+        job_whole <= window_whole_next;
       end
+
+      // Each product is asked for by raising multiply and held until it has been used; multiply
+      // then falls for a cycle, so that the multiplier goes idle before the next request.
+      case (state)
+        // a dropped segment needs no arithmetic
+        IDLE: begin
+          if (job_full && job_keep) begin
+            multiply <= 1'b1;
+            state    <= SQUARE;
+          end else if (job_full) begin
+            state <= VALUE;
+          end
+        end
+
+        SQUARE: begin
+          if (product_ready) begin
+            value    <= 70'((68'(scaled2 - 56'(product)) << (2 * shift)));
+            term     <= 2'd1;
+            multiply <= 1'b0;
+            state    <= TREND;
+          end
+        end
+
+        TREND, SLOPE2: begin
+          if (!multiply) multiply <= 1'b1;
+          else if (product_ready) begin
+            value <= value - 70'(term_value);
+            term  <= term + 2'd1;
+            if (state == TREND) state <= SLOPE2;
+            else                state <= SLOPE3;
+          end
+        end
+
+        SLOPE3: begin
+          value    <= value - 70'(term_value);
+          multiply <= 1'b0;
+          state    <= VALUE;
+        end
+
+        // the sum of L^2 times the kept segments' variances over the window
+        VALUE: begin
+          window_sum <= (job_first ? 68'd0 : window_sum) + (job_keep && !value[69] ? value[67:0] : 68'd0);
+          kept_count <= (job_first ? 13'd0 : kept_count) + 13'(job_keep);
+          job_full   <= 1'b0;
+          if (job_last && job_whole) state <= FINE;
+          else                       state <= IDLE;
+        end
+
+        // mean variance over the kept segments, a shift when every segment is kept and
+        // otherwise a bit-serial division
+        FINE: begin
+          state    <= SCALE;
+          multiply <= 1'b1;
+          if (kept_count == 13'd0) begin
+            quotient <= '0;
+          end else if (kept_count == all_segments) begin
+            quotient <= QUOTIENT_BITS'(window_sum >> (win_bits + seg_bits));
+          end else if ((shifted_total >> QUOTIENT_BITS) >= 68'(kept_count)) begin
+            quotient <= '1;
+          end else begin
+            remainder   <= 14'(shifted_total >> QUOTIENT_BITS);
+            quotient    <= shifted_total[QUOTIENT_BITS-1:0];
+            divide_step <= '0;
+            multiply    <= 1'b0;
+            state       <= DIVIDE;
+          end
+        end
+
+        DIVIDE: begin
+          if (trial[14]) begin
+            remainder <= {remainder[12:0], quotient[QUOTIENT_BITS-1]};
+            quotient  <= {quotient[QUOTIENT_BITS-2:0], 1'b0};
+          end else begin
+            remainder <= trial[13:0];
+            quotient  <= {quotient[QUOTIENT_BITS-2:0], 1'b1};
+          end
+          divide_step <= divide_step + 6'd1;
+          if (divide_step == 6'(QUOTIENT_BITS - 1)) begin
+            multiply <= 1'b1;
+            state    <= SCALE;
+          end
+        end
+
+        // J = Var / (2^k * beta) in 1/256 LSB; the variance stays below 2^22 because the offsets
+        // stay within 20 bits
+        SCALE: begin
+          if (product_ready) begin
+            variance <= 24'(quotient >> 16);
+            j_code   <= (j_full > 54'hff_ffff) ? 24'hff_ffff : j_full[23:0];
+            kept     <= kept_count;
+            valid    <= 1'b1;
+            if (done_count != 8'hff) done_count <= done_count + 8'd1;
+            multiply <= 1'b0;
+            state    <= IDLE;
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
     end
   end
 

@@ -91,6 +91,16 @@ module nelqa_logic #(
   logic [12:0]          kept;
   logic                 meter_valid;
 
+  logic                 meter_multiply;
+  logic [38:0]          meter_multiplicand;
+  logic [26:0]          meter_multiplier;
+  logic                 meter_ready;
+  logic                 trim_multiply;
+  logic [38:0]          trim_multiplicand;
+  logic [26:0]          trim_multiplier;
+  logic                 trim_ready;
+  logic [53:0]          product;
+
   logic signed [4:0]    k_trim;
   logic [2:0]           pcode_trim;
   logic [19:0]          sigma;
@@ -260,40 +270,65 @@ module nelqa_logic #(
     .code_next (code_integral_next)
   );
 
+  // one sequential multiplier for the meter's segment and window products and the trim's
+  multiplier multiplier (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .request0 (meter_multiply),
+    .a0       (meter_multiplicand),
+    .b0       (meter_multiplier),
+    .request1 (trim_multiply),
+    .a1       (trim_multiplicand),
+    .b1       (trim_multiplier),
+    .ready0   (meter_ready),
+    .ready1   (trim_ready),
+    .product  (product)
+  );
+
   jitter_meter jitter_meter (
-    .clk          (clk),
-    .rst_n        (rst_n),
-    .enable       (meter_enable),
-    .acc          (acc),
-    .sign         (bb_late),
-    .k            (k),
-    .pcode        (pcode_now),
-    .window_log2  (window_log2),
-    .segment_log2 (segment_log2),
-    .variance     (variance),
-    .j_code       (j_code),
-    .kept         (kept),
-    .valid        (meter_valid),
-    .done_count   ()
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .enable        (meter_enable),
+    .acc           (acc),
+    .sign          (bb_late),
+    .k             (k),
+    .pcode         (pcode_now),
+    .window_log2   (window_log2),
+    .segment_log2  (segment_log2),
+    .multiply      (meter_multiply),
+    .multiplicand  (meter_multiplicand),
+    .multiplier    (meter_multiplier),
+    .product_ready (meter_ready),
+    .product       (product),
+    .variance      (variance),
+    .j_code        (j_code),
+    .kept          (kept),
+    .valid         (meter_valid),
+    .done_count    ()
   );
 
   trim trim (
-    .clk          (clk),
-    .rst_n        (rst_n),
-    .active       (trim_active && trim_enable),
-    .background   (background_enable),
-    .j_code       (j_code),
-    .kept         (kept),
-    .meter_valid  (meter_valid),
-    .meter_pcode  (pcode_now),
-    .meter_enable (meter_enable),
-    .window_log2  (window_log2),
-    .segment_log2 (segment_log2),
-    .k            (k_trim),
-    .pcode        (pcode_trim),
-    .done         (trim_done),
-    .at_limit     (trim_at_limit),
-    .sigma        (sigma)
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .active        (trim_active && trim_enable),
+    .background    (background_enable),
+    .j_code        (j_code),
+    .kept          (kept),
+    .meter_valid   (meter_valid),
+    .meter_pcode   (pcode_now),
+    .multiply      (trim_multiply),
+    .multiplicand  (trim_multiplicand),
+    .multiplier    (trim_multiplier),
+    .product_ready (trim_ready),
+    .product       (product),
+    .meter_enable  (meter_enable),
+    .window_log2   (window_log2),
+    .segment_log2  (segment_log2),
+    .k             (k_trim),
+    .pcode         (pcode_trim),
+    .done          (trim_done),
+    .at_limit      (trim_at_limit),
+    .sigma         (sigma)
   );
 
 endmodule

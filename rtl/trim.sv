@@ -17,6 +17,11 @@ module trim #(
   input  logic [12:0]       kept,
   input  logic              meter_valid,
   input  logic [2:0]        meter_pcode,
+  output logic              multiply,
+  output logic [38:0]       multiplicand,
+  output logic [26:0]       multiplier,
+  input  logic              product_ready,
+  input  logic [53:0]       product,
   output logic              meter_enable,
   output logic [4:0]        window_log2,
   output logic [4:0]        segment_log2,
@@ -37,20 +42,23 @@ module trim #(
   logic [19:0]       sigma_set;
   logic [2:0]        code_try;
   logic [17:0]       scale;
-  logic [41:0]       scaled;
   logic [15:0]       refer;
-  logic [35:0]       referred;
-  logic [39:0]       product;
   logic signed [6:0] k_raw;
   logic [2:0]        best;
   logic [21:0]       deviation;
   logic              moved;
 
-  assign scale    = first_done ? trimmed_scale(meter_pcode) : sigma_scale(meter_pcode);
-  assign scaled   = 42'(j_code) * 42'(scale);
-  assign refer    = first_done ? trimmed_refer(meter_pcode) : refer_scale(meter_pcode);
-  assign referred = 36'(sigma) * 36'(refer);
-  assign product  = 40'(sigma_preset) * 40'(k_gain(code_try));
+  assign scale = first_done ? trimmed_scale(meter_pcode) : sigma_scale(meter_pcode);
+  assign refer = first_done ? trimmed_refer(meter_pcode) : refer_scale(meter_pcode);
+
+  // the products go through the multiplier that jitter_meter shares
+  always_comb begin
+    case (state)
+      SCALE:   {multiplicand, multiplier} = {39'(j_code), 27'(scale)};
+      REFER:   {multiplicand, multiplier} = {39'(sigma), 27'(refer)};
+      default: {multiplicand, multiplier} = {39'(sigma_preset), 27'(k_gain(code_try))};
+    endcase
+  end
 
   // k from the leading one of sigma * gain, which is 2^(k + 32)
   always_comb begin
@@ -86,8 +94,10 @@ module trim #(
       sigma_preset <= '0;
       sigma_set    <= '0;
       code_try     <= '0;
+      multiply     <= 1'b0;
     end else if (!active) begin
       state      <= IDLE;
+      multiply   <= 1'b0;
       first_done <= 1'b0;
       k          <= K_PRESET;
       pcode      <= '0;
@@ -102,14 +112,24 @@ module trim #(
         FOLLOW: if (meter_valid && kept != '0) state <= SCALE;
 
         // sigma_e in fs at the setting in force, then referred to the preset code
+        // Each product is asked for by raising multiply and taken once it is ready; multiply then
+        // falls for a cycle, so that the multiplier goes idle before the next request.
         SCALE: begin
-          sigma <= (scaled[41:16] > 26'hf_ffff) ? 20'hf_ffff : scaled[35:16];
-          state <= REFER;
+          if (!multiply) multiply <= 1'b1;
+          else if (product_ready) begin
+            sigma    <= (product[41:16] > 26'hf_ffff) ? 20'hf_ffff : product[35:16];
+            multiply <= 1'b0;
+            state    <= REFER;
+          end
         end
 
         REFER: begin
-          sigma_preset <= (referred[35:14] > 22'hf_ffff) ? 20'hf_ffff : referred[33:14];
-          state        <= SELECT;
+          if (!multiply) multiply <= 1'b1;
+          else if (product_ready) begin
+            sigma_preset <= (product[35:14] > 22'hf_ffff) ? 20'hf_ffff : product[33:14];
+            multiply     <= 1'b0;
+            state        <= SELECT;
+          end
         end
 
         SELECT: begin
@@ -125,20 +145,24 @@ module trim #(
         // A best code beyond the table is clamped to the end code, the setting nearest the optimum,
         // and only a k that cannot give zeta >= 2 sets at_limit.
         SEARCH: begin
-          if (k_raw >= 7'(K_FLOOR)) begin
-            k          <= (k_raw > 7'(K_TOP)) ? K_TOP : 5'(k_raw);
-            at_limit   <= k_raw > 7'(K_TOP);
-            pcode      <= code_try;
-            first_done <= 1'b1;
-            state      <= RESTART;
-          end else if (code_try != 3'd7) begin
-            code_try <= code_try + 3'd1;
-          end else begin
-            k          <= K_FLOOR;
-            at_limit   <= 1'b1;
-            pcode      <= 3'd7;
-            first_done <= 1'b1;
-            state      <= RESTART;
+          if (!multiply) multiply <= 1'b1;
+          else if (product_ready) begin
+            multiply <= 1'b0;
+            if (k_raw >= 7'(K_FLOOR)) begin
+              k          <= (k_raw > 7'(K_TOP)) ? K_TOP : 5'(k_raw);
+              at_limit   <= k_raw > 7'(K_TOP);
+              pcode      <= code_try;
+              first_done <= 1'b1;
+              state      <= RESTART;
+            end else if (code_try != 3'd7) begin
+              code_try <= code_try + 3'd1;
+            end else begin
+              k          <= K_FLOOR;
+              at_limit   <= 1'b1;
+              pcode      <= 3'd7;
+              first_done <= 1'b1;
+              state      <= RESTART;
+            end
           end
         end
 
@@ -146,7 +170,7 @@ module trim #(
         RESTART: begin
           done      <= 1'b1;
           sigma_set <= sigma_preset;
-          state      <= FOLLOW;
+          state     <= FOLLOW;
         end
 
         default: state <= IDLE;

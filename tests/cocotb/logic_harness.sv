@@ -13,11 +13,15 @@ module logic_harness #(
   output logic [7:0]  reg_read_data,
   output logic        clk,
   output logic [31:0] observed,
-  output int          pump_on_while_counting
+  output int          pump_on_while_counting,
+  output int          lines_off_code
 );
 
   logic [3:0] band;
-  logic [9:0] code;
+  logic [9:0]  code;
+  logic [4:0]  dac_fine;
+  logic [30:0] dac_unit;
+  logic [4:0]  dac_replica;
   logic [2:0] pcode;
   logic [2:0] s;
   logic       pen, prst, fast, bias_enable, lock, loss_of_lock, trim_done, trim_at_limit;
@@ -58,12 +62,21 @@ module logic_harness #(
   end
 
   assign counting = dut.band_search.busy;
+  assign code     = dut.code;
   assign observed = {dut.state, counting, trim_at_limit, trim_done, loss_of_lock, lock, bias_enable, fast, prst, pen,
                      s, pcode, code, band};
 
   // the pump must be off in every counting window
   initial pump_on_while_counting = 0;
   always @(posedge clk) if (counting && (pen || !prst)) pump_on_while_counting++;
+
+  // the DAC lines must carry the binary code in force, checked away from the edge
+  initial lines_off_code = 0;
+  always @(posedge clk) begin
+    #(PLANT_TIME / 2);
+    if (rst_n && !(dac_fine == code[4:0] && dac_replica == code[9:5] && dac_unit == (31'd1 << code[9:5]) - 31'd1))
+      lines_off_code++;
+  end
 
   nelqa_logic dut (
     .clk            (clk),
@@ -75,7 +88,9 @@ module logic_harness #(
     .reg_write_data (reg_write_data),
     .reg_read_data  (reg_read_data),
     .band           (band),
-    .code           (code),
+    .dac_fine       (dac_fine),
+    .dac_unit       (dac_unit),
+    .dac_replica    (dac_replica),
     .pcode          (pcode),
     .s              (s),
     .pen            (pen),

@@ -9,7 +9,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RTL = ["nelqa_logic", "fb_counter", "registers", "sequencer", "band_search", "lock_detect", "integral",
-       "jitter_meter", "trim"]
+       "dac_decoder", "jitter_meter", "multiplier", "trim"]
 SOURCES = [HERE / "logic_harness.sv"] + [ROOT / "rtl" / f"{name}.sv" for name in RTL]
 
 

@@ -136,6 +136,8 @@ async def trim_after_lock(loop, check, name, normal=True):
 def pump_check(loop, check, name):
     count = int(loop.dut.pump_on_while_counting.value)
     check(count == 0, f"{name}: pump on in {count} cycles of a counting window")
+    lines = int(loop.dut.lines_off_code.value)
+    check(lines == 0, f"{name}: DAC lines off the binary code in {lines} cycles")
 
 
 @cocotb.test()

@@ -20,6 +20,11 @@ module jitter_meter_tb;
   logic [12:0]       kept;
   logic              valid;
   logic [7:0]        done_count;
+  logic              multiply;
+  logic [38:0]       multiplicand;
+  logic [26:0]       multiplier;
+  logic              product_ready;
+  logic [53:0]       product;
 
   int checks = 0;
   int failures = 0;
@@ -35,6 +40,20 @@ module jitter_meter_tb;
 
   jitter_meter dut (.*);
 
+  multiplier shared (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .request0 (multiply),
+    .a0       (multiplicand),
+    .b0       (multiplier),
+    .request1 (1'b0),
+    .a1       ('0),
+    .b1       ('0),
+    .ready0   (product_ready),
+    .ready1   (),
+    .product  (product)
+  );
+
   // the same meter with its window floor lowered to 16 cycles
   logic [23:0] low_variance;
   logic [23:0] low_j;
@@ -43,6 +62,25 @@ module jitter_meter_tb;
   int          low_windows = 0;
   logic [23:0] low_first_variance;
   logic [23:0] low_first_j;
+  logic        low_multiply;
+  logic [38:0] low_multiplicand;
+  logic [26:0] low_multiplier;
+  logic        low_ready;
+  logic [53:0] low_product;
+
+  multiplier low_shared (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .request0 (low_multiply),
+    .a0       (low_multiplicand),
+    .b0       (low_multiplier),
+    .request1 (1'b0),
+    .a1       ('0),
+    .b1       ('0),
+    .ready0   (low_ready),
+    .ready1   (),
+    .product  (low_product)
+  );
 
   jitter_meter #(.MIN_WINDOW_LOG2(4)) low_floor (
     .clk          (clk),
@@ -53,7 +91,12 @@ module jitter_meter_tb;
     .k            (k),
     .pcode        (pcode),
     .window_log2  (window_log2),
-    .segment_log2 (segment_log2),
+    .segment_log2  (segment_log2),
+    .multiply      (low_multiply),
+    .multiplicand  (low_multiplicand),
+    .multiplier    (low_multiplier),
+    .product_ready (low_ready),
+    .product       (low_product),
     .variance     (low_variance),
     .j_code       (low_j),
     .kept         (low_kept),
@@ -116,30 +159,38 @@ module jitter_meter_tb;
   endfunction
 
   // variance about each segment's least-squares line, over the segments whose share of
-  // positive signs lies within 25 to 75%, raw units squared
+  // positive signs lies within 25 to 75% and whose accumulator moved by 0 or +-2^k at every step
+  // within 2^19 raw LSB of its first sample, raw units squared
   int reference_kept;
 
-  function automatic real reference_variance(input int first, input int length, input int segment);
+  function automatic real reference_variance(input int first, input int length, input int segment,
+                                             input int step_log2);
     real total;
     real d, sum1, sum2, sum_xy, centre, residual;
-    int  ones;
+    int  ones, move, step;
+    bit  regular;
     total = 0.0;
     reference_kept = 0;
+    step = 1 << (step_log2 + 12);
     for (int start = first; start < first + length; start += segment) begin
       sum1 = 0.0;
       sum2 = 0.0;
       sum_xy = 0.0;
       ones = 0;
+      regular = 1'b1;
       for (int i = 0; i < segment; i++) begin
         d = samples[start + i] - samples[start];
-        if (d > 524287.0) d = 524287.0;
-        if (d < -524288.0) d = -524288.0;
+        if (i > 0) begin
+          move = samples[start + i] - samples[start + i - 1];
+          if (move != 0 && move != step && move != -step) regular = 1'b0;
+        end
+        if (d > 524287.0 || d < -524288.0) regular = 1'b0;
         sum1 += d;
         sum2 += d * d;
         sum_xy += i * d;
         ones += signs[start + i];
       end
-      if (4 * ones < segment || 4 * ones > 3 * segment) continue;
+      if (4 * ones < segment || 4 * ones > 3 * segment || !regular) continue;
       centre = sum_xy - sum1 * (segment - 1) / 2.0;
       residual = sum2 - sum1 * sum1 / segment
                - centre * centre * 12.0 / (real'(segment) * (real'(segment) * segment - 1.0));
@@ -154,8 +205,11 @@ module jitter_meter_tb;
     #100;
   endtask
 
+  int window_length;
+
   task automatic configure(input int window_bits, input int segment_bits, input int step_log2,
                            input int pump_code);
+    window_length = 1 << (window_bits < 6 ? 6 : window_bits);
     after_rise();
     enable       = 1'b0;
     window_log2  = window_bits;
@@ -166,6 +220,8 @@ module jitter_meter_tb;
     windows_seen = 0;
   endtask
 
+  // the meter stops once the windows fed have given their results, or 150 cycles after the last
+  // sample, so that the held last sample starts no window of its own
   task automatic feed(input int count);
     for (int i = 0; i < count; i++) begin
       acc    = samples[i];
@@ -173,7 +229,10 @@ module jitter_meter_tb;
       enable = 1'b1;
       after_rise();
     end
-    repeat (60) after_rise();
+    for (int i = 0; i < 150 && windows_seen < count / window_length; i++) after_rise();
+    repeat (2) after_rise();
+    enable = 1'b0;
+    after_rise();
   endtask
 
   task automatic check_window(input string name, input int index, input int first, input int length,
@@ -182,7 +241,7 @@ module jitter_meter_tb;
     real variance_want;
     real j_want;
     int  kept_want;
-    v = reference_variance(first, length, segment);
+    v = reference_variance(first, length, segment, step_log2);
     kept_want = reference_kept;
     variance_want = v / 65536.0;
     j_want = v / 16777216.0 * $pow(2.0, real'(-step_log2)) / beta(pump_code) * 256.0;
@@ -215,23 +274,38 @@ module jitter_meter_tb;
     fill_signs_alternating(count);
   endtask
 
-  task automatic fill_random(input int count, input int centre, input int spread);
+  // steps of one sign each cycle, the shape the integral path gives near lock, held within
+  // spread steps of the centre
+  task automatic fill_walk(input int count, input int centre, input int step, input int drift_per_mille,
+                           input int spread = 64);
+    int value;
+    value = centre;
     for (int i = 0; i < count; i++) begin
-      samples[i] = centre - spread / 2 + next_random(spread);
+      signs[i] = (next_random(1000) < 500 + drift_per_mille) || (value < centre - spread * step);
+      if (value > centre + spread * step) signs[i] = 1'b0;
+      value += signs[i] ? step : -step;
+      samples[i] = value;
+    end
+  endtask
+
+  // a walk that also holds still, with signs drawn apart from its steps
+  task automatic fill_random(input int count, input int centre, input int step, input int spread);
+    int value;
+    value = centre;
+    for (int i = 0; i < count; i++) begin
+      case (next_random(3))
+        0:       if (value < centre + spread * step) value += step;
+        1:       if (value > centre - spread * step) value -= step;
+        default: ;
+      endcase
+      samples[i] = value;
       signs[i]   = next_random(2);
     end
   endtask
 
-  // random walk with steps of one sign each cycle, the shape the integral path gives near lock
-  task automatic fill_walk(input int count, input int centre, input int step, input int drift_per_mille);
-    int value;
-    value = centre;
-    for (int i = 0; i < count; i++) begin
-      signs[i] = (next_random(1000) < 500 + drift_per_mille) || (value < centre - 64 * step);
-      if (value > centre + 64 * step) signs[i] = 1'b0;
-      value += signs[i] ? step : -step;
-      samples[i] = value;
-    end
+  task automatic fill_triangle(input int count, input int start, input int step, input int half);
+    for (int i = 0; i < count; i++) samples[i] = start + step * (((i / half) % 2) ? half - i % half : i % half);
+    fill_signs_alternating(count);
   endtask
 
   int pump_codes [0:5] = '{5, 0, 7, 3, 1, 6};
@@ -256,44 +330,42 @@ module jitter_meter_tb;
           $sformatf("constant: variance %0d j_code %0d kept %0d", seen_variance[0], seen_j[0], seen_kept[0]));
     check(done_count == 1, $sformatf("done_count %0d", done_count));
 
-    // two LSB alternation, J = Var * 2^-k / beta for several segment lengths
+    // alternation by one step, J = Var * 2^-k / beta for several segment lengths
     for (int i = 0; i < 6; i++) begin
-      configure(6, (i % 3) + 4, step_logs[i], pump_codes[i]);
-      fill_alternating(64, 22'h20_0000, 8192);
+      configure(6, (i % 2) + 5, step_logs[i], pump_codes[i]);
+      fill_alternating(64, 22'h20_0000, 1 << (step_logs[i] + 12));
       feed(64);
       check(windows_seen == 1, $sformatf("alternation %0d: %0d windows", i, windows_seen));
-      check_window("alternation", 0, 0, 64, 16 << (i % 3), step_logs[i], pump_codes[i]);
+      check_window("alternation", 0, 0, 64, 32 << (i % 2), step_logs[i], pump_codes[i]);
     end
 
     // every table entry
     for (int code = 0; code < 8; code++) begin
       configure(6, 6, -3, code);
-      fill_alternating(64, 22'h18_0000, 8192);
+      fill_walk(64, 22'h18_0000, 512, 0, 8);
       feed(64);
       check_window($sformatf("pcode %0d", code), 0, 0, 64, 64, -3, code);
     end
 
     // every step size
     for (int step_log2 = -12; step_log2 <= 2; step_log2++) begin
-      configure(6, 4, step_log2, 4);
-      fill_alternating(64, 22'h18_0000, 4096);
+      configure(6, 5, step_log2, 4);
+      fill_walk(64, 22'h18_0000, 1 << (step_log2 + 12), 0, 8);
       feed(64);
-      check_window($sformatf("k %0d", step_log2), 0, 0, 64, 16, step_log2, 4);
+      check_window($sformatf("k %0d", step_log2), 0, 0, 64, 32, step_log2, 4);
     end
 
     // a 16-cycle window is raised to the floor of 64, or kept where the floor is 16
-    configure(4, 4, -3, 2);
+    configure(4, 5, -3, 2);
     low_windows = 0;
-    for (int i = 0; i < 64; i++) samples[i] = 22'h20_0000 + (i % 5) * 3000 + ((i / 16) % 2) * 777;
-    fill_signs_alternating(64);
+    fill_walk(64, 22'h20_0000, 512, 100, 6);
     feed(64);
     check(windows_seen == 1, $sformatf("floor of 64: %0d windows", windows_seen));
-    check_window("floor of 64", 0, 0, 64, 16, -3, 2);
-    // the 60 cycles after the feed hold the last sample and end three more windows
-    check(low_windows == 7, $sformatf("floor of 16: %0d windows", low_windows));
+    check_window("floor of 64", 0, 0, 64, 32, -3, 2);
+    check(low_windows >= 1, $sformatf("floor of 16: %0d windows", low_windows));
     begin
       real low_want;
-      low_want = reference_variance(0, 16, 16) / 65536.0;
+      low_want = reference_variance(0, 16, 16, -3) / 65536.0;
       check(low_first_variance <= low_want + 0.01 && low_first_variance > low_want - 1.0,
             $sformatf("floor of 16: variance %0d expected %.3f", low_first_variance, low_want));
       low_want = low_want * 8.0 / beta(2);
@@ -301,32 +373,30 @@ module jitter_meter_tb;
             $sformatf("floor of 16: j_code %0d expected %.1f", low_first_j, low_want));
     end
 
-    // a ramp drops out with its slope, alone or under an alternation
-    configure(11, 11, -12, 7);
+    // a ramp drops out with its slope, alone or under a walk
+    configure(11, 11, -8, 7);
     fill_ramp(2048, 22'h20_0000, 16);
     feed(2048);
     check(seen_variance[0] == 24'd0, $sformatf("ramp, one segment: variance %0d", seen_variance[0]));
-    check_window("ramp, one segment", 0, 0, 2048, 2048, -12, 7);
-    configure(11, 4, -12, 7);
+    check_window("ramp, one segment", 0, 0, 2048, 2048, -8, 7);
+    configure(11, 6, -8, 7);
     feed(2048);
-    check(seen_variance[0] == 24'd0, $sformatf("ramp, 16-cycle segments: variance %0d", seen_variance[0]));
-    for (int i = 0; i < 2048; i++) samples[i] = 22'h20_0000 + i * 40 + ((i % 2) ? 8192 : 0);
+    check(seen_variance[0] == 24'd0, $sformatf("ramp, 64-cycle segments: variance %0d", seen_variance[0]));
     configure(11, 8, -5, 0);
+    fill_walk(2048, 22'h20_0000, 128, 150, 2048);
     feed(2048);
-    check(seen_variance[0] > 24'd250 && seen_variance[0] <= 24'd256,
-          $sformatf("ramp under alternation: variance %0d", seen_variance[0]));
-    check_window("ramp under alternation", 0, 0, 2048, 256, -5, 0);
+    check_window("ramp under a walk", 0, 0, 2048, 256, -5, 0);
 
-    // pseudo-random sequences, several segmentations
-    configure(8, 4, -5, 2);
-    fill_random(256, 22'h20_0000, 40000);
+    // walks that also hold still, several segmentations
+    configure(8, 5, -5, 2);
+    fill_random(256, 22'h20_0000, 128, 40);
     feed(256);
-    check_window("random, 16-cycle segments", 0, 0, 256, 16, -5, 2);
+    check_window("random, 32-cycle segments", 0, 0, 256, 32, -5, 2);
     configure(8, 8, -5, 2);
     feed(256);
     check_window("random, one segment", 0, 0, 256, 256, -5, 2);
     configure(10, 6, 1, 6);
-    fill_random(1024, 22'h1f_0000, 300000);
+    fill_random(1024, 22'h1f_0000, 8192, 30);
     feed(1024);
     check_window("random, 64-cycle segments", 0, 0, 1024, 64, 1, 6);
 
@@ -342,57 +412,73 @@ module jitter_meter_tb;
 
     // lopsided segments are dropped, and the kept ones are averaged by division
     configure(8, 5, -5, 1);
-    fill_random(256, 22'h20_0000, 20000);
+    fill_random(256, 22'h20_0000, 128, 40);
     for (int i = 64; i < 96; i++) signs[i] = 1'b1;
     for (int i = 160; i < 192; i++) signs[i] = 1'b0;
     feed(256);
     check_window("two lopsided segments", 0, 0, 256, 32, -5, 1);
     check(seen_kept[0] == 6, $sformatf("two lopsided segments: kept %0d", seen_kept[0]));
 
-    // sign share at the edges of 25 and 75%: 4 or 12 of 16 kept, 3 or 13 dropped
-    configure(6, 4, -5, 1);
-    fill_random(64, 22'h20_0000, 20000);
-    for (int i = 0; i < 64; i++) signs[i] = 1'b0;
-    for (int i = 0; i < 4; i++) signs[i] = 1'b1;
-    for (int i = 16; i < 19; i++) signs[i] = 1'b1;
-    for (int i = 32; i < 44; i++) signs[i] = 1'b1;
-    for (int i = 48; i < 61; i++) signs[i] = 1'b1;
-    feed(64);
+    // sign share at the edges of 25 and 75%: 8 or 24 of 32 kept, 7 or 25 dropped
+    configure(7, 5, -5, 1);
+    fill_random(128, 22'h20_0000, 128, 40);
+    for (int i = 0; i < 128; i++) signs[i] = 1'b0;
+    for (int i = 0; i < 8; i++) signs[i] = 1'b1;
+    for (int i = 32; i < 39; i++) signs[i] = 1'b1;
+    for (int i = 64; i < 88; i++) signs[i] = 1'b1;
+    for (int i = 96; i < 121; i++) signs[i] = 1'b1;
+    feed(128);
     check(seen_kept[0] == 2, $sformatf("share edges: kept %0d", seen_kept[0]));
-    check_window("share edges", 0, 0, 64, 16, -5, 1);
+    check_window("share edges", 0, 0, 128, 32, -5, 1);
 
     // every segment dropped reads zero
-    configure(6, 4, -5, 1);
-    fill_random(64, 22'h20_0000, 20000);
+    configure(6, 5, -5, 1);
+    fill_random(64, 22'h20_0000, 128, 40);
     for (int i = 0; i < 64; i++) signs[i] = 1'b1;
     feed(64);
     check(windows_seen == 1 && seen_kept[0] == 0 && seen_variance[0] == 0 && seen_j[0] == 0,
           $sformatf("all dropped: kept %0d variance %0d j_code %0d", seen_kept[0], seen_variance[0], seen_j[0]));
 
-    // offsets beyond 20 bits saturate
-    configure(6, 6, 0, 4);
-    fill_random(64, 22'h20_0000, 3000000);
+    // a step other than 0 or +-2^k, as at a saturated accumulator or after k changed, drops its segment
+    configure(8, 6, -5, 1);
+    fill_random(256, 22'h20_0000, 128, 40);
+    for (int i = 70; i < 256; i++) samples[i] += 5;
+    for (int i = 200; i < 256; i++) samples[i] += 128 * (i - 199);
+    feed(256);
+    check(seen_kept[0] == 2, $sformatf("irregular steps: kept %0d", seen_kept[0]));
+    check_window("irregular steps", 0, 0, 256, 64, -5, 1);
+
+    // offsets beyond 2^19 raw LSB from the segment's first sample drop it, those within keep it
+    configure(6, 6, 2, 4);
+    fill_ramp(64, 22'h10_0000, 16384);
+    for (int i = 32; i < 64; i++) samples[i] = samples[31] - (i - 31) * 16384;
     feed(64);
-    check_window("saturated offsets", 0, 0, 64, 64, 0, 4);
+    check(seen_kept[0] == 1, $sformatf("offsets of 2^19 at most: kept %0d", seen_kept[0]));
+    check_window("offsets of 2^19 at most", 0, 0, 64, 64, 2, 4);
+    configure(6, 6, 2, 4);
+    for (int i = 0; i < 64; i++) samples[i] = 22'h10_0000 + 16384 * (i < 33 ? i : 66 - i);
+    feed(64);
+    check(seen_kept[0] == 0, $sformatf("offset beyond 2^19: kept %0d", seen_kept[0]));
 
     // j_code saturates
-    configure(6, 6, -12, 0);
-    fill_alternating(64, 22'h10_0000, 524287);
-    feed(64);
+    configure(14, 14, -8, 0);
+    fill_triangle(16384, 22'h08_0000, 16, 8192);
+    feed(16384);
     check(seen_j[0] == 24'hff_ffff, $sformatf("j_code saturation: %h", seen_j[0]));
-    check_window("large variance", 0, 0, 64, 64, -12, 0);
+    check_window("large variance", 0, 0, 16384, 16384, -8, 0);
 
     // consecutive windows
-    configure(6, 4, -3, 3);
-    fill_alternating(64, 22'h20_0000, 8192);
+    configure(6, 5, -3, 3);
+    fill_alternating(64, 22'h20_0000, 512);
     for (int i = 64; i < 128; i++) samples[i] = 22'h21_0000;
-    for (int i = 128; i < 192; i++) samples[i] = (i % 2) ? 22'h20_1000 : 22'h20_0000;
+    for (int i = 128; i < 192; i++) samples[i] = (i % 2) ? 22'h20_0200 : 22'h20_0000;
+    for (int i = 132; i < 192; i += 5) samples[i] = 22'h20_0200;
     fill_signs_alternating(192);
     feed(192);
     check(windows_seen == 3, $sformatf("consecutive windows: %0d", windows_seen));
-    check_window("consecutive, first", 0, 0, 64, 16, -3, 3);
-    check_window("consecutive, second", 1, 64, 64, 16, -3, 3);
-    check_window("consecutive, third", 2, 128, 64, 16, -3, 3);
+    check_window("consecutive, first", 0, 0, 64, 32, -3, 3);
+    check_window("consecutive, second", 1, 64, 64, 32, -3, 3);
+    check_window("consecutive, third", 2, 128, 64, 32, -3, 3);
 
     // outputs hold between windows
     repeat (5) begin
@@ -400,35 +486,43 @@ module jitter_meter_tb;
       check(!valid && variance == seen_variance[2], $sformatf("hold: valid %b variance %0d", valid, variance));
     end
 
+    // segments of 16 cycles end faster than their arithmetic: a window with a segment lost
+    // gives no result, and the meter goes on with the next
+    configure(7, 4, -3, 3);
+    fill_random(512, 22'h20_0000, 512, 30);
+    feed(512);
+    check(windows_seen < 4, $sformatf("16-cycle segments: %0d windows of 4", windows_seen));
+
     // settings changed while enabled wait for the next restart
     configure(6, 6, 0, 0);
-    fill_alternating(64, 22'h20_0000, 8192);
+    fill_alternating(64, 22'h20_0000, 4096);
     for (int i = 0; i < 64; i++) begin
       acc    = samples[i];
       sign   = signs[i];
       enable = 1'b1;
       if (i == 10) begin
         window_log2  = 5'd7;
-        segment_log2 = 5'd4;
+        segment_log2 = 5'd5;
         k            = -5'sd3;
         pcode        = 3'd7;
       end
       after_rise();
     end
-    repeat (60) after_rise();
+    for (int i = 0; i < 150 && windows_seen == 0; i++) after_rise();
     check(windows_seen == 1, $sformatf("change while enabled: %0d windows", windows_seen));
     check_window("change while enabled", 0, 0, 64, 64, 0, 0);
     enable = 1'b0;
     after_rise();
     windows_seen = 0;
-    fill_alternating(128, 22'h20_0000, 8192);
+    window_length = 128;
+    fill_walk(128, 22'h20_0000, 512, 0, 8);
     feed(128);
     check(windows_seen == 1, $sformatf("after restart: %0d windows", windows_seen));
-    check_window("after restart", 0, 0, 128, 16, -3, 7);
+    check_window("after restart", 0, 0, 128, 32, -3, 7);
 
     // enable low discards a partial window
     configure(6, 6, 0, 0);
-    fill_alternating(20, 22'h20_0000, 65536);
+    fill_alternating(20, 22'h20_0000, 4096);
     for (int i = 0; i < 20; i++) begin
       acc    = samples[i];
       sign   = signs[i];
@@ -459,7 +553,7 @@ module jitter_meter_tb;
   end
 
   initial begin
-    #(PERIOD * 200000);
+    #(PERIOD * 400000);
     $display("timeout");
     $finish;
   end

@@ -10,12 +10,12 @@ ROOT = Path(__file__).resolve().parents[2]
 
 BENCHES = {
     "integral": ["tests/rtl/integral_tb.sv", "rtl/integral.sv"],
-    "jitter_meter": ["tests/rtl/jitter_meter_tb.sv", "rtl/jitter_meter.sv"],
+    "jitter_meter": ["tests/rtl/jitter_meter_tb.sv", "rtl/jitter_meter.sv", "rtl/multiplier.sv"],
     "band_search": ["tests/rtl/band_search_tb.sv", "rtl/band_search.sv", "rtl/fb_counter.sv"],
     "lock_detect": ["tests/rtl/lock_detect_tb.sv", "rtl/lock_detect.sv", "rtl/fb_counter.sv"],
     "registers": ["tests/rtl/registers_tb.sv", "rtl/registers.sv"],
     "sequencer": ["tests/rtl/sequencer_tb.sv", "rtl/sequencer.sv"],
-    "trim": ["tests/rtl/trim_tb.sv", "rtl/trim.sv"],
+    "trim": ["tests/rtl/trim_tb.sv", "rtl/trim.sv", "rtl/multiplier.sv"],
     "logic_reset": [
         "tests/rtl/logic_reset_tb.sv",
         "rtl/nelqa_logic.sv",
@@ -27,14 +27,18 @@ BENCHES = {
         "rtl/integral.sv",
         "rtl/dac_decoder.sv",
         "rtl/jitter_meter.sv",
+        "rtl/multiplier.sv",
         "rtl/trim.sv",
     ],
     "dac_decoder": ["tests/rtl/dac_decoder_tb.sv", "rtl/dac_decoder.sv"],
+    "multiplier": ["tests/rtl/multiplier_tb.sv", "rtl/multiplier.sv"],
     "loop_logic": [
         "tests/rtl/loop_logic_tb.sv",
         "benches/loop_logic.sv",
         "rtl/integral.sv",
+        "rtl/dac_decoder.sv",
         "rtl/jitter_meter.sv",
+        "rtl/multiplier.sv",
     ],
 }
 

@@ -24,6 +24,11 @@ module trim_tb;
   logic              done;
   logic              at_limit;
   logic [19:0]       sigma;
+  logic              multiply;
+  logic [38:0]       multiplicand;
+  logic [26:0]       multiplier;
+  logic              product_ready;
+  logic [53:0]       product;
 
   int checks = 0;
   int failures = 0;
@@ -32,6 +37,21 @@ module trim_tb;
   assign meter_pcode = pcode;
 
   trim dut (.*);
+
+  // the trim's products run on the multiplier it shares with jitter_meter, here alone
+  multiplier shared (
+    .clk      (clk),
+    .rst_n    (rst_n),
+    .request0 (1'b0),
+    .a0       ('0),
+    .b0       ('0),
+    .request1 (multiply),
+    .a1       (multiplicand),
+    .b1       (multiplier),
+    .ready0   (),
+    .ready1   (product_ready),
+    .product  (product)
+  );
 
   always #(PERIOD / 2) clk = !clk;
 
@@ -148,7 +168,8 @@ module trim_tb;
     meter_valid = 1'b1;
     after_rise();
     meter_valid = 1'b0;
-    repeat (12) after_rise();
+    // the products take their turns on the shared multiplier, up to eight codes in the search
+    repeat (200) after_rise();
   endtask
 
   task automatic first_trim(input string name, input real sigma_preset, input int value);
