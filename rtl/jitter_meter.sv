@@ -100,6 +100,7 @@ module jitter_meter #(
 
   // segment arithmetic
   state_t                   state;
+  logic [5:0]               trend_top;
   logic [5:0]               raw_top;
   logic [4:0]               raw_shift;
   logic [4:0]               short_shift;
@@ -107,7 +108,13 @@ module jitter_meter #(
   logic [23:0]              trend_short;
   logic [55:0]              scaled2;
   logic [67:0]              partial;
-  logic signed [7:0]        term_shift;
+  logic signed [6:0]        term_half;
+  logic [49:0]              trend_square;
+  logic                     term_over;
+  logic [67:0]              term_left;
+  logic [67:0]              shift_in;
+  logic [6:0]               shift_amount;
+  logic [67:0]              shifted;
   logic [1:0]               term;
   logic [67:0]              term_value;
   logic signed [69:0]       value;
@@ -118,9 +125,7 @@ module jitter_meter #(
   logic [5:0]               divide_step;
   logic [13:0]              remainder;
   logic [QUOTIENT_BITS-1:0] quotient;
-  logic [67:0]              shifted_total;
   logic [14:0]              trial;
-  logic [53:0]              j_full;
 
   // settings are taken while enable is low and held while it is high, so a change in
   // mid-window can neither leave a segment short nor mix two normalisations
@@ -234,12 +239,21 @@ module jitter_meter #(
     end
   end
 
-  // raw C has its leading one s bits above that of C in steps, and it is squared on 24 bits
-  always_comb begin
-    raw_top = 6'd0;
-    for (int i = 1; i < 42; i++) if (job_trend[i]) raw_top = 6'(i) + 6'(shift);
-  end
+  // leading one by halves, 0 for 0 and 1
+  function automatic logic [5:0] leading_one(input logic [63:0] value);
+    logic [63:0] part;
+    logic [5:0]  index;
+    part = value;
+    for (int level = 5; level >= 0; level--) begin
+      index[level] = (part >> (1 << level)) != '0;
+      if (index[level]) part = part >> (1 << level);
+    end
+    return index;
+  endfunction
 
+  // raw C has its leading one s bits above that of C in steps, and it is squared on 24 bits
+  assign trend_top = leading_one(64'(job_trend));
+  assign raw_top     = trend_top == '0 ? 6'd0 : trend_top + 6'(shift);
   assign raw_shift   = raw_top > 6'd23 ? 5'(raw_top - 6'd23) : 5'd0;
   assign short_shift = raw_shift > 5'(shift) ? raw_shift - 5'(shift) : 5'd0;
   assign exponent    = raw_shift > 5'(shift) ? raw_shift : 5'(shift);
@@ -248,16 +262,35 @@ module jitter_meter #(
   // raw L*S2 - S1^2 is 4^s times its value in steps
   assign scaled2 = 56'(job_sum2) << seg_bits;
 
-  // slope term m of 3*C^2/(L^2 - 1): 3*short^2 * 4^(exponent - m*L bits), saturated above 2^68
-  assign term_shift = 8'sd2 * ($signed({3'd0, exponent}) - $signed({6'd0, term}) * $signed({3'd0, seg_bits}));
-
-  logic [49:0]  trend_square;
-  logic [117:0] raised;
+  // Slope term m of 3*C^2/(L^2 - 1) is 3*short^2 * 4^(exponent - m*L bits). A term at or above
+  // 2^68 exceeds every segment's L*S2 - S1^2 and is saturated there.
+  assign term_half = $signed({2'd0, exponent}) - $signed({5'd0, term}) * $signed({2'd0, seg_bits});
 
   assign trend_square = product[49:0];
-  assign raised       = 118'(trend_square) << (term_shift < 0 ? 8'd0 : term_shift);
-  assign term_value   = term_shift < 0 ? 68'(trend_square >> (-term_shift))
-                      : (raised >> 68) != 118'd0 ? {68{1'b1}} : 68'(raised);
+  assign term_over    = shifted != '0;
+  assign term_left    = term_over ? {68{1'b1}} : 68'(trend_square) << (2 * term_half[4:0]);
+  assign term_value   = term_half < 0 ? shifted : term_left;
+
+  // one right shifter for the slope terms, the window's mean and J; a term at or above 1 is
+  // tested for saturation through it
+  always_comb begin
+    case (state)
+      TREND, SLOPE2, SLOPE3: begin
+        shift_in     = 68'(trend_square);
+        shift_amount = term_half < 0 ? 7'(-2 * term_half) : 7'(68 - 2 * term_half);
+      end
+      FINE: begin
+        shift_in     = window_sum;
+        shift_amount = kept_count == all_segments ? 7'(win_bits + seg_bits) : 7'(2 * seg_bits);
+      end
+      default: begin
+        shift_in     = 68'(product);
+        shift_amount = 7'(j_shift);
+      end
+    endcase
+  end
+
+  assign shifted = shift_in >> shift_amount;
 
   // the shared multiplier
   always_comb begin
@@ -268,9 +301,7 @@ module jitter_meter #(
     endcase
   end
 
-  assign shifted_total = window_sum >> (2 * seg_bits);
-  assign trial         = {remainder, quotient[QUOTIENT_BITS-1]} - {2'b0, kept_count};
-  assign j_full        = product >> j_shift;
+  assign trial = {remainder, quotient[QUOTIENT_BITS-1]} - {2'b0, kept_count};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -371,12 +402,12 @@ module jitter_meter #(
           if (kept_count == 13'd0) begin
             quotient <= '0;
           end else if (kept_count == all_segments) begin
-            quotient <= QUOTIENT_BITS'(window_sum >> (win_bits + seg_bits));
-          end else if ((shifted_total >> QUOTIENT_BITS) >= 68'(kept_count)) begin
+            quotient <= QUOTIENT_BITS'(shifted);
+          end else if ((shifted >> QUOTIENT_BITS) >= 68'(kept_count)) begin
             quotient <= '1;
           end else begin
-            remainder   <= 14'(shifted_total >> QUOTIENT_BITS);
-            quotient    <= shifted_total[QUOTIENT_BITS-1:0];
+            remainder   <= 14'(shifted >> QUOTIENT_BITS);
+            quotient    <= shifted[QUOTIENT_BITS-1:0];
             divide_step <= '0;
             multiply    <= 1'b0;
             state       <= DIVIDE;
@@ -403,7 +434,7 @@ module jitter_meter #(
         SCALE: begin
           if (product_ready) begin
             variance <= 24'(quotient >> 16);
-            j_code   <= (j_full > 54'hff_ffff) ? 24'hff_ffff : j_full[23:0];
+            j_code   <= (shifted > 68'hff_ffff) ? 24'hff_ffff : shifted[23:0];
             kept     <= kept_count;
             valid    <= 1'b1;
             if (done_count != 8'hff) done_count <= done_count + 8'd1;

@@ -60,12 +60,20 @@ module trim #(
     endcase
   end
 
+  // leading one by halves
+  function automatic logic [5:0] leading_one(input logic [63:0] value);
+    logic [63:0] part;
+    logic [5:0]  index;
+    part = value;
+    for (int level = 5; level >= 0; level--) begin
+      index[level] = (part >> (1 << level)) != '0;
+      if (index[level]) part = part >> (1 << level);
+    end
+    return index;
+  endfunction
+
   // k from the leading one of sigma * gain, which is 2^(k + 32)
-  always_comb begin
-    k_raw = -7'sd64;
-    for (int i = 0; i < 40; i++)
-      if (product[i]) k_raw = 7'(i) - 7'sd32;
-  end
+  assign k_raw = product[39:0] == '0 ? -7'sd64 : 7'(leading_one(64'(product[39:0]))) - 7'sd32;
 
   // best code from the table, the count of code limits below sigma
   always_comb begin
