@@ -39,7 +39,9 @@ def main():
     try:
         _, _, log = run_icarus.run_bench("logic_reset", folder)
         unknown = unknown_outputs(log)
-        failures, lines = logic_runner.run(folder / "cocotb")
+        failures, lines, figures = logic_runner.run(folder / "cocotb")
+        if figures is None:
+            raise LogicBenchError("the random register sequences did not run")
     except (RuntimeError, ValueError) as error:
         print(f"logic bench could not run: {error}")
         print(f"cpu_minutes = {child_minutes():.2f}")
@@ -49,9 +51,20 @@ def main():
           "committed parameters of model/corners")
     for line in lines:
         print(line.replace("=", ":"))
+    sequences, misses, differing = figures
+    print(f"random register sequences: {sequences} from reset, seeds 1 to {sequences}, each closed around the "
+          "plant at tt and judged by lock, loss_of_lock or trim_at_limit at its end")
+    for seed, miss in misses:
+        print(f"  miss: seed {seed} ended in state {miss.get('state')} on band {miss.get('band')} at code "
+              f"{miss.get('code')} with neither lock nor a flag")
+    print("twin_differences counts the sequences in which some register of model/logic.py differs from the RTL's")
+    for seed, register, cycle in differing:
+        print(f"  differs: seed {seed}, first {register} at cycle {cycle}")
     print("unknown_outputs counts unknown output bits after reset in the Icarus reset test")
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
+    print(f"random_sequence_misses = {len(misses)}")
+    print(f"twin_differences = {len(differing)}")
     print(f"cpu_minutes = {child_minutes():.2f}")
     return 0
 

@@ -1021,7 +1021,7 @@ class Logic:
                        prst=sequencer.prst, fast=sequencer.fast, bias_enable=sequencer.bias_enable,
                        lock=self.lock_detect.lock, loss_of_lock=registers.loss_of_lock, trim_done=self.trim.done,
                        trim_at_limit=self.trim.at_limit, state=sequencer.state, k=self.k,
-                       counting=int(self.search.busy), fine=decoder.fine, unit=decoder.unit, replica=decoder.replica)
+                       counting=int(self.search.busy and sequencer.search_enable), fine=decoder.fine, unit=decoder.unit, replica=decoder.replica)
 
     def write(self, address, data):
         """Queue a register write; one reaches the registers at each rising edge."""

@@ -43,7 +43,7 @@ module band_search #(
   assign measured    = fb_count - start_count;
   assign fast        = measured >= 8'(THRESHOLD);
   assign result_next = fast ? result + (BAND_BITS'(1) << bit_index) : result;
-  assign busy        = state != IDLE;
+  assign busy        = state != IDLE && enable;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -61,6 +61,9 @@ module logic_harness #(
     join_none
   end
 
+  // every module's register, for the comparison with model/logic.py
+  `include "register_map.svh"
+
   assign counting = dut.band_search.busy;
   assign code     = dut.code;
   assign observed = {dut.state, counting, trim_at_limit, trim_done, loss_of_lock, lock, bias_enable, fast, prst, pen,

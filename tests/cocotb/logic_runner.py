@@ -54,11 +54,36 @@ def read_results(path):
     return ran, failed
 
 
+RANDOM_CASE = "random_register_sequences"
+
+
+def read_figures(path):
+    """The random sequences' record: their number, the misses and the sequences where the twin differs."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"no record of the random register sequences at {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) != 1:
+        raise BenchError(f"{path}: {len(lines)} records of the random register sequences, one expected")
+    try:
+        record = json.loads(lines[0])
+        sequences = int(record["sequences"])
+        misses = [(int(miss["seed"]), miss) for miss in record["misses"]]
+        differing = [(int(entry["seed"]), str(entry["register"]), int(entry["cycle"])) for entry in record["differing"]]
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"{path}: unreadable record of the random register sequences: {error}") from error
+    if sequences <= 0:
+        raise BenchError(f"{path}: no random register sequence ran")
+    return sequences, misses, differing
+
+
 def summarise(ran, failed, records):
     """Failed checks over all cases; a case that failed without a record of its checks counts once."""
     failures = 0
     lines = []
     for name in ran:
+        if name == RANDOM_CASE:
+            continue
         checks, misses = records.get(name, (0, None))
         if misses is None:
             count = 1 if name in failed else 0
@@ -78,17 +103,28 @@ def run(build_dir, cases=None):
     build_dir.mkdir(parents=True, exist_ok=True)
     checks_file = build_dir / "checks.jsonl"
     results_file = build_dir / "results.xml"
-    for stale in (checks_file, results_file):
+    figures_file = build_dir / "random_sequences.json"
+    for stale in (checks_file, results_file, figures_file):
         stale.unlink(missing_ok=True)
 
+    import register_map
+
+    register_map.write_include(build_dir)
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel="logic_harness", build_dir=build_dir, includes=[ROOT / "rtl"],
+    runner.build(sources=SOURCES, hdl_toplevel="logic_harness", build_dir=build_dir, includes=[ROOT / "rtl", build_dir],
                  timescale=("1ps", "1ps"), always=True, log_file=build_dir / "build.log")
     runner.test(hdl_toplevel="logic_harness", test_module="test_logic", test_dir=HERE, build_dir=build_dir,
-                testcase=cases, seed=1, extra_env={"LOGIC_CHECKS_FILE": str(checks_file)},
+                testcase=cases, seed=1,
+                extra_env={"LOGIC_CHECKS_FILE": str(checks_file), "LOGIC_FIGURES_FILE": str(figures_file)},
                 results_xml=str(results_file), log_file=build_dir / "test.log")
     ran, failed = read_results(results_file)
-    return summarise(ran, failed, read_checks(checks_file))
+    failures, lines = summarise(ran, failed, read_checks(checks_file))
+    figures = None
+    if RANDOM_CASE in ran:
+        if RANDOM_CASE in failed:
+            raise BenchError(f"{RANDOM_CASE} stopped before its record")
+        figures = read_figures(figures_file)
+    return failures, lines, figures
 
 
 def main(argv=None):
@@ -96,9 +132,12 @@ def main(argv=None):
     parser.add_argument("cases", nargs="*", help="case names, all when none is given")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "cocotb")
     args = parser.parse_args(argv)
-    failures, lines = run(args.build, args.cases or None)
+    failures, lines, figures = run(args.build, args.cases or None)
     print("\n".join(lines))
     print(f"failed checks {failures}")
+    if figures:
+        sequences, misses, differing = figures
+        print(f"random sequences {sequences}, misses {[seed for seed, _ in misses]}, twin differs in {differing}")
     return 1 if failures else 0
 
 

@@ -15,6 +15,8 @@ from model.logic import Logic  # noqa: E402
 from model.loop import Plant  # noqa: E402
 from model.phy import load  # noqa: E402
 
+import register_map  # noqa: E402
+
 TREF_PS = 4000
 PLANT_PS = 1000
 RATIO_BASE = 12
@@ -86,10 +88,11 @@ class Loop:
     """The plant runs PLANT_PS after each rising edge, on the outputs that edge set.
 
     With shadow set, model/logic.py runs beside the RTL on the same bb and fb edges, and every
-    cycle whose outputs differ is counted.
+    cycle whose outputs differ is counted; with registers set as well, every module's registers
+    are compared in every cycle and the first register to differ is kept.
     """
 
-    def __init__(self, dut, plant, shadow=False):
+    def __init__(self, dut, plant, shadow=False, registers=False):
         self.dut = dut
         self.plant = plant
         self.cycles = 0
@@ -104,6 +107,11 @@ class Loop:
         self.shadow = None
         self.differences = 0
         self.first_difference = None
+        self.registers = registers
+        self.pump_before = int(dut.pump_on_while_counting.value)
+        self.lines_before = int(dut.lines_off_code.value)
+        self.register_differences = 0
+        self.first_register = None
         dut.drive.value = 0
         dut.reg_write.value = 0
         dut.reg_address.value = 0
@@ -128,6 +136,17 @@ class Loop:
             if self.first_difference is None:
                 self.first_difference = (self.cycles, theirs, mine)
 
+    def compare_registers(self):
+        value = self.dut.registers.value
+        if not value.is_resolvable:
+            found = ("an unknown register bit", None, None)
+        else:
+            found = register_map.first_difference(value.to_unsigned(), self.shadow)
+        if found is not None:
+            self.register_differences += 1
+            if self.first_register is None:
+                self.first_register = (self.cycles,) + found
+
     async def step(self):
         """One reference cycle: read the logic after its rising edge, run the plant, drive bb and fb."""
         await self.tick()
@@ -140,6 +159,8 @@ class Loop:
         self.word = word
         if self.shadow is not None:
             self.compare(word)
+            if self.registers:
+                self.compare_registers()
 
         if self.writing:
             self.dut.reg_write.value = 0

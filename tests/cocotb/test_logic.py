@@ -1,10 +1,14 @@
+import json
 import math
+import os
+import random
 
 import cocotb
 from cocotb.triggers import Timer
 
-from loop import (ACQUIRE, BIAS, CODE_HIGH, CONTROL, IDLE, K, K_NOW, LOCKED, OVERRIDE, PCODE, PCODE_NOW, RATIO,
-                  SEARCH, SIGMA_HIGH, SIGMA_LOW, SIGMA_MIDDLE, STATUS, WALK, BAND, Checks, Loop, decode, load, plant)
+from loop import (ACQUIRE, BIAS, CODE_HIGH, CODE_LOW, CODE_NOW_LOW, CONTROL, IDLE, K, K_NOW, LOCKED, OVERRIDE, PCODE,
+                  PCODE_NOW, RATIO, SEARCH, SIGMA_HIGH, SIGMA_LOW, SIGMA_MIDDLE, STATUS, WALK, BAND, Checks, Loop,
+                  decode, load, plant)
 
 RATIOS = range(12, 17)
 REFERENCE = 250e6
@@ -20,8 +24,8 @@ PERIOD_JITTER = 0.77e-12
 LOSS_BIT, TRIM_LIMIT_BIT, RATIO_ERROR, K_ERROR, VALUE_ERROR = 0x02, 0x08, 0x10, 0x20, 0x40
 
 
-async def start(dut, corner="tt", seed=1, jitter=PERIOD_JITTER, shadow=False):
-    loop = Loop(dut, plant(corner, seed, jitter=jitter), shadow=shadow)
+async def start(dut, corner="tt", seed=1, jitter=PERIOD_JITTER, shadow=False, registers=False):
+    loop = Loop(dut, plant(corner, seed, jitter=jitter), shadow=shadow, registers=registers)
     dut.rst_n.value = 1
     await Timer(1, "ns")
     await loop.reset()
@@ -134,9 +138,9 @@ async def trim_after_lock(loop, check, name, normal=True):
 
 
 def pump_check(loop, check, name):
-    count = int(loop.dut.pump_on_while_counting.value)
+    count = int(loop.dut.pump_on_while_counting.value) - loop.pump_before
     check(count == 0, f"{name}: pump on in {count} cycles of a counting window")
-    lines = int(loop.dut.lines_off_code.value)
+    lines = int(loop.dut.lines_off_code.value) - loop.lines_before
     check(lines == 0, f"{name}: DAC lines off the binary code in {lines} cycles")
 
 
@@ -289,22 +293,239 @@ async def lock_one_millisecond(dut):
     check(unlocked == 0 and not loop.observed.loss_of_lock,
           f"long: lock down in {unlocked} of {LOCK_CYCLES} cycles, loss {loop.observed.loss_of_lock}")
 
-    # a slip of one count is tolerated, one of two more is flagged and starts a new search
-    loop.plant.slip(1)
-    await loop.run(200)
-    check(loop.observed.lock and not loop.observed.loss_of_lock, "slip of one count flagged")
-    loop.plant.slip(2)
-    flagged = await loop.until(lambda observed: observed.loss_of_lock, 10)
-    check(flagged is not None, "slip of two counts not flagged within 10 cycles")
-    check(loop.observed.state == SEARCH, f"after the slip: state {loop.observed.state}, not a search")
-    relocked = await loop.until(lambda observed: observed.lock, 3000)
-    check(relocked is not None, "no lock after the slip")
+    # a slip of one count that holds is flagged within a few cycles, as one of two is at once, and
+    # each starts a new search that ends in lock
+    for count, within in ((1, 8), (-1, 8), (2, 4)):
+        name = f"slip of {count} count{'s' if abs(count) > 1 else ''}"
+        loop.write(STATUS, LOSS_BIT)
+        await loop.settle_writes()
+        await loop.until(lambda observed: observed.lock, 3000)
+        await loop.run(300)
+        loop.plant.slip(count)
+        flagged = await loop.until(lambda observed: observed.loss_of_lock, 10)
+        check(flagged is not None and flagged <= within, f"{name}: flagged after {flagged} cycles, {within} allowed")
+        check(loop.observed.state == SEARCH, f"{name}: state {loop.observed.state} after the flag, not a search")
+        relocked = await loop.until(lambda observed: observed.lock, 3000)
+        check(relocked is not None, f"{name}: no lock after the slip")
+        dut._log.info("%s: flagged after %s cycles, lock again after %s", name, flagged, relocked)
     status = await loop.read(STATUS)
     check(status & LOSS_BIT, "loss of lock not sticky")
     loop.write(STATUS, LOSS_BIT)
     await loop.settle_writes()
     check(not loop.observed.loss_of_lock, "loss of lock not cleared")
     check.finish()
+
+
+@cocotb.test()
+async def band_override_through_the_search(dut):
+    """Band 15 forced during the search and released in acquisition must end in lock or a flag."""
+    check = Checks("band_override_through_the_search", dut._log)
+    loop = await start(dut, "tt", seed=8, shadow=True)
+    check(await loop.until(lambda observed: observed.state == SEARCH, 200) is not None, "no search")
+    await loop.run(100)
+    loop.write(BAND, 15)
+    loop.write(OVERRIDE, 0x01)
+    entered = await loop.until(lambda observed: observed.state == ACQUIRE, 10)
+    check(entered is not None and loop.observed.band == 15,
+          f"override in the search: state {loop.observed.state}, band {loop.observed.band}")
+    await loop.run(300)
+    check(loop.observed.band == 15 and loop.observed.state in (ACQUIRE, LOCKED), "acquisition left its band")
+    loop.write(OVERRIDE, 0x00)
+    searched = await loop.until(lambda observed: observed.state == SEARCH, 10)
+    check(searched is not None, "clearing the override started no search")
+    ended = await loop.until(lambda observed: observed.lock or observed.loss_of_lock, 6000)
+    check(ended is not None, "neither lock nor loss_of_lock within 6000 cycles of the release")
+    observed = loop.observed
+    if observed.lock:
+        check(observed.band in search_bands("tt", 16), f"locked on band {observed.band}")
+    dut._log.info("override: lock %d, loss_of_lock %d, band %d after %s cycles", observed.lock,
+                  observed.loss_of_lock, observed.band, ended)
+    pump_check(loop, check, "override")
+    shadow_check(loop, check, "override")
+    check.finish()
+
+
+@cocotb.test()
+async def acquisition_time_out(dut):
+    """A band far too fast keeps the loop slipping near mid-code until the time-out flags it."""
+    check = Checks("acquisition_time_out", dut._log)
+    loop = await start(dut, "tt", seed=9, shadow=True)
+    loop.write(BAND, 0)
+    loop.write(OVERRIDE, 0x01)
+    entered = await loop.until(lambda observed: observed.state == ACQUIRE, 200)
+    check(entered is not None, "no acquisition on the overridden band")
+    codes = []
+    flagged = None
+    for cycle in range(1, 2200):
+        observed = decode(await loop.step())
+        codes.append(observed.code)
+        if observed.loss_of_lock:
+            flagged = cycle
+            break
+    check(flagged is not None and 2048 <= flagged <= 2052,
+          f"loss of lock flagged {flagged} cycles into acquisition, 2048 to 2052 expected")
+    check(min(codes) > 0 and max(codes) < 1023, f"codes {min(codes)} to {max(codes)} reached a DAC end")
+    check(await loop.until(lambda observed: observed.state == ACQUIRE, 4) is not None,
+          "acquisition not started again on the overridden band")
+    loop.write(STATUS, LOSS_BIT)
+    loop.write(OVERRIDE, 0x00)
+    locked = await loop.until(lambda observed: observed.lock, 3000)
+    check(locked is not None, "no lock after the override was cleared")
+    check(not loop.observed.loss_of_lock, "loss of lock flagged after the release")
+    dut._log.info("time-out: flagged after %s cycles at codes %d to %d, lock %s cycles after release", flagged,
+                  min(codes), max(codes), locked)
+    pump_check(loop, check, "time-out")
+    shadow_check(loop, check, "time-out")
+    check.finish()
+
+
+@cocotb.test()
+async def run_toggled_through_the_search(dut):
+    """run cleared at each offset into a search and set the next cycle: only the new search counts."""
+    check = Checks("run_toggled_through_the_search", dut._log)
+    loop = await start(dut, "tt", seed=10, shadow=True)
+    offsets = sorted(set(range(0, 292, 4)) | set(range(215, 226)))
+    late = []
+    for number, offset in enumerate(offsets):
+        name = f"offset {offset}"
+        if number:
+            loop.write(CONTROL, 0x06)
+            loop.write(CONTROL, 0x07)
+        check(await loop.until(lambda observed: observed.state == SEARCH, 400) is not None, f"{name}: no search")
+        await loop.run(offset)
+        loop.write(CONTROL, 0x06)
+        loop.write(CONTROL, 0x07)
+        await loop.until(lambda observed: observed.state == IDLE, 10)
+        check(await loop.until(lambda observed: observed.state == SEARCH, 100) is not None, f"{name}: no new search")
+        searching = 1 + (await loop.until(lambda observed: observed.state != SEARCH, 400) or 400)
+        check(loop.observed.state == ACQUIRE and 287 <= searching <= 291,
+              f"{name}: search ended after {searching} cycles in state {loop.observed.state}")
+        band = loop.observed.band
+        steps = counting = 0
+        for _ in range(40):
+            observed = decode(await loop.step())
+            steps += observed.band != band
+            counting += observed.counting
+        check(steps == 0 and counting == 0, f"{name}: {steps} band steps and {counting} counting cycles in acquisition")
+        if not 287 <= searching <= 291:
+            late.append(offset)
+    locked = await loop.until(lambda observed: observed.lock, 3000)
+    check(locked is not None, "no lock after the last toggle")
+    dut._log.info("run toggles: %d offsets, searches of another length at %s", len(offsets), late)
+    pump_check(loop, check, "toggles")
+    shadow_check(loop, check, "toggles")
+    check.finish()
+
+
+@cocotb.test()
+async def code_override_across_a_byte(dut):
+    """The override moves from CODE_HIGH's write, up and down across the byte boundary."""
+    check = Checks("code_override_across_a_byte", dut._log)
+    loop = await start(dut, "tt", seed=11, shadow=True)
+    await loop.until(lambda observed: observed.lock, 3000)
+    loop.write(CODE_LOW, 0xFF)
+    loop.write(CODE_HIGH, 0x01)
+    loop.write(OVERRIDE, 0x02)
+    await loop.settle_writes()
+    check(loop.observed.code == 0x1FF, f"override of 0x1ff reads {loop.observed.code:#x}")
+    for low, high, old, new in ((0x00, 0x02, 0x1FF, 0x200), (0xFF, 0x01, 0x200, 0x1FF),
+                                (0x00, 0x03, 0x1FF, 0x300), (0xFF, 0x02, 0x300, 0x2FF)):
+        name = f"{old:#x} to {new:#x}"
+        loop.write(CODE_LOW, low)
+        codes = []
+        for _ in range(6):
+            codes.append(decode(await loop.step()).code)
+        check(set(codes) == {old}, f"{name}: CODE_LOW alone moved the code through {sorted(set(codes))}")
+        loop.write(CODE_HIGH, high)
+        codes = []
+        for _ in range(6):
+            codes.append(decode(await loop.step()).code)
+        changes = [later for earlier, later in zip([old] + codes, codes) if later != earlier]
+        check(changes == [new], f"{name}: codes after CODE_HIGH {codes}")
+        check(await loop.read(CODE_NOW_LOW) == new & 0xFF, f"{name}: CODE_NOW_LOW")
+    loop.write(OVERRIDE, 0x00)
+    await loop.settle_writes()
+    relocked = await loop.until(lambda observed: observed.lock, 4000)
+    check(relocked is not None or loop.observed.loss_of_lock, "neither lock nor a flag after the override")
+    pump_check(loop, check, "code override")
+    shadow_check(loop, check, "code override")
+    check.finish()
+
+
+# random register sequences, whose results are figures and never failures
+SEQUENCES = 200
+SEQUENCE_WRITES = (3, 10)
+SEQUENCE_SPAN = 800
+QUIET_LIMIT = 6000
+
+
+def register_sequence(seed):
+    """Writes of one random sequence: (cycle, address, data), then run set and the flags cleared."""
+    rng = random.Random(seed)
+    writes = []
+    for _ in range(rng.randint(*SEQUENCE_WRITES)):
+        cycle = rng.randrange(SEQUENCE_SPAN)
+        choice = rng.random()
+        if choice < 0.15:
+            address, data = CONTROL, rng.choice([0, 1, 3, 5, 7, 7, 7, 6])
+        elif choice < 0.30:
+            address, data = RATIO, rng.choice([12, 13, 14, 15, 16, 16, 11, 17, 0])
+        elif choice < 0.50:
+            address, data = OVERRIDE, rng.choice([0, 0, 1, 2, 4, 8, 1, 3, 12, 15])
+        elif choice < 0.60:
+            address, data = BAND, rng.randrange(16)
+        elif choice < 0.68:
+            address, data = CODE_LOW, rng.randrange(256)
+        elif choice < 0.76:
+            address, data = CODE_HIGH, rng.choice([0, 1, 2, 3, 4])
+        elif choice < 0.82:
+            address, data = PCODE, rng.randrange(9)
+        elif choice < 0.90:
+            address, data = K, rng.choice([-12, -10, -8, -6, -5, -3, 0, 2, 3, -13]) & 0xFF
+        elif choice < 0.95:
+            address, data = STATUS, rng.choice([0x02, 0x7E, 0x70])
+        else:
+            address, data = rng.randrange(9, 32), rng.randrange(256)
+        writes.append((cycle, address, data))
+    writes.sort()
+    writes.append((SEQUENCE_SPAN, CONTROL, 0x01 | (rng.randrange(4) << 1)))
+    writes.append((SEQUENCE_SPAN + 1, STATUS, 0x7E))
+    return writes
+
+
+@cocotb.test()
+async def random_register_sequences(dut):
+    """Each sequence from reset, closed around the plant, the twin's registers compared in every cycle."""
+    log = dut._log
+    misses, differing = [], []
+    for seed in range(1, SEQUENCES + 1):
+        loop = await start(dut, "tt", seed=1000 + seed, shadow=True, registers=True)
+        writes = register_sequence(seed)
+        cycle = 0
+        for when, address, data in writes:
+            if when > cycle:
+                await loop.run(when - cycle)
+                cycle = when
+            loop.write(address, data)
+        await loop.settle_writes()
+        ended = await loop.until(lambda observed: observed.lock or observed.loss_of_lock or observed.trim_at_limit,
+                                 QUIET_LIMIT)
+        observed = loop.observed
+        if ended is None:
+            misses.append({"seed": seed, "state": observed.state, "band": observed.band, "code": observed.code})
+            log.warning("sequence %d: neither lock nor a flag, state %d band %d code %d", seed, observed.state,
+                        observed.band, observed.code)
+        if loop.register_differences:
+            cycle, register, theirs, mine = loop.first_register
+            differing.append({"seed": seed, "cycle": cycle, "register": register, "rtl": theirs, "twin": mine})
+            log.warning("sequence %d: the twin's %s differs first at cycle %d (RTL %s, twin %s)", seed, register,
+                        cycle, theirs, mine)
+    record = {"sequences": SEQUENCES, "misses": misses, "differing": differing}
+    path = os.environ.get("LOGIC_FIGURES_FILE")
+    if path:
+        with open(path, "w") as stream:
+            stream.write(json.dumps(record) + "\n")
+    log.info("random sequences: %d, misses %d, twin differences %d", SEQUENCES, len(misses), len(differing))
 
 
 @cocotb.test()
