@@ -137,11 +137,13 @@ class Loop:
                 self.first_difference = (self.cycles, theirs, mine)
 
     def compare_registers(self):
-        value = self.dut.registers.value
-        if not value.is_resolvable:
+        # the vector is read as a bit string, since a LogicArray of a thousand bits costs a
+        # millisecond a cycle to build
+        bits = self.dut.registers._handle.get_signal_val_binstr()
+        if bits.strip("01"):
             found = ("an unknown register bit", None, None)
         else:
-            found = register_map.first_difference(value.to_unsigned(), self.shadow)
+            found = register_map.first_difference(int(bits, 2), self.shadow)
         if found is not None:
             self.register_differences += 1
             if self.first_register is None:

@@ -5,6 +5,7 @@ them as one vector built from this list, most significant field first, so the tw
 out of order.
 """
 
+from operator import attrgetter
 from pathlib import Path
 
 FIELDS = [
@@ -187,27 +188,42 @@ def decode(word):
     return values
 
 
-def twin_value(logic, twin_path):
+def _getter(twin_path):
     if twin_path == "multiplier.ready_product":
-        multiplier = logic.multiplier
-        return multiplier.product if multiplier.state == multiplier.DONE else 0
-    value = logic
-    for name in twin_path.split("."):
-        value = getattr(value, name)
-    return int(value)
+        return lambda logic: logic.multiplier.product if logic.multiplier.state == logic.multiplier.DONE else 0
+    return attrgetter(twin_path)
+
+
+def _layout():
+    position = WIDTH
+    layout = []
+    for module, path, width, signed, twin_path in FIELDS:
+        position -= width
+        layout.append((position, (1 << width) - 1, signed, _getter(twin_path), f"{module}.{path.split('.')[-1]}"))
+    return layout
+
+
+LAYOUT = _layout()
+
+
+def twin_word(logic):
+    """The twin's registers packed as the harness packs the RTL's."""
+    word = 0
+    for position, mask, _, getter, _ in LAYOUT:
+        word |= (int(getter(logic)) & mask) << position
+    return word
 
 
 def first_difference(word, logic):
     """The first register, in the list's order, whose RTL and twin values differ, or None."""
-    position = WIDTH
-    for module, path, width, signed, twin_path in FIELDS:
-        position -= width
-        value = (word >> position) & ((1 << width) - 1)
-        if signed and value >> (width - 1):
-            value -= 1 << width
-        theirs = twin_value(logic, twin_path)
-        if not signed:
-            theirs &= (1 << width) - 1
-        if value != theirs:
-            return f"{module}.{path.split('.')[-1]}", value, theirs
+    mine = twin_word(logic)
+    if mine == word:
+        return None
+    for position, mask, signed, _, name in LAYOUT:
+        theirs, ours = (word >> position) & mask, (mine >> position) & mask
+        if theirs != ours:
+            if signed:
+                half = (mask + 1) >> 1
+                theirs, ours = (theirs ^ half) - half, (ours ^ half) - half
+            return name, theirs, ours
     return None
