@@ -7,7 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cocotb"))
 
 import logic_runner  # noqa: E402
+import register_map  # noqa: E402
 from benches import logic  # noqa: E402
+from model.logic import Logic  # noqa: E402
 
 RESULTS = """<testsuites><testsuite name="all">
 <testcase classname="test_logic" name="start_up_tt"/>
@@ -66,3 +68,64 @@ def test_garbled_check_record_fails(tmp_path):
     (tmp_path / "checks.jsonl").write_text('{"case": "a", "checks": 3, "failed": []}\n{"case": "b"\n')
     with pytest.raises(logic_runner.BenchError):
         logic_runner.read_checks(tmp_path / "checks.jsonl")
+
+
+def write_figures(path, record):
+    path.write_text(json.dumps(record) + "\n")
+
+
+def test_random_sequence_figures_are_read(tmp_path):
+    write_figures(tmp_path / "figures.json", {
+        "sequences": 200,
+        "misses": [{"seed": 17, "state": 3, "band": 0, "code": 370}],
+        "differing": [{"seed": 4, "register": "trim.sigma", "cycle": 2101, "rtl": 5, "twin": 6}],
+    })
+    sequences, misses, differing = logic_runner.read_figures(tmp_path / "figures.json")
+    assert sequences == 200
+    assert [seed for seed, _ in misses] == [17]
+    assert differing == [(4, "trim.sigma", 2101)]
+
+
+@pytest.mark.parametrize("text", ["", "{}\n", '{"sequences": 0, "misses": [], "differing": []}\n',
+                                  '{"sequences": 5, "misses": [{"state": 1}], "differing": []}\n',
+                                  '{"sequences": 5, "misses": [], "differing": []}\n{"sequences": 5}\n',
+                                  '{"sequences": 5, "misses": [], "differing": [\n'])
+def test_missing_or_garbled_random_sequence_figures_fail(tmp_path, text):
+    (tmp_path / "figures.json").write_text(text)
+    with pytest.raises(logic_runner.BenchError):
+        logic_runner.read_figures(tmp_path / "figures.json")
+    with pytest.raises(logic_runner.BenchError):
+        logic_runner.read_figures(tmp_path / "none.json")
+
+
+def test_the_random_case_is_left_out_of_the_failures():
+    failures, lines = logic_runner.summarise(["a", logic_runner.RANDOM_CASE], [], {"a": (3, [])})
+    assert failures == 0 and not any(logic_runner.RANDOM_CASE in line for line in lines)
+
+
+# register comparison
+def test_every_register_of_the_map_is_packed_once():
+    text = register_map.include_text()
+    assert text.count("dut.") == len(register_map.FIELDS) + 1
+    assert f"logic [{register_map.WIDTH - 1}:0] registers;" in text
+    paths = [path for _, path, _, _, _ in register_map.FIELDS]
+    assert len(paths) == len(set(paths))
+
+
+def test_a_register_that_differs_is_named_with_both_values():
+    twin = Logic()
+    word = register_map.twin_word(twin)
+    assert register_map.first_difference(word, twin) is None
+    layout = {name: (position, mask) for position, mask, _, _, name in register_map.LAYOUT}
+    position, mask = layout["sequencer.k"]
+    changed = (word & ~(mask << position)) | ((-3 & mask) << position)
+    assert register_map.first_difference(changed, twin) == ("sequencer.k", -3, 2)
+    position, mask = layout["trim.sigma_set"]
+    assert register_map.first_difference(word ^ (1 << (position + 4)), twin) == ("trim.sigma_set", 16, 0)
+
+
+def test_the_twin_word_follows_the_twin():
+    twin = Logic()
+    before = register_map.twin_word(twin)
+    twin.posedge()
+    assert register_map.twin_word(twin) != before

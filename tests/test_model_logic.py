@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from model.closed import ClosedLoop, first_half_edges
-from model.logic import (ACQUIRE, LOCKED, SEARCH, BandSearch, Integral, LockDetect, LogicError, Logic, Sequencer,
-                         Trim, TrimTables, segment_value, window_result)
+from model.logic import (ACQUIRE, BIAS, CODE_HIGH, CODE_LOW, LOCKED, SEARCH, BandSearch, DacDecoder, Integral,
+                         JitterMeter, LockDetect, LogicError, Logic, Multiplier, Registers, Sequencer, Trim, TrimTables,
+                         segment_value, window_result)
 from model.loop import Parameters, RingLaw
 
 TREF = 4e-9
@@ -68,15 +69,29 @@ def run_search(counts, band_bits=4):
     """Band that band_search picks when band b gives counts[b] fb edges in 64 cycles."""
     search = BandSearch(band_bits)
     total = 0.0
-    search.posedge(1, 0, 0, 0, 0, 0)
+    search.posedge(1, 1, 0, 0, 0, 1, 0, 0)
     for _ in range(10 * 72):
         rate = counts[search.band] / 64
         fb_count = int(total) & 0xFF
-        search.posedge(0, 0, 0, 0, 0, fb_count)
+        search.posedge(1, 0, 0, 0, 0, 0, 0, fb_count)
         total += rate
         if search.done:
+            assert search.done_tag == 1
             return search.band
     raise AssertionError("the search never finished")
+
+
+def test_band_search_drops_a_search_when_disabled():
+    search = BandSearch(4)
+    search.posedge(1, 1, 0, 0, 0, 0, 0, 0)
+    for _ in range(100):
+        search.posedge(1, 0, 0, 0, 0, 0, 0, 0)
+    assert search.busy
+    search.posedge(0, 0, 0, 0, 0, 0, 0, 0)
+    assert not search.busy
+    for _ in range(400):
+        search.posedge(0, 0, 0, 0, 0, 0, 0, 0)
+        assert not search.done
 
 
 def test_band_search_picks_the_fastest_band_below_66():
@@ -99,12 +114,35 @@ def test_lock_after_two_quiet_windows_and_loss_on_a_slip_of_two():
         if detect.lock and locked_at is None:
             locked_at = cycle
     assert locked_at is not None and 200 <= locked_at <= 400
+    # a capture error undoes itself the next cycle
     count = (count + 2) & 0xFF
     detect.posedge(1, count, 1, 0)
-    count = (count + 1) & 0xFF
+    count = (count + 0) & 0xFF
     detect.posedge(1, count, 0, 0)
+    for _ in range(10):
+        count = (count + 1) & 0xFF
+        detect.posedge(1, count, 0, 0)
     assert detect.loss == 0 and detect.lock == 1
+
+    # a slip of one count held for three cycles is flagged on the third
     count = (count + 2) & 0xFF
+    detect.posedge(1, count, 1, 0)
+    losses = [detect.loss]
+    for _ in range(3):
+        count = (count + 1) & 0xFF
+        detect.posedge(1, count, 0, 0)
+        losses.append(detect.loss)
+    assert losses == [0, 0, 1, 0] and detect.lock == 0
+
+
+def test_lock_is_lost_on_a_slip_of_two():
+    detect = LockDetect()
+    count = 0
+    for cycle in range(600):
+        count = (count + 1) & 0xFF
+        detect.posedge(1, count, cycle % 2, 0)
+    assert detect.lock
+    count = (count + 3) & 0xFF
     detect.posedge(1, count, 1, 0)
     assert detect.loss == 1 and detect.lock == 0
 
@@ -169,7 +207,7 @@ def test_trim_ends_after_its_first_window():
     lock = loop.until(lambda step: step.outputs.lock, 3000)
     assert lock is not None
     trim = loop.until(lambda step: step.outputs.trim_done, 5000)
-    assert 2048 <= trim <= 2100
+    assert 2048 <= trim <= 2250
     assert loop.logic.sigma > 0
 
 
@@ -180,7 +218,7 @@ def acquiring_sequencer():
 
 
 def gear(sequencer, sign, slip):
-    sequencer.posedge(1, 0, 0, sign, slip, 512, 0, 0, 0, 0)
+    sequencer.posedge(1, 0, 0, 0, 0, sign, slip, 512, 0, 0, 0, 0, 0)
     return sequencer.k
 
 
@@ -211,15 +249,23 @@ def test_logic_starts_in_reset_with_the_bias_wait():
     assert states[0] == 1 and states.count(1) == 64 and states[-1] == SEARCH
 
 
+def trim_edge(trim, multiplier, j_code, valid):
+    request, operands = trim.multiply, trim.operands(trim.pcode, j_code)
+    ready, product = multiplier.ready1, multiplier.product
+    trim.posedge(1, j_code, 1, valid, trim.pcode, ready, product)
+    multiplier.posedge(0, (0, 0), request, operands)
+
+
 def first_trim(sigma_fs):
     tables = TrimTables.load()
     trim = Trim(tables)
+    multiplier = Multiplier()
     j_code = round(sigma_fs * 2 ** 16 / tables.sigma_scale[0])
     for _ in range(3):
-        trim.posedge(1, 0, 0, 0, trim.pcode)
-    trim.posedge(1, j_code, 1, 1, trim.pcode)
-    for _ in range(12):
-        trim.posedge(1, j_code, 1, 0, trim.pcode)
+        trim_edge(trim, multiplier, 0, 0)
+    trim_edge(trim, multiplier, j_code, 1)
+    for _ in range(200):
+        trim_edge(trim, multiplier, j_code, 0)
     assert trim.done
     return trim
 
@@ -235,3 +281,113 @@ def test_trim_clamps_to_the_end_code_without_a_flag(sigma_fs, pcode, k):
 def test_trim_flags_a_floor_that_cannot_damp(sigma_fs):
     trim = first_trim(sigma_fs)
     assert (trim.pcode, trim.k, trim.at_limit) == (7, -10, 1)
+
+
+# sequencer
+def sequencer_edge(sequencer, override_band=0, band_released=0, done=0, tag=None, lock=0, loss=0, run=1):
+    tag = sequencer.search_tag if tag is None else tag
+    sequencer.posedge(run, 0, 0, override_band, band_released, 0, 0, 512, done, tag, 0, lock, loss)
+
+
+def test_acquisition_times_out_after_2048_cycles_and_flags_it():
+    sequencer = Sequencer()
+    for _ in range(66):
+        sequencer_edge(sequencer)
+    assert sequencer.state == SEARCH
+    sequencer_edge(sequencer, done=1, tag=1 - sequencer.search_tag)
+    assert sequencer.state == SEARCH
+    sequencer_edge(sequencer, done=1)
+    assert sequencer.state == ACQUIRE
+    for cycle in range(1, 2048):
+        sequencer_edge(sequencer)
+        assert sequencer.state == ACQUIRE and not sequencer.expired, cycle
+    sequencer_edge(sequencer)
+    assert sequencer.state == SEARCH and sequencer.expired
+    sequencer_edge(sequencer)
+    assert not sequencer.expired
+
+
+def test_an_overridden_band_skips_the_search_and_its_release_starts_one():
+    sequencer = Sequencer()
+    states = []
+    for _ in range(70):
+        sequencer_edge(sequencer, override_band=1)
+        states.append(sequencer.state)
+    assert SEARCH not in states and states[-1] == ACQUIRE and BIAS in states
+    sequencer_edge(sequencer, band_released=1)
+    assert sequencer.state == SEARCH and sequencer.start_search
+
+
+def test_code_override_moves_on_the_high_byte():
+    registers = Registers(4)
+    registers.posedge((CODE_LOW, 0xFF), 0)
+    assert registers.code_value == 512
+    registers.posedge((CODE_HIGH, 0x01), 0)
+    assert registers.code_value == 0x1FF
+    registers.posedge((CODE_LOW, 0x00), 0)
+    assert registers.code_value == 0x1FF
+    registers.posedge((CODE_HIGH, 0x02), 0)
+    assert registers.code_value == 0x200
+
+
+@pytest.mark.parametrize("code, fine, unit, replica", [(0, 0, 0, 0), (31, 31, 0, 0), (32, 0, 1, 1), (513, 1, 0xFFFF, 16),
+                                                       (1023, 31, (1 << 31) - 1, 31)])
+def test_dac_lines_decode_the_code(code, fine, unit, replica):
+    decoder = DacDecoder()
+    decoder.posedge(code)
+    assert (decoder.code, decoder.fine, decoder.unit, decoder.replica) == (code, fine, unit, replica)
+
+
+def test_multiplier_takes_a_cycle_a_digit_and_serves_client_zero_first():
+    multiplier = Multiplier()
+    multiplier.posedge(1, (12345, 678), 1, (3, 5))
+    assert multiplier.owner == 0
+    cycles = 0
+    while not multiplier.ready0:
+        multiplier.posedge(1, (12345, 678), 1, (3, 5))
+        cycles += 1
+    assert multiplier.product == 12345 * 678 and cycles == ((678).bit_length() + 1) // 2
+    multiplier.posedge(0, (0, 0), 1, (3, 5))
+    multiplier.posedge(0, (0, 0), 1, (3, 5))
+    while not multiplier.ready1:
+        multiplier.posedge(0, (0, 0), 1, (3, 5))
+    assert multiplier.product == 15
+
+
+def run_meter(samples, signs, window_bits, segment_bits, k, pcode):
+    """Valid results of the meter twin fed one window, with its own multiplier."""
+    meter, multiplier = JitterMeter(), Multiplier()
+    results = []
+    feed = list(zip(samples, signs)) + [(samples[-1], 0)] * 150
+    meter.posedge(0, samples[0], 0, k, pcode, window_bits, segment_bits, 0, 0)
+    for index, (acc, sign) in enumerate(feed):
+        request, operands = meter.multiply, meter.operands()
+        meter.posedge(1, acc, sign, k, pcode, window_bits, segment_bits, multiplier.ready0, multiplier.product)
+        multiplier.posedge(request, operands, 0, (0, 0))
+        if meter.valid:
+            results.append((index, meter.variance, meter.j_code, meter.kept))
+    return results
+
+
+@pytest.mark.parametrize("seed, window_bits, segment_bits, k", [(1, 8, 6, -5), (2, 11, 11, -7), (3, 10, 7, 0),
+                                                                (4, 9, 9, -12)])
+def test_meter_twin_gives_the_window_formula_on_walks(seed, window_bits, segment_bits, k):
+    rng = np.random.default_rng(seed)
+    step = 1 << (k + 12)
+    moves = rng.choice([-1, 0, 1], size=1 << window_bits)
+    samples = [int(value) for value in (1 << 21) + step * np.cumsum(moves)]
+    signs = [int(value) for value in rng.integers(0, 2, size=1 << window_bits)]
+    results = run_meter(samples, signs, window_bits, segment_bits, k, 3)
+    variance, j_code, kept, _ = window_result(samples, signs, segment_bits, k, 3)
+    assert results[0][1:] == (variance, j_code, kept) and kept > 0
+
+
+def test_meter_twin_drops_a_segment_with_an_irregular_step():
+    rng = np.random.default_rng(5)
+    step = 1 << 7
+    samples = [int(value) for value in (1 << 21) + step * np.cumsum(rng.choice([-1, 1], size=256))]
+    signs = [int(value) for value in rng.integers(0, 2, size=256)]
+    clean = run_meter(samples, signs, 8, 6, -5, 0)[0]
+    samples = samples[:100] + [value + 3 for value in samples[100:]]
+    broken = run_meter(samples, signs, 8, 6, -5, 0)[0]
+    assert clean[3] == 4 and broken[3] == 3

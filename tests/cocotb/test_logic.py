@@ -295,7 +295,7 @@ async def lock_one_millisecond(dut):
 
     # a slip of one count that holds is flagged within a few cycles, as one of two is at once, and
     # each starts a new search that ends in lock
-    for count, within in ((1, 8), (-1, 8), (2, 4)):
+    for count, within in ((1, 9), (-1, 9), (2, 6)):
         name = f"slip of {count} count{'s' if abs(count) > 1 else ''}"
         loop.write(STATUS, LOSS_BIT)
         await loop.settle_writes()
