@@ -1,9 +1,11 @@
 Logic co-simulation
 ===================
 
-The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The sequencer also raises k by one at each cycle slip, which ``loop_logic`` leaves out, because its runs start 60 or 100 ps from lock and a slip would already fail the bench, which asks for one fb edge within half a period of every compared reference edge. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows. Its sign input is the decision retimed on the falling edge, as in ``nelqa_logic``. The product's estimator raises any window below 64 cycles to 64, but the settle run of the loop bench meters only its last 24 cycles in 16-cycle windows, so ``loop_logic`` lowers that floor to 16 cycles through the estimator's parameter ``MIN_WINDOW_LOG2``. Segments keep their own floor of 16 cycles.
+The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The sequencer also raises k by one at each cycle slip, which ``loop_logic`` leaves out, because its runs start 60 or 100 ps from lock and a slip would already fail the bench, which asks for one fb edge within half a period of every compared reference edge. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows. Its sign input is the decision retimed on the falling edge, as in ``nelqa_logic``. The product's estimator raises any window below 64 cycles to 64, but the settle run of the loop bench meters only the end of its run in 16-cycle windows, so ``loop_logic`` lowers that floor to 16 cycles through the estimator's parameter ``MIN_WINDOW_LOG2``. Segments keep their own floor of 16 cycles. The estimator's products run on a ``multiplier`` of its own here, as ``nelqa_logic`` shares one with the trim, and a window of one 16-cycle segment gives its result 26 to 28 cycles after its last sample, so of windows that follow each other only every other one gives a result (doc/logic.rst, "Jitter measurement and trim").
 
-d_cosim holds every output at 0 while ngspice solves the operating point. The outputs are therefore chosen so that 0 is the state the sequencer leaves before the loop starts: ``code_out`` is the code with the preset code's bits inverted (``FLIP``), which the deck inverts again, ``pen`` is high to enable the pump, and ``prst_n`` is high to release the PFD. The operating point is thus solved at the preset code with the pump off and the PFD in reset.
+``loop_logic`` drives the DAC's lines as ``nelqa_logic`` does, through the same ``dac_decoder``: fine lines, thermometer unit lines and replica lines, each from a flip-flop of its own and moving on the edge that moves ``code_out``.
+
+d_cosim holds every output at 0 while ngspice solves the operating point. The outputs are therefore chosen so that 0 is the state the sequencer leaves before the loop starts: ``code_out`` is the code with the preset code's bits inverted (``FLIP``), which the deck inverts again, the DAC lines likewise with the preset code's lines inverted by ``FLIP_FINE``, ``FLIP_UNIT`` and ``FLIP_REPLICA``, ``pen`` is high to enable the pump, and ``prst_n`` is high to release the PFD. The operating point is thus solved at the preset code with the pump off and the PFD in reset.
 
 Compiling the logic
 -------------------
@@ -13,7 +15,7 @@ The logic is compiled into a ``.vvp`` image in a run folder outside the reposito
     export NELQA_COSIM_DIR=/tmp/nelqa_cosim
     mkdir -p $NELQA_COSIM_DIR
     iverilog -g2012 -s loop_logic -o $NELQA_COSIM_DIR/loop_logic.vvp \
-        benches/loop_logic.sv rtl/integral.sv rtl/jitter_meter.sv
+        benches/loop_logic.sv rtl/integral.sv rtl/dac_decoder.sv rtl/jitter_meter.sv rtl/multiplier.sv
 
 Parameters are set at compile time, for example ``-Ploop_logic.K=-5 -Ploop_logic.PRESET=22\'h1f4a00``. The loop bench compiles one image for each run in its run folder.
 
@@ -24,6 +26,11 @@ PRESET          22'h200000 Accumulator start value, 10.12 fixed point
 K               -3         Final integral step is 2^K integer LSBs, -12 to +2
 K_START         K          First integral step, halved at each sign change
 FLIP            0          Code bits inverted at ``code_out``
+FINE_BITS       5          DAC fine lines; the unit lines are 2^(10 − FINE_BITS)
+                           − 1, at most 32
+FLIP_FINE       0          Fine lines inverted at ``dac_fine``
+FLIP_UNIT       0          Unit lines inverted at ``dac_unit``
+FLIP_REPLICA    0          Replica lines inverted at ``dac_replica``
 PCODE           0          Pump code used to normalise the jitter estimate
 WINDOW_LOG2     5          Estimator window of 2^WINDOW_LOG2 cycles, 5 bits
 SEGMENT_LOG2    5          Segments of 2^SEGMENT_LOG2 cycles within a window,
@@ -43,24 +50,28 @@ The model line names the Icarus shim and the image, relative to the working dire
 
 The shim takes the top module's ports in declaration order, the inputs into the first vector and the outputs into the second, and places every bus MSB first. The instance in ``benches/cosim_smoke.sp`` is therefore::
 
-    alogic [d_clk d_bb d_rst_n] [d_code9 ... d_code0 d_pen d_prstn d_fast d_jcode23 ... d_jcode0
-    + d_var23 ... d_var0 d_valid d_acc21 ... d_acc0] loop_logic
+    alogic [d_clk d_bb d_rst_n] [d_code9 ... d_code0 d_fine4 ... d_fine0 d_unit30 ... d_unit0
+    + d_replica4 ... d_replica0 d_pen d_prstn d_fast d_jcode23 ... d_jcode0 d_var23 ... d_var0 d_valid
+    + d_acc21 ... d_acc0] loop_logic
 
-====== ======== ========================= ===========
-Vector Elements Port                      Direction
-====== ======== ========================= ===========
-first  0        clk                       input
-first  1        bb                        input
-first  2        rst_n                     input
-second 0 to 9   code_out[9:0], [9] first  output
-second 10       pen                       output
-second 11       prst_n                    output
-second 12       fast                      output
-second 13 to 36 j_code[23:0]              output
-second 37 to 60 variance[23:0]            output
-second 61       valid                     output
-second 62 to 83 acc[21:0]                 output
-====== ======== ========================= ===========
+====== ========== ========================= ===========
+Vector Elements   Port                      Direction
+====== ========== ========================= ===========
+first  0          clk                       input
+first  1          bb                        input
+first  2          rst_n                     input
+second 0 to 9     code_out[9:0], [9] first  output
+second 10 to 14   dac_fine[4:0]             output
+second 15 to 45   dac_unit[30:0]            output
+second 46 to 50   dac_replica[4:0]          output
+second 51         pen                       output
+second 52         prst_n                    output
+second 53         fast                      output
+second 54 to 77   j_code[23:0]              output
+second 78 to 101  variance[23:0]            output
+second 102        valid                     output
+second 103 to 124 acc[21:0]                 output
+====== ========== ========================= ===========
 
 No port of the top module may be wider than 32 bits, because the shim passes one 32-bit word for each port. Verilator is not used here since its ``vlnggen`` wrapper reorders ports.
 
@@ -75,12 +86,12 @@ The following behaviour of ngspice and ``d_cosim`` is easy to miss:
 Smoke deck
 ----------
 
-``benches/cosim_smoke.sp`` clocks ``loop_logic`` at 250 MHz through 200 Ω with 25 ps edges and runs 100 reference cycles at a maximum step of 1.999 ps. ``bb`` comes through 200 Ω as well and is high for 10 cycles and low for 6 in every 16, changing a nanosecond after a rising edge. The deck is run from any directory once the image is compiled::
+``benches/cosim_smoke.sp`` clocks ``loop_logic`` at 250 MHz through 200 Ω with 25 ps edges and runs 115 reference cycles at a maximum step of 1.999 ps. ``bb`` comes through 200 Ω as well and is high for 10 cycles and low for 6 in every 16, changing a nanosecond after a rising edge. The deck is run from any directory once the image is compiled::
 
     printf 'set num_threads=1\n' > $NELQA_COSIM_DIR/.spiceinit
     SPICE_USERINIT_DIR=$NELQA_COSIM_DIR ngspice -b benches/cosim_smoke.sp
 
-With the default parameters the hold ends on the falling edge after the eighth rising edge. From the next rising edge (41 ns) the accumulator steps by 512 raw units (1/8 LSB) a cycle, up for 10 cycles and down for 6, so its mean rises by 1 LSB in 32 cycles, and ``code`` follows it from the same edge. The estimator starts a cycle after the integral path, so its windows take their last samples at 169 and 297 ns, and ``valid`` follows 9 cycles later. Every window holds 20 positive signs of 32 (62.5%) and is kept. Its variance about the line is 19.36 in units of 1/256 LSB², which the estimator truncates to 19, and J = 19.36 · 2³ / 0.233 gives ``j_code`` 664. The mean code from 211 to 339 ns lies 1.031 LSB above that from 83 to 211 ns, 1 LSB from the accumulator and the rest from the ΣΔ residue, which differs at the ends of the two spans. The expected values below were worked out by hand from the RTL, and the simulated ones were printed by the deck at commit bc4c0b4 with the logic only and no transistors in the netlist.
+With the default parameters the hold ends on the falling edge after the eighth rising edge. From the next rising edge (41 ns) the accumulator steps by 512 raw units (1/8 LSB) a cycle, up for 10 cycles and down for 6, so its mean rises by 1 LSB in 32 cycles, and ``code`` follows it from the same edge. The estimator starts a cycle after the integral path, so its windows take their last samples at 169 and 297 ns, and ``valid`` follows 28 cycles later, once the window's three products have run on the multiplier. Every window holds 20 positive signs of 32 (62.5%) and is kept. Its variance about the line is 19.36 in units of 1/256 LSB², which the estimator truncates to 19, and J = 19.36 · 2³ / 0.233 gives ``j_code`` 664. The mean code from 211 to 339 ns lies 1.031 LSB above that from 83 to 211 ns, 1 LSB from the accumulator and the rest from the ΣΔ residue, which differs at the ends of the two spans. The expected values below were worked out by hand from the RTL, and the simulated ones were printed by the deck with the logic only and no transistors in the netlist, at commit bc4c0b4 and, for the valid pulses of the sequential multiplier, at the commit that brought it.
 
 ================================= ====================== ======================
 Quantity                          Expected               Simulated
@@ -88,12 +99,12 @@ Quantity                          Expected               Simulated
 pen and prst_n rise, fast fall    39.075 ns              39.076 ns
 code at 39, 203 and 399 ns        512, 512, 514          512, 512, 514
 Rise of mean code in 32 cycles    1.031 LSB              1.031 LSB
-valid pulses                      205.065, 333.065 ns    205.066, 333.066 ns
+valid pulses                      281.065, 409.065 ns    281.066, 409.066 ns
 variance, both windows            19                     19
 j_code, both windows              664                    664
 ================================= ====================== ======================
 
-The estimator's result reaches ``valid`` 9 cycles after a window's last sample, so in the settle run of the loop bench its one window ends with little to spare. A copy of the smoke deck with the settle run's parameters at tt (a hold of one cycle, ``K_START`` +2, ``K`` −5, pump code 7, 16-cycle windows and ``METER_AFTER`` 55 of 79 cycles) and ``bb`` held high, so that the gearing never reaches ``K``, was run by hand at commit 984f222. It raised ``valid`` at the 80th rising edge after the release (329.07 ns), which in the settle run lies half a cycle before its transient ends.
+With the parallel products of the estimator's first version, the result reached ``valid`` 9 cycles after a window's last sample, so in the settle run of the loop bench its one window ended with little to spare. A copy of the smoke deck with the settle run's parameters at tt (a hold of one cycle, ``K_START`` +2, ``K`` −5, pump code 7, 16-cycle windows and ``METER_AFTER`` 55 of 79 cycles) and ``bb`` held high, so that the gearing never reaches ``K``, was run by hand at commit 984f222. It raised ``valid`` at the 80th rising edge after the release (329.07 ns), which in the settle run lay half a cycle before its transient ends. The sequential multiplier puts ``valid`` 26 to 28 cycles after a 16-cycle window's last sample, so such a run completes a window only when the estimator starts at least 45 cycles before the transient ends (``METER_AFTER`` 34 of 79 in that case). Where the gearing reaches ``K`` early, as in the settle runs recorded so far, windows follow each other and every other one gives a result.
 
 The CPU time (user and system) of the 100 reference cycles at a 1.999 ps maximum step, about 203,000 time points, was measured with ``/usr/bin/time`` on this deck and on two variants of it, three runs each.
 

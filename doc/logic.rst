@@ -4,7 +4,8 @@ Loop logic
 The logic of NELQA runs on clk_ref at 250 MHz and closes the digital side of the loop. It brings the
 loop up from reset, finds the ring's band by counting fb, runs the integral path, flags lock and loss
 of lock from cycle slips, measures the jitter from the accumulator and trims the pump code and the
-integral step from that measurement. The top module is ``nelqa_logic`` in ``rtl/nelqa_logic.sv``.
+integral step from that measurement. It drives the segmented DAC through thermometer and binary lines
+decoded from the code. The top module is ``nelqa_logic`` in ``rtl/nelqa_logic.sv``.
 Every module is synthesisable SystemVerilog, every flip-flop has an asynchronous reset, and rtl/
 holds no initial block.
 
@@ -16,7 +17,9 @@ band_search   Binary band search and the one-band walk after a ratio change, bot
 fb_counter    Gray-coded fb edge counter in the fb domain, captured on the falling edge of clk
 lock_detect   Lock and loss of lock from the running difference of fb and reference edges
 integral      Accumulator with step ±2^k, bb retimed on the falling edge, first-order ΣΔ to the DAC
+dac_decoder   Binary code and DAC lines (fine, unit, replica), each in a flip-flop of its own
 jitter_meter  Variance of the accumulator about each segment's line, and J = Var / (2^k·β)
+multiplier    Sequential radix-4 multiplier shared by jitter_meter and trim
 trim          Conversion of J to σe, choice of pump code and k, trim_done and trim_at_limit
 registers     8-bit register port with the settings, overrides, status and the jitter estimate
 ============= ===============================================================================
@@ -24,38 +27,56 @@ registers     8-bit register port with the settings, overrides, status and the j
 Ports
 -----
 
-==================== ========= ===========================================================
-Port                 Direction Function
-==================== ========= ===========================================================
-clk                  in        clk_log from ref_rx, 250 MHz
-rst_n                in        Asynchronous reset, active low
-fb                   in        Divider output, counted in its own clock domain
-bb                   in        Bang-bang decision, 1 when fb lags, taken on the falling edge
-reg_write            in        Write strobe, sampled on the rising edge of clk
-reg_address[4:0]     in        Register address
-reg_write_data[7:0]  in        Write data
-reg_read_data[7:0]   out       Read data of the addressed register, combinational
-band[BAND_BITS-1:0]  out       Capacitor band of the ring
-code[9:0]            out       DAC code
-pcode[2:0]           out       Pump code, design β = 0.233·1.0545^pcode
-s[2:0]               out       Swallow count, ratio − 12
-pen                  out       Pump enable
-prst                 out       PFD held in reset
-fast                 out       Bias filter bypassed
-bias_enable          out       Bias on
-lock                 out       Lock flag
-loss_of_lock         out       Sticky loss-of-lock flag
-trim_done            out       First trim finished
-trim_at_limit        out       The trim's k was clipped to the floor or the top
-==================== ========= ===========================================================
+============================ ========= =====================================================
+Port                         Direction Function
+============================ ========= =====================================================
+clk                          in        clk_log from ref_rx, 250 MHz
+rst_n                        in        Asynchronous reset, active low
+fb                           in        Divider output, counted in its own clock domain
+bb                           in        Bang-bang decision, 1 when fb lags, taken on the
+                                       falling edge
+reg_write                    in        Write strobe, sampled on the rising edge of clk
+reg_address[4:0]             in        Register address
+reg_write_data[7:0]          in        Write data
+reg_read_data[7:0]           out       Read data of the addressed register, combinational
+band[BAND_BITS-1:0]          out       Capacitor band of the ring
+dac_fine[FINE_BITS-1:0]      out       DAC fine lines, bit j of the code (idac fine0 to fine4)
+dac_unit[UNITS-1:0]          out       DAC unit lines, thermometer: unit k is 1 when the code
+                                       is at least 2^FINE_BITS·(k + 1) (idac unit0 to unit30)
+dac_replica[UPPER_BITS-1:0]  out       Bits FINE_BITS and up of the code, one a line (idac
+                                       replica0 to replica4)
+pcode[2:0]                   out       Pump code, design β = 0.233·1.0545^pcode
+s[2:0]                       out       Swallow count, ratio − 12
+pen                          out       Pump enable
+prst                         out       PFD held in reset
+fast                         out       Bias filter bypassed
+bias_enable                  out       Bias on
+lock                         out       Lock flag
+loss_of_lock                 out       Sticky loss-of-lock flag
+trim_done                    out       First trim finished
+trim_at_limit                out       The trim's k was clipped to the floor or the top
+============================ ========= =====================================================
+
+UNITS is 2^(10 − FINE_BITS) − 1 and UPPER_BITS is 10 − FINE_BITS, so the default FINE_BITS of 5 gives
+5 fine lines, 31 unit lines and 5 replica lines. Every output to the analog blocks (band, the DAC
+lines, pcode, s, pen, prst, fast and bias_enable) comes from a flip-flop.
+
+DAC lines
+---------
+
+dac_decoder takes the next value of the code and decodes it into the line flip-flops on the same edge
+that loads the binary code register, so the lines move on the edge the accumulator moves and the
+integral path keeps its one cycle of delay. Each line has a flip-flop of its own. A change of one code
+therefore toggles at most one unit line, and no binary word of several bits can reach idac with skew.
+The binary code register is kept for the readback of CODE_NOW. The split between fine and unit lines is
+the parameter FINE_BITS, and the decoder and the ports follow it without change.
 
 Sequence
 --------
 
 After reset the sequencer holds the loop idle for one cycle and then runs through the states below.
-Every output that drives the analog blocks comes from a flip-flop, so it cannot glitch. The pump is
-off and the PFD held in reset in every state but acquisition and lock, which keeps the proportional
-path out of every fb count.
+The pump is off and the PFD held in reset in every state but acquisition and lock, which keeps the
+proportional path out of every fb count.
 
 =========== ==== ==== ==== =================================================== =========================
 State       pen  prst fast Action                                              Exit
@@ -63,10 +84,11 @@ State       pen  prst fast Action                                              E
 idle        0    1    0    Bias off, accumulator at mid-code                   run set
 bias        0    1    1    Bias on with its filter bypassed, 64 cycles         after 64 cycles
 search      0    1    0    Binary band search with the DAC at mid-code         search done
-acquire     1    0    0    Integral path from k = +2, halved at each sign      lock, loss, ratio change
-                           change down to k = −5, doubled at each cycle slip
-                           up to k = +2
-locked      1    0    0    Trim, then the background estimate                  loss, ratio change
+acquire     1    0    0    Integral path from k = +2, halved at each sign      lock, loss, time-out,
+                           change down to k = −5, doubled at each cycle slip   ratio change, band
+                           up to k = +2                                        override cleared
+locked      1    0    0    Trim, then the background estimate                  loss, ratio change, band
+                                                                               override cleared
 walk        0    1    0    One band at a time toward the new ratio's target    walk done
 =========== ==== ==== ==== =================================================== =========================
 
@@ -80,10 +102,31 @@ A loss of lock in acquisition or lock starts a new band search. A ratio change i
 lock starts a walk, and one during a search restarts the search. Clearing run returns the sequencer
 to idle from any state.
 
+Acquisition has a time-out of ACQUIRE_CYCLES (2048) cycles from entering it. A walk ends in a new
+acquisition, so it restarts the count. A loop that slips through every cycle keeps the bang-bang
+accumulator near mid-code and never reaches a DAC end, so without the time-out it could acquire for
+ever with the pump on. When the time-out passes, the sequencer raises ``expired`` for a cycle, which
+sets loss_of_lock as a loss does, and starts a new search.
+
+A count taken while the band is overridden measures the override, not the search's band. With the
+band override set, a search therefore gives way to acquisition on the overridden band at once, a walk
+likewise, and a transition that would start a search (the end of the bias wait, a loss, a time-out)
+starts acquisition instead. A ratio change with the override set starts acquisition again. Clearing
+the override starts a new search from acquisition or lock. A walk always starts from the band the
+search last chose, never from an override.
+
+Each search and walk carries a tag, a bit that the sequencer toggles when it starts one. band_search
+returns the tag with its done, and the sequencer accepts only a done whose tag matches. band_search
+also drops a search or walk as soon as the sequencer leaves the state that started it (its enable is
+low outside search and walk), so a run cleared and set again in mid-search cannot let the old
+search's done end the new one.
+
 Band search
 -----------
 
-Each step of the search sets a band, waits 8 cycles and counts fb over 64 reference cycles. The
+Each step of the search sets a band, waits 8 cycles and counts fb over 64 reference cycles. The band
+reaches the ring through an output flip-flop one cycle after band_search sets it, inside the 8 cycles
+of settling. The
 count is the difference of two captures of the Gray-coded counter, so an fb edge that meets the
 capture moves it by one count at most. A count of 66 or more means that the band is too fast at
 mid-code. The search is a binary search for the fastest band whose count is below 66: with a result
@@ -112,8 +155,12 @@ rising edge. The delay of the counter and of the clock trees must stay well unde
 this to hold. lock_detect keeps the running difference of fb edges and reference cycles. Lock is
 flagged after two consecutive 64-cycle windows with no change of the difference, once the last
 256-cycle block held 25 to 75% positive signs. Lock is lost when the difference moves two counts
-from its value at lock, or when the accumulator stays at either end for 64 cycles, which also ends
-an acquisition that cannot succeed. The loss sets the sticky flag loss_of_lock.
+from its value at lock, when it stays one count from that value for three cycles, or when the
+accumulator stays at either end for 64 cycles, which also ends an acquisition that cannot succeed. A
+capture that meets an fb edge moves the difference by one for a single cycle and undoes itself the
+next, so only an offset that holds is a slip. In lock the fb edge sits half a cycle from the capture,
+and an offset of one that holds three cycles needs a phase error near 2 ns. The loss sets the sticky
+flag loss_of_lock.
 
 Jitter measurement and trim
 ---------------------------
@@ -124,6 +171,22 @@ segment whose share of positive signs lies outside 25 to 75% is dropped, and the
 is the mean over the kept segments (a bit-serial division when some are dropped). Windows run from
 64 to 65,536 cycles and segments from 16 to 16,384. The output j_code is J = Var / (2^k·β) in units
 of 1/256 LSB, and kept gives the number of kept segments. A window with none kept gives no estimate.
+
+The integral path moves the accumulator by exactly 0 or ±2^k a cycle, so the meter keeps its sums in
+steps of 2^k and forms them by adding alone. With u the offset from the segment's first sample in
+steps, it keeps u, u², S1 = Σu, S2 = Σu² and W, the sum of the running S1, from which
+2·Σ i·u − (L − 1)·S1 = (L − 1)·S1 − 2·W. A segment in which the accumulator moved by anything else (a
+saturated accumulator, or k changed in mid-segment through the override) or strayed more than 2^19
+raw LSB from its first sample is dropped. The products that each segment needs once, S1² and the
+square of the trend term on its leading 24 bits, and the window's product with 1/β run on one
+sequential radix-4 multiplier (``multiplier``) that the trim shares, and the results are scaled back
+to raw units by shifts. They are the same numbers as the parallel products gave, bit for bit, on every
+regular segment. A product takes one cycle a nonzero digit of its smaller operand and two cycles more,
+so the result of a window of one 2048-cycle segment follows its last sample by about 40 cycles, and
+that of a 16-cycle window by 26 to 28. A segment's arithmetic waits while the one before it is still
+being worked, and a segment that ends in that time is lost and its window gives no result. Segments
+of 64 cycles or more, which are all the product uses, never lose one. Windows of a single 16-cycle
+segment, as the loop bench uses, give a result every other window.
 
 Once lock is flagged the presets hold (pump code 0, k = −5) and one window of 2048 cycles, in a
 single segment, is measured. trim converts J to σe with
@@ -139,8 +202,9 @@ and where that asks for k below the floor of −10, the pump code rises until th
 Where σe lies beyond the table's range, the end code (0 or 7) is taken without a flag, because it is
 the setting nearest the optimum and k still gives ζ ≥ 2 there. trim_at_limit is set only when k must
 be clipped, that is when even the top pump code cannot bring ζ to 2 at the floor (too little noise for
-the integral path to damp) or when k would lie above +2. The first trim ends about 2070 cycles (8.3 µs)
-after lock. In the background the meter then runs windows of 65,536 cycles in four segments at the
+the integral path to damp) or when k would lie above +2. The trim's products (J by the scale, σe by
+the referral, and σe by the gain of each code it tries) take their turns on the shared multiplier,
+about 12 cycles each. The first trim ends about 2130 cycles (8.5 µs) after lock. In the background the meter then runs windows of 65,536 cycles in four segments at the
 trimmed setting, and the setting follows when σe, referred to the preset code, moves by more than
 25% from the value it was set from.
 
@@ -168,8 +232,11 @@ Registers
 
 Writes take effect on the rising edge of clk with reg_write high. A write of an illegal value is
 refused, the setting in force is kept and an error flag is set. Error flags and loss_of_lock are
-sticky and are cleared by writing 1 to their bit of STATUS. Multi-byte values are read one byte at a
-time and are not captured together.
+sticky and are cleared by writing 1 to their bit of STATUS. The code override is written low byte
+first: a CODE_LOW write is held and changes nothing, and the CODE_HIGH write moves the override to the
+new value in one step, so the DAC never shows a code made of an old and a new byte. The DAC takes an
+override one cycle after the write. Multi-byte values are read one byte at a time and are not
+captured together.
 
 ======= ============== ====== ======== =========================================================
 Address Name           Access Reset    Content
@@ -178,12 +245,15 @@ Address Name           Access Reset    Content
 0x01    RATIO          rw     16       Ratio N, 12 to 16; another value sets the ratio error
 0x02    OVERRIDE       rw     0x00     [0] band, [1] code, [2] pump code, [3] k from the registers
 0x03    BAND           rw     0        Band override
-0x04    CODE_LOW       rw     0x00     DAC code override, bits 7 to 0
-0x05    CODE_HIGH      rw     0x02     DAC code override, bits 9 and 8
+0x04    CODE_LOW       rw     0x00     DAC code override, bits 7 to 0, held until CODE_HIGH is
+                                       written
+0x05    CODE_HIGH      rw     0x02     DAC code override, bits 9 and 8; the write sets the
+                                       override to these bits and CODE_LOW's
 0x06    PCODE          rw     0        Pump code override
 0x07    K              rw     −5       k override, two's complement, −12 to +2; another value
                                        sets the k error
-0x08    STATUS         r, w1c 0x00     [0] lock, [1] loss of lock, [2] trim_done, [3] trim_at_limit,
+0x08    STATUS         r, w1c 0x00     [0] lock, [1] loss of lock (a loss or the acquisition
+                                       time-out), [2] trim_done, [3] trim_at_limit,
                                        [4] ratio error, [5] k error, [6] value error
 0x09    STATE          r               Sequencer state: 0 idle, 1 bias, 2 search, 3 acquire,
                                        4 locked, 5 walk
@@ -203,19 +273,21 @@ beyond BAND_BITS, and a write to a read-only or unused address.
 Parameters
 ----------
 
-============ ============= ====================================================================
-Module       Parameter     Value and meaning
-============ ============= ====================================================================
-nelqa_logic  BAND_BITS     4, width of the band code
-sequencer    BIAS_CYCLES   64, length of the bias wait
-sequencer    K_START       +2, k at the start of acquisition
-sequencer    K_PRESET      −5, k at the end of the gearing and through the first trim window
-sequencer    STEP_CODES    256, DAC codes of about one band step
-band_search  SETTLE_CYCLES 8, cycles between a band change and its count
-band_search  THRESHOLD     66, count of a band too fast at mid-code
-band_search  UP_THRESHOLD  64, count at which a walk up stops
-trim         K_FLOOR       −10, lowest k, set by a drift of 10 °C a millisecond
-============ ============= ====================================================================
+============ ============== ====================================================================
+Module       Parameter      Value and meaning
+============ ============== ====================================================================
+nelqa_logic  BAND_BITS      4, width of the band code
+nelqa_logic  FINE_BITS      5, DAC fine lines, the other code bits go to unit lines
+sequencer    BIAS_CYCLES    64, length of the bias wait, fast high throughout
+sequencer    ACQUIRE_CYCLES 2048, acquisition time-out, counted from entering acquisition
+sequencer    K_START        +2, k at the start of acquisition
+sequencer    K_PRESET       −5, k at the end of the gearing and through the first trim window
+sequencer    STEP_CODES     256, DAC codes of about one band step
+band_search  SETTLE_CYCLES  8, cycles between a band change and its count
+band_search  THRESHOLD      66, count of a band too fast at mid-code
+band_search  UP_THRESHOLD   64, count at which a walk up stops
+trim         K_FLOOR        −10, lowest k, set by a drift of 10 °C a millisecond
+============ ============== ====================================================================
 
 Verification
 ------------

@@ -108,6 +108,7 @@ class Loop:
         self.differences = 0
         self.first_difference = None
         self.registers = registers
+        self.observed_handle = dut.observed._handle
         self.pump_before = int(dut.pump_on_while_counting.value)
         self.lines_before = int(dut.lines_off_code.value)
         self.register_differences = 0
@@ -153,11 +154,11 @@ class Loop:
         """One reference cycle: read the logic after its rising edge, run the plant, drive bb and fb."""
         await self.tick()
         self.cycles += 1
-        value = self.dut.observed.value
-        if not value.is_resolvable:
+        bits = self.observed_handle.get_signal_val_binstr()
+        if bits.strip("01"):
             self.word = None
             return None
-        word = value.to_unsigned()
+        word = int(bits, 2)
         self.word = word
         if self.shadow is not None:
             self.compare(word)

@@ -206,12 +206,21 @@ def _layout():
 LAYOUT = _layout()
 
 
-def twin_word(logic):
-    """The twin's registers packed as the harness packs the RTL's."""
-    word = 0
-    for position, mask, _, getter, _ in LAYOUT:
-        word |= (int(getter(logic)) & mask) << position
-    return word
+def _packer():
+    """One expression packing every register, compiled once, since a loop over the fields costs a
+    large share of a cycle of the logic bench."""
+    terms = []
+    for (position, mask, _, _, _), (_, _, _, _, twin_path) in zip(LAYOUT, FIELDS):
+        if twin_path == "multiplier.ready_product":
+            value = "(logic.multiplier.product if logic.multiplier.state == logic.multiplier.DONE else 0)"
+        else:
+            value = f"logic.{twin_path}"
+        terms.append(f"((int({value}) & {mask}) << {position})")
+    return eval("lambda logic: " + " | ".join(terms))
+
+
+twin_word = _packer()
+twin_word.__doc__ = "The twin's registers packed as the harness packs the RTL's."
 
 
 def first_difference(word, logic):
