@@ -1516,6 +1516,47 @@ Trim flagged a pump code that was only past its optimum
    tt, ss and ff, with peaking at most 0.87 dB and trim_us 8.26. At ss it read σe 2.16 to 2.97 ps and
    took pump code 7 at every ratio, against 1.46 to 1.53 ps in the model at the trimmed setting.
 
+Acquisition without end
+   The first 50 of the logic bench's random register sequences, run in the model alone through
+   model/logic.py of commit bda8d31, left 11 neither locked nor flagged after 6000 quiet cycles, most
+   at band 0 in acquisition. A band override set during the search made every count read the
+   overridden band, the search chose band 0, and once the override was cleared the loop slipped at
+   every cycle with the accumulator near mid-code, so the DAC-end rule never fired. Acquisition now
+   times out after 2048 cycles with loss_of_lock and a new search, a search or walk gives way to
+   acquisition while the band is overridden, and clearing the override starts a search, in the RTL and
+   model/logic.py alike. The 200 sequences of the logic bench then ended in lock or with a flag.
+
+A stale search ended the next one
+   With the sequencer taking any done, the case run_toggled_through_the_search (run cleared at each
+   offset into a search and set the next cycle) failed at offset 221: the old search's done arrived
+   two cycles into the new search, acquisition started, and band_search stepped the band and counted
+   for 40 cycles with the pump on. band_search now drops a search or walk as soon as the sequencer
+   leaves it, and each done carries the tag of the start it answers. All 81 offsets then ran their full
+   search.
+
+Pump on for a cycle of an abandoned count
+   In band_override_through_the_search the harness counted one cycle with the pump on while
+   band_search counted: the override moved the sequencer to acquisition, and band_search dropped the
+   search only on the next edge. band_search's busy is now gated by its enable, so a dropped search
+   stops counting in the cycle the sequencer leaves it, and the count is never used.
+
+Sequential meter behind 16-cycle segments
+   The first run of jitter_meter_tb on the shared multiplier failed 127 checks. The arithmetic of a
+   segment takes 15 to 25 cycles, so 16-cycle segments in windows of several lost segments and gave no
+   result. The other failures were inputs that no integral path makes (random jumps, steps of 8192 at
+   k = −3), which the meter now drops, since it forms its sums by adding steps of ±2^k. A segment that
+   ends while the one before still waits is now lost with its window, and the testbench runs walks,
+   with windows of several segments at 32 cycles or more. The product's segments are 2048 and 16,384
+   cycles long.
+
+Logic above a few thousand cells
+   The first version with the shared multiplier synthesised to 13,139 generic cells, 9,345 of them in
+   jitter_meter, where a loop that found the trend term's leading one added the shift inside the loop
+   (41 adders) and the saturated slope term was shifted on 118 bits. With one right shifter shared by
+   the slope terms, the window's mean and J, and the leading one found by halves, the logic gives
+   12,413 cells and 1,102 flip-flops against 38,026 and 1,491 with the parallel products. The raw-unit
+   datapath that keeps the results equal to the parallel meter's holds most of the rest.
+
 Loop model
 ----------
 

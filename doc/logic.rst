@@ -301,67 +301,109 @@ from the run of this revision.
 =================== =========================================================== =======
 Testbench           What it checks                                              Checks
 =================== =========================================================== =======
-integral_tb         Steps, saturation, retiming of bb, ΣΔ mean                  21892
-jitter_meter_tb     Variance about the line against a reference model, dropped  100488
-                    segments, the division, windows up to 2^16, both window
-                    floors
-band_search_tb      Search against counted bands at 4 and 5 band bits, walks    47705
-                    and lead steps
-lock_detect_tb      Gray count at the capture edge, lock timing, slips of one   11346
-                    and two counts, DAC end, lopsided signs
-registers_tb        Reads, writes, refused values, sticky flags                 297
-sequencer_tb        Bias wait, gearing and slips, walk loads and lead, reset    1776
-                    in each state
-trim_tb             Code and k against the loop equations, end codes beyond the 678
+integral_tb         Steps, saturation, retiming of bb, ΣΔ mean, code_next       43585
+jitter_meter_tb     Variance about the line against a reference model on walks, 116584
+                    dropped segments (lopsided, irregular steps, offsets beyond
+                    2^19), the division, windows up to 2^16, both window floors,
+                    a window with a lost segment
+multiplier_tb       Products of every operand length, cycles a digit, client 0  6011
+                    first, an abandoned request
+dac_decoder_tb      Every code up and down at 5, 4 and 3 fine bits, one unit    925500
+                    line a code step, random jumps, reset code
+band_search_tb      Search against counted bands at 4 and 5 band bits, walks    49756
+                    and lead steps, the abort and the tags
+lock_detect_tb      Gray count at the capture edge, lock timing, capture        11649
+                    errors, slips of one and two counts, DAC end, lopsided signs
+registers_tb        Reads, writes, refused values, sticky flags, the code       337
+                    override across a byte, band_released, the time-out flag
+sequencer_tb        Bias wait, gearing and slips, walk loads and lead, time-out 35638
+                    and its restart by a walk, the band override, stale dones,
+                    reset in each state
+trim_tb             Code and k against the loop equations, end codes beyond the 5002
                     table, the flag at the floor, background follow
-logic_reset_tb      Reset in every state, unknown outputs (0)                   9154
-loop_logic_tb       The loop bench's co-simulation top (Logic co-simulation)    398
+logic_reset_tb      Reset in every state, unknown outputs (0)                   9273
+loop_logic_tb       The loop bench's co-simulation top (Logic co-simulation),   765
+                    its DAC lines flipped and not
 =================== =========================================================== =======
+
+The sequential meter was also run beside the parallel one it replaces (jitter_meter.sv of commit
+bda8d31) on 236 random walks of 2^6 to 2^16 samples, in segments of 64 to 16,384, at k = −12 to −3
+and every pump code: the 268 windows that both completed read the same variance, j_code and kept.
 
 The cocotb bench in tests/cocotb/ runs the logic in Icarus and closes it around the loop model's
 plant (``model.loop.Plant``) with the committed parameters of ``model/corners/``, a period jitter
 of 0.77 ps a cycle unless a case says otherwise. The plant runs 1 ns after each rising edge of clk
 on the outputs that edge set, drives bb straight to the logic, and places the cycle's fb edges
 before and after the falling edge as the model's logic counts them, so the RTL and
-``model/logic.py`` see the same loop. In start_up and relock_every_ratio_pair the Python logic runs
-beside the RTL on the same decisions and fb edges, and every cycle's outputs must agree. The
-harness counts every cycle in which the pump is on while band_search counts. The table lists the
-run ``signoff sim signoff/nelqa.toml logic --corner tt -j 1`` at commit ec50cee (RTL in Icarus around
-the model, no transistor), which printed failures = 0, unknown_outputs = 0 and cpu_minutes = 1.54.
+``model/logic.py`` see the same loop. Where a case says so, the Python logic runs beside the RTL on
+the same decisions and fb edges, and every cycle's outputs must agree. The harness counts every cycle
+in which the pump is on while band_search counts and every cycle in which the DAC lines differ from
+the decoded binary code. The table lists the run ``signoff sim signoff/nelqa.toml logic --corner tt``
+at commit RUNCOMMIT (RTL in Icarus around the model, no transistor), which printed failures = 0,
+unknown_outputs = 0, random_sequence_misses = 0, twin_differences = 0 and cpu_minutes = RUNCPU.
 
 ============================ ======================================================== ============
 Case                         Result                                                   Checks
 ============================ ======================================================== ============
-start_up_tt, _ss, _ff        Within 10 ps after 458, 519 and 463 cycles, lock flag    12 each,
-                             after 612; trim done 2065 cycles after lock at pump      all passed
-                             codes 4, 7 and 1, k = −9, −8 and −10; σe read 1.75,
-                             2.25 and 1.47 ps against 1.82, 1.90 and 1.82 ps in the
-                             plant; trim_at_limit clear at every corner, at ss with
-                             the end code 7; the Python logic agreed with the RTL
-                             in every cycle
-relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 207 to    108, all
-                             533 cycles, the walk one band at a time, pump off in     passed
+start_up_tt, _ss, _ff        Within 10 ps after 430, 504 and 443 cycles, lock flag    13 each,
+                             after 612; trim done 2122 to 2124 cycles after lock at   all passed
+                             pump codes 2, 6 and 0, k = −9, −8 and −9; σe read 1.53,
+                             1.87 and 1.25 ps against 1.56, 1.66 and 1.53 ps in the
+                             plant; trim_at_limit clear; the Python logic agreed
+                             with the RTL in every cycle
+relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 213 to    109, all
+                             516 cycles, the walk one band at a time, pump off in     passed
                              every count, the Python logic in agreement
 temperature_ramp             70,000 cycles at 10 °C a millisecond after the trim:     16, all
-                             lock held, worst error 7.0 ps, pump code 3, k = −9,      passed
-                             background σe 1.44 ps against 1.49 ps in the plant
-calibration_cannot_succeed   No period jitter: σe read 0.06 ps, trim_at_limit set     10, all
+                             lock held, worst error 6.7 ps, pump code 0, k = −9,      passed
+                             background σe 1.36 ps against 1.41 ps in the plant
+calibration_cannot_succeed   No period jitter: σe read 0.03 ps, trim_at_limit set     10, all
                              (k = −10, pump code 7), lock held 3000 cycles            passed
-lock_one_millisecond         250,000 cycles of lock with no loss; a slip of one count 17, all
-                             is not flagged, a slip of two is, and the loop relocks;  passed
-                             the first window read 2.04 ps against 1.78 ps and took
-                             pump code 7, k = −8, trim_at_limit clear
+lock_one_millisecond         250,000 cycles (1 ms) of lock with no flag; slips of +1, 22, all
+                             −1 and +2 counts flagged after 6, 7 and 5 cycles, a      passed
+                             new search each time and lock again; the first window
+                             read 1.75 ps against 1.53 ps and took pump code 4,
+                             k = −8
+band_override_through_the_   Band 15 forced 100 cycles into the search: acquisition   9, all
+search                       on band 15 at once; override cleared 300 cycles later:   passed
+                             a new search, lock on band 3 after 547 cycles
+acquisition_time_out         Band 0 forced (ring far too fast): codes 444 to 508      9, all
+                             while slipping, loss_of_lock 2049 cycles into            passed
+                             acquisition, acquisition again on the band; lock 551
+                             cycles after the override was cleared
+run_toggled_through_the_     run cleared at 81 offsets from 0 to 288 cycles into a    328, all
+search                       search (every cycle from 215 to 225) and set the next    passed
+                             cycle: each new search ran its full 288 cycles, no band
+                             step and no count in acquisition
+code_override_across_a_byte  0x1ff to 0x200, back, 0x1ff to 0x300 and back to 0x2ff: 17, all
+                             CODE_LOW alone moved nothing, CODE_HIGH moved the code   passed
+                             in one step
 illegal_register_writes      Five ratios, four k values and five other values         64, all
                              refused and flagged, the setting and lock kept           passed
 reset_in_every_state         Reset in each of the six states, known outputs in        19, all
                              reset, lock after release                                passed
+random_register_sequences    200 sequences from reset, seeds 1 to 200: 3 to 10        no checks;
+                             random writes over 800 cycles, then run set and the      figures
+                             flags cleared, judged by lock, loss_of_lock or
+                             trim_at_limit within 6000 cycles; every module's
+                             registers compared with model/logic.py in every cycle
 ============================ ======================================================== ============
 
-The first window's estimate moves with the corner's own Ceq and γ (+19% at ss and −19% at ff
-against the plant with tables from tt) and scatters by about ±15% between windows at tt, so a plant
-near the top of the table's range (1.90 ps at ss, 1.78 ps in the tt case) reads beyond it and takes
-pump code 7, where the plant's own σe would have chosen code 6 at ss and code 4 in the tt case. The
-loop then runs off the jitter optimum, but k still gives ζ ≥ 2, so the flag stays clear.
+The random sequences print two figures that have no row: random_sequence_misses, the sequences that
+end neither in lock nor with a flag, and twin_differences, the sequences in which a register of
+model/logic.py differs from the RTL's. Each miss is listed with its seed, and each difference with
+its seed, its first register and the cycle. The register list is tests/cocotb/register_map.py, from
+which the harness builds its vector at build time. The twin's fb count is exact where the RTL
+captures Gray code, and the multiplier's product is compared when it is ready. The first 50 of these
+sequences, run in the model alone through model/logic.py of commit bda8d31, before the acquisition
+time-out, left 11 neither locked nor flagged.
+
+The first window's estimate moves with the corner's own Ceq and γ and scatters between windows, so
+in this run it read −2% at tt, +13% at ss and −18% at ff against the plant with tables from tt, and
++15% in the long tt case. The pump code chosen can then lie a code or two from the plant's optimum,
+and k still gives ζ ≥ 2 there, so the flag stays clear. The figures differ from those of the parallel
+meter's revision because every output to the analog blocks now comes from a flip-flop, which moves
+the band search and the plant's noise by a cycle, and the trim's products take about 57 cycles more.
 
 Open points
 -----------
@@ -371,6 +413,18 @@ the other corners comes from their own Ceq and γ, which the logic does not know
 chosen there can lie a few codes from the optimum. The error cannot be taken out through the lock
 code, because Ceq at mid-code itself differs by corner (2290 at tt, 2510 at ss, 2186 at ff in the
 committed fits). The temperature ramp runs for 280 µs (2.8 °C), one background window, rather than
-over the temperature range. A generic Yosys synthesis (``synth -flatten``) of this revision gives
-about 38,000 cells and 1500 flip-flops, most of them in the jitter meter's multipliers, which the
-OpenROAD flow will have to place and time.
+over the temperature range.
+
+The generic synthesis below (Yosys 0.69, TMPDIR=/tmp) gives 38,026 cells and 1,491 flip-flops for
+the logic with the parallel products of jitter_meter and trim (commit bda8d31), and 12,413 cells and
+1,102 flip-flops with the shared sequential multiplier, of which jitter_meter holds about 8,500 and
+the multiplier about 900::
+
+    yosys -p "read_slang -I rtl rtl/*.sv --top nelqa_logic; synth -top nelqa_logic; stat"
+
+That is above the few thousand cells aimed at. What remains in the meter is its datapath in raw
+units: the per-cycle sums (S2 of 42 bits, W of 41), the segment value and the window sum of 68 to 70
+bits, and the shifts by 2s, by the segment length and of the slope terms that keep every result equal
+to the parallel meter's. Serial arithmetic of the segment values would take far less, but a window of
+one 16-cycle segment, as the loop bench's settle run uses, would then give its result only after
+tens of cycles more. The OpenROAD flow has not been run on this revision.
