@@ -304,8 +304,8 @@ Testbench           What it checks                                              
 integral_tb         Steps, saturation, retiming of bb, ΣΔ mean, code_next       43585
 jitter_meter_tb     Variance about the line against a reference model on walks, 116584
                     dropped segments (lopsided, irregular steps, offsets beyond
-                    2^19), the division, windows up to 2^16, both window floors,
-                    a window with a lost segment
+                    2^19), the division, windows up to 2^16, both window
+                    floors, a window with a lost segment
 multiplier_tb       Products of every operand length, cycles a digit, client 0  6011
                     first, an abandoned request
 dac_decoder_tb      Every code up and down at 5, 4 and 3 fine bits, one unit    925500
@@ -313,7 +313,8 @@ dac_decoder_tb      Every code up and down at 5, 4 and 3 fine bits, one unit    
 band_search_tb      Search against counted bands at 4 and 5 band bits, walks    49756
                     and lead steps, the abort and the tags
 lock_detect_tb      Gray count at the capture edge, lock timing, capture        11649
-                    errors, slips of one and two counts, DAC end, lopsided signs
+                    errors, slips of one and two counts, DAC end, lopsided
+                    signs
 registers_tb        Reads, writes, refused values, sticky flags, the code       337
                     override across a byte, band_released, the time-out flag
 sequencer_tb        Bias wait, gearing and slips, walk loads and lead, time-out 35638
@@ -342,52 +343,51 @@ the decoded binary code. The table lists the run ``signoff sim signoff/nelqa.tom
 at commit RUNCOMMIT (RTL in Icarus around the model, no transistor), which printed failures = 0,
 unknown_outputs = 0, random_sequence_misses = 0, twin_differences = 0 and cpu_minutes = RUNCPU.
 
-============================ ======================================================== ============
-Case                         Result                                                   Checks
-============================ ======================================================== ============
-start_up_tt, _ss, _ff        Within 10 ps after 430, 504 and 443 cycles, lock flag    13 each,
-                             after 612; trim done 2122 to 2124 cycles after lock at   all passed
-                             pump codes 2, 6 and 0, k = −9, −8 and −9; σe read 1.53,
-                             1.87 and 1.25 ps against 1.56, 1.66 and 1.53 ps in the
-                             plant; trim_at_limit clear; the Python logic agreed
-                             with the RTL in every cycle
-relock_every_ratio_pair      All 20 ordered pairs relock within 10 ps after 213 to    109, all
-                             516 cycles, the walk one band at a time, pump off in     passed
-                             every count, the Python logic in agreement
-temperature_ramp             70,000 cycles at 10 °C a millisecond after the trim:     16, all
-                             lock held, worst error 6.7 ps, pump code 0, k = −9,      passed
-                             background σe 1.36 ps against 1.41 ps in the plant
-calibration_cannot_succeed   No period jitter: σe read 0.03 ps, trim_at_limit set     10, all
-                             (k = −10, pump code 7), lock held 3000 cycles            passed
-lock_one_millisecond         250,000 cycles (1 ms) of lock with no flag; slips of +1, 22, all
-                             −1 and +2 counts flagged after 6, 7 and 5 cycles, a      passed
-                             new search each time and lock again; the first window
-                             read 1.75 ps against 1.53 ps and took pump code 4,
-                             k = −8
-band_override_through_the_   Band 15 forced 100 cycles into the search: acquisition   9, all
-search                       on band 15 at once; override cleared 300 cycles later:   passed
-                             a new search, lock on band 3 after 547 cycles
-acquisition_time_out         Band 0 forced (ring far too fast): codes 444 to 508      9, all
-                             while slipping, loss_of_lock 2049 cycles into            passed
-                             acquisition, acquisition again on the band; lock 551
-                             cycles after the override was cleared
-run_toggled_through_the_     run cleared at 81 offsets from 0 to 288 cycles into a    328, all
-search                       search (every cycle from 215 to 225) and set the next    passed
-                             cycle: each new search ran its full 288 cycles, no band
-                             step and no count in acquisition
-code_override_across_a_byte  0x1ff to 0x200, back, 0x1ff to 0x300 and back to 0x2ff: 17, all
-                             CODE_LOW alone moved nothing, CODE_HIGH moved the code   passed
-                             in one step
-illegal_register_writes      Five ratios, four k values and five other values         64, all
-                             refused and flagged, the setting and lock kept           passed
-reset_in_every_state         Reset in each of the six states, known outputs in        19, all
-                             reset, lock after release                                passed
-random_register_sequences    200 sequences from reset, seeds 1 to 200: 3 to 10        no checks;
-                             random writes over 800 cycles, then run set and the      figures
-                             flags cleared, judged by lock, loss_of_lock or
-                             trim_at_limit within 6000 cycles; every module's
-                             registers compared with model/logic.py in every cycle
-============================ ======================================================== ============
+================================ ======================================================== ============
+Case                             Result                                                   Checks
+================================ ======================================================== ============
+start_up_tt, _ss, _ff            Within 10 ps after 430, 504 and 443 cycles, lock flag    13 each, all
+                                 after 612; trim done 2122 to 2124 cycles after lock at   passed
+                                 pump codes 2, 6 and 0, k = −9, −8 and −9; σe read 1.53,
+                                 1.87 and 1.25 ps against 1.56, 1.66 and 1.53 ps in the
+                                 plant; trim_at_limit clear; the Python logic agreed with
+                                 the RTL in every cycle
+relock_every_ratio_pair          All 20 ordered pairs relock within 10 ps after 213 to    109, all
+                                 516 cycles, the walk one band at a time, pump off in     passed
+                                 every count, the Python logic in agreement
+temperature_ramp                 70,000 cycles at 10 °C a millisecond after the trim:     16, all
+                                 lock held, worst error 6.7 ps, pump code 0, k = −9,      passed
+                                 background σe 1.36 ps against 1.41 ps in the plant
+calibration_cannot_succeed       No period jitter: σe read 0.03 ps, trim_at_limit set (k  10, all
+                                 = −10, pump code 7), lock held 3000 cycles               passed
+lock_one_millisecond             250,000 cycles (1 ms) of lock with no flag; slips of +1, 22, all
+                                 −1 and +2 counts flagged after 6, 7 and 5 cycles, a new  passed
+                                 search each time and lock again; the first window read
+                                 1.75 ps against 1.53 ps and took pump code 4, k = −8
+band_override_through_the_search Band 15 forced 100 cycles into the search: acquisition   9, all
+                                 on band 15 at once; override cleared 300 cycles later: a passed
+                                 new search, lock on band 3 after 547 cycles
+acquisition_time_out             Band 0 forced (ring far too fast): codes 444 to 508      9, all
+                                 while slipping, loss_of_lock 2049 cycles into            passed
+                                 acquisition, acquisition again on the band; lock 551
+                                 cycles after the override was cleared
+run_toggled_through_the_search   run cleared at 81 offsets from 0 to 288 cycles into a    328, all
+                                 search (every cycle from 215 to 225) and set the next    passed
+                                 cycle: each new search ran its full 288 cycles, no band
+                                 step and no count in acquisition
+code_override_across_a_byte      0x1ff to 0x200 and back, 0x1ff to 0x300 and 0x300 to     17, all
+                                 0x2ff: CODE_LOW alone moved nothing, CODE_HIGH moved the passed
+                                 code in one step
+illegal_register_writes          Five ratios, four k values and five other values refused 64, all
+                                 and flagged, the setting and lock kept                   passed
+reset_in_every_state             Reset in each of the six states, known outputs in reset, 19, all
+                                 lock after release                                       passed
+random_register_sequences        200 sequences from reset, seeds 1 to 200: 3 to 10 random figures, no
+                                 writes over 800 cycles, then run set and the flags       checks
+                                 cleared, judged by lock, loss_of_lock or trim_at_limit
+                                 within 6000 cycles; every module's registers compared
+                                 with model/logic.py in every cycle
+================================ ======================================================== ============
 
 The random sequences print two figures that have no row: random_sequence_misses, the sequences that
 end neither in lock nor with a flag, and twin_differences, the sequences in which a register of
