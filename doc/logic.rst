@@ -278,7 +278,8 @@ Module       Parameter      Value and meaning
 ============ ============== ====================================================================
 nelqa_logic  BAND_BITS      4, width of the band code
 nelqa_logic  FINE_BITS      5, DAC fine lines, the other code bits go to unit lines
-sequencer    BIAS_CYCLES    64, length of the bias wait, fast high throughout
+nelqa_logic  BIAS_CYCLES    64, length of the bias wait, fast high throughout, passed to the
+                            sequencer
 sequencer    ACQUIRE_CYCLES 2048, acquisition time-out, counted from entering acquisition
 sequencer    K_START        +2, k at the start of acquisition
 sequencer    K_PRESET       −5, k at the end of the gearing and through the first trim window
@@ -317,9 +318,9 @@ lock_detect_tb      Gray count at the capture edge, lock timing, capture        
                     signs
 registers_tb        Reads, writes, refused values, sticky flags, the code       337
                     override across a byte, band_released, the time-out flag
-sequencer_tb        Bias wait, gearing and slips, walk loads and lead, time-out 35638
-                    and its restart by a walk, the band override, stale dones,
-                    reset in each state
+sequencer_tb        Bias wait of 64 and of 300 cycles, gearing and slips, walk  36599
+                    loads and lead, time-out and its restart by a walk, the
+                    band override, stale dones, reset in each state
 trim_tb             Code and k against the loop equations, end codes beyond the 5002
                     table, the flag at the floor, background follow
 logic_reset_tb      Reset in every state, unknown outputs (0)                   9273

@@ -2,8 +2,8 @@
 
 Every module keeps the registers of its RTL and computes their next values from the present ones
 at the rising edge of clk_ref, so a signal takes as many cycles here as in the RTL. Two parts are
-functional: the fb counter counts exactly, with no Gray capture error, and the jitter meter forms
-its window in one step and raises valid after the RTL's pipeline latency.
+functional: the fb counter counts exactly, with no Gray capture error, and the multiplier forms its
+product in one step and holds it ready after as many cycles as the RTL takes.
 """
 
 import re
@@ -956,11 +956,11 @@ class Logic:
     fb edges reach the logic as a running count captured at each falling edge.
     """
 
-    def __init__(self, band_bits=4, tables=None, fine_bits=5):
+    def __init__(self, band_bits=4, tables=None, fine_bits=5, bias_cycles=64):
         self.band_bits = band_bits
         self.tables = tables or TrimTables.load()
         self.registers = Registers(band_bits)
-        self.sequencer = Sequencer()
+        self.sequencer = Sequencer(bias_cycles=bias_cycles)
         self.search = BandSearch(band_bits)
         self.lock_detect = LockDetect()
         self.integral = Integral()

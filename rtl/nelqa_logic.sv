@@ -1,10 +1,11 @@
 `timescale 1ps/1ps
 
 module nelqa_logic #(
-  parameter int BAND_BITS = 4,
-  parameter int FINE_BITS = 5,
-  localparam int UNITS      = (1 << (10 - FINE_BITS)) - 1,
-  localparam int UPPER_BITS = 10 - FINE_BITS
+  parameter int  BAND_BITS   = 4,
+  parameter int  FINE_BITS   = 5,
+  parameter int  BIAS_CYCLES = 64,
+  localparam int UNITS       = (1 << (10 - FINE_BITS)) - 1,
+  localparam int UPPER_BITS  = 10 - FINE_BITS
 ) (
   input  logic                 clk,
   input  logic                 rst_n,
@@ -190,7 +191,7 @@ module nelqa_logic #(
     .value_error       (value_error)
   );
 
-  sequencer sequencer (
+  sequencer #(.BIAS_CYCLES(BIAS_CYCLES)) sequencer (
     .clk             (clk),
     .rst_n           (rst_n),
     .run             (run),

@@ -256,6 +256,15 @@ def trim_edge(trim, multiplier, j_code, valid):
     multiplier.posedge(0, (0, 0), request, operands)
 
 
+def test_a_longer_bias_wait_holds_fast_for_its_length():
+    logic = Logic(bias_cycles=200)
+    fast = 0
+    for _ in range(260):
+        fast += logic.posedge().fast
+        logic.negedge(0, 0)
+    assert fast == 200 and logic.sequencer.state == SEARCH
+
+
 def first_trim(sigma_fs):
     tables = TrimTables.load()
     trim = Trim(tables)

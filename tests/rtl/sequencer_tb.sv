@@ -37,6 +37,24 @@ module sequencer_tb;
 
   sequencer dut (.*);
 
+  // a longer bias wait, as the DAC may need
+  logic [2:0] long_state;
+  logic       long_fast;
+  int         long_fast_cycles = 0;
+
+  sequencer #(.BIAS_CYCLES(300)) long_wait (
+    .clk (clk), .rst_n (rst_n), .run (run), .ratio_changed (1'b0), .ratio_up (1'b0), .override_band (1'b0),
+    .band_released (1'b0), .sign (1'b0), .slip (1'b0), .code (10'd512), .search_done (1'b0), .done_tag (1'b0),
+    .reload (1'b0), .lock (1'b0), .loss (1'b0), .state (long_state), .pen (), .prst (), .fast (long_fast),
+    .bias_enable (), .start_search (), .start_walk (), .search_enable (), .search_tag (), .walk_up (), .lead (),
+    .integral_enable (), .integral_load (), .lock_enable (), .trim_active (), .expired (), .k ()
+  );
+
+  always @(posedge clk) begin
+    #150;
+    if (rst_n && long_fast) long_fast_cycles++;
+  end
+
   always #(PERIOD / 2) clk = !clk;
 
   task automatic check(input bit ok, input string what);
@@ -166,6 +184,9 @@ module sequencer_tb;
     cycles(80);
     check(fast_cycles == 64, $sformatf("fast high for %0d cycles", fast_cycles));
     check(state == SEARCH && searches == 1 && integral_load && !pen, "search started once");
+    cycles(240);
+    check(long_fast_cycles == 300 && long_state == SEARCH,
+          $sformatf("bias wait of 300: fast high for %0d cycles, state %0d", long_fast_cycles, long_state));
 
     // acquisition, step gearing from +2 down to the preset
     pulse_done();
