@@ -271,8 +271,8 @@ module jitter_meter #(
   assign term_left    = term_over ? {68{1'b1}} : 68'(trend_square) << (2 * term_half[4:0]);
   assign term_value   = term_half < 0 ? shifted : term_left;
 
-  // one right shifter for the slope terms, the window's mean and J; a term at or above 1 is
-  // tested for saturation through it
+  // one right shifter for the slope terms, the window's mean and J; a term shifted left is tested
+  // for saturation through it
   always_comb begin
     case (state)
       TREND, SLOPE2, SLOPE3: begin
