@@ -1554,7 +1554,7 @@ Logic above a few thousand cells
    jitter_meter, where a loop that found the trend term's leading one added the shift inside the loop
    (41 adders) and the saturated slope term was shifted on 118 bits. With one right shifter shared by
    the slope terms, the window's mean and J, and the leading one found by halves, the logic gives
-   12,413 cells and 1,102 flip-flops against 38,026 and 1,491 with the parallel products. The raw-unit
+   12,435 cells and 1,102 flip-flops against 38,026 and 1,491 with the parallel products. The raw-unit
    datapath that keeps the results equal to the parallel meter's holds most of the rest.
 
 Loop model

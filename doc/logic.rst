@@ -417,7 +417,7 @@ committed fits). The temperature ramp runs for 280 µs (2.8 °C), one background
 over the temperature range.
 
 The generic synthesis below (Yosys 0.69, TMPDIR=/tmp) gives 38,026 cells and 1,491 flip-flops for
-the logic with the parallel products of jitter_meter and trim (commit bda8d31), and 12,413 cells and
+the logic with the parallel products of jitter_meter and trim (commit bda8d31), and 12,435 cells and
 1,102 flip-flops with the shared sequential multiplier, of which jitter_meter holds about 8,500 and
 the multiplier about 900::
 
