@@ -106,7 +106,7 @@ j_code, both windows              664                    664
 
 With the parallel products of the estimator's first version, the result reached ``valid`` 9 cycles after a window's last sample, so in the settle run of the loop bench its one window ended with little to spare. A copy of the smoke deck with the settle run's parameters at tt (a hold of one cycle, ``K_START`` +2, ``K`` −5, pump code 7, 16-cycle windows and ``METER_AFTER`` 55 of 79 cycles) and ``bb`` held high, so that the gearing never reaches ``K``, was run by hand at commit 984f222. It raised ``valid`` at the 80th rising edge after the release (329.07 ns), which in the settle run lay half a cycle before its transient ends. The sequential multiplier puts ``valid`` 26 to 28 cycles after a 16-cycle window's last sample, so such a run completes a window only when the estimator starts at least 45 cycles before the transient ends (``METER_AFTER`` 34 of 79 in that case). Where the gearing reaches ``K`` early, as in the settle runs recorded so far, windows follow each other and every other one gives a result.
 
-The CPU time (user and system) of the 100 reference cycles at a 1.999 ps maximum step, about 203,000 time points, was measured with ``/usr/bin/time`` on this deck and on two variants of it, three runs each.
+The CPU time (user and system) of 100 reference cycles at a 1.999 ps maximum step, about 203,000 time points, was measured with ``/usr/bin/time`` on the deck as it stood before the DAC lines and the multiplier (100 cycles, 84 outputs) and on two variants of it, three runs each. It has not been measured again on the present deck.
 
 ========================================== ==============
 Deck                                       CPU time
