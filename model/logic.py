@@ -2,8 +2,8 @@
 
 Every module keeps the registers of its RTL and computes their next values from the present ones
 at the rising edge of clk_ref, so a signal takes as many cycles here as in the RTL. Two parts are
-functional: the fb counter counts exactly, with no Gray capture error, and the jitter meter forms
-its window in one step and raises valid after the RTL's pipeline latency.
+functional: the fb counter counts exactly, with no Gray capture error, and the multiplier forms its
+product in one step and holds it ready after as many cycles as the RTL takes.
 """
 
 import re
@@ -33,9 +33,7 @@ SIGMA_LOW, SIGMA_MIDDLE, SIGMA_HIGH = range(15, 18)
 # 1/beta in Q3.12, beta = 0.233 * 1.0545^pcode, as jitter_meter.sv holds it
 INVERSE_BETA = (17579, 16671, 15809, 14992, 14217, 13483, 12786, 12125)
 
-# cycles from the rising edge that takes a window's last sample to the one that raises valid
-METER_LATENCY = 9
-METER_DIVISION = 39
+QUOTIENT_BITS = 39
 
 
 class LogicError(ModelError):
@@ -91,18 +89,22 @@ class Registers:
         self.ratio = 16
         self.ratio_changed = 0
         self.ratio_up = 0
+        self.band_released = 0
         self.override_band = self.override_code = self.override_pcode = self.override_k = 0
         self.band_value = 0
         self.code_value = 512
+        self.code_low = 0
         self.pcode_value = 0
         self.k_value = -5
         self.loss_of_lock = 0
         self.ratio_error = self.k_error = self.value_error = 0
 
-    def posedge(self, write, loss):
+    def posedge(self, write, loss, expired=0):
         """write is (address, data) or None."""
+        lost = int(bool(loss or expired))
         self.ratio_changed = 0
-        if loss:
+        self.band_released = 0
+        if lost:
             self.loss_of_lock = 1
         if write is None:
             return
@@ -124,6 +126,7 @@ class Registers:
             if data >> 4:
                 self.value_error = 1
             else:
+                self.band_released = int(self.override_band and not data & 1)
                 self.override_band, self.override_code = data & 1, (data >> 1) & 1
                 self.override_pcode, self.override_k = (data >> 2) & 1, (data >> 3) & 1
         elif address == BAND:
@@ -132,12 +135,12 @@ class Registers:
             else:
                 self.band_value = data
         elif address == CODE_LOW:
-            self.code_value = (self.code_value & 0x300) | data
+            self.code_low = data
         elif address == CODE_HIGH:
             if data >> 2:
                 self.value_error = 1
             else:
-                self.code_value = (self.code_value & 0xFF) | (data << 8)
+                self.code_value = (data << 8) | self.code_low
         elif address == PCODE:
             if data >> 3:
                 self.value_error = 1
@@ -151,7 +154,7 @@ class Registers:
                 self.k_value = signed5(data)
         elif address == STATUS:
             if data & 0x02:
-                self.loss_of_lock = loss
+                self.loss_of_lock = lost
             if data & 0x10:
                 self.ratio_error = 0
             if data & 0x20:
@@ -163,8 +166,9 @@ class Registers:
 
 
 class Sequencer:
-    def __init__(self, bias_cycles=64, k_start=2, k_preset=-5, step_codes=256):
+    def __init__(self, bias_cycles=64, acquire_cycles=2048, k_start=2, k_preset=-5, step_codes=256):
         self.bias_cycles = bias_cycles
+        self.acquire_cycles = acquire_cycles
         self.k_start = k_start
         self.k_preset = k_preset
         self.step_codes = step_codes
@@ -178,41 +182,60 @@ class Sequencer:
         self.bias_enable = 0
         self.start_search = 0
         self.start_walk = 0
+        self.search_enable = 0
+        self.search_tag = 0
         self.walk_up = 0
         self.lead = 0
         self.integral_enable = 0
         self.integral_load = 1
         self.lock_enable = 0
         self.trim_active = 0
+        self.expired = 0
         self.k = k_start
 
-    def next_state(self, run, ratio_changed, search_done, lock, loss):
+    def timed_out(self):
+        return int(self.state == ACQUIRE and self.timer == self.acquire_cycles - 1)
+
+    def next_state(self, run, ratio_changed, override_band, band_released, found, lock, loss):
         state = self.state
+        search_or_acquire = ACQUIRE if override_band else SEARCH
         if not run:
             return IDLE
         if state == IDLE:
             return BIAS
         if state == BIAS:
-            return SEARCH if self.timer == self.bias_cycles - 1 else BIAS
+            return search_or_acquire if self.timer == self.bias_cycles - 1 else BIAS
         if state == SEARCH:
-            return ACQUIRE if search_done and not ratio_changed else SEARCH
-        if state == ACQUIRE:
-            return SEARCH if loss else WALK if ratio_changed else LOCKED if lock else ACQUIRE
-        if state == LOCKED:
-            return SEARCH if loss else WALK if ratio_changed else LOCKED
+            return ACQUIRE if override_band or (found and not ratio_changed) else SEARCH
+        if state in (ACQUIRE, LOCKED):
+            if loss or self.timed_out():
+                return search_or_acquire
+            if band_released:
+                return SEARCH
+            if ratio_changed:
+                return ACQUIRE if override_band else WALK
+            return LOCKED if lock else state
         if state == WALK:
-            return ACQUIRE if self.walk_end and not ratio_changed else WALK
+            return ACQUIRE if override_band or (self.walk_end and not ratio_changed) else WALK
         return IDLE
 
-    def posedge(self, run, ratio_changed, ratio_up, sign, slip, code, search_done, reload, lock, loss):
-        state, following = self.state, self.next_state(run, ratio_changed, search_done, lock, loss)
+    def posedge(self, run, ratio_changed, ratio_up, override_band, band_released, sign, slip, code, search_done,
+                done_tag, reload, lock, loss):
+        state = self.state
+        found = int(search_done and done_tag == self.search_tag)
+        timed_out = self.timed_out()
+        following = self.next_state(run, ratio_changed, override_band, band_released, found, lock, loss)
         toward = code <= 512 if ratio_up else code >= 512
         far = code > 512 + self.step_codes if ratio_up else code < 512 - self.step_codes
+        restart = state in (ACQUIRE, LOCKED) and override_band and ratio_changed
         walk_start = following == WALK and (state != WALK or ratio_changed)
+        search_start = following == SEARCH and (state != SEARCH or ratio_changed)
+        acquire_start = following == ACQUIRE and (state != ACQUIRE or timed_out or loss or restart)
+        relaunch = acquire_start and state in (ACQUIRE, LOCKED)
         running = following in (ACQUIRE, LOCKED)
 
         k = self.k
-        if following == ACQUIRE and state != ACQUIRE:
+        if acquire_start:
             k = self.k_start
         elif following == LOCKED:
             k = self.k_preset
@@ -228,21 +251,26 @@ class Sequencer:
         else:
             load = 0
 
-        self.timer = self.timer + 1 if state == BIAS and following == BIAS else 0
+        counting = following == state and state in (BIAS, ACQUIRE) and not acquire_start
+        self.timer = self.timer + 1 if counting else 0
+        self.expired = int(timed_out and run)
         self.sign_before = sign
         self.pen = int(running)
         self.prst = int(not running)
         self.fast = int(following == BIAS)
         self.bias_enable = int(following != IDLE)
-        self.lock_enable = int(running)
+        self.lock_enable = int(running and not relaunch)
         self.trim_active = int(following == LOCKED)
         self.integral_enable = int(running)
-        self.start_search = int(following == SEARCH and (state != SEARCH or ratio_changed))
+        self.start_search = int(search_start)
         self.start_walk = int(walk_start)
+        self.search_enable = int(following in (SEARCH, WALK))
+        if search_start or walk_start:
+            self.search_tag ^= 1
         if walk_start:
             self.walk_up = int(ratio_up)
             self.lead = 0 if toward else 2 if far else 1
-        self.walk_end = int(state == WALK and search_done and not ratio_changed)
+        self.walk_end = int(state == WALK and found and not ratio_changed)
         self.integral_load = load
         self.k = k
         self.state = following
@@ -268,25 +296,30 @@ class BandSearch:
         self.steps = 0
         self.reload = 0
         self.done = 0
+        self.done_tag = 0
 
     @property
     def busy(self):
         return self.state != self.IDLE
 
-    def posedge(self, start, walk, walk_up, lead, band_from, fb_count):
+    def posedge(self, enable, start, walk, walk_up, lead, tag, band_from, fb_count):
         mask = self.slowest
         measured = (fb_count - self.start_count) & COUNT_MASK
         fast = measured >= self.threshold
         result_next = (self.result + (1 << self.bit_index) if fast else self.result) & mask
         self.done = 0
         self.reload = 0
-        if start:
+        if not enable:
+            self.state = self.IDLE
+            self.timer = 0
+        elif start:
             self.state = self.SETTLE
             self.walking = 0
             self.bit_index = self.band_bits - 1
             self.result = 0
             self.band = (1 << (self.band_bits - 1)) - 1
             self.timer = 0
+            self.done_tag = tag
         elif walk:
             self.state = self.SETTLE if lead == 0 else self.LEAD
             self.walking = 1
@@ -294,6 +327,7 @@ class BandSearch:
             self.steps = lead
             self.band = band_from
             self.timer = 0
+            self.done_tag = tag
         elif self.state == self.LEAD:
             steps = self.steps
             self.steps = (steps - 1) & 3
@@ -352,6 +386,7 @@ class LockDetect:
         self.share_ok = 0
         self.end_cycles = 0
         self.locked_difference = 0
+        self.offset_cycles = 0
         self.lock = 0
         self.loss = 0
 
@@ -398,16 +433,25 @@ class LockDetect:
         elif end_cycles != 63:
             self.end_cycles = end_cycles + 1
 
+        # a capture error undoes itself the next cycle, an offset of one held three cycles is a slip
+        offset = drift in (1, -1)
+        offset_cycles = self.offset_cycles
+        if not self.lock or not offset:
+            self.offset_cycles = 0
+        elif offset_cycles != 3:
+            self.offset_cycles = offset_cycles + 1
+
         if not self.lock:
             if self.stable == 2 and share_ok and not changed:
                 self.lock = 1
                 self.locked_difference = difference_next
             if at_end and end_cycles == 63:
                 loss = 1
-        elif drift >= 2 or drift <= -2 or (at_end and end_cycles == 63):
+        elif drift >= 2 or drift <= -2 or (offset and offset_cycles == 2) or (at_end and end_cycles == 63):
             self.lock = 0
             loss = 1
             stable = 0
+            self.offset_cycles = 0
         self.stable = stable
         self.loss = loss
 
@@ -446,9 +490,30 @@ class Integral:
         self.acc_reg = following
         self.residue = residue_sum & ((1 << FRACTION_BITS) - 1)
         self.code_reg = (1 << CODE_BITS) - 1 if code_sum >> CODE_BITS else code_sum
+        return self.code_reg
 
     def negedge(self, bb):
         self.bb_late = int(bb)
+
+
+class DacDecoder:
+    """dac_decoder.sv: the binary code and each DAC line in a flip-flop of its own."""
+
+    def __init__(self, fine_bits=5, code_bits=CODE_BITS, reset_code=MID_CODE >> FRACTION_BITS):
+        self.fine_bits = fine_bits
+        self.code_bits = code_bits
+        self.units = (1 << (code_bits - fine_bits)) - 1
+        self.load(reset_code)
+
+    def load(self, code):
+        self.code = code
+        self.fine = code & ((1 << self.fine_bits) - 1)
+        upper = code >> self.fine_bits
+        self.unit = (1 << upper) - 1
+        self.replica = upper
+
+    def posedge(self, code_next):
+        self.load(code_next)
 
 
 def segment_value(samples):
@@ -494,47 +559,266 @@ def window_result(samples, signs, segment_bits, k, pcode):
     return (fine >> 16) & ((1 << 24) - 1), j_code, kept, divided
 
 
-class JitterMeter:
+class Multiplier:
+    """multiplier.sv: radix 4 from the top nonzero digit, client 0 first, the product held while asked for."""
+
+    IDLE, RUN, DONE = range(3)
+
     def __init__(self):
-        self.window_bits = 6
+        self.state = self.IDLE
+        self.owner = 0
+        self.a = 0
+        self.b = 0
+        self.index = 0
+        self.product = 0
+
+    @property
+    def ready0(self):
+        return int(self.state == self.DONE and self.owner == 0)
+
+    @property
+    def ready1(self):
+        return int(self.state == self.DONE and self.owner == 1)
+
+    def posedge(self, request0, operands0, request1, operands1):
+        requested = request1 if self.owner else request0
+        if self.state == self.IDLE:
+            if request0 or request1:
+                self.state = self.RUN
+                self.owner = 0 if request0 else 1
+                self.a, self.b = operands0 if request0 else operands1
+                self.index = max(self.b.bit_length() - 1, 0) // 2
+                self.product = 0
+        elif self.state == self.RUN:
+            index = self.index
+            self.index = (index - 1) % 16
+            if not requested:
+                self.state = self.IDLE
+            elif index == 0:
+                self.state = self.DONE
+                self.product = self.a * self.b
+        elif not requested:
+            self.state = self.IDLE
+
+
+def magnitude(value, bits):
+    return abs(value) % (1 << bits)
+
+
+class JitterMeter:
+    """jitter_meter.sv register for register, with the datapath of its segment arithmetic in integers."""
+
+    IDLE, SQUARE, TREND, SLOPE2, SLOPE3, VALUE, FINE, DIVIDE, SCALE = range(9)
+
+    def __init__(self, min_window_log2=6):
+        self.min_window_log2 = min_window_log2
+        self.started = 0
+        self.window_bits = min_window_log2
         self.segment_bits = 4
         self.k_held = 0
         self.pcode_held = 0
-        self.samples = []
-        self.signs = []
-        self.pending = None
+        self.count = 0
+        self.acc_before = 0
+        self.u = 0
+        self.square = 0
+        self.sum1 = 0
+        self.sum2 = 0
+        self.running = 0
+        self.ones = 0
+        self.regular_so_far = 0
+        self.window_whole = 0
+        self.state = self.IDLE
+        self.multiply = 0
+        self.job_full = 0
+        self.job_sum1 = 0
+        self.job_sum2 = 0
+        self.job_trend = 0
+        self.job_keep = 0
+        self.job_first = 0
+        self.job_last = 0
+        self.job_whole = 0
+        self.term = 0
+        self.value = 0
+        self.window_sum = 0
+        self.kept_count = 0
+        self.divide_step = 0
+        self.remainder = 0
+        self.quotient = 0
         self.variance = 0
         self.j_code = 0
         self.kept = 0
         self.valid = 0
         self.done_count = 0
 
-    def posedge(self, enable, acc, sign, k, pcode, window_log2, segment_log2):
-        self.valid = 0
-        if not enable:
-            window = min(max(window_log2, 6), 16)
+    @property
+    def shift(self):
+        return 0 if self.k_held < -12 else 14 if self.k_held > 2 else self.k_held + 12
+
+    def trend_terms(self):
+        """(short, exponent): raw C squared on its leading 24 bits is short^2 * 4^exponent."""
+        shift = self.shift
+        top = self.job_trend.bit_length() - 1
+        raw_top = top + shift if top >= 1 else 0
+        raw_shift = (raw_top - 23) & 0x1F if raw_top > 23 else 0
+        short_shift = raw_shift - shift if raw_shift > shift else 0
+        exponent = max(raw_shift, shift)
+        return (self.job_trend >> short_shift) & 0xFFFFFF, exponent
+
+    def operands(self):
+        if self.state == self.SQUARE:
+            return self.job_sum1, self.job_sum1
+        if self.state in (self.TREND, self.SLOPE2, self.SLOPE3):
+            short, _ = self.trend_terms()
+            return 3 * short, short
+        return self.quotient, INVERSE_BETA[self.pcode_held]
+
+    def term_value(self, product):
+        _, exponent = self.trend_terms()
+        shift = 2 * (exponent - self.term * self.segment_bits)
+        square = product & ((1 << 50) - 1)
+        if shift < 0:
+            return square >> -shift
+        raised = square << shift
+        return (1 << 68) - 1 if raised >> 68 else raised
+
+    def posedge(self, enable, acc, sign, k, pcode, window_log2, segment_log2, ready, product):
+        shift = self.shift
+        step = 1 << shift
+        window_mask = (1 << self.window_bits) - 1
+        segment_mask = (1 << self.segment_bits) - 1
+        all_segments = (1 << (self.window_bits - self.segment_bits)) & 0x1FFF
+        position = self.count & window_mask
+        index = position & segment_mask
+        segment_first, segment_last = index == 0, index == segment_mask
+        window_first, window_last = (position >> self.segment_bits) == 0, position == window_mask
+
+        # a step of exactly 0 or +-2^k in steps of 2^k, or the segment is dropped
+        delta = (acc - self.acc_before) % (1 << 23)
+        up, down = delta == step, delta == (1 << 23) - step
+        regular = up or down or delta == 0
+        move = 1 if up else -1 if down else 0
+        u_next = 0 if segment_first else self.u + move
+        square_next = 0 if segment_first else (self.square + move * 2 * self.u + (move != 0)) % (1 << 28)
+        sum1_next = 0 if segment_first else self.sum1 + u_next
+        sum2_next = 0 if segment_first else self.sum2 + square_next
+        running_next = 0 if segment_first else self.running + self.sum1
+        ones_next = (0 if segment_first else self.ones) + sign
+        bound = 1 << (19 - shift)
+        in_range = shift < 4 or -bound <= u_next < bound
+        regular_next = int(segment_first or (self.regular_so_far and regular and in_range))
+        trend_next = (sum1_next << self.segment_bits) - sum1_next - 2 * running_next
+        length = 1 << self.segment_bits
+        share_ok = length <= 4 * ones_next <= 3 * length
+        accepted = not self.job_full
+        whole_next = int((1 if window_first else self.window_whole) and accepted)
+
+        if not enable or not self.started:
+            window = min(max(window_log2, self.min_window_log2), 16)
             segment = min(max(segment_log2, 4), 14)
+            self.started = 1
             self.window_bits = window
             self.segment_bits = min(segment, window)
             self.k_held = k
             self.pcode_held = pcode
-            self.samples, self.signs, self.pending = [], [], None
+
+        if not enable:
+            self.count = 0
+            self.state = self.IDLE
+            self.multiply = 0
+            self.job_full = 0
+            self.valid = 0
             return
-        if self.pending is not None:
-            cycles, result = self.pending
-            if cycles == 1:
-                self.variance, self.j_code, self.kept, _ = result
+
+        self.count = 0 if window_last else position + 1
+        self.acc_before = acc
+        self.u, self.square, self.sum1, self.sum2 = u_next, square_next, sum1_next, sum2_next
+        self.running, self.ones, self.regular_so_far = running_next, ones_next, regular_next
+        if segment_last:
+            self.window_whole = whole_next
+
+        state, full, keep = self.state, self.job_full, self.job_keep
+        term_value = self.term_value(product)
+        self.valid = 0
+        if segment_last and accepted:
+            self.job_full = 1
+            self.job_sum1 = magnitude(sum1_next, 27)
+            self.job_sum2 = sum2_next
+            self.job_trend = magnitude(trend_next, 42)
+            self.job_keep = int(share_ok and regular_next)
+            self.job_first = int(window_first)
+            self.job_last = int(window_last)
+            self.job_whole = whole_next
+
+        if state == self.IDLE:
+            if full and keep:
+                self.multiply = 1
+                self.state = self.SQUARE
+            elif full:
+                self.state = self.VALUE
+        elif state == self.SQUARE:
+            if ready:
+                scaled2 = (self.job_sum2 << self.segment_bits) % (1 << 56)
+                self.value = ((((scaled2 - product) % (1 << 56)) << (2 * shift)) % (1 << 68))
+                self.term = 1
+                self.multiply = 0
+                self.state = self.TREND
+        elif state in (self.TREND, self.SLOPE2):
+            if not self.multiply:
+                self.multiply = 1
+            elif ready:
+                self.value -= term_value
+                self.term += 1
+                self.state = self.SLOPE2 if state == self.TREND else self.SLOPE3
+        elif state == self.SLOPE3:
+            self.value -= term_value
+            self.multiply = 0
+            self.state = self.VALUE
+        elif state == self.VALUE:
+            addend = self.value % (1 << 68) if self.job_keep and self.value >= 0 else 0
+            self.window_sum = ((0 if self.job_first else self.window_sum) + addend) % (1 << 68)
+            self.kept_count = ((0 if self.job_first else self.kept_count) + self.job_keep) % (1 << 13)
+            self.job_full = 0
+            self.state = self.FINE if self.job_last and self.job_whole else self.IDLE
+        elif state == self.FINE:
+            self.state = self.SCALE
+            self.multiply = 1
+            shifted = self.window_sum >> (2 * self.segment_bits)
+            if self.kept_count == 0:
+                self.quotient = 0
+            elif self.kept_count == all_segments:
+                self.quotient = (self.window_sum >> (self.window_bits + self.segment_bits)) % (1 << QUOTIENT_BITS)
+            elif shifted >> QUOTIENT_BITS >= self.kept_count:
+                self.quotient = (1 << QUOTIENT_BITS) - 1
+            else:
+                self.remainder = (shifted >> QUOTIENT_BITS) & 0x3FFF
+                self.quotient = shifted & ((1 << QUOTIENT_BITS) - 1)
+                self.divide_step = 0
+                self.multiply = 0
+                self.state = self.DIVIDE
+        elif state == self.DIVIDE:
+            top = self.quotient >> (QUOTIENT_BITS - 1)
+            trial = ((self.remainder << 1) | top) - self.kept_count
+            self.quotient = (self.quotient << 1) % (1 << QUOTIENT_BITS)
+            if trial < 0:
+                self.remainder = ((self.remainder << 1) | top) & 0x3FFF
+            else:
+                self.remainder = trial & 0x3FFF
+                self.quotient |= 1
+            step_index = self.divide_step
+            self.divide_step = (step_index + 1) & 0x3F
+            if step_index == QUOTIENT_BITS - 1:
+                self.multiply = 1
+                self.state = self.SCALE
+        elif state == self.SCALE:
+            if ready:
+                j_shift = 16 if self.k_held < -12 else 30 if self.k_held > 2 else self.k_held + 28
+                self.variance = (self.quotient >> 16) & 0xFFFFFF
+                self.j_code = min(product >> j_shift, 0xFFFFFF)
+                self.kept = self.kept_count
                 self.valid = 1
                 self.done_count = min(self.done_count + 1, 255)
-                self.pending = None
-            else:
-                self.pending = (cycles - 1, result)
-        self.samples.append(acc)
-        self.signs.append(sign)
-        if len(self.samples) == 1 << self.window_bits:
-            result = window_result(self.samples, self.signs, self.segment_bits, self.k_held, self.pcode_held)
-            self.pending = (METER_LATENCY + (METER_DIVISION if result[3] else 0), result)
-            self.samples, self.signs = [], []
+                self.multiply = 0
+                self.state = self.IDLE
 
 
 class Trim:
@@ -555,6 +839,7 @@ class Trim:
         self.sigma_preset = 0
         self.sigma_set = 0
         self.code_try = 0
+        self.multiply = 0
 
     def window_log2(self):
         return 16 if self.first_done else 11
@@ -566,7 +851,15 @@ class Trim:
         return int(self.state == self.FIRST or (self.state not in (self.IDLE, self.RESTART) and self.first_done
                                                   and background))
 
-    def posedge(self, active, j_code, kept, meter_valid, meter_pcode):
+    def operands(self, meter_pcode, j_code):
+        tables = self.tables
+        if self.state == self.SCALE:
+            return j_code, (tables.trimmed_scale if self.first_done else tables.sigma_scale)[meter_pcode]
+        if self.state == self.REFER:
+            return self.sigma, (tables.trimmed_refer if self.first_done else tables.refer_scale)[meter_pcode]
+        return self.sigma_preset, tables.k_gain[self.code_try]
+
+    def posedge(self, active, j_code, kept, meter_valid, meter_pcode, ready, product):
         tables = self.tables
         if not active:
             self.state = self.IDLE
@@ -575,11 +868,10 @@ class Trim:
             self.pcode = 0
             self.done = 0
             self.at_limit = 0
+            self.multiply = 0
             return
-        scale = (tables.trimmed_scale if self.first_done else tables.sigma_scale)[meter_pcode]
-        refer = (tables.trimmed_refer if self.first_done else tables.refer_scale)[meter_pcode]
-        product = self.sigma_preset * tables.k_gain[self.code_try]
-        k_raw = product.bit_length() - 1 - 32 if product else -64
+        low = product & ((1 << 40) - 1)
+        k_raw = low.bit_length() - 1 - 32 if low else -64
         best = sum(1 for code in range(7) if self.sigma_preset > tables.code_limit[code])
         moved = 4 * abs(self.sigma_preset - self.sigma_set) > self.sigma_set
 
@@ -590,11 +882,19 @@ class Trim:
             if meter_valid and kept:
                 self.state = self.SCALE
         elif state == self.SCALE:
-            self.sigma = min((j_code * scale) >> 16, (1 << 20) - 1)
-            self.state = self.REFER
+            if not self.multiply:
+                self.multiply = 1
+            elif ready:
+                self.sigma = min(product >> 16, (1 << 20) - 1)
+                self.multiply = 0
+                self.state = self.REFER
         elif state == self.REFER:
-            self.sigma_preset = min((self.sigma * refer) >> 14, (1 << 20) - 1)
-            self.state = self.SELECT
+            if not self.multiply:
+                self.multiply = 1
+            elif ready:
+                self.sigma_preset = min(product >> 14, (1 << 20) - 1)
+                self.multiply = 0
+                self.state = self.SELECT
         elif state == self.SELECT:
             if self.first_done and not moved:
                 self.state = self.FOLLOW
@@ -602,20 +902,24 @@ class Trim:
                 self.code_try = best
                 self.state = self.SEARCH
         elif state == self.SEARCH:
-            if k_raw >= self.k_floor:
-                self.k = min(k_raw, self.k_top)
-                self.at_limit = int(k_raw > self.k_top)
-                self.pcode = self.code_try
-                self.first_done = 1
-                self.state = self.RESTART
-            elif self.code_try != 7:
-                self.code_try += 1
-            else:
-                self.k = self.k_floor
-                self.at_limit = 1
-                self.pcode = 7
-                self.first_done = 1
-                self.state = self.RESTART
+            if not self.multiply:
+                self.multiply = 1
+            elif ready:
+                self.multiply = 0
+                if k_raw >= self.k_floor:
+                    self.k = min(k_raw, self.k_top)
+                    self.at_limit = int(k_raw > self.k_top)
+                    self.pcode = self.code_try
+                    self.first_done = 1
+                    self.state = self.RESTART
+                elif self.code_try != 7:
+                    self.code_try += 1
+                else:
+                    self.k = self.k_floor
+                    self.at_limit = 1
+                    self.pcode = 7
+                    self.first_done = 1
+                    self.state = self.RESTART
         elif state == self.RESTART:
             self.done = 1
             self.sigma_set = self.sigma_preset
@@ -641,6 +945,9 @@ class Outputs:
     state: int
     k: int
     counting: int
+    fine: int = 0
+    unit: int = 0
+    replica: int = 0
 
 
 class Logic:
@@ -649,16 +956,21 @@ class Logic:
     fb edges reach the logic as a running count captured at each falling edge.
     """
 
-    def __init__(self, band_bits=4, tables=None):
+    def __init__(self, band_bits=4, tables=None, fine_bits=5, bias_cycles=64):
         self.band_bits = band_bits
         self.tables = tables or TrimTables.load()
         self.registers = Registers(band_bits)
-        self.sequencer = Sequencer()
+        self.sequencer = Sequencer(bias_cycles=bias_cycles)
         self.search = BandSearch(band_bits)
         self.lock_detect = LockDetect()
         self.integral = Integral()
         self.meter = JitterMeter()
         self.trim = Trim(self.tables)
+        self.multiplier = Multiplier()
+        self.decoder = DacDecoder(fine_bits)
+        self.band_out = 0
+        self.pcode_out = 0
+        self.s_out = 4
         self.bb_late = 0
         self.captured = 0
         self.fb_count = 0
@@ -673,16 +985,21 @@ class Logic:
         return self.trim.k if self.sequencer.state == LOCKED else self.sequencer.k
 
     @property
-    def pcode(self):
+    def pcode_now(self):
         return self.registers.pcode_value if self.registers.override_pcode else self.trim.pcode
+
+    # outputs to the analog blocks, each from a flip-flop
+    @property
+    def pcode(self):
+        return self.pcode_out
 
     @property
     def band(self):
-        return self.registers.band_value if self.registers.override_band else self.search.band
+        return self.band_out
 
     @property
     def code(self):
-        return self.registers.code_value if self.registers.override_code else self.integral.code()
+        return self.decoder.code
 
     @property
     def acc(self):
@@ -699,12 +1016,12 @@ class Logic:
         return self.trim.sigma * 1e-15
 
     def outputs(self):
-        sequencer, registers = self.sequencer, self.registers
-        return Outputs(band=self.band, code=self.code, pcode=self.pcode, ratio=registers.ratio, pen=sequencer.pen,
+        sequencer, registers, decoder = self.sequencer, self.registers, self.decoder
+        return Outputs(band=self.band, code=self.code, pcode=self.pcode, ratio=12 + self.s_out, pen=sequencer.pen,
                        prst=sequencer.prst, fast=sequencer.fast, bias_enable=sequencer.bias_enable,
                        lock=self.lock_detect.lock, loss_of_lock=registers.loss_of_lock, trim_done=self.trim.done,
                        trim_at_limit=self.trim.at_limit, state=sequencer.state, k=self.k,
-                       counting=int(self.search.busy))
+                       counting=int(self.search.busy and sequencer.search_enable), fine=decoder.fine, unit=decoder.unit, replica=decoder.replica)
 
     def write(self, address, data):
         """Queue a register write; one reaches the registers at each rising edge."""
@@ -715,29 +1032,41 @@ class Logic:
         registers, sequencer, search = self.registers, self.sequencer, self.search
         lock_detect, integral, meter, trim = self.lock_detect, self.integral, self.meter, self.trim
 
-        k, pcode, band, acc, at_end = self.k, self.pcode, self.band, self.acc, self.at_end
+        k, pcode, acc, at_end = self.k, self.pcode_now, self.acc, self.at_end
         run, ratio_changed, ratio_up = registers.run, registers.ratio_changed, registers.ratio_up
-        background = registers.background_enable
+        override_band, band_released = registers.override_band, registers.band_released
+        band_next = registers.band_value if override_band else search.band
+        override_code, code_value = registers.override_code, registers.code_value
+        ratio, trim_enable, background = registers.ratio, registers.trim_enable, registers.background_enable
         meter_enable = trim.meter_enable(background)
         window_log2, segment_log2 = trim.window_log2(), trim.segment_log2()
         j_code, kept, valid = meter.j_code, meter.kept, meter.valid
-        search_done, reload = search.done, search.reload
-        lock, loss = lock_detect.lock, lock_detect.loss
-        start_search, start_walk = sequencer.start_search, sequencer.start_walk
-        walk_up, lead = sequencer.walk_up, sequencer.lead
+        multiplier = self.multiplier
+        meter_request, meter_operands = meter.multiply, meter.operands()
+        trim_request, trim_operands = trim.multiply, trim.operands(pcode, j_code)
+        meter_ready, trim_ready, product = multiplier.ready0, multiplier.ready1, multiplier.product
+        search_done, done_tag, reload = search.done, search.done_tag, search.reload
+        lock, loss, expired = lock_detect.lock, lock_detect.loss, sequencer.expired
+        start_search, start_walk, search_enable = sequencer.start_search, sequencer.start_walk, sequencer.search_enable
+        walk_up, lead, tag = sequencer.walk_up, sequencer.lead, sequencer.search_tag
         integral_enable, integral_load = sequencer.integral_enable, sequencer.integral_load
         lock_enable, trim_active = sequencer.lock_enable, sequencer.trim_active
         fb_count = self.fb_count
         slip = int((fb_count - lock_detect.previous) & COUNT_MASK != 1)
 
-        registers.posedge(self.writes.pop(0) if self.writes else None, loss)
-        sequencer.posedge(run, ratio_changed, ratio_up, self.bb_late, slip, acc >> FRACTION_BITS, search_done, reload,
-                          lock, loss)
-        search.posedge(start_search, start_walk, walk_up, lead, band, fb_count)
+        registers.posedge(self.writes.pop(0) if self.writes else None, loss, expired)
+        sequencer.posedge(run, ratio_changed, ratio_up, override_band, band_released, self.bb_late, slip,
+                          acc >> FRACTION_BITS, search_done, done_tag, reload, lock, loss)
+        search.posedge(search_enable, start_search, start_walk, walk_up, lead, tag, search.band, fb_count)
         lock_detect.posedge(lock_enable, fb_count, self.bb_late, at_end)
-        integral.posedge(integral_enable, integral_load, k)
-        meter.posedge(meter_enable, acc, self.bb_late, k, pcode, window_log2, segment_log2)
-        trim.posedge(trim_active and registers.trim_enable, j_code, kept, valid, pcode)
+        code_next = integral.posedge(integral_enable, integral_load, k)
+        self.decoder.posedge(code_value if override_code else code_next)
+        meter.posedge(meter_enable, acc, self.bb_late, k, pcode, window_log2, segment_log2, meter_ready, product)
+        trim.posedge(trim_active and trim_enable, j_code, kept, valid, pcode, trim_ready, product)
+        multiplier.posedge(meter_request, meter_operands, trim_request, trim_operands)
+        self.band_out = band_next
+        self.pcode_out = pcode
+        self.s_out = (ratio - 12) & 7
         self.fb_count = self.captured
         return self.outputs()
 
