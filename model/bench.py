@@ -15,9 +15,9 @@ import numpy as np
 
 from benchlib import measure, ngspice, rawfile
 
-from . import transfer
+from . import dac, transfer
 from .closed import SETTLE_HOLD, SETTLE_TOLERANCE, ClosedLoop
-from .fit import CornerFit, FitError, search_band
+from .fit import CornerFit, FitError, dac_figures, search_band
 from .logic import RATIO, STATES, LogicError
 from .loop import ModelError, Parameters
 from .phy import file_digest
@@ -105,9 +105,72 @@ def loop_response(parameters, run, pcode):
     """Bandwidth (Hz) and peaking (dB) at a pump code, with the run's band, code, k and sigma_e."""
     code = int(round(run.code))
     lagging, leading = parameters.gp(run.band, code, pcode)
-    ki = transfer.integral_coefficient(run.k, parameters.gamma(run.band, code), parameters.ceq(code), run.sigma,
+    ki = transfer.integral_coefficient(run.k, parameters.gamma(run.band, code), parameters.effective_ceq(run.code),
+                                       run.sigma, parameters.tref)
+    return transfer.response((lagging + leading) / 2, ki, 1 / parameters.tref)
+
+
+def largest_step_response(parameters, run, pcode, step):
+    """Bandwidth (Hz) and peaking (dB) with the run's k and sigma_e, the loop sitting on a step of the DAC.
+
+    gp and gamma are those of the step's band and code, and Ceq is Ictl there over the step's current.
+    """
+    lagging, leading = parameters.gp(step.band, step.code, pcode)
+    ceq = parameters.current(step.code) / step.current
+    ki = transfer.integral_coefficient(run.k, parameters.gamma(step.band, step.code), ceq, run.sigma,
                                        parameters.tref)
     return transfer.response((lagging + leading) / 2, ki, 1 / parameters.tref)
+
+
+@dataclass
+class DacSteps:
+    ratio: int
+    reach: dac.Reach
+    lock: dac.Step
+    largest: dac.Step
+
+
+def dac_steps(parameters, runs):
+    """Per run: the lock code's reach, the effective step beside the lock code and the largest in reach."""
+    tables = dac.seed_tables(parameters)
+    found = []
+    for run in runs:
+        reach = dac.lock_reach(parameters, run.ratio)
+        steps = reach.steps(parameters.first_code, parameters.last_code)
+        largest = dac.largest_step(tables, parameters.kicks, parameters.tref, steps, parameters.code_bits)
+        found.append(DacSteps(run.ratio, reach, dac.lock_step(parameters, run.code), largest))
+    return found
+
+
+def print_dac(parameters, runs, steps):
+    """What the DAC's steps rest on, and per ratio the reach, the step beside the lock code and the largest."""
+    for note in parameters.notes:
+        print(f"dac: {note}")
+    tables = dac.seed_tables(parameters)
+    seeds = sorted(tables)
+    source = (f"the cell currents of seeds {seeds[0]} to {seeds[-1]}" if parameters.cells
+              else "the nominal table alone (seed 0)")
+    worst = dac.step_error(tables, parameters.kicks, parameters.tref, parameters.code_bits)
+    print(f"dac steps from {source}: worst deviation of an effective step from one LSB {worst.value:.3f} at code "
+          f"{worst.code} to {worst.code + 1}, seed {worst.seed} (the dac bench's step_error_lsb, no row of this bench)")
+    if parameters.kicks:
+        band, code = runs[-1].band, int(round(runs[-1].code))
+        scale = parameters.gamma(band, code) / parameters.current(code) * 1e12
+        print(f"dac kicks up/down in ps of phase at band {band}, code {code} (ratio {runs[-1].ratio}): "
+              + ", ".join(f"{kind} {up * scale:+.4f}/{down * scale:+.4f}" for kind, (up, down)
+                          in parameters.kicks.items()))
+    for note in steps[0].reach.notes:
+        print(f"dac: {note}")
+    for found in steps:
+        low, high = found.reach.drift
+        bands = ", ".join(f"band {band} codes {first:.1f} to {last:.1f}" for band, (first, last)
+                          in sorted(found.reach.bands.items()))
+        largest = found.largest
+        print(f"ratio {found.ratio}: temperature and supply move the ring {math.expm1(low) * 100:+.2f} to "
+              f"{math.expm1(high) * 100:+.2f}%, so the lock code can reach {bands}; effective step beside the "
+              f"lock code {found.lock.value:.3f} LSB (code {found.lock.code} to {found.lock.code + 1}), largest "
+              f"in reach {largest.value:.3f} LSB at code {largest.code} to {largest.code + 1}, seed {largest.seed}, "
+              f"band {largest.band}")
 
 
 def target_offsets(parameters, band, count=TARGETS):
@@ -151,13 +214,14 @@ def fit(corner, folder):
     if lock is None:
         print(f"fit: ratio {TARGET_RATIO} lies outside band {band}, the band the search picks at mid-code")
     else:
-        code = int(round(lock))
-        print(f"fit: ratio {TARGET_RATIO} in band {band} at code {lock:.1f}, gamma {parameters.gamma(band, code):.3f}, "
-              f"Ceq {parameters.ceq(code):.0f}")
+        values = dac_figures(parameters, band, lock)
+        print(f"fit: ratio {TARGET_RATIO} in band {band} at code {lock:.1f}, gamma {values['gamma']:.3f}, "
+              f"Ceq {values['ceq']:.0f}, DAC span {values['span'] * 100:.1f}% of Ictl at mid-code")
     print("fit: beta up and dn by pump code " + ", ".join(f"{up:.4f}/{down:.4f}" for up, down in
                                                            parameters.pump.values()))
     print(f"fit: bb offset from the pfd's balance {parameters.bb_offset * 1e12:.3f} ps, pfd minimum pulse "
-          f"{extras['pfd_min_pulse'] * 1e12:.1f} ps, drift {parameters.drift_per_kelvin * 100:.4f} % a kelvin")
+          f"{extras['pfd_min_pulse'] * 1e12:.1f} ps, drift {parameters.drift_per_kelvin * 100:.4f} % a kelvin and "
+          f"{parameters.drift_per_volt * 100:.2f} % a volt")
     print("fit: cpu seconds " + ", ".join(f"{stage} {seconds}" for stage, seconds in extras["cpu_seconds"].items()))
     if "tightened" in parameters.runs:
         print(f"fit: {parameters.runs['tightened']}")
@@ -211,13 +275,18 @@ def report(parameters, folder, seed=1, wire_load_run=False, spent=None, noise_pl
                 print(f"trim_us = {microseconds(LOCK_LIMIT + TRIM_LIMIT):.2f}")
             else:
                 print(f"trim_us = {microseconds(run.trim):.2f}")
-    for run in runs:
+    steps = dac_steps(parameters, runs)
+    print_dac(parameters, runs, steps)
+    for run, found in zip(runs, steps):
+        largest = found.largest
         for pcode in PUMP_CODES:
-            bandwidth, peaking = loop_response(parameters, run, pcode)
-            print(f"ratio {run.ratio}, pump code {pcode}, k {run.k}, sigma_e {run.sigma * 1e12:.3f} ps")
-            print(f"bw_mhz = {bandwidth / 1e6:.3f}")
-            if not wire_load_run:
-                print(f"peaking_db = {peaking:.3f}")
+            print(f"ratio {run.ratio}, pump code {pcode}, k {run.k}, sigma_e {run.sigma * 1e12:.3f} ps, beside the "
+                  f"lock code ({found.lock.value:.3f} LSB)")
+            print_response(*loop_response(parameters, run, pcode), wire_load_run)
+            print(f"ratio {run.ratio}, pump code {pcode}, k {run.k}, sigma_e {run.sigma * 1e12:.3f} ps, on the largest "
+                  f"step in reach ({largest.value:.3f} LSB at code {largest.code}, seed {largest.seed}, band "
+                  f"{largest.band})")
+            print_response(*largest_step_response(parameters, run, pcode, largest), wire_load_run)
 
     if wire_load_run:
         print("wire loads off the corner's own: cold start and relock are not run, their rows being judged at the "
@@ -253,6 +322,12 @@ def report(parameters, folder, seed=1, wire_load_run=False, spent=None, noise_pl
             Path(path).write_text(jitter_record(path, source, corner, estimate, top))
             print(f"jitter record written to {path}")
     return clock
+
+
+def print_response(bandwidth, peaking, wire_load_run):
+    print(f"bw_mhz = {bandwidth / 1e6:.3f}")
+    if not wire_load_run:
+        print(f"peaking_db = {peaking:.3f}")
 
 
 def jitter_record(path, source, corner, estimate, run):

@@ -5,6 +5,7 @@ Under signoff the header and netlist come from $SIGNOFF_HEADER and $SIGNOFF_NETL
 """
 
 import argparse
+import importlib
 import json
 import math
 import os
@@ -18,7 +19,8 @@ from pathlib import Path
 import numpy as np
 
 from benchlib import measure, ngspice, rawfile
-from .loop import ModelError, Parameters, RingLaw
+from .dac import SUPPLIES
+from .loop import CellCurrents, ModelError, Parameters, RingLaw, kick_table
 
 ROOT = ngspice.ROOT
 BLOCKS = ["ref_rx", "pfd", "cpump", "bbpd", "idac", "bias", "ring", "phase_buf", "div_buf", "presc23", "swallow"]
@@ -415,6 +417,10 @@ class Fit:
             raise FitError(f"the lock code {lock:.1f} lies outside the measured codes {codes}")
         up, down = self.pump(int(round(lock)))
         parameters.pump = {self.pcode: (up, down)}
+        if segmented(self.netlist):
+            parameters.kicks = kick_table(BenchlibDac(self).kicks())
+        else:
+            parameters.notes.append(FIRST_CUT_NOTE)
 
         # the header's load for the behavioural ring, rail voltage over the header's mean current
         nearest = min(codes, key=lambda code: abs(code - lock))
@@ -942,6 +948,19 @@ class CornerFit(Fit):
         shifted = self.sweep_all(plan, "drift", header)[0]
         return math.log(shifted / frequency) / step
 
+    def supply_drift_at(self, band, code, frequency):
+        """Relative frequency change a volt, from a run at the end of the supply range farther from the corner's."""
+        supply = max(SUPPLIES, key=lambda end: abs(end - self.vdd))
+        header, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={supply:g}", self.header)
+        if count != 1:
+            raise FitError("the header holds no single .param vdd line")
+        plan = [self.segment(band, code, 1 / frequency, GUESS_SLACK)]
+        shifted = self.sweep_all(plan, "supply", header)[0]
+        return math.log(shifted / frequency) / (supply - self.vdd), supply
+
+    def seeds(self):
+        return range(1, int(os.environ.get("SIGNOFF_SEEDS") or self.header_parameter("seeds")) + 1)
+
     def fit_corner(self):
         """Every measurement of the corner, and the model's parameters from them."""
         top_band = 2 ** self.band_bits - 1
@@ -958,7 +977,8 @@ class CornerFit(Fit):
             spent[stage] = round(now - mark, 1)
             mark = now
 
-        ictl = self.dac_codes()
+        dac = segmented_dac(BenchlibDac(self), self.seeds()) if segmented(self.netlist) else None
+        ictl = dac.table if dac else self.dac_codes()
         account("dac")
         measured = self.bands()
         account("ring")
@@ -982,7 +1002,13 @@ class CornerFit(Fit):
         account("detectors")
         parameters.bb_offset = 0.5 * (detectors["flip_after_0"] + detectors["flip_after_1"]) - detectors["pfd_zero"]
         parameters.drift_per_kelvin = self.drift_at(band, mid, measured[band, mid])
+        parameters.drift_per_volt, supply = self.supply_drift_at(band, mid, measured[band, mid])
+        parameters.temperature, parameters.vdd = self.temperature, self.vdd
         account("drift")
+        if dac:
+            parameters.kicks, parameters.cells = dac.kicks, dac.cells
+        else:
+            parameters.notes.append(FIRST_CUT_NOTE)
 
         parameters.runs = {
             "dac": f"DC sweep of the DAC into the ring's diode and header, codes 0 to {top_code}",
@@ -991,7 +1017,13 @@ class CornerFit(Fit):
             "pump": f"operating points with UP and DN held at every pump code, DAC code {code}",
             "detectors": f"{detectors['runs']} single-edge transients of ref_rx, pfd, bbpd and the pump, "
                          "bisecting the bang-bang flip after each prior decision",
-            "drift": f"band {band} at code {mid}, {DRIFT_KELVIN} K toward 25 C"}
+            "drift": f"band {band} at code {mid}, {DRIFT_KELVIN} K toward 25 C and at {supply:g} V"}
+        if dac:
+            seeds = self.seeds()
+            parameters.runs |= {
+                "dac": "an operating point a code at nominal, through the dac bench's measurement code",
+                "dac_cells": f"each cell's current at one operating point a seed, seeds {seeds[0]} to {seeds[-1]}",
+                "dac_kicks": "one transient at nominal for each kind of code change, rising and falling"}
         if self.tightened:
             parameters.runs["tightened"] = "time step collapsed and run again tighter: " + ", ".join(self.tightened)
         extras = {"vdd": self.vdd, "temperature": self.temperature, "rscale": self.rscale, "cscale": self.cscale,
@@ -1004,6 +1036,103 @@ class CornerFit(Fit):
                   "pfd_zero": detectors["pfd_zero"], "pfd_min_pulse": detectors["min_pulse"],
                   "cpu_seconds": spent}
         return CornerResult(parameters, extras, self.cpu() - self.cpu_start)
+
+
+# the segmented DAC, measured through the dac bench's code in benchlib
+DAC_MEASUREMENT = "benchlib.dac"
+DAC_CALLS = ("code_table", "cell_currents", "code_kicks")
+FIRST_CUT_NOTE = ("idac has the first-cut DAC's code lines, which the dac bench's measurement code does not drive, "
+                  "so the DAC's kicks and per-seed cell currents were not measured: the plant runs without kicks "
+                  "and the steps come from the nominal table alone")
+
+
+def segmented(netlist):
+    """True when idac has the segmented DAC's lines (fine0 up, unit0 up, replica0 up)."""
+    ports, _ = subcircuit(netlist, "idac")
+    return {"fine0", "unit0", "replica0"} <= set(ports)
+
+
+class BenchlibDac:
+    """The dac bench's measurement code at the fit's corner: the one place the model calls it.
+
+    code_table(folder, header, netlist) gives Ictl into the ring's diode at every code from 0, one
+    operating point a code at nominal; cell_currents(folder, header, netlist, seed) a seed's
+    {"base", "fine", "unit"} currents into vctl (A) at one operating point; code_kicks(folder, header,
+    netlist) {kind: (up, down)}, the charge (C) through the ring's diode beyond an ideal step for
+    each kind of Parameters' kicks, from one transient each at nominal.
+    """
+
+    def __init__(self, fit):
+        try:
+            self.module = importlib.import_module(DAC_MEASUREMENT)
+        except ModuleNotFoundError as missing:
+            if missing.name != DAC_MEASUREMENT:
+                raise
+            raise FitError(f"idac is the segmented DAC, but there is no {DAC_MEASUREMENT} to measure it with") from None
+        absent = [name for name in DAC_CALLS if not callable(getattr(self.module, name, None))]
+        if absent:
+            raise FitError(f"{DAC_MEASUREMENT} lacks {', '.join(absent)}")
+        self.folder = fit.folder / "dac"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.header, self.netlist = fit.header, fit.netlist
+
+    def table(self):
+        return self.module.code_table(self.folder, self.header, self.netlist)
+
+    def cells(self, seed):
+        return self.module.cell_currents(self.folder, self.header, self.netlist, seed)
+
+    def kicks(self):
+        return self.module.code_kicks(self.folder, self.header, self.netlist)
+
+
+@dataclass(frozen=True)
+class SegmentedDac:
+    table: list
+    cells: dict
+    kicks: dict
+
+
+def checked_table(values, code_bits=10):
+    """Ictl at every code, positive, finite and rising, or FitError."""
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FitError("the DAC table is not a list of currents") from None
+    if table.shape != (2 ** code_bits,):
+        raise FitError(f"the DAC table holds {table.size} codes, not {2 ** code_bits}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0) or np.any(np.diff(table) <= 0):
+        raise FitError("the DAC current is not finite, positive and rising at every code")
+    return [float(value) for value in table]
+
+
+def segmented_dac(source, seeds, code_bits=10):
+    """The nominal table, each seed's cell currents and the kicks from source, checked.
+
+    source has table(), cells(seed) and kicks(), as BenchlibDac gives them.
+    """
+    seeds = list(seeds)
+    if not seeds:
+        raise FitError("the DAC's cells need at least one seed")
+    try:
+        table = checked_table(source.table(), code_bits)
+        cells = {}
+        for seed in seeds:
+            found = source.cells(seed)
+            if not isinstance(found, dict):
+                raise FitError(f"seed {seed}: the cell currents are not a table, but {found!r}")
+            cells[seed] = CellCurrents.of(found.get("base"), found.get("fine", ()), found.get("unit", ()))
+        kicks = kick_table(source.kicks())
+    except ModelError as error:
+        raise FitError(f"the DAC's measurement: {error}") from None
+    return SegmentedDac(table, cells, kicks)
+
+
+def dac_figures(parameters, band, code):
+    """gamma, the span and Ceq beside a fractional code, the kicks folded into Ceq."""
+    nearest = int(round(code))
+    return {"gamma": parameters.gamma(band, nearest), "span": parameters.span(),
+            "ceq": parameters.effective_ceq(code)}
 
 
 def corner_text(result, command):
@@ -1021,7 +1150,8 @@ def write_corner(corner, folder):
     extras = result.extras
     print(f"fit at {corner}: search band {extras['search_band']}, lock code {extras['lock_code']}, "
           f"bb offset {result.parameters.bb_offset * 1e12:.3f} ps, pfd minimum pulse "
-          f"{extras['pfd_min_pulse'] * 1e12:.1f} ps, drift {result.parameters.drift_per_kelvin * 100:.4f} %/K, "
+          f"{extras['pfd_min_pulse'] * 1e12:.1f} ps, drift {result.parameters.drift_per_kelvin * 100:.4f} %/K and "
+          f"{result.parameters.drift_per_volt * 100:.2f} %/V, "
           f"cpu {result.cpu / 60:.2f} min, written to {path}")
 
 

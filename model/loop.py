@@ -15,10 +15,56 @@ from pathlib import Path
 import numpy as np
 
 FRACTION_BITS = 12
+FINE_BITS = 5
+UNIT_LINES = 31
+
+# kinds of a DAC code change, named by the highest line it switches
+KICK_KINDS = ("toggle", "fine1", "fine2", "fine3", "fine4", "unit", "middle")
 
 
 class ModelError(ValueError):
     pass
+
+
+def change_kind(old, new, code_bits=10):
+    """Kind of the change from code old to code new, or None when they are equal.
+
+    The highest bit in which the codes differ names it: bit 0 alone is the low-bit toggle, bits 1 to 4
+    a carry into that fine bit, bits 5 up to code_bits - 2 a carry into a unit line, and the top bit
+    the change across mid-code (511 to 512). For a change of one code this is exactly the kind that
+    the DAC bench measures; a change of several codes takes the kind of its highest line.
+    """
+    old, new = int(old), int(new)
+    if old == new:
+        return None
+    top = (old ^ new).bit_length() - 1
+    if top >= code_bits:
+        raise ModelError(f"codes {old} and {new} do not fit {code_bits} bits")
+    if top == 0:
+        return "toggle"
+    if top < FINE_BITS:
+        return f"fine{top}"
+    return "middle" if top == code_bits - 1 else "unit"
+
+
+def kick_table(kicks):
+    """{kind: (up, down)} in coulombs, every kind present and every charge finite."""
+    if not isinstance(kicks, dict):
+        raise ModelError(f"the DAC's kicks must be a table by kind, not {kicks!r}")
+    missing = [kind for kind in KICK_KINDS if kind not in kicks]
+    unknown = [kind for kind in kicks if kind not in KICK_KINDS]
+    if missing or unknown:
+        raise ModelError(f"the DAC's kicks lack {missing} or hold unknown kinds {unknown}")
+    table = {}
+    for kind in KICK_KINDS:
+        try:
+            up, down = (float(value) for value in kicks[kind])
+        except (TypeError, ValueError):
+            raise ModelError(f"the DAC's {kind} kick must be two charges, not {kicks[kind]!r}") from None
+        if not (math.isfinite(up) and math.isfinite(down)):
+            raise ModelError(f"the DAC's {kind} kick is not finite: {up}, {down}")
+        table[kind] = (up, down)
+    return table
 
 
 @dataclass(frozen=True)
@@ -70,6 +116,55 @@ class RingLaw:
         return cls(reference, (float(a), float(b), float(c)))
 
 
+@dataclass(frozen=True)
+class CellCurrents:
+    """One seed's current into vctl from each cell of the segmented DAC, at one operating point.
+
+    base flows at every code, fine[j] with bit j of the code, and unit[k] once the code reaches
+    32·(k + 1). The replica lines feed irep alone and carry no current into vctl.
+    """
+
+    base: float
+    fine: tuple
+    unit: tuple
+
+    def __post_init__(self):
+        values = (self.base, *self.fine, *self.unit)
+        if len(self.fine) != FINE_BITS or len(self.unit) != UNIT_LINES:
+            raise ModelError(f"the DAC has {FINE_BITS} fine and {UNIT_LINES} unit cells, not {len(self.fine)} and "
+                             f"{len(self.unit)}")
+        if not all(isinstance(value, float) and math.isfinite(value) for value in values):
+            raise ModelError("every cell current must be a finite number")
+        if self.base < 0 or min(*self.fine, *self.unit) <= 0:
+            raise ModelError("the base current must not be negative, nor any cell's current zero or below")
+
+    @classmethod
+    def of(cls, base, fine, unit):
+        try:
+            return cls(float(base), tuple(float(value) for value in fine), tuple(float(value) for value in unit))
+        except (TypeError, ValueError):
+            raise ModelError(f"cell currents must be numbers: base {base!r}, fine {fine!r}, unit {unit!r}") from None
+
+    def table(self):
+        """Ictl at every code from 0 up, the cells' currents summed."""
+        codes = np.arange((UNIT_LINES + 1) << FINE_BITS)
+        current = np.full(codes.shape, self.base)
+        for bit, value in enumerate(self.fine):
+            current += value * ((codes >> bit) & 1)
+        for line, value in enumerate(self.unit):
+            current += value * (codes >= (line + 1) << FINE_BITS)
+        return current
+
+    def to_json(self):
+        return {"base": self.base, "fine": list(self.fine), "unit": list(self.unit)}
+
+    @classmethod
+    def from_json(cls, body):
+        if not isinstance(body, dict):
+            raise ModelError(f"a seed's cell currents must be a table, not {body!r}")
+        return cls.of(body["base"], body["fine"], body["unit"])
+
+
 @dataclass
 class Parameters:
     """What the loop model needs of one corner, as model/fit.py measures it.
@@ -77,9 +172,15 @@ class Parameters:
     ictl holds the DAC's current into vctl for the codes from first_code up, rings the law of each
     fitted band, and pump the change of the ring's diode current with UP or DN held, as a share of
     Ictl (beta_up, beta_dn), for each measured pump code. ratio is the divider's count. bb_offset is
-    the phase error at which the bang-bang decision flips, and drift_per_kelvin the ring's relative
-    frequency change a kelvin at a fixed band and code; either is None where it was not measured.
-    A band, code or pump code outside what was measured raises ModelError.
+    the phase error at which the bang-bang decision flips, drift_per_kelvin and drift_per_volt the
+    ring's relative frequency change a kelvin and a volt of supply at a fixed band and code, and
+    temperature and vdd the corner's own; each is None where it was not measured.
+
+    kicks holds the DAC's charge at a code change by kind (see change_kind): the charge through the
+    ring's diode beyond an ideal step of the static current, for a rising (up) and a falling (down)
+    change, positive when the diode carries more, so the ring gains phase. cells holds each seed's
+    CellCurrents. Both are None where they were not measured, and notes says so for a file that
+    lacks them. A band, code or pump code outside what was measured raises ModelError.
     """
 
     corner: str
@@ -94,6 +195,12 @@ class Parameters:
     drift_per_kelvin: float | None = None
     generated: str = ""
     runs: dict = field(default_factory=dict)
+    drift_per_volt: float | None = None
+    temperature: float | None = None
+    vdd: float | None = None
+    kicks: dict | None = None
+    cells: dict | None = None
+    notes: list = field(default_factory=list)
 
     def __post_init__(self):
         if not self.tref > 0 or int(self.ratio) != self.ratio or self.ratio < 2:
@@ -108,6 +215,11 @@ class Parameters:
         for code, (up, down) in self.pump.items():
             if not (0 < up < 1 and 0 < down < 1):
                 raise ModelError(f"pump code {code}: beta_up {up} and beta_dn {down} must lie between 0 and 1")
+        if self.kicks is not None:
+            self.kicks = kick_table(self.kicks)
+        if self.cells is not None:
+            if not self.cells or not all(isinstance(cells, CellCurrents) for cells in self.cells.values()):
+                raise ModelError("the DAC's cell currents must be CellCurrents for at least one seed")
 
     # tables
     @property
@@ -144,6 +256,48 @@ class Parameters:
             raise ModelError(f"the DAC does not rise around code {code}")
         return self.current(code) / lsb
 
+    def kick_charge(self, old, new):
+        """The DAC's charge (C) at a change from code old to code new, 0 without kicks."""
+        kind = change_kind(old, new, self.code_bits)
+        if kind is None or self.kicks is None:
+            return 0.0
+        up, down = self.kicks[kind]
+        return up if new > old else down
+
+    def kick_phase(self, band, old, new):
+        """Phase (s) the ring gains from the DAC's charge at a code change, gamma·Q/Ictl at the new code."""
+        charge = self.kick_charge(old, new)
+        if charge == 0.0:
+            return 0.0
+        current = self.current(new)
+        return self.law(band).gamma(current) * charge / current
+
+    def effective_ceq(self, code):
+        """Ceq the integral path sees at a fractional code, the DAC's kicks folded in.
+
+        The static LSB is that of ceq at the nearest code. The sigma-delta toggles between the codes
+        either side, at most once each way a cycle, so its kicks add (up + down) times min(x, 1 - x) a
+        cycle at a fraction x: they add (up + down)/Tref to the LSB's current below half a code and
+        take it away above.
+        """
+        nearest = int(round(code))
+        if not self.kicks:
+            return self.ceq(nearest)
+        low = min(max(int(math.floor(code)), self.first_code), self.last_code - 1)
+        kind = change_kind(low, low + 1, self.code_bits)
+        up, down = self.kicks[kind]
+        sign = 1.0 if code - low < 0.5 else -1.0
+        current = self.current(nearest)
+        lsb = current / self.ceq(nearest) + sign * (up + down) / self.tref
+        if not lsb > 0:
+            raise ModelError(f"at code {code:.3f} the DAC's {kind} kicks reverse the integral path's step")
+        return current / lsb
+
+    def span(self):
+        """The DAC's span, its top current less its bottom one, over the current at mid-code."""
+        middle = 2 ** (self.code_bits - 1)
+        return (self.current(self.last_code) - self.current(self.first_code)) / self.current(middle)
+
     def gp(self, band, code, pcode):
         """Proportional gain for a lagging and for a leading fb edge.
 
@@ -178,7 +332,13 @@ class Parameters:
                           for band, law in sorted(self.rings.items())},
                 "pump": {str(code): {"beta_up": up, "beta_dn": down} for code, (up, down) in sorted(self.pump.items())},
                 "bb_offset": self.bb_offset, "drift_per_kelvin": self.drift_per_kelvin,
+                "drift_per_volt": self.drift_per_volt, "temperature": self.temperature, "vdd": self.vdd,
                 "runs": self.runs}
+        # a DAC whose kicks or cells were not measured leaves its key out, as a file that predates them
+        if self.kicks is not None:
+            body["dac_kicks"] = {kind: {"up": up, "down": down} for kind, (up, down) in self.kicks.items()}
+        if self.cells is not None:
+            body["dac_cells"] = {str(seed): cells.to_json() for seed, cells in sorted(self.cells.items())}
         return json.dumps(body, indent=1) + "\n"
 
     def save(self, path, command):
@@ -199,10 +359,12 @@ class Parameters:
                     for code, betas in body["pump"].items()}
             optional = {name: None if body[name] is None else float(body[name])
                         for name in ("bb_offset", "drift_per_kelvin")}
+            later, notes = later_keys(body)
             return cls(corner=str(body["corner"]), tref=float(body["tref"]), ratio=int(body["ratio"]),
                        ictl=[float(value) for value in body["ictl"]], rings=rings, pump=pump,
                        code_bits=int(body["code_bits"]), first_code=int(body["first_code"]),
-                       generated=str(body["generated"]), runs=dict(body.get("runs", {})), **optional)
+                       generated=str(body["generated"]), runs=dict(body.get("runs", {})), notes=notes,
+                       **optional, **later)
         except (KeyError, TypeError, ValueError, AttributeError) as error:
             raise ModelError(f"the parameter file lacks or garbles {error}") from None
 
@@ -212,6 +374,36 @@ class Parameters:
         if not path.is_file():
             raise ModelError(f"no parameter file at {path}")
         return cls.from_json(path.read_text())
+
+
+def later_keys(body):
+    """The keys that later fits add, and a note for each that the file lacks.
+
+    A file that predates the supply drift, the corner's conditions or the DAC's kicks and cells
+    loads without them. The corner's temperature and supply then come from its 'fitted' figures,
+    the lock code's reach says that it follows temperature alone, and the plant runs without
+    kicks. A key that is present must be whole.
+    """
+    later, notes = {}, []
+    fitted = body.get("fitted") or {}
+    for name in ("temperature", "vdd"):
+        value = body.get(name, fitted.get(name))
+        later[name] = None if value is None else float(value)
+    value = body.get("drift_per_volt")
+    later["drift_per_volt"] = None if value is None else float(value)
+    if "dac_kicks" in body:
+        kicks = body["dac_kicks"]
+        if not isinstance(kicks, dict):
+            raise ModelError(f"dac_kicks must be a table by kind, not {kicks!r}")
+        later["kicks"] = {kind: (entry["up"], entry["down"]) for kind, entry in kicks.items()}
+    else:
+        notes.append("the parameter file holds no dac_kicks, so the plant runs without the DAC's charge at a "
+                     "code change")
+    if "dac_cells" in body:
+        later["cells"] = {int(seed): CellCurrents.from_json(entry) for seed, entry in body["dac_cells"].items()}
+    else:
+        notes.append("the parameter file holds no dac_cells, so the DAC's steps come from its nominal table alone")
+    return later, notes
 
 
 @dataclass(frozen=True)
@@ -226,8 +418,10 @@ class Plant:
 
     The state is the ring's phase since the last fb edge, in ring cycles, so a ratio change takes
     effect at the divider's next terminal count and any frequency error shows as extra or missing
-    fb edges. Noise and drift are off unless asked for: jitter is the sigma of a random period
-    error of fb in seconds a cycle, drift a relative change of the ring's frequency a cycle.
+    fb edges. At each change of the DAC code the ring gains the phase of the DAC's charge at that
+    kind of change (Parameters.kick_phase). Noise and drift are off unless asked for: jitter is the
+    sigma of a random period error of fb in seconds a cycle, drift a relative change of the ring's
+    frequency a cycle.
     """
 
     def __init__(self, parameters, seed=None, phase_error=0.0, jitter=0.0, drift=0.0):
@@ -240,6 +434,7 @@ class Plant:
         self.since = None
         self.active = parameters.ratio
         self.pending_slip = 0
+        self.code = None
 
     def temperature_ramp(self, kelvin_per_second):
         """Drift a cycle for a temperature ramp, through the ring's measured drift."""
@@ -288,6 +483,9 @@ class Plant:
             elif error < 0:
                 slow = law.frequency(current * (1 - down)) * scale
                 self.since -= min(-error, tref) * (frequency - slow)
+        if self.code is not None and code != self.code:
+            advance += parameters.kick_phase(band, self.code, code) * frequency
+        self.code = code
         if self.jitter:
             advance -= self.random.normal(0.0, self.jitter) * frequency
         advance += self.pending_slip * self.active

@@ -744,8 +744,9 @@ def trimmed_estimate(folder, parameters, setting, spent=None):
         (ngspice.ROOT / "spice" / f"{block}.sp").read_text() for block in BLOCKS)
     band, code, pcode = setting["band"], int(round(setting["code"])), setting["pcode"]
     gp = sum(parameters.gp(band, code, pcode)) / 2
-    integral = transfer.integral_coefficient(setting["k"], parameters.gamma(band, code), parameters.ceq(code),
-                                             setting["sigma"], parameters.tref)
+    integral = transfer.integral_coefficient(setting["k"], parameters.gamma(band, code),
+                                             parameters.effective_ceq(setting["code"]), setting["sigma"],
+                                             parameters.tref)
     ring = Setting(band, code, parameters.frequency(band, code), {})
     result = estimate(header, netlist, gp, integral, fref=1 / parameters.tref, folder=Path(folder) / "noise",
                       pump_code=pcode, setting=ring)

@@ -183,11 +183,12 @@ class Loop:
         trace = self.run(cycles)
         parameters = self.corner.parameters
         outputs = self.closed.last.outputs
-        code = int(round(np.mean(trace.code)))
+        mean = float(np.mean(trace.code))
+        code = int(round(mean))
         lagging, leading = parameters.gp(outputs.band, code, outputs.pcode)
         sigma = float(np.std(trace.phase_error))
-        ki = transfer.integral_coefficient(outputs.k, parameters.gamma(outputs.band, code), parameters.ceq(code),
-                                           sigma, parameters.tref)
+        ki = transfer.integral_coefficient(outputs.k, parameters.gamma(outputs.band, code),
+                                           parameters.effective_ceq(mean), sigma, parameters.tref)
         return (*transfer.response((lagging + leading) / 2, ki, 1 / parameters.tref), sigma)
 
 

@@ -20,7 +20,6 @@ CODES = 8
 GAMMA = 0.6
 CEQ = 2200.0
 RATIOS = range(12, 17)
-DAC_BLOCK = 32
 
 # detector-side noise from the jitter budget, pump and PFD 1.0 ps and reference path 0.8 ps of
 # output jitter at the middle pump code
@@ -73,9 +72,9 @@ def corner_values(path):
     """gamma, Ceq and beta by pump code from one corner's parameter file.
 
     gamma and Ceq are means over the lock codes of ratios 12 to 16 in the bands the search picks. Ceq
-    takes the median LSB of the 32-code block around each lock code, since the sigma-delta dithers
-    between neighbouring codes and a carry step is met only where a block ends. beta is the mean of
-    the pulsed UP and DN shares.
+    is the one the integral path sees at each lock code: Ictl over the LSB beside it, with the DAC's
+    kicks at the sigma-delta's toggle folded in where the file holds them. beta is the mean of the
+    pulsed UP and DN shares.
     """
     from model.fit import search_band
     from model.loop import ModelError, Parameters
@@ -86,12 +85,9 @@ def corner_values(path):
         gammas, ceqs = [], []
         for ratio in RATIOS:
             band = search_band(middles, ratio / parameters.tref)
-            code = int(round(parameters.lock_code(band, ratio)))
-            first = max(code - code % DAC_BLOCK, parameters.first_code)
-            last = min(first + DAC_BLOCK - 1, parameters.last_code)
-            steps = np.diff([parameters.current(each) for each in range(first, last + 1)])
-            gammas.append(parameters.gamma(band, code))
-            ceqs.append(parameters.current(code) / float(np.median(steps)))
+            code = parameters.lock_code(band, ratio)
+            gammas.append(parameters.gamma(band, int(round(code))))
+            ceqs.append(parameters.effective_ceq(code))
         betas = tuple(0.5 * sum(parameters.betas(code)) for code in range(CODES))
     except ModelError as error:
         raise ValueError(f"{path}: {error}") from None
