@@ -110,12 +110,12 @@ def test_check_fails_on_a_changed_include(tmp_path):
     assert trim_tables.main(["--check", "--output", str(tmp_path / "missing.svh")]) == 1
 
 
-def corner_file(path, gamma=0.55, span=0.45, betas=(0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.27)):
+def corner_file(path, gamma=0.55, span=0.45, betas=(0.2, 0.21, 0.22, 0.23, 0.24, 0.25, 0.26, 0.27), kicks=None):
     from model.loop import Parameters, RingLaw
     ictl = [1.5e-3 * (1 + span * (code - 512) / 1024) for code in range(1024)]
     laws = {band: RingLaw(ictl[512], (math.log(4e9 * 1.07 ** (3 - band)), gamma, 0.0)) for band in range(16)}
     pump = {code: (value * 1.02, value * 0.98) for code, value in enumerate(betas)}
-    Parameters("tt", 4e-9, 16, ictl, laws, pump).save(path, "a test")
+    Parameters("tt", 4e-9, 16, ictl, laws, pump, kicks=kicks).save(path, "a test")
     return path
 
 
@@ -153,3 +153,24 @@ def test_pump_beta_enters_the_scale_against_the_design_beta():
 def test_beta_that_falls_with_the_code_is_refused():
     with pytest.raises(ValueError):
         trim_tables.tables(0.6, 2200.0, tuple(reversed(trim_tables.NOMINAL)))
+
+
+def test_ceq_is_taken_on_the_local_step_with_the_kicks_folded_in(tmp_path):
+    from model.fit import search_band
+    from model.loop import KICK_KINDS, Parameters
+    # every change carries 0.25 LSB of charge each way, so the sigma-delta's step is 1.5 LSB below half a code
+    # and 0.5 above
+    lsb = 1.5e-3 * 0.45 / 1024
+    charge = 0.25 * 4e-9 * lsb
+    path = corner_file(tmp_path / "tt.json", kicks={kind: (charge, charge) for kind in KICK_KINDS})
+    parameters = Parameters.load(path)
+    middles = [parameters.frequency(band, 512) for band in range(16)]
+    expected = []
+    for ratio in trim_tables.RATIOS:
+        code = parameters.lock_code(search_band(middles, ratio / 4e-9), ratio)
+        factor = 1.5 if code - math.floor(code) < 0.5 else 0.5
+        expected.append(parameters.current(round(code)) / (factor * lsb))
+    assert {1.5, 0.5} == {1.5 if code - math.floor(code) < 0.5 else 0.5 for code in
+                          (parameters.lock_code(search_band(middles, ratio / 4e-9), ratio)
+                           for ratio in trim_tables.RATIOS)}
+    assert trim_tables.measured([path])[1] == pytest.approx(sum(expected) / len(expected), rel=1e-6)
