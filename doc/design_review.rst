@@ -334,8 +334,11 @@ revised fixes by hand. Status is that of this revision.
      - Current steering: every bit's current flows at all times, to vctl or to a dump node held at
        vctl's level, switched make-before-break, with every cell on one low-impedance gate (T13).
        The DAC's charge at a code change becomes a term of the model's plant.
-     - Planned: the DAC bench's step_error_lsb (kicks folded in) and kick_ps at every corner (T14),
-       and rows lock_tt and lock.
+     - Built in the model: the plant adds the DAC's charge at each kind of code change from the
+       corner's parameters, the loop bench's model runs carry it, and the fit takes the charges from
+       the dac bench's measurement code through one interface (doc/model.rst). Planned: that
+       measurement code, the DAC bench's step_error_lsb (kicks folded in) and kick_ps at every corner
+       (T14), and rows lock_tt and lock.
    * - T2
      - serious
      - The low bits' mirror leaves every carry into bit 5 at 2.1 to 2.6 LSB at tt and 4.4 to 5.3 LSB
@@ -346,8 +349,12 @@ revised fixes by hand. Status is that of this revision.
      - Every one-code step between 0 and 2 LSB over 16 seeds at every corner (equal unary upper
        cells sized for matching). Bandwidth and peaking are also judged at the largest local step
        within the lock code's reach, and the trim tables are built on the local step.
-     - Planned: step_error_lsb over 16 seeds, rows bandwidth and peaking at the worst effective
-       step, and the self-measured σe against the model's at a carry.
+     - Built: the model bench prints bandwidth and peaking beside the lock code and on the largest
+       effective step within the lock code's reach over temperature, supply and the seeds, so the
+       rows take the worse, and the trim tables take Ceq on the local step (doc/model.rst, DAC
+       steps). On the first-cut DAC's committed ss file the largest step in reach is 4.3 to 4.5 LSB
+       and its peaking 2.2 to 3.9 dB. Planned: step_error_lsb over 16 seeds, and the self-measured
+       σe against the model's at a carry.
    * - T3
      - serious
      - pump_balance is given as a 16-seed figure, but the detector bench computes the pump's charge
@@ -458,7 +465,9 @@ revised fixes by hand. Status is that of this revision.
        high against the trim's 25%, and a 1 ps carry kick turns a 2-LSB step into 4.35 LSB.
      - One row on the effective step s ± (q↑ + q↓)/c, within 0 to 2 LSB at every code and seed and
        used by the model's worst-step check, and q↑ + q↓ at a low-bit toggle at most 0.1 ps.
-     - Planned: step_error_lsb and kick_ps on the DAC bench.
+     - Built in the model: the effective step s ± Q at every code and seed, its largest within the
+       lock code's reach judged by the rows bandwidth and peaking. Planned: step_error_lsb and kick_ps
+       on the DAC bench.
    * - T15
      - serious
      - A replica diode at mid-code holds the dump node 81 mV below vctl at code 0 and 122 to 156 mV

@@ -147,9 +147,12 @@ trimmed setting, and the setting follows when σe, referred to the preset code, 
 The tables are written by ``python3 -m tools.trim_tables`` into ``rtl/trim_tables.svh`` from the
 fitted parameters of ``model/corners/tt.json``, and must be generated again whenever that file is
 fitted again (a unit test fails while they differ). The generator takes γ and Ceq as means over the
-lock codes of ratios 12 to 16 in the bands the search picks, Ceq with the median LSB of the 32-code
-block around each lock code, and β of each pump code as the mean of its pulsed UP and DN shares.
-For the tt fit of this revision that gives γ = 0.617, Ceq = 2269 and β = 0.281 to 0.379.
+lock codes of ratios 12 to 16 in the bands the search picks, Ceq as the integral path sees it at
+each lock code (Ictl over the LSB beside it, with the DAC's kicks folded in where the file holds
+them, doc/model.rst), and β of each pump code as the mean of its pulsed UP and DN shares. The include
+of this revision was generated from the tt fit with Ceq from the median LSB of each lock code's
+32-code block: γ = 0.617, Ceq = 2269 and β = 0.281 to 0.379. On the same file the generator now gives
+Ceq = 2274, and the include follows at the corners' next fit.
 jitter_meter divides by the design β (0.233·1.0545^pcode), so the tables' scale carries the ratio of
 the pump's own β to it. τc and the ratio of σe to the
 ring's period jitter are measured on the loop's equations run per cycle (the proportional path as a

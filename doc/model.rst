@@ -37,6 +37,26 @@ small β. The loop bench's transistor runs fit gp within 0.2 to 2.5% of this at 
 σp a cycle, a drift of the ring's frequency (from a temperature ramp through the measured drift per
 kelvin), a fixed relative offset of the ring's frequency and extra or missing fb edges can be added.
 
+At every change of the DAC code the ring also gains the phase of the DAC's charge at that change,
+γ·Q/I at the new code, where Q is the charge through the ring's diode beyond an ideal step of the
+static current (positive when the diode carries more and the ring speeds up). Q is fitted at
+nominal for each kind of change, rising (Q↑) and falling (Q↓):
+
+========= ====================================================
+Kind      Change
+========= ====================================================
+toggle    Bit 0 alone (the low-bit toggle, 534 to 535)
+fine1 to  A carry into fine bit 1 to 4 (533 to 534 for fine1)
+fine4
+unit      A carry into a unit line (543 to 544)
+middle    511 to 512
+========= ====================================================
+
+The highest line that a change switches names its kind, so a change of one code takes exactly the
+kind that the DAC bench measures, and a larger change, met only in acquisition, takes that of its
+highest line. The loop bench's model runs carry the same charges, so the transistor runs' integral
+coefficient is compared with one that includes them.
+
 The logic sees the plant as the RTL does. The code, band, pump code and pen set at a rising edge
 of clk_ref are in force for the cycle, the decision is retimed on the falling edge, and the fb
 counter captures its count on the falling edge. Each cycle's fb edges are therefore split at the
@@ -50,6 +70,8 @@ About lock, with the decision linearised to √(2/π)/σe, the error follows
 
     e(n+1) = (1 − gp)·e(n) − ki·Σ e(m),  m ≤ n − 1
     ki = Tref·γ·2^k·√(2/π) / (Ceq·σe)
+
+with Ceq the one the integral path sees at the lock code, the DAC's charge folded in (DAC steps).
 
 A decision at reference edge n is retimed on the falling edge, and at edge n + 1 the accumulator
 and the ΣΔ register both take it, because the ΣΔ works on the accumulator's next value. It first
@@ -83,6 +105,44 @@ and the −3 dB crossing is the first fall of |H| through 1/√2 above the peak,
 ``scipy.optimize.brentq``. Both agree with a grid of 400,001 points to 1e-6 in bandwidth and
 1e-4 dB in peaking.
 
+DAC steps
+---------
+
+A step is the change of Ictl from a code to the next, in LSB of its own table (the span over 1023
+codes). The ΣΔ toggles between the codes either side of the accumulator at most once each way a
+cycle, so at a fraction x of a code the DAC's charge adds (q↑ + q↓)·min(x, 1 − x) of phase a cycle,
+and the integral path sees the effective step
+
+    s + Q below half a code,   s − Q above,   Q = (Q↑ + Q↓) / (Tref·I_LSB)
+
+for the kind of change between the two codes. In phase this is the (q↑ + q↓)/c of the DAC bench,
+with c = Tref·γ/Ceq. Ceq at a fractional lock code is Ictl over the static LSB beside the nearest
+code, with (Q↑ + Q↓)/Tref added below half a code and taken away above. Without kicks it is the
+static Ceq, and a charge that would reverse the step stops the model.
+
+Each seed's table is the sum of its cell currents, which the fit measures at one operating point a
+seed: the base current at every code, fine cell j with bit j, and unit cell k once the code reaches
+32·(k + 1). The replica lines feed irep alone. A parameter file without cell currents gives its
+nominal table alone, as seed 0.
+
+The lock code's reach follows the ring's drift law, linear at a fixed band and code. From the
+corner's own temperature Tc and supply Vc, ln f moves by
+
+    D = dT·(T − Tc) + dV·(V − Vc)
+
+with dT and dV the fitted drifts a kelvin and a volt, and D runs from Dmin to Dmax over the corners
+of −20 to 105 °C and 0.665 to 0.735 V. The lock code sits where the band's frequency at the corner's
+own conditions is the target times exp(−D). The search keeps band b for such a frequency r when the
+count of band b does not trip and that of band b − 1 does, with the trip anywhere from 65/64 to
+66/64 of the target, so b is in reach when f_b(mid)/(66/64) < r ≤ f_b−1(mid)/(65/64) for some r from
+target·exp(−Dmax) to target·exp(−Dmin). The fastest band has no upper bound and the slowest no lower
+one. In a band in reach the lock code can then take every D of the range. That is a bound: it covers
+a search at any temperature and supply followed by a move of either across its whole range. Codes
+beyond the DAC's ends are held at the ends. The ΣΔ at a lock code c toggles the step from floor(c)
+to floor(c) + 1, and those steps, for every c in reach, are the steps in reach. The largest effective
+step in reach is the largest s + |Q| over them and over every seed. A parameter file without
+drift_per_volt gives the reach over temperature alone, and the bench says so.
+
 Fit
 ---
 
@@ -93,10 +153,17 @@ Every transient runs at a 1.999 ps maximum step with KLU and trap integration.
 ================= ================================================================================
 Quantity          Measurement
 ================= ================================================================================
-DAC table         DC sweeps of the DAC into the ring's diode and header, the upper bits in steps
-                  of 32 codes and the lower five bits at mid-code. The lower bits come from a
-                  mirror of their own, and their steps added to any upper setting reproduce a
-                  1024-code sweep within 0.13 LSB at tt.
+DAC table         First-cut DAC (code lines code0 to code9): DC sweeps of the DAC into the ring's
+                  diode and header, the upper bits in steps of 32 codes and the lower five bits at
+                  mid-code. The lower bits come from a mirror of their own, and their steps added
+                  to any upper setting reproduce a 1024-code sweep within 0.13 LSB at tt.
+                  Segmented DAC (lines fine, unit and replica): one operating point a code at
+                  nominal, through the dac bench's measurement code (below).
+DAC cells         Segmented DAC: each cell's current at one operating point a seed, seeds 1 to
+                  $SIGNOFF_SEEDS (16).
+DAC kicks         Segmented DAC: one transient at nominal for each kind of change, rising and
+                  falling. The first-cut DAC's kicks are not measured, so its plant runs without
+                  them and the fit says so.
 Ring law          Two transients of the ring with its real loads (bias, DAC, idle pump, eight
                   phase buffers into 30 fF, div_buf and its three dummies, the prescaler). The band
                   and code step with 20 ps edges. Every band is measured at mid-code, and bands 0
@@ -117,8 +184,10 @@ Detectors         Single-edge transients of ref_rx, pfd, bbpd and the pump with 
                   decision of 0 and to 0.75 ps after a decision of 1. The pfd's balance point and
                   minimum pulse come from the UP and DN widths of the same runs. The model's
                   detector offset is the mean flip less the pfd's balance point.
-Drift             The search band at mid-code 10 K toward 25 °C, against the same segment of the
-                  ring's transient.
+Drift             The search band at mid-code 10 K toward 25 °C, and at the end of the supply
+                  range farther from the corner's own (0.665 V at tt and ff, 0.735 V at ss), each
+                  against the same segment of the ring's transient. The files committed in this
+                  revision hold the temperature drift alone.
 ================= ================================================================================
 
 At ff the ring's transients stop with 'Timestep too small' at a static node of the bias
@@ -156,7 +225,37 @@ No ring deck needed the tightened tolerances at any corner of this revision. The
 built from its upper and lower bits, and the lower bits step a little less than a 32nd of the upper
 ones, so in the table every 32nd code steps 2.5 LSB at tt and 5.3 LSB at ss (a DC sweep of every
 code from 507 to 525 at tt gave 2.3 LSB from 511 to 512). Ceq at a lock code is therefore
-taken from the LSB beside it, and the trim tables use the median LSB of its 32-code block.
+taken from the LSB beside it, and the trim tables take the same Ceq at the lock code of each ratio
+(``tools/trim_tables.py``). On the committed tt file that gives 2274 in place of the 2269 of the
+median LSB of each lock code's 32-code block, from which ``rtl/trim_tables.svh`` was generated. With
+tables generated on 2274 the model's trim runs at tt, ss and ff (the bench's runs on the committed
+files, Python alone) chose the same pump code and k at every ratio, and the self-measured σe moved
+by 0.2%.
+
+Interface to the dac bench
+--------------------------
+
+The segmented DAC is measured by the dac bench's own code in ``benchlib.dac``, which the fit calls
+through ``BenchlibDac`` of ``model/fit.py``, the one place that names it. The fit treats idac as the
+segmented DAC when its ports hold fine0, unit0 and replica0. Each call gets a folder for its decks,
+the corner's header and the netlist of the blocks:
+
+=========================================== ============================================================
+Call                                        Returns
+=========================================== ============================================================
+``code_table(folder, header, netlist)``     Ictl into the ring's diode (A) at every code from 0 to 1023
+                                            at nominal, one operating point a code
+``cell_currents(folder, header, netlist,    ``{"base": A, "fine": [5 × A], "unit": [31 × A]}``, each
+seed)``                                     cell's current into vctl at one operating point under the
+                                            seed's mismatch draws
+``code_kicks(folder, header, netlist)``     ``{kind: (Q↑, Q↓)}`` in coulombs for the seven kinds of
+                                            Plant above, from one transient of a few ns each at nominal
+=========================================== ============================================================
+
+``segmented_dac`` checks what comes back (1024 finite, positive and rising currents, five fine and
+31 unit cells a seed, every kind of kick with two finite charges) and stops the fit with FitError on
+anything missing or garbled, as it does when ``benchlib.dac`` or one of its calls is missing. The
+unit tests drive it with a known table, known cells and known kicks.
 
 Parameter file
 --------------
@@ -175,6 +274,11 @@ rings              Per band: current (A), the I_mid of the law, and coefficients
 pump               Per pump code: beta_up and beta_dn
 bb_offset          Detector offset of the model (s), the bang-bang flip less the pfd's balance point
 drift_per_kelvin   Relative frequency change of the ring a kelvin at a fixed band and code
+drift_per_volt     Relative frequency change of the ring a volt of supply at a fixed band and code
+temperature, vdd   The corner's own temperature (°C) and supply (V)
+dac_kicks          Per kind (toggle, fine1 to fine4, unit, middle): up and down, the DAC's charge
+                   through the ring's diode beyond an ideal step (C)
+dac_cells          Per seed: base (A), fine (5 currents, A) and unit (31 currents, A)
 runs               The runs behind each quantity
 fitted             Supply, temperature, rscale, cscale, wscale, band_bits, every band's mid-code
                    frequency, the shaped bands' three frequencies, the search band and lock code
@@ -183,6 +287,11 @@ fitted             Supply, temperature, rscale, cscale, wscale, band_bits, every
 ================== ===============================================================================
 
 A missing key, a value of the wrong kind or a file that is not JSON stops the model with an error.
+A file written before drift_per_volt, temperature, vdd, dac_kicks and dac_cells loads without them:
+the temperature and supply then come from ``fitted``, the reach follows temperature alone, the plant
+runs without kicks and the steps come from the nominal table, and the model bench prints a line for
+each. A fit of the first-cut DAC writes no dac_kicks and dac_cells. A key that is present must be
+whole.
 
 Logic
 -----
@@ -215,8 +324,13 @@ Figure               Run
 ==================== =============================================================================
 trim_us              One run a ratio (12 to 16) from reset under a ramp of 10 °C a millisecond: the
                      time from the lock flag to trim_done
-bw_mhz,              Those runs after the trim, one line a ratio and pump code: the linearised loop at
-peaking_db           the run's band, code and trimmed k, with σe over the 8192 cycles after trim_done
+bw_mhz,              Those runs after the trim, two lines a ratio and pump code, the linearised loop with
+peaking_db           the run's trimmed k and σe over the 8192 cycles after trim_done: beside the lock
+                     code (the run's band and code, Ceq with the kicks folded in), and on the largest
+                     effective step in reach over every seed (gp, γ and Ictl of that step's band and
+                     code, Ceq from the step's current). The line before each names its step, and for
+                     the largest its code, seed and band. The rows judge every line, so they take the
+                     worse of the two
 coldstart_us         32 runs at ratio 16 with the ring made faster by 0.5/32 to 31.5/32 of the band step
                      around the search band, so the target crosses one band: reset release to the first
                      of 32 cycles within 10 ps, band search included
