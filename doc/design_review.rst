@@ -353,8 +353,8 @@ revised fixes by hand. Status is that of this revision.
        effective step within the lock code's reach over temperature, supply and the seeds, so the
        rows take the worse, and the trim tables take Ceq on the local step (doc/model.rst, DAC
        steps). On the first-cut DAC's committed ss file the largest step in reach is 4.3 to 4.5 LSB
-       and its peaking 2.2 to 3.9 dB. Planned: step_error_lsb over 16 seeds, and the self-measured
-       σe against the model's at a carry.
+       and 21 of the 40 peaking lines on it exceed 2 dB (up to 3.94 dB). Planned: step_error_lsb over
+       16 seeds, and the self-measured σe against the model's at a carry.
    * - T3
      - serious
      - pump_balance is given as a 16-seed figure, but the detector bench computes the pump's charge

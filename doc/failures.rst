@@ -1519,6 +1519,16 @@ Trim flagged a pump code that was only past its optimum
 Loop model
 ----------
 
+Peaking over 2 dB on the first-cut DAC's carries at ss
+   Once the model bench judged bandwidth and peaking on the largest effective step within the lock
+   code's reach as well as beside the lock code, its run on the committed ss file (``python3 -m
+   model.bench --corner ss --parameters model/corners/ss.json``, model) found carries into the upper
+   bits of 4.30 to 4.54 LSB in reach at every ratio, where the trimmed loop peaks by up to 3.94 dB (21
+   of 40 lines over 2 dB). The cause is the first-cut DAC's separate low-bit mirror, whose 31 LSB
+   fall short of a 32nd of the upper bits. The fix is the segmented DAC with every cell on one gate.
+   At tt the bench's own run (signoff sim, commit 711d451) found 2.28 to 2.37 LSB and at most
+   1.24 dB.
+
 Fit's DAC sweep stopped at code 0
    After the bias redesign the fit's DC sweep of the DAC from code 0 at reltol 1e-7 lost its operating
    point at tt (gmin and source stepping failed, then 'timestep too small' at xbias.enable_n), and a

@@ -415,6 +415,11 @@ begins. At ff the drift deck (at −10 °C) takes
 about 25 CPU seconds more than at tt, because its operating point fails both gmin stepping methods
 and is found by source stepping.
 
+The supply drift adds one segment of the ring at the other supply to the fit's drift stage, which
+took 17.1 CPU seconds in the run at tt under Results (largest effective step). The segmented DAC's
+table, cells and kicks will add the cost of the dac bench's code at nominal and one operating
+point a seed, which no run has measured yet.
+
 Results
 -------
 
@@ -451,6 +456,30 @@ order. With doubled wire loads (wscale 2, the
 stretch rows) the same runs gave bw_mhz from 7.84 (tt), 6.44 (ss) and 8.70 MHz (ff), coldstart_us
 up to 2.03, 2.36 and 1.75, relock_us up to 2.48, 2.11 and 2.66, and jitter_ps of 0.944, 0.878 and
 1.278 ps.
+
+On the largest effective step in reach, ``signoff sim signoff/nelqa.toml model --corner tt -j 1`` at
+commit 711d451 (model, with its own fit of the schematic blocks and the first-cut DAC, whose kicks
+and per-seed cells it does not measure) printed every figure of the table above beside the lock code
+unchanged, the trimmed settings included, and 40 further lines of each of bw_mhz and peaking_db.
+Its fit gave a supply drift of 69.2% a volt at band 3 and mid-code, so temperature and supply move
+the ring by −2.73 to +3.09% and the lock code's reach spans two or three bands at every ratio:
+
+================================ ===================== =====================
+Figure, tt                       Beside the lock code  Largest step in reach
+================================ ===================== =====================
+Effective step (LSB)             0.964–0.968           2.280–2.373
+bw_mhz, 40 lines each            7.855–11.334          8.289–12.068
+peaking_db, 40 lines each        0.157–0.540           0.370–1.240
+bw_mhz at wscale 2               7.841–11.287          8.350–11.928
+================================ ===================== =====================
+
+The largest steps are carries into a unit line of the nominal table (code 255 to 256 at ratio
+12). cpu_minutes was 4.23, and 4.83 at wscale 2. The model bench on the committed ss file
+(``python3 -m model.bench --corner ss --parameters model/corners/ss.json``, whose reach follows
+temperature alone because that file predates the supply drift) finds carries of 4.30 to 4.54 LSB in
+reach and prints peaking_db of 1.41 to 3.94 on them, over the row's 2 dB in 21 of its 40 lines and
+at every ratio, while beside the lock code every figure is that of the table above. That is the case
+of T2 in doc/design_review.rst, and it stays until the segmented DAC replaces the first cut.
 
 The acquisition raises its step again at each cycle slip (doc/logic.rst), which brought the cold
 start and relock at ss that had not locked within their limits inside them. The pump's β of 0.28 at
