@@ -140,7 +140,7 @@ one. In a band in reach the lock code can then take every D of the range. That i
 a search at any temperature and supply followed by a move of either across its whole range. Codes
 beyond the DAC's ends are held at the ends. The ΣΔ at a lock code c toggles the step from floor(c)
 to floor(c) + 1, and those steps, for every c in reach, are the steps in reach. The largest effective
-step in reach is the largest s + |Q| over them and over every seed. A parameter file without
+step in reach is the largest of s + Q and s − Q over them and over every seed. A parameter file without
 drift_per_volt gives the reach over temperature alone, and the bench says so.
 
 Fit
@@ -240,17 +240,18 @@ through ``BenchlibDac`` of ``model/fit.py``, the one place that names it. The fi
 segmented DAC when its ports hold fine0, unit0 and replica0. Each call gets a folder for its decks,
 the corner's header and the netlist of the blocks:
 
-=========================================== ============================================================
-Call                                        Returns
-=========================================== ============================================================
-``code_table(folder, header, netlist)``     Ictl into the ring's diode (A) at every code from 0 to 1023
-                                            at nominal, one operating point a code
-``cell_currents(folder, header, netlist,    ``{"base": A, "fine": [5 × A], "unit": [31 × A]}``, each
-seed)``                                     cell's current into vctl at one operating point under the
-                                            seed's mismatch draws
-``code_kicks(folder, header, netlist)``     ``{kind: (Q↑, Q↓)}`` in coulombs for the seven kinds of
-                                            Plant above, from one transient of a few ns each at nominal
-=========================================== ============================================================
+================================================= =========================================================
+Call                                              Returns
+================================================= =========================================================
+``code_table(folder, header, netlist)``           Ictl into the ring's diode (A) at every code from 0 to
+                                                  1023 at nominal, one operating point a code
+``cell_currents(folder, header, netlist, seed)``  ``{"base": A, "fine": [5 × A], "unit": [31 × A]}``,
+                                                  each cell's current into vctl at one operating point
+                                                  under the seed's mismatch draws
+``code_kicks(folder, header, netlist)``           ``{kind: (Q↑, Q↓)}`` in coulombs for the seven kinds of
+                                                  Plant above, from one transient of a few ns each at
+                                                  nominal
+================================================= =========================================================
 
 ``segmented_dac`` checks what comes back (1024 finite, positive and rising currents, five fine and
 31 unit cells a seed, every kind of kick with two finite charges) and stops the fit with FitError on
