@@ -10,10 +10,10 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from model.loop import ModelError
+from .loop import ModelError
 
-ROOT = Path(__file__).resolve().parents[1]
-TABLES = ROOT / "rtl" / "trim_tables.svh"
+# a link to rtl/trim_tables.svh in the repository, and a copy of it in an installed package
+TABLES = Path(__file__).resolve().parent / "trim_tables.svh"
 
 FRACTION_BITS = 12
 CODE_BITS = 10

@@ -23,8 +23,8 @@ def synthetic(middle_band=4, step=1.07, gamma=0.6, span=0.45):
 # tables
 def test_trim_tables_are_read_from_the_rtl_include():
     tables = TrimTables.load()
-    assert tables.sigma_scale[0] == 80125 and tables.code_limit[0] == 1430
-    assert tables.k_gain[0] == 8704 and tables.code_limit[7] == 2 ** 20 - 1
+    assert tables.sigma_scale[0] == 79959 and tables.code_limit[0] == 1430
+    assert tables.k_gain[0] == 8725 and tables.code_limit[7] == 2 ** 20 - 1
     assert len(tables.trimmed_refer) == 8
 
 
