@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import measure, ngspice, rawfile
+from benchlib import blocks, measure, ngspice, rawfile
 from model.fit import Fit, FitError, RUNNING, STEP, TREF, bits, output_stage, stage_lines
 from model.loop import FRACTION_BITS, IntegralPath, ModelError, step_response
 
@@ -32,7 +32,7 @@ SETTLE_K_START = 2
 SETTLE_K = -5
 SETTLE_MARGIN = 8
 SETTLE_WINDOW_LOG2 = 4
-SETTLE_METER = 24
+SETTLE_METER = 48
 SETTLE_STEP = STEP
 # At ff the bbpd's tail falls about 0.2 V within one 1.999 ps step when fb samples a low reference,
 # and the next step then fails at any length. The settle run there steps at most 1.499 ps, which
@@ -58,6 +58,11 @@ FULL_ERROR = 60e-12
 
 # counter state 100 and prescaler a = b = 1 held through the operating point
 DIVIDER_STATE = ".ic v(xsw.q0)={vdd} v(xsw.q1)=0 v(xsw.q2)=0 v(xpre.a)={vdd} v(xpre.b)={vdd}"
+
+# the logic's DAC lines in loop_logic's port order
+DAC_GROUPS = ("fine", "unit", "replica")
+LOGIC_SOURCES = ("benches/loop_logic.sv", "rtl/integral.sv", "rtl/dac_decoder.sv", "rtl/multiplier.sv",
+                 "rtl/jitter_meter.sv")
 
 PHASE_LOAD = "30f"
 DUMMY_LOAD = "2f"
@@ -193,6 +198,13 @@ class Loop:
         self.band_bits = self.fit.band_bits
         if self.code_bits != 10:
             raise BenchError(f"the DAC has {self.code_bits} code bits and rtl/integral.sv drives 10")
+        self.dac_ports, _ = blocks.subckt(self.netlist, "idac")
+        if self.dac_ports[:5] != ["vdd", "vss", "nbias", "vctl", "irep"]:
+            raise BenchError(f"idac's ports begin {self.dac_ports[:5]}, not vdd vss nbias vctl irep")
+        self.dac = {group: blocks.bus(self.dac_ports, group) for group in DAC_GROUPS}
+        self.dac_lines = {line for group in self.dac.values() for line in group}
+        if len(self.dac_lines) != len(self.dac_ports) - 5:
+            raise BenchError("idac has ports beyond its supplies, outputs and DAC lines")
         self.wired = []
         self.settle_step = SETTLE_STEPS.get(corner, SETTLE_STEP)
 
@@ -209,23 +221,27 @@ class Loop:
 
     def logic(self, name, preset, k, k_start, hold, window_log2=5, meter_after=0):
         """Compiled loop_logic for one run, and its d_cosim, bridge and driver lines."""
-        flip = (preset >> FRACTION_BITS) & (2 ** self.code_bits - 1)
+        rest = self.dac_levels((preset >> FRACTION_BITS) & (2 ** self.code_bits - 1))
         image = f"{name}.vvp"
-        parameters = {"PRESET": preset, "K": k, "K_START": k_start, "FLIP": flip, "PCODE": PCODE,
-                      "HOLD_CYCLES": hold, "WINDOW_LOG2": window_log2, "SEGMENT_LOG2": window_log2,
+        parameters = {"PRESET": preset, "K": k, "K_START": k_start, "FINE_BITS": len(self.dac["fine"]),
+                      "PCODE": PCODE, "HOLD_CYCLES": hold, "WINDOW_LOG2": window_log2, "SEGMENT_LOG2": window_log2,
                       "METER_AFTER": meter_after}
+        for group in DAC_GROUPS:
+            parameters[f"FLIP_{group.upper()}"] = sum(rest[line] << index for index, line in enumerate(self.dac[group]))
         command = ["iverilog", "-g2012", "-o", str(self.folder / image), "-s", "loop_logic"]
         command += [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
-        command += [str(ROOT / path) for path in ("benches/loop_logic.sv", "rtl/integral.sv", "rtl/jitter_meter.sv")]
+        command += [str(ROOT / path) for path in LOGIC_SOURCES]
         subprocess.run(command, check=True)
 
-        codes = [f"code{index}" for index in range(self.code_bits - 1, -1, -1)]
-        controls = codes + ["pen", "prst"]
-        outputs = codes + ["pen", "prst", "fast"] + [f"jcode{index}" for index in range(23, -1, -1)] \
+        # d_cosim takes each bus MSB first, in the module's port order
+        lines_out = [line for group in DAC_GROUPS for line in reversed(self.dac[group])]
+        controls = lines_out + ["pen", "prst"]
+        outputs = [f"code{index}" for index in range(self.code_bits - 1, -1, -1)] + lines_out \
+            + ["pen", "prst", "fast"] + [f"jcode{index}" for index in range(23, -1, -1)] \
             + [f"var{index}" for index in range(23, -1, -1)] + ["valid"] + [f"acc{index}" for index in range(21, -1, -1)]
         # a control whose analog level at rest must be high is bridged without the digital inverter,
         # since loop_driver inverts once more
-        rest_high = {f"code{index}" for index in range(self.code_bits) if (flip >> index) & 1} | {"prst"}
+        rest_high = {line for line, level in rest.items() if level} | {"prst"}
         lines = [
             "vrstn rstn 0 pwl(0 {vdd} 50e-12 {vdd} 60e-12 0 0.5e-9 0 0.51e-9 {vdd})",
             "adigin [clk_log bb rstn] [d_clk d_bb d_rstn] logicin",
@@ -245,10 +261,15 @@ class Loop:
         self.net("clk_log", "bb", "rstn")
         return lines
 
+    def dac_levels(self, code):
+        """{line: 0 or 1} of the DAC's lines at a code."""
+        levels = blocks.dac_lines(self.dac_ports, code)
+        return {port: int(level == "vdd") for port, level in levels.items()}
+
     def common(self, delay, single=False):
         """Reference, detectors, pump, bias and DAC, every one of them transistors."""
         width, period = (1.0, 2.0) if single else (TREF / 2 - 25e-12, TREF)
-        codes = " ".join(self.net(*[f"code{index}" for index in range(self.code_bits)]))
+        dac = " ".join(self.net(*port) if port in self.dac_lines else port for port in self.dac_ports[5:])
         lines = ["vddl vddl 0 {vdd}", "vdda vdda 0 {vdd}",
                  f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {width:.6e} {period:.6e})",
                  "rref refsource ref_in {200*rscale}",
@@ -258,7 +279,7 @@ class Loop:
                  "xcp vdda 0 up dn pen irep vctl pc0 pc1 pc2 cpump",
                  # the run starts after the bias wait, with the filter settled and its bypass open
                  "xbias vdda 0 vdda 0 nbias bias",
-                 f"xdac vdda 0 nbias vctl irep {codes} idac"]
+                 f"xdac vdda 0 nbias vctl irep {dac} idac"]
         lines += [f"vpc{index} pc{index} 0 {{{level}*vdd}}" for index, level in enumerate(bits(PCODE, 3))]
         self.net("ref_in", "clk_ref", "clk_log", "fb", "prst", "up", "dn", "bb", "pen", "irep", "vctl", "nbias",
                  "pc0", "pc1", "pc2")
@@ -470,8 +491,7 @@ def step_figures(loop, fitted, runs, preset, k, ratio):
     for name, run in runs.items():
         errors[name] = compared_errors(run["ref"], run["fb"], 1, cycles)
         table = event_values(run["log"], f"d_code{loop.code_bits - 1}")
-        flip = (preset >> FRACTION_BITS) & (2 ** loop.code_bits - 1)
-        codes[name] = np.array([value_at(table, edge + 0.5 * TREF) ^ flip for edge in run["ref"][1:cycles + 1]])
+        codes[name] = np.array([value_at(table, edge + 0.5 * TREF) for edge in run["ref"][1:cycles + 1]])
         fb = run["fb"][(run["fb"] > run["ref"][1] - TREF / 2) & (run["fb"] < run["ref"][cycles] + TREF / 2)]
         counts[name] = measure.counts_between(fb, run["clock"])
     difference = half_difference(errors["lagging"], errors["leading"])
