@@ -127,17 +127,20 @@ Buses are written as numbered ports, LSB first. swallow has the output mc, which
 modulus input, added to the plan's port list, because the swallow counter decides the modulus.
 
 The logic is synthesisable SystemVerilog in rtl/ on the reference clock, with nelqa_logic as its top.
-doc/logic.rst gives its ports, sequence, register map and tests.
+doc/logic.rst gives its ports, sequence, register map and tests. Its DAC outputs are dac_fine[4:0],
+dac_unit[30:0] and dac_replica[4:0], which drive idac's fine, unit and replica lines bit for bit.
 
 | Module | Function |
 |---|---|
-| sequencer | Start-up, band search, acquisition with step gearing, lock, trim and ratio change, the pump off in every count |
-| band_search | Binary band search against 66 counts at mid-code, and the one-band walk after a ratio change |
+| sequencer | Start-up, band search, acquisition with step gearing and a time-out of 2,048 cycles, lock, trim and ratio change, the pump off in every count |
+| band_search | Binary band search against 66 counts at mid-code, and the one-band walk after a ratio change, each dropped when its run ends |
 | fb_counter | Gray-coded fb edge counter, captured on the falling edge of clk_ref |
-| lock_detect | Lock and loss of lock from cycle slips of the fb and reference counts |
+| lock_detect | Lock and loss of lock from cycle slips of the fb and reference counts, a one-count slip once it has held three cycles |
 | integral | Accumulator of 10 integer and 12 fractional bits, step ±2^k, bb retimed on the falling edge, first-order ΣΔ into the DAC code |
+| dac_decoder | The DAC's lines from the next code, each from its own flip-flop: five fine bits, 31 thermometer unit lines and the replica's five upper bits |
 | jitter_meter | Variance of the accumulator about each segment's line (mean and slope removed), and J = Var / (2^k·β) |
 | trim | σe from J, choice of pump code and k, trim_done and trim_at_limit |
+| multiplier | One sequential multiplier that jitter_meter and trim take in turn, once a segment |
 | registers | 8-bit register port with the settings, overrides, status and the jitter estimate |
 
 ## Benches
