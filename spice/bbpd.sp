@@ -44,6 +44,9 @@ nppren outp clock vdd vdd pmos_lvt nfin=2 $ precharge in 2 ns
 npprel left clock vdd vdd pmos_lvt nfin=1 $ clears the pair's drain
 nppreri right clock vdd vdd pmos_lvt nfin=1 $ clears the pair's drain
 cw6 tail vss {0.15f*wscale}
+* the kit's cards carry no junction capacitance, so the tail held only its wire and fell 0.4 v
+* within one time step as the clock rose, which stopped some seeds at ff
+ctail tail vss {0.5f*cscale} $ diffusion of the tail and the pair's sources, 16 fins
 cw7 left vss {0.15f*wscale}
 cw8 right vss {0.15f*wscale}
 cw9 outn vss {0.15f*wscale}
