@@ -18,8 +18,8 @@ cw4 clock vss {0.15f*wscale}
 * dummy gates give data the clock's load, and delay it by the latch's aperture
 * They are wired as inverters, because a device with drain and source on one rail leaves its
 * internal drain node undefined and the operating point of a large deck fails at ss.
-nndummydelay delaydummy refb vss vss nmos_lvt nfin=6 $ sets the decision offset near zero
-npdummydelay delaydummy refb vdd vdd pmos_lvt nfin=6 $ sets the decision offset near zero
+nndummydelay delaydummy refb vss vss nmos_lvt nfin=7 $ sets the decision offset near zero
+npdummydelay delaydummy refb vdd vdd pmos_lvt nfin=7 $ sets the decision offset near zero
 nndummytail datadummy data vss vss nmos_slvt nfin=4 $ with the pair, the tail's 8 fins
 npdummyprecharge datadummy data vdd vdd pmos_lvt nfin=6 $ the four precharge gates
 cw18 delaydummy vss {0.15f*wscale}
