@@ -2,64 +2,66 @@
 .subckt cpump vdd vss up dn pen irep vctl pcode0 pcode1 pcode2
 
 * replica bias
-npdiode irep irep vdd vdd pmos_slvt nfin=48 $ takes ictl/8 at 3.9 ua a fin, low vdsat
-npreplicasource replicatop irep vdd vdd pmos_slvt nfin=16 $ base source scaled by 16/112
-npreplicadn replica vss replicatop vdd pmos_slvt nfin=14 $ dn switch scaled by 16/112
-nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=14 $ up switch scaled by 16/112
-nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=16 $ base sink scaled by 16/112
+* UP and DN differ by the mismatch of the replica source against the source and of the replica sink
+* against the sink. The pmos mirror takes four times the fins at four times the length of the first
+* cut, which keeps its current density and gm/id and halves its threshold mismatch. The sinks run at
+* 16 times the length, which brings their gm/id from 16 to about 6 within the headroom that vctl leaves
+* at ss. The replica carries half the source's current, where a seventh left 4.7% and 6.1% sigma.
+npdiode irep irep vdd vdd pmos_slvt nfin=192 l=84n $ takes ictl/8 at 1 ua a fin, the first cut's density
+npreplicasource replicatop irep vdd vdd pmos_slvt nfin=224 l=84n $ base source scaled by 1/2, for matching
+npreplicadn replica vss replicatop vdd pmos_slvt nfin=48 $ dn switch scaled by 1/2
+nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=48 $ up switch scaled by 1/2
+nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=56 l=336n $ base sink scaled by 1/2, for matching
+cirep irep vss {2p*cscale} $ holds irep against the sources' gate charge, 0.8 ns with the diode
 cw1 replicatop vss {0.15f*wscale}
 cw2 replica vss {0.15f*wscale}
 cw3 replicabottom vss {0.15f*wscale}
 
 * amplifier holding the replica output at vctl
-nptail tail irep vdd vdd pmos_slvt nfin=4 $ 15.6 ua from the replica bias
-npinvctl nbias vctl tail vdd pmos_slvt nfin=4 $ pmos pair for inputs near 0.3 v
-npinreplica mirror replica tail vdd pmos_slvt nfin=4 $ pmos pair for inputs near 0.3 v
-nnmirror mirror mirror vss vss nmos_slvt nfin=2 $ 7.8 ua a side, output near the sinks' gate voltage
-nnmirrorout nbias mirror vss vss nmos_slvt nfin=2 $ matched to the diode side
-ccomp nbias vss {300f*cscale} $ dominant pole, and holds nbias through the pulses
+nptail tail irep vdd vdd pmos_slvt nfin=16 l=84n $ 15.3 ua from the replica bias
+npinvctl nbias vctl tail vdd pmos_slvt nfin=16 $ pmos pair for inputs near 0.4 v, 16 fins for its offset
+npinreplica mirror replica tail vdd pmos_slvt nfin=16 $ pmos pair for inputs near 0.4 v, 16 fins for its offset
+nnmirror mirror mirror vss vss nmos_slvt nfin=8 $ 7.7 ua a side, 8 fins for the offset
+nnmirrorout nbias mirror vss vss nmos_slvt nfin=8 $ matched to the diode side
+ccomp nbias vss {4p*cscale} $ dominant pole, and holds nbias within 2 mv of the sinks' gate charge
 cw4 tail vss {0.15f*wscale}
 cw5 mirror vss {0.15f*wscale}
 cw6 nbias vss {0.15f*wscale}
 
 * code select
+* the code bits switch at their drains, so their gates stay on irep and nbias, whose capacitors
+* hold them against the gate charge that every pulse moves
 nnpinv0 pcodeb0 pcode0 vss vss nmos_lvt nfin=1 $ static, minimum
 nppinv0 pcodeb0 pcode0 vdd vdd pmos_lvt nfin=1 $ static, minimum
 nnpinv1 pcodeb1 pcode1 vss vss nmos_lvt nfin=1 $ static, minimum
 nppinv1 pcodeb1 pcode1 vdd vdd pmos_lvt nfin=1 $ static, minimum
 nnpinv2 pcodeb2 pcode2 vss vss nmos_lvt nfin=1 $ static, minimum
 nppinv2 pcodeb2 pcode2 vdd vdd pmos_lvt nfin=1 $ static, minimum
-nnsourceon0 sourcegate0 pcode0 irep vss nmos_lvt nfin=1 $ passes a static bias
-npsourceoff0 sourcegate0 pcode0 vdd vdd pmos_lvt nfin=1 $ parks the gate at vdd
-nnsourceon1 sourcegate1 pcode1 irep vss nmos_lvt nfin=1 $ passes a static bias
-npsourceoff1 sourcegate1 pcode1 vdd vdd pmos_lvt nfin=1 $ parks the gate at vdd
-nnsourceon2 sourcegate2 pcode2 irep vss nmos_lvt nfin=1 $ passes a static bias
-npsourceoff2 sourcegate2 pcode2 vdd vdd pmos_lvt nfin=1 $ parks the gate at vdd
-nnsinkon0 sinkgate0 pcode0 nbias vss nmos_lvt nfin=1 $ passes a static bias
-nnsinkoff0 sinkgate0 pcodeb0 vss vss nmos_lvt nfin=1 $ parks the gate at vss
-nnsinkon1 sinkgate1 pcode1 nbias vss nmos_lvt nfin=1 $ passes a static bias
-nnsinkoff1 sinkgate1 pcodeb1 vss vss nmos_lvt nfin=1 $ parks the gate at vss
-nnsinkon2 sinkgate2 pcode2 nbias vss nmos_lvt nfin=1 $ passes a static bias
-nnsinkoff2 sinkgate2 pcodeb2 vss vss nmos_lvt nfin=1 $ parks the gate at vss
+npsourceswitch0 source pcodeb0 sourcebit0 vdd pmos_slvt nfin=8 $ about 10 mv at the bit's current
+npsourceswitch1 source pcodeb1 sourcebit1 vdd pmos_slvt nfin=16 $ about 10 mv at the bit's current
+npsourceswitch2 source pcodeb2 sourcebit2 vdd pmos_slvt nfin=32 $ about 10 mv at the bit's current
+nnsinkswitch0 sink pcode0 sinkbit0 vss nmos_slvt nfin=4 $ about 10 mv at the bit's current
+nnsinkswitch1 sink pcode1 sinkbit1 vss nmos_slvt nfin=8 $ about 10 mv at the bit's current
+nnsinkswitch2 sink pcode2 sinkbit2 vss nmos_slvt nfin=16 $ about 10 mv at the bit's current
 cw7 pcodeb0 vss {0.15f*wscale}
 cw8 pcodeb1 vss {0.15f*wscale}
 cw9 pcodeb2 vss {0.15f*wscale}
-cw10 sourcegate0 vss {0.15f*wscale}
-cw11 sourcegate1 vss {0.15f*wscale}
-cw12 sourcegate2 vss {0.15f*wscale}
-cw13 sinkgate0 vss {0.15f*wscale}
-cw14 sinkgate1 vss {0.15f*wscale}
-cw15 sinkgate2 vss {0.15f*wscale}
+cw10 sourcebit0 vss {0.15f*wscale}
+cw11 sourcebit1 vss {0.15f*wscale}
+cw12 sourcebit2 vss {0.15f*wscale}
+cw13 sinkbit0 vss {0.15f*wscale}
+cw14 sinkbit1 vss {0.15f*wscale}
+cw15 sinkbit2 vss {0.15f*wscale}
 
-* source and sink, 112 fins give beta 0.283 at tt and 5, 10, 21 fins step it by about 4.3% a code
-npsource source irep vdd vdd pmos_slvt nfin=112 $ 112/48 of irep, set from the held and pulsed charge
-npsource0 source sourcegate0 vdd vdd pmos_slvt nfin=5 $ code bit 0
-npsource1 source sourcegate1 vdd vdd pmos_slvt nfin=10 $ code bit 1
-npsource2 source sourcegate2 vdd vdd pmos_slvt nfin=21 $ code bit 2
-nnsink sink nbias vss vss nmos_slvt nfin=112 $ 112/16 of the replica sink
-nnsink0 sink sinkgate0 vss vss nmos_slvt nfin=5 $ code bit 0
-nnsink1 sink sinkgate1 vss vss nmos_slvt nfin=10 $ code bit 1
-nnsink2 sink sinkgate2 vss vss nmos_slvt nfin=21 $ code bit 2
+* source and sink, 448 and 112 fins give beta 0.29 at tt and the code bits step it by about 4.3% a code
+npsource source irep vdd vdd pmos_slvt nfin=448 l=84n $ 448/192 of irep, set from the held and pulsed charge
+npsource0 sourcebit0 irep vdd vdd pmos_slvt nfin=20 l=84n $ code bit 0
+npsource1 sourcebit1 irep vdd vdd pmos_slvt nfin=40 l=84n $ code bit 1
+npsource2 sourcebit2 irep vdd vdd pmos_slvt nfin=84 l=84n $ code bit 2
+nnsink sink nbias vss vss nmos_slvt nfin=112 l=336n $ twice the replica sink
+nnsink0 sinkbit0 nbias vss vss nmos_slvt nfin=5 l=336n $ code bit 0
+nnsink1 sinkbit1 nbias vss vss nmos_slvt nfin=10 l=336n $ code bit 1
+nnsink2 sinkbit2 nbias vss vss nmos_slvt nfin=21 l=336n $ code bit 2
 cw16 source vss {0.15f*wscale}
 cw17 sink vss {0.15f*wscale}
 
@@ -86,7 +88,7 @@ nndnnandpen dnstack pen vss vss nmos_lvt nfin=3 $ matched to the up side
 npdndrive dnon dnoff vdd vdd pmos_lvt nfin=3 $ drives the 15-fin gate driver
 nndndrive dnon dnoff vss vss nmos_lvt nfin=3 $ drives the 15-fin gate driver
 npdngate dngate dnon vdd vdd pmos_lvt nfin=12 $ early rise, shortens the dn pulse
-nndngate dngate dnon vss vss nmos_lvt nfin=3 $ late fall, sets the charge at zero skew
+nndngate dngate dnon vss vss nmos_lvt nfin=4 $ late fall, sets the charge at zero skew
 cw18 upoff vss {0.15f*wscale}
 cw19 upstack vss {0.15f*wscale}
 cw20 upon vss {0.15f*wscale}
