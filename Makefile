@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop loop-full model model-bench corners ring-plots ring-starts signoff test clean
+.PHONY: all deps tables unit loop loop-full model model-bench corners ring-plots ring-starts detector-seeds signoff test clean
 
 all: tables
 
@@ -46,6 +46,12 @@ ring-plots:
 # every seed's start from rest at tt, ss and ff, both temperature ends (about 75 CPU minutes)
 ring-starts:
 	$(PYTHON) -m benches.ring --starts-sweep doc/ring_starts.rst
+
+# the detector bench at ff over seeds 17 to 64, beyond the 16 that sign-off judges
+detector-seeds:
+	mkdir -p build/detector-seeds
+	$(PYTHON) -m benches.detector --corner ff --first-seed 17 --seeds 48 --folder build/detector-seeds/run \
+	  > build/detector-seeds/result.txt 2>&1; status=$$?; cat build/detector-seeds/result.txt; exit $$status
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

@@ -40,6 +40,20 @@ SETTLE_MARGIN = 15e-12
 ZERO_PULSES = (5e-12,)
 # pump runs end this long after the later edge, when the pfd has reset and the switches are off
 PUMP_TAIL = 0.15e-9
+# a pulse train takes every pulse of every code in one transient, each pulse this long after the later
+# source edge of the one before
+TRAIN_GAP = 200e-12
+# both sources fall this long after the later edge, once the pfd has reset
+TRAIN_HOLD = 80e-12
+# the pump code changes this long ahead of the first pulse at the new code
+CODE_SETTLE = 300e-12
+# source edges, as in the edge deck
+SOURCE_EDGE = 25e-12
+# a 5 ps pulse's charge is the difference of two charges some 30 times larger, and a 1.999 ps step
+# leaves about 2% of error in it
+TRAIN_STEP = "0.999p"
+# charge windows open this long before a pulse's earlier source edge
+WINDOW_LEAD = 20e-12
 
 
 class BenchError(RuntimeError):
@@ -221,6 +235,101 @@ def balance_point(skews, differences):
     return float(-intercept / slope)
 
 
+def train(pulses, offset, start=START, gap=TRAIN_GAP):
+    """Pulses of one transient and its stop time.
+
+    pulses maps each pump code to its pulse sizes; every size is taken with both signs and at zero, and
+    its source skew is the size less the offset from source to port skew. Each pulse is a dict of code,
+    size, source skew, its earlier source edge (start) and the end of its charge window (stop). The code
+    changes CODE_SETTLE ahead of the first pulse at a new code.
+    """
+    if not gap > TRAIN_HOLD + SOURCE_EDGE + WINDOW_LEAD:
+        raise measure.MeasurementError("the gap between pulses is shorter than the sources' high time")
+    if not pulses:
+        raise measure.MeasurementError("a pulse train needs at least one code")
+    events, time = [], start
+    for number, (code, sizes) in enumerate(pulses.items()):
+        if number:
+            time += CODE_SETTLE
+        for size in signed(sizes):
+            skew = size - offset
+            events.append({"code": code, "size": size, "skew": skew, "start": time})
+            time += abs(skew) + gap
+    for event, after in zip(events, events[1:]):
+        settle = CODE_SETTLE if after["code"] != event["code"] else 0.0
+        event["stop"] = after["start"] - settle - WINDOW_LEAD
+    events[-1]["stop"] = time
+    return events, time
+
+
+def train_sources(events, vdd="{vdd}"):
+    """Piecewise-linear points of the reference and fb sources, and of each pump code bit, for a train."""
+    ref, fb = [(0.0, 0)], [(0.0, 0)]
+    for event in events:
+        rise_ref = event["start"] + max(-event["skew"], 0.0)
+        rise_fb = event["start"] + max(event["skew"], 0.0)
+        fall = max(rise_ref, rise_fb) + TRAIN_HOLD
+        for points, rise in ((ref, rise_ref), (fb, rise_fb)):
+            points += [(rise, 0), (rise + SOURCE_EDGE, vdd), (fall, vdd), (fall + SOURCE_EDGE, 0)]
+    codes = []
+    for bit in range(3):
+        level = lambda code: vdd if (code >> bit) & 1 else 0
+        points = [(0.0, level(events[0]["code"]))]
+        for event, before in zip(events[1:], events):
+            if event["code"] != before["code"]:
+                change = event["start"] - CODE_SETTLE
+                points += [(change, level(before["code"])), (change + SOURCE_EDGE, level(event["code"]))]
+        codes.append(points)
+    return ref, fb, codes
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9e} {value}" for time, value in points) + ")"
+
+
+def with_sources(text, sources):
+    """text with each named source's line replaced by a piecewise-linear source between the same nodes."""
+    for name, points in sources.items():
+        line = re.compile(rf"^{re.escape(name)}\s+(\S+)\s+(\S+)\s+.*$", re.M | re.I)
+        found = line.findall(text)
+        if len(found) != 1:
+            raise BenchError(f"the deck has {len(found)} lines of source {name}, where one was expected")
+        plus, minus = found[0]
+        text = line.sub(lambda _: f"{name} {plus} {minus} {pwl(points)}", text)
+    return text
+
+
+def train_charges(data, events, vdd):
+    """{(code, size): port skew, charge into vctl net of the quiescent current, and the UP and DN pulse
+    widths} of each pulse of a train run."""
+    time, half = vector(data, "time"), vdd / 2
+    current = vector(data, "i(vmeas)")
+    current = current - current[0]
+    found = {}
+    for event in events:
+        start, stop = event["start"] - WINDOW_LEAD, event["stop"]
+        # the deck's stop time is written to nine digits
+        if 0 < stop - time[-1] < 1e-16:
+            stop = float(time[-1])
+        points, values = _window(time, current, start, stop)
+        peak = float(np.max(np.abs(values)))
+        # trap integration makes the current alternate from step to step, so its mean is judged
+        residue = window_mean(time, current, stop - 50e-12, stop)
+        if not abs(residue) <= 0.01 * peak:
+            raise BenchError(f"the pump current had not settled {(stop - event['start']) * 1e12:.0f} ps after the "
+                             f"pulse of {event['size'] * 1e12:+.0f} ps at code {event['code']}")
+        ref = crossing(time, vector(data, "v(clk_ref)"), half, start)
+        fb = crossing(time, vector(data, "v(fb)"), half, start)
+        if not (ref < stop and fb < stop):
+            raise measure.MeasurementError(f"the pulse of {event['size'] * 1e12:+.0f} ps at code {event['code']} "
+                                           "has no clk_ref or fb edge in its window")
+        found[event["code"], event["size"]] = {
+            "skew": fb - ref, "charge": float(np.trapezoid(values, points)),
+            "up": pulse(time, vector(data, "v(up)"), half, start)[1],
+            "down": pulse(time, vector(data, "v(dn)"), half, start)[1]}
+    return found
+
+
 def charge_ratio(up, down):
     """Magnitude of the UP charge over that of the DN charge; they must be finite and of opposite sign."""
     if not (np.isfinite(up) and np.isfinite(down)) or up * down >= 0:
@@ -396,6 +505,26 @@ class Bench:
                  for code in range(8)}
         return betas, level, control
 
+    def pump_train(self, seed, pulses, offset):
+        """Port skew, charge and pulse widths of every pulse of pulses (a dict of pump code to pulse sizes)
+        under the mismatch of seed, from one transient; a train whose current had not settled between its
+        pulses is run once more with twice the gap."""
+        for gap in (TRAIN_GAP, 2 * TRAIN_GAP):
+            events, stop = train(pulses, offset, gap=gap)
+            ref, fb, codes = train_sources(events)
+            text = self.edge_deck(seed, pcode=events[0]["code"], tstop=f"{stop:.9e}", step=TRAIN_STEP)
+            text = with_sources(text, {"vsref": ref, "vsfb": fb,
+                                       **{f"vspcode{bit}": points for bit, points in enumerate(codes)}})
+            text = text.replace(".include blocks.spice", f".include ../{self.blocks_file(seed).name}\n"
+                                + self.nodeset[0])
+            tag = f"train_seed{seed}_codes{''.join(str(code) for code in pulses)}_gap{gap * 1e12:.0f}ps"
+            ngspice.run(text, self.folder / tag, "run")
+            try:
+                return train_charges(rawfile.read(self.folder / tag / "detector.raw"), events, self.vdd)
+            except BenchError as failure:
+                unsettled = failure
+        raise unsettled
+
     def pump(self, code, skew, enabled=1):
         """Pulse widths, port skew and the charge into vctl of one edge, net of the quiescent current."""
         tag = f"pump_code{code}_enabled{enabled}_{skew * 1e12:+.3f}ps"
@@ -442,11 +571,16 @@ def charge_rows(cycles, codes, sizes):
     return rows
 
 
+def departure(row):
+    """UP over DN charge of a row of charge_rows, or its inverse where that is larger."""
+    return max(row[4], 1 / row[4])
+
+
 def balance_error_pct(rows):
     """Largest departure of UP from DN charge, in % of the smaller, over the rows of charge_rows."""
     if not rows:
         raise measure.MeasurementError("no pump charge to judge")
-    return 100 * (max(max(row[4], 1 / row[4]) for row in rows) - 1)
+    return 100 * (max(departure(row) for row in rows) - 1)
 
 
 def cpu_seconds():
@@ -454,14 +588,33 @@ def cpu_seconds():
     return used.ru_utime + used.ru_stime
 
 
+STOPS = (BenchError, blocks.BlockError, measure.MeasurementError, ngspice.SimulationFailed, rawfile.RawFileError)
+
+
+def pump_rows(cycles):
+    return [row for code, sizes in PUMP_PULSES.items() for row in charge_rows(cycles, [code], sizes)]
+
+
+def worst_row(rows):
+    """The row of charge_rows whose UP and DN charge differ most."""
+    if not rows:
+        raise measure.MeasurementError("no pump charge to judge")
+    return max(rows, key=departure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "detector"))
-    parser.add_argument("--seeds", type=int, default=None, help="fewer seeds than the corner's, while working")
+    parser.add_argument("--seeds", type=int, default=None, help="how many seeds, by default the corner's")
+    parser.add_argument("--first-seed", type=int, default=1, help="the first seed, 1 unless a sweep asks for more")
     args = parser.parse_args()
     bench = Bench(args.folder, args.corner)
-    seeds = range(1, (args.seeds if args.seeds is not None else bench.seeds) + 1)
+    count = args.seeds if args.seeds is not None else bench.seeds
+    if args.first_seed < 1 or count < 0:
+        parser.error("seeds count from 1")
+    seeds = range(args.first_seed, args.first_seed + count)
+    stopped = {}
 
     # the ring's operating point, which the vctl side of the other runs copies
     spent = {"start": cpu_seconds()}
@@ -475,27 +628,36 @@ def main():
     nominal[1] = bench.flip(0, 1, nominal[0][0], 1e-12, 4)
     spent["flip without mismatch"] = cpu_seconds()
     offset = float(np.mean([nominal[prior][1] - nominal[prior][0] for prior in (0, 1)]))
-    flips = {seed: bench.flip(seed, 0, nominal[0][0], 1e-12, 3) for seed in seeds}
+    flips = {}
+    for seed in seeds:
+        try:
+            flips[seed] = bench.flip(seed, 0, nominal[0][0], 1e-12, 3)
+        except STOPS as failure:
+            stopped.setdefault(seed, []).append(f"in the flip search: {failure}")
     spent["flip per seed"] = cpu_seconds()
 
-    # pump charge for phase differences at the ports, and with pen low
-    cycles = {}
-    for code, sizes in (PUMP_PULSES if bench.own_wires else {0: ZERO_PULSES}).items():
-        for size in signed(sizes):
-            cycles[code, size] = bench.pump(code, size - offset)
+    # pump charge without mismatch for phase differences at the ports, and with pen low
+    cycles = bench.pump_train(0, PUMP_PULSES if bench.own_wires else {0: ZERO_PULSES}, offset)
     try:
         pump_zero = balance_skew(cycles)
     except measure.MeasurementError:
         if bench.own_wires:
             raise
-        for size in signed(PUMP_PULSES[0]):
-            if (0, size) not in cycles:
-                cycles[0, size] = bench.pump(0, size - offset)
+        cycles = bench.pump_train(0, {0: PUMP_PULSES[0]}, offset)
         pump_zero = balance_skew(cycles)
     if bench.own_wires:
         disabled = bench.pump(0, PUMP_PULSES[0][-1] - offset, enabled=0)
-    spent["pump pulses"] = cpu_seconds()
+    spent["pump without mismatch"] = cpu_seconds()
+
+    # every pulse of every code under each seed's mismatch
+    balances = {}
     if bench.own_wires:
+        for seed in seeds:
+            try:
+                balances[seed] = worst_row(pump_rows(bench.pump_train(seed, PUMP_PULSES, offset)))
+            except STOPS as failure:
+                stopped.setdefault(seed, []).append(f"in the pump train: {failure}")
+        spent["pump per seed"] = cpu_seconds()
         betas, vctl, ictl = bench.held()
         spent["pump held"] = cpu_seconds()
 
@@ -509,17 +671,21 @@ def main():
           f"vctl {ring['vctl']:.4f} V, rail {ring['rail']:.4f} V at {ring['header'] * 1e3:.3f} mA, "
           f"Ictl {ring['ictl'] * 1e3:.4f} mA")
     if bench.own_wires:
-        rows = [row for code, sizes in PUMP_PULSES.items() for row in charge_rows(cycles, [code], sizes)]
+        rows = pump_rows(cycles)
         print(f"bench vctl side: vctl {vctl:.4f} V, Ictl {ictl * 1e3:.4f} mA, rail load {bench.rail_load:.2f} ohm")
         print("pump beta (Ip/Ictl) with up or dn held")
         print("code  beta_up  beta_dn  up/dn")
         for code, (up, down) in betas.items():
             print(f"{code:4d}  {up:7.4f}  {down:7.4f}  {up / down:5.3f}")
-        print("pump charge for a phase difference at the ports, less the charge at zero")
+        print("pump charge for a phase difference at the ports, less the charge at zero, without mismatch")
         print("code  pulse_ps  port_skew_ps  up_fc  dn_fc  up/dn")
         for code, size, up, down, ratio in rows:
             print(f"{code:4d}  {size * 1e12:8.0f}  {cycles[code, size]['skew'] * 1e12:12.3f}  {-up * 1e15:5.2f}"
                   f"  {down * 1e15:5.2f}  {ratio:5.3f}")
+        print("largest difference of UP and DN charge under each seed's mismatch")
+        for seed, (code, size, up, down, ratio) in balances.items():
+            print(f"seed {seed}: up/dn {ratio:5.3f} at code {code}, {size * 1e12:.0f} ps (up {-up * 1e15:.2f} fC, "
+                  f"dn {down * 1e15:.2f} fC)")
     else:
         print(f"wire load {bench.wscale:g} times the corner's: the pump's balance and beta are left to the corner's "
               f"own wire load, and its charge is taken at {len([key for key in cycles if key[0] == 0])} skews "
@@ -530,13 +696,18 @@ def main():
     for seed, found in flips.items():
         print(f"seed {seed}: {found[1] * 1e12:+.3f} {found[3] * 1e12:+.3f}, bracket {found[2] * 1e12:.3f}")
     if errors:
-        worst = max(errors, key=errors.get)
-        print(f"worst static phase error at seed {worst}")
+        print(f"worst static phase error at seed {max(errors, key=errors.get)}")
+    if balances:
+        print(f"worst pump balance at seed {max(balances, key=lambda seed: departure(balances[seed]))}")
+    for seed, reasons in stopped.items():
+        print(f"seed {seed} stopped " + "; ".join(reasons))
 
-    for seed in seeds:
+    for seed in flips:
         print(f"static_phase_error_ps = {errors[seed] * 1e12:.3f}")
+    for seed in balances:
+        print(f"updn_error_pct = {balance_error_pct([balances[seed]]):.2f}")
     if bench.own_wires:
-        print(f"updn_error_pct = {balance_error_pct(rows):.2f}")
+        print(f"updn_error_nominal_pct = {balance_error_pct(rows):.2f}")
     print(f"bbpd_offset_ps = {abs(flip_nominal) * 1e12:.3f}")
     print(f"bbpd_hysteresis_ps = {abs(hysteresis) * 1e12:.3f}")
     if len(flips) > 1:
@@ -559,11 +730,13 @@ def main():
     print("cpu split (minutes): " + ", ".join(f"{name} {(stop - start) / 60:.2f}"
                                               for (_, start), (name, stop) in zip(steps, steps[1:])))
     print(f"cpu_minutes = {cpu_seconds() / 60:.2f}")
+    if stopped:
+        raise BenchError(f"{len(stopped)} of {len(seeds)} seeds stopped: " + ", ".join(map(str, stopped)))
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, blocks.BlockError, measure.MeasurementError, ngspice.SimulationFailed,
-            rawfile.RawFileError) as failure:
+    except STOPS as failure:
         print(f"detector bench stopped: {failure}", file=sys.stderr)
         sys.exit(1)

@@ -2,7 +2,7 @@
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rscale=1 cscale=1 wscale=1
-.param skew=0 pcode=0 enabled=1 prior=0 start=60p tstop=0.3n
+.param skew=0 pcode=0 enabled=1 prior=0 start=60p tstop=0.3n step=1.999p
 .include blocks.spice
 
 * one supply a block
@@ -86,7 +86,7 @@ cw26 flopdata 0 {0.15f*wscale}
 .ic v(xbb.q)={vdd*prior} v(xbb.qb)={vdd*(1-prior)}
 
 .option method=trap klu
-.tran 1.999p {tstop} 0 1.999p
+.tran {step} {tstop} 0 {step}
 .save v(clk_ref) v(fb) v(bb) v(xbb.outp) v(xbb.outn) v(up) v(dn) v(vctl) i(vmeas)
 .control
 run

@@ -325,3 +325,115 @@ def test_balance_skew_from_the_code_0_runs():
     shifted = {key: {"skew": value["skew"], "charge": value["charge"] - 9e-15} for key, value in cycles.items()}
     with pytest.raises(measure.MeasurementError):
         bench.balance_skew(shifted)
+
+
+def test_train_spaces_every_pulse_of_every_code():
+    events, stop = bench.train({0: [5e-12, 20e-12], 7: [5e-12]}, offset=-2e-12, start=30e-12, gap=200e-12)
+    assert [(event["code"], event["size"]) for event in events] == [
+        (0, -20e-12), (0, -5e-12), (0, 0.0), (0, 5e-12), (0, 20e-12), (7, -5e-12), (7, 0.0), (7, 5e-12)]
+    assert events[0]["start"] == pytest.approx(30e-12)
+    assert events[0]["skew"] == pytest.approx(-18e-12)
+    assert events[1]["start"] == pytest.approx(30e-12 + 18e-12 + 200e-12)
+    assert events[3]["skew"] == pytest.approx(7e-12)
+    for event, after in zip(events, events[1:]):
+        assert event["start"] < event["stop"] < after["start"]
+        assert event["start"] + abs(event["skew"]) + bench.TRAIN_HOLD + bench.SOURCE_EDGE < event["stop"]
+    # the code change and its settling lie outside every window
+    assert events[5]["start"] - events[4]["stop"] == pytest.approx(bench.CODE_SETTLE + bench.WINDOW_LEAD)
+    assert events[-1]["stop"] == stop
+    with pytest.raises(measure.MeasurementError):
+        bench.train({0: [5e-12]}, offset=0.0, gap=bench.TRAIN_HOLD)
+    with pytest.raises(measure.MeasurementError):
+        bench.train({}, offset=0.0)
+
+
+def test_train_sources_put_each_edge_at_its_skew():
+    events, _ = bench.train({0: [5e-12], 7: [5e-12]}, offset=0.0, start=30e-12, gap=200e-12)
+    ref, fb, codes = bench.train_sources(events, vdd=0.7)
+    for points in (ref, fb, *codes):
+        times = [time for time, _ in points]
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    rises_ref = [time for (time, value), (_, after) in zip(ref, ref[1:]) if value == 0 and after == 0.7]
+    rises_fb = [time for (time, value), (_, after) in zip(fb, fb[1:]) if value == 0 and after == 0.7]
+    assert [b - a for a, b in zip(rises_ref, rises_fb)] == pytest.approx([event["skew"] for event in events])
+    # code 0 to code 7 sets every bit, CODE_SETTLE ahead of the first pulse at code 7
+    first = next(event for event in events if event["code"] == 7)
+    for points in codes:
+        assert points[0] == (0.0, 0)
+        assert points[-2] == (pytest.approx(first["start"] - bench.CODE_SETTLE), 0)
+        assert points[-1][1] == 0.7
+    ref, fb, codes = bench.train_sources(bench.train({5: [5e-12]}, offset=0.0)[0], vdd=0.7)
+    assert [points[0][1] for points in codes] == [0.7, 0, 0.7]
+
+
+def test_with_sources_replaces_one_line_each():
+    text = "* deck\nvsref refsource 0 pulse(0 {vdd} 1n)\nvsfb fbsource 0 pulse(0 {vdd} 2n)\n.end\n"
+    changed = bench.with_sources(text, {"vsref": [(0.0, 0), (1e-12, "{vdd}")]})
+    assert "vsref refsource 0 pwl(0.000000000e+00 0 1.000000000e-12 {vdd})" in changed
+    assert "vsfb fbsource 0 pulse(0 {vdd} 2n)" in changed
+    with pytest.raises(bench.BenchError):
+        bench.with_sources(text, {"vsclock": [(0.0, 0)]})
+    with pytest.raises(bench.BenchError):
+        bench.with_sources(text + "vsref refsource 0 0\n", {"vsref": [(0.0, 0)]})
+
+
+def _box(time, begin, end, ramp=2e-12):
+    """1 from begin to end with linear edges of ramp centred on them, so its area is end - begin."""
+    return np.clip((time - begin) / ramp + 0.5, 0, 1) - np.clip((time - end) / ramp + 0.5, 0, 1)
+
+
+def _train_run(events, up_current, down_current, vdd=0.7, step=0.25e-12, quiescent=2e-9):
+    """A train's waveforms: the ports' edges at the sources' plus 5 ps, UP and DN from 30 ps past them to
+    the pfd's reset 35 ps after the later one, and the current a box of the given size under each."""
+    stop = events[-1]["stop"]
+    time = np.arange(0.0, stop + step / 2, step)
+    waves = {name: np.zeros(time.size) for name in ("v(clk_ref)", "v(fb)", "v(up)", "v(dn)")}
+    current = np.full(time.size, quiescent)
+    for event in events:
+        rise_ref = event["start"] + max(-event["skew"], 0.0)
+        rise_fb = event["start"] + max(event["skew"], 0.0)
+        reset = max(rise_ref, rise_fb) + 30e-12 + 35e-12
+        waves["v(clk_ref)"] += vdd * _box(time, rise_ref + 5e-12, reset + 20e-12)
+        waves["v(fb)"] += vdd * _box(time, rise_fb + 5e-12, reset + 20e-12)
+        high_up = _box(time, rise_ref + 30e-12, reset)
+        high_down = _box(time, rise_fb + 30e-12, reset)
+        waves["v(up)"] += vdd * high_up
+        waves["v(dn)"] += vdd * high_down
+        current += down_current[event["code"]] * high_down - up_current[event["code"]] * high_up
+    return {"time": time, "i(vmeas)": current, **waves}
+
+
+def test_train_charges_give_each_pulse_its_own_charge():
+    events, _ = bench.train({0: [5e-12, 100e-12], 7: [5e-12]}, offset=0.0, start=30e-12, gap=200e-12)
+    data = _train_run(events, {0: 400e-6, 7: 550e-6}, {0: 380e-6, 7: 600e-6})
+    found = bench.train_charges(data, events, 0.7)
+    rows = bench.charge_rows(found, [0], [5e-12, 100e-12]) + bench.charge_rows(found, [7], [5e-12])
+    assert [row[4] for row in rows] == pytest.approx([400 / 380, 400 / 380, 550 / 600], rel=0.01)
+    assert rows[1][2] == pytest.approx(-400e-6 * 100e-12, rel=0.01)
+    assert rows[1][3] == pytest.approx(380e-6 * 100e-12, rel=0.01)
+    assert found[0, 100e-12]["skew"] == pytest.approx(100e-12, abs=0.1e-12)
+    assert found[0, -5e-12]["skew"] == pytest.approx(-5e-12, abs=0.1e-12)
+    assert found[0, 0.0]["up"] == pytest.approx(35e-12, abs=0.3e-12)
+    assert found[7, 5e-12]["up"] - found[7, 5e-12]["down"] == pytest.approx(5e-12, abs=0.3e-12)
+    assert bench.balance_error_pct(rows) == pytest.approx(100 * (600 / 550 - 1), rel=0.02)
+    assert bench.worst_row(rows) == rows[2]
+    assert bench.worst_row(rows[::-1]) == rows[2]
+
+
+def test_train_charges_fail_on_a_current_that_has_not_settled():
+    events, _ = bench.train({0: [5e-12]}, offset=0.0, start=30e-12, gap=200e-12)
+    data = _train_run(events, {0: 400e-6}, {0: 380e-6})
+    last = events[1]["stop"]
+    data["i(vmeas)"] = data["i(vmeas)"] + np.where((data["time"] > last - 60e-12) & (data["time"] < last), 100e-6, 0.0)
+    with pytest.raises(bench.BenchError):
+        bench.train_charges(data, events, 0.7)
+
+
+def test_train_charges_fail_on_a_missing_edge_or_vector():
+    events, _ = bench.train({0: [5e-12]}, offset=0.0, start=30e-12, gap=200e-12)
+    data = _train_run(events, {0: 400e-6}, {0: 380e-6})
+    cut = dict(data, **{"v(fb)": np.where(data["time"] > events[1]["start"], 0.0, data["v(fb)"])})
+    with pytest.raises(measure.MeasurementError):
+        bench.train_charges(cut, events, 0.7)
+    with pytest.raises(measure.MeasurementError):
+        bench.train_charges({key: value for key, value in data.items() if key != "i(vmeas)"}, events, 0.7)
