@@ -5,13 +5,15 @@
 * UP and DN differ by the mismatch of the replica source against the source and of the replica sink
 * against the sink. The pmos mirror takes four times the fins at four times the length of the first
 * cut, which keeps its current density and gm/id and halves its threshold mismatch. The sinks run at
-* 16 times the length, which brings their gm/id from 16 to about 6 within the headroom that vctl leaves
-* at ss. The replica carries half the source's current, where a seventh left 4.7% and 6.1% sigma.
+* eight times the length, which brings their gm/id from 16 to about 9 within the headroom that vctl
+* leaves at ss. At 16 times the length the charge their channels take from vctl as UP turns on moved
+* the pump's balance point by 3.7 ps between the corners. The replica carries half the source's
+* current, where a seventh left 4.7% and 6.1% sigma.
 npdiode irep irep vdd vdd pmos_slvt nfin=192 l=84n $ takes ictl/8 at 1 ua a fin, the first cut's density
 npreplicasource replicatop irep vdd vdd pmos_slvt nfin=224 l=84n $ base source scaled by 1/2, for matching
 npreplicadn replica vss replicatop vdd pmos_slvt nfin=48 $ dn switch scaled by 1/2
 nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=48 $ up switch scaled by 1/2
-nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=56 l=336n $ base sink scaled by 1/2, for matching
+nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=55 l=168n $ a fin under half the sink, which centres the pulsed up and dn charge
 cirep irep vss {2p*cscale} $ holds irep against the sources' gate charge, 0.8 ns with the diode
 cw1 replicatop vss {0.15f*wscale}
 cw2 replica vss {0.15f*wscale}
@@ -23,7 +25,7 @@ npinvctl nbias vctl tail vdd pmos_slvt nfin=16 $ pmos pair for inputs near 0.4 v
 npinreplica mirror replica tail vdd pmos_slvt nfin=16 $ pmos pair for inputs near 0.4 v, 16 fins for its offset
 nnmirror mirror mirror vss vss nmos_slvt nfin=8 $ 7.7 ua a side, 8 fins for the offset
 nnmirrorout nbias mirror vss vss nmos_slvt nfin=8 $ matched to the diode side
-ccomp nbias vss {4p*cscale} $ dominant pole, and holds nbias within 2 mv of the sinks' gate charge
+ccomp nbias vss {4p*cscale} $ dominant pole, and holds nbias against the sinks' gate charge in a pulse
 cw4 tail vss {0.15f*wscale}
 cw5 mirror vss {0.15f*wscale}
 cw6 nbias vss {0.15f*wscale}
@@ -58,10 +60,10 @@ npsource source irep vdd vdd pmos_slvt nfin=448 l=84n $ 448/192 of irep, set fro
 npsource0 sourcebit0 irep vdd vdd pmos_slvt nfin=20 l=84n $ code bit 0
 npsource1 sourcebit1 irep vdd vdd pmos_slvt nfin=40 l=84n $ code bit 1
 npsource2 sourcebit2 irep vdd vdd pmos_slvt nfin=84 l=84n $ code bit 2
-nnsink sink nbias vss vss nmos_slvt nfin=112 l=336n $ twice the replica sink
-nnsink0 sinkbit0 nbias vss vss nmos_slvt nfin=5 l=336n $ code bit 0
-nnsink1 sinkbit1 nbias vss vss nmos_slvt nfin=10 l=336n $ code bit 1
-nnsink2 sinkbit2 nbias vss vss nmos_slvt nfin=21 l=336n $ code bit 2
+nnsink sink nbias vss vss nmos_slvt nfin=112 l=168n $ 112/55 of the replica sink
+nnsink0 sinkbit0 nbias vss vss nmos_slvt nfin=5 l=168n $ code bit 0
+nnsink1 sinkbit1 nbias vss vss nmos_slvt nfin=10 l=168n $ code bit 1
+nnsink2 sinkbit2 nbias vss vss nmos_slvt nfin=21 l=168n $ code bit 2
 cw16 source vss {0.15f*wscale}
 cw17 sink vss {0.15f*wscale}
 
@@ -88,7 +90,7 @@ nndnnandpen dnstack pen vss vss nmos_lvt nfin=3 $ matched to the up side
 npdndrive dnon dnoff vdd vdd pmos_lvt nfin=3 $ drives the 15-fin gate driver
 nndndrive dnon dnoff vss vss nmos_lvt nfin=3 $ drives the 15-fin gate driver
 npdngate dngate dnon vdd vdd pmos_lvt nfin=12 $ early rise, shortens the dn pulse
-nndngate dngate dnon vss vss nmos_lvt nfin=4 $ late fall, sets the charge at zero skew
+nndngate dngate dnon vss vss nmos_lvt nfin=3 $ late fall, sets the charge at zero skew
 cw18 upoff vss {0.15f*wscale}
 cw19 upstack vss {0.15f*wscale}
 cw20 upon vss {0.15f*wscale}
