@@ -9,7 +9,7 @@
 * leaves at ss. At 16 times the length the charge their channels take from vctl as UP turns on moved
 * the pump's balance point by 3.7 ps between the corners. The replica carries half the source's
 * current, where a seventh left 4.7% and 6.1% sigma.
-npdiode irep irep vdd vdd pmos_slvt nfin=192 l=84n $ takes ictl/8 at 1 ua a fin, the first cut's density
+npdiode irep irep vdd vdd pmos_slvt nfin=197 l=84n $ takes ictl/8 at 1 ua a fin, 197 fins set beta at code 0
 npreplicasource replicatop irep vdd vdd pmos_slvt nfin=224 l=84n $ base source scaled by 1/2, for matching
 npreplicadn replica vss replicatop vdd pmos_slvt nfin=48 $ dn switch scaled by 1/2
 nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=48 $ up switch scaled by 1/2
