@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from benchlib import blocks, measure, ngspice, rawfile
+from benches import detector
 
 ROOT = ngspice.ROOT
 BENCHES = ROOT / "benches"
@@ -139,7 +140,9 @@ class Divider:
             ngspice.prepare(self.folder / tag)
             (self.folder / tag / name).write_text(content + "\n")
         text = text.replace("xcore.rail)", f"xcore.{self.rail})")
-        ngspice.run(text, self.folder / tag, "run")
+        # with UP held at tt source stepping alone misses the ring deck's operating point at the bias's
+        # enable inverter, so the deck is run once more with gmin stepping, as in the detector bench
+        detector.simulate(text, self.folder / tag)
         written = re.search(r"^write\s+(\S+)", text, re.M)
         return rawfile.read(self.folder / tag / written[1])
 

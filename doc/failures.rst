@@ -1171,6 +1171,150 @@ Detector bench CPU
    old one, took 2.29 and 4.65 minutes. At wire load 2 every edge run was made twice there, as the
    pulses outlasted the 120 ps, which led to the learned tail for every run.
 
+Pump balance judged without mismatch
+   The detector bench took the pump's UP and DN charge at seed 0 alone, so pump_balance never saw
+   mismatch. Pulse trains run by hand at tt on commit bda8d31, with every pulse of codes 0 and 7
+   under seeds 1 to 16, gave 25.8% at seed 12, 25.6% at seed 13, 15.9% at seed 7 and 11.1% at seed
+   9, against 10%. A 1 mV threshold shift of one device at a time, with UP or DN held, gave each
+   device's share of the spread at tt: replica sink 6.1% sigma, replica source 4.7%, sink 2.3%,
+   source 1.7% and the amplifier about 1.3%, 8.4% in all (9.4% at ff). Seed 12 draws -3.4 sigma on
+   the replica sink. The bench now takes every seed's charge from a pulse train of its own (Detector
+   bench pulse trains, below) and prints each seed's figure.
+
+   The PMOS mirror now takes four times the fins at four times the length (diode 197, source 448 and
+   replica source 224 fins at 84 nm), which keeps its current density and gm/ID and halves its
+   threshold mismatch. The sinks run at 168 nm, which takes their gm/ID from 16 to about 9 with the
+   headroom that vctl leaves at ss. The replica carries half of the source's current (213 uA against
+   61 uA, 0.1 mW more), and the amplifier's pair and mirror have four times their fins. The
+   sensitivities weighed these choices against the fixed draws of seeds 1 to 16:
+
+   ==========================================================  ===================  ===================
+   Sizes (fins at 21 nm unless given)                          Sigma, tt and ff     Worst seed, tt, ff
+   ==========================================================  ===================  ===================
+   First cut, replica at a seventh                             8.4%, 9.4%           27.7%, 29.2%
+   Source and sink 224, replica at half                        4.8%, 5.4%           15.4%, 16.4%
+   Source and sink 224, replica equal                          3.9%, 4.5%           11.8%, 12.7%
+   Source and sink 448, replica at half                        2.6%, 3.0%           7.9%, 8.0%
+   PMOS at 84 nm, sinks at 336 nm, replica at half             2.5%, 2.9%           7.0%, 7.5%
+   ==========================================================  ===================  ===================
+
+   Sigma and the worst seed come from the held currents' sensitivities and each seed's draws, with
+   the nominal UP/DN difference added. The 448-fin source and sink at 21 nm lifted nbias as the next
+   note describes (UP/DN of 1.13 for 100 ps pulses with 300 fF on nbias, 1.02 with 1.2 pF) and took
+   -2.9 to -3.4 fC with the detectors aligned, so they were not taken. The sinks then went from 336
+   to 168 nm (next note). No sensitivity run was made for that size, and the figures below are the
+   bench's own.
+
+Gate charge of the larger mirror
+   With the sinks at 336 nm and the first cut's 300 fF on nbias, the sinks' gate charge lifted nbias
+   by 16 mV through every UP pulse and the sources' gate charge lowered irep by 17 mV through every DN
+   pulse, so a 100 ps pulse at code 7 carried 18% more than the held current and UP/DN reached 1.28
+   at tt. The code bits fared worst, because their gates sat behind 1-fin pass devices. nbias now
+   holds 4 pF and irep 2 pF, and the code bits switch at their drains with their gates on nbias and
+   irep. The charge that UP draws from vctl into the sinks' channels as it turns on then left the
+   charge with the detectors aligned at -0.25, +0.75 and -1.07 fC at tt, ss and ff, and the pump's
+   balance point 3.7 ps apart between the corners (spe_detector 4.69 ps at ss). At 168 nm the same
+   charge is +1.39, +1.62 and +1.26 fC. The first cut's 3-fin pull-down in the DN gate driver and a
+   replica sink one fin under half of the sink bring it to +0.12, +0.29 and -0.04 fC (pulse trains
+   without mismatch, by hand), and a 197-fin diode in place of 192 returns the pulsed beta to
+   within 3% of the first cut's at every code.
+
+   .. list-table:: Pulsed beta (charge of a 100 ps pulse over 100 ps and Ictl, no mismatch), UP / DN
+      :header-rows: 1
+
+      * - Corner
+        - Code 0, first cut
+        - Code 0, now
+        - Code 7, first cut
+        - Code 7, now
+        - Largest change over codes 0 to 7, UP / DN
+      * - tt
+        - 0.2927 / 0.2830
+        - 0.2910 / 0.2909
+        - 0.3881 / 0.3747
+        - 0.3810 / 0.3810
+        - -1.8% / +2.8%
+      * - ss
+        - 0.2847 / 0.2754
+        - 0.2865 / 0.2847
+        - 0.3751 / 0.3592
+        - 0.3731 / 0.3655
+        - +0.6% / +3.4%
+      * - ff
+        - 0.2974 / 0.2855
+        - 0.2931 / 0.2954
+        - 0.3959 / 0.3790
+        - 0.3849 / 0.3906
+        - -2.8% / +3.6%
+
+   The first cut's UP and DN differ by 3.4 to 4.5%, so a balanced pump moves one of them by half of
+   that. Both columns come from one pulse train at each corner, the first cut on commit 6fcd51c's
+   blocks and the pump now on commit 0a949e6's.
+
+   .. list-table:: Detector bench under signoff sim, 16 seeds, commit 0a949e6
+      :header-rows: 1
+
+      * - Corner
+        - pump_balance, worst seed (before: seed 0 alone)
+        - spe_detector, worst seed (before)
+        - detector_skew_ps
+        - CPU minutes, own wire load and wire load 2
+      * - tt
+        - 5.66% (4.81%)
+        - 2.03 ps (1.98)
+        - 0.53
+        - 8.53, 1.49
+      * - ss
+        - 6.39% (5.21%)
+        - 3.48 ps (2.33)
+        - 1.36
+        - 8.28, 2.07
+      * - ff
+        - 6.07% (6.55%)
+        - 1.49 ps (2.01)
+        - 0.36
+        - 10.54, 1.26
+
+   The "before" figures are the clean-clone CI run of commit 33e3d96. With doubled wire loads
+   spe_detector_w2 reads 7.04 ps at tt, 9.83 ps at ss and 3.98 ps at ff, against 5.57, 7.27 and 3.22 ps
+   before, so the stretch row is missed at tt and ss by more than before. The bang-bang offset at
+   wire load 2 is as before (2.60 ps at tt); the pump's balance point lies 2.9 ps (tt) and 4.4 ps
+   (ss) from the flip point, and which share of that the tail capacitance of the next note and which
+   the pump's larger switch nodes carry was not isolated by a run.
+
+Timestep too small at ff under four seeds
+   The detector bench at ff over seeds 17 to 48 (commit bda8d31, by hand) stopped with "timestep too
+   small" at ref_in on seeds 21, 29, 31 and 34, each in its first decision run (fb lagging by
+   1.6875 ps), at 58.7 ps. ngspice names the first node that fails its convergence test, and ref_in
+   then sits at 0 V, where the test allows 1 uV, so the name points at the wrong node. With every
+   node saved, the bbpd's tail was the node in motion. It held only its 0.15 fF wire, because the
+   kit's cards carry no junction capacitance, and as the clock rose the 8-fin tail device pulled it
+   down by 0.4 V in well under a time step. A 0.5 fF capacitor for the diffusion of the tail and the
+   pair's sources lets all four seeds run (0.25 fF was enough for them). It moved the decision's
+   flip point by -0.85 ps at tt, and delay dummies of 7 + 7 fins in place of 6 + 6 bring it to
+   -0.23, -0.66 and +0.39 ps at tt, ss and ff (after a 0, no mismatch). A pulse train at a 4.999 ps
+   step had also stopped at ref_in, where the output of the bbpd's delay dummy, which drives only its
+   wire, fell the whole rail within one step; no bench runs at that step.
+
+   SEEDS1764
+
+Detector bench pulse trains
+   Each seed's pump charge comes from one transient that holds every pulse of codes 0 and 7 (0, ±5,
+   ±20, ±50 and ±100 ps at code 0, and 0, ±5, ±20 and ±100 ps at code 7), each 200 ps after the later
+   source edge of the one before, with the code changed 300 ps ahead of the first pulse at code 7.
+   At seed 13 (tt) the UP/DN ratios moved by under 0.05% against pulses 400 ps apart, and after the
+   code change they agree with a train at code 7 alone within 0.1%. With the first cut's 300 fF on
+   nbias a pulse still moved the next one's charge, so the gap rests on the present filter
+   capacitors. The trains run at a 0.999 ps step, because at 1.999 ps a 5 ps pulse's ratio read 3.5%
+   off at seed 13 (tt): its charge is the difference of two charges some 30 times larger. The ratio
+   does not move monotonically with the pulse under mismatch (at tt seven of the 16 seeds are worst
+   at 20 or 50 ps), so every seed takes every pulse.
+
+   A train costs about 25 CPU seconds at tt (4,442 time points and about 14,000 Newton iterations),
+   and the bench now takes 8.5, 8.3 and 10.5 CPU minutes at tt, ss and ff at the corner's own wire
+   load and 1.5, 2.1 and 1.3 at wire load 2, 32.2 minutes for the six runs against 11.7 in CI
+   before. The seed-0 pulses that took 16 edge runs are now one train as well.
+
 Loop bench
 ----------
 

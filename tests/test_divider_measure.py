@@ -145,3 +145,19 @@ def test_a_run_holds_a_period_one_clock_long(tmp_path, monkeypatch, lengths, exp
     result = divider.divide(6.5e9, 14, [(0.2, [(0.2, 0.0)])] * 2)
     assert result["miscounts"] == expected
     assert list(result["counts"]) == lengths
+
+
+def test_a_deck_that_fails_with_source_stepping_runs_once_more_with_gmin(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name="run"):
+        decks.append(text)
+        if "gminsteps=0" in text:
+            raise bench.ngspice.SimulationFailed("timestep too small at the operating point")
+        return "log"
+
+    divider = bench.Divider(tmp_path, "tt")
+    monkeypatch.setattr(bench.ngspice, "run", run)
+    monkeypatch.setattr(bench.rawfile, "read", lambda path: {"time": [0.0]})
+    assert divider.run(bench.RING_DECK, "ring", up=1) == {"time": [0.0]}
+    assert len(decks) == 2 and "gminsteps=0" in decks[0] and "gminsteps=0" not in decks[1]
