@@ -924,6 +924,14 @@ Divider deck had no operating point with the clock pair equal
    its cross-coupled input stage has no stable state with equal inputs. The replay now starts a
    quarter period before the upward crossing, with the pair apart and the clock low.
 
+Ring deck operating point with the larger pump
+   With the pump's mirror sized for matching, the divider bench's ring deck (fastest band, full DAC,
+   UP held at code 7) lost its operating point at tt by source stepping alone, at the bias's enable
+   inverter (xdac.xbias.enable_n), as the detector bench's ring deck had after the range redesign.
+   Gmin stepping finds it, so the deck is now run once more with gmin stepping where source stepping
+   alone fails. signoff sim at tt on commit b98b423 then counted every period (miscounts 0, 2.01 CPU
+   minutes).
+
 Divider bench CPU
    In the clean-clone CI run of commit 600e4ea the divider bench took 3.2 to 3.6 CPU minutes a
    corner, 10.2 in all, and a run by hand at tt took 3.36: 0.34 for the ring run, 1.83 for the five
