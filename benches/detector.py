@@ -1,5 +1,5 @@
-"""Detector bench: bang-bang flip point under mismatch, PFD pulse, and the pump's charge and beta on the
-ring's own vctl."""
+"""Detector bench: bang-bang flip point and the pump's UP and DN charge under mismatch, PFD pulse, and the
+pump's beta on the ring's own vctl."""
 
 import argparse
 import os
@@ -50,7 +50,7 @@ CODE_SETTLE = 300e-12
 # source edges, as in the edge deck
 SOURCE_EDGE = 25e-12
 # a 5 ps pulse's charge is the difference of two charges some 30 times larger, and a 1.999 ps step
-# leaves about 2% of error in it
+# leaves 2 to 4% of error in it
 TRAIN_STEP = "0.999p"
 # charge windows open this long before a pulse's earlier source edge
 WINDOW_LEAD = 20e-12
