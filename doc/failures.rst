@@ -1257,7 +1257,11 @@ Gate charge of the larger mirror
 
    The first cut's UP and DN differ by 3.4 to 4.5%, so a balanced pump moves one of them by half of
    that. Both columns come from one pulse train at each corner, the first cut on commit 6fcd51c's
-   blocks and the pump now on commit 0a949e6's.
+   blocks and the pump now on commit 0a949e6's. The model fit's own pump table (UP and DN driven
+   directly, its pump_table at the DAC codes of the committed corner files, 534, 653 and 443, run by
+   hand on commit 0a949e6) differs from the committed model/corners files by -3.2 to +1.0% in UP,
+   -0.6 to +4.0% in DN and -1.3 to +2.4% in their mean, the largest at ss and codes 0 to 3. The
+   corner files were not fitted again.
 
    .. list-table:: Detector bench under signoff sim, 16 seeds, commit 0a949e6
       :header-rows: 1
