@@ -47,7 +47,7 @@ ring-plots:
 ring-starts:
 	$(PYTHON) -m benches.ring --starts-sweep doc/ring_starts.rst
 
-# the detector bench at ff over seeds 17 to 64, beyond the 16 that sign-off judges
+# the detector bench at ff over seeds 17 to 64, beyond the 16 that sign-off judges (about 25 CPU minutes)
 detector-seeds:
 	mkdir -p build/detector-seeds
 	$(PYTHON) -m benches.detector --corner ff --first-seed 17 --seeds 48 --folder build/detector-seeds/run \

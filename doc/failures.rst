@@ -1308,7 +1308,10 @@ Timestep too small at ff under four seeds
    step had also stopped at ref_in, where the output of the bbpd's delay dummy, which drives only its
    wire, fell the whole rail within one step; no bench runs at that step.
 
-   SEEDS1764
+   ``make detector-seeds`` then ran the bench once at ff over seeds 17 to 64, on commit b98b423 (the
+   pump and bench of commit 0a949e6), in 25.4 CPU minutes. No seed stopped. The worst static phase
+   error is 1.89 ps (seed 26) and the worst updn_error_pct 8.41% (seed 54, UP/DN 1.084 for 50 ps
+   pulses at code 0), with 7.68% and 6.97% next, so every one of the 48 seeds meets both rows.
 
 Detector bench pulse trains
    Each seed's pump charge comes from one transient that holds every pulse of codes 0 and 7 (0, ±5,
