@@ -1282,13 +1282,13 @@ Gate charge of the larger mirror
         - 1.36
         - 8.28, 2.07
       * - ff
-        - 6.07% (6.55%)
-        - 1.49 ps (2.01)
+        - 6.07% (6.54%)
+        - 1.49 ps (2.00)
         - 0.36
         - 10.54, 1.26
 
    The "before" figures are the clean-clone CI run of commit 33e3d96. With doubled wire loads
-   spe_detector_w2 reads 7.04 ps at tt, 9.83 ps at ss and 3.98 ps at ff, against 5.57, 7.27 and 3.22 ps
+   spe_detector_w2 reads 7.04 ps at tt, 9.83 ps at ss and 3.98 ps at ff, against 5.57, 7.27 and 3.23 ps
    before, so the stretch row is missed at tt and ss by more than before. The bang-bang offset at
    wire load 2 is as before (2.60 ps at tt); the pump's balance point lies 2.9 ps (tt) and 4.4 ps
    (ss) from the flip point, and which share of that the tail capacitance of the next note and which
