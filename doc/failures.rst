@@ -1192,7 +1192,7 @@ Pump balance judged without mismatch
    The PMOS mirror now takes four times the fins at four times the length (diode 197, source 448 and
    replica source 224 fins at 84 nm), which keeps its current density and gm/ID and halves its
    threshold mismatch. The sinks run at 168 nm, which takes their gm/ID from 16 to about 9 with the
-   headroom that vctl leaves at ss. The replica carries half of the source's current (213 uA against
+   headroom that vctl leaves at ss. The replica carries half of the source's current (208 uA against
    61 uA, 0.1 mW more), and the amplifier's pair and mirror have four times their fins. The
    sensitivities weighed these choices against the fixed draws of seeds 1 to 16:
 

@@ -9,21 +9,21 @@
 * leaves at ss. At 16 times the length the charge their channels take from vctl as UP turns on moved
 * the pump's balance point by 3.7 ps between the corners. The replica carries half the source's
 * current, where a seventh left 4.7% and 6.1% sigma.
-npdiode irep irep vdd vdd pmos_slvt nfin=197 l=84n $ takes ictl/8 at 1 ua a fin, 197 fins set beta at code 0
+npdiode irep irep vdd vdd pmos_slvt nfin=197 l=84n $ takes ictl/8 at 0.9 ua a fin, 197 fins set beta at code 0
 npreplicasource replicatop irep vdd vdd pmos_slvt nfin=224 l=84n $ base source scaled by 1/2, for matching
 npreplicadn replica vss replicatop vdd pmos_slvt nfin=48 $ dn switch scaled by 1/2
 nnreplicaup replica vdd replicabottom vss nmos_slvt nfin=48 $ up switch scaled by 1/2
 nnreplicasink replicabottom nbias vss vss nmos_slvt nfin=55 l=168n $ a fin under half the sink, which centres the pulsed up and dn charge
-cirep irep vss {2p*cscale} $ holds irep against the sources' gate charge, 0.8 ns with the diode
+cirep irep vss {2p*cscale} $ holds irep against the sources' gate charge in a pulse
 cw1 replicatop vss {0.15f*wscale}
 cw2 replica vss {0.15f*wscale}
 cw3 replicabottom vss {0.15f*wscale}
 
 * amplifier holding the replica output at vctl
-nptail tail irep vdd vdd pmos_slvt nfin=16 l=84n $ 15.3 ua from the replica bias
+nptail tail irep vdd vdd pmos_slvt nfin=16 l=84n $ 15 ua from the replica bias
 npinvctl nbias vctl tail vdd pmos_slvt nfin=16 $ pmos pair for inputs near 0.4 v, 16 fins for its offset
 npinreplica mirror replica tail vdd pmos_slvt nfin=16 $ pmos pair for inputs near 0.4 v, 16 fins for its offset
-nnmirror mirror mirror vss vss nmos_slvt nfin=8 $ 7.7 ua a side, 8 fins for the offset
+nnmirror mirror mirror vss vss nmos_slvt nfin=8 $ 7.4 ua a side, 8 fins for the offset
 nnmirrorout nbias mirror vss vss nmos_slvt nfin=8 $ matched to the diode side
 ccomp nbias vss {4p*cscale} $ dominant pole, and holds nbias against the sinks' gate charge in a pulse
 cw4 tail vss {0.15f*wscale}
@@ -56,7 +56,7 @@ cw14 sinkbit1 vss {0.15f*wscale}
 cw15 sinkbit2 vss {0.15f*wscale}
 
 * source and sink, 448 and 112 fins give beta 0.29 at tt and the code bits step it by about 4.3% a code
-npsource source irep vdd vdd pmos_slvt nfin=448 l=84n $ 448/192 of irep, set from the held and pulsed charge
+npsource source irep vdd vdd pmos_slvt nfin=448 l=84n $ 448/197 of irep, set from the held and pulsed charge
 npsource0 sourcebit0 irep vdd vdd pmos_slvt nfin=20 l=84n $ code bit 0
 npsource1 sourcebit1 irep vdd vdd pmos_slvt nfin=40 l=84n $ code bit 1
 npsource2 sourcebit2 irep vdd vdd pmos_slvt nfin=84 l=84n $ code bit 2
