@@ -601,14 +601,15 @@ class Multiplier:
             self.state = self.IDLE
 
 
-def magnitude(value, bits):
-    return abs(value) % (1 << bits)
+def pick(value, index):
+    """Bit index of value, sign-extended above its width as Python integers are, zero outside 0 to 127."""
+    return (value >> index) & 1 if 0 <= index <= 127 else 0
 
 
 class JitterMeter:
-    """jitter_meter.sv register for register, with the datapath of its segment arithmetic in integers."""
+    """jitter_meter.sv register for register: the per-cycle sums, then the segment's arithmetic a bit a cycle."""
 
-    IDLE, SQUARE, TREND, SLOPE2, SLOPE3, VALUE, FINE, DIVIDE, SCALE = range(9)
+    IDLE, TREND, TREND_AGAIN, WAIT_SQUARE, CROSS, SUM, BOOK, DIVIDE, SCALE, JPASS, RESULT = range(11)
 
     def __init__(self, min_window_log2=6):
         self.min_window_log2 = min_window_log2
@@ -621,29 +622,47 @@ class JitterMeter:
         self.acc_before = 0
         self.u = 0
         self.square = 0
+        self.ones = 0
+        self.regular_so_far = 0
+        self.first_late = 0
+        self.last_late = 0
+        self.keep_late = 0
+        self.win_first_late = 0
+        self.win_last_late = 0
         self.sum1 = 0
         self.sum2 = 0
         self.running = 0
-        self.ones = 0
-        self.regular_so_far = 0
         self.window_whole = 0
         self.state = self.IDLE
         self.multiply = 0
+        self.position = 0
+        self.offset = 0
+        self.square_pending = 0
+        self.trend_borrow = 0
+        self.trend_seen = 0
+        self.trend_negative = 0
+        self.top_plus = 0
+        self.top_minus = 0
+        self.trend_shift = 0
+        self.short_plus = 0
+        self.short_minus = 0
+        self.mean_square = 0
+        self.carry = 0
         self.job_full = 0
         self.job_sum1 = 0
+        self.job_negative = 0
         self.job_sum2 = 0
-        self.job_trend = 0
+        self.job_running = 0
         self.job_keep = 0
         self.job_first = 0
         self.job_last = 0
         self.job_whole = 0
-        self.term = 0
-        self.value = 0
         self.window_sum = 0
+        self.window_empty = 1
         self.kept_count = 0
-        self.divide_step = 0
         self.remainder = 0
         self.quotient = 0
+        self.saturated = 0
         self.variance = 0
         self.j_code = 0
         self.kept = 0
@@ -654,63 +673,43 @@ class JitterMeter:
     def shift(self):
         return 0 if self.k_held < -12 else 14 if self.k_held > 2 else self.k_held + 12
 
-    def trend_terms(self):
-        """(short, exponent): raw C squared on its leading 24 bits is short^2 * 4^exponent."""
-        shift = self.shift
-        top = self.job_trend.bit_length() - 1
-        raw_top = top + shift if top >= 1 else 0
-        raw_shift = (raw_top - 23) & 0x1F if raw_top > 23 else 0
-        short_shift = raw_shift - shift if raw_shift > shift else 0
-        exponent = max(raw_shift, shift)
-        return (self.job_trend >> short_shift) & 0xFFFFFF, exponent
+    def short(self):
+        return self.short_minus if self.trend_negative else self.short_plus
 
     def operands(self):
-        if self.state == self.SQUARE:
+        if self.square_pending:
             return self.job_sum1, self.job_sum1
-        if self.state in (self.TREND, self.SLOPE2, self.SLOPE3):
-            short, _ = self.trend_terms()
-            return 3 * short, short
-        return self.quotient, INVERSE_BETA[self.pcode_held]
-
-    def term_value(self, product):
-        _, exponent = self.trend_terms()
-        shift = 2 * (exponent - self.term * self.segment_bits)
-        square = product & ((1 << 50) - 1)
-        if shift < 0:
-            return square >> -shift
-        raised = square << shift
-        return (1 << 68) - 1 if raised >> 68 else raised
+        if self.state in (self.SCALE, self.JPASS):
+            return self.quotient, INVERSE_BETA[self.pcode_held]
+        short = self.short()
+        return 3 * short, short
 
     def posedge(self, enable, acc, sign, k, pcode, window_log2, segment_log2, ready, product):
-        shift = self.shift
+        shift, bits = self.shift, self.segment_bits
         step = 1 << shift
         window_mask = (1 << self.window_bits) - 1
-        segment_mask = (1 << self.segment_bits) - 1
-        all_segments = (1 << (self.window_bits - self.segment_bits)) & 0x1FFF
-        position = self.count & window_mask
-        index = position & segment_mask
+        segment_mask = (1 << bits) - 1
+        length = 1 << bits
+        all_segments = (1 << (self.window_bits - bits)) & 0x1FFF
+        index = self.count & segment_mask
         segment_first, segment_last = index == 0, index == segment_mask
-        window_first, window_last = (position >> self.segment_bits) == 0, position == window_mask
+        window_first, window_last = (self.count >> bits) == 0, self.count == window_mask
 
         # a step of exactly 0 or +-2^k in steps of 2^k, or the segment is dropped
         delta = (acc - self.acc_before) % (1 << 23)
         up, down = delta == step, delta == (1 << 23) - step
         regular = up or down or delta == 0
-        move = 1 if up else -1 if down else 0
-        u_next = 0 if segment_first else self.u + move
-        square_next = 0 if segment_first else (self.square + move * 2 * self.u + (move != 0)) % (1 << 28)
-        sum1_next = 0 if segment_first else self.sum1 + u_next
-        sum2_next = 0 if segment_first else self.sum2 + square_next
-        running_next = 0 if segment_first else self.running + self.sum1
+        u_next = 0 if segment_first else self.u + (1 if up else -1 if down else 0)
         ones_next = (0 if segment_first else self.ones) + sign
         bound = 1 << (19 - shift)
         in_range = shift < 4 or -bound <= u_next < bound
         regular_next = int(segment_first or (self.regular_so_far and regular and in_range))
-        trend_next = (sum1_next << self.segment_bits) - sum1_next - 2 * running_next
-        length = 1 << self.segment_bits
         share_ok = length <= 4 * ones_next <= 3 * length
+        sum1_next = (0 if self.first_late else self.sum1) + self.u
+        sum2_next = (0 if self.first_late else self.sum2) + self.square
+        running_next = 0 if self.first_late else self.running + self.sum1
         accepted = not self.job_full
-        whole_next = int((1 if window_first else self.window_whole) and accepted)
+        whole_next = int((1 if self.win_first_late else self.window_whole) and accepted)
 
         if not enable or not self.started:
             window = min(max(window_log2, self.min_window_log2), 16)
@@ -723,102 +722,211 @@ class JitterMeter:
 
         if not enable:
             self.count = 0
+            self.last_late = 0
             self.state = self.IDLE
             self.multiply = 0
+            self.square_pending = 0
             self.job_full = 0
             self.valid = 0
             return
 
-        self.count = 0 if window_last else position + 1
+        self.count = 0 if window_last else self.count + 1
+        if segment_first:
+            square = 0
+        elif up:
+            square = (self.square + 2 * self.u + 1) % (1 << 28)
+        elif down:
+            square = (self.square - 2 * self.u + 1) % (1 << 28)
+        else:
+            square = self.square
         self.acc_before = acc
-        self.u, self.square, self.sum1, self.sum2 = u_next, square_next, sum1_next, sum2_next
-        self.running, self.ones, self.regular_so_far = running_next, ones_next, regular_next
+        self.u, self.square, self.ones, self.regular_so_far = u_next, square, ones_next, regular_next
+        first_late, last_late = self.first_late, self.last_late
+        self.first_late, self.last_late = int(segment_first), int(segment_last)
         if segment_last:
+            self.keep_late = int(share_ok and regular_next)
+            self.win_first_late = int(window_first)
+            self.win_last_late = int(window_last)
+        self.sum1, self.sum2, self.running = sum1_next, sum2_next, running_next
+        if last_late:
             self.window_whole = whole_next
+        self.engine(last_late, accepted, sum1_next, sum2_next, running_next, whole_next, ready, product)
+        del first_late
 
-        state, full, keep = self.state, self.job_full, self.job_keep
-        term_value = self.term_value(product)
+    def engine(self, last_late, accepted, sum1_next, sum2_next, running_next, whole_next, ready, product):
+        """The segment and window arithmetic at a rising edge, after the sums have taken theirs."""
+        shift, bits, state, position = self.shift, self.segment_bits, self.state, self.position
+        window_bits = self.window_bits
+        all_segments = (1 << (window_bits - bits)) & 0x1FFF
+        trend_bits = 3 * bits
+        sum_bits = min(window_bits + 3 * bits + 2 * shift, window_bits + bits + 38)
+        j_bits = min(sum_bits - 2 * bits + 15, 54)
+
+        # C = (L - 1)*S1 - 2*W a bit a cycle, and |C| beside it
+        high = pick(self.job_sum1, position - bits)
+        low = pick(self.job_sum1, position)
+        twice = pick(self.job_running, position - 1)
+        total = (low - high if self.job_negative else high - low) - twice - self.trend_borrow
+        trend_bit = total & 1
+        trend_abs = trend_bit ^ self.trend_seen
+        plus_top = position & 63 if trend_bit else self.top_plus
+        minus_top = position & 63 if trend_abs else self.top_minus
+        trend_top = minus_top if trend_bit else plus_top
+
+        # the window's sum with the segment's terms
+        cross_at = position - 2 * shift - 2 * self.trend_shift + 2 * bits
+        product_bit = pick(product, position if state == self.JPASS else cross_at)
+        fresh = self.job_first or self.window_empty
+        ws_bit = 0 if fresh else pick(self.window_sum, position)
+        sum_total = (ws_bit + pick(self.job_sum2, position - bits - 2 * shift)
+                     - pick(self.mean_square, position - 2 * shift) - product_bit
+                     - pick(product, cross_at + 2 * bits) - pick(product, cross_at + 4 * bits) + self.carry)
+        sum_bit = sum_total & 1
+
+        kept_next = ((0 if self.job_first else self.kept_count) + self.job_keep) & 0x1FFF
+        window_end = self.job_last and self.job_whole
+        remainder_twice = (self.remainder << 1) | pick(self.window_sum, position)
+        remainder_less = remainder_twice - self.kept_count
+        slot = (position - self.offset) % 128
+        slot_valid = position >= self.offset
+        if state == self.SUM:
+            quotient_write, quotient_bit = self.job_last and slot_valid and slot < 39, sum_bit
+        elif state == self.DIVIDE:
+            quotient_write, quotient_bit = slot < 39, int(remainder_less >= 0)
+        elif state == self.JPASS:
+            quotient_write, quotient_bit = slot < 24, product_bit
+        else:
+            quotient_write, quotient_bit = False, 0
+
         self.valid = 0
-        if segment_last and accepted:
-            self.job_full = 1
-            self.job_sum1 = magnitude(sum1_next, 27)
-            self.job_sum2 = sum2_next
-            self.job_trend = magnitude(trend_next, 42)
-            self.job_keep = int(share_ok and regular_next)
-            self.job_first = int(window_first)
-            self.job_last = int(window_last)
-            self.job_whole = whole_next
+        self.position = (position + 1) % 128
+        square_pending = self.square_pending
+
+        if self.square_pending and ready:
+            self.mean_square = product
+            self.multiply = 0
+            self.square_pending = 0
 
         if state == self.IDLE:
-            if full and keep:
+            self.position = 0
+            self.offset = 0
+            self.trend_borrow = 0
+            self.trend_seen = 0
+            self.top_plus = 0
+            self.top_minus = 0
+            self.trend_shift = 0
+            self.short_plus = 0
+            self.short_minus = 0
+            if self.job_full and self.job_keep:
                 self.multiply = 1
-                self.state = self.SQUARE
-            elif full:
-                self.state = self.VALUE
-        elif state == self.SQUARE:
-            if ready:
-                scaled2 = (self.job_sum2 << self.segment_bits) % (1 << 56)
-                self.value = ((((scaled2 - product) % (1 << 56)) << (2 * shift)) % (1 << 68))
-                self.term = 1
-                self.multiply = 0
+                self.square_pending = 1
                 self.state = self.TREND
-        elif state in (self.TREND, self.SLOPE2):
-            if not self.multiply:
+            elif self.job_full:
+                self.state = self.BOOK
+        elif state in (self.TREND, self.TREND_AGAIN):
+            self.trend_borrow = -(total >> 1)
+            self.trend_seen = int(self.trend_seen or trend_bit)
+            if state == self.TREND:
+                self.top_plus, self.top_minus = plus_top, minus_top
+                if position == trend_bits:
+                    self.position = 0
+                    self.trend_borrow = 0
+                    self.trend_seen = 0
+                    self.trend_negative = trend_bit
+                    if trend_top > 23:
+                        self.trend_shift = trend_top - 23
+                        self.offset = trend_top - 23
+                        self.state = self.TREND_AGAIN
+                    else:
+                        self.state = self.WAIT_SQUARE
+            elif position == self.trend_shift + 23:
+                self.state = self.WAIT_SQUARE
+        elif state == self.WAIT_SQUARE:
+            if not square_pending:
                 self.multiply = 1
-            elif ready:
-                self.value -= term_value
-                self.term += 1
-                self.state = self.SLOPE2 if state == self.TREND else self.SLOPE3
-        elif state == self.SLOPE3:
-            self.value -= term_value
-            self.multiply = 0
-            self.state = self.VALUE
-        elif state == self.VALUE:
-            addend = self.value % (1 << 68) if self.job_keep and self.value >= 0 else 0
-            self.window_sum = ((0 if self.job_first else self.window_sum) + addend) % (1 << 68)
-            self.kept_count = ((0 if self.job_first else self.kept_count) + self.job_keep) % (1 << 13)
-            self.job_full = 0
-            self.state = self.FINE if self.job_last and self.job_whole else self.IDLE
-        elif state == self.FINE:
-            self.state = self.SCALE
-            self.multiply = 1
-            shifted = self.window_sum >> (2 * self.segment_bits)
-            if self.kept_count == 0:
+                self.state = self.CROSS
+        elif state == self.CROSS:
+            self.position = 0
+            self.offset = window_bits + bits
+            self.carry = 0
+            if self.job_last:
                 self.quotient = 0
-            elif self.kept_count == all_segments:
-                self.quotient = (self.window_sum >> (self.window_bits + self.segment_bits)) % (1 << QUOTIENT_BITS)
-            elif shifted >> QUOTIENT_BITS >= self.kept_count:
-                self.quotient = (1 << QUOTIENT_BITS) - 1
-            else:
-                self.remainder = (shifted >> QUOTIENT_BITS) & 0x3FFF
-                self.quotient = shifted & ((1 << QUOTIENT_BITS) - 1)
-                self.divide_step = 0
-                self.multiply = 0
-                self.state = self.DIVIDE
-        elif state == self.DIVIDE:
-            top = self.quotient >> (QUOTIENT_BITS - 1)
-            trial = ((self.remainder << 1) | top) - self.kept_count
-            self.quotient = (self.quotient << 1) % (1 << QUOTIENT_BITS)
-            if trial < 0:
-                self.remainder = ((self.remainder << 1) | top) & 0x3FFF
-            else:
-                self.remainder = trial & 0x3FFF
-                self.quotient |= 1
-            step_index = self.divide_step
-            self.divide_step = (step_index + 1) & 0x3F
-            if step_index == QUOTIENT_BITS - 1:
-                self.multiply = 1
-                self.state = self.SCALE
-        elif state == self.SCALE:
             if ready:
-                j_shift = 16 if self.k_held < -12 else 30 if self.k_held > 2 else self.k_held + 28
-                self.variance = (self.quotient >> 16) & 0xFFFFFF
-                self.j_code = min(product >> j_shift, 0xFFFFFF)
-                self.kept = self.kept_count
+                self.state = self.SUM
+        elif state == self.SUM:
+            self.carry = sum_total >> 1
+            self.window_sum = (self.window_sum & ~(1 << position)) | (sum_bit << position)
+            if position == sum_bits - 1:
+                self.multiply = 0
+                self.state = self.BOOK
+        elif state == self.BOOK:
+            self.kept_count = kept_next
+            self.window_empty = int(fresh and not self.job_keep)
+            self.job_full = 0
+            self.position = (sum_bits - 1) % 128
+            self.offset = 2 * bits
+            self.remainder = 0
+            if not window_end:
+                self.state = self.IDLE
+            elif kept_next == 0:
+                self.variance = 0
+                self.j_code = 0
+                self.kept = 0
                 self.valid = 1
                 self.done_count = min(self.done_count + 1, 255)
-                self.multiply = 0
                 self.state = self.IDLE
+            elif kept_next == all_segments:
+                self.multiply = 1
+                self.state = self.SCALE
+            else:
+                self.quotient = 0
+                self.state = self.DIVIDE
+        elif state == self.DIVIDE:
+            self.position = (position - 1) % 128
+            self.remainder = (remainder_less if remainder_less >= 0 else remainder_twice) & 0x3FFF
+            if position == self.offset:
+                self.state = self.SCALE
+        elif state == self.SCALE:
+            self.multiply = 1
+            self.variance = (self.quotient >> 16) & 0xFFFFFF
+            self.position = shift + 16
+            self.offset = shift + 16
+            self.saturated = 0
+            if ready:
+                self.quotient = 0
+                self.state = self.JPASS
+        elif state == self.JPASS:
+            if slot >= 24 and product_bit:
+                self.saturated = 1
+            if position + 1 >= j_bits:
+                self.multiply = 0
+                self.state = self.RESULT
+        elif state == self.RESULT:
+            self.j_code = 0xFFFFFF if self.saturated else self.quotient & 0xFFFFFF
+            self.kept = self.kept_count
+            self.valid = 1
+            self.done_count = min(self.done_count + 1, 255)
+            self.state = self.IDLE
+        else:
+            self.state = self.IDLE
+
+        # a finished segment waits in the job registers for the arithmetic
+        if last_late and accepted:
+            self.job_full = 1
+            self.job_sum1 = abs(sum1_next) % (1 << 27)
+            self.job_negative = int(sum1_next < 0)
+            self.job_sum2 = sum2_next
+            self.job_running = running_next
+            self.job_keep = self.keep_late
+            self.job_first = self.win_first_late
+            self.job_last = self.win_last_late
+            self.job_whole = whole_next
+
+        if state in (self.TREND, self.TREND_AGAIN) and slot_valid and slot < 24:
+            self.short_plus = (self.short_plus & ~(1 << slot)) | (trend_bit << slot)
+            self.short_minus = (self.short_minus & ~(1 << slot)) | (trend_abs << slot)
+        if quotient_write:
+            self.quotient = (self.quotient & ~(1 << slot)) | (quotient_bit << slot)
 
 
 class Trim:
