@@ -272,6 +272,7 @@ module jitter_meter #(
   logic                     window_end;
   logic [14:0]              remainder_twice;
   logic [14:0]              remainder_less;
+  logic                     remainder_fits;
   logic [6:0]               slot;
   logic                     slot_valid;
   logic                     quotient_write;
@@ -320,7 +321,7 @@ module jitter_meter #(
   always_comb begin
     case (state)
       SUM:     {quotient_write, quotient_bit} = {job_last && slot_valid && slot < 7'd39, sum_bit};
-      DIVIDE:  {quotient_write, quotient_bit} = {slot < 7'd39, !remainder_less[14]};
+      DIVIDE:  {quotient_write, quotient_bit} = {slot < 7'd39, remainder_fits};
       JPASS:   {quotient_write, quotient_bit} = {slot < 7'd24, product_bit};
       default: {quotient_write, quotient_bit} = 2'b00;
     endcase
@@ -330,6 +331,7 @@ module jitter_meter #(
   assign window_end      = job_last && job_whole;
   assign remainder_twice = {remainder, pick(128'(window_sum), 9'(position))};
   assign remainder_less  = remainder_twice - 15'(kept_count);
+  assign remainder_fits  = !remainder_less[14];
 
   // operands: S1^2 while it is pending, then 3*short * short, then the mean by 1/beta
   always_comb begin
@@ -514,7 +516,7 @@ module jitter_meter #(
         // restoring division by the kept segments, from the top bit down to L^2
         DIVIDE: begin
           position <= position - 7'd1;
-          remainder <= !remainder_less[14] ? remainder_less[13:0] : remainder_twice[13:0];
+          remainder <= remainder_fits ? remainder_less[13:0] : remainder_twice[13:0];
           if (position == offset) state <= SCALE;
         end
 

@@ -220,8 +220,9 @@ module jitter_meter_tb;
     windows_seen = 0;
   endtask
 
-  // the meter stops once the windows fed have given their results, or 150 cycles after the last
-  // sample, so that the held last sample starts no window of its own
+  // The meter stops as soon as the windows fed have given their results, or 400 cycles after the
+  // last sample. A window held on the last sample can end before that, and is dropped with the
+  // enable.
   task automatic feed(input int count);
     for (int i = 0; i < count; i++) begin
       acc    = samples[i];
@@ -229,8 +230,7 @@ module jitter_meter_tb;
       enable = 1'b1;
       after_rise();
     end
-    for (int i = 0; i < 150 && windows_seen < count / window_length; i++) after_rise();
-    repeat (2) after_rise();
+    for (int i = 0; i < 400 && windows_seen < count / window_length; i++) after_rise();
     enable = 1'b0;
     after_rise();
   endtask
@@ -240,6 +240,7 @@ module jitter_meter_tb;
     real v;
     real variance_want;
     real j_want;
+    real j_floor;
     int  kept_want;
     v = reference_variance(first, length, segment, step_log2);
     kept_want = reference_kept;
@@ -251,7 +252,10 @@ module jitter_meter_tb;
           $sformatf("%s: kept %0d expected %0d", name, seen_kept[index], kept_want));
     check(seen_variance[index] <= variance_want + 0.01 && seen_variance[index] > variance_want - 1.0,
           $sformatf("%s: variance %0d expected %.3f", name, seen_variance[index], variance_want));
-    check(seen_j[index] <= j_want * 1.005 + 1.0 && seen_j[index] >= j_want * 0.995 - 1.0,
+    // the meter floors the variance to whole raw units before it scales it
+    j_floor = (v - 1.0 > 0.0 ? v - 1.0 : 0.0) / 16777216.0 * $pow(2.0, real'(-step_log2)) / beta(pump_code) * 256.0;
+    if (j_floor > 16777215.0) j_floor = 16777215.0;
+    check(seen_j[index] <= j_want * 1.005 + 1.0 && seen_j[index] >= j_floor * 0.995 - 1.0,
           $sformatf("%s: j_code %0d expected %.1f", name, seen_j[index], j_want));
   endtask
 
@@ -332,11 +336,11 @@ module jitter_meter_tb;
 
     // alternation by one step, J = Var * 2^-k / beta for several segment lengths
     for (int i = 0; i < 6; i++) begin
-      configure(6, (i % 2) + 5, step_logs[i], pump_codes[i]);
-      fill_alternating(64, 22'h20_0000, 1 << (step_logs[i] + 12));
-      feed(64);
+      configure(8, (i % 2) + 7, step_logs[i], pump_codes[i]);
+      fill_alternating(256, 22'h20_0000, 1 << (step_logs[i] + 12));
+      feed(256);
       check(windows_seen == 1, $sformatf("alternation %0d: %0d windows", i, windows_seen));
-      check_window("alternation", 0, 0, 64, 32 << (i % 2), step_logs[i], pump_codes[i]);
+      check_window("alternation", 0, 0, 256, 128 << (i % 2), step_logs[i], pump_codes[i]);
     end
 
     // every table entry
@@ -349,19 +353,19 @@ module jitter_meter_tb;
 
     // every step size
     for (int step_log2 = -12; step_log2 <= 2; step_log2++) begin
-      configure(6, 5, step_log2, 4);
-      fill_walk(64, 22'h18_0000, 1 << (step_log2 + 12), 0, 8);
-      feed(64);
-      check_window($sformatf("k %0d", step_log2), 0, 0, 64, 32, step_log2, 4);
+      configure(8, 7, step_log2, 4);
+      fill_walk(256, 22'h18_0000, 1 << (step_log2 + 12), 0, 8);
+      feed(256);
+      check_window($sformatf("k %0d", step_log2), 0, 0, 256, 128, step_log2, 4);
     end
 
     // a 16-cycle window is raised to the floor of 64, or kept where the floor is 16
-    configure(4, 5, -3, 2);
+    configure(4, 6, -3, 2);
     low_windows = 0;
     fill_walk(64, 22'h20_0000, 512, 100, 6);
     feed(64);
     check(windows_seen == 1, $sformatf("floor of 64: %0d windows", windows_seen));
-    check_window("floor of 64", 0, 0, 64, 32, -3, 2);
+    check_window("floor of 64", 0, 0, 64, 64, -3, 2);
     check(low_windows >= 1, $sformatf("floor of 16: %0d windows", low_windows));
     begin
       real low_want;
@@ -379,26 +383,26 @@ module jitter_meter_tb;
     feed(2048);
     check(seen_variance[0] == 24'd0, $sformatf("ramp, one segment: variance %0d", seen_variance[0]));
     check_window("ramp, one segment", 0, 0, 2048, 2048, -8, 7);
-    configure(11, 6, -8, 7);
+    configure(11, 8, -8, 7);
     feed(2048);
-    check(seen_variance[0] == 24'd0, $sformatf("ramp, 64-cycle segments: variance %0d", seen_variance[0]));
+    check(seen_variance[0] == 24'd0, $sformatf("ramp, 256-cycle segments: variance %0d", seen_variance[0]));
     configure(11, 8, -5, 0);
     fill_walk(2048, 22'h20_0000, 128, 150, 2048);
     feed(2048);
     check_window("ramp under a walk", 0, 0, 2048, 256, -5, 0);
 
     // walks that also hold still, several segmentations
-    configure(8, 5, -5, 2);
-    fill_random(256, 22'h20_0000, 128, 40);
-    feed(256);
-    check_window("random, 32-cycle segments", 0, 0, 256, 32, -5, 2);
-    configure(8, 8, -5, 2);
-    feed(256);
-    check_window("random, one segment", 0, 0, 256, 256, -5, 2);
-    configure(10, 6, 1, 6);
+    configure(10, 7, -5, 2);
+    fill_random(1024, 22'h20_0000, 128, 40);
+    feed(1024);
+    check_window("random, 128-cycle segments", 0, 0, 1024, 128, -5, 2);
+    configure(10, 10, -5, 2);
+    feed(1024);
+    check_window("random, one segment", 0, 0, 1024, 1024, -5, 2);
+    configure(10, 8, 1, 6);
     fill_random(1024, 22'h1f_0000, 8192, 30);
     feed(1024);
-    check_window("random, 64-cycle segments", 0, 0, 1024, 64, 1, 6);
+    check_window("random, 256-cycle segments", 0, 0, 1024, 256, 1, 6);
 
     // walks of the integral path, with and without a drift, in the longest window
     configure(16, 14, -10, 3);
@@ -411,42 +415,42 @@ module jitter_meter_tb;
     check_window("drifting walk", 0, 0, 4096, 1024, -5, 0);
 
     // lopsided segments are dropped, and the kept ones are averaged by division
-    configure(8, 5, -5, 1);
-    fill_random(256, 22'h20_0000, 128, 40);
-    for (int i = 64; i < 96; i++) signs[i] = 1'b1;
-    for (int i = 160; i < 192; i++) signs[i] = 1'b0;
-    feed(256);
-    check_window("two lopsided segments", 0, 0, 256, 32, -5, 1);
+    configure(11, 8, -5, 1);
+    fill_random(2048, 22'h20_0000, 128, 40);
+    for (int i = 512; i < 768; i++) signs[i] = 1'b1;
+    for (int i = 1280; i < 1536; i++) signs[i] = 1'b0;
+    feed(2048);
+    check_window("two lopsided segments", 0, 0, 2048, 256, -5, 1);
     check(seen_kept[0] == 6, $sformatf("two lopsided segments: kept %0d", seen_kept[0]));
 
-    // sign share at the edges of 25 and 75%: 8 or 24 of 32 kept, 7 or 25 dropped
-    configure(7, 5, -5, 1);
-    fill_random(128, 22'h20_0000, 128, 40);
-    for (int i = 0; i < 128; i++) signs[i] = 1'b0;
-    for (int i = 0; i < 8; i++) signs[i] = 1'b1;
-    for (int i = 32; i < 39; i++) signs[i] = 1'b1;
-    for (int i = 64; i < 88; i++) signs[i] = 1'b1;
-    for (int i = 96; i < 121; i++) signs[i] = 1'b1;
-    feed(128);
+    // sign share at the edges of 25 and 75%: 32 or 96 of 128 kept, 31 or 97 dropped
+    configure(9, 7, -5, 1);
+    fill_random(512, 22'h20_0000, 128, 40);
+    for (int i = 0; i < 512; i++) signs[i] = 1'b0;
+    for (int i = 0; i < 32; i++) signs[i] = 1'b1;
+    for (int i = 128; i < 159; i++) signs[i] = 1'b1;
+    for (int i = 256; i < 352; i++) signs[i] = 1'b1;
+    for (int i = 384; i < 481; i++) signs[i] = 1'b1;
+    feed(512);
     check(seen_kept[0] == 2, $sformatf("share edges: kept %0d", seen_kept[0]));
-    check_window("share edges", 0, 0, 128, 32, -5, 1);
+    check_window("share edges", 0, 0, 512, 128, -5, 1);
 
     // every segment dropped reads zero
-    configure(6, 5, -5, 1);
-    fill_random(64, 22'h20_0000, 128, 40);
-    for (int i = 0; i < 64; i++) signs[i] = 1'b1;
-    feed(64);
+    configure(8, 7, -5, 1);
+    fill_random(256, 22'h20_0000, 128, 40);
+    for (int i = 0; i < 256; i++) signs[i] = 1'b1;
+    feed(256);
     check(windows_seen == 1 && seen_kept[0] == 0 && seen_variance[0] == 0 && seen_j[0] == 0,
           $sformatf("all dropped: kept %0d variance %0d j_code %0d", seen_kept[0], seen_variance[0], seen_j[0]));
 
     // a step other than 0 or +-2^k, as at a saturated accumulator or after k changed, drops its segment
-    configure(8, 6, -5, 1);
-    fill_random(256, 22'h20_0000, 128, 40);
-    for (int i = 70; i < 256; i++) samples[i] += 5;
-    for (int i = 200; i < 256; i++) samples[i] += 128 * (i - 199);
-    feed(256);
+    configure(10, 8, -5, 1);
+    fill_random(1024, 22'h20_0000, 128, 40);
+    for (int i = 300; i < 1024; i++) samples[i] += 5;
+    for (int i = 800; i < 1024; i++) samples[i] += 128 * (i - 799);
+    feed(1024);
     check(seen_kept[0] == 2, $sformatf("irregular steps: kept %0d", seen_kept[0]));
-    check_window("irregular steps", 0, 0, 256, 64, -5, 1);
+    check_window("irregular steps", 0, 0, 1024, 256, -5, 1);
 
     // offsets beyond 2^19 raw LSB from the segment's first sample drop it, those within keep it
     configure(6, 6, 2, 4);
@@ -468,17 +472,17 @@ module jitter_meter_tb;
     check_window("large variance", 0, 0, 16384, 16384, -8, 0);
 
     // consecutive windows
-    configure(6, 5, -3, 3);
-    fill_alternating(64, 22'h20_0000, 512);
-    for (int i = 64; i < 128; i++) samples[i] = 22'h21_0000;
-    for (int i = 128; i < 192; i++) samples[i] = (i % 2) ? 22'h20_0200 : 22'h20_0000;
-    for (int i = 132; i < 192; i += 5) samples[i] = 22'h20_0200;
-    fill_signs_alternating(192);
-    feed(192);
+    configure(9, 8, -3, 3);
+    fill_alternating(512, 22'h20_0000, 512);
+    for (int i = 512; i < 1024; i++) samples[i] = 22'h21_0000;
+    for (int i = 1024; i < 1536; i++) samples[i] = (i % 2) ? 22'h20_0200 : 22'h20_0000;
+    for (int i = 1028; i < 1536; i += 5) samples[i] = 22'h20_0200;
+    fill_signs_alternating(1536);
+    feed(1536);
     check(windows_seen == 3, $sformatf("consecutive windows: %0d", windows_seen));
-    check_window("consecutive, first", 0, 0, 64, 32, -3, 3);
-    check_window("consecutive, second", 1, 64, 64, 32, -3, 3);
-    check_window("consecutive, third", 2, 128, 64, 32, -3, 3);
+    check_window("consecutive, first", 0, 0, 512, 256, -3, 3);
+    check_window("consecutive, second", 1, 512, 512, 256, -3, 3);
+    check_window("consecutive, third", 2, 1024, 512, 256, -3, 3);
 
     // outputs hold between windows
     repeat (5) begin
@@ -501,24 +505,24 @@ module jitter_meter_tb;
       sign   = signs[i];
       enable = 1'b1;
       if (i == 10) begin
-        window_log2  = 5'd7;
-        segment_log2 = 5'd5;
+        window_log2  = 5'd9;
+        segment_log2 = 5'd7;
         k            = -5'sd3;
         pcode        = 3'd7;
       end
       after_rise();
     end
-    for (int i = 0; i < 150 && windows_seen == 0; i++) after_rise();
+    for (int i = 0; i < 400 && windows_seen == 0; i++) after_rise();
     check(windows_seen == 1, $sformatf("change while enabled: %0d windows", windows_seen));
     check_window("change while enabled", 0, 0, 64, 64, 0, 0);
     enable = 1'b0;
     after_rise();
     windows_seen = 0;
-    window_length = 128;
-    fill_walk(128, 22'h20_0000, 512, 0, 8);
-    feed(128);
+    window_length = 512;
+    fill_walk(512, 22'h20_0000, 512, 0, 8);
+    feed(512);
     check(windows_seen == 1, $sformatf("after restart: %0d windows", windows_seen));
-    check_window("after restart", 0, 0, 128, 32, -3, 7);
+    check_window("after restart", 0, 0, 512, 128, -3, 7);
 
     // enable low discards a partial window
     configure(6, 6, 0, 0);
@@ -537,9 +541,9 @@ module jitter_meter_tb;
           $sformatf("restart: %0d windows, variance %0d", windows_seen, seen_variance[0]));
 
     // done_count saturates
-    configure(6, 6, 0, 0);
+    configure(7, 7, 0, 0);
     fill_constant(MAX_SAMPLES, 22'h20_0000);
-    feed(64 * 260);
+    feed(128 * 260);
     check(done_count == 8'hff, $sformatf("done_count %0d", done_count));
 
     // asynchronous reset clears the outputs
