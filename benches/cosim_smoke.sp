@@ -58,7 +58,7 @@ cfast fast 0 2f
 
 .control
 cd $NELQA_COSIM_DIR
-tran 1.999p 460n 0 1.999p
+tran 1.999p 600n 0 1.999p
 
 * code as a number
 let code_value = 0 * v(vdd)

@@ -207,7 +207,7 @@ def test_trim_ends_after_its_first_window():
     lock = loop.until(lambda step: step.outputs.lock, 3000)
     assert lock is not None
     trim = loop.until(lambda step: step.outputs.trim_done, 5000)
-    assert 2048 <= trim <= 2250
+    assert 2048 <= trim <= 2400
     assert loop.logic.sigma > 0
 
 
@@ -363,11 +363,11 @@ def test_multiplier_takes_a_cycle_a_digit_and_serves_client_zero_first():
     assert multiplier.product == 15
 
 
-def run_meter(samples, signs, window_bits, segment_bits, k, pcode):
+def run_meter(samples, signs, window_bits, segment_bits, k, pcode, floor=6):
     """Valid results of the meter twin fed one window, with its own multiplier."""
-    meter, multiplier = JitterMeter(), Multiplier()
+    meter, multiplier = JitterMeter(floor), Multiplier()
     results = []
-    feed = list(zip(samples, signs)) + [(samples[-1], 0)] * 150
+    feed = list(zip(samples, signs)) + [(samples[-1], 0)] * 400
     meter.posedge(0, samples[0], 0, k, pcode, window_bits, segment_bits, 0, 0)
     for index, (acc, sign) in enumerate(feed):
         request, operands = meter.multiply, meter.operands()
@@ -378,8 +378,8 @@ def run_meter(samples, signs, window_bits, segment_bits, k, pcode):
     return results
 
 
-@pytest.mark.parametrize("seed, window_bits, segment_bits, k", [(1, 8, 6, -5), (2, 11, 11, -7), (3, 10, 7, 0),
-                                                                (4, 9, 9, -12)])
+@pytest.mark.parametrize("seed, window_bits, segment_bits, k", [(1, 9, 7, -5), (2, 11, 11, -7), (3, 10, 7, 0),
+                                                                (4, 9, 9, -12), (6, 16, 14, -9), (7, 8, 8, 2)])
 def test_meter_twin_gives_the_window_formula_on_walks(seed, window_bits, segment_bits, k):
     rng = np.random.default_rng(seed)
     step = 1 << (k + 12)
@@ -394,9 +394,23 @@ def test_meter_twin_gives_the_window_formula_on_walks(seed, window_bits, segment
 def test_meter_twin_drops_a_segment_with_an_irregular_step():
     rng = np.random.default_rng(5)
     step = 1 << 7
-    samples = [int(value) for value in (1 << 21) + step * np.cumsum(rng.choice([-1, 1], size=256))]
-    signs = [int(value) for value in rng.integers(0, 2, size=256)]
-    clean = run_meter(samples, signs, 8, 6, -5, 0)[0]
-    samples = samples[:100] + [value + 3 for value in samples[100:]]
-    broken = run_meter(samples, signs, 8, 6, -5, 0)[0]
+    samples = [int(value) for value in (1 << 21) + step * np.cumsum(rng.choice([-1, 1], size=1024))]
+    signs = [int(value) for value in rng.integers(0, 2, size=1024)]
+    clean = run_meter(samples, signs, 10, 8, -5, 0)[0]
+    samples = samples[:400] + [value + 3 for value in samples[400:]]
+    broken = run_meter(samples, signs, 10, 8, -5, 0)[0]
     assert clean[3] == 4 and broken[3] == 3
+    # three of four kept, so the mean is divided, as the formula gives it with that segment lopsided
+    lopsided = signs[:256] + [1] * 256 + signs[512:]
+    assert broken[1:] == window_result(samples, lopsided, 8, -5, 0)[:3]
+
+
+def test_meter_twin_result_follows_a_short_window_by_its_arithmetic():
+    # one 16-cycle window at k = -5, as the loop bench's settle run meters it
+    rng = np.random.default_rng(8)
+    step = 1 << 7
+    samples = [int(value) for value in (1 << 21) + step * np.cumsum(rng.choice([-1, 1], size=16))]
+    signs = [1, 0] * 8
+    index, variance, j_code, kept = run_meter(samples, signs, 4, 4, -5, 7, floor=4)[0]
+    assert (variance, j_code, kept) == window_result(samples, signs, 4, -5, 7)[:3]
+    assert 70 <= index - 15 <= 80

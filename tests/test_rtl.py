@@ -86,6 +86,6 @@ def test_cosim_smoke(tmp_path):
     assert round(values["code_at_399n"]) == 514
     assert abs(values["code_rise"] - 1.031) < 0.01
 
-    assert [round(time * 1e9) for time, level in event_table(log, "d_valid") if level] == [281, 409]
+    assert [round(time * 1e9) for time, level in event_table(log, "d_valid") if level] == [549]
     assert event_table(log, "d_var23")[-1][1] == 19
     assert event_table(log, "d_jcode23")[-1][1] == 664

@@ -297,8 +297,8 @@ module loop_logic_tb;
 
     // the ramp's signs are all high, so its segment is dropped and the window reads 0; the square
     // wave's segment is kept and reads its variance about the line, normalised by k = -3 and pcode 2;
-    // the window's products take their turns on the multiplier after its last sample
-    repeat (60) @(posedge clk);
+    // the window's arithmetic runs a bit a cycle after its last sample
+    repeat (150) @(posedge clk);
     #100;
     check(windows >= 2, $sformatf("%0d windows completed", windows));
     check(window_variance[0] == 24'd0 && window_j[0] == 24'd0,
