@@ -82,9 +82,10 @@ meas tran code_mean_late avg code_value from=211n to=339n
 let code_rise = code_mean_late - code_mean_early
 print code_rise
 
-* windows of 32 samples end at 169 and 297 ns, and valid follows 28 cycles later (281.07 and
-* 409.07 ns), after the products on the shared multiplier. Each segment holds 20 positive signs of 32 and reads variance 19 (0x000013) and
-* j_code 664 (0x000298) at pump code 0 and k = -3.
+* windows of 32 samples end at 169, 297 and 425 ns; the first gives valid 95 cycles later (549.07 ns),
+* after its arithmetic a bit a cycle, and the next two end while it is worked and give none. Each
+* segment holds 20 positive signs of 32 and reads variance 19 (0x000013) and j_code 664 (0x000298)
+* at pump code 0 and k = -3.
 eprint d_valid
 eprint d_var23 d_var22 d_var21 d_var20 d_var19 d_var18 d_var17 d_var16 d_var15 d_var14 d_var13
 + d_var12 d_var11 d_var10 d_var9 d_var8 d_var7 d_var6 d_var5 d_var4 d_var3 d_var2 d_var1 d_var0
