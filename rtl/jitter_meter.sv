@@ -277,6 +277,7 @@ module jitter_meter #(
   logic                     slot_valid;
   logic                     quotient_write;
   logic                     quotient_bit;
+  logic                     quotient_clear;
   logic signed [8:0]        product_at;
   logic                     product_bit;
 
@@ -317,6 +318,9 @@ module jitter_meter #(
   assign slot_valid  = position >= offset;
   assign product_at  = state == JPASS ? 9'(position) : cross_at;
   assign product_bit = pick(128'(product), product_at);
+
+  assign quotient_clear = (state == CROSS && job_last) || (state == SCALE && product_ready)
+                        || (state == BOOK && window_end && kept_next != '0 && kept_next != all_segments);
 
   always_comb begin
     case (state)
@@ -424,8 +428,6 @@ module jitter_meter #(
           top_plus     <= '0;
           top_minus    <= '0;
           trend_shift  <= '0;
-          short_plus   <= '0;
-          short_minus  <= '0;
           if (job_full && job_keep) begin
             multiply       <= 1'b1;
             square_pending <= 1'b1;
@@ -474,7 +476,6 @@ module jitter_meter #(
           position <= '0;
           offset   <= 7'(win_bits) + 7'(seg_bits);
           carry    <= '0;
-          if (job_last) quotient <= '0;
           if (product_ready) state <= SUM;
         end
 
@@ -508,8 +509,7 @@ module jitter_meter #(
             multiply <= 1'b1;
             state    <= SCALE;
           end else begin
-            quotient <= '0;
-            state    <= DIVIDE;
+            state <= DIVIDE;
           end
         end
 
@@ -527,10 +527,7 @@ module jitter_meter #(
           position  <= 7'(shift) + 7'd16;
           offset    <= 7'(shift) + 7'd16;
           saturated <= 1'b0;
-          if (product_ready) begin
-            quotient <= '0;
-            state    <= JPASS;
-          end
+          if (product_ready) state <= JPASS;
         end
 
         JPASS: begin
@@ -552,11 +549,16 @@ module jitter_meter #(
         default: state <= IDLE;
       endcase
 
-      if ((state == TREND || state == TREND_AGAIN) && slot_valid && slot < 7'd24) begin
+      // one clear and one write port each
+      if (state == IDLE) begin
+        short_plus  <= '0;
+        short_minus <= '0;
+      end else if ((state == TREND || state == TREND_AGAIN) && slot_valid && slot < 7'd24) begin
         short_plus[slot[4:0]]  <= trend_bit;
         short_minus[slot[4:0]] <= trend_abs;
       end
-      if (quotient_write) quotient[slot[5:0]] <= quotient_bit;
+      if (quotient_clear)      quotient <= '0;
+      else if (quotient_write) quotient[slot[5:0]] <= quotient_bit;
     end
   end
 
