@@ -174,19 +174,38 @@ of 1/256 LSB, and kept gives the number of kept segments. A window with none kep
 
 The integral path moves the accumulator by exactly 0 or ±2^k a cycle, so the meter keeps its sums in
 steps of 2^k and forms them by adding alone. With u the offset from the segment's first sample in
-steps, it keeps u, u², S1 = Σu, S2 = Σu² and W, the sum of the running S1, from which
-2·Σ i·u − (L − 1)·S1 = (L − 1)·S1 − 2·W. A segment in which the accumulator moved by anything else (a
-saturated accumulator, or k changed in mid-segment through the override) or strayed more than 2^19
-raw LSB from its first sample is dropped. The products that each segment needs once, S1² and the
-square of the trend term on its leading 24 bits, and the window's product with 1/β run on one
-sequential radix-4 multiplier (``multiplier``) that the trim shares, and the results are scaled back
-to raw units by shifts. They are the same numbers as the parallel products gave, bit for bit, on every
-regular segment. A product takes one cycle a nonzero digit of its smaller operand and two cycles more,
-so the result of a window of one 2048-cycle segment follows its last sample by about 40 cycles, and
-that of a 16-cycle window by 26 to 28. A segment's arithmetic waits while the one before it is still
-being worked, and a segment that ends in that time is lost and its window gives no result. Segments
-of 64 cycles or more, which are all the product uses, never lose one. Windows of a single 16-cycle
-segment, as the loop bench uses, give a result every other window.
+steps, it keeps u and u², and a cycle later S1 = Σu, S2 = Σu² and W, the sum of the running S1, from
+which the trend term C = 2·Σ i·u − (L − 1)·S1 = (L − 1)·S1 − 2·W. A segment in which the accumulator
+moved by anything else (a saturated accumulator, or k changed in mid-segment through the override) or
+strayed more than 2^19 raw LSB from its first sample is dropped.
+
+A finished segment waits in job registers while the next one accumulates, and its arithmetic then
+runs a bit a cycle, least significant bit first, with s = k + 12 the step's exponent in raw LSB:
+
+1. C and |C| are formed from S1 and W. Where |C| reaches 2^24, a second pass takes its leading 24
+   bits (short) and the number d of bits dropped, otherwise short is |C|. The shared multiplier forms
+   S1² meanwhile, and then X = 3·short² as (3·short)·short.
+2. One pass adds 4^s·L·S2 − 4^s·S1² − T1 − T2 − T3 into the window's sum in raw units, where term m of
+   the slope, ⌊X·4^(s + d − m·segment_log2)⌋, is X read 2·(s + d − m·segment_log2) bits lower, so
+   each operand is read a bit a cycle at its own offset and no value is shifted.
+3. In the window's last segment the same pass writes the sum's bits from window_log2 +
+   segment_log2 up into the quotient, which is the mean when every segment was kept. Otherwise a
+   restoring division by the kept count reads the sum from its top bit down to 2·segment_log2.
+4. The multiplier forms the mean by 1/β, and j_code, the product over 2^(k + 28), is read from it a
+   bit a cycle and saturated at 2^24 − 1.
+
+The passes run over the bits that can be set: |C| stays below L³, so C takes 3·segment_log2 + 1 bits,
+and the window's sum stays below 2^(window_log2 + 3·segment_log2 + 2s) and below 2^(window_log2 +
+segment_log2 + 38), because a kept segment's variance in raw units stays below 2^38. The results are
+the same numbers as those of the meter of commit 76ca82b, which kept 68- to 70-bit values and shifted
+them in parallel, bit for bit. There is no rounding that meter did not have.
+
+The result of a window of one 16-cycle segment at k = −5 follows its last sample by 74 to 78 cycles,
+that of one 2048-cycle segment at k = −5, the trim's first window, by 147 to 174, and that of a
+65,536-cycle window in four segments at k = −9 by about 200. A segment's arithmetic waits while the
+one before it is still being worked, and a segment that ends in that time is lost and its window
+gives no result. Segments of 128 cycles or more never lose one. Of 16-cycle windows that follow each
+other, as the loop bench meters them, about one in five gives a result, 85 cycles apart.
 
 Once lock is flagged the presets hold (pump code 0, k = −5) and one window of 2048 cycles, in a
 single segment, is measured. trim converts J to σe with
@@ -204,9 +223,10 @@ the setting nearest the optimum and k still gives ζ ≥ 2 there. trim_at_limit 
 be clipped, that is when even the top pump code cannot bring ζ to 2 at the floor (too little noise for
 the integral path to damp) or when k would lie above +2. The trim's products (J by the scale, σe by
 the referral, and σe by the gain of each code it tries) take their turns on the shared multiplier,
-about 12 cycles each. The first trim ends about 2130 cycles (8.5 µs) after lock. In the background the meter then runs windows of 65,536 cycles in four segments at the
-trimmed setting, and the setting follows when σe, referred to the preset code, moves by more than
-25% from the value it was set from.
+about 12 cycles each. The first trim ends about 2230 cycles (8.9 µs) after lock. In the background
+the meter then runs windows of 65,536 cycles in four segments at the trimmed setting, and the
+setting follows when σe, referred to the preset code, moves by more than 25% from the value it was
+set from.
 
 The tables are written by ``python3 -m tools.trim_tables`` into ``rtl/trim_tables.svh`` from the
 fitted parameters of ``model/corners/tt.json``, and must be generated again whenever that file is
@@ -306,7 +326,7 @@ from the run of this revision.
 Testbench           What it checks                                              Checks
 =================== =========================================================== =======
 integral_tb         Steps, saturation, retiming of bb, ΣΔ mean, code_next       43585
-jitter_meter_tb     Variance about the line against a reference model on walks, 116584
+jitter_meter_tb     Variance about the line against a reference model on walks, 147953
                     dropped segments (lopsided, irregular steps, offsets beyond
                     2^19), the division, windows up to 2^16, both window
                     floors, a window with a lost segment
@@ -326,14 +346,17 @@ sequencer_tb        Bias wait of 64 and of 300 cycles, gearing and slips, walk  
                     band override, stale dones, reset in each state
 trim_tb             Code and k against the loop equations, end codes beyond the 5002
                     table, the flag at the floor, background follow
-logic_reset_tb      Reset in every state, unknown outputs (0)                   9273
-loop_logic_tb       The loop bench's co-simulation top (Logic co-simulation),   765
+logic_reset_tb      Reset in every state, unknown outputs (0)                   9492
+loop_logic_tb       The loop bench's co-simulation top (Logic co-simulation),   1125
                     its DAC lines flipped and not
 =================== =========================================================== =======
 
-The sequential meter was also run beside the parallel one it replaces (jitter_meter.sv of commit
-bda8d31) on 236 random walks of 2^6 to 2^16 samples, in segments of 64 to 16,384, at k = −12 to −3
-and every pump code: the 268 windows that both completed read the same variance, j_code and kept.
+The meter of this revision was also run beside the one it replaces (jitter_meter.sv of commit
+76ca82b), each on a multiplier of its own, in a testbench under build/ that is not committed: 300
+random windows of 2^4 to 2^16 samples, in one segment or in segments of 128 to 16,384, at k = −12 to
++2 and every pump code, as walks with holds, drifts, lopsided signs and irregular steps. All 300
+read the same variance, j_code and kept (237 with a nonzero j_code), and so did the 47 windows that
+jitter_meter_tb checks, run through the old meter as well.
 
 The cocotb bench in tests/cocotb/ runs the logic in Icarus and closes it around the loop model's
 plant (``model.loop.Plant``) with the committed parameters of ``model/corners/``, a period jitter

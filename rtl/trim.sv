@@ -45,6 +45,7 @@ module trim #(
   logic [15:0]       refer;
   logic signed [6:0] k_raw;
   logic [2:0]        best;
+  logic [20:0]       difference;
   logic [21:0]       deviation;
   logic              moved;
 
@@ -83,8 +84,9 @@ module trim #(
   end
 
   // more than 25% from the setting in force
-  assign deviation = (sigma_preset > sigma_set) ? 22'(sigma_preset - sigma_set) : 22'(sigma_set - sigma_preset);
-  assign moved     = (deviation << 2) > 22'(sigma_set);
+  assign difference = {1'b0, sigma_preset} - {1'b0, sigma_set};
+  assign deviation  = 22'(difference[20] ? -difference : difference);
+  assign moved      = (deviation << 2) > 22'(sigma_set);
 
   assign window_log2  = first_done ? BACKGROUND_WINDOW_LOG2 : FIRST_WINDOW_LOG2;
   assign segment_log2 = first_done ? BACKGROUND_SEGMENT_LOG2 : FIRST_SEGMENT_LOG2;
