@@ -1,7 +1,7 @@
 Logic co-simulation
 ===================
 
-The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The sequencer also raises k by one at each cycle slip, which ``loop_logic`` leaves out, because its runs start 60 or 100 ps from lock and a slip would already fail the bench, which asks for one fb edge within half a period of every compared reference edge. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows. Its sign input is the decision retimed on the falling edge, as in ``nelqa_logic``. The product's estimator raises any window below 64 cycles to 64, but the settle run of the loop bench meters only the end of its run in 16-cycle windows, so ``loop_logic`` lowers that floor to 16 cycles through the estimator's parameter ``MIN_WINDOW_LOG2``. Segments keep their own floor of 16 cycles. The estimator's products run on a ``multiplier`` of its own here, as ``nelqa_logic`` shares one with the trim, and a window of one 16-cycle segment gives its result 26 to 28 cycles after its last sample, so of windows that follow each other only every other one gives a result (doc/logic.rst, "Jitter measurement and trim").
+The logic that acts during the loop bench's runs is simulated by Icarus Verilog inside ngspice, through the XSPICE code model ``d_cosim``. The top module for those runs is ``loop_logic`` in ``benches/loop_logic.sv``, clocked by ``clk_log`` from the reference receiver. After reset it holds the loop for ``HOLD_CYCLES`` rising edges with the pump off, the PFD in reset, the bias filter bypassed and the accumulator at ``PRESET``. It releases all three on the falling edge after the last held rising edge, half a cycle from any edge that the PFD compares, so the first pair the PFD sees is a reference edge and its own fb edge. From then on the integral path (``integral``) steps by 2^k integer LSBs. k starts at ``K_START`` and is halved at each change of the retimed bang-bang decision until it reaches ``K``, as the sequencer's acquisition does. The sequencer also raises k by one at each cycle slip, which ``loop_logic`` leaves out, because its runs start 60 or 100 ps from lock and a slip would already fail the bench, which asks for one fb edge within half a period of every compared reference edge. The jitter estimator (``jitter_meter``) starts when k reaches ``K``, or ``METER_AFTER`` cycles into the run if that comes first, and the gearing stops then so that one k holds through the estimator's windows. Its sign input is the decision retimed on the falling edge, as in ``nelqa_logic``. The product's estimator raises any window below 64 cycles to 64, but the settle run of the loop bench meters only the end of its run in 16-cycle windows, so ``loop_logic`` lowers that floor to 16 cycles through the estimator's parameter ``MIN_WINDOW_LOG2``. Segments keep their own floor of 16 cycles. The estimator's products run on a ``multiplier`` of its own here, as ``nelqa_logic`` shares one with the trim. Its arithmetic runs a bit a cycle, so a window of one 16-cycle segment at k = −5 gives its result 74 to 78 cycles after its last sample, and of windows that follow each other about one in five gives a result (doc/logic.rst, "Jitter measurement and trim").
 
 ``loop_logic`` drives the DAC's lines as ``nelqa_logic`` does, through the same ``dac_decoder``: fine lines, thermometer unit lines and replica lines, each from a flip-flop of its own and moving on the edge that moves ``code_out``.
 
@@ -91,7 +91,7 @@ Smoke deck
     printf 'set num_threads=1\n' > $NELQA_COSIM_DIR/.spiceinit
     SPICE_USERINIT_DIR=$NELQA_COSIM_DIR ngspice -b benches/cosim_smoke.sp
 
-With the default parameters the hold ends on the falling edge after the eighth rising edge. From the next rising edge (41 ns) the accumulator steps by 512 raw units (1/8 LSB) a cycle, up for 10 cycles and down for 6, so its mean rises by 1 LSB in 32 cycles, and ``code`` follows it from the same edge. The estimator starts a cycle after the integral path, so its windows take their last samples at 169 and 297 ns, and ``valid`` follows 28 cycles later, once the window's three products have run on the multiplier. Every window holds 20 positive signs of 32 (62.5%) and is kept. Its variance about the line is 19.36 in units of 1/256 LSB², which the estimator truncates to 19, and J = 19.36 · 2³ / 0.233 gives ``j_code`` 664. The mean code from 211 to 339 ns lies 1.031 LSB above that from 83 to 211 ns, 1 LSB from the accumulator and the rest from the ΣΔ residue, which differs at the ends of the two spans. The expected values below were worked out by hand from the RTL, and the simulated ones were printed by the deck with the logic only and no transistors in the netlist, at commit bc4c0b4 and, for the valid pulses of the sequential multiplier, at the commit that brought it.
+With the default parameters the hold ends on the falling edge after the eighth rising edge. From the next rising edge (41 ns) the accumulator steps by 512 raw units (1/8 LSB) a cycle, up for 10 cycles and down for 6, so its mean rises by 1 LSB in 32 cycles, and ``code`` follows it from the same edge. The estimator starts a cycle after the integral path, so its windows take their last samples at 169, 297 and 425 ns. ``valid`` follows the first 95 cycles later, once its arithmetic has run, and the next two end while that window is worked and give none, so the deck runs for 600 ns. Every window holds 20 positive signs of 32 (62.5%) and is kept. Its variance about the line is 19.36 in units of 1/256 LSB², which the estimator truncates to 19, and J = 19.36 · 2³ / 0.233 gives ``j_code`` 664. The mean code from 211 to 339 ns lies 1.031 LSB above that from 83 to 211 ns, 1 LSB from the accumulator and the rest from the ΣΔ residue, which differs at the ends of the two spans. The expected values below were worked out by hand from the RTL, except the valid pulse, which is the first window's last sample plus the 95 cycles that Icarus gave for its arithmetic. The simulated ones were printed by the deck with the logic only and no transistors in the netlist, at commit bc4c0b4 and, for the valid pulse of the serial arithmetic, at the commit that brought it.
 
 ================================= ====================== ======================
 Quantity                          Expected               Simulated
@@ -99,12 +99,12 @@ Quantity                          Expected               Simulated
 pen and prst_n rise, fast fall    39.075 ns              39.076 ns
 code at 39, 203 and 399 ns        512, 512, 514          512, 512, 514
 Rise of mean code in 32 cycles    1.031 LSB              1.031 LSB
-valid pulses                      281.065, 409.065 ns    281.066, 409.066 ns
-variance, both windows            19                     19
-j_code, both windows              664                    664
+valid pulse                       549.065 ns             549.066 ns
+variance                          19                     19
+j_code                            664                    664
 ================================= ====================== ======================
 
-With the parallel products of the estimator's first version, the result reached ``valid`` 9 cycles after a window's last sample, so in the settle run of the loop bench its one window ended with little to spare. A copy of the smoke deck with the settle run's parameters at tt (a hold of one cycle, ``K_START`` +2, ``K`` −5, pump code 7, 16-cycle windows and ``METER_AFTER`` 55 of 79 cycles) and ``bb`` held high, so that the gearing never reaches ``K``, was run by hand at commit 984f222. It raised ``valid`` at the 80th rising edge after the release (329.07 ns), which in the settle run lay half a cycle before its transient ends. The sequential multiplier puts ``valid`` 26 to 28 cycles after a 16-cycle window's last sample, so such a run completes a window only when the estimator starts at least 45 cycles before the transient ends (``METER_AFTER`` 34 of 79 in that case). Where the gearing reaches ``K`` early, as in the settle runs recorded so far, windows follow each other and every other one gives a result.
+With the parallel products of the estimator's first version, the result reached ``valid`` 9 cycles after a window's last sample, so in the settle run of the loop bench its one window ended with little to spare. A copy of the smoke deck with the settle run's parameters at tt (a hold of one cycle, ``K_START`` +2, ``K`` −5, pump code 7, 16-cycle windows and ``METER_AFTER`` 55 of 79 cycles) and ``bb`` held high, so that the gearing never reaches ``K``, was run by hand at commit 984f222. It raised ``valid`` at the 80th rising edge after the release (329.07 ns), which in the settle run lay half a cycle before its transient ends. The sequential multiplier put ``valid`` 26 to 28 cycles after a 16-cycle window's last sample, so such a run completed a window only when the estimator started at least 45 cycles before the transient ended. With the serial arithmetic, ``loop_logic`` with the settle run's parameters and random decisions raised ``valid`` for a kept window 90 to 94 rising edges after the estimator started (Icarus, 100 seeds), so a run completes a window only when the estimator starts at least 95 cycles before the transient ends. Where the gearing reaches ``K`` early, windows follow each other and about one in five gives a result, 85 cycles apart.
 
 The CPU time (user and system) of 100 reference cycles at a 1.999 ps maximum step, about 203,000 time points, was measured with ``/usr/bin/time`` on the deck as it stood before the DAC lines and the multiplier (100 cycles, 84 outputs) and on two variants of it, three runs each. It has not been measured again on the present deck.
 

@@ -1382,6 +1382,37 @@ Settings changed in mid-window
    not by a failing run. The meter now takes its settings while enable is low and holds them while
    it is high, and the Icarus test has a case for it.
 
+Multiply-accumulate datapath above 9,000 cells
+   The first design for a smaller meter widened the shared multiplier into a Booth multiply-accumulate
+   unit with a 68-bit accumulator, a multiplicand that shifted both ways and the meter driving it a
+   cycle at a time. The generic synthesis gave 9,458 cells for the logic, 2,521 of them in the unit
+   and 3,845 in the meter, because every operand and every shift mode became another input of a
+   68-bit multiplexer. The segment arithmetic now runs a bit a cycle, each operand read through a bit
+   multiplexer at its own offset, on the multiplier as it was.
+
+Three write ports into the quotient
+   The first serial meter synthesised to 6,255 cells on its own. The quotient register was written
+   from the sum pass, the division and the read-out of J, and the two short registers from both trend
+   passes, each at its own index expression. One write port a register, at the position less an
+   offset set at the start of each pass, brought the meter to 5,364 cells, and one clear beside it to
+   5,197.
+
+Short segments lost with the serial arithmetic
+   The first run of jitter_meter_tb on the serial meter failed 91 checks. A segment's arithmetic takes
+   about 80 to 230 cycles, so windows of several 32- or 64-cycle segments lost their later segments
+   and gave no result, and the testbench, which waited up to 150 cycles and then two more, saw the
+   result of a window held on the last sample. The meter's rule is unchanged (a segment that ends
+   while the one before is worked is lost), and the testbench now uses segments of 128 cycles or more
+   in windows of several, and drops enable as soon as the windows fed have given their results. The
+   cosimulation smoke test expected valid at 281 and 409 ns and now expects the first window's result
+   at 549 ns, with the deck run to 600 ns.
+
+Python logic took a segment a cycle early
+   In model/logic.py the job registers took a finished segment before the state machine decided its
+   step, so the twin left IDLE a cycle before the RTL. A comparison of every meter register each
+   cycle against Icarus, on random walks in a testbench under build/, found it at the first segment.
+   The twin now takes the job after the step, as the flip-flops do.
+
 Noise
 -----
 
@@ -1556,6 +1587,12 @@ Logic above a few thousand cells
    the slope terms, the window's mean and J, and the leading one found by halves, the logic gives
    12,435 cells and 1,102 flip-flops against 38,026 and 1,491 with the parallel products. The raw-unit
    datapath that keeps the results equal to the parallel meter's holds most of the rest.
+
+Logic still above a few thousand cells
+   With the segment arithmetic a bit a cycle the logic gives 8,849 cells and 1,175 flip-flops (12,518
+   and 1,102 for commit 76ca82b on the same synthesis). The meter's sample path, whose per-cycle sums
+   must stay exact, and the other modules hold about 6,200 cells before any segment arithmetic, so
+   the aim of under 6,000 is not met. The meter's serial arithmetic holds about 2,900.
 
 Loop model
 ----------

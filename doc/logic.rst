@@ -374,21 +374,21 @@ unknown_outputs = 0, random_sequence_misses = 0, twin_differences = 0 and cpu_mi
 Case                             Result                                                   Checks
 ================================ ======================================================== ============
 start_up_tt, _ss, _ff            Within 10 ps after 430, 504 and 443 cycles, lock flag    13 each, all
-                                 after 612; trim done 2122 to 2124 cycles after lock at   passed
-                                 pump codes 2, 6 and 0, k = −9, −8 and −9; σe read 1.53,
-                                 1.87 and 1.25 ps against 1.56, 1.66 and 1.53 ps in the
-                                 plant; trim_at_limit clear; the Python logic agreed with
-                                 the RTL in every cycle
+                                 after 612; trim done 2234 cycles after lock at pump      passed
+                                 codes 2, 6 and 0, k = −9, −8 and −9; σe read 1.53, 1.87
+                                 and 1.25 ps against 1.53, 1.62 and 1.50 ps in the plant;
+                                 trim_at_limit clear; the Python logic agreed with the RTL
+                                 in every cycle
 relock_every_ratio_pair          All 20 ordered pairs relock within 10 ps after 213 to    109, all
                                  516 cycles, the walk one band at a time, pump off in     passed
                                  every count, the Python logic in agreement
 temperature_ramp                 70,000 cycles at 10 °C a millisecond after the trim:     16, all
-                                 lock held, worst error 6.7 ps, pump code 0, k = −9,      passed
-                                 background σe 1.36 ps against 1.41 ps in the plant
+                                 lock held, worst error 6.4 ps, pump code 0, k = −9,      passed
+                                 background σe 1.41 ps against 1.41 ps in the plant
 calibration_cannot_succeed       No period jitter: σe read 0.03 ps, trim_at_limit set (k  10, all
                                  = −10, pump code 7), lock held 3000 cycles               passed
 lock_one_millisecond             250,000 cycles (1 ms) of lock with no flag; slips of +1, 22, all
-                                 −1 and +2 counts flagged after 6, 7 and 5 cycles, a new  passed
+                                 −1 and +2 counts flagged after 6, 6 and 5 cycles, a new  passed
                                  search each time and lock again; the first window read
                                  1.75 ps against 1.53 ps and took pump code 4, k = −8
 band_override_through_the_search Band 15 forced 100 cycles into the search: acquisition   9, all
@@ -426,11 +426,12 @@ sequences, run in the model alone through model/logic.py of commit bda8d31, befo
 time-out, left 11 neither locked nor flagged.
 
 The first window's estimate moves with the corner's own Ceq and γ and scatters between windows, so
-in this run it read −2% at tt, +13% at ss and −18% at ff against the plant with tables from tt, and
-+15% in the long tt case. The pump code chosen can then lie a code or two from the plant's optimum,
-and k still gives ζ ≥ 2 there, so the flag stays clear. The figures differ from those of the parallel
-meter's revision because every output to the analog blocks now comes from a flip-flop, which moves
-the band search and the plant's noise by a cycle, and the trim's products take about 57 cycles more.
+in this run it read 0% at tt, +16% at ss and −17% at ff against the plant with tables from tt, and
++14% in the long tt case. The pump code chosen can then lie a code or two from the plant's optimum,
+and k still gives ζ ≥ 2 there, so the flag stays clear. The estimates, pump codes and k are those of
+commit f3671c2. The plant's σ and the later figures moved because the first trim now ends about 110
+cycles later, which shifts the 2048 cycles over which the plant's σ is taken and the loop's path
+after the trim.
 
 Open points
 -----------
@@ -442,16 +443,51 @@ code, because Ceq at mid-code itself differs by corner (2290 at tt, 2510 at ss, 
 committed fits). The temperature ramp runs for 280 µs (2.8 °C), one background window, rather than
 over the temperature range.
 
-The generic synthesis below (Yosys 0.69, TMPDIR=/tmp) gives 38,026 cells and 1,491 flip-flops for
-the logic with the parallel products of jitter_meter and trim (commit bda8d31), and 12,435 cells and
-1,102 flip-flops with the shared sequential multiplier, of which jitter_meter holds about 8,500 and
-the multiplier about 900::
+The logic, at 8,849 cells, is above the few thousand aimed at. The meter's sample path with its job
+registers takes about 2,360 cells, of which the per-cycle sums (u, u², S1, S2 and W, 154 bits of
+accumulators with their clears) take about 1,300, and the other modules take about 3,870 (the trim
+990, the multiplier 914, the rest 1,970), so the logic holds about 6,200 cells before any segment
+arithmetic. The OpenROAD flow has not been run on this revision.
+
+Synthesis
+---------
+
+The cell counts are those of a generic synthesis (Yosys 0.69, TMPDIR=/tmp) of the whole logic::
 
     yosys -p "read_slang -I rtl rtl/*.sv --top nelqa_logic; synth -top nelqa_logic; stat"
 
-That is above the few thousand cells aimed at. What remains in the meter is its datapath in raw
-units: the per-cycle sums (S2 of 42 bits, W of 41), the segment value and the window sum of 68 to 70
-bits, and the shifts by 2s, by the segment length and of the slope terms that keep every result equal
-to the parallel meter's. Serial arithmetic of the segment values would take far less, but a window of
-one 16-cycle segment, as the loop bench's settle run uses, would then give its result only after
-tens of cycles more. The OpenROAD flow has not been run on this revision.
+and the modules' shares come from the same script with ``--keep-hierarchy`` added to read_slang,
+whose sum lies a few percent above the flat count because no logic is shared across a boundary.
+
+======================================== ============ ============
+Revision                                 Cells        Flip-flops
+======================================== ============ ============
+Parallel products (commit bda8d31)       38,026       1,491
+Shared sequential multiplier (76ca82b)   12,518       1,102
+Serial segment arithmetic (this one)     8,849        1,175
+======================================== ============ ============
+
+The count of 76ca82b was taken on this machine when the serial arithmetic was started; the 12,435
+given for that design before came from the trim tables as they stood earlier.
+
+============== =============== ===============
+Module         Cells, 76ca82b  Cells, this one
+============== =============== ===============
+jitter_meter   8,537           5,237
+trim           1,063           990
+multiplier     914             914
+integral       547             547
+lock_detect    348             348
+registers      336             336
+band_search    276             278
+sequencer      237             241
+dac_decoder    94              94
+fb_counter     68              68
+nelqa_logic    59              59
+Sum            12,479          9,112
+============== =============== ===============
+
+Of jitter_meter's 5,237 cells about 2,360 are its sample path and job registers and the rest its
+serial arithmetic. The serial passes read their operands through bit multiplexers and write the
+window's sum, the quotient and short through one write port each, so no register wider than 68 bits
+and no shifter remains.

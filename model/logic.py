@@ -741,7 +741,7 @@ class JitterMeter:
             square = self.square
         self.acc_before = acc
         self.u, self.square, self.ones, self.regular_so_far = u_next, square, ones_next, regular_next
-        first_late, last_late = self.first_late, self.last_late
+        last_late = self.last_late
         self.first_late, self.last_late = int(segment_first), int(segment_last)
         if segment_last:
             self.keep_late = int(share_ok and regular_next)
@@ -751,7 +751,6 @@ class JitterMeter:
         if last_late:
             self.window_whole = whole_next
         self.engine(last_late, accepted, sum1_next, sum2_next, running_next, whole_next, ready, product)
-        del first_late
 
     def engine(self, last_late, accepted, sum1_next, sum2_next, running_next, whole_next, ready, product):
         """The segment and window arithmetic at a rising edge, after the sums have taken theirs."""
