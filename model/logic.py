@@ -690,7 +690,6 @@ class JitterMeter:
         window_mask = (1 << self.window_bits) - 1
         segment_mask = (1 << bits) - 1
         length = 1 << bits
-        all_segments = (1 << (self.window_bits - bits)) & 0x1FFF
         index = self.count & segment_mask
         segment_first, segment_last = index == 0, index == segment_mask
         window_first, window_last = (self.count >> bits) == 0, self.count == window_mask
