@@ -367,8 +367,8 @@ before and after the falling edge as the model's logic counts them, so the RTL a
 the same decisions and fb edges, and every cycle's outputs must agree. The harness counts every cycle
 in which the pump is on while band_search counts and every cycle in which the DAC lines differ from
 the decoded binary code. The table lists the run ``signoff sim signoff/nelqa.toml logic --corner tt``
-at commit f3671c2 (RTL in Icarus around the model, no transistor), which printed failures = 0,
-unknown_outputs = 0, random_sequence_misses = 0, twin_differences = 0 and cpu_minutes = 4.36.
+at commit 763f909 (RTL in Icarus around the model, no transistor), which printed failures = 0,
+unknown_outputs = 0, random_sequence_misses = 0, twin_differences = 0 and cpu_minutes = 4.48.
 
 ================================ ======================================================== ============
 Case                             Result                                                   Checks
