@@ -247,12 +247,13 @@ module jitter_meter #(
     return index < 0 || index > 9'sd127 ? 1'b0 : value[index[6:0]];
   endfunction
 
-  // bit positions of the terms in raw units, where L = 2^seg_bits, s is the step's exponent and d
-  // the bits dropped from |C|
+  // serial arithmetic
   logic        [6:0]        trend_bits;
   logic        [5:0]        plus_top_now;
   logic        [5:0]        minus_top_now;
   logic        [5:0]        trend_top;
+  logic        [6:0]        sum_steps;
+  logic        [6:0]        sum_raw;
   logic        [6:0]        sum_bits;
   logic        [6:0]        mean_shift;
   logic        [6:0]        j_bits;
@@ -281,9 +282,13 @@ module jitter_meter #(
   logic signed [8:0]        product_at;
   logic                     product_bit;
 
+  // The passes stop where no bit can be set. |C| stays below L^3, and the window's sum below
+  // L^4 * 4^s a segment and below L^2 * 2^38, because offsets within 2^19 raw LSB keep a segment's
+  // variance below 2^38; the mean by 1/beta then stays below 2^(sum_bits - 2*seg_bits + 15).
   assign trend_bits = 7'(3 * seg_bits);
-  assign sum_bits   = 7'(win_bits) + 7'(3 * seg_bits) + 7'(2 * shift) < 7'(win_bits) + 7'(seg_bits) + 7'd38
-                    ? 7'(win_bits) + 7'(3 * seg_bits) + 7'(2 * shift) : 7'(win_bits) + 7'(seg_bits) + 7'd38;
+  assign sum_steps  = 7'(win_bits) + 7'(3 * seg_bits) + 7'(2 * shift);
+  assign sum_raw    = 7'(win_bits) + 7'(seg_bits) + 7'd38;
+  assign sum_bits   = sum_steps < sum_raw ? sum_steps : sum_raw;
   assign mean_shift = 7'(win_bits) + 7'(seg_bits);
   assign j_bits     = sum_bits - 7'(2 * seg_bits) + 7'd15 < 7'd54 ? sum_bits - 7'(2 * seg_bits) + 7'd15 : 7'd54;
 
@@ -301,8 +306,9 @@ module jitter_meter #(
   assign short       = trend_negative ? short_minus : short_plus;
   assign short_triple = {short, 1'b0} + 26'(short);
 
-  // the segment's value into the window's sum: W + 4^s*L*S2 - 4^s*S1^2 - T1 - T2 - T3, where
-  // term m is 3*short^2 * 4^(s + d - m*seg_bits) floored, so terms 2 and 3 read X further up
+  // The window's sum takes 4^s*L*S2 - 4^s*S1^2 - T1 - T2 - T3 in raw units, s the step's exponent.
+  // Term m is X = 3*short^2 times 4^(s + d - m*seg_bits), floored, d the bits short dropped from
+  // |C|, so each term is X read further up or down and no value is shifted.
   assign cross_at  = 9'(position) - 9'(2 * shift) - 9'(2 * trend_shift) + 9'(2 * seg_bits);
   assign ws_bit    = !(job_first || window_empty) && pick(128'(window_sum), 9'(position));
   assign sum_total = 4'(ws_bit) + 4'(pick(128'(job_sum2), 9'(position) - 9'(seg_bits) - 9'(2 * shift)))
