@@ -252,8 +252,6 @@ module jitter_meter #(
   logic        [5:0]        plus_top_now;
   logic        [5:0]        minus_top_now;
   logic        [5:0]        trend_top;
-  logic        [6:0]        sum_steps;
-  logic        [6:0]        sum_raw;
   logic        [6:0]        sum_bits;
   logic        [6:0]        mean_shift;
   logic        [6:0]        j_bits;
@@ -286,9 +284,8 @@ module jitter_meter #(
   // L^4 * 4^s a segment and below L^2 * 2^38, because offsets within 2^19 raw LSB keep a segment's
   // variance below 2^38; the mean by 1/beta then stays below 2^(sum_bits - 2*seg_bits + 15).
   assign trend_bits = 7'(3 * seg_bits);
-  assign sum_steps  = 7'(win_bits) + 7'(3 * seg_bits) + 7'(2 * shift);
-  assign sum_raw    = 7'(win_bits) + 7'(seg_bits) + 7'd38;
-  assign sum_bits   = sum_steps < sum_raw ? sum_steps : sum_raw;
+  assign sum_bits   = 7'(win_bits) + 7'(3 * seg_bits) + 7'(2 * shift) < 7'(win_bits) + 7'(seg_bits) + 7'd38
+                    ? 7'(win_bits) + 7'(3 * seg_bits) + 7'(2 * shift) : 7'(win_bits) + 7'(seg_bits) + 7'd38;
   assign mean_shift = 7'(win_bits) + 7'(seg_bits);
   assign j_bits     = sum_bits - 7'(2 * seg_bits) + 7'd15 < 7'd54 ? sum_bits - 7'(2 * seg_bits) + 7'd15 : 7'd54;
 
