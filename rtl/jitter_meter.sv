@@ -280,9 +280,9 @@ module jitter_meter #(
   logic signed [8:0]        product_at;
   logic                     product_bit;
 
-  // The passes stop where no bit can be set. |C| stays below L^3, and the window's sum below
-  // L^4 * 4^s a segment and below L^2 * 2^38, because offsets within 2^19 raw LSB keep a segment's
-  // variance below 2^38; the mean by 1/beta then stays below 2^(sum_bits - 2*seg_bits + 15).
+  // The passes stop where no bit can be set. |C| stays below L^3. A segment adds less than
+  // L^4 * 4^s and less than L^2 * 2^38 to the window's sum, because offsets within 2^19 raw LSB keep
+  // its variance below 2^38, and the mean by 1/beta stays below 2^(sum_bits - 2*seg_bits + 15).
   assign trend_bits = 7'(3 * seg_bits);
   assign sum_bits   = 7'(win_bits) + 7'(3 * seg_bits) + 7'(2 * shift) < 7'(win_bits) + 7'(seg_bits) + 7'd38
                     ? 7'(win_bits) + 7'(3 * seg_bits) + 7'(2 * shift) : 7'(win_bits) + 7'(seg_bits) + 7'd38;
