@@ -431,7 +431,9 @@ revised fixes by hand. Status is that of this revision.
        did not finish on it (ABC ran over 30 minutes on one core), and a narrowed copy of 15,700
        cells took 28 minutes through routing.
      - One shared sequential multiplier.
-     - Planned: cell count and area from the flow.
+     - Built: the shared multiplier (12,518 cells on this machine's synthesis, commit 76ca82b), then
+       jitter_meter's segment arithmetic a bit a cycle on it, 8,849 cells and 1,175 flip-flops
+       (doc/logic.rst, "Synthesis"). The flow's cell count and area have not been taken.
    * - T12
      - minor
      - doc/model.rst gave gp as 1 − (1 + β)^−γ for a lagging edge while model/loop.py uses
