@@ -18,8 +18,8 @@ cw4 clock vss {0.15f*wscale}
 * dummy gates give data the clock's load, and delay it by the latch's aperture
 * They are wired as inverters, because a device with drain and source on one rail leaves its
 * internal drain node undefined and the operating point of a large deck fails at ss.
-nndummydelay delaydummy refb vss vss nmos_lvt nfin=6 $ sets the decision offset near zero
-npdummydelay delaydummy refb vdd vdd pmos_lvt nfin=6 $ sets the decision offset near zero
+nndummydelay delaydummy refb vss vss nmos_lvt nfin=7 $ sets the decision offset near zero
+npdummydelay delaydummy refb vdd vdd pmos_lvt nfin=7 $ sets the decision offset near zero
 nndummytail datadummy data vss vss nmos_slvt nfin=4 $ with the pair, the tail's 8 fins
 npdummyprecharge datadummy data vdd vdd pmos_lvt nfin=6 $ the four precharge gates
 cw18 delaydummy vss {0.15f*wscale}
@@ -44,6 +44,9 @@ nppren outp clock vdd vdd pmos_lvt nfin=2 $ precharge in 2 ns
 npprel left clock vdd vdd pmos_lvt nfin=1 $ clears the pair's drain
 nppreri right clock vdd vdd pmos_lvt nfin=1 $ clears the pair's drain
 cw6 tail vss {0.15f*wscale}
+* the kit's cards carry no junction capacitance, so the tail held only its wire and fell 0.4 v
+* within one time step as the clock rose, which stopped some seeds at ff
+ctail tail vss {0.5f*cscale} $ diffusion of the tail and the pair's sources, 16 fins
 cw7 left vss {0.15f*wscale}
 cw8 right vss {0.15f*wscale}
 cw9 outn vss {0.15f*wscale}
