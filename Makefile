@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG = signoff/nelqa.toml
 
-.PHONY: all deps tables unit loop loop-full model model-bench corners noise ring-plots ring-starts detector-seeds signoff test clean
+.PHONY: all deps tables unit loop loop-carry loop-full model model-bench corners noise ring-plots ring-starts detector-seeds signoff test clean
 
 all: tables
 
@@ -19,6 +19,14 @@ loop: deps
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	mkdir -p doc/plots
 	cp "$$(find build/signoff -name loop_settle.png | head -n 1)" doc/plots/loop_settle_tt.png
+
+# phase steps on transistors at tt with the lock code on the 511/512 carry and on the 32-code carry at 544
+loop-carry: deps
+	mkdir -p build/loop-carry
+	for code in 512 544; do \
+	  $(PYTHON) -m benches.loop --carry $$code --corner tt --folder build/loop-carry/$$code \
+	    | tee build/loop-carry/$$code.txt || exit 1; \
+	done
 
 loop-full: deps
 	mkdir -p build/loop-full

@@ -210,6 +210,7 @@ class Loop:
             raise BenchError("idac has ports beyond its supplies, outputs and DAC lines")
         self.wired = []
         self.settle_step = SETTLE_STEPS.get(corner, SETTLE_STEP)
+        self.period = TREF
 
     def net(self, *names):
         """Top nets, each given its wire load once."""
@@ -271,7 +272,7 @@ class Loop:
 
     def common(self, delay, single=False):
         """Reference, detectors, pump, bias and DAC, every one of them transistors."""
-        width, period = (1.0, 2.0) if single else (TREF / 2 - 25e-12, TREF)
+        width, period = (1.0, 2.0) if single else (self.period / 2 - 25e-12, self.period)
         dac = " ".join(self.net(*port) if port in self.dac_lines else port for port in self.dac_ports[5:])
         lines = ["vddl vddl 0 {vdd}", "vdda vdda 0 {vdd}",
                  f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {width:.6e} {period:.6e})",
@@ -474,8 +475,8 @@ def step_runs(loop, fitted, probed, preset, k):
     def one(sign):
         name = "lagging" if sign > 0 else "leading"
         first = anchor - sign * STEP_ERROR
-        delay = first - TREF - probed["receiver"] - 12.5e-12
-        stop = first + (STEP_CYCLES + 0.5) * TREF
+        delay = first - loop.period - probed["receiver"] - 12.5e-12
+        stop = first + (STEP_CYCLES + 0.5) * loop.period
         deck = loop.transistor_deck(band, preset, k, 1, delay, stop, name)
         return name, loop.run(deck, name)
 
@@ -492,8 +493,8 @@ def step_figures(loop, fitted, runs, preset, k, ratio):
     for name, run in runs.items():
         errors[name] = compared_errors(run["ref"], run["fb"], 1, cycles)
         table = event_values(run["log"], f"d_code{loop.code_bits - 1}")
-        codes[name] = np.array([value_at(table, edge + 0.5 * TREF) for edge in run["ref"][1:cycles + 1]])
-        fb = run["fb"][(run["fb"] > run["ref"][1] - TREF / 2) & (run["fb"] < run["ref"][cycles] + TREF / 2)]
+        codes[name] = np.array([value_at(table, edge + 0.5 * loop.period) for edge in run["ref"][1:cycles + 1]])
+        fb = run["fb"][(run["fb"] > run["ref"][1] - loop.period / 2) & (run["fb"] < run["ref"][cycles] + loop.period / 2)]
         counts[name] = measure.counts_between(fb, run["clock"])
     difference = half_difference(errors["lagging"], errors["leading"])
     moved = (codes["lagging"] - codes["leading"]) / 2
@@ -621,18 +622,54 @@ def full(loop, args):
     print(f"power_mw = {power * 1e3:.3f}")
 
 
+def carry(loop, args):
+    """Phase steps on transistors with the lock code on a carry of the DAC, the reference moved to suit."""
+    start = cpu()
+    fitted = loop.fit.run()
+    parameters, band = fitted.parameters, fitted.band
+    if not parameters.first_code < args.carry <= parameters.last_code:
+        raise BenchError(f"code {args.carry} lies outside the fitted codes {parameters.first_code} to "
+                         f"{parameters.last_code}")
+    # half an LSB below the carry, so the sigma-delta toggles across it in every cycle
+    preset = round((args.carry - 0.5) * 2 ** FRACTION_BITS)
+    probed = probe(loop, fitted, preset)
+    ratio = probed["ratio"]
+    loop.period = ratio / probed["frequency"]
+    parameters = copy.deepcopy(parameters)
+    parameters.tref = loop.period
+    print(f"carry: band {band}, code {args.carry - 0.5:.1f}, ring at {probed['frequency'] / 1e9:.5f} GHz on "
+          f"transistors, reference period {loop.period * 1e9:.6f} ns ({(loop.period / TREF - 1) * 100:+.3f}%)")
+    fitted.parameters = parameters
+    k = choose_step_k(parameters, band, preset, ratio)
+    runs = step_runs(loop, fitted, probed, preset, k)
+    figures = step_figures(loop, fitted, runs, preset, k, ratio)
+    print(f"carry: steps of ±{STEP_ERROR * 1e12:.0f} ps at k = {k}, half difference (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in figures["difference"]))
+    print("carry: model's half difference (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in figures["model_difference"]))
+    print(f"carry: gp {figures['gp']:.4f} against {figures['model_gp']:.4f} in the model, integral coefficient "
+          f"{figures['ki'] * 1e12:.4f} against {figures['model_ki'] * 1e12:.4f} ps a code")
+    counts_right = all(np.all(counts == ratio) for counts in figures["counts"].values())
+    within = (abs(figures["gp"] / figures["model_gp"] - 1) <= AGREEMENT
+              and abs(figures["ki"] / figures["model_ki"] - 1) <= AGREEMENT)
+    print(f"carry: counts {int(counts_right)}, correction shrinks {figures['shrinks']}, coefficients within 20% "
+          f"{int(within)}, agreement {figures['agreement']:.2f}%, {(cpu() - start) / 60:.2f} CPU minutes")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "loop"))
     parser.add_argument("--full", action="store_true", help="the whole loop on transistors, one long run")
     parser.add_argument("--cycles", type=int, default=None, help="reference cycles of the settle or full run")
+    parser.add_argument("--carry", type=int, default=None,
+                        help="phase steps on transistors with the lock code half an LSB below this code")
     args = parser.parse_args()
     if args.full:
         args.cycles = args.cycles or FULL_CYCLES
 
     loop = Loop(args.folder, args.corner)
-    (full if args.full else two_run)(loop, args)
+    (full if args.full else carry if args.carry is not None else two_run)(loop, args)
     print(f"cpu_minutes = {cpu() / 60:.2f}")
 
 
