@@ -25,7 +25,8 @@ loop-carry: deps
 	mkdir -p build/loop-carry
 	for code in 512 544; do \
 	  $(PYTHON) -m benches.loop --carry $$code --corner tt --folder build/loop-carry/$$code \
-	    | tee build/loop-carry/$$code.txt || exit 1; \
+	    > build/loop-carry/$$code.txt 2>&1; status=$$?; cat build/loop-carry/$$code.txt; \
+	  [ $$status -eq 0 ] || exit $$status; \
 	done
 
 loop-full: deps
