@@ -64,6 +64,7 @@ DIVIDER_STATE = ".ic v(xsw.q0)={vdd} v(xsw.q1)=0 v(xsw.q2)=0 v(xpre.a)={vdd} v(x
 
 # the logic's DAC lines in loop_logic's port order
 DAC_GROUPS = ("fine", "unit", "replica")
+FINE_BITS = 5
 LOGIC_SOURCES = ("benches/loop_logic.sv", "rtl/integral.sv", "rtl/dac_decoder.sv", "rtl/multiplier.sv",
                  "rtl/jitter_meter.sv")
 
@@ -204,7 +205,10 @@ class Loop:
         self.dac_ports, _ = blocks.subckt(self.netlist, "idac")
         if self.dac_ports[:5] != ["vdd", "vss", "nbias", "vctl", "irep"]:
             raise BenchError(f"idac's ports begin {self.dac_ports[:5]}, not vdd vss nbias vctl irep")
-        self.dac = {group: blocks.bus(self.dac_ports, group) for group in DAC_GROUPS}
+        # the binary first-cut DAC takes the code itself, the steered DAC the decoded lines
+        self.binary = "code0" in self.dac_ports
+        groups = ("code",) if self.binary else DAC_GROUPS
+        self.dac = {group: blocks.bus(self.dac_ports, group) for group in groups}
         self.dac_lines = {line for group in self.dac.values() for line in group}
         if len(self.dac_lines) != len(self.dac_ports) - 5:
             raise BenchError("idac has ports beyond its supplies, outputs and DAC lines")
@@ -225,23 +229,29 @@ class Loop:
 
     def logic(self, name, preset, k, k_start, hold, window_log2=5, meter_after=0):
         """Compiled loop_logic for one run, and its d_cosim, bridge and driver lines."""
-        rest = self.dac_levels((preset >> FRACTION_BITS) & (2 ** self.code_bits - 1))
+        code = (preset >> FRACTION_BITS) & (2 ** self.code_bits - 1)
+        rest = self.dac_levels(code)
         image = f"{name}.vvp"
-        parameters = {"PRESET": preset, "K": k, "K_START": k_start, "FINE_BITS": len(self.dac["fine"]),
-                      "PCODE": PCODE, "HOLD_CYCLES": hold, "WINDOW_LOG2": window_log2, "SEGMENT_LOG2": window_log2,
-                      "METER_AFTER": meter_after}
-        for group in DAC_GROUPS:
-            parameters[f"FLIP_{group.upper()}"] = sum(rest[line] << index for index, line in enumerate(self.dac[group]))
+        parameters = {"PRESET": preset, "K": k, "K_START": k_start, "FINE_BITS": FINE_BITS, "PCODE": PCODE,
+                      "HOLD_CYCLES": hold, "WINDOW_LOG2": window_log2, "SEGMENT_LOG2": window_log2,
+                      "METER_AFTER": meter_after, "FLIP": self.code_flip(preset)}
+        if not self.binary:
+            for group in DAC_GROUPS:
+                parameters[f"FLIP_{group.upper()}"] = sum(rest[line] << index
+                                                          for index, line in enumerate(self.dac[group]))
         command = ["iverilog", "-g2012", "-o", str(self.folder / image), "-s", "loop_logic"]
         command += [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
         command += [str(ROOT / path) for path in LOGIC_SOURCES]
         subprocess.run(command, check=True)
 
         # d_cosim takes each bus MSB first, in the module's port order
-        lines_out = [line for group in DAC_GROUPS for line in reversed(self.dac[group])]
-        controls = lines_out + ["pen", "prst"]
-        outputs = [f"code{index}" for index in range(self.code_bits - 1, -1, -1)] + lines_out \
-            + ["pen", "prst", "fast"] + [f"jcode{index}" for index in range(23, -1, -1)] \
+        units = 2 ** (self.code_bits - FINE_BITS) - 1
+        decoded = [f"fine{index}" for index in range(FINE_BITS - 1, -1, -1)] \
+            + [f"unit{index}" for index in range(units - 1, -1, -1)] \
+            + [f"replica{index}" for index in range(self.code_bits - FINE_BITS - 1, -1, -1)]
+        codes = [f"code{index}" for index in range(self.code_bits - 1, -1, -1)]
+        controls = (codes if self.binary else decoded) + ["pen", "prst"]
+        outputs = codes + decoded + ["pen", "prst", "fast"] + [f"jcode{index}" for index in range(23, -1, -1)] \
             + [f"var{index}" for index in range(23, -1, -1)] + ["valid"] + [f"acc{index}" for index in range(21, -1, -1)]
         # a control whose analog level at rest must be high is bridged without the digital inverter,
         # since loop_driver inverts once more
@@ -265,15 +275,21 @@ class Loop:
         self.net("clk_log", "bb", "rstn")
         return lines
 
+    def code_flip(self, preset):
+        """loop_logic's FLIP: the preset code's bits where the code itself is bridged to the DAC."""
+        return (preset >> FRACTION_BITS) & (2 ** self.code_bits - 1) if self.binary else 0
+
     def dac_levels(self, code):
         """{line: 0 or 1} of the DAC's lines at a code."""
+        if self.binary:
+            return {line: (code >> index) & 1 for index, line in enumerate(self.dac["code"])}
         levels = blocks.dac_lines(self.dac_ports, code)
         return {port: int(level == "vdd") for port, level in levels.items()}
 
     def common(self, delay, single=False):
         """Reference, detectors, pump, bias and DAC, every one of them transistors."""
         width, period = (1.0, 2.0) if single else (self.period / 2 - 25e-12, self.period)
-        dac = " ".join(self.net(*port) if port in self.dac_lines else port for port in self.dac_ports[5:])
+        dac = " ".join(self.net(port) for port in self.dac_ports[5:])
         lines = ["vddl vddl 0 {vdd}", "vdda vdda 0 {vdd}",
                  f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {width:.6e} {period:.6e})",
                  "rref refsource ref_in {200*rscale}",
@@ -493,7 +509,9 @@ def step_figures(loop, fitted, runs, preset, k, ratio):
     for name, run in runs.items():
         errors[name] = compared_errors(run["ref"], run["fb"], 1, cycles)
         table = event_values(run["log"], f"d_code{loop.code_bits - 1}")
-        codes[name] = np.array([value_at(table, edge + 0.5 * loop.period) for edge in run["ref"][1:cycles + 1]])
+        flip = loop.code_flip(preset)
+        codes[name] = np.array([value_at(table, edge + 0.5 * loop.period) ^ flip
+                                for edge in run["ref"][1:cycles + 1]])
         fb = run["fb"][(run["fb"] > run["ref"][1] - loop.period / 2) & (run["fb"] < run["ref"][cycles] + loop.period / 2)]
         counts[name] = measure.counts_between(fb, run["clock"])
     difference = half_difference(errors["lagging"], errors["leading"])
