@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benchlib import measure, ngspice, rawfile
+from benchlib import blocks, measure, ngspice, rawfile
 from model.fit import Fit, FitError, RUNNING, STEP, TREF, bits, output_stage, stage_lines
 from model.loop import FRACTION_BITS, IntegralPath, ModelError, step_response
 
@@ -32,6 +32,9 @@ SETTLE_K_START = 2
 SETTLE_K = -5
 SETTLE_MARGIN = 8
 SETTLE_WINDOW_LOG2 = 4
+# The gearing stops this many cycles before the settle run ends at the latest, so that the last cycles
+# run at one k. The meter's first result comes 74 to 78 cycles after its first 16-cycle window, so
+# a settle run of 80 to 100 cycles ends before it and prints no estimator figure.
 SETTLE_METER = 24
 SETTLE_STEP = STEP
 # At ff the bbpd's tail falls about 0.2 V within one 1.999 ps step when fb samples a low reference,
@@ -58,6 +61,12 @@ FULL_ERROR = 60e-12
 
 # counter state 100 and prescaler a = b = 1 held through the operating point
 DIVIDER_STATE = ".ic v(xsw.q0)={vdd} v(xsw.q1)=0 v(xsw.q2)=0 v(xpre.a)={vdd} v(xpre.b)={vdd}"
+
+# the logic's DAC lines in loop_logic's port order
+DAC_GROUPS = ("fine", "unit", "replica")
+FINE_BITS = 5
+LOGIC_SOURCES = ("benches/loop_logic.sv", "rtl/integral.sv", "rtl/dac_decoder.sv", "rtl/multiplier.sv",
+                 "rtl/jitter_meter.sv")
 
 PHASE_LOAD = "30f"
 DUMMY_LOAD = "2f"
@@ -193,8 +202,19 @@ class Loop:
         self.band_bits = self.fit.band_bits
         if self.code_bits != 10:
             raise BenchError(f"the DAC has {self.code_bits} code bits and rtl/integral.sv drives 10")
+        self.dac_ports, _ = blocks.subckt(self.netlist, "idac")
+        if self.dac_ports[:5] != ["vdd", "vss", "nbias", "vctl", "irep"]:
+            raise BenchError(f"idac's ports begin {self.dac_ports[:5]}, not vdd vss nbias vctl irep")
+        # the binary first-cut DAC takes the code itself, the steered DAC the decoded lines
+        self.binary = "code0" in self.dac_ports
+        groups = ("code",) if self.binary else DAC_GROUPS
+        self.dac = {group: blocks.bus(self.dac_ports, group) for group in groups}
+        self.dac_lines = {line for group in self.dac.values() for line in group}
+        if len(self.dac_lines) != len(self.dac_ports) - 5:
+            raise BenchError("idac has ports beyond its supplies, outputs and DAC lines")
         self.wired = []
         self.settle_step = SETTLE_STEPS.get(corner, SETTLE_STEP)
+        self.period = TREF
 
     def net(self, *names):
         """Top nets, each given its wire load once."""
@@ -209,23 +229,33 @@ class Loop:
 
     def logic(self, name, preset, k, k_start, hold, window_log2=5, meter_after=0):
         """Compiled loop_logic for one run, and its d_cosim, bridge and driver lines."""
-        flip = (preset >> FRACTION_BITS) & (2 ** self.code_bits - 1)
+        code = (preset >> FRACTION_BITS) & (2 ** self.code_bits - 1)
+        rest = self.dac_levels(code)
         image = f"{name}.vvp"
-        parameters = {"PRESET": preset, "K": k, "K_START": k_start, "FLIP": flip, "PCODE": PCODE,
+        parameters = {"PRESET": preset, "K": k, "K_START": k_start, "FINE_BITS": FINE_BITS, "PCODE": PCODE,
                       "HOLD_CYCLES": hold, "WINDOW_LOG2": window_log2, "SEGMENT_LOG2": window_log2,
-                      "METER_AFTER": meter_after}
+                      "METER_AFTER": meter_after, "FLIP": self.code_flip(preset)}
+        if not self.binary:
+            for group in DAC_GROUPS:
+                parameters[f"FLIP_{group.upper()}"] = sum(rest[line] << index
+                                                          for index, line in enumerate(self.dac[group]))
         command = ["iverilog", "-g2012", "-o", str(self.folder / image), "-s", "loop_logic"]
         command += [f"-Ploop_logic.{key}={value}" for key, value in parameters.items()]
-        command += [str(ROOT / path) for path in ("benches/loop_logic.sv", "rtl/integral.sv", "rtl/jitter_meter.sv")]
+        command += [str(ROOT / path) for path in LOGIC_SOURCES]
         subprocess.run(command, check=True)
 
+        # d_cosim takes each bus MSB first, in the module's port order
+        units = 2 ** (self.code_bits - FINE_BITS) - 1
+        decoded = [f"fine{index}" for index in range(FINE_BITS - 1, -1, -1)] \
+            + [f"unit{index}" for index in range(units - 1, -1, -1)] \
+            + [f"replica{index}" for index in range(self.code_bits - FINE_BITS - 1, -1, -1)]
         codes = [f"code{index}" for index in range(self.code_bits - 1, -1, -1)]
-        controls = codes + ["pen", "prst"]
-        outputs = codes + ["pen", "prst", "fast"] + [f"jcode{index}" for index in range(23, -1, -1)] \
+        controls = (codes if self.binary else decoded) + ["pen", "prst"]
+        outputs = codes + decoded + ["pen", "prst", "fast"] + [f"jcode{index}" for index in range(23, -1, -1)] \
             + [f"var{index}" for index in range(23, -1, -1)] + ["valid"] + [f"acc{index}" for index in range(21, -1, -1)]
         # a control whose analog level at rest must be high is bridged without the digital inverter,
         # since loop_driver inverts once more
-        rest_high = {f"code{index}" for index in range(self.code_bits) if (flip >> index) & 1} | {"prst"}
+        rest_high = {line for line, level in rest.items() if level} | {"prst"}
         lines = [
             "vrstn rstn 0 pwl(0 {vdd} 50e-12 {vdd} 60e-12 0 0.5e-9 0 0.51e-9 {vdd})",
             "adigin [clk_log bb rstn] [d_clk d_bb d_rstn] logicin",
@@ -245,10 +275,21 @@ class Loop:
         self.net("clk_log", "bb", "rstn")
         return lines
 
+    def code_flip(self, preset):
+        """loop_logic's FLIP: the preset code's bits where the code itself is bridged to the DAC."""
+        return (preset >> FRACTION_BITS) & (2 ** self.code_bits - 1) if self.binary else 0
+
+    def dac_levels(self, code):
+        """{line: 0 or 1} of the DAC's lines at a code."""
+        if self.binary:
+            return {line: (code >> index) & 1 for index, line in enumerate(self.dac["code"])}
+        levels = blocks.dac_lines(self.dac_ports, code)
+        return {port: int(level == "vdd") for port, level in levels.items()}
+
     def common(self, delay, single=False):
         """Reference, detectors, pump, bias and DAC, every one of them transistors."""
-        width, period = (1.0, 2.0) if single else (TREF / 2 - 25e-12, TREF)
-        codes = " ".join(self.net(*[f"code{index}" for index in range(self.code_bits)]))
+        width, period = (1.0, 2.0) if single else (self.period / 2 - 25e-12, self.period)
+        dac = " ".join(self.net(port) for port in self.dac_ports[5:])
         lines = ["vddl vddl 0 {vdd}", "vdda vdda 0 {vdd}",
                  f"vref refsource 0 pulse(0 {{vdd}} {delay:.6e} 25e-12 25e-12 {width:.6e} {period:.6e})",
                  "rref refsource ref_in {200*rscale}",
@@ -258,7 +299,7 @@ class Loop:
                  "xcp vdda 0 up dn pen irep vctl pc0 pc1 pc2 cpump",
                  # the run starts after the bias wait, with the filter settled and its bypass open
                  "xbias vdda 0 vdda 0 nbias bias",
-                 f"xdac vdda 0 nbias vctl irep {codes} idac"]
+                 f"xdac vdda 0 nbias vctl irep {dac} idac"]
         lines += [f"vpc{index} pc{index} 0 {{{level}*vdd}}" for index, level in enumerate(bits(PCODE, 3))]
         self.net("ref_in", "clk_ref", "clk_log", "fb", "prst", "up", "dn", "bb", "pen", "irep", "vctl", "nbias",
                  "pc0", "pc1", "pc2")
@@ -430,9 +471,7 @@ def settle(loop, fitted, ratio, receiver, cycles=None):
     locked = int(measure.lock_verdict(errors, counts, 1, LOCK_WINDOW, LOCK_TOLERANCE))
     accumulator = event_values(run["log"], "d_acc21")
     valid = sum(value for _, value in event_values(run["log"], "d_valid"))
-    if valid == 0:
-        raise BenchError("the jitter meter completed no window in the settle run")
-    j_estimate = event_values(run["log"], "d_jcode23")[-1][1] / 256
+    j_estimate = event_values(run["log"], "d_jcode23")[-1][1] / 256 if valid else None
     model = step_response(parameters, band, preset, SETTLE_K, cycles, errors[0], k_start=SETTLE_K_START, pcode=PCODE,
                           ratio=ratio, meter_after=cycles - SETTLE_METER)
     return {"errors": errors, "locked": locked, "static": abs(float(np.mean(errors[-LOCK_WINDOW:]))),
@@ -452,8 +491,8 @@ def step_runs(loop, fitted, probed, preset, k):
     def one(sign):
         name = "lagging" if sign > 0 else "leading"
         first = anchor - sign * STEP_ERROR
-        delay = first - TREF - probed["receiver"] - 12.5e-12
-        stop = first + (STEP_CYCLES + 0.5) * TREF
+        delay = first - loop.period - probed["receiver"] - 12.5e-12
+        stop = first + (STEP_CYCLES + 0.5) * loop.period
         deck = loop.transistor_deck(band, preset, k, 1, delay, stop, name)
         return name, loop.run(deck, name)
 
@@ -470,9 +509,10 @@ def step_figures(loop, fitted, runs, preset, k, ratio):
     for name, run in runs.items():
         errors[name] = compared_errors(run["ref"], run["fb"], 1, cycles)
         table = event_values(run["log"], f"d_code{loop.code_bits - 1}")
-        flip = (preset >> FRACTION_BITS) & (2 ** loop.code_bits - 1)
-        codes[name] = np.array([value_at(table, edge + 0.5 * TREF) ^ flip for edge in run["ref"][1:cycles + 1]])
-        fb = run["fb"][(run["fb"] > run["ref"][1] - TREF / 2) & (run["fb"] < run["ref"][cycles] + TREF / 2)]
+        flip = loop.code_flip(preset)
+        codes[name] = np.array([value_at(table, edge + 0.5 * loop.period) ^ flip
+                                for edge in run["ref"][1:cycles + 1]])
+        fb = run["fb"][(run["fb"] > run["ref"][1] - loop.period / 2) & (run["fb"] < run["ref"][cycles] + loop.period / 2)]
         counts[name] = measure.counts_between(fb, run["clock"])
     difference = half_difference(errors["lagging"], errors["leading"])
     moved = (codes["lagging"] - codes["leading"]) / 2
@@ -519,8 +559,9 @@ def two_run(loop, args):
     print("settle: errors of the last cycles (ps): " + " ".join(f"{value * 1e12:.1f}" for value in errors[-8:]))
     model_settle = measure.settle_cycle(settled["model"], LOCK_TOLERANCE)
     print(f"settle: the model settles after {model_settle} cycles from the same start")
-    print(f"settle: locked {settled['locked']}, static phase error {settled['static'] * 1e12:.3f} ps, "
-          f"estimator J {settled['j']:.4f}")
+    print(f"settle: locked {settled['locked']}, static phase error {settled['static'] * 1e12:.3f} ps")
+    if settled["j"] is None:
+        print("settle: the jitter meter completed no window before the run ended, so estimator_j is not printed")
 
     # probe at the predicted lock code, pump held off
     start = cpu()
@@ -551,7 +592,8 @@ def two_run(loop, args):
     transistors_locked = int(counts_right and figures["shrinks"] and within)
     print(f"settle run locked {settle_locked}; transistor runs: counts {int(counts_right)}, correction shrinks "
           f"{figures['shrinks']}, coefficients within 20% {int(within)}")
-    print("the settle run makes static_phase_error_ps and estimator_j, the transistor runs power_mw and "
+    print("the settle run makes static_phase_error_ps (and estimator_j when the meter completes a window), the "
+          "transistor runs power_mw and "
           "agreement_pct, and locked needs both")
     print("the runs are noiseless, so estimator_j shows the deterministic limit cycle of the bang-bang path, "
           "not random jitter")
@@ -559,7 +601,8 @@ def two_run(loop, args):
           f"transistor runs {step_cpu / 60:.2f}")
     print(f"locked = {int(settle_locked and transistors_locked)}")
     print(f"static_phase_error_ps = {settled['static'] * 1e12:.3f}")
-    print(f"estimator_j = {settled['j']:.4f}")
+    if settled["j"] is not None:
+        print(f"estimator_j = {settled['j']:.4f}")
     print(f"power_mw = {figures['power'] * 1e3:.3f}")
     print(f"agreement_pct = {figures['agreement']:.2f}")
 
@@ -597,18 +640,54 @@ def full(loop, args):
     print(f"power_mw = {power * 1e3:.3f}")
 
 
+def carry(loop, args):
+    """Phase steps on transistors with the lock code on a carry of the DAC, the reference moved to suit."""
+    start = cpu()
+    fitted = loop.fit.run()
+    parameters, band = fitted.parameters, fitted.band
+    if not parameters.first_code < args.carry <= parameters.last_code:
+        raise BenchError(f"code {args.carry} lies outside the fitted codes {parameters.first_code} to "
+                         f"{parameters.last_code}")
+    # half an LSB below the carry, so the sigma-delta toggles across it in every cycle
+    preset = round((args.carry - 0.5) * 2 ** FRACTION_BITS)
+    probed = probe(loop, fitted, preset)
+    ratio = probed["ratio"]
+    loop.period = ratio / probed["frequency"]
+    parameters = copy.deepcopy(parameters)
+    parameters.tref = loop.period
+    print(f"carry: band {band}, code {args.carry - 0.5:.1f}, ring at {probed['frequency'] / 1e9:.5f} GHz on "
+          f"transistors, reference period {loop.period * 1e9:.6f} ns ({(loop.period / TREF - 1) * 100:+.3f}%)")
+    fitted.parameters = parameters
+    k = choose_step_k(parameters, band, preset, ratio)
+    runs = step_runs(loop, fitted, probed, preset, k)
+    figures = step_figures(loop, fitted, runs, preset, k, ratio)
+    print(f"carry: steps of ±{STEP_ERROR * 1e12:.0f} ps at k = {k}, half difference (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in figures["difference"]))
+    print("carry: model's half difference (ps): "
+          + " ".join(f"{value * 1e12:.1f}" for value in figures["model_difference"]))
+    print(f"carry: gp {figures['gp']:.4f} against {figures['model_gp']:.4f} in the model, integral coefficient "
+          f"{figures['ki'] * 1e12:.4f} against {figures['model_ki'] * 1e12:.4f} ps a code")
+    counts_right = all(np.all(counts == ratio) for counts in figures["counts"].values())
+    within = (abs(figures["gp"] / figures["model_gp"] - 1) <= AGREEMENT
+              and abs(figures["ki"] / figures["model_ki"] - 1) <= AGREEMENT)
+    print(f"carry: counts {int(counts_right)}, correction shrinks {figures['shrinks']}, coefficients within 20% "
+          f"{int(within)}, agreement {figures['agreement']:.2f}%, {(cpu() - start) / 60:.2f} CPU minutes")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "loop"))
     parser.add_argument("--full", action="store_true", help="the whole loop on transistors, one long run")
     parser.add_argument("--cycles", type=int, default=None, help="reference cycles of the settle or full run")
+    parser.add_argument("--carry", type=int, default=None,
+                        help="phase steps on transistors with the lock code half an LSB below this code")
     args = parser.parse_args()
     if args.full:
         args.cycles = args.cycles or FULL_CYCLES
 
     loop = Loop(args.folder, args.corner)
-    (full if args.full else two_run)(loop, args)
+    (full if args.full else carry if args.carry is not None else two_run)(loop, args)
     print(f"cpu_minutes = {cpu() / 60:.2f}")
 
 
