@@ -362,7 +362,10 @@ revised fixes by hand. Status is that of this revision.
        to 12.0% (pump code 7) and 10.1% (code 0) at single seeds, against 10%.
      - The pump's pulsed charge is measured under every seed and the worst taken. The replica,
        amplifier and mirror devices are sized for matching where a seed fails.
-     - Planned: pump_balance over 16 seeds at every corner.
+     - Built: the detector bench runs one pulse train of every width and both pump codes under each
+       seed and prints each seed's updn_error_pct, and the pump's mirror, replica, amplifier and sinks
+       are sized for matching. Worst of 16 seeds 5.66, 6.39 and 6.07% at tt, ss and ff (signoff sim of
+       the detector bench, commit 0a949e6).
    * - T4
      - serious
      - Out of lock, loss of lock comes only from 64 cycles at a DAC end, and a slipping loop keeps
@@ -373,16 +376,17 @@ revised fixes by hand. Status is that of this revision.
      - An acquisition time-out of 2,048 cycles, restarted by a walk, flags loss of lock and starts
        a new search. A search never starts from or ends on an overridden band, and clearing a band
        override starts one.
-     - Planned: the logic bench's override case and random register sequences, each ending in lock
-       or with loss_of_lock set.
+     - Built: the logic bench's override case (band 15 forced in the search and cleared in
+       acquisition ends in lock; band 0 forced flags loss of lock 2,049 cycles into acquisition) and
+       200 seeded random register sequences, printed as random_sequence_misses (0 at commit 763f909).
    * - T5
      - serious
      - A slip of one count in lock is never flagged. The difference stays at ∓1 for 20,000 cycles
        while lock holds.
      - A change of one count that persists for three cycles is a slip, while a capture error undoes
        itself the next cycle.
-     - Planned: one-count and two-count slips flagged in the logic bench, and 1 ms of lock under
-       model noise without a false flag.
+     - Built: slips of +1, −1 and +2 counts flagged after 6, 7 and 5 cycles, and 250,000 cycles of
+       lock under model noise with no flag, in the logic bench.
    * - T6
      - serious
      - Clearing run 221 cycles into a search and setting it the next cycle lets the old search's
@@ -390,22 +394,25 @@ revised fixes by hand. Status is that of this revision.
        counting cycles and the band steps under acquisition.
      - band_search aborts when run drops, and the sequencer accepts only the done of the search it
        started.
-     - Planned: a sweep of run-toggle offsets through the search in the logic bench.
+     - Built: 81 run-toggle offsets through the search, every cycle from 215 to 225 among them, in
+       the logic bench. With the old acceptance rule the same case fails at offset 221.
    * - T7
      - moderate
      - model/logic.py reads trim_enable after the register edge and the RTL before it, so after
        CONTROL toggles the trim in lock the model's accumulator differs from the RTL's by 124
        fractional LSB for the rest of the run (42 of 200 random sequences differ somewhere).
      - The model's logic follows the RTL's order.
-     - Planned: a cycle-by-cycle comparison of every module's registers between the RTL and the
-       model on random sequences.
+     - Built: 1,134 register bits compared every cycle between the RTL and the model on 200 seeded
+       random sequences, printed as twin_differences (0 at commit 763f909).
    * - T8
      - moderate
      - Writing the DAC code override in two bytes puts 511 or 0 on the DAC for two cycles, and band,
        code and pcode reach the analog blocks through combinational multiplexers.
      - Multi-byte settings take effect on the last byte's write, and every output to the analog
        blocks comes from a flip-flop.
-     - Planned: the override moved across a byte boundary in both orders in the logic bench.
+     - Built: the code override moved across the byte boundary up and down (0x1ff to 0x200, 0x1ff to
+       0x300 to 0x2ff), a CODE_LOW write alone changing nothing; band, pcode, s and the DAC lines come
+       from flip-flops.
    * - T9
      - serious
      - The detector bench stopped with "timestep too small" at ref_in at ff on 2 of 32 seeds outside
@@ -414,7 +421,10 @@ revised fixes by hand. Status is that of this revision.
        with a 1.499 ps step.
      - The cause is found and mended in the circuit (a node with no capacitance switching in one
        step), and seeds 17 to 64 then run once at ff.
-     - Planned: the detector bench at ff over seeds 17 to 64, recorded.
+     - Built: the bbpd's tail, which held only its wire and fell 0.4 V within one step, carries
+       0.5 fF for its diffusion. ``make detector-seeds`` at ff over seeds 17 to 64 (commit b98b423):
+       no seed stops, worst static phase error 1.89 ps (seed 26), worst updn_error_pct 8.41%
+       (seed 54).
    * - T10
      - moderate
      - The kit's model cards set no noise parameters, so the jitter estimate (0.95 ps at tt) rests on
@@ -446,7 +456,7 @@ revised fixes by hand. Status is that of this revision.
        ``make model-bench`` takes 80.5 CPU seconds a cycle from the loop bench's transistor runs;
        ``make model`` prints the jitter record beside the parameters; pyproject.toml installs the
        package nelqa, which tests/test_model_package.py installs and runs from a temporary folder.
-       That test fails while model/logic.py imports model.loop by its absolute name.
+       The twin imports the model relatively and reads the trim tables beside its own module.
    * - T13
      - fatal
      - A separate low-bit mirror (a 2-fin source, an 8-fin PMOS pair and a 60-fin diode) gives the
@@ -488,7 +498,9 @@ revised fixes by hand. Status is that of this revision.
        both ways.
      - Thermometer decoding in the logic before the flip-flops, one flip-flop a unary line, so a
        one-code change toggles one cell.
-     - Planned: step_error_lsb at 511/512 with the flow's skew applied on the DAC bench.
+     - Built in the logic: rtl/dac_decoder.sv loads each line into its own flip-flop on the edge
+       that loads the code. Planned: step_error_lsb at 511/512 with the lines' skew applied on the
+       DAC bench.
    * - T17
      - serious
      - CI already takes 278 to 314 CPU minutes against the 180 planned. A DNL sweep of 1,024 codes ×
