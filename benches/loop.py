@@ -36,10 +36,11 @@ SETTLE_WINDOW_LOG2 = 4
 # run at one k. The meter's first result comes 74 to 78 cycles after its first 16-cycle window, so
 # a settle run of 80 to 100 cycles ends before it and prints no estimator figure.
 SETTLE_METER = 24
-SETTLE_STEP = STEP
-# At ff the bbpd's tail falls about 0.2 V within one 1.999 ps step when fb samples a low reference,
-# and the next step then fails at any length. The settle run there steps at most 1.499 ps, which
-# moves no figure of its behavioural ring, since the ring's law does not depend on the step.
+# The settle run has no transistor ring, and since the bbpd's tail carries its diffusion it runs at
+# 2.999 ps at tt and ss. At ff the tail still falls about 0.2 V within one step when fb samples a low
+# reference, and the next step fails at any length, so the run there steps at most 1.499 ps. The
+# behavioural ring's law does not depend on the step.
+SETTLE_STEP = 2.999e-12
 SETTLE_STEPS = {"ff": 1.499e-12}
 
 STEP_ERROR = 100e-12

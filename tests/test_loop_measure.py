@@ -217,7 +217,7 @@ def test_settle_cycles_follow_the_model():
 
 
 # maximum step of the settle run
-def test_settle_step_is_shorter_at_ff_only(tmp_path, monkeypatch):
+def test_settle_step_is_longer_at_tt_and_ss_than_at_ff(tmp_path, monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     steps = {}
@@ -225,7 +225,7 @@ def test_settle_step_is_shorter_at_ff_only(tmp_path, monkeypatch):
         bench = loop.Loop(tmp_path / corner, corner)
         deck = bench.finish([], 10e-9, "settle", ["v(fb)"], [], bench.settle_step)
         steps[corner] = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[-1])
-    assert steps == {"tt": 1.999e-12, "ss": 1.999e-12, "ff": 1.499e-12}
+    assert steps == {"tt": 2.999e-12, "ss": 2.999e-12, "ff": 1.499e-12}
 
 
 # dac sweep with ramps between codes
