@@ -1526,7 +1526,7 @@ DAC sweep slowed by gmin stepping
 Settle run at a 2.999 ps step
    The settle run at 2.999 ps had stopped at tt in cycle 57 with "timestep too small". With the
    bbpd's tail carrying 0.5 fF for its diffusion (bbpd above, detector bench), the whole settle run
-   at 2.999 ps (fit and settle of benches/loop.py by hand on commit 8fa1d35, first-cut DAC) ran
+   at 2.999 ps (fit and settle of benches/loop.py by hand on commit 91298f3, first-cut DAC) ran
    through at tt and ss. At tt it settled after 25 cycles to the same final code as at 1.999 ps
    (534.695) with a static phase error of 0.498 ps against 0.411 ps, in 8.18 CPU minutes against
    13.34. At ss it settled after 36 cycles, static phase error 0.985 ps, final code 659.051, in 9.30
