@@ -1330,6 +1330,15 @@ Detector bench pulse trains
    load and 1.5, 2.1 and 1.3 at wire load 2, 32.2 minutes for the six runs against 11.7 in CI
    before. The seed-0 pulses that took 16 edge runs are now one train as well.
 
+Static phase error missed at ss, 0.665 V, -20 °C
+   At this range crossing, under the detector bench's mismatch, the bbpd's decision flips with fb
+   leading by more than 5 ps at some seeds. Its fixed delay dummies centre the decision at the three
+   sign-off corners alone, and the flip moves towards fb leading as the corner slows and cools and
+   as fb's edge slows. In the swallow counter fb's 4-fin inverter is driven by q1b, a one-fin
+   inverter with four gate pairs on it, which gives fb a slower edge than the detector bench's fb
+   driver does, and any logic input on fb moves the flip the same way. The detector bench runs ss at
+   105 °C alone, so its figures do not show it. Not fixed yet; the crossings are on the open list.
+
 Loop bench
 ----------
 

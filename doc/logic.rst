@@ -2,12 +2,13 @@ Loop logic
 ==========
 
 The logic of NELQA runs on clk_ref at 250 MHz and closes the digital side of the loop. It brings the
-loop up from reset, finds the ring's band by counting fb, runs the integral path, flags lock and loss
-of lock from cycle slips, measures the jitter from the accumulator and trims the pump code and the
-integral step from that measurement. It drives the segmented DAC through thermometer and binary lines
-decoded from the code. The top module is ``nelqa_logic`` in ``rtl/nelqa_logic.sv``.
-Every module is synthesisable SystemVerilog, every flip-flop has an asynchronous reset, and rtl/
-holds no initial block.
+loop up from reset, finds the ring's band by counting fb, runs the integral path, flags lock and
+loss of lock from cycle slips, measures the jitter from the accumulator and trims the pump code and
+the integral step from that measurement. It decodes the code into the fine, unit and replica lines
+of a segmented DAC. The idac in spice/ is binary: its code0 to code4 take dac_fine[4:0] and its
+code5 to code9 take dac_replica[4:0], and dac_unit is left open while the binary idac is in the
+blocks. The top module is ``nelqa_logic`` in ``rtl/nelqa_logic.sv``. Every module is synthesisable
+SystemVerilog, every flip-flop has an asynchronous reset, and rtl/ holds no initial block.
 
 ============= ===============================================================================
 Module        Function
@@ -40,11 +41,12 @@ reg_address[4:0]             in        Register address
 reg_write_data[7:0]          in        Write data
 reg_read_data[7:0]           out       Read data of the addressed register, combinational
 band[BAND_BITS-1:0]          out       Capacitor band of the ring
-dac_fine[FINE_BITS-1:0]      out       DAC fine lines, bit j of the code (idac fine0 to fine4)
+dac_fine[FINE_BITS-1:0]      out       DAC fine lines, bit j of the code (idac code0 to code4)
 dac_unit[UNITS-1:0]          out       DAC unit lines, thermometer: unit k is 1 when the code
-                                       is at least 2^FINE_BITS·(k + 1) (idac unit0 to unit30)
+                                       is at least 2^FINE_BITS·(k + 1) (left open with the
+                                       binary idac)
 dac_replica[UPPER_BITS-1:0]  out       Bits FINE_BITS and up of the code, one a line (idac
-                                       replica0 to replica4)
+                                       code5 to code9)
 pcode[2:0]                   out       Pump code, design β = 0.233·1.0545^pcode
 s[2:0]                       out       Swallow count, ratio − 12
 pen                          out       Pump enable
@@ -61,13 +63,18 @@ UNITS is 2^(10 − FINE_BITS) − 1 and UPPER_BITS is 10 − FINE_BITS, so the d
 5 fine lines, 31 unit lines and 5 replica lines. Every output to the analog blocks (band, the DAC
 lines, pcode, s, pen, prst, fast and bias_enable) comes from a flip-flop.
 
+fb reaches the logic from the swallow counter, which drives the PFD and the BBPD as well. The
+spe_detector figures hold for fb loaded by the PFD and BBPD alone; a logic input on fb moves the
+bbpd's decision point towards fb leading.
+
 DAC lines
 ---------
 
 dac_decoder takes the next value of the code and decodes it into the line flip-flops on the same edge
 that loads the binary code register, so the lines move on the edge the accumulator moves and the
 integral path keeps its one cycle of delay. Each line has a flip-flop of its own. A change of one code
-therefore toggles at most one unit line, and no binary word of several bits can reach idac with skew.
+therefore toggles at most one unit line, and no binary word of several bits reaches a segmented DAC
+with skew. The binary idac in the blocks takes the fine and replica lines, which are the code's bits.
 The binary code register is kept for the readback of CODE_NOW. The split between fine and unit lines is
 the parameter FINE_BITS, and the decoder and the ports follow it without change.
 
