@@ -47,71 +47,54 @@ uses and calls `make test`.
 
 ## Results
 
-Each row gives the worst figure at each corner (a range where the row has a lower and an upper limit),
-and its Run column names the run that made it. Where the project has recorded a run of the present
-blocks, the figure is the latest such run's; otherwise it comes from run A, and the Run column says
-that it predates the change.
+The figures below come from the clean-clone CI run of commit b81acbb (`bash .ci/run` with an empty
+HOME on this 8-core machine, 22 December 2026), on the present blocks. It took 23.2 minutes of wall
+time, and the benches' own cpu_minutes add up to 120.3 minutes (loop 52.6, ring 19.4, detector 15.3,
+phases 13.0, model 10.4, divider 3.1, glitch 2.1, logic 2.0, the fault's logic run 2.3), within the
+plan's budget of 75 minutes, 360 CPU minutes and 200 for the loop bench. The loop bench's transistor
+runs at tt, whose deck has not changed since commit af58ef7, took 19.25 CPU minutes in a run of that
+code and 10.06 in this one, so much of the drop from the 313.7 CPU minutes of the CI run of commit
+33e3d96 comes from the machine rather than the benches. The run's verdict was SIGNOFF OPEN, with lock_tt,
+lock and peaking on the open list beside the flow's rows and its power goal. Worst figure of each
+row at each corner (a range where the row has a lower and an upper limit):
 
-- A: the clean-clone CI run of commit 33e3d96 (`bash .ci/run` with an empty HOME on this 8-core
-  machine, 21 December 2026). It took 58.7 minutes of wall time, and the benches' own cpu_minutes add
-  up to 313.7 minutes (loop 160.7, ring 63.4, model 30.3, phases 28.6, detector 11.7, divider 9.3,
-  glitch 7.2, logic 2.1, the fault's logic run 0.5), within the plan's budget of 75 minutes,
-  360 CPU minutes and 200 for the loop bench. Its verdict was SIGNOFF OPEN. Since that run the pump was sized for
-  matching (commit 0a949e6), the bbpd's tail took 0.5 fF for its diffusion and its delay dummies
-  7 fins (commit 6fcd51c), and the logic took its time-out, slip rule, DAC decoder and serial jitter
-  meter. The ring, phases, divider, detector, loop and model benches hold the pump, so their
-  figures from A predate its change; the glitch bench holds the ring alone.
-- B: `signoff sim` of the detector bench at tt, ss and ff, 16 seeds, commit 0a949e6.
-- C: `signoff sim` of the divider bench at tt, commit b98b423.
-- D: `signoff sim` of the loop bench at tt on the code of commit af58ef7, whose settle run stepped at
-  1.999 ps.
-- E: the loop bench's fit and settle run at tt and ss, run by hand on commit 91298f3 at a 2.999 ps
-  step, the settle step of the present bench at those corners.
-- F: `signoff sim` of the model bench at ss on the code of commit af58ef7, with its own fit.
-- G: `signoff sim` of the logic bench at tt, commit 763f909.
-
-The clean-clone CI run that landed commit df89709 took 3615 s and passed; its printout was not kept,
-so no figure below comes from it.
-
-| Row | Limit | tt | ss | ff | Source | Run | Status |
-|---|---|---|---|---|---|---|---|
-| band_low | ≤ 3.0 GHz | 2.276 | 2.293 | 2.775 | schematic, ring bench, -20 and 105 °C | A, predates the pump's change | met |
-| band_high | ≥ 4.0 GHz | 5.400 | 4.287 | 5.262 | schematic, ring bench, -20 and 105 °C | A, predates the pump's change | met |
-| band_overlap | ≥ 3% | 20.3 | 17.2 | 24.4 | schematic, ring bench, -20 and 105 °C | A, predates the pump's change | met |
-| drift_margin (project) | ≥ 1% | 3.49 | 3.39 | 3.51 | schematic, ring bench, -20 and 105 °C | A, predates the pump's change | met |
-| starts_from_rest (project) | ≥ 1 | 1 | 1 | 1 | schematic, ring bench, 3 seeds at each corner and temperature (all 16 by `make ring-starts`) | A, predates the pump's change | met |
-| phase_spacing | ≤ 2.5 ps | 0.800 | 1.091 | 0.743 | schematic, phases bench, 16 seeds, 4.0 GHz | A, predates the pump's change | met |
-| duty_low | ≥ 48% | 49.47 | 49.40 | 49.20 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | A, predates the pump's change | met |
-| duty_high | ≤ 52% | 50.26 | 50.36 | 50.08 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | A, predates the pump's change | met |
-| ratio_glitch | ≥ 100 ps | 102.0 | 109.2 | 101.3 | schematic, glitch bench | A | met |
-| spe_detector | ≤ 5 ps | 2.03 | 3.48 | 1.49 | schematic, detector bench, 16 seeds | B | met at tt, ss and ff; missed at ss, 0.665 V, -20 °C (a range crossing): the bbpd's fixed delay dummies centre the decision at the three sign-off corners alone, and there its flip moves towards fb leading, beyond 5 ps under mismatch |
-| pump_balance (project) | ≤ 10% | 5.66 | 6.39 | 6.07 | schematic, detector bench, 16 seeds | B | met |
-| divider_count | 0 | 0 | 0 | 0 | schematic, divider bench | C at tt; A at ss and ff, predates the pump's change | met |
-| lock_tt | ≥ 1 | 0 | | | schematic, loop bench | D | missed: integral coefficient 1.494 against 1.1145 ps a code, 34% above the model |
-| lock | ≥ 1 | 0 | 1 | 0 | schematic, loop bench | D at tt; A at ss and ff, predates the pump's change | missed at tt and ff: integral coefficient 34% (D) and 54% (A) above the model |
-| spe_loop | ≤ 5 ps | 0.498 | 0.985 | 0.306 | schematic, loop bench, settle run | E at tt and ss; A at ff, predates the pump's change | met |
-| model_agreement | ≤ 20% | 1.07 | 0.63 | 2.95 | schematic, loop bench, transistor runs | D at tt; A at ss and ff, predates the pump's change | met |
-| power | ≤ 20 mW | 7.09 | | | schematic, loop bench, transistor runs | D | met |
-| bandwidth | 6 to 14 MHz | 7.86–11.33 | 6.53–9.17 | 8.70–12.65 | model fitted from the schematic, model bench | A, predates the pump's change | met |
-| peaking | ≤ 2 dB | 0.54 | 4.279 | 0.28 | model fitted from the schematic, model bench | F at ss, on the first-cut DAC's largest effective step within the lock code's reach; A at tt and ff, beside the lock code alone, predates the pump's change and the largest-step lines | missed at ss (22 of 74 lines over 2 dB, all on the largest step) |
-| trim_time | ≤ 40 µs | 8.26 | 8.26 | 8.26 | model fitted from the schematic, model bench | A, predates the pump's change | met |
-| jitter | ≤ 4 ps | 0.95 | 0.86 | 1.26 | estimate from .noise and impulse sensitivity on the schematic with BSIM-CMG's default flicker, model bench (flicker ×10: 1.24, 1.14, 1.52) | A, predates the pump's change | met |
-| cold_start | ≤ 4 µs | 2.02 | 2.16 | 1.77 | model fitted from the schematic, model bench | A, predates the pump's change | met |
-| relock | ≤ 4 µs | 2.69 | 1.56 | 2.66 | model fitted from the schematic, model bench | A, predates the pump's change | met |
-| logic_bench | 0 | 0 | | | RTL in Icarus around the model, logic bench | G | met |
-| logic_reset | 0 | 0 | | | RTL in Icarus, logic bench | G | met |
-| slack_slow, slack_fast, route_clean | | | | | flow | | not built |
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| band_low | ≤ 3.0 GHz | 2.276 | 2.293 | 2.775 | schematic, ring bench, -20 and 105 °C | met |
+| band_high | ≥ 4.0 GHz | 5.400 | 4.287 | 5.262 | schematic, ring bench, -20 and 105 °C | met |
+| band_overlap | ≥ 3% | 20.3 | 17.2 | 24.4 | schematic, ring bench, -20 and 105 °C | met |
+| drift_margin (project) | ≥ 1% | 3.48 | 3.39 | 3.51 | schematic, ring bench, -20 and 105 °C | met |
+| starts_from_rest (project) | ≥ 1 | 1 | 1 | 1 | schematic, ring bench, 3 seeds at each corner and temperature (all 16 by `make ring-starts`) | met |
+| phase_spacing | ≤ 2.5 ps | 0.852 | 0.950 | 0.822 | schematic, phases bench, 16 seeds, 4.0 GHz | met |
+| duty_low | ≥ 48% | 49.43 | 49.43 | 49.10 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | met |
+| duty_high | ≤ 52% | 50.23 | 50.26 | 50.04 | schematic, phases bench, 16 seeds, 3.0 and 4.0 GHz | met |
+| ratio_glitch | ≥ 100 ps | 103.4 | 110.9 | 102.3 | schematic, glitch bench | met |
+| spe_detector | ≤ 5 ps | 2.03 | 3.48 | 1.49 | schematic, detector bench, 16 seeds | met at tt, ss and ff; missed at ss, 0.665 V, -20 °C (a range crossing): the bbpd's fixed delay dummies centre the decision at the three sign-off corners alone, and there its flip moves towards fb leading, beyond 5 ps under mismatch |
+| pump_balance (project) | ≤ 10% | 5.66 | 6.39 | 6.07 | schematic, detector bench, 16 seeds | met |
+| divider_count | 0 | 0 | 0 | 0 | schematic, divider bench | met |
+| lock_tt | ≥ 1 | 0 | | | schematic, loop bench | missed: integral coefficient 34% above the model |
+| lock | ≥ 1 | 0 | 1 | 0 | schematic, loop bench | missed at tt and ff: integral coefficient 34% and 49% above the model |
+| spe_loop | ≤ 5 ps | 0.498 | 0.985 | 0.434 | schematic, loop bench, settle run | met |
+| model_agreement | ≤ 20% | 1.07 | 0.42 | 2.28 | schematic, loop bench, transistor runs | met |
+| power | ≤ 20 mW | 7.09 | | | schematic, loop bench, transistor runs | met |
+| bandwidth | 6 to 14 MHz | 7.95–11.94 | 6.70–12.77 | 8.79–12.59 | model fitted from the schematic, model bench | met |
+| peaking | ≤ 2 dB | 1.23 | 4.28 | 0.33 | model fitted from the schematic, model bench | missed at ss: 22 of the 40 lines on the first-cut DAC's largest effective step within the lock code's reach exceed 2 dB; the 40 lines beside the lock code reach 1.01 dB |
+| trim_time | ≤ 40 µs | 8.94 | 8.94 | 8.94 | model fitted from the schematic, model bench | met |
+| jitter | ≤ 4 ps | 0.98 | 0.85 | 1.28 | estimate from .noise and impulse sensitivity on the schematic with BSIM-CMG's default flicker, model bench (flicker ×10: 1.28, 1.14, 1.55) | met |
+| cold_start | ≤ 4 µs | 1.94 | 2.13 | 1.81 | model fitted from the schematic, model bench | met |
+| relock | ≤ 4 µs | 2.68 | 1.56 | 2.66 | model fitted from the schematic, model bench | met |
+| logic_bench | 0 | 0 | | | RTL in Icarus around the model, logic bench | met |
+| logic_reset | 0 | 0 | | | RTL in Icarus, logic bench | met |
+| slack_slow, slack_fast, route_clean | | | | | flow | not built |
 
 The integral coefficient's gap comes from the DAC, which draws the charge of the bits it turns on
 from vctl at each code change. The model has no such term. A DAC that steers its off bits into vdd
 closed the gap to 3% at tt in a run by hand, but it is not in the blocks yet (doc/failures.rst, loop
 bench).
 
-The stretch rows: in run A jitter_stretch (≤ 3 ps) was met at every corner, and ref_spur was not
-measured, because the transistor runs are a step response, not a settled lock. With doubled wire
-loads every _w2 row of run A was met except spe_detector_w2. In run B spe_detector_w2 reads 7.04 ps
-at tt, 9.83 ps at ss and 3.98 ps at ff, against 5 ps, so it is missed at tt and ss; the other _w2
-rows are run A's and predate the pump's change.
+The stretch rows of that run: jitter_stretch (≤ 3 ps) met at every corner; ref_spur not measured,
+because the transistor runs are a step response, not a settled lock. With doubled wire loads every
+_w2 row was met except spe_detector_w2 (7.04 ps at tt, 9.83 ps at ss, 3.98 ps at ff, against 5 ps).
 
 Figures from the model come from the sampled loop (model/loop.py with the logic of model/logic.py)
 whose parameters the model bench fits at the corner from the transistor blocks; figures from the
@@ -119,8 +102,8 @@ schematic come from transistor simulations in ngspice. Every run is noiseless in
 loop bench's estimator_j shows the deterministic limit cycle of the bang-bang path, not random jitter;
 the jitter row is an estimate from .noise and impulse sensitivity (doc/noise.rst). The kit's model
 cards set no noise parameters, so the estimate rests on BSIM-CMG's default flicker. With every
-device's flicker ten times larger it reads 1.24, 1.14 and 1.52 ps at tt, ss and ff (the model bench
-on the committed parameters of model/corners/, whose jitter_ps matched run A's at all three).
+device's flicker ten times larger it reads 1.28, 1.14 and 1.55 ps at tt, ss and ff (the same run's
+jitter_flicker10_ps).
 
 ## Blocks
 
