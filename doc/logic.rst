@@ -74,9 +74,8 @@ dac_decoder takes the next value of the code and decodes it into the line flip-f
 that loads the binary code register, so the lines move on the edge the accumulator moves and the
 integral path keeps its one cycle of delay. Each line has a flip-flop of its own. A change of one code
 therefore toggles at most one unit line, and no binary word of several bits reaches a segmented DAC
-with skew. The binary idac in the blocks takes the fine and replica lines, which are the code's bits.
-The binary code register is kept for the readback of CODE_NOW. The split between fine and unit lines is
-the parameter FINE_BITS, and the decoder and the ports follow it without change.
+with skew. The binary code register is kept for the readback of CODE_NOW. The split between fine and
+unit lines is the parameter FINE_BITS, and the decoder and the ports follow it without change.
 
 Sequence
 --------

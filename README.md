@@ -51,12 +51,10 @@ The figures below come from the clean-clone CI run of commit b81acbb (`bash .ci/
 HOME on this 8-core machine, 22 December 2026), on the present blocks. It took 23.2 minutes of wall
 time, and the benches' own cpu_minutes add up to 120.3 minutes (loop 52.6, ring 19.4, detector 15.3,
 phases 13.0, model 10.4, divider 3.1, glitch 2.1, logic 2.0, the fault's logic run 2.3), within the
-plan's budget of 75 minutes, 360 CPU minutes and 200 for the loop bench. The loop bench's transistor
-runs at tt, whose deck has not changed since commit af58ef7, took 19.25 CPU minutes in a run of that
-code and 10.06 in this one, so much of the drop from the 313.7 CPU minutes of the CI run of commit
-33e3d96 comes from the machine rather than the benches. The run's verdict was SIGNOFF OPEN, with lock_tt,
-lock and peaking on the open list beside the flow's rows and its power goal. Worst figure of each
-row at each corner (a range where the row has a lower and an upper limit):
+plan's budget of 75 minutes, 360 CPU minutes and 200 for the loop bench. The run's verdict was
+SIGNOFF OPEN, with lock_tt, lock and peaking on the open list beside the flow's rows and its power
+goal. Worst figure of each row at each corner (a range where the row has a lower and an upper
+limit):
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
